@@ -1,0 +1,39 @@
+# kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
+#   make        build the logic for d_cosim, run the typical closed loop on transistors, print its figures
+#   make test   what CI runs: build everything, logic tests, print signoff/pending, signoff run on every configuration
+#   make char   regenerate the device tables under char/
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all loop test pending signoff char tools
+all: loop
+
+include mk/*.mk
+
+tools:
+	@for t in ngspice verilator iverilog yosys signoff $(PYTHON); do \
+	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+
+loop: tools cosim
+	signoff sim signoff/pll.toml loop --corner tt
+
+pending:
+	@echo "== signoff/pending: every unmet row, and every cell and fault of the specification not built yet =="
+	@cat signoff/pending
+
+signoff: tools cosim
+	@set -o pipefail; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c =="; \
+	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+test: tools rtl-test pending
+	@mkdir -p build
+	$(MAKE) signoff
+
+char:
+	$(PYTHON) char/sweep.py

@@ -1,0 +1,45 @@
+bias bench: bias_mirror with a 20 uA reference, loaded by the DCO tail (m=125 unit)
+* Figures: filter_hz (meas: -3 dB corner of V(vbn)/V(iref) with the tail on VBN), vbn_v,
+* tail_ma_vd0p3 / tail_ma_vd0p6 (m=125 unit, drain at 0.3 / 0.6 V), pbias_mw (20 uA x VDD).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.temp 27
+.include ../ip/bias_mirror.sp
+
+VDD VDD 0 {vdd}
+* outside world: the 20 uA reference current from VDD into IREF (ac 1 for the filter response)
+IREF VDD iref DC 20u AC 1
+XB iref vbn VDD 0 bias_mirror
+* load: the dco_core tail, 125 bias units, drain held by VTD (0.3 V, then 0.6 V)
+XMT td vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=125 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+VTD td 0 0.3
+
+.control
+set num_threads=1
+op
+let vb = v(vbn)
+let ta = -i(VTD) * 1000
+let pw = v(VDD) * 20u * 1000
+alter VTD dc = 0.6
+op
+let tb = -i(VTD) * 1000
+* filter response V(vbn)/V(iref) with the tail on VBN; filter_hz is the -3 dB corner
+ac dec 20 1k 100meg
+let h = db(v(vbn)/v(iref))
+let filter_hz = -1
+meas ac filter_hz when h=-3
+* print the op figures only when all three analyses ran and the corner was found
+if filter_hz > 0
+  let vb = op1.vb
+  let ta = op1.ta
+  let tb = op2.tb
+  let pw = op1.pw
+  echo "vbn_v = $&vb"
+  echo "tail_ma_vd0p3 = $&ta"
+  echo "tail_ma_vd0p6 = $&tb"
+  echo "pbias_mw = $&pw"
+end
+.endc
+.end

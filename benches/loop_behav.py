@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Behavioural closed loop (issue step 5): the loop filter RTL in d_cosim around an oscillator of
+the plan's gain, an ideal divide-by-30 and an ideal detector and capture flip-flops (XSPICE).
+A bench of its own: none of its behavioural blocks is ever in the product. It closes the loop
+before the transistor blocks do and sets the transistor run's lengths (R1): from START_ERR_PS
+with the acquisition gear forced, how many reference cycles until the error settles.
+
+Usage: python3 benches/loop_behav.py [RUNDIR]   (default build/behav); prints figures
+behav_settle_cycles, behav_hold_err_ps, behav_f1_ppm for the hold window of the last
+HOLD_CYCLES cycles of CYCLES."""
+import os
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import pllsim  # noqa: E402
+from loop import CYCLES, HOLD_CYCLES, START_ERR_PS, GEAR_ACQ, F_TARGET  # noqa: E402
+
+# The plan's tuning (architecture, blocks table): ~165 kHz a fine code, ~3.3 MHz a band; a code
+# adds capacitance (lower frequency). 3.0 GHz falls at band 64, fine code FINE_TARGET.
+K_FT, K_CB, BAND, FINE_TARGET = 165e3, 3.3e6, 64, 16.37
+VDD = 1.2
+
+
+def deck(fine, release_ns, ref_delay_ns, t_stop_ns):
+    fti = [f"fti{i}" for i in range(32)]
+    cbi = [f"cbi{k}" for k in range(7)]
+    f0 = F_TARGET + K_FT * FINE_TARGET + K_CB * BAND
+    sum_ft = " + ".join(f"v(fti{i})" for i in range(32))
+    sum_cb = " + ".join(f"{2 ** k}*v(cbi{k})" for k in range(7))
+    return f"""behavioural loop (plan's gain, ideal divider and detector), bench only
+.param vdd={VDD}
+* oscillator of the plan's gain: control voltage in GHz above 2 GHz (linear, never below 1 GHz)
+Bvc vc 0 V=({f0} - {K_FT}*({sum_ft})/{VDD} - {K_CB}*({sum_cb})/{VDD})/1e9 - 2
+Aosc vc ddco osc
+.model osc d_osc(cntl_array=[-1 9] freq_array=[1e9 11e9] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-13 fall_delay=1e-13)
+* ideal divide-by-30
+Adiv ddco dfb div30
+.model div30 d_fdiv(div_factor=30 high_cycles=15 i_count=0 rise_delay=1e-13 fall_delay=1e-13)
+* reference and its complement (the logic's clock), ideal edges
+VREF ref 0 PULSE(0 {VDD} {ref_delay_ns:.5f}n 10p 10p 4.99n 10n)
+VREFB refb 0 PULSE({VDD} 0 {ref_delay_ns:.5f}n 10p 10p 4.99n 10n)
+Aadc [ref refb] [dref drefb] adc
+.model adc adc_bridge in_low={VDD/2} in_high={VDD/2} rise_delay=1e-13 fall_delay=1e-13
+* ideal detector: REF sampled at FB's rising edge (LATE = REF already high), then capture on REFB
+Apd dref dfb NULL NULL dlate dearly ff
+Acl dlate drefb NULL NULL dlateq NULL ff
+Ace dearly drefb NULL NULL dearlyq NULL ff
+.model ff d_dff(clk_delay=1e-13 set_delay=1e-13 reset_delay=1e-13 rise_delay=1e-13 fall_delay=1e-13)
+Adac [dlateq dearlyq dfb ddco] [lateq earlyq fb tp] dac
+.model dac dac_bridge out_low=0 out_high={VDD} t_rise=1p t_fall=1p
+Btn tn 0 V={VDD}-v(tp)
+Bivdd ivdd 0 V=0
+{pllsim.pwl_step("VRSTN", "rstn", release_ns, VDD)}
+{pllsim.logic_lines(BAND, fine, GEAR_ACQ, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {t_stop_ns:.3f}n 0 20p
+wrdata waves.txt v(fb) v(ref) v(tp) v(tn) v(ivdd)
+echo "run done"
+.endc
+.end
+"""
+
+
+class _Env:
+    def __init__(self, d):
+        self.dir, self.corner, self.vdd = d, "behavioural", VDD
+
+
+def run(env, name, fine, release_ns, ref_delay_ns, cycles):
+    t_stop = (5.0 + 10.0 * cycles) if release_ns is None else release_ns + 10.0 * cycles + 2.0
+    d, text = pllsim.run_ngspice(env, name, deck(fine, release_ns, ref_delay_ns, t_stop))
+    if "run done" not in text:
+        raise pllsim.SimError(f"{name}: the transient did not finish")
+    return pllsim.Waves(os.path.join(d, "waves.txt"), VDD)
+
+
+def main():
+    env = _Env(os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "build/behav"))
+    os.makedirs(env.dir, exist_ok=True)
+    fine = 16.0                                   # preset 0.37 code off the target
+    pre = run(env, "pre", fine, None, 0.0, 4)
+    fb, ref = pre.rising("fb"), pre.rising("ref")
+    d_rb = ref[-1] % pllsim.T_REF               # REF's crossing lags the source's delay
+    ref_delay_ns = ((fb[-1] - START_ERR_PS * 1e-12 - d_rb) % pllsim.T_REF) * 1e9
+    release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=fb[-1] * 1e9 - 5.0)
+    w = run(env, "loop", fine, release_ns, ref_delay_ns, CYCLES)
+    after = [(t, e) for t, e in w.phase_errors() if t > release_ns * 1e-9]
+    pllsim.write_trajectory(os.path.join(env.dir, "behav_phase.csv"), after)
+    hold = after[-HOLD_CYCLES:]
+    settle = next((i for i, (_, e) in enumerate(after)
+                   if all(abs(x) * 1e12 < 10 for _, x in after[i:])), None)
+    f1 = w.dco_freq(hold[0][0], hold[-1][0] + 10e-9)
+    print(f"# behavioural loop: start error {after[0][1]*1e12:.2f} ps, {len(after)} cycles")
+    for i, (t, e) in enumerate(after):
+        if i % 5 == 0:
+            print(f"#   cycle {i:3d}  FB-REF {e*1e12:8.2f} ps")
+    print(f"behav_settle_cycles = {settle if settle is not None else -1}")
+    print(f"behav_hold_err_ps = {max(abs(e) for _, e in hold)*1e12:.3f}")
+    print(f"behav_f1_ppm = {(f1 - F_TARGET)/F_TARGET*1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

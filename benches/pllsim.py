@@ -1,0 +1,335 @@
+"""Deck writing, ngspice runs and waveform reading for the loop benches (benches/loop.py,
+benches/loop_behav.py). Standard library only.
+
+A run folder holds one deck, its log, its waveforms (wrdata, single time scale) and the kit's
+.spiceinit lines (OSDI models). ngspice runs single-threaded."""
+import math
+import os
+import re
+import subprocess
+
+KIT_NG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                       "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+ROOT = os.getcwd()
+LEVELS = ["ip/levels/dco.sp", "ip/levels/pll_analog.sp"]
+COSIM_SO = os.path.join(ROOT, "build", "cosim", "pll_lf_cosim.so")
+T_REF = 10e-9
+NB_CB, NB_FT = 7, 32
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Env:
+    def __init__(self, dir_, header, netlist, corner, vdd):
+        self.dir, self.header, self.netlist, self.corner, self.vdd = dir_, header, netlist, corner, vdd
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]))
+        except KeyError as e:
+            raise SimError(f"not run by the sign-off tool: {e} is unset")
+
+
+def spiceinit():
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" +
+            "".join(f"osdi {KIT_NG}/osdi/{m}.osdi\n" for m in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]))
+
+
+def run_ngspice(env, name, body, timeout_s=None):
+    """Write deck NAME in its own folder under env.dir and run it; return (folder, log text)."""
+    d = os.path.join(env.dir, name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(spiceinit())
+    deck = os.path.join(d, "deck.sp")
+    with open(deck, "w") as f:
+        f.write(body)
+    with open(os.path.join(d, "ngspice.log"), "w") as logf:
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf,
+                           stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = open(os.path.join(d, "ngspice.log")).read()
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
+                        r"singular matrix|could not find|unknown (model|subckt)", ln)
+           and "exit status" not in ln]
+    if r.returncode != 0 or bad:
+        raise SimError(f"ngspice run {d} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
+    return d, text
+
+
+def includes(env, with_stdcells=True):
+    """Corner models (header), the leaf cells the tool supplies, the levels, and kit cells."""
+    out = [f".include {env.header}", f".include {env.netlist}"]
+    out += [f".include {os.path.join(ROOT, p)}" for p in LEVELS]
+    if with_stdcells:
+        out.append(f".include {STDCELL}")
+    return "\n".join(out)
+
+
+def read_wrdata(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header line of names, then rows."""
+    with open(path) as f:
+        names = f.readline().split()
+        cols = [[] for _ in names]
+        for ln in f:
+            p = ln.split()
+            if len(p) != len(names):
+                continue
+            for i, v in enumerate(p):
+                cols[i].append(float(v))
+    if not cols or not cols[0]:
+        raise SimError(f"no waveform rows in {path}")
+    return {n: c for n, c in zip(names, cols)}
+
+
+def crossings(t, v, level, rising=True):
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1], v[i]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            out.append(t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a))
+    return out
+
+
+class Waves:
+    """Waveforms of one loop run: fb, ref (the detector's CK and D), tp, tn, ivdd."""
+
+    def __init__(self, path, vdd):
+        self.w = read_wrdata(path)
+        self.t = self.w["time"]
+        self.vdd = vdd
+        self.t_end = self.t[-1]
+
+    def col(self, name):
+        n = name.lower()
+        for k in self.w:
+            kk = k.lower()
+            if kk.startswith("v(") and kk.endswith(")"):
+                kk = kk[2:-1]
+            if kk == n or kk.endswith("." + n):
+                return self.w[k]
+        raise SimError(f"no waveform {name} (have {', '.join(self.w)})")
+
+    def rising(self, name):
+        return crossings(self.t, self.col(name), self.vdd / 2, True)
+
+    def dco_freq(self, t_from, t_to):
+        d = [a - b for a, b in zip(self.col("tp"), self.col("tn"))]
+        z = [x for x in crossings(self.t, d, 0.0, True) if t_from <= x <= t_to]
+        if len(z) < 10:
+            raise SimError(f"DCO: {len(z)} cycles between {t_from} and {t_to}")
+        return (len(z) - 1) / (z[-1] - z[0])
+
+    def phase_errors(self):
+        """FB minus REF rising edge at the detector, one per reference cycle (s)."""
+        fb, ref = self.rising("fb"), self.rising("ref")
+        out = []
+        for tr in ref:
+            near = [x for x in fb if abs(x - tr) < T_REF / 2]
+            if near:
+                out.append((tr, near[0] - tr))
+        return out
+
+    def power_mw(self, t_a, t_b):
+        i = self.col("ivdd")
+        t = self.t
+        q = 0.0
+        for k in range(1, len(t)):
+            if t[k] <= t_a or t[k - 1] >= t_b:
+                continue
+            q += 0.5 * (i[k] + i[k - 1]) * (t[k] - t[k - 1])
+        return abs(q) / (t_b - t_a) * self.vdd * 1e3
+
+
+def write_trajectory(path, rows):
+    with open(path, "w") as f:
+        f.write("t_ref_s,fb_minus_ref_s\n")
+        for t, e in rows:
+            f.write(f"{t:.6e},{e:.6e}\n")
+
+
+def release_time_ns(ref_delay_ns, after_ns):
+    """A moment well clear of REFB's rising edges (REF's falling edges at delay + 5 ns + k T),
+    a quarter period after REF's rising edge, at or after after_ns."""
+    k = math.ceil((after_ns - ref_delay_ns - 2.5) / 10.0)
+    return ref_delay_ns + 2.5 + 10.0 * k
+
+
+# ---------------------------------------------------------------- dco fit
+
+class DcoFit:
+    """1/f^2 = a0 + a_cb*CB + a_ft*FT: the tank law 1/f^2 = 4 pi^2 L C with C linear in codes."""
+
+    def __init__(self, pts):
+        # pts: list of (cb, ft, f). Two coarse points at mid fine, two fine points in one band.
+        (c1, m1, f1), (c2, m2, f2), (c3, m3, f3), (c4, m4, f4) = pts
+        self.a_cb = (f2 ** -2 - f1 ** -2) / (c2 - c1)
+        self.a_ft = (f4 ** -2 - f3 ** -2) / (m4 - m3)
+        self.a0 = f1 ** -2 - self.a_cb * c1 - self.a_ft * m1
+        self.pts = pts
+
+    def f(self, cb, ft):
+        return (self.a0 + self.a_cb * cb + self.a_ft * ft) ** -0.5
+
+    def predict(self, f_t, mid=16.0):
+        band = round((f_t ** -2 - self.a0 - self.a_ft * mid) / self.a_cb)
+        band = max(0, min(127, band))
+        fine = (f_t ** -2 - self.a0 - self.a_cb * band) / self.a_ft
+        return band, fine
+
+    def lsb_hz(self, band):
+        return self.f(band, 16) - self.f(band + 1, 16)
+
+    def fine_hz(self, band):
+        return self.f(band, 16) - self.f(band, 17)
+
+
+def code_sources(cb, ft, vdd, prefix="VC"):
+    """DC sources for the code nets cb<k>, ft<i> (dco fit only: codes held, no edges)."""
+    out = []
+    for k in range(NB_CB):
+        out.append(f"{prefix}CB{k} cb{k} 0 {vdd if (cb >> k) & 1 else 0}")
+    for i in range(NB_FT):
+        out.append(f"{prefix}FT{i} ft{i} 0 {vdd if i < ft else 0}")
+    return "\n".join(out)
+
+
+def code_alters(cb, ft, vdd, prefix="VC"):
+    out = []
+    for k in range(NB_CB):
+        out.append(f"alter {prefix.lower()}cb{k} dc={vdd if (cb >> k) & 1 else 0}")
+    for i in range(NB_FT):
+        out.append(f"alter {prefix.lower()}ft{i} dc={vdd if i < ft else 0}")
+    return "\n".join(out)
+
+
+def dco_fit(env, band_guess=64):
+    """Four transients of the dco with its loads: (0,16), (127,16), (B,0), (B,32)."""
+    vdd = env.vdd
+    settings = [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)]
+    cbs = " ".join(f"cb{k}" for k in range(NB_CB))
+    fts = " ".join(f"ft{i}" for i in range(NB_FT))
+    ctl = []
+    for n, (cb, ft) in enumerate(settings):
+        ctl.append(code_alters(cb, ft, vdd))
+        ctl.append("tran 5p 30n uic")
+        ctl.append("meas tran ta WHEN v(vd)=0 RISE=40")
+        ctl.append("meas tran tb WHEN v(vd)=0 RISE=85")
+        ctl.append(f"let f{n} = 45/(tb-ta)")
+        ctl.append(f'echo "fit {n} {cb} {ft} $&f{n}"')
+    body = f"""dco fit at {env.corner}
+{includes(env)}
+.option method=trap
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+XB iref vbn vdd 0 bias_mirror
+XD tp tn vbn {cbs} {fts} vdd 0 dco
+XDIV tp tn vbn ck2 vdd 0 div2_cml
+XOB tp tn vdd clk1 clk2 clk4 vdd 0 outbuf
+{outbuf_loads()}
+CL2 ck2 0 5f
+{code_sources(0, 16, vdd)}
+Bvd vd 0 V=v(tp)-v(tn)
+.ic v(tp)={vdd/2 + 0.1} v(tn)={vdd/2 - 0.1}
+.control
+set num_threads=1
+{chr(10).join(ctl)}
+.endc
+.end
+"""
+    d, text = run_ngspice(env, "dco_fit", body)
+    pts = []
+    for ln in text.splitlines():
+        m = re.match(r"fit (\d+) (\d+) (\d+) (\S+)", ln.strip())
+        if m:
+            pts.append((int(m.group(2)), int(m.group(3)), float(m.group(4))))
+    if len(pts) != 4 or any(not (1e9 < p[2] < 6e9) for p in pts):
+        raise SimError(f"dco fit: measures missing or out of range: {pts}")
+    return DcoFit(pts)
+
+
+def outbuf_loads(prefix=""):
+    """Each outbuf output into 100 fF and an sg13g2_buf_8 (architecture, outbuf row)."""
+    out = []
+    for n in ["clk1", "clk2", "clk4"]:
+        out.append(f"C{prefix}{n} {n} 0 100f")
+        out.append(f"XL{prefix}{n} {n}_b {n} vdd 0 sg13g2_buf_8")
+        out.append(f"C{prefix}{n}_b {n}_b 0 100f")
+    return "\n".join(out)
+
+
+# ---------------------------------------------------------------- the loop decks
+
+def logic_lines(band, fine, gear, rstn_node, clk, lateq, earlyq, fti, cbi):
+    """The loop filter in d_cosim (cosim/pll_lf_dcosim.sp), with its manual-start presets:
+    the coarse band and the integral (5 integer, 16 fractional bits)."""
+    ip = int(round(fine * 65536))
+    if not 0 <= ip < 32 * 65536:
+        raise SimError(f"integral preset {fine} out of range")
+    ports = " ".join([clk, rstn_node, lateq, earlyq] + fti + cbi)
+    return (f".include {os.path.join(ROOT, 'cosim', 'pll_lf_dcosim.sp')}\n"
+            f".model pll_lf_cosim d_cosim simulation=\"{COSIM_SO}\" delay=10p\n"
+            f"XLF {ports} pll_lf_dcosim int_preset={ip} cb_preset={band} gear={gear}")
+
+
+def pwl_step(name, node, t_ns, vdd):
+    """A bench control line: low until t_ns, then high, with a 50 ps edge (None: always low)."""
+    if t_ns is None:
+        return f"{name} {node} 0 0"
+    return f"{name} {node} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.05:.4f}n {vdd})"
+
+
+def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop"):
+    vdd = env.vdd
+    cbi = [f"cbi{k}" for k in range(NB_CB)]
+    fti = [f"fti{i}" for i in range(NB_FT)]
+    return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
+{includes(env)}
+.option method=trap
+* supply of the IP (analog blocks and kit cells); the logic's own supply is not simulated here
+VDD vdd 0 {vdd}
+* the outside world: 20 uA bias current, the 100 MHz reference through 50 ohm with 100 ps edges
+IREF vdd iref 20u
+VREFS refs 0 PULSE(0 {vdd} {ref_delay_ns:.5f}n 100p 100p 4.9n 10n)
+RREFS refs refin 50
+* divider preset released at 2 ns through a kit buffer; search counter off (CNTEN low, as in
+* lock); output enabled
+VRSTS rsts 0 PWL(0 0 2n 0 2.05n {vdd})
+XRSTB rstb rsts vdd 0 sg13g2_buf_1
+XA refin iref rstb 0 vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 clk2 clk4 cntb vdd 0 pll_analog
+{outbuf_loads()}
+CCNTB cntb 0 5f
+* the logic: manual start (presets, gear forced), released by the bench at release_ns
+{pwl_step("VRSTN", "rstn", release_ns, vdd)}
+{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+.ic v(xa.tp)={vdd / 2 + 0.15} v(xa.tn)={vdd / 2 - 0.15}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd)
+tran 2p {t_stop_ns:.3f}n 0 6p
+wrdata waves.txt v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd)
+echo "run done"
+.endc
+.end
+"""
+
+
+def loop_run(env, name, band, fine, release_ns, ref_delay_ns, cycles, gear=0):
+    """The pre-run (release_ns None: the logic stays in reset) or the closed loop; returns Waves."""
+    if release_ns is None:
+        t_stop = 5.0 + 10.0 * cycles
+    else:
+        t_stop = release_ns + 10.0 * cycles + 2.0
+    body = loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop, gear, title=name)
+    d, text = run_ngspice(env, name, body)
+    if "run done" not in text:
+        raise SimError(f"{name}: the transient did not finish")
+    return Waves(os.path.join(d, "waves.txt"), env.vdd)
