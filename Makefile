@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop test pending signoff char tools
+.PHONY: all loop behav test pending signoff char tools
 all: loop
 
 include mk/*.mk
@@ -20,8 +20,14 @@ tools:
 loop: tools cosim
 	signoff sim signoff/pll.toml loop --corner tt
 
+behav: tools cosim
+	$(PYTHON) benches/loop_behav.py build/behav
+
 pending:
-	@echo "== signoff/pending: every unmet row, and every cell and fault of the specification not built yet =="
+	@echo "== signoff/behav: tools cosim
+	$(PYTHON) benches/loop_behav.py build/behav
+
+pending: every unmet row, and every cell and fault of the specification not built yet =="
 	@cat signoff/pending
 
 signoff: tools cosim
@@ -36,4 +42,4 @@ test: tools rtl-test pending
 	$(MAKE) signoff
 
 char:
-	$(PYTHON) char/sweep.py
+	$(PYTHON) char/sweep.py build/char

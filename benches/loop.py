@@ -55,7 +55,7 @@ def main():
 
     # 2. pre-run: logic in reset, codes at the preset
     pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=0.0, cycles=4)
+                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3)
     f_pre = pre.dco_freq(t_from=pre.t_end - 15e-9, t_to=pre.t_end)
     k_ft = fit.fine_hz(band)                  # Hz per fine code (a code adds capacitance)
     fine2 = round(fine) + (f_pre - F_TARGET) / k_ft   # in reset the bank holds FT = round(preset)
@@ -64,14 +64,14 @@ def main():
     if len(fb) < 3 or len(ref) < 3:
         log("pre-run: FB or REF did not toggle")
         return 1
-    # REF at the detector lags the source's edge by the refbuf's delay: with the source's delay 0
-    # in the pre-run, REF rises at d_rb + k T. Place REF so that FB is late by START_ERR_PS at
-    # the last pre-run FB edge; the closed loop's FB edges equal the pre-run's up to the release
-    # (the fine preset's integer part, which the bank holds in reset, differs by at most one
-    # code: under 2 ps over the first 40 ns).
-    d_rb = ref[-1] % pllsim.T_REF
+    # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
+    # by START_ERR_PS at the last pre-run FB edge. The closed loop's FB edges equal the
+    # pre-run's up to the release but for the fine preset's integer part, which the bank holds
+    # in reset from the wake edge on: a code more delays FB by k_ft/f of the time since then.
+    d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
     t_fb = fb[-1]
-    ref_delay_ns = ((t_fb - START_ERR_PS * 1e-12 - d_rb) % pllsim.T_REF) * 1e9
+    shift = (round(fine2) - round(fine)) * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
+    ref_delay_ns = pllsim.ref_delay_for(t_fb + shift, START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=t_fb * 1e9 - 5.0)
     log(f"refbuf delay {d_rb*1e12:.1f} ps, REF source delay {ref_delay_ns:.4f} ns, "
         f"logic released at {release_ns:.3f} ns, gear acquisition")

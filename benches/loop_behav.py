@@ -39,9 +39,11 @@ Aosc vc ddco osc
 Adiv ddco dfb div30
 .model div30 d_fdiv(div_factor=30 high_cycles=15 i_count=0 rise_delay=1e-13 fall_delay=1e-13)
 * reference and its complement (the logic's clock), ideal edges
-VREF ref 0 PULSE(0 {VDD} {ref_delay_ns:.5f}n 10p 10p 4.99n 10n)
-VREFB refb 0 PULSE({VDD} 0 {ref_delay_ns:.5f}n 10p 10p 4.99n 10n)
-Aadc [ref refb] [dref drefb] adc
+{pllsim.ref_pwl("VREF", "ref", ref_delay_ns, t_stop_ns, VDD, edge_ns=0.01)}
+Aadc [ref] [dref] adc
+Ainv dref drefb inv
+.model inv d_inverter(rise_delay=1e-13 fall_delay=1e-13)
+Adrb [drefb] [refb] dac
 .model adc adc_bridge in_low={VDD/2} in_high={VDD/2} rise_delay=1e-13 fall_delay=1e-13
 * ideal detector: REF sampled at FB's rising edge (LATE = REF already high), then capture on REFB
 Apd dref dfb NULL NULL dlate dearly ff
@@ -83,10 +85,10 @@ def main():
     env = _Env(os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else "build/behav"))
     os.makedirs(env.dir, exist_ok=True)
     fine = 16.0                                   # preset 0.37 code off the target
-    pre = run(env, "pre", fine, None, 0.0, 4)
+    pre = run(env, "pre", fine, None, pllsim.REF_MIN_DELAY_NS, 4)
     fb, ref = pre.rising("fb"), pre.rising("ref")
-    d_rb = ref[-1] % pllsim.T_REF               # REF's crossing lags the source's delay
-    ref_delay_ns = ((fb[-1] - START_ERR_PS * 1e-12 - d_rb) % pllsim.T_REF) * 1e9
+    d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
+    ref_delay_ns = pllsim.ref_delay_for(fb[-1], START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=fb[-1] * 1e9 - 5.0)
     w = run(env, "loop", fine, release_ns, ref_delay_ns, CYCLES)
     after = [(t, e) for t, e in w.phase_errors() if t > release_ns * 1e-9]

@@ -154,6 +154,31 @@ def write_trajectory(path, rows):
             f.write(f"{t:.6e},{e:.6e}\n")
 
 
+REF_WAKE_NS = (0.3, 0.8)    # the wake pulse: REF high between these, REFB rises once at ~0.9 ns
+REF_MIN_DELAY_NS = 2.0      # the periodic edges start at or after this
+
+
+def ref_pwl(name, node, delay_ns, t_stop_ns, vdd, edge_ns=0.1):
+    """The 100 MHz reference as a PWL: one wake pulse, the same in every run, so that the logic's
+    synchronous preset loads on the same REFB edge whatever REF's phase; then rising edges at
+    delay_ns + k 10 ns (delay_ns in [2, 12) ns), high for 5 ns, with edge_ns edges."""
+    a, b = REF_WAKE_NS
+    pts = [(0, 0), (a, 0), (a + edge_ns, vdd), (b, vdd), (b + edge_ns, 0)]
+    t = delay_ns
+    while t < t_stop_ns:
+        pts += [(t, 0), (t + edge_ns, vdd), (t + 5.0, vdd), (t + 5.0 + edge_ns, 0)]
+        t += 10.0
+    body = " ".join(f"{x:.5f}n {y:g}" for x, y in pts)
+    return f"{name} {node} 0 PWL({body})"
+
+
+def ref_delay_for(t_fb, err_s, d_rb):
+    """The source delay (ns, in [2, 12)) that puts REF's detector crossing err_s before t_fb,
+    given d_rb, the crossing's lag behind the source's delay."""
+    x = ((t_fb - err_s - d_rb) * 1e9 - REF_MIN_DELAY_NS) % 10.0
+    return REF_MIN_DELAY_NS + x
+
+
 def release_time_ns(ref_delay_ns, after_ns):
     """A moment well clear of REFB's rising edges (REF's falling edges at delay + 5 ns + k T),
     a quarter period after REF's rising edge, at or after after_ns."""
@@ -190,23 +215,24 @@ class DcoFit:
         return self.f(band, 16) - self.f(band, 17)
 
 
+def _code_levels(cb, ft, vdd):
+    """The dco level's port levels: CBk high adds a coarse bit; FTk LOW adds a fine unit (its
+    drive is active low, ip/dco_fbank.sp)."""
+    return ([vdd if (cb >> k) & 1 else 0 for k in range(NB_CB)],
+            [0 if i < ft else vdd for i in range(NB_FT)])
+
+
 def code_sources(cb, ft, vdd, prefix="VC"):
-    """DC sources for the code nets cb<k>, ft<i> (dco fit only: codes held, no edges)."""
-    out = []
-    for k in range(NB_CB):
-        out.append(f"{prefix}CB{k} cb{k} 0 {vdd if (cb >> k) & 1 else 0}")
-    for i in range(NB_FT):
-        out.append(f"{prefix}FT{i} ft{i} 0 {vdd if i < ft else 0}")
-    return "\n".join(out)
+    """DC sources on the dco level's code ports cb<k>, ft<i> (dco fit only: codes held)."""
+    c, f = _code_levels(cb, ft, vdd)
+    return "\n".join([f"{prefix}CB{k} cb{k} 0 {v}" for k, v in enumerate(c)] +
+                     [f"{prefix}FT{i} ft{i} 0 {v}" for i, v in enumerate(f)])
 
 
 def code_alters(cb, ft, vdd, prefix="VC"):
-    out = []
-    for k in range(NB_CB):
-        out.append(f"alter {prefix.lower()}cb{k} dc={vdd if (cb >> k) & 1 else 0}")
-    for i in range(NB_FT):
-        out.append(f"alter {prefix.lower()}ft{i} dc={vdd if i < ft else 0}")
-    return "\n".join(out)
+    c, f = _code_levels(cb, ft, vdd)
+    return "\n".join([f"alter {prefix.lower()}cb{k} dc={v}" for k, v in enumerate(c)] +
+                     [f"alter {prefix.lower()}ft{i} dc={v}" for i, v in enumerate(f)])
 
 
 def dco_fit(env, band_guess=64):
@@ -218,11 +244,13 @@ def dco_fit(env, band_guess=64):
     ctl = []
     for n, (cb, ft) in enumerate(settings):
         ctl.append(code_alters(cb, ft, vdd))
-        ctl.append("tran 5p 30n uic")
-        ctl.append("meas tran ta WHEN v(vd)=0 RISE=40")
-        ctl.append("meas tran tb WHEN v(vd)=0 RISE=85")
-        ctl.append(f"let f{n} = 45/(tb-ta)")
+        # 12 ns to settle, then the period over 40 cycles
+        ctl.append("tran 5p 28n 0 5p")
+        ctl.append("meas tran ta WHEN v(vd)=0 RISE=1 FROM=12n")
+        ctl.append("meas tran tb WHEN v(vd)=0 RISE=41 FROM=12n")
+        ctl.append(f"let f{n} = 40/(tb-ta)")
         ctl.append(f'echo "fit {n} {cb} {ft} $&f{n}"')
+        ctl.append("destroy all")
     body = f"""dco fit at {env.corner}
 {includes(env)}
 .option method=trap
@@ -295,8 +323,9 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
 * supply of the IP (analog blocks and kit cells); the logic's own supply is not simulated here
 VDD vdd 0 {vdd}
 * the outside world: 20 uA bias current, the 100 MHz reference through 50 ohm with 100 ps edges
+* (a wake pulse first: the logic's synchronous preset loads on its REFB edge in every run)
 IREF vdd iref 20u
-VREFS refs 0 PULSE(0 {vdd} {ref_delay_ns:.5f}n 100p 100p 4.9n 10n)
+{ref_pwl("VREFS", "refs", ref_delay_ns, t_stop_ns, vdd)}
 RREFS refs refin 50
 * divider preset released at 2 ns through a kit buffer; search counter off (CNTEN low, as in
 * lock); output enabled
@@ -311,6 +340,8 @@ CCNTB cntb 0 5f
 .ic v(xa.tp)={vdd / 2 + 0.15} v(xa.tn)={vdd / 2 - 0.15}
 .control
 set num_threads=1
+* XSPICE forces trtol to 1 for a deck with A devices unless xtrtol is set (docs/notes/loop-runtime.md)
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd)

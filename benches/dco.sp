@@ -1,0 +1,239 @@
+dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by outbuf and div2_cml
+* Tuning law (fit at tt, run /work/runs/dco/TBD, schematic): f(CB, FT) ~ 1/(2 pi sqrt(L (C0 + CB*Clsb + FT*Cft)))
+*   with L = TBD, C0 = TBD, Clsb = TBD, Cft = TBD (fitted by benches/dco.sp's own runs; see the report).
+* Figures (schematic transients, trap, 5 ps max step = ~65 steps a 3 GHz cycle, period over 30 cycles
+* after 6 ns of settling):
+*   fmax_ghz (CB = 0, FT = 0), fmin_ghz (CB = 127, FT = 32), lsb_mhz (CB 63 -> 64 band step / 64 ... see below),
+*   fine_khz (per fine unit, CB = 64, FT 0 -> 32, / 32), overlap_codes (least of three adjacent-band
+*   overlaps: 0/1, 63/64, 126/127, each = 32 - 32 * band step / fine range of that band), swing_v
+*   (diff peak, CB = 64, FT = 16), itail_ma (mean DCO supply current, same run), unit_q (.ac of one
+*   coarse unit cell at 3 GHz, on, at the tank's DC common mode), c_cmim_ff / c_rest_ff (split of the
+*   least tank capacitance, CB = 0 FT = 0: the cap_cmim part from a rerun with every cap_cmim +10%).
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+.param vdd=1.2
+.temp 27
+.include ../ip/coil.sp
+.include ../ip/dco_core.sp
+.include ../ip/dco_cbank.sp
+.include ../ip/dco_fbank.sp
+.include ../ip/bias_mirror.sp
+.include ../ip/outbuf.sp
+.include ../ip/div2_cml.sp
+.include ../ip/levels/dco.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies: VDD feeds the DCO alone (its current is the tail's), VDDL the rest of the bench
+VDD VDD 0 {vdd}
+VDDL VDDL 0 {vdd}
+
+* bias: bias_mirror fed 20 uA from VDDL (the outside world's reference)
+IREF VDDL IREF 20u
+XBM IREF VBN VDDL 0 bias_mirror
+
+* code bits: DC sources (0 V or VDD, changed by alter) through kit buffers, as the kit-cell
+* drivers of pll_analog do (sg13g2_buf_1 for CB, sg13g2_inv_1 for FT, whose output is the fine
+* units' active-low drive: ftas high adds); FT in two groups of 16 (FTA: FT0..FT15, FTB: FT16..FT31)
+VCB0 cb0s 0 0
+VCB1 cb1s 0 0
+VCB2 cb2s 0 0
+VCB3 cb3s 0 0
+VCB4 cb4s 0 0
+VCB5 cb5s 0 0
+VCB6 cb6s 0 0
+VFTA ftas 0 0
+VFTB ftbs 0 0
+XDB0 CB0 cb0s VDDL 0 sg13g2_buf_1
+XDB1 CB1 cb1s VDDL 0 sg13g2_buf_1
+XDB2 CB2 cb2s VDDL 0 sg13g2_buf_1
+XDB3 CB3 cb3s VDDL 0 sg13g2_buf_1
+XDB4 CB4 cb4s VDDL 0 sg13g2_buf_2
+XDB5 CB5 cb5s VDDL 0 sg13g2_buf_2
+XDB6 CB6 cb6s VDDL 0 sg13g2_buf_2
+XDFA FTA ftas VDDL 0 sg13g2_inv_1
+XDFB FTB ftbs VDDL 0 sg13g2_inv_1
+
+XDCO TP TN VBN CB0 CB1 CB2 CB3 CB4 CB5 CB6
++ FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA FTA
++ FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB FTB VDD 0 dco
+
+* loads on TP/TN: outbuf with EN = 0 (its input stages stay biased and switching, so the tank load is
+* the same as enabled, ip/outbuf.sp header; its dividers and drivers rest, which keeps the bench lean)
+* with 100 fF on each output, and div2_cml running
+XOB TP TN 0 CLK1 CLK2 CLK4 VDDL 0 outbuf
+CL1 CLK1 0 100f
+CL2 CLK2 0 100f
+CL4 CLK4 0 100f
+XDV TP TN VBN CK2 VDDL 0 div2_cml
+CLCK2 CK2 0 5f   $ div15_tspc's first clock gates, estimated (the divider is not simulated here)
+
+* isolated copy of one coarse unit for its Q at 3 GHz (.ac only; not connected to the DCO)
+VUQP uqp 0 dc 0.69 ac 0.5
+VUQN uqn 0 dc 0.69 ac -0.5
+XUQC uqp uqn uqa uqb 0 dco_cbank_unit_caps
+XUQS uqa uqb VDDL VDDL 0 dco_cbank_unit_sw n=1
+
+* start: a 60 mV imbalance on the tank around its oscillating common mode (0.76 V at tt), the tail
+* node preset near its oscillating mean (0.29 V at tt)
+* so that the start-up kicks VBN less through the tail Cgd: what is left, ~+1.8 mV at tt, decays
+* only with bias_mirror's filter (tau ~0.8 us) and lowers f by ~0.15% in the window (runs dco/diag3,
+* dco/diag6; docs/notes/dco-vbn-kick.md)
+.ic v(TP)=0.79 v(TN)=0.73 v(xdco.xc.tail)=0.292
+.option method=trap klu
+.control
+set num_threads=1
+* ---- transient runs: (CB, FT) ----
+compose cbl values 0 0 1 64 64 63 126 127 127 64 0
+compose ftl values 0 32 0 0 32 0 0 0 32 16 0
+let nrun = 11
+let fr = vector(11)
+let swg = 0
+let itl = 0
+let okall = 1
+let vddv = @VDD[dc]
+let cj0 = @cmim_core[cj]
+let cjs0 = @cmim_core[cjsw]
+save v(tp) v(tn) i(vdd)
+let i = 0
+while i < nrun
+  let cbv = cbl[i]
+  let ftv = ftl[i]
+  let rem = cbv
+  let b6 = floor(rem/64)
+  let rem = rem - 64*b6
+  let b5 = floor(rem/32)
+  let rem = rem - 32*b5
+  let b4 = floor(rem/16)
+  let rem = rem - 16*b4
+  let b3 = floor(rem/8)
+  let rem = rem - 8*b3
+  let b2 = floor(rem/4)
+  let rem = rem - 4*b2
+  let b1 = floor(rem/2)
+  let b0 = rem - 2*b1
+  let v0 = b0*vddv
+  let v1 = b1*vddv
+  let v2 = b2*vddv
+  let v3 = b3*vddv
+  let v4 = b4*vddv
+  let v5 = b5*vddv
+  let v6 = b6*vddv
+  let vfa = vddv*(ftv gt 15)
+  let vfb = vddv*(ftv gt 31)
+  alter VCB0 dc = $&v0
+  alter VCB1 dc = $&v1
+  alter VCB2 dc = $&v2
+  alter VCB3 dc = $&v3
+  alter VCB4 dc = $&v4
+  alter VCB5 dc = $&v5
+  alter VCB6 dc = $&v6
+  alter VFTA dc = $&vfa
+  alter VFTB dc = $&vfb
+  if i = 10
+*   last run: every cap_cmim +10% (model card cmim_core), CB = 0 FT = 0, for the split of C
+    let cj1 = @cmim_core[cj]*1.1
+    let cjs1 = @cmim_core[cjsw]*1.1
+    altermod cmim_core cj = $&cj1 cjsw = $&cjs1
+  end
+  tran 5p 17.5n 0 5p
+  let vd = v(tp) - v(tn)
+  meas tran m_ta when vd=0 rise=1 from=6n
+  meas tran m_tb when vd=0 rise=31 from=6n
+  if m_tb gt m_ta
+    let fr[i] = 30/(m_tb - m_ta)
+  else
+    let okall = 0
+  end
+  if i = 9
+    meas tran m_vmax max vd from=6n to=17.5n
+    meas tran m_vmin min vd from=6n to=17.5n
+    meas tran m_idd avg i(vdd) from=6n to=17.5n
+    let swg = (m_vmax - m_vmin)/2
+    let itl = -m_idd*1000
+  end
+  setplot const
+  let i = i + 1
+end
+* ---- unit Q of one coarse cell, on, at the DCO's DC common mode (cap_cmim card restored) ----
+altermod cmim_core cj = $&cj0 cjsw = $&cjs0
+save all
+op
+let vcm = (v(tp)+v(tn))/2
+alter VUQP dc = $&vcm
+alter VUQN dc = $&vcm
+ac lin 1 3e9 3e9
+let yq = -i(VUQP)
+let uq = imag(yq)/real(yq)
+let ucon = imag(yq)/(2*pi*3e9)*1e15
+* ---- figures ----
+if okall = 1
+  let f = fr
+  let leff = 2.034e-9
+  let fmax = f[0]/1e9
+  let fmin = f[8]/1e9
+  let fine_top = (f[0]-f[1])/32
+  let fine_mid = (f[3]-f[4])/32
+  let fine_bot = (f[7]-f[8])/32
+  let st_top = f[0]-f[2]
+  let st_msb = f[5]-f[3]
+  let st_bot = f[6]-f[7]
+  let ov_top = 32 - st_top/fine_top
+  let ov_msb = 32 - st_msb/fine_mid
+  let ov_bot = 32 - st_bot/fine_bot
+  let ovl = ov_top
+  if ov_msb lt ovl
+    let ovl = ov_msb
+  end
+  if ov_bot lt ovl
+    let ovl = ov_bot
+  end
+  let lsb = (f[0]-f[7])/127/1e6
+  let finek = fine_mid/1e3
+* split of the least tank C (CB = 0, FT = 0): Ctot from fmax and the coil's 2.034 nH at 3 GHz
+* (coil.sp .ac); cap_cmim part from df/f = -0.5 * 0.1 * Ccmim/Ctot
+  let ctot = 1/((2*pi*f[0])^2*leff)
+  let ccm = -20*(f[10]-f[0])/f[0]*ctot
+  let ccmf = ccm*1e15
+  let crf = (ctot-ccm)*1e15
+* tuning law f = 1/(2 pi sqrt(L (C0 + CB Clsb + FT Cft))), L = the coil's 2.034 nH: C of each run
+* from 1/(L (2 pi f)^2); Clsb from (127, 0) - (0, 0) over 127; Cft from the three FT 0 -> 32 pairs,
+* over 32 and averaged; C0 anchored at the mid code (64, 16), so the law is exact near 3.0 GHz
+* (C(code) bows: the law is off by ~ -0.07% at mid if anchored at (0, 0) instead)
+  let cr = 1/(leff*(2*pi*f)^2)
+  let clsb = (cr[7]-cr[0])/127
+  let cft = ((cr[1]-cr[0]) + (cr[4]-cr[3]) + (cr[8]-cr[7]))/96
+  let c0 = cr[9] - 64*clsb - 16*cft
+  let fc0 = c0*1e15
+  let fclsb = clsb*1e15
+  let fcft = cft*1e15
+  let fpr = 1/(2*pi*sqrt(leff*(c0 + cbl[0,9]*clsb + ftl[0,9]*cft)))
+  let fres = (fpr/f[0,9] - 1)*1e6
+  let fl = leff*1e9
+  echo "fmax_ghz = $&fmax"
+  echo "fmin_ghz = $&fmin"
+  echo "overlap_codes = $&ovl"
+  echo "lsb_mhz = $&lsb"
+  echo "fine_khz = $&finek"
+  echo "swing_v = $&swg"
+  echo "itail_ma = $&itl"
+  echo "unit_q = $&uq"
+  echo "c_cmim_ff = $&ccmf"
+  echo "c_rest_ff = $&crf"
+  echo "fit_l_nh = $&fl"
+  echo "fit_c0_ff = $&fc0"
+  echo "fit_clsb_ff = $&fclsb"
+  echo "fit_cft_ff = $&fcft"
+  echo "detail: band steps (MHz) top/msb/bottom $&st_top $&st_msb $&st_bot"
+  echo "detail: fine per unit (kHz) top/mid/bottom $&fine_top $&fine_mid $&fine_bot"
+  echo "detail: overlaps (codes) top/msb/bottom $&ov_top $&ov_msb $&ov_bot"
+  echo "detail: f (Hz) per run: $&f"
+  echo "detail: unit C_on (fF diff) $&ucon"
+  echo "detail: tuning-law residual (ppm) per run: $&fres"
+else
+  echo "ERROR: a frequency measurement failed; no figures"
+end
+.endc
+.end

@@ -1,0 +1,68 @@
+* dco_fbank: 32-unit thermometer fine bank of the DCO (MOS capacitors), under the coil.
+* Ports: TP TN FT0..FT31 (the source/drain drive of each unit, from its kit-cell driver; FTk LOW
+*        ADDS unit k's capacitance, lowering f), VDD, VSS. The driver is an sg13g2_inv_1 in
+*        pll_analog, so the logic's thermometer bit FT[k] = 1 adds the unit, as the plan has it.
+* Target ~0.155 fF diff (~165 kHz at 3 GHz) a unit, monotonic (each unit only adds).
+* Unit: two sg13_lv_nmos MOS capacitors, gate on TP (TN), source+drain on the unit's drive node FT,
+*   bulk VSS; the kit's plain PSP device (SG13G2's varicap is not used: it stops a transient above
+*   50 C). The RF variant (rfmode=1) carries about 0.12 fF more extrinsic capacitance a device
+*   (+8 MHz at tt with all 64, run /work/runs/lead/tr/r0 against x7) and cost half the loop's run
+*   time, so the plain device with this file's estimated wire loads stands, as in every block. The unit's drive node FTk is its kit-cell driver's output (the
+*   inverter that the first cut had inside each unit is that kit cell now: 64 PSP devices fewer in
+*   the loop, docs/notes/loop-runtime.md). FTk at 0 V: the gate at the tank's ~0.69 V common mode
+*   inverts the channel (large C); FTk at VDD: Vgs ~ -0.5 V, depleted (small C). The step is the inversion-minus-depletion capacitance
+*   of the gate area; overlap and junction C are fixed tank C (R3).
+* Size: W = 0.7 um, L = 0.13 um (as/ad = 0.7 um x 0.34 um, the kit's default diffusion). In the
+*   oscillator (schematic, tt, band 61, FT 0 -> 32 over 40 cycles after 12 ns) the plain device
+*   gives 134 kHz a unit at W = 0.5 um, 186 kHz at 0.7 um and 262 kHz at 1.0 um (runs
+*   /work/runs/lead/fsz/w0.5, w0.7, w1.0); the minimum device gave 42 kHz (run of the loop bench's
+*   dco fit). 0.7 um: 32 units span ~6 MHz against a ~3.1 MHz band, ~15 codes of overlap at tt
+*   (plan: ~165 kHz, overlap target >= 10 codes). The RF variant had given ~0.19 fF at the
+*   minimum size from its extrinsic part (docs/notes/dco-fbank-step.md, loop-runtime.md).
+.subckt dco_fbank TP TN FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15
++ FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 VDD VSS
+XF0 TP TN FT0 VDD VSS dco_fbank_unit
+XF1 TP TN FT1 VDD VSS dco_fbank_unit
+XF2 TP TN FT2 VDD VSS dco_fbank_unit
+XF3 TP TN FT3 VDD VSS dco_fbank_unit
+XF4 TP TN FT4 VDD VSS dco_fbank_unit
+XF5 TP TN FT5 VDD VSS dco_fbank_unit
+XF6 TP TN FT6 VDD VSS dco_fbank_unit
+XF7 TP TN FT7 VDD VSS dco_fbank_unit
+XF8 TP TN FT8 VDD VSS dco_fbank_unit
+XF9 TP TN FT9 VDD VSS dco_fbank_unit
+XF10 TP TN FT10 VDD VSS dco_fbank_unit
+XF11 TP TN FT11 VDD VSS dco_fbank_unit
+XF12 TP TN FT12 VDD VSS dco_fbank_unit
+XF13 TP TN FT13 VDD VSS dco_fbank_unit
+XF14 TP TN FT14 VDD VSS dco_fbank_unit
+XF15 TP TN FT15 VDD VSS dco_fbank_unit
+XF16 TP TN FT16 VDD VSS dco_fbank_unit
+XF17 TP TN FT17 VDD VSS dco_fbank_unit
+XF18 TP TN FT18 VDD VSS dco_fbank_unit
+XF19 TP TN FT19 VDD VSS dco_fbank_unit
+XF20 TP TN FT20 VDD VSS dco_fbank_unit
+XF21 TP TN FT21 VDD VSS dco_fbank_unit
+XF22 TP TN FT22 VDD VSS dco_fbank_unit
+XF23 TP TN FT23 VDD VSS dco_fbank_unit
+XF24 TP TN FT24 VDD VSS dco_fbank_unit
+XF25 TP TN FT25 VDD VSS dco_fbank_unit
+XF26 TP TN FT26 VDD VSS dco_fbank_unit
+XF27 TP TN FT27 VDD VSS dco_fbank_unit
+XF28 TP TN FT28 VDD VSS dco_fbank_unit
+XF29 TP TN FT29 VDD VSS dco_fbank_unit
+XF30 TP TN FT30 VDD VSS dco_fbank_unit
+XF31 TP TN FT31 VDD VSS dco_fbank_unit
+* spine from the innermost turn to the fine-bank row (32 units at a 4 um pitch, ~130 um)
+Cw_tp_fspine TP VSS 6f   $ estimated wire load: 130 um of Metal5, 1 um wide (rake spine; fingers in the unit)
+Cw_tn_fspine TN VSS 6f   $ estimated wire load: 130 um of Metal5, 1 um wide (rake spine; fingers in the unit)
+.ends dco_fbank
+
+* fine unit, ~3 x 4 um: two MOS capacitors on the unit's drive node FT (its kit-cell driver's output)
+.subckt dco_fbank_unit TP TN FT VDD VSS
+XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ MOS cap: 186 kHz a unit in the oscillator (header)
+XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+Cw_tp TP VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
+Cw_tn TN VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
+Cw_ft FT VSS 0.3f    $ estimated wire load: 4 um of Metal1/Metal2, driver to the two S/D
+.ends dco_fbank_unit

@@ -1,0 +1,21 @@
+# dco: start-up kick on VBN and slow frequency drift
+
+**Symptom.** DCO bench at tt, CB = 64, FT = 16 (schematic): frequency crept up ~160 ppm over 36 ns
+(run /work/runs/dco/diag3). VBN sat 7.8 mV above its DC value (0.4189 V) and was falling slowly.
+With the bank's bias fixed (docs/notes/dco-cbank-offbias.md), this drift was what was left.
+
+**Cause.** When the oscillation starts, the tail node jumps from its DC point to its oscillating
+mean (~0.29 V) and carries a 2 f0 ripple. Its Cgd (500 um wide tail) injects charge into VBN. That
+charge leaves only through bias_mirror's 132 kOhm filter resistor, so with ~6 pF on VBN tau is
+~0.8 us. f depends strongly on the tail current: about -2.4 MHz per mV of VBN at tt (diag3 vs
+diag6), from amplitude-dependent MOS capacitance.
+
+**Fix (bench).** Start from a .ic near the oscillating state: TP/TN 0.79/0.73 V (common mode
+0.76 V) and tail node 0.292 V. The kick falls to ~+1.8 mV (run /work/runs/dco/diag6), after which
+f is flat within ~+-30 ppm (3 ns windows) from 8 ns on. What is left biases every figure by about
+-0.15% (~-4 MHz). The bias is nearly common to all codes, so steps and overlap are hardly moved.
+
+**Left open (IP).** The same kick happens at every real start-up and at every large code change
+(amplitude step). It takes ~1-3 us to settle, inside the band search window. It also reaches
+div2_cml, whose tails share VBN. Options for the lead and the bias_mirror owner: a lower-impedance
+VBN (smaller filter R, larger C), or a separate VBN branch for the DCO tail.
