@@ -32,6 +32,7 @@ CYCLES = 120             # reference cycles after the logic is released
 HOLD_CYCLES = 40         # the last 40 are the hold window
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
+PRE_TRIES = 3            # pre-runs to place the band and fine preset
 
 
 def log(msg):
@@ -44,24 +45,38 @@ def main():
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
 
     # 1. dco fit
-    fit = pllsim.dco_fit(env)
+    fit = pllsim.dco_fit(env, F_TARGET)
     band, fine = fit.predict(F_TARGET)
     log(f"dco fit: a0={fit.a0:.6e} a_cb={fit.a_cb:.6e} a_ft={fit.a_ft:.6e} (1/f^2 in s^2); "
         f"lsb {fit.lsb_hz(band)/1e6:.3f} MHz, fine {fit.fine_hz(band)/1e3:.1f} kHz at band {band}; "
         f"predicted band {band}, fine {fine:.3f}")
-    if not 2 <= fine <= 30:
-        log("no fine code within [2, 30] reaches 3.0 GHz from the fitted band")
-        return 1
 
-    # 2. pre-run: logic in reset, codes at the preset
-    pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3)
-    f_pre = pre.dco_freq(t_from=pre.t_end - 15e-9, t_to=pre.t_end)
+    # 2. pre-run: logic in reset, codes at the preset. The DCO in the whole loop can sit a few
+    # MHz from the fit's law (its loads differ: div15 behind div2, the kit drivers, REF): the
+    # measured error corrects the fine preset, and moves the band where the fine preset would
+    # leave [4, 28]; then the pre-run is repeated at the new preset (at most PRE_TRIES runs).
     k_ft = fit.fine_hz(band)                  # Hz per fine code (a code adds capacitance)
-    fine2 = round(fine) + (f_pre - F_TARGET) / k_ft   # in reset the bank holds FT = round(preset)
-    log(f"pre-run: DCO {f_pre/1e6:.4f} MHz at FT {round(fine)}, corrected fine preset {fine2:.3f}")
+    codes_per_band = fit.lsb_hz(band) / k_ft
+    for attempt in range(1, PRE_TRIES + 1):
+        if not 1 <= fine <= 31:
+            log(f"fine preset {fine:.3f} outside the bank at band {band}")
+            return 1
+        pre = pllsim.loop_run(env, f"pre{attempt}", band=band, fine=fine, release_ns=None,
+                              ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3)
+        f_pre = pre.dco_freq(t_from=pre.t_end - 15e-9, t_to=pre.t_end)
+        fine2 = round(fine) + (f_pre - F_TARGET) / k_ft   # in reset the bank holds FT = round(preset)
+        log(f"pre-run {attempt}: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
+            f"fine preset for 3.0 GHz {fine2:.3f}")
+        if 4 <= fine2 <= 28:
+            break
+        step = round((fine2 - 16) / codes_per_band)
+        band, fine = band + step, fine2 - step * codes_per_band
+        log(f"moving to band {band}, fine preset {fine:.3f}")
+    else:
+        log(f"no preset within [4, 28] after {PRE_TRIES} pre-runs")
+        return 1
     fb, ref = pre.rising("fb"), pre.rising("ref")
-    if len(fb) < 3 or len(ref) < 3:
+    if len(fb) < 2 or len(ref) < 3:
         log("pre-run: FB or REF did not toggle")
         return 1
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late

@@ -235,17 +235,16 @@ def code_alters(cb, ft, vdd, prefix="VC"):
                      [f"alter {prefix.lower()}ft{i} dc={v}" for i, v in enumerate(f)])
 
 
-def dco_fit(env, band_guess=64):
-    """Four transients of the dco with its loads: (0,16), (127,16), (B,0), (B,32)."""
+def _fit_runs(env, name, settings):
+    """Transients of the dco with its real loads at each (CB, FT); returns [(cb, ft, f)]."""
     vdd = env.vdd
-    settings = [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)]
     cbs = " ".join(f"cb{k}" for k in range(NB_CB))
     fts = " ".join(f"ft{i}" for i in range(NB_FT))
     ctl = []
     for n, (cb, ft) in enumerate(settings):
         ctl.append(code_alters(cb, ft, vdd))
-        # 12 ns to settle, then the period over 40 cycles
-        ctl.append("tran 5p 28n 0 5p")
+        # 12 ns to settle, then the period over 40 cycles, at the loop deck's step ceiling
+        ctl.append("tran 2p 28n 0 6p")
         ctl.append("meas tran ta WHEN v(vd)=0 RISE=1 FROM=12n")
         ctl.append("meas tran tb WHEN v(vd)=0 RISE=41 FROM=12n")
         ctl.append(f"let f{n} = 40/(tb-ta)")
@@ -271,14 +270,29 @@ set num_threads=1
 .endc
 .end
 """
-    d, text = run_ngspice(env, "dco_fit", body)
+    d, text = run_ngspice(env, name, body)
     pts = []
     for ln in text.splitlines():
         m = re.match(r"fit (\d+) (\d+) (\d+) (\S+)", ln.strip())
         if m:
             pts.append((int(m.group(2)), int(m.group(3)), float(m.group(4))))
-    if len(pts) != 4 or any(not (1e9 < p[2] < 6e9) for p in pts):
-        raise SimError(f"dco fit: measures missing or out of range: {pts}")
+    if len(pts) != len(settings) or any(not (1e9 < p[2] < 6e9) for p in pts):
+        raise SimError(f"dco fit {name}: measures missing or out of range: {pts}")
+    return pts
+
+
+def dco_fit(env, f_target, band_guess=64):
+    """The coarse law from (0,16), (127,16) and the fine law from (B,0), (B,32); then the fine law
+    again in the band that the first fit predicts, (b,0) and (b,32), with the coarse slope kept."""
+    coarse = _fit_runs(env, "dco_fit", [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)])
+    fit = DcoFit(coarse)
+    band, _ = fit.predict(f_target)
+    local = _fit_runs(env, "dco_fit_local", [(band, 0), (band, 32)])
+    (b0, _, fa), (_, _, fb) = local
+    # 1/f^2 = a0 + a_cb*CB + a_ft*FT, through the two local points, coarse slope from the first fit
+    pts = [(b0, 16, (fa ** -2 + 0.5 * (fb ** -2 - fa ** -2)) ** -0.5),
+           (b0 + 1, 16, (fa ** -2 + 0.5 * (fb ** -2 - fa ** -2) + fit.a_cb) ** -0.5),
+           local[0], local[1]]
     return DcoFit(pts)
 
 

@@ -1,22 +1,19 @@
-# dco-fbank: the large-signal fine step was twice the small-signal one
+# dco-fbank: the fine step in the oscillator was not the .ac step
 
-**Symptom.** Fine units sized from an .ac at the tank's DC common mode were W = 0.5 um, L = 0.13 um,
-a 0.166 fF diff step (schematic, tt, run /work/runs/dco/units3). In the oscillator the step was
-352 kHz a unit at 2.95 GHz, i.e. 0.33 fF, against a ~165 kHz target (run /work/runs/dco/tt2,
-FT 0 -> 32 at CB = 64). The coarse LSB fell short in the same run (2.1 MHz at the top end
-against ~4 MHz): see docs/notes/dco-cbank-offbias.md.
+**Symptom.** The first fine unit (rfmode=1, W = 0.5 um, L = 0.13 um) had a 0.166 fF diff step in an
+.ac at the tank's DC common mode (schematic, tt, run /work/runs/dco/units3). In the oscillator the
+step was 352 kHz a unit at 2.95 GHz, i.e. 0.33 fF (run /work/runs/dco/tt2, FT 0 -> 32 at CB = 64).
+At W = 0.25 um it was still 313 kHz at 3.23 GHz, 0.23 fF (run /work/runs/dco/tt3), so a large part
+of the step did not scale with W.
 
-**Cause.** The tank swings each gate ~+-0.5 V around 0.76 V. The FT = 1 state (source and drain at
-0 V) goes through depletion to strong inversion every cycle, and the FT = 0 state (source and
-drain at VDD) stays depleted. The cycle-averaged capacitance difference is about twice the
-small-signal one at the DC point.
+**Cause.** Two effects. (1) The tank swings each gate ~+-0.5 V around 0.76 V, so the FT-low
+state goes through depletion to strong inversion every cycle. The cycle-averaged difference is
+not the .ac difference at the DC point. (2) The RF variant (rfmode=1) adds extrinsic capacitance
+that switches with the channel: ~0.12 fF a device (lead's runs /work/runs/lead/tr/r0 against x7).
+This is the part that did not scale with W. With the plain device the minimum size gives only
+~42 kHz.
 
-**Fix (partial).** W = 0.25 um gave 0.23 fF (313 kHz at 3.23 GHz, run /work/runs/dco/tt3). So about
-0.13 fF of the step does not scale with W: PSP's overlap capacitance depends on bias, and the
-overlap regions invert along with the channel. The unit is now the minimum device (W = 0.15 um),
-~0.19 fF, ~205 kHz at 3.0 GHz. That is ~25% above the plan's ~0.155 fF / 165 kHz and raises
-the modulator's quantization noise by ~2 dB. Reaching 0.155 fF needs another structure, e.g.
-the MOS capacitor in series with a small cap_cmim (its gate node then needs a DC bias). Until
-then a larger step is what the overlap needs: overlap = 32 - Clsb/Cft codes. The step to use is
-the one benches/dco.sp measures (fine_khz), not an .ac. Each unit only adds, so the bank stays
-monotonic.
+**Fix.** Plain sg13_lv_nmos, sized in the oscillator and not by .ac: W = 0.7 um gives ~186 kHz a
+unit at tt (lead's runs /work/runs/lead/fsz/w0.5, w0.7, w1.0: 134/186/262 kHz). That is ~15% over
+the ~165 kHz plan, so 32 units span ~6 MHz against a ~3.1 MHz band. The step to use is the one
+benches/dco.sp measures (fine_khz). Each unit only adds, so the bank stays monotonic.
