@@ -1,6 +1,7 @@
 # kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
 #   make        build the logic for d_cosim, run the typical closed loop on transistors, print its figures
 #   make test   what CI runs: build everything, logic tests, print signoff/pending, signoff run on every configuration
+#   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
@@ -24,21 +25,19 @@ behav: tools cosim
 	$(PYTHON) benches/loop_behav.py build/behav
 
 pending:
-	@echo "== signoff/behav: tools cosim
-	$(PYTHON) benches/loop_behav.py build/behav
-
-pending: every unmet row, and every cell and fault of the specification not built yet =="
+	@echo "== signoff/pending: every unmet row, and every cell and fault of the specification not built yet =="
 	@cat signoff/pending
 
+# Every configuration, whole; a last line other than SIGNOFF PASS or SIGNOFF OPEN fails.
 signoff: tools cosim
+	@mkdir -p build
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
 	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: tools rtl-test pending
-	@mkdir -p build
+test: tools rtl-lint rtl-test cosim pending
 	$(MAKE) signoff
 
 char:

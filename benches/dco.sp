@@ -1,14 +1,21 @@
 dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by outbuf and div2_cml
-* Tuning law (fit at tt, run /work/runs/dco/TBD, schematic): f(CB, FT) ~ 1/(2 pi sqrt(L (C0 + CB*Clsb + FT*Cft)))
-*   with L = TBD, C0 = TBD, Clsb = TBD, Cft = TBD (fitted by benches/dco.sp's own runs; see the report).
+* Tuning law, fitted at tt (run /work/runs/dco/tt6, schematic; the bench prints the fit at every corner
+* as fit_l_nh, fit_c0_ff, fit_clsb_ff, fit_cft_ff):
+*   f(CB, FT) ~ 1/(2 pi sqrt(L (C0 + CB*Clsb + FT*Cft)))
+*   L = 2.034 nH (the coil's Leff at 3 GHz, ip/coil.sp), C0 = 1192.95 fF, Clsb = 2.870 fF, Cft = 0.1825 fF
+*   (CB 0..127, FT 0..32 = number of fine units on). Clsb and Cft are range averages; C0 is anchored at
+*   the mid code (CB 64, FT 16), so the law is exact near 3.0 GHz and reads +600..+850 ppm high at the
+*   range ends (C(code) bows). At tt it puts 3.000 GHz at CB = 65, FT ~ 23.
+*   Figures carry a ~-0.15% bias from the start-up kick on VBN (see .ic below).
 * Figures (schematic transients, trap, 5 ps max step = ~65 steps a 3 GHz cycle, period over 30 cycles
-* after 6 ns of settling):
-*   fmax_ghz (CB = 0, FT = 0), fmin_ghz (CB = 127, FT = 32), lsb_mhz (CB 63 -> 64 band step / 64 ... see below),
+* after 6 ns of settling; 11 transients + one .ac, ~3.5-5 min a corner):
+*   fmax_ghz (CB = 0, FT = 0), fmin_ghz (CB = 127, FT = 32), lsb_mhz ((f(0,0) - f(127,0)) / 127),
 *   fine_khz (per fine unit, CB = 64, FT 0 -> 32, / 32), overlap_codes (least of three adjacent-band
-*   overlaps: 0/1, 63/64, 126/127, each = 32 - 32 * band step / fine range of that band), swing_v
-*   (diff peak, CB = 64, FT = 16), itail_ma (mean DCO supply current, same run), unit_q (.ac of one
-*   coarse unit cell at 3 GHz, on, at the tank's DC common mode), c_cmim_ff / c_rest_ff (split of the
-*   least tank capacitance, CB = 0 FT = 0: the cap_cmim part from a rerun with every cap_cmim +10%).
+*   overlaps: 0/1, 63/64, 126/127, each = 32 - band step / fine step of that band), swing_v
+*   (diff peak, (max - min)/2 of TP - TN, CB = 64, FT = 16), itail_ma (mean DCO supply current, same
+*   run), unit_q (.ac of one coarse unit cell at 3 GHz, on, at the tank's DC common mode), c_cmim_ff /
+*   c_rest_ff (split of the least tank capacitance, CB = 0 FT = 0: the cap_cmim part from a rerun with
+*   every cap_cmim +10%: C_cmim = -20 (df/f) C_tot).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

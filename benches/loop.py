@@ -33,6 +33,7 @@ HOLD_CYCLES = 40         # the last 40 are the hold window
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
 PRE_TRIES = 3            # pre-runs to place the band and fine preset
+RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop this issue runs
 
 
 def log(msg):
@@ -43,6 +44,12 @@ def main():
     t0 = time.time()
     env = pllsim.Env.from_signoff()
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
+    if env.corner not in RUN_CORNERS:
+        # Not a pass and not a zero: the row `lock` fails at this corner and stands pending.
+        log(f"not run at {env.corner}: the whole transistor loop takes about an hour a corner at "
+            f"tt (over the specification's 30 minutes), so at {env.corner} it comes in the "
+            f"two-run form (R10) with the next issue; no figure from this run")
+        return 1
 
     # 1. dco fit
     fit = pllsim.dco_fit(env, F_TARGET)
@@ -50,6 +57,8 @@ def main():
     log(f"dco fit: a0={fit.a0:.6e} a_cb={fit.a_cb:.6e} a_ft={fit.a_ft:.6e} (1/f^2 in s^2); "
         f"lsb {fit.lsb_hz(band)/1e6:.3f} MHz, fine {fit.fine_hz(band)/1e3:.1f} kHz at band {band}; "
         f"predicted band {band}, fine {fine:.3f}")
+    log("dco steady state (preset): tank common mode {:.4f} V, tail {:.4f} V, swing {:.3f} V"
+        .format(*fit.state))
 
     # 2. pre-run: logic in reset, codes at the preset. The DCO in the whole loop can sit a few
     # MHz from the fit's law (its loads differ: div15 behind div2, the kit drivers, REF): the
@@ -62,7 +71,7 @@ def main():
             log(f"fine preset {fine:.3f} outside the bank at band {band}")
             return 1
         pre = pllsim.loop_run(env, f"pre{attempt}", band=band, fine=fine, release_ns=None,
-                              ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3)
+                              ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3, state=fit.state)
         f_pre = pre.dco_freq(t_from=pre.t_end - 15e-9, t_to=pre.t_end)
         fine2 = round(fine) + (f_pre - F_TARGET) / k_ft   # in reset the bank holds FT = round(preset)
         log(f"pre-run {attempt}: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
@@ -93,7 +102,7 @@ def main():
 
     # 3. closed loop
     run = pllsim.loop_run(env, "loop", band=band, fine=fine2, release_ns=release_ns,
-                          ref_delay_ns=ref_delay_ns, cycles=CYCLES, gear=GEAR_ACQ)
+                          ref_delay_ns=ref_delay_ns, cycles=CYCLES, gear=GEAR_ACQ, state=fit.state)
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
     if len(after) < CYCLES - 2:

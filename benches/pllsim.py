@@ -249,6 +249,11 @@ def _fit_runs(env, name, settings):
         ctl.append("meas tran tb WHEN v(vd)=0 RISE=41 FROM=12n")
         ctl.append(f"let f{n} = 40/(tb-ta)")
         ctl.append(f'echo "fit {n} {cb} {ft} $&f{n}"')
+        # the oscillating steady state, for the loop decks' preset voltages
+        ctl.append("meas tran cm AVG v(cm) FROM=16n TO=28n")
+        ctl.append("meas tran tl AVG v(xd.xc.tail) FROM=16n TO=28n")
+        ctl.append("meas tran sw MAX v(vd) FROM=16n TO=28n")
+        ctl.append(f'echo "state {n} $&cm $&tl $&sw"')
         ctl.append("destroy all")
     body = f"""dco fit at {env.corner}
 {includes(env)}
@@ -263,7 +268,10 @@ XOB tp tn vdd clk1 clk2 clk4 vdd 0 outbuf
 CL2 ck2 0 5f
 {code_sources(0, 16, vdd)}
 Bvd vd 0 V=v(tp)-v(tn)
-.ic v(tp)={vdd/2 + 0.1} v(tn)={vdd/2 - 0.1}
+Bcm cm 0 V=(v(tp)+v(tn))/2
+* the tail near its oscillating mean (0.29-0.33 V at tt), so that the start of the oscillation
+* kicks VBN little (docs/notes/dco-vbn-kick.md); the runs measure the mean the loop decks preset
+.ic v(tp)={vdd/2 + 0.1} v(tn)={vdd/2 - 0.1} v(xd.xc.tail)=0.3
 .control
 set num_threads=1
 {chr(10).join(ctl)}
@@ -271,29 +279,38 @@ set num_threads=1
 .end
 """
     d, text = run_ngspice(env, name, body)
-    pts = []
+    pts, states = [], []
     for ln in text.splitlines():
         m = re.match(r"fit (\d+) (\d+) (\d+) (\S+)", ln.strip())
         if m:
             pts.append((int(m.group(2)), int(m.group(3)), float(m.group(4))))
+        m = re.match(r"state (\d+) (\S+) (\S+) (\S+)", ln.strip())
+        if m:
+            states.append(tuple(float(x) for x in m.groups()[1:]))
     if len(pts) != len(settings) or any(not (1e9 < p[2] < 6e9) for p in pts):
         raise SimError(f"dco fit {name}: measures missing or out of range: {pts}")
-    return pts
+    if len(states) != len(settings) or any(not (0 < c < vdd and 0 < t < vdd and 0.2 < w < 2 * vdd)
+                                           for c, t, w in states):
+        raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {states}")
+    return pts, states
 
 
 def dco_fit(env, f_target, band_guess=64):
     """The coarse law from (0,16), (127,16) and the fine law from (B,0), (B,32); then the fine law
     again in the band that the first fit predicts, (b,0) and (b,32), with the coarse slope kept."""
-    coarse = _fit_runs(env, "dco_fit", [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)])
+    coarse, _ = _fit_runs(env, "dco_fit", [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)])
     fit = DcoFit(coarse)
     band, _ = fit.predict(f_target)
-    local = _fit_runs(env, "dco_fit_local", [(band, 0), (band, 32)])
+    local, states = _fit_runs(env, "dco_fit_local", [(band, 0), (band, 32)])
     (b0, _, fa), (_, _, fb) = local
     # 1/f^2 = a0 + a_cb*CB + a_ft*FT, through the two local points, coarse slope from the first fit
     pts = [(b0, 16, (fa ** -2 + 0.5 * (fb ** -2 - fa ** -2)) ** -0.5),
            (b0 + 1, 16, (fa ** -2 + 0.5 * (fb ** -2 - fa ** -2) + fit.a_cb) ** -0.5),
            local[0], local[1]]
-    return DcoFit(pts)
+    out = DcoFit(pts)
+    # the steady state in the target band, mean of its two runs: tank common mode, tail, swing
+    out.state = tuple(sum(x) / len(states) for x in zip(*states))
+    return out
 
 
 def outbuf_loads(prefix=""):
@@ -327,8 +344,13 @@ def pwl_step(name, node, t_ns, vdd):
     return f"{name} {node} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.05:.4f}n {vdd})"
 
 
-def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop"):
+def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop",
+              state=None):
     vdd = env.vdd
+    cm, tail, swing = state if state else (vdd / 2, None, 0.3)
+    ic = f".ic v(xa.tp)={cm + swing / 2:.4f} v(xa.tn)={cm - swing / 2:.4f}"
+    if tail is not None:
+        ic += f" v(xa.xdco.xc.tail)={tail:.4f}"
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
@@ -351,7 +373,10 @@ CCNTB cntb 0 5f
 * the logic: manual start (presets, gear forced), released by the bench at release_ns
 {pwl_step("VRSTN", "rstn", release_ns, vdd)}
 {logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
-.ic v(xa.tp)={vdd / 2 + 0.15} v(xa.tn)={vdd / 2 - 0.15}
+* voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
+* its oscillating mean (the dco fit's steady state), so that the oscillation's start does not kick
+* VBN through the tail device (docs/notes/dco-vbn-kick.md)
+{ic}
 .control
 set num_threads=1
 * XSPICE forces trtol to 1 for a deck with A devices unless xtrtol is set (docs/notes/loop-runtime.md)
@@ -367,13 +392,13 @@ echo "run done"
 """
 
 
-def loop_run(env, name, band, fine, release_ns, ref_delay_ns, cycles, gear=0):
+def loop_run(env, name, band, fine, release_ns, ref_delay_ns, cycles, gear=0, state=None):
     """The pre-run (release_ns None: the logic stays in reset) or the closed loop; returns Waves."""
     if release_ns is None:
         t_stop = 5.0 + 10.0 * cycles
     else:
         t_stop = release_ns + 10.0 * cycles + 2.0
-    body = loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop, gear, title=name)
+    body = loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop, gear, title=name, state=state)
     d, text = run_ngspice(env, name, body)
     if "run done" not in text:
         raise SimError(f"{name}: the transient did not finish")

@@ -111,7 +111,10 @@ XU1 TP TN A B VSS dco_cbank_caps_x32
 
 .subckt dco_cbank_fix TP TN VSS
 * 4 cells x 43.0 fF (5.3 x 5.3 um: 42.1 fF area + 0.85 fF perimeter) = 0.17 pF diff; the count and
-* size centre the tt range between where slow and fast put it (benches/dco.sp figures)
+* size centre the tt range between where slow and fast put it. benches/dco.sp (schematic):
+*   fmin/fmax 2.821/3.228 GHz at tt, 2.806/3.285 at slow, 2.822/3.166 at fast (runs /work/runs/dco/
+*   tt6, slow3, fast2); fast is the binding corner, ~0.10 GHz inside 2.93-3.07 GHz at each end. The
+*   MOS part of C moves too (-6% at slow, +6% at fast), against cap_cmim's +-10%.
 XF0 TP TN cap_cmim w=5.3u l=5.3u
 XF1 TN TP cap_cmim w=5.3u l=5.3u
 XF2 TP TN cap_cmim w=5.3u l=5.3u

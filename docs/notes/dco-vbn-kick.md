@@ -19,3 +19,18 @@ f is flat within ~+-30 ppm (3 ns windows) from 8 ns on. What is left biases ever
 (amplitude step). It takes ~1-3 us to settle, inside the band search window. It also reaches
 div2_cml, whose tails share VBN. Options for the lead and the bias_mirror owner: a lower-impedance
 VBN (smaller filter R, larger C), or a separate VBN branch for the DCO tail.
+
+## In the loop bench (schematic, tt)
+Symptom: the whole loop's DCO, started from a small .ic imbalance, ran 8.6 MHz above the dco
+fit's law and kept rising by about 17 kHz a nanosecond after 30 ns (runs
+/work/runs/lead/short/pre1, pre2): far more than the acquisition gear's integral follows
+(Ki 1/16 code a cycle, about 1.2 kHz a nanosecond), so the closed loop could not have held.
+Cause: the tail node's mean moves from 0.153 V at the operating point to about 0.33 V once the
+tank oscillates, and the 125-unit tail device's gate-drain capacitance carries that step onto VBN:
++11 mV within 3 ns (run /work/runs/lead/icd/a), which bias_mirror's filter returns over about
+0.8 us, at about -2.4 MHz a millivolt.
+Fix (bench): the loop decks preset the voltages (R1): the tank at its oscillating common mode and
+swing peak and the tail at its oscillating mean, measured by the same run's dco fit (which itself
+starts with the tail near 0.3 V). Started so, VBN stays within 3 mV of its DC value and the DCO is
+flat to a few tens of kHz from 10 ns on (runs /work/runs/lead/icd/b, /work/runs/lead/ic). A real
+start-up has microseconds for this; the kick matters to the simulated loop, which starts in lock.
