@@ -137,7 +137,7 @@ class Waves:
         return out
 
     def power_mw(self, t_a, t_b):
-        i = self.col("ivdd")
+        i = self.w.get("i(vdd)") or self.col("ivdd")
         t = self.t
         q = 0.0
         for k in range(1, len(t)):
