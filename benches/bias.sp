@@ -5,7 +5,7 @@ bias bench: bias_mirror with a 20 uA reference, loaded by the DCO tail (m=125 un
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
-.temp 27
+* no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/bias_mirror.sp
 
 VDD VDD 0 {vdd}

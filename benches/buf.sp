@@ -7,7 +7,7 @@ buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
-.temp 27
+* no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/coil.sp
 .include ../ip/dco_core.sp
 .include ../ip/dco_cbank.sp

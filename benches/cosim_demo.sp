@@ -21,7 +21,7 @@ cosim_demo: pll_lf in d_cosim between kit capture flops and kit bank drivers
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
-.temp 27
+* no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cosim/pll_lf_dcosim.sp
 .model pll_lf_cosim d_cosim simulation="$ROOT/build/cosim/pll_lf_cosim.so" delay=10p

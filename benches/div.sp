@@ -18,7 +18,7 @@ div bench: div2_cml + div15_tspc from a differential 3.0 GHz source with source 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
-.temp 27
+* no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../ip/div2_cml.sp
 .include ../ip/div15_tspc.sp

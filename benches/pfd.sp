@@ -11,7 +11,10 @@ pfd bench: refbuf + bbpd_sa, static offset by bisection, decision time, REF edge
 *                 measured skews (numerical noise of the edge times shows in it).
 *   decision_ps   CK 50% rise to LATE 50% rise at skew = offset + 5 ps (latch starts EARLY).
 *   edge_ref_ps   20-80% of the sampling edge at the detector: max(REF rise, REFB fall), read
-*                 in the decision run (tmax 5 ps; the bisection runs use 20 ps).
+*                 in the decision run.
+* Time step: every run has tmax 5 ps. At 20 ps the trapezoidal steps moved FB's edge against
+* REF's by ~3 ps at fast (fast sample 10: flip point -5.6 ps at 20 ps, +0.79 at 5 ps, +0.74 at
+* 2 ps; docs/notes/pfd-fast-measures.md), so the bisection and decision runs disagreed.
 *   power_pfd_mw  refbuf + bbpd_sa supply power averaged over two reference cycles.
 * Mismatch: under sign-off a sample loads the kit's *_mismatch sections (mos_tt_mismatch ...)
 * with .option seed=N; the deck draws nothing itself. alter of a source keeps the sample.
@@ -21,7 +24,7 @@ pfd bench: refbuf + bbpd_sa, static offset by bisection, decision time, REF edge
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
-.temp 27
+* no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/refbuf.sp
 .include ../ip/bbpd_sa.sp
 .include ../ip/div15_tspc.sp
@@ -102,7 +105,7 @@ let nrun = 0
 let tdec = -1
 destroy op1
 * ---- calibration run: path delays, REF edge, power (two whole cycles of REF and FB)
-tran 2p 23n 0 20p
+tran 1p 23n 0 5p
 meas tran m_tck when v(fb)=$&vh rise=2 td=3n
 meas tran m_tref when v(ref)=$&vh rise=2 td=3n
 meas tran m_irb avg i(vmr) from=3n to=23n
@@ -118,7 +121,7 @@ repeat 8
   let mid = (lo + hi)/2
   let td = tck2 + mid
   alter @vck2s[pulse] = [ 0 $&vdd_v $&td 25p 25p 308.33p 666.67p ]
-  tran 2p 17.5n 0 20p
+  tran 1p 17.5n 0 5p
   meas tran m_lv find v(late) at=17.5n
   meas tran m_ev find v(early) at=17.5n
   meas tran m_tck when v(fb)=$&vh rise=2 td=3n
@@ -145,7 +148,7 @@ if (nlo = 0) | (nhi = 0)
   let ok = 0
 end
 * the pins' skew is the source delay plus a fixed path delay; that delay is the mean of the
-* eight runs' measured (skew - mid), which averages out the 20 ps-step interpolation of the edges
+* eight runs' measured (skew - mid), which averages out the interpolation of the edges between time points
 let off = (lo + hi)/2 + dsum/nrun
 * ---- decision time at 5 ps beyond the flip point, from the EARLY state (first FB edge)
 let td = tck2 + (hi + lo)/2 + 5e-12

@@ -16,3 +16,7 @@ the floating nodes a DC path; tmax 20 ps; the decision measure is checked (tdec 
 nothing). Run time ~60 s at tt (run tt7), figures unchanged in kind. Also: ngspice `let`
 vectors made before a tran are not visible after it (they belong to the old plot); the bench
 keeps its bisection state in the const plot (setplot const before the lets).
+
+Correction (later): the 5 ps cap was needed after all. tmax 20 ps moved FB's edge against REF's
+by about 3 ps at fast and voided 12 fast samples; the bench is back to tmax 5 ps in every run
+(docs/notes/pfd-fast-measures.md), which costs about twice the run time.

@@ -1,17 +1,20 @@
 # pfd bench: samples void at fast
 
-Symptom: in the clean-clone CI run of commit caa86db (signoff run, schematic, 30 mismatch
-samples a corner), 13 of the 30 fast samples printed no offset_ps: 12 stopped on "measure m_tdec
-trig(TARG): out of interval" (then "RHS m_tdec invalid", which voids the run), one (sample 16)
-on the bisection's own measures m_lv, m_ev, m_tck, m_tref. All 30 at tt and at slow, and the 17
-others at fast, finished, with the offset within 15 ps at 3 sigma.
+Symptom: in the clean-clone CI runs of commits caa86db and 60fe92b (signoff run, schematic, 30
+mismatch samples a corner), 13 of the 30 fast samples printed no offset_ps: 12 stopped on
+"measure m_tdec trig(TARG): out of interval" (then "RHS m_tdec invalid", which voids the run),
+one (sample 16) on "Timestep too small" at the refbuf's node n1 inside a bisection run.
 
-Cause (read from the logs, not yet simulated further): the decision-time run measures LATE's
-rising edge after FB's first edge past 3 ns, assuming the latch starts in its EARLY state; in the
-failing samples LATE is already high when that edge comes, so no rising edge follows. The one
-bisection failure lost FB's second edge inside 3..17.5 ns.
+Cause: the time step. The bisection runs had tmax 20 ps, the decision-time run 5 ps. At 20 ps
+the trapezoidal steps moved FB's edge against REF's by about 3 ps at fast: in fast sample 10 the
+decision run, repeated at tmax 20 / 10 / 5 / 2 ps, had FB-to-REF skews of -0.10 / -2.53 / -3.08
+/ -3.10 ps at the same source delays, and the whole bench gave a flip point of -5.56 ps at 20 ps,
++0.79 ps at 5 ps (the same with trtol=1) and +0.74 ps at 2 ps (runs /work/runs/lead/pfd10,
+schematic). The decision run, placed 5 ps past a flip point that was ~6 ps wrong, sat on the
+EARLY side, so LATE never rose. The latch did start in its EARLY state (LATE 7 mV at FB's edge).
+The same runs were also at 27 C, not -40 C (docs/notes/bench-temp-override.md).
 
-Fix (next issue): measure the decision time on whichever output changes state, from a state the
-bench sets before the measured edge, and keep each measure that a sample may miss out of the
-lines that other figures use (or list it in the bench's may_fail). Until then the row
-pfd_offset stands on the pending list.
+Fix: every run of the bench has tmax 5 ps (within 0.05 ps of 2 ps on sample 10), and the deck
+has no `.temp` line. Samples 10 and 16 at fast, -40 C, then finish: offsets +0.79 and +0.68 ps,
+decision times 157 and 158 ps (runs /work/runs/lead/pfd10, pfd16). The figures of earlier runs
+at tmax 20 ps, at every corner, are void; the bench's runs now take about twice as long.
