@@ -31,11 +31,11 @@ more than the tracking gear corrects.
 State: handled in the circuit from the first cut. outbuf's first stages on TP and TN (couplers,
 self-biased inverters, duty balance, the stage after) stay powered and biased whatever EN is; EN
 gates only the later stages. The buf bench switches EN and prints the change of the tank-side
-input capacitance, cin_step_af: 1.4 aF at tt in the sign-off run of the buf bench (schematic),
-and at most 2.0 aF at tt, slow and fast in the design runs, about a hundredth of a fine code and at the
-bench's numerical floor (two runs at EN = 1 differed by 1.9 aF). The project keeps the case as a
-goal of its own configuration on that figure. Running the measured step in the locked model
-comes with the model (next issue; pending entry ``model``).
+input capacitance, cin_step_af: 1.05 / 2.27 / 0.40 aF a side at tt / slow / fast (``signoff sim
+signoff/pll.toml buf``, schematic), about a hundredth of a fine code and near the bench's numerical
+floor (two runs at EN = 1 differed by 1.9 aF). The project keeps the case as a row of its own
+configuration, ``cin_step``: at most 15 aF a side at every corner. Running the measured step in
+the locked model comes with the model (next issue; pending entry ``model``).
 
 3. Divider restart can start FB half a reference cycle from its lock point
 --------------------------------------------------------------------------

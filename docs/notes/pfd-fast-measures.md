@@ -1,9 +1,9 @@
 # pfd bench: samples void at fast
 
-Symptom: in the clean-clone CI runs of commits caa86db and 60fe92b (signoff run, schematic, 30
-mismatch samples a corner), 13 of the 30 fast samples printed no offset_ps: 12 stopped on
-"measure m_tdec trig(TARG): out of interval" (then "RHS m_tdec invalid", which voids the run),
-one (sample 16) on "Timestep too small" at the refbuf's node n1 inside a bisection run.
+Symptom: in the clean-clone CI run of commit caa86db (signoff run, schematic, 30 mismatch
+samples a corner; the same 13 again in that of 60fe92b), 13 of the 30 fast samples printed no
+offset_ps: 12 stopped on "measure m_tdec trig(TARG): out of interval" (then "RHS m_tdec
+invalid", which voids the run), one (sample 16) on "Timestep too small" at the refbuf's node n1 inside a bisection run.
 
 Cause: the time step. The bisection runs had tmax 20 ps, the decision-time run 5 ps. At 20 ps
 the trapezoidal steps moved FB's edge against REF's by about 3 ps at fast: in fast sample 10 the
@@ -18,3 +18,5 @@ Fix: every run of the bench has tmax 5 ps (within 0.05 ps of 2 ps on sample 10),
 has no `.temp` line. Samples 10 and 16 at fast, -40 C, then finish: offsets +0.79 and +0.68 ps,
 decision times 157 and 158 ps (runs /work/runs/lead/pfd10, pfd16). The figures of earlier runs
 at tmax 20 ps, at every corner, are void; the bench's runs now take about twice as long.
+The clean-clone CI run of commit bb7663d finished all 90 samples: mean +- 3 sigma -3.5..6.7 ps
+at tt, -10.4..4.7 ps at slow, -3.3..4.2 ps at fast (schematic).
