@@ -90,6 +90,11 @@ On a fresh machine two commands do all set-up and work:
     make          # builds the logic for d_cosim and runs the typical closed loop on transistors, printing its figures
     make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending, runs signoff on every configuration
 
+`make` ends with `signoff sim`'s own status, which is non-zero while any row the `loop` bench feeds
+is unmeasured: model_agreement has no figure until the C++ loop model exists (signoff/pending),
+so `make` exits 2 after printing lock_typical and power met (a fresh clone of commit fdc88ba, 54
+min, schematic: 11.7 ps, 7.74 mW at tt). The gate is `make test`.
+
 Other targets: `make behav` (the behavioural closed loop), `make rtl-test`, `make rtl-lint`,
 `make rtl-synth`, `make cosim`, `make char` (the device tables). One bench at one corner while
 designing: `signoff sim signoff/pll.toml BENCH --corner tt`; by hand, `tools/ngrun CORNER
