@@ -37,8 +37,10 @@ signoff: tools cosim
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
+# Every configuration, with the elapsed time, the CPU time and each bench's CPU time printed at
+# the end (tools/benchtime).
 test: tools rtl-lint rtl-test cosim pending
-	$(MAKE) signoff
+	$(PYTHON) tools/benchtime -- $(MAKE) signoff
 
 char:
 	$(PYTHON) char/sweep.py build/char

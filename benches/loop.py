@@ -6,10 +6,12 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
      settings; fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts
      the band and fine code for 3.0 GHz;
   2. pre-run: the whole transistor loop (pll_top) with the logic held in reset at that preset,
-     which measures the DCO frequency and FB's rising edges; the fine preset is corrected by the
-     measured error and REF is placed so that FB is late by START_ERR_PS at the first decision;
-  3. closed loop: the same deck with the logic released in the gear forced to acquisition;
-     HOLD_CYCLES of the last reference cycles are the hold window.
+     which measures the DCO frequency, its drift and FB's rising edges; the fine preset is
+     corrected by the measured error and REF is placed so that FB is late by START_ERR_PS at the
+     first decision;
+  3. closed loop: the same deck with the logic released in the gear forced to acquisition, as
+     long as the gear's slew needs to remove START_ERR_PS plus the HOLD_CYCLES of the hold window.
+The pre-run prints the DCO's drift at fixed codes (L1) and VBN against V(IREF).
 It prints hold_err_ps (only when /1 over the hold window is 3000 MHz within 100 ppm), power_mw
 (supply power of the analog blocks and kit cells in the hold window; the logic's own power runs
 in d_cosim and is not in it), and the run's figures below. Exit status is non-zero when a
@@ -27,13 +29,23 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402  (deck writing and waveform reading shared by the loop benches)
 
 F_TARGET = 3.0e9
-START_ERR_PS = 50.0      # R1: the run starts with FB late by 50 ps
-CYCLES = 120             # reference cycles after the logic is released
-HOLD_CYCLES = 40         # the last 40 are the hold window
+START_ERR_PS = 40.0      # R1: the run starts with FB late by 40 ps, several times its limit cycle
+HOLD_CYCLES = 40         # the last 40 reference cycles are the hold window
+SETTLE_MARGIN = 6        # cycles past the slew's estimate: 1.5 cycles of latency, the first overshoot
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
-PRE_TRIES = 3            # pre-runs to place the band and fine preset
-RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop this issue runs
+KP_ACQ = 2.0             # its proportional step, fine codes
+PRE_CYCLES = 6           # the pre-run's reference cycles: the drift at fixed codes is read over them
+DRIFT_FROM_NS = 10.0     # the pre-run's frequency windows start here, past the start's few ns
+RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
+
+
+def loop_cycles(k_ft_hz):
+    """Reference cycles after release: the acquisition gear's slew removes START_ERR_PS at
+    KP_ACQ codes a cycle (one code held one cycle moves the phase k_ft/F of a period), then the
+    margin, then the hold window."""
+    slew_ps = KP_ACQ * k_ft_hz / F_TARGET * pllsim.T_REF * 1e12
+    return math.ceil(START_ERR_PS / slew_ps) + SETTLE_MARGIN + HOLD_CYCLES
 
 
 def log(msg):
@@ -46,9 +58,8 @@ def main():
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
     if env.corner not in RUN_CORNERS:
         # Not a pass and not a zero: the row `lock` fails at this corner and stands pending.
-        log(f"not run at {env.corner}: the whole transistor loop takes about an hour a corner at "
-            f"tt (over the specification's 30 minutes), so at {env.corner} it comes in the "
-            f"two-run form (R10) with the next issue; no figure from this run")
+        log(f"not run at {env.corner}: the two-run form of the closed loop (R10), which this "
+            f"corner needs, is not built yet; no figure from this run")
         return 1
 
     # 1. dco fit
@@ -60,52 +71,71 @@ def main():
     log("dco steady state (preset): tank common mode {:.4f} V, tail {:.4f} V, swing {:.3f} V"
         .format(*fit.state))
 
-    # 2. pre-run: logic in reset, codes at the preset. The DCO in the whole loop can sit a few
-    # MHz from the fit's law (its loads differ: div15 behind div2, the kit drivers, REF): the
-    # measured error corrects the fine preset, and moves the band where the fine preset would
-    # leave [4, 28]; then the pre-run is repeated at the new preset (at most PRE_TRIES runs).
+    # 2. pre-run: logic in reset, codes at the preset, the same deck and presets as the closed
+    # loop. The DCO in the whole loop sits a few MHz from the fit's law (its loads differ: div15
+    # behind div2, the kit drivers, REF): the measured error corrects the fine preset, and where
+    # that leaves [4, 28] the band moves by whole bands of the fit's LSB. The pre-run also gives
+    # the DCO's drift at fixed codes (L1) and FB's edges, on which REF is placed.
     k_ft = fit.fine_hz(band)                  # Hz per fine code (a code adds capacitance)
     codes_per_band = fit.lsb_hz(band) / k_ft
-    for attempt in range(1, PRE_TRIES + 1):
-        if not 1 <= fine <= 31:
-            log(f"fine preset {fine:.3f} outside the bank at band {band}")
-            return 1
-        pre = pllsim.loop_run(env, f"pre{attempt}", band=band, fine=fine, release_ns=None,
-                              ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=3, state=fit.state)
-        f_pre = pre.dco_freq(t_from=pre.t_end - 15e-9, t_to=pre.t_end)
-        fine2 = round(fine) + (f_pre - F_TARGET) / k_ft   # in reset the bank holds FT = round(preset)
-        log(f"pre-run {attempt}: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
-            f"fine preset for 3.0 GHz {fine2:.3f}")
-        if 4 <= fine2 <= 28:
-            break
-        step = round((fine2 - 16) / codes_per_band)
-        band, fine = band + step, fine2 - step * codes_per_band
-        log(f"moving to band {band}, fine preset {fine:.3f}")
-    else:
-        log(f"no preset within [4, 28] after {PRE_TRIES} pre-runs")
+    cycles = loop_cycles(k_ft)
+    if not 1 <= fine <= 31:
+        log(f"fine preset {fine:.3f} outside the bank at band {band}")
         return 1
+    pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
+                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES, state=fit.state)
+    f_pre = pre.dco_freq(t_from=DRIFT_FROM_NS * 1e-9, t_to=pre.t_end)
+    fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # in reset the bank holds FT = round(preset)
+    log(f"pre-run: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
+        f"fine preset for 3.0 GHz {fine2:.3f}")
+    step = 0
+    if not 4 <= fine2 <= 28:
+        step = round((fine2 - 16) / codes_per_band)
+        log(f"moving to band {band + step}, fine preset {fine2 - step * codes_per_band:.3f} "
+            f"({codes_per_band:.2f} fine codes a band, the fit's)")
+    fine3 = fine2 - step * codes_per_band
+    if not 1 <= fine3 <= 31:
+        log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
+        return 1
+    t_run = (cycles * 10.0 + 2.0) * 1e-9
+    slope, wins = pre.dco_drift(DRIFT_FROM_NS * 1e-9)
+    vbn_off = (pre.mean("vbn", DRIFT_FROM_NS * 1e-9, pre.t_end) -
+               pre.mean("iref", DRIFT_FROM_NS * 1e-9, pre.t_end)) * 1e3
+    log("pre-run DCO frequency at fixed codes, 10 ns windows: " +
+        ", ".join(f"{f/1e6:.4f}" for _, f in wins) + " MHz")
+    log(f"VBN - V(IREF): {fit.state.kick*1e3:+.3f} mV in the dco fit, {vbn_off:+.3f} mV over the "
+        f"pre-run (VBN not preset)")
+    log(f"DCO drift at fixed codes over the pre-run from {DRIFT_FROM_NS:.0f} ns: "
+        f"{slope/1e9:+.1f} kHz/us; at that rate over the closed loop's {t_run*1e9:.0f} ns "
+        f"{slope*t_run/1e3:+.1f} kHz ({slope*t_run/k_ft:+.3f} fine codes)")
+    print(f"dco_drift_khz_us = {slope/1e9:.3f}")
+    print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
+    print(f"vbn_offset_mv = {vbn_off:.4f}")
     fb, ref = pre.rising("fb"), pre.rising("ref")
     if len(fb) < 2 or len(ref) < 3:
         log("pre-run: FB or REF did not toggle")
         return 1
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
     # by START_ERR_PS at the last pre-run FB edge. The closed loop's FB edges equal the
-    # pre-run's up to the release but for the fine preset's integer part, which the bank holds
-    # in reset from the wake edge on: a code more delays FB by k_ft/f of the time since then.
+    # pre-run's up to the wake edge; from it on the bank holds the new band and the new preset's
+    # integer part, which move FB by the frequency change times the time since then.
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
     t_fb = fb[-1]
-    shift = (round(fine2) - round(fine)) * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
+    dcodes = round(fine3) - round(fine) + step * codes_per_band
+    shift = dcodes * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
     ref_delay_ns = pllsim.ref_delay_for(t_fb + shift, START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=t_fb * 1e9 - 5.0)
+    band, fine2 = band + step, fine3
     log(f"refbuf delay {d_rb*1e12:.1f} ps, REF source delay {ref_delay_ns:.4f} ns, "
-        f"logic released at {release_ns:.3f} ns, gear acquisition")
+        f"logic released at {release_ns:.3f} ns, gear acquisition, {cycles} cycles "
+        f"({cycles - HOLD_CYCLES} to settle, {HOLD_CYCLES} held)")
 
     # 3. closed loop
     run = pllsim.loop_run(env, "loop", band=band, fine=fine2, release_ns=release_ns,
-                          ref_delay_ns=ref_delay_ns, cycles=CYCLES, gear=GEAR_ACQ, state=fit.state)
+                          ref_delay_ns=ref_delay_ns, cycles=cycles, gear=GEAR_ACQ, state=fit.state)
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
-    if len(after) < CYCLES - 2:
+    if len(after) < cycles - 2:
         log(f"closed loop: only {len(after)} reference cycles measured")
         return 1
     hold = after[-HOLD_CYCLES:]

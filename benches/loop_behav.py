@@ -14,7 +14,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402
-from loop import CYCLES, HOLD_CYCLES, START_ERR_PS, GEAR_ACQ, F_TARGET  # noqa: E402
+from loop import loop_cycles, HOLD_CYCLES, START_ERR_PS, GEAR_ACQ, F_TARGET  # noqa: E402
 
 # The plan's tuning (architecture, blocks table): ~165 kHz a fine code, ~3.3 MHz a band; a code
 # adds capacitance (lower frequency). 3.0 GHz falls at band 64, fine code FINE_TARGET.
@@ -90,7 +90,7 @@ def main():
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
     ref_delay_ns = pllsim.ref_delay_for(fb[-1], START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=fb[-1] * 1e9 - 5.0)
-    w = run(env, "loop", fine, release_ns, ref_delay_ns, CYCLES)
+    w = run(env, "loop", fine, release_ns, ref_delay_ns, loop_cycles(K_FT))
     after = [(t, e) for t, e in w.phase_errors() if t > release_ns * 1e-9]
     pllsim.write_trajectory(os.path.join(env.dir, "behav_phase.csv"), after)
     hold = after[-HOLD_CYCLES:]

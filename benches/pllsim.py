@@ -126,6 +126,29 @@ class Waves:
             raise SimError(f"DCO: {len(z)} cycles between {t_from} and {t_to}")
         return (len(z) - 1) / (z[-1] - z[0])
 
+    def dco_drift(self, t_from, window=10e-9):
+        """Least-squares slope (Hz/s) of the DCO frequency over windows of `window` from t_from
+        to the end, with the windows' frequencies."""
+        pts = []
+        t = t_from
+        while t + window <= self.t_end + 1e-15:
+            pts.append((t + window / 2, self.dco_freq(t, t + window)))
+            t += window
+        if len(pts) < 3:
+            raise SimError(f"DCO drift: {len(pts)} windows from {t_from} to {self.t_end}")
+        mt = sum(p[0] for p in pts) / len(pts)
+        mf = sum(p[1] for p in pts) / len(pts)
+        slope = (sum((p[0] - mt) * (p[1] - mf) for p in pts) /
+                 sum((p[0] - mt) ** 2 for p in pts))
+        return slope, pts
+
+    def mean(self, name, t_a, t_b):
+        t, v = self.t, self.col(name)
+        sel = [x for tt, x in zip(t, v) if t_a <= tt <= t_b]
+        if not sel:
+            raise SimError(f"no samples of {name} between {t_a} and {t_b}")
+        return sum(sel) / len(sel)
+
     def phase_errors(self):
         """FB minus REF rising edge at the detector, one per reference cycle (s)."""
         fb, ref = self.rising("fb"), self.rising("ref")
@@ -253,7 +276,11 @@ def _fit_runs(env, name, settings):
         ctl.append("meas tran cm AVG v(cm) FROM=16n TO=28n")
         ctl.append("meas tran tl AVG v(xd.xc.tail) FROM=16n TO=28n")
         ctl.append("meas tran sw MAX v(vd) FROM=16n TO=28n")
-        ctl.append(f'echo "state {n} $&cm $&tl $&sw"')
+        # VBN and the bias filter's input node (the mirror's diode, IREF): VBN's mean in
+        # oscillation against its DC value, which is V(IREF) (no DC current in the filter resistor)
+        ctl.append("meas tran vb AVG v(vbn) FROM=16n TO=28n")
+        ctl.append("meas tran vi AVG v(iref) FROM=16n TO=28n")
+        ctl.append(f'echo "state {n} $&cm $&tl $&sw $&vb $&vi"')
         ctl.append("destroy all")
     body = f"""dco fit at {env.corner}
 {includes(env)}
@@ -284,13 +311,14 @@ set num_threads=1
         m = re.match(r"fit (\d+) (\d+) (\d+) (\S+)", ln.strip())
         if m:
             pts.append((int(m.group(2)), int(m.group(3)), float(m.group(4))))
-        m = re.match(r"state (\d+) (\S+) (\S+) (\S+)", ln.strip())
+        m = re.match(r"state (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)", ln.strip())
         if m:
             states.append(tuple(float(x) for x in m.groups()[1:]))
     if len(pts) != len(settings) or any(not (1e9 < p[2] < 6e9) for p in pts):
         raise SimError(f"dco fit {name}: measures missing or out of range: {pts}")
-    if len(states) != len(settings) or any(not (0 < c < vdd and 0 < t < vdd and 0.2 < w < 2 * vdd)
-                                           for c, t, w in states):
+    if len(states) != len(settings) or any(not (0 < c < vdd and 0 < t < vdd and 0.2 < w < 2 * vdd
+                                                and 0 < b < vdd and 0 < i < vdd)
+                                           for c, t, w, b, i in states):
         raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {states}")
     return pts, states
 
@@ -308,9 +336,23 @@ def dco_fit(env, f_target, band_guess=64):
            (b0 + 1, 16, (fa ** -2 + 0.5 * (fb ** -2 - fa ** -2) + fit.a_cb) ** -0.5),
            local[0], local[1]]
     out = DcoFit(pts)
-    # the steady state in the target band, mean of its two runs: tank common mode, tail, swing
-    out.state = tuple(sum(x) / len(states) for x in zip(*states))
+    # the steady state in the target band, mean of its two runs: tank common mode, tail, swing,
+    # VBN and V(IREF)
+    out.state = State(*(sum(x) / len(states) for x in zip(*states)))
     return out
+
+
+class State:
+    """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
+    (the loop decks' presets), and VBN against V(IREF), the kick that the oscillation gives VBN
+    within the fit's 28 ns (printed by the loop bench; not preset, docs/notes/loop-runtime.md)."""
+
+    def __init__(self, cm, tail, swing, vbn, iref):
+        self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
+        self.kick = vbn - iref
+
+    def __iter__(self):
+        return iter((self.cm, self.tail, self.swing))
 
 
 def outbuf_loads(prefix=""):
@@ -375,7 +417,8 @@ CCNTB cntb 0 5f
 {logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
 * voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
 * its oscillating mean (the dco fit's steady state), so that the oscillation's start does not kick
-* VBN through the tail device (docs/notes/dco-vbn-kick.md)
+* VBN through the tail device (docs/notes/dco-vbn-kick.md). VBN is not preset: a preset below
+* V(IREF) by the fit's kick made the DCO drift faster and the loop lose lock (docs/notes/loop-runtime.md)
 {ic}
 .control
 set num_threads=1
@@ -383,9 +426,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd)
+save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
 tran 2p {t_stop_ns:.3f}n 0 6p
-wrdata waves.txt v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd)
+wrdata waves.txt v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
 echo "run done"
 .endc
 .end

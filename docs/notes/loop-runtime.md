@@ -39,3 +39,20 @@ RF variant also carries about 0.12 fF more extrinsic capacitance a device (+8 MH
 64 devices), so the plain device with the file's estimated wire loads stands, as in every block.
 Maximum step 8 ps in place of 6 ps saved nothing and moved the DCO by 2.3 MHz of trapezoidal
 frequency warping (run tr/r0tm); reltol 2e-3 saved nothing (run tr/r0rel).
+
+## Shorter, and a VBN preset that failed (review findings L1, L3)
+
+The closed loop now runs as long as the acquisition gear's slew needs to remove the start error,
+plus the 40-cycle hold window: 77 cycles at tt from 40 ps (it was 120 from 50 ps), after one
+pre-run of 6 reference cycles whose fine preset, where it leaves the bank's middle, moves the band
+by the fit's LSB without a second pre-run.
+
+Tried with it: VBN preset below V(IREF) by the kick that the dco fit measures (+1.27 mV at tt),
+so that VBN's mean would sit at V(IREF) from the start. In `signoff sim signoff/pll.toml loop
+--corner tt` (schematic, this session, the machine shared with other runs: loop_wall_s 3816) VBN
+dipped by ~25 mV in the first 5 ns, then sat 0.8 mV above V(IREF) and kept rising; the DCO fell
+by 4.7 MHz a microsecond at fixed codes, and the closed loop lost lock (/1 -194 ppm over the hold
+window, 126 ps of phase error). The preset is taken out; the fit still measures VBN against
+V(IREF) and the pre-run prints the drift and VBN's offset. The shortened loop without the preset
+was started in a last run of the session that had not ended when the session did: its figures
+come from CI.

@@ -20,3 +20,40 @@ keeps its bisection state in the const plot (setplot const before the lets).
 Correction (later): the 5 ps cap was needed after all. tmax 20 ps moved FB's edge against REF's
 by about 3 ps at fast and voided 12 fast samples; the bench is back to tmax 5 ps in every run
 (docs/notes/pfd-fast-measures.md), which costs about twice the run time.
+
+## The sample's cost against CI's budget (review finding L3): not cut yet
+
+Symptom: a clean-clone CI took 129 minutes; the pfd bench's 90 mismatch samples cost 200 to 290 s
+of CPU each, about 6.3 of the run's ~7.5 CPU-hours.
+
+What sets the cost (design runs of this session at tt, schematic, the bench's 23 ns calibration
+transient, not committed):
+- the time step: at tmax 5 ps the run takes 5,073 steps (tmax-bound), 35 to 39 s; about 6.9 ms a
+  step for ~230 PSP devices. The divider's share of a step is 56 % (15.6 s without it), the two
+  capture flip-flops' 39 % (21.7 s without them);
+- a coarser step does not serve: tmax 20 ps with trtol 1 runs in 16.6 s, but the whole bench's
+  flip point moved by 0.29 ps at slow (-2.67 against -2.96 ps) and its decision time by 14 ps;
+  tmax 100 ps moved the measured skew by 9 ps. With 5 ps breakpoints only around the FB edges
+  (trtol 50 elsewhere) the skew held to 0.03 ps, but those windows cost more than tmax 5 ps
+  everywhere; 20 ps breakpoints were 0.3 ps off at fast;
+- every measured edge needs a whole FB period of the divider clocked at 1.5 GHz (15 CK2
+  cycles), at least 7 s of CPU however the step is set; a bisection to 0.125 ps needs 8 of them.
+Tried to restart each bisection step from one saved state (ngspice's snsave/snload, so that each
+step would simulate 2.6 ns instead of 17.5): ngspice 45 crashes (segmentation fault) on the first
+`resume` after `snload` with this deck; the same commands work on a deck without the kit's OSDI
+devices. One transient with `stop`/`alter`/`resume` works, but with a priming edge before each
+measured edge it simulates as much as the ten separate runs.
+
+Tried as well: a clear EARLY first edge in each run (REF's first pulse from a source of its
+own, 150 ps after FB), the second edge at the bisected skew, so that the last decision is set on
+purpose (review finding L1). It moves the flip point up by 1.3 to 2.3 ps (nominal tt +4.02 ps
+against +1.67; mismatch sample 3: 5.88 against 3.61 ps at tt, 3.27 against 1.98 ps at fast), and
+near that flip point the decision is often not made 1.8 ns after FB at slow: in
+`signoff sim signoff/pll.toml pfd --corner slow` 19 of the 30 samples ended a bisection step with
+both outputs between the rails (for example 1.03 V and 0.88 V) and printed nothing. The bench
+went back to its earlier runs; a primed bench needs a rule for an unresolved decision first.
+
+State: the bench is as it was (ten runs of 17.5 to 23 ns at tmax 5 ps, both FB edges of a run at
+the bisected skew). The cost stays listed as finding L3 in doc/design_review.rst. What would cut
+it: restoring each step's state from node voltages written by the first transient (a command
+bench writing `.ic` for every node), about 3 s a step instead of 20 s.
