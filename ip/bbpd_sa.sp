@@ -16,14 +16,8 @@
 *   crossing (~25 ps 20-80% -> ~30 mV/ps a side, ~60 mV/ps differential): ~0.2 ps rms; the two
 *   data inverters a side (~8 mV a device at 2 um x 0.13) add ~0.3 ps rms each chain, the
 *   refbuf's REF/REFB delay mismatch ~0.3 ps rms at the crossing. Estimate ~0.6 ps rms, 3 sigma
-*   ~2 ps. Three kit mismatch samples at tt gave 4.22 / 4.25 / 4.41 ps against 2.71 ps nominal
-*   (runs /work/runs/pfd/mm11_tt_s1..s3, tt12, schematic): a common shift of the _mismatch model
-*   sections plus ~0.1 ps spread (docs/notes/pfd-mismatch.md); the 30-sample sign-off run decides.
-*   Those runs had tmax 20 ps, since found ~3 ps off at fast (docs/notes/pfd-fast-measures.md).
-*   The pfd bench at tmax 5 ps, 30 kit mismatch samples a corner (signoff sim, schematic, work
-*   copies /work/runs/lead/wt_slow, wt_fast): mean +- 3 sigma -3.5..6.7 ps at tt, -10.4..4.7 ps
-*   at slow, -3.3..4.2 ps at fast; decision time at 5 ps past the flip point 239..268 ps at tt,
-*   444..498 ps at slow (125 C, 1.14 V).
+*   ~2 ps. The kit's _mismatch sections also shift the mean (docs/notes/pfd-mismatch.md); the
+*   pfd bench's figures under mismatch are in the README's results.
 *   The systematic part (aperture: the effective sampling instant after CK's 50% point) is
 *   cancelled by the data-path delay and the tail width (docs/notes/pfd-aperture-offset.md).
 * Power: ~30 fF switched a cycle at 100 MHz -> ~5 uW; budget 0.2 mW.

@@ -57,3 +57,37 @@ State: the bench is as it was (ten runs of 17.5 to 23 ns at tmax 5 ps, both FB e
 the bisected skew). The cost stays listed as finding L3 in doc/design_review.rst. What would cut
 it: restoring each step's state from node voltages written by the first transient (a command
 bench writing `.ic` for every node), about 3 s a step instead of 20 s.
+
+## Fixed: each bisection step restarts from a saved state
+
+Fix: benches/pfd.py, a command bench in place of the deck. One prime run (25 ns, tmax 20 ps,
+which measures no edge timing) takes the divider from its preset through a clear EARLY edge (FB
+150 ps early) and a clear LATE edge (150 ps late), and writes every node voltage at two quiet
+moments, 120 ps before the CK2 edge that launches the next FB edge. Each of the two bisections
+then runs in one ngspice session from one saved state (`.ic` on every node not set by a
+source): 8 steps of 1.6 to 1.7 ns at tmax 5 ps, REF's next edge moved by its source's delay, the
+decision read 1.2 ns after FB's edge. Both state files come from the same sample: the decks hold
+the same instances in the same order, so `.option seed=N` draws the same mismatch in each.
+
+What it costs: 26 to 31 s of CPU a sample on a quiet machine (prime run ~7 s, each bisection
+~9 s), against 200 to 290 s for the ten whole transients of the deck. `signoff sim
+signoff/pll.toml pfd --corner slow` ran its 30 samples in 130 s on 8 cores.
+
+Check of the saved states against whole transients (tools/pfd_continuous: every step one
+transient from the divider's preset at tmax 5 ps, the same priming, read time and rule; design
+runs of this session, schematic):
+
+| corner, models | after EARLY: steps / whole | after LATE: steps / whole |
+|---|---|---|
+| tt, nominal | +4.316 / +4.293 ps | -3.302 / -3.278 ps |
+| slow, sample 3 | +4.472 / +4.442 ps | -2.912 / -2.888 ps |
+| fast, sample 3 | +3.371 / +3.304 ps | -4.423 / -4.446 ps |
+
+All within 0.07 ps, under the bisection's 0.125 ps.
+
+The figures differ from the old deck's by design: that deck put both FB edges of a run at the
+skew under test, so the first edge's own decision, made from the latch's starting state, was the
+prior of the measured one. Its flip point fell inside the band between the two flip points
+measured now (nominal models: +1.67 ps at tt, -2.96 at slow, +0.68 at fast against bands of
+-3.30..+4.32, -5.01..+1.75, -5.18..+2.12 ps; sample 5: +2.46, -1.30, +1.06 ps against -2.50..+5.02,
+-3.70..+3.42, -4.55..+2.46 ps). offset_ps is now the centre of that band.

@@ -26,6 +26,12 @@ had started to win loses its path to the tail, and the latch stalls half-way.
 Fix: not made yet (the detector's memory is to be removed together with the project row
 pfd_hysteresis, at most 1 ps at every corner): the regeneration must not depend on the input
 side that turns off (for example a path from P and Q to the tail that stays on after the input
-pair swaps, or an output stage that resolves a partial decision). The pfd bench is to measure the
-flip point after each decision once a stalled decision can't void its runs
-(docs/notes/pfd-bench-runtime.md).
+pair swaps, or an output stage that resolves a partial decision).
+
+Measured by the bench: benches/pfd.py prints the flip point after a clear EARLY and after a clear
+LATE decision for every sample (flip_after_early_ps, flip_after_late_ps, hysteresis_ps), with a
+rule for the stalled decision: a step counts as turned only when, 1.2 ns after FB's edge, the new
+side's output is above VDD/2 and the primed side's below; otherwise the latch is taken to hold.
+Nominal models: +4.32 / -3.30 ps at tt (7.62 ps apart), +1.75 / -5.01 ps at slow (6.75), +2.12 /
+-5.18 ps at fast (7.30) (`signoff sim signoff/pll.toml pfd --corner C --samples 0`, schematic). The project row pfd_hysteresis
+(at most 1 ps) comes with the circuit fix.
