@@ -5,13 +5,16 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
   1. dco fit: the dco level with its real loads (div2_cml, outbuf, bias_mirror) at four code
      settings; fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts
      the band and fine code for 3.0 GHz;
-  2. pre-run: the whole transistor loop (pll_top) with the logic held in reset at that preset,
-     which measures the DCO frequency, its drift and FB's rising edges; the fine preset is
-     corrected by the measured error and REF is placed so that FB is late by START_ERR_PS at the
-     first decision;
+  2. pre-runs: the whole transistor loop (pll_top) with the logic held in reset at that preset.
+     Two short ones (A, VBN at its DC point; B, VBN preset above it) give the DCO's drift at
+     fixed codes against VBN's preset, and the preset for no drift is interpolated (L1); a third
+     with that preset measures the DCO frequency, its drift and FB's rising edges; the fine
+     preset is corrected by the measured error and REF is placed so that FB is late by
+     START_ERR_PS at the first decision;
   3. closed loop: the same deck with the logic released in the gear forced to acquisition, as
      long as the gear's slew needs to remove START_ERR_PS plus the HOLD_CYCLES of the hold window.
-The pre-run prints the DCO's drift at fixed codes (L1) and VBN against V(IREF).
+It prints the DCO's drift at fixed codes without the VBN preset (pre-run A) and with it (the
+third pre-run, over the closed loop's length too), and VBN against V(IREF).
 It prints hold_err_ps (only when /1 over the hold window is 3000 MHz within 100 ppm), power_mw
 (supply power of the analog blocks and kit cells in the hold window; the logic's own power runs
 in d_cosim and is not in it), and the run's figures below. Exit status is non-zero when a
@@ -35,8 +38,10 @@ SETTLE_MARGIN = 6        # cycles past the slew's estimate: 1.5 cycles of latenc
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
 KP_ACQ = 2.0             # its proportional step, fine codes
-PRE_CYCLES = 6           # the pre-run's reference cycles: the drift at fixed codes is read over them
-DRIFT_FROM_NS = 10.0     # the pre-run's frequency windows start here, past the start's few ns
+PRE_CYCLES = 4           # each pre-run's reference cycles: the drift is read from DRIFT_FROM_NS on
+DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and its settling (~15 ns)
+RELEASE_AFTER_NS = 20.0  # the closed loop's logic is released after this, on the pre-run's FB edges
+DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
 RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
 
 
@@ -82,9 +87,41 @@ def main():
     if not 1 <= fine <= 31:
         log(f"fine preset {fine:.3f} outside the bank at band {band}")
         return 1
+    # 2a. VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's
+    # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1.4 us)
+    # towards its oscillating mean, and the DCO (about -2 MHz a mV of VBN) drifts with it. Two
+    # short pre-runs at fixed codes, A with VBN at its DC point and B preset half A's kick above
+    # it, give the DCO's drift past the start against VBN's preset; the preset for no drift,
+    # which starts VBN at its oscillating mean once kicked, is interpolated between them.
+    t_from = DRIFT_FROM_NS * 1e-9
+    pre_a = pllsim.loop_run(env, "pre_a", band=band, fine=fine, release_ns=None,
+                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                            state=fit.state)
+    v_a = pre_a.col("vbn")[0]
+    kick = pre_a.mean("vbn", t_from, pre_a.t_end) - v_a
+    d_a, _ = pre_a.dco_drift(t_from, window=DRIFT_WINDOW)
+    v_b = v_a + kick / 2
+    pre_b = pllsim.loop_run(env, "pre_b", band=band, fine=fine, release_ns=None,
+                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                            state=fit.state, vbn=v_b)
+    d_b, _ = pre_b.dco_drift(t_from, window=DRIFT_WINDOW)
+    if d_a == d_b:
+        log("pre-runs A and B drift alike: no VBN preset can be interpolated")
+        return 1
+    vbn_preset = v_a + (v_b - v_a) * d_a / (d_a - d_b)
+    log(f"pre-run A: VBN at its DC point {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, DCO drift "
+        f"{d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset {v_b:.5f} V, drift {d_b/1e9:+.1f} kHz/us; "
+        f"VBN preset for no drift {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV)")
+    if abs(vbn_preset - v_a) > 3 * abs(kick):
+        log("that preset lies beyond three kicks from the DC point: not taken")
+        return 1
+    print(f"dco_drift_unpreset_khz_us = {d_a/1e9:.3f}")
+
+    # 2b. pre-run with that preset: the same deck and presets as the closed loop
     pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES, state=fit.state)
-    f_pre = pre.dco_freq(t_from=DRIFT_FROM_NS * 1e-9, t_to=pre.t_end)
+                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES, state=fit.state,
+                          vbn=vbn_preset)
+    f_pre = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
     fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # in reset the bank holds FT = round(preset)
     log(f"pre-run: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
         f"fine preset for 3.0 GHz {fine2:.3f}")
@@ -98,13 +135,11 @@ def main():
         log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
         return 1
     t_run = (cycles * 10.0 + 2.0) * 1e-9
-    slope, wins = pre.dco_drift(DRIFT_FROM_NS * 1e-9)
-    vbn_off = (pre.mean("vbn", DRIFT_FROM_NS * 1e-9, pre.t_end) -
-               pre.mean("iref", DRIFT_FROM_NS * 1e-9, pre.t_end)) * 1e3
-    log("pre-run DCO frequency at fixed codes, 10 ns windows: " +
+    slope, wins = pre.dco_drift(t_from, window=DRIFT_WINDOW)
+    vbn_off = (pre.mean("vbn", t_from, pre.t_end) - pre.mean("iref", t_from, pre.t_end)) * 1e3
+    log("pre-run DCO frequency at fixed codes, 5 ns windows: " +
         ", ".join(f"{f/1e6:.4f}" for _, f in wins) + " MHz")
-    log(f"VBN - V(IREF): {fit.state.kick*1e3:+.3f} mV in the dco fit, {vbn_off:+.3f} mV over the "
-        f"pre-run (VBN not preset)")
+    log(f"VBN - V(IREF) over the pre-run: {vbn_off:+.3f} mV with the preset")
     log(f"DCO drift at fixed codes over the pre-run from {DRIFT_FROM_NS:.0f} ns: "
         f"{slope/1e9:+.1f} kHz/us; at that rate over the closed loop's {t_run*1e9:.0f} ns "
         f"{slope*t_run/1e3:+.1f} kHz ({slope*t_run/k_ft:+.3f} fine codes)")
@@ -116,11 +151,16 @@ def main():
         log("pre-run: FB or REF did not toggle")
         return 1
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
-    # by START_ERR_PS at the last pre-run FB edge. The closed loop's FB edges equal the
+    # by START_ERR_PS at the pre-run's first FB edge past RELEASE_AFTER_NS + 5 ns, and release
+    # the logic within the 10 ns before it. The closed loop's FB edges equal the
     # pre-run's up to the wake edge; from it on the bank holds the new band and the new preset's
     # integer part, which move FB by the frequency change times the time since then.
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
-    t_fb = fb[-1]
+    late = [x for x in fb if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
+    if not late:
+        log(f"pre-run: no FB edge after {RELEASE_AFTER_NS + 5.0:.0f} ns")
+        return 1
+    t_fb = late[0]
     dcodes = round(fine3) - round(fine) + step * codes_per_band
     shift = dcodes * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
     ref_delay_ns = pllsim.ref_delay_for(t_fb + shift, START_ERR_PS * 1e-12, d_rb)
@@ -132,7 +172,8 @@ def main():
 
     # 3. closed loop
     run = pllsim.loop_run(env, "loop", band=band, fine=fine2, release_ns=release_ns,
-                          ref_delay_ns=ref_delay_ns, cycles=cycles, gear=GEAR_ACQ, state=fit.state)
+                          ref_delay_ns=ref_delay_ns, cycles=cycles, gear=GEAR_ACQ, state=fit.state,
+                          vbn=vbn_preset)
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
     if len(after) < cycles - 2:

@@ -126,21 +126,36 @@ class Waves:
             raise SimError(f"DCO: {len(z)} cycles between {t_from} and {t_to}")
         return (len(z) - 1) / (z[-1] - z[0])
 
-    def dco_drift(self, t_from, window=10e-9):
+    def dco_drift(self, t_from, window=10e-9, t_to=None):
         """Least-squares slope (Hz/s) of the DCO frequency over windows of `window` from t_from
-        to the end, with the windows' frequencies."""
+        to t_to (default: the end), with the windows' frequencies."""
         pts = []
         t = t_from
-        while t + window <= self.t_end + 1e-15:
+        t_end = self.t_end if t_to is None else min(t_to, self.t_end)
+        while t + window <= t_end + 1e-15:
             pts.append((t + window / 2, self.dco_freq(t, t + window)))
             t += window
         if len(pts) < 3:
-            raise SimError(f"DCO drift: {len(pts)} windows from {t_from} to {self.t_end}")
+            raise SimError(f"DCO drift: {len(pts)} windows from {t_from} to {t_end}")
         mt = sum(p[0] for p in pts) / len(pts)
         mf = sum(p[1] for p in pts) / len(pts)
         slope = (sum((p[0] - mt) * (p[1] - mf) for p in pts) /
                  sum((p[0] - mt) ** 2 for p in pts))
         return slope, pts
+
+    def slope(self, name, t_a, t_b, window=5e-9):
+        """Least-squares slope (V/s) of the means of `name` over windows from t_a to t_b."""
+        pts = []
+        t = t_a
+        while t + window <= min(t_b, self.t_end) + 1e-15:
+            pts.append((t + window / 2, self.mean(name, t, t + window)))
+            t += window
+        if len(pts) < 3:
+            raise SimError(f"slope of {name}: {len(pts)} windows from {t_a} to {t_b}")
+        mt = sum(p[0] for p in pts) / len(pts)
+        mv = sum(p[1] for p in pts) / len(pts)
+        return (sum((p[0] - mt) * (p[1] - mv) for p in pts) /
+                sum((p[0] - mt) ** 2 for p in pts))
 
     def mean(self, name, t_a, t_b):
         t, v = self.t, self.col(name)
@@ -258,11 +273,30 @@ def code_alters(cb, ft, vdd, prefix="VC"):
                      [f"alter {prefix.lower()}ft{i} dc={v}" for i, v in enumerate(f)])
 
 
-def _fit_runs(env, name, settings):
-    """Transients of the dco with its real loads at each (CB, FT); returns [(cb, ft, f)]."""
+def dco_level(env, cb, ft):
+    """The dco level with its real loads (bias_mirror, div2_cml, outbuf and its loads), codes held
+    by DC sources."""
     vdd = env.vdd
     cbs = " ".join(f"cb{k}" for k in range(NB_CB))
     fts = " ".join(f"ft{i}" for i in range(NB_FT))
+    return f"""{includes(env)}
+.option method=trap
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+XB iref vbn vdd 0 bias_mirror
+XD tp tn vbn {cbs} {fts} vdd 0 dco
+XDIV tp tn vbn ck2 vdd 0 div2_cml
+XOB tp tn vdd clk1 clk2 clk4 vdd 0 outbuf
+{outbuf_loads()}
+CL2 ck2 0 5f
+{code_sources(cb, ft, vdd)}
+Bvd vd 0 V=v(tp)-v(tn)
+Bcm cm 0 V=(v(tp)+v(tn))/2"""
+
+
+def _fit_runs(env, name, settings):
+    """Transients of the dco with its real loads at each (CB, FT); returns [(cb, ft, f)]."""
+    vdd = env.vdd
     ctl = []
     for n, (cb, ft) in enumerate(settings):
         ctl.append(code_alters(cb, ft, vdd))
@@ -283,19 +317,7 @@ def _fit_runs(env, name, settings):
         ctl.append(f'echo "state {n} $&cm $&tl $&sw $&vb $&vi"')
         ctl.append("destroy all")
     body = f"""dco fit at {env.corner}
-{includes(env)}
-.option method=trap
-VDD vdd 0 {vdd}
-IREF vdd iref 20u
-XB iref vbn vdd 0 bias_mirror
-XD tp tn vbn {cbs} {fts} vdd 0 dco
-XDIV tp tn vbn ck2 vdd 0 div2_cml
-XOB tp tn vdd clk1 clk2 clk4 vdd 0 outbuf
-{outbuf_loads()}
-CL2 ck2 0 5f
-{code_sources(0, 16, vdd)}
-Bvd vd 0 V=v(tp)-v(tn)
-Bcm cm 0 V=(v(tp)+v(tn))/2
+{dco_level(env, 0, 16)}
 * the tail near its oscillating mean (0.29-0.33 V at tt), so that the start of the oscillation
 * kicks VBN little (docs/notes/dco-vbn-kick.md); the runs measure the mean the loop decks preset
 .ic v(tp)={vdd/2 + 0.1} v(tn)={vdd/2 - 0.1} v(xd.xc.tail)=0.3
@@ -387,12 +409,14 @@ def pwl_step(name, node, t_ns, vdd):
 
 
 def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop",
-              state=None):
+              state=None, vbn=None):
     vdd = env.vdd
     cm, tail, swing = state if state else (vdd / 2, None, 0.3)
     ic = f".ic v(xa.tp)={cm + swing / 2:.4f} v(xa.tn)={cm - swing / 2:.4f}"
     if tail is not None:
         ic += f" v(xa.xdco.xc.tail)={tail:.4f}"
+    if vbn is not None:
+        ic += f" v(xa.vbn)={vbn:.6f}"
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
@@ -417,8 +441,8 @@ CCNTB cntb 0 5f
 {logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
 * voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
 * its oscillating mean (the dco fit's steady state), so that the oscillation's start does not kick
-* VBN through the tail device (docs/notes/dco-vbn-kick.md). VBN is not preset: a preset below
-* V(IREF) by the fit's kick made the DCO drift faster and the loop lose lock (docs/notes/loop-runtime.md)
+* VBN through the tail device (docs/notes/dco-vbn-kick.md). VBN, where given, is preset so that
+* the start's kick leaves it at V(IREF)'s mean, where the filter carries no current (benches/loop.py)
 {ic}
 .control
 set num_threads=1
@@ -435,13 +459,15 @@ echo "run done"
 """
 
 
-def loop_run(env, name, band, fine, release_ns, ref_delay_ns, cycles, gear=0, state=None):
+def loop_run(env, name, band, fine, release_ns, ref_delay_ns, cycles, gear=0, state=None,
+             vbn=None):
     """The pre-run (release_ns None: the logic stays in reset) or the closed loop; returns Waves."""
     if release_ns is None:
         t_stop = 5.0 + 10.0 * cycles
     else:
         t_stop = release_ns + 10.0 * cycles + 2.0
-    body = loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop, gear, title=name, state=state)
+    body = loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop, gear, title=name,
+                     state=state, vbn=vbn)
     d, text = run_ngspice(env, name, body)
     if "run done" not in text:
         raise SimError(f"{name}: the transient did not finish")

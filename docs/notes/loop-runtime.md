@@ -56,3 +56,44 @@ window, 126 ps of phase error). The preset is taken out; the fit still measures 
 V(IREF) and the pre-run prints the drift and VBN's offset. The shortened loop without the preset
 was started in a last run of the session that had not ended when the session did: its figures
 come from CI.
+
+## VBN's start: what drifts, and the preset from two pre-runs (review finding L1)
+
+What the pre-runs show (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 5 ns windows
+of VBN and of the DCO frequency at fixed codes):
+- in the first 5 ns VBN dips by ~25 mV (the tank and tail settle), then sits ~1.9 mV above its DC
+  point (the kick through the tail's gate charge) and creeps on through the bias filter
+  (~1.4 us);
+- the DCO moves about -2.2 MHz a mV of VBN's preset, and past 20 ns its drift at fixed codes
+  follows the preset: about -2 MHz/us with VBN at its DC point, +1 MHz/us with VBN preset 0.97 mV
+  above it, +2 MHz/us at 1.41 mV above;
+- the acquisition gear's integral follows at most 1/16 code a cycle, about 1.2 MHz/us: a drift
+  near that leaves the loop chasing it with the proportional path.
+
+Tried first: the preset interpolated to zero drift from 10 ns windows starting at 10 ns. Those
+windows hold the start's settling (the first is ~0.1 MHz high), so the interpolation put VBN
+1.41 mV above its DC point, where the DCO rose by about 2 MHz/us; the closed loop (77 cycles from
+37 ps) crossed zero phase after 17 cycles and then ran away at about -1.2 ps a cycle, /1 +123 ppm
+over the hold window (loop_wall_s 1621, run of this change, schematic). Taken back.
+
+Also tried: the kick and creep in the dco level alone (bias_mirror, dco, div2_cml, outbuf; 60 ns,
+0.67 s of CPU a ns against the whole loop's 1.45). It gave a zero-drift preset 0.43 mV away from
+the whole loop's, so it can't stand in for it.
+
+Fix: two whole-loop pre-runs of 4 reference cycles, A with VBN at its DC point and B preset half
+A's kick above it, the drift read from 20 ns on in 5 ns windows; the preset for no drift is
+interpolated between them, and a third pre-run with that preset gives the frequency, the FB edges
+and the drift printed (dco_drift_khz_us, and dco_drift_unpreset_khz_us from A). The logic is
+released on the pre-run's first FB edge past 25 ns (it was the last one of a 65 ns pre-run), so
+the closed loop no longer runs some 40 ns at fixed codes first.
+
+Result (`signoff sim signoff/pll.toml loop --corner tt`, schematic, run of this change): pre-run
+A drifted -1.54 MHz/us with VBN at its DC point, B +1.10 MHz/us with VBN 0.97 mV above it; the
+preset +0.565 mV left +0.60 MHz/us in the third pre-run (+0.46 MHz over the closed loop's
+772 ns, 2.4 fine codes), within what the integral follows. The closed loop started 38.1 ps late,
+crossed zero after 21 cycles, overshot to -15.9 ps and came back to its limit cycle (-12.4 to
++0.5 ps) about 58 cycles after release; over the hold window (cycles 38 to 77) /1 was -22.7 ppm
+and the largest error 14.0 ps, taken while the phase was still coming back from the overshoot.
+Power 7.75 mW; loop_wall_s 1557 (26 min) on a machine running two other benches at the time.
+Settling in full plus the 40-cycle hold window would need about 100 cycles, over 30 minutes: at
+tt too, the two-run form (signoff/pending, pll:spec:lock) is what serves in full.
