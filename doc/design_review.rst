@@ -67,27 +67,30 @@ mismatch samples about 6.3 CPU-hours, the tt loop 83 minutes.
 
 Severity: blocking (nothing lands past 120 minutes).
 
-Done:
+Fix:
 
-- The loop bench runs one pre-run of 6 reference cycles (it was up to three of 3) and a closed
-  loop as long as the acquisition gear's slew needs to remove the start error, plus the 40-cycle
-  hold window: 77 cycles at tt (it was 120), from 40 ps (it was 50 ps; the limit cycle is about
-  -12 to +3 ps). The band moves without a second pre-run when the first one's fine preset falls
-  outside the bank's middle. The sign-off tool gives a loop run 60 minutes (it was 110).
+- The pfd bench (``benches/pfd.py``, a command bench in place of the deck) restarts each
+  bisection step from node voltages saved by one prime run: a sample costs 26 to 31 s of CPU
+  (200 to 290 s before), with the same 30 samples a corner, the same 8 steps over +-16 ps
+  (0.125 ps). Against whole transients with the same priming and rule (``tools/pfd_continuous``,
+  nominal tt, sample 3 at slow and fast) the flip points agree within 0.07 ps
+  (docs/notes/pfd-bench-runtime.md).
+- The loop bench runs three pre-runs of 4 reference cycles (two find VBN's preset, see L1) and
+  a closed loop of 77 cycles from 40 ps, released on the pre-run's first FB edge past 25 ns. The
+  sign-off tool gives a loop run 60 minutes.
 - CI prints its own elapsed time (``.ci/run``) and, after ``signoff run``, the elapsed time, the
   CPU time and each bench's CPU time and longest run (``tools/benchtime``).
 - The banks' configuration (``signoff/banks.toml``, kind analog, no layout yet) is in place, so
   the lock check passes on every configuration.
 
-Not done: a pfd sample costs what it did. docs/notes/pfd-bench-runtime.md gives the runs: a
-measured edge needs a whole FB period of the divider clocked at 1.5 GHz at a 5 ps step (about
-7 s of CPU at the least), coarser steps moved the flip point by 0.29 ps at slow, and restarting
-each bisection step from a saved state (ngspice's ``snsave``/``snload``) crashes ngspice 45 on
-this deck. The next step named there is a command bench that restores each step's state from
-node voltages. Until then CI stays above its budget of 60 minutes and 3 CPU-hours.
+Test or run: CI's printed times. The clean-clone CI run of commit 21f43d9 (``.ci/run``, this
+8-core machine) took 32.8 minutes and 1.29 CPU-hours (the kernel's count); by bench: pfd 90 runs,
+2,379 s of CPU, the longest 0.5 min; loop (tt) 26.3 min, 1,578 s; dco 3 runs, 422 s, 2.4 min;
+buf 3 runs, 89 s, 0.5 min. No bench run took over 30 minutes.
 
-Test or run: CI's printed times (``make test``). Times of this session's runs are in the
-closing note; no clean-clone CI of this change was run to its end in this session.
+Not met in full: at tt the closed loop is as long as 30 minutes allow, not as long as settling
+needs (the phase returns from its overshoot about 58 cycles after release, the hold window
+starts at cycle 38); see L1 and signoff/pending, ``pll:spec:lock``.
 
 L1. The detector remembers its last decision; the DCO drifts in the loop run
 ----------------------------------------------------------------------------
@@ -102,20 +105,26 @@ Done:
 - The memory is found (docs/notes/pfd-memory.md): when REF finishes its edge during the
   evaluation, the StrongARM's input pair swaps sides and the latch stalls half-way (OP floating
   near 0.53 V); the NAND latch then keeps its previous state.
-- A pfd bench that sets the last decision on purpose (a clear EARLY first edge, 150 ps early)
-  was built and run, and taken back (docs/notes/pfd-bench-runtime.md): with nominal models
-  (``tools/ngrun CORNER``, schematic, design runs) the flip point after a clear EARLY was
-  +4.02 ps and after a clear LATE -4.34 ps at tt (8.37 ps apart), +1.97 and -5.57 ps at fast
-  (7.54 ps); but at slow 19 of 30 mismatch samples left a decision unresolved 1.8 ns after FB
-  and printed nothing, which would fail pfd_offset. The bench keeps its earlier runs.
-- The loop bench prints the DCO's drift at fixed codes from its pre-run (``dco_drift_khz_us``)
-  and VBN against V(IREF) (``vbn_offset_mv``).
+- The pfd bench sets the last decision on purpose: a clear EARLY edge (FB 150 ps early), then a
+  clear LATE one, each saved as the state its bisection starts from. It prints the flip point
+  after each (``flip_after_early_ps``, ``flip_after_late_ps``), their distance
+  (``hysteresis_ps``) and ``offset_ps``, their mean. A decision not made 1.2 ns after FB's edge
+  counts as held, which is what the latch does while the StrongARM stalls. In the CI run of
+  commit 21f43d9 (30 samples a corner, schematic) the two flip points are 7.53 / 7.16 / 7.07 ps
+  apart on average at tt / slow / fast (6.26 to 8.76 ps over all samples); the offset, mean
+  +- 3 sigma, -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps.
+- The loop bench presets VBN so that the DCO does not drift at fixed codes: two short pre-runs
+  (VBN at its DC point, and preset half its kick above) give the drift against the preset, and
+  the preset for none is interpolated. It prints the drift without the preset
+  (``dco_drift_unpreset_khz_us``) and with it (``dco_drift_khz_us``, ``dco_drift_khz`` over the
+  closed loop's length) and VBN against V(IREF) (``vbn_offset_mv``). In the CI run of commit
+  21f43d9: -1.54 MHz/us without the preset, +0.60 MHz/us with it (VBN +0.57 mV above its DC
+  point), +0.46 MHz over the closed loop's 772 ns; the loop held lock (14.0 ps, -22.7 ppm). A first
+  interpolation, from windows that held the start's settling, put the preset 1.41 mV above the
+  DC point, the DCO rose 2 MHz/us and the loop ran away (docs/notes/loop-runtime.md).
 
-Not done: the detector's memory is not removed (project row ``pfd_hysteresis`` comes with that
-fix), the pfd bench does not set the last decision on purpose, and VBN is not preset: a preset
-below V(IREF) by the fit's kick made VBN sit 0.8 mV above V(IREF) and rise, the DCO fall by about
-4.7 MHz a microsecond, and the closed loop lose lock (docs/notes/loop-runtime.md). What pulls VBN
-up in oscillation is not found yet.
+Not done: the memory is not removed from the detector (project row ``pfd_hysteresis``, at most
+1 ps, comes with that fix), and the loop run saves no LATE, EARLY or FT to read its in-loop flip
+points from.
 
-Test or run: the design runs above; the loop bench's printed ``dco_drift_khz_us`` and
-``vbn_offset_mv``.
+Test or run: the pfd and loop benches' printed figures in CI.

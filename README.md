@@ -36,7 +36,7 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures from the clean-clone CI run of commit bb7663d (`.ci/run`, whose `signoff run
+Figures from the clean-clone CI run of commit 21f43d9 (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Rows not met or
@@ -47,10 +47,10 @@ not measured stand in `signoff/pending` with their reasons.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.821 / 2.806 / 2.822 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.228 / 3.285 / 3.166 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 16.0 / 10.7 / 20.1 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 11.7 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.74 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells; the logic's own power is not in it) |
-| lock: phase error holding lock at every corner | <= 20 ps | 11.7 ps at tt; slow and fast not run | pending: the two-run form (R10), next issue |
-| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.5..6.7 / -10.4..4.7 / -3.3..4.2 ps | `pfd` bench, CI run; schematic |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 14.0 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells; the logic's own power is not in it) |
+| lock: phase error holding lock at every corner | <= 20 ps | 14.0 ps at tt; slow and fast not run | pending: the two-run form (R10) is not built |
+| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row, second review case 2): outbuf tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.05 / 2.27 / 0.40 aF | `buf` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: spur bench needs the extracted banks |
@@ -63,21 +63,37 @@ not measured stand in `signoff/pending` with their reasons.
 Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 3.17 / 3.74 / 2.66 MHz,
 fine unit 199 / 177 / 227 kHz, swing 0.99 / 0.96 / 1.01 V differential peak, tail current 2.40 /
 2.26 / 2.55 mA, coarse unit Q at 3 GHz 59 / 32 / 96; output buffer power 2.86 / 2.44 / 3.25 mW,
-CLK1 edge 38 / 52 / 27 ps; detector decision time 5 ps past its flip point 239..268 / 444..498 /
-152..163 ps over the 30 samples. The transistor loop at tt (CI run; schematic): released 49.4 ps
-late in the acquisition gear at the band and fine code its own dco fit and pre-runs predicted
-(band 65, fine 15.08), its phase error first crosses zero after about 40 reference cycles; over the 40-cycle hold window /1
-is 3000.067 MHz (+22 ppm), the largest phase error 11.7 ps (a bang-bang limit cycle of about
-+-12 ps and 25 cycles in that gear), supply power 7.74 mW; the run took 2390 s (40 min).
-The behavioural loop (`make behav`, plan-gain oscillator, ideal divider and detector, the same
-RTL in d_cosim) settles from 49 ps in 23 cycles and holds within 3.7 ps (model of the plan, not a
-transistor figure).
+CLK1 edge 38 / 52 / 27 ps.
 
-Changed since that run, and not yet through a clean-clone CI: the `loop` bench runs 77 cycles at
-tt from 40 ps (it was 120 from 50 ps) after one pre-run, and prints the DCO's drift at fixed codes
-and VBN against V(IREF) from the pre-run; the pfd bench is unchanged. Its figures and CI's time
-come from the next CI run, which prints each bench's CPU time (`tools/benchtime`). See
-doc/design_review.rst, findings L1 and L3, for what was tried and taken back.
+The detector (pfd bench, 30 mismatch samples a corner, CI run; schematic). Its threshold
+depends on its last decision (review finding L1, docs/notes/pfd-memory.md): the bench primes
+each bisection with a clear EARLY or a clear LATE decision and prints both flip points; the
+offset is their mean.
+
+| figure, mean (least..greatest) | tt | slow | fast |
+|---|---|---|---|
+| flip point after EARLY, ps | 4.19 (0.93..7.22) | 1.81 (-3.65..6.38) | 1.87 (-0.53..4.10) |
+| flip point after LATE, ps | -3.34 (-6.30..-0.42) | -5.35 (-10.28..-0.62) | -5.20 (-7.46..-3.32) |
+| hysteresis (their distance), ps | 7.53 (6.99..8.38) | 7.16 (6.26..8.76) | 7.07 (6.51..7.79) |
+| offset, ps; sigma | 0.43; 1.64 | -1.77; 2.44 | -1.67; 1.20 |
+| decision time 5 ps past the flip point after EARLY, ps | 244 (229..253) | 412 (389..430) | 154 (149..159) |
+
+The transistor loop at tt (CI run; schematic): the dco fit predicts band 66; two short pre-runs
+find the VBN preset for no drift at fixed codes (+0.57 mV above its DC point; -1.54 MHz/us
+without it, +0.60 MHz/us with it); the third pre-run moves the band to 65, fine 8.51. Released
+38.1 ps late in the acquisition gear, the phase crosses zero after 21 cycles, overshoots to
+-15.9 ps and is back in its limit cycle (-12.4 to +0.5 ps) about 58 cycles after release. The
+40-cycle hold window (cycles 38 to 77) starts before that: /1 is 2999.932 MHz (-22.7 ppm), the
+largest phase error 14.0 ps (taken on the way back from the overshoot), supply power 7.75 mW.
+Settling in full plus the hold window would need about 100 cycles, more than 30 minutes: the
+two-run form, not built yet, is what serves in full (signoff/pending, `pll:spec:lock`). The
+behavioural loop (`make behav`, plan-gain oscillator, ideal divider and detector, the same RTL
+in d_cosim) settles from 39 ps in 18 cycles and holds within 3.5 ps (`make behav` at commit
+21f43d9; model of the plan, not a transistor figure).
+
+CI's time (the run's own printed times): 32.8 min on this 8-core machine, 1.29 CPU-hours (the
+kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,379 s, 0.5 min; loop 26.3 min
+(1,578 s; loop_wall_s 1581); dco 422 s, 2.4 min; buf 89 s, 0.5 min.
 
 ![lock transient](docs/img/lock_transient.png)
 
@@ -99,21 +115,24 @@ On a fresh machine two commands do all set-up and work:
 
 `make` ends with `signoff sim`'s own status, which is non-zero while any row the `loop` bench feeds
 is unmeasured: model_agreement has no figure until the C++ loop model exists (signoff/pending),
-so `make` exits 2 after printing lock_typical and power met (a fresh clone of commit fdc88ba, 54
-min, schematic: 11.7 ps, 7.74 mW at tt). The gate is `make test`.
+so `make` exits 2 after printing lock_typical and power (the same `loop` bench at tt as CI's;
+`make` itself was not rerun on a fresh clone since commit fdc88ba). The gate is `make test`.
 
 Other targets: `make behav` (the behavioural closed loop), `make rtl-test`, `make rtl-lint`,
 `make rtl-synth`, `make cosim`, `make char` (the device tables). One bench at one corner while
-designing: `signoff sim signoff/pll.toml BENCH --corner tt`; by hand, `tools/ngrun CORNER
-benches/BENCH.sp RUNDIR [--seed N]` runs a plain deck the way the sign-off tool does (with
-`--seed N`, mismatch sample N).
+designing: `signoff sim signoff/pll.toml BENCH --corner tt` (`--samples 0` for the nominal
+models alone); by hand, `tools/ngrun CORNER benches/BENCH.sp RUNDIR [--seed N]` runs a plain deck
+the way the sign-off tool does (with `--seed N`, mismatch sample N), and `tools/pfd_continuous
+CORNER SEED|nom RUNDIR` measures the pfd bench's two flip points with every step a whole
+transient, a check of the bench's saved-state steps (a few minutes a sample).
 
 ## Layout of the repository
 
 - `ip/`: one leaf block a file (hand-written SPICE, sizes with their reasons); `ip/levels/`: the
   levels above (`dco`, `pll_analog`), included by decks, never sign-off cells.
-- `benches/`: ngspice decks of the blocks (`dco`, `pfd`, `buf`, `div`, `bias`), the loop benches
-  (`loop.py`: the transistor loop; `loop_behav.py`: the behavioural loop) and their shared module.
+- `benches/`: ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`), the command benches
+  (`pfd.py`: the detector's flip points from saved states; `loop.py`: the transistor loop;
+  `loop_behav.py`: the behavioural loop) and their shared module.
 - `rtl/`: the loop filter and its capture flip-flops; `cosim/`: its d_cosim wrapper and harness.
 - `char/`: the device tables the circuits are sized from, with their generator.
 - `signoff/`: the configuration, the locked limits (a copy of the lock) and the pending list.
