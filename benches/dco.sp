@@ -1,5 +1,5 @@
 dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by outbuf and div2_cml
-* Tuning law, fitted at tt (run /work/runs/dco/tt6, schematic; the bench prints the fit at every corner
+* Tuning law, fitted at tt (design run dco/tt6, schematic; the bench prints the fit at every corner
 * as fit_l_nh, fit_c0_ff, fit_clsb_ff, fit_cft_ff):
 *   f(CB, FT) ~ 1/(2 pi sqrt(L (C0 + CB*Clsb + FT*Cft)))
 *   L = 2.034 nH (the coil's Leff at 3 GHz, ip/coil.sp), C0 = 1192.95 fF, Clsb = 2.870 fF, Cft = 0.1825 fF

@@ -4,16 +4,16 @@
 * Unit (COMMON.md): the diode is sg13_lv_nmos w=4u l=1u ng=2 at 20 uA. A block draws N x 20 uA
 * from VBN with the same w/l and m = N (dco_core tail m=125 -> 2.5 mA).
 *
-* Figures (schematic, benches/bias.sp via /work/runs/bin/ngrun, IREF = ideal 20 uA from VDD as
+* Figures (schematic, benches/bias.sp via tools/ngrun, IREF = ideal 20 uA from VDD as
 * the outside world, the m=125 tail unit on VBN with its drain held at 0.3 V / 0.6 V):
 *   corner              run                         VBN      tail@0.3V  tail@0.6V  -3 dB    P(ref)
-*   tt   (27 C, 1.20 V)   /work/runs/char/bias3_tt    0.419 V  2.377 mA   2.658 mA   209 kHz  0.024 mW
-*   slow (125 C, 1.14 V)  /work/runs/char/bias3_slow  0.444 V  2.371 mA   2.614 mA   184 kHz  0.023 mW
-*   fast (-40 C, 1.26 V)  /work/runs/char/bias3_fast  0.389 V  2.393 mA   2.711 mA   235 kHz  0.025 mW
+*   tt   (27 C, 1.20 V)   run bias3_tt    0.419 V  2.377 mA   2.658 mA   209 kHz  0.024 mW
+*   slow (125 C, 1.14 V)  run bias3_slow  0.444 V  2.371 mA   2.614 mA   184 kHz  0.023 mW
+*   fast (-40 C, 1.26 V)  run bias3_fast  0.389 V  2.393 mA   2.711 mA   235 kHz  0.025 mW
 *   Tail range 2.37..2.71 mA = -5.2%..+8.4% of 2.5 mA (plan: +-20%, >= 2 mA at slow): met.
 *   The spread comes from the tail's Vds against the diode's (gds), not from the corner. The
 *   reference is ideal here, so the reference's own spread over corners is not in these figures.
-* Tail current noise (schematic .noise, tt, tail drain at 0.45 V, run /work/runs/char/noise1;
+* Tail current noise (schematic .noise, tt, tail drain at 0.45 V, design run char/noise1;
 * the version without the filter has R replaced by a noiseless 1 ohm):
 *   offset               1 kHz  10 kHz  100 kHz  1 MHz  10 MHz  100 MHz
 *   with filter, nA/rtHz 6.2    2.3     1.21     0.24   0.030   0.017

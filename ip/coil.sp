@@ -32,7 +32,7 @@
 *   trace area (12,200 um^2): Rsi = 0.2 Ohm m * 20e-6 / 1.22e-8 m^2 = 330 Ohm,
 *   Csi = eps_si A / 20 um = 11.7 * 8.854e-12 * 1.22e-8 / 20e-6 = 63 fF (Rsi Csi = rho eps_si).
 *   (The rake of the banks acts as a patterned ground shield and lowers this loss; not credited.)
-* Result (run /work/runs/dco/coil_q: .ac of this coil alone, 1 A floating between TP and TN, VSS
+* Result (design run dco/coil_q: .ac of this coil alone, 1 A floating between TP and TN, VSS
 *   grounded, Q = Im(Zdiff)/Re(Zdiff), model): Q = 10.98 at 3.0 GHz (10.34 at 2.8, 11.29 at 3.1 GHz),
 *   Leff = Im(Zdiff)/w = 2.034 nH at 3.0 GHz (Ls plus Cs/Cox); benches/dco.sp fits with 2.034 nH.
 .subckt coil TP TN VSS

@@ -9,7 +9,7 @@
 *   each two of the one below) and one switch set with the kit's device multiplier m = 2^k (the
 *   kit's m is m devices in parallel, junctions included). ngspice's m= on an X instance does NOT
 *   multiply a subcircuit (an X of a cap_cmim + sg13_lv_nmos cell with m=4 gave 1.0003x one
-*   cell's admittance, four instances 4.000x: run /work/runs/dco/mtest, .ac at 1 GHz), hence the
+*   cell's admittance, four instances 4.000x: design run dco/mtest, .ac at 1 GHz), hence the
 *   device m. The merge keeps the bank at 28 PSP devices instead of 635, which sets the loop
 *   bench's run time (docs/notes/loop-runtime.md).
 * Dummies: one ring of 16 edge cells around the array, top plates to VSS, switch gates to VSS,
@@ -20,9 +20,9 @@
 *   closed loop (Zhang-Kinget, section III, Fig. 8(b)/9(a)).
 * Every unit carries its own bias devices, so all 127 are identical and the binary weights hold
 *   (a per-bit shared bias gave bits 0-2 only 1.9-2.8 fF a unit against 3.34 fF for bit 6, from
-*   the bias resistors' own capacitance: run /work/runs/dco/bankac/r1; docs/notes/dco-cbank-offbias.md).
+*   the bias resistors' own capacitance: design run dco/bankac/r1; docs/notes/dco-cbank-offbias.md).
 *
-* Unit (schematic, .ac at 3 GHz, TP/TN at 0.76 V common mode, tt, run /work/runs/dco/unit4):
+* Unit (schematic, .ac at 3 GHz, TP/TN at 0.76 V common mode, tt, design run dco/unit4):
 *   on 4.94 fF diff, Q 57; off 1.54 fF diff, Q 33 (0.89 uS diff a unit: 127 off units ~8.9 kOhm
 *   diff across the tank); LSB 3.40 fF small-signal. The large-signal step in the oscillator is
 *   what benches/dco.sp measures (lsb_mhz).
@@ -112,7 +112,7 @@ XU1 TP TN A B VSS dco_cbank_caps_x32
 .subckt dco_cbank_fix TP TN VSS
 * 4 cells x 43.0 fF (5.3 x 5.3 um: 42.1 fF area + 0.85 fF perimeter) = 0.17 pF diff; the count and
 * size centre the tt range between where slow and fast put it. benches/dco.sp (schematic):
-*   fmin/fmax 2.821/3.228 GHz at tt, 2.806/3.285 at slow, 2.822/3.166 at fast (runs /work/runs/dco/
+*   fmin/fmax 2.821/3.228 GHz at tt, 2.806/3.285 at slow, 2.822/3.166 at fast (design runs dco/
 *   tt6, slow3, fast2); fast is the binding corner, ~0.10 GHz inside 2.93-3.07 GHz at each end. The
 *   MOS part of C moves too (-6% at slow, +6% at fast), against cap_cmim's +-10%.
 XF0 TP TN cap_cmim w=5.3u l=5.3u

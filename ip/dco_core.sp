@@ -12,7 +12,7 @@
 *   at gm/ID 13.7, vgs 0.500) -> gmn ~ 17 mS; PMOS 320 um: 3.9 uA/um -> gm/ID ~ 14, Vsg ~ 0.49 V
 *   (same table: 4.3 uA/um at gm/ID 13.9, vsg 0.500) -> gmp ~ 18 mS. Start-up gain
 *   (gmn + gmp) Rp / 2 ~ 6 at tt (model, Rp ~ 350 Ohm); Vgsn + Vsgp ~ 1.0 V leaves ~0.2 V to the tail.
-*   Why this wide: with 60/120 um (run /work/runs/dco/core1..2) Vgsn + Vsgp left the tail only
+*   Why this wide: with 60/120 um (design run dco/core1..2) Vgsn + Vsgp left the tail only
 *   85-130 mV at DC, so the tail went into triode (1.7-2.1 mA DC). At 160/320 um the tail sits at
 *   ~0.29 V in oscillation (run dco/diag6). The pair's gate and junction capacitance is also the
 *   tank's fixed capacitance that costs no cap_cmim and does not move with the cap corner (R3).

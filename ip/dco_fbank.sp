@@ -6,7 +6,7 @@
 * Unit: two sg13_lv_nmos MOS capacitors, gate on TP (TN), source+drain on the unit's drive node FT,
 *   bulk VSS; the kit's plain PSP device (SG13G2's varicap is not used: it stops a transient above
 *   50 C). The RF variant (rfmode=1) carries about 0.12 fF more extrinsic capacitance a device
-*   (+8 MHz at tt with all 64, run /work/runs/lead/tr/r0 against x7) and cost half the loop's run
+*   (+8 MHz at tt with all 64, design run lead/tr/r0 against x7) and cost half the loop's run
 *   time, so the plain device with this file's estimated wire loads stands, as in every block. The unit's drive node FTk is its kit-cell driver's output (the
 *   inverter that the first cut had inside each unit is that kit cell now: 64 PSP devices fewer in
 *   the loop, docs/notes/loop-runtime.md). FTk at 0 V: the gate at the tank's ~0.69 V common mode
@@ -15,7 +15,7 @@
 * Size: W = 0.7 um, L = 0.13 um (as/ad = 0.7 um x 0.34 um, the kit's default diffusion). In the
 *   oscillator (schematic, tt, band 61, FT 0 -> 32 over 40 cycles after 12 ns) the plain device
 *   gives 134 kHz a unit at W = 0.5 um, 186 kHz at 0.7 um and 262 kHz at 1.0 um (runs
-*   /work/runs/lead/fsz/w0.5, w0.7, w1.0); the minimum device gave 42 kHz (run of the loop bench's
+*   design run lead/fsz/w0.5, w0.7, w1.0); the minimum device gave 42 kHz (run of the loop bench's
 *   dco fit). 0.7 um: 32 units span ~6 MHz against a ~3.1 MHz band, ~15 codes of overlap at tt
 *   (plan: ~165 kHz, overlap target >= 10 codes). The RF variant had given ~0.19 fF at the
 *   minimum size from its extrinsic part (docs/notes/dco-fbank-step.md, loop-runtime.md).

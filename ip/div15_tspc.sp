@@ -19,7 +19,7 @@
 * FB then rises every 15 CK2 cycles; high 7 cycles (46.7 %), low 8 cycles.
 * Timing edge: FB rises on CK2's RISING edge (flop 8 and the FB buffer). CK2(50 %) to FB(50 %)
 * delay 211 ps tt, 293 ps slow, 156 ps fast; FB 20-80 % rise 19 ps tt, 27 ps slow, 13 ps fast
-* into bbpd_sa's CK (schematic, benches/div.sp, runs /work/runs/div/tt5, slow2, fast2); into a
+* into bbpd_sa's CK (schematic, benches/div.sp, design runs div/tt5, slow2, fast2); into a
 * heavier 2 x sg13g2_inv_4 stand-in (~15-18 fF): 33 / 49 / 22 ps (runs tt4, slow1, fast1).
 * CNT: TSPC toggle flop clocked by NAND(CK2, CNTEN), i.e. it toggles on CK2's falling edge.
 * CNTEN low: the gated clock sits high, the stage's dynamic node Y is held low by MNF, so its
@@ -29,7 +29,7 @@
 * Power (schematic, runs tt5, slow2, fast2, CK2 1.5 GHz, CNTEN high / low): 0.110 / 0.068 mW tt,
 * 0.098 / 0.060 slow, 0.124 / 0.076 fast; budget 0.7 mW (CK2's own clock-pin charge is drawn by div2_cml's driver).
 * first_fb_ck2 = 8 at tt, slow and fast; /15 checked with CK2 up to 1.8 GHz at slow and 2.2 GHz
-* at fast (runs /work/runs/div/s15/r4slow, r5fast and the bench's 3.6 GHz case).
+* at fast (design runs div/s15/r4slow, r5fast and the bench's 3.6 GHz case).
 * Johnson states not on the 15-state cycle (12 of 256) are not self-correcting; RSTB flushes
 * them (8 CK2 cycles), so the restart sequence recovers any upset.
 
@@ -85,7 +85,7 @@ XMNB na O8   nb  VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.4
 XMNC nb RSTB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ NAND3, RSTB at the foot (static in operation)
 * FB buffer: FB = not O8, three inverters tapering x1, x3.5, x12, so flop 8 sees one small gate
 * and FB drives the detector's clock input (10-20 fF) with a sharp edge.
-XMPF1 f1 O8 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ x1: O8's glitch dip is 0.15 V (schematic, run /work/runs/div/s15/r3), far from this trip point
+XMPF1 f1 O8 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ x1: O8's glitch dip is 0.15 V (schematic, design run div/s15/r3), far from this trip point
 XMNF1 f1 O8 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ x1
 XMPF2 f2 f1 VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 as=0.51p ad=0.51p ps=4.36u pd=2.18u    $ x3.5
 XMNF2 f2 f1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=1.68u    $ x3.5

@@ -7,7 +7,7 @@
 * puts only Cc in series with ~9 fF of gate (plus Cc's own edge and the wire) on the tank.
 * Measured (schematic, benches/div.sp figure cin_ff, the pin
 * current projected on dV/dt over 28 ns at 3.0 GHz, 2 fF wire estimate included): 14.2 fF a side
-* at tt (run /work/runs/div/tt5), 13.9 fF slow (slow2), 14.3 fF fast (fast2): ~7 fF differential,
+* at tt (design run div/tt5), 13.9 fF slow (slow2), 14.3 fF fast (fast2): ~7 fF differential,
 * 0.5 % of the 1.41 pF tank.
 * High-pass corner 1/(2 pi 20k (73f+9f)) ~ 0.1 GHz; division ratio of the coupling ~0.89.
 * Core: two CML D-latches (master transparent on CKP high, slave on CKN high), slave output
@@ -19,9 +19,9 @@
 * between the two paths (duty balance, as outbuf does), then a two-stage driver on the SP path
 * giving CK2; the SN path ends in an equal dummy stage so both paths see the same load.
 * Power (schematic, benches/div.sp at 3.0 GHz, CK2 loaded by div15_tspc): 0.88 mW tt (run
-* /work/runs/div/tt5), 0.72 mW slow (slow2), 1.05 mW fast (fast2); budget 1.5 mW.
+* design run div/tt5), 0.72 mW slow (slow2), 1.05 mW fast (fast2); budget 1.5 mW.
 * Counts right at 2.6, 3.0, 3.6 GHz at tt, slow, fast (same runs); CK2 duty 49.7 % tt, 50.2 %
-* slow, 50.3 % fast at 3.0 GHz. Margin: still /2 at 4.2 GHz slow (run /work/runs/div/dbg/r42ss).
+* slow, 50.3 % fast at 3.0 GHz. Margin: still /2 at 4.2 GHz slow (design run div/dbg/r42ss).
 * Junction areas: single finger as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um); two fingers
 * drain shared: ad = w x 0.17 um, pd = w/2 + 0.68 um, as = w x 0.34 um, ps = w + 1.36 um.
 

@@ -24,14 +24,14 @@
 * lock (a change would step the DCO by fine codes, 0.155 fF a code). The EN gates sit three
 * always-on stages away from the tank, so their state-dependent input capacitance is
 * screened from TP/TN. benches/buf.sp prints the residual step (cin_step_af): about 1-2 aF a
-* side at tt/slow/fast with the 3 GHz stand-in source (schematic, runs /work/runs/buf/tt13,
+* side at tt/slow/fast with the 3 GHz stand-in source (schematic, design runs buf/tt13,
 * slow9, fast2), which is at that measurement's numerical floor (~2 aF, run floor2),
 * i.e. < 0.02 fine code.
 *
 * Input capacitance on each of TP and TN (tank load): the 20 fF coupler in series with S1's
 * gate (1 + 1.7 um at L = 0.13: ~4.3 fF of Cgg from char/sg13_lv_tt.csv, 1.6/1.4 fF/um at
 * |vgs| = 0.6, plus Miller, rppd and wire parasitics): 6.07 fF a side at tt (schematic,
-* fundamental of the input current, run /work/runs/buf/tt13; 6.12 fF slow, 6.08 fF fast),
+* fundamental of the input current, design run buf/tt13; 6.12 fF slow, 6.08 fF fast),
 * i.e. ~3 fF differential, the same with EN = 0 and EN = 1. It belongs to the tank's fixed
 * capacitance.
 *
@@ -52,7 +52,7 @@ XgN B3 EN N3 VDD VSS outbuf_nand2 wn=1.5u wp=1.5u   ; N phase gate (CKD): same a
 * --- CLK1 driver (P phase): taper ~3 a stage from the NAND2 to 100 fF + buf_8 (~110 fF) ---
 XdP1 P4 P3 VDD VSS outbuf_inv wn=1.5u wp=2.5u ng=1   ; x1: loads the NAND2 lightly
 XdP2 P5 P4 VDD VSS outbuf_inv wn=4u wp=7u ng=2       ; x3
-XdP3 CLK1 P5 VDD VSS outbuf_inv wn=12u wp=20u ng=6   ; x9: 110 fF at 3 GHz; 20-80% edge 38 ps tt (schematic, run /work/runs/buf/tt13)
+XdP3 CLK1 P5 VDD VSS outbuf_inv wn=12u wp=20u ng=6   ; x9: 110 fF at 3 GHz; 20-80% edge 38 ps tt (schematic, design run buf/tt13)
 * --- divider clocks: CKD from the N phase, CKDB from the P phase, at the same depth ---
 * The two phases are complementary by construction (duty-balance pair), so CKD/CKDB are
 * skew-free up to the NAND2/NOR2 mismatch. A CKB made by inverting CKD was one stage late

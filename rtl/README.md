@@ -68,16 +68,16 @@ the project's root before it runs it. By hand, `tools/ngrun CORNER DECK RUNDIR` 
 in the deck (root = this repository, or $ROOT if set), makes relative `.include`s absolute, and
 runs it at the corner with the kit's models, as the sign-off tool would:
 
-    tools/ngrun tt benches/cosim_demo.sp /work/runs/<you>/<run>
+    tools/ngrun tt benches/cosim_demo.sp RUNDIR
 
 ## Results
 
-- Lint: clean on pll_ctrl and on the wrapper (Verilator 5.046, /work/runs/rtl/make_all.log).
-- Synthesis (yosys 0.69, read_slang, /work/runs/rtl/make_all.log): 550 generic cells; on
+- Lint: clean on pll_ctrl and on the wrapper (Verilator 5.046, design run rtl/make_all.log).
+- Synthesis (yosys 0.69, read_slang, design run rtl/make_all.log): 550 generic cells; on
   sg13g2 typ 511 cells, 78 of them flops (sg13g2_dfrbpq_1), 8077 um2.
-- tb_pll_lf: 55 passed, 0 failed (Icarus 13; /work/runs/rtl/make_all.log); Verilator
-  --binary --timing builds and passes it too (/work/runs/rtl/vtb).
-- cosim_demo at tt (schematic, /work/runs/rtl/demo_final, 20 s): ft_count_start 16,
+- tb_pll_lf: 55 passed, 0 failed (Icarus 13; design run rtl/make_all.log); Verilator
+  --binary --timing builds and passes it too (design run rtl/vtb).
+- cosim_demo at tt (schematic, design run rtl/demo_final, 20 s): ft_count_start 16,
   ft_count_mid 13, ft_count_end 18, cb_end 64, dir_ok 1, latency_ref_cycles 1.515; the
-  filter's arithmetic gives 16, 13, 18 (model, /work/runs/rtl/model_demo). Presets 31.6/85 and
-  10.667/42 read back as FT 32/11 and CB 85/42 (schematic, /work/runs/rtl/bitorder).
+  filter's arithmetic gives 16, 13, 18 (model, design run rtl/model_demo). Presets 31.6/85 and
+  10.667/42 read back as FT 32/11 and CB 85/42 (schematic, design run rtl/bitorder).
