@@ -305,6 +305,9 @@ end
     lo, hi = -RANGE_PS * 1e-12, RANGE_PS * 1e-12
     turned = []
     for mid, sk, v_new, v_old, v_start in steps:
+        if abs(mid - (lo + hi) / 2) > 1e-15:
+            raise pllsim.SimError(f"{name}: step at {mid * 1e12:.4f} ps, where the rule gives "
+                                  f"{(lo + hi) / 2 * 1e12:.4f} ps")
         if v_start < 0.9 * vdd:
             raise pllsim.SimError(f"{name}: the step at {mid * 1e12:.3f} ps did not start from {old.upper()}")
         t = v_new > vdd / 2 and v_old < vdd / 2
