@@ -20,6 +20,7 @@ It prints hold_err_ps (only when /1 over the hold window is 3000 MHz within 100 
 in d_cosim and is not in it), and the run's figures below. Exit status is non-zero when a
 simulation fails, a measure is missing or the loop did not hold lock.
 """
+import concurrent.futures
 import math
 import os
 import re
@@ -32,7 +33,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402  (deck writing and waveform reading shared by the loop benches)
 
 F_TARGET = 3.0e9
-START_ERR_PS = 40.0      # R1: the run starts with FB late by 40 ps, several times its limit cycle
+START_ERR_PS = 35.0      # R1: FB starts late by 35 ps, 2.7 times the limit cycle's -12.4..+0.5 ps
 HOLD_CYCLES = 40         # the last 40 reference cycles are the hold window
 SETTLE_MARGIN = 6        # cycles past the slew's estimate: 1.5 cycles of latency, the first overshoot
 PPM_LIMIT = 100.0
@@ -40,7 +41,8 @@ GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/1
 KP_ACQ = 2.0             # its proportional step, fine codes
 PRE_CYCLES = 4           # each pre-run's reference cycles: the drift is read from DRIFT_FROM_NS on
 DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and its settling (~15 ns)
-RELEASE_AFTER_NS = 20.0  # the closed loop's logic is released after this, on the pre-run's FB edges
+RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on the pre-run's FB edges
+B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
 RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
 
@@ -90,20 +92,23 @@ def main():
     # 2a. VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's
     # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1.4 us)
     # towards its oscillating mean, and the DCO (about -2 MHz a mV of VBN) drifts with it. Two
-    # short pre-runs at fixed codes, A with VBN at its DC point and B preset half A's kick above
-    # it, give the DCO's drift past the start against VBN's preset; the preset for no drift,
-    # which starts VBN at its oscillating mean once kicked, is interpolated between them.
+    # short pre-runs at fixed codes, side by side (one ngspice thread each), A with VBN at its
+    # DC point and B preset B_ABOVE_IREF above the fit's mean V(IREF), give the DCO's drift past
+    # the start against VBN's preset; the preset for no drift, which starts VBN at its
+    # oscillating mean once kicked, is interpolated between them.
     t_from = DRIFT_FROM_NS * 1e-9
-    pre_a = pllsim.loop_run(env, "pre_a", band=band, fine=fine, release_ns=None,
+    v_b = fit.state.iref + B_ABOVE_IREF
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        run_a = pool.submit(pllsim.loop_run, env, "pre_a", band=band, fine=fine, release_ns=None,
                             ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
                             state=fit.state)
+        run_b = pool.submit(pllsim.loop_run, env, "pre_b", band=band, fine=fine, release_ns=None,
+                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                            state=fit.state, vbn=v_b)
+        pre_a, pre_b = run_a.result(), run_b.result()
     v_a = pre_a.col("vbn")[0]
     kick = pre_a.mean("vbn", t_from, pre_a.t_end) - v_a
     d_a, _ = pre_a.dco_drift(t_from, window=DRIFT_WINDOW)
-    v_b = v_a + kick / 2
-    pre_b = pllsim.loop_run(env, "pre_b", band=band, fine=fine, release_ns=None,
-                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
-                            state=fit.state, vbn=v_b)
     d_b, _ = pre_b.dco_drift(t_from, window=DRIFT_WINDOW)
     if d_a == d_b:
         log("pre-runs A and B drift alike: no VBN preset can be interpolated")

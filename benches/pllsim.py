@@ -366,8 +366,8 @@ def dco_fit(env, f_target, band_guess=64):
 
 class State:
     """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
-    (the loop decks' presets), and VBN against V(IREF), the kick that the oscillation gives VBN
-    within the fit's 28 ns (printed by the loop bench; not preset, docs/notes/loop-runtime.md)."""
+    (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
+    loop bench sets its pre-run B's VBN preset from V(IREF))."""
 
     def __init__(self, cm, tail, swing, vbn, iref):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
