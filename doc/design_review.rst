@@ -75,22 +75,26 @@ Fix:
   (0.125 ps). Against whole transients with the same priming and rule (``tools/pfd_continuous``,
   nominal tt, sample 3 at slow and fast) the flip points agree within 0.07 ps
   (docs/notes/pfd-bench-runtime.md).
-- The loop bench runs three pre-runs of 4 reference cycles (two find VBN's preset, see L1) and
-  a closed loop of 77 cycles from 40 ps, released on the pre-run's first FB edge past 25 ns. The
-  sign-off tool gives a loop run 60 minutes.
+- The loop bench runs three pre-runs of 4 reference cycles (two of them side by side, to find
+  VBN's preset, see L1) and a closed loop of 74 cycles from 35 ps (the acquisition gear's slew
+  plus 6 cycles plus the 40-cycle hold window), released on the pre-run's first FB edge past
+  17 ns. The sign-off tool gives a loop run 60 minutes.
 - CI prints its own elapsed time (``.ci/run``) and, after ``signoff run``, the elapsed time, the
   CPU time and each bench's CPU time and longest run (``tools/benchtime``).
 - The banks' configuration (``signoff/banks.toml``, kind analog, no layout yet) is in place, so
   the lock check passes on every configuration.
 
-Test or run: CI's printed times. The clean-clone CI run of commit 21f43d9 (``.ci/run``, this
-8-core machine) took 32.8 minutes and 1.29 CPU-hours (the kernel's count); by bench: pfd 90 runs,
-2,379 s of CPU, the longest 0.5 min; loop (tt) 26.3 min, 1,578 s; dco 3 runs, 422 s, 2.4 min;
-buf 3 runs, 89 s, 0.5 min. No bench run took over 30 minutes.
+Test or run: CI's printed times. The clean-clone CI run of commit 375f917 (``.ci/run``, this
+8-core machine) took 35.4 minutes and 1.47 CPU-hours (the kernel's count); by bench: pfd 90 runs,
+2,720 s of CPU, the longest 0.7 min; loop (tt) 28.0 min, 1,784 s; dco 3 runs, 505 s, 2.9 min;
+buf 3 runs, 100 s, 0.6 min. No bench run took over 30 minutes. The same machine ran the
+benches 14 to 19 % faster an hour earlier: the run of commit 21f43d9 (loop from 40 ps) took
+32.8 minutes with the loop at 26.3, that of commit 950a3a6 (the same loop) 36.8 minutes with the
+loop at 30.1, over the budget, hence the shorter loop of commit 375f917.
 
 Not met in full: at tt the closed loop is as long as 30 minutes allow, not as long as settling
-needs (the phase returns from its overshoot about 58 cycles after release, the hold window
-starts at cycle 38); see L1 and signoff/pending, ``pll:spec:lock``.
+needs (the phase returns from its overshoot about 66 cycles after release, the hold window
+starts at cycle 35); see L1 and signoff/pending, ``pll:spec:lock``.
 
 L1. The detector remembers its last decision; the DCO drifts in the loop run
 ----------------------------------------------------------------------------
@@ -110,16 +114,20 @@ Done:
   after each (``flip_after_early_ps``, ``flip_after_late_ps``), their distance
   (``hysteresis_ps``) and ``offset_ps``, their mean. A decision not made 1.2 ns after FB's edge
   counts as held, which is what the latch does while the StrongARM stalls. In the CI run of
-  commit 21f43d9 (30 samples a corner, schematic) the two flip points are 7.53 / 7.16 / 7.07 ps
+  commit 21f43d9 (30 samples a corner, schematic; the same in that of 375f917) the two flip
+  points are 7.53 / 7.16 / 7.07 ps
   apart on average at tt / slow / fast (6.26 to 8.76 ps over all samples); the offset, mean
   +- 3 sigma, -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps.
 - The loop bench presets VBN so that the DCO does not drift at fixed codes: two short pre-runs
-  (VBN at its DC point, and preset half its kick above) give the drift against the preset, and
+  (VBN at its DC point, and preset 1 mV above the dco fit's V(IREF)) give the drift against the
+  preset, and
   the preset for none is interpolated. It prints the drift without the preset
   (``dco_drift_unpreset_khz_us``) and with it (``dco_drift_khz_us``, ``dco_drift_khz`` over the
   closed loop's length) and VBN against V(IREF) (``vbn_offset_mv``). In the CI run of commit
-  21f43d9: -1.54 MHz/us without the preset, +0.60 MHz/us with it (VBN +0.57 mV above its DC
-  point), +0.46 MHz over the closed loop's 772 ns; the loop held lock (14.0 ps, -22.7 ppm). A first
+  375f917: -1.54 MHz/us without the preset, +0.59 MHz/us with it (VBN +0.80 mV above its DC
+  point), +0.44 MHz over the closed loop's 742 ns; the loop held lock (16.0 ps, -8.1 ppm). The
+  interpolation from 25 ns of each pre-run is coarse: its two pre-run pairs so far put the
+  preset at +0.57 and +0.80 mV and left +0.60 and +0.59 MHz/us. A first
   interpolation, from windows that held the start's settling, put the preset 1.41 mV above the
   DC point, the DCO rose 2 MHz/us and the loop ran away (docs/notes/loop-runtime.md).
 

@@ -36,7 +36,7 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures from the clean-clone CI run of commit 21f43d9 (`.ci/run`, whose `signoff run
+Figures from the clean-clone CI run of commit 375f917 (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Rows not met or
@@ -47,9 +47,9 @@ not measured stand in `signoff/pending` with their reasons.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.821 / 2.806 / 2.822 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.228 / 3.285 / 3.166 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 16.0 / 10.7 / 20.1 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 14.0 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 16.0 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
 | power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells; the logic's own power is not in it) |
-| lock: phase error holding lock at every corner | <= 20 ps | 14.0 ps at tt; slow and fast not run | pending: the two-run form (R10) is not built |
+| lock: phase error holding lock at every corner | <= 20 ps | 16.0 ps at tt; slow and fast not run | pending: the two-run form (R10) is not built |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row, second review case 2): outbuf tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.05 / 2.27 / 0.40 aF | `buf` bench, CI run; schematic |
@@ -78,22 +78,26 @@ offset is their mean.
 | offset, ps; sigma | 0.43; 1.64 | -1.77; 2.44 | -1.67; 1.20 |
 | decision time 5 ps past the flip point after EARLY, ps | 244 (229..253) | 412 (389..430) | 154 (149..159) |
 
-The transistor loop at tt (CI run; schematic): the dco fit predicts band 66; two short pre-runs
-find the VBN preset for no drift at fixed codes (+0.57 mV above its DC point; -1.54 MHz/us
-without it, +0.60 MHz/us with it); the third pre-run moves the band to 65, fine 8.51. Released
-38.1 ps late in the acquisition gear, the phase crosses zero after 21 cycles, overshoots to
--15.9 ps and is back in its limit cycle (-12.4 to +0.5 ps) about 58 cycles after release. The
-40-cycle hold window (cycles 38 to 77) starts before that: /1 is 2999.932 MHz (-22.7 ppm), the
-largest phase error 14.0 ps (taken on the way back from the overshoot), supply power 7.75 mW.
-Settling in full plus the hold window would need about 100 cycles, more than 30 minutes: the
-two-run form, not built yet, is what serves in full (signoff/pending, `pll:spec:lock`). The
-behavioural loop (`make behav`, plan-gain oscillator, ideal divider and detector, the same RTL
-in d_cosim) settles from 39 ps in 18 cycles and holds within 3.5 ps (`make behav` at commit
-21f43d9; model of the plan, not a transistor figure).
+The transistor loop at tt (CI run; schematic): the dco fit predicts band 66; two short pre-runs,
+run side by side, give the DCO's drift at fixed codes against VBN's preset (-1.54 MHz/us with VBN
+at its DC point, +0.65 MHz/us at 1.14 mV above it), and the preset for none is interpolated
+(+0.80 mV); the third pre-run, with that preset, drifts +0.59 MHz/us (+0.44 MHz over the closed
+loop's 742 ns) and moves the band to 64, fine 22.12. Released 32.4 ps late in the acquisition
+gear, the phase crosses zero after 17 cycles, overshoots to -16.6 ps and is back at zero about
+66 cycles after release. The 40-cycle hold window (cycles 35 to 74) falls mostly on that return:
+/1 is 2999.976 MHz (-8.1 ppm), the largest phase error 16.0 ps, supply power 7.75 mW. Settling
+in full plus the hold window would need about 105 cycles, more than 30 minutes: the two-run
+form, not built yet, is what serves in full (signoff/pending, `pll:spec:lock`). The behavioural
+loop (`make behav` at commit 375f917, plan-gain oscillator, ideal divider and detector, the same
+RTL in d_cosim) settles from 34 ps in 16 cycles and holds within 3.3 ps (model of the plan, not
+a transistor figure).
 
-CI's time (the run's own printed times): 32.8 min on this 8-core machine, 1.29 CPU-hours (the
-kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,379 s, 0.5 min; loop 26.3 min
-(1,578 s; loop_wall_s 1581); dco 422 s, 2.4 min; buf 89 s, 0.5 min.
+CI's time (the run's own printed times): 35.4 min on this 8-core machine, 1.47 CPU-hours (the
+kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,720 s, 0.7 min; loop 28.0 min
+(1,784 s; loop_wall_s 1679); dco 505 s, 2.9 min; buf 100 s, 0.6 min. The same benches ran 14 to
+19 % faster on this machine an hour earlier (CI run of commit 21f43d9: 32.8 min, loop 26.3 min
+from 40 ps; commit 950a3a6: 36.8 min, loop 30.1 min from 40 ps, which led to this commit's
+shorter loop).
 
 ![lock transient](docs/img/lock_transient.png)
 

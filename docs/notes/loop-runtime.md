@@ -97,3 +97,18 @@ and the largest error 14.0 ps, taken while the phase was still coming back from 
 Power 7.75 mW; loop_wall_s 1557 (26 min) on a machine running two other benches at the time.
 Settling in full plus the 40-cycle hold window would need about 100 cycles, over 30 minutes: at
 tt too, the two-run form (signoff/pending, pll:spec:lock) is what serves in full.
+
+## Over 30 minutes once: the loop shortened again (review finding L3)
+
+Symptom: the same loop bench took 26.3 min in the clean-clone CI run of commit 21f43d9 and
+30.1 min in that of commit 950a3a6 (no change to the loop between them; the machine ran every
+bench 14 to 19 % slower).
+
+Fix: pre-runs A and B run side by side (one ngspice thread each); B's preset no longer waits
+for A's kick but sits 1 mV above the dco fit's mean V(IREF); the start error is 35 ps (74
+cycles, it was 40 ps and 77). In the CI run of commit 375f917 (schematic) the loop took 28.0 min
+on the slower machine: A -1.54 MHz/us, B (+1.14 mV) +0.65 MHz/us, preset +0.80 mV, third pre-run
++0.59 MHz/us; from 32.4 ps the phase crossed zero after 17 cycles, overshot to -16.6 ps and was
+back at zero after 66; hold_err_ps 16.0 (-8.1 ppm), power 7.75 mW. The logic was meant to be
+released past 12 ns, but FB's second edge comes at ~16.9 ns, so the first past 17 ns is the
+third and the release stayed at 29.4 ns as before.
