@@ -87,13 +87,17 @@ Fix:
 Test or run: CI's printed times. The clean-clone CI run of commit 375f917 (``.ci/run``, this
 8-core machine) took 35.4 minutes and 1.47 CPU-hours (the kernel's count); by bench: pfd 90 runs,
 2,720 s of CPU, the longest 0.7 min; loop (tt) 28.0 min, 1,784 s; dco 3 runs, 505 s, 2.9 min;
-buf 3 runs, 100 s, 0.6 min. No bench run took over 30 minutes. The same machine ran the
-benches 14 to 19 % faster an hour earlier: the run of commit 21f43d9 (loop from 40 ps) took
-32.8 minutes with the loop at 26.3, that of commit 950a3a6 (the same loop) 36.8 minutes with the
-loop at 30.1, over the budget, hence the shorter loop of commit 375f917.
+buf 3 runs, 100 s, 0.6 min. The same machine ran the benches 14 to 19 % faster an hour earlier
+and slower later: the run of commit 21f43d9 (loop from 40 ps) took 32.8 minutes with the loop
+at 26.3; that of commit 950a3a6 (the same loop) 36.8 minutes with the loop at 30.1, hence the
+shorter loop of commit 375f917; that of commit eb43cd5 (the same benches as 375f917) 37.8
+minutes and 1.47 CPU-hours with the loop at 30.9.
 
-Not met in full: at tt the closed loop is as long as 30 minutes allow, not as long as settling
-needs (the phase returns from its overshoot about 66 cycles after release, the hold window
+Not met in full: the loop bench at tt runs 28 to 31 minutes as the machine's speed varies, so
+a run over 30 minutes still occurs (the other benches and CI's total are well inside the
+budget); what would cut it further is releasing the logic on FB's second edge (~17 ns, some
+20 s) and the two-run form. And the closed loop is as long as 30 minutes allow, not as long as
+settling needs (the phase returns from its overshoot about 66 cycles after release, the hold window
 starts at cycle 35); see L1 and signoff/pending, ``pll:spec:lock``.
 
 L1. The detector remembers its last decision; the DCO drifts in the loop run

@@ -94,10 +94,12 @@ a transistor figure).
 
 CI's time (the run's own printed times): 35.4 min on this 8-core machine, 1.47 CPU-hours (the
 kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,720 s, 0.7 min; loop 28.0 min
-(1,784 s; loop_wall_s 1679); dco 505 s, 2.9 min; buf 100 s, 0.6 min. The same benches ran 14 to
-19 % faster on this machine an hour earlier (CI run of commit 21f43d9: 32.8 min, loop 26.3 min
-from 40 ps; commit 950a3a6: 36.8 min, loop 30.1 min from 40 ps, which led to this commit's
-shorter loop).
+(1,784 s; loop_wall_s 1679); dco 505 s, 2.9 min; buf 100 s, 0.6 min. The loop bench's time
+follows the machine's speed, and at 28 to 31 minutes it is not safely inside the 30 minutes a
+bench run may take: the clean-clone CI run of commit eb43cd5 (the same benches) took 37.8 min
+and 1.47 CPU-hours with the loop at 30.9 min (loop_wall_s 1856), and earlier runs of this loop
+from 40 ps took 26.3 (commit 21f43d9) and 30.1 min (commit 950a3a6). Figures were the same in
+every run of the same benches.
 
 ![lock transient](docs/img/lock_transient.png)
 
