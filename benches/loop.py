@@ -3,16 +3,18 @@
 
 A command bench of the sign-off tool. It runs, at the corner the tool sets, in $SIGNOFF_DIR:
   1. dco fit: the dco level with its real loads (div2_cml, outbuf, bias_mirror) at four code
-     settings; fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts
-     the band and fine code for 3.0 GHz;
+     settings, then two in the band they predict, each setting its own ngspice run side by side;
+     fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts the band
+     and fine code for 3.0 GHz;
   2. pre-runs: the whole transistor loop (pll_top) with the logic held in reset at that preset.
-     Two short ones (A, VBN at its DC point; B, VBN preset above it) give the DCO's drift at
-     fixed codes against VBN's preset, and the preset for no drift is interpolated (L1); a third
-     with that preset measures the DCO frequency, its drift and FB's rising edges; the fine
-     preset is corrected by the measured error and REF is placed so that FB is late by
-     START_ERR_PS at the first decision;
+     Two short ones side by side (A, VBN at its DC point; B, VBN preset above it) give the DCO's
+     drift at fixed codes against VBN's preset; the preset for no drift is interpolated (L1), and
+     with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
+     frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision;
   3. closed loop: the same deck with the logic released in the gear forced to acquisition, as
-     long as the gear's slew needs to remove START_ERR_PS plus the HOLD_CYCLES of the hold window.
+     long as the gear's slew needs to remove START_ERR_PS plus the HOLD_CYCLES of the hold window;
+     beside it a third pre-run at fixed codes with the preset measures the drift that is left,
+     and the frequency and FB edge against their interpolation.
 It prints the DCO's drift at fixed codes without the VBN preset (pre-run A) and with it (the
 third pre-run, over the closed loop's length too), and VBN against V(IREF).
 It prints hold_err_ps (only when /1 over the hold window is 3000 MHz within 100 ppm), power_mw
@@ -23,8 +25,6 @@ simulation fails, a measure is missing or the loop did not hold lock.
 import concurrent.futures
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 
@@ -122,14 +122,22 @@ def main():
         return 1
     print(f"dco_drift_unpreset_khz_us = {d_a/1e9:.3f}")
 
-    # 2b. pre-run with that preset: the same deck and presets as the closed loop
-    pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES, state=fit.state,
-                          vbn=vbn_preset)
-    f_pre = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
+    # 2b. the DCO's frequency and FB's edges at that preset, interpolated between A and B like
+    # the preset itself (linear in VBN's preset to well within a picosecond: the third pre-run,
+    # which runs beside the closed loop, measures them and the log shows both)
+    frac = (vbn_preset - v_a) / (v_b - v_a)
+    f_a = pre_a.dco_freq(t_from=t_from, t_to=pre_a.t_end)
+    f_b = pre_b.dco_freq(t_from=t_from, t_to=pre_b.t_end)
+    f_pre = f_a + frac * (f_b - f_a)
+    fb_a, fb_b, ref = pre_a.rising("fb"), pre_b.rising("fb"), pre_a.rising("ref")
+    if len(fb_a) < 2 or len(fb_a) != len(fb_b) or len(ref) < 3:
+        log(f"pre-runs: FB or REF did not toggle alike (FB edges {len(fb_a)} and {len(fb_b)}, "
+            f"REF edges {len(ref)})")
+        return 1
+    fb = [x + frac * (y - x) for x, y in zip(fb_a, fb_b)]
     fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # in reset the bank holds FT = round(preset)
-    log(f"pre-run: DCO {f_pre/1e6:.4f} MHz at band {band}, FT {round(fine)}; "
-        f"fine preset for 3.0 GHz {fine2:.3f}")
+    log(f"pre-runs at the preset (interpolated): DCO {f_pre/1e6:.4f} MHz at band {band}, "
+        f"FT {round(fine)}; fine preset for 3.0 GHz {fine2:.3f}")
     step = 0
     if not 4 <= fine2 <= 28:
         step = round((fine2 - 16) / codes_per_band)
@@ -140,45 +148,52 @@ def main():
         log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
         return 1
     t_run = (cycles * 10.0 + 2.0) * 1e-9
-    slope, wins = pre.dco_drift(t_from, window=DRIFT_WINDOW)
-    vbn_off = (pre.mean("vbn", t_from, pre.t_end) - pre.mean("iref", t_from, pre.t_end)) * 1e3
-    log("pre-run DCO frequency at fixed codes, 5 ns windows: " +
-        ", ".join(f"{f/1e6:.4f}" for _, f in wins) + " MHz")
-    log(f"VBN - V(IREF) over the pre-run: {vbn_off:+.3f} mV with the preset")
-    log(f"DCO drift at fixed codes over the pre-run from {DRIFT_FROM_NS:.0f} ns: "
-        f"{slope/1e9:+.1f} kHz/us; at that rate over the closed loop's {t_run*1e9:.0f} ns "
-        f"{slope*t_run/1e3:+.1f} kHz ({slope*t_run/k_ft:+.3f} fine codes)")
-    print(f"dco_drift_khz_us = {slope/1e9:.3f}")
-    print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
-    print(f"vbn_offset_mv = {vbn_off:.4f}")
-    fb, ref = pre.rising("fb"), pre.rising("ref")
-    if len(fb) < 2 or len(ref) < 3:
-        log("pre-run: FB or REF did not toggle")
-        return 1
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
-    # by START_ERR_PS at the pre-run's first FB edge past RELEASE_AFTER_NS + 5 ns, and release
-    # the logic within the 10 ns before it. The closed loop's FB edges equal the
-    # pre-run's up to the wake edge; from it on the bank holds the new band and the new preset's
-    # integer part, which move FB by the frequency change times the time since then.
+    # by START_ERR_PS at the first FB edge past RELEASE_AFTER_NS + 5 ns, and release the logic
+    # within the 10 ns before it. The closed loop's FB edges equal the pre-run's up to the wake
+    # edge; from it on the bank holds the new band and the new preset's integer part, which move
+    # FB by the frequency change times the time since then.
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
     late = [x for x in fb if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
     if not late:
-        log(f"pre-run: no FB edge after {RELEASE_AFTER_NS + 5.0:.0f} ns")
+        log(f"pre-runs: no FB edge after {RELEASE_AFTER_NS + 5.0:.0f} ns")
         return 1
     t_fb = late[0]
     dcodes = round(fine3) - round(fine) + step * codes_per_band
     shift = dcodes * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
     ref_delay_ns = pllsim.ref_delay_for(t_fb + shift, START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=t_fb * 1e9 - 5.0)
-    band, fine2 = band + step, fine3
     log(f"refbuf delay {d_rb*1e12:.1f} ps, REF source delay {ref_delay_ns:.4f} ns, "
         f"logic released at {release_ns:.3f} ns, gear acquisition, {cycles} cycles "
         f"({cycles - HOLD_CYCLES} to settle, {HOLD_CYCLES} held)")
 
-    # 3. closed loop
-    run = pllsim.loop_run(env, "loop", band=band, fine=fine2, release_ns=release_ns,
-                          ref_delay_ns=ref_delay_ns, cycles=cycles, gear=GEAR_ACQ, state=fit.state,
-                          vbn=vbn_preset)
+    # 3. closed loop, and beside it (one ngspice thread each) the third pre-run: at fixed codes
+    # with the preset, the same deck and presets as the closed loop
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        run_c = pool.submit(pllsim.loop_run, env, "pre", band=band, fine=fine, release_ns=None,
+                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                            state=fit.state, vbn=vbn_preset)
+        run_l = pool.submit(pllsim.loop_run, env, "loop", band=band + step, fine=fine3,
+                            release_ns=release_ns, ref_delay_ns=ref_delay_ns, cycles=cycles,
+                            gear=GEAR_ACQ, state=fit.state, vbn=vbn_preset)
+        pre, run = run_c.result(), run_l.result()
+    f_c = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
+    fb_c = [x for x in pre.rising("fb") if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
+    log(f"third pre-run (preset, fixed codes): DCO {f_c/1e6:.4f} MHz "
+        f"({(f_c - f_pre)/1e3:+.1f} kHz from the interpolation); FB at "
+        + (f"{fb_c[0]*1e9:.4f} ns ({(fb_c[0] - t_fb)*1e12:+.2f} ps from it)" if fb_c else "never"))
+    slope, wins = pre.dco_drift(t_from, window=DRIFT_WINDOW)
+    vbn_off = (pre.mean("vbn", t_from, pre.t_end) - pre.mean("iref", t_from, pre.t_end)) * 1e3
+    log("third pre-run's DCO frequency at fixed codes, 5 ns windows: " +
+        ", ".join(f"{f/1e6:.4f}" for _, f in wins) + " MHz")
+    log(f"VBN - V(IREF) over the third pre-run: {vbn_off:+.3f} mV with the preset")
+    log(f"DCO drift at fixed codes over the third pre-run from {DRIFT_FROM_NS:.0f} ns: "
+        f"{slope/1e9:+.1f} kHz/us; at that rate over the closed loop's {t_run*1e9:.0f} ns "
+        f"{slope*t_run/1e3:+.1f} kHz ({slope*t_run/k_ft:+.3f} fine codes)")
+    print(f"dco_drift_khz_us = {slope/1e9:.3f}")
+    print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
+    print(f"vbn_offset_mv = {vbn_off:.4f}")
+
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
     if len(after) < cycles - 2:

@@ -3,6 +3,7 @@ benches/loop_behav.py). Standard library only.
 
 A run folder holds one deck, its log, its waveforms (wrdata, single time scale) and the kit's
 .spiceinit lines (OSDI models). ngspice runs single-threaded."""
+import concurrent.futures
 import math
 import os
 import re
@@ -294,55 +295,60 @@ Bvd vd 0 V=v(tp)-v(tn)
 Bcm cm 0 V=(v(tp)+v(tn))/2"""
 
 
-def _fit_runs(env, name, settings):
-    """Transients of the dco with its real loads at each (CB, FT); returns [(cb, ft, f)]."""
+def _fit_run(env, name, cb, ft):
+    """One transient of the dco with its real loads at (CB, FT); returns (f, state)."""
     vdd = env.vdd
-    ctl = []
-    for n, (cb, ft) in enumerate(settings):
-        ctl.append(code_alters(cb, ft, vdd))
-        # 12 ns to settle, then the period over 40 cycles, at the loop deck's step ceiling
-        ctl.append("tran 2p 28n 0 6p")
-        ctl.append("meas tran ta WHEN v(vd)=0 RISE=1 FROM=12n")
-        ctl.append("meas tran tb WHEN v(vd)=0 RISE=41 FROM=12n")
-        ctl.append(f"let f{n} = 40/(tb-ta)")
-        ctl.append(f'echo "fit {n} {cb} {ft} $&f{n}"')
-        # the oscillating steady state, for the loop decks' preset voltages
-        ctl.append("meas tran cm AVG v(cm) FROM=16n TO=28n")
-        ctl.append("meas tran tl AVG v(xd.xc.tail) FROM=16n TO=28n")
-        ctl.append("meas tran sw MAX v(vd) FROM=16n TO=28n")
-        # VBN and the bias filter's input node (the mirror's diode, IREF): VBN's mean in
-        # oscillation against its DC value, which is V(IREF) (no DC current in the filter resistor)
-        ctl.append("meas tran vb AVG v(vbn) FROM=16n TO=28n")
-        ctl.append("meas tran vi AVG v(iref) FROM=16n TO=28n")
-        ctl.append(f'echo "state {n} $&cm $&tl $&sw $&vb $&vi"')
-        ctl.append("destroy all")
-    body = f"""dco fit at {env.corner}
-{dco_level(env, 0, 16)}
+    body = f"""dco fit at {env.corner}, CB {cb}, FT {ft}
+{dco_level(env, cb, ft)}
 * the tail near its oscillating mean (0.29-0.33 V at tt), so that the start of the oscillation
-* kicks VBN little (docs/notes/dco-vbn-kick.md); the runs measure the mean the loop decks preset
+* kicks VBN little (docs/notes/dco-vbn-kick.md); the run measures the mean the loop decks preset
 .ic v(tp)={vdd/2 + 0.1} v(tn)={vdd/2 - 0.1} v(xd.xc.tail)=0.3
 .control
 set num_threads=1
-{chr(10).join(ctl)}
+* 12 ns to settle, then the period over 40 cycles, at the loop deck's step ceiling
+tran 2p 28n 0 6p
+meas tran ta WHEN v(vd)=0 RISE=1 FROM=12n
+meas tran tb WHEN v(vd)=0 RISE=41 FROM=12n
+let f = 40/(tb-ta)
+echo "fit $&f"
+* the oscillating steady state, for the loop decks' preset voltages
+meas tran cm AVG v(cm) FROM=16n TO=28n
+meas tran tl AVG v(xd.xc.tail) FROM=16n TO=28n
+meas tran sw MAX v(vd) FROM=16n TO=28n
+* VBN and the bias filter's input node (the mirror's diode, IREF): VBN's mean in oscillation
+* against its DC value, which is V(IREF) (no DC current in the filter resistor)
+meas tran vb AVG v(vbn) FROM=16n TO=28n
+meas tran vi AVG v(iref) FROM=16n TO=28n
+echo "state $&cm $&tl $&sw $&vb $&vi"
 .endc
 .end
 """
     d, text = run_ngspice(env, name, body)
-    pts, states = [], []
+    f, state = None, None
     for ln in text.splitlines():
-        m = re.match(r"fit (\d+) (\d+) (\d+) (\S+)", ln.strip())
+        m = re.match(r"fit (\S+)$", ln.strip())
         if m:
-            pts.append((int(m.group(2)), int(m.group(3)), float(m.group(4))))
-        m = re.match(r"state (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)", ln.strip())
+            f = float(m.group(1))
+        m = re.match(r"state (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
         if m:
-            states.append(tuple(float(x) for x in m.groups()[1:]))
-    if len(pts) != len(settings) or any(not (1e9 < p[2] < 6e9) for p in pts):
-        raise SimError(f"dco fit {name}: measures missing or out of range: {pts}")
-    if len(states) != len(settings) or any(not (0 < c < vdd and 0 < t < vdd and 0.2 < w < 2 * vdd
-                                                and 0 < b < vdd and 0 < i < vdd)
-                                           for c, t, w, b, i in states):
-        raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {states}")
-    return pts, states
+            state = tuple(float(x) for x in m.groups())
+    if f is None or not 1e9 < f < 6e9:
+        raise SimError(f"dco fit {name}: frequency missing or out of range: {f}")
+    if state is None or not all(0 < x < vdd for x in state[:2] + state[3:]) \
+            or not 0.2 < state[2] < 2 * vdd:
+        raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {state}")
+    return f, state
+
+
+def _fit_runs(env, name, settings):
+    """The dco fit's transients at each (CB, FT), side by side (one ngspice process, one thread
+    each); returns [(cb, ft, f)] and the steady states."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
+        jobs = [pool.submit(_fit_run, env, f"{name}_{n}", cb, ft)
+                for n, (cb, ft) in enumerate(settings)]
+        res = [j.result() for j in jobs]
+    return ([(cb, ft, f) for (cb, ft), (f, _) in zip(settings, res)],
+            [state for _, state in res])
 
 
 def dco_fit(env, f_target, band_guess=64):
@@ -421,7 +427,10 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
 {includes(env)}
-.option method=trap
+* KLU: FB's edges within 0.02 ps of Sparse's over a 45 ns pre-run, 11 % less CPU. No gmin
+* stepping: with KLU it meets a singular matrix at a device's noise node before it recovers;
+* source stepping, where Sparse ends too, finds the operating point (docs/notes/loop-runtime.md)
+.option method=trap klu gminsteps=0
 * supply of the IP (analog blocks and kit cells); the logic's own supply is not simulated here
 VDD vdd 0 {vdd}
 * the outside world: 20 uA bias current, the 100 MHz reference through 50 ohm with 100 ps edges
