@@ -76,29 +76,30 @@ Fix:
   nominal tt, sample 3 at slow and fast) the flip points agree within 0.07 ps
   (docs/notes/pfd-bench-runtime.md).
 - The loop bench runs three pre-runs of 4 reference cycles (two of them side by side, to find
-  VBN's preset, see L1) and a closed loop of 74 cycles from 35 ps (the acquisition gear's slew
-  plus 6 cycles plus the 40-cycle hold window), released on the pre-run's first FB edge past
-  17 ns. The sign-off tool gives a loop run 60 minutes.
+  VBN's preset, see L1; the third beside the closed loop, the preset's frequency and FB edges
+  being interpolated between the first two) and a closed loop of 74 cycles from 35 ps (the
+  acquisition gear's slew plus 6 cycles plus the 40-cycle hold window), released on the first FB
+  edge past 17 ns. The dco fit's six transients run side by side; the loop decks use the KLU
+  solver (11 % less CPU, FB's edges within 0.02 ps of Sparse's). The sign-off tool gives a loop
+  run 60 minutes.
 - CI prints its own elapsed time (``.ci/run``) and, after ``signoff run``, the elapsed time, the
   CPU time and each bench's CPU time and longest run (``tools/benchtime``).
 - The banks' configuration (``signoff/banks.toml``, kind analog, no layout yet) is in place, so
   the lock check passes on every configuration.
 
-Test or run: CI's printed times. The clean-clone CI run of commit 375f917 (``.ci/run``, this
-8-core machine) took 35.4 minutes and 1.47 CPU-hours (the kernel's count); by bench: pfd 90 runs,
-2,720 s of CPU, the longest 0.7 min; loop (tt) 28.0 min, 1,784 s; dco 3 runs, 505 s, 2.9 min;
-buf 3 runs, 100 s, 0.6 min. The same machine ran the benches 14 to 19 % faster an hour earlier
-and slower later: the run of commit 21f43d9 (loop from 40 ps) took 32.8 minutes with the loop
-at 26.3; that of commit 950a3a6 (the same loop) 36.8 minutes with the loop at 30.1, hence the
-shorter loop of commit 375f917; that of commit eb43cd5 (the same benches as 375f917) 37.8
-minutes and 1.47 CPU-hours with the loop at 30.9.
+Test or run: CI's printed times. The clean-clone CI run of commit d6139ad (``.ci/run``, this
+8-core machine) took 33.1 minutes and 1.42 CPU-hours (the kernel's count); by bench: pfd 90 runs,
+2,598 s of CPU, the longest 0.6 min; loop (tt) 26.0 min, 1,811 s; dco 3 runs, 456 s, 2.6 min;
+buf 3 runs, 91 s, 0.5 min. The same loop bench took 21.8 minutes on the idle machine
+(``signoff sim``, run of that change). Before that change the loop bench took 26.3 to 30.9
+minutes in the clean-clone CI runs of commits 21f43d9, 950a3a6, 375f917 and eb43cd5 (the same
+machine ran the benches 14 to 19 % slower at times), twice over 30.
 
-Not met in full: the loop bench at tt runs 28 to 31 minutes as the machine's speed varies, so
-a run over 30 minutes still occurs (the other benches and CI's total are well inside the
-budget); what would cut it further is releasing the logic on FB's second edge (~17 ns, some
-20 s) and the two-run form. And the closed loop is as long as 30 minutes allow, not as long as
-settling needs (the phase returns from its overshoot about 66 cycles after release, the hold window
-starts at cycle 35); see L1 and signoff/pending, ``pll:spec:lock``.
+Not met in full: the closed loop at tt is as long as 30 minutes allow with margin, not as long
+as settling needs (the phase returns from its overshoot about 71 cycles after release, the hold
+window starts at cycle 35); see L1 and signoff/pending, ``pll:spec:lock``. The loop bench's
+26.0 minutes in CI leave 4 minutes to the limit; the two-run form, not built yet, removes the long
+run.
 
 L1. The detector remembers its last decision; the DCO drifts in the loop run
 ----------------------------------------------------------------------------

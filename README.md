@@ -36,7 +36,7 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures from the clean-clone CI run of commit 375f917 (`.ci/run`, whose `signoff run
+Figures from the clean-clone CI run of commit d6139ad (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Rows not met or
@@ -47,7 +47,7 @@ not measured stand in `signoff/pending` with their reasons.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.821 / 2.806 / 2.822 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.228 / 3.285 / 3.166 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 16.0 / 10.7 / 20.1 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 16.0 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 16.2 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
 | power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells; the logic's own power is not in it) |
 | lock: phase error holding lock at every corner | <= 20 ps | 16.0 ps at tt; slow and fast not run | pending: the two-run form (R10) is not built |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps | `pfd` bench, CI run; schematic |
@@ -79,27 +79,28 @@ offset is their mean.
 | decision time 5 ps past the flip point after EARLY, ps | 244 (229..253) | 412 (389..430) | 154 (149..159) |
 
 The transistor loop at tt (CI run; schematic): the dco fit predicts band 66; two short pre-runs,
-run side by side, give the DCO's drift at fixed codes against VBN's preset (-1.54 MHz/us with VBN
+run side by side, give the DCO's drift at fixed codes against VBN's preset (-1.67 MHz/us with VBN
 at its DC point, +0.65 MHz/us at 1.14 mV above it), and the preset for none is interpolated
-(+0.80 mV); the third pre-run, with that preset, drifts +0.59 MHz/us (+0.44 MHz over the closed
-loop's 742 ns) and moves the band to 64, fine 22.12. Released 32.4 ps late in the acquisition
-gear, the phase crosses zero after 17 cycles, overshoots to -16.6 ps and is back at zero about
-66 cycles after release. The 40-cycle hold window (cycles 35 to 74) falls mostly on that return:
-/1 is 2999.976 MHz (-8.1 ppm), the largest phase error 16.0 ps, supply power 7.75 mW. Settling
-in full plus the hold window would need about 105 cycles, more than 30 minutes: the two-run
-form, not built yet, is what serves in full (signoff/pending, `pll:spec:lock`). The behavioural
-loop (`make behav` at commit 375f917, plan-gain oscillator, ideal divider and detector, the same
-RTL in d_cosim) settles from 34 ps in 16 cycles and holds within 3.3 ps (model of the plan, not
-a transistor figure).
+(+0.82 mV), with the DCO's frequency and FB's edges there; they move the band to 64, fine 21.84.
+The third pre-run, with that preset, runs beside the closed loop: it drifts +0.42 MHz/us (+0.31
+MHz over the closed loop's 742 ns) and lies 17.7 kHz and 0.04 ps from the interpolation.
+Released 32.2 ps late in the acquisition gear, the phase crosses zero after 17 cycles,
+overshoots to -16.2 ps and is back at zero about 71 cycles after release. The 40-cycle hold
+window (cycles 35 to 74) falls on that return: /1 is 2999.896 MHz (-34.5 ppm), the largest phase
+error 16.2 ps, supply power 7.75 mW. Settling in full plus the hold window would need about 110
+cycles, more than 30 minutes: the two-run form, not built yet, is what serves in full
+(signoff/pending, `pll:spec:lock`). The behavioural loop (`make behav` at commit 375f917,
+plan-gain oscillator, ideal divider and detector, the same RTL in d_cosim) settles from 34 ps in
+16 cycles and holds within 3.3 ps (model of the plan, not a transistor figure).
 
-CI's time (the run's own printed times): 35.4 min on this 8-core machine, 1.47 CPU-hours (the
-kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,720 s, 0.7 min; loop 28.0 min
-(1,784 s; loop_wall_s 1679); dco 505 s, 2.9 min; buf 100 s, 0.6 min. The loop bench's time
-follows the machine's speed, and at 28 to 31 minutes it is not safely inside the 30 minutes a
-bench run may take: the clean-clone CI run of commit eb43cd5 (the same benches) took 37.8 min
-and 1.47 CPU-hours with the loop at 30.9 min (loop_wall_s 1856), and earlier runs of this loop
-from 40 ps took 26.3 (commit 21f43d9) and 30.1 min (commit 950a3a6). Figures were the same in
-every run of the same benches.
+CI's time (the run's own printed times): 33.1 min on this 8-core machine, 1.42 CPU-hours (the
+kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,598 s, 0.6 min; loop 26.0 min
+(1,811 s; loop_wall_s 1561); dco 456 s, 2.6 min; buf 91 s, 0.5 min. The loop bench runs its dco
+fit's transients side by side and its third pre-run beside the closed loop, whose decks use the
+KLU solver (docs/notes/loop-runtime.md): the same bench took 21.8 min on the idle machine
+(`signoff sim signoff/pll.toml loop --corner tt --samples 0`, loop_wall_s 1305), the closed loop
+running at 1.53 s a simulated nanosecond there and about 1.8 in the CI run. Before this change
+the bench took 26.3 to 30.9 min in CI (commits 21f43d9, 950a3a6, 375f917, eb43cd5).
 
 ![lock transient](docs/img/lock_transient.png)
 

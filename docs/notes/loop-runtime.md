@@ -112,3 +112,35 @@ on the slower machine: A -1.54 MHz/us, B (+1.14 mV) +0.65 MHz/us, preset +0.80 m
 back at zero after 66; hold_err_ps 16.0 (-8.1 ppm), power 7.75 mW. The logic was meant to be
 released past 12 ns, but FB's second edge comes at ~16.9 ns, so the first past 17 ns is the
 third and the release stayed at 29.4 ns as before.
+
+## Still near 30 minutes: the set-up runs side by side, KLU
+
+Symptom: the clean-clone CI run of commit eb43cd5 had the loop bench at 30.9 min (loop_wall_s
+1856), the same benches as the 28.0 min of commit 375f917. About 6.5 minutes of it came before
+the closed loop started: the dco fit's six transients one after another (~2 min), pre-runs A
+and B (~1.5 min), then the third pre-run alone (~1.5 min), whose frequency and FB edges the
+closed loop waits for.
+
+Fix:
+- The dco fit runs each of its code settings as an ngspice run of its own, side by side (four,
+  then two in the predicted band): 45 s in all.
+- The preset's DCO frequency and FB edges are interpolated between pre-runs A and B, like the
+  preset itself; the third pre-run runs beside the closed loop and its log line gives its
+  measured frequency and FB edge against the interpolation (+17.7 kHz and -0.04 ps in the run
+  below; a 45 ns check of A, B and the third pre-run agreed within 0.12 ps on every FB edge).
+- The loop decks use KLU. On a 45 ns pre-run against Sparse: FB's edges within 0.02 ps, the
+  DCO's frequency within 1 kHz, 11 % less CPU. With KLU, gmin stepping meets a singular matrix at
+  a device's noise node before it recovers (the bench stops on that line), so gmin stepping is
+  off (`gminsteps=0`) and source stepping finds the operating point, as it did with Sparse.
+- Tried and not taken: a larger step ceiling. The trapezoidal rule slows the tank by about
+  (w h)^2/12: 10 ps and 15 ps for the 6 ps ceiling cut the CPU by 30 % and 41 % but moved the
+  DCO by -5.0 and -13.1 MHz, FB's fourth edge by 63 and 163 ps, and the drift read from the
+  windows by +10.5 and +3.5 MHz/us (numerical, not the circuit's).
+
+Result (`signoff sim signoff/pll.toml loop --corner tt --samples 0`, schematic, run of this
+change, machine otherwise idle): the closed loop started 2.1 min in (was ~6.5); loop_wall_s 1305
+(21.8 min, 1540 s of CPU). Pre-run A -1.67 MHz/us, B (+1.14 mV) +0.65 MHz/us, preset +0.82 mV,
+third pre-run +0.42 MHz/us; start 32.2 ps; hold_err_ps 16.17 (-34.5 ppm), power 7.75 mW.
+In the clean-clone CI run of commit d6139ad (schematic, the same figures) the loop bench took
+26.0 min (loop_wall_s 1561, 1811 s of CPU), the closed loop at about 1.8 s a simulated ns
+against 1.53 on the idle machine; it started 2.9 min in, the other benches still running.
