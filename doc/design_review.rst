@@ -90,8 +90,9 @@ Fix:
 Test or run: CI's printed times. The clean-clone CI run of commit d6139ad (``.ci/run``, this
 8-core machine) took 33.1 minutes and 1.42 CPU-hours (the kernel's count); by bench: pfd 90 runs,
 2,598 s of CPU, the longest 0.6 min; loop (tt) 26.0 min, 1,811 s; dco 3 runs, 456 s, 2.6 min;
-buf 3 runs, 91 s, 0.5 min. The same loop bench took 21.8 minutes on the idle machine
-(``signoff sim``, run of that change). Before that change the loop bench took 26.3 to 30.9
+buf 3 runs, 91 s, 0.5 min. The run of commit e0e1e76 (documents only since, the same figures)
+took 28.2 minutes and 1.35 CPU-hours, the loop 21.0. The same loop bench took 21.8 minutes on the
+idle machine (``signoff sim``, run of that change). Before that change the loop bench took 26.3 to 30.9
 minutes in the clean-clone CI runs of commits 21f43d9, 950a3a6, 375f917 and eb43cd5 (the same
 machine ran the benches 14 to 19 % slower at times), twice over 30.
 

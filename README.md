@@ -99,7 +99,9 @@ kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,598 s, 0.6 min
 fit's transients side by side and its third pre-run beside the closed loop, whose decks use the
 KLU solver (docs/notes/loop-runtime.md): the same bench took 21.8 min on the idle machine
 (`signoff sim signoff/pll.toml loop --corner tt --samples 0`, loop_wall_s 1305), the closed loop
-running at 1.53 s a simulated nanosecond there and about 1.8 in the CI run. Before this change
+running at 1.53 s a simulated nanosecond there and about 1.8 in the CI run. The clean-clone CI
+run of commit e0e1e76 (documents only since d6139ad, the same figures) took 28.2 min and 1.35
+CPU-hours, with the loop at 21.0 min (loop_wall_s 1261). Before this change
 the bench took 26.3 to 30.9 min in CI (commits 21f43d9, 950a3a6, 375f917, eb43cd5).
 
 ![lock transient](docs/img/lock_transient.png)
