@@ -268,12 +268,6 @@ def code_sources(cb, ft, vdd, prefix="VC"):
                      [f"{prefix}FT{i} ft{i} 0 {v}" for i, v in enumerate(f)])
 
 
-def code_alters(cb, ft, vdd, prefix="VC"):
-    c, f = _code_levels(cb, ft, vdd)
-    return "\n".join([f"alter {prefix.lower()}cb{k} dc={v}" for k, v in enumerate(c)] +
-                     [f"alter {prefix.lower()}ft{i} dc={v}" for i, v in enumerate(f)])
-
-
 def dco_level(env, cb, ft):
     """The dco level with its real loads (bias_mirror, div2_cml, outbuf and its loads), codes held
     by DC sources."""
@@ -341,8 +335,8 @@ echo "state $&cm $&tl $&sw $&vb $&vi"
 
 
 def _fit_runs(env, name, settings):
-    """The dco fit's transients at each (CB, FT), side by side (one ngspice process, one thread
-    each); returns [(cb, ft, f)] and the steady states."""
+    """The dco fit's transients at each (CB, FT), side by side (an ngspice process each, one
+    thread); returns [(cb, ft, f)] and the steady states."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
         jobs = [pool.submit(_fit_run, env, f"{name}_{n}", cb, ft)
                 for n, (cb, ft) in enumerate(settings)]
@@ -377,7 +371,6 @@ class State:
 
     def __init__(self, cm, tail, swing, vbn, iref):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
-        self.kick = vbn - iref
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
@@ -427,9 +420,9 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
 {includes(env)}
-* KLU: FB's edges within 0.02 ps of Sparse's over a 45 ns pre-run, 11 % less CPU. No gmin
-* stepping: with KLU it meets a singular matrix at a device's noise node before it recovers;
-* source stepping, where Sparse ends too, finds the operating point (docs/notes/loop-runtime.md)
+* KLU, as in the dco bench. No gmin stepping: with KLU it meets a singular matrix at a device's
+* noise node before it recovers; source stepping finds the operating point
+* (docs/notes/loop-runtime.md)
 .option method=trap klu gminsteps=0
 * supply of the IP (analog blocks and kit cells); the logic's own supply is not simulated here
 VDD vdd 0 {vdd}
