@@ -1,144 +1,332 @@
-Second review of the plan: cases that held
-==========================================
+Design review: findings and where each is handled
+=================================================
 
-Three cases came from a second reading of the plan and the specification (issue 4); nothing had
-been simulated for them. Each is entered here in short, with what this project did about it. The
-first review's findings R1 to R11 and where each is handled are in docs/review.md.
+The design has been read in four rounds, each by reviewers who had no part in the work read:
 
-1. A band walk in the settling gear cannot settle within the cold-start time
-----------------------------------------------------------------------------
+- "Design review of the plan" (R1 to R11): the plan, before any circuit existed.
+- The second review of the plan (S1 to S3): three cases from a second reading of the plan and
+  the specification; nothing had been simulated for them.
+- "Review of the first loop" (L1 to L7): the first landed loop, every block on transistors and
+  the loop locked at tt.
+- "Review of the CI-time work" (N1 to N6) and its reading of the plan of work that followed
+  (N7 to N11): the landed main after CI was brought inside its limit.
 
-The case holds for the plan. After a search that ends half a band plus one count off, the
-integral pins at its clamp; the band then steps by about 20 fine codes, but a walk in the settling
-gear (Kp 1/2, Ki 1/128) removes only about one code of frequency error per phase reversal, so the
-remaining five codes take some 7,000 reference cycles (70 us) against 20 us for all that follows
-the search.
+The table below holds every finding once. Severity: serious where the failing case breaks a
+binding row of the specification, CI's limits or the kit's ratings, else minor (for L and N rows,
+as the review gives it). State:
 
-State: not built yet. Band walk, divider restart and the gear-shift logic belong to the
-sequencer (next issue). The rule it is to follow is written into its pending entry
-(signoff/pending, key ``sequencer``): after each walk step, move the integral by the learned width
-of that band transition, restart the divider, and run the acquisition gear before shifting down.
-The model's cold-start bench is to sweep the target across a whole band and print the worst
-lock time (pending entry ``pll:spec:cold_lock``).
+- **shown**: the test or run exists in this repository and ran; the run and the view are named.
+- **partly shown**: part of the test exists and ran; what is not built yet is named.
+- **built, not yet run in CI**: the fix and its test are in the repository; its figures come
+  from the clean-clone CI run and stand in the README, "Results".
+- **open**: not built yet; the test column says what will show it, and the row's key in
+  ``signoff/pending`` (where it has one) stays until it does.
 
-2. Enabling the output buffer after lock can knock the loop out of lock
------------------------------------------------------------------------
+Figures name their run and view (schematic = transistor schematics with junction areas and
+estimated wire loads; model = the C++ loop model, not built yet). "CI run of commit X" is the
+clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machine.
 
-The case holds for the plan, which gave EN no owner and let the buffer's inputs load the tank
-directly: a 1 fF change at EN is about 6.5 fine codes, a phase slip of about 3 ps a cycle,
-more than the tracking gear corrects.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 20 6 22 20 12
 
-State: handled in the circuit from the first cut. outbuf's first stages on TP and TN (couplers,
-self-biased inverters, duty balance, the stage after) stay powered and biased whatever EN is; EN
-gates only the later stages. The buf bench switches EN and prints the change of the tank-side
-input capacitance, cin_step_af: 1.05 / 2.27 / 0.40 aF a side at tt / slow / fast (``signoff sim
-signoff/pll.toml buf``, schematic), about a hundredth of a fine code and near the bench's numerical
-floor (two runs at EN = 1 differed by 1.9 aF). The project keeps the case as a row of its own
-configuration, ``cin_step``: at most 15 aF a side at every corner. Running the measured step in
-the locked model comes with the model (next issue; pending entry ``model``).
-
-3. Divider restart can start FB half a reference cycle from its lock point
---------------------------------------------------------------------------
-
-The case holds for the plan: the detector locks FB's rising edge to REF's rising edge, and a
-restart released on the logic's edge (REF's falling edge) with FB rising just after release
-puts FB about 5 ns off, at the detector's unstable point.
-
-State: the divider side is built, the restart logic is not. div15_tspc's preset state is defined
-so that FB's first rising edge comes 8 CK2 periods (5.33 ns, about half a reference cycle) after
-RSTB's release, launched by a CK2 rising edge; the div bench retimes RSTB to CK2 with a kit
-flip-flop and prints first_fb_ck2 = 8 at tt, slow and fast (design runs, schematic). The restart
-logic that retimes RSTB to CK2 comes with the sequencer (pending entry ``sequencer``), and the
-model is to take the measured release phase (pending entry ``model``). The transistor loop bench
-of this issue keeps restart disabled, as the plan says, so no row shows this case yet.
-
-Review of the first loop: the findings handled so far
-=====================================================
-
-The review held on the first landed loop ("Review of the first loop", findings L1 to L7) is
-entered here as far as it has been worked; L2 and L4 to L7 are not handled yet and stay open
-(signoff/pending: ``cbank_gate_stress``, ``dco_startup_gain``, ``sequencer``, the model rows).
-
-L3. CI's time ran out
----------------------
-
-Failing case: a clean-clone CI of 129 minutes against CI's limit of 120; the pfd bench's 90
-mismatch samples about 6.3 CPU-hours, the tt loop 83 minutes.
-
-Severity: blocking (nothing lands past 120 minutes).
-
-Fix:
-
-- The pfd bench (``benches/pfd.py``, a command bench in place of the deck) restarts each
-  bisection step from node voltages saved by one prime run: a sample costs 26 to 31 s of CPU
-  (200 to 290 s before), with the same 30 samples a corner, the same 8 steps over +-16 ps
-  (0.125 ps). Against whole transients with the same priming and rule (``tools/pfd_continuous``,
-  nominal tt, sample 3 at slow and fast) the flip points agree within 0.07 ps
-  (docs/notes/pfd-bench-runtime.md).
-- The loop bench runs three pre-runs of 4 reference cycles (two of them side by side, to find
-  VBN's preset, see L1; the third beside the closed loop, the preset's frequency and FB edges
-  being interpolated between the first two) and a closed loop of 74 cycles from 35 ps (the
-  acquisition gear's slew plus 6 cycles plus the 40-cycle hold window), released on the first FB
-  edge past 17 ns. The dco fit's six transients run side by side; the loop decks use the KLU
-  solver (11 % less CPU, FB's edges within 0.02 ps of Sparse's). The sign-off tool gives a loop
-  run 60 minutes.
-- CI prints its own elapsed time (``.ci/run``) and, after ``signoff run``, the elapsed time, the
-  CPU time and each bench's CPU time and longest run (``tools/benchtime``).
-- The banks' configuration (``signoff/banks.toml``, kind analog, no layout yet) is in place, so
-  the lock check passes on every configuration.
-
-Test or run: CI's printed times. The clean-clone CI run of commit d6139ad (``.ci/run``, this
-8-core machine) took 33.1 minutes and 1.42 CPU-hours (the kernel's count); by bench: pfd 90 runs,
-2,598 s of CPU, the longest 0.6 min; loop (tt) 26.0 min, 1,811 s; dco 3 runs, 456 s, 2.6 min;
-buf 3 runs, 91 s, 0.5 min. The run of commit e0e1e76 (documents only since, the same figures)
-took 28.2 minutes and 1.35 CPU-hours, the loop 21.0. The same loop bench took 21.8 minutes on the
-idle machine (``signoff sim``, run of that change). Before that change the loop bench took 26.3 to 30.9
-minutes in the clean-clone CI runs of commits 21f43d9, 950a3a6, 375f917 and eb43cd5 (the same
-machine ran the benches 14 to 19 % slower at times), twice over 30.
-
-Not met in full: the closed loop at tt is as long as 30 minutes allow with margin, not as long
-as settling needs (the phase returns from its overshoot about 71 cycles after release, the hold
-window starts at cycle 35); see L1 and signoff/pending, ``pll:spec:lock``. The loop bench's
-26.0 minutes in CI leave 4 minutes to the limit; the two-run form, not built yet, removes the long
-run.
-
-L1. The detector remembers its last decision; the DCO drifts in the loop run
-----------------------------------------------------------------------------
-
-Failing case: a threshold about 9 ps apart after LATE and after EARLY, and a drift of about
--0.7 MHz a microsecond at fixed codes.
-
-Severity: high (no model can agree with the transistor loop while it stands).
-
-Done:
-
-- The memory is found (docs/notes/pfd-memory.md): when REF finishes its edge during the
-  evaluation, the StrongARM's input pair swaps sides and the latch stalls half-way (OP floating
-  near 0.53 V); the NAND latch then keeps its previous state.
-- The pfd bench sets the last decision on purpose: a clear EARLY edge (FB 150 ps early), then a
-  clear LATE one, each saved as the state its bisection starts from. It prints the flip point
-  after each (``flip_after_early_ps``, ``flip_after_late_ps``), their distance
-  (``hysteresis_ps``) and ``offset_ps``, their mean. A decision not made 1.2 ns after FB's edge
-  counts as held, which is what the latch does while the StrongARM stalls. In the CI run of
-  commit 21f43d9 (30 samples a corner, schematic; the same in that of 375f917) the two flip
-  points are 7.53 / 7.16 / 7.07 ps
-  apart on average at tt / slow / fast (6.26 to 8.76 ps over all samples); the offset, mean
-  +- 3 sigma, -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps.
-- The loop bench presets VBN so that the DCO does not drift at fixed codes: two short pre-runs
-  (VBN at its DC point, and preset 1 mV above the dco fit's V(IREF)) give the drift against the
-  preset, and
-  the preset for none is interpolated. It prints the drift without the preset
-  (``dco_drift_unpreset_khz_us``) and with it (``dco_drift_khz_us``, ``dco_drift_khz`` over the
-  closed loop's length) and VBN against V(IREF) (``vbn_offset_mv``). In the CI run of commit
-  375f917: -1.54 MHz/us without the preset, +0.59 MHz/us with it (VBN +0.80 mV above its DC
-  point), +0.44 MHz over the closed loop's 742 ns; the loop held lock (16.0 ps, -8.1 ppm). The
-  interpolation from 25 ns of each pre-run is coarse: its two pre-run pairs so far put the
-  preset at +0.57 and +0.80 mV and left +0.60 and +0.59 MHz/us. A first
-  interpolation, from windows that held the start's settling, put the preset 1.41 mV above the
-  DC point, the DCO rose 2 MHz/us and the loop ran away (docs/notes/loop-runtime.md).
-
-Not done: the memory is not removed from the detector (project row ``pfd_hysteresis``, at most
-1 ps, comes with that fix), and the loop run saves no LATE, EARLY or FT to read its in-loop flip
-points from.
-
-Test or run: the pfd and loop benches' printed figures in CI.
+   * - #
+     - finding (short)
+     - failing case (short)
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+     - state
+   * - R1
+     - The transistor loop could not settle in the tracking gear
+     - Kp 1/8, Ki 1/1024 correct 0.06 ps a cycle: 60 ps is still ~45 ps after 150 cycles
+     - serious
+     - Manual start at the band and fine code that the same run's dco fit predicts, phase error
+       preset, acquisition gear forced, search and restart off (``benches/loop.py``); the
+       tracking gear is judged in the model
+     - ``loop`` bench at tt: lock_typical; its log prints the gear and the start error
+     - shown: lock_typical 16.2 ps at tt (CI run of commit d6139ad, schematic), read before
+       settling ended (N2)
+   * - R2
+     - 8 fractional bits could not hold Ki = 1/1024
+     - The increment truncates to zero; the integral freezes or walks to a rail
+     - serious
+     - Integral with 16 fractional bits, residue kept into the modulator (``rtl/pll_lf.sv``)
+     - ``tests/cases/rtl/tb_pll_lf.sv`` (``make rtl-test``): 1/1024 increments accumulate, the
+       modulator averages to the PI sum; the logic bench's slow frequency ramp in tracking, lock
+       held, will show the rest
+     - open (ramp case; ``pll:spec:logic_bench``); the increment cases pass
+   * - R3
+     - The coarse unit could not meet Q, step and coverage together
+     - At 6.5 fF and Q >= 40 the range falls to 0.33 pF, short of the 0.42 pF that slow and fast
+       need
+     - serious
+     - Unit 9.8 fF a side, switch from Ron*Coff (``char/sg13_lv_switch_tt.csv``), unit Q >= 30;
+       fixed capacitance in MOS and wiring before cap_cmim (``ip/dco_cbank.sp``)
+     - ``dco`` bench, every corner: dco_fmin, dco_fmax, band_overlap; unit Q and the split of C
+       printed
+     - shown: README, "Results" (CI run of commit d6139ad, schematic)
+   * - R4
+     - Cold-start acquisition from an arbitrary divider phase overran its budget
+     - After the search the phase is anywhere in +-5 ns: ~17 us at <= 3 ps a cycle
+     - serious
+     - The /15's preset released on a reference edge (div15_tspc's preset state is built);
+       band walk on a count mismatch or a clamped integral (sequencer, not built yet)
+     - Model: cold_lock at every corner, targets at both band edges and the middle
+     - open (``pll:spec:cold_lock``, ``sequencer``)
+   * - R5
+     - The DCO tail current was marginal for swing at slow
+     - 2 mA into ~367 ohm gives 0.55 to 0.7 V at slow
+     - serious
+     - 2.5 mA nominal from bias_mirror (m = 125 of the bias unit), >= 2 mA at slow
+       (``ip/dco_core.sp``)
+     - ``dco`` bench prints swing and tail current at every corner; start-up gain: L6
+     - partly shown: swing 0.99 / 0.96 / 1.01 V differential peak, tail 2.40 / 2.26 / 2.55 mA
+       at tt / slow / fast (CI run of commit d6139ad, schematic); start-up gain under L6
+   * - R6
+     - A band step while tracking ended in loss of lock and a full search
+     - A one-code error in the integral's move slews ~900 cycles of one sign, ~200 ps
+     - serious
+     - Step in the settling gear with loss-of-lock held off, learned transition widths,
+       hysteresis, relock by walking first (architecture, "Loop"); lock detection and
+       sequencer are not built yet
+     - Model: temperature ramp across several bands after lock, lock held, largest phase
+       excursion printed; logic bench case of the same
+     - open (``lock_detect``, ``sequencer``)
+   * - R7
+     - LATE/EARLY entered the REFB domain unsynchronised
+     - Out of lock, flops fanned out from LATE capture different values and tear the integral
+     - serious
+     - One kit sg13g2_dfrbp_1 a decision on REFB as its only load (``ip/levels/pll_analog.sp``,
+       ``rtl/bbpd_capture.sv``); latency 1.5 cycles in ``rtl/pll_lf.sv``
+     - ``loop`` bench runs with the kit capture flops; logic bench case of a decision toggling
+       at the clock edge; model peaking with that latency
+     - partly shown: the loop bench runs with them (CI run of commit d6139ad, schematic); the
+       logic bench case is not built yet
+   * - R8
+     - An integral at its rail overloaded the modulator
+     - Rail +- Kp spans -2..34, outside the modulator's 0..32: wind-up and wrong codes
+     - serious
+     - Integral clamped to [3, 29], modulator input saturating (``rtl/pll_lf.sv``); overlap
+       target >= 10 codes
+     - ``tb_pll_lf`` clamp case; ``dco`` bench prints the overlap at every corner; logic bench
+       case with the target in the overlap
+     - partly shown: clamp case passes; band_overlap 16.0 / 10.7 / 20.1 codes (CI run of commit
+       d6139ad, schematic); the logic bench case is not built yet
+   * - R9
+     - The band-search count had the wrong target and too coarse a step
+     - FB edges in W cycles number W, so every trial read low; one count ~1 band
+     - serious
+     - CNT = CK2/2 from a TSPC stage gated by CNTEN (built, ``ip/div15_tspc.sp``); 256-cycle
+       windows, target 1920 (band search, not built yet)
+     - Logic bench: the search ends within one band of the target across the range; model
+       cold_lock
+     - open (``band_search``, ``pll:spec:cold_lock``)
+   * - R10
+     - The two-run form's ten cycles could not show the correction's sign in the tracking gear
+     - 0.06 ps a cycle over ten cycles is below a half-code preset error
+     - serious
+     - Ten cycles in the acquisition gear from +20 ps and -20 ps, each against a held-code run
+       from the same state; the two-run form is not built yet
+     - ``loop`` bench at slow and fast (and tt once the banks are extracted, N8)
+     - open (``pll:spec:lock``)
+   * - R11
+     - A counter clocked by FB switches during the detector's decision
+     - Pattern-dependent bias and fref/2^k spurs from the shared supply
+     - serious
+     - CNT has its own TSPC stage and kit buffer, running only while CNTEN is high; CNTEN low in
+       lock (``ip/div15_tspc.sp``, ``ip/levels/pll_analog.sp``)
+     - ``pfd`` bench with FB's real loads; spur bench in lock state
+     - partly shown: CNTEN is low in the ``loop`` bench; the spur bench is not built yet
+       (``spur_bench``)
+   * - S1
+     - A band walk in the settling gear cannot settle within the cold-start time
+     - From half a band plus one count off, five codes left take ~7,000 cycles (70 us) against
+       20 us
+     - serious
+     - After each walk step move the integral by the learned width of that transition, restart
+       the divider, run the acquisition gear before shifting down (rule in the pending entry
+       ``sequencer``); the sequencer is not built yet
+     - Model: cold start with the target swept across a whole band, worst lock time printed
+     - open (``sequencer``, ``pll:spec:cold_lock``)
+   * - S2
+     - Enabling the output buffer after lock can knock the loop out of lock
+     - 1 fF at EN is ~6.5 fine codes, ~3 ps a cycle, more than the tracking gear corrects
+     - serious
+     - outbuf's first stages on TP/TN stay powered and biased whatever EN is; EN gates only
+       the later stages (``ip/outbuf.sp``)
+     - Project row cin_step (``buf`` bench, every corner): at most 15 aF a side; the model is
+       to run the measured step in lock
+     - shown: 1.05 / 2.27 / 0.40 aF a side at tt / slow / fast (CI run of commit d6139ad,
+       schematic); the model run is open (``model``)
+   * - S3
+     - Divider restart can start FB half a reference cycle from its lock point
+     - A restart released on REF's falling edge puts FB ~5 ns off, at the detector's unstable
+       point
+     - serious
+     - div15_tspc's preset puts FB's first rise 8 CK2 periods (5.33 ns) after RSTB's release
+       on a CK2 edge (built); the restart logic that retimes RSTB to CK2 is not built yet
+     - div bench prints first_fb_ck2 (``tools/ngrun CORNER benches/div.sp RUNDIR``); model
+       with the measured release phase
+     - open: first_fb_ck2 = 8 at tt, slow and fast (div bench by hand, schematic, not in CI);
+       restart logic and model not built (``sequencer``, ``model``)
+   * - L1
+     - The detector remembers its last decision, and the DCO drifts in the loop run
+     - Flip point about -1 ps after EARLY, about -10 ps after LATE; drift ~-0.7 MHz/us at
+       fixed codes
+     - serious
+     - Detector: a path that keeps the discharged side on the tail after sampling (the
+       sense-amplifier flip-flop's always-on device between the input pair's drains, N1);
+       loop bench: VBN preset to no drift from two short pre-runs
+     - ``pfd`` bench, project rows pfd_hysteresis (<= 1 ps, every sample, every corner) and
+       pfd_decision (the StrongARM's own outputs reach the rails within the capture window);
+       ``loop`` bench prints its in-loop flip points and its drift; figures: README, "Results"
+     - built, not yet run in CI
+   * - L2
+     - The coarse bank's off-state bias overstresses its switches
+     - A and B lifted ~0.42 V above VDD: 1.6 to 1.7 V gate to drain against the kit's 1.65 V;
+       a junction forward-biased ~0.4 V
+     - serious
+     - Coarse bank off state biased inside the rails (``ip/dco_cbank.sp``)
+     - ``dco`` bench, project rows bank_stress (<= 1.32 V) and junction_fwd (<= 0.3 V) at every
+       corner, in place of the pending entry ``cbank_gate_stress``; figures: README, "Results"
+     - built, not yet run in CI
+   * - L3
+     - CI's time ran out
+     - A clean-clone CI took 129 minutes against 120; the pfd bench's 90 samples ~6.3 CPU-hours
+     - serious
+     - pfd bench restarts each bisection step from saved states (26 to 31 s of CPU a sample,
+       the same 30 samples a corner); loop bench of 74 cycles with its pre-runs side by side
+       and KLU; CI prints its elapsed time and each bench's CPU (``tools/benchtime``)
+     - ``.ci/run``: at most 60 minutes and 3 CPU-hours on 8 cores, no bench run over 30 minutes
+     - shown: CI run of commit d6139ad 33.1 min, 1.42 CPU-hours, the loop 26.0 min; of commit
+       e0e1e76 28.2 min, 1.35 CPU-hours, the loop 21.0 min (docs/notes/ci-time.md)
+   * - L4
+     - Netlists read as lab notebooks
+     - Headers of 20 to 50 lines of run figures, superseded sizes and run folders; files speak
+       of issues
+     - minor
+     - A title line, the topology where not obvious, each device with its reason; figures moved
+       to the README and notes with their commands; no file names an issue
+     - Reading, at the next review
+     - built (with N4)
+   * - L5
+     - The README's main command fails on a fresh machine
+     - ``make`` exits 2 while model_agreement has no figure
+     - minor
+     - Give the model's figure, so that ``make`` exits 0 when the loop locks; the model is not
+       built yet
+     - ``make`` on a fresh clone exits 0
+     - open (``pll:spec:model_agreement``)
+   * - L6
+     - The DCO's start-up margin is asserted, not simulated
+     - R5 wants a loop gain >= 2.5 at slow; the netlist estimates ~6 at tt by hand
+     - minor
+     - The dco bench simulates the start-up loop gain at every corner
+     - Project row dco_startup_gain >= 2.5 at every corner; figures: README, "Results"
+     - built, not yet run in CI
+   * - L7
+     - A band search started before the DCO settles picks the wrong band
+     - The start-up kick on VBN is -0.15% (~1.4 bands), decaying with ~0.8 us; the MSB
+       decisions count it
+     - serious
+     - The sequencer waits at least five measured time constants before searching
+       (architecture, "Loop"); the sequencer is not built yet
+     - Logic bench cold-start case with the measured settling; model.lock_us with it
+     - open (``sequencer``, ``pll:spec:cold_lock``)
+   * - N1
+     - Every EARLY decision is a stalled StrongARM, held by the SR latch's memory
+     - 16 ps early OP sits at 0.40 V and ON at 1.19 V until precharge; 7.0 to 7.5 ps of
+       hysteresis on the bench
+     - serious
+     - As L1: the always-on device between the input pair's drains (Montanaro et al., IEEE JSSC
+       1996; Nikolic et al., IEEE JSSC 2000), sized so that offset and kickback stay within
+       their rows
+     - As L1: pfd_hysteresis and pfd_decision at every corner; figures: README, "Results"
+     - built, not yet run in CI
+   * - N2
+     - lock_typical is read while the loop is still settling
+     - The 40-cycle hold window (cycles 35 to 74) lies on the return from a -16.2 ps overshoot
+     - serious
+     - The loop bench decides settling from the waveform (loop.settle_cycles) and holds after
+       it
+     - ``loop`` bench at tt: settle_cycles and the hold window after it; figures: README,
+       "Results"
+     - built, not yet run in CI
+   * - N3
+     - The plan's acquisition time is a third of what its gains give
+     - Up to 652 reference cycles (6.5 us) from 0.7 ns and half a band, against ~2 us planned
+     - minor
+     - Architecture corrected (architecture, "Loop": up to ~6.5 us); the model is to carry it
+     - Model: model.lock_us over the swept targets and release phases, worst acquisition time
+       printed
+     - open (``model``, ``pll:spec:cold_lock``)
+   * - N4
+     - L4 is not done
+     - Files still named issues; headers carried run figures and design-run names
+     - minor
+     - As L4
+     - Reading, at the next review
+     - built (with L4)
+   * - N5
+     - The README reads as a run log
+     - CI times of five commits, pre-run internals and superseded figures before the results
+     - minor
+     - README as a short user guide: what the IP is, its diagram, results table with each
+       figure's run and view, the commands; CI history in docs/notes/ci-time.md
+     - Reading, with the datasheet
+     - built (the datasheet is not built yet, ``datasheet``)
+   * - N6
+     - The detector bench does not reproduce the detector in the loop
+     - In-loop flip points centred near -5 ps, the bench's near +0.5 ps; the bench reads 1.2 ns
+       after FB, the loop ~5 ns
+     - serious
+     - The pfd bench drives the detector as the loop does: REF through refbuf from the loop's
+       source, FB from div15_tspc on CK2 from div2_cml driven with the tank's swing, capture
+       flip-flops on REFB
+     - The loop's in-loop flip points against the pfd bench's nominal tt ones, within 1 ps;
+       figures: README, "Results"
+     - built, not yet run in CI
+   * - N7
+     - CI would end at three to four times its CPU budget
+     - From 1.42 CPU-hours, the plan's additions reach 9 to 12 CPU-hours
+     - serious
+     - A ledger in architecture, "Sign-off and CI": each bench's CPU allowance, fault reruns
+       included, 10,500 s in all
+     - CI prints each bench's CPU (``tools/benchtime``) against its line; figures: README,
+       "Results"
+     - partly shown: the CI run of commit d6139ad printed pfd 2,598 s, loop 1,811 s, dco 456 s,
+       buf 91 s of CPU; the benches added since are not yet run in CI
+   * - N8
+     - Drawing the banks pushes the tt loop past 30 minutes with nothing in its place
+     - The extracted coarse bank makes the loop 2.2 to 2.5 times dearer: 34 to 40 minutes
+     - serious
+     - The two-run form at all three corners, checked at tt against the whole loop while that
+       fits; not built yet
+     - Two-run figures at tt beside the whole loop's
+     - open (``pll:spec:lock``, ``extracted_banks``)
+   * - N9
+     - The drawn coarse bank can't pass LVS against its schematic
+     - ``ip/dco_cbank.sp`` merges each bit: 14 plate nets against the drawn bank's 254
+     - serious
+     - dco_cbank rewritten as the 127 cells and dummies that are drawn; not built yet
+     - The banks configuration's LVS match (``signoff/banks.toml``)
+     - open (``banks_layout``, ``banks:spec:banks_overlap``)
+   * - N10
+     - Model agreement at a two-run corner can't fail on the detector or its latency
+     - From +20 ps ten cycles are all LATE: a cycle more of latency moves the trajectory <= 1.64
+       ps
+     - serious
+     - Compare the model also with the settling run through settling and the limit cycle; its
+       parameters from short block runs, never from the run it is compared against
+     - The model's own tests: the measure fails with the DCO gain off by 2 and the latency off
+       by a cycle
+     - open (``model``, ``pll:spec:model_agreement``)
+   * - N11
+     - The suggested circuit fault for a model row stops being caught once the banks are drawn
+     - Once the banks' layout key is set every bench simulates the extraction, so a patch to
+       ``ip/dco_cbank.sp`` moves nothing
+     - serious
+     - Aim the fault at a block that stays schematic (the bias mirror or a divider)
+     - The fault entry stays caught after the banks' layout lands
+     - open (``fault_circuit_model_row``)
