@@ -11,10 +11,12 @@ cap_cmim coarse bank (~3.3 MHz a band) and a 32-unit thermometer MOS-capacitor f
 the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake.
 A CMOS output buffer gives /1, /2 and /4 clocks.
 
-This is the first cut: every analog block is transistors, and the whole loop locks at the
-typical corner. The band search, lock detection, sequencer, registers, the C++ loop model, the
-other corners of the closed loop, the drawn banks and the logic's flow are later issues; every
-row and part not met or not built yet stands in `signoff/pending`.
+What is built: every analog block on transistors (schematic), the loop filter and its capture
+flip-flops, and the whole loop, which locks at tt. Not built yet: the band search, lock
+detection, sequencer, gear shift and registers; the C++ loop model; the closed loop at slow and
+fast (the two-run form); the drawn banks and their checker; the spur bench; the logic's flow;
+the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+reason.
 
 ## Block diagram
 
@@ -36,11 +38,11 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures from the clean-clone CI run of commit d6139ad (`.ci/run`, whose `signoff run
-signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
-otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
-(nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Rows not met or
-not measured stand in `signoff/pending` with their reasons.
+Figures of the clean-clone CI run of commit d6139ad (`.ci/run`, whose `signoff run
+signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN). Rows added since
+that commit have no figure until CI runs them. View: schematic = transistor schematics with
+junction areas and estimated wire loads (nothing is drawn or extracted yet); model = the C++ loop
+model (not built yet).
 
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
@@ -48,103 +50,83 @@ not measured stand in `signoff/pending` with their reasons.
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.228 / 3.285 / 3.166 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 16.0 / 10.7 / 20.1 codes | `dco` bench, CI run; schematic |
 | lock_typical: phase error holding lock at tt | <= 20 ps | 16.2 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells; the logic's own power is not in it) |
-| lock: phase error holding lock at every corner | <= 20 ps | 16.0 ps at tt; slow and fast not run | pending: the two-run form (R10) is not built |
+| power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 16.2 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
-| cin_step (project row, second review case 2): outbuf tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.05 / 2.27 / 0.40 aF | `buf` bench, CI run; schematic |
-| ref_spur | <= -40 dBc | not measured | pending: spur bench needs the extracted banks |
-| model_agreement | <= 20 % | not measured | pending: C++ model not built |
-| cold_lock, jtf_bandwidth, jtf_peaking, jitter | 60 us; 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: C++ model not built |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | C++ model not built; a stretch row can't stand on the pending list |
-| logic_bench, logic_cases, logic_reset | 0; >= 6; 0 | not measured | pending: logic bench and reset test not built |
-| flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script not built |
+| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.05 / 2.27 / 0.40 aF | `buf` bench, CI run; schematic |
+| pfd_hysteresis (project row): distance between the flip points after an EARLY and after a LATE decision | <= 1 ps | not yet run in CI (before the detector's fix: 8.38 / 8.76 / 7.79 ps, largest of 30 samples) | `pfd` bench; schematic |
+| pfd_decision (project row): the StrongARM's own outputs reach the rails in both directions | within the capture window | not yet run in CI | `pfd` bench; schematic |
+| bank_stress, junction_fwd (project rows): coarse bank switch terminals | <= 1.32 V; <= 0.3 V | not yet run in CI | `dco` bench; schematic |
+| dco_startup_gain (project row): DCO small-signal start-up loop gain | >= 2.5 | not yet run in CI | `dco` bench; schematic |
+| ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
+| model_agreement | <= 20 % | not measured | pending: the C++ model is not built yet |
+| cold_lock, jtf_bandwidth, jtf_peaking, jitter | 60 us; 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the C++ model is not built yet |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the C++ model is not built yet |
+| logic_bench, logic_cases, logic_reset | 0; >= 6; 0 | not measured | pending: the logic bench and reset test are not built yet |
+| flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
 Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 3.17 / 3.74 / 2.66 MHz,
 fine unit 199 / 177 / 227 kHz, swing 0.99 / 0.96 / 1.01 V differential peak, tail current 2.40 /
 2.26 / 2.55 mA, coarse unit Q at 3 GHz 59 / 32 / 96; output buffer power 2.86 / 2.44 / 3.25 mW,
-CLK1 edge 38 / 52 / 27 ps.
+CLK1 edge 38 / 52 / 27 ps; detector decision time 5 ps past the flip point 244 / 412 / 154 ps.
 
-The detector (pfd bench, 30 mismatch samples a corner, CI run; schematic). Its threshold
-depends on its last decision (review finding L1, docs/notes/pfd-memory.md): the bench primes
-each bisection with a clear EARLY or a clear LATE decision and prints both flip points; the
-offset is their mean.
-
-| figure, mean (least..greatest) | tt | slow | fast |
-|---|---|---|---|
-| flip point after EARLY, ps | 4.19 (0.93..7.22) | 1.81 (-3.65..6.38) | 1.87 (-0.53..4.10) |
-| flip point after LATE, ps | -3.34 (-6.30..-0.42) | -5.35 (-10.28..-0.62) | -5.20 (-7.46..-3.32) |
-| hysteresis (their distance), ps | 7.53 (6.99..8.38) | 7.16 (6.26..8.76) | 7.07 (6.51..7.79) |
-| offset, ps; sigma | 0.43; 1.64 | -1.77; 2.44 | -1.67; 1.20 |
-| decision time 5 ps past the flip point after EARLY, ps | 244 (229..253) | 412 (389..430) | 154 (149..159) |
-
-The transistor loop at tt (CI run; schematic): the dco fit predicts band 66; two short pre-runs,
-run side by side, give the DCO's drift at fixed codes against VBN's preset (-1.67 MHz/us with VBN
-at its DC point, +0.65 MHz/us at 1.14 mV above it), and the preset for none is interpolated
-(+0.82 mV), with the DCO's frequency and FB's edges there; they move the band to 64, fine 21.84.
-The third pre-run, with that preset, runs beside the closed loop: it drifts +0.42 MHz/us (+0.31
-MHz over the closed loop's 742 ns) and lies 17.7 kHz and 0.04 ps from the interpolation.
-Released 32.2 ps late in the acquisition gear, the phase crosses zero after 17 cycles,
-overshoots to -16.2 ps and is back at zero about 71 cycles after release. The 40-cycle hold
-window (cycles 35 to 74) falls on that return: /1 is 2999.896 MHz (-34.5 ppm), the largest phase
-error 16.2 ps, supply power 7.75 mW. Settling in full plus the hold window would need about 110
-cycles, more than 30 minutes: the two-run form, not built yet, is what serves in full
-(signoff/pending, `pll:spec:lock`). The behavioural loop (`make behav` at commit 375f917,
-plan-gain oscillator, ideal divider and detector, the same RTL in d_cosim) settles from 34 ps in
-16 cycles and holds within 3.3 ps (model of the plan, not a transistor figure).
-
-CI's time (the run's own printed times): 33.1 min on this 8-core machine, 1.42 CPU-hours (the
-kernel's count); each bench's CPU and longest run: pfd 90 runs, 2,598 s, 0.6 min; loop 26.0 min
-(1,811 s; loop_wall_s 1561); dco 456 s, 2.6 min; buf 91 s, 0.5 min. The loop bench runs its dco
-fit's transients side by side and its third pre-run beside the closed loop, whose decks use the
-KLU solver (docs/notes/loop-runtime.md): the same bench took 21.8 min on the idle machine
-(`signoff sim signoff/pll.toml loop --corner tt --samples 0`, loop_wall_s 1305), the closed loop
-running at 1.53 s a simulated nanosecond there and about 1.8 in the CI run. The clean-clone CI
-run of commit e0e1e76 (documents only since d6139ad, the same figures) took 28.2 min and 1.35
-CPU-hours, with the loop at 21.0 min (loop_wall_s 1261). Before this change
-the bench took 26.3 to 30.9 min in CI (commits 21f43d9, 950a3a6, 375f917, eb43cd5).
+The lock transient at tt (same CI run, schematic): released 32.2 ps late in the acquisition gear,
+the phase crosses zero after 17 cycles, overshoots to -16.2 ps and is back at zero about 71
+cycles after release. The 40-cycle hold window (cycles 35 to 74) falls on that return (design
+review N2): /1 is 2999.896 MHz (-34.5 ppm), the largest phase error 16.2 ps.
 
 ![lock transient](docs/img/lock_transient.png)
 
-(Generated by `python3 docs/plots.py LOOP_PHASE_CSV build/behav/behav_phase.csv LABEL` from the
-CI run's `loop_phase.csv` and `make behav`.)
+(Made by `python3 docs/plots.py LOOP_PHASE_CSV build/behav/behav_phase.csv LABEL` from the CI
+run's `loop_phase.csv` and `make behav`.)
+
+CI's time, bench by bench, is printed at the end of `make test`; the history of CI's time is in
+docs/notes/ci-time.md.
 
 ## Set-up and use
 
-Needs the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
+You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
 ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 and the IHP
-SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). Only a last line `SIGNOFF PASS` of
-`signoff run` is signed off; `SIGNOFF OPEN` means every failing item is on the pending list.
+SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` of `signoff run` is signed off;
+`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
 On a fresh machine two commands do all set-up and work:
 
-    make          # builds the logic for d_cosim and runs the typical closed loop on transistors, printing its figures
-    make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending, runs signoff on every configuration,
-                  # then prints the elapsed time, the CPU time and each bench's CPU time (tools/benchtime)
+    make          # builds the logic for d_cosim, runs the typical closed loop on transistors, prints its figures
+    make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending,
+                  # runs signoff on every configuration, then prints elapsed, CPU and each bench's CPU time
 
-`make` ends with `signoff sim`'s own status, which is non-zero while any row the `loop` bench feeds
-is unmeasured: model_agreement has no figure until the C++ loop model exists (signoff/pending),
-so `make` exits 2 after printing lock_typical and power (the same `loop` bench at tt as CI's;
-`make` itself was not rerun on a fresh clone since commit fdc88ba). The gate is `make test`.
+`make` ends with `signoff sim`'s own status: it exits 2 after printing lock_typical and power
+while model_agreement has no figure (the C++ model is not built yet; design review L5). The gate
+is `make test`.
 
-Other targets: `make behav` (the behavioural closed loop), `make rtl-test`, `make rtl-lint`,
-`make rtl-synth`, `make cosim`, `make char` (the device tables). One bench at one corner while
-designing: `signoff sim signoff/pll.toml BENCH --corner tt` (`--samples 0` for the nominal
-models alone); by hand, `tools/ngrun CORNER benches/BENCH.sp RUNDIR [--seed N]` runs a plain deck
-the way the sign-off tool does (with `--seed N`, mismatch sample N), and `tools/pfd_continuous
-CORNER SEED|nom RUNDIR` measures the pfd bench's two flip points with every step a whole
-transient, a check of the bench's saved-state steps (a few minutes a sample).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
+| `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the loop filter's self-checking bench, synthesis (rtl/README.md) |
+| `make cosim`, `make cosim-demo` | the d_cosim model of the loop filter, and its harness check |
+| `make char` | the device tables the circuits are sized from (char/README.md) |
+
+While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`
+(`--samples 0` for the nominal models alone). By hand, `tools/ngrun CORNER benches/BENCH.sp
+RUNDIR [--seed N]` runs a plain deck the way the sign-off tool does (with `--seed N`, mismatch
+sample N), and `tools/pfd_continuous CORNER SEED|nom RUNDIR` measures the detector's two flip
+points with every step a whole transient, a check of the pfd bench's saved-state steps.
 
 ## Layout of the repository
 
-- `ip/`: one leaf block a file (hand-written SPICE, sizes with their reasons); `ip/levels/`: the
-  levels above (`dco`, `pll_analog`), included by decks, never sign-off cells.
-- `benches/`: ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`), the command benches
-  (`pfd.py`: the detector's flip points from saved states; `loop.py`: the transistor loop;
-  `loop_behav.py`: the behavioural loop) and their shared module.
-- `rtl/`: the loop filter and its capture flip-flops; `cosim/`: its d_cosim wrapper and harness.
-- `char/`: the device tables the circuits are sized from, with their generator.
-- `signoff/`: the configuration, the locked limits (a copy of the lock) and the pending list.
-- `docs/review.md`: the review findings and where each is handled; `docs/notes/`: one note a
-  design failure (cause and fix).
-- `tests/cases/`: test inputs written here; `tests/fixtures/`: files from elsewhere.
+| path | what |
+|---|---|
+| `ip/` | one leaf block a file (hand-written SPICE, each size with its reason) |
+| `ip/levels/` | the levels above (`dco`, `pll_analog`), included by decks, never sign-off cells |
+| `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`, `cosim_demo`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`) with their shared module |
+| `rtl/`, `cosim/` | the loop filter and its capture flip-flops; its d_cosim wrapper and harness |
+| `char/` | the device tables the circuits are sized from, with their generator |
+| `signoff/` | the configurations, the locked limits (a copy of the lock) and the pending list |
+| `doc/design_review.rst` | every review finding with its fix, test and state |
+| `docs/notes/` | one note a design failure (cause and fix); `docs/img/`: plots |
+| `tests/cases/` | test inputs written here (`tests/fixtures/`: files from elsewhere) |
+| `tools/` | the by-hand runners and CI's time report |

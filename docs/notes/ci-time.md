@@ -1,0 +1,46 @@
+# CI ran past its limit (design review L3)
+
+Symptom: a clean-clone CI run (`.ci/run`, which runs `make test`) of the first landed loop took
+129 minutes on the 8-core machine, past CI's limit of 120. Sign-off ran the benches in the order
+dco, pfd, buf, loop, so the tt loop started 47 minutes in and its transient then ran 83 minutes
+(loop_wall_s 4987). The loop bench had taken 2390 s and 3204 s in the clean-clone CI runs of
+commits bb7663d and 60fe92b.
+
+Cause: the pfd bench's 90 mismatch samples cost 200 to 290 s of CPU each, about 6.3 of the run's
+~8 CPU-hours: each sample bisected its flip point with ten whole transients of 17.5 to 23 ns,
+each clocking the whole divider at 1.5 GHz. The tt loop ran as long as settling and the hold
+window needed, on a deck of about 420 PSP devices (docs/notes/loop-runtime.md).
+
+Fix:
+- pfd bench (`benches/pfd.py`): each bisection step restarts from node voltages saved by one
+  prime run, the same 30 samples a corner and the same 8 steps over +-16 ps (0.125 ps): 26 to
+  31 s of CPU a sample. Against whole transients with the same priming and rule
+  (`tools/pfd_continuous CORNER SEED|nom RUNDIR`: nominal tt, sample 3 at slow and fast) the
+  flip points agree within 0.07 ps (docs/notes/pfd-bench-runtime.md).
+- loop bench (`benches/loop.py`): the dco fit's six transients side by side; two pre-runs of 4
+  reference cycles side by side to find VBN's preset, the third beside the closed loop; a closed
+  loop of 74 cycles from 35 ps, released on the first FB edge past 17 ns; KLU in the loop decks
+  (11 % less CPU, FB's edges within 0.02 ps of Sparse's).
+- CI prints its own elapsed time (`.ci/run`) and, after `signoff run`, the elapsed time, the CPU
+  time (the kernel's count) and each bench's CPU time and longest run (`tools/benchtime`).
+
+Check: CI's printed times, by clean-clone CI run (`.ci/run` on a fresh clone of the commit,
+8-core machine, schematic):
+
+| commit | elapsed | CPU-hours | loop bench at tt | note |
+|---|---|---|---|---|
+| 21f43d9 | 32.8 min | 1.29 | 26.3 min | pfd from saved states, VBN preset |
+| 375f917 | 35.4 min | 1.47 | 28.0 min | |
+| eb43cd5 | 37.8 min | 1.47 | 30.9 min | over a bench run's 30 minutes |
+| d6139ad | 33.1 min | 1.42 | 26.0 min (1,811 s of CPU, loop_wall_s 1561) | dco fit side by side, KLU |
+| e0e1e76 | 28.2 min | 1.35 | 21.0 min (loop_wall_s 1261) | documents only since d6139ad |
+
+By bench in the run of commit d6139ad (CPU, longest run): pfd 90 runs, 2,598 s, 0.6 min; loop
+1,811 s, 26.0 min; dco 3 runs, 456 s, 2.6 min; buf 3 runs, 91 s, 0.5 min. The same machine ran
+the benches 14 to 19 % slower at times. On the idle machine the loop bench of commit d6139ad took
+21.8 min (`signoff sim signoff/pll.toml loop --corner tt --samples 0`, loop_wall_s 1305), the
+closed loop at 1.53 s of wall time a simulated nanosecond (about 1.8 in the CI run).
+
+What remains: the closed loop at tt is as long as 30 minutes allow with margin, not as long as
+settling needs (design review N2); each bench's CPU allowance is the ledger in architecture,
+"Sign-off and CI" (design review N7).
