@@ -1,24 +1,13 @@
-* dco_fbank: 32-unit thermometer fine bank of the DCO (MOS capacitors), under the coil.
-* Ports: TP TN FT0..FT31 (the source/drain drive of each unit, from its kit-cell driver; FTk LOW
-*        ADDS unit k's capacitance, lowering f), VDD, VSS. The driver is an sg13g2_inv_1 in
-*        pll_analog, so the logic's thermometer bit FT[k] = 1 adds the unit, as the plan has it.
-* Target ~0.155 fF diff (~165 kHz at 3 GHz) a unit, monotonic (each unit only adds).
-* Unit: two sg13_lv_nmos MOS capacitors, gate on TP (TN), source+drain on the unit's drive node FT,
-*   bulk VSS; the kit's plain PSP device (SG13G2's varicap is not used: it stops a transient above
-*   50 C). The RF variant (rfmode=1) carries about 0.12 fF more extrinsic capacitance a device
-*   (+8 MHz at tt with all 64, design run lead/tr/r0 against x7) and cost half the loop's run
-*   time, so the plain device with this file's estimated wire loads stands, as in every block. The unit's drive node FTk is its kit-cell driver's output (the
-*   inverter that the first cut had inside each unit is that kit cell now: 64 PSP devices fewer in
-*   the loop, docs/notes/loop-runtime.md). FTk at 0 V: the gate at the tank's ~0.69 V common mode
-*   inverts the channel (large C); FTk at VDD: Vgs ~ -0.5 V, depleted (small C). The step is the inversion-minus-depletion capacitance
-*   of the gate area; overlap and junction C are fixed tank C (R3).
-* Size: W = 0.7 um, L = 0.13 um (as/ad = 0.7 um x 0.34 um, the kit's default diffusion). In the
-*   oscillator (schematic, tt, band 61, FT 0 -> 32 over 40 cycles after 12 ns) the plain device
-*   gives 134 kHz a unit at W = 0.5 um, 186 kHz at 0.7 um and 262 kHz at 1.0 um (runs
-*   design run lead/fsz/w0.5, w0.7, w1.0); the minimum device gave 42 kHz (run of the loop bench's
-*   dco fit). 0.7 um: 32 units span ~6 MHz against a ~3.1 MHz band, ~15 codes of overlap at tt
-*   (plan: ~165 kHz, overlap target >= 10 codes). The RF variant had given ~0.19 fF at the
-*   minimum size from its extrinsic part (docs/notes/dco-fbank-step.md, loop-runtime.md).
+* dco_fbank: 32-unit thermometer fine bank of the DCO (MOS capacitors), under the coil
+* Ports: TP TN, FT0..FT31 (each unit's source/drain drive from its sg13g2_inv_1 in pll_analog:
+*        FTk low adds unit k, so the logic's FT[k] = 1 adds it), VDD, VSS.
+* A unit is two sg13_lv_nmos MOS capacitors, gate on TP (TN), source and drain on FTk, bulk VSS.
+* FTk at 0 V inverts the channel under the tank's ~0.69 V common mode (large C); FTk at VDD
+* depletes it (small C). Each unit only adds: monotonic. Overlap and junction C are fixed tank C.
+* The plain PSP device, not the varicap (it stops a transient above 50 C) nor the RF variant
+* (~0.12 fF more extrinsic C a device and twice the loop's run time: docs/notes/dco-fbank-step.md,
+* docs/notes/loop-runtime.md). Target ~165 kHz a unit; W = 0.7 um gives ~6 MHz over 32 units
+* against a ~3.1 MHz band at tt (overlap target >= 10 codes).
 .subckt dco_fbank TP TN FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15
 + FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 VDD VSS
 XF0 TP TN FT0 VDD VSS dco_fbank_unit
@@ -60,8 +49,8 @@ Cw_tn_fspine TN VSS 6f   $ estimated wire load: 130 um of Metal5, 1 um wide (rak
 
 * fine unit, ~3 x 4 um: two MOS capacitors on the unit's drive node FT (its kit-cell driver's output)
 .subckt dco_fbank_unit TP TN FT VDD VSS
-XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ MOS cap: 186 kHz a unit in the oscillator (header)
-XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ W 0.7 um: ~186 kHz a unit at tt (dco-fbank-step note); minimum L
+XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ as XCP, TN side
 Cw_tp TP VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
 Cw_tn TN VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
 Cw_ft FT VSS 0.3f    $ estimated wire load: 4 um of Metal1/Metal2, driver to the two S/D

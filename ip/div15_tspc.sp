@@ -1,37 +1,18 @@
-* div15_tspc: TSPC divide-by-15 (CK2 1.5 GHz -> FB 100 MHz) with synchronous preset, plus
-* CNT = CK2/2 (750 MHz) from its own gated TSPC toggle stage (R9, R11).
-*
-* Architecture: an 8-flop Johnson (twisted-ring) counter, every flop a 9-transistor TSPC
-* (Yuan-Svensson) positive-edge flop on CK2, feedback Q1 <= NOR(Q7,Q8) AND RSTB, which skips
-* the all-ones state: 15 states, Q8 high for 7 CK2 cycles and low for 8. Fully synchronous:
-* no ripple stage, so FB's rising edge is launched directly by one CK2 rising edge through
-* one flop and a 3-inverter buffer (no accumulated divider delay).
-* The TSPC flop inverts (O = not D), so stored polarity alternates along the chain:
-* O1=Q1, O2=/Q2, O3=Q3, ... O7=Q7, O8=/Q8. Flop 1 takes NAND3(/O7, O8, RSTB).
-*
-* RSTB (active-low synchronous preset): RSTB low forces Q1 <= 0 at every CK2 rising edge;
-* the shift chain then flushes to the preset state Q1..Q8 = 00000000 within 8 CK2 cycles
-* (also from any illegal Johnson state), and stays there while RSTB is low. FB is low.
-* Release: if RSTB rises after CK2 rising edge #0 (retimed to CK2, setup to edge #1), Q1
-* goes high on edge #1 and Q8 on edge #8, so FB's first rising edge is launched by the
-* 8th CK2 rising edge after the one RSTB was released after: 8 CK2 periods = 5.33 ns,
-* about half a reference cycle, as the restart logic wants (review case for the restart).
-* FB then rises every 15 CK2 cycles; high 7 cycles (46.7 %), low 8 cycles.
-* Timing edge: FB rises on CK2's RISING edge (flop 8 and the FB buffer). CK2(50 %) to FB(50 %)
-* delay 211 ps tt, 293 ps slow, 156 ps fast; FB 20-80 % rise 19 ps tt, 27 ps slow, 13 ps fast
-* into bbpd_sa's CK (schematic, benches/div.sp, design runs div/tt5, slow2, fast2); into a
-* heavier 2 x sg13g2_inv_4 stand-in (~15-18 fF): 33 / 49 / 22 ps (runs tt4, slow1, fast1).
-* CNT: TSPC toggle flop clocked by NAND(CK2, CNTEN), i.e. it toggles on CK2's falling edge.
-* CNTEN low: the gated clock sits high, the stage's dynamic node Y is held low by MNF, so its
-* output is held high statically and CNT is static low: the stage does not toggle (R11).
-* Device sizes: l = 0.13 um (minimum) everywhere for speed; junction areas as = ad = w x 0.34 um,
-* ps = pd = 2 (w + 0.34 um) (kit standard-cell style diffusion).
-* Power (schematic, runs tt5, slow2, fast2, CK2 1.5 GHz, CNTEN high / low): 0.110 / 0.068 mW tt,
-* 0.098 / 0.060 slow, 0.124 / 0.076 fast; budget 0.7 mW (CK2's own clock-pin charge is drawn by div2_cml's driver).
-* first_fb_ck2 = 8 at tt, slow and fast; /15 checked with CK2 up to 1.8 GHz at slow and 2.2 GHz
-* at fast (design runs div/s15/r4slow, r5fast and the bench's 3.6 GHz case).
-* Johnson states not on the 15-state cycle (12 of 256) are not self-correcting; RSTB flushes
-* them (8 CK2 cycles), so the restart sequence recovers any upset.
+* div15_tspc: TSPC divide-by-15 (CK2 1.5 GHz -> FB 100 MHz) with synchronous preset, and
+* CNT = CK2/2 (750 MHz) from its own gated TSPC toggle stage (R9, R11)
+* Ports: CK2 RSTB CNTEN FB CNT VDD VSS
+* An 8-flop Johnson counter of 9-transistor TSPC flops (Yuan-Svensson) on CK2, Q1 <= NOR(Q7, Q8)
+* AND RSTB: 15 states, FB = Q8 high 7 CK2 cycles and low 8. Fully synchronous, so FB's rising
+* edge is launched by one CK2 rising edge through one flop and a 3-inverter buffer. The flop
+* inverts (O = not D), so O1 = Q1, O2 = /Q2, ... O8 = /Q8; flop 1 takes NAND3(/O7, O8, RSTB).
+* RSTB low: Q1 <= 0 at every CK2 rise; the chain flushes to all zeros within 8 CK2 cycles (also
+* from any of the 12 states off the cycle), FB low. Released after CK2 edge #0, Q1 rises on
+* edge #1 and FB on edge #8: FB's first rise comes 8 CK2 periods (5.33 ns, about half a
+* reference cycle) after release (second review, case 3).
+* CNT: a TSPC toggle flop clocked by NAND(CK2, CNTEN), toggling on CK2's falling edge; CNTEN low
+* holds its clock high and its node Y low, so CNT is static low (R11).
+* L = 0.13 um everywhere for speed; junctions as = ad = w x 0.34 um (kit cell style).
+* Figures (FB edge and delay, power, counting range): docs/notes/div-summary.md.
 
 * 9-transistor TSPC positive-edge flop, inverting: O = not D sampled on CK rising edge.
 * Glitch control: the Y discharge (MN5, MN6) is made stronger than the output stack (MN9, MN8)
@@ -85,7 +66,7 @@ XMNB na O8   nb  VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.4
 XMNC nb RSTB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ NAND3, RSTB at the foot (static in operation)
 * FB buffer: FB = not O8, three inverters tapering x1, x3.5, x12, so flop 8 sees one small gate
 * and FB drives the detector's clock input (10-20 fF) with a sharp edge.
-XMPF1 f1 O8 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ x1: O8's glitch dip is 0.15 V (schematic, design run div/s15/r3), far from this trip point
+XMPF1 f1 O8 VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ x1: its trip point sits far above O8's TSPC glitch dip
 XMNF1 f1 O8 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ x1
 XMPF2 f2 f1 VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=2 as=0.51p ad=0.51p ps=4.36u pd=2.18u    $ x3.5
 XMNF2 f2 f1 VSS VSS sg13_lv_nmos w=2.0u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=1.68u    $ x3.5

@@ -1,29 +1,16 @@
-* div2_cml: CML master-slave divide-by-2 clocked by the DCO (TP/TN, 2.6-3.6 GHz), with a
-* CML-to-CMOS converter giving CK2 (1.3-1.8 GHz, rail to rail) for div15_tspc.
-*
-* Input: TP/TN are AC-coupled (XCCP/XCCN, 73 fF cap_cmim) to the clock-pair gates CKP/CKN,
-* which sit at VCMK ~0.72 V through 20 kohm (rppd). This keeps the divider independent of the
-* DCO's common mode (~VDD/2, which would leave the tail source ~0.1 V at the clock crossing) and
-* puts only Cc in series with ~9 fF of gate (plus Cc's own edge and the wire) on the tank.
-* Measured (schematic, benches/div.sp figure cin_ff, the pin
-* current projected on dV/dt over 28 ns at 3.0 GHz, 2 fF wire estimate included): 14.2 fF a side
-* at tt (design run div/tt5), 13.9 fF slow (slow2), 14.3 fF fast (fast2): ~7 fF differential,
-* 0.5 % of the 1.41 pF tank.
-* High-pass corner 1/(2 pi 20k (73f+9f)) ~ 0.1 GHz; division ratio of the coupling ~0.89.
-* Core: two CML D-latches (master transparent on CKP high, slave on CKN high), slave output
-* fed back crossed to the master's input. Tail 200 uA each from VBN (10 bias units, m=10),
-* rppd loads 2.5 kohm -> 0.5 V single-ended swing (0.5 V differential peak), output common
-* mode ~0.95 V at tt. Loop gain of each hold pair gm R ~ 2.5 (> 1, latches).
-* Converter: slave outputs SP/SN AC-coupled (54 fF) into self-biased inverters (feedback
-* 20 kohm rppd, each at its own trip point), second inverters, weak cross-coupled inverters
-* between the two paths (duty balance, as outbuf does), then a two-stage driver on the SP path
-* giving CK2; the SN path ends in an equal dummy stage so both paths see the same load.
-* Power (schematic, benches/div.sp at 3.0 GHz, CK2 loaded by div15_tspc): 0.88 mW tt (run
-* design run div/tt5), 0.72 mW slow (slow2), 1.05 mW fast (fast2); budget 1.5 mW.
-* Counts right at 2.6, 3.0, 3.6 GHz at tt, slow, fast (same runs); CK2 duty 49.7 % tt, 50.2 %
-* slow, 50.3 % fast at 3.0 GHz. Margin: still /2 at 4.2 GHz slow (design run div/dbg/r42ss).
-* Junction areas: single finger as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um); two fingers
-* drain shared: ad = w x 0.17 um, pd = w/2 + 0.68 um, as = w x 0.34 um, ps = w + 1.36 um.
+* div2_cml: CML master-slave divide-by-2 on the DCO (TP/TN, 2.6-3.6 GHz), CML-to-CMOS CK2 out
+* Ports: TP TN VBN CK2 VDD VSS
+* Input: TP/TN AC-coupled to the clock pairs' gates, biased at VCMK ~0.72 V through 20 kohm,
+* so the divider is independent of the DCO's common mode and the tank sees only Cc in series
+* with ~9 fF of gate (~7 fF differential, 0.5 % of the tank).
+* Core: two CML D-latches (master transparent on CKP high, slave on CKN high), the slave's
+* output fed back crossed to the master's input; 200 uA tails from VBN, 2.5 kohm rppd loads:
+* 0.5 V swing, hold-pair loop gain gm R ~ 2.
+* Converter: SP/SN AC-coupled into self-biased inverters, second inverters with a weak
+* cross-coupled pair between the paths (duty balance, as in outbuf), a driver on the SP path
+* giving CK2 and an equal dummy on the SN path.
+* Junctions: one finger as = ad = w x 0.34 um; two fingers share the drain (ad = w x 0.17 um).
+* Figures (counting range, power, CK2 duty, input C): docs/notes/div-summary.md.
 
 .subckt div2_cml TP TN VBN CK2 VDD VSS
 * --- clock input coupling and bias ---
@@ -61,7 +48,7 @@ XCAP SP cap_a cap_cmim w=6u l=6u      $ 54 fF: ~5x stage 1's gate+Miller (~11 fF
 XCAN SN cbn_a cap_cmim w=6u l=6u      $ 54 fF, as XCAP
 XRFP cap_a cap_b VSS rppd w=0.5u l=38u  $ 20 kohm self-bias feedback: input sits at the trip point; tau 20k x 54 fF ~ 1 ns
 XRFN cbn_a cbn_b VSS rppd w=0.5u l=38u  $ 20 kohm, as XRFP
-XPA1 cap_b cap_a VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.544p ps=4.56u pd=2.28u  $ self-biased stage 1: ~35 uA class-A, gain 3.5 (tt) / 2.8 (slow) at 1.8 GHz (schematic, runs inv/rtt2, inv/rss2)
+XPA1 cap_b cap_a VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.544p ps=4.56u pd=2.28u  $ self-biased stage 1: ~35 uA class-A, gain ~3 at 1.8 GHz (docs/notes/div-converter-gain.md)
 XNA1 cap_b cap_a VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ self-biased stage 1; sized for gm, it drives only the small stage 2 (fan-out 0.5)
 XPB1 cbn_b cbn_a VDD VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 as=1.09p ad=0.544p ps=4.56u pd=2.28u  $ as XPA1
 XNB1 cbn_b cbn_a VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ as XNA1

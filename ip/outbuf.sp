@@ -1,47 +1,29 @@
-* outbuf: output clock buffer of kurrin-coil (first cut, transistor schematic)
-*
+* outbuf: output clock buffer, CLK1 = 3.0 GHz, CLK2 = /2, CLK4 = /4, from the DCO's tank
 * Ports: TP TN EN CLK1 CLK2 CLK4 VDD VSS
-*   TP/TN  3.0 GHz differential tank nodes of the DCO (~0.8-1.2 V diff peak around ~0.6 V)
-*   EN     output enable (1 = clocks run; 0 = CLK1/CLK2/CLK4 held low, dividers hold)
-*   CLK1   3.0 GHz CMOS, CLK2 = /2 (1.5 GHz), CLK4 = /4 (750 MHz)
-*   each output is sized for 100 fF + one sg13g2_buf_8 input.
+*   TP/TN  the tank nodes (~0.8-1.2 V differential peak around ~0.6 V)
+*   EN     1 = clocks run; 0 = CLK1/CLK2/CLK4 held low, the dividers hold
+*   each output drives 100 fF + one sg13g2_buf_8 input.
 *
 * Chain (P phase from TP, N phase from TN, identical up to the EN gates):
 *   cap_cmim AC coupling -> S1 self-biased inverter (rppd from output to input)
-*   -> S2 inverter, with a cross-coupled pair of inverters between the two phases' S2
-*      outputs (duty balance: each S2 output is pulled toward the complement of the other
-*      phase, which puts both edges halfway between the two phases' edges, i.e. 50% duty)
+*   -> S2 inverter, with a weak cross-coupled pair between the two phases' S2 outputs (duty
+*      balance: both edges sit halfway between the two phases' edges, 50 % duty)
 *   -> S3 inverter (screens S2 from the EN gates)
 *   -> P: NAND2(EN) -> tapered inverters -> CLK1
 *         NOR2(ENB) -> two inverters -> CKDB   } complementary, skew-free clocks of the /2
 *   -> N: NAND2(EN) -> two inverters -> CKD    }
 *   -> static master-slave /2 -> static master-slave /2 (ripple) -> NAND2(EN) -> drivers
 *      -> CLK2, CLK4
-*
-* Constant tank load (design-review case): the AC couplers, S1, S2, the cross-coupled pair
-* and S3 are ALWAYS powered and biased, whatever EN is. EN acts only from the NAND2/NOR2
-* gates after S3 on. So the capacitance that TP/TN see does not change when EN switches in
-* lock (a change would step the DCO by fine codes, 0.155 fF a code). The EN gates sit three
-* always-on stages away from the tank, so their state-dependent input capacitance is
-* screened from TP/TN. benches/buf.sp prints the residual step (cin_step_af): about 1-2 aF a
-* side at tt/slow/fast with the 3 GHz stand-in source (schematic, design runs buf/tt13,
-* slow9, fast2), which is at that measurement's numerical floor (~2 aF, run floor2),
-* i.e. < 0.02 fine code.
-*
-* Input capacitance on each of TP and TN (tank load): the 20 fF coupler in series with S1's
-* gate (1 + 1.7 um at L = 0.13: ~4.3 fF of Cgg from char/sg13_lv_tt.csv, 1.6/1.4 fF/um at
-* |vgs| = 0.6, plus Miller, rppd and wire parasitics): 6.07 fF a side at tt (schematic,
-* fundamental of the input current, design run buf/tt13; 6.12 fF slow, 6.08 fF fast),
-* i.e. ~3 fF differential, the same with EN = 0 and EN = 1. It belongs to the tank's fixed
-* capacitance.
-*
-* Sizing: first cut, from quick transient runs of benches/buf.sp and the project tables
-* char/sg13_lv_tt.csv (Id at |vgs| = 0.6, L = 0.13: nmos 25.7, pmos 13.2 uA/um, so
-* wp/wn ~1.7-2 puts an inverter's threshold near VDD/2), char/sg13_lv_switch_tt.csv
-* (Ron*W: nmos 631, pmos 2040 ohm um, so a transmission gate's pmos is ~1.5-2.5x its nmos)
-* and char/inv_delay_tt.csv (a stage at fanout 4 ~70 ps, so the 3 GHz path keeps fanouts
-* ~3). Junction areas follow the kit cells: ad = as = w * 0.34 um, pd = ps = 2 * (w + 0.34 um)
-* (conservative for ng > 1).
+* Constant tank load (second review, case 2): couplers, S1, S2, the duty-balance pair and S3 are
+* always powered and biased; EN acts from the NAND2/NOR2 gates after S3 on, three always-on
+* stages from the tank, so EN does not move the tank's capacitance (project row cin_step, buf
+* bench). Tank load: ~6 fF a side (20 fF coupler in series with S1's gate), the same for either
+* EN, part of the tank's fixed capacitance.
+* Sizing from char/sg13_lv_tt.csv (wp/wn ~1.7-2 puts a threshold near VDD/2),
+* char/sg13_lv_switch_tt.csv (a transmission gate's pmos ~1.5-2.5x its nmos) and
+* char/inv_delay_tt.csv (fan-out ~3 on the 3 GHz path). Junctions as in the kit cells:
+* as = ad = w x 0.34 um, ps = pd = 2 (w + 0.34 um). Figures: README, "Results";
+* docs/notes/outbuf-first-cut.md.
 
 .subckt outbuf TP TN EN CLK1 CLK2 CLK4 VDD VSS
 * --- always-on input stages (never gated; see the header) ---
@@ -52,7 +34,7 @@ XgN B3 EN N3 VDD VSS outbuf_nand2 wn=1.5u wp=1.5u   ; N phase gate (CKD): same a
 * --- CLK1 driver (P phase): taper ~3 a stage from the NAND2 to 100 fF + buf_8 (~110 fF) ---
 XdP1 P4 P3 VDD VSS outbuf_inv wn=1.5u wp=2.5u ng=1   ; x1: loads the NAND2 lightly
 XdP2 P5 P4 VDD VSS outbuf_inv wn=4u wp=7u ng=2       ; x3
-XdP3 CLK1 P5 VDD VSS outbuf_inv wn=12u wp=20u ng=6   ; x9: 110 fF at 3 GHz; 20-80% edge 38 ps tt (schematic, design run buf/tt13)
+XdP3 CLK1 P5 VDD VSS outbuf_inv wn=12u wp=20u ng=6   ; x9: ~110 fF at 3 GHz with ~40 ps 20-80% edges
 * --- divider clocks: CKD from the N phase, CKDB from the P phase, at the same depth ---
 * The two phases are complementary by construction (duty-balance pair), so CKD/CKDB are
 * skew-free up to the NAND2/NOR2 mismatch. A CKB made by inverting CKD was one stage late

@@ -2,8 +2,8 @@
 
 benches/div.sp, fin = 3.0 GHz unless named, source 2 x 0.5 V peak in antiphase around 0.6 V
 through 200 ohm a side, bias from bias_mirror (20 uA), FB into bbpd_sa, CNT into sg13g2_buf_1,
-RSTB retimed to CK2 by a kit flop. Runs: /work/runs/div/tt5, /work/runs/div/slow2,
-/work/runs/div/fast2 (via /work/runs/bin/ngrun).
+RSTB retimed to CK2 by a kit flop. Command: `tools/ngrun CORNER benches/div.sp RUNDIR` at tt,
+slow and fast (the div bench is not in CI).
 
 | figure | tt | slow | fast | budget / wanted |
 |---|---|---|---|---|
@@ -21,9 +21,9 @@ RSTB retimed to CK2 by a kit flop. Runs: /work/runs/div/tt5, /work/runs/div/slow
 | cnt_ok / cnt_static | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | cin_ff (TP to ground, a side) | 14.2 | 13.9 | 14.3 | small |
 
-Margins (schematic, CK2 period only): div2_cml still /2 at 4.2 GHz at slow
-(/work/runs/div/dbg/r42ss) and at 2.2 GHz at fast (/work/runs/div/dbg/r22ff); div15_tspc /15 with an
-ideal-edged CK2 at 1.8 GHz slow and 2.2 GHz fast (/work/runs/div/s15/r4slow, r5fast).
-With the DCO's slow-corner minimum swing, 0.6 V differential peak (0.3 V a side), div2_cml still
-divides at 2.6 and 3.6 GHz at slow (CK2 period, /work/runs/div/dbg/r26a_ss, r36a_ss).
+Margins (schematic, CK2 period only; the same deck with its source's frequency or amplitude
+edited by hand, runs not kept): div2_cml still /2 at 4.2 GHz at slow and at 2.2 GHz at fast;
+div15_tspc /15 with an ideal-edged CK2 at 1.8 GHz slow and 2.2 GHz fast. With the DCO's
+slow-corner minimum swing, 0.6 V differential peak (0.3 V a side), div2_cml still divides at
+2.6 and 3.6 GHz at slow.
 Not done: noise/jitter, mismatch, VDD ripple, a swing sweep below 0.6 V.
