@@ -13,7 +13,6 @@ runner, drops a deck's `.temp` lines, so hand runs through it were at the corner
 
 Fix: no bench carries a `.temp` line (27 C is ngspice's default, the tt corner's temperature);
 a comment in each deck says why. The dco and buf benches at slow and fast, rerun with the fix
-(`signoff sim signoff/pll.toml dco|buf --corner slow|fast`, schematic, work copies of the tree
-under /work/runs/lead/wt_slow and wt_fast), still meet their rows: dco_fmin 2.806 / 2.822 GHz,
+(`signoff sim signoff/pll.toml dco|buf --corner slow|fast`, schematic), still meet their rows: dco_fmin 2.806 / 2.822 GHz,
 dco_fmax 3.285 / 3.166 GHz, band_overlap 10.7 / 20.1 codes, duty_cycle 50.7 / 49.0 %; the
 clean-clone CI run of commit bb7663d gives the same figures and ran at 125 C and -40 C.

@@ -1,16 +1,16 @@
 # outbuf: first cut (transistor schematic) and its bench
 
 Files: ip/outbuf.sp (block), benches/buf.sp (bench). Every figure below is **schematic**
-(transistor schematic simulation, ngspice 45, trap, 6.667 ps step = 50 a 3 GHz cycle), run
-with `/work/runs/bin/ngrun CORNER benches/buf.sp RUN`.
+(transistor schematic simulation, ngspice 45, trap, 6.667 ps step = 50 a 3 GHz cycle). The
+bench runs in CI (`signoff sim signoff/pll.toml buf --corner CORNER`); its figures of the CI run
+stand in the README, "Results". By hand: `tools/ngrun CORNER benches/buf.sp RUNDIR`.
 
 ## Figures with the 3.0 GHz stand-in source (before the DCO existed)
 
 Two 3.0 GHz sines in antiphase, 0.5 V peak each around 0.6 V (1.0 V diff peak), each through
-50 ohm, instead of the DCO (the rest of the deck as benches/buf.sp). Deck as run:
-/work/runs/buf/tt13/run.sp.
+50 ohm, instead of the DCO (the rest of the deck as benches/buf.sp; that deck is not kept).
 
-| figure | tt (run tt13) | slow (run slow9) | fast (run fast2) |
+| figure | tt | slow | fast |
 |---|---|---|---|
 | duty1_pct | 49.36 | 49.93 | 49.24 |
 | duty2_pct | 51.50 | 51.88 | 50.36 |
@@ -20,16 +20,16 @@ Two 3.0 GHz sines in antiphase, 0.5 V peak each around 0.6 V (1.0 V diff peak), 
 | cin_tp_ff (a side) | 6.07 | 6.12 | 6.08 |
 | cin_step_af (a side, EN 1 vs 0) | 1.1 | 2.0 | 0.8 |
 
-Runs are folders under /work/runs/buf/. slow9 and fast2 used the bench's earlier fixed 3 GHz
-Fourier window for cin (the same thing for this source).
+The slow and fast runs used the bench's earlier fixed 3 GHz Fourier window for cin (the same
+thing for this source).
 
-## Figures with the DCO as source (benches/buf.sp as committed)
+## Figures with the DCO as source (`tools/ngrun CORNER benches/buf.sp RUNDIR`, first cut)
 
 ip/levels/dco.sp with coil, core, both banks and bias_mirror at mid codes (CB = 64,
 FT = 16), tank also loaded by div2_cml. At the time of these runs the DCO ran at 2.75-2.91 GHz at
 mid codes, not 3.0 GHz, so power and edges are at that frequency.
 
-| figure | tt (run tt_dco) | slow (run slow_dco) | fast (run fast_dco) |
+| figure | tt | slow | fast |
 |---|---|---|---|
 | DCO frequency (GHz) | 2.758 | 2.745 | 2.908 |
 | duty1_pct | 49.54 | 50.33 | 49.03 |
@@ -47,7 +47,7 @@ mid codes, not 3.0 GHz, so power and edges are at that frequency.
 - cin: fundamental of the current into TP (and TN) over 10 source periods from 10 ns,
   C = Im(I1/V1)/w; cin_step_af is the larger of the TP and TN changes between a run with EN = 1
   and one with EN = 0 (a side; the differential equivalent is half). Its numerical floor is
-  ~2 aF (run floor2: EN = 1 in both runs, second run at 6.1 ps step gives 1.9 aF), so the
+  ~2 aF (EN = 1 in both runs, the second at a 6.1 ps step, gives 1.9 aF), so the
   figures above say "below ~2 aF", i.e. < 0.02 fine code.
 - With EN = 0 all three outputs stay below 1 mV (printed as info in each run).
 - The operating point converges directly (a .nodeset gives the duty-balance pair a side).

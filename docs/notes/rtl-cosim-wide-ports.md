@@ -2,7 +2,7 @@
 
 Symptom: a probe wrapper with a 34-bit input and a 39-bit output vector, dout = {din, 5'b10110},
 built by stock `ngspice vlnggen`, read back din[33] = 1 as 0 on dout[38] while the low bits
-were right (run /work/runs/rtl/exp1, t.sp).
+were right (a probe deck, not kept).
 
 Cause: ngspice 45's verilator_shim.cpp (scripts/src) sets and tests a port's bits with
 `1 << (msb - index)` and `1 << i`, an int. Verilator holds 33..64-bit ports as 64-bit words:
@@ -15,4 +15,4 @@ Fix: `make cosim` copies the shim into build/cosim with `(1 << ` -> `(1ULL << ` 
 context kept (sed in mk/rtl.mk, checked by grep), and runs vlnggen there: vlnggen takes
 verilator_shim.cpp from its first sourcepath entry, ".". Vectors stay one input and one
 output, up to 64 bits each. Checked: presets 31.6/85 and 10.667/42 come back as FT 32/11 and
-CB 85/42 with FT and CB bits in place (schematic, /work/runs/rtl/bitorder).
+CB 85/42 with FT and CB bits in place (schematic, benches/cosim_demo.sp with those presets).

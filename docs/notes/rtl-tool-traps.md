@@ -9,6 +9,6 @@
 - Icarus 13: "constant selects in always_* processes are not fully supported" for part
   selects of a signed sum in always_comb. Fix: continuous assigns with ?: (same logic).
 - cosim_demo first took 3 min 15 s for 310 ns: `tran 5p 310n` caps the step at 5 ps over the
-  idle 10 ns between edges (62,446 points; schematic, /work/runs/rtl/demo1). Fix: a
+  idle 10 ns between edges (62,446 points; schematic, `make cosim-demo`). Fix: a
   100 ps step ceiling (`tran 5p 310n 0 100p`), edges still resolved by the sources' breakpoints
-  and the truncation error: 16-26 s, same figures (/work/runs/rtl/demo2, demo_final).
+  and the truncation error: 16-26 s, same figures (`make cosim-demo`).
