@@ -10,9 +10,8 @@ cosim_demo: pll_lf in d_cosim between kit capture flops and kit bank drivers
 * code at 35 ns. Figures: ft_count_start (before the first LATE code), ft_count_mid (end of
 * the LATE run), ft_count_end, cb_end, dir_ok = 1 when the code went down over the LATE run
 * and up over the EARLY run, latency_ref_cycles from REF's rise at 20 ns to the first move of
-* the drivers' outputs (1.5 cycles plus the drivers' delay). The filter's arithmetic predicts
-* 16, 13, 18 and 64 (model, design run rtl/model_demo/predict.py); the deck printed the same
-* with latency_ref_cycles 1.515 in 20 s (schematic, design run rtl/demo_final).
+* the drivers' outputs (1.5 cycles plus the drivers' delay). The filter's arithmetic gives
+* 16, 13, 18 and 64; results: rtl/README.md.
 * The .so path: signoff replaces $ROOT by the project's root; by hand run it through
 * tools/ngrun (rtl/README.md). Build it first: make cosim.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt

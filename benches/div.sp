@@ -6,7 +6,7 @@ div bench: div2_cml + div15_tspc from a differential 3.0 GHz source with source 
 * Loads as in the loop: FB clocks ip/bbpd_sa.sp, whose D/DB get a 100 MHz reference pair through
 * two sg13g2_inv_2 (REF stand-in, not refbuf) and whose LATE/EARLY each drive one sg13g2_inv_1
 * (STAND-IN for the capture flops' D pins); CNT into sg13g2_buf_1; CK2 also clocks a kit
-* sg13g2_dfrbp_1 that retimes RSTB to CK2, as the restart logic will.
+* sg13g2_dfrbp_1 that retimes RSTB to CK2, as the restart logic (not built yet) is to.
 * RSTB: the retiming flop's D rises at 8 ns, so RSTB rises tcq after a CK2 rising edge
 * (edge #0). first_fb_ck2 counts CK2 rising edges after RSTB's rise up to FB's first rise.
 * CNTEN high until 50 ns (search), low after (lock): cnt_static checks CNT holds still.

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
-// pll_ctrl: the PLL's logic, top for synthesis (REFB domain). This issue: the detector's
-// capture flops and the loop filter; band search, lock, sequencer and registers come later.
+// pll_ctrl: the PLL's logic, top for synthesis (REFB domain). Built: the detector's capture
+// flops and the loop filter; band search, lock detection, sequencer and registers are not
+// built yet.
 // Latency, decision to code: 1.5 reference cycles (bbpd_capture takes the decision on the
 // REFB rise after FB's, pll_lf moves the code on the next one).
 module pll_ctrl (

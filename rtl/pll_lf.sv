@@ -6,7 +6,7 @@
 // as registers (each bit drives a bank through a kit cell, so they are flop outputs, never
 // decoded after a flop).
 //
-// Conventions (architecture.md, Loop):
+// Conventions (architecture, "Loop"):
 //   - A code bit at 1 ADDS capacitance (lower frequency).
 //   - late_q = FB late = DCO slow -> the fine code goes DOWN; early_q -> UP.
 //   - Decision valid when late_q != early_q; otherwise hold (integral held, no proportional
@@ -19,7 +19,7 @@
 //   - PI sum = integral +- Kp; the modulator takes it saturated to [0, 32]; its integer part
 //     plus the carry of the kept fractional residue, saturated to 32, is the fine count n,
 //     and FT[i] = 1 for i < n.
-//   - CB is held at its preset (band search and walk come later).
+//   - CB is held at its preset (band search and walk are not built yet).
 //
 // Latency, decision to code: the detector decides at FB's rise (~REF rise); its capture flop
 // (bbpd_capture) takes it at the next REFB rise, half a reference cycle later; this module
@@ -67,7 +67,7 @@ module pll_lf (
   end
 
   logic [IW-1:0] integ;  // integral, 5.16
-  logic [FRAC-1:0] residue;  // modulator state: the fractional part not yet issued
+  logic [FRAC-1:0] residue;  // modulator state: the fractional part not yet passed on
 
   logic valid, up;
   assign valid = late_q ^ early_q;
@@ -115,7 +115,7 @@ module pll_lf (
       integ   <= int_next;
       residue <= acc[FRAC-1:0];
       ft      <= therm(n);
-      // cb holds its preset in this issue.
+      // cb holds its preset (no band search or walk yet).
     end
   end
 endmodule

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 // tb_pll_lf: self-checking bench of pll_lf (and the latency of pll_ctrl).
 //   make rtl-test   (iverilog -g2012; Verilator --binary also builds it)
-// The bench keeps its own model of the filter, written from the plan's rules (architecture.md,
-// Loop; rtl/pll_lf.sv header), and compares the DUT's integral with it every cycle. Cases:
+// The bench keeps its own model of the filter, written from the plan's rules (architecture,
+// "Loop"; rtl/pll_lf.sv header), and compares the DUT's integral with it every cycle. Cases:
 // reset presets; LATE/EARLY runs move the code by Kp on the first decision, then by Ki a cycle,
 // in each gear; clamps hold at 3 and 29; the modulator's codes average to the PI sum (exactly
 // over 2^k cycles of a constant sum, within one code at every cycle of random decisions);

@@ -1,4 +1,4 @@
-# rtl: the PLL's logic (first cut: capture flops and loop filter)
+# rtl: the PLL's logic (built: capture flops and loop filter)
 
 | file | what |
 |---|---|
@@ -72,12 +72,10 @@ runs it at the corner with the kit's models, as the sign-off tool would:
 
 ## Results
 
-- Lint: clean on pll_ctrl and on the wrapper (Verilator 5.046, design run rtl/make_all.log).
-- Synthesis (yosys 0.69, read_slang, design run rtl/make_all.log): 550 generic cells; on
-  sg13g2 typ 511 cells, 78 of them flops (sg13g2_dfrbpq_1), 8077 um2.
-- tb_pll_lf: 55 passed, 0 failed (Icarus 13; design run rtl/make_all.log); Verilator
-  --binary --timing builds and passes it too (design run rtl/vtb).
-- cosim_demo at tt (schematic, design run rtl/demo_final, 20 s): ft_count_start 16,
-  ft_count_mid 13, ft_count_end 18, cb_end 64, dir_ok 1, latency_ref_cycles 1.515; the
-  filter's arithmetic gives 16, 13, 18 (model, design run rtl/model_demo). Presets 31.6/85 and
-  10.667/42 read back as FT 32/11 and CB 85/42 (schematic, design run rtl/bitorder).
+| check | command | result |
+|---|---|---|
+| lint, pll_ctrl and the wrapper | `make rtl-lint` (Verilator 5.046) | clean, no waivers |
+| synthesis | `make rtl-synth` (yosys 0.69, read_slang) | 550 generic cells; on sg13g2 typ 511 cells, 78 of them flops (sg13g2_dfrbpq_1), 8077 um2 |
+| self-checking bench | `make rtl-test` (Icarus 13) | 55 passed, 0 failed; Verilator `--binary --timing` builds and passes it too |
+| harness at tt (schematic, ~20 s) | `make cosim-demo` | ft_count_start 16, ft_count_mid 13, ft_count_end 18, cb_end 64, dir_ok 1, latency_ref_cycles 1.515; the filter's arithmetic gives 16, 13, 18, 64 |
+| bit order (schematic) | benches/cosim_demo.sp with presets 31.6/85 and 10.667/42 | FT 32/11 and CB 85/42 read back |
