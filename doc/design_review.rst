@@ -203,11 +203,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        e0e1e76 28.2 min, 1.35 CPU-hours, the loop 21.0 min (docs/notes/ci-time.md)
    * - L4
      - Netlists read as lab notebooks
-     - Headers of 20 to 50 lines of run figures, superseded sizes and run folders; files speak
-       of issues
+     - Headers of 20 to 50 lines of run figures, superseded sizes and run folders; files say
+       which later piece of work builds a part, not what is built
      - minor
      - A title line, the topology where not obvious, each device with its reason; figures moved
-       to the README and notes with their commands; no file names an issue
+       to the README and notes with their commands; each file says what is built and what is not
+       yet
      - Reading, at the next review
      - built (with N4)
    * - L5
@@ -263,7 +264,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - open (``model``, ``pll:spec:cold_lock``)
    * - N4
      - L4 is not done
-     - Files still named issues; headers carried run figures and design-run names
+     - Files still named pieces of work; headers carried run figures and design-run names
      - minor
      - As L4
      - Reading, at the next review
