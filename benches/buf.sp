@@ -1,6 +1,6 @@
 buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
 * Figures (schematic): duty1_pct duty2_pct duty4_pct power_buf_mw edge1_ps cin_tp_ff cin_step_af
-* Results per corner and run: docs/notes/outbuf-first-cut.md
+* Results: README, "Results"; docs/notes/outbuf-first-cut.md
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -25,9 +25,7 @@ VIB VDD VDDB 0
 
 * SOURCE: the DCO level (ip/levels/dco.sp) at mid codes, CB = 64, FT = 16, on bias_mirror
 * (20 uA from its own supply VDDD), its tank also loaded by div2_cml as in the loop. The
-* ammeters VITP/VITN measure the current into outbuf. (Before the DCO existed, two 3.0 GHz
-* sines in antiphase, 0.5 V peak around 0.6 V, each through 50 ohm, stood in:
-* docs/notes/outbuf-first-cut.md keeps that deck's figures.)
+* ammeters VITP/VITN measure the current into outbuf.
 VDDD VDDD 0 {vdd}
 IREF VDDD IREF 20u
 XBM IREF VBN VDDD 0 bias_mirror

@@ -1,7 +1,7 @@
 Design review: findings and where each is handled
 =================================================
 
-The design has been read in four rounds, each by reviewers who had no part in the work read:
+The design has been read in four rounds:
 
 - "Design review of the plan" (R1 to R11): the plan, before any circuit existed.
 - The second review of the plan (S1 to S3): three cases from a second reading of the plan and

@@ -7,8 +7,9 @@ divide-by-15); a StrongARM bang-bang detector feeds a PI loop filter in synthesi
 SystemVerilog with three gears and a first-order sigma-delta modulator, which tunes an LC DCO
 (complementary cross-coupled sg13_lv pair, a 2.0 nH coil with Q 11) through a 7-bit binary
 cap_cmim coarse bank (~3.3 MHz a band) and a 32-unit thermometer MOS-capacitor fine bank
-(~165 kHz a unit). The banks are built of unit cells of at most 7 x 7 um of metal, to sit under
-the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake.
+(~165 kHz a unit). The banks are to be drawn as unit cells of at most 7 x 7 um of metal under
+the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake;
+today they are schematics.
 A CMOS output buffer gives /1, /2 and /4 clocks.
 
 What is built: every analog block on transistors (schematic), the loop filter and its capture
