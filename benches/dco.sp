@@ -1,21 +1,23 @@
 dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by outbuf and div2_cml
-* Tuning law, fitted at tt (design run dco/tt6, schematic; the bench prints the fit at every corner
-* as fit_l_nh, fit_c0_ff, fit_clsb_ff, fit_cft_ff):
-*   f(CB, FT) ~ 1/(2 pi sqrt(L (C0 + CB*Clsb + FT*Cft)))
-*   L = 2.034 nH (the coil's Leff at 3 GHz, ip/coil.sp), C0 = 1192.95 fF, Clsb = 2.870 fF, Cft = 0.1825 fF
-*   (CB 0..127, FT 0..32 = number of fine units on). Clsb and Cft are range averages; C0 is anchored at
-*   the mid code (CB 64, FT 16), so the law is exact near 3.0 GHz and reads +600..+850 ppm high at the
-*   range ends (C(code) bows). At tt it puts 3.000 GHz at CB = 65, FT ~ 23.
-*   Figures carry a ~-0.15% bias from the start-up kick on VBN (see .ic below).
-* Figures (schematic transients, trap, 5 ps max step = ~65 steps a 3 GHz cycle, period over 30 cycles
-* after 6 ns of settling; 11 transients + one .ac, ~3.5-5 min a corner):
+* Schematic transients (trap, 5 ps max step, ~65 steps a 3 GHz cycle), the period over 30 cycles
+* after 6 ns of settling, at eleven codes (CB, FT); then .op and .ac for the unit Q and the
+* start-up gain. Figures printed:
 *   fmax_ghz (CB = 0, FT = 0), fmin_ghz (CB = 127, FT = 32), lsb_mhz ((f(0,0) - f(127,0)) / 127),
 *   fine_khz (per fine unit, CB = 64, FT 0 -> 32, / 32), overlap_codes (least of three adjacent-band
 *   overlaps: 0/1, 63/64, 126/127, each = 32 - band step / fine step of that band), swing_v
 *   (diff peak, (max - min)/2 of TP - TN, CB = 64, FT = 16), itail_ma (mean DCO supply current, same
-*   run), unit_q (.ac of one coarse unit cell at 3 GHz, on, at the tank's DC common mode), c_cmim_ff /
-*   c_rest_ff (split of the least tank capacitance, CB = 0 FT = 0: the cap_cmim part from a rerun with
-*   every cap_cmim +10%: C_cmim = -20 (df/f) C_tot).
+*   run), unit_q / unit_q_off (.ac of one coarse unit cell at 3 GHz, on / off, at the tank's DC
+*   common mode), c_cmim_ff / c_rest_ff (split of the least tank capacitance, CB = 0 FT = 0: the
+*   cap_cmim part from a rerun with every cap_cmim +10%: C_cmim = -20 (df/f) C_tot),
+*   bank_stress_v (largest voltage between any two terminals of a coarse-bank switch, pull-down,
+*   transmission gate or CB inverter over the settled window, every bit, every run; both states of
+*   each bit occur), junction_fwd_v (largest forward bias of a junction of those devices: NMOS
+*   diffusion below VSS, PMOS diffusion above VDD; negative is reverse), startup_gain (small-signal
+*   loop gain at the DC operating point, -Re(Y_core) / Re(Y_rest) at the code's measured f, the
+*   least of CB 0 FT 0 and CB 127 FT 32), fit_l_nh, fit_c0_ff, fit_clsb_ff, fit_cft_ff (tuning law
+*   f = 1/(2 pi sqrt(L (C0 + CB Clsb + FT Cft))), L the coil's Leff at 3 GHz, C0 anchored at the mid
+*   code CB 64 FT 16).
+* The figures carry a small bias from the start-up kick on VBN (see .ic below; docs/notes/dco-vbn-kick.md).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -77,17 +79,27 @@ CL4 CLK4 0 100f
 XDV TP TN VBN CK2 VDDL 0 div2_cml
 CLCK2 CK2 0 5f   $ div15_tspc's first clock gates, estimated (the divider is not simulated here)
 
-* isolated copy of one coarse unit for its Q at 3 GHz (.ac only; not connected to the DCO)
+* isolated copy of one coarse unit for its Q at 3 GHz, on and off (.ac only; not connected to the DCO)
 VUQP uqp 0 dc 0.69 ac 0.5
 VUQN uqn 0 dc 0.69 ac -0.5
+VUQCB uqcb 0 0
+EUQM uqm 0 VDDL 0 0.5
 XUQC uqp uqn uqa uqb 0 dco_cbank_unit_caps
-XUQS uqa uqb VDDL VDDL 0 dco_cbank_unit_sw n=1
+XUQS uqa uqb uqcb uqm VDDL 0 dco_cbank_unit_sw n=1
 
-* start: a 60 mV imbalance on the tank around its oscillating common mode (0.76 V at tt), the tail
-* node preset near its oscillating mean (0.29 V at tt)
-* so that the start-up kicks VBN less through the tail Cgd: what is left, ~+1.8 mV at tt, decays
-* only with bias_mirror's filter (tau ~0.8 us) and lowers f by ~0.15% in the window (runs dco/diag3,
-* dco/diag6; docs/notes/dco-vbn-kick.md)
+* start-up gain (.op and .ac only): a differential test current into the tank gives the whole
+* DCO's admittance; an isolated copy of dco_core, held at the same operating point (TP, TN, VBN,
+* VDD), gives the core's. The rest (coil, banks, loads) is the difference.
+IINJ TN TP dc 0 ac 1
+VSCP scp 0 dc 0.69 ac 0.5
+VSCN scn 0 dc 0.69 ac -0.5
+ESBN sbn 0 VBN 0 1
+ESDD sdd 0 VDD 0 1
+XSC scp scn sbn sdd 0 dco_core
+
+* start: a 60 mV imbalance on the tank around its oscillating common mode, the tail node preset
+* near its oscillating mean, so that the start-up kicks VBN less through the tail Cgd; what is left
+* decays only with bias_mirror's filter (docs/notes/dco-vbn-kick.md)
 .ic v(TP)=0.79 v(TN)=0.73 v(xdco.xc.tail)=0.292
 .option method=trap klu
 .control
@@ -103,7 +115,12 @@ let okall = 1
 let vddv = @VDD[dc]
 let cj0 = @cmim_core[cj]
 let cjs0 = @cmim_core[cjsw]
-save v(tp) v(tn) i(vdd)
+let qstress = vector(2)*0
+let qjfwd = vector(2)*0 - 10
+let uqv = vector(4)
+set qsfx = ".cbn"
+save v(tp) v(tn) i(vdd) v(vdd) v(xdco.xcb.vm)
+save v(xdco.xcb.a0) v(xdco.xcb.b0) v(cb0) v(xdco.xcb.xs0.cbn) v(xdco.xcb.a1) v(xdco.xcb.b1) v(cb1) v(xdco.xcb.xs1.cbn) v(xdco.xcb.a2) v(xdco.xcb.b2) v(cb2) v(xdco.xcb.xs2.cbn) v(xdco.xcb.a3) v(xdco.xcb.b3) v(cb3) v(xdco.xcb.xs3.cbn) v(xdco.xcb.a4) v(xdco.xcb.b4) v(cb4) v(xdco.xcb.xs4.cbn) v(xdco.xcb.a5) v(xdco.xcb.b5) v(cb5) v(xdco.xcb.xs5.cbn) v(xdco.xcb.a6) v(xdco.xcb.b6) v(cb6) v(xdco.xcb.xs6.cbn)
 let i = 0
 while i < nrun
   let cbv = cbl[i]
@@ -154,6 +171,85 @@ while i < nrun
   else
     let okall = 0
   end
+* bank stress over the settled window: every terminal pair of each bit's switch, pull-down,
+* transmission gates and CB inverter, and every junction of theirs (NMOS diffusion below VSS,
+* PMOS diffusion above the n-well at VDD), the running maximum kept in qstress and qjfwd
+  let qw = time ge 6e-9
+  let qnw = 10*(1 - qw)
+* each probe first set to -99 V: a probe that fails to load leaves it there, and the figures fail
+  let qm = 0*time - 99
+  let qd = 0*time - 99
+  let qm = v(xdco.xcb.vm)
+  let qd = v(vdd)
+  foreach k 0 1 2 3 4 5 6
+    let qa = 0*time - 99
+    let qb = 0*time - 99
+    let qc = 0*time - 99
+    let qn = 0*time - 99
+    let qa = v(xdco.xcb.a$k)
+    let qb = v(xdco.xcb.b$k)
+    let qc = v(cb$k)
+    set qpfx = "xdco.xcb.xs$k"
+    let qn = v($qpfx$qsfx)
+    let qs = vecmax(abs(qd)*qw)
+    let qt = vecmax(abs(qa-qb)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qa-qc)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qa)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qa-qn)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qa-qm)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qa-qd)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qb-qc)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qb)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qb-qn)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qb-qm)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qb-qd)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qc)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qc-qn)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qc-qm)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qc-qd)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qn)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qn-qm)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qn-qd)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qm)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qt = vecmax(abs(qm-qd)*qw)
+    let qs = (qs + qt + abs(qs - qt))/2
+    let qstress[0] = (qstress[0] + qs + abs(qstress[0] - qs))/2
+    let qj = vecmax(-qa*qw - qnw)
+    let qt = vecmax((qa-qd)*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax(-qb*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax((qb-qd)*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax(-qn*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax((qn-qd)*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax(-qm*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qt = vecmax((qm-qd)*qw - qnw)
+    let qj = (qj + qt + abs(qj - qt))/2
+    let qjfwd[0] = (qjfwd[0] + qj + abs(qjfwd[0] - qj))/2
+  end
   if i = 9
     meas tran m_vmax max vd from=6n to=17.5n
     meas tran m_vmin min vd from=6n to=17.5n
@@ -171,11 +267,70 @@ op
 let vcm = (v(tp)+v(tn))/2
 alter VUQP dc = $&vcm
 alter VUQN dc = $&vcm
+alter VUQCB dc = $&vddv
 ac lin 1 3e9 3e9
 let yq = -i(VUQP)
-let uq = imag(yq)/real(yq)
-let ucon = imag(yq)/(2*pi*3e9)*1e15
+let uqv[0] = imag(yq)/real(yq)
+let uqv[1] = imag(yq)/(2*pi*3e9)*1e15
+setplot const
+alter VUQCB dc = 0
+ac lin 1 3e9 3e9
+let yq = -i(VUQP)
+let uqv[2] = imag(yq)/real(yq)
+let uqv[3] = imag(yq)/(2*pi*3e9)*1e15
+setplot const
+let uq = uqv[0]
+let ucon = uqv[1]
+let uqoff = uqv[2]
+let ucoff = uqv[3]
+* ---- start-up gain at CB = 0 FT = 0 and CB = 127 FT = 32, at each code's measured f ----
+* gain = -Re(Y_core) / (Re(Y_dco) - Re(Y_core)), Y_dco = I_test / V(TP - TN)
+let sug = vector(2)
+let sufreq = vector(2)
+let okop = 1
+let j = 0
+if okall = 0
+  let j = 2
+end
+while j < 2
+  let vcbx = vddv*j
+  let vftx = vddv*j
+  let jj = 8*j
+  let fx = fr[jj]
+  let sufreq[j] = fx
+  alter VCB0 dc = $&vcbx
+  alter VCB1 dc = $&vcbx
+  alter VCB2 dc = $&vcbx
+  alter VCB3 dc = $&vcbx
+  alter VCB4 dc = $&vcbx
+  alter VCB5 dc = $&vcbx
+  alter VCB6 dc = $&vcbx
+  alter VFTA dc = $&vftx
+  alter VFTB dc = $&vftx
+  op
+  let vtp = v(tp)
+  let vtn = v(tn)
+  if abs(vtp - vtn) gt 1e-3
+    let okop = 0
+  end
+  alter VSCP dc = $&vtp
+  alter VSCN dc = $&vtn
+  ac lin 1 $&fx $&fx
+  let ydco = 1/(v(tp) - v(tn))
+  let ycore = -i(VSCP)
+  let sug[j] = -real(ycore)/(real(ydco) - real(ycore))
+  setplot const
+  let j = j + 1
+end
+let sumin = sug[0]
+if sug[1] lt sumin
+  let sumin = sug[1]
+end
 * ---- figures ----
+if okop = 0
+  let okall = 0
+  echo "ERROR: the start-up gain's operating point is not symmetric (TP != TN)"
+end
 if okall = 1
   let f = fr
   let leff = 2.034e-9
@@ -227,6 +382,12 @@ if okall = 1
   echo "swing_v = $&swg"
   echo "itail_ma = $&itl"
   echo "unit_q = $&uq"
+  echo "unit_q_off = $&uqoff"
+  let bsv = qstress[0]
+  let bjf = qjfwd[0]
+  echo "bank_stress_v = $&bsv"
+  echo "junction_fwd_v = $&bjf"
+  echo "startup_gain = $&sumin"
   echo "c_cmim_ff = $&ccmf"
   echo "c_rest_ff = $&crf"
   echo "fit_l_nh = $&fl"
@@ -237,7 +398,8 @@ if okall = 1
   echo "detail: fine per unit (kHz) top/mid/bottom $&fine_top $&fine_mid $&fine_bot"
   echo "detail: overlaps (codes) top/msb/bottom $&ov_top $&ov_msb $&ov_bot"
   echo "detail: f (Hz) per run: $&f"
-  echo "detail: unit C_on (fF diff) $&ucon"
+  echo "detail: unit C_on / C_off (fF diff) $&ucon $&ucoff"
+  echo "detail: start-up gain at CB 0 FT 0 / CB 127 FT 32: $&sug at f (Hz) $&sufreq"
   echo "detail: tuning-law residual (ppm) per run: $&fres"
 else
   echo "ERROR: a frequency measurement failed; no figures"
