@@ -4,8 +4,9 @@
 * A unit cell is one capacitor pair (dco_cbank_unit_caps) and one NMOS switch between their
 *   bottom plates A and B with its own bias devices (dco_cbank_unit_sw). On (CB = 1): A and B held
 *   at VSS. Off (CB = 0): A and B held at mid-supply VM through long transmission gates, so the
-*   plates' swing (~0.3 V a side) stays inside the rails and no switch terminal pair sees more than
-*   VDD (design review L2). VM comes from one divider shared by the bank, outside the unit cells.
+*   plates' swing (~0.3 V a side) stays inside the rails and no terminal pair of a bank device sees
+*   much more than VDD (design review L2). VM comes from one divider shared by the bank, outside
+*   the unit cells.
 * Binary weights are COUNTS of one unit cell: bit k is 2^k unit cells. In simulation the 2^k cells
 *   of a bit are merged: they see the same voltages, so tying their plates is exact. Bit k is 2^k
 *   capacitor pairs on one pair of plates (dco_cbank_caps_xN) and one switch set with the kit's

@@ -82,7 +82,14 @@ Results (dco bench, schematic; `signoff sim signoff/pll.toml dco --corner CORNER
 | unit_q_off | 48.9 | 79.7 | 30.3 | |
 | bank_stress_v | 1.240 | 1.186 | 1.304 | <= 1.32 |
 | junction_fwd_v | 0.038 | 0.032 | 0.043 | <= 0.3 |
+| startup_gain | 5.60 | 4.13 | 6.32 | >= 2.5 |
+| swing_v | 0.990 | 0.956 | 1.002 | |
+| itail_ma | 2.41 | 2.28 | 2.58 | |
+| fit_clsb_ff | 2.46 | 2.90 | 2.07 | |
 
+startup_gain is the least of the range's two ends; the CB 127 FT 32 end binds at every corner
+(tt 6.45 / 5.60, slow 5.79 / 4.13, fast 6.97 / 6.32 at CB 0 FT 0 / CB 127 FT 32). It replaces a
+hand estimate of about 6 at tt from the core's sizes.
 Before the fix the same bench gave fmin 2.821 / 2.806 / 2.822 GHz, fmax 3.228 / 3.285 / 3.166 GHz
 and overlap 16.0 / 10.7 / 20.1 codes (tt / slow / fast). At every corner bank_stress_v is VDD
 plus junction_fwd_v (1.26 V + 0.043 V at fast): a node of the bank dips ~40 mV below VSS while a
