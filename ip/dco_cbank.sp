@@ -107,10 +107,10 @@ XU1 TP TN A B VSS dco_cbank_caps_x32
 
 .subckt dco_cbank_fix TP TN VSS
 * 4 cells x 35.3 fF (4.8 x 4.8 um: 34.6 fF area + 0.77 fF perimeter) = 0.14 pF diff: the count and
-* size centre the tt range between where slow and fast put it (fast binds at both ends). The
-* off units' mid-supply bias added ~0.5 fF diff a unit (the transmission gates' channel at the
-* plates); the fixed part gave that back (docs/notes/dco-cbank-offbias.md).
-XF0 TP TN cap_cmim w=4.8u l=4.8u   $ fixed C, plates alternating cell by cell
+* size centre the range between where slow and fast put it (fast binds fmax; tt and fast fmin).
+* The off units' mid-supply bias adds ~0.5 fF diff a unit (the transmission gates' channel at the
+* plates), which lowered fmax; the fixed part is cut to re-centre (docs/notes/dco-cbank-offbias.md).
+XF0 TP TN cap_cmim w=4.8u l=4.8u   $ 35.3 fF: sized with the off units' C in place, range centred between slow and fast
 XF1 TN TP cap_cmim w=4.8u l=4.8u   $ as XF0
 XF2 TP TN cap_cmim w=4.8u l=4.8u   $ as XF0
 XF3 TN TP cap_cmim w=4.8u l=4.8u   $ as XF0
