@@ -98,6 +98,11 @@ prints only the maxima, not where they occur. Off, the plates swung between 0.31
 the unit-cell transient above.
 
 **Left open.** A code change that turns many units off pulls their plates from 0 V to VM
-through the transmission gates (tau ~2.4 ns a plate) and draws that charge from VM's decoupling:
-VM dips and recovers in tens of ns. The band search counts after its settling wait; the spur
-bench, with the bank drivers toggling, is where to look at it.
+through the transmission gates and draws that charge from VM's decoupling. CB stepped from 64 to
+63 at 10 ns (64 units off, 63 on; the dco bench's circuit at tt with a PWL on the CB sources, not
+a bench of the project): VM fell from 0.589 V to 0.416 V and came back with a time constant of
+~70 ns (0.553 V at 120 ns), and f sat ~0.35 MHz (~0.1 band step, ~2 fine codes) under what it
+reached with a stiff VM (divider 2 x 7.5 kOhm and 3.5 pF, a second run), VBN within 0.2 mV
+throughout. That is well inside the ~0.8 us of the start-up kick on VBN that the band search
+already waits for (docs/notes/dco-vbn-kick.md); a stiffer VM costs divider current (80 uA for the
+case above). The spur bench, with the bank drivers toggling, is where to look at it again.

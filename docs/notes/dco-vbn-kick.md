@@ -16,8 +16,8 @@ f is flat within ~+-30 ppm (3 ns windows) from 8 ns on. What is left biases ever
 
 **Left open (IP).** The same kick happens at every real start-up and at every large code change
 (amplitude step). It takes ~1-3 us to settle, inside the band search window. It also reaches
-div2_cml, whose tails share VBN. Options for the lead and the bias_mirror owner: a lower-impedance
-VBN (smaller filter R, larger C), or a separate VBN branch for the DCO tail.
+div2_cml, whose tails share VBN. Options: a lower-impedance VBN (smaller filter R, larger C), or
+a separate VBN branch for the DCO tail.
 
 ## In the loop bench (schematic, tt)
 Symptom: the whole loop's DCO, started from a small .ic imbalance, ran 8.6 MHz above the dco
