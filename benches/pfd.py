@@ -1,77 +1,181 @@
 #!/usr/bin/env python3
-"""The `pfd` bench: refbuf + bbpd_sa with FB from div15_tspc and all their real loads (R7, R11).
+"""The `pfd` bench: bbpd_sa driven as the loop drives it, with all its real loads (R7, R11).
 
 A command bench of the sign-off tool, run once for each corner and mismatch sample (the sample's
-models and seed come in $SIGNOFF_HEADER, the cells in $SIGNOFF_NETLIST). It measures the
-detector's flip point after a clear EARLY and after a clear LATE decision (review finding L1):
+models and seed come in $SIGNOFF_HEADER, the cells in $SIGNOFF_NETLIST). The circuit is the
+loop's around the detector (ip/levels/pll_analog.sp, design review finding N6):
+  - REF and REFB from refbuf, fed by the loop's reference source (100 ps edges through 50 ohm,
+    high for 5 ns of each 10 ns);
+  - FB from div15_tspc, clocked by CK2 from div2_cml, which a 3.0 GHz differential sine drives
+    with the tank's swing (the dco bench's swing_v at the corner) and edge rate; div2_cml is
+    biased from bias_mirror on a 20 uA IREF;
+  - LATE and EARLY captured by two sg13g2_dfrbp_1 on REFB (R7), REFB also into the logic's
+    clock buffer, every wire estimate as in the loop.
+It measures the detector's flip point after an EARLY and after a LATE decision (design review
+findings L1, N1, N6):
 
-  1. prime run (one transient, 25 ns): the divider from its preset state, REF placed so that
-     FB's first edge is 150 ps early (a clear EARLY decision) and its second edge 150 ps late (a
-     clear LATE one). It writes every node voltage at two quiet moments, each 120 ps before the
-     CK2 edge that launches the next FB edge: the state after EARLY and the state after LATE.
-     It also gives the supply power over those two reference cycles and REF's path delay.
-  2. two step runs (one ngspice session each): the circuit restarts from one saved state (.ic on
-     every node), REF's next edge is placed at the skew under test, and the decision is read
-     T_READ after FB's edge. A bisection of 8 steps over +-16 ps (0.125 ps) finds the skew at
-     which the decision turns against the primed one.
+  1. prime run (one transient, ~12 ns, tmax 20 ps): the divider from the state one CK2 edge
+     before FB rises, REF placed so that FB's first edge comes ~1 ns before REF's (a clear
+     EARLY decision, captured on REFB). Every node voltage is taken 120 ps before the CK2 edge
+     that launches FB's next edge: the state after EARLY. The state after LATE is the same state
+     with the decision's nodes swapped (LATE/EARLY, the NOR latch's inner nodes, the two capture
+     flip-flops): both sessions then share REF's and FB's history, and only the last decision
+     differs. The run also gives the supply power over that reference cycle.
+  2. two sessions (one ngspice run each): the circuit restarts from a saved state (.ic on every
+     node, the tank's sine continued in phase), REF's next edge is placed at the skew under test,
+     and the StrongARM's own outputs ON and OP (xpd.on, xpd.op) are read T_READ = 1.2 ns after
+     FB's edge. After EARLY, a bisection of 6 steps over +-4 ps about a per-corner centre; after
+     LATE, 4 steps over +-1 ps about that flip point (either again over +-32 ps in 9 steps if its
+     flip point lies outside). Each finds the skew at which the decision turns against the last
+     one, to 0.125 ps.
+  3. in each session two decision runs on the turned side, 5 ps and 0.125 ps past the flip point.
+     The 0.125 ps run confirms the flip point through the capture flip-flops: a capture run goes
+     on from its last point (every node, tmax 20 ps: nothing after T_READ times the decision)
+     through REF's fall and REFB's rise, and the flip-flops must hold the turned decision.
+
+Decision rule: at T_READ a step reads LATE when ON is within 10 % of VDD of VSS and OP within
+10 % of VDD, EARLY for the mirror case ("at the rails"). A step that reads neither (a stalled
+StrongARM) fails the sample with a message: it is never taken as the held decision.
 
 Figures (schematic):
   flip_after_early_ps  FB-to-REF skew at the detector's pins (t(CK 50% rise) - t(D = REF 50%
                        rise)) above which LATE is read after an EARLY decision;
   flip_after_late_ps   the skew below which EARLY is read after a LATE decision;
-  offset_ps            their mean: the detector's static offset, the centre of its hysteresis;
+  offset_ps            their mean: the detector's static offset;
   hysteresis_ps        flip_after_early - flip_after_late;
-  decision_ps          CK 50% rise to LATE 50% rise at flip_after_early + 5 ps, from EARLY;
+  decision_{late,early}_{0p125,5}_ps
+                       FB's 50% rise to the moment from which ON and OP both stay within 10 % of
+                       their rails (the winner near VSS, the other near VDD), for the LATE
+                       decision (after EARLY) and the EARLY one (after LATE), 0.125 ps and 5 ps
+                       past the flip point; the 5 ps run is read to T_READ, the 0.125 ps run with
+                       its capture run to the end of the evaluation (FB's fall or REFB's rise);
+                       a decision not made by then prints no figure and fails the sample;
+  decision_max_ps      the longest of those four;
+  capture_window_ps    FB's 50% rise to REFB's 50% rise at the capture flip-flops, less the
+                       flip-flop's setup time (the kit's Liberty, sg13g2_dfrbp_1 D, fastest
+                       transitions), the shorter of the two 0.125 ps runs;
+  decision_margin_ps   capture_window_ps - decision_max_ps;
   edge_ref_ps          20-80% of the sampling edge at the detector, max(REF rise, REFB fall), in
-                       that run;
-  power_pfd_mw         refbuf + bbpd_sa supply power over the prime run's two reference cycles;
+                       the 0.125 ps run after EARLY;
+  power_pfd_mw         refbuf + bbpd_sa supply power over the prime run's reference cycle;
   bisect_step_ps       the final bracket; skew_spread_ps: the larger of the two bisections'
                        spread of measured skews between their bracketing runs.
-Rule for a decision not made: a step counts as turned only when, T_READ after FB's edge, the new
-side's output is above VDD/2 and the primed side's below. A StrongARM that stalls in its
-evaluation leaves the NAND latch holding the primed decision (docs/notes/pfd-memory.md), so a
-stalled step counts as held, which is what the logic reads while it stays stalled.
 The pins' skew of a step is its nominal skew plus a fixed path delay, taken as the mean over the
-bisection's steps of the measured skew less the nominal one.
-Time step: tmax 5 ps in the step runs (docs/notes/pfd-fast-measures.md); 20 ps in the prime run,
-which measures no edge timing but REF's path delay, and whose saved state sits between edges.
+session's steps of the measured skew less the nominal one (a step more than 0.5 ps off it fails).
+Time step: tmax 6 ps in the sessions, as in the loop bench (5 ps gave the same flip points within
+0.1 ps at tt and fast, 8 ps moved them 0.3 ps: docs/notes/pfd-bench-runtime.md); 20 ps in the
+prime and capture runs. Each run prints its CPU seconds as a comment line.
 Exit status is non-zero when a simulation fails or a measure is missing.
 """
 import os
 import re
+import resource
+import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.getcwd()
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-import pllsim  # noqa: E402  (run folders, ngspice runs, kit paths)
+KIT_NG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                       "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
-T_CK2 = 2.0 / 3.0           # ns, CK2 at 1.5 GHz
-CK2_TD = 0.1                # ns, the CK2 source's first rise in the prime run
-FB_EDGES_K = (8, 23, 38)    # CK2 rising edges (from 0) that launch FB's first three edges
+F_TANK = 3.0e9              # Hz, the locked tank
+# the tank at each corner: differential peak swing (the dco bench's swing_v: 0.99 / 0.96 /
+# 1.01 V, README results) and common mode (0.76 V, the loop's preset at tt; div2_cml's input is
+# AC-coupled, so the common mode sets only its coupling capacitors' charge)
+TANK = {"tt": (0.99, 0.76), "slow": (0.96, 0.76), "fast": (1.01, 0.76)}
+# sg13g2_dfrbp_1 D setup to CLK rise, ns: the larger of rise and fall at the fastest transitions
+# in the kit's Liberty (typ 1.20 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C)
+SETUP_NS = {"tt": 0.115, "slow": 0.188, "fast": 0.074}
+IREF_UA = 20.0
 PRE_NS = 0.12               # a saved state sits this long before the launching CK2 edge
-PRIME_PS = 150.0            # skew of the priming edges
-PRIME_MIN_PS = 60.0         # a priming edge measured closer than this voids the run
-FB_DELAY_NS = 0.33          # rough CK2 source to FB pin delay, to place the priming REF edges
+PRIME_PS = 1000.0           # FB ahead of REF by this much at the priming edge (FB's first edge
+                            # comes from div2_cml's first cycles: +-0.3 ns under mismatch)
+PRIME_MIN_PS = 150.0        # a priming edge measured closer than this voids the run
+# FB's first edge in the prime run (nominal models), to place the priming REF edge after it
+FB_FIRST_NS = {"tt": 1.00, "slow": 1.79, "fast": 0.85}
+PRIME_SLACK_NS = 1.0        # the prime run goes on this long past FB's second estimated edge
 REF_DELAY_NS = 0.28         # rough REF source to REF pin delay, likewise
-TMAX_PRIME_PS = 20
-TMAX_STEP_PS = 5
-T_READ_NS = 1.2             # the decision is read this long after FB's edge
-RANGE_PS = 16.0
-STEPS = 8
+TMAX_PRIME_PS = 20          # the prime and capture runs, which time no decision
+TMAX_STEP_PS = 6            # as the loop bench's transient
+T_READ_NS = 1.2             # the StrongARM's outputs are read this long after FB's edge
+RAIL = 0.1                  # "at the rail": within 10 % of VDD of VSS or VDD
+RANGE_PS, STEPS = 4.0, 6    # first bisection: +-4 ps in 6 steps -> 0.125 ps, about CENTRE_PS
+WIDE_PS, WIDE_STEPS = 32.0, 9   # either bisection again over +-32 ps if its flip point lay outside
+# centre of the first bisection in the REF source's nominal skew: the nominal models' flip point
+# (+4.6, -2.4, +6.0 ps: the prime run's path estimate is a few ps off) and the ~1 ps that the
+# kit's mismatch sections add
+CENTRE_PS = {"tt": 5.5, "slow": -1.5, "fast": 7.0}
+RANGE2_PS, STEPS2 = 1.0, 4  # second: +-1 ps around the first flip point in 4 steps -> 0.125 ps
+CONFIRM_PAST_PS = 0.125
 DECISION_PAST_PS = 5.0
+CAPTURE_AFTER_NS = 0.8      # the capture run goes on this long after REF's fall starts
 # nodes that a source sets: no .ic on them
-DRIVEN = {"vdd", "vddr", "vddp", "cs", "rss", "rs", "0"}
+DRIVEN = {"vdd", "vddr", "vddp", "rs", "rss", "tp", "tn", "0"}
 
 
-def circuit(vdd, ref_src, ck2_src, rst_src, ics):
+class SimError(RuntimeError):
+    pass
+
+
+class Env:
+    def __init__(self, dir_, header, netlist, corner, vdd):
+        self.dir, self.header, self.netlist, self.corner, self.vdd = dir_, header, netlist, corner, vdd
+
+    @classmethod
+    def from_signoff(cls):
+        try:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]))
+        except KeyError as e:
+            raise SimError(f"not run by the sign-off tool: {e} is unset")
+
+
+def spiceinit():
+    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" +
+            "".join(f"osdi {KIT_NG}/osdi/{m}.osdi\n" for m in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]))
+
+
+def run_ngspice(env, name, body):
+    """Write deck NAME in its own folder under env.dir and run it; return (folder, log text)."""
+    d = os.path.join(env.dir, name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(spiceinit())
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(body)
+    c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(d, "ngspice.log"), "w") as logf:
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf, stderr=subprocess.STDOUT)
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# {name}: {c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s of CPU")
+    text = open(os.path.join(d, "ngspice.log")).read()
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
+                        r"singular matrix|could not find|unknown (model|subckt)", ln)
+           and "exit status" not in ln]
+    if r.returncode != 0 or bad:
+        raise SimError(f"ngspice run {name} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
+    return d, text
+
+
+def tank(corner, vdd, t0_s):
+    """The tank's two sides, a sine continued from time t0_s of the prime run."""
+    swing, cm = TANK[corner]
+    ph = (360.0 * F_TANK * t0_s) % 360.0
+    a = swing / 2
+    return (f"VTP TP 0 SIN({cm:g} {a:g} {F_TANK:g} 0 0 {ph:.6f})\n"
+            f"VTN TN 0 SIN({cm:g} {-a:g} {F_TANK:g} 0 0 {ph:.6f})")
+
+
+def circuit(vdd, ref_src, tank_src, rst_src, ics):
     return f"""
 VDD VDD 0 {vdd}
 * zero-volt ammeters: the supply of each block under test
 VMR VDD VDDR 0
 VMP VDD VDDP 0
-* reference: a crystal oscillator's square-ish clock, 100 ps edges through 50 ohm
+* reference: the loop's source, 100 ps edges through 50 ohm
 {ref_src}
 RREF RS REFIN 50
 XRB REFIN REF REFB VDDR 0 refbuf
@@ -81,10 +185,13 @@ Cw_lclk REFB 0 2f     $ estimated wire load: 10 um of Metal2, REFB to the captur
 * the logic's clock tree on REFB (one buf_4)
 XCT LCLK REFB VDD 0 sg13g2_buf_4
 CLCLK LCLK 0 20f      $ the clock tree's own load, beyond this bench
-* FB from the divider with all its real loads (R11): CK2 1.5 GHz CMOS clock through a kit
-* buffer, RSTB through a kit buffer, CNTEN low as in lock, CNT into its own kit buffer
-{ck2_src}
-XCKB CK2 CS VDD 0 sg13g2_buf_4
+* the tank: the locked DCO's swing and edge rate; 20 uA into bias_mirror as in the loop
+{tank_src}
+IREF VDD IREFN {IREF_UA:g}u
+XBIAS IREFN VBN VDD 0 bias_mirror
+XDIV2 TP TN VBN CK2 VDD 0 div2_cml
+* FB from the divider with all its real loads (R11): RSTB through a kit buffer, CNTEN low as in
+* lock, CNT into its own kit buffer
 {rst_src}
 XRSB RSTB RSS VDD 0 sg13g2_buf_1
 XDIV CK2 RSTB 0 FB CNT VDD 0 div15_tspc
@@ -104,16 +211,11 @@ XFE QE QEN REFB EARLY VDD VDD 0 sg13g2_dfrbp_1
 
 
 def head(env, title):
-    return (f"{title}\n.include {env.header}\n.include {env.netlist}\n"
-            f".include {pllsim.STDCELL}\n")
-
-
-def ck2(td_ns):
-    return f"VCK2S CS 0 PULSE(0 {{vdd}} {td_ns:.5f}n 25p 25p 308.33p 666.67p)"
+    return f"{title}\n.include {env.header}\n.include {env.netlist}\n.include {STDCELL}\n"
 
 
 def read_raw(path):
-    """ngspice binary rawfile of one real transient: {name: array}."""
+    """ngspice binary rawfile of one real transient: {name: array}, {name: type}."""
     with open(path, "rb") as f:
         data = f.read()
     k = data.index(b"Binary:\n")
@@ -131,19 +233,39 @@ def read_raw(path):
             if len(p) >= 3:
                 names.append((p[1], p[2]))
     if len(names) != nvar:
-        raise pllsim.SimError(f"rawfile {path}: {len(names)} names for {nvar} variables")
+        raise SimError(f"rawfile {path}: {len(names)} names for {nvar} variables")
     arr = np.frombuffer(data[k + 8:], dtype="<f8", count=nvar * npts).reshape(npts, nvar)
     return {n: arr[:, i] for i, (n, _t) in enumerate(names)}, dict(names)
 
 
-def cross(t, v, level, rising=True, after=0.0):
+def read_wrdata(path):
+    """wrdata with wr_singlescale and wr_vecnames: {name: array}."""
+    with open(path) as f:
+        names = f.readline().split()
+        rows = [ln.split() for ln in f]
+    rows = [r for r in rows if len(r) == len(names)]
+    if not rows:
+        raise SimError(f"{path}: no data")
+    a = np.array(rows, dtype=float)
+    return {n.lower(): a[:, i] for i, n in enumerate(names)}
+
+
+def cross(t, v, level, rising=True, after=0.0, before=None, last=False):
+    found = None
     for i in range(1, len(t)):
         if t[i] <= after:
             continue
+        if before is not None and t[i - 1] >= before:
+            break
         a, b = v[i - 1], v[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            return t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
-    raise pllsim.SimError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+            x = t[i - 1] + (level - a) * (t[i] - t[i - 1]) / (b - a)
+            if not last:
+                return x
+            found = x
+    if found is None:
+        raise SimError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
+    return found
 
 
 def node_name(raw_name):
@@ -156,26 +278,48 @@ def vname(w, node):
     for k in (f"v({node})", node):
         if k in w:
             return k
-    raise pllsim.SimError(f"no node {node} in the prime run's rawfile")
+    raise SimError(f"no node {node} in the prime run's rawfile")
+
+
+def mirror(vals):
+    """The state after LATE from the state after EARLY: the decision's nodes swapped, every other
+    node (REF's and FB's history, the divider, the precharged StrongARM) as it was."""
+    pairs = {"late": "early", "ql": "qe", "qln": "qen", "xpd.nl": "xpd.ne",
+             "xpd.onb": "xpd.opb", "xpd.on": "xpd.op", "xpd.p": "xpd.q"}
+    swap = dict(pairs)
+    swap.update({v: k for k, v in pairs.items()})
+    out = {}
+    for n, v in vals.items():
+        if n in swap:
+            out[swap[n]] = v
+        elif n.startswith("xfl."):
+            out["xfe." + n[4:]] = v
+        elif n.startswith("xfe."):
+            out["xfl." + n[4:]] = v
+        else:
+            out[n] = v
+    if set(out) != set(vals):
+        raise SimError("the mirrored state does not hold the same nodes")
+    return out
 
 
 def prime_run(env):
     vdd = env.vdd
-    t_launch = [CK2_TD + k * T_CK2 for k in FB_EDGES_K]
-    fb_est = [t + FB_DELAY_NS for t in t_launch]
-    a1 = fb_est[0] + PRIME_PS * 1e-3 - REF_DELAY_NS     # FB early: a clear EARLY
-    a2 = fb_est[1] - PRIME_PS * 1e-3 - REF_DELAY_NS     # FB late: a clear LATE
-    pts = [(0, 0), (a1, 0), (a1 + 0.1, vdd), (a1 + 5.0, vdd), (a1 + 5.1, 0),
-           (a2, 0), (a2 + 0.1, vdd), (a2 + 5.0, vdd), (a2 + 5.1, 0)]
+    a1 = FB_FIRST_NS[env.corner] + PRIME_PS * 1e-3 - REF_DELAY_NS   # FB early: a clear EARLY
+    pts = [(0, 0), (a1, 0), (a1 + 0.1, vdd), (a1 + 5.0, vdd), (a1 + 5.1, 0)]
     ref = "VREFS RS 0 PWL(" + " ".join(f"{x:.5f}n {y:g}" for x, y in pts) + ")"
     rst = "VRSTS RSS 0 PWL(0 0 0.43n 0 0.48n {vdd})"
-    t_save = [t_launch[1] - PRE_NS, t_launch[2] - PRE_NS]
-    t_stop = t_save[1] + 0.02
-    ics = (".ic v(late)=0 v(early)={vdd}\n"
-           ".ic v(xdiv.o1)=0 v(xdiv.o2)={vdd} v(xdiv.o3)=0 v(xdiv.o4)={vdd} v(xdiv.o5)=0 "
-           "v(xdiv.o6)={vdd} v(xdiv.o7)=0 v(xdiv.o8)={vdd}")
-    body = (head(env, "pfd prime run: FB early by 150 ps, then late by 150 ps; every node saved")
-            + circuit(vdd, ref, ck2(CK2_TD), rst, ics) +
+    ics = (".ic v(late)={vdd} v(early)=0 v(ql)={vdd} v(qe)=0\n"
+           "* the divider one CK2 edge before FB rises (Q1..Q7 = 1, Q8 = 0)\n"
+           ".ic v(xdiv.o1)={vdd} v(xdiv.o2)=0 v(xdiv.o3)={vdd} v(xdiv.o4)=0 v(xdiv.o5)={vdd} "
+           "v(xdiv.o6)=0 v(xdiv.o7)={vdd} v(xdiv.o8)={vdd}\n"
+           "* div2_cml in one of its two phases, CK2 low with its driver chain, so that the\n"
+           "* divider's preset survives the start\n"
+           ".ic v(xdiv2.mp)={vdd} v(xdiv2.mn)={vdd-0.5}\n"
+           ".ic v(ck2)=0 v(xdiv2.cap_d)={vdd} v(xdiv2.cbn_d)=0 v(xdiv2.cap_c)=0 v(xdiv2.cbn_c)={vdd}")
+    t_stop = FB_FIRST_NS[env.corner] + 10.0 + PRIME_SLACK_NS
+    body = (head(env, "pfd prime run: FB early by 1 ns, a clear EARLY; every node saved")
+            + circuit(vdd, ref, tank(env.corner, vdd, 0.0), rst, ics) +
             f"""
 .control
 tran 1p {t_stop:.5f}n 0 {TMAX_PRIME_PS}p
@@ -184,189 +328,317 @@ write prime.raw
 .endc
 .end
 """)
-    d, _text = pllsim.run_ngspice(env, "prime", body)
+    d, _text = run_ngspice(env, "prime", body)
     path = os.path.join(d, "prime.raw")
     w, types = read_raw(path)
-    os.remove(path)   # ~10 MB a sample: the saved states below are what the bench keeps
+    os.remove(path)   # ~3 MB a sample: the saved state below is what the bench keeps
     t = w["time"]
     vh = vdd / 2
-    fb = [cross(t, w[vname(w, "fb")], vh, True, after=x * 1e-9) for x in t_launch[:2]]
-    rf = [cross(t, w[vname(w, "ref")], vh, True, after=x * 1e-9 - 1e-9) for x in (a1, a2)]
-    skews = [(f - r) * 1e12 for f, r in zip(fb, rf)]
-    if skews[0] > -PRIME_MIN_PS or skews[1] < PRIME_MIN_PS:
-        raise pllsim.SimError(
-            f"priming edges at {skews[0]:.1f} and {skews[1]:.1f} ps: not clear (FB "
-            f"{(fb[0] - t_launch[0] * 1e-9) * 1e12:.1f} ps after its launch, REF "
-            f"{(rf[0] - a1 * 1e-9) * 1e12:.1f} ps after its source)")
-    d_ref = rf[0] - a1 * 1e-9              # REF pin 50% behind the source's start
+    fbw, ckw = w[vname(w, "fb")], w[vname(w, "ck2")]
+    fb = [cross(t, fbw, vh, True, after=0.0)]
+    fb.append(cross(t, fbw, vh, True, after=fb[0] + 1e-9))
+    # the first edge comes from div2_cml's first, irregular cycles
+    if abs(fb[1] - fb[0] - 10e-9) > 0.2e-9:
+        raise SimError("FB's first edges at " + ", ".join(f"{x * 1e9:.4f}" for x in fb) +
+                       " ns: not one period of 10 ns apart")
+    rf = cross(t, w[vname(w, "ref")], vh, True, after=a1 * 1e-9 - 1e-9)
+    skew = (fb[0] - rf) * 1e12
+    if skew > -PRIME_MIN_PS:
+        raise SimError(f"priming edge at {skew:.1f} ps: not a clear EARLY")
+    d_ref = rf - a1 * 1e-9                 # REF pin 50% behind the source's start
+    # the CK2 edge that launches FB's second edge
+    launch = cross(t, ckw, vh, True, after=fb[1] - 0.6e-9, before=fb[1], last=True)
+    t_save = launch - PRE_NS * 1e-9
     i_tot = w["i(vmr)"] + w["i(vmp)"]
-    a, b = t_save[0] * 1e-9 - 10e-9, t_save[1] * 1e-9      # two reference cycles
+    a, b = t_save - 10e-9, t_save          # one reference cycle: REF's pulse, FB's edge
     sel = (t >= a) & (t <= b)
     tt, ii = t[sel], i_tot[sel]
     power_mw = vdd * float(np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt))) / (tt[-1] - tt[0]) * 1e3
-    states = []
-    for ts, want in zip(t_save, ("early", "late")):
-        x = ts * 1e-9
-        vals = {}
-        for name, typ in types.items():
-            if typ != "voltage":
-                continue
-            n = node_name(name)
-            if n in DRIVEN or "#" in n:
-                continue
-            vals[n] = float(np.interp(x, t, w[name]))
+    vals = {}
+    for name, typ in types.items():
+        if typ != "voltage":
+            continue
+        n = node_name(name)
+        if n in DRIVEN or "#" in n:
+            continue
+        vals[n] = float(np.interp(t_save, t, w[name]))
+    states = {"early": (t_save, vals, fb[1] - t_save)}
+    states["late"] = (t_save, mirror(vals), fb[1] - t_save)
+    for want, (_ts, v, _f) in states.items():
         other = "late" if want == "early" else "early"
-        if not (vals[want] > 0.9 * vdd and vals[other] < 0.1 * vdd):
-            raise pllsim.SimError(f"state at {ts:.3f} ns does not hold {want.upper()}")
-        states.append(vals)
-    # FB's next edge in a step run: the launch comes PRE_NS after the start, the same delay
-    fb_next = fb[1] - (t_launch[1] * 1e-9)   # FB pin behind its launching edge's start
-    return states, d_ref, fb_next, power_mw, skews
+        q_want, q_other = ("ql", "qe") if want == "late" else ("qe", "ql")
+        if not (v[want] > (1 - RAIL) * vdd and v[other] < RAIL * vdd and
+                v[q_want] > (1 - RAIL) * vdd and v[q_other] < RAIL * vdd):
+            raise SimError(f"the state after {want.upper()} does not hold it (latch and capture)")
+    return states, d_ref, power_mw, skew
 
 
-def step_session(env, name, state, d_ref, fb_next, after):
-    """Bisection from one saved state. after = 'early' (looks for LATE) or 'late'."""
+def session(env, name, state, d_ref, after, centre, range_ps, steps):
+    """Bisection from one saved state, then the two decision runs on the turned side.
+    after = 'early' (looks for LATE) or 'late' (looks for EARLY); centre and range_ps in the REF
+    source's nominal skew."""
     vdd = env.vdd
-    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(state.items()))
-    fb_t = PRE_NS * 1e-9 + fb_next           # FB's edge in a step run
+    t0, vals, fb_next = state
+    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
+    fb_t = fb_next                           # FB's edge in a step run
     t_read = fb_t + T_READ_NS * 1e-9
     t_stop = t_read + 2e-12
-    new, old = ("late", "early") if after == "early" else ("early", "late")
-    # turned at a skew above the flip point after EARLY, below it after LATE
+    base = fb_t - d_ref                      # REF source start for a skew of zero
+    # after EARLY the decision turns (to LATE) at skews above the flip point, after LATE below it
+    sgn = 1 if after == "early" else -1
     on_turn, on_hold = ("hi", "lo") if after == "early" else ("lo", "hi")
-    decision = ""
+    old = after
     if after == "early":
-        decision = f"""
-* decision time and REF's edge at the flip point + {DECISION_PAST_PS:g} ps
-let mid = (lo + hi)/2 + {DECISION_PAST_PS * 1e-12:g}
-let tr = {fb_t - d_ref:.6e} - mid
-alter @vrefs[pulse] = [ 0 $&vdd_v $&tr 100p 100p 4.9n 10n ]
-tran 1p {t_stop + 0.3e-9:.6e} 0 {TMAX_STEP_PS}p
-meas tran m_tdec trig v(fb) val=$&vh rise=1 targ v(late) val=$&vh rise=1
-meas tran m_er1 when v(ref)=$&v20 rise=1
-meas tran m_er2 when v(ref)=$&v80 rise=1
-meas tran m_ef1 when v(refb)=$&v80 fall=1
-meas tran m_ef2 when v(refb)=$&v20 fall=1
-let tdec = m_tdec
-let er = m_er2 - m_er1
-let ef = m_ef2 - m_ef1
-echo "decision $&tdec $&er $&ef"
-destroy all
-"""
+        turned = "(m_on < vlo) & (m_op > vhi)"
+    else:
+        turned = "(m_op < vlo) & (m_on > vhi)"
+    waves = "v(fb) v(ref) v(refb) v(xpd.on) v(xpd.op) v(ql) v(qe)"
     body = (head(env, f"pfd step runs from the state after {after.upper()}: bisection of the flip point")
-            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)", ck2(PRE_NS),
-                      "VRSTS RSS 0 {vdd}", ics) +
+            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
+                      tank(env.corner, vdd, t0), "VRSTS RSS 0 {vdd}", ics) +
             f"""
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vop = v(vdd)
 setplot const
 let vdd_v = op1.vop
 let vh = vdd_v*0.5
-let v20 = vdd_v*0.2
-let v80 = vdd_v*0.8
-let lo = {-RANGE_PS * 1e-12:g}
-let hi = {RANGE_PS * 1e-12:g}
+let vlo = vdd_v*{RAIL:g}
+let vhi = vdd_v*{1 - RAIL:g}
+let lo = {(centre - range_ps) * 1e-12:.6e}
+let hi = {(centre + range_ps) * 1e-12:.6e}
 let mid = 0
 let tr = 0
 let sk = 0
-let tdec = 0
-let er = 0
-let ef = 0
 destroy op1
-repeat {STEPS}
+repeat {steps}
   let mid = (lo + hi)/2
-  let tr = {fb_t - d_ref:.6e} - mid
+  let tr = {base:.6e} - mid
   alter @vrefs[pulse] = [ 0 $&vdd_v $&tr 100p 100p 4.9n 10n ]
   tran 1p {t_stop:.6e} 0 {TMAX_STEP_PS}p
   meas tran m_l0 find v({old}) at=50p
   meas tran m_tck when v(fb)=$&vh rise=1
   meas tran m_tref when v(ref)=$&vh rise=1
-  meas tran m_new find v({new}) at={t_read:.6e}
-  meas tran m_old find v({old}) at={t_read:.6e}
+  meas tran m_on find v(xpd.on) at={t_read:.6e}
+  meas tran m_op find v(xpd.op) at={t_read:.6e}
   let sk = m_tck - m_tref
-  echo "step $&mid $&sk $&m_new $&m_old $&m_l0"
-  if (m_new > vh) & (m_old < vh)
+  echo "step $&mid $&sk $&m_on $&m_op $&m_l0"
+  if {turned}
     let {on_turn} = mid
   else
     let {on_hold} = mid
   end
   destroy all
 end
-{decision}
+* decision runs: {DECISION_PAST_PS:g} ps and {CONFIRM_PAST_PS:g} ps past the flip point; the
+* second one's every node is written at its end, whence the capture run goes on
+let mid = (lo + hi)/2 + {sgn * DECISION_PAST_PS * 1e-12:.6e}
+let tr = {base:.6e} - mid
+alter @vrefs[pulse] = [ 0 $&vdd_v $&tr 100p 100p 4.9n 10n ]
+tran 1p {t_stop:.6e} 0 {TMAX_STEP_PS}p
+wrdata past5.txt {waves}
+echo "past5 $&mid $&tr"
+destroy all
+let mid = (lo + hi)/2 + {sgn * CONFIRM_PAST_PS * 1e-12:.6e}
+let tr = {base:.6e} - mid
+alter @vrefs[pulse] = [ 0 $&vdd_v $&tr 100p 100p 4.9n 10n ]
+tran 1p {t_stop:.6e} 0 {TMAX_STEP_PS}p
+wrdata confirm.txt {waves}
+set filetype=binary
+write confirm.raw
+echo "confirm $&mid $&tr"
+destroy all
 .endc
 .end
 """)
-    _d, text = pllsim.run_ngspice(env, name, body)
-    steps = [tuple(float(x) for x in ln.split()[1:]) for ln in text.splitlines()
-             if ln.startswith("step ")]
-    if len(steps) != STEPS:
-        raise pllsim.SimError(f"{name}: {len(steps)} of {STEPS} steps printed")
-    lo, hi = -RANGE_PS * 1e-12, RANGE_PS * 1e-12
-    turned = []
-    for mid, sk, v_new, v_old, v_start in steps:
-        if abs(mid - (lo + hi) / 2) > 1e-15:
-            raise pllsim.SimError(f"{name}: step at {mid * 1e12:.4f} ps, where the rule gives "
-                                  f"{(lo + hi) / 2 * 1e12:.4f} ps")
-        if v_start < 0.9 * vdd:
-            raise pllsim.SimError(f"{name}: the step at {mid * 1e12:.3f} ps did not start from {old.upper()}")
-        t = v_new > vdd / 2 and v_old < vdd / 2
-        turned.append(t)
+    d, text = run_ngspice(env, name, body)
+    rows = [tuple(float(x) for x in ln.split()[1:]) for ln in text.splitlines()
+            if ln.startswith("step ")]
+    if len(rows) != steps:
+        raise SimError(f"{name}: {len(rows)} of {steps} steps printed")
+    lo, hi = (centre - range_ps) * 1e-12, (centre + range_ps) * 1e-12
+    lo_v, hi_v = RAIL * vdd, (1 - RAIL) * vdd
+    turned_l = []
+    for mid, sk, v_on, v_op, v_start in rows:
+        if abs(mid - (lo + hi) / 2) > 1e-16:
+            raise SimError(f"{name}: step at {mid * 1e12:.4f} ps, where the rule gives "
+                           f"{(lo + hi) / 2 * 1e12:.4f} ps")
+        if v_start < (1 - RAIL) * vdd:
+            raise SimError(f"{name}: the step at {mid * 1e12:.3f} ps did not start from {old.upper()}")
+        late = v_on < lo_v and v_op > hi_v
+        early = v_op < lo_v and v_on > hi_v
+        if not (late or early):
+            raise SimError(f"{name}: at {mid * 1e12:.3f} ps the StrongARM has not decided "
+                           f"{T_READ_NS:g} ns after FB (ON {v_on:.3f} V, OP {v_op:.3f} V)")
+        t = late if after == "early" else early
+        turned_l.append(t)
         if (t and after == "early") or (not t and after == "late"):
             hi = mid
         else:
             lo = mid
-    if all(turned) or not any(turned):
-        return None   # the flip point lies outside +-RANGE_PS
-    path = sum(sk - mid for mid, sk, *_ in steps) / len(steps)
+    if all(turned_l) or not any(turned_l):
+        return None   # the flip point lies outside the range
+    paths = [sk - mid for mid, sk, *_ in rows]
+    path = sum(paths) / len(paths)
+    if max(abs(p - path) for p in paths) > 0.5e-12:
+        raise SimError(f"{name}: the measured skews stray from their placed ones by more than 0.5 ps")
     skb = {}
-    for mid, sk, *_ in steps:
+    for mid, sk, *_ in rows:
         if abs(mid - lo) < 1e-16:
             skb["lo"] = sk
         if abs(mid - hi) < 1e-16:
             skb["hi"] = sk
     spread = abs(skb.get("hi", 0.0) - skb.get("lo", 0.0)) if len(skb) == 2 else float("nan")
-    out = {"flip": (lo + hi) / 2 + path, "step": hi - lo, "spread": spread}
-    if after == "early":
-        dec = [ln.split()[1:] for ln in text.splitlines() if ln.startswith("decision ")]
-        if len(dec) != 1:
-            raise pllsim.SimError(f"{name}: no decision run printed")
-        tdec, er, ef = (float(x) for x in dec[0])
-        if tdec <= 0 or er <= 0 or ef <= 0:
-            raise pllsim.SimError(f"{name}: decision run measures {tdec}, {er}, {ef}")
-        out["decision"], out["edge"] = tdec, max(er, ef)
+    out = {"flip": (lo + hi) / 2 + path, "nominal": (lo + hi) / 2, "step": hi - lo,
+           "spread": spread}
+    new = "late" if after == "early" else "early"
+    out["5"] = decision(read_wrdata(os.path.join(d, "past5.txt")), vdd, new)
+    tr = [float(ln.split()[2]) for ln in text.splitlines() if ln.startswith("confirm ")]
+    if len(tr) != 1:
+        raise SimError(f"{name}: no confirm run printed")
+    w1 = read_wrdata(os.path.join(d, "confirm.txt"))
+    w2 = capture_run(env, name + "_capture", d, t0, tr[0])
+    t_split = w1["time"][-1]
+    wv = {k: np.concatenate([w1[k], w2[k][w2["time"] > 0] if k != "time" else
+                             w2["time"][w2["time"] > 0] + t_split]) for k in w1}
+    out["0p125"] = decision(wv, vdd, new, env.corner, name)
     return out
 
 
+def capture_run(env, name, d1, t0, tr):
+    """The confirm run goes on from its last point (every node) through REFB's rise: the capture
+    flip-flops take the decision. After FB + T_READ nothing times the decision, so tmax is
+    TMAX_PRIME_PS; REF's source carries on (falling tr + 5 ns after the confirm run's start)."""
+    vdd = env.vdd
+    path = os.path.join(d1, "confirm.raw")
+    w, types = read_raw(path)
+    os.remove(path)
+    t_split = float(w["time"][-1])
+    vals = {}
+    for nm, typ in types.items():
+        n = node_name(nm)
+        if typ != "voltage" or n in DRIVEN or "#" in n:
+            continue
+        vals[n] = float(w[nm][-1])
+    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
+    t_fall = tr + 5.0e-9 - t_split
+    ref = (f"VREFS RS 0 PWL(0 {{vdd}} {t_fall * 1e9:.6f}n {{vdd}} "
+           f"{t_fall * 1e9 + 0.1:.6f}n 0)")
+    t_stop = t_fall + CAPTURE_AFTER_NS * 1e-9
+    waves = "v(fb) v(ref) v(refb) v(xpd.on) v(xpd.op) v(ql) v(qe)"
+    body = (head(env, "pfd capture run: the confirm run through REFB's rise")
+            + circuit(vdd, ref, tank(env.corner, vdd, t0 + t_split), "VRSTS RSS 0 {vdd}", ics) +
+            f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {t_stop:.6e} 0 {TMAX_PRIME_PS}p
+wrdata capture.txt {waves}
+.endc
+.end
+""")
+    d, _text = run_ngspice(env, name, body)
+    return read_wrdata(os.path.join(d, "capture.txt"))
+
+
+def decision(wv, vdd, new, corner=None, name=""):
+    """Decision time of ON/OP; with a corner (the confirm run with its capture run) also the
+    capture, the capture window and REF's edge."""
+    long_run = corner is not None
+    t = wv["time"]
+    vh, lo_v, hi_v = vdd / 2, RAIL * vdd, (1 - RAIL) * vdd
+    t_fb = cross(t, wv["v(fb)"], vh, True)
+    win, lose = (wv["v(xpd.on)"], wv["v(xpd.op)"]) if new == "late" else (wv["v(xpd.op)"], wv["v(xpd.on)"])
+    t_end = t[-1]
+    if long_run:      # the evaluation ends at FB's fall or at REFB's rise
+        for v, rising in ((wv["v(fb)"], False), (wv["v(refb)"], True)):
+            try:
+                t_end = min(t_end, cross(t, v, vh, rising, after=t_fb))
+            except SimError:
+                pass
+    k = int(np.searchsorted(t, t_end)) - 1
+    res = {}
+    if win[k] < lo_v and lose[k] > hi_v:
+        t_w = cross(t, win, lo_v, False, after=t_fb, before=t_end, last=True)
+        try:
+            t_l = cross(t, lose, hi_v, True, after=t_fb, before=t_end, last=True)
+        except SimError:
+            t_l = t_fb      # the losing side never left its rail
+        res["t_dec"] = max(t_w, t_l) - t_fb
+    else:
+        res["t_dec"] = None
+    if long_run:
+        t_refb = cross(t, wv["v(refb)"], vh, True, after=t_fb)
+        if t[-1] < t_refb + 0.4e-9:
+            raise SimError(f"{name}: the confirm run ends too soon after REFB's rise")
+        ql, qe = wv["v(ql)"][-1], wv["v(qe)"][-1]
+        want, other = (ql, qe) if new == "late" else (qe, ql)
+        if not (want > hi_v and other < lo_v):
+            raise SimError(f"{name}: the capture flip-flops read QL {ql:.3f} V, QE {qe:.3f} V "
+                           f"where the StrongARM turned to {new.upper()}")
+        res["window"] = t_refb - t_fb - SETUP_NS[corner] * 1e-9
+        t_ref = cross(t, wv["v(ref)"], vh, True)
+        er = (cross(t, wv["v(ref)"], 0.8 * vdd, True, after=t_ref - 0.3e-9)
+              - cross(t, wv["v(ref)"], 0.2 * vdd, True, after=t_ref - 0.3e-9))
+        ef = (cross(t, wv["v(refb)"], 0.2 * vdd, False, after=t_ref - 0.3e-9)
+              - cross(t, wv["v(refb)"], 0.8 * vdd, False, after=t_ref - 0.3e-9))
+        res["edge"] = max(er, ef)
+    return res
+
+
 def main():
-    env = pllsim.Env.from_signoff()
-    states, d_ref, fb_next, power_mw, skews = prime_run(env)
-    print(f"# priming edges at {skews[0]:.2f} ps (EARLY) and {skews[1]:.2f} ps (LATE)")
-    e = step_session(env, "after_early", states[0], d_ref, fb_next, "early")
-    l_ = step_session(env, "after_late", states[1], d_ref, fb_next, "late")
+    env = Env.from_signoff()
+    states, d_ref, power_mw, skew = prime_run(env)
+    print(f"# priming edge at {skew:.1f} ps (EARLY)")
     print(f"power_pfd_mw = {power_mw:.5f}")
-    if e is None or l_ is None:
-        print("pfd: a flip point lies outside +-16 ps; offset_ps not printed")
+    e = None
+    for c, r, n in ((CENTRE_PS[env.corner], RANGE_PS, STEPS), (0.0, WIDE_PS, WIDE_STEPS)):
+        e = session(env, "after_early", states["early"], d_ref, "early", c, r, n)
         if e is not None:
-            print(f"flip_after_early_ps = {e['flip'] * 1e12:.4f}")
+            break
+    if e is None:
+        print("pfd: the flip point after EARLY lies outside +-32 ps; no figure")
+        return 1
+    l_ = None
+    for c, r, n in ((e["nominal"] * 1e12, RANGE2_PS, STEPS2), (0.0, WIDE_PS, WIDE_STEPS)):
+        l_ = session(env, "after_late", states["late"], d_ref, "late", c, r, n)
         if l_ is not None:
-            print(f"flip_after_late_ps = {l_['flip'] * 1e12:.4f}")
-        return 0
+            break
+    if l_ is None:
+        print(f"flip_after_early_ps = {e['flip'] * 1e12:.4f}")
+        print("pfd: the flip point after LATE lies outside +-32 ps; no offset, no hysteresis")
+        return 1
     fe, fl = e["flip"] * 1e12, l_["flip"] * 1e12
     print(f"flip_after_early_ps = {fe:.4f}")
     print(f"flip_after_late_ps = {fl:.4f}")
     print(f"offset_ps = {(fe + fl) / 2:.4f}")
     print(f"hysteresis_ps = {fe - fl:.4f}")
-    print(f"decision_ps = {e['decision'] * 1e12:.3f}")
-    print(f"edge_ref_ps = {e['edge'] * 1e12:.3f}")
+    decs = {"decision_late_0p125_ps": e["0p125"]["t_dec"], "decision_late_5_ps": e["5"]["t_dec"],
+            "decision_early_0p125_ps": l_["0p125"]["t_dec"], "decision_early_5_ps": l_["5"]["t_dec"]}
+    failed = [k for k, v in decs.items() if v is None]
+    for k, v in decs.items():
+        if v is not None:
+            print(f"{k} = {v * 1e12:.2f}")
+    window = min(e["0p125"]["window"], l_["0p125"]["window"])
+    print(f"capture_window_ps = {window * 1e12:.2f}")
+    print(f"edge_ref_ps = {e['0p125']['edge'] * 1e12:.3f}")
     print(f"bisect_step_ps = {max(e['step'], l_['step']) * 1e12:.4f}")
     print(f"skew_spread_ps = {max(e['spread'], l_['spread']) * 1e12:.4f}")
+    if failed:
+        print("pfd: no decision (ON/OP at their rails) by the end of the evaluation in "
+              + ", ".join(failed) + "; decision_max_ps and decision_margin_ps not printed")
+        return 1
+    dmax = max(decs.values())
+    print(f"decision_max_ps = {dmax * 1e12:.2f}")
+    print(f"decision_margin_ps = {(window - dmax) * 1e12:.2f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (pllsim.SimError, OSError, ValueError) as exc:
+    except (SimError, OSError, ValueError) as exc:
         print(f"pfd: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,7 @@
 # pfd: StrongARM aperture gave a -59 ps static offset
 
 Symptom: first cut of bbpd_sa (input pair gates straight on D/DB), benches/pfd.sp with the
-pulse-driven FB: offset_ps = -58.6 at tt (schematic, run /work/runs/pfd/tt1): REF could rise
+pulse-driven FB: offset_ps = -58.6 at tt (schematic, design run pfd/tt1): REF could rise
 59 ps after CK's 50% point and still read LATE.
 
 Cause: the StrongARM's effective sampling instant is the centre of its integration window, not
@@ -18,6 +18,29 @@ divider driving FB and the tail at 2 um the offset was +10.0 ps (tt6); tail 1 um
 (tt7). All figures schematic.
 
 Final first cut (tail 1.25 um, data inverters N 2 / P 4 um twice a side), final deck, offset_ps
-schematic nominal: tt +2.71 (run /work/runs/pfd/tt12), slow -1.05 (slow12), fast +0.42 (fast12).
+schematic nominal: tt +2.71 (design run pfd/tt12), slow -1.05 (slow12), fast +0.42 (fast12).
 The tail width is a steep trim (~26 ps per um at tt): 1 um gave -3.8 / -8.5 / -1.8 ps
 (tt9 / slow9 / fast9).
+
+## Retrimmed with the memory fix
+
+Symptom: with ON and OP buffered into a NOR latch and the always-on device between P and Q
+(docs/notes/pfd-memory.md), the offset went from +0.5 ps to +10.1 ps at tt (tail 1.25 um).
+
+Cause: ON and OP lost the NAND latch's gate and Miller load (two 1 um pairs a side) for one
+0.5/1 um inverter; the StrongARM regenerates sooner and its sampling instant moved earlier
+against the unchanged data-path delay.
+
+Fix: the tail, the offset trim by design, from 1.25 um to 0.7 um. Offset against tail width
+(`signoff sim signoff/pll.toml pfd --corner tt --samples 0`, schematic, nominal models, the
+bench of the time: CK2 from an ideal 1.5 GHz source):
+
+| tail | 0.55 um | 0.65 um | 0.7 um | 0.75 um | 0.9 um | 1.25 um |
+|---|---|---|---|---|---|---|
+| offset at tt | -5.53 ps | -1.54 ps | +0.09 ps | +1.46 ps | +4.96 ps | +10.07 ps |
+
+At 0.7 um: +0.09 / -5.88 / -0.56 ps at tt / slow / fast on that bench; on the bench that drives
+the detector as the loop does (benches/pfd.py now), +0.25 / -5.28 / -0.32 ps (nominal models).
+The spread over corners grew from ~4 to ~6 ps: a smaller tail makes the StrongARM's timing
+weigh more against the gate delays of the data path. The row pfd_offset (+-15 ps with mismatch)
+keeps its margin; the loop centres on its own offset.

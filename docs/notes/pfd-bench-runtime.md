@@ -1,8 +1,8 @@
 # pfd: bench too slow with the divider, and its operating point did not converge
 
 Symptom: benches/pfd.sp with FB from div15_tspc (real flush: RSTB low for 9 CK2 cycles, first FB
-edge at ~11.6 ns, two FB edges a run, tmax 5 ps) took 4 min 20 s at tt (run
-/work/runs/pfd/tt5); every operating point logged "gmin stepping failed" and fell back to
+edge at ~11.6 ns, two FB edges a run, tmax 5 ps) took 4 min 20 s at tt
+(design run pfd/tt5); every operating point logged "gmin stepping failed" and fell back to
 source stepping; decision_ps came out as a stale value because FB pulses during the flush had
 already set LATE before the measured edge, so its meas failed.
 
@@ -91,3 +91,44 @@ prior of the measured one. Its flip point fell inside the band between the two f
 measured now (nominal models: +1.67 ps at tt, -2.96 at slow, +0.68 at fast against bands of
 -3.30..+4.32, -5.01..+1.75, -5.18..+2.12 ps; sample 5: +2.46, -1.30, +1.06 ps against -2.50..+5.02,
 -3.70..+3.42, -4.55..+2.46 ps). offset_ps is now the centre of that band.
+
+## The loop's drive (design review findings N6, N7): what it costs and what was cut
+
+The bench now drives the detector as the loop does: FB from div15_tspc on CK2 from div2_cml on
+a 3 GHz sine of the tank's swing, div2_cml biased from bias_mirror, REF from refbuf, the
+decision read on the StrongARM's own outputs at 1.2 ns and confirmed through the capture
+flip-flops on REFB (benches/pfd.py). The ledger (architecture, "Sign-off and CI") gives the
+bench 2,400 s of CPU over its 90 samples, ~26.7 s a sample.
+
+First cut, nominal models (`signoff sim signoff/pll.toml pfd --corner C --samples 0`, CPU of the
+whole command, schematic): the previous bench's structure (prime of 25 ns at tmax 20 ps with two
+priming edges; 8 + 6 steps; each 0.125 ps run carried on at tmax 5 ps through REFB's rise)
+took 35.6 / 34.2 / 54.2 s at tt / slow / fast; fast's second bisection fell outside its range
+and ran again. What was cut, in order:
+
+| change | tt | slow | fast |
+|---|---|---|---|
+| first cut | 35.6 s | 34.2 s | 54.2 s |
+| the 0.125 ps run stops at 1.2 ns; a capture run from its last point (every node) at tmax 20 ps goes on through REFB's rise | 31.4 s | | 32.2 s |
+| session steps at tmax 6 ps (the loop bench's step) | 29.6 s | | 31.3 s |
+| divider preset one CK2 edge before FB rises: prime ~22 ns | 28.7 s | 29.4 s | 29.8 s |
+| one saved state; the state after LATE by swapping the decision's nodes: prime ~11 ns, no probe run | 26.8 s | 26.2 s | 24.9 s |
+| first bisection 6 steps over +-4 ps about a per-corner centre | | | |
+
+With the last row and the priming edge at ~1 ns (docs/notes/pfd-bench-divider-start.md), five
+mismatch samples a corner (`signoff sim -j 1 signoff/pll.toml pfd --corner C --samples 5`) took
+24.4 / 26.7 / 26.8 s of CPU a sample at tt / slow / fast (the command's user time over 5), the
+ngspice runs alone 23.2 to 28.7 s a sample: prime ~4 s, first session (6 steps and 2 decision
+runs) ~9 s, second session (4 steps and 2) ~7 s, two capture runs ~1.8 s each. About 0.8 s of
+each ngspice run is its start (the kit's models and the operating point), measured with the
+same deck and no transient. The 90 samples come to about 2,330 s.
+
+Tried and not kept:
+- prime run at tmax 40 ps: at tt the transient stopped ("timestep too small" at REF's fall), at
+  fast it saved nothing (6.9 s, the step set by the circuit's own activity) and FB's period
+  came out 5 ps off;
+- KLU (as in the loop decks): the prime's operating point failed at tt ("timestep too small"
+  at REFIN), a singular matrix at fast, and slow ran slower (9.3 s against 6.6 s);
+- session steps at tmax 8 ps: 1.5 s less at fast, but the flip points moved by 0.33 ps against
+  5 ps; 6 ps moved them by at most 0.1 ps (tt and fast, nominal);
+- a stdcell file holding only the three kit cells the bench uses: 0.04 s less a run.

@@ -1,4 +1,4 @@
-# pfd: the detector holds its last decision over a ~8 ps band of skews
+# pfd: the detector held its last decision over a ~8 ps band of skews (fixed)
 
 Symptom (review finding L1): the transistor loop's limit cycle and the reviewer's edge-by-edge
 runs show a flip point that depends on the detector's previous decision, about 9 ps apart.
@@ -23,15 +23,49 @@ Cause: a StrongARM that samples a moving edge. Its NMOS latch pair regenerates o
 input pair's drains; when REF finishes its transition during the evaluation, the side that
 had started to win loses its path to the tail, and the latch stalls half-way.
 
-Fix: not made yet (the detector's memory is to be removed together with the project row
-pfd_hysteresis, at most 1 ps at every corner): the regeneration must not depend on the input
-side that turns off (for example a path from P and Q to the tail that stays on after the input
-pair swaps, or an output stage that resolves a partial decision).
+Fix (ip/bbpd_sa.sp), in two parts, each found by the bench of the time
+(`signoff sim signoff/pll.toml pfd --corner tt --samples 0`, schematic, nominal models; the bench
+then still read the NAND latch 1.2 ns after FB):
 
-Measured by the bench: benches/pfd.py prints the flip point after a clear EARLY and after a clear
-LATE decision for every sample (flip_after_early_ps, flip_after_late_ps, hysteresis_ps), with a
-rule for the stalled decision: a step counts as turned only when, 1.2 ns after FB's edge, the new
-side's output is above VDD/2 and the primed side's below; otherwise the latch is taken to hold.
-Nominal models: +4.32 / -3.30 ps at tt (7.62 ps apart), +1.75 / -5.01 ps at slow (6.75), +2.12 /
--5.18 ps at fast (7.30) (`signoff sim signoff/pll.toml pfd --corner C --samples 0`, schematic). The project row pfd_hysteresis
-(at most 1 ps) comes with the circuit fix.
+| circuit | flip after EARLY | flip after LATE | hysteresis |
+|---|---|---|---|
+| as first built (NAND SR latch on ON/OP, tail 1.25 um) | +4.32 ps | -3.30 ps | 7.62 ps |
+| + always-on NMOS between P and Q, 0.5 um | +10.95 ps | +7.94 ps | 3.01 ps |
+| + the same, 1 um | +11.44 ps | +7.69 ps | 3.75 ps |
+| + 0.5 um, ON/OP buffered into a NOR SR latch | +10.07 ps | +10.07 ps | 0.001 ps |
+| the same, tail 0.7 um (the offset trimmed back) | +0.34 ps | +0.34 ps | 0.001 ps |
+
+1. The stall: an always-on NMOS between the input pair's drains P and Q (gate at VDD), the device
+   of the sense-amplifier flip-flop as first published (Montanaro et al., "A 160-MHz, 32-b,
+   0.5-W CMOS RISC microprocessor", IEEE JSSC 1996; Nikolic et al., "Improved
+   sense-amplifier-based flip-flop: design and measurements", IEEE JSSC 2000). When REF's edge
+   turns the discharged side's input device off during the evaluation, that side still reaches
+   the tail through this device and the other input device, so the latch regenerates whatever
+   the data does after sampling. At 0.5 um (1/6 of an input device) it shunts little of the
+   differential current at the sampling instant; 1 um did no better.
+2. The rest of the memory (3 ps): the NAND latch's inputs were ON and OP themselves. The gate
+   that must flip sees its output swing against ON's or OP's fall (Miller), the gate that holds
+   does not, so the held side's output was the lighter one and won near the threshold. Now ON and
+   OP each drive one small inverter whose load is the same whatever the latch holds, and the
+   inverters set a NOR SR latch (the cell's ports and sign are unchanged).
+Unloading ON/OP made the StrongARM faster and moved its sampling instant earlier: the offset
+went to +10 ps; the tail width, the offset trim, went from 1.25 to 0.7 um
+(docs/notes/pfd-aperture-offset.md).
+
+Check: in the same run, at 1.2 ns after FB, the StrongARM's own outputs sit at the rails in both
+directions down to 0.06 ps from the flip point (ON 0.000 V / OP 1.200 V, or the reverse); 0.5 ns
+after FB they are still between the rails only within ~0.1 ps of it.
+
+The pfd bench now drives the detector as the loop does and reads the StrongARM's own outputs
+(benches/pfd.py; design review finding N6). Its figures for this circuit, schematic, nominal
+models (`signoff sim signoff/pll.toml pfd --corner C --samples 0`):
+
+| corner | flip after EARLY | flip after LATE | hysteresis | offset | longest decision |
+|---|---|---|---|---|---|
+| tt | +0.28 ps | +0.21 ps | 0.07 ps | +0.25 ps | 464 ps |
+| slow | -5.25 ps | -5.31 ps | 0.07 ps | -5.28 ps | 673 ps |
+| fast | -0.29 ps | -0.34 ps | 0.05 ps | -0.32 ps | 324 ps |
+
+A hysteresis under the bisection's 0.125 ps step is no hysteresis: the two bisections land on
+different grids. The project row pfd_hysteresis (at most 1 ps, every mismatch sample, every
+corner) and pfd_decision (the longest decision inside the capture window) hold it.

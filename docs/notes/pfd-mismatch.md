@@ -10,9 +10,9 @@ gated by the instance parameter mm_ok (default 1 = on). The deck itself draws no
 setseed/mc_source: sign-off refuses them) and moves its skew with `alter` of sources, which keeps
 the sample.
 
-Check (schematic, tt, final deck): /work/runs/pfd/ngrun_mm is /work/runs/bin/ngrun with those
+Check (schematic, tt, final deck): a copy of tools/ngrun with those
 sections and MM_SEED as the seed.
-- nominal models: offset_ps = 2.71 (run /work/runs/pfd/tt12; 2.63 in tt11 with the older
+- nominal models: offset_ps = 2.71 (design run pfd/tt12; 2.63 in tt11 with the older
   10-step bracket)
 - mismatch seed 1: 4.22, seed 2: 4.25, seed 3: 4.41 (runs mm11_tt_s1, _s2, _s3, 10-step
   bracket); decision_ps 250 / 281 / 260 against 260 nominal, so the draw changes the devices.
