@@ -39,7 +39,7 @@ XPB2 DBI DB1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u p
 Cw_D1 D1 VSS 0.5f      $ estimated wire load: 3 um of Metal1
 Cw_DB1 DB1 VSS 0.5f    $ estimated wire load: 3 um of Metal1
 * --- StrongARM
-XNT TAIL CK VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u    $ tail switch: its width sets the sampling instant, the offset trim; CK load ~0.7 fF
+XNT TAIL CK VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u    $ tail switch: its width sets the sampling instant, the offset trim (balances the corners with mismatch); CK load ~0.8 fF
 XN1 P DI TAIL VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u          $ input pair: 8.8 mV pair sigma (see header)
 XN2 Q DBI TAIL VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u         $ matched to XN1
 XN3 ON OP P VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u         $ NMOS latch: half the input pair's W, regenerates fast
