@@ -24,9 +24,9 @@ findings L1, N1, N6):
   2. two sessions (one ngspice run each): the circuit restarts from a saved state (.ic on every
      node, the tank's sine continued in phase), REF's next edge is placed at the skew under test,
      and the StrongARM's own outputs ON and OP (xpd.on, xpd.op) are read T_READ = 1.2 ns after
-     FB's edge. After EARLY, a bisection of 6 steps over +-4 ps about a per-corner centre; after
-     LATE, 4 steps over +-1 ps about that flip point (either again over +-32 ps in 9 steps if its
-     flip point lies outside). Each finds the skew at which the decision turns against the last
+     FB's edge. After EARLY, a bisection of 6 steps over +-4 ps (7 over +-8 ps at slow) about a
+     per-corner centre; after LATE, 4 steps over +-1 ps about that flip point (either again over
+     +-32 ps in 9 steps if its flip point lies outside). Each finds the skew at which the decision turns against the last
      one, to 0.125 ps.
   3. in each session two decision runs on the turned side, 5 ps and 0.125 ps past the flip point.
      The 0.125 ps run confirms the flip point through the capture flip-flops: a capture run goes
@@ -100,12 +100,13 @@ TMAX_PRIME_PS = 20          # the prime and capture runs, which time no decision
 TMAX_STEP_PS = 6            # as the loop bench's transient
 T_READ_NS = 1.2             # the StrongARM's outputs are read this long after FB's edge
 RAIL = 0.1                  # "at the rail": within 10 % of VDD of VSS or VDD
-RANGE_PS, STEPS = 4.0, 6    # first bisection: +-4 ps in 6 steps -> 0.125 ps, about CENTRE_PS
+# first bisection, in the REF source's nominal skew: its centre is the nominal models' flip point
+# (+7.2, +1.8, +7.8 ps: the prime run's path estimate is a few ps off) with the mean shift of the
+# kit's mismatch sections; +-4 ps in 6 steps (0.125 ps), +-8 ps in 7 at slow, where the offset
+# spreads most under mismatch
+CENTRE_PS = {"tt": 8.0, "slow": 1.5, "fast": 8.0}
+RANGE_STEPS = {"tt": (4.0, 6), "slow": (8.0, 7), "fast": (4.0, 6)}
 WIDE_PS, WIDE_STEPS = 32.0, 9   # either bisection again over +-32 ps if its flip point lay outside
-# centre of the first bisection in the REF source's nominal skew: the nominal models' flip point
-# (+4.6, -2.4, +6.0 ps: the prime run's path estimate is a few ps off) and the ~1 ps that the
-# kit's mismatch sections add
-CENTRE_PS = {"tt": 5.5, "slow": -1.5, "fast": 7.0}
 RANGE2_PS, STEPS2 = 1.0, 4  # second: +-1 ps around the first flip point in 4 steps -> 0.125 ps
 CONFIRM_PAST_PS = 0.125
 DECISION_PAST_PS = 5.0
@@ -594,7 +595,8 @@ def main():
     print(f"# priming edge at {skew:.1f} ps (EARLY)")
     print(f"power_pfd_mw = {power_mw:.5f}")
     e = None
-    for c, r, n in ((CENTRE_PS[env.corner], RANGE_PS, STEPS), (0.0, WIDE_PS, WIDE_STEPS)):
+    r1, n1 = RANGE_STEPS[env.corner]
+    for c, r, n in ((CENTRE_PS[env.corner], r1, n1), (0.0, WIDE_PS, WIDE_STEPS)):
         e = session(env, "after_early", states["early"], d_ref, "early", c, r, n)
         if e is not None:
             break

@@ -42,5 +42,12 @@ bench of the time: CK2 from an ideal 1.5 GHz source):
 At 0.7 um: +0.09 / -5.88 / -0.56 ps at tt / slow / fast on that bench; on the bench that drives
 the detector as the loop does (benches/pfd.py now), +0.25 / -5.28 / -0.32 ps (nominal models).
 The spread over corners grew from ~4 to ~6 ps: a smaller tail makes the StrongARM's timing
-weigh more against the gate delays of the data path. The row pfd_offset (+-15 ps with mismatch)
-keeps its margin; the loop centres on its own offset.
+weigh more against the gate delays of the data path.
+
+Then 30 mismatch samples at slow (`signoff sim -j 3 signoff/pll.toml pfd --corner slow
+--samples 30`, schematic) gave offsets from -13.57 to -1.03 ps, sigma 2.82 ps: the row's
+mean - 3 sigma was -14.38 ps, 0.6 ps inside the +-15 ps limit. The tail went to 0.8 um, which
+moves slow more than tt (nominal, the loop-drive bench: +2.90 / -1.09 / +1.48 ps at tt / slow /
+fast, against +0.25 / -5.28 / -0.32 ps at 0.7 um), so that the three corners' mean +- 3 sigma
+sit about equally inside the limit. The same 30 samples at slow then gave -9.04..+3.08 ps,
+sigma 2.68 ps, mean +- 3 sigma -9.70..+6.39 ps.

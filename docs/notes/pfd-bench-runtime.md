@@ -113,15 +113,21 @@ and ran again. What was cut, in order:
 | session steps at tmax 6 ps (the loop bench's step) | 29.6 s | | 31.3 s |
 | divider preset one CK2 edge before FB rises: prime ~22 ns | 28.7 s | 29.4 s | 29.8 s |
 | one saved state; the state after LATE by swapping the decision's nodes: prime ~11 ns, no probe run | 26.8 s | 26.2 s | 24.9 s |
-| first bisection 6 steps over +-4 ps about a per-corner centre | | | |
+| first bisection 6 steps over +-4 ps about a per-corner centre (7 over +-8 ps at slow) | | | |
 
-With the last row and the priming edge at ~1 ns (docs/notes/pfd-bench-divider-start.md), five
-mismatch samples a corner (`signoff sim -j 1 signoff/pll.toml pfd --corner C --samples 5`) took
-24.4 / 26.7 / 26.8 s of CPU a sample at tt / slow / fast (the command's user time over 5), the
-ngspice runs alone 23.2 to 28.7 s a sample: prime ~4 s, first session (6 steps and 2 decision
-runs) ~9 s, second session (4 steps and 2) ~7 s, two capture runs ~1.8 s each. About 0.8 s of
-each ngspice run is its start (the kit's models and the operating point), measured with the
-same deck and no transient. The 90 samples come to about 2,330 s.
+With the last row and the priming edge at ~1 ns (docs/notes/pfd-bench-divider-start.md), tail
+0.7 um, five mismatch samples a corner (`signoff sim -j 1 signoff/pll.toml pfd --corner C
+--samples 5`) took 24.4 / 26.7 / 26.8 s of CPU a sample at tt / slow / fast (the command's user
+time over 5), the ngspice runs alone 23.2 to 28.7 s a sample: prime ~4 s, first session (6 steps
+and 2 decision runs) ~9 s, second session (4 steps and 2) ~7 s, two capture runs ~1.8 s each.
+About 0.8 s of each ngspice run is its start (the kit's models and the operating point),
+measured with the same deck and no transient.
+
+Final circuit (tail 0.8 um), the same commands: 25.5 s a sample at tt and 26.1 s at fast (5
+samples, `-j 1`), 27.0 s at slow (30 samples, `-j 3`: 809 s; one sample's first flip point lay
+outside its window and cost 40.6 s with the wide bisection, the other 29 took 24.3 to 30.3 s).
+These runs shared the machine with another loop simulation. The 90 samples come to about
+2,360 s against the ledger's 2,400 s.
 
 Tried and not kept:
 - prime run at tmax 40 ps: at tt the transient stopped ("timestep too small" at REF's fall), at
@@ -132,3 +138,9 @@ Tried and not kept:
 - session steps at tmax 8 ps: 1.5 s less at fast, but the flip points moved by 0.33 ps against
   5 ps; 6 ps moved them by at most 0.1 ps (tt and fast, nominal);
 - a stdcell file holding only the three kit cells the bench uses: 0.04 s less a run.
+
+Check of the saved state, and of the state after LATE made by swapping the decision's nodes,
+against whole transients (`tools/pfd_continuous tt nom DIR`: every step one transient from the
+bench's start at tmax 6 ps, FB's first edge priming the decision; schematic, tail 0.8 um): flip
+after EARLY +2.88 ps (bench +2.87), after LATE +2.88 ps (bench +2.92), within the bisection's
+0.125 ps. The tool took 113 s of CPU.

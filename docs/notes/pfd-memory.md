@@ -49,22 +49,32 @@ then still read the NAND latch 1.2 ns after FB):
    OP each drive one small inverter whose load is the same whatever the latch holds, and the
    inverters set a NOR SR latch (the cell's ports and sign are unchanged).
 Unloading ON/OP made the StrongARM faster and moved its sampling instant earlier: the offset
-went to +10 ps; the tail width, the offset trim, went from 1.25 to 0.7 um
-(docs/notes/pfd-aperture-offset.md).
+went to +10 ps; the tail width, the offset trim, went from 1.25 to 0.7 um, then to 0.8 um to
+balance the corners under mismatch (docs/notes/pfd-aperture-offset.md).
 
-Check: in the same run, at 1.2 ns after FB, the StrongARM's own outputs sit at the rails in both
+Check: in the same run (tail 0.7 um), at 1.2 ns after FB, the StrongARM's own outputs sit at the rails in both
 directions down to 0.06 ps from the flip point (ON 0.000 V / OP 1.200 V, or the reverse); 0.5 ns
 after FB they are still between the rails only within ~0.1 ps of it.
 
 The pfd bench now drives the detector as the loop does and reads the StrongARM's own outputs
-(benches/pfd.py; design review finding N6). Its figures for this circuit, schematic, nominal
-models (`signoff sim signoff/pll.toml pfd --corner C --samples 0`):
+(benches/pfd.py; design review finding N6). Its figures for this circuit (tail 0.8 um),
+schematic, nominal models (`signoff sim signoff/pll.toml pfd --corner C --samples 0`; CPU: the
+command's user time):
 
-| corner | flip after EARLY | flip after LATE | hysteresis | offset | longest decision |
-|---|---|---|---|---|---|
-| tt | +0.28 ps | +0.21 ps | 0.07 ps | +0.25 ps | 464 ps |
-| slow | -5.25 ps | -5.31 ps | 0.07 ps | -5.28 ps | 673 ps |
-| fast | -0.29 ps | -0.34 ps | 0.05 ps | -0.32 ps | 324 ps |
+| corner | flip after EARLY | flip after LATE | hysteresis | offset | longest decision | CPU |
+|---|---|---|---|---|---|---|
+| tt | +2.87 ps | +2.92 ps | -0.06 ps | +2.90 ps | 471 ps | 27.9 s |
+| slow | -1.12 ps | -1.06 ps | -0.06 ps | -1.09 ps | 668 ps | 33.1 s |
+| fast | +1.50 ps | +1.44 ps | +0.06 ps | +1.47 ps | 315 ps | 26.4 s |
+
+Mismatch (`signoff sim -j 1 signoff/pll.toml pfd --corner C --samples 5`, and `-j 3 ...
+--corner slow --samples 30`):
+
+| corner, samples | hysteresis, least..greatest | offset, least..greatest (sigma) | longest decision | decision margin, least |
+|---|---|---|---|---|
+| tt, 5 | -0.061..+0.070 ps | +2.53..+4.69 ps (0.89) | 467 ps | 4404 ps |
+| slow, 30 | -0.069..+0.070 ps | -9.04..+3.08 ps (2.68) | 697 ps | 4086 ps |
+| fast, 5 | -0.073..+0.083 ps | +0.97..+2.72 ps (0.73) | 332 ps | 4587 ps |
 
 A hysteresis under the bisection's 0.125 ps step is no hysteresis: the two bisections land on
 different grids. The project row pfd_hysteresis (at most 1 ps, every mismatch sample, every
