@@ -11,7 +11,7 @@
 *
 * Sign (fixed for the project): LATE = 1 when FB's rising edge comes after REF's rising edge
 * (D > DB when CK rises: FB is late, the DCO is slow); EARLY = 1 otherwise. D > DB discharges
-* P faster, so ON (the D-side output) falls, ONB rises and sets LATE.
+* P faster, so ON (the D-side output) falls; ONB rises, clears EARLY and so sets LATE.
 * CK low: ON, OP, P, Q precharged to VDD, ONB = OPB = 0, LATE/EARLY held.
 *
 * Offset estimate (kit mismatch, sg13g2_moslv_mismatch.lib: sigma(dVt) = 3.9 mV*um/sqrt(W*L)
