@@ -24,10 +24,10 @@ findings L1, N1, N6):
   2. two sessions (one ngspice run each): the circuit restarts from a saved state (.ic on every
      node, the tank's sine continued in phase), REF's next edge is placed at the skew under test,
      and the StrongARM's own outputs ON and OP (xpd.on, xpd.op) are read T_READ = 1.2 ns after
-     FB's edge. After EARLY, a bisection of 6 steps over +-4 ps (7 over +-8 ps at slow) about a
-     per-corner centre; after LATE, 4 steps over +-1 ps about that flip point (either again over
-     +-32 ps in 9 steps if its flip point lies outside). Each finds the skew at which the decision turns against the last
-     one, to 0.125 ps.
+     FB's edge. After EARLY, a bisection of 7 steps over +-8 ps about a per-corner centre; after
+     LATE, 4 steps over +-1 ps about that flip point (either again over +-32 ps in 9 steps if
+     its flip point lies outside). Each finds the skew at which the decision turns against the
+     last one, to 0.125 ps.
   3. in each session two decision runs on the turned side, 5 ps and 0.125 ps past the flip point.
      The 0.125 ps run confirms the flip point through the capture flip-flops: a capture run goes
      on from its last point (every node, tmax 20 ps: nothing after T_READ times the decision)
@@ -102,10 +102,10 @@ T_READ_NS = 1.2             # the StrongARM's outputs are read this long after F
 RAIL = 0.1                  # "at the rail": within 10 % of VDD of VSS or VDD
 # first bisection, in the REF source's nominal skew: its centre is the nominal models' flip point
 # (+7.2, +1.8, +7.8 ps: the prime run's path estimate is a few ps off) with the mean shift of the
-# kit's mismatch sections; +-4 ps in 6 steps (0.125 ps), +-8 ps in 7 at slow, where the offset
-# spreads most under mismatch
+# kit's mismatch sections; +-8 ps in 7 steps (0.125 ps): with +-4 ps in 6, 2 of 30 samples at tt
+# and 4 of 30 at fast fell outside and cost a wide bisection each
 CENTRE_PS = {"tt": 8.0, "slow": 1.5, "fast": 8.0}
-RANGE_STEPS = {"tt": (4.0, 6), "slow": (8.0, 7), "fast": (4.0, 6)}
+RANGE_STEPS = {"tt": (8.0, 7), "slow": (8.0, 7), "fast": (8.0, 7)}
 WIDE_PS, WIDE_STEPS = 32.0, 9   # either bisection again over +-32 ps if its flip point lay outside
 RANGE2_PS, STEPS2 = 1.0, 4  # second: +-1 ps around the first flip point in 4 steps -> 0.125 ps
 CONFIRM_PAST_PS = 0.125

@@ -50,4 +50,9 @@ mean - 3 sigma was -14.38 ps, 0.6 ps inside the +-15 ps limit. The tail went to 
 moves slow more than tt (nominal, the loop-drive bench: +2.90 / -1.09 / +1.48 ps at tt / slow /
 fast, against +0.25 / -5.28 / -0.32 ps at 0.7 um), so that the three corners' mean +- 3 sigma
 sit about equally inside the limit. The same 30 samples at slow then gave -9.04..+3.08 ps,
-sigma 2.68 ps, mean +- 3 sigma -9.70..+6.39 ps.
+sigma 2.68 ps, mean +- 3 sigma -9.70..+6.39 ps; tt -2.92..+7.94 ps (sigma 1.81), fast
+-2.83..+5.17 ps (sigma 1.33), 30 samples each. The spread is wider than the netlist's estimate
+(~0.6 ps rms) and than the first detector's (1.64 / 2.44 / 1.20 ps at tt / slow / fast, README
+results). Likely causes, not separated by runs yet: the smaller tail gives the input pair less
+current, and the always-on device takes part of its differential current, so the latch's own
+mismatch counts for more.

@@ -123,11 +123,15 @@ and 2 decision runs) ~9 s, second session (4 steps and 2) ~7 s, two capture runs
 About 0.8 s of each ngspice run is its start (the kit's models and the operating point),
 measured with the same deck and no transient.
 
-Final circuit (tail 0.8 um), the same commands: 25.5 s a sample at tt and 26.1 s at fast (5
-samples, `-j 1`), 27.0 s at slow (30 samples, `-j 3`: 809 s; one sample's first flip point lay
-outside its window and cost 40.6 s with the wide bisection, the other 29 took 24.3 to 30.3 s).
-These runs shared the machine with another loop simulation. The 90 samples come to about
-2,360 s against the ledger's 2,400 s.
+Final circuit (tail 0.8 um), 30 mismatch samples a corner (`signoff sim -j 3 signoff/pll.toml
+pfd --corner C --samples 30`, the command's user time): 801 s at tt, 809 s at slow, 942 s at
+fast, 2,552 s in all, while another loop simulation shared the machine (the same nominal sample
+took 27.9 s and then 40.8 s of CPU an hour apart). The first bisection then had +-4 ps in 6
+steps at tt and fast (+-8 ps in 7 at slow); 2 samples at tt, 4 at fast and 1 at slow fell outside
+their window and cost a wide bisection (38 to 47 s a sample, against 23 to 35 s). The bisection
+now has +-8 ps in 7 steps at every corner (about 1.1 s more a sample, no wide reruns in these
+samples' range). On a quiet machine a sample takes 24 to 27 s; the 90 come to about 2,300 to
+2,550 s against the ledger's 2,400 s, which is not a comfortable margin.
 
 Tried and not kept:
 - prime run at tmax 40 ps: at tt the transient stopped ("timestep too small" at REF's fall), at

@@ -67,14 +67,13 @@ command's user time):
 | slow | -1.12 ps | -1.06 ps | -0.06 ps | -1.09 ps | 668 ps | 33.1 s |
 | fast | +1.50 ps | +1.44 ps | +0.06 ps | +1.47 ps | 315 ps | 26.4 s |
 
-Mismatch (`signoff sim -j 1 signoff/pll.toml pfd --corner C --samples 5`, and `-j 3 ...
---corner slow --samples 30`):
+Mismatch, 30 samples a corner (`signoff sim -j 3 signoff/pll.toml pfd --corner C --samples 30`):
 
-| corner, samples | hysteresis, least..greatest | offset, least..greatest (sigma) | longest decision | decision margin, least |
+| corner | hysteresis, least..greatest | offset, least..greatest (sigma); mean +- 3 sigma | longest decision | decision margin, least |
 |---|---|---|---|---|
-| tt, 5 | -0.061..+0.070 ps | +2.53..+4.69 ps (0.89) | 467 ps | 4404 ps |
-| slow, 30 | -0.069..+0.070 ps | -9.04..+3.08 ps (2.68) | 697 ps | 4086 ps |
-| fast, 5 | -0.073..+0.083 ps | +0.97..+2.72 ps (0.73) | 332 ps | 4587 ps |
+| tt | -0.073..+0.070 ps | -2.26..+5.57 ps (1.81); -2.92..+7.94 ps | 475 ps | 4395 ps |
+| slow | -0.069..+0.070 ps | -9.04..+3.08 ps (2.68); -9.70..+6.39 ps | 697 ps | 4086 ps |
+| fast | -0.087..+0.083 ps | -2.23..+3.54 ps (1.33); -2.83..+5.17 ps | 341 ps | 4577 ps |
 
 A hysteresis under the bisection's 0.125 ps step is no hysteresis: the two bisections land on
 different grids. The project row pfd_hysteresis (at most 1 ps, every mismatch sample, every
