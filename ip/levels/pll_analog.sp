@@ -28,6 +28,12 @@ XOUT TP TN EN CLK1 CLK2 CLK4 VDD VSS outbuf
 XCAPL LATEQ LATEQ_N REFB LATE VDD VDD VSS sg13g2_dfrbp_1
 XCAPE EARLYQ EARLYQ_N REFB EARLY VDD VDD VSS sg13g2_dfrbp_1
 XCNTB CNTB CNT VDD VSS sg13g2_buf_1
+* estimated wire loads between the blocks around the detector (the pfd bench carries the same)
+Cw_ref REF VSS 3f       $ estimated wire load: 15 um of Metal2, refbuf to detector
+Cw_refb REFB VSS 3f     $ estimated wire load: 15 um of Metal2, refbuf to detector
+Cw_lclk REFB VSS 2f     $ estimated wire load: 10 um of Metal2, REFB to the capture flip-flops
+Cw_late LATE VSS 1f     $ estimated wire load: 5 um of Metal2, detector to its capture flip-flop
+Cw_early EARLY VSS 1f   $ estimated wire load: 5 um of Metal2, detector to its capture flip-flop
 * bank drivers
 XDCB0 CB0 CBI0 VDD VSS sg13g2_buf_1
 XDCB1 CB1 CBI1 VDD VSS sg13g2_buf_1
