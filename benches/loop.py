@@ -11,16 +11,40 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
      drift at fixed codes against VBN's preset; the preset for no drift is interpolated (L1), and
      with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
      frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision;
-  3. closed loop: the same deck with the logic released in the gear forced to acquisition, as
-     long as the gear's slew needs to remove START_ERR_PS plus the HOLD_CYCLES of the hold window;
-     beside it a third pre-run at fixed codes with the preset measures the drift that is left,
-     and the frequency and FB edge against their interpolation.
+  3. closed loop: the same deck with the logic released in the gear forced to acquisition, for a
+     number of reference cycles fixed before the run (loop_cycles: twice the slew's estimate for
+     START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
+     codes with the preset measures the drift that is left, and the frequency and FB edge
+     against their interpolation.
+From the closed loop's waveform it reads:
+  - settling (pllsim.settle): the steady limit cycle's envelope is the range of the phase over
+    the run's last 20 cycles, widened by two proportional steps' phase move (KP_ACQ codes held a
+    cycle, 1.3 ps at tt) on each side, and is taken only when the means of those 20 cycles'
+    halves differ by less than two steps; settle_cycles is the first cycle after release from
+    which the phase stays inside it. The hold window is the HOLD_CYCLES cycles from settle_cycles on;
+    hold_after_settle prints how many of them the run measured (HOLD_CYCLES when the window
+    fits; fewer, or 0 when the loop did not settle, and then it is logged and hold_err_ps is not
+    printed);
+  - each decision (pllsim.read_cycles): the phase FB - REF at the detector's pins (50 %
+    crossings, positive = FB late), the StrongARM's own outputs (xa.xpd.on, xa.xpd.op: reached
+    their rails, within 10 % of the supply, before FB fell, and when), the SR latch (xa.late,
+    xa.early) at the capture edge, the captured LATEQ/EARLYQ after REFB's rise, and the fine
+    count (the thermometer's sum) after it; the table goes to the log and loop_cycles.csv;
+  - the in-loop flip points (pllsim.flip_points): among the decisions that follow a LATE one,
+    the latest phase read EARLY and the earliest read LATE bracket the flip point after LATE;
+    likewise after EARLY; their midpoints, the hysteresis (after EARLY less after LATE) and mean;
+  - the decision's latency (pllsim.latencies): from the FB edge of a decision that reverses the
+    last one to the change of the fine count that answers it, in reference cycles.
 It prints the DCO's drift at fixed codes without the VBN preset (pre-run A) and with it (the
-third pre-run, over the closed loop's length too), and VBN against V(IREF).
-It prints hold_err_ps (only when /1 over the hold window is 3000 MHz within 100 ppm), power_mw
-(supply power of the analog blocks and kit cells in the hold window; the logic's own power runs
-in d_cosim and is not in it), and the run's figures below. Exit status is non-zero when a
-simulation fails, a measure is missing or the loop did not hold lock.
+third pre-run, over the closed loop's length too), VBN against V(IREF), start_err_ps,
+settle_cycles, hold_after_settle, f1_ppm, power_mw (supply power of the analog blocks and kit
+cells over the hold window, or the last HOLD_CYCLES cycles when it does not fit; the logic's own
+power runs in d_cosim and is not in it), hold_err_ps (only when the hold window fits after
+settling and /1 over it is 3000 MHz within 100 ppm), stalled_decisions, decision_max_ps,
+strongarm_vs_captured, the flip points with their brackets and counts, latency_cycles (mean,
+least, greatest, unanswered reversals) and loop_wall_s. Exit status is non-zero when a
+simulation fails or a measure can't be read; a loop that does not hold lock leaves hold_err_ps
+unprinted, so that the lock rows fail as unmeasured.
 """
 import concurrent.futures
 import math
@@ -33,9 +57,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402  (deck writing and waveform reading shared by the loop benches)
 
 F_TARGET = 3.0e9
-START_ERR_PS = 35.0      # R1: FB starts late by 35 ps, 2.7 times the limit cycle's -12.4..+0.5 ps
-HOLD_CYCLES = 40         # the last 40 reference cycles are the hold window
-SETTLE_MARGIN = 6        # cycles past the slew's estimate: 1.5 cycles of latency, the first overshoot
+# FB starts late by START_ERR_PS: several times the limit cycle that a memoryless detector
+# leaves in the acquisition gear (the behavioural loop, `make behav`, holds within about +-3 ps),
+# so that the run shows the slew, the zero crossing and the return to the limit cycle, and short
+# enough that settling and the hold window fit in the bench's time (architecture, "Sign-off and
+# CI").
+START_ERR_PS = 18.0
+HOLD_CYCLES = 40         # the hold window: 40 reference cycles from the settling cycle on
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
 KP_ACQ = 2.0             # its proportional step, fine codes
@@ -47,12 +75,18 @@ DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
 RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
 
 
+def slew_ps(k_ft_hz):
+    """The acquisition gear's phase move a reference cycle: KP_ACQ fine codes held one cycle move
+    FB by KP_ACQ k_ft / F of a reference period."""
+    return KP_ACQ * k_ft_hz / F_TARGET * pllsim.T_REF * 1e12
+
+
 def loop_cycles(k_ft_hz):
-    """Reference cycles after release: the acquisition gear's slew removes START_ERR_PS at
-    KP_ACQ codes a cycle (one code held one cycle moves the phase k_ft/F of a period), then the
-    margin, then the hold window."""
-    slew_ps = KP_ACQ * k_ft_hz / F_TARGET * pllsim.T_REF * 1e12
-    return math.ceil(START_ERR_PS / slew_ps) + SETTLE_MARGIN + HOLD_CYCLES
+    """Reference cycles after release, fixed before the run: the slew's estimate of the cycles
+    that remove START_ERR_PS, twice over (the slew, then as long again for the overshoot and the
+    return to the limit cycle; the behavioural loop settles in 1.3 times its slew), then the hold
+    window."""
+    return 2 * math.ceil(START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
 
 
 def log(msg):
@@ -165,7 +199,7 @@ def main():
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=t_fb * 1e9 - 5.0)
     log(f"refbuf delay {d_rb*1e12:.1f} ps, REF source delay {ref_delay_ns:.4f} ns, "
         f"logic released at {release_ns:.3f} ns, gear acquisition, {cycles} cycles "
-        f"({cycles - HOLD_CYCLES} to settle, {HOLD_CYCLES} held)")
+        f"({cycles - HOLD_CYCLES} allowed for settling, then the {HOLD_CYCLES}-cycle hold window)")
 
     # 3. closed loop, and beside it (one ngspice thread each) the third pre-run: at fixed codes
     # with the preset, the same deck and presets as the closed loop
@@ -194,30 +228,131 @@ def main():
     print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
     print(f"vbn_offset_mv = {vbn_off:.4f}")
 
+    ok = read_closed_loop(run, release_ns, cycles, k_ft, env.dir)
+    print(f"loop_wall_s = {time.time() - t0:.0f}")
+    return 0 if ok else 1
+
+
+def ps(x):
+    return "none" if x is None else f"{x * 1e12:.2f}"
+
+
+def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
+    """Every figure of the closed loop from its waveform. False when a measure can't be read
+    (too few cycles, no flip-point bracket, no latency); a hold window that does not fit after
+    settling, or /1 off by more than PPM_LIMIT, leaves hold_err_ps unprinted (the lock rows then
+    fail as unmeasured) and is logged."""
+    ok = True
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
     if len(after) < cycles - 2:
         log(f"closed loop: only {len(after)} reference cycles measured")
-        return 1
-    hold = after[-HOLD_CYCLES:]
-    t_a, t_b = hold[0][0], hold[-1][0] + 10e-9
+        return False
+    pllsim.write_trajectory(os.path.join(run_dir, "loop_phase.csv"), after)
+    start_err = after[0][1] * 1e12
+    print(f"start_err_ps = {start_err:.3f}")
+
+    # settling (pllsim.settle): the envelope of the last 20 cycles widened by two proportional
+    # steps, the first cycle from which the phase stays inside it; the hold window follows it
+    n = len(after)
+    s, lo, hi = pllsim.settle([e for _, e in after], slew_ps(k_ft) * 1e-12)
+    if s is None:
+        log(f"closed loop: the last {pllsim.SETTLE_TAIL} cycles are no steady limit cycle "
+            f"(envelope {ps(lo)} to "
+            f"{ps(hi)} ps): not settled in {n} cycles")
+        fit = 0
+    else:
+        fit = min(HOLD_CYCLES, n - s)
+        log(f"closed loop: settled {s} cycles after release, the phase inside {ps(lo)} to {ps(hi)} "
+            f"ps from then on ({n} cycles measured, {n - s} after settling)")
+        print(f"settle_cycles = {s}")
+    print(f"hold_after_settle = {fit}")
+    if fit < HOLD_CYCLES:
+        log(f"the 40-cycle hold window does not fit after settling: {fit} of {HOLD_CYCLES} "
+            f"cycles measured after it; no hold_err_ps, and power and /1 from the last "
+            f"{HOLD_CYCLES} cycles instead")
+        hold = after[-HOLD_CYCLES:]
+    else:
+        hold = after[s:s + HOLD_CYCLES]
+    t_a, t_b = hold[0][0], hold[-1][0] + pllsim.T_REF
     f1 = run.dco_freq(t_from=t_a, t_to=t_b)
     ppm = (f1 - F_TARGET) / F_TARGET * 1e6
-    start_err = after[0][1] * 1e12
     hold_err = max(abs(e) for _, e in hold) * 1e12
     power = run.power_mw(t_a, t_b)
-    pllsim.write_trajectory(os.path.join(env.dir, "loop_phase.csv"), after)
-    log(f"closed loop: start error {start_err:.2f} ps, gear acquisition, /1 over the hold window "
-        f"{f1/1e6:.5f} MHz ({ppm:+.1f} ppm), largest |error| in hold {hold_err:.2f} ps")
-    print(f"start_err_ps = {start_err:.3f}")
+    log(f"closed loop: start error {start_err:.2f} ps, gear acquisition; over cycles "
+        f"{after.index(hold[0])} to {after.index(hold[-1])}: /1 {f1/1e6:.5f} MHz ({ppm:+.1f} ppm), "
+        f"largest |error| {hold_err:.2f} ps")
     print(f"f1_ppm = {ppm:.3f}")
     print(f"power_mw = {power:.4f}")
-    if abs(ppm) <= PPM_LIMIT:
+    if fit < HOLD_CYCLES:
+        pass
+    elif abs(ppm) <= PPM_LIMIT:
         print(f"hold_err_ps = {hold_err:.3f}")
     else:
         log(f"/1 is {ppm:+.1f} ppm off 3000 MHz over the hold window: no hold_err_ps")
-    print(f"loop_wall_s = {time.time() - t0:.0f}")
-    return 0
+
+    # the detector in the loop: each decision read from the waveform (pllsim.read_cycles)
+    cyc = pllsim.read_cycles(run, release_ns * 1e-9)
+    if len(cyc) < cycles - 2:
+        log(f"closed loop: only {len(cyc)} decisions read")
+        return False
+    with open(os.path.join(run_dir, "loop_cycles.csv"), "w") as f:
+        f.write("t_fb_s,fb_minus_ref_s,strongarm,decision_time_s,latch,captured\n")
+        for c in cyc:
+            f.write(f"{c.t_fb:.6e},{c.err:.6e},{c.sa or '-'},"
+                    f"{'' if c.t_dec is None else f'{c.t_dec:.4e}'},{c.latch or '-'},"
+                    f"{c.dec or '-'}\n")
+    log("cycle  FB-REF ps  StrongARM  decided ps  latch  captured  fine count after REFB")
+    for k, c in enumerate(cyc):
+        ft = run.at(pllsim.FTN, c.t_cap + 1e-9) / run.vdd
+        log(f"{k:5d}  {c.err*1e12:9.2f}  {c.sa or 'stall':>9}  "
+            f"{'-' if c.t_dec is None else f'{c.t_dec*1e12:.0f}':>10}  {c.latch or '?':>5}  "
+            f"{c.dec or '?':>8}  {ft:6.2f}")
+    stalled = sum(1 for c in cyc if c.sa is None)
+    print(f"stalled_decisions = {stalled}")
+    t_dec = [c.t_dec for c in cyc if c.t_dec is not None]
+    if t_dec:
+        print(f"decision_max_ps = {max(t_dec)*1e12:.1f}")
+    disagree = sum(1 for c in cyc if c.sa is not None and c.dec != c.sa)
+    print(f"strongarm_vs_captured = {disagree}")
+    if stalled or disagree or any(c.dec is None for c in cyc):
+        log(f"decisions: {stalled} stalled StrongARM decisions, {disagree} captured decisions "
+            f"other than the StrongARM's, {sum(1 for c in cyc if c.dec is None)} not valid")
+
+    # the in-loop flip points (positive = FB late), bracketed per previous decision
+    fp = pllsim.flip_points(cyc)
+    mids = {}
+    for prev, name in (("L", "late"), ("E", "early")):
+        e_max, l_min, n_l, n_e = fp[prev]
+        log(f"after {name.upper()}: {n_l} read LATE, {n_e} read EARLY; latest phase read EARLY "
+            f"{ps(e_max)} ps, earliest read LATE {ps(l_min)} ps"
+            + (" (they overlap: no single flip point)" if None not in (e_max, l_min)
+               and e_max > l_min else ""))
+        print(f"flip_after_{name}_n = {n_l + n_e}")
+        if e_max is None or l_min is None:
+            log(f"after {name.upper()}: no bracket (a decision of one kind is missing)")
+            ok = False
+            continue
+        mids[prev] = (e_max + l_min) / 2
+        print(f"flip_after_{name}_lo_ps = {e_max*1e12:.3f}")
+        print(f"flip_after_{name}_hi_ps = {l_min*1e12:.3f}")
+        print(f"flip_after_{name}_ps = {mids[prev]*1e12:.3f}")
+    if len(mids) == 2:
+        print(f"flip_hysteresis_ps = {(mids['E'] - mids['L'])*1e12:.3f}")
+        print(f"flip_mean_ps = {(mids['E'] + mids['L'])/2*1e12:.3f}")
+
+    # the decision's latency: from a reversing decision's FB edge to the fine count's answer
+    lat, missed = pllsim.latencies(run, cyc)
+    log(f"latency: {len(lat)} reversals answered, {missed} not; "
+        + (f"{min(lat):.3f} to {max(lat):.3f} reference cycles" if lat else "none read"))
+    print(f"latency_unanswered = {missed}")
+    if lat:
+        print(f"latency_cycles = {sum(lat)/len(lat):.3f}")
+        print(f"latency_min_cycles = {min(lat):.3f}")
+        print(f"latency_max_cycles = {max(lat):.3f}")
+    else:
+        ok = False
+    return ok
 
 
 if __name__ == "__main__":

@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
-"""Behavioural closed loop (issue step 5): the loop filter RTL in d_cosim around an oscillator of
-the plan's gain, an ideal divide-by-30 and an ideal detector and capture flip-flops (XSPICE).
-A bench of its own: none of its behavioural blocks is ever in the product. It closes the loop
-before the transistor blocks do and sets the transistor run's lengths (R1): from START_ERR_PS
-with the acquisition gear forced, how many reference cycles until the error settles.
+"""Behavioural closed loop: the loop filter RTL in d_cosim around an oscillator of the plan's
+gain, an ideal divide-by-30 and an ideal detector and capture flip-flops (XSPICE).
+A bench of its own: none of its behavioural blocks is ever in the product. It shows the loop
+that the plan's gains make, for the transistor run to be held against (R1): from START_ERR_PS
+with the acquisition gear forced, its settling and limit cycle, read by the transistor loop
+bench's own rules (benches/pllsim.py, settle).
 
-Usage: python3 benches/loop_behav.py [RUNDIR]   (default build/behav); prints figures
-behav_settle_cycles, behav_hold_err_ps, behav_f1_ppm for the hold window of the last
-HOLD_CYCLES cycles of CYCLES."""
+Usage: python3 benches/loop_behav.py [RUNDIR]   (default build/behav); writes behav_phase.csv
+there and prints behav_settle_cycles and, over the 40-cycle hold window from the settling cycle
+on, behav_hold_err_ps and behav_f1_ppm."""
 import os
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402
-from loop import loop_cycles, HOLD_CYCLES, START_ERR_PS, GEAR_ACQ, F_TARGET  # noqa: E402
+from loop import loop_cycles, slew_ps, HOLD_CYCLES, START_ERR_PS, GEAR_ACQ, F_TARGET  # noqa: E402
 
 # The plan's tuning (architecture, blocks table): ~165 kHz a fine code, ~3.3 MHz a band; a code
 # adds capacitance (lower frequency). 3.0 GHz falls at band 64, fine code FINE_TARGET.
@@ -93,15 +94,18 @@ def main():
     w = run(env, "loop", fine, release_ns, ref_delay_ns, loop_cycles(K_FT))
     after = [(t, e) for t, e in w.phase_errors() if t > release_ns * 1e-9]
     pllsim.write_trajectory(os.path.join(env.dir, "behav_phase.csv"), after)
-    hold = after[-HOLD_CYCLES:]
-    settle = next((i for i, (_, e) in enumerate(after)
-                   if all(abs(x) * 1e12 < 10 for _, x in after[i:])), None)
-    f1 = w.dco_freq(hold[0][0], hold[-1][0] + 10e-9)
+    settle, lo, hi = pllsim.settle([e for _, e in after], slew_ps(K_FT) * 1e-12)
     print(f"# behavioural loop: start error {after[0][1]*1e12:.2f} ps, {len(after)} cycles")
     for i, (t, e) in enumerate(after):
         if i % 5 == 0:
             print(f"#   cycle {i:3d}  FB-REF {e*1e12:8.2f} ps")
-    print(f"behav_settle_cycles = {settle if settle is not None else -1}")
+    if settle is None or settle + HOLD_CYCLES > len(after):
+        print(f"# not settled with a whole hold window after it (settle {settle})")
+        return 1
+    print(f"# settled: from cycle {settle} on inside {lo*1e12:.2f} to {hi*1e12:.2f} ps")
+    hold = after[settle:settle + HOLD_CYCLES]
+    f1 = w.dco_freq(hold[0][0], hold[-1][0] + pllsim.T_REF)
+    print(f"behav_settle_cycles = {settle}")
     print(f"behav_hold_err_ps = {max(abs(e) for _, e in hold)*1e12:.3f}")
     print(f"behav_f1_ppm = {(f1 - F_TARGET)/F_TARGET*1e6:.3f}")
     return 0

@@ -3,6 +3,7 @@ benches/loop_behav.py). Standard library only.
 
 A run folder holds one deck, its log, its waveforms (wrdata, single time scale) and the kit's
 .spiceinit lines (OSDI models). ngspice runs single-threaded."""
+import bisect
 import concurrent.futures
 import math
 import os
@@ -184,6 +185,156 @@ class Waves:
                 continue
             q += 0.5 * (i[k] + i[k - 1]) * (t[k] - t[k - 1])
         return abs(q) / (t_b - t_a) * self.vdd * 1e3
+
+
+    def at(self, name, t):
+        """`name` at time t, linear between samples."""
+        v = self.col(name)
+        i = bisect.bisect_left(self.t, t)
+        if i <= 0:
+            return v[0]
+        if i >= len(self.t):
+            return v[-1]
+        t0, t1 = self.t[i - 1], self.t[i]
+        return v[i - 1] + (v[i] - v[i - 1]) * (t - t0) / (t1 - t0) if t1 > t0 else v[i]
+
+    def falling(self, name):
+        return crossings(self.t, self.col(name), self.vdd / 2, False)
+
+
+# ---------------------------------------------------------------- reading the closed loop
+
+class Cycle:
+    """One detector decision of the closed loop, read from the waveform.
+    t_fb: FB's rising edge (50 %); err: FB - REF at the detector's pins (s, positive = FB late);
+    sa: the StrongARM's own decision ('L' when ON falls to the rail, 'E' when OP does, None when
+    neither output reaches its rail before FB falls); t_dec: from FB's edge until the losing output
+    is within RAIL of VSS and the other within RAIL of VDD (s, None when stalled);
+    latch: the SR latch (LATE, EARLY) just before the capture edge, as 'L', 'E' or None;
+    dec: the captured decision LATEQ/EARLYQ after that REFB edge ('L', 'E', None: not valid);
+    t_cap: that REFB rising edge."""
+
+    def __init__(self, t_fb, err, sa, t_dec, latch, dec, t_cap):
+        self.t_fb, self.err, self.sa, self.t_dec = t_fb, err, sa, t_dec
+        self.latch, self.dec, self.t_cap = latch, dec, t_cap
+
+
+RAIL = 0.1                  # "at the rail": within 10 % of the supply of VSS or VDD
+SA_ON, SA_OP = "xa.xpd.on", "xa.xpd.op"
+LATCH_L, LATCH_E = "xa.late", "xa.early"
+CAP_L, CAP_E, REFB, FTN = "lateq", "earlyq", "refb", "ftn"
+
+
+def _pair(hi_l, hi_e):
+    return "L" if hi_l and not hi_e else "E" if hi_e and not hi_l else None
+
+
+def read_cycles(w, t_from):
+    """The closed loop's decisions, one per FB rising edge after t_from (Cycle)."""
+    vdd = w.vdd
+    fb_r, fb_f, ref, refb = w.rising("fb"), w.falling("fb"), w.rising("ref"), w.rising(REFB)
+    on, op, t = w.col(SA_ON), w.col(SA_OP), w.t
+    out = []
+    for t_fb in [x for x in fb_r if x > t_from]:
+        near = [x for x in ref if abs(x - t_fb) < T_REF / 2]
+        t_off = next((x for x in fb_f if x > t_fb), None)
+        t_cap = next((x for x in refb if x > t_fb), None)
+        if not near or t_off is None or t_cap is None:
+            continue
+        sa, t_dec = None, None
+        i = bisect.bisect_left(t, t_fb)
+        while i < len(t) and t[i] < t_off:
+            lo, hi = min(on[i], op[i]), max(on[i], op[i])
+            if lo <= RAIL * vdd and hi >= (1 - RAIL) * vdd:
+                sa, t_dec = ("L" if on[i] < op[i] else "E"), t[i] - t_fb
+                break
+            i += 1
+        t_s = t_cap - 10e-12
+        latch = _pair(w.at(LATCH_L, t_s) > vdd / 2, w.at(LATCH_E, t_s) > vdd / 2)
+        t_q = t_cap + 1e-9
+        dec = _pair(w.at(CAP_L, t_q) > vdd / 2, w.at(CAP_E, t_q) > vdd / 2)
+        out.append(Cycle(t_fb, t_fb - near[0], sa, t_dec, latch, dec, t_cap))
+    return out
+
+
+def flip_points(cycles):
+    """The in-loop flip points: for the decisions that follow a LATE and those that follow an
+    EARLY decision (captured), the bracket in which the decision turns: [the latest phase read
+    EARLY, the earliest phase read LATE]. Returns {'L': (lo, hi, n_late, n_early), 'E': ...}
+    (s); lo or hi is None when that class holds no decision of one kind."""
+    res = {}
+    for prev in ("L", "E"):
+        sel = [c for a, c in zip(cycles, cycles[1:]) if a.dec == prev and c.dec in ("L", "E")]
+        ear = [c.err for c in sel if c.dec == "E"]
+        lat = [c.err for c in sel if c.dec == "L"]
+        res[prev] = (max(ear) if ear else None, min(lat) if lat else None, len(lat), len(ear))
+    return res
+
+
+def latencies(w, cycles):
+    """The decision's latency: for each decision that reverses the last one, from its FB edge to
+    the change of the fine count (FTN, the thermometer's sum) that answers it, in reference
+    cycles. A reversal moves the PI sum by 2 Kp (4 codes in the acquisition gear), a repeated
+    decision by Ki and the modulator's carry (0 or 1 code), so the answer is the first REFB edge
+    after FB at which the count moves by more than ANSWER_CODES in the decision's direction.
+    Returns the latencies and the count of reversals with no answer before the next FB edge
+    but one."""
+    refb = w.rising(REFB)
+    vdd = w.vdd
+    out, missed = [], 0
+    for k in range(1, len(cycles)):
+        a, c = cycles[k - 1], cycles[k]
+        if c.dec not in ("L", "E") or a.dec not in ("L", "E") or c.dec == a.dec:
+            continue
+        sign = -1 if c.dec == "L" else 1          # LATE: DCO slow, fewer units
+        t_end = c.t_fb + 2.5 * T_REF
+        found = None
+        for t_e in [x for x in refb if c.t_fb < x < t_end]:
+            before = w.at(FTN, t_e - 0.2e-9) / vdd
+            after = w.at(FTN, t_e + 1e-9) / vdd
+            if sign * (after - before) > ANSWER_CODES:
+                mid = (before + after) / 2 * vdd
+                i = bisect.bisect_left(w.t, t_e - 0.2e-9)
+                col = w.col(FTN)
+                while i < len(w.t) and sign * (col[i] - mid) < 0:
+                    i += 1
+                found = w.t[min(i, len(w.t) - 1)]
+                break
+        if found is None:
+            missed += 1
+        else:
+            out.append((found - c.t_fb) / T_REF)
+    return out, missed
+
+
+ANSWER_CODES = 2.5
+
+
+SETTLE_TAIL = 20     # cycles at the run's end that give the steady limit cycle's envelope
+SETTLE_STEPS = 2     # the envelope's widening and the tail's steadiness, in proportional steps
+
+
+def settle(errs, step, tail=SETTLE_TAIL):
+    """Settling, decided from the phase a reference cycle (errs, s, from the release on).
+    step: one proportional step's phase move (Kp codes held one cycle). The steady limit cycle's
+    envelope is the range of the last `tail` cycles widened by SETTLE_STEPS steps on each side
+    (those cycles hold a few periods of the limit cycle, whose excursions differ by about a step
+    from period to period); the tail is steady when the means of its two halves differ by less
+    than SETTLE_STEPS steps (a slew still going moves them apart by about tail/2 steps). settle
+    is the first cycle (0 at release) from which every later phase lies inside the envelope.
+    Returns (settle, lo, hi); settle is None when the tail is not steady or too short."""
+    if len(errs) < tail:
+        return None, None, None
+    last = errs[-tail:]
+    h = tail // 2
+    w = SETTLE_STEPS * step
+    lo, hi = min(last) - w, max(last) + w
+    if abs(sum(last[:h]) / h - sum(last[h:]) / (tail - h)) >= w:
+        return None, lo, hi
+    k = len(errs)
+    while k > 0 and lo <= errs[k - 1] <= hi:
+        k -= 1
+    return k, lo, hi
 
 
 def write_trajectory(path, rows):
@@ -407,6 +558,12 @@ def pwl_step(name, node, t_ns, vdd):
     return f"{name} {node} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.05:.4f}n {vdd})"
 
 
+# Saved in every loop deck: FB and REF at the detector, the tank, the supply current, VBN and
+# V(IREF); the StrongARM's outputs, the SR latch, the captured decisions, REFB and the fine count.
+SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
+         f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) v({REFB}) v({FTN})")
+
+
 def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop",
               state=None, vbn=None):
     vdd = env.vdd
@@ -441,6 +598,8 @@ CCNTB cntb 0 5f
 * the logic: manual start (presets, gear forced), released by the bench at release_ns
 {pwl_step("VRSTN", "rstn", release_ns, vdd)}
 {logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+* the fine count read from the waveform: the thermometer's sum (in units of vdd)
+Bftn ftn 0 V={"+".join(f"v({n})" for n in fti)}
 * voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
 * its oscillating mean (the dco fit's steady state), so that the oscillation's start does not kick
 * VBN through the tail device (docs/notes/dco-vbn-kick.md). VBN, where given, is preset so that
@@ -452,9 +611,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
+save {SAVED}
 tran 2p {t_stop_ns:.3f}n 0 6p
-wrdata waves.txt v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
+wrdata waves.txt {SAVED}
 echo "run done"
 .endc
 .end
