@@ -7,13 +7,15 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
      fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts the band
      and fine code for 3.0 GHz;
   2. pre-runs: the whole transistor loop (pll_top) with the logic held in reset at that preset.
-     Two short ones side by side (A, VBN at its DC point; B, VBN preset above it) give the DCO's
-     drift at fixed codes against VBN's preset; the preset for no drift is interpolated (L1), and
-     with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
-     frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision;
+     Two short ones side by side (A, VBN at its DC point; B, VBN preset above it) give VBN's
+     slope past the start against its preset; the preset at which VBN rests is interpolated (L1),
+     and with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
+     frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision.
+     The decks hold the codes at the logic's presets from the DC point and start the coarse
+     bank's off plates where the oscillation puts them (docs/notes/loop-bank-start.md);
   3. closed loop: the same deck with the logic released in the gear forced to acquisition, for a
-     number of reference cycles fixed before the run (loop_cycles: twice the slew's estimate for
-     START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
+     number of reference cycles fixed before the run (loop_cycles: 1.5 times the slew's estimate
+     for START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
      codes with the preset measures the drift that is left, and the frequency and FB edge
      against their interpolation.
 From the closed loop's waveform it reads:
@@ -64,6 +66,7 @@ F_TARGET = 3.0e9
 # CI").
 START_ERR_PS = 18.0
 HOLD_CYCLES = 40         # the hold window: 40 reference cycles from the settling cycle on
+SETTLE_ALLOW = 1.5       # cycles allowed for settling, in the slew's estimate for START_ERR_PS
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
 KP_ACQ = 2.0             # its proportional step, fine codes
@@ -83,10 +86,10 @@ def slew_ps(k_ft_hz):
 
 def loop_cycles(k_ft_hz):
     """Reference cycles after release, fixed before the run: the slew's estimate of the cycles
-    that remove START_ERR_PS, twice over (the slew, then as long again for the overshoot and the
-    return to the limit cycle; the behavioural loop settles in 1.3 times its slew), then the hold
-    window."""
-    return 2 * math.ceil(START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
+    that remove START_ERR_PS and half as long again (the overshoot and the return to the limit
+    cycle; at tt the transistor loop settles within the slew's estimate, the behavioural loop in
+    less), then the hold window."""
+    return math.ceil(SETTLE_ALLOW * START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
 
 
 def log(msg):
@@ -111,6 +114,9 @@ def main():
         f"predicted band {band}, fine {fine:.3f}")
     log("dco steady state (preset): tank common mode {:.4f} V, tail {:.4f} V, swing {:.3f} V"
         .format(*fit.state))
+    if fit.state.vm0 is not None:
+        log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V at the DC point, half "
+            f"swing A {fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V")
 
     # 2. pre-run: logic in reset, codes at the preset, the same deck and presets as the closed
     # loop. The DCO in the whole loop sits a few MHz from the fit's law (its loads differ: div15
@@ -124,12 +130,14 @@ def main():
         log(f"fine preset {fine:.3f} outside the bank at band {band}")
         return 1
     # 2a. VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's
-    # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1.4 us)
+    # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1 us)
     # towards its oscillating mean, and the DCO (about -2 MHz a mV of VBN) drifts with it. Two
     # short pre-runs at fixed codes, side by side (one ngspice thread each), A with VBN at its
-    # DC point and B preset B_ABOVE_IREF above the fit's mean V(IREF), give the DCO's drift past
-    # the start against VBN's preset; the preset for no drift, which starts VBN at its
-    # oscillating mean once kicked, is interpolated between them.
+    # DC point and B preset B_ABOVE_IREF above the fit's mean V(IREF), give VBN's slope past the
+    # start against its preset; the preset for none, which starts VBN at its oscillating mean
+    # once kicked, is interpolated between them. VBN's own slope, not the DCO's drift: the
+    # coarse bank's bias node VM and its off plates settle over ~100 ns after the start, a
+    # drift common to A and B that would otherwise be laid on VBN (docs/notes/loop-bank-start.md)
     t_from = DRIFT_FROM_NS * 1e-9
     v_b = fit.state.iref + B_ABOVE_IREF
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -144,13 +152,16 @@ def main():
     kick = pre_a.mean("vbn", t_from, pre_a.t_end) - v_a
     d_a, _ = pre_a.dco_drift(t_from, window=DRIFT_WINDOW)
     d_b, _ = pre_b.dco_drift(t_from, window=DRIFT_WINDOW)
-    if d_a == d_b:
-        log("pre-runs A and B drift alike: no VBN preset can be interpolated")
+    s_a = pre_a.slope("vbn", t_from, pre_a.t_end)
+    s_b = pre_b.slope("vbn", t_from, pre_b.t_end)
+    if s_a == s_b:
+        log("pre-runs A and B: VBN moves alike: no VBN preset can be interpolated")
         return 1
-    vbn_preset = v_a + (v_b - v_a) * d_a / (d_a - d_b)
-    log(f"pre-run A: VBN at its DC point {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, DCO drift "
-        f"{d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset {v_b:.5f} V, drift {d_b/1e9:+.1f} kHz/us; "
-        f"VBN preset for no drift {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV)")
+    vbn_preset = v_a + (v_b - v_a) * s_a / (s_a - s_b)
+    log(f"pre-run A: VBN at its DC point {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
+        f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
+        f"{v_b:.5f} V, VBN {s_b*1e-3:+.3f} mV/us, DCO drift {d_b/1e9:+.1f} kHz/us; VBN preset "
+        f"for VBN at rest {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV)")
     if abs(vbn_preset - v_a) > 3 * abs(kick):
         log("that preset lies beyond three kicks from the DC point: not taken")
         return 1

@@ -443,6 +443,17 @@ Bcm cm 0 V=(v(tp)+v(tn))/2"""
 def _fit_run(env, name, cb, ft):
     """One transient of the dco with its real loads at (CB, FT); returns (f, state)."""
     vdd = env.vdd
+    # the lowest coarse bit that is off: its plates' swing, for the loop decks' plate presets
+    off = next((k for k in range(NB_CB) if not (cb >> k) & 1), None)
+    plate = "" if off is None else f"""
+* an off unit's bottom plates (bit {off}): VM at the DC point and each plate's half swing
+meas tran vm0 FIND v(xd.xcb.vm) AT=1p
+meas tran pah MAX v(xd.xcb.a{off}) FROM=16n TO=28n
+meas tran pal MIN v(xd.xcb.a{off}) FROM=16n TO=28n
+meas tran pbh MAX v(xd.xcb.b{off}) FROM=16n TO=28n
+meas tran pbl MIN v(xd.xcb.b{off}) FROM=16n TO=28n
+echo "plate $&vm0 $&pah $&pal $&pbh $&pbl"
+"""
     body = f"""dco fit at {env.corner}, CB {cb}, FT {ft}
 {dco_level(env, cb, ft)}
 * the tail near its oscillating mean (0.29-0.33 V at tt), so that the start of the oscillation
@@ -464,13 +475,19 @@ meas tran sw MAX v(vd) FROM=16n TO=28n
 * against its DC value, which is V(IREF) (no DC current in the filter resistor)
 meas tran vb AVG v(vbn) FROM=16n TO=28n
 meas tran vi AVG v(iref) FROM=16n TO=28n
-echo "state $&cm $&tl $&sw $&vb $&vi"
+echo "state $&cm $&tl $&sw $&vb $&vi"{plate}
 .endc
 .end
 """
     d, text = run_ngspice(env, name, body)
-    f, state = None, None
+    f, state, pl = None, None, (None, None, None)
     for ln in text.splitlines():
+        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
+        if m:
+            vm0, pah, pal, pbh, pbl = (float(x) for x in m.groups())
+            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2)
+            if not (0 < vm0 < vdd and 0 < pl[1] < vdd and 0 < pl[2] < vdd):
+                raise SimError(f"dco fit {name}: plate measures out of range: {m.groups()}")
         m = re.match(r"fit (\S+)$", ln.strip())
         if m:
             f = float(m.group(1))
@@ -482,7 +499,9 @@ echo "state $&cm $&tl $&sw $&vb $&vi"
     if state is None or not all(0 < x < vdd for x in state[:2] + state[3:]) \
             or not 0.2 < state[2] < 2 * vdd:
         raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {state}")
-    return f, state
+    if off is not None and pl[0] is None:
+        raise SimError(f"dco fit {name}: plate measures missing")
+    return f, state + pl
 
 
 def _fit_runs(env, name, settings):
@@ -510,18 +529,21 @@ def dco_fit(env, f_target, band_guess=64):
            local[0], local[1]]
     out = DcoFit(pts)
     # the steady state in the target band, mean of its two runs: tank common mode, tail, swing,
-    # VBN and V(IREF)
-    out.state = State(*(sum(x) / len(states) for x in zip(*states)))
+    # VBN, V(IREF), and VM with an off unit's plate swings (None when the band has no off bit)
+    out.state = State(*(None if None in x else sum(x) / len(states) for x in zip(*states)))
     return out
 
 
 class State:
     """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
     (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
-    loop bench sets its pre-run B's VBN preset from V(IREF))."""
+    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM at the DC
+    point and an off unit's plate half swings, A's (coupled to TP) and B's (to TN), from which
+    the loop decks preset the off plates."""
 
-    def __init__(self, cm, tail, swing, vbn, iref):
+    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
+        self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
@@ -564,6 +586,31 @@ SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
          f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) v({REFB}) v({FTN})")
 
 
+CODES_FROM_LOGIC_NS = 2.0   # the codes come from the logic from here on (its presets load at ~0.9 ns)
+
+
+def preset_codes(band, fine, vdd):
+    """The codes into pll_analog: the logic's presets until CODES_FROM_LOGIC_NS, the logic's
+    outputs (nodes lcbi<k>, lfti<i>) after. The logic outputs 0 until its preset loads on the wake
+    edge; without this the bank would switch at ~1 ns from all off to the preset band, and its
+    off-state bias node VM, dipped by the units turning on, would recover over ~100 ns, moving
+    the DCO by several fine codes while the bench reads its drift
+    (docs/notes/loop-bank-start.md). From the wake edge on the two are equal, so the hand-over
+    is seamless."""
+    ip = int(round(fine * 65536))
+    n_ft = (ip >> 16) + ((ip >> 15) & 1)          # round(int_preset), as the logic loads it
+    t = CODES_FROM_LOGIC_NS * 1e-9
+    out = ["* the codes: the presets from the start (the DC point), the logic's from "
+           f"{CODES_FROM_LOGIC_NS:g} ns on"]
+    for k in range(NB_CB):
+        lv = vdd if (band >> k) & 1 else 0
+        out.append(f"Bpcb{k} cbi{k} 0 V=time<{t:g} ? {lv:g} : v(lcbi{k})")
+    for i in range(NB_FT):
+        lv = vdd if i < n_ft else 0
+        out.append(f"Bpft{i} fti{i} 0 V=time<{t:g} ? {lv:g} : v(lfti{i})")
+    return "\n".join(out)
+
+
 def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop",
               state=None, vbn=None):
     vdd = env.vdd
@@ -573,6 +620,13 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
         ic += f" v(xa.xdco.xc.tail)={tail:.4f}"
     if vbn is not None:
         ic += f" v(xa.vbn)={vbn:.6f}"
+    if state is not None and state.vm0 is not None:
+        # off units' plates where the oscillation puts them at this phase (TP at its peak): VM
+        # plus A's half swing, VM less B's; on units' plates are held at VSS by their switch
+        for k in range(NB_CB):
+            if not (band >> k) & 1:
+                ic += (f" v(xa.xdco.xcb.a{k})={state.vm0 + state.plate_a:.4f}"
+                       f" v(xa.xdco.xcb.b{k})={state.vm0 - state.plate_b:.4f}")
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
@@ -597,7 +651,9 @@ XA refin iref rstb 0 vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 
 CCNTB cntb 0 5f
 * the logic: manual start (presets, gear forced), released by the bench at release_ns
 {pwl_step("VRSTN", "rstn", release_ns, vdd)}
-{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq",
+              [f"l{n}" for n in fti], [f"l{n}" for n in cbi])}
+{preset_codes(band, fine, vdd)}
 * the fine count read from the waveform: the thermometer's sum (in units of vdd)
 Bftn ftn 0 V={"+".join(f"v({n})" for n in fti)}
 * voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
