@@ -1,4 +1,4 @@
-# pfd: the detector holds its last decision over a ~8 ps band of skews
+# pfd: the detector held its last decision over a ~8 ps band of skews (fixed)
 
 Symptom (review finding L1): the transistor loop's limit cycle and the reviewer's edge-by-edge
 runs show a flip point that depends on the detector's previous decision, about 9 ps apart.
@@ -23,15 +23,59 @@ Cause: a StrongARM that samples a moving edge. Its NMOS latch pair regenerates o
 input pair's drains; when REF finishes its transition during the evaluation, the side that
 had started to win loses its path to the tail, and the latch stalls half-way.
 
-Fix: not made yet (the detector's memory is to be removed together with the project row
-pfd_hysteresis, at most 1 ps at every corner): the regeneration must not depend on the input
-side that turns off (for example a path from P and Q to the tail that stays on after the input
-pair swaps, or an output stage that resolves a partial decision).
+Fix (ip/bbpd_sa.sp), in two parts, each found by the bench of the time
+(`signoff sim signoff/pll.toml pfd --corner tt --samples 0`, schematic, nominal models; the bench
+then still read the NAND latch 1.2 ns after FB):
 
-Measured by the bench: benches/pfd.py prints the flip point after a clear EARLY and after a clear
-LATE decision for every sample (flip_after_early_ps, flip_after_late_ps, hysteresis_ps), with a
-rule for the stalled decision: a step counts as turned only when, 1.2 ns after FB's edge, the new
-side's output is above VDD/2 and the primed side's below; otherwise the latch is taken to hold.
-Nominal models: +4.32 / -3.30 ps at tt (7.62 ps apart), +1.75 / -5.01 ps at slow (6.75), +2.12 /
--5.18 ps at fast (7.30) (`signoff sim signoff/pll.toml pfd --corner C --samples 0`, schematic). The project row pfd_hysteresis
-(at most 1 ps) comes with the circuit fix.
+| circuit | flip after EARLY | flip after LATE | hysteresis |
+|---|---|---|---|
+| as first built (NAND SR latch on ON/OP, tail 1.25 um) | +4.32 ps | -3.30 ps | 7.62 ps |
+| + always-on NMOS between P and Q, 0.5 um | +10.95 ps | +7.94 ps | 3.01 ps |
+| + the same, 1 um | +11.44 ps | +7.69 ps | 3.75 ps |
+| + 0.5 um, ON/OP buffered into a NOR SR latch | +10.07 ps | +10.07 ps | 0.001 ps |
+| the same, tail 0.7 um (the offset trimmed back) | +0.34 ps | +0.34 ps | 0.001 ps |
+
+1. The stall: an always-on NMOS between the input pair's drains P and Q (gate at VDD), the device
+   of the sense-amplifier flip-flop as first published (Montanaro et al., "A 160-MHz, 32-b,
+   0.5-W CMOS RISC microprocessor", IEEE JSSC 1996; Nikolic et al., "Improved
+   sense-amplifier-based flip-flop: design and measurements", IEEE JSSC 2000). When REF's edge
+   turns the discharged side's input device off during the evaluation, that side still reaches
+   the tail through this device and the other input device, so the latch regenerates whatever
+   the data does after sampling. At 0.5 um (1/6 of an input device) it shunts little of the
+   differential current at the sampling instant; 1 um did no better.
+2. The rest of the memory (3 ps): the NAND latch's inputs were ON and OP themselves. The gate
+   that must flip sees its output swing against ON's or OP's fall (Miller), the gate that holds
+   does not, so the held side's output was the lighter one and won near the threshold. Now ON and
+   OP each drive one small inverter whose load is the same whatever the latch holds, and the
+   inverters set a NOR SR latch (the cell's ports and sign are unchanged).
+Unloading ON/OP made the StrongARM faster and moved its sampling instant earlier: the offset
+went to +10 ps; the tail width, the offset trim, went from 1.25 to 0.7 um, then to 0.8 um to
+balance the corners under mismatch (docs/notes/pfd-aperture-offset.md).
+
+Check: in the same run (tail 0.7 um), at 1.2 ns after FB, the StrongARM's own outputs sit at the rails in both
+directions down to 0.06 ps from the flip point (ON 0.000 V / OP 1.200 V, or the reverse); 0.5 ns
+after FB they are still between the rails only within ~0.1 ps of it.
+
+The pfd bench now drives the detector as the loop does and reads the StrongARM's own outputs
+(benches/pfd.py; design review finding N6). Its figures for this circuit (tail 0.8 um),
+schematic, nominal models (`signoff sim signoff/pll.toml pfd --corner C --samples 0`; CPU: the
+command's user time):
+
+| corner | flip after EARLY | flip after LATE | hysteresis | offset | longest decision | CPU |
+|---|---|---|---|---|---|---|
+| tt | +2.87 ps | +2.92 ps | -0.06 ps | +2.90 ps | 471 ps | 27.9 s |
+| slow | -1.12 ps | -1.06 ps | -0.06 ps | -1.09 ps | 668 ps | 33.1 s |
+| fast | +1.50 ps | +1.44 ps | +0.06 ps | +1.47 ps | 315 ps | 26.4 s |
+
+Mismatch (`signoff sim -j 1 signoff/pll.toml pfd --corner C --samples 5`, and `-j 3 ...
+--corner slow --samples 30`):
+
+| corner, samples | hysteresis, least..greatest | offset, least..greatest (sigma) | longest decision | decision margin, least |
+|---|---|---|---|---|
+| tt, 5 | -0.061..+0.070 ps | +2.53..+4.69 ps (0.89) | 467 ps | 4404 ps |
+| slow, 30 | -0.069..+0.070 ps | -9.04..+3.08 ps (2.68) | 697 ps | 4086 ps |
+| fast, 5 | -0.073..+0.083 ps | +0.97..+2.72 ps (0.73) | 332 ps | 4587 ps |
+
+A hysteresis under the bisection's 0.125 ps step is no hysteresis: the two bisections land on
+different grids. The project row pfd_hysteresis (at most 1 ps, every mismatch sample, every
+corner) and pfd_decision (the longest decision inside the capture window) hold it.
