@@ -23,10 +23,10 @@ From the closed loop's waveform it reads:
     the run's last 20 cycles, widened by two proportional steps' phase move (KP_ACQ codes held a
     cycle, 1.3 ps at tt) on each side, and is taken only when the means of those 20 cycles'
     halves differ by less than two steps; settle_cycles is the first cycle after release from
-    which the phase stays inside it. The hold window is the HOLD_CYCLES cycles from settle_cycles on;
-    hold_after_settle prints how many of them the run measured (HOLD_CYCLES when the window
-    fits; fewer, or 0 when the loop did not settle, and then it is logged and hold_err_ps is not
-    printed);
+    which the phase stays inside it. The hold window is the HOLD_CYCLES cycles from
+    settle_cycles on; hold_after_settle prints how many of them the run measured (HOLD_CYCLES
+    when the window fits; fewer, or 0 when the loop did not settle, and then it is logged and
+    hold_err_ps is not printed);
   - each decision (pllsim.read_cycles): the phase FB - REF at the detector's pins (50 %
     crossings, positive = FB late), the StrongARM's own outputs (xa.xpd.on, xa.xpd.op: reached
     their rails, within 10 % of the supply, before FB fell, and when), the SR latch (xa.late,
@@ -42,9 +42,11 @@ third pre-run, over the closed loop's length too), VBN against V(IREF), start_er
 settle_cycles, hold_after_settle, f1_ppm, power_mw (supply power of the analog blocks and kit
 cells over the hold window, or the last HOLD_CYCLES cycles when it does not fit; the logic's own
 power runs in d_cosim and is not in it), hold_err_ps (only when the hold window fits after
-settling and /1 over it is 3000 MHz within 100 ppm), stalled_decisions, decision_max_ps,
-strongarm_vs_captured, the flip points with their brackets and counts, latency_cycles (mean,
-least, greatest, unanswered reversals) and loop_wall_s. Exit status is non-zero when a
+settling and /1 over it is 3000 MHz within 100 ppm), stalled_decisions (the StrongARM's
+outputs short of their rails when FB falls), decision_max_ps (FB's edge to both at their rails,
+the longest), strongarm_vs_captured (captured decisions other than the StrongARM's), the flip
+points with their brackets and counts, latency_cycles (mean, least, greatest, unanswered
+reversals) and loop_wall_s. Exit status is non-zero when a
 simulation fails or a measure can't be read; a loop that does not hold lock leaves hold_err_ps
 unprinted, so that the lock rows fail as unmeasured.
 """

@@ -583,10 +583,11 @@ def pwl_step(name, node, t_ns, vdd):
 # Saved in every loop deck: FB and REF at the detector, the tank, the supply current, VBN and
 # V(IREF); the StrongARM's outputs, the SR latch, the captured decisions, REFB and the fine count.
 SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
-         f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) v({REFB}) v({FTN})")
+         f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) "
+         f"v({REFB}) v({FTN})")
 
 
-CODES_FROM_LOGIC_NS = 2.0   # the codes come from the logic from here on (its presets load at ~0.9 ns)
+CODES_FROM_LOGIC_NS = 2.0   # the codes come from the logic from here on (presets load at ~0.9 ns)
 
 
 def preset_codes(band, fine, vdd):
@@ -649,6 +650,10 @@ XRSTB rstb rsts vdd 0 sg13g2_buf_1
 XA refin iref rstb 0 vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 clk2 clk4 cntb vdd 0 pll_analog
 {outbuf_loads()}
 CCNTB cntb 0 5f
+* the logic's clock tree on REFB: one sg13g2_buf_4 (refbuf carries its replica on REF) and the
+* tree's own load beyond it; the logic in d_cosim loads REFB with nothing
+XCT lclk refb vdd 0 sg13g2_buf_4
+CLCLK lclk 0 20f
 * the logic: manual start (presets, gear forced), released by the bench at release_ns
 {pwl_step("VRSTN", "rstn", release_ns, vdd)}
 {logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq",

@@ -44,7 +44,7 @@ def main():
     ax.set_ylabel("FB - REF at the detector (ps)")
     ax.set_title(f"Lock transient at tt: {label}", fontsize=9)
     ax.set_ylim(-25, 25)
-    ax.legend(fontsize=6.5, loc="lower right")
+    ax.legend(fontsize=6.5, loc="upper right")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     out = os.path.join(os.path.dirname(os.path.abspath(__file__)), "img", "lock_transient.png")
