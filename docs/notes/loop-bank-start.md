@@ -18,8 +18,8 @@ with ~0.9 pF of decoupling), each recovering over ~100 ns, far longer than the p
   10 ns, 0.569 V at 40 ns, the DCO +6 MHz/us over the same time).
 - The deck presets the tank at its swing's peak (TP = common mode + half swing), but the off
   plates started at VM: their mean then sat about 0.3 V off VM and returned through the
-  transmission gates, kicking VM by +12 mV (the dco level alone with the loop deck's presets:
-  the DCO -3.6 MHz/us over 10 to 40 ns).
+  transmission gates, kicking VM by +12 mV (a pre-run with the codes already held from the DC
+  point: VM 0.612 V at 7.5 ns, the DCO -2.9 MHz/us over 10 to 45 ns).
 Both drifts are common to pre-runs A and B, so the interpolation laid them on VBN.
 
 **Fix (the loop decks, benches/pllsim.py).**
@@ -36,13 +36,20 @@ still settling (VM 0.607 V at 7.5 ns, 0.603 V at 80 ns; an off plate's mean 0.60
 **Second cause: the VBN preset read from the DCO's drift.** That drift, common to pre-runs A
 and B, still steered the interpolation: A -2.05 MHz/us, B -1.60 MHz/us, and the preset for no
 drift fell 5.2 mV above VBN's DC point, where the third pre-run drifted +8.1 MHz/us with VBN
-falling 3.7 mV/us (the run was stopped there). The DCO's drift read from five 5 ns windows also
-scatters by about a megahertz a microsecond, while VBN's own slope, a mean of many samples, does
-not.
+falling 3.7 mV/us (the run was stopped there). Nor did the DCO's drift, read from five 5 ns
+windows, follow VBN: B's VBN fell 1.2 mV/us faster than A's, which at about -2.2 MHz a mV
+should have raised B's drift by ~2.6 MHz/us; it was 0.45 MHz/us higher. VBN's own slope does
+not see the bank's settling.
 
-**Fix.** The preset is interpolated for VBN at rest: VBN's own slope over the same windows
-(A +0.39 mV/us, B -0.83 mV/us) gives +0.36 mV. The DCO's drift is still read and printed. In
-the run with it (below) the third pre-run drifted -0.92 MHz/us with VBN -0.33 mV/us.
+**Fix.** The preset is interpolated for VBN at rest, from VBN's own slope over the same
+windows; the DCO's drift is still read and printed.
+
+**Result** (`signoff sim signoff/pll.toml loop --corner tt --samples 0`, schematic, commit
+0ef80c9): off plates preset at VM 0.600 V +- 0.307 / 0.303 V; pre-run A VBN +0.37 mV/us, DCO
+-2.00 MHz/us; B (+1.14 mV) VBN -0.81 mV/us, DCO -1.65 MHz/us; preset +0.35 mV; the third
+pre-run drifted -1.09 MHz/us (-3.4 fine codes over the closed loop's 612 ns, within what the
+integral follows), VBN 2.10 mV above V(IREF). The closed loop held lock: /1 +8.7 ppm over the
+hold window.
 
 **Left open (IP).** A real band change does the same to VM: turning many units on or off moves
 it by up to ~0.1 V, which it recovers over ~100 ns, moving the DCO by several fine codes. The
