@@ -3,6 +3,7 @@ benches/loop_behav.py). Standard library only.
 
 A run folder holds one deck, its log, its waveforms (wrdata, single time scale) and the kit's
 .spiceinit lines (OSDI models). ngspice runs single-threaded."""
+import bisect
 import concurrent.futures
 import math
 import os
@@ -186,6 +187,156 @@ class Waves:
         return abs(q) / (t_b - t_a) * self.vdd * 1e3
 
 
+    def at(self, name, t):
+        """`name` at time t, linear between samples."""
+        v = self.col(name)
+        i = bisect.bisect_left(self.t, t)
+        if i <= 0:
+            return v[0]
+        if i >= len(self.t):
+            return v[-1]
+        t0, t1 = self.t[i - 1], self.t[i]
+        return v[i - 1] + (v[i] - v[i - 1]) * (t - t0) / (t1 - t0) if t1 > t0 else v[i]
+
+    def falling(self, name):
+        return crossings(self.t, self.col(name), self.vdd / 2, False)
+
+
+# ---------------------------------------------------------------- reading the closed loop
+
+class Cycle:
+    """One detector decision of the closed loop, read from the waveform.
+    t_fb: FB's rising edge (50 %); err: FB - REF at the detector's pins (s, positive = FB late);
+    sa: the StrongARM's own decision ('L' when ON falls to the rail, 'E' when OP does, None when
+    neither output reaches its rail before FB falls); t_dec: from FB's edge until the losing output
+    is within RAIL of VSS and the other within RAIL of VDD (s, None when stalled);
+    latch: the SR latch (LATE, EARLY) just before the capture edge, as 'L', 'E' or None;
+    dec: the captured decision LATEQ/EARLYQ after that REFB edge ('L', 'E', None: not valid);
+    t_cap: that REFB rising edge."""
+
+    def __init__(self, t_fb, err, sa, t_dec, latch, dec, t_cap):
+        self.t_fb, self.err, self.sa, self.t_dec = t_fb, err, sa, t_dec
+        self.latch, self.dec, self.t_cap = latch, dec, t_cap
+
+
+RAIL = 0.1                  # "at the rail": within 10 % of the supply of VSS or VDD
+SA_ON, SA_OP = "xa.xpd.on", "xa.xpd.op"
+LATCH_L, LATCH_E = "xa.late", "xa.early"
+CAP_L, CAP_E, REFB, FTN = "lateq", "earlyq", "refb", "ftn"
+
+
+def _pair(hi_l, hi_e):
+    return "L" if hi_l and not hi_e else "E" if hi_e and not hi_l else None
+
+
+def read_cycles(w, t_from):
+    """The closed loop's decisions, one per FB rising edge after t_from (Cycle)."""
+    vdd = w.vdd
+    fb_r, fb_f, ref, refb = w.rising("fb"), w.falling("fb"), w.rising("ref"), w.rising(REFB)
+    on, op, t = w.col(SA_ON), w.col(SA_OP), w.t
+    out = []
+    for t_fb in [x for x in fb_r if x > t_from]:
+        near = [x for x in ref if abs(x - t_fb) < T_REF / 2]
+        t_off = next((x for x in fb_f if x > t_fb), None)
+        t_cap = next((x for x in refb if x > t_fb), None)
+        if not near or t_off is None or t_cap is None:
+            continue
+        sa, t_dec = None, None
+        i = bisect.bisect_left(t, t_fb)
+        while i < len(t) and t[i] < t_off:
+            lo, hi = min(on[i], op[i]), max(on[i], op[i])
+            if lo <= RAIL * vdd and hi >= (1 - RAIL) * vdd:
+                sa, t_dec = ("L" if on[i] < op[i] else "E"), t[i] - t_fb
+                break
+            i += 1
+        t_s = t_cap - 10e-12
+        latch = _pair(w.at(LATCH_L, t_s) > vdd / 2, w.at(LATCH_E, t_s) > vdd / 2)
+        t_q = t_cap + 1e-9
+        dec = _pair(w.at(CAP_L, t_q) > vdd / 2, w.at(CAP_E, t_q) > vdd / 2)
+        out.append(Cycle(t_fb, t_fb - near[0], sa, t_dec, latch, dec, t_cap))
+    return out
+
+
+def flip_points(cycles):
+    """The in-loop flip points: for the decisions that follow a LATE and those that follow an
+    EARLY decision (captured), the bracket in which the decision turns: [the latest phase read
+    EARLY, the earliest phase read LATE]. Returns {'L': (lo, hi, n_late, n_early), 'E': ...}
+    (s); lo or hi is None when that class holds no decision of one kind."""
+    res = {}
+    for prev in ("L", "E"):
+        sel = [c for a, c in zip(cycles, cycles[1:]) if a.dec == prev and c.dec in ("L", "E")]
+        ear = [c.err for c in sel if c.dec == "E"]
+        lat = [c.err for c in sel if c.dec == "L"]
+        res[prev] = (max(ear) if ear else None, min(lat) if lat else None, len(lat), len(ear))
+    return res
+
+
+def latencies(w, cycles):
+    """The decision's latency: for each decision that reverses the last one, from its FB edge to
+    the change of the fine count (FTN, the thermometer's sum) that answers it, in reference
+    cycles. A reversal moves the PI sum by 2 Kp (4 codes in the acquisition gear), a repeated
+    decision by Ki and the modulator's carry (0 or 1 code), so the answer is the first REFB edge
+    after FB at which the count moves by more than ANSWER_CODES in the decision's direction.
+    Returns the latencies and the count of reversals with no answer before the next FB edge
+    but one."""
+    refb = w.rising(REFB)
+    vdd = w.vdd
+    out, missed = [], 0
+    for k in range(1, len(cycles)):
+        a, c = cycles[k - 1], cycles[k]
+        if c.dec not in ("L", "E") or a.dec not in ("L", "E") or c.dec == a.dec:
+            continue
+        sign = -1 if c.dec == "L" else 1          # LATE: DCO slow, fewer units
+        t_end = c.t_fb + 2.5 * T_REF
+        found = None
+        for t_e in [x for x in refb if c.t_fb < x < t_end]:
+            before = w.at(FTN, t_e - 0.2e-9) / vdd
+            after = w.at(FTN, t_e + 1e-9) / vdd
+            if sign * (after - before) > ANSWER_CODES:
+                mid = (before + after) / 2 * vdd
+                i = bisect.bisect_left(w.t, t_e - 0.2e-9)
+                col = w.col(FTN)
+                while i < len(w.t) and sign * (col[i] - mid) < 0:
+                    i += 1
+                found = w.t[min(i, len(w.t) - 1)]
+                break
+        if found is None:
+            missed += 1
+        else:
+            out.append((found - c.t_fb) / T_REF)
+    return out, missed
+
+
+ANSWER_CODES = 2.5
+
+
+SETTLE_TAIL = 20     # cycles at the run's end that give the steady limit cycle's envelope
+SETTLE_STEPS = 2     # the envelope's widening and the tail's steadiness, in proportional steps
+
+
+def settle(errs, step, tail=SETTLE_TAIL):
+    """Settling, decided from the phase a reference cycle (errs, s, from the release on).
+    step: one proportional step's phase move (Kp codes held one cycle). The steady limit cycle's
+    envelope is the range of the last `tail` cycles widened by SETTLE_STEPS steps on each side
+    (those cycles hold a few periods of the limit cycle, whose excursions differ by about a step
+    from period to period); the tail is steady when the means of its two halves differ by less
+    than SETTLE_STEPS steps (a slew still going moves them apart by about tail/2 steps). settle
+    is the first cycle (0 at release) from which every later phase lies inside the envelope.
+    Returns (settle, lo, hi); settle is None when the tail is not steady or too short."""
+    if len(errs) < tail:
+        return None, None, None
+    last = errs[-tail:]
+    h = tail // 2
+    w = SETTLE_STEPS * step
+    lo, hi = min(last) - w, max(last) + w
+    if abs(sum(last[:h]) / h - sum(last[h:]) / (tail - h)) >= w:
+        return None, lo, hi
+    k = len(errs)
+    while k > 0 and lo <= errs[k - 1] <= hi:
+        k -= 1
+    return k, lo, hi
+
+
 def write_trajectory(path, rows):
     with open(path, "w") as f:
         f.write("t_ref_s,fb_minus_ref_s\n")
@@ -292,6 +443,17 @@ Bcm cm 0 V=(v(tp)+v(tn))/2"""
 def _fit_run(env, name, cb, ft):
     """One transient of the dco with its real loads at (CB, FT); returns (f, state)."""
     vdd = env.vdd
+    # the lowest coarse bit that is off: its plates' swing, for the loop decks' plate presets
+    off = next((k for k in range(NB_CB) if not (cb >> k) & 1), None)
+    plate = "" if off is None else f"""
+* an off unit's bottom plates (bit {off}): VM at the DC point and each plate's half swing
+meas tran vm0 FIND v(xd.xcb.vm) AT=1p
+meas tran pah MAX v(xd.xcb.a{off}) FROM=16n TO=28n
+meas tran pal MIN v(xd.xcb.a{off}) FROM=16n TO=28n
+meas tran pbh MAX v(xd.xcb.b{off}) FROM=16n TO=28n
+meas tran pbl MIN v(xd.xcb.b{off}) FROM=16n TO=28n
+echo "plate $&vm0 $&pah $&pal $&pbh $&pbl"
+"""
     body = f"""dco fit at {env.corner}, CB {cb}, FT {ft}
 {dco_level(env, cb, ft)}
 * the tail near its oscillating mean (0.29-0.33 V at tt), so that the start of the oscillation
@@ -313,13 +475,19 @@ meas tran sw MAX v(vd) FROM=16n TO=28n
 * against its DC value, which is V(IREF) (no DC current in the filter resistor)
 meas tran vb AVG v(vbn) FROM=16n TO=28n
 meas tran vi AVG v(iref) FROM=16n TO=28n
-echo "state $&cm $&tl $&sw $&vb $&vi"
+echo "state $&cm $&tl $&sw $&vb $&vi"{plate}
 .endc
 .end
 """
     d, text = run_ngspice(env, name, body)
-    f, state = None, None
+    f, state, pl = None, None, (None, None, None)
     for ln in text.splitlines():
+        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
+        if m:
+            vm0, pah, pal, pbh, pbl = (float(x) for x in m.groups())
+            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2)
+            if not (0 < vm0 < vdd and 0 < pl[1] < vdd and 0 < pl[2] < vdd):
+                raise SimError(f"dco fit {name}: plate measures out of range: {m.groups()}")
         m = re.match(r"fit (\S+)$", ln.strip())
         if m:
             f = float(m.group(1))
@@ -331,7 +499,9 @@ echo "state $&cm $&tl $&sw $&vb $&vi"
     if state is None or not all(0 < x < vdd for x in state[:2] + state[3:]) \
             or not 0.2 < state[2] < 2 * vdd:
         raise SimError(f"dco fit {name}: steady-state measures missing or out of range: {state}")
-    return f, state
+    if off is not None and pl[0] is None:
+        raise SimError(f"dco fit {name}: plate measures missing")
+    return f, state + pl
 
 
 def _fit_runs(env, name, settings):
@@ -359,18 +529,21 @@ def dco_fit(env, f_target, band_guess=64):
            local[0], local[1]]
     out = DcoFit(pts)
     # the steady state in the target band, mean of its two runs: tank common mode, tail, swing,
-    # VBN and V(IREF)
-    out.state = State(*(sum(x) / len(states) for x in zip(*states)))
+    # VBN, V(IREF), and VM with an off unit's plate swings (None when the band has no off bit)
+    out.state = State(*(None if None in x else sum(x) / len(states) for x in zip(*states)))
     return out
 
 
 class State:
     """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
     (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
-    loop bench sets its pre-run B's VBN preset from V(IREF))."""
+    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM at the DC
+    point and an off unit's plate half swings, A's (coupled to TP) and B's (to TN), from which
+    the loop decks preset the off plates."""
 
-    def __init__(self, cm, tail, swing, vbn, iref):
+    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
+        self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
@@ -407,6 +580,38 @@ def pwl_step(name, node, t_ns, vdd):
     return f"{name} {node} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.05:.4f}n {vdd})"
 
 
+# Saved in every loop deck: FB and REF at the detector, the tank, the supply current, VBN and
+# V(IREF); the StrongARM's outputs, the SR latch, the captured decisions, REFB and the fine count.
+SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
+         f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) "
+         f"v({REFB}) v({FTN})")
+
+
+CODES_FROM_LOGIC_NS = 2.0   # the codes come from the logic from here on (presets load at ~0.9 ns)
+
+
+def preset_codes(band, fine, vdd):
+    """The codes into pll_analog: the logic's presets until CODES_FROM_LOGIC_NS, the logic's
+    outputs (nodes lcbi<k>, lfti<i>) after. The logic outputs 0 until its preset loads on the wake
+    edge; without this the bank would switch at ~1 ns from all off to the preset band, and its
+    off-state bias node VM, dipped by the units turning on, would recover over ~100 ns, moving
+    the DCO by several fine codes while the bench reads its drift
+    (docs/notes/loop-bank-start.md). From the wake edge on the two are equal, so the hand-over
+    is seamless."""
+    ip = int(round(fine * 65536))
+    n_ft = (ip >> 16) + ((ip >> 15) & 1)          # round(int_preset), as the logic loads it
+    t = CODES_FROM_LOGIC_NS * 1e-9
+    out = ["* the codes: the presets from the start (the DC point), the logic's from "
+           f"{CODES_FROM_LOGIC_NS:g} ns on"]
+    for k in range(NB_CB):
+        lv = vdd if (band >> k) & 1 else 0
+        out.append(f"Bpcb{k} cbi{k} 0 V=time<{t:g} ? {lv:g} : v(lcbi{k})")
+    for i in range(NB_FT):
+        lv = vdd if i < n_ft else 0
+        out.append(f"Bpft{i} fti{i} 0 V=time<{t:g} ? {lv:g} : v(lfti{i})")
+    return "\n".join(out)
+
+
 def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, title="loop",
               state=None, vbn=None):
     vdd = env.vdd
@@ -416,6 +621,13 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
         ic += f" v(xa.xdco.xc.tail)={tail:.4f}"
     if vbn is not None:
         ic += f" v(xa.vbn)={vbn:.6f}"
+    if state is not None and state.vm0 is not None:
+        # off units' plates where the oscillation puts them at this phase (TP at its peak): VM
+        # plus A's half swing, VM less B's; on units' plates are held at VSS by their switch
+        for k in range(NB_CB):
+            if not (band >> k) & 1:
+                ic += (f" v(xa.xdco.xcb.a{k})={state.vm0 + state.plate_a:.4f}"
+                       f" v(xa.xdco.xcb.b{k})={state.vm0 - state.plate_b:.4f}")
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
@@ -438,9 +650,17 @@ XRSTB rstb rsts vdd 0 sg13g2_buf_1
 XA refin iref rstb 0 vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 clk2 clk4 cntb vdd 0 pll_analog
 {outbuf_loads()}
 CCNTB cntb 0 5f
+* the logic's clock tree on REFB: one sg13g2_buf_4 (refbuf carries its replica on REF) and the
+* tree's own load beyond it; the logic in d_cosim loads REFB with nothing
+XCT lclk refb vdd 0 sg13g2_buf_4
+CLCLK lclk 0 20f
 * the logic: manual start (presets, gear forced), released by the bench at release_ns
 {pwl_step("VRSTN", "rstn", release_ns, vdd)}
-{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq",
+              [f"l{n}" for n in fti], [f"l{n}" for n in cbi])}
+{preset_codes(band, fine, vdd)}
+* the fine count read from the waveform: the thermometer's sum (in units of vdd)
+Bftn ftn 0 V={"+".join(f"v({n})" for n in fti)}
 * voltages preset: the tank at its oscillating common mode and swing peak, the DCO's tail node at
 * its oscillating mean (the dco fit's steady state), so that the oscillation's start does not kick
 * VBN through the tail device (docs/notes/dco-vbn-kick.md). VBN, where given, is preset so that
@@ -452,9 +672,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
+save {SAVED}
 tran 2p {t_stop_ns:.3f}n 0 6p
-wrdata waves.txt v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref)
+wrdata waves.txt {SAVED}
 echo "run done"
 .endc
 .end
