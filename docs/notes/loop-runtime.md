@@ -1,44 +1,41 @@
 # The transistor loop ran at hours a microsecond
 
 Symptom: the first whole-loop pre-run (15 ns, logic in reset) had not finished after more than
-10 minutes of CPU (run /work/runs/lead/t1/pre, schematic, tt); the closed loop needs about
+10 minutes of CPU (a design run, not kept); the closed loop needs about
 1.25 us, so it would have taken many hours.
 
 Cause: device count, not the time step. The run took ordinary steps (about 4.4 ps each, 457 steps
-for 2 ns of the dco alone: run /work/runs/lead/prof/pA), but every step evaluated about 900 PSP
-devices. A PSP device costs about 24 us a step here (100 switches alone: 0.83 s for 343 steps,
-run /work/runs/lead/prof/rmos100), while cap_cmim, rppd and plain R/C elements cost little
+for 2 ns of the dco alone: a design run, not kept), but every step evaluated about 900 PSP
+devices. A PSP device costs about 24 us a step here (100 switches alone: 0.83 s for 343 steps in a design
+run not kept), while cap_cmim, rppd and plain R/C elements cost little
 (0.22 s for 100 cap_cmim). The coarse bank alone held 635 PSP devices: 127 unit cells of five
 devices each (switch, pull-down, two pull-ups), instanced one by one because ngspice's m= on an X
-instance does not multiply a subcircuit (run /work/runs/lead/prof/mtest: 1.0007x one cell's
-admittance with m=64). Coil and core with the coarse bank: 7.5 s for 2 ns; coil and core alone:
-0.44 s (runs /work/runs/lead/prof/qLKC, qLK).
+instance does not multiply a subcircuit (a design run, not kept). Coil and core with the coarse bank: 7.5 s for 2 ns; coil and core alone:
+0.44 s (a design run, not kept).
 
 Fix:
 - Coarse bank: the 2^k cells of a bit see the same voltages, so their bottom plates are tied in
   simulation and the bit is 2^k unit capacitor pairs plus one set of switch and bias devices with
   the kit's device multiplier m = 2^k (ip/dco_cbank.sp). Checked exact: bit 2 merged against four
-  separate cells, .ac at 3 GHz, admittance ratio 1.0000000 with the bit on and off (run
-  /work/runs/lead/prof/merge.sp). 635 PSP devices become 28.
+  separate cells, .ac at 3 GHz, admittance ratio 1.0000000 with the bit on and off (a design run, not kept). 635 PSP devices become 28.
 - Fine bank: each unit's local inverter became its kit-cell driver (sg13g2_inv_1 in pll_analog in
   place of an sg13g2_buf_1), so a unit is its two MOS capacitors and its port is their active-low
   drive (ip/dco_fbank.sp). 64 PSP devices fewer, and the same capacitor devices.
 
-Second cause, after the banks were merged: the pre-run still took 171 s for 15 ns (run
-/work/runs/lead/t2/pre), with a median step of 1.6 ps against the 6 ps ceiling. A deck with
+Second cause, after the banks were merged: the pre-run still took 171 s for 15 ns (a design run, not kept), with a median step of 1.6 ps against the 6 ps ceiling. A deck with
 XSPICE A devices (the logic's d_cosim and its bridges) has its trtol forced to 1 by ngspice
 ("Reducing trtol to 1 for xspice 'A' devices"); `.option trtol` does not override it, the control
 variable `xtrtol` does. With `set xtrtol=7` (ngspice's own default trtol) 10 ns took 2,180 steps and
-60 s against 6,690 steps and 139 s (runs /work/runs/lead/tr/t7, x7); trtol 20 and 50 without
-xtrtol changed nothing (runs tr/t20, tr/t50).
+60 s against 6,690 steps and 139 s (a design run, not kept); trtol 20 and 50 without
+xtrtol changed nothing (design runs, not kept).
 
 Third: per 10 ns at xtrtol 7, leaving one block out showed the fine bank costing 28 s of 57 s
-(run tr/v_no_fb), div15_tspc 18 s and outbuf with its loads 16 s. The fine bank's MOS capacitors
-were the kit's RF variant (rfmode=1); the plain device runs the 10 ns in 31.5 s (run tr/r0). The
+(design runs, not kept), div15_tspc 18 s and outbuf with its loads 16 s. The fine bank's MOS capacitors
+were the kit's RF variant (rfmode=1); the plain device runs the 10 ns in 31.5 s (design runs, not kept). The
 RF variant also carries about 0.12 fF more extrinsic capacitance a device (+8 MHz at tt over the
 64 devices), so the plain device with the file's estimated wire loads stands, as in every block.
 Maximum step 8 ps in place of 6 ps saved nothing and moved the DCO by 2.3 MHz of trapezoidal
-frequency warping (run tr/r0tm); reltol 2e-3 saved nothing (run tr/r0rel).
+frequency warping (design runs, not kept); reltol 2e-3 saved nothing (design runs, not kept).
 
 ## Shorter, and a VBN preset that failed (review findings L1, L3)
 
