@@ -70,14 +70,14 @@ Exit status is non-zero when a simulation fails or a measure is missing.
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
-KIT_NG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                       "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import pllsim  # noqa: E402  (run folders, the kit's paths, the sign-off environment)
+from pllsim import STDCELL, Env, SimError  # noqa: E402
 
 F_TANK = 3.0e9              # Hz, the locked tank
 # the tank at each corner: differential peak swing (the dco bench's swing_v: 0.99 / 0.96 /
@@ -115,50 +115,14 @@ CAPTURE_AFTER_NS = 0.8      # the capture run goes on this long after REF's fall
 DRIVEN = {"vdd", "vddr", "vddp", "rs", "rss", "tp", "tn", "0"}
 
 
-class SimError(RuntimeError):
-    pass
-
-
-class Env:
-    def __init__(self, dir_, header, netlist, corner, vdd):
-        self.dir, self.header, self.netlist, self.corner, self.vdd = dir_, header, netlist, corner, vdd
-
-    @classmethod
-    def from_signoff(cls):
-        try:
-            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
-                       float(os.environ["SIGNOFF_VDD"]))
-        except KeyError as e:
-            raise SimError(f"not run by the sign-off tool: {e} is unset")
-
-
-def spiceinit():
-    return ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n" +
-            "".join(f"osdi {KIT_NG}/osdi/{m}.osdi\n" for m in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]))
-
-
 def run_ngspice(env, name, body):
-    """Write deck NAME in its own folder under env.dir and run it; return (folder, log text)."""
-    d = os.path.join(env.dir, name)
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(spiceinit())
-    with open(os.path.join(d, "deck.sp"), "w") as f:
-        f.write(body)
+    """pllsim.run_ngspice, printing the run's CPU seconds as a comment line."""
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(d, "ngspice.log"), "w") as logf:
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf, stderr=subprocess.STDOUT)
-    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# {name}: {c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s of CPU")
-    text = open(os.path.join(d, "ngspice.log")).read()
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
-                        r"singular matrix|could not find|unknown (model|subckt)", ln)
-           and "exit status" not in ln]
-    if r.returncode != 0 or bad:
-        raise SimError(f"ngspice run {name} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
-    return d, text
+    try:
+        return pllsim.run_ngspice(env, name, body)
+    finally:
+        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"# {name}: {c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s of CPU")
 
 
 def tank(corner, vdd, t0_s):
