@@ -46,13 +46,12 @@ by the fit's LSB without a second pre-run.
 
 Tried with it: VBN preset below V(IREF) by the kick that the dco fit measures (+1.27 mV at tt),
 so that VBN's mean would sit at V(IREF) from the start. In `signoff sim signoff/pll.toml loop
---corner tt` (schematic, this session, the machine shared with other runs: loop_wall_s 3816) VBN
+--corner tt` (schematic, a design run on a machine shared with other runs: loop_wall_s 3816) VBN
 dipped by ~25 mV in the first 5 ns, then sat 0.8 mV above V(IREF) and kept rising; the DCO fell
 by 4.7 MHz a microsecond at fixed codes, and the closed loop lost lock (/1 -194 ppm over the hold
 window, 126 ps of phase error). The preset is taken out; the fit still measures VBN against
 V(IREF) and the pre-run prints the drift and VBN's offset. The shortened loop without the preset
-was started in a last run of the session that had not ended when the session did: its figures
-come from CI.
+was not run to its end by hand: its figures come from CI.
 
 ## VBN's start: what drifts, and the preset from two pre-runs (review finding L1)
 

@@ -26,7 +26,7 @@ by about 3 ps at fast and voided 12 fast samples; the bench is back to tmax 5 ps
 Symptom: a clean-clone CI took 129 minutes; the pfd bench's 90 mismatch samples cost 200 to 290 s
 of CPU each, about 6.3 of the run's ~7.5 CPU-hours.
 
-What sets the cost (design runs of this session at tt, schematic, the bench's 23 ns calibration
+What sets the cost (design runs at tt, not kept, schematic, the bench's 23 ns calibration
 transient, not committed):
 - the time step: at tmax 5 ps the run takes 5,073 steps (tmax-bound), 35 to 39 s; about 6.9 ms a
   step for ~230 PSP devices. The divider's share of a step is 56 % (15.6 s without it), the two
@@ -75,7 +75,7 @@ signoff/pll.toml pfd --corner slow` ran its 30 samples in 130 s on 8 cores.
 
 Check of the saved states against whole transients (tools/pfd_continuous: every step one
 transient from the divider's preset at tmax 5 ps, the same priming, read time and rule; design
-runs of this session, schematic):
+design runs, not kept, schematic):
 
 | corner, models | after EARLY: steps / whole | after LATE: steps / whole |
 |---|---|---|

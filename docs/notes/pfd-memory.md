@@ -4,7 +4,7 @@ Symptom (review finding L1): the transistor loop's limit cycle and the reviewer'
 runs show a flip point that depends on the detector's previous decision, about 9 ps apart.
 
 What the runs show (schematic, nominal tt models, one transient with a clear priming edge before
-each measured edge, REF moved between edges; design runs of this session, not committed):
+each measured edge, REF moved between edges; design runs, not kept):
 - after a clear EARLY edge (FB 60 ps early), edges at skews from -6.3 ps up to +3.7 ps read
   EARLY; LATE first appears at +4.8 ps (decision 663 ps after FB), +6.9 ps gives 331 ps;
 - after a clear LATE edge (FB 60 ps late), edges down to -4.0 ps read LATE (decisions of 0.9 to
