@@ -74,7 +74,7 @@ What it costs: 26 to 31 s of CPU a sample on a quiet machine (prime run ~7 s, ea
 signoff/pll.toml pfd --corner slow` ran its 30 samples in 130 s on 8 cores.
 
 Check of the saved states against whole transients (tools/pfd_continuous: every step one
-transient from the divider's preset at tmax 5 ps, the same priming, read time and rule; design
+transient from the divider's preset at tmax 5 ps, the same priming, read time and rule;
 design runs, not kept, schematic):
 
 | corner, models | after EARLY: steps / whole | after LATE: steps / whole |
