@@ -17,8 +17,6 @@ as the review gives it). State:
 
 - **shown**: the test or run exists in this repository and ran; the run and the view are named.
 - **partly shown**: part of the test exists and ran; what is not built yet is named.
-- **built, not yet run in CI**: the fix and its test are in the repository; its figures come
-  from the clean-clone CI run and stand in the README, "Results".
 - **open**: not built yet; the test column says what will show it, and the row's key in
   ``signoff/pending`` (where it has one) stays until it does.
 
@@ -45,8 +43,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        preset, acquisition gear forced, search and restart off (``benches/loop.py``); the
        tracking gear is judged in the model
      - ``loop`` bench at tt: lock_typical; its log prints the gear and the start error
-     - shown: lock_typical 16.2 ps at tt (CI run of commit d6139ad, schematic), read before
-       settling ended (N2)
+     - shown: lock_typical 7.72 ps at tt, read after the printed settling (CI run of commit
+       1716903, schematic)
    * - R2
      - 8 fractional bits could not hold Ki = 1/1024
      - The increment truncates to zero; the integral freezes or walks to a rail
@@ -65,7 +63,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        fixed capacitance in MOS and wiring before cap_cmim (``ip/dco_cbank.sp``)
      - ``dco`` bench, every corner: dco_fmin, dco_fmax, band_overlap; unit Q and the split of C
        printed
-     - shown: README, "Results" (CI run of commit d6139ad, schematic)
+     - shown: dco_fmin 2.846 / 2.834 / 2.845 GHz, dco_fmax 3.197 / 3.253 / 3.133 GHz at tt /
+       slow / fast, unit Q on 59 / 32 / 95 (CI run of commit 1716903, schematic)
    * - R4
      - Cold-start acquisition from an arbitrary divider phase overran its budget
      - After the search the phase is anywhere in +-5 ns: ~17 us at <= 3 ps a cycle
@@ -81,8 +80,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - 2.5 mA nominal from bias_mirror (m = 125 of the bias unit), >= 2 mA at slow
        (``ip/dco_core.sp``)
      - ``dco`` bench prints swing and tail current at every corner; start-up gain: L6
-     - partly shown: swing 0.99 / 0.96 / 1.01 V differential peak, tail 2.40 / 2.26 / 2.55 mA
-       at tt / slow / fast (CI run of commit d6139ad, schematic); start-up gain under L6
+     - shown: swing 0.99 / 0.96 / 1.00 V differential peak, tail 2.41 / 2.28 / 2.58 mA, start-up
+       gain 5.60 / 4.13 / 6.32 at tt / slow / fast (CI run of commit 1716903, schematic; L6)
    * - R6
      - A band step while tracking ended in loss of lock and a full search
      - A one-code error in the integral's move slews ~900 cycles of one sign, ~200 ps
@@ -101,8 +100,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        ``rtl/bbpd_capture.sv``); latency 1.5 cycles in ``rtl/pll_lf.sv``
      - ``loop`` bench runs with the kit capture flops; logic bench case of a decision toggling
        at the clock edge; model peaking with that latency
-     - partly shown: the loop bench runs with them (CI run of commit d6139ad, schematic); the
-       logic bench case is not built yet
+     - partly shown: the loop bench runs with them, the captured decision equal to the
+       StrongARM's in every cycle and the latency 1.501 cycles (CI run of commit 1716903,
+       schematic); the logic bench case is not built yet
    * - R8
      - An integral at its rail overloaded the modulator
      - Rail +- Kp spans -2..34, outside the modulator's 0..32: wind-up and wrong codes
@@ -111,8 +111,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        target >= 10 codes
      - ``tb_pll_lf`` clamp case; ``dco`` bench prints the overlap at every corner; logic bench
        case with the target in the overlap
-     - partly shown: clamp case passes; band_overlap 16.0 / 10.7 / 20.1 codes (CI run of commit
-       d6139ad, schematic); the logic bench case is not built yet
+     - partly shown: clamp case passes; band_overlap 17.9 / 13.0 / 22.2 codes (CI run of commit
+       1716903, schematic); the logic bench case is not built yet
    * - R9
      - The band-search count had the wrong target and too coarse a step
      - FB edges in W cycles number W, so every trial read low; one count ~1 band
@@ -157,7 +157,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        the later stages (``ip/outbuf.sp``)
      - Project row cin_step (``buf`` bench, every corner): at most 15 aF a side; the model is
        to run the measured step in lock
-     - shown: 1.05 / 2.27 / 0.40 aF a side at tt / slow / fast (CI run of commit d6139ad,
+     - shown: 0.95 / 2.35 / 0.49 aF a side at tt / slow / fast (CI run of commit 1716903,
        schematic); the model run is open (``model``)
    * - S3
      - Divider restart can start FB half a reference cycle from its lock point
@@ -175,22 +175,31 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Flip point about -1 ps after EARLY, about -10 ps after LATE; drift ~-0.7 MHz/us at
        fixed codes
      - serious
-     - Detector: a path that keeps the discharged side on the tail after sampling (the
-       sense-amplifier flip-flop's always-on device between the input pair's drains, N1);
-       loop bench: VBN preset to no drift from two short pre-runs
-     - ``pfd`` bench, project rows pfd_hysteresis (<= 1 ps, every sample, every corner) and
-       pfd_decision (the StrongARM's own outputs reach the rails within the capture window);
-       ``loop`` bench prints its in-loop flip points and its drift; figures: README, "Results"
-     - built, not yet run in CI
+     - Detector: the always-on device between the input pair's drains (N1), and ON and OP
+       each into one inverter ahead of a NOR latch, so the StrongARM sees the same load
+       whatever the latch holds (the NAND latch's state-dependent load left 3 ps);
+       ``ip/bbpd_sa.sp``, docs/notes/pfd-memory.md. Loop bench: VBN preset from two short
+       pre-runs, the bank's plates and the codes preset (docs/notes/loop-bank-start.md)
+     - ``pfd`` bench, project rows pfd_hysteresis (within +-1 ps, every sample, every corner)
+       and pfd_decision; ``loop`` bench prints its in-loop flip points and its drift at fixed
+       codes; model_err_pct when the model is built
+     - shown: hysteresis -0.08 to 0.07 ps over 30 samples at each corner; in the tt loop 0.14 ps
+       (flip points 3.05 and 3.19 ps); drift at fixed codes -1.13 MHz/us with the preset (CI
+       run of commit 1716903, schematic); model agreement open (``pll:spec:model_agreement``)
    * - L2
      - The coarse bank's off-state bias overstresses its switches
      - A and B lifted ~0.42 V above VDD: 1.6 to 1.7 V gate to drain against the kit's 1.65 V;
        a junction forward-biased ~0.4 V
      - serious
-     - Coarse bank off state biased inside the rails (``ip/dco_cbank.sp``)
+     - Off plates held at mid-supply (VM, one divider a bank) through a long transmission gate
+       each, whose NMOS and PMOS return what the other rectifies (``ip/dco_cbank.sp``,
+       docs/notes/dco-cbank-offbias.md); off Q, LSB and overlap re-measured
      - ``dco`` bench, project rows bank_stress (<= 1.32 V) and junction_fwd (<= 0.3 V) at every
-       corner, in place of the pending entry ``cbank_gate_stress``; figures: README, "Results"
-     - built, not yet run in CI
+       corner
+     - shown: bank_stress 1.240 / 1.186 / 1.303 V, junction_fwd 0.038 / 0.032 / 0.043 V, off
+       unit Q 49 / 80 / 30 at tt / slow / fast (CI run of commit 1716903, schematic); at fast the
+       stress is VDD (1.26 V) across an on switch's gate plus a 43 mV plate dip. Open from the
+       fix: VM recovers over ~70 ns after a code step, ~2 fine codes meanwhile (the note)
    * - L3
      - CI's time ran out
      - A clean-clone CI took 129 minutes against 120; the pfd bench's 90 samples ~6.3 CPU-hours
@@ -199,8 +208,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        the same 30 samples a corner); loop bench of 74 cycles with its pre-runs side by side
        and KLU; CI prints its elapsed time and each bench's CPU (``tools/benchtime``)
      - ``.ci/run``: at most 60 minutes and 3 CPU-hours on 8 cores, no bench run over 30 minutes
-     - shown: CI run of commit d6139ad 33.1 min, 1.42 CPU-hours, the loop 26.0 min; of commit
-       e0e1e76 28.2 min, 1.35 CPU-hours, the loop 21.0 min (docs/notes/ci-time.md)
+     - shown: CI run of commit 1716903 26.9 min, 1.21 CPU-hours, the loop 20.8 min; earlier
+       runs in docs/notes/ci-time.md
    * - L4
      - Netlists read as lab notebooks
      - Headers of 20 to 50 lines of run figures, superseded sizes and run folders; files say
@@ -224,8 +233,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - R5 wants a loop gain >= 2.5 at slow; the netlist estimates ~6 at tt by hand
      - minor
      - The dco bench simulates the start-up loop gain at every corner
-     - Project row dco_startup_gain >= 2.5 at every corner; figures: README, "Results"
-     - built, not yet run in CI
+     - Project row dco_startup_gain >= 2.5 at every corner: -Re(Y_core)/Re(Y_rest) at the
+       oscillation frequency, from .op and .ac, least of the range's two ends
+     - shown: 5.60 / 4.13 / 6.32 at tt / slow / fast (CI run of commit 1716903, schematic)
    * - L7
      - A band search started before the DCO settles picks the wrong band
      - The start-up kick on VBN is -0.15% (~1.4 bands), decaying with ~0.8 us; the MSB
@@ -243,17 +253,22 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - As L1: the always-on device between the input pair's drains (Montanaro et al., IEEE JSSC
        1996; Nikolic et al., IEEE JSSC 2000), sized so that offset and kickback stay within
        their rows
-     - As L1: pfd_hysteresis and pfd_decision at every corner; figures: README, "Results"
-     - built, not yet run in CI
+     - As L1: pfd_hysteresis and pfd_decision at every corner (the StrongARM's own outputs at
+       their rails in both directions, 0.125 ps and 5 ps past the flip point); the loop bench
+       counts its stalled decisions
+     - shown: longest decision 475 / 697 / 341 ps against capture windows of 4.8 to 4.9 ns,
+       every sample at each corner; no stalled decision in the tt loop (CI run of commit
+       1716903, schematic)
    * - N2
      - lock_typical is read while the loop is still settling
      - The 40-cycle hold window (cycles 35 to 74) lies on the return from a -16.2 ps overshoot
      - serious
      - The loop bench decides settling from the waveform (loop.settle_cycles) and holds after
        it
-     - ``loop`` bench at tt: settle_cycles and the hold window after it; figures: README,
-       "Results"
-     - built, not yet run in CI
+     - ``loop`` bench at tt: settle_cycles and the hold window after it (docs/notes/
+       loop-hold-window.md)
+     - shown: from 17.0 ps, settled after 8 cycles; hold window cycles 8 to 47, 7.72 ps, +8.5
+       ppm (CI run of commit 1716903, schematic)
    * - N3
      - The plan's acquisition time is a third of what its gains give
      - Up to 652 reference cycles (6.5 us) from 0.7 ns and half a band, against ~2 us planned
@@ -285,9 +300,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The pfd bench drives the detector as the loop does: REF through refbuf from the loop's
        source, FB from div15_tspc on CK2 from div2_cml driven with the tank's swing, capture
        flip-flops on REFB
-     - The loop's in-loop flip points against the pfd bench's nominal tt ones, within 1 ps;
-       figures: README, "Results"
-     - built, not yet run in CI
+     - The loop's in-loop flip points against the pfd bench's nominal tt ones, within 1 ps
+     - shown: loop 3.05 / 3.19 ps (after LATE / EARLY, CI run of commit 1716903), bench 2.92 /
+       2.87 ps (``signoff sim signoff/pll.toml pfd --corner tt --samples 0``, same circuit):
+       within 0.32 ps, once the loop's level carried the detector's wire loads
+       (docs/notes/pfd-loop-wire-loads.md); schematic
    * - N7
      - CI would end at three to four times its CPU budget
      - From 1.42 CPU-hours, the plan's additions reach 9 to 12 CPU-hours
@@ -296,11 +313,13 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        included, 10,500 s in all
      - CI prints each bench's CPU (``tools/benchtime``) against its line; figures: README,
        "Results"
-     - partly shown: the CI run of commit d6139ad printed pfd 2,598 s, loop 1,811 s, dco 456 s,
-       buf 91 s of CPU; the benches added since are not yet run in CI
+     - partly shown: the CI run of commit 1716903 printed pfd 1,996 s (allowance 2,400), loop
+       1,505 s (1,800), dco 493 s (800), buf 110 s (100: 10 s over, the bench unchanged, the
+       total well inside); the benches not built yet have no figure
    * - N8
      - Drawing the banks pushes the tt loop past 30 minutes with nothing in its place
      - The extracted coarse bank makes the loop 2.2 to 2.5 times dearer: 34 to 40 minutes
+       (with the off-state bias of L2 the drawn bank has 1,017 devices, not 635)
      - serious
      - The two-run form at all three corners, checked at tt against the whole loop while that
        fits; not built yet

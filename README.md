@@ -39,27 +39,28 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures of the clean-clone CI run of commit d6139ad (`.ci/run`, whose `signoff run
-signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN). Rows added since
-that commit have no figure until CI runs them. View: schematic = transistor schematics with
-junction areas and estimated wire loads (nothing is drawn or extracted yet); model = the C++ loop
-model (not built yet).
+Figures of the clean-clone CI run of commit 1716903 (`.ci/run`, whose `signoff run
+signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
+otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
+(nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Every row not
+met or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
-| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.821 / 2.806 / 2.822 GHz | `dco` bench, CI run; schematic |
-| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.228 / 3.285 / 3.166 GHz | `dco` bench, CI run; schematic |
-| band_overlap: least adjacent-band overlap | >= 4 codes | 16.0 / 10.7 / 20.1 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 16.2 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.75 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 16.2 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
-| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -4.5..5.3 / -9.1..5.5 / -5.3..1.9 ps | `pfd` bench, CI run; schematic |
+| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.846 / 2.834 / 2.845 GHz | `dco` bench, CI run; schematic |
+| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.197 / 3.253 / 3.133 GHz | `dco` bench, CI run; schematic |
+| band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.0 / 22.2 codes | `dco` bench, CI run; schematic |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 7.72 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.88 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 7.72 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
+| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -2.9..7.9 / -9.7..6.4 / -2.8..5.2 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
-| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.05 / 2.27 / 0.40 aF | `buf` bench, CI run; schematic |
-| pfd_hysteresis (project row): distance between the flip points after an EARLY and after a LATE decision | <= 1 ps | not yet run in CI (before the detector's fix: 8.38 / 8.76 / 7.79 ps, largest of 30 samples) | `pfd` bench; schematic |
-| pfd_decision (project row): the StrongARM's own outputs reach the rails in both directions | within the capture window | not yet run in CI | `pfd` bench; schematic |
-| bank_stress, junction_fwd (project rows): coarse bank switch terminals | <= 1.32 V; <= 0.3 V | not yet run in CI | `dco` bench; schematic |
-| dco_startup_gain (project row): DCO small-signal start-up loop gain | >= 2.5 | not yet run in CI | `dco` bench; schematic |
+| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 0.95 / 2.35 / 0.49 aF | `buf` bench, CI run; schematic |
+| pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.07..0.07 / -0.07..0.07 / -0.08..0.07 ps | `pfd` bench, 30 samples a corner, CI run; schematic |
+| pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4395 / 4086 / 4577 ps (least) | `pfd` bench, 30 samples a corner, CI run; schematic |
+| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.240 / 1.186 / 1.303 V | `dco` bench, CI run; schematic |
+| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.038 / 0.032 / 0.043 V | `dco` bench, CI run; schematic |
+| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.60 / 4.13 / 6.32 | `dco` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | model_agreement | <= 20 % | not measured | pending: the C++ model is not built yet |
 | cold_lock, jtf_bandwidth, jtf_peaking, jitter | 60 us; 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the C++ model is not built yet |
@@ -67,23 +68,76 @@ model (not built yet).
 | logic_bench, logic_cases, logic_reset | 0; >= 6; 0 | not measured | pending: the logic bench and reset test are not built yet |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
-Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 3.17 / 3.74 / 2.66 MHz,
-fine unit 199 / 177 / 227 kHz, swing 0.99 / 0.96 / 1.01 V differential peak, tail current 2.40 /
-2.26 / 2.55 mA, coarse unit Q at 3 GHz 59 / 32 / 96; output buffer power 2.86 / 2.44 / 3.25 mW,
-CLK1 edge 38 / 52 / 27 ps; detector decision time 5 ps past the flip point 244 / 412 / 154 ps.
+bank_stress at fast is VDD (1.26 V) plus a 43 mV dip of an on unit's plate below VSS: an on
+switch's gate sits at VDD by design, so the row's margin there is set by the supply, not by the
+off-state bias (docs/notes/dco-cbank-offbias.md).
 
-The lock transient at tt (same CI run, schematic): released 32.2 ps late in the acquisition gear,
-the phase crosses zero after 17 cycles, overshoots to -16.2 ps and is back at zero about 71
-cycles after release. The 40-cycle hold window (cycles 35 to 74) falls on that return (design
-review N2): /1 is 2999.896 MHz (-34.5 ppm), the largest phase error 16.2 ps.
+Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 2.71 / 3.26 / 2.22 MHz,
+fine unit 200 / 179 / 228 kHz, swing 0.99 / 0.96 / 1.00 V differential peak, tail current 2.41 /
+2.28 / 2.58 mA, coarse unit Q at 3 GHz on 59 / 32 / 95 and off 49 / 80 / 30; output buffer power
+2.86 / 2.45 / 3.25 mW, CLK1 edge 38 / 52 / 27 ps.
+
+### The detector
+
+`pfd` bench, 30 mismatch samples a corner, CI run of commit 1716903; schematic. The bench drives
+the detector as the loop does (REF through refbuf, FB from div15_tspc on CK2 from div2_cml on a
+3 GHz source with the tank's swing, capture flip-flops on REFB) and reads the StrongARM's own
+outputs; benches/pfd.py says how.
+
+| figure, mean (least..greatest) | tt | slow | fast |
+|---|---|---|---|
+| flip point after EARLY, ps | 2.52 (-2.29..5.61) | -1.65 (-9.07..3.11) | 1.16 (-2.19..3.52) |
+| flip point after LATE, ps | 2.50 (-2.22..5.54) | -1.66 (-9.01..3.04) | 1.18 (-2.25..3.58) |
+| hysteresis, ps | 0.02 (-0.07..0.07) | 0.02 (-0.07..0.07) | -0.01 (-0.08..0.07) |
+| offset, ps; sigma | 2.51; 1.81 | -1.65; 2.68 | 1.17; 1.33 |
+| longest decision of the StrongARM's outputs, ps | 445 (419..475) | 658 (621..697) | 319 (300..341) |
+| capture window, ps | 4869 | 4797 | 4917 |
+
+A hysteresis smaller than the bisection's 0.125 ps step is no hysteresis; its sign is where the
+brackets fall. Before the detector's fix the hysteresis was 7.1 to 7.5 ps (mean, every corner;
+docs/notes/pfd-memory.md).
+
+### The transistor loop at tt
+
+`loop` bench in the same CI run; schematic. Released 17.0 ps late in the acquisition gear, the
+phase crosses zero, and the bench reads settling from the waveform: settled 8 cycles after
+release (the phase inside -1.0 to 8.5 ps from then on). The 40-cycle hold window (cycles 8 to
+47) starts there: /1 is 3000.026 MHz (+8.5 ppm), the largest phase error 7.72 ps, supply power
+7.88 mW. Its first cycles still lie on the slew, so the figure is pessimistic; the limit cycle
+after it runs between about +1 and +6 ps, centred on the detector's offset.
+
+| figure, read from the loop's own waveform | loop (tt, nominal) | `pfd` bench (tt, nominal) |
+|---|---|---|
+| flip point after LATE, ps | 3.05 (2.85..3.25, 43 decisions) | 2.92 |
+| flip point after EARLY, ps | 3.19 (2.76..3.61, 16 decisions) | 2.87 |
+| hysteresis, ps | 0.14 | -0.05 |
+| StrongARM decisions short of the rails | 0 of the run's decisions | - |
+| longest decision of the StrongARM's outputs, ps | 525 | 471 |
+| latency, decision to fine code, reference cycles | 1.501 (10 reversals; the last one falls after the run's end) | - |
+
+The loop's and the bench's flip points agree within 0.32 ps (design review N6 asks 1 ps). The
+bench's nominal figures come from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at
+commit 1716903's circuit (its mismatch mean differs from the nominal by the kit's mismatch
+sections). Before the detector's wire loads went into the loop's level the two stood 1.8 ps
+apart (docs/notes/pfd-loop-wire-loads.md).
+
+The DCO at fixed codes still drifts in the loop deck: -2.06 MHz/us with VBN at its DC point,
+-1.13 MHz/us with the preset the bench interpolates (-0.69 MHz, 3.5 fine codes, over the closed
+loop), from the bias nodes' start-up settling (VBN through the mirror's filter, the coarse bank's
+VM); the integral follows it (docs/notes/loop-bank-start.md). The behavioural loop (`make
+behav` at the same commit, plan-gain oscillator, ideal divider and detector, the same RTL in
+d_cosim; model of the plan, not a transistor figure) settles from 17.0 ps in 8 cycles and holds
+within 5.2 ps.
 
 ![lock transient](docs/img/lock_transient.png)
 
-(Made by `python3 docs/plots.py LOOP_PHASE_CSV build/behav/behav_phase.csv LABEL` from the CI
-run's `loop_phase.csv` and `make behav`.)
+(Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
+the CI run's `loop_phase.csv`, its settle_cycles and `make behav`.)
 
-CI's time, bench by bench, is printed at the end of `make test`; the history of CI's time is in
-docs/notes/ci-time.md.
+CI's time in that run: 26.9 min on this 8-core machine, 1.21 CPU-hours (the kernel's count);
+each bench's CPU and longest run: pfd 90 runs, 1,996 s, 0.6 min; loop 1,505 s, 20.8 min
+(loop_wall_s 1250); dco 493 s, 2.9 min; buf 110 s, 0.7 min. `make test` prints these at its end;
+their history is in docs/notes/ci-time.md.
 
 ## Set-up and use
 

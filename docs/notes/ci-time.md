@@ -34,6 +34,7 @@ Check: CI's printed times, by clean-clone CI run (`.ci/run` on a fresh clone of 
 | eb43cd5 | 37.8 min | 1.47 | 30.9 min | over a bench run's 30 minutes |
 | d6139ad | 33.1 min | 1.42 | 26.0 min (1,811 s of CPU, loop_wall_s 1561) | dco fit side by side, KLU |
 | e0e1e76 | 28.2 min | 1.35 | 21.0 min (loop_wall_s 1261) | documents only since d6139ad |
+| 1716903 | 26.9 min | 1.21 | 20.8 min (1,505 s of CPU, loop_wall_s 1250) | detector without memory, its bench as the loop drives it; bank off state at mid-supply; loop of 61 cycles from 17 ps, hold after settling |
 
 By bench in the run of commit d6139ad (CPU, longest run): pfd 90 runs, 2,598 s, 0.6 min; loop
 1,811 s, 26.0 min; dco 3 runs, 456 s, 2.6 min; buf 3 runs, 91 s, 0.5 min. The same machine ran
@@ -41,6 +42,12 @@ the benches 14 to 19 % slower at times. On the idle machine the loop bench of co
 21.8 min (`signoff sim signoff/pll.toml loop --corner tt --samples 0`, loop_wall_s 1305), the
 closed loop at 1.53 s of wall time a simulated nanosecond (about 1.8 in the CI run).
 
-What remains: the closed loop at tt is as long as 30 minutes allow with margin, not as long as
-settling needs (design review N2); each bench's CPU allowance is the ledger in architecture,
-"Sign-off and CI" (design review N7).
+By bench in the run of commit 1716903 (CPU, longest run): pfd 90 runs, 1,996 s, 0.6 min; loop
+1,505 s, 20.8 min; dco 3 runs, 493 s, 2.9 min; buf 3 runs, 110 s, 0.7 min. The pfd bench now
+drives its detector through div2_cml and confirms each flip point through the capture
+flip-flops (docs/notes/pfd-bench-runtime.md); the loop now settles from 17 ps in 61 cycles and
+holds after its printed settling (docs/notes/loop-hold-window.md).
+
+Each bench's CPU allowance is the ledger in architecture, "Sign-off and CI" (design review N7):
+pfd 2,400 s, loop at tt 1,800 s, dco 800 s, buf 100 s (the run of commit 1716903 spent 110 s
+there, the bench unchanged; the total stays well inside 10,800 s).

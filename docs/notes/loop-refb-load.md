@@ -19,5 +19,5 @@ still read LATE. The pfd bench has the buf_4 (and 20 fF behind it).
 (bracket +1.06..+1.23 ps, 43 decisions) and +1.08 ps after EARLY (+0.91..+1.25 ps, 16
 decisions); REFB's 50 % fall lags REF's 50 % rise by 2.2 ps at the detector. The pfd bench's
 nominal tt flip points for this circuit are +2.87 and +2.92 ps: 1.8 ps apart, still outside
-N6's 1 ps. What differs yet: the pfd bench puts 3 fF of wire on REF and 3 + 2 fF on REFB; the
-loop's pll_analog has no wire estimate on either.
+N6's 1 ps. The rest was the wire estimates around the detector that the pfd bench had and the
+loop's level lacked (docs/notes/pfd-loop-wire-loads.md).

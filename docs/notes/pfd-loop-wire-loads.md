@@ -15,5 +15,6 @@ flip point measured against REF's edge. The same pfd bench with those five capac
 gave +1.12 ps after EARLY and +1.05 ps after LATE, within 0.1 ps of the loop.
 
 **Fix.** The five wire estimates belong to the level that wires the blocks: pll_analog now carries
-them, as the pfd bench does, so the loop and the bench load the detector alike. The figures of
-both after the fix are in the README, "Results".
+them, as the pfd bench does, so the loop and the bench load the detector alike. In the
+clean-clone CI run of commit 1716903 (schematic) the tt loop's flip points are +3.05 ps after
+LATE and +3.19 ps after EARLY, within 0.32 ps of the bench's +2.92 and +2.87 ps.
