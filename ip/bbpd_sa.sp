@@ -19,7 +19,8 @@
 *   input pair 3 um x 0.13: 8.8 mV pair; NMOS latch pair ~5.8 mV and PMOS latch pair ~2.9 mV
 *   referred to the input; ~11 mV rms at the input pair against ~60 mV/ps of differential
 *   slew at the crossing: ~0.2 ps rms. Data inverters ~0.3 ps rms a chain, refbuf's REF/REFB
-*   delay mismatch ~0.3 ps rms. Estimate ~0.6 ps rms, 3 sigma ~2 ps.
+*   delay mismatch ~0.3 ps rms. Estimate ~0.6 ps rms, 3 sigma ~2 ps; the pfd bench's 30
+*   samples a corner measure two to four times that (README, "Results"): the estimate is low.
 *   The systematic part (the effective sampling instant lies after CK's 50% point) is
 *   cancelled by the data-path delay and trimmed by the tail width
 *   (docs/notes/pfd-aperture-offset.md).
