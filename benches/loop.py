@@ -62,7 +62,7 @@ import pllsim  # noqa: E402  (deck writing and waveform reading shared by the lo
 
 F_TARGET = 3.0e9
 # FB starts late by START_ERR_PS: several times the limit cycle that a memoryless detector
-# leaves in the acquisition gear (the behavioural loop, `make behav`, holds within about +-3 ps),
+# leaves in the acquisition gear (the behavioural loop, `make behav`, holds within about 5 ps),
 # so that the run shows the slew, the zero crossing and the return to the limit cycle, and short
 # enough that settling and the hold window fit in the bench's time (architecture, "Sign-off and
 # CI").
