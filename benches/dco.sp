@@ -16,7 +16,8 @@ dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by out
 *   loop gain at the DC operating point, -Re(Y_core) / Re(Y_rest) at the code's measured f, the
 *   least of CB 0 FT 0 and CB 127 FT 32), fit_l_nh, fit_c0_ff, fit_clsb_ff, fit_cft_ff (tuning law
 *   f = 1/(2 pi sqrt(L (C0 + CB Clsb + FT Cft))), L the coil's Leff at 3 GHz, C0 anchored at the mid
-*   code CB 64 FT 16).
+*   code CB 64 FT 16), vbn_tau_us (VBN's time constant from IREF, .ac at the CB 127 FT 32
+*   operating point) and bias_settle_cycles (five of them in 10 ns reference cycles, rounded up).
 * The figures carry a small bias from the start-up kick on VBN (see .ic below; docs/notes/dco-vbn-kick.md).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -326,6 +327,27 @@ let sumin = sug[0]
 if sug[1] lt sumin
   let sumin = sug[1]
 end
+* ---- the bias's time constant (design review L7): VBN's small-signal answer to IREF at the last
+* code's operating point; the DCO's frequency follows VBN through the tail. The sequencer waits
+* five of them before it searches: bias_settle_cycles = ceil(5 tau / 10 ns) reference cycles ----
+let vbtau = vector(1)
+if okall = 1
+  alter @IINJ[acmag] = 0
+  alter @IREF[acmag] = 1
+  ac dec 40 1k 100meg
+  let vbmag = abs(v(vbn))
+  let vb3 = vbmag[0]/sqrt(2)
+  let vbf3 = -1
+  meas ac vbf3 when vbmag=vb3 fall=1
+  if vbf3 gt 0
+    let vbtau[0] = 1/(2*pi*vbf3)
+  end
+  setplot const
+end
+if vbtau le 0
+  let okall = 0
+  echo "ERROR: VBN's -3 dB frequency was not found"
+end
 * ---- figures ----
 if okop = 0
   let okall = 0
@@ -388,6 +410,10 @@ if okall = 1
   echo "bank_stress_v = $&bsv"
   echo "junction_fwd_v = $&bjf"
   echo "startup_gain = $&sumin"
+  let vbtau_us = vbtau*1e6
+  let bsc = ceil(5*vbtau/10e-9)
+  echo "vbn_tau_us = $&vbtau_us"
+  echo "bias_settle_cycles = $&bsc"
   echo "c_cmim_ff = $&ccmf"
   echo "c_rest_ff = $&crf"
   echo "fit_l_nh = $&fl"

@@ -6,14 +6,15 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
      settings, then two in the band they predict, each setting its own ngspice run side by side;
      fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts the band
      and fine code for 3.0 GHz;
-  2. pre-runs: the whole transistor loop (pll_top) with the logic held in reset at that preset.
+  2. pre-runs: the whole transistor loop (pll_top) with the logic idle (CTRL.EN 0) at that preset.
      Two short ones side by side (A, VBN at its DC point; B, VBN preset above it) give VBN's
      slope past the start against its preset; the preset at which VBN rests is interpolated (L1),
      and with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
      frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision.
      The decks hold the codes at the logic's presets from the DC point and start the coarse
      bank's off plates where the oscillation puts them (docs/notes/loop-bank-start.md);
-  3. closed loop: the same deck with the logic released in the gear forced to acquisition, for a
+  3. closed loop: the same deck with the logic enabled (manual start, search and restart
+     disabled, the gear forced to acquisition; the whole pll_ctrl in d_cosim), for a
      number of reference cycles fixed before the run (loop_cycles: 1.5 times the slew's estimate
      for START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
      codes with the preset measures the drift that is left, and the frequency and FB edge
@@ -39,7 +40,8 @@ From the closed loop's waveform it reads:
     last one to the change of the fine count that answers it, in reference cycles.
 It prints the DCO's drift at fixed codes without the VBN preset (pre-run A) and with it (the
 third pre-run, over the closed loop's length too), VBN against V(IREF), start_err_ps,
-settle_cycles, hold_after_settle, f1_ppm, power_mw (supply power of the analog blocks and kit
+settle_cycles, hold_after_settle, lock_flag and gear (the logic's LOCK and gear at the hold
+window's end; the run's lock count is pllsim.LOCK_CNT_RUN), f1_ppm, power_mw (supply power of the analog blocks and kit
 cells over the hold window, or the last HOLD_CYCLES cycles when it does not fit; the logic's own
 power runs in d_cosim and is not in it), hold_err_ps (only when the hold window fits after
 settling and /1 over it is 3000 MHz within 100 ppm), stalled_decisions (the StrongARM's
@@ -120,7 +122,7 @@ def main():
         log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V at the DC point, half "
             f"swing A {fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V")
 
-    # 2. pre-run: logic in reset, codes at the preset, the same deck and presets as the closed
+    # 2. pre-run: logic idle, codes at the preset, the same deck and presets as the closed
     # loop. The DCO in the whole loop sits a few MHz from the fit's law (its loads differ: div15
     # behind div2, the kit drivers, REF): the measured error corrects the fine preset, and where
     # that leaves [4, 28] the band moves by whole bands of the fit's LSB. The pre-run also gives
@@ -182,7 +184,7 @@ def main():
             f"REF edges {len(ref)})")
         return 1
     fb = [x + frac * (y - x) for x, y in zip(fb_a, fb_b)]
-    fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # in reset the bank holds FT = round(preset)
+    fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # idle, the bank holds FT = round(preset)
     log(f"pre-runs at the preset (interpolated): DCO {f_pre/1e6:.4f} MHz at band {band}, "
         f"FT {round(fine)}; fine preset for 3.0 GHz {fine2:.3f}")
     step = 0
@@ -197,9 +199,9 @@ def main():
     t_run = (cycles * 10.0 + 2.0) * 1e-9
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
     # by START_ERR_PS at the first FB edge past RELEASE_AFTER_NS + 5 ns, and release the logic
-    # within the 10 ns before it. The closed loop's FB edges equal the pre-run's up to the wake
-    # edge; from it on the bank holds the new band and the new preset's integer part, which move
-    # FB by the frequency change times the time since then.
+    # within the 10 ns before it. The closed loop's bank holds the new band and the new preset's
+    # integer part from the start (the bench's preset codes, then the logic's), which moves FB by
+    # the frequency change times the time from the start.
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
     late = [x for x in fb if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
     if not late:
@@ -207,11 +209,11 @@ def main():
         return 1
     t_fb = late[0]
     dcodes = round(fine3) - round(fine) + step * codes_per_band
-    shift = dcodes * k_ft / F_TARGET * (t_fb - pllsim.REF_WAKE_NS[1] * 1e-9)
+    shift = dcodes * k_ft / F_TARGET * t_fb
     ref_delay_ns = pllsim.ref_delay_for(t_fb + shift, START_ERR_PS * 1e-12, d_rb)
     release_ns = pllsim.release_time_ns(ref_delay_ns + d_rb * 1e9, after_ns=t_fb * 1e9 - 5.0)
     log(f"refbuf delay {d_rb*1e12:.1f} ps, REF source delay {ref_delay_ns:.4f} ns, "
-        f"logic released at {release_ns:.3f} ns, gear acquisition, {cycles} cycles "
+        f"logic enabled at {release_ns:.3f} ns, gear acquisition, {cycles} cycles "
         f"({cycles - HOLD_CYCLES} allowed for settling, then the {HOLD_CYCLES}-cycle hold window)")
 
     # 3. closed loop, and beside it (one ngspice thread each) the third pre-run: at fixed codes
@@ -297,6 +299,14 @@ def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
         f"largest |error| {hold_err:.2f} ps")
     print(f"f1_ppm = {ppm:.3f}")
     print(f"power_mw = {power:.4f}")
+    # the logic's LOCK flag and gear at the hold window's end (the run's own lock count)
+    lock_flag = int(run.at("llock", t_b) > run.vdd / 2)
+    gear = (int(run.at("lgear1", t_b) > run.vdd / 2) << 1) | int(run.at("lgear0", t_b) > run.vdd / 2)
+    cal_fail = int(run.at("lcalf", t_b) > run.vdd / 2)
+    log(f"logic at the hold window's end: LOCK {lock_flag}, gear {gear}, CAL_FAIL {cal_fail} "
+        f"(lock count {pllsim.LOCK_CNT_RUN} cycles)")
+    print(f"lock_flag = {lock_flag}")
+    print(f"gear = {gear}")
     if fit < HOLD_CYCLES:
         pass
     elif abs(ppm) <= PPM_LIMIT:

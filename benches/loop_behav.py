@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural closed loop: the loop filter RTL in d_cosim around an oscillator of the plan's
+"""Behavioural closed loop: the whole logic (pll_ctrl) RTL in d_cosim around an oscillator of the plan's
 gain, an ideal divide-by-30 and an ideal detector and capture flip-flops (XSPICE).
 A bench of its own: none of its behavioural blocks is ever in the product. It shows the loop
 that the plan's gains make, for the transistor run to be held against (R1): from START_ERR_PS
@@ -55,8 +55,11 @@ Adac [dlateq dearlyq dfb ddco] [lateq earlyq fb tp] dac
 .model dac dac_bridge out_low=0 out_high={VDD} t_rise=1p t_fall=1p
 Btn tn 0 V={VDD}-v(tp)
 Bivdd ivdd 0 V=0
-{pllsim.pwl_step("VRSTN", "rstn", release_ns, VDD)}
-{pllsim.logic_lines(BAND, fine, GEAR_ACQ, "rstn", "refb", "lateq", "earlyq", fti, cbi)}
+* the whole logic (pll_ctrl) in manual start as the transistor loop drives it; no CNT (search
+* disabled), its RSTB and CNTEN unused (the ideal divider runs from the start)
+Vcnt cntz 0 0
+{pllsim.logic_lines(BAND, fine, GEAR_ACQ, release_ns, "refb", "lateq", "earlyq", "cntz", fti, cbi,
+                    ("lcnten", "lrstb", "llock", "lcalf", "lgear0", "lgear1"), VDD)}
 .control
 set num_threads=1
 set wr_singlescale

@@ -160,6 +160,9 @@ XDIV2 TP TN VBN CK2 VDD 0 div2_cml
 {rst_src}
 XRSB RSTB RSS VDD 0 sg13g2_buf_1
 XDIV CK2 RSTB 0 FB CNT VDD 0 div15_tspc
+* pll_analog's flip-flop that retimes RSTB to CK2: here for its load on CK2 (the divider takes
+* RSTB straight from the buffer, so that its release stays where the bench places it)
+XRSTR RSTBR RSTBRN CK2 RSTB VDD VDD 0 sg13g2_dfrbp_1
 XCNTB CNTO CNT VDD 0 sg13g2_buf_1
 CCNTO CNTO 0 5f       $ the search counter's clock pin and wire, beyond this bench
 * detector under test and its loads (one kit flip-flop per decision, clocked by REFB: R7)

@@ -15,7 +15,7 @@ STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "li
                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 ROOT = os.getcwd()
 LEVELS = ["ip/levels/dco.sp", "ip/levels/pll_analog.sp"]
-COSIM_SO = os.path.join(ROOT, "build", "cosim", "pll_lf_cosim.so")
+COSIM_SO = os.path.join(ROOT, "build", "cosim", "pll_ctrl_cosim.so")
 T_REF = 10e-9
 NB_CB, NB_FT = 7, 32
 
@@ -344,16 +344,23 @@ def write_trajectory(path, rows):
             f.write(f"{t:.6e},{e:.6e}\n")
 
 
-REF_WAKE_NS = (0.3, 0.8)    # the wake pulse: REF high between these, REFB rises once at ~0.9 ns
-REF_MIN_DELAY_NS = 2.0      # the periodic edges start at or after this
+# The wake burst: WAKE_PULSES pulses of REF, high from WAKE_T0 + k WAKE_PERIOD for WAKE_HIGH,
+# the same in every run, so that the logic comes out of reset and takes the bench's register
+# writes on the same REFB edges (one a pulse, at its falling edge) whatever REF's phase. Edge 0
+# and 1 release the reset synchroniser; edges 2 to 6 take the writes (wake_writes).
+WAKE_T0, WAKE_HIGH, WAKE_PERIOD, WAKE_PULSES = 0.3, 0.5, 1.0, 7
+REF_WAKE_NS = (WAKE_T0, WAKE_T0 + (WAKE_PULSES - 1) * WAKE_PERIOD + WAKE_HIGH)
+REF_MIN_DELAY_NS = 8.0      # the periodic edges start at or after this
+RST_RELEASE_NS = 0.2        # the logic's asynchronous reset, low from 0 to here
 
 
 def ref_pwl(name, node, delay_ns, t_stop_ns, vdd, edge_ns=0.1):
-    """The 100 MHz reference as a PWL: one wake pulse, the same in every run, so that the logic's
-    synchronous preset loads on the same REFB edge whatever REF's phase; then rising edges at
-    delay_ns + k 10 ns (delay_ns in [2, 12) ns), high for 5 ns, with edge_ns edges."""
-    a, b = REF_WAKE_NS
-    pts = [(0, 0), (a, 0), (a + edge_ns, vdd), (b, vdd), (b + edge_ns, 0)]
+    """The 100 MHz reference as a PWL: the wake burst, then rising edges at delay_ns + k 10 ns
+    (delay_ns in [REF_MIN_DELAY_NS, +10) ns), high for 5 ns, with edge_ns edges."""
+    pts = [(0, 0)]
+    for k in range(WAKE_PULSES):
+        a = WAKE_T0 + k * WAKE_PERIOD
+        pts += [(a, 0), (a + edge_ns, vdd), (a + WAKE_HIGH, vdd), (a + WAKE_HIGH + edge_ns, 0)]
     t = delay_ns
     while t < t_stop_ns:
         pts += [(t, 0), (t + edge_ns, vdd), (t + 5.0, vdd), (t + 5.0 + edge_ns, 0)]
@@ -365,7 +372,7 @@ def ref_pwl(name, node, delay_ns, t_stop_ns, vdd, edge_ns=0.1):
 def ref_delay_for(t_fb, err_s, d_rb):
     """The source delay (ns, in [2, 12)) that puts REF's detector crossing err_s before t_fb,
     given d_rb, the crossing's lag behind the source's delay."""
-    x = ((t_fb - err_s - d_rb) * 1e9 - REF_MIN_DELAY_NS) % 10.0
+    x = ((t_fb - err_s - d_rb) * 1e9 - REF_MIN_DELAY_NS) % 10.0  # noqa: E501
     return REF_MIN_DELAY_NS + x
 
 
@@ -561,45 +568,94 @@ def outbuf_loads(prefix=""):
 
 # ---------------------------------------------------------------- the loop decks
 
-def logic_lines(band, fine, gear, rstn_node, clk, lateq, earlyq, fti, cbi):
-    """The loop filter in d_cosim (cosim/pll_lf_dcosim.sp), with its manual-start presets:
-    the coarse band and the integral (5 integer, 16 fractional bits)."""
-    ip = int(round(fine * 65536))
-    if not 0 <= ip < 32 * 65536:
+# Register addresses and CTRL bits (rtl/registers.sv; the README's register table).
+REG_CTRL, REG_MAN_CB, REG_MAN_FT, REG_SETTLE, REG_LOCK_CNT = 0x0, 0x1, 0x2, 0x3, 0x7
+CTRL_EN, CTRL_MANUAL, CTRL_SEARCH_DIS, CTRL_RESTART_DIS, CTRL_GEAR_OVR = 1, 2, 4, 8, 16
+LOCK_CNT_RUN = 32   # the loop run's lock count: lock can show inside its ~60 cycles
+
+
+def manual_ctrl(gear, enable):
+    """CTRL for the transistor loop run (R1): manual start with the presets, search and restart
+    disabled, the gear forced; EN as given."""
+    return ((CTRL_EN if enable else 0) | CTRL_MANUAL | CTRL_SEARCH_DIS | CTRL_RESTART_DIS
+            | CTRL_GEAR_OVR | (gear << 5))
+
+
+def wake_writes(band, fine, gear):
+    """The register writes of the wake burst, in order, one a wake REFB edge from edge 2 on:
+    CTRL (EN 0), the manual band and integral (5.11), no bias-settle wait (the bench presets the
+    voltages), and the run's lock count."""
+    ft = int(round(fine * 2048))
+    if not 0 <= ft < 65536:
         raise SimError(f"integral preset {fine} out of range")
-    ports = " ".join([clk, rstn_node, lateq, earlyq] + fti + cbi)
-    return (f".include {os.path.join(ROOT, 'cosim', 'pll_lf_dcosim.sp')}\n"
-            f".model pll_lf_cosim d_cosim simulation=\"{COSIM_SO}\" delay=10p\n"
-            f"XLF {ports} pll_lf_dcosim int_preset={ip} cb_preset={band} gear={gear}")
+    return [(REG_CTRL, manual_ctrl(gear, False)), (REG_MAN_CB, band), (REG_MAN_FT, ft),
+            (REG_SETTLE, 0), (REG_LOCK_CNT, LOCK_CNT_RUN)]
 
 
-def pwl_step(name, node, t_ns, vdd):
-    """A bench control line: low until t_ns, then high, with a 50 ps edge (None: always low)."""
-    if t_ns is None:
-        return f"{name} {node} 0 0"
-    return f"{name} {node} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.05:.4f}n {vdd})"
+def manual_fine(fine):
+    """The integral the logic holds for a preset `fine`: MAN_FT is 5.11."""
+    return round(fine * 2048) / 2048.0
+
+
+def bus_sources(writes, vdd):
+    """PWL sources on the register bus nodes (bus_we, bus_a0..3, bus_d0..15) for a list of
+    (t_on_ns, t_off_ns, addr, data): each write is held from t_on to t_off, and taken at the REFB
+    edge inside."""
+    bits = {"bus_we": lambda a, d: 1}
+    bits.update({f"bus_a{k}": (lambda a, d, k=k: (a >> k) & 1) for k in range(4)})
+    bits.update({f"bus_d{k}": (lambda a, d, k=k: (d >> k) & 1) for k in range(16)})
+    out = []
+    for node, f in bits.items():
+        pts = [(0.0, 0)]
+        for t_on, t_off, a, d in writes:
+            if f(a, d):
+                pts += [(t_on, 0), (t_on + 0.02, vdd), (t_off, vdd), (t_off + 0.02, 0)]
+        body = " ".join(f"{x:.4f}n {y:g}" for x, y in pts)
+        out.append(f"V{node} {node} 0 PWL({body})")
+    return "\n".join(out)
+
+
+def logic_lines(band, fine, gear, release_ns, clk, lateq, earlyq, cnt, fti, cbi, outs, vdd):
+    """The whole logic (pll_ctrl) in d_cosim (cosim/pll_ctrl_dcosim.sp), driven as the bench's
+    manual start: its asynchronous reset at the start, the wake writes (the presets), and, at
+    release_ns (None: never), the write of CTRL with EN, taken at the next REFB edge. outs: the
+    nodes of cnten, rstb, lock, cal_fail, gear0, gear1."""
+    writes = []
+    for j, (a, d) in enumerate(wake_writes(band, fine, gear)):
+        t_on = WAKE_T0 + WAKE_HIGH / 2 + (2 + j) * WAKE_PERIOD - WAKE_PERIOD / 2
+        writes.append((t_on, t_on + WAKE_PERIOD - 0.1, a, d))
+    if release_ns is not None:
+        writes.append((release_ns, release_ns + 5.0, REG_CTRL, manual_ctrl(gear, True)))
+    bus = " ".join(["bus_we"] + [f"bus_a{k}" for k in range(4)] + [f"bus_d{k}" for k in range(16)])
+    ports = " ".join([clk, "lrstn", cnt, lateq, earlyq, bus] + cbi + fti + list(outs))
+    return (f".include {os.path.join(ROOT, 'cosim', 'pll_ctrl_dcosim.sp')}\n"
+            f".model pll_ctrl_cosim d_cosim simulation=\"{COSIM_SO}\" delay=10p\n"
+            f"VLRSTN lrstn 0 PWL(0 0 {RST_RELEASE_NS}n 0 {RST_RELEASE_NS + 0.02}n {vdd})\n"
+            f"{bus_sources(writes, vdd)}\n"
+            f"XLOGIC {ports} pll_ctrl_dcosim")
 
 
 # Saved in every loop deck: FB and REF at the detector, the tank, the supply current, VBN and
-# V(IREF); the StrongARM's outputs, the SR latch, the captured decisions, REFB and the fine count.
+# V(IREF); the StrongARM's outputs, the SR latch, the captured decisions, REFB, the fine count,
+# and the logic's LOCK, gear and CAL_FAIL.
 SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
          f"v({SA_ON}) v({SA_OP}) v({LATCH_L}) v({LATCH_E}) v({CAP_L}) v({CAP_E}) "
-         f"v({REFB}) v({FTN})")
+         f"v({REFB}) v({FTN}) v(llock) v(lgear0) v(lgear1) v(lcalf)")
 
 
-CODES_FROM_LOGIC_NS = 2.0   # the codes come from the logic from here on (presets load at ~0.9 ns)
+CODES_FROM_LOGIC_NS = 8.0   # the codes come from the logic from here on (the presets are its codes by ~6 ns)
 
 
 def preset_codes(band, fine, vdd):
     """The codes into pll_analog: the logic's presets until CODES_FROM_LOGIC_NS, the logic's
-    outputs (nodes lcbi<k>, lfti<i>) after. The logic outputs 0 until its preset loads on the wake
-    edge; without this the bank would switch at ~1 ns from all off to the preset band, and its
+    outputs (nodes lcbi<k>, lfti<i>) after. The logic shows its reset codes until the wake writes
+    have set the presets (~6 ns); without this the bank would switch from them to the preset band, and its
     off-state bias node VM, dipped by the units turning on, would recover over ~100 ns, moving
     the DCO by several fine codes while the bench reads its drift
     (docs/notes/loop-bank-start.md). From the wake edge on the two are equal, so the hand-over
     is seamless."""
-    ip = int(round(fine * 65536))
-    n_ft = (ip >> 16) + ((ip >> 15) & 1)          # round(int_preset), as the logic loads it
+    ip = int(round(fine * 2048))
+    n_ft = (ip >> 11) + ((ip >> 10) & 1)          # round(MAN_FT), as the logic loads it
     t = CODES_FROM_LOGIC_NS * 1e-9
     out = ["* the codes: the presets from the start (the DC point), the logic's from "
            f"{CODES_FROM_LOGIC_NS:g} ns on"]
@@ -639,25 +695,27 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
 * supply of the IP (analog blocks and kit cells); the logic's own supply is not simulated here
 VDD vdd 0 {vdd}
 * the outside world: 20 uA bias current, the 100 MHz reference through 50 ohm with 100 ps edges
-* (a wake pulse first: the logic's synchronous preset loads on its REFB edge in every run)
+* (the wake burst first: the logic leaves reset and takes the bench's register writes on its
+* REFB edges, the same in every run)
 IREF vdd iref 20u
 {ref_pwl("VREFS", "refs", ref_delay_ns, t_stop_ns, vdd)}
 RREFS refs refin 50
-* divider preset released at 2 ns through a kit buffer; search counter off (CNTEN low, as in
-* lock); output enabled
-VRSTS rsts 0 PWL(0 0 2n 0 2.05n {vdd})
-XRSTB rstb rsts vdd 0 sg13g2_buf_1
-XA refin iref rstb 0 vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 clk2 clk4 cntb vdd 0 pll_analog
+* the logic's RSTB and CNTEN through kit buffers (RSTB_N is retimed to CK2 inside pll_analog);
+* with restart disabled the logic releases the divider once CTRL is written (~3 ns), and CNTEN
+* stays low (search disabled); output enabled
+XRSTB rstb lrstb vdd 0 sg13g2_buf_1
+XCNTEN cnten lcnten vdd 0 sg13g2_buf_1
+XA refin iref rstb cnten vdd {" ".join(cbi)} {" ".join(fti)} lateq earlyq refb clk1 clk2 clk4 cntb vdd 0 pll_analog
 {outbuf_loads()}
 CCNTB cntb 0 5f
 * the logic's clock tree on REFB: one sg13g2_buf_4 (refbuf carries its replica on REF) and the
 * tree's own load beyond it; the logic in d_cosim loads REFB with nothing
 XCT lclk refb vdd 0 sg13g2_buf_4
 CLCLK lclk 0 20f
-* the logic: manual start (presets, gear forced), released by the bench at release_ns
-{pwl_step("VRSTN", "rstn", release_ns, vdd)}
-{logic_lines(band, fine, gear, "rstn", "refb", "lateq", "earlyq",
-              [f"l{n}" for n in fti], [f"l{n}" for n in cbi])}
+* the logic: manual start (presets, gear forced), enabled by the bench's write at release_ns
+{logic_lines(band, fine, gear, release_ns, "refb", "lateq", "earlyq", "cntb",
+             [f"l{n}" for n in fti], [f"l{n}" for n in cbi],
+             ("lcnten", "lrstb", "llock", "lcalf", "lgear0", "lgear1"), vdd)}
 {preset_codes(band, fine, vdd)}
 * the fine count read from the waveform: the thermometer's sum (in units of vdd)
 Bftn ftn 0 V={"+".join(f"v({n})" for n in fti)}

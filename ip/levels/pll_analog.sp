@@ -14,20 +14,25 @@
 *   units); each fine bit through an sg13g2_inv_1, whose output is the fine unit's active-low
 *   source/drain drive (ip/dco_fbank.sp), so FTIk = 1 adds unit k's capacitance;
 * - LATE and EARLY each drive one sg13g2_dfrbp_1 clocked by REFB and nothing else (R7);
-* - CNT reaches the search counter through its own sg13g2_buf_1 (R9, R11).
+* - CNT reaches the search counter through its own sg13g2_buf_1 (R9, R11);
+* - RSTB from the logic (changed on a REFB edge) is retimed to CK2 by one sg13g2_dfrbp_1 clocked
+*   by CK2, so that the /15 leaves its preset on a CK2 edge and FB's first rise comes 8 CK2
+*   periods after it (second review, case 3).
 .subckt pll_analog REFIN IREF RSTB CNTEN EN CBI0 CBI1 CBI2 CBI3 CBI4 CBI5 CBI6 FTI0 FTI1 FTI2 FTI3 FTI4 FTI5 FTI6 FTI7 FTI8 FTI9 FTI10 FTI11 FTI12 FTI13 FTI14 FTI15 FTI16 FTI17 FTI18 FTI19 FTI20 FTI21 FTI22 FTI23 FTI24 FTI25 FTI26 FTI27 FTI28 FTI29 FTI30 FTI31
 + LATEQ EARLYQ REFB CLK1 CLK2 CLK4 CNTB VDD VSS
 XREF REFIN REF REFB VDD VSS refbuf
 XBIAS IREF VBN VDD VSS bias_mirror
 XDCO TP TN VBN CB0 CB1 CB2 CB3 CB4 CB5 CB6 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 VDD VSS dco
 XDIV2 TP TN VBN CK2 VDD VSS div2_cml
-XDIV15 CK2 RSTB CNTEN FB CNT VDD VSS div15_tspc
+XDIV15 CK2 RSTBR CNTEN FB CNT VDD VSS div15_tspc
 XPD FB REF REFB LATE EARLY VDD VSS bbpd_sa
 XOUT TP TN EN CLK1 CLK2 CLK4 VDD VSS outbuf
 * capture flip-flops on REFB, reset tied inactive (R7)
 XCAPL LATEQ LATEQ_N REFB LATE VDD VDD VSS sg13g2_dfrbp_1
 XCAPE EARLYQ EARLYQ_N REFB EARLY VDD VDD VSS sg13g2_dfrbp_1
 XCNTB CNTB CNT VDD VSS sg13g2_buf_1
+* RSTB retimed to CK2, reset tied inactive
+XRSTR RSTBR RSTBR_N CK2 RSTB VDD VDD VSS sg13g2_dfrbp_1
 * estimated wire loads between the blocks around the detector (the pfd bench carries the same)
 Cw_ref REF VSS 3f       $ estimated wire load: 15 um of Metal2, refbuf to detector
 Cw_refb REFB VSS 3f     $ estimated wire load: 15 um of Metal2, refbuf to detector
