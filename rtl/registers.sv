@@ -2,7 +2,7 @@
 // registers: the PLL's register block (REFB domain, 100 MHz).
 //
 // Bus: we, addr[3:0], wdata[15:0] sampled on REFB's rise; rdata[15:0] is a combinational
-// read of the register at addr (no clock between addr and rdata).
+// read of the register at addr (no clock between addr and rdata); a read has no side effect.
 //
 // Rules:
 //   - A write takes effect at the REFB rise where we = 1: the field outputs change after
