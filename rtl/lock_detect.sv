@@ -14,8 +14,8 @@
 //   - Good-cycle count: +1 on a good cycle, 0 on a bad one. When it reaches lock_cnt
 //     (count + 1 >= lock_cnt; lock_cnt 0 acts as 1): qual pulses, LOCK set, count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
-//     count to 0. A held-off run that is still too long when holdoff falls gives lol at the
-//     next active cycle.
+//     count to 0. A held-off run still over the limit at the first active cycle after
+//     holdoff falls (that cycle's decision of the same sign) gives lol there.
 //   - holdoff (a drift step) keeps LOCK: a long run then only restarts the count.
 //   - The integral at a clamp is a bad cycle only; it never drops LOCK here (the sequencer's
 //     pin rule does that through drop).
