@@ -9,8 +9,10 @@
 //     decision leaves run and sign as they are.
 //   - The run saturates at 65536, one past the largest limit, so a long run never wraps.
 //   - Limit by gear: 0 run_acq, 1 run_set, 2 and 3 run_trk.
-//   - The run of a cycle is the run after its decision. A good cycle: run <= limit and neither
-//     int_lo nor int_hi. An invalid decision's cycle is judged by the same rule.
+//   - The run of a cycle is the run after its decision. A good cycle: a valid decision, run <=
+//     limit and neither int_lo nor int_hi. An invalid decision's cycle (no decision: a detector
+//     not clocked or stalled) neither counts nor restarts the count, so that a detector giving
+//     no decisions never declares lock.
 //   - Good-cycle count: +1 on a good cycle, 0 on a bad one. When it reaches lock_cnt
 //     (count + 1 >= lock_cnt; lock_cnt 0 acts as 1): qual pulses, LOCK set, count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
@@ -101,6 +103,8 @@ module lock_detect (
           lol   <= 1'b1;
           lock  <= 1'b0;
           count <= '0;
+        end else if (!valid) begin
+          count <= count;  // no decision: the count holds
         end else if (!good) begin
           count <= '0;
         end else if (full) begin

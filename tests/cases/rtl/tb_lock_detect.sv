@@ -116,7 +116,8 @@ module tb_lock_detect;
         m_lol = 1;
         m_lock = 0;
         m_count = 0;
-      end else if (!good) m_count = 0;
+      end else if (late_q === early_q) m_count = m_count;  // no decision: the count holds
+      else if (!good) m_count = 0;
       else if (m_count + 1 >= int'(lock_cnt)) begin
         m_qual = 1;
         m_lock = 1;
@@ -557,7 +558,7 @@ module tb_lock_detect;
     check(l_n == 0 && lock === 1'b1, "after clear: 2 invalid, run of 5 (limit 5): no lol");
     dec(1'b1);
     check(l_first == 8, $sformatf("after clear: lol at the 6th EARLY (cycle 8), got %0d", l_first));
-    // an invalid decision's cycle is judged by the run and clamps: good here
+    // an invalid decision's cycle holds the count: neither good nor bad
     restart();
     mark();
     toggles(3);
@@ -566,10 +567,11 @@ module tb_lock_detect;
     inv(1'b0);
     inv(1'b1);
     inv(1'b0);
-    check(qs() == "8" && lock === 1'b1, $sformatf(
-          "3 toggles and 5 invalid cycles (run 1 <= limit): 8 good cycles, qual at 8, got %0d",
+    toggles(5);
+    check(qs() == "13" && lock === 1'b1, $sformatf(
+          "3 toggles, 5 invalid cycles (count held), 5 toggles: qual at cycle 13, got %0d",
           q_first));
-    // ... and bad while the held run is over the limit
+    // ... also while the held run is over the limit: the run's bad cycle restarted the count
     restart();
     prep(1'b1);
     mark();
@@ -578,7 +580,7 @@ module tb_lock_detect;
     inv(1'b1);
     toggles(8);
     check(qs() == "16", $sformatf(
-          "run 6 > 5 then 2 invalid (run held at 6, bad): qual at cycle 16, got %0d", q_first));
+          "run 6 > 5 then 2 invalid (count held at 0): qual at cycle 16, got %0d", q_first));
     end_case("late_q == early_q (00 and 11) neither toggles nor lengthens the run");
 
     // --- inactive cycles --------------------------------------------------------------------
