@@ -22,7 +22,11 @@
 // window within one. The counter is cleared asynchronously by `ctr_clr_n`, a REFB flop that
 // is low (clear) except from the window's start to the read; `count` is read 4 REFB cycles
 // after `win` falls, when the counter has stopped (2 CNT periods of sync + ripple, < 4 ns).
-// 12 bits hold up to 4095 counts (CNT 1.6 GHz), over twice the target; no saturation.
+// 12 bits hold up to 4095 counts (CNT 1.6 GHz), over twice the target; no saturation. The read
+// is exact while 2 CNT periods fit in the 4-cycle wait (CNT above ~50 MHz, a count above 128).
+// Crossings: the sync flops reset on rst_n and the counter's clear releases while the enable
+// is low, so neither release can toggle a CNT-domain flop. Each counter bit is its own
+// variable (g_rip[k].q): a vector both clocking its bits and sampled on REFB trips lint.
 //
 // Ports (choices where the interface is silent):
 //   - start is taken in IDLE only (ignored while busy, taken in the cycle done is high).

@@ -61,6 +61,10 @@ module tb_band_search;
     outs_x = ((^{busy, done, band, fail, cnten, count}) === 1'bx);
   endfunction
 
+  function automatic real rabs(input real x);
+    rabs = (x < 0.0) ? -x : x;
+  endfunction
+
   function automatic int iabs(input int x);
     iabs = (x < 0) ? -x : x;
   endfunction
@@ -79,36 +83,42 @@ module tb_band_search;
     count_nom = (mode == 0) ? 1920.0 + kk * (b0 - b) : real'(tab[b]);
   endfunction
 
-  initial begin : cnt_gen
+  // The generator wakes at t_wake and toggles CNT only if t_next still equals it; a new phase
+  // moves t_next past the pending wake, which then only re-arms the wait.
+  real t_wake = 0.0;
+  initial begin
     cnt_raw = 1'b0;
     t_next  = 0.137;
-    forever begin : cnt_edge
-      if (t_next > $realtime) #(t_next - $realtime);
-      cnt_raw = ~cnt_raw;
-      t_next  = t_next + hp;
+    forever begin
+      t_wake = t_next;
+      if (t_wake > $realtime) #(t_wake - $realtime);
+      if (t_next == t_wake) begin
+        cnt_raw = ~cnt_raw;
+        t_next  = t_next + hp;
+      end
     end
   end
 
   // CNT for band b from t_ref (the REFB edge that drives b). Table model: a rise half a period
-  // after t_ref + 100 ns (the window's start), so the window's edges are P/2 from CNT's rises.
+  // after t_ref + 100 ns (the window's start), so the window's edges are P/2 from CNT's rises;
+  // the first new rise comes after the generator's pending wake.
   task automatic dco_set(input int b, input real t_ref);
-    real p, t;
+    real p, t, after;
     hp = 1280.0 / count_nom(b);
     if (mode == 1) begin
       p = 2.0 * hp;
+      after = (t_wake > $realtime) ? t_wake : $realtime;
       t = t_ref + 100.0 + p / 2.0;
-      t = t - p * $floor((t - $realtime) / p);
-      if (t <= $realtime) t = t + p;
+      t = t - p * $floor((t - after) / p);
+      if (t <= after) t = t + p;
       cnt_raw = 1'b0;
       t_next  = t;
-      disable cnt_gen.cnt_edge;
     end
   endtask
 
-  // Line model: a new phase, ph ns from now.
+  // Line model: a new phase, ph ns after the pending wake.
   task automatic dco_phase(input real ph);
-    t_next = $realtime + ph;
-    disable cnt_gen.cnt_edge;
+    t_next = ((t_wake > $realtime) ? t_wake : $realtime) + ph;
   endtask
 
   always @(band) if ((^band) !== 1'bx) dco_set(int'(band), $realtime);
@@ -117,6 +127,26 @@ module tb_band_search;
   int edges_in_win = 0;
   always @(posedge cnt) if (dut.win === 1'b1) edges_in_win++;
   always @(posedge dut.win) edges_in_win = 0;
+
+  // The enable's two sync flops: the counter's first toggle is on the 3rd CNT rise after the
+  // window opens, its last on the 2nd rise after it closes.
+  int r_open = 0, r_close = 0, first_at = -1, last_at = -1;
+  always @(posedge dut.win) begin
+    r_open   = 0;
+    first_at = -1;
+  end
+  always @(negedge dut.win) begin
+    r_close = 0;
+    last_at = -1;
+  end
+  always @(posedge cnt) begin
+    r_open++;
+    r_close++;
+  end
+  always @(dut.ctr) begin
+    if (dut.win === 1'b1 && first_at < 0 && dut.ctr == 12'd1) first_at = r_open;
+    if (dut.win === 1'b0 && dut.ctr_clr_n === 1'b1) last_at = r_close;
+  end
 
   task automatic fill_line(input int bref, input int cref, input int slope);  // cref + s*(bref-b)
     for (int b = 0; b < 128; b++) tab[b] = cref + slope * (bref - b);
@@ -138,8 +168,8 @@ module tb_band_search;
 
   task automatic search();
     int cyc, t_band, t_rise, t_fall, ctr_stop, prev_count, bench_edges, last_band;
-    int bad_cnten, bad_x, m_kept, m_bit, m_extra, exp_trial, best_d, best_b, exp_band, c, b;
-    bit in_win, m_end;
+    int bad_cnten, bad_x, m_kept, m_bit, exp_trial, best_d, best_b, exp_band, c, b;
+    bit in_win, m_end, m_extra;
     logic exp_fail;
     n_tr = 0;
     bad_cnten = 0;
@@ -151,7 +181,7 @@ module tb_band_search;
     ctr_stop = 0;
     m_kept = 0;
     m_bit = 6;
-    m_extra = 0;
+    m_extra = 1'b0;
     m_end = 1'b0;
     exp_trial = 64;
     best_d = 1 << 20;
@@ -220,10 +250,13 @@ module tb_band_search;
         check(iabs(c - bench_edges) <= 1, $sformatf(
               "band %0d: count within 1 of the bench's CNT rises in the window %0d, got %0d", b,
               bench_edges, c));
-        if (mode == 1)
+        if (mode == 1) begin
           check(c == tab[b], $sformatf("band %0d: count = table %0d, got %0d", b, tab[b], c));
-        else
-          check($abs(real'(bench_edges) - count_nom(b)) <= 1.0, $sformatf(
+          check(first_at == 3 && last_at == 2, $sformatf(
+                "band %0d: two sync flops: counter's first toggle on CNT rise 3 after %s, %0d %0d",
+                b, "the window opens, last on rise 2 after it closes; got", first_at, last_at));
+        end else
+          check(rabs(real'(bench_edges) - count_nom(b)) <= 1.0, $sformatf(
                 "band %0d: bench's CNT rises %0d within 1 of the line %.2f", b, bench_edges,
                 count_nom(b)));
         check(!m_end && b == exp_trial, $sformatf(
@@ -238,13 +271,13 @@ module tb_band_search;
           best_d = iabs(c - TARGET);
           best_b = b;
         end
-        if (m_extra == 0) begin
+        if (!m_extra) begin
           if (c > TARGET) m_kept = b;
           if (m_bit > 0) begin
             m_bit--;
             exp_trial = m_kept | (1 << m_bit);
           end else if (m_kept == 0) begin
-            m_extra = 1;
+            m_extra = 1'b1;
             exp_trial = 0;
           end else begin
             m_end = 1'b1;
@@ -262,7 +295,8 @@ module tb_band_search;
     exp_band = exp_fail ? (m_extra ? 0 : 127) : best_b;
     check(done === 1'b1 && busy === 1'b0 && cnten === 1'b0, $sformatf(
           "done edge: done 1 busy 0 cnten 0, got %b %b %b", done, busy, cnten));
-    check(m_end && cyc == t_fall + 5, $sformatf(
+    check(m_end, $sformatf("done when the rules end the search, got done after trial %0d", n_tr));
+    check(cyc == t_fall + 5, $sformatf(
           "done one cycle after the last read (edge %0d), got edge %0d", t_fall + 5, cyc));
     check(n_tr == (m_extra ? 8 : 7), $sformatf("%0d trials, got %0d", m_extra ? 8 : 7, n_tr));
     check(s_len == n_tr * TRIAL, $sformatf("search %0d REFB cycles, got %0d", n_tr * TRIAL,
@@ -311,7 +345,7 @@ module tb_band_search;
     tgt = 0;
     be = 1.0e9;
     for (int b = 0; b < 128; b++) begin
-      e = $abs(count_nom(b) - TARGET);
+      e = rabs(count_nom(b) - TARGET);
       if (e < be) begin
         be = e;
         tgt = b;
@@ -367,7 +401,9 @@ module tb_band_search;
     // ---- reset: asynchronous, no X on outputs after it, reset values
     cname = "reset";
     #12.3;
+`ifndef VERILATOR  // two-state: no X to see
     check(outs_x(), "before the first reset the outputs are X (the bench's X test sees them)");
+`endif
     rst_n = 1'b0;
     #0.1;
     check(!outs_x(), $sformatf(
@@ -375,7 +411,8 @@ module tb_band_search;
           busy, done, band, fail, cnten, count));
     check(busy === 1'b0 && done === 1'b0 && band === 7'd64 && fail === 1'b0 && cnten === 1'b0 &&
           count === 12'd0 && dut.win === 1'b0 && dut.ctr === 12'd0 && dut.ctr_clr_n === 1'b0,
-          $sformatf("reset values busy 0 done 0 band 64 fail 0 cnten 0 count 0 win 0 ctr 0 clr_n 0, got %b %b %0d %b %b %0d %b %0d %b",
+          $sformatf("%s, got %b %b %0d %b %b %0d %b %0d %b",
+                    "reset values busy 0 done 0 band 64 fail 0 cnten 0 count 0 win 0 ctr 0 clr_n 0",
                     busy, done, band, fail, cnten, count, dut.win, dut.ctr, dut.ctr_clr_n));
     repeat (3) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
@@ -474,13 +511,13 @@ module tb_band_search;
     cname = "start_ignored_while_busy";
     search();
     check(s_band == 7'd64 && tr_band[1] == 32 && n_tr == 7 && s_len == 7 * TRIAL, $sformatf(
-          "same search as sar_count_eq_target: band 64, second 32, 7 trials, 1897 cycles, got %0d %0d %0d %0d",
+          "as sar_count_eq_target: band 64, second 32, 7 trials, 1897 cycles; got %0d %0d %0d %0d",
           s_band, tr_band[1], n_tr, s_len));
     report(", start pulsed at edges 5 150 268 271 1000 1897 of the search");
 
     // ---- start taken in the cycle done is high (not busy)
     begin
-      int got;
+      logic got;
       fill_line(64, TARGET, 2);
       mode = 1;
       cname = "start_in_done_cycle";
@@ -500,7 +537,9 @@ module tb_band_search;
       start = 1'b0;
       check(got === 1'b1 && band === 7'd64 && done === 1'b0, $sformatf(
             "start in the done cycle begins a search: busy 1 band 64, got %b %0d", got, band));
+      $display("case start_in_done_cycle: a start in the cycle done is high begins a search");
       // reset mid-search (asynchronous, between edges) with CNT free-running
+      cname = "reset_mid_search";
       gate = 1'b0;
       repeat (150) @(posedge clk);
       #3.3;
@@ -510,7 +549,7 @@ module tb_band_search;
       #0.1;
       check(busy === 1'b0 && cnten === 1'b0 && done === 1'b0 && fail === 1'b0 && band === 7'd64 &&
             count === 12'd0 && dut.win === 1'b0 && dut.ctr === 12'd0, $sformatf(
-            "reset mid-search: idle at once, cnten 0, counter cleared, got busy %b cnten %b band %0d win %b ctr %0d",
+            "idle at once, cnten 0, counter cleared; got busy %b cnten %b band %0d win %b ctr %0d",
             busy, cnten, band, dut.win, dut.ctr));
       repeat (3) @(posedge clk);
       @(negedge clk) rst_n = 1'b1;
@@ -525,9 +564,10 @@ module tb_band_search;
             bad++;
         end
         check(bad == 0, $sformatf(
-              "300 cycles after the release: idle, cnten 0, counter held clear (CNT free), %0d bad", bad));
+              "300 cycles after release: idle, cnten 0, counter clear (CNT free); %0d bad", bad));
       end
-      $display("case start_in_done_cycle: a start in done's cycle begins a search; reset_mid_search: idle at once, cnten 0, counter clear while CNT runs free");
+      $display("case reset_mid_search: idle at once in the window, cnten 0, counter clear %s",
+               "while CNT runs free, 300 cycles idle after release");
     end
 
     // ---- after the reset, a search with CNT free-running (not gated) gives the same answer
