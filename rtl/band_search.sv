@@ -27,6 +27,7 @@
 // Crossings: the sync flops reset on rst_n and the counter's clear releases while the enable
 // is low, so neither release can toggle a CNT-domain flop. Each counter bit is its own
 // variable (g_rip[k].q): a vector both clocking its bits and sampled on REFB trips lint.
+// The module bench reads `win`, `ctr` and `ctr_clr_n` by name: keep them.
 //
 // Ports (choices where the interface is silent):
 //   - start is taken in IDLE only (ignored while busy, taken in the cycle done is high).
