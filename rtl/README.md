@@ -1,81 +1,63 @@
-# rtl: the PLL's logic (built: capture flops and loop filter)
+# rtl: the PLL's logic
+
+Synthesisable SystemVerilog on REFB (the reference's falling edge, 100 MHz), one module a file,
+under the top `pll_ctrl`. The rules each module follows are in its header.
 
 | file | what |
 |---|---|
-| rtl/pll_lf.sv | PI loop filter, 3 gears, integral 5.16 clamped to [3, 29], first-order sigma-delta, FT[31:0] thermometer and CB[6:0] as flop outputs, manual start |
-| rtl/bbpd_capture.sv | one REFB flop each for LATE and EARLY (R7) |
-| rtl/pll_ctrl.sv | synthesis top: bbpd_capture + pll_lf |
-| cosim/pll_lf_cosim.sv | d_cosim wrapper of pll_lf (one input, one output vector) |
-| cosim/pll_lf_dcosim.sp | SPICE harness subcircuit: preset sources, adc_bridge, d_cosim, dac_bridge |
-| tests/cases/rtl/tb_pll_lf.sv | self-checking bench (Icarus) |
-| benches/cosim_demo.sp | d_cosim between kit capture flops and 39 kit bank drivers |
-| mk/rtl.mk | make targets below |
+| rtl/pll_ctrl.sv | top: reset synchroniser (asynchronous assert, release through two REFB flops), the modules below, the gains of the gear in use |
+| rtl/registers.sv | register block: write enable, 4-bit address, 16-bit data, read-back (the README's register table) |
+| rtl/sequencer.sv | start-up: idle, bias settle, band search, divider restart, run; band walk when the integral pins; drift step while tracking; relock; CAL_FAIL |
+| rtl/band_search.sv | binary search of CB[6:0] at mid-scale fine code, CNT counted by a 12-bit ripple counter over 256 reference cycles, target 1920 |
+| rtl/lock_detect.sv | LOCK: decisions toggle and the integral stays off its clamps for LOCK_CNT cycles; loss of lock on a run of one sign longer than the gear allows |
+| rtl/gear_shift.sv | acquisition -> settling -> tracking on lock; a drift step's settling gear and hold-off; the gear override |
+| rtl/pll_lf.sv | PI filter on the captured decision, integral 5.16 clamped to [3, 29], first-order sigma-delta, FT[31:0] thermometer |
+| cosim/pll_ctrl_cosim.sv | d_cosim wrapper of pll_ctrl (one input, one output vector) |
+| cosim/pll_ctrl_dcosim.sp | SPICE harness subcircuit: adc_bridge, d_cosim, dac_bridge |
+| tests/cases/rtl/tb_*.sv | one self-checking Icarus bench a module |
+| tests/cases/rtl/reset_pll_ctrl.sv | the reset test of the whole logic (benches/logic.py, row logic_reset) |
+| tests/cases/rtl/misses | failed checks that stay in as listed misses (none) |
 
-The rules the filter follows (signs, gears, clamps, rounding, latency) are in the header of
-rtl/pll_lf.sv. The logic runs on REFB's rise; decision to code is 1.5 reference cycles.
+Outside the logic, in pll_analog (kit cells): the capture flip-flops of LATE and EARLY on REFB
+(R7), the flip-flop that retimes RSTB to CK2 (FB's first rise 8 CK2 periods after release), the
+buffer of CNT, the bank drivers. So `pll_ctrl` takes late_q/early_q already captured, and its
+RSTB changes on a REFB edge. Decision to code: 1.5 reference cycles (capture at the REFB rise
+after FB's, the code at the next).
 
-## Build and run (from the project's root)
+## Build and check (from the project's root)
 
-    make rtl-lint      # Verilator --lint-only -Wall, no waivers
-    make rtl-synth     # yosys read_slang, synth -top pll_ctrl, then mapped on sg13g2 typ
-    make rtl-test      # tb_pll_lf under iverilog -g2012; last line "N passed, M failed"
-    make cosim         # build/cosim/pll_lf_cosim.so (ngspice vlnggen, patched shim, ~10 s)
-    make cosim-demo    # benches/cosim_demo.sp at tt in build/cosim/demo (COSIM_DEMO_DIR=...)
+    make rtl-lint      # Verilator --lint-only -Wall on pll_ctrl and the wrapper, no waivers
+    make rtl-synth     # yosys read_slang, synth -top pll_ctrl, mapped on sg13g2 typ; fails on a latch or an unmapped cell
+    make rtl-test      # every tb_*.sv under iverilog -g2012 (tools/rtl_tests); each ends "N passed, M failed"
+    make logic-reset   # the reset test: prints unknown_outputs
+    make cosim         # build/cosim/pll_ctrl_cosim.so (ngspice vlnggen, patched shim)
 
-`make cosim` runs vlnggen in build/cosim with a copy of ngspice's shim whose port-bit
-shifts are 64-bit (the stock one breaks ports over 32 bits: docs/notes/rtl-cosim-wide-ports.md).
+`make cosim` runs vlnggen in build/cosim with a copy of ngspice's shim whose port-bit shifts are
+64-bit (the stock one breaks ports over 32 bits: docs/notes/rtl-cosim-wide-ports.md).
 
-## Bit orders
+## Bit orders of the d_cosim wrapper
 
-    din  = {int_preset[20:0], cb_preset[6:0], gear[1:0], early_q, late_q, rst_n, clk}   34 bits
-           din[0] clk (REFB), din[1] rst_n, din[2] late_q, din[3] early_q, din[5:4] gear,
-           din[12:6] cb_preset, din[33:13] int_preset (unsigned 5.16: 16.0 codes = 1048576)
-    dout = {FT[31:0], CB[6:0]}                                                          39 bits
-           dout[6:0] CB, dout[38:7] FT
+    din  = {wdata[15:0], addr[3:0], we, early_q, late_q, cnt, rst_n, clk}                  26 bits
+    dout = {gear[1:0], cal_fail, lock, rstb, cnten, rdata[15:0], FT[31:0], CB[6:0]}       61 bits
 
-d_cosim lists a vector MSB first: the deck's input element k is din[33-k], output element k
-is dout[38-k]. gear: 0 acquisition, 1 settling, 2 tracking (3 acts as tracking).
+d_cosim lists a vector MSB first: the deck's input element k is din[25-k], output element k is
+dout[60-k]. cosim/pll_ctrl_dcosim.sp takes named ports (clk rst_n cnt late_q early_q we a0..a3
+d0..d15, then cb0..cb6 ft0..ft31 cnten rstb lock cal_fail gear0 gear1) and keeps rdata inside.
 
 ## Using it in a deck
 
-    .include ../cosim/pll_lf_dcosim.sp
-    .model pll_lf_cosim d_cosim simulation="$ROOT/build/cosim/pll_lf_cosim.so" delay=10p
-    XLF refb rst_n late_q early_q ft0 ... ft31 cb0 ... cb6 pll_lf_dcosim
-    + int_preset=1048576 cb_preset=64 gear=0
+    .include ../cosim/pll_ctrl_dcosim.sp
+    .model pll_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/pll_ctrl_cosim.so" delay=10p
+    XLOGIC refb rstn cnt lateq earlyq we a0 a1 a2 a3 d0 ... d15 cb0 ... cb6 ft0 ... ft31
+    + cnten rstb lock calf gear0 gear1 pll_ctrl_dcosim
 
-Inside the subcircuit (the lines that work, vectors abbreviated):
-
-    Ain [ip20 .. ip0 cbp6 .. cbp0 g1 g0 early_q late_q rst_n clk] [d_ip20 .. d_clk] pll_lf_adc
-    Alf [d_ip20 .. d_clk] [d_ft31 .. d_ft0 d_cb6 .. d_cb0] pll_lf_cosim
-    Aout [d_ft31 .. d_cb0] [ft31 .. ft0 cb6 .. cb0] pll_lf_dac
-    .model pll_lf_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-    .model pll_lf_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
-
-The outputs ft*/cb* are bridge outputs: put the kit drivers (and the banks) after them. The
-capture flops are kit sg13g2_dfrbp_1 in the deck, clocked by the same REFB, Q into late_q and
-early_q. Notes:
-- FT and CB are 0 until the first REFB rise with rst_n low; a REFB edge near t = 0 loads the
-  presets at once.
+ngspice does not expand environment variables in a model's `simulation` string, and a relative
+path is taken from the run folder, so the deck writes `$ROOT/build/cosim/...`: signoff replaces
+`$ROOT` by the project's root; by hand `tools/ngrun CORNER DECK RUNDIR` does the same. Notes:
 - One d_cosim instance per .so in a deck (the shim keeps its output state in statics).
 - Inputs are two-state: an input the adc_bridge calls unknown is ignored.
-
-## The .so path: `$ROOT`
-
-ngspice does not expand environment variables in a model's `simulation` string, and a
-relative path is taken from the run folder. So the deck writes `$ROOT/build/cosim/...`:
-signoff replaces `$ROOT` (and `${ROOT}`) in a deck and in the project files it includes by
-the project's root before it runs it. By hand, `tools/ngrun CORNER DECK RUNDIR` replaces `$ROOT`
-in the deck (root = this repository, or $ROOT if set), makes relative `.include`s absolute, and
-runs it at the corner with the kit's models, as the sign-off tool would:
-
-    tools/ngrun tt benches/cosim_demo.sp RUNDIR
-
-## Results
-
-| check | command | result |
-|---|---|---|
-| lint, pll_ctrl and the wrapper | `make rtl-lint` (Verilator 5.046) | clean, no waivers |
-| synthesis | `make rtl-synth` (yosys 0.69, read_slang) | 550 generic cells; on sg13g2 typ 511 cells, 78 of them flops (sg13g2_dfrbpq_1), 8077 um2 |
-| self-checking bench | `make rtl-test` (Icarus 13) | 55 passed, 0 failed; Verilator `--binary --timing` builds and passes it too |
-| harness at tt (schematic, ~20 s) | `make cosim-demo` | ft_count_start 16, ft_count_mid 13, ft_count_end 18, cb_end 64, dir_ok 1, latency_ref_cycles 1.515; the filter's arithmetic gives 16, 13, 18, 64 |
-| bit order (schematic) | benches/cosim_demo.sp with presets 31.6/85 and 10.667/42 | FT 32/11 and CB 85/42 read back |
+- Register writes are taken at REFB's rise: a bench that writes registers before the reference
+  runs needs REFB edges for them. The loop benches give REF a burst of seven 1 ns pulses at the
+  start (benches/pllsim.py, ref_pwl): two edges release the reset synchroniser, five take the
+  writes of CTRL (EN 0), MAN_CB, MAN_FT, SETTLE 0 and LOCK_CNT; the write of CTRL with EN starts
+  the loop (manual start, search and restart disabled, the gear forced).
