@@ -24,7 +24,9 @@
 //   - SETTLE's end: RESTART when MANUAL or SEARCH_DIS, else SEARCH.
 //   - IDLE, SETTLE, SEARCH, FAIL hold the divider: RSTB = RESTART_DIS ? 1 : 0.
 //   - SEARCH: search_start is pulsed once the search is not busy (a search left running by
-//     EN = 0 is waited out); CB <= search_band while busy; integral loaded 16.0 every cycle.
+//     EN = 0 is waited out, its done ignored); CB <= search_band while busy (CB is a flop: one
+//     cycle behind the band under trial, inside the search's 10-cycle BAND_WAIT); integral
+//     loaded 16.0 every cycle (also at the edge that enters SEARCH).
 //     search_done: search_fail -> FAIL at the end search_band[6] gives; else CB <= search_band,
 //     integral 16.0, RESTART. walks = 0 on entry.
 //   - RESTART (entered at edge R-1): RSTB low from R-1, high from R; gs_start_acq and ld_clear

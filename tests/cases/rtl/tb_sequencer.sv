@@ -139,7 +139,8 @@ module tb_sequencer;
     end else if (m_qual && m_gear < 2'd2) m_gear <= m_gear + 2'd1;
   end
   assign gear = m_gear;
-  assign holding = (m_hcnt != 0);
+  logic hold_force = 1'b0;  // the bench holds holding high where a case needs it
+  assign holding = (m_hcnt != 0) || hold_force;
 
   // any output bit X or Z (bit by bit: Icarus 13 gave $isunknown of a concatenation wrong)
   function automatic bit outs_x();
@@ -309,6 +310,7 @@ module tb_sequencer;
     m_qual = 1'b0;
     m_lol = 1'b0;
     holdoff = 20;
+    hold_force = 1'b0;
     fol_on = 1'b1;
     #2;
     rst_n = 1'b1;
@@ -510,9 +512,9 @@ module tb_sequencer;
       r = ev_rise;
       check(ev_fall == -1 && r == e0 + 1,
             $sformatf("rstb low until edge R = R-1 + 1 (rise at %0d, RESTART from %0d)", r, e0));
-      check(ev_run == r + 2, $sformatf("first lf_run at edge R+2 (got R%+0d)", ev_run - r));
+      check(ev_run == r + 2, $sformatf("first lf_run at edge R+2 (got R + %0d)", ev_run - r));
       check(n_acq == 1 && ev_acq == r + 1 && n_clr == 1 && ev_clr == r + 1,
-            $sformatf("gs_start_acq and ld_clear one pulse each at edge R+1 (%0d at R%+0d, %0d at R%+0d)",
+            $sformatf("gs_start_acq and ld_clear one pulse each at edge R+1 (%0d at R + %0d, %0d at R + %0d)",
                       n_acq, ev_acq - r, n_clr, ev_clr - r));
       check(m_gear == 2'd0 && rstb && state == S_RUN && cb == res_list[i] && m_int == fx(16.0),
             "RUN: acquisition gear, rstb 1, band and integral 16.0 held");
@@ -537,7 +539,7 @@ module tb_sequencer;
     tick();
     check(state == S_RUN && cb == 7'd50, $sformatf("RUN one cycle after RESTART (state %0d)", state));
     ticks(3);
-    check(ev_run == e0 + 2, $sformatf("first lf_run at RESTART's entry + 2 (got %+0d)", ev_run - e0));
+    check(ev_run == e0 + 2, $sformatf("first lf_run at RESTART's entry + 2 (got + %0d)", ev_run - e0));
     // a walk with RESTART_DIS: no divider restart either
     pin_cycles = 8'd2;
     set_int(fx(29.0));
@@ -556,6 +558,7 @@ module tb_sequencer;
       tick();
       en = 1'b1;
       wait_state(S_FAIL, 200, took);
+      check(n_drop == 1 && ev_drop == cyc + 1, "FAIL entry: one ld_drop pulse");
       check(cb == fail_end[i] && m_int == (fail_end[i] == 7'd0 ? 21'd0 : 21'h1FFFFF) && cal_fail,
             $sformatf("FAIL: cb %0d integral %h cal_fail %b", cb, m_int, cal_fail));
       mark();
@@ -600,7 +603,7 @@ module tb_sequencer;
     wait_state(S_RUN, 10, took);
     ticks(3);
     check(ev_fall == w_edge && ev_rise == w_edge + 1 && ev_run == w_edge + 3,
-          $sformatf("walk restart: rstb low at W..W+1 (fall %+0d rise %+0d), run at R+2 (%+0d)",
+          $sformatf("walk restart: rstb low at W..W+1 (fall W + %0d, rise W + %0d), run at R+2 = W + 3 (W + %0d)",
                     ev_fall - w_edge, ev_rise - w_edge, ev_run - w_edge));
     check(n_acq == 1 && ev_acq == w_edge + 2 && n_clr == 1 && ev_clr == w_edge + 2,
           "walk restart: gs_start_acq and ld_clear at R+1");
@@ -639,6 +642,23 @@ module tb_sequencer;
             $sformatf("PIN %0d: walk on the first cycle at the clamp", pin_small[i]));
       wait_state(S_RUN, 10, took);
     end
+    // a change of clamp restarts the count
+    pin_cycles = 8'd5;
+    cb0 = cb;
+    set_int(fx(29.0));
+    ticks(4);
+    set_int(fx(3.0));
+    tick();
+    set_int(fx(16.0));
+    ticks(3);
+    check(state == S_RUN && cb == cb0, "int_hi 4 cycles then int_lo 1 (PIN 5): no walk");
+    set_int(fx(3.0));
+    ticks(4);
+    set_int(fx(29.0));
+    ticks(4);
+    set_int(fx(16.0));
+    ticks(3);
+    check(state == S_RUN && cb == cb0, "int_lo 4 cycles then int_hi 4 (PIN 5): no walk");
     // pinned with LOCK = 1: ld_drop, then a walk
     pin_cycles = 8'd5;
     pulse_qual();
@@ -900,6 +920,26 @@ module tb_sequencer;
     set_int(fx(27.0));
     tick();
     check(n_step == 2, "gear 3: a step");
+    // LOCK 0 in a tracking gear, holding in a tracking gear (gear override): no step
+    through_holdoff(fx(16.0));
+    tick();  // re-armed
+    m_gear = 2'd2;
+    m_lock = 1'b0;
+    set_int(fx(27.0));
+    ticks(3);
+    check(n_step == 2, "no step with LOCK 0 in tracking");
+    m_lock = 1'b1;
+    tick();
+    check(n_step == 3, "a step once LOCK is 1");
+    through_holdoff(fx(16.0));
+    tick();
+    hold_force = 1'b1;
+    set_int(fx(27.0));
+    ticks(3);
+    check(n_step == 3 && m_gear == 2'd2, "no step while holding, in tracking");
+    hold_force = 1'b0;
+    tick();
+    check(n_step == 4, "a step once holding is 0");
 
     do_reset();
     begin_case("drift_ends", "at band 127 (>= 27.0) and band 0 (<= 5.0) no step");
