@@ -35,14 +35,16 @@
 //     RESTART_DIS: RSTB stays 1, RESTART lasts one cycle (the pulses), RUN from the next edge.
 //   - RUN: lf_run = ld_active = 1 unless the filter is loaded this cycle; RSTB = 1.
 //     Priority: pin rule, then lol, then drift.
-//     * pin: int_hi (or int_lo) in PIN consecutive RUN cycles (PIN 0 acts as 1), whatever LOCK:
+//     * pin: int_hi (or int_lo) in PIN consecutive RUN cycles (PIN 0 acts as 1), whatever LOCK
+//       (the count restarts on a change of clamp, and at RUN entry and a drift move):
 //       - band at its end (127 with int_hi, 0 with int_lo): FAIL;
 //       - else walks + 1 > MAX_WALKS: SEARCH, or FAIL with SEARCH_DIS (end: 127 for int_hi,
 //         0 for int_lo);
 //       - else walk: CB +1 and integral - width (int_hi), CB -1 and integral + width (int_lo),
 //         saturated to [3.0, 29.0]; walks + 1; RESTART.
 //       Leaving RUN pulses ld_drop (LOCK 0: pinned with LOCK = 1 is a loss of lock).
-//     * lol: relock in place: gs_start_acq and ld_clear pulsed, walks = 0, drift re-armed.
+//     * lol (taken through a flop, so acted on in the next cycle, when LOCK is already 0):
+//       relock in place: gs_start_acq and ld_clear pulsed, walks = 0, drift re-armed.
 //     * drift (R6): LOCK = 1, gear 2 or 3, holding = 0, armed, and integral >= 27.0 with
 //       CB < 127 (CB +1, integral - width) or integral <= 5.0 with CB > 0 (CB -1, integral +
 //       width), saturated to [3.0, 29.0]; gs_step pulsed; the integral before the move kept;
@@ -55,11 +57,11 @@
 //   - width: reset 13.5 (16'h6C00); width_wr loads width_wdata (wins over a learn that cycle).
 //
 // Timing: CB, RSTB, CAL_FAIL, STATE, width are flops. search_start, gs_start_acq, gs_step,
-// ld_clear and ld_drop are flops too (one-cycle pulses, the cycle after the decision), so no
-// path runs through this module between lock_detect or gear_shift and their own inputs.
-// lf_run, lf_load, lf_load_val and ld_active are decoded in the cycle (the filter and CB move
-// on the same edge). Inputs from the registers, pll_lf, lock_detect and gear_shift are taken
-// as flop outputs of the REFB domain.
+// ld_clear and ld_drop are flops too (one-cycle pulses, the cycle after the decision), and
+// lol is taken through a flop, so no combinational path runs through this module from
+// lock_detect back to lock_detect or gear_shift. lf_run, lf_load, lf_load_val and ld_active
+// are decoded in the cycle (the filter and CB move on the same edge) from this module's flops,
+// the registers, integ/int_lo/int_hi and lock, gear, holding (flop outputs of the REFB domain).
 module sequencer (
     input  logic        clk,            // REFB, rising edge
     input  logic        rst_n,          // asynchronous, active low
@@ -134,6 +136,7 @@ module sequencer (
   logic pend;  // drift step made, width not learned yet
   logic [20:0] int_pre;  // integral before the drift move
   logic start_q, acq_q, clr_q, step_q, drop_q;
+  logic lol_q;  // lol one cycle late (LOCK is already 0 then)
 
   // --- next values -----------------------------------------------------------------------
   logic [4:0] st_d;
@@ -313,7 +316,7 @@ module sequencer (
               lf_load_val = int_hi ? int_minus : int_plus;
               walks_d = walks_nx;
             end
-          end else if (lol) begin  // relock in place
+          end else if (lol_q) begin  // relock in place
             lf_run = 1'b1;
             acq_d = 1'b1;
             clr_d = 1'b1;
@@ -409,6 +412,7 @@ module sequencer (
       clr_q      <= 1'b0;
       step_q     <= 1'b0;
       drop_q     <= 1'b0;
+      lol_q      <= 1'b0;
     end else begin
       st         <= st_d;
       cb         <= cb_d;
@@ -429,6 +433,7 @@ module sequencer (
       clr_q      <= clr_d;
       step_q     <= step_d;
       drop_q     <= drop_d;
+      lol_q      <= lol;
     end
   end
 

@@ -772,8 +772,9 @@ module tb_sequencer;
     ticks(3);
     check(state == S_RUN && rstb && n_rstb_low == 0 && n_load == 0 && n_run == 4,
           $sformatf("relock in place: RUN, rstb 1, no load, run every cycle (%0d)", n_run));
-    check(n_acq == 1 && ev_acq == e0 + 1 && n_clr == 1 && ev_clr == e0 + 1 && n_drop == 0,
-          "gs_start_acq and ld_clear at the edge after lol, no ld_drop");
+    check(n_acq == 1 && ev_acq == e0 + 2 && n_clr == 1 && ev_clr == e0 + 2 && n_drop == 0,
+          $sformatf("gs_start_acq and ld_clear at lol's edge + 2 (%0d at + %0d, %0d at + %0d), no ld_drop",
+                    n_acq, ev_acq - e0, n_clr, ev_clr - e0));
     check(m_gear == 2'd0 && !m_lock, "acquisition gear, LOCK 0");
     for (int k = 0; k < 2; k++) begin  // walks back to 0: two walks restart again
       set_int(fx(29.0));
