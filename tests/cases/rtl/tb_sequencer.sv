@@ -8,8 +8,17 @@
 // set by the bench between edges; int_lo/int_hi = integral at 3.0/29.0), lock_detect (LOCK set
 // by a qual pulse, cleared by lol or ld_drop) and gear_shift (start_acq, step with a hold-off,
 // qual shifts down). Stimuli change and checks are made just after REFB's fall; "edge k" is
-// the k-th REFB rise. One line a case; each failed check prints "FAIL <case>: ...".
-// Last line: "N passed, M failed"; exit status 1 on a failure.
+// the k-th REFB rise. Cases: asynchronous reset and IDLE codes; SETTLE 0, 1, 2, 7, 512 cycles
+// exactly; MANUAL and SEARCH_DIS starts; automatic start (band taken at done, not the last
+// trial; 16.0) with the restart's edges (RSTB rise R, pulses at R+1, first run at R+2);
+// RESTART_DIS; search fail at both ends; walks up and down (PIN-1 and PIN, a change of clamp,
+// width move and its saturation, PIN 1 and 0, pinned with LOCK); walks at the band ends;
+// MAX_WALKS and MAX_WALKS+1 (search, or FAIL with SEARCH_DIS) counted from each start; lol
+// relock; drift steps at 26.99998/27.0 and 5.00002/5.0, learned width of both signs at the
+// end of the hold-off, re-arm at 26.00002/26.0 and 5.99998/6.0, saturations, the LOCK, gear,
+// holding and band-end gates; WIDTH writes; EN = 0 in every state; a search left running;
+// X-free outputs at every cycle. One line a case; each failed check prints
+// "FAIL <case>: ...". Last line: "N passed, M failed"; exit status 1 on a failure.
 module tb_sequencer;
   localparam longint ONE = 64'd1 << 16;  // one fine code, 5.16
   localparam logic [4:0] S_IDLE = 5'd0, S_SETTLE = 5'd1, S_SEARCH = 5'd2, S_RESTART = 5'd3;
@@ -331,6 +340,27 @@ module tb_sequencer;
     pulse_qual();
     pulse_qual();
     check(m_lock && m_gear == 2'd2 && state == S_RUN, "locked in tracking before the drift checks");
+  endtask
+
+  // m walks up restart; walk m + 1 starts a search (walks counted from the last start)
+  task automatic walks_then_search(input int m, input string when);
+    logic [6:0] c;
+    int t;
+    for (int k = 0; k < m; k++) begin
+      c = cb;
+      set_int(fx(29.0));
+      ticks(int'(pin_cycles));
+      check(state == S_RESTART && cb == c + 7'd1,
+            $sformatf("%s: walk %0d restarts (cb %0d)", when, k + 1, cb));
+      wait_state(S_RUN, 10, t);
+    end
+    mark();
+    set_int(fx(29.0));
+    ticks(int'(pin_cycles));
+    check(state == S_SEARCH && n_start == 1 && search_start,
+          $sformatf("%s: walk %0d > MAX_WALKS: SEARCH (state %0d)", when, m + 1, state));
+    check(m_int == fx(16.0) && rstb == 1'b0, $sformatf("%s: SEARCH after walks: 16.0, divider held", when));
+    wait_state(S_RUN, 300, t);
   endtask
 
   // set the integral, wait out the hold-off, then the learn edge
@@ -713,20 +743,14 @@ module tb_sequencer;
       bs_result = 7'd100;
       tick();
       to_run();
-      for (int k = 0; k < int'(mw_list[i]); k++) begin
-        set_int(fx(29.0));
-        ticks(2);
-        check(state == S_RESTART && cb == 7'(41 + k), $sformatf("walk %0d restarts (cb %0d)", k + 1, cb));
-        wait_state(S_RUN, 10, took);
-      end
-      mark();
-      set_int(fx(29.0));
-      ticks(2);
-      check(state == S_SEARCH && n_start == 1 && search_start,
-            $sformatf("walk %0d > MAX_WALKS: SEARCH (state %0d)", mw_list[i] + 1, state));
-      check(m_int == fx(16.0) && rstb == 1'b0, "SEARCH after walks: 16.0, divider held");
-      wait_state(S_RUN, 300, took);
+      walks_then_search(int'(mw_list[i]), "from the start");
       check(cb == 7'd100, "the new search's band");
+      walks_then_search(int'(mw_list[i]), "after a search");
+      en = 1'b0;
+      tick();
+      to_run();
+      check(cb == 7'd40, "EN off and on: a manual start again");
+      walks_then_search(int'(mw_list[i]), "after EN off and on");
     end
     // with SEARCH_DIS: FAIL at the end of the walk's direction
     foreach (fail_end[i]) begin
