@@ -36,7 +36,7 @@
 //   - band: 64 at reset; while busy the band under trial; from done the chosen band, held
 //     until the next start.
 //   - fail: 0 at reset and cleared at start; set with done, held until the next start.
-//   - count: 0 at reset; the last count read (after done: the last trial's count, which is
+//   - count (internal, read by the module bench): 0 at reset; the last count read (after done: the last trial's count, which is
 //     band 0's after the extra trial), held until the next read.
 //   - Reset (asynchronous, rst_n low): IDLE, busy/cnten/done/fail 0, window closed, counter
 //     cleared.
@@ -49,9 +49,9 @@ module band_search (
     output logic        done,   // 1-cycle pulse: band and fail valid from here
     output logic [ 6:0] band,   // band under trial while busy; chosen band after done
     output logic        fail,   // with done: no band reaches the target
-    output logic        cnten,  // to div15_tspc: CNT runs while high (= busy)
-    output logic [11:0] count   // the last count read
+    output logic        cnten   // to div15_tspc: CNT runs while high (= busy)
 );
+  logic [11:0] count;  // the last count read (read by the module bench)
   localparam logic [11:0] TARGET = 12'd1920;  // 7.5 x 256
   localparam logic [8:0] BAND_WAIT = 9'd10;  // REFB cycles from band to window
   localparam logic [8:0] WINDOW = 9'd256;  // REFB cycles of counting

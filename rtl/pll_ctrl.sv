@@ -54,7 +54,6 @@ module pll_ctrl (
   // Between the modules.
   logic search_start, search_busy, search_done, search_fail;
   logic [6:0] search_band;
-  logic [11:0] search_count;
   logic lf_run, lf_load, int_lo, int_hi;
   logic [20:0] lf_load_val, integ;
   logic ld_active, ld_clear, ld_drop, lol, qual;
@@ -132,7 +131,6 @@ module pll_ctrl (
       .ld_drop      (ld_drop),
       .lock         (lock),
       .lol          (lol),
-      .qual         (qual),
       .gs_start_acq (gs_start_acq),
       .gs_step      (gs_step),
       .gear         (gear),
@@ -153,8 +151,7 @@ module pll_ctrl (
       .done  (search_done),
       .band  (search_band),
       .fail  (search_fail),
-      .cnten (cnten),
-      .count (search_count)
+      .cnten (cnten)
   );
 
   lock_detect u_lock (

@@ -92,7 +92,6 @@ module sequencer (
     output logic        ld_drop,        // 1-cycle pulse: LOCK to 0
     input  logic        lock,
     input  logic        lol,            // 1-cycle pulse: loss of lock
-    input  logic        qual,           // 1-cycle pulse: lock_cnt good cycles counted
     output logic        gs_start_acq,   // 1-cycle pulse: acquisition gear
     output logic        gs_step,        // 1-cycle pulse: drift step (settling, hold-off)
     input  logic [ 1:0] gear,           // gear in use: 0 acq, 1 settling, 2/3 tracking
@@ -201,10 +200,6 @@ module sequencer (
   logic [20:0] man_int;
   assign man_int = {man_ft, 5'd0};
 
-  // qual is not used by these rules (lock_detect and gear_shift act on it); Verilator's
-  // default unused-regexp (*unused*) takes this name as consumed, no lint comment.
-  logic unused_qual;
-  assign unused_qual = qual;
 
   always_comb begin
     st_d = st;

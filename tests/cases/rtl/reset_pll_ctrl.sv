@@ -3,7 +3,8 @@
 // From power-up every register of pll_ctrl is unknown (Icarus starts them at X) and rst_n is
 // high; the clocks run (REFB 100 MHz, CNT 750 MHz) and every input is driven to a known level.
 // After 20 REFB cycles of unknown state, rst_n goes low for 3 cycles and is released. The bench
-// counts the output bits that are X or Z (rdata at every address) at three moments: 1 ns after
+// counts the output bits that are X or Z (rdata at every address) once before reset (printed,
+// not the figure: it shows that the count sees X) and at three moments: 1 ns after
 // rst_n falls (the asynchronous reset alone), 1 ns after the edge that releases it, and after
 // 50 more cycles with the PLL starting (EN = 1 at reset). It prints each count and, last,
 // "unknown_outputs = N" with N the largest of them.
@@ -43,10 +44,12 @@ module reset_pll_ctrl;
     $display("%s: %0d unknown output bits (%0d of them in rdata over the 16 addresses)", when, n, nr);
   endtask
 
-  int n1, n2, n3, worst;
+  int n0, n1, n2, n3, worst;
   initial begin
     repeat (20) @(posedge clk);
-    #2 rst_n = 1'b0;
+    // before reset: printed only, to show that the count sees the power-up state's X
+    #1 count_now("before reset (power-up state, not the figure)", n0);
+    #1 rst_n = 1'b0;
     #1 count_now("1 ns into reset", n1);
     repeat (3) @(posedge clk);
     #2 rst_n = 1'b1;

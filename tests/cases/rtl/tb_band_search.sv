@@ -40,9 +40,9 @@ module tb_band_search;
       .done (done),
       .band (band),
       .fail (fail),
-      .cnten(cnten),
-      .count(count)
+      .cnten(cnten)
   );
+  assign count = dut.count;  // the last count read (internal)
 
   int passed = 0, failed = 0;
   string cname = "none";
