@@ -1,6 +1,6 @@
 # kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
 #   make        build the logic for d_cosim, run the typical closed loop on transistors, print its figures
-#   make test   what CI runs: build everything, logic tests, print signoff/pending, signoff run on every configuration
+#   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, print signoff/pending, signoff run on every configuration
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
 SHELL := /bin/bash
@@ -39,7 +39,7 @@ signoff: tools cosim
 
 # Every configuration, with the elapsed time, the CPU time and each bench's CPU time printed at
 # the end (tools/benchtime).
-test: tools rtl-lint rtl-test cosim pending
+test: tools rtl-lint rtl-synth rtl-test cosim pending
 	$(PYTHON) tools/benchtime -- $(MAKE) signoff
 
 char:

@@ -351,7 +351,9 @@ def write_trajectory(path, rows):
 WAKE_T0, WAKE_HIGH, WAKE_PERIOD, WAKE_PULSES = 0.3, 0.5, 1.0, 7
 REF_WAKE_NS = (WAKE_T0, WAKE_T0 + (WAKE_PULSES - 1) * WAKE_PERIOD + WAKE_HIGH)
 REF_MIN_DELAY_NS = 8.0      # the periodic edges start at or after this
-RST_RELEASE_NS = 0.2        # the logic's asynchronous reset, low from 0 to here
+RST_NS = (0.05, 0.2)        # the logic's asynchronous reset: rst_n high at the DC point, low
+                            # between these (a falling edge, which the RTL's reset needs)
+REFB_LAG_NS = 0.3           # REFB's rise after REF's fall (refbuf and the 50 ohm source: ~0.27 ns)
 
 
 def ref_pwl(name, node, delay_ns, t_stop_ns, vdd, edge_ns=0.1):
@@ -622,15 +624,17 @@ def logic_lines(band, fine, gear, release_ns, clk, lateq, earlyq, cnt, fti, cbi,
     nodes of cnten, rstb, lock, cal_fail, gear0, gear1."""
     writes = []
     for j, (a, d) in enumerate(wake_writes(band, fine, gear)):
-        t_on = WAKE_T0 + WAKE_HIGH / 2 + (2 + j) * WAKE_PERIOD - WAKE_PERIOD / 2
-        writes.append((t_on, t_on + WAKE_PERIOD - 0.1, a, d))
+        # held from 0.5 ns before to 0.4 ns after the expected REFB edge (wake edge 2 + j)
+        t_edge = WAKE_T0 + WAKE_HIGH + (2 + j) * WAKE_PERIOD + REFB_LAG_NS
+        writes.append((t_edge - 0.5, t_edge + 0.4, a, d))
     if release_ns is not None:
         writes.append((release_ns, release_ns + 5.0, REG_CTRL, manual_ctrl(gear, True)))
     bus = " ".join(["bus_we"] + [f"bus_a{k}" for k in range(4)] + [f"bus_d{k}" for k in range(16)])
     ports = " ".join([clk, "lrstn", cnt, lateq, earlyq, bus] + cbi + fti + list(outs))
     return (f".include {os.path.join(ROOT, 'cosim', 'pll_ctrl_dcosim.sp')}\n"
             f".model pll_ctrl_cosim d_cosim simulation=\"{COSIM_SO}\" delay=10p\n"
-            f"VLRSTN lrstn 0 PWL(0 0 {RST_RELEASE_NS}n 0 {RST_RELEASE_NS + 0.02}n {vdd})\n"
+            f"VLRSTN lrstn 0 PWL(0 {vdd} {RST_NS[0]}n {vdd} {RST_NS[0] + 0.02}n 0 "
+            f"{RST_NS[1]}n 0 {RST_NS[1] + 0.02}n {vdd})\n"
             f"{bus_sources(writes, vdd)}\n"
             f"XLOGIC {ports} pll_ctrl_dcosim")
 

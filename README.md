@@ -3,8 +3,9 @@
 kurrin-coil is a 3.0 GHz integer-N bang-bang digital PLL, the clock generator of a
 general-purpose SoC, in IHP SG13G2 1.2 V CMOS (1.14 to 1.26 V, -40 to 125 C), built at transistor
 level on the open kit. A 100 MHz reference is multiplied by N = 30 (a CML divide-by-2 and a TSPC
-divide-by-15); a StrongARM bang-bang detector feeds a PI loop filter in synthesisable
-SystemVerilog with three gears and a first-order sigma-delta modulator, which tunes an LC DCO
+divide-by-15); a StrongARM bang-bang detector feeds the logic in synthesisable SystemVerilog
+(a PI loop filter with three gears and a first-order sigma-delta modulator, a binary band search,
+lock detection, a start-up sequencer and registers), which tunes an LC DCO
 (complementary cross-coupled sg13_lv pair, a 2.0 nH coil with Q 11) through a 7-bit binary
 cap_cmim coarse bank (~3.3 MHz a band) and a 32-unit thermometer MOS-capacitor fine bank
 (~165 kHz a unit). The banks are to be drawn as unit cells of at most 7 x 7 um of metal under
@@ -12,10 +13,11 @@ the coil's footprint (circuit-in-the-coil), joined along the coil's innermost tu
 today they are schematics.
 A CMOS output buffer gives /1, /2 and /4 clocks.
 
-What is built: every analog block on transistors (schematic), the loop filter and its capture
-flip-flops, and the whole loop, which locks at tt. Not built yet: the band search, lock
-detection, sequencer, gear shift and registers; the C++ loop model; the closed loop at slow and
-fast (the two-run form); the drawn banks and their checker; the spur bench; the logic's flow;
+What is built: every analog block on transistors (schematic); the whole logic (loop filter,
+band search, start-up sequencer, lock detection, gear shift and registers) with a self-checking
+bench a module and the reset test; the whole loop, with the whole logic in d_cosim, which locks
+at tt. Not built yet: the C++ loop model and the logic's bench around it; the closed loop at slow
+and fast (the two-run form); the drawn banks and their checker; the spur bench; the logic's flow;
 the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
@@ -25,10 +27,11 @@ reason.
 REFIN 100 MHz --[refbuf]--REF/REFB--+-------------------------------+
                                     |                               | REFB = logic clock
                               D,DB  v                               v
-               FB 100 MHz --> [bbpd_sa] --LATE/EARLY--> capture FF --> [ pll_lf (SystemVerilog) ]
-                   ^                                                    PI, 3 gears, sigma-delta
-                   |          CNT 750 MHz (gated, search only)                 |        |
-            [div15_tspc] <-- CK2 1.5 GHz, RSTB                        CB[6:0]  FT[31:0] (kit-cell drivers)
+               FB 100 MHz --> [bbpd_sa] --LATE/EARLY--> capture FF --> [ pll_ctrl (SystemVerilog) ]
+                   ^                                                    PI, 3 gears, sigma-delta,
+                   |          CNT 750 MHz (gated, search only) -------> band search, lock, sequencer,
+            [div15_tspc] <-- CK2 1.5 GHz, RSTB (retimed to CK2) <------ registers  |        |
+                   ^                                                     CB[6:0]  FT[31:0] (kit-cell drivers)
                    ^                                                     v        v
               [div2_cml]                                       +-- [dco_cbank] [dco_fbank] --+
                    ^   TP/TN 3.0 GHz                           |                             |
@@ -139,6 +142,76 @@ each bench's CPU and longest run: pfd 90 runs, 1,996 s, 0.6 min; loop 1,505 s, 2
 (loop_wall_s 1250); dco 493 s, 2.9 min; buf 110 s, 0.7 min. `make test` prints these at its end;
 their history is in docs/notes/ci-time.md.
 
+## The logic
+
+`pll_ctrl` (rtl/, one module a file; rtl/README.md) runs on REFB and starts the PLL itself. After
+reset, with CTRL.EN at 1 (its reset value), it:
+
+1. waits SETTLE reference cycles for the bias (at least five of VBN's time constants, which the
+   `dco` bench prints as bias_settle_cycles at every corner: design review L7);
+2. searches the band: binary over CB[6:0] with the fine code at mid-scale, counting CNT (750 MHz,
+   CNTEN high) over 256 reference cycles a trial against 1920 (R9); 19.0 us, 21.7 us when band 0
+   needs its own trial;
+3. restarts the divider: RSTB released on a REFB edge, retimed to CK2 in pll_analog (FB's first
+   rise 8 CK2 periods later, within ~0.7 ns of REF: R4);
+4. acquires in the acquisition gear, and shifts down to settling and tracking each time the lock
+   detector counts LOCK_CNT good cycles (decisions toggling within the gear's run limit, the
+   integral off its clamps); LOCK rises at the first;
+5. walks the band by one when the integral sits at a clamp for WALK cycles, moving the integral by
+   the transition width and restarting the divider (second review, case 1); searches again after
+   WALK.max walks;
+6. while tracking, steps the band by one when drift takes the integral to 27 or 5 codes, in the
+   settling gear with loss of lock held off for HOLDOFF cycles, and learns the transition's width
+   from where the integral settles (R6);
+7. drops LOCK on a run of one sign longer than the gear allows, and relocks from the current band;
+8. raises CAL_FAIL, holds the codes at the nearest end and gives no LOCK where no band reaches
+   the target.
+
+Pins of `pll_ctrl`:
+
+| pin | dir | what |
+|---|---|---|
+| clk | in | REFB, 100 MHz |
+| rst_n | in | reset, active low, asynchronous assert, released on REFB through two flops |
+| cnt | in | CNT from its kit buffer (the search counter's clock) |
+| late_q, early_q | in | the detector's decisions from their capture flip-flops on REFB |
+| we, addr[3:0], wdata[15:0] | in | register write, taken at REFB's rise |
+| rdata[15:0] | out | the register at addr |
+| cb[6:0], ft[31:0] | out | coarse code and fine thermometer (a bit at 1 adds capacitance), flop outputs |
+| cnten, rstb | out | search counter enable; divider release (low holds the /15 in preset) |
+| lock, cal_fail, gear[1:0] | out | LOCK, CAL_FAIL, the gear in use (0 acquisition, 1 settling, 2 tracking) |
+
+Registers (a write takes effect at the REFB rise with WE = 1; a read shows the register at ADDR
+at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
+
+| addr | name | access | bits (reset) | what it does |
+|---|---|---|---|---|
+| 0x0 | CTRL | R/W | [0] EN (1), [1] MANUAL (0), [2] SEARCH_DIS (0), [3] RESTART_DIS (0), [4] GEAR_OVR (0), [6:5] GEAR (0) | EN 1: calibrate and run; 0: idle (codes follow MAN_CB and MAN_FT, divider held unless RESTART_DIS, LOCK and CAL_FAIL cleared). MANUAL: start from MAN_CB and MAN_FT without a search. SEARCH_DIS: never search (start from MAN_CB at 16.0 codes; a failed walk gives CAL_FAIL). RESTART_DIS: never hold or restart the divider. GEAR_OVR: run in GEAR (0 acquisition, 1 settling, 2 tracking) |
+| 0x1 | MAN_CB | R/W | [6:0] (64) | coarse band when idle, at a manual start, and with SEARCH_DIS |
+| 0x2 | MAN_FT | R/W | [15:0] (0x8000) | integral when idle and at a manual start, fine codes 5.11 |
+| 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 502 / 632 / 419 cycles at tt / slow / fast (row bias_settle) |
+| 0x4 | GAIN_ACQ | R/W | [7:0] Kp (128), [11:8] Ki shift (4) | acquisition: Kp in 1/64 code a decision (2 codes), Ki = 2^-shift code (1/16) |
+| 0x5 | GAIN_SET | R/W | [7:0] Kp (32), [11:8] Ki shift (7) | settling: Kp 1/2, Ki 1/128 |
+| 0x6 | GAIN_TRK | R/W | [7:0] Kp (8), [11:8] Ki shift (10) | tracking: Kp 1/8, Ki 1/1024 |
+| 0x7 | LOCK_CNT | R/W | [15:0] (256) | good cycles in a row to declare lock and shift one gear down |
+| 0x8 | RUN_LIM | R/W | [7:0] acquisition (16), [15:8] settling (48) | longest run of one sign in that gear: longer is a bad cycle, and loss of lock once locked (each limit ~16 ps of phase) |
+| 0x9 | RUN_TRK | R/W | [15:0] (160) | the same in tracking |
+| 0xA | WALK | R/W | [7:0] pin cycles (64), [15:8] max walks (4) | cycles at a clamp before a walk; walks before a new search |
+| 0xB | HOLDOFF | R/W | [15:0] (512) | cycles in the settling gear, loss of lock held off, after a drift step |
+| 0xC | WIDTH | R/W | [15:0] (0x6C00, 13.5 codes) | fine codes one band step is worth (5.11): a write sets it, a read gives the learned value |
+| 0xD | - | - | - | none: reads 0, writes nothing |
+| 0xE | STATUS | R | [0] LOCK, [1] CAL_FAIL, [3:2] GEAR, [10:4] BAND, [15:11] STATE | STATE: 0 idle, 1 bias settle, 2 search, 3 restart, 4 run, 5 CAL_FAIL |
+| 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
+
+Checks of the logic (`make test` runs all of them; figures from the commands named):
+
+| check | command | result |
+|---|---|---|
+| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5550 checks passed, 0 failed, no listed miss; ~17 s of CPU in all |
+| reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
+| lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
+| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3470 cells, 52,738 um2, no latch, no unmapped cell |
+
 ## Set-up and use
 
 You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
@@ -161,8 +234,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
-| `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the loop filter's self-checking bench, synthesis (rtl/README.md) |
-| `make cosim`, `make cosim-demo` | the d_cosim model of the loop filter, and its harness check |
+| `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
+| `make logic-reset` | the reset test of the whole logic (row logic_reset) |
+| `make cosim` | the d_cosim model of the whole logic (pll_ctrl) |
 | `make char` | the device tables the circuits are sized from (char/README.md) |
 
 While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`
@@ -177,8 +251,8 @@ points with every step a whole transient, a check of the pfd bench's saved-state
 |---|---|
 | `ip/` | one leaf block a file (hand-written SPICE, each size with its reason) |
 | `ip/levels/` | the levels above (`dco`, `pll_analog`), included by decks, never sign-off cells |
-| `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`, `cosim_demo`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`) with their shared module |
-| `rtl/`, `cosim/` | the loop filter and its capture flip-flops; its d_cosim wrapper and harness |
+| `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`, `logic.py`) with their shared module |
+| `rtl/`, `cosim/` | the logic, one module a file under `pll_ctrl`; its d_cosim wrapper and harness |
 | `char/` | the device tables the circuits are sized from, with their generator |
 | `signoff/` | the configurations, the locked limits (a copy of the lock) and the pending list |
 | `doc/design_review.rst` | every review finding with its fix, test and state |
