@@ -5,16 +5,17 @@
 //   - Successive approximation over the 7-bit band, MSB first: trial = kept | (1 << b); after
 //     the trial keep bit b when count > TARGET (DCO too fast: more capacitance), else clear it.
 //     TARGET = 1920 = 7.5 CNT cycles a reference cycle x 256.
-//   - Each trial: band driven at one REFB edge; BAND_WAIT = 10 REFB cycles (the bank's
+//   - Each trial: band driven at one REFB edge; BAND_WAIT = 11 REFB cycles (the bank's
 //     off-plate bias recovers in ~70-100 ns); the window enable `win` high for exactly 256 REFB
 //     cycles; the count read into `count` 4 REFB cycles after `win` falls; one more cycle to
-//     decide and drive the next trial. A trial is 271 REFB cycles.
+//     decide and drive the next trial. A trial is 272 REFB cycles. The
+//     sequencer's CB flop follows `band` one cycle late: the bank sees 10 cycles (100 ns) of wait.
 //   - Best band: the trial with least |count - TARGET|; a tie keeps the earlier trial.
 //   - SAR result 0 (band 0 never tried): one extra trial at band 0.
 //   - fail = (SAR result 0 and count(0) < TARGET - 2) or (SAR result 127 and
 //     count(127) > TARGET + 2); on fail, band = that end; else band = the best band.
-//   - Search time: 7 x 271 = 1897 REFB cycles from start to done (19.0 us); 8 x 271 = 2168
-//     (21.7 us) with the band-0 trial.
+//   - Search time: 7 x 272 = 1904 REFB cycles from start to done (19.0 us); 8 x 272 = 2176
+//     (21.8 us) with the band-0 trial.
 //
 // Counter: 12-bit ripple counter. Bit 0 toggles on CNT's rise while the synchronised window
 // enable is high; bit k toggles on bit k-1's fall. `win` (a REFB flop) crosses into CNT's
@@ -53,7 +54,7 @@ module band_search (
 );
   logic [11:0] count;  // the last count read (read by the module bench)
   localparam logic [11:0] TARGET = 12'd1920;  // 7.5 x 256
-  localparam logic [8:0] BAND_WAIT = 9'd10;  // REFB cycles from band to window
+  localparam logic [8:0] BAND_WAIT = 9'd11;  // REFB cycles from band to window
   localparam logic [8:0] WINDOW = 9'd256;  // REFB cycles of counting
   localparam logic [8:0] READ_WAIT = 9'd4;  // REFB cycles from window end to read
 

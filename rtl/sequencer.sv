@@ -25,7 +25,7 @@
 //   - IDLE, SETTLE, SEARCH, FAIL hold the divider: RSTB = RESTART_DIS ? 1 : 0.
 //   - SEARCH: search_start is pulsed once the search is not busy (a search left running by
 //     EN = 0 is waited out, its done ignored); CB <= search_band while busy (CB is a flop: one
-//     cycle behind the band under trial, inside the search's 10-cycle BAND_WAIT); integral
+//     cycle behind the band under trial, inside the search's 11-cycle BAND_WAIT, so the bank waits 10); integral
 //     loaded 16.0 every cycle (also at the edge that enters SEARCH).
 //     search_done: search_fail -> FAIL at the end search_band[6] gives; else CB <= search_band,
 //     integral 16.0, RESTART. walks = 0 on entry.

@@ -12,7 +12,7 @@
 //     rises fall half a period from the window's edges, so each window holds exactly the
 //     table's count (known answers for the rules at and beside each limit).
 // Every search is checked trial by trial: the trial sequence follows the SAR rule on the counts
-// the DUT read; BAND_WAIT (10), window (256) and read (4) in REFB cycles from the band change
+// the DUT read; BAND_WAIT (11), window (256) and read (4) in REFB cycles from the band change
 // (through the DUT's window enable `win` and counter `ctr`); the count read equals the stopped
 // counter, the bench's own count of CNT rises inside the window within 1 (exact in the table
 // model); cnten == busy every cycle; done one cycle; the band and fail from the rules (best
@@ -20,7 +20,7 @@
 // Last line: "N passed, M failed" (counts of checks); exit status 1 on a failure.
 module tb_band_search;
   localparam int TARGET = 1920;
-  localparam int TRIAL = 271;  // REFB cycles a trial: 10 + 256 + 4 + 1
+  localparam int TRIAL = 272;  // REFB cycles a trial: 11 + 256 + 4 + 1
 
   logic clk = 1'b0;
   always #5 clk = ~clk;  // REFB, 100 MHz, rises at 5 + 10n ns
@@ -222,8 +222,8 @@ module tb_band_search;
       if (dut.win === 1'b1 && !in_win) begin
         in_win = 1'b1;
         t_rise = cyc;
-        check(t_rise - t_band == 10, $sformatf(
-              "band %0d: window opens 10 REFB cycles after the band, got %0d", band, t_rise - t_band));
+        check(t_rise - t_band == 11, $sformatf(
+              "band %0d: window opens 11 REFB cycles after the band, got %0d", band, t_rise - t_band));
       end
       if (dut.win !== 1'b1 && in_win) begin
         in_win = 1'b0;
@@ -504,16 +504,16 @@ module tb_band_search;
     spur[5] = 1'b1;
     spur[150] = 1'b1;
     spur[268] = 1'b1;
-    spur[271] = 1'b1;
+    spur[272] = 1'b1;
     spur[1000] = 1'b1;
-    spur[1897] = 1'b1;
+    spur[1904] = 1'b1;
     mode = 1;
     cname = "start_ignored_while_busy";
     search();
     check(s_band == 7'd64 && tr_band[1] == 32 && n_tr == 7 && s_len == 7 * TRIAL, $sformatf(
-          "as sar_count_eq_target: band 64, second 32, 7 trials, 1897 cycles; got %0d %0d %0d %0d",
+          "as sar_count_eq_target: band 64, second 32, 7 trials, 1904 cycles; got %0d %0d %0d %0d",
           s_band, tr_band[1], n_tr, s_len));
-    report(", start pulsed at edges 5 150 268 271 1000 1897 of the search");
+    report(", start pulsed at edges 5 150 268 272 1000 1904 of the search");
 
     // ---- start taken in the cycle done is high (not busy)
     begin

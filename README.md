@@ -150,7 +150,7 @@ reset, with CTRL.EN at 1 (its reset value), it:
 1. waits SETTLE reference cycles for the bias (at least five of VBN's time constants, which the
    `dco` bench prints as bias_settle_cycles at every corner: design review L7);
 2. searches the band: binary over CB[6:0] with the fine code at mid-scale, counting CNT (750 MHz,
-   CNTEN high) over 256 reference cycles a trial against 1920 (R9); 19.0 us, 21.7 us when band 0
+   CNTEN high) over 256 reference cycles a trial against 1920 (R9); 19.0 us, 21.8 us when band 0
    needs its own trial;
 3. restarts the divider: RSTB released on a REFB edge, retimed to CK2 in pll_analog (FB's first
    rise 8 CK2 periods later, within ~0.7 ns of REF: R4);
