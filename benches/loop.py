@@ -307,12 +307,11 @@ def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
         f"(lock count {pllsim.LOCK_CNT_RUN} cycles)")
     print(f"lock_flag = {lock_flag}")
     print(f"gear = {gear}")
-    if fit < HOLD_CYCLES:
-        pass
-    elif abs(ppm) <= PPM_LIMIT:
-        print(f"hold_err_ps = {hold_err:.3f}")
-    else:
-        log(f"/1 is {ppm:+.1f} ppm off 3000 MHz over the hold window: no hold_err_ps")
+    if fit >= HOLD_CYCLES:
+        if abs(ppm) <= PPM_LIMIT:
+            print(f"hold_err_ps = {hold_err:.3f}")
+        else:
+            log(f"/1 is {ppm:+.1f} ppm off 3000 MHz over the hold window: no hold_err_ps")
 
     # the detector in the loop: each decision read from the waveform (pllsim.read_cycles)
     cyc = pllsim.read_cycles(run, release_ns * 1e-9)

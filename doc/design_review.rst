@@ -69,10 +69,13 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Cold-start acquisition from an arbitrary divider phase overran its budget
      - After the search the phase is anywhere in +-5 ns: ~17 us at <= 3 ps a cycle
      - serious
-     - The /15's preset released on a reference edge (div15_tspc's preset state is built);
-       band walk on a count mismatch or a clamped integral (sequencer, not built yet)
+     - The /15's preset released on a REFB edge and retimed to CK2 (``rtl/sequencer.sv``, a kit
+       flip-flop in ``ip/levels/pll_analog.sp``); band walk when the integral sits at a clamp
+       (``rtl/sequencer.sv``)
      - Model: cold_lock at every corner, targets at both band edges and the middle
-     - open (``pll:spec:cold_lock``, ``sequencer``)
+     - partly shown: ``tb_sequencer`` (RSTB low then high on a REFB edge, the filter's first run
+       two edges later; walks up and down after WALK cycles at a clamp, not one cycle before;
+       ``make rtl-test``); the model is not built yet (``pll:spec:cold_lock``)
    * - R5
      - The DCO tail current was marginal for swing at slow
      - 2 mA into ~367 ohm gives 0.55 to 0.7 V at slow
@@ -86,18 +89,23 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - A band step while tracking ended in loss of lock and a full search
      - A one-code error in the integral's move slews ~900 cycles of one sign, ~200 ps
      - serious
-     - Step in the settling gear with loss-of-lock held off, learned transition widths,
-       hysteresis, relock by walking first (architecture, "Loop"); lock detection and
-       sequencer are not built yet
+     - Step in the settling gear with loss-of-lock held off, the transition's width learned from
+       where the integral settles, re-armed only back inside [6, 26] codes, relock in place and
+       by walking before searching (``rtl/sequencer.sv``, ``rtl/gear_shift.sv``,
+       ``rtl/lock_detect.sv``)
      - Model: temperature ramp across several bands after lock, lock held, largest phase
        excursion printed; logic bench case of the same
-     - open (``lock_detect``, ``sequencer``)
+     - partly shown: module benches (``make rtl-test``): ``tb_sequencer`` steps at 27.0 and 5.0
+       codes and not at 26.99998, learns the width at the hold-off's end in both directions;
+       ``tb_lock_detect`` keeps LOCK through a held-off run; ``tb_gear_shift`` holds the
+       settling gear for exactly HOLDOFF cycles. The model and the logic bench around it are
+       not built yet (``model``, ``pll:spec:logic_bench``)
    * - R7
      - LATE/EARLY entered the REFB domain unsynchronised
      - Out of lock, flops fanned out from LATE capture different values and tear the integral
      - serious
-     - One kit sg13g2_dfrbp_1 a decision on REFB as its only load (``ip/levels/pll_analog.sp``,
-       ``rtl/bbpd_capture.sv``); latency 1.5 cycles in ``rtl/pll_lf.sv``
+     - One kit sg13g2_dfrbp_1 a decision on REFB as its only load (``ip/levels/pll_analog.sp``);
+       the logic takes the captured decisions; latency 1.5 cycles
      - ``loop`` bench runs with the kit capture flops; logic bench case of a decision toggling
        at the clock edge; model peaking with that latency
      - partly shown: the loop bench runs with them, the captured decision equal to the
@@ -117,11 +125,14 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The band-search count had the wrong target and too coarse a step
      - FB edges in W cycles number W, so every trial read low; one count ~1 band
      - serious
-     - CNT = CK2/2 from a TSPC stage gated by CNTEN (built, ``ip/div15_tspc.sp``); 256-cycle
-       windows, target 1920 (band search, not built yet)
+     - CNT = CK2/2 from a TSPC stage gated by CNTEN (``ip/div15_tspc.sp``); a 12-bit ripple
+       counter on CNT over 256-cycle windows, target 1920, binary search with the fine code at
+       mid-scale (``rtl/band_search.sv``)
      - Logic bench: the search ends within one band of the target across the range; model
        cold_lock
-     - open (``band_search``, ``pll:spec:cold_lock``)
+     - partly shown: ``tb_band_search`` (``make rtl-test``) ends on the target band itself for
+       15 targets from band 0 to 127, with the count within one of the CNT edges in each window;
+       the model is not built yet (``pll:spec:cold_lock``)
    * - R10
      - The two-run form's ten cycles could not show the correction's sign in the tracking gear
      - 0.06 ps a cycle over ten cycles is below a half-code preset error
@@ -145,10 +156,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        20 us
      - serious
      - After each walk step move the integral by the learned width of that transition, restart
-       the divider, run the acquisition gear before shifting down (rule in the pending entry
-       ``sequencer``); the sequencer is not built yet
+       the divider, run the acquisition gear before shifting down (``rtl/sequencer.sv``)
      - Model: cold start with the target swept across a whole band, worst lock time printed
-     - open (``sequencer``, ``pll:spec:cold_lock``)
+     - partly shown: ``tb_sequencer`` (``make rtl-test``): a walk moves the band by one and the
+       integral by WIDTH, restarts the divider and pulses the acquisition gear; the model is not
+       built yet (``pll:spec:cold_lock``)
    * - S2
      - Enabling the output buffer after lock can knock the loop out of lock
      - 1 fF at EN is ~6.5 fine codes, ~3 ps a cycle, more than the tracking gear corrects
@@ -165,11 +177,14 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        point
      - serious
      - div15_tspc's preset puts FB's first rise 8 CK2 periods (5.33 ns) after RSTB's release
-       on a CK2 edge (built); the restart logic that retimes RSTB to CK2 is not built yet
+       on a CK2 edge; the sequencer releases RSTB on a REFB edge and a kit flip-flop on CK2 in
+       pll_analog retimes it
      - div bench prints first_fb_ck2 (``tools/ngrun CORNER benches/div.sp RUNDIR``); model
        with the measured release phase
-     - open: first_fb_ck2 = 8 at tt, slow and fast (div bench by hand, schematic, not in CI);
-       restart logic and model not built (``sequencer``, ``model``)
+     - partly shown: first_fb_ck2 = 8 at tt, slow and fast (div bench by hand, schematic, not in
+       CI); in a loop pre-run RSTB rose at 4.10 ns, the retimed RSTB at 4.62 ns and FB at
+       9.98 ns, 8.04 CK2 periods later (tt, schematic, deck not kept; docs/notes/loop-wake-writes.md);
+       the model is not built yet (``model``)
    * - L1
      - The detector remembers its last decision, and the DCO drifts in the loop run
      - Flip point about -1 ps after EARLY, about -10 ps after LATE; drift ~-0.7 MHz/us at
@@ -241,10 +256,16 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The start-up kick on VBN is -0.15% (~1.4 bands), decaying with ~0.8 us; the MSB
        decisions count it
      - serious
-     - The sequencer waits at least five measured time constants before searching
-       (architecture, "Loop"); the sequencer is not built yet
-     - Logic bench cold-start case with the measured settling; model.lock_us with it
-     - open (``sequencer``, ``pll:spec:cold_lock``)
+     - The sequencer waits SETTLE cycles after enable before searching (``rtl/sequencer.sv``),
+       768 at reset: five of VBN's time constants at slow need 632
+       (docs/notes/logic-bias-settle.md)
+     - Logic bench cold-start case with the measured settling; model.lock_us with it; project
+       row bias_settle (``dco`` bench, every corner: five time constants in reference cycles
+       <= 768)
+     - partly shown: bias_settle 502 / 632 / 419 cycles at tt / slow / fast (VBN's time constant
+       1.00 / 1.26 / 0.84 us; ``signoff sim signoff/pll.toml dco --corner CORNER``, schematic);
+       ``tb_sequencer`` waits exactly SETTLE cycles; the model is not built yet
+       (``pll:spec:cold_lock``)
    * - N1
      - Every EARLY decision is a stalled StrongARM, held by the SR latch's memory
      - 16 ps early OP sits at 0.40 V and ON at 1.19 V until precharge; 7.0 to 7.5 ps of
