@@ -15,7 +15,7 @@ A command bench of the sign-off tool. It runs, at the corner the tool sets, in $
      bank's off plates where the oscillation puts them (docs/notes/loop-bank-start.md);
   3. closed loop: the same deck with the logic enabled (manual start, search and restart
      disabled, the gear forced to acquisition; the whole pll_ctrl in d_cosim), for a
-     number of reference cycles fixed before the run (loop_cycles: 1.5 times the slew's estimate
+     number of reference cycles fixed before the run (loop_cycles: 1.3 times the slew's estimate
      for START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
      codes with the preset measures the drift that is left, and the frequency and FB edge
      against their interpolation.
@@ -70,7 +70,7 @@ F_TARGET = 3.0e9
 # CI").
 START_ERR_PS = 18.0
 HOLD_CYCLES = 40         # the hold window: 40 reference cycles from the settling cycle on
-SETTLE_ALLOW = 1.5       # cycles allowed for settling, in the slew's estimate for START_ERR_PS
+SETTLE_ALLOW = 1.3       # cycles allowed for settling, in the slew's estimate for START_ERR_PS
 PPM_LIMIT = 100.0
 GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 2, Ki 1/16)
 KP_ACQ = 2.0             # its proportional step, fine codes
@@ -90,9 +90,9 @@ def slew_ps(k_ft_hz):
 
 def loop_cycles(k_ft_hz):
     """Reference cycles after release, fixed before the run: the slew's estimate of the cycles
-    that remove START_ERR_PS and half as long again (the overshoot and the return to the limit
-    cycle; at tt the transistor loop settles within the slew's estimate, the behavioural loop in
-    less), then the hold window."""
+    that remove START_ERR_PS and 30 % more (the overshoot and the return to the limit cycle; at
+    tt the transistor loop with the whole logic settles in 14 cycles against the estimate's 14,
+    the behavioural loop in 11), then the hold window."""
     return math.ceil(SETTLE_ALLOW * START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
 
 

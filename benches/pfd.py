@@ -97,7 +97,7 @@ FB_FIRST_NS = {"tt": 1.00, "slow": 1.79, "fast": 0.85}
 PRIME_SLACK_NS = 1.0        # the prime run goes on this long past FB's second estimated edge
 REF_DELAY_NS = 0.28         # rough REF source to REF pin delay, likewise
 TMAX_PRIME_PS = 20          # the prime and capture runs, which time no decision
-TMAX_STEP_PS = 6            # as the loop bench's transient
+TMAX_STEP_PS = 6            # the loop bench's transient takes 6.6 (pllsim.LOOP_TMAX_PS)
 T_READ_NS = 1.2             # the StrongARM's outputs are read this long after FB's edge
 RAIL = 0.1                  # "at the rail": within 10 % of VDD of VSS or VDD
 # first bisection, in the REF source's nominal skew: its centre is the nominal models' flip point
@@ -160,9 +160,8 @@ XDIV2 TP TN VBN CK2 VDD 0 div2_cml
 {rst_src}
 XRSB RSTB RSS VDD 0 sg13g2_buf_1
 XDIV CK2 RSTB 0 FB CNT VDD 0 div15_tspc
-* pll_analog's flip-flop that retimes RSTB to CK2: here for its load on CK2 (the divider takes
-* RSTB straight from the buffer, so that its release stays where the bench places it)
-XRSTR RSTBR RSTBRN CK2 RSTB VDD VDD 0 sg13g2_dfrbp_1
+* (in pll_analog CK2 also clocks the kit flip-flop that retimes RSTB; its clock pin is left out
+* here: docs/notes/pfd-bench-ck2-load.md)
 XCNTB CNTO CNT VDD 0 sg13g2_buf_1
 CCNTO CNTO 0 5f       $ the search counter's clock pin and wire, beyond this bench
 * detector under test and its loads (one kit flip-flop per decision, clocked by REFB: R7)

@@ -647,6 +647,10 @@ SAVED = ("v(xa.fb) v(xa.ref) v(xa.tp) v(xa.tn) i(vdd) v(xa.vbn) v(iref) "
          f"v({REFB}) v({FTN}) v(llock) v(lgear0) v(lgear1) v(lcalf)")
 
 
+# The loop decks' largest time step: 50 steps a 3 GHz cycle, as frequency needs (known here);
+# the step sets a run's cost, since the loop deck's devices are evaluated at every step.
+LOOP_TMAX_PS = 6.6
+
 CODES_FROM_LOGIC_NS = 8.0   # the codes come from the logic from here on (the presets are its codes by ~6 ns)
 
 
@@ -735,7 +739,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save {SAVED}
-tran 2p {t_stop_ns:.3f}n 0 6p
+tran 2p {t_stop_ns:.3f}n 0 {LOOP_TMAX_PS:g}p
 wrdata waves.txt {SAVED}
 echo "run done"
 .endc
