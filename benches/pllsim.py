@@ -573,7 +573,11 @@ def outbuf_loads(prefix=""):
 # Register addresses and CTRL bits (rtl/registers.sv; the README's register table).
 REG_CTRL, REG_MAN_CB, REG_MAN_FT, REG_SETTLE, REG_LOCK_CNT = 0x0, 0x1, 0x2, 0x3, 0x7
 CTRL_EN, CTRL_MANUAL, CTRL_SEARCH_DIS, CTRL_RESTART_DIS, CTRL_GEAR_OVR = 1, 2, 4, 8, 16
-LOCK_CNT_RUN = 32   # the loop run's lock count: lock can show inside its ~60 cycles
+# The loop run's lock count (LOCK_CNT): 16 good cycles, about two of the acquisition gear's limit
+# cycles. The start's slew is one run of LATE longer than the gear's limit (26 cycles from 19 ps
+# at band 66, tt), so the count starts after it and LOCK can rise inside the hold window; with 32
+# it came after the run's end (docs/notes/loop-lock-flag.md).
+LOCK_CNT_RUN = 16
 
 
 def manual_ctrl(gear, enable):

@@ -203,14 +203,15 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0xE | STATUS | R | [0] LOCK, [1] CAL_FAIL, [3:2] GEAR, [10:4] BAND, [15:11] STATE | STATE: 0 idle, 1 bias settle, 2 search, 3 restart, 4 run, 5 CAL_FAIL |
 | 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
 
-Checks of the logic (`make test` runs all of them; figures from the commands named):
+Checks of the logic (`make test` runs all of them; figures from the clean-clone CI run of commit
+3488490, which runs the commands named):
 
 | check | command | result |
 |---|---|---|
-| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5550 checks passed, 0 failed, no listed miss; ~17 s of CPU in all |
+| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5550 checks passed, 0 failed, no listed miss; 13.1 s of CPU in all (band_search 4.6, pll_lf 5.0, lock_detect 2.6, gear_shift 0.6, sequencer 0.2, registers 0.1) |
 | reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
-| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3470 cells, 52,738 um2, no latch, no unmapped cell |
+| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3487 cells (3923 generic), 52,804 um2 of cell area, no latch, no unmapped cell |
 
 ## Set-up and use
 
