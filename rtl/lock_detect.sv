@@ -13,8 +13,15 @@
 //     limit and neither int_lo nor int_hi. An invalid decision's cycle (no decision: a detector
 //     not clocked or stalled) neither counts nor restarts the count, so that a detector giving
 //     no decisions never declares lock.
+//   - Toggle: a valid decision of the other sign than the last valid one (not the first after
+//     reset or clear). The good cycles counted must hold one: `tog` is set by a toggle and
+//     cleared whenever the count goes to 0, so that a slew of one sign shorter than the gear's
+//     limit never declares lock, whatever lock_cnt is (with lock_cnt 16 and the acquisition
+//     limit 16 the loop bench's slew did: docs/notes/loop-lock-flag.md). A count that reaches
+//     lock_cnt without a toggle holds there until one comes (or a bad cycle).
 //   - Good-cycle count: +1 on a good cycle, 0 on a bad one. When it reaches lock_cnt
-//     (count + 1 >= lock_cnt; lock_cnt 0 acts as 1): qual pulses, LOCK set, count to 0.
+//     (count + 1 >= lock_cnt; lock_cnt 0 acts as 1) with a toggle among them: qual pulses,
+//     LOCK set, count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
 //     count to 0. A held-off run still over the limit at the first active cycle after
 //     holdoff falls (that cycle's decision of the same sign) gives lol there.
@@ -52,6 +59,7 @@ module lock_detect (
   logic [16:0] run;  // length of the current run of one sign, 0 = no valid decision yet
   logic sgn;  // sign of the last valid decision, 1 = EARLY
   logic [15:0] count;  // good cycles counted
+  logic tog;  // a toggle among the good cycles counted
 
   logic valid;
   assign valid = late_q ^ early_q;
@@ -63,6 +71,8 @@ module lock_detect (
                     (run != 17'd0 && early_q == sgn) ? ((run == RUN_MAX) ? RUN_MAX : run + 17'd1) :
                     17'd1;
   assign sgn_next = valid ? early_q : sgn;
+  logic toggle;  // this cycle's decision reverses the last valid one
+  assign toggle = valid && run != 17'd0 && early_q != sgn;
 
   logic [16:0] limit;
   assign limit = (gear == 2'd0) ? {9'd0, run_acq} :
@@ -79,6 +89,7 @@ module lock_detect (
       run   <= '0;
       sgn   <= 1'b0;
       count <= '0;
+      tog   <= 1'b0;
       lock  <= 1'b0;
       qual  <= 1'b0;
       lol   <= 1'b0;
@@ -88,9 +99,11 @@ module lock_detect (
       if (clear) begin
         run   <= '0;
         count <= '0;
+        tog   <= 1'b0;
         if (drop) lock <= 1'b0;
       end else if (drop) begin
         count <= '0;
+        tog   <= 1'b0;
         lock  <= 1'b0;
         if (active) begin
           run <= run_next;
@@ -103,16 +116,22 @@ module lock_detect (
           lol   <= 1'b1;
           lock  <= 1'b0;
           count <= '0;
+          tog   <= 1'b0;
         end else if (!valid) begin
           count <= count;  // no decision: the count holds
         end else if (!good) begin
           count <= '0;
-        end else if (full) begin
+          tog   <= 1'b0;
+        end else if (full && (tog || toggle)) begin
           qual  <= 1'b1;
           lock  <= 1'b1;
           count <= '0;
+          tog   <= 1'b0;
+        end else if (full) begin
+          count <= count;  // lock_cnt good cycles of one sign: no lock until a toggle
         end else begin
           count <= count + 16'd1;
+          tog   <= tog | toggle;
         end
       end
     end

@@ -65,6 +65,7 @@ module tb_lock_detect;
 
   // --- the bench's model of the rules --------------------------------------------------------
   int m_run, m_count;
+  bit m_tog;  // a toggle among the good cycles counted
   bit m_sgn, m_lock, m_qual, m_lol;
 
   function automatic int lim(input logic [1:0] g);
@@ -75,6 +76,7 @@ module tb_lock_detect;
     m_run = 0;
     m_sgn = 0;
     m_count = 0;
+    m_tog = 0;
     m_lock = 0;
     m_qual = 0;
     m_lol = 0;
@@ -82,7 +84,7 @@ module tb_lock_detect;
 
   task automatic model_edge();
     int rn;
-    bit sg, too_long, good;
+    bit sg, too_long, good, tg;
     if (!rst_n) begin
       model_reset();
       return;
@@ -91,6 +93,7 @@ module tb_lock_detect;
     m_lol = 0;
     rn = m_run;
     sg = m_sgn;
+    tg = (late_q !== early_q) && m_run != 0 && early_q != m_sgn;  // a toggle
     if (late_q !== early_q) begin
       if (m_run != 0 && early_q == m_sgn) rn = (m_run >= 65536) ? 65536 : m_run + 1;
       else rn = 1;
@@ -101,9 +104,11 @@ module tb_lock_detect;
     if (clear) begin
       m_run = 0;
       m_count = 0;
+      m_tog = 0;
       if (drop) m_lock = 0;
     end else if (drop) begin
       m_count = 0;
+      m_tog = 0;
       m_lock = 0;
       if (active) begin
         m_run = rn;
@@ -116,13 +121,21 @@ module tb_lock_detect;
         m_lol = 1;
         m_lock = 0;
         m_count = 0;
+        m_tog = 0;
       end else if (late_q === early_q) m_count = m_count;  // no decision: the count holds
-      else if (!good) m_count = 0;
-      else if (m_count + 1 >= int'(lock_cnt)) begin
+      else if (!good) begin
+        m_count = 0;
+        m_tog = 0;
+      end else if (m_count + 1 >= int'(lock_cnt) && (m_tog || tg)) begin
         m_qual = 1;
         m_lock = 1;
         m_count = 0;
-      end else m_count++;
+        m_tog = 0;
+      end else if (m_count + 1 >= int'(lock_cnt)) m_count = m_count;  // no toggle yet: held
+      else begin
+        m_count++;
+        m_tog = m_tog | tg;
+      end
     end
   endtask
 
@@ -370,14 +383,16 @@ module tb_lock_detect;
             "lock_cnt %0d: qual one cycle, LOCK stays, got lock %b qual %b", lc_list[i], lock,
             qual));
     end
-    // lock_cnt 1 and 0 (0 acts as 1): qual at every good cycle
+    // lock_cnt 1 and 0 (0 acts as 1): qual at every good cycle that toggles (the first
+    // decision after a restart is no toggle)
     for (int lc = 0; lc < 2; lc++) begin
       lock_cnt = 16'(lc);
       restart();
       mark();
       toggles(4);
-      check(qs() == "1 2 3 4" && unlocked_n == 0, $sformatf(
-            "lock_cnt %0d: qual and LOCK at every good cycle, got %0d pulses", lc, q_n));
+      check(qs() == "2 3 4", $sformatf(
+            "lock_cnt %0d: qual and LOCK at every toggling good cycle (2 3 4), got %0d pulses",
+            lc, q_n));
     end
     end_case("LOCK and qual at good cycle lock_cnt (8, 256, 2, 3), not lock_cnt-1; 0 acts as 1");
 
@@ -737,9 +752,11 @@ module tb_lock_detect;
     lock_cnt = 16'd65535;
     restart();
     mark();
+    dec(1'b0);
     run_of(1'b1, 65535);
     check(qs() == "65535" && lock === 1'b1, $sformatf(
-          "limit 65535: a run of 65535 is 65535 good cycles, qual at the last, got %0d", q_first));
+          "limit 65535: a LATE, then a run of 65535 EARLY (its first a toggle): qual at good cycle 65535, got %0d",
+          q_first));
     dec(1'b1);
     check(lol === 1'b1 && lock === 1'b0, "run 65536 > 65535: lol");
     run_of(1'b1, 70000 - 65536);
@@ -753,16 +770,35 @@ module tb_lock_detect;
     mark();
     run_of(1'b1, 140000);
     check(unlocked_n == 0 && l_n == 0, "holdoff: a run of 140000 keeps LOCK");
-    n1 = (prepped + 65535) / 8;
-    check(q_n == n1 && q_last <= 65535 && q_last > 65535 - 8, $sformatf(
-          "only the run's first 65535 cycles are good (%0d qual, the last by 65535), got %0d, last %0d",
-          n1, q_n, q_last));
+    check(q_n <= 1, $sformatf(
+          "holdoff: a run of one sign qualifies at most once (no toggle after its first decision), got %0d",
+          q_n));
     holdoff = 1'b0;
     dec(1'b1);
     check(lol === 1'b1 && lock === 1'b0, "holdoff falls at run 140001: lol (the run did not wrap)");
     lock_cnt = 16'd8;
     limits(16, 48, 160);
     end_case("run of 70000 and 140000 at limit 65535: saturates, no wrap");
+
+    // --- a slew of one sign within the limit ---------------------------------------------------
+    begin_case("slew");
+    gear = 2'd0;
+    limits(16, 48, 160);
+    lock_cnt = 16'd16;
+    restart();
+    mark();
+    run_of(1'b0, 16);
+    check(q_n == 0 && lock === 1'b0,
+          "lock_cnt 16, limit 16: a run of 16 LATE (good cycles, no toggle) gives no LOCK");
+    dec(1'b1);
+    check(qs() == "17" && lock === 1'b1, $sformatf(
+          "the first EARLY after it (a toggle): qual and LOCK at cycle 17, got %0d", q_first));
+    restart();
+    mark();
+    run_of(1'b1, 16);
+    check(q_n == 0 && lock === 1'b0, "the same with a run of 16 EARLY: no LOCK");
+    lock_cnt = 16'd8;
+    end_case("a slew of one sign within the gear's limit declares no lock, whatever lock_cnt is");
 
     // --- random stimulus against the model --------------------------------------------------
     begin_case("random");

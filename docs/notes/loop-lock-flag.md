@@ -13,9 +13,21 @@ LATE lasts 26 cycles at band 66, where the fine code sits near 7 (a run over the
 gear's limit of 16 is a bad cycle). The 32 good cycles from cycle 26 end at cycle 57, after the
 hold window's end at 55 and at the run's last cycles; LOCK never rose. In the standalone run the
 pre-run's frequency put the preset at band 65, the slew lasted 20 cycles, and LOCK rose at
-cycle ~52. The two runs differ in the loop decks' largest time step (6 and 6.6 ps), which moved
+555 ns, in cycle 53, one cycle before that hold window's end. The two runs differ in the loop decks' largest time step (6 and 6.6 ps), which moved
 the pre-run's frequency by 0.2 MHz and the band's rounding from -1.50 to -1.42 bands.
 
-Fix: the loop run writes LOCK_CNT 16 (about two limit cycles of the acquisition gear): lock can
-show after the slew and inside the hold window. The register's reset value stays 256; the
-lock detector's rules are unchanged.
+First fix: the loop run writes LOCK_CNT 16 (about two limit cycles of the acquisition gear), so
+that lock can show after the slew and inside the hold window. The register's reset value stays
+256.
+
+Second failure, found with it: in the clean-clone CI run of commit fe7d4f7, LOCK rose at 205 ns
+(cycle 18), in the middle of the slew, fell a cycle later (loss of lock), and rose again at
+405 ns (cycle 38). The lock detector counted the slew's first 16 decisions, all LATE, as good
+cycles: a run no longer than the gear's limit was good, whether or not the decisions ever
+toggled. With the reset values (LOCK_CNT 256, longer than every gear's limit) a run of one sign
+can't reach the count, but any LOCK_CNT up to a limit could declare lock on a slew.
+
+Second fix (rtl/lock_detect.sv): the good cycles counted must hold a toggle (a decision of the
+other sign than the last); a count that reaches LOCK_CNT without one holds until one comes. The
+module bench has the case (slew: 16 LATE with LOCK_CNT 16 and the limit 16 give no LOCK, the
+EARLY after them does), and its model follows the rule.
