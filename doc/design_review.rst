@@ -43,8 +43,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        preset, acquisition gear forced, search and restart off (``benches/loop.py``); the
        tracking gear is judged in the model
      - ``loop`` bench at tt: lock_typical; its log prints the gear and the start error
-     - shown: lock_typical 7.72 ps at tt, read after the printed settling (CI run of commit
-       1716903, schematic)
+     - shown: lock_typical 10.28 ps at tt, read after the printed settling, with the whole logic
+       in d_cosim set to that manual start through its registers (CI run of commit 3731353,
+       schematic)
    * - R2
      - 8 fractional bits could not hold Ki = 1/1024
      - The increment truncates to zero; the integral freezes or walks to a rail
@@ -109,7 +110,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - ``loop`` bench runs with the kit capture flops; logic bench case of a decision toggling
        at the clock edge; model peaking with that latency
      - partly shown: the loop bench runs with them, the captured decision equal to the
-       StrongARM's in every cycle and the latency 1.501 cycles (CI run of commit 1716903,
+       StrongARM's in every cycle and the latency 1.502 cycles (CI run of commit 3731353,
        schematic); the logic bench case is not built yet
    * - R8
      - An integral at its rail overloaded the modulator
@@ -148,7 +149,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - CNT has its own TSPC stage and kit buffer, running only while CNTEN is high; CNTEN low in
        lock (``ip/div15_tspc.sp``, ``ip/levels/pll_analog.sp``)
      - ``pfd`` bench with FB's real loads; spur bench in lock state
-     - partly shown: CNTEN is low in the ``loop`` bench; the spur bench is not built yet
+     - partly shown: CNTEN comes from the logic (``rtl/band_search.sv``: high exactly while a
+       search is busy, ``tb_band_search``) and stays low in the ``loop`` bench (CI run of
+       commit 3731353); the spur bench is not built yet
        (``spur_bench``)
    * - S1
      - A band walk in the settling gear cannot settle within the cold-start time
@@ -288,8 +291,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        it
      - ``loop`` bench at tt: settle_cycles and the hold window after it (docs/notes/
        loop-hold-window.md)
-     - shown: from 17.0 ps, settled after 8 cycles; hold window cycles 8 to 47, 7.72 ps, +8.5
-       ppm (CI run of commit 1716903, schematic)
+     - shown: from 19.0 ps, settled after 15 cycles; hold window cycles 15 to 54, 10.28 ps,
+       +20.4 ppm (CI run of commit 3731353, schematic)
    * - N3
      - The plan's acquisition time is a third of what its gains give
      - Up to 652 reference cycles (6.5 us) from 0.7 ns and half a band, against ~2 us planned
@@ -322,10 +325,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        source, FB from div15_tspc on CK2 from div2_cml driven with the tank's swing, capture
        flip-flops on REFB
      - The loop's in-loop flip points against the pfd bench's nominal tt ones, within 1 ps
-     - shown: loop 3.05 / 3.19 ps (after LATE / EARLY, CI run of commit 1716903), bench 2.92 /
-       2.87 ps (``signoff sim signoff/pll.toml pfd --corner tt --samples 0``, same circuit):
-       within 0.32 ps, once the loop's level carried the detector's wire loads
-       (docs/notes/pfd-loop-wire-loads.md); schematic
+     - shown: loop 3.03 / 3.60 ps (after LATE / EARLY, CI run of commit 3731353; 48 and 9
+       decisions), bench 2.92 / 2.87 ps (``signoff sim signoff/pll.toml pfd --corner tt
+       --samples 0``, the detector's circuit unchanged since commit 1716903): within 0.73 ps; the
+       run of commit 1716903 gave 3.05 / 3.19 ps, once the loop's level carried the detector's
+       wire loads (docs/notes/pfd-loop-wire-loads.md); schematic
    * - N7
      - CI would end at three to four times its CPU budget
      - From 1.42 CPU-hours, the plan's additions reach 9 to 12 CPU-hours

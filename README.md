@@ -42,9 +42,9 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures of the clean-clone CI run of commit 1716903 (`.ci/run`, whose `signoff run
+Figures of the clean-clone CI run of commit 3731353 (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
-otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
+otherwise; the dco, pfd and buf figures equal those of the earlier run of commit 1716903. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Every row not
 met or not measured stands in `signoff/pending` with its reason.
 
@@ -53,9 +53,9 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.846 / 2.834 / 2.845 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.197 / 3.253 / 3.133 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.0 / 22.2 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 7.72 ps at tt | `loop` bench, CI run; schematic (whole loop, logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.88 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 7.72 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 10.28 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.91 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 10.28 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -2.9..7.9 / -9.7..6.4 / -2.8..5.2 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 0.95 / 2.35 / 0.49 aF | `buf` bench, CI run; schematic |
@@ -64,11 +64,13 @@ met or not measured stands in `signoff/pending` with its reason.
 | bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.240 / 1.186 / 1.303 V | `dco` bench, CI run; schematic |
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.038 / 0.032 / 0.043 V | `dco` bench, CI run; schematic |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.60 / 4.13 / 6.32 | `dco` bench, CI run; schematic |
+| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 502 / 632 / 419 cycles (VBN's time constant 1.00 / 1.26 / 0.84 us) | `dco` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | model_agreement | <= 20 % | not measured | pending: the C++ model is not built yet |
 | cold_lock, jtf_bandwidth, jtf_peaking, jitter | 60 us; 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the C++ model is not built yet |
 | jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the C++ model is not built yet |
-| logic_bench, logic_cases, logic_reset | 0; >= 6; 0 | not measured | pending: the logic bench and reset test are not built yet |
+| logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
+| logic_bench, logic_cases | 0; >= 6 | not measured | pending: the logic's bench around the C++ model is not built yet |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
 bank_stress at fast is VDD (1.26 V) plus a 43 mV dip of an on unit's plate below VSS: an on
@@ -102,45 +104,56 @@ docs/notes/pfd-memory.md).
 
 ### The transistor loop at tt
 
-`loop` bench in the same CI run; schematic. Released 17.0 ps late in the acquisition gear, the
-phase crosses zero, and the bench reads settling from the waveform: settled 8 cycles after
-release (the phase inside -1.0 to 8.5 ps from then on). The 40-cycle hold window (cycles 8 to
-47) starts there: /1 is 3000.026 MHz (+8.5 ppm), the largest phase error 7.72 ps, supply power
-7.88 mW. Its first cycles still lie on the slew, so the figure is pessimistic; the limit cycle
-after it runs between about +1 and +6 ps, centred on the detector's offset.
+`loop` bench in the same CI run; schematic. The whole logic (`pll_ctrl`) runs in d_cosim, set
+through its register bus to a manual start (the band and fine code of the run's dco fit, band 66
+and 10.14 codes; search and restart disabled; the acquisition gear forced; lock count 16) and
+enabled 19.0 ps late. The phase falls on the slew, crosses zero, and the bench reads settling
+from the waveform: settled 15 cycles after release (the phase inside -0.7 to 10.6 ps from then
+on). The 40-cycle hold window (cycles 15 to 54) starts there: /1 is 3000.061 MHz (+20.4 ppm), the
+largest phase error 10.28 ps, supply power 7.91 mW. The window's first cycles still lie on the
+slew (0.65 ps a cycle here, near fine code 7 of band 66), so the figure is pessimistic; the limit
+cycle after it runs between about +2 and +8 ps, centred on the detector's offset. The logic's
+LOCK rose at cycle 43, once its
+16 counted cycles held a toggle; at the hold window's end LOCK is 1, the gear 0 (forced) and
+CAL_FAIL 0.
 
 | figure, read from the loop's own waveform | loop (tt, nominal) | `pfd` bench (tt, nominal) |
 |---|---|---|
-| flip point after LATE, ps | 3.05 (2.85..3.25, 43 decisions) | 2.92 |
-| flip point after EARLY, ps | 3.19 (2.76..3.61, 16 decisions) | 2.87 |
-| hysteresis, ps | 0.14 | -0.05 |
+| flip point after LATE, ps | 3.03 (2.81..3.25, 48 decisions) | 2.92 |
+| flip point after EARLY, ps | 3.60 (2.64..4.55, 9 decisions) | 2.87 |
+| hysteresis, ps | 0.56 | -0.05 |
 | StrongARM decisions short of the rails | 0 of the run's decisions | - |
-| longest decision of the StrongARM's outputs, ps | 525 | 471 |
-| latency, decision to fine code, reference cycles | 1.501 (10 reversals; the last one falls after the run's end) | - |
+| longest decision of the StrongARM's outputs, ps | 438 | 471 |
+| latency, decision to fine code, reference cycles | 1.502 (5 reversals; the last one falls after the run's end) | - |
 
-The loop's and the bench's flip points agree within 0.32 ps (design review N6 asks 1 ps). The
-bench's nominal figures come from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at
-commit 1716903's circuit (its mismatch mean differs from the nominal by the kit's mismatch
-sections). Before the detector's wire loads went into the loop's level the two stood 1.8 ps
-apart (docs/notes/pfd-loop-wire-loads.md).
+The loop's and the bench's flip points agree within 0.73 ps (design review N6 asks 1 ps); after
+EARLY the loop saw 9 decisions, whose bracket is 1.9 ps wide. The bench's nominal figures come
+from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at commit 1716903's circuit (its
+mismatch mean differs from the nominal by the kit's mismatch sections).
 
-The DCO at fixed codes still drifts in the loop deck: -2.06 MHz/us with VBN at its DC point,
--1.13 MHz/us with the preset the bench interpolates (-0.69 MHz, 3.5 fine codes, over the closed
+A bang-bang loop's trajectory moves with any change of the time steps: the same circuit gave a
+hold of 8.53 ps with the loop decks' largest step at 6 ps (a run of commit 2f3fd0a's loop at tt,
+band 65), and 9.68 ps in the CI run of commit fe7d4f7, where the logic's LOCK output switched
+at other times (docs/notes/loop-lock-flag.md).
+
+The DCO at fixed codes still drifts in the loop deck: -0.86 MHz/us with VBN at its DC point,
+-0.35 MHz/us with the preset the bench interpolates (-0.21 MHz, 1.05 fine codes, over the closed
 loop), from the bias nodes' start-up settling (VBN through the mirror's filter, the coarse bank's
-VM); the integral follows it (docs/notes/loop-bank-start.md). The behavioural loop (`make
-behav` at the same commit, plan-gain oscillator, ideal divider and detector, the same RTL in
-d_cosim; model of the plan, not a transistor figure) settles from 17.0 ps in 8 cycles and holds
-within 5.2 ps.
+VM); the integral follows it (docs/notes/loop-bank-start.md). The behavioural loop (`make behav`,
+plan-gain oscillator, ideal divider and detector, the same whole logic in d_cosim; model of the
+plan, not a transistor figure) settles from 17.0 ps in 11 cycles and holds within 4.6 ps.
 
 ![lock transient](docs/img/lock_transient.png)
 
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
-the CI run's `loop_phase.csv`, its settle_cycles and `make behav`.)
+the CI run's `loop_phase.csv`, its settle_cycles (15) and `make behav`.)
 
-CI's time in that run: 26.9 min on this 8-core machine, 1.21 CPU-hours (the kernel's count);
-each bench's CPU and longest run: pfd 90 runs, 1,996 s, 0.6 min; loop 1,505 s, 20.8 min
-(loop_wall_s 1250); dco 493 s, 2.9 min; buf 110 s, 0.7 min. `make test` prints these at its end;
-their history is in docs/notes/ci-time.md.
+CI's time in that run: 35.6 min on this 8-core machine, 1.61 CPU-hours (the kernel's count);
+each bench's CPU and longest run: pfd 90 runs, 2,727 s, 0.9 min; loop 2,007 s, 27.5 min
+(loop_wall_s 1648); dco 648 s, 3.7 min; buf 147 s, 1.0 min; the logic's module benches 15.6 s
+and the `logic` bench 0.1 s. The machine ran the unchanged pfd, dco and buf benches 31 to 37 %
+slower than in the run of commit 1716903 (26.9 min, 1.21 CPU-hours). `make test` prints these
+at its end; their history is in docs/notes/ci-time.md.
 
 ## The logic
 
@@ -204,14 +217,14 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
 
 Checks of the logic (`make test` runs all of them; figures from the clean-clone CI run of commit
-3488490, which runs the commands named):
+3731353, which runs the commands named):
 
 | check | command | result |
 |---|---|---|
-| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5550 checks passed, 0 failed, no listed miss; 13.1 s of CPU in all (band_search 4.6, pll_lf 5.0, lock_detect 2.6, gear_shift 0.6, sequencer 0.2, registers 0.1) |
+| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5553 checks passed, 0 failed, no listed miss; 15.6 s of CPU in all (band_search 5.4, pll_lf 5.4, lock_detect 3.8, gear_shift 0.7, sequencer 0.2, registers 0.1) |
 | reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
-| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3487 cells (3923 generic), 52,804 um2 of cell area, no latch, no unmapped cell |
+| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3476 cells (3943 generic), 52,822 um2 of cell area, no latch, no unmapped cell |
 
 ## Set-up and use
 

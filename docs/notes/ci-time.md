@@ -35,6 +35,9 @@ Check: CI's printed times, by clean-clone CI run (`.ci/run` on a fresh clone of 
 | d6139ad | 33.1 min | 1.42 | 26.0 min (1,811 s of CPU, loop_wall_s 1561) | dco fit side by side, KLU |
 | e0e1e76 | 28.2 min | 1.35 | 21.0 min (loop_wall_s 1261) | documents only since d6139ad |
 | 1716903 | 26.9 min | 1.21 | 20.8 min (1,505 s of CPU, loop_wall_s 1250) | detector without memory, its bench as the loop drives it; bank off state at mid-supply; loop of 61 cycles from 17 ps, hold after settling |
+| 59406a6 | 35.7 min | 1.52 | 28.3 min (2,013 s of CPU, loop_wall_s 1699) | the whole logic in the loop's d_cosim, RSTB retimed by a kit flip-flop on CK2; failed: one pfd sample (docs/notes/pfd-bench-ck2-load.md) |
+| 3488490 | 34.3 min | 1.53 | 26.5 min (1,915 s of CPU, loop_wall_s 1593) | loop decks at 6.6 ps a step and 59 cycles |
+| 3731353 | 35.6 min | 1.61 | 27.5 min (2,007 s of CPU, loop_wall_s 1648) | lock detection needs a toggle; the machine slower (below) |
 
 By bench in the run of commit d6139ad (CPU, longest run): pfd 90 runs, 2,598 s, 0.6 min; loop
 1,811 s, 26.0 min; dco 3 runs, 456 s, 2.6 min; buf 3 runs, 91 s, 0.5 min. The same machine ran
@@ -47,6 +50,19 @@ By bench in the run of commit 1716903 (CPU, longest run): pfd 90 runs, 1,996 s, 
 drives its detector through div2_cml and confirms each flip point through the capture
 flip-flops (docs/notes/pfd-bench-runtime.md); the loop now settles from 17 ps in 61 cycles and
 holds after its printed settling (docs/notes/loop-hold-window.md).
+
+By bench in the run of commit 3731353 (CPU, longest run): pfd 90 runs, 2,727 s, 0.9 min; loop
+2,007 s, 27.5 min; dco 3 runs, 648 s, 3.7 min; buf 3 runs, 147 s, 1.0 min; the logic's module
+benches 15.6 s (`make rtl-test`) and the `logic` bench 0.1 s. The pfd, dco and buf benches did
+the same work as in the run of commit 1716903 and took 37, 31 and 34 % more CPU: the machine ran
+slower on that day. Measured two or three runs side by side on the same day (60 ns of the loop
+deck, tt, decks not kept; such pairs scatter by several per cent): the deck with the whole logic
+and the RSTB retiming flip-flop took 133.5 s against 128.3 s for the deck of commit c783983 (the
+loop filter alone, no flip-flop, the same presets); in another set, 141.7 s with the flip-flop
+against 132.8 s with a kit buffer's load in its place, and 132.2 s with the largest step at
+6.6 ps instead of 6 ps. The loop bench's 2,007 s are over the ledger's 1,800 s for it that
+day; the total, 5,812 s, stays inside 10,800 s, and the run's 27.5 minutes inside the 30 that a
+bench run may take.
 
 Each bench's CPU allowance is the ledger in architecture, "Sign-off and CI" (design review N7):
 pfd 2,400 s, loop at tt 1,800 s, dco 800 s, buf 100 s (the run of commit 1716903 spent 110 s
