@@ -91,7 +91,7 @@ def slew_ps(k_ft_hz):
 def loop_cycles(k_ft_hz):
     """Reference cycles after release, fixed before the run: the slew's estimate of the cycles
     that remove START_ERR_PS and 30 % more (the overshoot and the return to the limit cycle; at
-    tt the transistor loop with the whole logic settles in 14 cycles against the estimate's 14,
+    tt the transistor loop with the whole logic settled in 15 cycles against the estimate's 14,
     the behavioural loop in 11), then the hold window."""
     return math.ceil(SETTLE_ALLOW * START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
 
