@@ -1,0 +1,127 @@
+// params.cpp: reading the block measurements (model/params.h).
+#include "params.h"
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace {
+
+struct Key {
+  double Params::*field;  // null for the coarse weights and the corner
+  double lo, hi;          // plausible range; outside it the measurement is taken as garbled
+};
+
+std::string trim(const std::string& s) {
+  size_t a = s.find_first_not_of(" \t\r");
+  size_t b = s.find_last_not_of(" \t\r");
+  return a == std::string::npos ? "" : s.substr(a, b - a + 1);
+}
+
+}  // namespace
+
+Params Params::load(const std::string& path) {
+  // Ranges: wide enough for any corner of a working design, narrow enough that a unit slip, a
+  // sign slip or a factor of 1000 is refused.
+  const std::map<std::string, Key> keys = {
+      {"dco_a0_s2", {&Params::dco_a0_s2, 1.0 / (4.0e9 * 4.0e9), 1.0 / (2.0e9 * 2.0e9)}},
+      {"dco_ft_s2", {&Params::dco_ft_s2, 1e-25, 1e-21}},
+      {"dco_kvbn_hz_v", {&Params::dco_kvbn_hz_v, -1e11, -1e7}},
+      {"dco_kick_v", {&Params::dco_kick_v, -0.05, 0.05}},
+      {"dco_tau_vbn_s", {&Params::dco_tau_vbn_s, 1e-8, 1e-4}},
+      {"dco_code_lag_s", {&Params::dco_code_lag_s, -2e-9, 2e-9}},
+      {"div_ratio", {&Params::div_ratio, 8, 64}},
+      {"div_release_ck2", {&Params::div_release_ck2, 1, 32}},
+      {"div_rstb_delay_s", {&Params::div_rstb_delay_s, 0, 5e-9}},
+      {"div_fb_delay_s", {&Params::div_fb_delay_s, 0, 5e-9}},
+      {"cnt_ratio", {&Params::cnt_ratio, 2, 16}},
+      {"cnt_en_delay_s", {&Params::cnt_en_delay_s, 0, 10e-9}},
+      {"refb_after_ref_s", {&Params::refb_after_ref_s, 4e-9, 6.5e-9}},
+      {"pfd_flip_late_s", {&Params::pfd_flip_late_s, -50e-12, 50e-12}},
+      {"pfd_flip_early_s", {&Params::pfd_flip_early_s, -50e-12, 50e-12}},
+      {"pfd_dec_near_s", {&Params::pfd_dec_near_s, 1e-12, 4e-9}},
+      {"pfd_dec_far_s", {&Params::pfd_dec_far_s, 1e-12, 4e-9}},
+      {"pfd_setup_s", {&Params::pfd_setup_s, 0, 1e-9}},
+      {"outbuf_en_step_hz", {&Params::outbuf_en_step_hz, -1e8, 1e8}},
+  };
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("params: can't read " + path);
+  Params p;
+  std::map<std::string, bool> seen;
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::string s = trim(line.substr(0, line.find('#')));
+    if (s.empty()) continue;
+    size_t eq = s.find('=');
+    if (eq == std::string::npos)
+      throw std::runtime_error(path + ":" + std::to_string(n) + ": no '=' in: " + line);
+    std::string k = trim(s.substr(0, eq)), v = trim(s.substr(eq + 1));
+    if (seen[k]) throw std::runtime_error(path + ": " + k + " given twice");
+    seen[k] = true;
+    if (k == "corner") {
+      if (v.empty()) throw std::runtime_error(path + ": empty corner");
+      p.corner = v;
+      continue;
+    }
+    double x;
+    size_t used = 0;
+    try {
+      x = std::stod(v, &used);
+    } catch (const std::exception&) {
+      throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+    }
+    if (used != v.size() || !std::isfinite(x))
+      throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+    double lo, hi;
+    if (k.size() == 9 && k.rfind("dco_w", 0) == 0 && k.substr(6) == "_s2" && k[5] >= '0' &&
+        k[5] <= '6') {
+      p.dco_w_s2[k[5] - '0'] = x;
+      lo = 1e-25;                           // a bit adds capacitance: 1/f^2 grows
+      hi = 1e-19;
+    } else {
+      auto it = keys.find(k);
+      if (it == keys.end()) throw std::runtime_error(path + ": unknown key " + k);
+      p.*(it->second.field) = x;
+      lo = it->second.lo;
+      hi = it->second.hi;
+    }
+    if (!(x >= lo && x <= hi)) {
+      std::ostringstream m;
+      m << path << ": " << k << " = " << v << " lies outside [" << lo << ", " << hi << "]";
+      throw std::runtime_error(m.str());
+    }
+  }
+  std::string missing;
+  if (!seen["corner"]) missing += " corner";
+  for (const auto& kv : keys)
+    if (!seen[kv.first]) missing += " " + kv.first;
+  for (int k = 0; k < 7; ++k) {
+    std::string key = "dco_w" + std::to_string(k) + "_s2";
+    if (!seen[key]) missing += " " + key;
+  }
+  if (!missing.empty()) throw std::runtime_error(path + ": missing" + missing);
+  // Integer measurements: a divider counts whole cycles.
+  for (double r : {p.div_ratio, p.div_release_ck2, p.cnt_ratio})
+    if (std::fabs(r - std::round(r)) > 1e-6)
+      throw std::runtime_error(path + ": a divider ratio or count is not whole");
+  // The bits must rise with their weight: bit k adds more than bit k-1 (binary bank).
+  for (int k = 1; k < 7; ++k)
+    if (!(p.dco_w_s2[k] > 1.5 * p.dco_w_s2[k - 1] && p.dco_w_s2[k] < 2.5 * p.dco_w_s2[k - 1]))
+      throw std::runtime_error(path + ": coarse bit weights are not binary (bit " +
+                               std::to_string(k) + ")");
+  return p;
+}
+
+double Params::inv_f2(int cb, int n_ft) const {
+  double x = dco_a0_s2 + dco_ft_s2 * n_ft;
+  for (int k = 0; k < 7; ++k)
+    if ((cb >> k) & 1) x += dco_w_s2[k];
+  return x;
+}
+
+double Params::f_hz(int cb, int n_ft) const { return 1.0 / std::sqrt(inv_f2(cb, n_ft)); }
