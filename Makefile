@@ -39,7 +39,7 @@ signoff: tools cosim
 
 # Every configuration, with the elapsed time, the CPU time and each bench's CPU time printed at
 # the end (tools/benchtime).
-test: tools rtl-lint rtl-synth rtl-test cosim pending
+test: tools rtl-lint rtl-synth rtl-test cosim model model-test pending
 	$(PYTHON) tools/benchtime -- $(MAKE) signoff
 
 char:

@@ -24,6 +24,16 @@ Loop::Loop(const Params& p, const LoopOptions& o)
   latch_prev_ = latch_;
   captured_ = coin(rng_) ? LATE : EARLY;
   v_->clk = 0;
+  // Power-up: the reset flops' asynchronous clear is a level in silicon, an edge in Verilator;
+  // so rst_n is high for two clock pulses at t = 0 (the synchroniser's output rises), then falls,
+  // and every flop sees its reset's falling edge (its reset value, as in silicon).
+  v_->rst_n = 1;
+  for (int i = 0; i < 2; ++i) {
+    v_->clk = 1;
+    eval();
+    v_->clk = 0;
+    eval();
+  }
   v_->rst_n = 0;
   v_->cnt = 0;
   v_->we = 0;

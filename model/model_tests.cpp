@@ -1,0 +1,329 @@
+// model_tests: the loop model's own tests, with known answers (make model-test).
+//
+//   model_tests PARAMS OUTDIR
+//
+// PARAMS: tests/cases/model/known.params (round numbers, f(CB 64, FT 16) = 3.0 GHz exactly, no
+// kick). OUTDIR: a folder for the garbled copies. Each test prints "test NAME: ..." and each
+// failed check "FAIL NAME: ..."; the last line is "N passed, M failed"; exit 1 on any failure.
+//   law        FB's phase ramp a cycle at fixed codes (EN 0, the divider running) equals
+//              div_ratio / f - T for FT 16 and FT 17: a factor of 2 in the DCO's gain, a fine
+//              step of the wrong sign or a wrong divider ratio fails it (0.1 %).
+//   step       a +300 kHz frequency step turns the ramp by 30 / (f + 300 kHz) - 30 / f.
+//   release    FB's first edge after RSTB rises at a REFB edge t_r: the first even DCO cycle
+//              after t_r + div_rstb_delay_s, 2 div_release_ck2 cycles on, div_fb_delay_s later
+//              (to 1 fs).
+//   detector   on a slow ramp of FB across REF's rise, each decision captured at REFB is LATE
+//              exactly when FB - REF exceeds the flip point of the last decision, and the logic
+//              takes it one edge later (a swapped sign, a swapped edge or a lost cycle fails).
+//   loop       the closed loop in the acquisition gear from FB 20 to 30 ps late: the phase falls
+//              1.0 to 2.0 ps a cycle (Kp 2 codes, ~200 kHz a code: 1.33 ps, and Ki's 1/16 code a
+//              cycle adding) after the latency, reaches |FB - REF| < 4 ps within 40 cycles and
+//              stays within 7 ps for 200 more (the limit cycle of 1.5 cycles' latency and the
+//              flip points' 1 ps); a swapped loop sign diverges, a DCO gain off by 2 slews at
+//              2.7 ps a cycle or more.
+//   search     cold start with the default registers: the band search ends at band 64, the
+//              band whose count is 1920 (a count path off by 2 ends at an end or fails).
+//   params     a measurement missing, garbled, repeated, unknown, off by a unit prefix or with
+//              bits not binary is refused.
+#include <cmath>
+#include <cstdlib>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "loop.h"
+#include "params.h"
+
+namespace {
+int passed = 0, failed = 0;
+constexpr int LATE = 1, EARLY = -1;
+constexpr int CTRL = 0x0, MAN_FT = 0x2, SETTLE = 0x3;
+constexpr double T_AWAKE = 60e-9;   // the reset (25 ns) and its two-flop release are over
+constexpr int EN = 1, MANUAL = 2, SEARCH_DIS = 4, RESTART_DIS = 8, GEAR_OVR = 16;
+
+void check(const std::string& test, bool ok, const std::string& what) {
+  if (ok) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL %s: %s\n", test.c_str(), what.c_str());
+  }
+}
+
+std::string fmt(const char* f, double a, double b) {
+  char s[200];
+  std::snprintf(s, sizeof s, f, a, b);
+  return s;
+}
+
+// FB - REF at each FB edge (one a cycle) while the codes are held (EN 0, RESTART_DIS: the
+// divider runs), from t_from to t_to; MAN_FT in 5.11.
+std::vector<double> ramp(const Params& p, int man_ft, double t_from, double t_to,
+                         double step_hz = 0, double t_step = 0) {
+  LoopOptions o;
+  o.kick = false;
+  Loop l(p, o);
+  l.run_until(T_AWAKE);
+  l.write(MAN_FT, man_ft);
+  l.write(CTRL, RESTART_DIS);
+  if (step_hz != 0) l.add_freq_step(t_step, step_hz);
+  std::vector<double> e;
+  double last_fb = -1;
+  l.on_cycle = [&](const Cycle& c) {
+    if (c.t >= t_from && c.t_fb > last_fb && c.t_fb > 0) e.push_back(c.err_s);
+    last_fb = c.t_fb;
+  };
+  l.run_until(t_to);
+  return e;
+}
+
+double mean_slope(const std::vector<double>& e) {
+  double s = 0;
+  for (size_t i = 1; i < e.size(); ++i) s += e[i] - e[i - 1];
+  return s / (e.size() - 1);
+}
+
+void test_law(const Params& p) {
+  for (int ft : {16, 17}) {
+    auto e = ramp(p, ft << 11, 1e-6, 2e-6);
+    // the law written out (64 is bit 6 alone), not Params::f_hz: a slip there fails here
+    double f = 1.0 / std::sqrt(p.dco_a0_s2 + p.dco_w_s2[6] + ft * p.dco_ft_s2);
+    double want = p.div_ratio / f - 1e-8;
+    double got = mean_slope(e);
+    std::printf("test law: FT %d, %zu cycles, ramp %.6f ps a cycle, expected %.6f\n", ft,
+                e.size(), got * 1e12, want * 1e12);
+    check("law", e.size() > 80 && std::fabs(got - want) <= 1e-3 * std::fabs(want) + 1e-17,
+          fmt("ramp %.6g s a cycle, expected %.6g", got, want));
+  }
+}
+
+void test_step(const Params& p) {
+  double df = 300e3, f = 3.0e9;                      // known.params: f(64, 16) = 3.0 GHz
+  auto e = ramp(p, 16 << 11, 1.0e-6, 2.0e-6, df, 1.5e-6);
+  if (e.size() < 80) {
+    check("step", false, "FB did not run");
+    return;
+  }
+  std::vector<double> a(e.begin(), e.begin() + 40), b(e.end() - 40, e.end());
+  double turn = mean_slope(b) - mean_slope(a);
+  double want = p.div_ratio / (f + df) - p.div_ratio / f;
+  std::printf("test step: +300 kHz turns the ramp by %.6f ps a cycle, expected %.6f\n",
+              turn * 1e12, want * 1e12);
+  check("step", std::fabs(turn - want) <= 1e-3 * std::fabs(want),
+        fmt("turn %.6g s a cycle, expected %.6g", turn, want));
+}
+
+void test_release(const Params& p) {
+  LoopOptions o;
+  o.kick = false;
+  o.dco_phase0 = 0.37;
+  Loop l(p, o);
+  l.run_until(T_AWAKE);
+  l.write(CTRL, RESTART_DIS);
+  double t_r = -1, t_fb = -1, err = 0;
+  l.on_cycle = [&](const Cycle& c) {
+    if (t_r < 0 && c.rstb) t_r = c.t;
+    if (t_fb < 0 && c.t_fb > 0) {
+      t_fb = c.t_fb;
+      err = c.err_s;
+    }
+  };
+  l.run_until(300e-9);
+  // the law holds 3.0 GHz exactly at the reset codes: phase(t) = 0.37 + 3e9 t
+  double f = 3.0e9;
+  double ph = o.dco_phase0 + f * (t_r + p.div_rstb_delay_s);
+  double ph_ck2 = 2 * (std::floor(ph / 2) + 1);
+  double want = (ph_ck2 + 2 * p.div_release_ck2 - o.dco_phase0) / f + p.div_fb_delay_s;
+  double T = 1e-8;
+  double want_err = want - (o.ref_t0_s + std::round((want - o.ref_t0_s) / T) * T);
+  std::printf("test release: RSTB at %.4f ns, FB's first edge %.6f ns (expected %.6f), "
+              "FB - REF %.1f ps\n", t_r * 1e9, t_fb * 1e9, want * 1e9, err * 1e12);
+  check("release", t_r > 0 && std::fabs(t_fb - want) < 1e-15,
+        fmt("FB's first edge at %.9g s, expected %.9g", t_fb, want));
+  check("release", std::fabs(err - want_err) < 1e-15,
+        fmt("FB - REF %.6g s, expected %.6g", err, want_err));
+}
+
+// Slews FB by a frequency step of df (FB earlier each cycle) from now until FB - REF is at or
+// below `target`, then takes the step off: FB - REF ends within one cycle's slew below target.
+void walk_to(Loop& l, double target, double df, double t_max) {
+  l.add_freq_step(l.t(), df);
+  bool done = false;
+  double last_fb = -1;
+  l.on_cycle = [&](const Cycle& c) {
+    if (!done && c.t_fb > last_fb && c.t_fb > 0 && c.err_s <= target) {
+      l.add_freq_step(c.t, -df);
+      done = true;
+    }
+    last_fb = c.t_fb;
+  };
+  while (!done && l.t() < t_max) l.run_until(l.t() + 10e-9);
+  l.on_cycle = nullptr;
+}
+
+void test_detector(const Params& p) {
+  // FB walked to ~30 ps early, then FT 17 drifts it later by ~0.67 ps a cycle across REF's rise.
+  LoopOptions o;
+  o.kick = false;
+  Loop l(p, o);
+  l.run_until(T_AWAKE);
+  l.write(MAN_FT, 17 << 11);
+  l.write(CTRL, RESTART_DIS);
+  l.run_until(200e-9);
+  walk_to(l, -30e-12, 3e6, 2e-6);
+  int n = 0, bad = 0, lat_bad = 0, late = 0, prev_cap = 0;
+  double last_fb = -1, e0 = NAN;
+  l.on_cycle = [&](const Cycle& c) {
+    if (prev_cap != 0 && c.logic_in != prev_cap) ++lat_bad;
+    if (c.t_fb > last_fb && c.t_fb > 0) {
+      if (std::isnan(e0)) e0 = c.err_s;
+      double flip = prev_cap == LATE ? p.pfd_flip_late_s : p.pfd_flip_early_s;
+      if (std::fabs(c.err_s - flip) > 0.7e-12) {
+        int want = c.err_s > flip ? LATE : EARLY;
+        ++n;
+        if (c.captured != want) ++bad;
+        if (c.captured == LATE) ++late;
+      }
+    }
+    last_fb = c.t_fb;
+    prev_cap = c.captured;
+  };
+  l.run_until(l.t() + 1.2e-6);
+  std::printf("test detector: from %.1f ps, %d decisions read (%d LATE), %d against FB - REF "
+              "and the flip point, %d taken by the logic other than one edge later\n",
+              e0 * 1e12, n, late, bad, lat_bad);
+  check("detector", n > 60 && late > 10 && n - late > 10 && bad == 0,
+        fmt("%g decisions against the phase, %g LATE", bad, late));
+  check("detector", lat_bad == 0, fmt("%g logic inputs not the last capture (of %g)", lat_bad, n));
+}
+
+void test_loop(const Params& p) {
+  LoopOptions o;
+  o.kick = false;
+  int ctrl = MANUAL | SEARCH_DIS | RESTART_DIS | GEAR_OVR;  // gear 0
+  Loop l(p, o);
+  l.run_until(T_AWAKE);
+  l.write(CTRL, ctrl);
+  l.write(SETTLE, 0);                               // no bias-settle wait: the loop runs at once
+  l.run_until(200e-9);
+  walk_to(l, 30e-12, 3e6, 2e-6);                    // FB 20 to 30 ps late, at 3.0 GHz
+  l.write(CTRL, ctrl | EN);
+  std::vector<double> e;
+  double last_fb = -1;
+  l.on_cycle = [&](const Cycle& c) {
+    if (c.t_fb > last_fb && c.t_fb > 0) e.push_back(c.err_s);
+    last_fb = c.t_fb;
+  };
+  l.run_until(l.t() + 3e-6);
+  if (getenv("MODEL_TESTS_TRACE"))
+    for (size_t k = 0; k < e.size() && k < 60; ++k) std::printf("  loop %zu %.3f\n", k, e[k] * 1e12);
+  // the slew: from the sixth edge on (the EN write's way through the sequencer, the latency)
+  double lo = 1e9, hi = -1e9;
+  for (int k = 6; k < 12 && k < static_cast<int>(e.size()); ++k) {
+    double d = e[k - 1] - e[k];
+    lo = std::min(lo, d);
+    hi = std::max(hi, d);
+  }
+  int reach = -1;
+  for (size_t k = 0; k < e.size(); ++k)
+    if (std::fabs(e[k]) < 4e-12) {
+      reach = static_cast<int>(k);
+      break;
+    }
+  double held = 0;
+  if (reach >= 0)
+    for (size_t k = reach; k < e.size() && k < static_cast<size_t>(reach + 200); ++k)
+      held = std::max(held, std::fabs(e[k]));
+  std::printf("test loop: start %.2f ps, slew %.3f to %.3f ps a cycle, within 4 ps at cycle %d, "
+              "then within %.2f ps\n", e.empty() ? 0 : e[0] * 1e12, lo * 1e12, hi * 1e12, reach,
+              held * 1e12);
+  check("loop", e.size() > 250 && e[0] > 15e-12 && e[0] < 35e-12,
+        fmt("start %.4g s, %g edges", e.empty() ? 0 : e[0], e.size()));
+  check("loop", lo >= 1.0e-12 && hi <= 2.0e-12, fmt("slew %.4g to %.4g s a cycle", lo, hi));
+  check("loop", reach >= 0 && reach <= 40 && held <= 7e-12,
+        fmt("reached 4 ps at cycle %g, then within %.4g s", reach, held));
+}
+
+void test_search(const Params& p) {
+  LoopOptions o;
+  o.kick = false;
+  Loop l(p, o);
+  int band = -1, prev_state = 0;
+  l.on_cycle = [&](const Cycle& c) {
+    if (prev_state == 2 && c.state != 2 && band < 0) band = c.cb;
+    prev_state = c.state;
+  };
+  l.run_until(35e-6);
+  std::printf("test search: the search ended at band %d (expected 64)\n", band);
+  check("search", band == 64, fmt("band %g, expected %g", band, 64));
+}
+
+void test_params(const std::string& path, const std::string& outdir) {
+  std::ifstream in(path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  std::string good = ss.str();
+  auto replace = [&](const std::string& key, const std::string& line) {
+    std::istringstream is(good);
+    std::string l, out;
+    while (std::getline(is, l)) out += (l.rfind(key + " ", 0) == 0 ? line : l) + "\n";
+    return out;
+  };
+  struct Bad { std::string name, text; };
+  std::vector<Bad> bad = {
+      {"missing", replace("dco_ft_s2", "")},
+      {"garbled", replace("dco_ft_s2", "dco_ft_s2 = 1.5e-23x")},
+      {"prefix", replace("dco_ft_s2", "dco_ft_s2 = 1.5e-17")},
+      {"sign", replace("dco_kvbn_hz_v", "dco_kvbn_hz_v = 2e9")},
+      {"repeated", good + "div_ratio = 30\n"},
+      {"unknown", good + "dco_gain = 1\n"},
+      {"ratio", replace("div_ratio", "div_ratio = 30.5")},
+      {"bits", replace("dco_w6_s2", "dco_w6_s2 = 2.0e-22")},
+      {"no corner", replace("corner", "")},
+  };
+  try {
+    Params::load(path);
+    check("params", true, "");
+  } catch (const std::exception& e) {
+    check("params", false, std::string("the good file refused: ") + e.what());
+  }
+  for (const auto& b : bad) {
+    std::string f = outdir + "/bad.params";
+    std::ofstream(f) << b.text;
+    bool refused = false;
+    try {
+      Params::load(f);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test params: %s refused (%s)\n", b.name.c_str(), e.what());
+    }
+    check("params", refused, b.name + " taken");
+  }
+}
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 3) {
+    std::fprintf(stderr, "usage: model_tests PARAMS OUTDIR\n");
+    return 2;
+  }
+  Params p;
+  try {
+    p = Params::load(argv[1]);
+  } catch (const std::exception& e) {
+    std::printf("FAIL params: %s\n0 passed, 1 failed\n", e.what());
+    return 1;
+  }
+  test_law(p);
+  test_step(p);
+  test_release(p);
+  test_detector(p);
+  test_loop(p);
+  test_search(p);
+  test_params(argv[1], argv[2]);
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed ? 1 : 0;
+}
