@@ -12,13 +12,15 @@
 //              with MAN_FT every cycle, no run, CAL_FAIL cleared
 //   1 SETTLE   bias settle (L7): codes held for exactly SETTLE cycles (0: state skipped)
 //   2 SEARCH   band search: one start pulse, CB follows the band under trial, integral 16.0
-//   3 RESTART  divider restart: RSTB low one cycle, then high; filter held
-//   4 RUN      filter and lock detector run; walk, drift step, relock
+//   3 RESTART  divider restart after a search or a start without one: RSTB low one cycle,
+//              then high; filter held
+//   4 RUN      filter and lock detector run; walk, drift step, relock (none leaves RUN)
 //   5 FAIL     CAL_FAIL = 1, CB and FT at one end, until EN = 0
 //
 // Rules, by state:
 //   - EN = 0 in any state: IDLE at the next edge.
-//   - ld_drop (LOCK 0) pulses after every entry to IDLE or FAIL and every exit from RUN.
+//   - ld_drop (LOCK 0) pulses after every entry to IDLE or FAIL, every exit from RUN and
+//     every walk.
 //   - IDLE, EN seen: start codes CB = MAN_CB, integral = MAN_FT (MANUAL) or 16.0; walks = 0;
 //     SETTLE if SETTLE != 0, else as at SETTLE's end.
 //   - SETTLE's end: RESTART when MANUAL or SEARCH_DIS, else SEARCH.
@@ -36,22 +38,31 @@
 //   - RUN: lf_run = ld_active = 1 unless the filter is loaded this cycle; RSTB = 1.
 //     Priority: pin rule, then lol, then drift.
 //     * pin: int_hi (or int_lo) in PIN consecutive RUN cycles (PIN 0 acts as 1), whatever LOCK
-//       (the count restarts on a change of clamp, and at RUN entry and a drift move):
+//       (the count restarts on a change of clamp, and at RUN entry, a walk and a drift move):
 //       - band at its end (127 with int_hi, 0 with int_lo): FAIL;
 //       - else walks + 1 > MAX_WALKS: SEARCH, or FAIL with SEARCH_DIS (end: 127 for int_hi,
 //         0 for int_lo);
-//       - else walk: CB +1 and integral - width (int_hi), CB -1 and integral + width (int_lo),
-//         saturated to [3.0, 29.0]; walks + 1; RESTART.
-//       Leaving RUN pulses ld_drop (LOCK 0: pinned with LOCK = 1 is a loss of lock).
-//     * lol (taken through a flop, so acted on in the next cycle, when LOCK is already 0):
-//       relock in place: gs_start_acq and ld_clear pulsed, walks = 0, drift re-armed.
-//     * drift (R6): LOCK = 1, gear 2 or 3, holding = 0, armed, and integral >= 27.0 with
-//       CB < 127 (CB +1, integral - width) or integral <= 5.0 with CB > 0 (CB -1, integral +
-//       width), saturated to [3.0, 29.0]; gs_step pulsed; the integral before the move kept;
-//       disarmed. Learn: at the first RUN cycle after the step pulse with holding = 0 (the end
-//       of the hold-off), width <= |integral before - integral now| >> 5, saturated to
-//       [1.0, 31.0]. Re-arm: after that, once the integral is inside [6.0, 26.0].
-//       A lol or leaving RUN cancels a pending learn. RUN entry and relock arm the rule.
+//       - else walk, in RUN, the divider running (the DCO's frequency, and so the phase,
+//         kept): CB +1 and integral - width (int_hi), CB -1 and integral + width (int_lo),
+//         saturated to [3.0, 29.0], loaded in this cycle (no run; the filter runs from the
+//         next); walks + 1; RSTB stays 1 (RESTART_DIS or not); gs_start_acq, ld_clear and
+//         ld_drop pulsed (acquisition gear, counts 0, LOCK 0: a relock in place on the new
+//         band; pinned with LOCK = 1 is a loss of lock); drift re-armed, a pending learn
+//         cancelled. In the cycle after a walk (ld_drop high; LOCK and gear drop at its end)
+//         neither lol nor drift acts: the walk made the relock, and walks is kept.
+//       Leaving RUN (SEARCH, FAIL) pulses ld_drop (LOCK 0).
+//     * lol (taken through a flop, so acted on in the next cycle, when LOCK is already 0), but
+//       not in the cycle after a walk: relock in place: gs_start_acq and ld_clear pulsed,
+//       walks = 0, drift re-armed.
+//     * drift (R6): LOCK = 1, gear 2 or 3, holding = 0, armed, not the cycle after a walk, and
+//       integral >= 27.0 with CB < 127 (CB +1, integral - width) or integral <= 5.0 with
+//       CB > 0 (CB -1, integral + width), saturated to [3.0, 29.0]; gs_step pulsed; the
+//       integral before the move kept; disarmed. Learn: at the first RUN cycle after the step
+//       pulse with holding = 0 (the end of the hold-off), width <= |integral before -
+//       integral now| >> 5, saturated to [1.0, 31.0]. Re-arm: after that, once the integral is
+//       inside [6.0, 26.0].
+//       A lol, a walk or leaving RUN cancels a pending learn. RUN entry, a walk and relock arm
+//       the rule.
 //   - FAIL: CAL_FAIL = 1; CB 0 with integral 0.0 (FT 0), or CB 127 with integral
 //     21'h1FFFFF (31.99998, FT 32), loaded every cycle; no run.
 //   - width: reset 13.5 (16'h6C00); width_wr loads width_wdata (wins over a learn that cycle).
@@ -59,9 +70,13 @@
 // Timing: CB, RSTB, CAL_FAIL, STATE, width are flops. search_start, gs_start_acq, gs_step,
 // ld_clear and ld_drop are flops too (one-cycle pulses, the cycle after the decision), and
 // lol is taken through a flop, so no combinational path runs through this module from
-// lock_detect back to lock_detect or gear_shift. lf_run, lf_load, lf_load_val and ld_active
-// are decoded in the cycle (the filter and CB move on the same edge) from this module's flops,
-// the registers, integ/int_lo/int_hi and lock, gear, holding (flop outputs of the REFB domain).
+// lock_detect back to lock_detect or gear_shift. A walk decided in the cycle that ends at edge
+// W (pinned: lf_run 0, lf_load 1): CB and the loaded integral from W, STATE RUN throughout,
+// RSTB 1; gs_start_acq, ld_clear and ld_drop high in the cycle W..W+1 (acquisition gear,
+// counts 0 and LOCK 0 from W+1); lf_run 1 in that cycle, so the filter's first run on the new
+// band is at edge W+1. lf_run, lf_load, lf_load_val and ld_active are decoded in the cycle (the
+// filter and CB move on the same edge) from this module's flops, the registers,
+// integ/int_lo/int_hi and lock, gear, holding (flop outputs of the REFB domain).
 module sequencer (
     input  logic        clk,            // REFB, rising edge
     input  logic        rst_n,          // asynchronous, active low
@@ -187,8 +202,12 @@ module sequencer (
   assign sb_top = search_band[6];
   assign cb_top = cb[6];
 
+  // walked: the cycle after a walk (ld_drop high in RUN), LOCK and gear not yet dropped
+  logic walked;
+  assign walked = drop_q;
+
   logic drift_ok, drift_up, drift_dn, in_win;
-  assign drift_ok = lock && (gear >= 2'd2) && !holding && armed;
+  assign drift_ok = lock && (gear >= 2'd2) && !holding && armed && !walked;
   assign drift_up = drift_ok && (integ >= I_DHI) && (cb != CB_TOP);
   assign drift_dn = drift_ok && (integ <= I_DLO) && (cb != 7'd0);
   assign in_win = (integ >= I_ALO) && (integ <= I_AHI);
@@ -304,14 +323,18 @@ module sequencer (
                 lf_load = 1'b1;
                 lf_load_val = int_hi ? I_END : 21'd0;
               end else st_d = S_SEARCH;
-            end else begin  // walk
-              st_d = S_RESTART;
+            end else begin  // walk: stays in RUN, no divider restart
               cb_d = int_hi ? cb_inc : cb_dec;
               lf_load = 1'b1;
               lf_load_val = int_hi ? int_minus : int_plus;
               walks_d = walks_nx;
+              acq_d = 1'b1;
+              clr_d = 1'b1;
+              drop_d = 1'b1;
+              armed_d = 1'b1;
+              pend_d = 1'b0;
             end
-          end else if (lol_q) begin  // relock in place
+          end else if (lol_q && !walked) begin  // relock in place
             lf_run = 1'b1;
             acq_d = 1'b1;
             clr_d = 1'b1;

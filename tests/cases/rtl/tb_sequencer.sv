@@ -11,10 +11,13 @@
 // the k-th REFB rise. Cases: asynchronous reset and IDLE codes; SETTLE 0, 1, 2, 7, 512 cycles
 // exactly; MANUAL and SEARCH_DIS starts; automatic start (band taken at done, not the last
 // trial; 16.0) with the restart's edges (RSTB rise R, pulses at R+1, first run at R+2);
-// RESTART_DIS; search fail at both ends; walks up and down (PIN-1 and PIN, a change of clamp,
-// width move and its saturation, PIN 1 and 0, pinned with LOCK); walks at the band ends;
+// RESTART_DIS; search fail at both ends; walks up and down, each in RUN with its known answers
+// (walk_ticks: no divider restart, band and loaded integral at W, the pulses at W+1, the first
+// run at W+1; PIN-1 and PIN, a change of clamp, width move and its saturation, the pin count
+// restarted at the walk, PIN 1 and 0, pinned with LOCK, RESTART_DIS); walks at the band ends;
 // MAX_WALKS and MAX_WALKS+1 (search, or FAIL with SEARCH_DIS) counted from each start; lol
-// relock; drift steps at 26.99998/27.0 and 5.00002/5.0, learned width of both signs at the
+// relock; a walk as a relock in place (a lol in its next cycle is not a relock, no drift step
+// in its next cycle, a pending learn cancelled, the drift rule armed); drift steps at 26.99998/27.0 and 5.00002/5.0, learned width of both signs at the
 // end of the hold-off, re-arm at 26.00002/26.0 and 5.99998/6.0, saturations, the LOCK, gear,
 // holding and band-end gates; WIDTH writes; EN = 0 in every state; a search left running;
 // X-free outputs at every cycle. One line a case; each failed check prints
@@ -342,17 +345,70 @@ module tb_sequencer;
     check(m_lock && m_gear == 2'd2 && state == S_RUN, "locked in tracking before the drift checks");
   endtask
 
-  // m walks up restart; walk m + 1 starts a search (walks counted from the last start)
+  // A walk in RUN, its known answers. The bench is in RUN with the integral at a clamp; the
+  // walk is decided in the n-th cycle from now (the one that ends at edge W: pinned, lf_run 0,
+  // the integral loaded with wint), and the bench runs on to just after edge W+1. A walk stays
+  // in RUN with rstb 1; cb and the integral are wcb and wint from W; gs_start_acq, ld_clear and
+  // ld_drop are high in the cycle W..W+1 only (flops set at W: gear_shift and lock_detect take
+  // them at edge W+1, the edge the bench's monitor gives them), and lf_run is 1 in that cycle
+  // (the filter's first run on the new band at W+1). At W+1: acquisition gear, LOCK 0.
+  // w_at <= W.
+  int w_at;
+  task automatic walk_ticks(input int n, input logic [6:0] wcb, input logic [20:0] wint,
+                            input string what);
+    logic [6:0] c0;
+    int pre_bad, n_a, n_c, n_d, n_low;
+    bit dec_ok, w_ok, after_ok;
+    c0 = cb;
+    pre_bad = 0;
+    n_a = 0;
+    n_c = 0;
+    n_d = 0;
+    n_low = 0;
+    dec_ok = 1'b0;
+    w_ok = 1'b0;
+    after_ok = 1'b0;
+    #1;  // the decode settles after a set_int of this cycle
+    for (int k = 1; k <= n + 2; k++) begin  // cycle k ends at the k-th edge from now
+      if (k < n && !(state == S_RUN && cb == c0 && lf_run && !lf_load)) pre_bad++;
+      if (k == n)
+        dec_ok = state == S_RUN && cb == c0 && !lf_run && lf_load && lf_load_val == wint;
+      if (k == n + 1) begin
+        w_at = cyc;
+        w_ok = state == S_RUN && cb == wcb && m_int == wint && lf_run && !lf_load &&
+               gs_start_acq && ld_clear && ld_drop;
+      end
+      if (k == n + 2)
+        after_ok = state == S_RUN && cb == wcb && lf_run && m_gear == 2'd0 && !m_lock &&
+                   !gs_start_acq && !ld_clear && !ld_drop;
+      if (gs_start_acq) n_a++;
+      if (ld_clear) n_c++;
+      if (ld_drop) n_d++;
+      if (!rstb) n_low++;
+      if (k <= n + 1) tick();
+    end
+    check(pre_bad == 0, $sformatf("%s: no walk in the %0d cycles before the walk's (%0d bad)",
+                                  what, n - 1, pre_bad));
+    check(dec_ok, $sformatf("%s: the walk's cycle: RUN, lf_run 0, integral loaded %h (want %h)",
+                            what, lf_load_val, wint));
+    check(w_ok, $sformatf("%s: from edge W: RUN, cb %0d want %0d, integral %h want %h, lf_run 1, pulses high",
+                          what, cb, wcb, m_int, wint));
+    check(n_a == 1 && n_c == 1 && n_d == 1,
+          $sformatf("%s: gs_start_acq, ld_clear, ld_drop once each, in W..W+1 (%0d %0d %0d)",
+                    what, n_a, n_c, n_d));
+    check(n_low == 0 && rstb, $sformatf("%s: rstb never low (%0d low cycles)", what, n_low));
+    check(after_ok, $sformatf("%s: at W+1: RUN, lf_run 1, acquisition gear (%0d), LOCK 0 (%b), pulses over",
+                              what, m_gear, m_lock));
+  endtask
+
+  // m walks up in RUN; walk m + 1 starts a search (walks counted from the last start)
   task automatic walks_then_search(input int m, input string when);
     logic [6:0] c;
     int t;
     for (int k = 0; k < m; k++) begin
       c = cb;
       set_int(fx(29.0));
-      ticks(int'(pin_cycles));
-      check(state == S_RESTART && cb == c + 7'd1,
-            $sformatf("%s: walk %0d restarts (cb %0d)", when, k + 1, cb));
-      wait_state(S_RUN, 10, t);
+      walk_ticks(int'(pin_cycles), c + 7'd1, fx(15.5), $sformatf("%s: walk %0d", when, k + 1));
     end
     mark();
     set_int(fx(29.0));
@@ -573,8 +629,7 @@ module tb_sequencer;
     // a walk with RESTART_DIS: no divider restart either
     pin_cycles = 8'd2;
     set_int(fx(29.0));
-    ticks(2);
-    check(state == S_RESTART && cb == 7'd51, "walk with RESTART_DIS");
+    walk_ticks(2, 7'd51, fx(15.5), "walk with RESTART_DIS");
     ticks(3);
     check(state == S_RUN && n_rstb_low == 0, "RESTART_DIS: rstb still never low after a walk");
 
@@ -626,38 +681,35 @@ module tb_sequencer;
     set_int(fx(29.0));
     ticks(4);
     check(state == S_RUN && cb == 7'd50, "int_hi for PIN-1 cycles: no walk yet");
-    tick();
-    w_edge = cyc;
-    check(state == S_RESTART && cb == 7'd51 && m_int == fx(18.75),
-          $sformatf("int_hi PIN cycles: RESTART, cb %0d want 51, integral %h want 18.75", cb, m_int));
-    wait_state(S_RUN, 10, took);
-    ticks(3);
-    check(ev_fall == w_edge && ev_rise == w_edge + 1 && ev_run == w_edge + 3,
-          $sformatf("walk restart: rstb low at W..W+1 (fall W + %0d, rise W + %0d), run at R+2 = W + 3 (W + %0d)",
-                    ev_fall - w_edge, ev_rise - w_edge, ev_run - w_edge));
-    check(n_acq == 1 && ev_acq == w_edge + 2 && n_clr == 1 && ev_clr == w_edge + 2,
-          "walk restart: gs_start_acq and ld_clear at R+1");
-    check(n_drop == 1, "leaving RUN pulses ld_drop");
+    walk_ticks(1, 7'd51, fx(18.75), "int_hi PIN cycles: cb 51, integral 29.0 - 10.25");
+    w_edge = w_at;
+    ticks(2);
+    check(ev_fall == -1 && ev_rise == -1 && n_rstb_low == 0 && ev_run == w_edge + 1,
+          $sformatf("walk: rstb never low (%0d low cycles), first run at W+1 (W + %0d)", n_rstb_low,
+                    ev_run - w_edge));
+    check(n_acq == 1 && ev_acq == w_edge + 1 && n_clr == 1 && ev_clr == w_edge + 1,
+          $sformatf("walk: gs_start_acq and ld_clear at W+1 (%0d at W + %0d, %0d at W + %0d)", n_acq,
+                    ev_acq - w_edge, n_clr, ev_clr - w_edge));
+    check(n_drop == 1 && ev_drop == w_edge + 1,
+          $sformatf("a walk pulses ld_drop at W+1 (%0d at W + %0d)", n_drop, ev_drop - w_edge));
     set_int(fx(3.0));
     ticks(4);
     check(state == S_RUN && cb == 7'd51, "int_lo PIN-1 cycles: no walk");
-    tick();
-    check(state == S_RESTART && cb == 7'd50 && m_int == fx(13.25),
-          $sformatf("int_lo PIN cycles: cb %0d want 50, integral %h want 13.25", cb, m_int));
-    wait_state(S_RUN, 10, took);
-    // saturation to [3.0, 29.0]: width 26.0 lands exactly, 26.0 + 1 LSB saturates
+    walk_ticks(1, 7'd50, fx(13.25), "int_lo PIN cycles: cb 50, integral 3.0 + 10.25");
+    // saturation to [3.0, 29.0]: width 26.0 lands exactly, 26.0 + 1 LSB saturates. The walk up
+    // leaves the integral at 3.0: int_lo counts from the walk's edge W (the count restarted
+    // there), so the walk down is at W+5, 4 cycles after walk_ticks ends.
     foreach (sat_w[i]) begin
       write_width(sat_w[i]);
+      cb0 = cb;
       set_int(fx(29.0));
-      ticks(5);
-      check(state == S_RESTART && m_int == fx(3.0),
-            $sformatf("walk up, width %h: integral %h want 3.0", sat_w[i], m_int));
-      wait_state(S_RUN, 10, took);
-      set_int(fx(3.0));
-      ticks(5);
-      check(state == S_RESTART && m_int == fx(29.0),
-            $sformatf("walk down, width %h: integral %h want 29.0", sat_w[i], m_int));
-      wait_state(S_RUN, 10, took);
+      walk_ticks(5, cb0 + 7'd1, fx(3.0), $sformatf("walk up, width %h: integral 3.0", sat_w[i]));
+      w_edge = w_at;
+      walk_ticks(4, cb0, fx(29.0), $sformatf("walk down, width %h: integral 29.0", sat_w[i]));
+      check(w_at == w_edge + 5, $sformatf("pin count restarted at the walk: next walk at W+5 (W + %0d)",
+                                          w_at - w_edge));
+      set_int(fx(16.0));  // off the clamp
+      tick();
     end
     // PIN 1 and PIN 0 (acts as 1)
     set_int(fx(16.0));
@@ -667,10 +719,8 @@ module tb_sequencer;
       write_width(16'h6C00);
       cb0 = cb;
       set_int(fx(29.0));
-      tick();
-      check(state == S_RESTART && cb == cb0 + 7'd1,
-            $sformatf("PIN %0d: walk on the first cycle at the clamp", pin_small[i]));
-      wait_state(S_RUN, 10, took);
+      walk_ticks(1, cb0 + 7'd1, fx(15.5),
+                 $sformatf("PIN %0d: walk on the first cycle at the clamp", pin_small[i]));
     end
     // a change of clamp restarts the count
     pin_cycles = 8'd5;
@@ -696,10 +746,8 @@ module tb_sequencer;
     mark();
     cb0 = cb;
     set_int(fx(3.0));
-    ticks(5);
-    check(state == S_RESTART && cb == cb0 - 7'd1, "pinned with LOCK: a walk down");
-    tick();
-    check(n_drop == 1 && !m_lock, "pinned with LOCK: ld_drop, LOCK 0");
+    walk_ticks(5, cb0 - 7'd1, fx(16.5), "pinned with LOCK: a walk down");
+    check(n_drop == 1 && ev_drop == w_at + 1 && !m_lock, "pinned with LOCK: ld_drop at W+1, LOCK 0");
 
     // --- walk at the band ends -------------------------------------------------------------------
     foreach (end_cb[i]) begin
@@ -711,13 +759,11 @@ module tb_sequencer;
       tick();
       to_run();
       set_int(end_cb[i] == 7'd0 ? fx(29.0) : fx(3.0));  // away from the end: walks
-      ticks(3);
-      check(state == S_RESTART && cb == (end_cb[i] == 7'd0 ? 7'd1 : 7'd126),
-            $sformatf("band %0d: a walk away from the end (cb %0d)", end_cb[i], cb));
-      wait_state(S_RUN, 10, took);
+      walk_ticks(3, end_cb[i] == 7'd0 ? 7'd1 : 7'd126, end_cb[i] == 7'd0 ? fx(15.5) : fx(16.5),
+                 $sformatf("band %0d: a walk away from the end", end_cb[i]));
       set_int(end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0));  // back to the end
-      ticks(3);
-      wait_state(S_RUN, 10, took);
+      walk_ticks(3, end_cb[i], end_cb[i] == 7'd0 ? fx(16.5) : fx(15.5),
+                 $sformatf("band %0d: a walk back to the end", end_cb[i]));
       check(cb == end_cb[i], $sformatf("back at band %0d", end_cb[i]));
       mark();
       set_int(end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0));  // past the end
@@ -763,9 +809,8 @@ module tb_sequencer;
       tick();
       to_run();
       set_int(fail_end[i] == 7'd0 ? fx(3.0) : fx(29.0));
-      ticks(2);
-      check(state == S_RESTART && cb == (fail_end[i] == 7'd0 ? 7'd59 : 7'd61), "walk 1 restarts");
-      wait_state(S_RUN, 10, took);
+      walk_ticks(2, fail_end[i] == 7'd0 ? 7'd59 : 7'd61, fail_end[i] == 7'd0 ? fx(16.5) : fx(15.5),
+                 "walk 1");
       set_int(fail_end[i] == 7'd0 ? fx(3.0) : fx(29.0));
       ticks(2);
       check(state == S_FAIL && cal_fail && cb == fail_end[i] &&
@@ -784,8 +829,7 @@ module tb_sequencer;
     to_run();
     for (int k = 0; k < 2; k++) begin
       set_int(fx(29.0));
-      ticks(2);
-      wait_state(S_RUN, 10, took);
+      walk_ticks(2, 7'(71 + k), fx(15.5), $sformatf("walk %0d before the lock", k + 1));
     end
     to_track();
     set_int(fx(15.0));
@@ -800,15 +844,80 @@ module tb_sequencer;
           $sformatf("gs_start_acq and ld_clear at lol's edge + 2 (%0d at + %0d, %0d at + %0d), no ld_drop",
                     n_acq, ev_acq - e0, n_clr, ev_clr - e0));
     check(m_gear == 2'd0 && !m_lock, "acquisition gear, LOCK 0");
-    for (int k = 0; k < 2; k++) begin  // walks back to 0: two walks restart again
+    for (int k = 0; k < 2; k++) begin  // walks back to 0: two walks again
       set_int(fx(29.0));
-      ticks(2);
-      check(state == S_RESTART, $sformatf("walk %0d after relock restarts", k + 1));
-      wait_state(S_RUN, 10, took);
+      walk_ticks(2, 7'(73 + k), fx(15.5), $sformatf("walk %0d after relock", k + 1));
     end
     set_int(fx(29.0));
     ticks(2);
     check(state == S_FAIL, "third walk after relock: FAIL (SEARCH_DIS)");
+
+    // --- a walk is a relock in place: lol and drift in the cycle after, learn, arming ---------------
+    do_reset();
+    begin_case("walk_relock", "a walk with LOCK: a lol after it is not a relock; no drift in its next cycle; learn cancelled; drift armed");
+    search_dis = 1'b1;
+    man_cb = 7'd80;
+    pin_cycles = 8'd2;
+    max_walks = 8'd1;
+    tick();
+    to_run();
+    to_track();
+    hold_force = 1'b1;  // no drift step at 29.0
+    mark();
+    set_int(fx(29.0));
+    tick();
+    m_lol = 1'b1;  // lol in the walk's cycle: lol_q high in the cycle after the walk
+    tick();
+    m_lol = 1'b0;
+    w_edge = cyc;
+    check(state == S_RUN && cb == 7'd81 && m_int == fx(15.5) && gs_start_acq && ld_drop,
+          $sformatf("walk with lol in its cycle: RUN, cb %0d want 81, integral %h want 15.5", cb, m_int));
+    ticks(3);
+    check(n_acq == 1 && ev_acq == w_edge + 1 && n_clr == 1 && n_drop == 1,
+          $sformatf("lol after the walk: no second gs_start_acq or ld_clear (%0d, %0d)", n_acq, n_clr));
+    hold_force = 1'b0;
+    set_int(fx(29.0));
+    ticks(2);
+    check(state == S_FAIL && cb == 7'd127,
+          $sformatf("walks kept at 1 through that lol: the next pin is walk 2 > MAX_WALKS 1, FAIL (state %0d)",
+                    state));
+    do_reset();
+    search_dis = 1'b1;
+    man_cb = 7'd80;
+    pin_cycles = 8'd2;
+    max_walks = 8'd8;
+    tick();
+    to_run();
+    to_track();
+    mark();
+    set_int(fx(27.0));  // a drift step, then pinned in its hold-off
+    tick();
+    check(n_step == 1 && cb == 7'd81 && m_int == fx(13.5) && gs_step, "drift step at 27.0: cb 81, 13.5");
+    tick();
+    check(holding && m_lock, "hold-off running, LOCK kept");
+    set_int(fx(29.0));
+    walk_ticks(2, 7'd82, fx(15.5), "walk in the hold-off");
+    check(!holding, "the walk ends the hold-off");
+    ticks(30);
+    check(width == 16'h6C00,
+          $sformatf("a walk cancels the pending learn: width %h want 6C00 (a learn would give 11.5)",
+                    width));
+    to_track();
+    write_width(16'h0800);  // 1.0
+    set_int(fx(27.0));
+    tick();
+    check(n_step == 2 && cb == 7'd83 && m_int == fx(26.0), "drift step at 27.0 with width 1.0");
+    through_holdoff(fx(28.0));  // learns 1.0; 28.0 is outside the re-arm window
+    check(width == 16'h0800 && m_lock && m_gear == 2'd2, "learned 1.0, LOCK 1, tracking");
+    set_int(fx(29.0));
+    walk_ticks(2, 7'd84, fx(28.0), "walk with LOCK in tracking, disarmed, to 28.0");
+    check(n_step == 2, $sformatf("no drift step in the cycle after the walk (LOCK still 1, tracking, 28.0): %0d steps",
+                                 n_step));
+    to_track();
+    tick();
+    check(n_step == 3 && cb == 7'd85 && m_int == fx(27.0),
+          $sformatf("the walk armed the drift rule: a step at 28.0 once in tracking (cb %0d, integral %h)",
+                    cb, m_int));
 
     // --- drift steps ---------------------------------------------------------------------------
     do_reset();

@@ -171,8 +171,9 @@ reset, with CTRL.EN at 1 (its reset value), it:
    detector counts LOCK_CNT good cycles (decisions toggling within the gear's run limit, the
    integral off its clamps); LOCK rises at the first;
 5. walks the band by one when the integral sits at a clamp for WALK cycles, moving the integral by
-   the transition width and restarting the divider (second review, case 1); searches again after
-   WALK.max walks;
+   the transition width (second review, case 1) so that the DCO's frequency is kept, and relocks
+   in place from the acquisition gear: the state stays run and the divider runs on, so the
+   phase removed so far is kept (LOCK drops); searches again after WALK.max walks;
 6. while tracking, steps the band by one when drift takes the integral to 27 or 5 codes, in the
    settling gear with loss of lock held off for HOLDOFF cycles, and learns the transition's width
    from where the integral settles (R6);
