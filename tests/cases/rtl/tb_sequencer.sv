@@ -17,9 +17,10 @@
 // restarted at the walk, PIN 1 and 0, pinned with LOCK, RESTART_DIS); walks at the band ends;
 // MAX_WALKS and MAX_WALKS+1 (search, or FAIL with SEARCH_DIS) counted from each start; lol
 // relock; a walk as a relock in place (a lol in its next cycle is not a relock, no drift step
-// in its next cycle, a pending learn cancelled, the drift rule armed); drift steps at 26.99998/27.0 and 5.00002/5.0, learned width of both signs at the
-// end of the hold-off, re-arm at 26.00002/26.0 and 5.99998/6.0, saturations, the LOCK, gear,
-// holding and band-end gates; WIDTH writes; EN = 0 in every state; a search left running;
+// in its next cycle, a pending learn cancelled, the drift rule armed); drift steps at
+// 26.99998/27.0 and 5.00002/5.0, learned width of both signs at the end of the hold-off,
+// re-arm at 26.00002/26.0 and 5.99998/6.0, saturations, the LOCK, gear, holding and band-end
+// gates; WIDTH writes; EN = 0 in every state; a search left running;
 // X-free outputs at every cycle. One line a case; each failed check prints
 // "FAIL <case>: ...". Last line: "N passed, M failed"; exit status 1 on a failure.
 module tb_sequencer;
