@@ -12,7 +12,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all loop behav test pending signoff char tools
 all: loop
 
-include mk/*.mk
+# rtl.mk first: mk/model.mk names its RTL_SRC in a rule
+include mk/rtl.mk $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 tools:
 	@for t in ngspice verilator iverilog yosys signoff $(PYTHON); do \
