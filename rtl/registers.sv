@@ -27,7 +27,7 @@
 //   0x1   MAN_CB    [6:0] manual/idle coarse band (64)
 //   0x2   MAN_FT    [15:0] manual/idle integral, 5.11 (0x8000 = 16.0)
 //   0x3   SETTLE    [15:0] bias-settle wait, reference cycles (768: five of VBN's time constants at slow, 632, and margin)
-//   0x4   GAIN_ACQ  [7:0] Kp, 1/64 code (128), [11:8] Ki shift (4)        0x0480
+//   0x4   GAIN_ACQ  [7:0] Kp, 1/64 code (192), [11:8] Ki shift (4)        0x04C0
 //   0x5   GAIN_SET  Kp 32, Ki shift 7                                      0x0720
 //   0x6   GAIN_TRK  Kp 8, Ki shift 10                                      0x0A08
 //   0x7   LOCK_CNT  [15:0] good cycles to declare lock (256)
@@ -108,7 +108,7 @@ module registers (
       man_cb        <= 7'd64;
       man_ft        <= 16'h8000;  // 16.0
       settle_cycles <= 16'd768;
-      kp_acq        <= 8'd128;  // 2
+      kp_acq        <= 8'd192;  // 3 (the loop model's cold start: docs/notes/model-acquisition-gain.md)
       ki_acq        <= 4'd4;  // 1/16
       kp_set        <= 8'd32;  // 1/2
       ki_set        <= 4'd7;  // 1/128

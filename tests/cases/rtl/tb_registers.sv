@@ -49,7 +49,7 @@ module tb_registers;
       1: reset_of = 16'h0040;  // band 64
       2: reset_of = 16'h8000;  // 16.0
       3: reset_of = 16'h0300;  // 768
-      4: reset_of = 16'h0480;  // Kp 128, Ki shift 4
+      4: reset_of = 16'h04C0;  // Kp 192, Ki shift 4
       5: reset_of = 16'h0720;  // Kp 32, Ki shift 7
       6: reset_of = 16'h0A08;  // Kp 8, Ki shift 10
       7: reset_of = 16'h0100;  // 256
@@ -297,8 +297,8 @@ module tb_registers;
     check(man_cb === 7'd64, $sformatf("man_cb: want 64, got %0d", man_cb));
     check(man_ft === 16'h8000, $sformatf("man_ft: want 0x8000, got 0x%04h", man_ft));
     check(settle_cycles === 16'd768, $sformatf("settle_cycles: want 768, got %0d", settle_cycles));
-    check(kp_acq === 8'd128 && ki_acq === 4'd4,
-          $sformatf("GAIN_ACQ: want Kp 128 Ki 4, got %0d %0d", kp_acq, ki_acq));
+    check(kp_acq === 8'd192 && ki_acq === 4'd4,
+          $sformatf("GAIN_ACQ: want Kp 192 Ki 4, got %0d %0d", kp_acq, ki_acq));
     check(kp_set === 8'd32 && ki_set === 4'd7,
           $sformatf("GAIN_SET: want Kp 32 Ki 7, got %0d %0d", kp_set, ki_set));
     check(kp_trk === 8'd8 && ki_trk === 4'd10,

@@ -204,7 +204,7 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0x1 | MAN_CB | R/W | [6:0] (64) | coarse band when idle, at a manual start, and with SEARCH_DIS |
 | 0x2 | MAN_FT | R/W | [15:0] (0x8000) | integral when idle and at a manual start, fine codes 5.11 |
 | 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 502 / 632 / 419 cycles at tt / slow / fast (row bias_settle) |
-| 0x4 | GAIN_ACQ | R/W | [7:0] Kp (128), [11:8] Ki shift (4) | acquisition: Kp in 1/64 code a decision (2 codes), Ki = 2^-shift code (1/16) |
+| 0x4 | GAIN_ACQ | R/W | [7:0] Kp (192), [11:8] Ki shift (4) | acquisition: Kp in 1/64 code a decision (3 codes; the plan had 2, the loop model's cold start needs 3: docs/notes/model-acquisition-gain.md), Ki = 2^-shift code (1/16) |
 | 0x5 | GAIN_SET | R/W | [7:0] Kp (32), [11:8] Ki shift (7) | settling: Kp 1/2, Ki 1/128 |
 | 0x6 | GAIN_TRK | R/W | [7:0] Kp (8), [11:8] Ki shift (10) | tracking: Kp 1/8, Ki 1/1024 |
 | 0x7 | LOCK_CNT | R/W | [15:0] (256) | good cycles in a row to declare lock and shift one gear down |
