@@ -23,7 +23,7 @@ $(MODEL_VOBJ)/libVpll_ctrl.a: $(RTL_SRC) mk/model.mk
 $(MODEL_BUILD)/%: model/%.cpp $(MODEL_CORE) $(MODEL_HDR) $(MODEL_VOBJ)/libVpll_ctrl.a
 	g++ $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_CORE) $(MODEL_LIBS)
 
-model: $(MODEL_BUILD)/pll_model
+model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/logic_bench
 
 model-test: $(MODEL_BUILD)/model_tests
 	$(MODEL_BUILD)/model_tests tests/cases/model/known.params
