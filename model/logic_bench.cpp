@@ -31,14 +31,15 @@
 //   settle_l7        with the start-up settling (L7) the search picks the band it picks without
 //
 // The cases after a start in lock (lol_relock, temp_ramp, freq_ramp) reach lock the way the
-// transistor loop bench does (architecture, "Benches and figures"): manual start at the band and
-// fine code the law gives for 3.0 GHz, search and restart disabled, the divider released while
+// transistor loop bench does (architecture, "Benches and figures"): manual start (no search) at
+// the band and fine code the law gives for 3.0 GHz, restart disabled, the divider released while
 // idle and the start written once FB is within 30 ps of REF; then the registers go back to their
 // reset values, so the logic runs as it does after a cold start.
 //
 // Prints each case's progress ("case NAME: ..."), every failed check as "FAIL NAME: ...", then
-// failures (every failed check), cases and the CPU seconds. Exits 0 when it ran to the end, 1
-// when a parameter file is missing or refused.
+// failures (every failed check), cases and the CPU seconds. Exits 0 when it ran to the end
+// (failures or not), 1 when a parameter file is missing or refused, 2 when a case stops on an
+// error; a crash ends it with a signal.
 #include <algorithm>
 #include <cmath>
 #include <cstdarg>
@@ -909,19 +910,24 @@ int main(int argc, char** argv) {
   }
   const Params& tt = law[0];
   std::printf("# logic bench on %s/{tt,slow,fast}.params\n", dir.c_str());
-  case_registers(tt);
-  for (int k = 0; k < 3; ++k) case_cold(law[k], corners[k]);
-  case_band_edge(tt);
-  case_overlap_min(tt);
-  case_cal_fail(tt, true);
-  case_cal_fail(tt, false);
-  case_lol_relock(tt);
-  case_temp_ramp(tt);
-  case_freq_ramp(tt);
-  case_reset_search(tt);
-  case_decision_edge(tt);
-  case_search_range(tt);
-  case_settle_l7(tt);
+  try {
+    case_registers(tt);
+    for (int k = 0; k < 3; ++k) case_cold(law[k], corners[k]);
+    case_band_edge(tt);
+    case_overlap_min(tt);
+    case_cal_fail(tt, true);
+    case_cal_fail(tt, false);
+    case_lol_relock(tt);
+    case_temp_ramp(tt);
+    case_freq_ramp(tt);
+    case_reset_search(tt);
+    case_decision_edge(tt);
+    case_search_range(tt);
+    case_settle_l7(tt);
+  } catch (const std::exception& e) {
+    std::printf("# logic bench: case %s stopped: %s\n", g_case.c_str(), e.what());
+    return 2;
+  }
   std::printf("failures = %d\n", g_failures);
   std::printf("cases = %d\n", g_cases);
   std::printf("logic_bench_cpu_s = %.2f\n", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);

@@ -223,6 +223,7 @@ Checks of the logic (`make test` runs all of them; figures from the clean-clone 
 |---|---|---|
 | module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5553 checks passed, 0 failed, no listed miss; 15.6 s of CPU in all (band_search 5.4, pll_lf 5.4, lock_detect 3.8, gear_shift 0.7, sequencer 0.2, registers 0.1) |
 | reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
+| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 15 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | not run on the measured laws yet: it reads tests/cases/model/{tt,slow,fast}.params, which this tree does not hold, and the bench then fails; its open finds are in docs/notes/logic-bench-finds.md |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
 | synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3476 cells (3943 generic), 52,822 um2 of cell area, no latch, no unmapped cell |
 

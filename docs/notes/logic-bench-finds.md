@@ -1,0 +1,56 @@
+# Logic bench: what it finds in the logic (open)
+
+The logic bench (model/logic_bench.cpp) keeps these cases in as they are; the logic is not
+changed here. Each case prints its cycle trace when it fails (STATE, gear, LOCK, CB and FT at
+every change, and the phase and FT count every 32 cycles of the first acquisition).
+
+## A walk restarts the divider, and the restart's phase makes the next walk
+
+Cases: cold_tt, cold_slow, cold_fast, band_edge, overlap_min, reset_search (cold starts) and
+lol_relock (the step past the fine range).
+
+What the trace shows: after the search the divider restarts and FB's first rise comes late by
+REFB's delay after REF, the retiming CK2 rise and the /15's 8 CK2 periods to its first rise, less
+one reference period (1.3 to 2 ns on a hand-set tt-like law, while the measured laws were not
+in the tree). The acquisition
+gear (Kp 2, Ki 1/16) removes that phase with a swing of the integral that reaches a clamp
+(3.0 or 29.0) while the phase is still hundreds of ps off; after WALK's 64 cycles at the clamp
+the pin rule walks the band, and the walk goes through RESTART, which holds RSTB low a cycle and
+releases the divider again: FB is again 1.3 to 2 ns late, in the new band, and the next swing
+pins again, often back to the first band. After MAX_WALKS the sequencer searches again and the
+same repeats.
+
+Cause, as read in rtl/sequencer.sv: the pin rule's walk enters S_RESTART (RSTB low one cycle
+unless RESTART_DIS), where architecture, "Loop" says that a walk steps the band by one in the
+settling gear. The restart exists to set the divider's phase after a search (R4); after a walk
+the divider is counting the right edges already.
+
+Fix, for the logic: a walk that keeps the divider running (CB +-1 and the integral moved by
+WIDTH, as the drift step does), with or without the acquisition gear. On the same hand-set law,
+with RESTART_DIS written after the first release so that walks do not restart the divider, the
+model's cold starts locked at every place across a band and every release phase; the start's
+own 1.3 to 2 ns was then removed without a walk, or with one.
+
+## At the row's least overlap no band holds a target in the overlap's middle
+
+Case: overlap_min. The specification's row allows 4 fine codes of overlap; the integral is
+clamped to [3.0, 29.0] (R8: Kp_max + 1 and 31 - Kp_max), so of each band's 32 codes only 26
+are reached, and a target in the middle of a 4-code overlap (code 30 of one band, 2 of the
+next) is reached by neither band: the pin rule walks between the two until a new search.
+R8's design target of at least 10 codes of overlap at every corner leaves 4 codes reached by
+both bands; the row's 4 leaves a hole of 2. Fix: a decision of the design (the DCO's overlap
+target made a row of the project at 10 codes or more, or the clamps narrowed by gear), not
+taken here.
+
+## LOCK on decisions taken at the capture clock's edge
+
+Case: decision_edge. With the detector's latch turning at every capture instant (R7), the
+capture flip-flops give LATE or EARLY at random; the integral and the FT count follow them
+exactly (the PI steps of the gain registers, checked every cycle) and no decision is torn. But
+LOCK rises after LOCK_CNT cycles: a random stream toggles, keeps its runs within the gear's
+limit and keeps the integral off its clamps, which is the lock rule of rtl/lock_detect.sv. A
+real loop passes the point where the latch turns at REFB's rise (FB at REF's falling edge) in a
+few cycles, as it is not a point the loop can hold; the case holds it for 2 x LOCK_CNT cycles.
+Fix: a decision of the design, either a lock rule that a random stream does not meet (for
+example a count of CNT in lock against its target), or a case that holds the edge for fewer
+cycles than a real slew can.
