@@ -19,14 +19,15 @@
 //                    LOCK never 1
 //   lol_relock       in lock, a step of 4 fine codes (relock in place) and a step past the
 //                    fine range (walk to the next band first, R6): LOCK back, no new search
-//   temp_ramp        a slow fall of frequency across three bands with LOCK held (R6): drift
-//                    steps, learned width, largest phase excursion
+//   temp_ramp        a slow fall of frequency across three bands and back with LOCK held (R6):
+//                    drift steps with their hold-off, learned width, largest phase excursion
 //   freq_ramp        a slow frequency ramp of 6 fine codes up and back in tracking, LOCK held,
 //                    the integral following it (R2)
 //   reset_search     reset in the middle of the search: reset values, then a clean start
-//   decision_edge    the detector's latch turning at every capture instant (R7): the integral
-//                    and FT count follow the captured decisions with the gear's PI steps, no
-//                    torn decision, no LOCK
+//   decision_edge    the detector's latch turning at every capture instant (R7), in acquisition
+//                    and with the gear forced to tracking: the integral and FT count follow the
+//                    captured decisions with the gain registers' PI steps every cycle, no LOCK
+//                    claimed on them
 //   search_range     targets across the range: the search ends within one band of the best (R9)
 //   settle_l7        with the start-up settling (L7) the search picks the band it picks without
 //
@@ -554,45 +555,33 @@ void case_lol_relock(const Params& p) {
   }
 }
 
-void case_temp_ramp(const Params& p) {
-  begin_case("temp_ramp", "in lock (tt), a slow fall of frequency over three band steps (R6): "
-                          "LOCK held, drift steps with hold-off");
-  Loop L(p, opts(0, 71));
-  int b = hand_lock(L, p, 0);
-  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b)))
-    return;
-  L.run_cycles(2000);
-  double fine = fine_step(p, b), lsb = band_step(p, b);
-  double rate = fine / 4096 / T_REF;  // a quarter of the tracking integral's 1/1024 a cycle
-  double span = 3.0 * lsb;
+// One ramp of the temperature case: `sign` -1 lowers the frequency by `span` (drift steps down
+// in band), +1 raises it back; the frequency is then held. Judges LOCK, the steps and the band.
+void temp_leg(Loop& L, const Params& p, int sign, double rate, double span, double off_end,
+              int band_end, const std::string& label) {
   double t0 = L.t(), dur = span / rate;
-  say("ramp %.2f kHz/us for %.0f us (%.2f MHz), band step %.3f MHz, %.1f codes", -rate / 1e9,
-      dur * 1e6, span / 1e6, lsb / 1e6, lsb / fine);
   size_t i0 = L.cycles().size();
-  L.set_ramp(t0, -rate);
+  L.set_ramp(t0, sign * rate);
   L.run_until(t0 + dur);
-  L.add_freq_step(L.t(), -rate * (L.t() - t0));  // hold the frequency where the ramp left it
+  L.add_freq_step(L.t(), sign * rate * (L.t() - t0));  // hold the frequency the ramp reached
   L.set_ramp(L.t(), 0);
   L.run_cycles(3000);
+  const auto& cy = L.cycles();
   int drops = 0, steps = 0, searches = 0;
   double emax = 0;
-  std::vector<int> bands{b};
-  for (size_t i = i0; i < L.cycles().size(); ++i) {
-    const Cycle &c = L.cycles()[i], &a = L.cycles()[i - 1];
-    if (a.lock && !c.lock) ++drops;
-    if (c.cb != a.cb) {
+  std::string bl = fmt(" %d", cy[i0 - 1].cb);
+  for (size_t i = i0; i < cy.size(); ++i) {
+    if (cy[i - 1].lock && !cy[i].lock) ++drops;
+    if (cy[i].cb != cy[i - 1].cb) {
       ++steps;
-      bands.push_back(c.cb);
+      bl += fmt(" %d", cy[i].cb);
     }
-    if (c.state == ST_SEARCH) ++searches;
-    if (!std::isnan(c.err_s)) emax = std::max(emax, std::fabs(c.err_s));
+    if (cy[i].state == ST_SEARCH) ++searches;
+    if (!std::isnan(cy[i].err_s)) emax = std::max(emax, std::fabs(cy[i].err_s));
   }
-  std::string bl;
-  for (int x : bands) bl += fmt(" %d", x);
   // Each drift step: the settling gear for HOLDOFF cycles, then tracking.
   int holdoff = L.read(0xB), bad_hold = 0;
   std::string holds;
-  const auto& cy = L.cycles();
   for (size_t i = i0; i < cy.size(); ++i) {
     if (cy[i].cb == cy[i - 1].cb) continue;
     size_t k = i;
@@ -603,21 +592,37 @@ void case_temp_ramp(const Params& p) {
     holds += fmt(" %d", n1);
     if (n1 != holdoff || !back) ++bad_hold;
   }
-  check(steps > 0 && bad_hold == 0, "each drift step: settling gear for HOLDOFF cycles, then tracking",
-        fmt("%d cycles at each step", holdoff),
-        steps ? fmt("cycles:%s", holds.c_str()) : "no step");
-  check(drops == 0 && searches == 0 && L.lock(), "LOCK held through the ramp",
-        "no drop, no search", fmt("%d drops, %d search cycles, LOCK %d at the end", drops,
-                                  searches, L.lock()));
-  int expect = b - 3;
-  check(std::abs(L.cb() - expect) <= 1 && band_holds(p, -span, L.cb()),
-        "band after the ramp holds 3.0 GHz", fmt("%d +-1", expect),
+  say("%s: %.2f kHz/us for %.0f us (%.2f MHz)", label.c_str(), sign * rate / 1e9, dur * 1e6,
+      sign * span / 1e6);
+  check(drops == 0 && searches == 0 && L.lock(), label + ": LOCK held", "no drop, no search",
+        fmt("%d drops, %d search cycles, LOCK %d at the end", drops, searches, L.lock()));
+  check(steps > 0 && bad_hold == 0,
+        label + ": each drift step in the settling gear for HOLDOFF cycles, then tracking",
+        fmt("%d cycles at each step", holdoff), steps ? fmt("cycles:%s", holds.c_str()) : "no step");
+  check(std::abs(L.cb() - band_end) <= 1 && band_holds(p, off_end, L.cb()),
+        label + ": band at the end holds 3.0 GHz", fmt("%d +-1", band_end),
         fmt("%d, bands%s", L.cb(), bl.c_str()));
+  say("%s: largest phase excursion %.1f ps over %d drift steps", label.c_str(), emax * 1e12, steps);
+  if (drops || searches) trace_changes(cy, i0, 30);
+}
+
+void case_temp_ramp(const Params& p) {
+  begin_case("temp_ramp", "in lock (tt), a slow fall of frequency over three band steps and back "
+                          "(R6): LOCK held, drift steps with hold-off, learned width");
+  Loop L(p, opts(0, 71));
+  int b = hand_lock(L, p, 0);
+  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b)))
+    return;
+  L.run_cycles(2000);
+  double fine = fine_step(p, b), lsb = band_step(p, b);
+  double rate = fine / 4096 / T_REF;  // a quarter of the tracking integral's 1/1024 a cycle
+  double span = 3.0 * lsb;
+  say("band step %.3f MHz, %.1f fine codes", lsb / 1e6, lsb / fine);
+  temp_leg(L, p, -1, rate, span, -span, b - 3, "down");
   double w = fine_codes(L.read(A_WIDTH));
   check(std::fabs(w - lsb / fine) <= 1.5, "learned transition width (WIDTH)",
         fmt("%.1f +-1.5 codes (the law's band step)", lsb / fine), fmt("%.2f codes", w));
-  say("largest phase excursion %.1f ps over %d drift steps", emax * 1e12, steps);
-  if (drops || searches) trace_changes(L.cycles(), i0, 30);
+  temp_leg(L, p, +1, rate, span, 0, b, "up");
 }
 
 void case_freq_ramp(const Params& p) {
@@ -764,13 +769,14 @@ struct PiRef {
   }
 };
 
-void case_decision_edge(const Params& p) {
-  begin_case("decision_edge", "the latch turning at every capture instant (R7), acquisition "
-                              "from a manual start (tt), 2 x LOCK_CNT cycles");
-  Loop L(p, opts(0, 101));
+// One burst of decisions taken at the capture clock's edge from a manual start at band `b`,
+// integral 16.0; `ovr_trk` runs it with the gear forced to tracking. Returns LOCK's cycles.
+int edge_burst(const Params& p, bool ovr_trk, uint32_t seed, const char* label) {
+  Loop L(p, opts(0, seed));
   L.run_until(60e-9);
   int b = best_band(p, 0);
   const int man_ft = 0x8000;  // 16.0
+  const int ctrl = CTRL_EN | CTRL_MANUAL | CTRL_RESTART_DIS | (ovr_trk ? (0x10 | (2 << 5)) : 0);
   L.write(A_CTRL, CTRL_RESTART_DIS);
   L.write(A_MAN_CB, b);
   L.write(A_MAN_FT, man_ft);
@@ -779,7 +785,7 @@ void case_decision_edge(const Params& p) {
   int lock_cnt = L.read(A_LOCK_CNT);
   int gains[3] = {L.read(0x4), L.read(0x5), L.read(0x6)};
   L.force_decision_at_edge(true);
-  L.write(A_CTRL, CTRL_EN | CTRL_MANUAL | CTRL_RESTART_DIS);
+  L.write(A_CTRL, ctrl);
   // Every cycle: FINE read, the decision the logic took, the gear it ran in.
   struct Row { int state, gear, logic_in, captured, fine, n_ft; bool lock; };
   std::vector<Row> rows;
@@ -789,21 +795,19 @@ void case_decision_edge(const Params& p) {
   L.run_cycles(12 + 2 * lock_cnt);
   L.on_cycle = nullptr;
   L.force_decision_at_edge(false);
-  // Reference: loaded at the RUN entry, then one step a cycle with the decision the logic took.
+  // Reference: loaded at the RUN entry, then one step a cycle with the decision the logic took,
+  // in the gear shown before the edge.
   PiRef ref;
   bool started = false;
-  int n_run = 0, mism = 0, torn = 0, locks = 0, lates = 0, earlies = 0, toggles = 0;
+  int n_run = 0, mism = 0, given = 0, locks = 0, lates = 0, earlies = 0, toggles = 0;
   std::string first;
   for (size_t i = 1; i < rows.size(); ++i) {
     const Row &a = rows[i - 1], &c = rows[i];
-    if (c.logic_in != a.captured) ++torn;  // the logic takes the flip-flops' last output
+    if (c.logic_in != a.captured) ++given;
     if (!started) {
-      if (a.state == ST_RUN) {
-        started = true;
-        ref.load(static_cast<long>(man_ft) << 5);
-      } else {
-        continue;
-      }
+      if (a.state != ST_RUN) continue;
+      started = true;
+      ref.load(static_cast<long>(man_ft) << 5);
     }
     int g = std::min(a.gear, 2);
     int kp = gains[g] & 0xFF, ki = (gains[g] >> 8) & 0xF;
@@ -819,17 +823,27 @@ void case_decision_edge(const Params& p) {
       ++mism;
     }
   }
-  say("%d run cycles: %d LATE, %d EARLY, %d toggles", n_run, lates, earlies, toggles);
-  check(n_run > lock_cnt && lates > 0 && earlies > 0, "decisions captured both ways",
+  std::string l = label;
+  say("%s: %d run cycles, %d LATE, %d EARLY, %d toggles", label, n_run, lates, earlies, toggles);
+  check(n_run > lock_cnt && lates > 0 && earlies > 0, l + ": decisions captured both ways",
         fmt("> %d run cycles, both signs", lock_cnt), fmt("%d cycles", n_run));
-  check(torn == 0, "the logic's decision is the flip-flops' output of the edge before",
-        "every cycle", torn ? fmt("%d cycles differ", torn) : "every cycle");
+  check(given == 0, l + ": the logic is given the flip-flops' output of the edge before",
+        "every cycle", given ? fmt("%d cycles differ", given) : "every cycle");
   check(mism == 0 && n_run > 0,
-        "integral (FINE) and FT count against the PI arithmetic on those decisions",
+        l + ": integral (FINE) and FT count against the PI arithmetic of the gain registers",
         "equal every cycle", mism ? fmt("%d cycles differ, first %s", mism, first.c_str())
                                   : fmt("equal over %d cycles", n_run));
+  return ovr_trk ? 0 : (say("%s: LOCK in %d of %d cycles", label, locks, n_run), locks);
+}
+
+void case_decision_edge(const Params& p) {
+  begin_case("decision_edge", "the latch turning at every capture instant (R7), 2 x LOCK_CNT "
+                              "cycles from a manual start (tt): acquisition and its gear "
+                              "shifts, then the gear forced to tracking");
+  int locks = edge_burst(p, false, 101, "acquisition");
   check(locks == 0, "LOCK on decisions taken at the clock's edge", "never 1",
-        locks ? fmt("1 in %d of %d cycles", locks, n_run) : "never 1");
+        locks ? fmt("1 in %d cycles", locks) : "never 1");
+  edge_burst(p, true, 102, "tracking forced");
 }
 
 void case_search_range(const Params& p) {
@@ -848,13 +862,13 @@ void case_search_range(const Params& p) {
     run_until_cond(L, 40e-6, [](const Cycle& c) { return c.state == ST_RESTART || c.state == ST_FAIL; });
     int sb = first_search_band(L.cycles());
     ++n;
-    if (sb < 0 || std::abs(sb - best) > 1) {
+    if (sb < 0 || std::abs(sb - best) > 1 || L.cal_fail()) {
       ++bad;
-      got += fmt(" best %d got %d;", best, sb);
+      got += fmt(" best %d got %d%s;", best, sb, L.cal_fail() ? " CAL_FAIL" : "");
     }
     say("3.0 GHz at band %d %+.2f: best %d, search %d", t, places[k], best, sb);
   }
-  check(bad == 0, "search's band within one of the best", fmt("all %d targets", n),
+  check(bad == 0, "search's band within one of the best, no CAL_FAIL", fmt("all %d targets", n),
         bad ? got : fmt("all %d", n));
 }
 
