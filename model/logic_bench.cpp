@@ -183,9 +183,11 @@ int first_search_band(const std::vector<Cycle>& cy, size_t i0 = 0) {
 void cold_case(const Params& p, double off, uint32_t seed, const std::string& label) {
   Loop L(p, opts(off, seed));
   int best = best_band(p, off);
-  say("%s: law %.4f to %.4f GHz, 3.0 GHz nearest band %d (code %.1f), band %d code %.1f",
-      label.c_str(), f_at(p, off, 127, 32) / 1e9, f_at(p, off, 0, 0) / 1e9, best,
-      code_for(p, off, best), best + 1, code_for(p, off, best + 1));
+  std::string codes;  // where 3.0 GHz sits in the bands around the best
+  for (int k = std::max(best - 1, 0); k <= std::min(best + 1, 127); ++k)
+    codes += fmt("%s%d at code %.1f", codes.empty() ? "" : ", ", k, code_for(p, off, k));
+  say("%s: law %.4f to %.4f GHz; 3.0 GHz nearest the middle of band %d; band %s",
+      label.c_str(), f_at(p, off, 127, 32) / 1e9, f_at(p, off, 0, 0) / 1e9, best, codes.c_str());
   ColdStart r = cold_start(L, LOCK_LIMIT_S + HOLD_S);
   const auto& cy = L.cycles();
   int sb = first_search_band(cy);
@@ -200,7 +202,7 @@ void cold_case(const Params& p, double off, uint32_t seed, const std::string& la
       i_rel = i;
     }
   check(restarted, label + ": divider released after the search", "RSTB rising after SEARCH",
-        restarted ? fmt("at %.3f us, %d restarts", cy[i_rel].t * 1e6, r.restarts) : "none");
+        restarted ? fmt("last at %.3f us, restarts %d", cy[i_rel].t * 1e6, r.restarts) : "none");
   int g_seen = 0;  // bit k: gear k seen in order
   for (size_t i = i_rel; i < cy.size(); ++i) {
     int g = cy[i].gear;
@@ -223,8 +225,8 @@ void cold_case(const Params& p, double off, uint32_t seed, const std::string& la
   check(r.locked && band_holds(p, off, r.band), label + ": band at lock holds 3.0 GHz", holders,
         r.locked ? fmt("%d (code %.1f)", r.band, code_for(p, off, r.band)) : "no lock");
   check(!r.cal_fail, label + ": CAL_FAIL", "0", r.cal_fail ? "1" : "0");
-  say("%s: search ends %.2f us, FB-REF at the first edge after the last release %.1f ps, "
-      "%d searches, %d restarts", label.c_str(), r.search_end_s * 1e6, r.release_err_s * 1e12,
+  say("%s: search ends at %.2f us; FB-REF at the first edge after the last release %.1f ps; "
+      "searches %d, restarts %d", label.c_str(), r.search_end_s * 1e6, r.release_err_s * 1e12,
       r.searches, r.restarts);
   if (!r.locked) {
     trace_changes(cy, 0, 40);
