@@ -663,12 +663,13 @@ void case_freq_ramp(const Params& p) {
     const Cycle &c = L.cycles()[i], &a = L.cycles()[i - 1];
     if (a.lock && !c.lock) ++drops;
     if (c.cb != a.cb) ++bands;
-    if (c.gear != 2) ++gear_off;
+    if (c.gear != 2 || c.cnten) ++gear_off;
     if (!std::isnan(c.err_s)) emax = std::max(emax, std::fabs(c.err_s));
   }
   check(drops == 0 && bands == 0 && gear_off == 0 && L.lock(), "LOCK held in the band, tracking",
-        "no drop, no band step, tracking gear throughout",
-        fmt("%d drops, %d band steps, %d cycles off the tracking gear", drops, bands, gear_off));
+        "no drop, no band step, tracking gear and CNTEN 0 (R11) throughout",
+        fmt("%d drops, %d band steps, %d cycles off the tracking gear or with CNTEN", drops, bands,
+            gear_off));
   check(std::fabs(c_up - c0 - 6) <= 0.5, "integral after the ramp up", "+6.0 +-0.5 codes",
         fmt("%+.3f codes (%.3f to %.3f)", c_up - c0, c0, c_up));
   check(std::fabs(c_back - c0) <= 0.5, "integral after the ramp back", "+0.0 +-0.5 codes",
