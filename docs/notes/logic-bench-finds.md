@@ -11,14 +11,16 @@ lol_relock (the step past the fine range).
 
 What the trace shows: after the search the divider restarts and FB's first rise comes late by
 REFB's delay after REF, the retiming CK2 rise and the /15's 8 CK2 periods to its first rise, less
-one reference period (1.3 to 2 ns on a hand-set tt-like law, while the measured laws were not
-in the tree). The acquisition
+one reference period (0.9 to 1.6 ns in the bench's cold starts on the model bench's measured
+laws with their divider ratios rounded to whole numbers, 1.3 to 2 ns on a hand-set law). The acquisition
 gear (Kp 2, Ki 1/16) removes that phase with a swing of the integral that reaches a clamp
 (3.0 or 29.0) while the phase is still hundreds of ps off; after WALK's 64 cycles at the clamp
 the pin rule walks the band, and the walk goes through RESTART, which holds RSTB low a cycle and
 releases the divider again: FB is again 1.3 to 2 ns late, in the new band, and the next swing
 pins again, often back to the first band. After MAX_WALKS the sequencer searches again and the
-same repeats.
+same repeats. The walk can't be avoided: the search may end one band off the best (R9 allows
+it), where 3.0 GHz sits a code or two from a clamp, and the acquisition's swing past its final
+code (about as large as the phase it removes) then pins the integral.
 
 Cause, as read in rtl/sequencer.sv: the pin rule's walk enters S_RESTART (RSTB low one cycle
 unless RESTART_DIS), where architecture, "Loop" says that a walk steps the band by one in the
@@ -26,10 +28,12 @@ settling gear. The restart exists to set the divider's phase after a search (R4)
 the divider is counting the right edges already.
 
 Fix, for the logic: a walk that keeps the divider running (CB +-1 and the integral moved by
-WIDTH, as the drift step does), with or without the acquisition gear. On the same hand-set law,
-with RESTART_DIS written after the first release so that walks do not restart the divider, the
-model's cold starts locked at every place across a band and every release phase; the start's
-own 1.3 to 2 ns was then removed without a walk, or with one.
+WIDTH, as the drift step does), with or without the acquisition gear. With RESTART_DIS written
+after the first release, so that walks do not restart the divider, the model's cold starts on
+those laws (17 places across a band times 8 release phases a corner) locked in every case at
+tt and fast and in all but a few at slow, where the acquisition's swing still walks; with the
+walk's restart, about three quarters locked at tt and a third at slow. A smaller acquisition
+Ki (GAIN_ACQ) shrinks the swing too.
 
 ## At the row's least overlap no band holds a target in the overlap's middle
 
