@@ -28,12 +28,13 @@ settling gear. The restart exists to set the divider's phase after a search (R4)
 the divider is counting the right edges already.
 
 Fix, for the logic: a walk that keeps the divider running (CB +-1 and the integral moved by
-WIDTH, as the drift step does), with or without the acquisition gear. With RESTART_DIS written
-after the first release, so that walks do not restart the divider, the model's cold starts on
-those laws (17 places across a band times 8 release phases a corner) locked in every case at
-tt and fast and in all but a few at slow, where the acquisition's swing still walks; with the
-walk's restart, about three quarters locked at tt and a third at slow. A smaller acquisition
-Ki (GAIN_ACQ) shrinks the swing too.
+WIDTH, as the drift step does), with or without the acquisition gear. Cold starts run by hand
+on those laws while the bench was built (17 places across a band times 8 release phases a
+corner, the model's own loop; no committed command runs them): with RESTART_DIS written after
+the first release, so that walks do not restart the divider, every one locked at tt and fast
+and all but a few at slow, where the acquisition's swing still walks; with the walk's restart
+about three quarters locked at tt and a third at slow. A smaller acquisition Ki (GAIN_ACQ)
+shrinks the swing too.
 
 ## At the row's least overlap no band holds a target in the overlap's middle
 
