@@ -6,19 +6,20 @@ every change, and the phase and FT count every 32 cycles of the first acquisitio
 
 ## A walk restarts the divider, and the restart's phase makes the next walk
 
-Cases: cold_tt, cold_slow, cold_fast, band_edge, overlap_min, reset_search (cold starts) and
+Cases: the cold starts (cold_tt, cold_slow, cold_fast, band_edge, overlap_min, reset_search;
+which of them fail depends on the law, the target's place and the release phase) and
 lol_relock (the step past the fine range).
 
 What the trace shows: after the search the divider restarts and FB's first rise comes late by
-REFB's delay after REF, the retiming CK2 rise and the /15's 8 CK2 periods to its first rise, less
-one reference period (0.9 to 1.6 ns in the bench's cold starts on the model bench's measured
-laws with their divider ratios rounded to whole numbers, 1.3 to 2 ns on a hand-set law). The acquisition
-gear (Kp 2, Ki 1/16) removes that phase with a swing of the integral that reaches a clamp
-(3.0 or 29.0) while the phase is still hundreds of ps off; after WALK's 64 cycles at the clamp
-the pin rule walks the band, and the walk goes through RESTART, which holds RSTB low a cycle and
-releases the divider again: FB is again 1.3 to 2 ns late, in the new band, and the next swing
-pins again, often back to the first band. After MAX_WALKS the sequencer searches again and the
-same repeats. The walk can't be avoided: the search may end one band off the best (R9 allows
+REFB's delay after REF, the retiming CK2 rise and the /15's 8 CK2 periods to its first rise,
+less one reference period (0.9 to 1.6 ns in the bench's cold starts on the model bench's
+measured laws with their divider ratios rounded to whole numbers, 1.3 to 2 ns on a hand-set
+law). The acquisition gear (Kp 2, Ki 1/16) removes that phase with a swing of the integral that
+reaches a clamp (3.0 or 29.0) while the phase is still hundreds of ps off; after WALK's 64
+cycles at the clamp the pin rule walks the band, and the walk goes through RESTART, which holds
+RSTB low a cycle and releases the divider again: FB is again as late, in the new band, and the
+next swing pins again, often back to the first band. After MAX_WALKS the sequencer searches
+again and the same repeats. The walk can't be avoided: the search may end one band off the best (R9 allows
 it), where 3.0 GHz sits a code or two from a clamp, and the acquisition's swing past its final
 code (about as large as the phase it removes) then pins the integral.
 
