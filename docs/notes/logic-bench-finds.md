@@ -19,9 +19,9 @@ reaches a clamp (3.0 or 29.0) while the phase is still hundreds of ps off; after
 cycles at the clamp the pin rule walks the band, and the walk goes through RESTART, which holds
 RSTB low a cycle and releases the divider again: FB is again as late, in the new band, and the
 next swing pins again, often back to the first band. After MAX_WALKS the sequencer searches
-again and the same repeats. The walk can't be avoided: the search may end one band off the best (R9 allows
-it), where 3.0 GHz sits a code or two from a clamp, and the acquisition's swing past its final
-code (about as large as the phase it removes) then pins the integral.
+again and the same repeats. The walk can't be avoided: the search may end one band off the
+best (R9 allows it), where 3.0 GHz sits a code or two from a clamp, and the acquisition's swing
+past its final code (about as large as the phase it removes) then pins the integral.
 
 Cause, as read in rtl/sequencer.sv: the pin rule's walk enters S_RESTART (RSTB low one cycle
 unless RESTART_DIS), where architecture, "Loop" says that a walk steps the band by one in the
