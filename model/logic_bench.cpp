@@ -93,6 +93,13 @@ bool check(bool ok, const std::string& what, const std::string& expected, const 
   return ok;
 }
 
+// Checks that can't run (no start for them) count as failed, each.
+void not_run(int n, const std::string& why) {
+  g_failures += n;
+  std::printf("FAIL %s: %d checks not run: %s\n", g_case.c_str(), n, why.c_str());
+  std::fflush(stdout);
+}
+
 std::string fmt(const char* f, ...) {
   char b[512];
   va_list a;
@@ -483,8 +490,10 @@ void case_lol_relock(const Params& p) {
                            "step past the fine range (walk to the next band first, R6)");
   Loop L(p, opts(0, 61));
   int b = hand_lock(L, p, 0);
-  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b)))
+  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b))) {
+    not_run(5, "no lock to start from");
     return;
+  }
   L.run_cycles(2000);
   double fine = fine_step(p, b);
   // Step 1: +4 codes (DCO fast): the integral must rise 4 codes in place.
@@ -613,8 +622,10 @@ void case_temp_ramp(const Params& p) {
                           "(R6): LOCK held, drift steps with hold-off, learned width");
   Loop L(p, opts(0, 71));
   int b = hand_lock(L, p, 0);
-  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b)))
+  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b))) {
+    not_run(7, "no lock to start from");
     return;
+  }
   L.run_cycles(2000);
   double fine = fine_step(p, b), lsb = band_step(p, b);
   double rate = fine / 4096 / T_REF;  // a quarter of the tracking integral's 1/1024 a cycle
@@ -632,8 +643,10 @@ void case_freq_ramp(const Params& p) {
                           "tracking (R2): LOCK held, the integral follows");
   Loop L(p, opts(0, 81));
   int b = hand_lock(L, p, 0);
-  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b)))
+  if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b))) {
+    not_run(3, "no lock to start from");
     return;
+  }
   L.run_cycles(3000);
   double fine = fine_step(p, b);
   double span = 6 * fine, rate = fine / 8192 / T_REF;  // an eighth of 1/1024 code a cycle
