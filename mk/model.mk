@@ -1,6 +1,7 @@
 # mk/model.mk: the C++ loop model around the Verilated logic (model/). Included by the Makefile.
 #
-#   make model       build/model/pll_model (the model bench's run) and build/model/logic_bench
+#   make model       build/model/pll_model (the model bench's run), build/model/logic_bench (the
+#                    logic bench's program) and build/model/model_tests
 #   make model-test  the model's own tests (build/model/model_tests)
 
 MODEL_BUILD := build/model
@@ -17,13 +18,14 @@ MODEL_HDR   := $(wildcard model/*.h)
 
 $(MODEL_VOBJ)/libVpll_ctrl.a: $(RTL_SRC) mk/model.mk
 	rm -rf $(MODEL_VOBJ)
+	mkdir -p $(MODEL_BUILD)
 	verilator --cc --build -O2 -j 2 -Wno-fatal --top-module pll_ctrl --Mdir $(MODEL_VOBJ) \
 	    $(RTL_SRC) > $(MODEL_BUILD)-verilate.log 2>&1 || { tail -30 $(MODEL_BUILD)-verilate.log; exit 1; }
 
 $(MODEL_BUILD)/%: model/%.cpp $(MODEL_CORE) $(MODEL_HDR) $(MODEL_VOBJ)/libVpll_ctrl.a
 	g++ $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_CORE) $(MODEL_LIBS)
 
-model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/model_tests
+model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_tests
 
 model-test: $(MODEL_BUILD)/model_tests
 	mkdir -p $(MODEL_BUILD)/tests
