@@ -110,8 +110,36 @@ int Loop::read(int addr) {
 }
 
 void Loop::set_reset(bool asserted) {
+  int old_cb = v_->cb, old_ft = n_ft();
+  bool old_cnten = v_->cnten, old_rstb = v_->rstb;
   v_->rst_n = !asserted;
   eval();
+  to_analog(old_cb, old_ft, old_cnten, old_rstb);     // the reset values reach the analog side
+}
+
+void Loop::to_analog(int old_cb, int old_ft, bool old_cnten, bool old_rstb) {
+  int cbn = v_->cb, ftn = n_ft();
+  if (cbn != old_cb || ftn != old_ft) {
+    if (p_.dco_code_lag_s >= 0) {
+      pending_.push_back({t_ + p_.dco_code_lag_s, static_cast<double>((cbn << 8) | ftn), CODES});
+    } else {
+      // A negative lag: the phase after the step is that of a step |lag| before the edge (the
+      // bank's switching kicks the tank), so the new frequency acts now and the phase gains
+      // the difference that |lag| would have held.
+      double f_new = p_.f_hz(cbn, ftn);
+      advance(t_);
+      seg_phase_ += (f_new - f_code_) * -p_.dco_code_lag_s;
+      f_code_ = f_new;
+      applied_cb_ = cbn;
+      applied_ft_ = ftn;
+    }
+  }
+  if (v_->cnten != old_cnten)
+    pending_.push_back({t_ + p_.cnt_en_delay_s, v_->cnten ? 1.0 : 0.0, CNTEN});
+  if (v_->rstb != old_rstb) {
+    retime_at_ = t_ + p_.div_rstb_delay_s;
+    retime_to_ = v_->rstb;
+  }
 }
 
 void Loop::add_freq_step(double t, double df) {
@@ -275,14 +303,7 @@ void Loop::refb_rise() {
   }
   // The logic's outputs reach the analog side.
   int cbn = v_->cb, ftn = n_ft();
-  if (cbn != old_cb || ftn != old_ft)
-    pending_.push_back({t_ + p_.dco_code_lag_s, static_cast<double>((cbn << 8) | ftn), CODES});
-  if (v_->cnten != old_cnten)
-    pending_.push_back({t_ + p_.cnt_en_delay_s, v_->cnten ? 1.0 : 0.0, CNTEN});
-  if (v_->rstb != old_rstb) {
-    retime_at_ = t_ + p_.div_rstb_delay_s;
-    retime_to_ = v_->rstb;
-  }
+  to_analog(old_cb, old_ft, old_cnten, old_rstb);
   next_refb_fall_ = t_ + T_ / 2;
   Cycle c;
   c.t = t_;

@@ -3,8 +3,9 @@
 // Every decision, count and code is the Verilated RTL's own; the analog side is the corner's
 // block measurements (params.h):
 //   DCO      f(t) = 1/sqrt(law(CB, FT)) + offset + steps + ramp + kvbn * kick * exp(-t/tau),
-//            the codes acting dco_code_lag_s after the REFB edge that changes them; the phase is
-//            the exact integral of f (cycles), so an edge is where the phase reaches its count.
+//            the codes acting dco_code_lag_s after the REFB edge that changes them (a negative
+//            lag: at the edge, the phase moved on by the frequency change times |lag|); the phase
+//            is the exact integral of f (cycles), so an edge is where the phase reaches its count.
 //   divider  RSTB raised at a REFB edge t_r is retimed by the first CK2 rise (an even DCO
 //            cycle) after t_r + div_rstb_delay_s; FB rises div_release_ck2 CK2 periods later and
 //            every div_ratio DCO cycles after, div_fb_delay_s after each launching crossing.
@@ -101,7 +102,7 @@ class Loop {
   void refb_rise();
   void refb_fall();
   void fb_rise(double t_fb);
-  void apply_outputs();
+  void to_analog(int old_cb, int old_ft, bool old_cnten, bool old_rstb);  // schedule changes
   int latch_at(double t) const;
 
   Params p_;

@@ -15,12 +15,12 @@
 //   detector   on a slow ramp of FB across REF's rise, each decision captured at REFB is LATE
 //              exactly when FB - REF exceeds the flip point of the last decision, and the logic
 //              takes it one edge later (a swapped sign, a swapped edge or a lost cycle fails).
-//   loop       the closed loop in the acquisition gear from FB 20 to 30 ps late: the phase falls
-//              1.0 to 2.0 ps a cycle (Kp 2 codes, ~200 kHz a code: 1.33 ps, and Ki's 1/16 code a
-//              cycle adding) after the latency, reaches |FB - REF| < 4 ps within 40 cycles and
-//              stays within 7 ps for 200 more (the limit cycle of 1.5 cycles' latency and the
-//              flip points' 1 ps); a swapped loop sign diverges, a DCO gain off by 2 slews at
-//              2.7 ps a cycle or more.
+//   loop       the closed loop in the acquisition gear from FB 20 to 30 ps late: after the
+//              latency the phase falls Kp s1 to (Kp + 3/4) s1 a cycle (Kp from GAIN_ACQ, s1 one
+//              fine code's phase a cycle from the law, Ki's 1/16 code a cycle adding), reaches
+//              |FB - REF| < 4 ps within 40 cycles and stays within 2.5 Kp s1 beyond the flip
+//              point for 200 more (1.5 cycles' latency); a swapped loop sign diverges, a DCO
+//              gain off by 2 slews twice as fast.
 //   search     cold start with the default registers: the band search ends at band 64, the
 //              band whose count is 1920 (a count path off by 2 ends at an end or fails).
 //   params     a measurement missing, garbled, repeated, unknown, off by a unit prefix or with
@@ -242,8 +242,19 @@ void test_loop(const Params& p) {
               held * 1e12);
   check("loop", e.size() > 250 && e[0] > 15e-12 && e[0] < 35e-12,
         fmt("start %.4g s, %g edges", e.empty() ? 0 : e[0], e.size()));
-  check("loop", lo >= 1.0e-12 && hi <= 2.0e-12, fmt("slew %.4g to %.4g s a cycle", lo, hi));
-  check("loop", reach >= 0 && reach <= 40 && held <= 7e-12,
+  // Known answers from the gain register: Kp codes held a cycle move FB by Kp s1, s1 one code's
+  // phase a cycle (the law written out); Ki adds at most 3/4 code over cycles 6 to 12. The limit
+  // cycle: 1.5 cycles of latency and the next decision, 2.5 Kp s1, beyond the flip point.
+  double kp = (l.read(0x4) & 0xFF) / 64.0;
+  double s1 = p.div_ratio / 3.0e9 -
+              p.div_ratio / (1.0 / std::sqrt(p.dco_a0_s2 + p.dco_w_s2[6] + 15 * p.dco_ft_s2));
+  double bound = 2.5 * kp * s1 + std::max(p.pfd_flip_late_s, p.pfd_flip_early_s) + 1e-12;
+  std::printf("test loop: Kp %.3f codes (GAIN_ACQ), one code %.4f ps a cycle: slew expected "
+              "%.3f to %.3f ps, the limit cycle within %.2f ps\n", kp, s1 * 1e12,
+              0.95 * kp * s1 * 1e12, (kp + 0.75) * s1 * 1e12, bound * 1e12);
+  check("loop", lo >= 0.95 * kp * s1 && hi <= (kp + 0.75) * s1,
+        fmt("slew %.4g to %.4g s a cycle", lo, hi));
+  check("loop", reach >= 0 && reach <= 40 && held <= bound,
         fmt("reached 4 ps at cycle %g, then within %.4g s", reach, held));
 }
 
