@@ -30,3 +30,11 @@ model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_
 model-test: $(MODEL_BUILD)/model_tests
 	mkdir -p $(MODEL_BUILD)/tests
 	$(MODEL_BUILD)/model_tests tests/cases/model/known.params $(MODEL_BUILD)/tests
+
+# The acquisition gear's gains against cold start on the three corners' measured laws (a sweep,
+# not in CI; docs/notes/model-acquisition-gain.md records its result).
+MODEL_GAINS := 128,4 128,5 128,6 160,4 160,5 192,4 192,5 192,6 224,4 224,5 255,5
+.PHONY: model-gains
+model-gains: $(MODEL_BUILD)/gain_sweep
+	@for c in tt slow fast; do for g in $(MODEL_GAINS); do \
+	  $(MODEL_BUILD)/gain_sweep tests/cases/model/$$c.params $${g%,*} $${g#*,} || exit 1; done; done
