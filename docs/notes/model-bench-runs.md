@@ -1,0 +1,20 @@
+# model: the bench's own runs, three slips on the way
+
+**The .ac run took 36 s of CPU at fast.** dco_ac ran an `op` before each `ac` (which computes
+its own) and every operating point went through gmin stepping. With no explicit `op` and
+`.option klu` it takes 8 / 6 / 3 s at tt / slow / fast (with `klu gminsteps=0`, which the loop
+decks use, tt took 26 s). The resonance is read where Im Y of the tank crosses zero (Im Z bends
+near resonance), on 61 points, and printed with `print` (echo gives six digits: 10 kHz).
+
+**The divider left its preset 10.3 CK2 periods before FB, not 8.** The logic's RSTB and CNTEN
+flip-flops had no reset: with REFB high at the DC point the slave is open to an undefined master,
+and RSTB rose at 0.01 ns. The /15's preset then did not survive div2_cml's first, irregular CK2
+cycles. Fix: the flip-flops are held in reset until 0.5 ns, as the logic's are, and the /15 and
+div2_cml start from benches/pfd.py's preset state; FB now rises 8 CK2 periods after the retiming
+edge on both releases at every corner.
+
+**The code lag moved with the fit's window.** Fitted from 1 ns past the driver's edge, the line
+after the step took in the amplitude's transient (2Q/w ~ 1.2 ns): the lag went from -435 to
+-472 ps as that start moved from 1 to 2 ns, and stays within 10 ps from 2 to 4 ns, so the fit
+starts at 2 ns. The common curvature (the drift) had been fitted with time in seconds, which the
+least squares' conditioning dropped; it is fitted in ns.
