@@ -18,3 +18,12 @@ after the step took in the amplitude's transient (2Q/w ~ 1.2 ns): the lag went f
 -472 ps as that start moved from 1 to 2 ns, and stays within 10 ps from 2 to 4 ns, so the fit
 starts at 2 ns. The common curvature (the drift) had been fitted with time in seconds, which the
 least squares' conditioning dropped; it is fitted in ns.
+
+**One fine unit's lag came out +0.33 ns, sixteen units' -0.42 ns.** Design runs at tt (schematic,
+the dco_step deck with 1, 2, 4 or 16 units stepped, not kept) gave lags of +333, -74, -272 and
+-424 ps at tmax 6 ps; 4 and 16 units at tmax 3 ps gave -460 and -507 ps, and 16 units stepped off
+instead of on -487 ps. At tmax 6 ps each step carries a phase error of about 1.6e-4 cycles
+(~50 fs) of the integration, whatever its size: over the 0.2 MHz of one unit that is 0.8 ns of
+lag, over the 3.2 MHz of sixteen 56 ps. So the bench steps sixteen units at the loop decks' step
+size; the lag it gives, -0.42 to -0.45 ns at tt, is within ~60 ps of the finer step's. The loop
+decks (tmax 6.6 ps) carry the same error at each code change.
