@@ -7,22 +7,22 @@ ngspice runs, each run in its own folder under $SIGNOFF_DIR, through $SIGNOFF_HE
 corner's models) and $SIGNOFF_NETLIST (the leaf blocks). The tasks run side by side in WORKERS
 processes, one ngspice process (one thread) at a time each, so that each task's CPU is its own:
   dco_low, dco_mid   the dco level with its real loads (pllsim.dco_level: bias_mirror, div2_cml,
-                     outbuf enabled with its loads), codes held, at CB 0 FT 0 and CB 63 FT 8, 14 ns
+                     outbuf enabled with its loads), codes held, at CB 0 FT 0 and CB 63 FT 8, 12 ns
                      from a preset near the oscillating state (PRESET: the tank's common mode with
                      a 0.1 V imbalance, the tail node); the frequency from the differential's rising
                      zero crossings over 4 ns to the end (least squares), and the means of VBN and
                      V(IREF) over the same window;
-  dco_step, dco_step_iref
-                     the same level at CB 64 with fine units 8 to 23 stepped on mid-run: each unit's
+  dco_step           the same level at CB 64 with fine units 8 to 23 stepped on mid-run: each unit's
                      source/drain through its kit inverter (sg13g2_inv_1, as in pll_analog) from an
                      input edge of 20 ps at STEP_NS; 20 ns. The cycle count at each crossing before
                      the step (4 ns to the edge) and after it (AFTER_STEP_NS past the edge to the end)
                      is fitted with a line each and one common curvature (the drift); the lag is
-                     where the two lines meet, after the driver's input edge. dco_step_iref is the
-                     same run with IREF 1 % higher (VBN about 1 mV higher, moved by the mirror itself,
-                     no preset), for the frequency's gain from VBN;
+                     where the two lines meet, after the driver's input edge;
+  dco_iref           dco_step's deck up to the step (CB 64 FT 8, 11 ns) with IREF 1 % higher (VBN
+                     about 1 mV higher, moved by the mirror itself, no preset): the frequency's gain
+                     from VBN, against dco_step over the same window (4 ns to the step);
   dco_cold           the dco level at CB 64 FT 16 (the logic's reset codes) from its DC point, as at
-                     power-up: a 1 fC differential kick at 0.1 ns starts it; 8 ns. VBN less V(IREF)
+                     power-up: a 1 fC differential kick at 0.1 ns starts it; 6.5 ns. VBN less V(IREF)
                      over the 2 ns after the swing first reaches 90 % of its final peak;
   dco_ac             .ac of the same level at its DC point (no oscillation): the small-signal
                      resonance (Im Y of the tank = 0) at CB 2^k FT 0, k = 0..5, against CB 0 (each
@@ -38,14 +38,16 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
                      clock tree's buffer on REFB) on the same sine, REF through 50 ohm and refbuf;
                      RSTB and CNTEN from kit flip-flops on REFB (the logic's outputs, reset until
                      0.5 ns) through their kit buffers, as in the loop decks. RSTB is released on one
-                     REFB edge (CNTEN rises on the same edge and falls on the next), held low on a
-                     later one and released again on a REFB edge placed half a CK2 period later in
-                     CK2's cycle; 33.5 ns at tmax 20 ps (only edges are timed);
+                     REFB edge, CNTEN rises on the same edge and falls on the next; 19.5 ns at
+                     tmax 20 ps (only edges are timed). Then the boundary run, planned from it (the
+                     same start, so CK2's rises fall at the same times): RSTB released seven times,
+                     reaching the retiming flip-flop's D 20 to 230 ps before a CK2 rise
+                     (PROBE_LEAD_PS); which CK2 rise retimes it brackets that flip-flop's setup;
   pfd                benches/pfd.py's prime run and its two sessions (nominal sample): the flip points
                      after an EARLY and after a LATE decision, and the StrongARM's decision times
                      0.125 ps and 5 ps past them.
-From these (every value from this run's simulations, except the capture flip-flop's setup, which
-the pfd bench also takes from the kit's Liberty):
+From these (every value from this run's simulations, except pfd_setup_s, the capture
+flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
   - the settled DCO law 1/f^2 = a0 + sum_k w_k bit_k + ft n_ft: each run's frequency is corrected
     to VBN at V(IREF) (where the bias filter carries no current) by dco_kvbn_hz_v times its mean
     VBN - V(IREF); a0 from dco_low; ft from dco_step (the 16 units' step, per unit); bit 6 from
@@ -53,19 +55,19 @@ the pfd bench also takes from the kit's Liberty):
     adds to a0 in the proportions of their small-signal shares (dco_ac). So the law goes through
     CB 0, 63 and 64 as the transients put them, and the MSB's transition, 63 to 64, comes from two
     runs in nearly the same state (CB 127 is the law's extrapolation);
-  - dco_kvbn_hz_v: dco_step_iref less dco_step, frequency over mean VBN, before and after the step
-    (their mean); dco_kick_v from dco_cold; dco_tau_vbn_s = 1/(2 pi f_3dB) from dco_ac;
-    dco_code_lag_s: the mean of dco_step's and dco_step_iref's lags (each is logged);
-  - the divider's figures from crossings (50 % of VDD): div_ratio and cnt_ratio as the FB and CNT
-    periods times the sine's frequency; div_rstb_delay_s as REFB's rise to RSTB's 50 % rise at
-    the retiming flip-flop's D, plus that flip-flop's setup (Liberty, as pfd.py takes it);
+  - dco_kvbn_hz_v: dco_iref less dco_step before its step, frequency over mean VBN; dco_kick_v
+    from dco_cold; dco_tau_vbn_s = 1/(2 pi f_3dB) from dco_ac; dco_code_lag_s: dco_step's lag;
+  - the divider's figures from crossings (50 % of VDD): div_ratio and cnt_ratio as the sine's
+    cycles counted in an FB period and in a CNT period (whole numbers, since the tank's edges
+    launch FB's and CNT's; a period off a whole count by more than 0.05 fails); div_rstb_delay_s as REFB's rise to RSTB's 50 % rise at the retiming
+    flip-flop's D plus that flip-flop's setup from the boundary run (the middle of its bracket);
     div_release_ck2 as the CK2 periods from the retiming CK2 rise (the last before RSTBR's rise)
     to the one that launches FB's first rise, and div_fb_delay_s as FB's 50 % rise after that CK2
-    rise (each the mean of the two releases, which must agree on the count); the release rule is
-    checked on both releases (retiming edge as measured, FB within 20 ps); cnt_en_delay_s as the
-    larger of REFB's rise to CNT's first rise after CNTEN rises and to CNT's last edge after CNTEN
-    falls; refb_after_ref_s as REFB's rise at the capture flip-flops after REF's rise at the
-    detector, for a REF pulse of 5 ns;
+    rise; the release rule is checked on the release (the first CK2 rise after REFB +
+    div_rstb_delay_s is the one that retimed it); cnt_en_delay_s as the larger of REFB's rise to
+    CNT's first rise after CNTEN rises and to CNT's last edge after CNTEN falls; refb_after_ref_s
+    as REFB's rise at the capture flip-flops after REF's rise at the detector, for a REF pulse of
+    5 ns;
   - pfd_flip_late_s, pfd_flip_early_s from the sessions (FB - REF at the pins); pfd_dec_near_s
     and pfd_dec_far_s as the longer of the LATE and the EARLY decision 0.125 ps and 5 ps past the
     flip point; pfd_setup_s as pfd.py's SETUP_NS;
@@ -109,14 +111,14 @@ TMAX_BUF_PS = 6.667         # benches/buf.sp's step
 # at CB 0 and CB 63 (schematic), between them
 PRESET = {"tt": (0.742, 0.278), "slow": (0.685, 0.224), "fast": (0.810, 0.346)}
 IMBALANCE_V = 0.05
-T_DCO_NS = 14.0             # dco_low and dco_mid: the window is WIN_FROM_NS to the end
+T_DCO_NS = 12.0             # dco_low and dco_mid: the window is WIN_FROM_NS to the end
 WIN_FROM_NS = 4.0           # the oscillation is at its full swing from ~2 ns on
 STEP_CB, STEP_FT = 64, (8, 24)   # dco_step: band 64, units 8..23 on at STEP_NS
 STEP_NS, T_STEP_NS = 11.0, 20.0
 AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the driver's edge (the
                             # amplitude's transient, ~2Q/w = 1.2 ns, is over: the lag moves < 10 ps from 2 to 4 ns)
-IREF_UP = 1.01              # dco_step_iref: IREF 1 % higher
-T_COLD_NS = 8.0
+IREF_UP = 1.01              # dco_iref: IREF 1 % higher
+T_COLD_NS = 6.5
 KICK_WIN_NS = 2.0
 BUF_FROM_NS, BUF_PERIODS = 4.0, 10
 TEST_CAP_F = 1e-15          # dco_ac: the tank's sensitivity, 1 fF more on each side
@@ -219,8 +221,9 @@ def _done(name, text):
         raise SimError(f"{name}: the transient did not finish")
 
 
-def dco_anchor(env, name, cb, ft):
-    d, text = pllsim.run_ngspice(env, name, dco_deck(env, f"{name}, CB {cb} FT {ft}", cb, ft, T_DCO_NS))
+def dco_anchor(env, name, cb, ft, iref=1.0, t_stop_ns=T_DCO_NS):
+    title = f"{name}, CB {cb} FT {ft}" + (f", IREF x{iref:g}" if iref != 1.0 else "")
+    d, text = pllsim.run_ngspice(env, name, dco_deck(env, title, cb, ft, t_stop_ns, iref=iref))
     _done(name, text)
     w, t, vd = dco_waves(d)
     a, b = WIN_FROM_NS * 1e-9, t[-1]
@@ -280,6 +283,7 @@ def step_figures(env, name, d, after_ns=AFTER_STEP_NS):
     swing = float((vd[sel].max() - vd[sel].min()) / 2)
     cm = mean_over(t, (w["v(tp)"] + w["v(tn)"]) / 2, t0, t_d)
     return {"lag": float(lag) * 1e-9, "f1": float(fb1) * 1e9, "f2": float(fb2) * 1e9, "t_d": t_d,
+            "fw": freq_over(z, t0, t_d - 0.1e-9),
             "drift": float(2 * c) * 1e18, "resid_rms": float(np.sqrt(np.mean(resid ** 2))),
             "vbn1": mean_over(t, w["v(vbn)"], t0, t_d), "iref1": mean_over(t, w["v(iref)"], t0, t_d),
             "vbn2": mean_over(t, w["v(vbn)"], t1, t[-1]), "iref2": mean_over(t, w["v(iref)"], t1, t[-1]),
@@ -423,13 +427,14 @@ def outbuf_task(env, swing, cm):
 # ---------------------------------------------------------------- the divider chain
 
 # REF source pulses (rise, fall) in ns: REFB rises on each fall. Pulse 0's REFB edge releases RSTB
-# and raises CNTEN; pulse 1 (5 ns high, the loop's shape) lowers CNTEN and gives refb_after_ref;
-# pulse 2's edge holds RSTB low; pulse 3's edge releases it again, half a CK2 period later in
-# CK2's cycle than pulse 0's (24 + 1/3 ns after it)
-REF_PULSES = [(1.0, 1.6), (3.0, 8.0), (14.0, 18.5), (25.3, 1.6 + 24.0 + 1.0 / 3.0)]
-D_RSTB = [(0.8, 1), (16.0, 0), (22.0, 1)]   # the logic's RSTB flop input: (ns, level)
+# and raises CNTEN; pulse 1 (5 ns high, the loop's shape) lowers CNTEN and gives refb_after_ref
+REF_PULSES = [(1.0, 1.6), (3.0, 8.0)]
+D_RSTB = [(0.8, 1)]         # the logic's RSTB flop input: (ns, level)
 D_CNTEN = [(0.8, 1), (6.0, 0)]
-T_DIV_NS = 33.5
+T_DIV_NS = 19.5             # FB's second rise after the release comes by ~18.5 ns
+# the boundary run: RSTB released PROBES times, each time arriving at the retiming flip-flop's D
+# this long before a CK2 rise; the CK2 rise that retimes it tells the flip-flop's setup
+PROBE_LEAD_PS = [20, 55, 90, 125, 160, 195, 230]
 LRST_NS = 0.5               # the logic's flops leave reset here
 
 
@@ -446,10 +451,10 @@ def _steps(seq, vdd):
     return _pwl(pts)
 
 
-def divider_run(env, name, swing, cm):
+def divider_deck(env, name, swing, cm, pulses, d_rstb, d_cnten, t_stop_ns):
     vdd = env.vdd
     ref = [(0.0, 0.0)]
-    for a, b in REF_PULSES:
+    for a, b in pulses:
         ref += [(a, 0), (a + 0.1, vdd), (b, vdd), (b + 0.1, 0)]
     # the /15 in its preset state (Q1..Q8 = 0: O1 = Q1, O2 = /Q2, ...), div2_cml started in one
     # of its phases with CK2 low, as in benches/pfd.py's prime run
@@ -490,8 +495,8 @@ XCT lclk refb vdd 0 sg13g2_buf_4
 CLCLK lclk 0 20f
 * the logic's RSTB and CNTEN: kit flip-flops on REFB (reset until {LRST_NS} ns), then kit buffers
 VLRST lrst 0 PWL(0 0 {LRST_NS}n 0 {LRST_NS + 0.02}n {vdd})
-VDR dr 0 {_steps(D_RSTB, vdd)}
-VDC dcn 0 {_steps(D_CNTEN, vdd)}
+VDR dr 0 {_steps(d_rstb, vdd)}
+VDC dcn 0 {_steps(d_cnten, vdd)}
 XLR lrstb lrstb_n refb dr lrst vdd 0 sg13g2_dfrbp_1
 XLC lcnten lcnten_n refb dcn lrst vdd 0 sg13g2_dfrbp_1
 XRSTB rstb lrstb vdd 0 sg13g2_buf_1
@@ -502,7 +507,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {waves}
-tran 2p {T_DIV_NS}n 0 {TMAX_DIV_PS}p
+tran 2p {t_stop_ns:.4f}n 0 {TMAX_DIV_PS}p
 wrdata waves.txt {waves}
 echo "run done"
 .endc
@@ -513,9 +518,64 @@ echo "run done"
     w = pfd.read_wrdata(os.path.join(d, "waves.txt"))
     t = w["time"]
     h = vdd / 2
-    e = {n: (crossings(t, w[f"v({n})"], h, True), crossings(t, w[f"v({n})"], h, False))
-         for n in ("ck2", "fb", "cnt", "ref", "refb", "rstb", "rstbr", "cnten")}
-    return divider_figures(env, e)
+    return {n: (crossings(t, w[f"v({n})"], h, True), crossings(t, w[f"v({n})"], h, False))
+            for n in ("ck2", "fb", "cnt", "ref", "refb", "rstb", "rstbr", "cnten")}
+
+
+def divider_task(env, swing, cm):
+    """The divider run, then the boundary run planned from it (the same start, so CK2's edges
+    fall at the same times within a ps): RSTB released on REFB edges placed so that RSTB reaches
+    the retiming flip-flop's D PROBE_LEAD_PS before a CK2 rise; the leads that CK2 rise takes and
+    those it misses bracket the flip-flop's setup. div_rstb_delay_s is REFB's rise to RSTB at D
+    plus the bracket's middle."""
+    ns = 1e-9
+    e = divider_deck(env, "divider", swing, cm, REF_PULSES, D_RSTB, D_CNTEN, T_DIV_NS)
+    ck2 = list(e["ck2"][0])
+    t_r0 = _first(e["refb"][0], (REF_PULSES[0][1] - 0.2) * ns)
+    d_refb = t_r0 - REF_PULSES[0][1] * ns                      # REF source's fall to REFB's rise
+    d_rstb = _first(e["rstb"][0], t_r0) - t_r0                 # REFB's rise to RSTB at D
+    # CK2's rises continued past the divider run's end with its period (the sine's half rate)
+    t_ck2 = 1 / float(np.polyfit(np.array(ck2[len(ck2) // 4:]),
+                                 np.arange(len(ck2) - len(ck2) // 4, dtype=float), 1)[0])
+    ck2x = ck2 + [ck2[-1] + m * t_ck2 for m in range(1, 60)]
+    plan, pulses, d_r = [], [], [(0.8, 1)]
+    t_prev = 0.3 * ns
+    for j, lead in enumerate(PROBE_LEAD_PS):
+        # a CK2 rise 2 ns past the last REFB edge (RSTB's retimed copy is low by then), and the
+        # REF fall that brings RSTB to D `lead` before it
+        k = _first(ck2x, t_prev + 2.0 * ns)
+        fall = k - lead * 1e-12 - d_rstb - d_refb
+        pulses.append(((t_prev + 0.3 * ns) / ns, fall / ns))      # its REFB edge releases RSTB
+        plan.append((k, fall))
+        if j < len(PROBE_LEAD_PS) - 1:
+            pulses.append(((fall + 0.4 * ns) / ns, (fall + 0.9 * ns) / ns))   # this one lowers it
+            d_r += [((fall + 0.5 * ns) / ns, 0), ((fall + 1.4 * ns) / ns, 1)]
+            t_prev = fall + 0.9 * ns
+    eb = divider_deck(env, "divider_edge", swing, cm, pulses, d_r, [(0.8, 0)], plan[-1][1] / ns + 2.0)
+    ck2b = list(eb["ck2"][0])
+    probes = []
+    for k, fall in plan:
+        t_r = _first(eb["refb"][0], fall - 0.2 * ns)
+        t_rs = _first(eb["rstb"][0], t_r)
+        t_ret = _last(ck2b, _first(eb["rstbr"][0], t_r))
+        k_b = min(ck2b, key=lambda x: abs(x - k))             # k in this run
+        if abs(k_b - k) > 5e-12:
+            raise SimError(f"divider: the boundary run's CK2 rise sits {(k_b - k) * 1e12:.1f} ps "
+                           "from the divider run's")
+        if t_ret not in (k_b, _first(ck2b, k_b + 0.1 * ns)):
+            raise SimError(f"divider: a probe was retimed by the CK2 rise at {t_ret / ns:.4f} ns, "
+                           f"neither {k_b / ns:.4f} nor the next")
+        probes.append((k_b - t_rs, t_ret == k_b, t_rs - t_r))
+    taken = [p[0] for p in probes if p[1]]
+    missed = [p[0] for p in probes if not p[1]]
+    if not taken or not missed or min(taken) < max(missed):
+        raise SimError("divider: the probes do not bracket the retiming flip-flop's setup: leads "
+                       + ", ".join(f"{p[0] * 1e12:.1f} ps {'taken' if p[1] else 'missed'}" for p in probes))
+    setup = (min(taken) + max(missed)) / 2
+    out = divider_figures(env, e, d_rstb + setup)
+    out.update({"setup": setup, "setup_bracket": (max(missed), min(taken)), "d_rstb": d_rstb,
+                "probes": probes})
+    return out
 
 
 def _first(xs, after, before=None):
@@ -532,50 +592,50 @@ def _last(xs, before, after=None):
     return s[-1]
 
 
-def divider_figures(env, e):
+def _whole(name, cycles):
+    n = round(cycles)
+    if abs(cycles - n) > 0.05:
+        raise SimError(f"divider: {name}'s period is {cycles:.4f} cycles of the sine, not a whole number")
+    return float(n)
+
+
+def divider_figures(env, e, rstb_delay):
     ns = 1e-9
     ck2 = list(e["ck2"][0])
     refb = list(e["refb"][0])
-    setup = pfd.SETUP_NS[env.corner] * ns
-    t_ck2 = float(np.polyfit(np.array(ck2[len(ck2) // 4:]), np.arange(len(ck2) - len(ck2) // 4), 1)[0]) ** -1
-    rel = []
-    for k, pulse in ((0, 0), (1, 3)):
-        t_r = _first(refb, (REF_PULSES[pulse][1] - 0.2) * ns, (REF_PULSES[pulse][1] + 1.5) * ns)
-        t_rs = _first(e["rstb"][0], t_r)
-        t_rr = _first(e["rstbr"][0], t_rs)
-        t_ret = _last(ck2, t_rr)                     # the CK2 rise that retimed RSTB
-        t_fb = _first(e["fb"][0], t_rr)
-        t_launch = _last(ck2, t_fb)
-        n = round((t_launch - t_ret) / t_ck2)
-        rel.append({"t_r": t_r, "rstb": t_rs - t_r, "ret": t_ret, "n": n,
-                    "fb_delay": t_fb - t_launch, "t_fb": t_fb})
-    if rel[0]["n"] != rel[1]["n"]:
-        raise SimError(f"divider: the two releases give {rel[0]['n']} and {rel[1]['n']} CK2 periods")
-    out = {"release_ck2": float(rel[0]["n"]),
-           "rstb_delay": sum(r["rstb"] for r in rel) / 2 + setup,
-           "fb_delay": sum(r["fb_delay"] for r in rel) / 2, "t_ck2": t_ck2, "rel": rel, "setup": setup}
-    # the release rule on each release: FB's first rise from REFB's rise
-    checks = []
-    for r in rel:
-        t_c = _first(ck2, r["t_r"] + out["rstb_delay"])
-        pred = t_c + out["release_ck2"] * t_ck2 + out["fb_delay"]
-        checks.append((pred - r["t_fb"], t_c - r["ret"], (t_c - r["t_r"] - out["rstb_delay"])))
-    out["checks"] = checks
-    # FB's period after release A: its first two rises
-    fb = [x for x in e["fb"][0] if x >= rel[0]["t_fb"] - 1e-12]
-    if len(fb) < 2 or fb[1] > rel[1]["t_r"]:
-        raise SimError("divider: no second FB rise after the first release")
-    out["div_ratio"] = (fb[1] - fb[0]) * F_TANK
+    t_ck2 = 1 / float(np.polyfit(np.array(ck2[len(ck2) // 4:]),
+                                 np.arange(len(ck2) - len(ck2) // 4, dtype=float), 1)[0])
+    # the release: REFB's rise, the CK2 rise that retimed RSTB, FB's first rise
+    t_r = _first(refb, (REF_PULSES[0][1] - 0.2) * ns, (REF_PULSES[0][1] + 1.5) * ns)
+    t_rr = _first(e["rstbr"][0], _first(e["rstb"][0], t_r))
+    t_ret = _last(ck2, t_rr)
+    t_fb = _first(e["fb"][0], t_rr)
+    t_launch = _last(ck2, t_fb)
+    n = round((t_launch - t_ret) / t_ck2)
+    out = {"release_ck2": float(n), "rstb_delay": rstb_delay, "fb_delay": t_fb - t_launch,
+           "t_ck2": t_ck2, "t_r": t_r, "t_ret": t_ret, "t_fb": t_fb}
+    # the release rule on it: the first CK2 rise after REFB + div_rstb_delay_s retimes RSTB
+    t_c = _first(ck2, t_r + rstb_delay)
+    out["check"] = (t_c == t_ret, t_c - t_r - rstb_delay)
+    # FB's period: its first two rises after the release
+    fb = [x for x in e["fb"][0] if x >= t_fb - 1e-12]
+    if len(fb) < 2:
+        raise SimError("divider: no second FB rise after the release")
+    # DCO cycles per FB period, counted: the sine's cycles between two FB rises, a whole number
+    # since the tank's edges launch FB's (the edges at tmax 20 ps time it to ~1 ps: 0.003 cycles)
+    out["fb_period"] = fb[1] - fb[0]
+    out["div_ratio"] = _whole("FB", out["fb_period"] * F_TANK)
     # CNT: from CNTEN's rise (pulse 0's REFB edge) to its fall (pulse 1's)
-    t_on = _first(refb, (REF_PULSES[0][1] - 0.2) * ns)
+    t_on = t_r
     t_off = _first(refb, (REF_PULSES[1][1] - 0.2) * ns)
     cr = [x for x in e["cnt"][0] if t_on < x < t_off + 2 * ns]
     cf = [x for x in e["cnt"][1] if t_on < x < t_off + 2 * ns]
     if len(cr) < 4:
         raise SimError(f"divider: CNT rose {len(cr)} times while CNTEN was high")
     per = float(np.polyfit(np.arange(len(cr), dtype=float), np.array(cr), 1)[0])
-    out["cnt_ratio"] = per * F_TANK
-    late_edges = [x for x in cr + cf if x > t_off + 4 * t_ck2]
+    out["cnt_period"] = per
+    out["cnt_ratio"] = _whole("CNT", per * F_TANK)
+    late_edges = [x for x in list(e["cnt"][0]) + list(e["cnt"][1]) if x > t_off + 4 * t_ck2]
     if late_edges:
         raise SimError(f"divider: CNT still toggles {(late_edges[0] - t_off) / ns:.3f} ns after "
                        "the REFB edge that lowers CNTEN")
@@ -647,7 +707,7 @@ RANGES = {
     "dco_kick_v": (-0.05, 0.05),
     "dco_tau_vbn_s": (0.1e-6, 10e-6),
     "dco_code_lag_s": (-1e-9, 1e-9),
-    "div_ratio": (29.5, 30.5),
+    "div_ratio": (29.5, 30.5),       # a miscounting divider gives 28, 29, 31 or 32
     "div_release_ck2": (7, 9),
     "div_rstb_delay_s": (0.0, 1e-9),
     "div_fb_delay_s": (0.0, 0.6e-9),
@@ -672,9 +732,9 @@ ORDER = (["dco_a0_s2"] + [f"dco_w{k}_s2" for k in range(NB_CB)] +
           "pfd_dec_near_s", "pfd_dec_far_s", "pfd_setup_s", "outbuf_en_step_hz"])
 SOURCE = {
     "dco_a0_s2": "dco_low (kvbn-corrected)", "dco_ft_s2": "dco_step (kvbn-corrected)",
-    "dco_kvbn_hz_v": "dco_step_iref less dco_step", "dco_kick_v": "dco_cold",
-    "dco_tau_vbn_s": "dco_ac", "dco_code_lag_s": "dco_step, dco_step_iref", "div_ratio": "divider",
-    "div_release_ck2": "divider", "div_rstb_delay_s": "divider (+ Liberty setup)",
+    "dco_kvbn_hz_v": "dco_iref less dco_step", "dco_kick_v": "dco_cold",
+    "dco_tau_vbn_s": "dco_ac", "dco_code_lag_s": "dco_step", "div_ratio": "divider",
+    "div_release_ck2": "divider", "div_rstb_delay_s": "divider, divider_edge",
     "div_fb_delay_s": "divider", "cnt_ratio": "divider", "cnt_en_delay_s": "divider",
     "refb_after_ref_s": "divider", "pfd_flip_late_s": "pfd", "pfd_flip_early_s": "pfd",
     "pfd_dec_near_s": "pfd", "pfd_dec_far_s": "pfd", "pfd_setup_s": "Liberty (pfd.SETUP_NS)",
@@ -721,7 +781,8 @@ def main():
         jobs = {
             "dco_step": pool.submit(_task, dco_step, env, "dco_step"),
             "pfd": pool.submit(_task, pfd_task, env),
-            "dco_step_iref": pool.submit(_task, dco_step, env, "dco_step_iref", IREF_UP),
+            "dco_iref": pool.submit(_task, dco_anchor, env, "dco_iref", STEP_CB, STEP_FT[0], IREF_UP,
+                                    STEP_NS),
             "dco_low": pool.submit(_task, dco_anchor, env, "dco_low", 0, 0),
             "dco_mid": pool.submit(_task, dco_anchor, env, "dco_mid", STEP_CB - 1, STEP_FT[0]),
             "dco_cold": pool.submit(_task, dco_cold, env, "dco_cold"),
@@ -731,7 +792,7 @@ def main():
         step = res["dco_step"]
         if step is not None:
             # the sine of the divider and outbuf runs: the tank at band STEP_CB, from dco_step
-            jobs["divider"] = pool.submit(_task, divider_run, env, "divider", step["swing"], step["cm"])
+            jobs["divider"] = pool.submit(_task, divider_task, env, step["swing"], step["cm"])
             jobs["outbuf"] = pool.submit(_task, outbuf_task, env, step["swing"], step["cm"])
         for name, fut in jobs.items():
             collect(name, fut)
@@ -787,13 +848,12 @@ def run_model(path):
 def derive(env, r):
     """The keys of model/params.h from the measurements; notes for the log."""
     notes = []
-    st, si = r["dco_step"], r["dco_step_iref"]
-    # VBN's gain: the two step runs, before and after the step
-    k1 = (si["f1"] - st["f1"]) / (si["vbn1"] - st["vbn1"])
-    k2 = (si["f2"] - st["f2"]) / (si["vbn2"] - st["vbn2"])
-    kv = (k1 + k2) / 2
-    notes.append(f"kvbn: {k1 / 1e9:.4f} MHz/mV at FT {STEP_FT[0]}, {k2 / 1e9:.4f} at FT {STEP_FT[1]} "
-                 f"(VBN {1e3 * (si['vbn1'] - st['vbn1']):.3f} mV higher with IREF x{IREF_UP})")
+    st, si = r["dco_step"], r["dco_iref"]
+    # VBN's gain: dco_iref against dco_step before its step, over the same window
+    kv = (si["f"] - st["fw"]) / (si["vbn"] - st["vbn1"])
+    notes.append(f"kvbn: {kv / 1e9:.4f} MHz/mV at CB {STEP_CB} FT {STEP_FT[0]}: {st['fw'] / 1e6:.4f} and "
+                 f"{si['f'] / 1e6:.4f} MHz, VBN {1e3 * (si['vbn'] - st['vbn1']):.3f} mV higher with IREF "
+                 f"x{IREF_UP}")
 
     def settled(f, vbn, iref):
         return f - kv * (vbn - iref)
@@ -802,8 +862,6 @@ def derive(env, r):
     f1 = settled(st["f1"], st["vbn1"], st["iref1"])
     f2 = settled(st["f2"], st["vbn2"], st["iref2"])
     ft = (f2 ** -2 - f1 ** -2) / n_u
-    ft_i = ((si["f2"] - kv * (si["vbn2"] - si["iref2"])) ** -2 -
-            (si["f1"] - kv * (si["vbn1"] - si["iref1"])) ** -2) / n_u
     lo, hi = r["dco_low"], r["dco_mid"]
     f_lo = settled(lo["f"], lo["vbn"], lo["iref"])
     f_hi = settled(hi["f"], hi["vbn"], hi["iref"])
@@ -816,7 +874,7 @@ def derive(env, r):
     w = [rest * s / sum(sh) for s in sh] + [w6]
     vals = {"dco_a0_s2": a0, "dco_ft_s2": ft, "dco_kvbn_hz_v": kv,
             "dco_kick_v": r["dco_cold"]["kick"], "dco_tau_vbn_s": r["dco_ac"]["tau"],
-            "dco_code_lag_s": (st["lag"] + si["lag"]) / 2}
+            "dco_code_lag_s": st["lag"]}
     for k in range(NB_CB):
         vals[f"dco_w{k}_s2"] = w[k]
     notes.append(f"dco_low: {lo['f'] / 1e6:.4f} MHz, VBN - V(IREF) {1e3 * (lo['vbn'] - lo['iref']):+.3f} mV,"
@@ -827,15 +885,14 @@ def derive(env, r):
                  f" settled {f_hi / 1e6:.4f} MHz; halves {hi['f_halves'][0] / 1e6:.4f}, "
                  f"{hi['f_halves'][1] / 1e6:.4f} MHz; swing {hi['swing']:.3f} V, common mode {hi['cm']:.4f} V, "
                  f"tail {hi['tail']:.4f} V")
-    for nm, s in (("dco_step", st), ("dco_step_iref", si)):
+    for nm, s in (("dco_step", st),):
         notes.append(f"{nm}: {s['f1'] / 1e6:.4f} -> {s['f2'] / 1e6:.4f} MHz at the step, lag "
                      f"{s['lag'] * 1e12:.1f} ps after the driver's input edge, drift "
                      f"{s['drift'] / 1e12:+.3f} MHz/us, fit residual {s['resid_rms']:.2e} cycles, "
                      f"VBN - V(IREF) {1e3 * (s['vbn1'] - s['iref1']):+.3f} / {1e3 * (s['vbn2'] - s['iref2']):+.3f} mV, "
                      f"swing {s['swing']:.3f} V, common mode {s['cm']:.4f} V")
     notes.append(f"fine unit: {ft:.4e} s^2 ({(f1 - f2) / n_u / 1e3:.1f} kHz at band {STEP_CB}); "
-                 f"dco_step_iref gives {ft_i:.4e}; code lag {st['lag'] * 1e12:.1f} ps "
-                 f"(dco_step_iref {si['lag'] * 1e12:.1f} ps)")
+                 f"code lag {st['lag'] * 1e12:.1f} ps")
 
     def law(cb, n):
         return (a0 + sum(w[k] for k in range(NB_CB) if (cb >> k) & 1) + ft * n) ** -0.5
@@ -871,17 +928,21 @@ def derive(env, r):
                  "div_rstb_delay_s": dv["rstb_delay"], "div_fb_delay_s": dv["fb_delay"],
                  "cnt_ratio": dv["cnt_ratio"], "cnt_en_delay_s": dv["cnt_en_delay"],
                  "refb_after_ref_s": dv["refb_after_ref"]})
-    for j, (rr, ck) in enumerate(zip(dv["rel"], dv["checks"])):
-        notes.append(f"divider release {'AB'[j]}: REFB {rr['t_r'] * 1e9:.4f} ns, RSTB at the retiming "
-                     f"flip-flop {rr['rstb'] * 1e12:.1f} ps after it; retimed by the CK2 rise at "
-                     f"{rr['ret'] * 1e9:.4f} ns; FB {rr['n']} CK2 periods and {rr['fb_delay'] * 1e12:.1f} ps "
-                     f"after it, at {rr['t_fb'] * 1e9:.4f} ns; the rule predicts FB {ck[0] * 1e12:+.1f} ps "
-                     f"from that (retiming edge {'as' if abs(ck[1]) < 1e-12 else 'NOT as'} measured, "
-                     f"{ck[2] * 1e12:.0f} ps past REFB + div_rstb_delay_s)")
-        if abs(ck[1]) > 1e-12 or abs(ck[0]) > 20e-12:
-            raise SimError(f"divider: the release rule misses release {'AB'[j]}")
+    notes.append(f"divider release: REFB {dv['t_r'] * 1e9:.4f} ns, RSTB at the retiming flip-flop's D "
+                 f"{dv['d_rstb'] * 1e12:.1f} ps after it; retimed by the CK2 rise at {dv['t_ret'] * 1e9:.4f} ns; "
+                 f"FB {dv['release_ck2']:.0f} CK2 periods and {dv['fb_delay'] * 1e12:.1f} ps after it, at "
+                 f"{dv['t_fb'] * 1e9:.4f} ns; REFB + div_rstb_delay_s lies {dv['check'][1] * 1e12:.0f} ps before "
+                 "the retiming CK2 rise" + ("" if dv["check"][0] else ", which is NOT the rule's"))
+    notes.append("divider boundary run, RSTB's lead at D before a CK2 rise: " +
+                 ", ".join(f"{p[0] * 1e12:.1f} ps {'taken' if p[1] else 'missed'}" for p in dv["probes"]) +
+                 f"; the retiming flip-flop's setup {dv['setup'] * 1e12:.1f} ps (between "
+                 f"{dv['setup_bracket'][0] * 1e12:.1f} and {dv['setup_bracket'][1] * 1e12:.1f}; the kit's "
+                 f"Liberty gives {pfd.SETUP_NS[env.corner] * 1e3:.0f} ps)")
+    if not dv["check"][0]:
+        raise SimError("divider: the release rule misses the divider run's release")
     notes.append(f"divider: CK2 period {dv['t_ck2'] * 1e12:.2f} ps; CNT starts {dv['cnt_start'] * 1e12:.1f} ps "
-                 f"and stops {dv['cnt_stop'] * 1e12:.1f} ps after REFB's rise; setup {dv['setup'] * 1e12:.0f} ps")
+                 f"and stops {dv['cnt_stop'] * 1e12:.1f} ps after REFB's rise; FB's period {dv['fb_period'] * 1e12:.1f} ps, "
+                 f"CNT's {dv['cnt_period'] * 1e12:.2f} ps (edges at tmax {TMAX_DIV_PS} ps)")
     # detector
     p = r["pfd"]
     for k, v in p["dec"].items():

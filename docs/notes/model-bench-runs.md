@@ -27,3 +27,16 @@ instead of on -487 ps. At tmax 6 ps each step carries a phase error of about 1.6
 lag, over the 3.2 MHz of sixteen 56 ps. So the bench steps sixteen units at the loop decks' step
 size; the lag it gives, -0.42 to -0.45 ns at tt, is within ~60 ps of the finer step's. The loop
 decks (tmax 6.6 ps) carry the same error at each code change.
+
+**The release rule with the Liberty setup missed at slow.** div_rstb_delay_s was first REFB's rise
+to RSTB at the retiming flip-flop's D plus that flip-flop's setup from the kit's Liberty (as the
+pfd bench takes the capture flip-flops'). A release placed 40 ps after that boundary at slow was
+still taken by the CK2 rise that the rule said it missed. The kit's Liberty sets slow at 1.08 V,
+the corner runs at 1.14 V: the setup the boundary run measures is 56-92 / 125-159 / 56-93 ps at
+tt / slow / fast against the Liberty's 115 / 188 / 74 ps. Fix: the boundary run (seven releases,
+RSTB reaching D 20 to 230 ps before a CK2 rise) gives the setup that div_rstb_delay_s carries.
+
+**div_ratio read 30.003.** FB's period from its own edges, interpolated at tmax 20 ps, was
+10.001 ns at fast: 100 ppm, which a model would take as a frequency offset. FB's and CNT's edges
+are launched by the tank's, so the bench counts the sine's cycles in their periods (whole numbers;
+a period more than 0.05 cycles off one fails).
