@@ -59,8 +59,9 @@ flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
     from dco_cold; dco_tau_vbn_s = 1/(2 pi f_3dB) from dco_ac; dco_code_lag_s: dco_step's lag;
   - the divider's figures from crossings (50 % of VDD): div_ratio and cnt_ratio as the sine's
     cycles counted in an FB period and in a CNT period (whole numbers, since the tank's edges
-    launch FB's and CNT's; a period off a whole count by more than 0.05 fails); div_rstb_delay_s as REFB's rise to RSTB's 50 % rise at the retiming
-    flip-flop's D plus that flip-flop's setup from the boundary run (the middle of its bracket);
+    launch FB's and CNT's; a period off a whole count by more than 0.05 fails); div_rstb_delay_s
+    as REFB's rise to RSTB's 50 % rise at the retiming flip-flop's D plus that flip-flop's setup
+    from the boundary run (the middle of its bracket);
     div_release_ck2 as the CK2 periods from the retiming CK2 rise (the last before RSTBR's rise)
     to the one that launches FB's first rise, and div_fb_delay_s as FB's 50 % rise after that CK2
     rise; the release rule is checked on the release (the first CK2 rise after REFB +
@@ -73,9 +74,10 @@ flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
     flip point; pfd_setup_s as pfd.py's SETUP_NS;
   - outbuf_en_step_hz = -(f^3/2) S (dC_TP + dC_TN)/2 at 3.0 GHz, dC the change of each input's
     capacitance when EN goes 0 -> 1 and S the tank's 1/f^2 for 1 fF more on each side.
-It writes $SIGNOFF_DIR/model.params (key = value, SI units, a comment header naming the runs and
-their CPU), logs the measurements and the law's band steps, prints each measurement's CPU
-seconds and their total as "# cpu" lines, checks every value against a generous range (RANGES),
+It writes $SIGNOFF_DIR/model.params (key = value, SI units, "corner = NAME" first, a comment
+header naming the runs and their CPU; coarse bit k's weight is dco_wK_s2), logs the
+measurements and the law's band steps, prints each measurement's CPU seconds and their total as
+"# cpu" lines, checks every value against a generous range (RANGES),
 then runs build/model/pll_model on the file and passes its output through. Exit status is
 non-zero when a simulation fails, a measure is missing or out of its range, or the model is not
 built or fails. Schematic view (the leaf blocks' schematics with estimated wire loads).
@@ -115,8 +117,9 @@ T_DCO_NS = 12.0             # dco_low and dco_mid: the window is WIN_FROM_NS to 
 WIN_FROM_NS = 4.0           # the oscillation is at its full swing from ~2 ns on
 STEP_CB, STEP_FT = 64, (8, 24)   # dco_step: band 64, units 8..23 on at STEP_NS
 STEP_NS, T_STEP_NS = 11.0, 20.0
-AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the driver's edge (the
-                            # amplitude's transient, ~2Q/w = 1.2 ns, is over: the lag moves < 10 ps from 2 to 4 ns)
+AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the driver's edge, when
+                            # the amplitude's transient (~2Q/w = 1.2 ns) is over
+                            # (docs/notes/model-bench-runs.md)
 IREF_UP = 1.01              # dco_iref: IREF 1 % higher
 T_COLD_NS = 6.5
 KICK_WIN_NS = 2.0
@@ -240,10 +243,10 @@ def dco_anchor(env, name, cb, ft, iref=1.0, t_stop_ns=T_DCO_NS):
             "f_halves": (freq_over(z, a, m), freq_over(z, m, b))}
 
 
-def dco_step(env, name, iref=1.0):
+def dco_step(env, name):
     a_u, b_u = STEP_FT
     deck = dco_deck(env, f"{name}, CB {STEP_CB}, fine units {a_u}..{b_u - 1} stepped on at "
-                    f"{STEP_NS:g} ns", STEP_CB, a_u, T_STEP_NS, iref=iref,
+                    f"{STEP_NS:g} ns", STEP_CB, a_u, T_STEP_NS,
                     step=(a_u, b_u, STEP_NS))
     d, text = pllsim.run_ngspice(env, name, deck)
     _done(name, text)
