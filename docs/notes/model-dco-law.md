@@ -21,3 +21,13 @@ extrapolation.
 (tt); in the dco bench's uncorrected runs (each with its own start-up kick) it is 5.9 % above. The
 law's CB 0 end moved by 0.45 / 0.03 / 1.1 MHz (tt / slow / fast) between two sets of start presets
 that changed its VBN correction by 2.0 / 4.6 / 5.6 MHz: that is its uncertainty.
+
+**What the law leaves.** Transients of the model bench's dco level at four more codes (design
+runs, not kept; each corrected to VBN at V(IREF) with the bench's dco_kvbn_hz_v), against the law
+of tests/cases/model at tt / slow / fast: CB 31 FT 8 +0.42 / +0.30 / +0.24 MHz, CB 32 FT 8 +0.47 /
++0.36 / +0.29 MHz, CB 96 FT 16 -0.87 / -0.72 / -0.68 MHz, CB 127 FT 0 -1.91 / -1.57 / -1.38 MHz
+(transient less law). The bank's bits do not add as a sum: the swing, and with it the core's
+capacitance, falls as units are added. Between the bands that 3.0 GHz needs at the corners
+(about 59 to 77) the law is within ~0.5 MHz, a sixth of a band; near CB 127 it is about half a
+band high. A per-bit law cannot bend; the search's far trials decide with margins larger than
+that.
