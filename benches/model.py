@@ -826,7 +826,7 @@ def main():
     err = run_model(path)
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cm = c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime
-    print(f"# cpu model {cm:.1f} s")
+    print(f"# cpu model {max(cm, 0.0):.1f} s")
     print(f"# cpu total {total + cm:.1f} s (wall {time.time() - t_wall:.0f} s)")
     if err:
         log(err)         # the last line: the sign-off tool shows it as the reason
