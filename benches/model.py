@@ -708,7 +708,7 @@ RANGES = {
     "dco_ft_s2": (_inv2(3e9) * 2 * 20e3 / 3e9, _inv2(3e9) * 2 * 1e6 / 3e9),  # 20 kHz..1 MHz a unit
     "dco_kvbn_hz_v": (-20e9, -0.1e9),                 # -20 to -0.1 MHz a mV
     "dco_kick_v": (-0.05, 0.05),
-    "dco_tau_vbn_s": (0.1e-6, 10e-6),
+    "dco_tau_vbn_s": (0.01e-6, 100e-6),              # a slow filter is a design value: the model judges it
     "dco_code_lag_s": (-1e-9, 1e-9),
     "div_ratio": (29.5, 30.5),       # a miscounting divider gives 28, 29, 31 or 32
     "div_release_ck2": (7, 9),
