@@ -1,10 +1,15 @@
-# Logic bench: what it finds in the logic (open)
+# Logic bench: what it finds in the logic
 
-The logic bench (model/logic_bench.cpp) keeps these cases in as they are; the logic is not
-changed here. Each case prints its cycle trace when it fails (STATE, gear, LOCK, CB and FT at
+The logic bench (model/logic_bench.cpp) keeps these cases in as they are. The first find is
+fixed in the logic; the other two stand as listed misses (tests/cases/model/misses, and
+signoff/pending). Each case prints its cycle trace when it fails (STATE, gear, LOCK, CB and FT at
 every change, and the phase and FT count every 32 cycles of the first acquisition).
 
-## A walk restarts the divider, and the restart's phase makes the next walk
+## A walk restarts the divider, and the restart's phase makes the next walk (fixed)
+
+Fixed: a walk now stays in RUN with the divider running (docs/notes/logic-walk-keeps-phase.md),
+and the acquisition gear's Kp is 3 codes (docs/notes/model-acquisition-gain.md); every cold-start
+case locks on the three measured laws. What was found:
 
 Cases: the cold starts (cold_tt, cold_slow, cold_fast, band_edge, overlap_min, reset_search;
 which of them fail depends on the law, the target's place and the release phase) and
@@ -37,7 +42,7 @@ and all but a few at slow, where the acquisition's swing still walks; with the w
 about three quarters locked at tt and a third at slow. A smaller acquisition Ki (GAIN_ACQ)
 shrinks the swing too.
 
-## At the row's least overlap no band holds a target in the overlap's middle
+## At the row's least overlap no band holds a target in the overlap's middle (listed miss)
 
 Case: overlap_min. The specification's row allows 4 fine codes of overlap; the integral is
 clamped to [3.0, 29.0] (R8: Kp_max + 1 and 31 - Kp_max), so of each band's 32 codes only 26
@@ -48,9 +53,9 @@ both bands; the row's 4 leaves a hole of 2. Fix: a decision of the design (the D
 target made a row of the project at 10 codes or more, or the clamps narrowed by gear), not
 taken here.
 
-## LOCK on decisions taken at the capture clock's edge
+## LOCK on decisions taken at the capture clock's edge (listed miss)
 
-Case: decision_edge. With the detector's latch turning at every capture instant (R7), the
+Case: decision_edge_lock (the LOCK check of decision_edge's acquisition burst). With the detector's latch turning at every capture instant (R7), the
 capture flip-flops give LATE or EARLY at random; the integral and the FT count follow them
 exactly (the PI steps of the gain registers, checked every cycle) and no decision is torn. But
 LOCK rises after LOCK_CNT cycles: a random stream toggles, keeps its runs within the gear's
