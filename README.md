@@ -16,9 +16,11 @@ A CMOS output buffer gives /1, /2 and /4 clocks.
 What is built: every analog block on transistors (schematic); the whole logic (loop filter,
 band search, start-up sequencer, lock detection, gear shift and registers) with a self-checking
 bench a module and the reset test; the whole loop, with the whole logic in d_cosim, which locks
-at tt. Not built yet: the C++ loop model and the logic's bench around it; the closed loop at slow
-and fast (the two-run form); the drawn banks and their checker; the spur bench; the logic's flow;
-the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+at tt; the event-driven C++ loop model around the Verilated logic, fed by block measurements at
+each corner, which gives cold start at tt, slow and fast, and the logic's self-checking bench
+around it. Not built yet: the closed loop at slow and fast (the two-run form) and the model
+against it; jitter and jitter transfer; the drawn banks and their checker; the spur bench; the
+logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
 ## Block diagram
@@ -45,7 +47,8 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 Figures of the clean-clone CI run of commit 3731353 (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise; the dco, pfd and buf figures equal those of the earlier run of commit 1716903. View: schematic = transistor schematics with junction areas and estimated wire loads
-(nothing is drawn or extracted yet); model = the C++ loop model (not built yet). Every row not
+(nothing is drawn or extracted yet); model = the C++ loop model around the Verilated logic, on
+the block measurements the model bench makes at the same corner (schematic blocks). Every row not
 met or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | figure (tt / slow / fast) | run, view |
@@ -66,11 +69,13 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.60 / 4.13 / 6.32 | `dco` bench, CI run; schematic |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 502 / 632 / 419 cycles (VBN's time constant 1.00 / 1.26 / 0.84 us) | `dco` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| model_agreement | <= 20 % | not measured | pending: the C++ model is not built yet |
-| cold_lock, jtf_bandwidth, jtf_peaking, jitter | 60 us; 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the C++ model is not built yet |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the C++ model is not built yet |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 40.5 / 46.3 / 40.5 us | `model` bench, CI run of commit a91d070; model |
+| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, same run; model |
+| model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
+| jtf_bandwidth, jtf_peaking, jitter | 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the model's jitter-transfer and jitter runs are not built yet |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the model's jitter run is not built yet |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
-| logic_bench, logic_cases | 0; >= 6 | not measured | pending: the logic's bench around the C++ model is not built yet |
+| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit a91d070; model on the measured laws |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
 bank_stress at fast is VDD (1.26 V) plus a 43 mV dip of an on unit's plate below VSS: an on
@@ -166,7 +171,7 @@ reset, with CTRL.EN at 1 (its reset value), it:
    CNTEN high) over 256 reference cycles a trial against 1920 (R9); 19.0 us, 21.8 us when band 0
    needs its own trial;
 3. restarts the divider: RSTB released on a REFB edge, retimed to CK2 in pll_analog (FB's first
-   rise 8 CK2 periods later, within ~0.7 ns of REF: R4);
+   rise 8 CK2 periods later: 0.9 to 1.6 ns after REF on the measured blocks, R4);
 4. acquires in the acquisition gear, and shifts down to settling and tracking each time the lock
    detector counts LOCK_CNT good cycles (decisions toggling within the gear's run limit, the
    integral off its clamps); LOCK rises at the first;
@@ -218,20 +223,102 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
 
 Checks of the logic (`make test` runs all of them; figures from the clean-clone CI run of commit
-3731353, which runs the commands named):
+a91d070, which runs the commands named):
 
 | check | command | result |
 |---|---|---|
-| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5553 checks passed, 0 failed, no listed miss; 15.6 s of CPU in all (band_search 5.4, pll_lf 5.4, lock_detect 3.8, gear_shift 0.7, sequencer 0.2, registers 0.1) |
+| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5731 checks passed, 0 failed, no listed miss; 13.2 s of CPU in all (pll_lf 4.8, band_search 4.7, lock_detect 2.8, gear_shift 0.6, sequencer 0.2, registers 0.1) |
 | reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
-| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 15 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | not run on the measured laws yet: it reads tests/cases/model/{tt,slow,fast}.params, which this tree does not hold, and the bench then fails; its open finds are in docs/notes/logic-bench-finds.md |
+| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 16 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | on the measured laws (tests/cases/model): 16 cases, 0 failures, 4 failed checks in the 2 listed cases (tests/cases/model/misses; docs/notes/logic-bench-finds.md); about 1.5 s of CPU |
+| the model's own tests | `make model-test` | 21 passed, 0 failed |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
-| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3476 cells (3943 generic), 52,822 um2 of cell area, no latch, no unmapped cell |
+| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3469 cells (3926 generic), 52,662 um2 of cell area, no latch, no unmapped cell |
+
+## The loop model
+
+`model/` is an event-driven C++ model of the whole loop around the Verilated `pll_ctrl`
+(`make model`; Verilator 5 builds the RTL as a C++ library, g++ -O2, no -march=native). Every
+decision, count and code is the RTL's own; the analog side is the corner's block measurements
+(model/params.h), and `model/loop.h` gives each block's equation:
+
+- DCO: f = 1/sqrt(a0 + sum of the coarse bits' weights + n_FT x ft) + kvbn x kick x exp(-t/tau),
+  the codes acting a measured lag after the REFB edge that changes them; the phase is the exact
+  integral of f, and each edge (FB, CK2, CNT) is where the phase reaches its count.
+- Divider: RSTB, raised at a REFB edge, is retimed by the first CK2 rise after the measured
+  delay; FB rises div_release_ck2 CK2 periods later and every div_ratio DCO cycles after.
+- Count path: a CNT rise every cnt_ratio DCO cycles while CNTEN (after its measured delay).
+- Detector: at FB's rise it reads REF at FB less the flip point of its last decision (the
+  measured flip points after LATE and after EARLY), decides after a time logarithmic in the
+  distance to REF's edge (the measured 0.125 ps and 5 ps decision times), and the capture
+  flip-flops take it at REFB's rise (their setup); the logic takes it one edge later.
+
+How the model bench (`benches/model.py`, bench `model`, every leaf block) measures each
+parameter at the corner it runs at, in its own ngspice runs through the corner's models
+(schematic); the values are those of `make model-cases` (tests/cases/model, generated):
+
+| parameter | run | how | tt / slow / fast |
+|---|---|---|---|
+| DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.65 / 3.25 / 2.15 MHz; fine unit 198 / 172 / 226 kHz at band 64 |
+| VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN - V(IREF) once the swing is up; 1/(2 pi f_3dB) | -2.55 / -1.32 / -3.53 MHz/mV; +6.9 / +11.9 / +4.8 mV; 1.00 / 1.26 / 0.84 us |
+| fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -424 / -452 / -441 ps (the bank's switching kicks the phase forward) |
+| divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 158 ps |
+| detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.92 and 2.87 / -1.06 and -1.12 / 1.44 and 1.51 ps |
+| outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +577 / -1227 / +460 Hz |
+
+The bench then runs `build/model/pll_model` on them:
+
+- **cold start** from reset with the registers' reset values (bias settle, search, restart,
+  acquisition, gears) until LOCK in the tracking gear with FB - REF within 20 ps for 10 us,
+  for 17 places of 3.0 GHz across one band (both edges) x 8 release phases over a reference
+  period; lock_us is the worst, printed with that case's phase at release and acquisition time;
+- **outbuf's EN step** applied 5 us after lock (the middle place): LOCK must not drop (project
+  row en_step_lock).
+
+| figure (model, on the corner's measured blocks) | tt | slow | fast |
+|---|---|---|---|
+| cold_lock: model.lock_us, worst of 136 cold starts (row: <= 60 us) | 40.5 | 46.3 | 40.5 |
+| mean of the 136, us | 38.1 | 42.0 | 37.1 |
+| the worst case: FB - REF at FB's first edge after the restart, ps; acquisition (that edge to lock), us | 1520; 13.7 | 1547; 19.5 | 1289; 13.6 |
+| en_step_lock: LOCK drops after the EN step (row: 0); largest FB - REF after it, ps | 0; 3.4 | 0; 1.4 | 0; 1.9 |
+
+(The clean-clone CI run of commit a91d070; model view, on the blocks' schematics. The bench took
+111 / 103 / 110 s of CPU at tt / slow / fast, the model's own run 1.2 to 1.4 s of it.)
+
+The model's own tests (`make model-test`, model/model_tests.cpp on tests/cases/model/known.params,
+round numbers with known answers) check FB's phase ramp at fixed codes against the law (0.1 %),
+a frequency step of known size, the divider's release rule to 1 fs, each captured decision
+against the phase and the flip point, the closed loop's slew against the gain register's Kp,
+the search's band, and that a parameter file with a key missing, garbled, repeated, unknown, off
+by a unit prefix or with bits not binary is refused: 21 checks. A factor of 2 in the DCO's gain,
+a swapped detector sign or a REFB edge moved by half a period each fail several of them.
+
+### The logic's bench around the model
+
+`model/logic_bench.cpp` (bench `logic`, after the reset test) closes the loops around the
+model on the three measured laws and checks known answers. Its 16 cases: registers (reset
+values, write and read-back, 0xD, STATUS every cycle), cold start at tt, slow and fast, a target
+on both band edges, a target in the middle of a 4-code overlap (R8), a target past either end
+(CAL_FAIL, no LOCK), loss of lock by a frequency step and relock (in place, and by a walk
+first, R6), a temperature ramp across three bands and back with LOCK held (R6), a frequency ramp
+in tracking with LOCK held (R2), reset in the middle of the search, decisions taken at the
+capture edge (R7: the integral and FT follow the captured decisions with the gain registers'
+PI steps every cycle), LOCK on those decisions, the search across the range (R9) and the
+search with the start-up settling against without it (L7). A case that fails stays in as a
+listed miss (tests/cases/model/misses, and signoff/pending):
+
+- overlap_min: no band reaches the middle of a 4-code overlap within the integral's clamps
+  [3, 29]; the logic needs 6 codes of overlap, the DCO has 13 or more at every corner;
+- decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
+  locked loop's do.
+
+Its fault, `logic_ki_half` (tests/faults/lf_ki_half.patch: the integral's step halved), fails the
+bench; the circuit fault `bias_filter_r20` (tests/faults/bias_filter_r20.patch: bias_mirror's
+filter resistor twenty times too long) fails cold_lock at every corner.
 
 ## Set-up and use
 
 You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 and the IHP
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, g++ (C++17), Python 3 and the IHP
 SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` of `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
@@ -253,6 +340,9 @@ Other targets:
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
 | `make logic-reset` | the reset test of the whole logic (row logic_reset) |
 | `make cosim` | the d_cosim model of the whole logic (pll_ctrl) |
+| `make model`, `make model-test` | the loop model, the logic bench's and the model bench's programs; the model's own tests |
+| `make model-cases` | the model bench at tt, slow and fast, its parameters kept as tests/cases/model/CORNER.params (the logic bench's laws) |
+| `make model-gains` | cold start against the acquisition gear's gains on those laws (docs/notes/model-acquisition-gain.md) |
 | `make char` | the device tables the circuits are sized from (char/README.md) |
 
 While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`
@@ -267,11 +357,12 @@ points with every step a whole transient, a check of the pfd bench's saved-state
 |---|---|
 | `ip/` | one leaf block a file (hand-written SPICE, each size with its reason) |
 | `ip/levels/` | the levels above (`dco`, `pll_analog`), included by decks, never sign-off cells |
-| `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`, `logic.py`) with their shared module |
+| `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`, `model.py`, `logic.py`) with their shared module |
 | `rtl/`, `cosim/` | the logic, one module a file under `pll_ctrl`; its d_cosim wrapper and harness |
+| `model/` | the C++ loop model around the Verilated logic, the model bench's and the logic bench's programs, the model's tests |
 | `char/` | the device tables the circuits are sized from, with their generator |
 | `signoff/` | the configurations, the locked limits (a copy of the lock) and the pending list |
 | `doc/design_review.rst` | every review finding with its fix, test and state |
 | `docs/notes/` | one note a design failure (cause and fix); `docs/img/`: plots |
-| `tests/cases/` | test inputs written here (`tests/fixtures/`: files from elsewhere) |
+| `tests/cases/` | test inputs written here (`tests/fixtures/`: files from elsewhere); `tests/faults/`: the deliberate test bugs of the [[fault]] entries |
 | `tools/` | the by-hand runners and CI's time report |
