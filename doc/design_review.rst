@@ -21,7 +21,8 @@ as the review gives it). State:
   ``signoff/pending`` (where it has one) stays until it does.
 
 Figures name their run and view (schematic = transistor schematics with junction areas and
-estimated wire loads; model = the C++ loop model, not built yet). "CI run of commit X" is the
+estimated wire loads; model = the C++ loop model around the Verilated logic, on the block
+measurements the model bench makes at the same corner). "CI run of commit X" is the
 clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machine.
 
 .. list-table::
@@ -43,9 +44,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        preset, acquisition gear forced, search and restart off (``benches/loop.py``); the
        tracking gear is judged in the model
      - ``loop`` bench at tt: lock_typical; its log prints the gear and the start error
-     - shown: lock_typical 10.28 ps at tt, read after the printed settling, with the whole logic
-       in d_cosim set to that manual start through its registers (CI run of commit 3731353,
-       schematic)
+     - shown: lock_typical 12.46 ps at tt, read after the printed settling, with the whole logic
+       in d_cosim set to that manual start through its registers, the acquisition gear at
+       GAIN_ACQ's reset value (Kp 3 codes) (CI run of commit a91d070, schematic)
    * - R2
      - 8 fractional bits could not hold Ki = 1/1024
      - The increment truncates to zero; the integral freezes or walks to a rail
@@ -54,7 +55,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - ``tests/cases/rtl/tb_pll_lf.sv`` (``make rtl-test``): 1/1024 increments accumulate, the
        modulator averages to the PI sum; the logic bench's slow frequency ramp in tracking, lock
        held, will show the rest
-     - open (ramp case; ``pll:spec:logic_bench``); the increment cases pass
+     - shown: the increment cases pass; the logic bench's case freq_ramp (a ramp of 6 fine codes
+       up and back in tracking) holds LOCK with the integral following it (``logic`` bench, CI
+       run of commit a91d070; model)
    * - R3
      - The coarse unit could not meet Q, step and coverage together
      - At 6.5 fF and Q >= 40 the range falls to 0.33 pF, short of the 0.42 pF that slow and fast
@@ -74,9 +77,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        flip-flop in ``ip/levels/pll_analog.sp``); band walk when the integral sits at a clamp
        (``rtl/sequencer.sv``)
      - Model: cold_lock at every corner, targets at both band edges and the middle
-     - partly shown: ``tb_sequencer`` (RSTB low then high on a REFB edge, the filter's first run
-       two edges later; walks up and down after WALK cycles at a clamp, not one cycle before;
-       ``make rtl-test``); the model is not built yet (``pll:spec:cold_lock``)
+     - shown: cold_lock 40.5 / 46.3 / 40.5 us at tt / slow / fast, worst of 17 places across a
+       band x 8 release phases (``model`` bench, CI run of commit a91d070; model). The restart
+       leaves FB 0.9 to 1.6 ns late on the measured blocks, not the plan's 0.7 ns; a walk now keeps
+       the phase (docs/notes/logic-walk-keeps-phase.md) and the acquisition gear's Kp is 3 codes
+       (docs/notes/model-acquisition-gain.md); ``tb_sequencer`` checks each walk
    * - R5
      - The DCO tail current was marginal for swing at slow
      - 2 mA into ~367 ohm gives 0.55 to 0.7 V at slow
@@ -99,8 +104,10 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - partly shown: module benches (``make rtl-test``): ``tb_sequencer`` steps at 27.0 and 5.0
        codes and not at 26.99998, learns the width at the hold-off's end in both directions;
        ``tb_lock_detect`` keeps LOCK through a held-off run; ``tb_gear_shift`` holds the
-       settling gear for exactly HOLDOFF cycles. The model and the logic bench around it are
-       not built yet (``model``, ``pll:spec:logic_bench``)
+       settling gear for exactly HOLDOFF cycles. The logic bench's temp_ramp (a fall across three
+       bands and back) keeps LOCK through its drift steps, largest phase excursion printed, and
+       lol_relock relocks by a walk before any search (``logic`` bench, CI run of commit a91d070;
+       model)
    * - R7
      - LATE/EARLY entered the REFB domain unsynchronised
      - Out of lock, flops fanned out from LATE capture different values and tear the integral
@@ -110,8 +117,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - ``loop`` bench runs with the kit capture flops; logic bench case of a decision toggling
        at the clock edge; model peaking with that latency
      - partly shown: the loop bench runs with them, the captured decision equal to the
-       StrongARM's in every cycle and the latency 1.502 cycles (CI run of commit 3731353,
-       schematic); the logic bench case is not built yet
+       StrongARM's in every cycle and the latency 1.502 cycles (CI run of commit a91d070,
+       schematic); the logic bench's decision_edge takes decisions at the capture edge in
+       acquisition and in tracking, and the integral and FT follow the captured decisions with
+       the gain registers' PI steps every cycle (CI run of commit a91d070; model). LOCK rises on
+       those decisions (listed miss ``logic_miss:decision_edge_lock``); the model's peaking is
+       not built yet (``pll:spec:jtf_peaking``)
    * - R8
      - An integral at its rail overloaded the modulator
      - Rail +- Kp spans -2..34, outside the modulator's 0..32: wind-up and wrong codes
@@ -121,7 +132,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - ``tb_pll_lf`` clamp case; ``dco`` bench prints the overlap at every corner; logic bench
        case with the target in the overlap
      - partly shown: clamp case passes; band_overlap 17.9 / 13.0 / 22.2 codes (CI run of commit
-       1716903, schematic); the logic bench case is not built yet
+       1716903, schematic); the logic bench locks on both band edges, but a target in the middle
+       of a 4-code overlap (the row's least) is out of the clamps in both bands: the logic needs
+       6 codes (listed miss ``logic_miss:overlap_min``)
    * - R9
      - The band-search count had the wrong target and too coarse a step
      - FB edges in W cycles number W, so every trial read low; one count ~1 band
@@ -133,7 +146,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        cold_lock
      - partly shown: ``tb_band_search`` (``make rtl-test``) ends on the target band itself for
        15 targets from band 0 to 127, with the count within one of the CNT edges in each window;
-       the model is not built yet (``pll:spec:cold_lock``)
+       the logic bench's search_range ends within one band of the best for 9 targets across the
+       range, and the model's cold starts lock at every corner (CI run of commit a91d070; model)
    * - R10
      - The two-run form's ten cycles could not show the correction's sign in the tracking gear
      - 0.06 ps a cycle over ten cycles is below a half-code preset error
@@ -151,7 +165,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - ``pfd`` bench with FB's real loads; spur bench in lock state
      - partly shown: CNTEN comes from the logic (``rtl/band_search.sv``: high exactly while a
        search is busy, ``tb_band_search``) and stays low in the ``loop`` bench (CI run of
-       commit 3731353); the spur bench is not built yet
+       commit a91d070) and in lock in the logic bench's freq_ramp (model); the spur bench is not built yet
        (``spur_bench``)
    * - S1
      - A band walk in the settling gear cannot settle within the cold-start time
@@ -161,9 +175,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - After each walk step move the integral by the learned width of that transition, restart
        the divider, run the acquisition gear before shifting down (``rtl/sequencer.sv``)
      - Model: cold start with the target swept across a whole band, worst lock time printed
-     - partly shown: ``tb_sequencer`` (``make rtl-test``): a walk moves the band by one and the
-       integral by WIDTH, restarts the divider and pulses the acquisition gear; the model is not
-       built yet (``pll:spec:cold_lock``)
+     - shown: a walk moves the band by one and the integral by WIDTH and pulses the acquisition
+       gear; it no longer restarts the divider, which threw the phase removed so far away
+       (docs/notes/logic-walk-keeps-phase.md; ``tb_sequencer``); cold_lock 40.5 / 46.3 / 40.5 us
+       with the target swept across a whole band (``model`` bench, CI run of commit a91d070;
+       model)
    * - S2
      - Enabling the output buffer after lock can knock the loop out of lock
      - 1 fF at EN is ~6.5 fine codes, ~3 ps a cycle, more than the tracking gear corrects
@@ -173,7 +189,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Project row cin_step (``buf`` bench, every corner): at most 15 aF a side; the model is
        to run the measured step in lock
      - shown: 0.95 / 2.35 / 0.49 aF a side at tt / slow / fast (CI run of commit 1716903,
-       schematic); the model run is open (``model``)
+       schematic); in the model the measured step (+577 / -1227 / +460 Hz) applied in lock drops
+       no LOCK (project row en_step_lock; ``model`` bench, CI run of commit a91d070; model)
    * - S3
      - Divider restart can start FB half a reference cycle from its lock point
      - A restart released on REF's falling edge puts FB ~5 ns off, at the detector's unstable
@@ -187,7 +204,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - partly shown: first_fb_ck2 = 8 at tt, slow and fast (div bench by hand, schematic, not in
        CI); in a loop pre-run RSTB rose at 4.10 ns, the retimed RSTB at 4.62 ns and FB at
        9.98 ns, 8.04 CK2 periods later (tt, schematic, deck not kept; docs/notes/loop-wake-writes.md);
-       the model is not built yet (``model``)
+       the model bench measures the release (8 CK2 periods at every corner, RSTB's delay with the
+       retiming flip-flop's setup) and the model's cold starts lock from it (CI run of commit
+       a91d070; model)
    * - L1
      - The detector remembers its last decision, and the DCO drifts in the loop run
      - Flip point about -1 ps after EARLY, about -10 ps after LATE; drift ~-0.7 MHz/us at
@@ -267,8 +286,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        <= 768)
      - partly shown: bias_settle 502 / 632 / 419 cycles at tt / slow / fast (VBN's time constant
        1.00 / 1.26 / 0.84 us; ``signoff sim signoff/pll.toml dco --corner CORNER``, schematic);
-       ``tb_sequencer`` waits exactly SETTLE cycles; the model is not built yet
-       (``pll:spec:cold_lock``)
+       ``tb_sequencer`` waits exactly SETTLE cycles; the model carries the measured kick and
+       time constant, its cold starts lock at every corner and the logic bench's settle_l7
+       picks the same band with and without them (CI run of commit a91d070; model)
    * - N1
      - Every EARLY decision is a stalled StrongARM, held by the SR latch's memory
      - 16 ps early OP sits at 0.40 V and ON at 1.19 V until precharge; 7.0 to 7.5 ps of
@@ -291,8 +311,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        it
      - ``loop`` bench at tt: settle_cycles and the hold window after it (docs/notes/
        loop-hold-window.md)
-     - shown: from 19.0 ps, settled after 15 cycles; hold window cycles 15 to 54, 10.28 ps,
-       +20.4 ppm (CI run of commit 3731353, schematic)
+     - shown: from 19.0 ps, settled after 7 cycles; hold window cycles 7 to 46, 12.46 ps,
+       +15.0 ppm (CI run of commit a91d070, schematic; Kp 3 codes)
    * - N3
      - The plan's acquisition time is a third of what its gains give
      - Up to 652 reference cycles (6.5 us) from 0.7 ns and half a band, against ~2 us planned
@@ -300,7 +320,10 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Architecture corrected (architecture, "Loop": up to ~6.5 us); the model is to carry it
      - Model: model.lock_us over the swept targets and release phases, worst acquisition time
        printed
-     - open (``model``, ``pll:spec:cold_lock``)
+     - shown: the worst cold start's acquisition, FB's first edge after the restart to lock,
+       13.7 / 19.5 / 13.6 us from 1.52 / 1.55 / 1.29 ns (the restart leaves more than the
+       plan's 0.7 ns), within cold_lock 40.5 / 46.3 / 40.5 us (``model`` bench, CI run of commit
+       a91d070; model)
    * - N4
      - L4 is not done
      - Files still named pieces of work; headers carried run figures and design-run names
@@ -325,9 +348,10 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        source, FB from div15_tspc on CK2 from div2_cml driven with the tank's swing, capture
        flip-flops on REFB
      - The loop's in-loop flip points against the pfd bench's nominal tt ones, within 1 ps
-     - shown: loop 3.03 / 3.60 ps (after LATE / EARLY, CI run of commit 3731353; 48 and 9
+     - shown: loop 2.90 / 2.79 ps (after LATE / EARLY, CI run of commit a91d070; 39 and 12
        decisions), bench 2.92 / 2.87 ps (``signoff sim signoff/pll.toml pfd --corner tt
-       --samples 0``, the detector's circuit unchanged since commit 1716903): within 0.73 ps; the
+       --samples 0``, the detector's circuit unchanged since commit 1716903): within 0.08 ps; the
+       run of commit 3731353 gave 3.03 / 3.60 ps; the
        run of commit 1716903 gave 3.05 / 3.19 ps, once the loop's level carried the detector's
        wire loads (docs/notes/pfd-loop-wire-loads.md); schematic
    * - N7
@@ -338,9 +362,10 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        included, 10,500 s in all
      - CI prints each bench's CPU (``tools/benchtime``) against its line; figures: README,
        "Results"
-     - partly shown: the CI run of commit 1716903 printed pfd 1,996 s (allowance 2,400), loop
-       1,505 s (1,800), dco 493 s (800), buf 110 s (100: 10 s over, the bench unchanged, the
-       total well inside); the benches not built yet have no figure
+     - partly shown: the CI run of commit a91d070 printed 25.6 min and 1.34 CPU-hours: pfd
+       1,979 s (allowance 2,400), loop 1,281 s (1,800), model with its fault's reruns 638 s
+       (450 + 450), dco 492 s (800), buf 92 s (100), the logic bench, its fault and the rest 42 s
+       (100 + 100 for the logic); the benches not built yet have no figure
    * - N8
      - Drawing the banks pushes the tt loop past 30 minutes with nothing in its place
      - The extracted coarse bank makes the loop 2.2 to 2.5 times dearer: 34 to 40 minutes
@@ -374,4 +399,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - serious
      - Aim the fault at a block that stays schematic (the bias mirror or a divider)
      - The fault entry stays caught after the banks' layout lands
-     - open (``fault_circuit_model_row``)
+     - shown: the fault ``bias_filter_r20`` (bias_mirror's filter resistor twenty times too
+       long) moves cold_lock to 150 (24 cold starts unlocked) / 108.6 / 68.2 us at tt / slow /
+       fast on a patched copy by hand; ``signoff run`` runs it as a [[fault]] (CI run of commit
+       a91d070)

@@ -44,7 +44,7 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures of the clean-clone CI run of commit 3731353 (`.ci/run`, whose `signoff run
+Figures of the clean-clone CI run of commit a91d070 (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise; the dco, pfd and buf figures equal those of the earlier run of commit 1716903. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model around the Verilated logic, on
@@ -56,9 +56,9 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.846 / 2.834 / 2.845 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.197 / 3.253 / 3.133 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.0 / 22.2 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 10.28 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 12.46 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
 | power: supply power in lock at tt | <= 35 mW | 7.91 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 10.28 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
+| lock: phase error holding lock at every corner | <= 20 ps | 12.46 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -2.9..7.9 / -9.7..6.4 / -2.8..5.2 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 0.95 / 2.35 / 0.49 aF | `buf` bench, CI run; schematic |
@@ -110,55 +110,56 @@ docs/notes/pfd-memory.md).
 ### The transistor loop at tt
 
 `loop` bench in the same CI run; schematic. The whole logic (`pll_ctrl`) runs in d_cosim, set
-through its register bus to a manual start (the band and fine code of the run's dco fit, band 66
-and 10.14 codes; search and restart disabled; the acquisition gear forced; lock count 16) and
-enabled 19.0 ps late. The phase falls on the slew, crosses zero, and the bench reads settling
-from the waveform: settled 15 cycles after release (the phase inside -0.7 to 10.6 ps from then
-on). The 40-cycle hold window (cycles 15 to 54) starts there: /1 is 3000.061 MHz (+20.4 ppm), the
-largest phase error 10.28 ps, supply power 7.91 mW. The window's first cycles still lie on the
-slew (0.65 ps a cycle here, near fine code 7 of band 66), so the figure is pessimistic; the limit
-cycle after it runs between about +2 and +8 ps, centred on the detector's offset. The logic's
-LOCK rose at cycle 43, once its
-16 counted cycles held a toggle; at the hold window's end LOCK is 1, the gear 0 (forced) and
-CAL_FAIL 0.
+through its register bus to a manual start (the band and fine code of the run's dco fit, corrected
+by its pre-runs: band 66 and 10.14 codes; search and restart disabled; the acquisition gear forced,
+Kp 3 codes and Ki 1/16 from GAIN_ACQ's reset value; lock count 16) and enabled 19.0 ps late. The
+phase falls on the slew, crosses zero, and the bench reads settling from the waveform: settled 7
+cycles after release (the phase inside -3.2 to 12.6 ps from then on, the envelope of the last 20
+cycles widened by two proportional steps). The 40-cycle hold window (cycles 7 to 46) starts there:
+/1 is 3000.045 MHz (+15.0 ppm), the largest phase error 12.46 ps, supply power 7.91 mW. The
+window's first cycles still lie on the slew, so the figure is pessimistic; the limit cycle after
+it runs between about +1 and +9 ps, centred on the detector's offset. At the hold window's end
+the logic's LOCK is 1, the gear 0 (forced) and CAL_FAIL 0.
 
 | figure, read from the loop's own waveform | loop (tt, nominal) | `pfd` bench (tt, nominal) |
 |---|---|---|
-| flip point after LATE, ps | 3.03 (2.81..3.25, 48 decisions) | 2.92 |
-| flip point after EARLY, ps | 3.60 (2.64..4.55, 9 decisions) | 2.87 |
-| hysteresis, ps | 0.56 | -0.05 |
+| flip point after LATE, ps | 2.90 (2.65..3.14, 39 decisions) | 2.92 |
+| flip point after EARLY, ps | 2.79 (2.25..3.33, 12 decisions) | 2.87 |
+| hysteresis, ps | -0.11 | -0.05 |
 | StrongARM decisions short of the rails | 0 of the run's decisions | - |
-| longest decision of the StrongARM's outputs, ps | 438 | 471 |
-| latency, decision to fine code, reference cycles | 1.502 (5 reversals; the last one falls after the run's end) | - |
+| longest decision of the StrongARM's outputs, ps | 405 | 471 |
+| latency, decision to fine code, reference cycles | 1.502 (8 reversals; the last one falls after the run's end) | - |
 
-The loop's and the bench's flip points agree within 0.73 ps (design review N6 asks 1 ps); after
-EARLY the loop saw 9 decisions, whose bracket is 1.9 ps wide. The bench's nominal figures come
-from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at commit 1716903's circuit (its
-mismatch mean differs from the nominal by the kit's mismatch sections).
+The loop's and the bench's flip points agree within 0.08 ps (design review N6 asks 1 ps). The
+bench's nominal figures come from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at
+commit 1716903's circuit (its mismatch mean differs from the nominal by the kit's mismatch
+sections); the model bench measures the same flip points at every corner (2.92 and 2.87 ps at
+tt).
 
-A bang-bang loop's trajectory moves with any change of the time steps: the same circuit gave a
-hold of 8.53 ps with the loop decks' largest step at 6 ps (a run of commit 2f3fd0a's loop at tt,
-band 65), and 9.68 ps in the CI run of commit fe7d4f7, where the logic's LOCK output switched
-at other times (docs/notes/loop-lock-flag.md).
+A bang-bang loop's trajectory moves with any change of its gains and time steps: with the plan's
+Kp of 2 codes the same circuit settled in 15 cycles and held 10.28 ps (CI run of commit
+3731353); Kp 3 (docs/notes/model-acquisition-gain.md) takes bigger steps and a larger limit
+cycle.
 
 The DCO at fixed codes still drifts in the loop deck: -0.86 MHz/us with VBN at its DC point,
--0.35 MHz/us with the preset the bench interpolates (-0.21 MHz, 1.05 fine codes, over the closed
+-0.35 MHz/us with the preset the bench interpolates (-0.18 MHz, 0.95 fine codes, over the closed
 loop), from the bias nodes' start-up settling (VBN through the mirror's filter, the coarse bank's
 VM); the integral follows it (docs/notes/loop-bank-start.md). The behavioural loop (`make behav`,
 plan-gain oscillator, ideal divider and detector, the same whole logic in d_cosim; model of the
-plan, not a transistor figure) settles from 17.0 ps in 11 cycles and holds within 4.6 ps.
+plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within 6.3 ps.
 
 ![lock transient](docs/img/lock_transient.png)
 
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
-the CI run's `loop_phase.csv`, its settle_cycles (15) and `make behav`.)
+the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in that run: 35.6 min on this 8-core machine, 1.61 CPU-hours (the kernel's count);
-each bench's CPU and longest run: pfd 90 runs, 2,727 s, 0.9 min; loop 2,007 s, 27.5 min
-(loop_wall_s 1648); dco 648 s, 3.7 min; buf 147 s, 1.0 min; the logic's module benches 15.6 s
-and the `logic` bench 0.1 s. The machine ran the unchanged pfd, dco and buf benches 31 to 37 %
-slower than in the run of commit 1716903 (26.9 min, 1.21 CPU-hours). `make test` prints these
-at its end; their history is in docs/notes/ci-time.md.
+CI's time in that run: 25.6 min on this 8-core machine, 1.34 CPU-hours (4,818 s, the kernel's
+count); each bench's CPU (sampled) and longest run: pfd 90 runs, 1,979 s, 0.8 min; loop 1,281 s,
+17.4 min (loop_wall_s 1044); model 638 s over its three corners and the fault's three reruns
+(each run about 1 min of wall; the printed 24.8 min is the span from a corner's run to its fault
+rerun, which `tools/benchtime` joins); dco 492 s, 3.3 min; buf 92 s, 0.5 min; the rest (the
+logic's benches, the logic bench and its fault, builds) 42 s. `make test` prints these at its
+end; their history is in docs/notes/ci-time.md.
 
 ## The logic
 
