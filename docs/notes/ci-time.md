@@ -64,6 +64,15 @@ against 132.8 s with a kit buffer's load in its place, and 132.2 s with the larg
 day; the total, 5,812 s, stays inside 10,800 s, and the run's 27.5 minutes inside the 30 that a
 bench run may take.
 
+The run of commit a91d070 (25.6 min, 1.34 CPU-hours, 4,818 s) adds the model bench at three
+corners with its fault's three reruns (638 s together, against the ledger's 450 + 450; each
+corner's measurements 102 to 110 s and the model's own run 1.2 to 1.4 s) and the logic bench
+around the model with its fault (within the 42 s of "other"). The loop bench at tt took 17.4 min
+(1,281 s), down from 27.5: with the acquisition gear's Kp at 3 codes the slew's estimate, and so
+the run, is 53 cycles long instead of 58, and the machine ran faster that day (pfd 1,979 s for
+the same work as 2,727 s). tools/benchtime joined each corner's model run and its fault rerun
+into one 24.8-minute "longest run"; it now counts a fault's rerun as a run of its own.
+
 Each bench's CPU allowance is the ledger in architecture, "Sign-off and CI" (design review N7):
 pfd 2,400 s, loop at tt 1,800 s, dco 800 s, buf 100 s (the run of commit 1716903 spent 110 s
 there, the bench unchanged; the total stays well inside 10,800 s).
