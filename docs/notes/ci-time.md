@@ -69,7 +69,7 @@ corners with its fault's three reruns (638 s together, against the ledger's 450 
 corner's measurements 102 to 110 s and the model's own run 1.2 to 1.4 s) and the logic bench
 around the model with its fault (within the 42 s of "other"). The loop bench at tt took 17.4 min
 (1,281 s), down from 27.5: with the acquisition gear's Kp at 3 codes the slew's estimate, and so
-the run, is 53 cycles long instead of 58, and the machine ran faster that day (pfd 1,979 s for
+the run, is 53 cycles long instead of 59, and the machine ran faster that day (pfd 1,979 s for
 the same work as 2,727 s). tools/benchtime joined each corner's model run and its fault rerun
 into one 24.8-minute "longest run"; it now counts a fault's rerun as a run of its own.
 
