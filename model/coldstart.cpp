@@ -58,3 +58,26 @@ ColdStart cold_start(Loop& loop, double t_max) {
   loop.on_cycle = nullptr;
   return r;
 }
+
+int band_nearest(const Params& p) {
+  int best = 0;
+  for (int b = 0; b < 128; ++b)
+    if (std::fabs(p.f_hz(b, 16) - 3.0e9) < std::fabs(p.f_hz(best, 16) - 3.0e9)) best = b;
+  return best;
+}
+
+double band_step_hz(const Params& p) {
+  int b = band_nearest(p);
+  return p.f_hz(b, 16) - p.f_hz(b + 1, 16);
+}
+
+double sweep_place(int i) { return static_cast<double>(i) / (SWEEP_PLACES - 1) - 0.5; }
+
+LoopOptions sweep_options(const Params& p, int i, int j) {
+  LoopOptions o;
+  o.f_offset_hz = sweep_place(i) * band_step_hz(p);
+  o.ref_t0_s = 3e-9 + j * (1.0 / o.f_ref_hz) / SWEEP_PHASES;
+  o.dco_phase0 = 2.0 * j / SWEEP_PHASES;
+  o.seed = 1 + i * SWEEP_PHASES + j;
+  return o;
+}

@@ -22,3 +22,14 @@ constexpr double HOLD_ERR_S = 20e-12;   // the lock rows' bound on the held phas
 
 // Runs `loop` (fresh, default registers: EN = 1 at reset starts it) until lock is held or t_max.
 ColdStart cold_start(Loop& loop, double t_max);
+
+// The cold-start sweep of the model bench: SWEEP_PLACES places of 3.0 GHz across one band (the
+// law shifted by -1/2 to +1/2 of the step of the band nearest 3.0 GHz at FT 16, both ends
+// included) x SWEEP_PHASES release phases (REF's first rise and the DCO's phase at t = 0 moved
+// together over one reference period and one CK2 period).
+constexpr int SWEEP_PLACES = 17, SWEEP_PHASES = 8;
+constexpr double SWEEP_T_MAX = 150e-6;  // a cold start not locked by then has failed
+int band_nearest(const Params& p);                        // FT 16 nearest 3.0 GHz
+double band_step_hz(const Params& p);                      // that band's step to the next
+double sweep_place(int i);                                 // -1/2 .. +1/2 of a band
+LoopOptions sweep_options(const Params& p, int i, int j);  // place i, phase j

@@ -25,23 +25,14 @@ int main(int argc, char** argv) {
     return 1;
   }
   int kp = std::atoi(argv[2]), ki = std::atoi(argv[3]);
-  int b = 0;
-  for (int x = 0; x < 128; ++x)
-    if (std::fabs(p.f_hz(x, 16) - 3e9) < std::fabs(p.f_hz(b, 16) - 3e9)) b = x;
-  double lsb = p.f_hz(b, 16) - p.f_hz(b + 1, 16);
   int fail = 0, n = 0;
   double worst = 0, sum = 0;
-  for (int i = 0; i < 17; ++i)
-    for (int j = 0; j < 8; ++j) {
-      LoopOptions o;
-      o.f_offset_hz = (i / 16.0 - 0.5) * lsb;
-      o.ref_t0_s = 3e-9 + j * 1.25e-9;
-      o.dco_phase0 = 2.0 * j / 8;
-      o.seed = 1 + i * 8 + j;
-      Loop l(p, o);
+  for (int i = 0; i < SWEEP_PLACES; ++i)
+    for (int j = 0; j < SWEEP_PHASES; ++j) {
+      Loop l(p, sweep_options(p, i, j));
       l.run_until(60e-9);                    // reset released (25 ns and two REFB edges)
       l.write(0x4, (ki << 8) | (kp & 0xFF));
-      ColdStart r = cold_start(l, 150e-6);
+      ColdStart r = cold_start(l, SWEEP_T_MAX);
       ++n;
       if (!r.locked) {
         ++fail;

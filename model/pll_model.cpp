@@ -5,17 +5,15 @@
 // PARAMS: the corner's block measurements (params.h). It runs, on the Verilated pll_ctrl with
 // its reset values (EN 1: the logic starts the PLL itself):
 //   1. cold start from reset (bias settle, search, restart, acquisition, gears) until LOCK in the
-//      tracking gear with the phase held (coldstart.h), for TARGETS places of 3.0 GHz across one
-//      band (the law shifted by -1/2 to +1/2 of the band's step at the band nearest 3.0 GHz, both
-//      ends included: both edges of that band) times PHASES release phases (REF's first rise
-//      and the DCO's phase at t = 0 moved together over one reference period and one CK2
-//      period); the worst is printed with its place, its phase at release and its acquisition
-//      time (FB's first edge after the last restart to lock);
+//      tracking gear with the phase held, over the sweep of coldstart.h: SWEEP_PLACES places of
+//      3.0 GHz across one band (both edges of that band) times SWEEP_PHASES release phases;
+//      the worst is printed with its place, its phase at release and its acquisition time
+//      (FB's first edge after the last restart to lock);
 //   2. in lock (the middle target, first phase), outbuf's measured EN step (second review,
 //      case 2) applied 5 us after lock, then 20 us: lock held, largest phase error after it.
 // Prints "name = value" figures; exits 1 when the parameters can't be read. When a cold start
-// does not lock within T_MAX, lock_us is printed as T_MAX (a lower bound of the worst, which the
-// 60 us row never passes) and the EN step's figures are not printed.
+// does not lock within SWEEP_T_MAX, lock_us is printed as that (a lower bound of the worst,
+// which the 60 us row never passes) and the EN step's figures are not printed.
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -29,18 +27,7 @@
 #include "params.h"
 
 namespace {
-constexpr double F_TARGET = 3.0e9;
-constexpr int TARGETS = 17;       // places across one band, both ends
-constexpr int PHASES = 8;         // release phases over one reference period
-constexpr double T_MAX = 150e-6;  // a cold start not locked by then has failed
 constexpr double EN_AFTER = 5e-6, EN_RUN = 20e-6;
-
-int band_nearest(const Params& p) {
-  int best = 0;
-  for (int b = 0; b < 128; ++b)
-    if (std::fabs(p.f_hz(b, 16) - F_TARGET) < std::fabs(p.f_hz(best, 16) - F_TARGET)) best = b;
-  return best;
-}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -57,7 +44,7 @@ int main(int argc, char** argv) {
   }
   std::clock_t c0 = std::clock();
   int b = band_nearest(p);
-  double lsb = p.f_hz(b, 16) - p.f_hz(b + 1, 16);
+  double lsb = band_step_hz(p);
   double fine = p.f_hz(b, 16) - p.f_hz(b, 17);
   std::printf("# model at %s: law %.4f to %.4f GHz; band %d nearest 3.0 GHz, step %.3f MHz, "
               "fine %.1f kHz (%.1f codes a band)\n",
@@ -65,22 +52,17 @@ int main(int argc, char** argv) {
               fine / 1e3, lsb / fine);
   std::printf("# cold start: %d places x %d release phases, each until LOCK in tracking with "
               "|FB - REF| <= %.0f ps for %.0f us (at most %.0f us)\n",
-              TARGETS, PHASES, HOLD_ERR_S * 1e12, HOLD_S * 1e6, T_MAX * 1e6);
+              SWEEP_PLACES, SWEEP_PHASES, HOLD_ERR_S * 1e12, HOLD_S * 1e6, SWEEP_T_MAX * 1e6);
   std::printf("# place  phase  lock_us  flag_us  search_end_us  release_err_ps  acq_us  band  "
               "fine  searches  restarts\n");
   int failed = 0;
   double worst = -1, worst_place = 0, worst_rel = 0, worst_acq = 0, sum = 0;
   int worst_phase = 0;
-  for (int i = 0; i < TARGETS; ++i) {
-    double place = static_cast<double>(i) / (TARGETS - 1) - 0.5;
-    for (int j = 0; j < PHASES; ++j) {
-      LoopOptions o;
-      o.f_offset_hz = place * lsb;
-      o.ref_t0_s = 3e-9 + j * (1.0 / o.f_ref_hz) / PHASES;
-      o.dco_phase0 = 2.0 * j / PHASES;
-      o.seed = 1 + i * PHASES + j;
-      Loop loop(p, o);
-      ColdStart r = cold_start(loop, T_MAX);
+  for (int i = 0; i < SWEEP_PLACES; ++i) {
+    double place = sweep_place(i);
+    for (int j = 0; j < SWEEP_PHASES; ++j) {
+      Loop loop(p, sweep_options(p, i, j));
+      ColdStart r = cold_start(loop, SWEEP_T_MAX);
       double acq = r.lock_s - r.release_s;
       std::printf("# %+5.3f  %5d  %7.2f  %7.2f  %13.2f  %14.1f  %6.2f  %4d  %4d  %8d  %8d%s\n",
                   place, j, r.locked ? r.lock_s * 1e6 : NAN, r.locked ? r.lock_flag_s * 1e6 : NAN,
@@ -102,7 +84,7 @@ int main(int argc, char** argv) {
       }
     }
   }
-  int n = TARGETS * PHASES;
+  int n = SWEEP_PLACES * SWEEP_PHASES;
   std::printf("cases = %d\n", n);
   std::printf("no_lock_cases = %d\n", failed);
   if (failed == 0) {
@@ -112,18 +94,18 @@ int main(int argc, char** argv) {
     std::printf("lock_worst_release_ps = %.1f\n", worst_rel * 1e12);
     std::printf("lock_worst_acq_us = %.3f\n", worst_acq * 1e6);
   } else {
-    // Not a pass and not a guess: the cases that did not lock ran the whole T_MAX, so the worst
-    // cold start is longer than that; T_MAX is printed, which the 60 us row never passes.
+    // Not a pass and not a guess: the cases that did not lock ran the whole SWEEP_T_MAX, so the
+    // worst cold start is longer than that; it is printed, which the 60 us row never passes.
     std::printf("# %d cold starts did not lock within %.0f us: lock_us is printed as that length, "
-                "a lower bound of the worst\n", failed, T_MAX * 1e6);
-    std::printf("lock_us = %.3f\n", T_MAX * 1e6);
+                "a lower bound of the worst\n", failed, SWEEP_T_MAX * 1e6);
+    std::printf("lock_us = %.3f\n", SWEEP_T_MAX * 1e6);
   }
 
   // 2. outbuf's EN step in lock.
   {
     LoopOptions o;
     Loop loop(p, o);
-    ColdStart r = cold_start(loop, T_MAX);
+    ColdStart r = cold_start(loop, SWEEP_T_MAX);
     if (!r.locked) {
       std::printf("# EN step: the loop did not lock; no figure\n");
     } else {
