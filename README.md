@@ -253,6 +253,12 @@ decision, count and code is the RTL's own; the analog side is the corner's block
   distance to REF's edge (the measured 0.125 ps and 5 ps decision times), and the capture
   flip-flops take it at REFB's rise (their setup); the logic takes it one edge later.
 
+Not in the model yet: noise (the jitter run is to come; the model is noiseless), the coarse
+bank's slow settling after a band change (its off plates' bias, ~100 ns, inside the search's
+10-cycle wait), and the law's curvature away from the bands it is measured at (at CB 127 the law
+is about half a band high: docs/notes/model-dco-law.md; 3.0 GHz lies in bands 58 to 71 at the
+three corners, where it is within ~0.5 MHz).
+
 How the model bench (`benches/model.py`, bench `model`, every leaf block) measures each
 parameter at the corner it runs at, in its own ngspice runs through the corner's models
 (schematic); the values are those of `make model-cases` (tests/cases/model, generated):
