@@ -74,7 +74,9 @@ class Loop {
 
   // Disturbances (the logic bench's cases).
   void add_freq_step(double t, double df_hz);    // a step of the DCO's frequency at t
-  void set_ramp(double t0, double dfdt_hz_s);    // a ramp from t0 on (temperature drift)
+  void set_ramp(double t0, double dfdt_hz_s);    // a ramp from t0 on (temperature drift): the
+                                                 // term dfdt (t - t0); a later set_ramp replaces
+                                                 // it (add what it reached as a step to keep it)
   void force_decision_at_edge(bool on) { toggle_at_edge_ = on; }  // R7: the latch changes at
                                                  // each capture instant, alternating
 
