@@ -158,8 +158,11 @@ count); each bench's CPU (sampled) and longest run: pfd 90 runs, 1,979 s, 0.8 mi
 17.4 min (loop_wall_s 1044); model 638 s over its three corners and the fault's three reruns
 (each run about 1 min of wall; the printed 24.8 min is the span from a corner's run to its fault
 rerun, which `tools/benchtime` joins); dco 492 s, 3.3 min; buf 92 s, 0.5 min; the rest (the
-logic's benches, the logic bench and its fault, builds) 42 s. `make test` prints these at its
-end; their history is in docs/notes/ci-time.md.
+logic's benches, the logic bench and its fault, builds) 42 s. A second clean-clone run, of commit e4f561e
+(the same circuits, logic and model; `tools/benchtime` now counting a fault's rerun as a run of
+its own), gave the same figures in 24.3 min and 1.29 CPU-hours (4,631 s): pfd 1,922 s, loop
+1,210 s, 16.4 min; model 6 runs, 597 s, 1.1 min the longest; dco 489 s; buf 91 s; the rest 38 s.
+`make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
 ## The logic
 

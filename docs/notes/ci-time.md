@@ -71,7 +71,9 @@ around the model with its fault (within the 42 s of "other"). The loop bench at 
 (1,281 s), down from 27.5: with the acquisition gear's Kp at 3 codes the slew's estimate, and so
 the run, is 53 cycles long instead of 59, and the machine ran faster that day (pfd 1,979 s for
 the same work as 2,727 s). tools/benchtime joined each corner's model run and its fault rerun
-into one 24.8-minute "longest run"; it now counts a fault's rerun as a run of its own.
+into one 24.8-minute "longest run"; it now counts a fault's rerun as a run of its own. The
+clean-clone run of commit e4f561e, with that change: 24.3 min, 1.29 CPU-hours (4,631 s); model
+6 runs (three corners, three fault reruns), 597 s, the longest 1.1 min; loop 1,210 s, 16.4 min.
 
 Each bench's CPU allowance is the ledger in architecture, "Sign-off and CI" (design review N7):
 pfd 2,400 s, loop at tt 1,800 s, dco 800 s, buf 100 s (the run of commit 1716903 spent 110 s
