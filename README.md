@@ -256,6 +256,14 @@ decision, count and code is the RTL's own; the analog side is the corner's block
   distance to REF's edge (the measured 0.125 ps and 5 ps decision times), and the capture
   flip-flops take it at REFB's rise (their setup); the logic takes it one edge later.
 
+Read against the transistor loop's own waveform (the `loop` bench at tt in the CI run of commit
+a91d070, schematic): its pre-run at band 67, FT 12 runs the DCO at 2996.94 MHz with VBN 1.76 mV
+above V(IREF), where the model's law (VBN at rest) gives 3002.52 MHz; VBN's offset times the
+measured gain (-2.55 MHz/mV) is -4.49 MHz, which leaves the two 1.1 MHz apart (0.4 of a band,
+5.6 fine codes: the loop deck's other loads on the tank, div15 behind div2 and the kit drivers).
+The loop's in-loop flip points (2.90 and 2.79 ps) agree with the model bench's (2.92 and 2.87 ps)
+within 0.08 ps, and REFB's lag and the latency of 1.5 cycles are the same in both.
+
 Not in the model yet: noise (the jitter run is to come; the model is noiseless), the coarse
 bank's slow settling after a band change (its off plates' bias, ~100 ns, inside the search's
 10-cycle wait), and the law's curvature away from the bands it is measured at (at CB 127 the law
