@@ -19,7 +19,7 @@ int main(int argc, char** argv) {
   }
   Params p;
   try {
-    p = Params::load(argv[1]);
+    p = Params::load(argv[1], Params::Noise::ABSENT_OK);
   } catch (const std::exception& e) {
     std::printf("# gain_sweep: parameters refused: %s\n", e.what());
     return 1;

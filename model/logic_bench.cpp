@@ -961,7 +961,7 @@ int main(int argc, char** argv) {
   const char* corners[3] = {"tt", "slow", "fast"};
   for (int k = 0; k < 3; ++k) {
     try {
-      law[k] = Params::load(dir + "/" + corners[k] + ".params");
+      law[k] = Params::load(dir + "/" + corners[k] + ".params", Params::Noise::ABSENT_OK);
     } catch (const std::exception& e) {
       std::printf("# logic bench: parameters refused: %s\n", e.what());
       return 1;

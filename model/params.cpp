@@ -15,6 +15,68 @@ struct Key {
   double lo, hi;          // plausible range; outside it the measurement is taken as garbled
 };
 
+// The noise keys (the noise run's sources): scalars, and lists of numbers separated by spaces.
+struct ListKey {
+  std::vector<double> Params::*field;
+  double lo, hi;          // each element's range
+  bool rising;            // a frequency list: strictly rising
+};
+
+const std::map<std::string, Key>& noise_scalars() {
+  // Densities are never negative; the upper ends are far above any block of this loop (the
+  // estimates: DCO W ~ 1 Hz^2/Hz, F ~ 1e5 Hz^3; timing W ~ (0.2 ps)^2 / 50 MHz = 8e-34 s^2/Hz).
+  static const std::map<std::string, Key> k = {
+      {"nz_dco_pair_w_hz2_hz", {&Params::nz_dco_pair_w_hz2_hz, 0, 1e4}},
+      {"nz_dco_pair_f_hz3", {&Params::nz_dco_pair_f_hz3, 0, 1e9}},
+      {"nz_dco_tail_w_hz2_hz", {&Params::nz_dco_tail_w_hz2_hz, 0, 1e4}},
+      {"nz_dco_tail_f_hz3", {&Params::nz_dco_tail_f_hz3, 0, 1e9}},
+      {"nz_dco_banks_w_hz2_hz", {&Params::nz_dco_banks_w_hz2_hz, 0, 1e4}},
+      {"nz_dco_banks_f_hz3", {&Params::nz_dco_banks_f_hz3, 0, 1e9}},
+      {"nz_dco_coil_w_hz2_hz", {&Params::nz_dco_coil_w_hz2_hz, 0, 1e4}},
+      {"nz_dco_coil_f_hz3", {&Params::nz_dco_coil_f_hz3, 0, 1e9}},
+      {"nz_refbuf_w_s2_hz", {&Params::nz_refbuf_w_s2_hz, 0, 1e-30}},
+      {"nz_refbuf_f_s3", {&Params::nz_refbuf_f_s3, 0, 1e-24}},
+      {"nz_div_w_s2_hz", {&Params::nz_div_w_s2_hz, 0, 1e-30}},
+      {"nz_div_f_s3", {&Params::nz_div_f_s3, 0, 1e-24}},
+      {"nz_pfd_w_s2_hz", {&Params::nz_pfd_w_s2_hz, 0, 1e-30}},
+      {"nz_pfd_f_s3", {&Params::nz_pfd_f_s3, 0, 1e-24}},
+  };
+  return k;
+}
+
+const std::map<std::string, ListKey>& noise_lists() {
+  static const std::map<std::string, ListKey> k = {
+      {"nz_vbn_f_hz", {&Params::nz_vbn_f_hz, 1, 1e10, true}},
+      {"nz_vbn_v2_hz", {&Params::nz_vbn_v2_hz, 0, 1e-9, false}},
+      {"nz_iref_v2_hz", {&Params::nz_iref_v2_hz, 0, 1e-9, false}},
+      {"nz_xo_f_hz", {&Params::nz_xo_f_hz, 1, 1e10, true}},
+      {"nz_xo_dbc_hz", {&Params::nz_xo_dbc_hz, -200, -40, false}},
+  };
+  return k;
+}
+
+double number(const std::string& path, const std::string& k, const std::string& v) {
+  double x;
+  size_t used = 0;
+  try {
+    x = std::stod(v, &used);
+  } catch (const std::exception&) {
+    throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+  }
+  if (used != v.size() || !std::isfinite(x))
+    throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+  return x;
+}
+
+void in_range(const std::string& path, const std::string& k, const std::string& v, double x,
+              double lo, double hi) {
+  if (!(x >= lo && x <= hi)) {
+    std::ostringstream m;
+    m << path << ": " << k << " = " << v << " lies outside [" << lo << ", " << hi << "]";
+    throw std::runtime_error(m.str());
+  }
+}
+
 std::string trim(const std::string& s) {
   size_t a = s.find_first_not_of(" \t\r");
   size_t b = s.find_last_not_of(" \t\r");
@@ -23,7 +85,7 @@ std::string trim(const std::string& s) {
 
 }  // namespace
 
-Params Params::load(const std::string& path) {
+Params Params::load(const std::string& path, Noise noise) {
   // Ranges: wide enough for any corner of a working design, narrow enough that a unit slip, a
   // sign slip or a factor of 1000 is refused.
   const std::map<std::string, Key> keys = {
@@ -68,21 +130,34 @@ Params Params::load(const std::string& path) {
       p.corner = v;
       continue;
     }
-    double x;
-    size_t used = 0;
-    try {
-      x = std::stod(v, &used);
-    } catch (const std::exception&) {
-      throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+    if (noise_lists().count(k)) {
+      const ListKey& lk = noise_lists().at(k);
+      std::vector<double> xs;
+      std::istringstream is(v);
+      std::string w;
+      while (is >> w) {
+        double x = number(path, k, w);
+        in_range(path, k, w, x, lk.lo, lk.hi);
+        if (lk.rising && !xs.empty() && !(x > xs.back()))
+          throw std::runtime_error(path + ": " + k + " does not rise at " + w);
+        xs.push_back(x);
+      }
+      if (xs.size() < 2) throw std::runtime_error(path + ": " + k + " holds fewer than 2 numbers");
+      p.*(lk.field) = xs;
+      continue;
     }
-    if (used != v.size() || !std::isfinite(x))
-      throw std::runtime_error(path + ": " + k + " = '" + v + "' is no number");
+    double x = number(path, k, v);
     double lo, hi;
     if (k.size() == 9 && k.rfind("dco_w", 0) == 0 && k.substr(6) == "_s2" && k[5] >= '0' &&
         k[5] <= '6') {
       p.dco_w_s2[k[5] - '0'] = x;
       lo = 1e-25;                           // a bit adds capacitance: 1/f^2 grows
       hi = 1e-19;
+    } else if (noise_scalars().count(k)) {
+      const Key& nk = noise_scalars().at(k);
+      p.*(nk.field) = x;
+      lo = nk.lo;
+      hi = nk.hi;
     } else {
       auto it = keys.find(k);
       if (it == keys.end()) throw std::runtime_error(path + ": unknown key " + k);
@@ -90,11 +165,7 @@ Params Params::load(const std::string& path) {
       lo = it->second.lo;
       hi = it->second.hi;
     }
-    if (!(x >= lo && x <= hi)) {
-      std::ostringstream m;
-      m << path << ": " << k << " = " << v << " lies outside [" << lo << ", " << hi << "]";
-      throw std::runtime_error(m.str());
-    }
+    in_range(path, k, v, x, lo, hi);
   }
   std::string missing;
   if (!seen["corner"]) missing += " corner";
@@ -104,7 +175,28 @@ Params Params::load(const std::string& path) {
     std::string key = "dco_w" + std::to_string(k) + "_s2";
     if (!seen[key]) missing += " " + key;
   }
+  // The noise keys: all of them, or (Noise::ABSENT_OK, a run without noise) none.
+  std::string nz_missing;
+  int nz_seen = 0;
+  for (const auto& kv : noise_scalars()) {
+    if (seen[kv.first]) ++nz_seen;
+    else nz_missing += " " + kv.first;
+  }
+  for (const auto& kv : noise_lists()) {
+    if (seen[kv.first]) ++nz_seen;
+    else nz_missing += " " + kv.first;
+  }
+  if (nz_seen > 0 || noise == Noise::REQUIRED) missing += nz_missing;
   if (!missing.empty()) throw std::runtime_error(path + ": missing" + missing);
+  p.noise_given = nz_seen > 0;
+  if (p.noise_given) {
+    if (p.nz_vbn_v2_hz.size() != p.nz_vbn_f_hz.size() ||
+        p.nz_iref_v2_hz.size() != p.nz_vbn_f_hz.size())
+      throw std::runtime_error(path + ": nz_vbn_v2_hz and nz_iref_v2_hz need one number a "
+                               "frequency of nz_vbn_f_hz");
+    if (p.nz_xo_dbc_hz.size() != p.nz_xo_f_hz.size())
+      throw std::runtime_error(path + ": nz_xo_dbc_hz needs one number a frequency of nz_xo_f_hz");
+  }
   // Integer measurements: a divider counts whole cycles.
   for (double r : {p.div_ratio, p.div_release_ck2, p.cnt_ratio})
     if (std::fabs(r - std::round(r)) > 1e-6)

@@ -1,12 +1,17 @@
 // params.h: the block measurements the loop model runs on, at one corner.
 //
 // The model bench (benches/model.py) measures them on the corner's transistors and writes them
-// as "key = value" lines (SI units; '#' starts a comment). Every key below is required, and a key
-// that is missing, unknown, repeated, unparsed or out of its range stops the model (Params::load
-// throws), so that a missing or garbled measurement never runs.
+// as "key = value" lines (SI units; '#' starts a comment; a list key holds numbers separated by
+// spaces). Every key below is required, and a key that is missing, unknown, repeated, unparsed
+// or out of its range stops the model (Params::load throws), so that a missing or garbled
+// measurement never runs. The noise keys (nz_*) are required too; only a run that injects no
+// noise (the logic bench, the acquisition gains' sweep) loads with Noise::ABSENT_OK, which
+// takes a file with none of them (noise_given false) and still checks all of them when any is
+// there.
 #pragma once
 #include <array>
 #include <string>
+#include <vector>
 
 struct Params {
   std::string corner;  // corner the blocks were measured at
@@ -43,7 +48,27 @@ struct Params {
   // Output buffer (second review, case 2).
   double outbuf_en_step_hz = 0;         // DCO frequency change when EN goes 0 -> 1
 
-  static Params load(const std::string& path);   // throws std::runtime_error
+  // Noise sources (one-sided densities; architecture, "Loop"; the noise keys of the model bench).
+  bool noise_given = false;             // the nz_* keys were read
+  std::vector<double> nz_vbn_f_hz;      // VBN tables' frequencies, rising
+  std::vector<double> nz_vbn_v2_hz;     // VBN's PSD from the bias's own devices (V^2/Hz)
+  std::vector<double> nz_iref_v2_hz;    // VBN's PSD from IREF's stated input noise (V^2/Hz)
+  // DCO tank-side sources, frequency noise S_f = W + F / f (Hz^2/Hz, Hz^3).
+  double nz_dco_pair_w_hz2_hz = 0, nz_dco_pair_f_hz3 = 0;
+  double nz_dco_tail_w_hz2_hz = 0, nz_dco_tail_f_hz3 = 0;
+  double nz_dco_banks_w_hz2_hz = 0, nz_dco_banks_f_hz3 = 0;
+  double nz_dco_coil_w_hz2_hz = 0, nz_dco_coil_f_hz3 = 0;
+  // Timing of the edges at the detector, S_t = W + F / f (s^2/Hz, s^2).
+  double nz_refbuf_w_s2_hz = 0, nz_refbuf_f_s3 = 0;
+  double nz_div_w_s2_hz = 0, nz_div_f_s3 = 0;
+  double nz_pfd_w_s2_hz = 0, nz_pfd_f_s3 = 0;
+  // The stated 100 MHz reference: L(f) at offsets f.
+  std::vector<double> nz_xo_f_hz;       // rising
+  std::vector<double> nz_xo_dbc_hz;     // dBc/Hz
+
+  enum class Noise { REQUIRED, ABSENT_OK };
+  static Params load(const std::string& path, Noise noise = Noise::REQUIRED);  // throws
+                                                  // std::runtime_error
   double inv_f2(int cb, int n_ft) const;          // the law's 1/f^2 (s^2)
   double f_hz(int cb, int n_ft) const;            // the law's frequency (Hz)
 };
