@@ -66,7 +66,7 @@ bool Loop::rstb() const { return v_->rstb; }
 bool Loop::cnten() const { return v_->cnten; }
 
 double Loop::freq(double t) const {
-  double f = f_code_ + o_.f_offset_hz + f_steps_;
+  double f = f_code_ + o_.f_offset_hz + f_steps_ + f_noise_;
   if (t >= ramp_t0_) f += ramp_ * (t - ramp_t0_);
   if (o_.kick) f += p_.dco_kvbn_hz_v * p_.dco_kick_v * std::exp(-t / p_.dco_tau_vbn_s);
   return f;
@@ -74,7 +74,7 @@ double Loop::freq(double t) const {
 
 double Loop::phase_at(double t) const {
   double dt = t - seg_t_;
-  double ph = seg_phase_ + (f_code_ + o_.f_offset_hz + f_steps_) * dt;
+  double ph = seg_phase_ + (f_code_ + o_.f_offset_hz + f_steps_ + f_noise_) * dt;
   if (seg_t_ >= ramp_t0_)
     ph += 0.5 * ramp_ * ((t - ramp_t0_) * (t - ramp_t0_) - (seg_t_ - ramp_t0_) * (seg_t_ - ramp_t0_));
   if (o_.kick) {
@@ -150,6 +150,14 @@ void Loop::set_ramp(double t0, double dfdt) {
   pending_.push_back({t0, dfdt, RAMP});
 }
 
+void Loop::set_noise(const NoiseDrive& d) {
+  if (d.k0 < k_ref_) throw std::runtime_error("set_noise: REF edge k0 is already past");
+  nz_ = d;
+  nz_on_ = true;
+  nz_next_ = 0;
+  nz_next_t_ = nz_.dco_hz.empty() ? 1e9 : o_.ref_t0_s + d.k0 * T_;
+}
+
 int Loop::latch_at(double t) const { return latch_t_ > t ? latch_prev_ : latch_; }
 
 void Loop::run_until(double t_end) {
@@ -165,6 +173,7 @@ void Loop::run_until(double t_end) {
     if (latch_due_t_ >= 0 && latch_due_t_ < t_fix) { t_fix = latch_due_t_; which = 3; }
     if (retime_at_ >= 0 && retime_at_ < t_fix) { t_fix = retime_at_; which = 4; }
     if (fb_pending_t_ >= 0 && fb_pending_t_ < t_fix) { t_fix = fb_pending_t_; which = 5; }
+    if (nz_next_t_ < t_fix) { t_fix = nz_next_t_; which = 6; }
     // Phase events inside this segment (the frequency changes only at fixed events).
     double t_ph = inf;
     int pwhich = -1;
@@ -268,6 +277,14 @@ void Loop::run_until(double t_end) {
         fb_rise(t_);
         fb_pending_t_ = -1;
         break;
+      case 6:                                          // the DCO's next noise value
+        if (nz_next_ >= static_cast<long>(nz_.dco_hz.size()))
+          throw std::runtime_error("loop: the DCO's noise sequence is shorter than the run");
+        if (on_ref_edge) on_ref_edge(nz_next_, t_, seg_phase_);
+        f_noise_ = nz_.dco_hz[nz_next_];
+        ++nz_next_;
+        nz_next_t_ = o_.ref_t0_s + (nz_.k0 + nz_next_) * T_;
+        break;
     }
   }
 }
@@ -324,6 +341,7 @@ void Loop::refb_rise() {
   c.f_hz = freq(t_);
   c.t_fb = last_fb_t_;
   c.t_release = release_t_;
+  if (!keep_cycles_) cyc_.clear();
   cyc_.push_back(c);
   if (on_cycle) on_cycle(cyc_.back());
 }
@@ -340,12 +358,28 @@ void Loop::refb_fall() {
 
 void Loop::fb_rise(double t) {
   double k = std::round((t - o_.ref_t0_s) / T_);
-  last_err_ = t - (o_.ref_t0_s + k * T_);
+  // Timing noise of this cycle's edges at the detector.
+  double ref_late = 0, fb_late = 0, cmp = 0;
+  if (nz_on_) {
+    long i = static_cast<long>(k) - nz_.k0;
+    auto at = [&](const std::vector<double>& v) {
+      if (v.empty() || i < 0) return 0.0;
+      if (i >= static_cast<long>(v.size()))
+        throw std::runtime_error("loop: a timing noise sequence is shorter than the run");
+      return v[i];
+    };
+    ref_late = at(nz_.ref_s);
+    fb_late = at(nz_.fb_s);
+    cmp = at(nz_.pfd_s);
+  }
+  t += fb_late;
+  last_err_ = t - (o_.ref_t0_s + k * T_ + ref_late);
   last_fb_t_ = t;
   have_err_ = true;
   if (toggle_at_edge_) return;
   double flip = latch_ == LATE ? p_.pfd_flip_late_s : p_.pfd_flip_early_s;
-  double s = t - flip;                                 // REF is read here
+  double s = t + cmp - ref_late - flip;                // REF is read here (REF's own lateness
+                                                       // moves its edge the other way)
   double x = std::fmod(s - o_.ref_t0_s, T_);
   if (x < 0) x += T_;
   int d = x < T_ / 2 ? LATE : EARLY;                   // REF high: FB late
@@ -355,6 +389,6 @@ void Loop::fb_rise(double t) {
                                          std::log(dist / NEAR_PS) / std::log(FAR_PS / NEAR_PS);
   t_dec = std::max(t_dec, 0.0);
   if (t_dec > FB_HIGH * T_) return;                    // not decided while FB is high
-  latch_due_t_ = t + t_dec;
+  latch_due_t_ = std::max(t + t_dec, t_);
   latch_due_v_ = d;
 }

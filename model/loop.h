@@ -19,6 +19,10 @@
 //            latch change within APERTURE_S of that instant is taken either way (seeded).
 //   logic    clocked at REFB's rise with the flip-flops' old outputs (latency 1.5 cycles).
 // REF rises at ref_t0 + k T at the detector; REFB rises refb_after_ref_s later.
+//   noise    (set_noise; off unless set) from REF edge k0 on: the DCO's frequency gains dco_hz[i]
+//            from REF edge k0 + i to the next (the phase stays its exact integral); at FB's rise
+//            of cycle k0 + i, REF's edge at the detector is late by ref_s[i], FB's by fb_s[i], and
+//            the comparison by pfd_s[i] (the detector's input-referred noise as time).
 #pragma once
 #include <cstdint>
 #include <functional>
@@ -39,6 +43,15 @@ struct LoopOptions {
   bool kick = true;            // the start-up kick on VBN (L7)
   double reset_until_s = 25e-9;  // rst_n low from t = 0 until here
   uint32_t seed = 1;           // metastable captures, the latch's power-up state
+};
+
+// Noise sequences, one value a reference cycle from REF edge k0 (an empty one is zero).
+struct NoiseDrive {
+  long k0 = 0;
+  std::vector<double> dco_hz;  // DCO frequency (Hz), held for the cycle
+  std::vector<double> ref_s;   // REF's edge at the detector, late by (s)
+  std::vector<double> fb_s;    // FB's edge at the detector, late by (s)
+  std::vector<double> pfd_s;   // the comparison's offset (s): as FB late
 };
 
 // One reference cycle, recorded at REFB's rise after the logic's edge.
@@ -77,6 +90,10 @@ class Loop {
   void set_ramp(double t0, double dfdt_hz_s);    // a ramp from t0 on (temperature drift): the
                                                  // term dfdt (t - t0); a later set_ramp replaces
                                                  // it (add what it reached as a step to keep it)
+  void set_noise(const NoiseDrive& d);           // throws when k0 is already past
+  long next_ref_edge() const { return k_ref_; }  // index of the next REF rise (its REFB rise)
+  double dco_phase() const { return phase_at(t_); }  // DCO phase now (cycles)
+  void keep_cycles(bool on) { keep_cycles_ = on; }  // off: cycles() keeps only the last one
   void force_decision_at_edge(bool on) { toggle_at_edge_ = on; }  // R7: the latch changes at
                                                  // each capture instant, alternating
 
@@ -93,6 +110,9 @@ class Loop {
   double f_law(int cb, int n_ft) const { return p_.f_hz(cb, n_ft) + o_.f_offset_hz; }
   const std::vector<Cycle>& cycles() const { return cyc_; }
   std::function<void(const Cycle&)> on_cycle;   // called at every REFB rise
+  // Called at REF edge k0 + i (the noise's ticks, while set_noise's dco_hz lasts), before the
+  // DCO's noise value i applies: i, the time, the DCO's phase (cycles).
+  std::function<void(long, double, double)> on_ref_edge;
   long evals() const { return evals_; }
 
  private:
@@ -118,6 +138,13 @@ class Loop {
   double f_code_ = 0;                            // law frequency of the applied codes
   double f_steps_ = 0;                           // sum of steps taken
   double ramp_t0_ = 1e9, ramp_ = 0;
+  // Noise.
+  NoiseDrive nz_;
+  bool nz_on_ = false;
+  double f_noise_ = 0;                           // the DCO's noise frequency now
+  long nz_next_ = 0;                             // index of the next DCO noise value
+  double nz_next_t_ = 1e9;                       // when it applies
+  bool keep_cycles_ = true;
   struct Timed { double t; double v; int kind; };
   std::vector<Timed> pending_;                   // code applies, cnten, steps (time-ordered)
   int applied_cb_ = 64, applied_ft_ = 16;
