@@ -13,7 +13,7 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -isystem $(MODEL_VOBJ) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd -Imodel
 MODEL_LIBS  := $(MODEL_VOBJ)/libVpll_ctrl.a $(MODEL_VOBJ)/libverilated.a -lpthread
-MODEL_CORE  := model/params.cpp model/loop.cpp model/coldstart.cpp
+MODEL_CORE  := model/params.cpp model/loop.cpp model/coldstart.cpp model/noise.cpp model/noise_run.cpp
 MODEL_HDR   := $(wildcard model/*.h)
 
 .PHONY: model model-test
@@ -68,3 +68,33 @@ model-cases:
 	  echo "wrote $(MODEL_CASES)/$$c.params"; \
 	done
 # ---- end of the model's block measurements -------------------------------------------------
+
+# ---- the tracking gear's gains against the noise run (a sweep, not in CI) -------------------
+#   make model-noise-gains  runs noise_gains (the noise run of pll_model with GAIN_TRK written)
+#                      at tt, slow and fast over NOISE_GAINS (Kp in 1/64 code, Ki shift), two at
+#                      a time, on NOISE_CASES/{tt,slow,fast}.params (default the generated
+#                      case files, which need the noise keys); NOISE_VBN_SCALE multiplies VBN's
+#                      two PSDs (a what-if for a quieter bias). docs/notes/model-noise-gains.md
+#                      records its result.
+NOISE_EST       := $(MODEL_BUILD)/estimates
+.PHONY: model-noise-estimates
+#   make model-noise-estimates  the generated case files with the estimated noise keys of
+#                      tests/cases/model/noise-estimates.keys appended, as $(NOISE_EST)/CORNER.params
+#                      (until the model bench measures the keys; a case file that has them already
+#                      is refused, so the estimates never stand in for measured keys).
+model-noise-estimates:
+	mkdir -p $(NOISE_EST)
+	@set -e; for c in $(MODEL_CORNERS); do \
+	  if grep -q '^nz_' $(MODEL_CASES)/$$c.params; then \
+	    echo "$(MODEL_CASES)/$$c.params holds noise keys: use it, not the estimates"; exit 1; fi; \
+	  { cat $(MODEL_CASES)/$$c.params; cat $(MODEL_CASES)/noise-estimates.keys; } > $(NOISE_EST)/$$c.params; \
+	  echo "wrote $(NOISE_EST)/$$c.params"; done
+
+NOISE_GAINS     := 6,7 6,8 6,9 8,7 8,8 8,9 8,10 10,7 10,8 10,9 10,10 12,7 12,8 12,9 12,10 16,8 16,9
+NOISE_CASES     ?= $(MODEL_CASES)
+NOISE_VBN_SCALE ?= 1
+.PHONY: model-noise-gains
+model-noise-gains: $(MODEL_BUILD)/noise_gains
+	@for c in $(MODEL_CORNERS); do for g in $(NOISE_GAINS); do echo "$$c $${g%,*} $${g#*,}"; done; done | \
+	  xargs -P 2 -n 3 sh -c '$(MODEL_BUILD)/noise_gains $(NOISE_CASES)/$$0.params $$1 $$2 $(NOISE_VBN_SCALE)' \
+	  > $(MODEL_BUILD)/noise-gains.txt; rc=$$?; sort -k1,1 -k3n -k5 $(MODEL_BUILD)/noise-gains.txt; exit $$rc

@@ -1,6 +1,6 @@
 // pll_model: the model bench's run of the loop model at one corner (benches/model.py).
 //
-//   pll_model PARAMS
+//   pll_model PARAMS [CSV]
 //
 // PARAMS: the corner's block measurements (params.h). It runs, on the Verilated pll_ctrl with
 // its reset values (EN 1: the logic starts the PLL itself):
@@ -10,7 +10,12 @@
 //      the worst is printed with its place, its phase at release and its acquisition time
 //      (FB's first edge after the last restart to lock);
 //   2. in lock (the middle target, first phase), outbuf's measured EN step (second review,
-//      case 2) applied 5 us after lock, then 20 us: lock held, largest phase error after it.
+//      case 2) applied 5 us after lock, then 20 us: lock held, largest phase error after it;
+//   3. the noise run (noise_run.h): in the tracking gear with every noise source on, the output's
+//      phase noise and jitter_ps (10 kHz .. 50 MHz), the jitter transfer (jtf_bw_mhz,
+//      jtf_peak_db), the split by source written to CSV (default beside PARAMS, its name less
+//      .params and _phase_noise.csv added: model_phase_noise.csv beside model.params), and VBN's
+//      noise alone for 50 us (vbn_lock_drops, vbn_phase_std_ps).
 // Prints "name = value" figures; exits 1 when the parameters can't be read. When a cold start
 // does not lock within SWEEP_T_MAX, lock_us is printed as that (a lower bound of the worst,
 // which the 60 us row never passes) and the EN step's figures are not printed.
@@ -24,6 +29,7 @@
 
 #include "coldstart.h"
 #include "loop.h"
+#include "noise_run.h"
 #include "params.h"
 
 namespace {
@@ -31,8 +37,8 @@ constexpr double EN_AFTER = 5e-6, EN_RUN = 20e-6;
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: pll_model PARAMS\n");
+  if (argc != 2 && argc != 3) {
+    std::fprintf(stderr, "usage: pll_model PARAMS [CSV]\n");
     return 1;
   }
   Params p;
@@ -125,6 +131,62 @@ int main(int argc, char** argv) {
       std::printf("en_lock_drops = %d\n", drops);
       std::printf("en_phase_max_ps = %.3f\n", emax * 1e12);
     }
+  }
+  // 3. the noise run.
+  {
+    std::string csv = argc == 3 ? argv[2] : std::string(argv[1]);
+    if (argc != 3) {                            // beside PARAMS: DIR/STEM_phase_noise.csv
+      size_t dot = csv.rfind(".params");
+      if (dot != std::string::npos && dot + 7 == csv.size()) csv.resize(dot);
+      csv += "_phase_noise.csv";
+    }
+    NoiseOptions o;
+    o.csv = csv;
+    NoiseResult r;
+    try {
+      r = noise_run(p, o);
+    } catch (const std::exception& e) {
+      std::printf("# noise run failed: %s\n", e.what());
+      return 1;
+    }
+    if (!r.random) {
+      std::printf("# noise run: every source is zero: a noiseless run's jitter is no random "
+                  "jitter, and none is printed\n");
+    } else if (!r.locked) {
+      std::printf("# noise run: the loop did not lock; no noise figure\n");
+    } else {
+      std::printf("# jitter by source, 10 kHz to 50 MHz (ps rms):");
+      for (size_t i = 0; i < r.names.size(); ++i)
+        std::printf(" %s %.3f,", r.names[i].c_str(), r.jitter_by_ps[i]);
+      if (r.drops_a > 0)
+        std::printf(" the rest %.3f (quantisation, and the excursions of %d LOCK drops)\n",
+                    r.jitter_quant_ps, r.drops_a);
+      else
+        std::printf(" quantisation %.3f\n", r.jitter_quant_ps);
+      std::printf("# the by-source table: %s\n", csv.c_str());
+      int drops = r.drops_a + r.drops_b, gear = std::min(r.gear_min_a, r.gear_min_b);
+      if (drops == 0 && gear == 2) {
+        std::printf("jtf_bw_mhz = %.3f\n", r.jtf_bw_mhz);
+        std::printf("jtf_peak_db = %.3f\n", r.jtf_peak_db);
+        std::printf("jtf_peak_mhz = %.3f\n", r.jtf_peak_mhz);
+      } else {
+        // Not the tracking gear's transfer: the rows get no figure (a figure that can't be
+        // measured fails), and what was measured is said.
+        std::printf("# the loop left the tracking gear in the noise run (LOCK dropped %d times, "
+                    "lowest gear %d): the transfer measured (%.3f MHz, %.2f dB peaking) is not "
+                    "the tracking gear's, and jtf_bw_mhz and jtf_peak_db are not printed\n",
+                    drops, gear, r.jtf_bw_mhz, r.jtf_peak_db);
+      }
+      std::printf("jitter_ps = %.3f\n", r.jitter_ps);
+      std::printf("# jitter_ps: an estimate from the noise keys' simulated densities with the "
+                  "loop's quantisation (model), not a measurement\n");
+      std::printf("noise_err_rms_ps = %.3f\n", r.err_rms_ps);
+      std::printf("noise_lock_drops = %d\n", r.drops_a + r.drops_b);
+      std::printf("vbn_lock_drops = %d\n", r.vbn_lock_drops);
+      std::printf("vbn_phase_std_ps = %.3f\n", r.vbn_phase_std_ps);
+      std::printf("vbn_phase_max_ps = %.3f\n", r.vbn_phase_max_ps);
+    }
+    std::printf("noise_cpu_s = %.2f\n", r.cpu_s);
   }
   std::printf("model_cpu_s = %.2f\n", static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC);
   return 0;
