@@ -25,6 +25,21 @@
 //              band whose count is 1920 (a count path off by 2 ends at an end or fails).
 //   params     a measurement missing, garbled, repeated, unknown, off by a unit prefix or with
 //              bits not binary is refused.
+//   noise_params  a noise key missing, garbled (a list too), repeated, unknown, a negative
+//              density, an unsorted frequency list or lists of unequal length is refused; a file
+//              with no noise key loads only for a run without noise (Noise::ABSENT_OK), and one
+//              with some of them not even then.
+//   noise_white  the codes held (no loop): FB's edge late by white noise of W_t gives FB - REF
+//              of sqrt(W_t (50 MHz - 10 kHz)) rms over 10 kHz to 50 MHz (2 %); white DCO
+//              frequency noise of W = 1000 Hz^2/Hz held a reference cycle gives the output's
+//              known sqrt(W T (cot(pi f1 T) - cot(pi f2 T)) / (4 pi f0^2)) from 10 kHz (10 %, its
+//              lowest bins hold it) and from 1 MHz (3 %) to 50 MHz.
+//   noise_tone the codes held, a 10 kHz frequency tone at 1 MHz: the output's spur is
+//              20 log10(beta / 2) = -46.02 dBc (beta = 10 kHz / 1 MHz) within 0.05 dB.
+//   noise_double  the closed loop's noise run with REF's white timing noise (refbuf, 1 ps rms)
+//              dominating inside the loop's bandwidth: doubling its density raises the output
+//              PSD over 20 to 100 kHz by 3 dB (within 0.5) and that source's share there by
+//              sqrt 2 in rms (5 %).
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -35,6 +50,8 @@
 #include <vector>
 
 #include "loop.h"
+#include "noise.h"
+#include "noise_run.h"
 #include "params.h"
 
 namespace {
@@ -314,6 +331,200 @@ void test_params(const std::string& path, const std::string& outdir) {
     check("params", refused, b.name + " taken");
   }
 }
+
+void test_noise_params(const std::string& path, const std::string& outdir) {
+  std::ifstream in(path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  std::string good = ss.str();
+  auto replace = [&](const std::string& key, const std::string& line) {
+    std::istringstream is(good);
+    std::string l, out;
+    while (std::getline(is, l)) out += (l.rfind(key + " ", 0) == 0 ? line : l) + "\n";
+    return out;
+  };
+  auto without_noise = [&]() {
+    std::istringstream is(good);
+    std::string l, out;
+    while (std::getline(is, l)) out += (l.rfind("nz_", 0) == 0 ? "" : l) + "\n";
+    return out;
+  };
+  const std::string f6 = "nz_vbn_f_hz = 1e3 1e4 1e5 1e6 1e7 1e8";
+  struct Bad { std::string name, text; Params::Noise mode; };
+  const auto REQ = Params::Noise::REQUIRED, OK = Params::Noise::ABSENT_OK;
+  std::vector<Bad> bad = {
+      {"missing", replace("nz_pfd_w_s2_hz", ""), REQ},
+      {"missing list", replace("nz_xo_dbc_hz", ""), REQ},
+      {"garbled", replace("nz_div_w_s2_hz", "nz_div_w_s2_hz = 4.5e-34s"), REQ},
+      {"garbled list", replace("nz_vbn_v2_hz", "nz_vbn_v2_hz = 1e-17 1e-17 1e-17,1e-17 1e-17 1e-17"), REQ},
+      {"short list", replace("nz_xo_f_hz", "nz_xo_f_hz = 1e2"), REQ},
+      {"repeated", good + "nz_pfd_f_s3 = 0\n", REQ},
+      {"unknown", good + "nz_dco_varactor_w_hz2_hz = 1\n", REQ},
+      {"negative density", replace("nz_dco_coil_w_hz2_hz", "nz_dco_coil_w_hz2_hz = -0.5"), REQ},
+      {"negative in a list", replace("nz_iref_v2_hz", "nz_iref_v2_hz = 1e-18 1e-18 -1e-18 1e-18 1e-18 1e-18"), REQ},
+      {"unsorted", replace("nz_vbn_f_hz", "nz_vbn_f_hz = 1e3 1e4 1e6 1e5 1e7 1e8"), REQ},
+      {"repeated frequency", replace("nz_vbn_f_hz", "nz_vbn_f_hz = 1e3 1e4 1e5 1e5 1e7 1e8"), REQ},
+      {"unequal lists", replace("nz_iref_v2_hz", "nz_iref_v2_hz = 1e-18 1e-18 1e-18 1e-18 1e-18"), REQ},
+      {"unequal xo lists", replace("nz_xo_dbc_hz", "nz_xo_dbc_hz = -110 -140 -150 -157"), REQ},
+      {"prefix", replace("nz_refbuf_w_s2_hz", "nz_refbuf_w_s2_hz = 2e-22"), REQ},
+      {"no noise keys", without_noise(), REQ},
+      {"some noise keys (no noise run)", without_noise() + f6 + "\n", OK},
+  };
+  try {
+    Params p = Params::load(path);
+    check("noise_params", p.noise_given && p.nz_vbn_f_hz.size() == 6, "the good file's lists");
+    std::string f = outdir + "/nonoise.params";
+    std::ofstream(f) << without_noise();
+    Params q = Params::load(f, Params::Noise::ABSENT_OK);
+    check("noise_params", !q.noise_given, "a file without noise keys read as having them");
+    std::printf("test noise_params: the good file read (%zu VBN points); without noise keys it "
+                "loads for a run without noise\n", p.nz_vbn_f_hz.size());
+  } catch (const std::exception& e) {
+    check("noise_params", false, std::string("the good file refused: ") + e.what());
+  }
+  for (const auto& b : bad) {
+    std::string f = outdir + "/bad.params";
+    std::ofstream(f) << b.text;
+    bool refused = false;
+    try {
+      Params::load(f, b.mode);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test noise_params: %s refused (%s)\n", b.name.c_str(), e.what());
+    }
+    check("noise_params", refused, b.name + " taken");
+  }
+}
+
+// Once a cycle with the codes held at CB 64, FT 16 (3.0 GHz exactly on known.params; EN 0, the
+// divider running) and the noise d from a REF edge on: the output's timing at each REF edge
+// (s, a delay positive) and FB - REF at the detector.
+struct OpenLoop {
+  std::vector<double> x, err;
+};
+OpenLoop open_loop(const Params& p, NoiseDrive d, int cycles) {
+  LoopOptions o;
+  o.kick = false;
+  Loop l(p, o);
+  l.run_until(T_AWAKE);
+  l.write(MAN_FT, 16 << 11);
+  l.write(CTRL, RESTART_DIS);
+  l.run_until(400e-9);                            // FB runs
+  l.keep_cycles(false);
+  d.k0 = l.next_ref_edge() + 1;
+  if (d.dco_hz.empty()) d.dco_hz.assign(cycles + 8, 0.0);
+  l.set_noise(d);
+  const double f0 = 3.0e9, T = 1e-8;
+  OpenLoop r;
+  l.on_ref_edge = [&](long i, double t, double phase) {
+    if (i < cycles) r.x.push_back(-(phase - f0 * t) / f0);
+  };
+  l.on_cycle = [&](const Cycle& c) {
+    long i = l.next_ref_edge() - d.k0;
+    if (i >= 0 && i < cycles) r.err.push_back(c.err_s);
+  };
+  l.run_until(o.ref_t0_s + (d.k0 + cycles) * T + T / 2);
+  return r;
+}
+
+void test_noise_white(const Params& p) {
+  const double PI = 3.14159265358979323846, T = 1e-8, f0 = 3.0e9;
+  const int n = 1 << 19, rec = (1 << 18) + (1 << 17);   // 11 segments of PSD_SEGMENT
+  // FB's edge late by white timing noise of W_t: FB - REF holds it alone, flat to 50 MHz.
+  {
+    const double Wt = 8e-34;                      // (0.2 ps)^2 / 50 MHz
+    NoiseDrive d;
+    d.fb_s = coloured([&](double) { return Wt; }, n, 1 / T, 5);
+    OpenLoop r = open_loop(p, d, rec);
+    Spectra s = welch(r.err, {}, PSD_SEGMENT, 1 / T);
+    double got = std::sqrt(integrate(s.f, s.sxx, BAND_LO_HZ, BAND_HI_HZ));
+    double want = std::sqrt(Wt * (BAND_HI_HZ - BAND_LO_HZ));
+    std::printf("test noise_white: FB late by white noise of %.2g s^2/Hz: FB - REF %.4f ps rms "
+                "over 10 kHz to 50 MHz, known %.4f ps\n", Wt, got * 1e12, want * 1e12);
+    check("noise_white", std::fabs(got / want - 1) < 0.02, fmt("%.4g s, known %.4g s", got, want));
+  }
+  // White DCO frequency noise of W held a cycle, no loop: the output's phase is its sum, of
+  // density W T^2 / (4 sin^2(pi f T)) / f0^2 (s^2/Hz), whose integral from f1 to f2 is
+  // W T (cot(pi f1 T) - cot(pi f2 T)) / (4 pi f0^2). The band from 10 kHz rests on its lowest
+  // bins (1/f^2), so it holds to 10 %; from 1 MHz to 3 %.
+  {
+    const double W = 1000;
+    NoiseDrive d;
+    d.dco_hz = coloured([&](double) { return W; }, n, 1 / T, 7);
+    OpenLoop r = open_loop(p, d, rec);
+    Spectra s = welch(r.x, {}, PSD_SEGMENT, 1 / T);
+    for (double f1 : {BAND_LO_HZ, 1e6}) {
+      double got = std::sqrt(integrate(s.f, s.sxx, f1, BAND_HI_HZ));
+      double want = std::sqrt(W * T / (4 * PI * f0 * f0) *
+                              (1 / std::tan(PI * f1 * T) - 1 / std::tan(PI * BAND_HI_HZ * T)));
+      double tol = f1 < 1e6 ? 0.10 : 0.03;
+      std::printf("test noise_white: DCO white frequency noise %.0f Hz^2/Hz, no loop: %.4f ps rms "
+                  "over %.0f kHz to 50 MHz, known %.4f ps (%d segments)\n", W, got * 1e12,
+                  f1 / 1e3, want * 1e12, s.segments);
+      check("noise_white", std::fabs(got / want - 1) < tol, fmt("%.4g s, known %.4g s", got, want));
+    }
+  }
+}
+
+void test_noise_tone(const Params& p) {
+  const double df = 10e3, fm = 1e6, T = 1e-8, PI = 3.14159265358979323846;
+  const int n = 1 << 18;
+  std::vector<double> f(n);
+  for (int i = 0; i < n; ++i) f[i] = df * std::cos(2 * PI * fm * i * T);
+  NoiseDrive d;
+  d.dco_hz = f;
+  OpenLoop r = open_loop(p, d, 1 << 17);
+  Spectra s = welch(r.x, {}, PSD_SEGMENT, 1 / T);
+  double pw = 0;
+  for (size_t k = 0; k < s.f.size(); ++k)
+    if (std::fabs(s.f[k] - fm) <= 4 * s.df) pw += s.sxx[k] * s.df;
+  // the tone's timing amplitude sqrt(2 P), as phase at f0; each sideband beta / 2
+  double beta = std::sqrt(2 * pw) * 2 * PI * 3.0e9;
+  double got = 20 * std::log10(beta / 2);
+  double want = 20 * std::log10(df / fm / 2);
+  std::printf("test noise_tone: a %.0f kHz tone at %.1f MHz: spur %.3f dBc, known %.3f dBc\n",
+              df / 1e3, fm / 1e6, got, want);
+  check("noise_tone", std::fabs(got - want) < 0.05, fmt("spur %.4g dBc, known %.4g", got, want));
+}
+
+void test_noise_double(const Params& known) {
+  // REF's edge with white timing noise of 1 ps rms (refbuf), VBN quiet and the reference's
+  // phase noise at the table's floor: inside the loop's bandwidth the output follows REF's
+  // edge, so there this source dominates the output.
+  Params p = known;
+  p.nz_vbn_v2_hz.assign(p.nz_vbn_v2_hz.size(), 0);
+  p.nz_iref_v2_hz.assign(p.nz_iref_v2_hz.size(), 0);
+  p.nz_xo_dbc_hz.assign(p.nz_xo_dbc_hz.size(), -200);
+  p.nz_refbuf_w_s2_hz = 2e-32;                    // (1 ps)^2 / 50 MHz
+  NoiseOptions o;
+  o.run_c = false;
+  o.verbose = false;
+  NoiseResult a = noise_run(p, o);
+  p.nz_refbuf_w_s2_hz = 4e-32;
+  NoiseResult b = noise_run(p, o);
+  if (!a.locked || !b.locked || a.share_s2_hz.size() != a.names.size()) {
+    check("noise_double", false, "the noise run did not lock");
+    return;
+  }
+  size_t k = 0;
+  while (k < a.names.size() && a.names[k] != "refbuf") ++k;
+  check("noise_double", k < a.names.size(), "no source refbuf");
+  if (k == a.names.size()) return;
+  const double f1 = 20e3, f2 = 100e3;
+  double rise = 10 * std::log10(integrate(b.psd_f, b.psd_s2_hz, f1, f2) /
+                                integrate(a.psd_f, a.psd_s2_hz, f1, f2));
+  double ratio = std::sqrt(integrate(b.psd_f, b.share_s2_hz[k], f1, f2) /
+                           integrate(a.psd_f, a.share_s2_hz[k], f1, f2));
+  std::printf("test noise_double: refbuf's white timing noise (1 ps rms) doubled: the output "
+              "PSD over 20 to 100 kHz +%.2f dB (known +3.01 where it dominates), its share's "
+              "jitter there x%.3f (known sqrt 2); jitter %.3f -> %.3f ps, JTF bandwidth %.2f -> "
+              "%.2f MHz, detector error %.3f -> %.3f ps\n", rise, ratio, a.jitter_ps, b.jitter_ps,
+              a.jtf_bw_mhz, b.jtf_bw_mhz, a.err_rms_ps, b.err_rms_ps);
+  check("noise_double", std::fabs(rise - 3.01) < 0.5, fmt("rise %.4g dB, known %.4g", rise, 3.01));
+  check("noise_double", std::fabs(ratio / std::sqrt(2.0) - 1) < 0.05,
+        fmt("share x%.4g, known %.4g", ratio, std::sqrt(2.0)));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -335,6 +546,10 @@ int main(int argc, char** argv) {
   test_loop(p);
   test_search(p);
   test_params(argv[1], argv[2]);
+  test_noise_params(argv[1], argv[2]);
+  test_noise_white(p);
+  test_noise_tone(p);
+  test_noise_double(p);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }
