@@ -72,8 +72,9 @@ met or not measured stands in `signoff/pending` with its reason.
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 40.5 / 46.3 / 40.5 us | `model` bench, CI run of commit a91d070; model |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, same run; model |
 | model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
-| jtf_bandwidth, jtf_peaking, jitter | 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the model's jitter-transfer and jitter runs are not built yet |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the model's jitter run is not built yet |
+| jtf_bandwidth, jtf_peaking, jitter | 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the model's noise run is built, but the model bench's parameters have no noise keys yet; on estimated keys (docs/notes/model-noise-gains.md) today's bias drops LOCK |
+| vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise alone | 0 | not measured | pending: as the rows above; on the estimated keys 7 / 5 / 8 drops |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the bench's parameters have no noise keys yet |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
 | logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit a91d070; model on the measured laws |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
@@ -264,8 +265,8 @@ measured gain (-2.55 MHz/mV) is -4.49 MHz, which leaves the two 1.1 MHz apart (0
 The loop's in-loop flip points (2.90 and 2.79 ps) agree with the model bench's (2.92 and 2.87 ps)
 within 0.08 ps, and REFB's lag and the latency of 1.5 cycles are the same in both.
 
-Not in the model yet: noise (the jitter run is to come; the model is noiseless), the coarse
-bank's slow settling after a band change (its off plates' bias, ~100 ns, inside the search's
+Noise enters only in the noise run (below); every other run of the model is noiseless. Not in
+the model yet: the coarse bank's slow settling after a band change (its off plates' bias, ~100 ns, inside the search's
 10-cycle wait), and the law's curvature away from the bands it is measured at (at CB 127 the law
 is about half a band high: docs/notes/model-dco-law.md; 3.0 GHz lies in bands 58 to 71 at the
 three corners, where it is within ~0.5 MHz).
@@ -290,7 +291,9 @@ The bench then runs `build/model/pll_model` on them:
   for 17 places of 3.0 GHz across one band (both edges) x 8 release phases over a reference
   period; lock_us is the worst, printed with that case's phase at release and acquisition time;
 - **outbuf's EN step** applied 5 us after lock (the middle place): LOCK must not drop (project
-  row en_step_lock).
+  row en_step_lock);
+- **the noise run** in the tracking gear (below): jtf_bw_mhz, jtf_peak_db, jitter_ps,
+  vbn_lock_drops, vbn_phase_std_ps and the phase-noise table by source.
 
 | figure (model, on the corner's measured blocks) | tt | slow | fast |
 |---|---|---|---|
@@ -302,12 +305,70 @@ The bench then runs `build/model/pll_model` on them:
 (The clean-clone CI run of commit a91d070; model view, on the blocks' schematics. The bench took
 111 / 103 / 110 s of CPU at tt / slow / fast, the model's own run 1.2 to 1.4 s of it.)
 
+### The noise run
+
+After the EN step, `pll_model` runs the noise run (`model/noise_run.h`, `model/noise.h`) on the
+noise keys of the parameter file, which are required like the others:
+
+| key | source | enters the loop as |
+|---|---|---|
+| nz_vbn_f_hz, nz_vbn_v2_hz, nz_iref_v2_hz | VBN's PSD from the bias's devices and from IREF's stated noise | DCO frequency noise, the PSD times dco_kvbn_hz_v^2 |
+| nz_dco_{pair,tail,banks,coil}_{w_hz2_hz,f_hz3} | the tank-side devices, S_f = W + F / f | DCO frequency noise |
+| nz_xo_f_hz, nz_xo_dbc_hz | the stated 100 MHz reference, L(f) | REF's edge at the detector, S_t = 2 L / (2 pi 100 MHz)^2 |
+| nz_refbuf_{w_s2_hz,f_s3} | refbuf | REF's edge |
+| nz_div_{w_s2_hz,f_s3} | div2_cml and div15_tspc's output stage | FB's edge |
+| nz_pfd_{w_s2_hz,f_s3} | the detector's input-referred noise as time | the comparison |
+
+Each source is its own Gaussian sequence, one value a reference cycle, shaped from white noise
+in the frequency domain (log-log between the table's points, its flicker continued down to the
+sequence's lowest frequency; 2^21 values, fixed seeds); a DCO source holds its frequency for the
+cycle and the phase stays the exact integral. The loop cold-starts at the middle place without
+noise, the noise is switched on in the tracking gear, and after 4,096 cycles:
+
+- **run A** (every source, 2.6 ms): the output's phase against an ideal 3.0 GHz clock at each
+  REF edge; its PSD (Welch, Hann, segments of 655 us), L(f) at the /1 output and **jitter_ps**,
+  integrated from 10 kHz to 50 MHz; the detector's error (noise_err_rms_ps);
+- **run B** (every source and 43 tones on REF's phase, 10.5 ms): the jitter transfer at each
+  tone (the output's DFT over the stimulus's), smoothed over three neighbouring tones, gives
+  **jtf_bw_mhz** (-3 dB) and **jtf_peak_db** (the largest). Each tone is sized for 33 dB over run
+  A's output noise in its bin, but no larger than keeps the tones at the detector (through
+  1 - JTF, the DCO's transfer measured in run A) below 0.3 of run A's detector error in all, so
+  the detector's gain stays set by the loop's own noise; both detector errors are printed. If
+  LOCK drops in run A or B the transfer is not the tracking gear's and the two figures are not
+  printed;
+- **by source**: each source's share of run A's PSD is its own PSD (its sequence's, Welch) times
+  the squared transfer from its entry point: the DCO's (the cross-spectrum of the DCO sources'
+  open-loop phase with the output over its auto-spectrum) or the jitter transfer (REF's, FB's and
+  the comparison's); the rest of the total is quantisation (bang-bang decisions and the
+  modulator). The table goes beside the parameter file (`model_phase_noise.csv` beside `model.params`) or
+  to pll_model's second argument, the integrated shares to the log; `python3 docs/plots.py phase-noise CSV LABEL`
+  draws docs/img/phase_noise.png from it;
+- **run C** (VBN's two sources alone, 50 us from the switch-on): **vbn_lock_drops** (project
+  row, N12) and vbn_phase_std_ps, the detector's error's standard deviation.
+
+The noise run prints noise_cpu_s (7 to 12 s a corner). When every source is zero it runs nothing
+and prints no jitter: a noiseless run's jitter is no random jitter. Every noise figure is an
+estimate from the keys' simulated densities with the loop's quantisation (model).
+
+The keys are not yet in the generated case files (tests/cases/model, `make model-cases`): until
+benches/model.py measures them, `make model-noise-estimates` appends the estimated keys of
+tests/cases/model/noise-estimates.keys to copies in build/model/estimates/, and the logic bench
+and `make model-gains`, which inject no noise, read the case files without them (a file with
+some noise keys but not all is refused there too). `make model-noise-gains` sweeps the tracking
+gear's gains against the noise run (docs/notes/model-noise-gains.md).
+
 The model's own tests (`make model-test`, model/model_tests.cpp on tests/cases/model/known.params,
 round numbers with known answers) check FB's phase ramp at fixed codes against the law (0.1 %),
 a frequency step of known size, the divider's release rule to 1 fs, each captured decision
 against the phase and the flip point, the closed loop's slew against the gain register's Kp,
 the search's band, and that a parameter file with a key missing, garbled, repeated, unknown, off
-by a unit prefix or with bits not binary is refused: 21 checks. A factor of 2 in the DCO's gain,
+by a unit prefix or with bits not binary is refused; and the noise path: a noise key missing,
+garbled, repeated, unknown, a negative density, an unsorted frequency list or lists of unequal
+length refused; white timing noise on FB's edge giving its known rms at the detector (2 %);
+white DCO frequency noise giving the known integrated jitter of its accumulated phase (10 kHz
+and 1 MHz to 50 MHz; 10 % and 3 %); a frequency tone giving its known spur (-46.02 dBc, 0.05 dB);
+and in the closed loop, REF's white timing noise doubled where it dominates (inside the
+bandwidth) raising the output PSD there by 3 dB and its share by sqrt 2: 46 checks. A factor of 2 in the DCO's gain,
 a swapped detector sign or a REFB edge moved by half a period each fail several of them.
 
 ### The logic's bench around the model
@@ -361,6 +422,8 @@ Other targets:
 | `make model`, `make model-test` | the loop model, the logic bench's and the model bench's programs; the model's own tests |
 | `make model-cases` | the model bench at tt, slow and fast, its parameters kept as tests/cases/model/CORNER.params (the logic bench's laws) |
 | `make model-gains` | cold start against the acquisition gear's gains on those laws (docs/notes/model-acquisition-gain.md) |
+| `make model-noise-estimates` | those laws with the estimated noise keys appended (build/model/estimates/), until the model bench measures them |
+| `make model-noise-gains` | the noise run against the tracking gear's gains at tt, slow and fast (`NOISE_CASES=DIR`, `NOISE_VBN_SCALE=X`; docs/notes/model-noise-gains.md) |
 | `make char` | the device tables the circuits are sized from (char/README.md) |
 
 While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`
