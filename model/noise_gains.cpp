@@ -53,5 +53,11 @@ int main(int argc, char** argv) {
               static_cast<unsigned long long>(o.seed_offset), r.jtf_bw_mhz, r.jtf_peak_db,
               r.jtf_peak_mhz, r.jitter_ps, r.err_rms_ps, r.drops_a, r.drops_b, r.vbn_lock_drops,
               r.vbn_phase_std_ps, r.cpu_s);
+  if (o.verbose && r.random) {
+    std::printf("# jitter by source, 10 kHz to 50 MHz (ps rms):");
+    for (size_t i = 0; i < r.names.size(); ++i)
+      std::printf(" %s %.3f,", r.names[i].c_str(), r.jitter_by_ps[i]);
+    std::printf(" the rest (quantisation) %.3f\n", r.jitter_quant_ps);
+  }
   return 0;
 }
