@@ -340,13 +340,14 @@ noise, the noise is switched on in the tracking gear, and after 4,096 cycles:
   the squared transfer from its entry point: the DCO's (the cross-spectrum of the DCO sources'
   open-loop phase with the output over its auto-spectrum) or the jitter transfer (REF's, FB's and
   the comparison's); the rest of the total is quantisation (bang-bang decisions and the
-  modulator). The table goes beside the parameter file (`model_phase_noise.csv` beside `model.params`) or
-  to pll_model's second argument, the integrated shares to the log; `python3 docs/plots.py phase-noise CSV LABEL`
-  draws docs/img/phase_noise.png from it;
+  modulator). The table goes beside the parameter file (`model_phase_noise.csv` beside
+  `model.params`) or to pll_model's second argument, the integrated shares to the log;
+  `python3 docs/plots.py phase-noise CSV LABEL` draws docs/img/phase_noise.png from it;
 - **run C** (VBN's two sources alone, 50 us from the switch-on): **vbn_lock_drops** (project
   row, N12) and vbn_phase_std_ps, the detector's error's standard deviation.
 
-The noise run prints noise_cpu_s (7 to 12 s a corner). When every source is zero it runs nothing
+The noise run prints noise_cpu_s (about 7 s a corner on the estimated keys; the model bench's
+own run grows from about 1.4 s to about 9 s a corner). When every source is zero it runs nothing
 and prints no jitter: a noiseless run's jitter is no random jitter. Every noise figure is an
 estimate from the keys' simulated densities with the loop's quantisation (model).
 
@@ -368,8 +369,9 @@ length refused; white timing noise on FB's edge giving its known rms at the dete
 white DCO frequency noise giving the known integrated jitter of its accumulated phase (10 kHz
 and 1 MHz to 50 MHz; 10 % and 3 %); a frequency tone giving its known spur (-46.02 dBc, 0.05 dB);
 and in the closed loop, REF's white timing noise doubled where it dominates (inside the
-bandwidth) raising the output PSD there by 3 dB and its share by sqrt 2: 46 checks. A factor of 2 in the DCO's gain,
-a swapped detector sign or a REFB edge moved by half a period each fail several of them.
+bandwidth) raising the output PSD there by 3 dB and its share by sqrt 2: 46 checks. A factor of 2
+in the DCO's gain, a swapped detector sign or a REFB edge moved by half a period each fail several
+of them.
 
 ### The logic's bench around the model
 
