@@ -39,7 +39,8 @@
 //   noise_double  the closed loop's noise run with REF's white timing noise (refbuf, 1 ps rms)
 //              dominating inside the loop's bandwidth: doubling its density raises the output
 //              PSD over 20 to 100 kHz by 3 dB (within 0.5) and that source's share there by
-//              sqrt 2 in rms (5 %).
+//              sqrt 2 in rms (5 %); the jitter transfer's tones read 0 dB (within 0.5) up to
+//              50 kHz and below -10 dB from 30 MHz.
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -521,6 +522,18 @@ void test_noise_double(const Params& known) {
               "%.2f MHz, detector error %.3f -> %.3f ps\n", rise, ratio, a.jitter_ps, b.jitter_ps,
               a.jtf_bw_mhz, b.jtf_bw_mhz, a.err_rms_ps, b.err_rms_ps);
   check("noise_double", std::fabs(rise - 3.01) < 0.5, fmt("rise %.4g dB, known %.4g", rise, 3.01));
+  // The jitter transfer's tones: inside the bandwidth the output follows REF's phase (0 dB), far
+  // above it the loop does not pass it.
+  double lo_max = 0, hi_max = -99;
+  for (size_t i = 0; i < a.jtf_f_hz.size(); ++i) {
+    if (a.jtf_f_hz[i] <= 50e3) lo_max = std::max(lo_max, std::fabs(a.jtf_db[i]));
+    if (a.jtf_f_hz[i] >= 30e6) hi_max = std::max(hi_max, a.jtf_db[i]);
+  }
+  std::printf("test noise_double: the jitter transfer within %.2f dB of 0 dB up to 50 kHz, at "
+              "most %.1f dB from 30 MHz\n", lo_max, hi_max);
+  check("noise_double", !a.jtf_f_hz.empty() && lo_max < 0.5,
+        fmt("|JTF| %.3g dB off 0 dB below 50 kHz (%g)", lo_max, 0));
+  check("noise_double", hi_max < -10, fmt("|JTF| %.3g dB above 30 MHz (%g)", hi_max, 0));
   check("noise_double", std::fabs(ratio / std::sqrt(2.0) - 1) < 0.05,
         fmt("share x%.4g, known %.4g", ratio, std::sqrt(2.0)));
 }

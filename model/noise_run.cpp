@@ -279,6 +279,8 @@ NoiseResult noise_run(const Params& p, const NoiseOptions& o) {
     h2.push_back(std::pow(10.0, sdb / (a1 - a0 + 1) / 10));
   }
   Psd jtf2 = table_psd(fc, h2);
+  res.jtf_f_hz = fc;
+  for (double g : h2) res.jtf_db.push_back(db(g));
   size_t ipk = std::max_element(h2.begin(), h2.end()) - h2.begin();
   res.jtf_peak_db = db(h2[ipk]);
   res.jtf_peak_mhz = fc[ipk] / 1e6;

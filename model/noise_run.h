@@ -72,6 +72,7 @@ struct NoiseResult {
   double jtf_bw_mhz = 0;        // -3 dB of |JTF| (NaN: not crossed below 50 MHz)
   double jtf_peak_db = 0;       // the largest |JTF| in dB
   double jtf_peak_mhz = 0;
+  std::vector<double> jtf_f_hz, jtf_db; // the tones and |JTF| at each (dB, smoothed)
   int vbn_lock_drops = 0;
   double vbn_phase_std_ps = 0, vbn_phase_max_ps = 0;
   int vbn_gear_min = 2;
