@@ -370,9 +370,9 @@ white DCO frequency noise giving the known integrated jitter of its accumulated 
 and 1 MHz to 50 MHz; 10 % and 3 %); a frequency tone giving its known spur (-46.02 dBc, 0.05 dB);
 and in the closed loop, REF's white timing noise doubled where it dominates (inside the
 bandwidth) raising the output PSD there by 3 dB and its share by sqrt 2, and the jitter
-transfer's tones reading 0 dB inside the bandwidth and under -10 dB from 30 MHz: 48 checks. A factor of 2
-in the DCO's gain, a swapped detector sign or a REFB edge moved by half a period each fail several
-of them.
+transfer's tones reading 0 dB inside the bandwidth and under -10 dB from 30 MHz: 48 checks. A
+factor of 2 in the DCO's gain, a swapped detector sign or a REFB edge moved by half a period each
+fail several of them.
 
 ### The logic's bench around the model
 
