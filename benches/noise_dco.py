@@ -15,7 +15,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pllsim  # noqa: E402
-import model  # noqa: E402  (PRESET, IMBALANCE_V: the dco level's preset)
 from pllsim import SimError  # noqa: E402
 
 CB, FT = 64, 16             # the band the loop locks in, fine code at mid-scale
@@ -131,6 +130,7 @@ def _pwl(kicks, kind):
 
 
 def isf_deck(env, cd, kicks, t_stop):
+    import model   # the model bench's preset (PRESET, IMBALANCE_V); imported here, since model.py imports this module
     cm, tail = model.PRESET[env.corner]
     tn = f"xd.{cd['core']}.{cd['tail_node']}"
     save = f"v(tp) v(tn) v(vbn) v({tn})"
@@ -467,20 +467,20 @@ def source_terms(spec, sgn, hd, ht, f0, freqs):
     frequency), and the ISFs hd, ht (rad/C) at the same points. The source at point j is taken
     as a_d = sqrt(S_d), a_t = sign sqrt(S_t); harmonic n of g = hd a_d + ht a_t, with the PSDs at
     n f0 (n = 0: at F_WHITE_LO), gives S_f = sum |G_n|^2 (both sidebands) / (2 pi)^2."""
-    w = 0.0
+    w, parts = 0.0, []
     iw = int(np.argmin(abs(freqs - F_WHITE_LO)))
     sw = sgn[iw] if sgn is not None else 1.0
     for n in range(0, N_HARM + 1):
         s = spec[:, :, iw] if n == 0 else interp_psd(spec, freqs, n * f0)
         g = hd * np.sqrt(s[:, 0]) + ht * sw * np.sqrt(s[:, 1])
-        w += (1 if n == 0 else 2) * abs(harm_coef(g, n)) ** 2
-    w /= 4 * math.pi ** 2
+        parts.append((1 if n == 0 else 2) * abs(harm_coef(g, n)) ** 2 / (4 * math.pi ** 2))
+        w += parts[-1]
     fl_terms = []
     for ff in F_FLICKER:
         s = np.maximum(interp_psd(spec, freqs, ff) - spec[:, :, iw], 0)
         g = hd * np.sqrt(s[:, 0]) + ht * sw * np.sqrt(s[:, 1])
         fl_terms.append(ff * abs(np.mean(g)) ** 2 / (4 * math.pi ** 2))
-    return w, fl_terms
+    return w, fl_terms, parts
 
 
 def dco_noise(env):
@@ -495,10 +495,12 @@ def dco_noise(env):
     phi = 2 * math.pi * np.arange(N_PTS) / N_PTS
     hd = fourier_eval(fit["d"]["coef"], phi)
     ht = fourier_eval(fit["t"]["coef"], phi)
-    per = {}
+    per, harm_parts = {}, {}
     for (grp, dev), spec in nz["psd"].items():
-        w, fl = source_terms(spec, nz["sign"].get((grp, dev)), hd, ht, isf["f0"], nz["freqs"])
+        w, fl, parts = source_terms(spec, nz["sign"].get((grp, dev)), hd, ht, isf["f0"], nz["freqs"])
         per[(grp, dev)] = (w, fl)
+        hp = harm_parts.setdefault(grp, np.zeros(N_HARM + 1))
+        hp += np.array(parts)
     groups = {}
     for (grp, dev), (w, fl) in per.items():
         g = groups.setdefault(grp, [0.0, 0.0, 0.0])
@@ -514,7 +516,7 @@ def dco_noise(env):
             "isf": {k: {"coef": {f"{n}{c}": v for (n, c), v in fit[k]["coef"].items()},
                         "res": fit[k]["res"], "rms": fit[k]["rms"], "big_ratio": fit[k]["big_ratio"]}
                     for k in fit},
-            "groups": groups, "top": [(g, d, w, fl) for (g, d), (w, fl) in top],
+            "groups": groups, "harm": {g: v.tolist() for g, v in harm_parts.items()}, "top": [(g, d, w, fl) for (g, d), (w, fl) in top],
             "gm_tail": nz["gm"], "s_coil_f0": float(s_coil), "zc": (nz["zc"].real, nz["zc"].imag),
             "cpu": {"isf": c1 - c0, "noise": c2 - c1}, "t_stop": isf["t_stop"]}
 
@@ -563,7 +565,8 @@ def derive(env, res, vals):
         f = 0.0 if g == "coil" else f1
         notes.append(f"noise_dco: {g}: W {w:.4e} Hz^2/Hz, F {f:.4e} Hz^3 (from 100 kHz: {f2:.4e}); "
                      "L " + " / ".join(f"{l_dbc(w, f, df):.1f}" for df in OFFSETS) +
-                     " dBc/Hz at 100 kHz / 1 MHz / 10 MHz")
+                     " dBc/Hz at 100 kHz / 1 MHz / 10 MHz; W's shares by harmonic 0.." +
+                     f"{N_HARM}: " + " ".join(f"{x / w:.3f}" for x in r["harm"][g]))
     tw = sum(params[f"nz_dco_{g}_w_hz2_hz"] for g in GROUPS)
     tf = sum(params[f"nz_dco_{g}_f_hz3"] for g in GROUPS)
     notes.append("noise_dco: total (the four sources): L " +
