@@ -20,10 +20,15 @@ from pllsim import SimError  # noqa: E402
 CB, FT = 64, 16             # the band the loop locks in, fine code at mid-scale
 T_GUESS = 1 / 3.0e9         # places the kicks; their phases are read from the waveform
 STEPS = 200                 # time steps a cycle (known here: 200 for jitter)
-N_D, N_T = 10, 10           # small kicks on the tank (differential) and on the tail node
-Q_D, Q_T = 20e-15, 40e-15   # their charges: ~1 % of the tank's charge swing, ~0.01 rad
-BIG = 4.0                   # one kick of each kind this much larger: the linearity check
-SPACING = 1.691             # cycles between kicks: each kind's phase steps by 0.382 of a cycle (golden ratio)
+KINDS = ("d", "c", "t")     # kicks: tank differential (into TP, out of TN), tank common mode (half
+                            # into each), tail node; a single-ended injection at TP is d/2 plus c
+N_KICK = 8                  # small kicks of each kind: 24
+Q = {"d": 20e-15, "c": 40e-15, "t": 40e-15}   # ~1 % of the tank's charge swing: shifts ~0.01 rad
+BIG = 4.0                   # one tank and one tail kick this much larger: the linearity check
+SPACING = 1.461             # cycles between kicks: each kind's phase steps by 0.382 of a cycle (golden ratio)
+HARM = {"d": (0, 1, 3), "c": (0, 2, 4), "t": (0, 2, 4)}   # Fourier fits of dphi/dq: the symmetric
+                            # tank's differential ISF is odd (h(phi + pi) = -h(phi)), the others
+                            # have period pi; the DC of d is kept as the symmetry's check
 BIG_SPACING = 2.5           # cycles before and after each large kick
 KICK_PS = (5, 10, 5)        # rise, top, fall: the charge is I x 10 ps
 FIRST_NS = 1.3              # first kick; the crossings are fitted from FIT_FROM_NS
@@ -36,6 +41,8 @@ N_HARM = 5                  # harmonics of the ISF used (below N_PTS / 2)
 F_FLICKER = (1e4, 1e5)      # flicker read here
 F_WHITE_LO = 1e8            # white level for the ISF's DC term
 SWEEP = "dec 4 1e4 3e10"    # the .noise frequencies (read at 10 kHz, 100 kHz, 100 MHz and n f0)
+PORTS = ("sd", "sc", "st")  # the .noise outputs, in the order of KINDS
+CROSS = {"sdc": ("sd", "sc"), "sdt": ("sd", "st"), "sct": ("sc", "st")}
 K_B = 1.380649e-23
 GROUPS = ("pair", "tail", "banks", "coil")
 OFFSETS = (1e5, 1e6, 1e7)
@@ -103,27 +110,28 @@ def core_devices(env):
 # ---------------------------------------------------------------- the ISF transient
 
 def kick_plan():
-    """(t_s, kind, charge) of each kick, in time order: the small ones alternate tank and tail
+    """(t_s, kind, charge) of each kick, in time order: the small ones take the kinds in turn
     SPACING cycles apart, then one large tank and one large tail kick."""
     out = []
     t = FIRST_NS * 1e-9
-    for k in range(N_D + N_T):
-        out.append((t, "d" if k % 2 == 0 else "t", Q_D if k % 2 == 0 else Q_T))
+    for k in range(N_KICK * len(KINDS)):
+        kind = KINDS[k % len(KINDS)]
+        out.append((t, kind, Q[kind]))
         t += SPACING * T_GUESS
     t += (BIG_SPACING - SPACING) * T_GUESS
-    out.append((t, "d", BIG * Q_D))
+    out.append((t, "d", BIG * Q["d"]))
     t += BIG_SPACING * T_GUESS
-    out.append((t, "t", BIG * Q_T))
+    out.append((t, "t", BIG * Q["t"]))
     return out, t + TAIL_NS * 1e-9
 
 
-def _pwl(kicks, kind):
+def _pwl(kicks, kind, share=1.0):
     r, top, f = (x * 1e-12 for x in KICK_PS)
     pts = ["0 0"]
     for t, k, q in kicks:
         if k != kind:
             continue
-        i = q / (top + (r + f) / 2)
+        i = share * q / (top + (r + f) / 2)
         pts += [f"{t:.5e} 0", f"{t + r:.5e} {i:.6e}", f"{t + r + top:.5e} {i:.6e}",
                 f"{t + r + top + f:.5e} 0"]
     return " ".join(pts)
@@ -137,8 +145,11 @@ def isf_deck(env, cd, kicks, t_stop):
     tmax = T_GUESS / STEPS
     return f"""kurrin-coil noise_dco: the DCO's impulse sensitivity at {env.corner}, CB {CB} FT {FT}
 {pllsim.dco_level(env, CB, FT)}
-* charge kicks: into TP and out of TN (the tank, differential), and into the tail node
+* charge kicks: into TP and out of TN (the tank, differential), half into each of TP and TN (the
+* tank's common mode), and into the tail node
 IKD tn tp PWL({_pwl(kicks, 'd')})
+IKCP 0 tp PWL({_pwl(kicks, 'c', 0.5)})
+IKCN 0 tn PWL({_pwl(kicks, 'c', 0.5)})
 IKT 0 {tn} PWL({_pwl(kicks, 't')})
 * preset near the oscillating state, as the model bench's dco runs
 .ic v(tp)={cm + model.IMBALANCE_V:.4f} v(tn)={cm - model.IMBALANCE_V:.4f} v({tn})={tail}
@@ -182,20 +193,20 @@ def fit_kicks(z, kicks, phis, t0):
     keep = np.ones(len(x), bool)
     for tk, e in zip(kicks, te):   # crossings inside a kick's pulse are left out
         keep &= ~((x >= tk[0]) & (x <= e + GUARD_PS * 1e-12))
-    if keep.sum() < len(kicks) + 6 + 2 * (2 * E_HARM + 1) + 20:
+    if keep.sum() < len(kicks) + 6 + len(KINDS) * (2 * E_HARM + 1) + 20:
         raise SimError(f"isf: {keep.sum()} crossings for {len(kicks)} kicks")
 
     def design(tau):
         cols = [np.ones_like(x), m, rise, u ** 2, u ** 3, np.exp(-(x - x[0]) / tau)]
         for e in te:
             cols.append((x > e).astype(float))
-        for kind in ("d", "t"):
+        for kind in KINDS:
             for n in range(0, E_HARM + 1):
                 for trig in ((np.cos,) if n == 0 else (np.cos, np.sin)):
                     c = np.zeros_like(x)
                     for (tk, k, q), e, ph in zip(kicks, te, phis):
                         if k == kind:
-                            c += (x > e) * np.exp(-(x - e).clip(0) / tau) * q / Q_D * trig(n * ph)
+                            c += (x > e) * np.exp(-(x - e).clip(0) / tau) * q / Q["d"] * trig(n * ph)
                     cols.append(c)
         return np.array(cols).T[keep], x[keep]
 
@@ -289,15 +300,15 @@ def isf_read(d, cd, kicks, t_stop):
 
 
 def isf_fit(rows):
-    """Fourier fits of the sensitivity dphi/dq (rad/C) of each kind from the small kicks, and the
-    large kicks' ratio to the fit (the linearity check)."""
+    """Fourier fits (HARM) of the sensitivity dphi/dq (rad/C) of each kind from the small kicks,
+    and the large kicks' ratio to the fit (the linearity check)."""
     out = {}
-    for kind, harm in (("d", range(0, 4)), ("t", range(0, 5))):
-        sm = [r for r in rows if r[0] == kind and r[1] in (Q_D, Q_T)]
+    for kind in KINDS:
+        sm = [r for r in rows if r[0] == kind and r[1] == Q[kind]]
         phi = np.array([r[2] for r in sm])
         h = np.array([r[4] for r in sm])
-        coef, res = fourier_fit(phi, h, harm)
-        big = [r for r in rows if r[0] == kind and r[1] not in (Q_D, Q_T)]
+        coef, res = fourier_fit(phi, h, HARM[kind])
+        big = [r for r in rows if r[0] == kind and r[1] != Q[kind]]
         ratio = [float(r[4] / fourier_eval(coef, np.array([r[2]]))[0]) for r in big]
         out[kind] = {"coef": coef, "res": res, "rms": float(np.sqrt(np.mean(h ** 2))),
                      "big_ratio": ratio, "phi": phi.tolist(), "h": h.tolist()}
@@ -307,14 +318,15 @@ def isf_fit(rows):
 # ---------------------------------------------------------------- .noise at the bias points
 
 def noise_deck(env, cd, isf):
-    """At each bias point the sources' PSDs into sd and st (one .noise each, 10 kHz to 30 GHz);
-    at the first point also into sdt (the sign of each device's correlation between the ports)."""
+    """At each bias point the sources' PSDs into the three ports (PORTS: one .noise each, 10 kHz
+    to 30 GHz); at the first point also into each pair's sum (CROSS: the sign of each device's
+    correlation between the ports)."""
     f0 = isf["f0"]
     tn = f"xd.{cd['core']}.{cd['tail_node']}"
     cmds, files = [], []
     for j, (vp, vn, vt) in enumerate(isf["pts"]):
         cmds += [f"alter VTP dc = {vp:.6f}", f"alter VTN dc = {vn:.6f}", f"alter VTL dc = {vt:.6f}"]
-        for out in ("sd", "st") + (("sdt",) if j == 0 else ()):
+        for out in PORTS + (tuple(CROSS) if j == 0 else ()):
             fn = f"n_{j}_{out}.raw"
             files.append((j, out, fn))
             cmds += [f"noise v({out}) VTP {SWEEP} 1", "setplot previous", f"write {fn}", "destroy all"]
@@ -333,17 +345,14 @@ VTP tp 0 DC {isf['pts'][0][0]:.6f} AC 1
 VTN tn 0 DC {isf['pts'][0][1]:.6f}
 VTL {tn} 0 DC {isf['pts'][0][2]:.6f}
 VBNF vbn 0 DC {isf['vbn']:.6f}
-* senses (1 V an ampere): sd the differential injection (i_TP - i_TN)/2, st the tail's, sdt both
-HD1 sd x1 VTP 0.5
-HD2 x1 0 VTN -0.5
-HT st 0 VTL 1
-HDT1 sdt x2 VTP 0.5
-HDT2 x2 x3 VTN -0.5
-HDT3 x3 0 VTL 1
+* senses (1 V an ampere), the kicks' ports: sd the differential injection (i_TP - i_TN)/2, sc the
+* common mode i_TP + i_TN, st the tail node's; and the sums of two
+{senses()}
 * a copy of the coil alone, driven differentially: its impedance at f0
 XLC lc1 lc2 0 coil
 ILC lc2 lc1 DC 0 AC 1
 RLC lc1 0 1e12
+.option noopiter
 .control
 set num_threads=1
 set filetype=binary
@@ -353,6 +362,18 @@ echo "run done"
 .end
 """
     return body, files
+
+
+def senses():
+    """CCVS chains (1 V an ampere of the forcing sources' currents): each port and each sum of two."""
+    terms = {"sd": (("VTP", 0.5), ("VTN", -0.5)), "sc": (("VTP", 1), ("VTN", 1)), "st": (("VTL", 1),)}
+    out = []
+    for name in PORTS + tuple(CROSS):
+        parts = terms[name] if name in terms else terms[CROSS[name][0]] + terms[CROSS[name][1]]
+        nodes = [name] + [f"{name}_{k}" for k in range(1, len(parts))] + ["0"]
+        for k, (src, g) in enumerate(parts):
+            out.append(f"H{name}{k} {nodes[k]} {nodes[k + 1]} {src} {g}")
+    return "\n".join(out)
 
 
 def read_raw(path):
@@ -414,9 +435,9 @@ def noise_run(env, cd, isf):
     if not mz:
         raise SimError("noise_dco_noise: the coil's impedance was not measured")
     zc = complex(float(mz.group(1)), float(mz.group(2)))
-    # psd[(group, device)] = array (N_PTS, 2 ports, n_freq) in A^2/Hz; sign[(group, device)]
-    psd, sign, freqs, tot = {}, {}, None, None
-    port = {"sd": 0, "st": 1}
+    # psd[(group, device)] = array (N_PTS, ports, n_freq) in A^2/Hz; cross[(group, device)][pair]
+    psd, cross, freqs, tot = {}, {}, None, None
+    port = {o: k for k, o in enumerate(PORTS)}
     for j, out, fn in files:
         path = os.path.join(d, fn)
         if not os.path.exists(path):
@@ -430,15 +451,26 @@ def noise_run(env, cd, isf):
         freqs = a[:, 0]
         for i, p in tot[1]:
             key = (group_of(p, cd), p)
-            if out == "sdt":
-                sign[key] = a[:, i] ** 2
+            if out in CROSS:
+                cross.setdefault(key, {})[out] = a[:, i] ** 2
                 continue
-            arr = psd.setdefault(key, np.zeros((N_PTS, 2, a.shape[0])))
+            arr = psd.setdefault(key, np.zeros((N_PTS, len(PORTS), a.shape[0])))
             arr[j, port[out], :] = a[:, i] ** 2
-    for key, sdt in sign.items():
-        s0 = psd[key][0]
-        c = sdt - s0[0] - s0[1]
-        sign[key] = np.where(c < 0, -1.0, 1.0)
+    # each device's sign a port, at the white frequency: + on its strongest port at the first
+    # point, the others' from their cross term with it
+    iw = int(np.argmin(abs(freqs - F_WHITE_LO)))
+    sign = {}
+    for key, arr in psd.items():
+        s0 = arr[0, :, iw]
+        ref = int(np.argmax(s0))
+        sg = np.ones(len(PORTS))
+        for x in range(len(PORTS)):
+            if x == ref:
+                continue
+            pair = next(n for n, (a_, b_) in CROSS.items() if {a_, b_} == {PORTS[ref], PORTS[x]})
+            c = cross[key][pair][iw] - s0[ref] - s0[x]
+            sg[x] = -1.0 if c < 0 else 1.0
+        sign[key] = sg
     return {"psd": psd, "sign": sign, "freqs": freqs, "gm": gm, "zc": zc}
 
 
@@ -461,24 +493,23 @@ def interp_psd(spec, freqs, f):
     return np.where(out < 1e-200, 0.0, out)
 
 
-def source_terms(spec, sgn, hd, ht, f0, freqs):
+def source_terms(spec, sgn, hs, f0, freqs):
     """W (Hz^2/Hz) and F (Hz^3, from 10 kHz and from 100 kHz) of one device, from its PSDs into
-    the two ports at the bias points, the sign of its correlation between them (sgn, by
-    frequency), and the ISFs hd, ht (rad/C) at the same points. The source at point j is taken
-    as a_d = sqrt(S_d), a_t = sign sqrt(S_t); harmonic n of g = hd a_d + ht a_t, with the PSDs at
-    n f0 (n = 0: at F_WHITE_LO), gives S_f = sum |G_n|^2 (both sidebands) / (2 pi)^2."""
+    the ports at the bias points, its sign on each port (sgn), and the ISFs hs (rad/C, one a
+    port) at the same points. The source at point j is a_x = sgn_x sqrt(S_x) on port x; harmonic
+    n of g = sum h_x a_x, with the PSDs at n f0 (n = 0: at F_WHITE_LO), gives
+    S_f = (|G_0|^2 + 2 sum |G_n|^2) / (2 pi)^2; flicker through g's DC coefficient."""
     w, parts = 0.0, []
     iw = int(np.argmin(abs(freqs - F_WHITE_LO)))
-    sw = sgn[iw] if sgn is not None else 1.0
     for n in range(0, N_HARM + 1):
         s = spec[:, :, iw] if n == 0 else interp_psd(spec, freqs, n * f0)
-        g = hd * np.sqrt(s[:, 0]) + ht * sw * np.sqrt(s[:, 1])
+        g = sum(h * sgn[x] * np.sqrt(s[:, x]) for x, h in enumerate(hs))
         parts.append((1 if n == 0 else 2) * abs(harm_coef(g, n)) ** 2 / (4 * math.pi ** 2))
         w += parts[-1]
     fl_terms = []
     for ff in F_FLICKER:
         s = np.maximum(interp_psd(spec, freqs, ff) - spec[:, :, iw], 0)
-        g = hd * np.sqrt(s[:, 0]) + ht * sw * np.sqrt(s[:, 1])
+        g = sum(h * sgn[x] * np.sqrt(s[:, x]) for x, h in enumerate(hs))
         fl_terms.append(ff * abs(np.mean(g)) ** 2 / (4 * math.pi ** 2))
     return w, fl_terms, parts
 
@@ -493,11 +524,10 @@ def dco_noise(env):
     c2 = log_cpu()
     fit = isf_fit(isf["rows"])
     phi = 2 * math.pi * np.arange(N_PTS) / N_PTS
-    hd = fourier_eval(fit["d"]["coef"], phi)
-    ht = fourier_eval(fit["t"]["coef"], phi)
+    hs = [fourier_eval(fit[k]["coef"], phi) for k in KINDS]
     per, harm_parts = {}, {}
     for (grp, dev), spec in nz["psd"].items():
-        w, fl, parts = source_terms(spec, nz["sign"].get((grp, dev)), hd, ht, isf["f0"], nz["freqs"])
+        w, fl, parts = source_terms(spec, nz["sign"][(grp, dev)], hs, isf["f0"], nz["freqs"])
         per[(grp, dev)] = (w, fl)
         hp = harm_parts.setdefault(grp, np.zeros(N_HARM + 1))
         hp += np.array(parts)
@@ -552,7 +582,7 @@ def derive(env, res, vals):
                  f"{r['swing']:.3f} V (diff peak), amplitude time constant {r['tau'] * 1e9:.3f} ns, "
                  f"crossing fit residual {r['fit_res'] * 1e15:.2f} fs; CPU {r['cpu']['isf']:.1f} s "
                  f"(ISF) + {r['cpu']['noise']:.1f} s (.noise)")
-    for k, name in (("d", "tank (differential)"), ("t", "tail node")):
+    for k, name in (("d", "tank (differential)"), ("c", "tank (common mode)"), ("t", "tail node")):
         s = r["isf"][k]
         notes.append(f"noise_dco: ISF {name}: dphi/dq rms {s['rms']:.4e} rad/C, DC {s['coef']['0c']:.4e}, "
                      f"Fourier fit residual {s['res'] / s['rms'] * 100:.1f} %, large kick / fit "
@@ -584,7 +614,7 @@ def derive(env, res, vals):
     notes.append(f"noise_dco: coil at f0: L {l_eff * 1e9:.4f} nH, parallel loss {rp:.1f} Ohm "
                  f"(from its noise into the tank: {rp_nz:.1f} Ohm), Q {rp / (w0 * l_eff):.2f}; tank C "
                  f"{c_t * 1e12:.4f} pF, q_max {qmax * 1e12:.4f} pC; Gamma rms (tank kick) "
-                 f"{r['isf']['d']['rms'] * qmax:.3f}, tail kick DC {r['isf']['t']['coef']['0c'] * qmax:.3f}, "
+                 f"{r['isf']['d']['rms'] * qmax:.3f}, common-mode kick rms {r['isf']['c']['rms'] * qmax:.3f}, tail kick DC {r['isf']['t']['coef']['0c'] * qmax:.3f}, "
                  f"rms {r['isf']['t']['rms'] * qmax:.3f}")
     for df in OFFSETS[1:2]:
         dw = 2 * math.pi * df
