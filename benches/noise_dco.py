@@ -6,10 +6,8 @@ Method and figures: docs/notes/dco-phase-noise.md."""
 import math
 import os
 import re
-import struct
-import sys
-import time
 import resource
+import sys
 
 import numpy as np
 
@@ -227,7 +225,7 @@ def fit_kicks(z, kicks, phis, t0):
     return p[6:6 + len(kicks)], tau, res, 2 * p[1]
 
 
-def fourier_fit(phi, y, harm, w=None):
+def fourier_fit(phi, y, harm):
     """Least-squares Fourier series of y(phi) with harmonics `harm`; returns (coef dict, rms res)."""
     cols, keys = [], []
     for n in harm:
@@ -638,5 +636,5 @@ SOURCE = {}
 for _g in GROUPS:
     RANGES[f"nz_dco_{_g}_w_hz2_hz"] = (1e-6, 1e4)     # L from -200 to -100 dBc/Hz at 1 MHz
     RANGES[f"nz_dco_{_g}_f_hz3"] = (0.0, 1e10)
-    SOURCE[f"nz_dco_{_g}_w_hz2_hz"] = "noise_dco (ISF transient, .noise at 16 points)"
-    SOURCE[f"nz_dco_{_g}_f_hz3"] = "noise_dco (ISF transient, .noise at 16 points)"
+    SOURCE[f"nz_dco_{_g}_w_hz2_hz"] = f"noise_dco (ISF transient, .noise at {N_PTS} points of the cycle)"
+    SOURCE[f"nz_dco_{_g}_f_hz3"] = f"noise_dco (ISF transient, .noise at {N_PTS} points of the cycle)"
