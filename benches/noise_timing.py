@@ -1,42 +1,43 @@
 """Timing noise at the detector: REF's edge through refbuf, FB's edge through the dividers, and the
 StrongARM's input-referred noise, each as a timing error S_t(f) = W + F / f (s^2/Hz, one-sided,
-0..50 MHz); and the stated 100 MHz reference. A noise source module of the model bench.
+0..50 MHz); and the stated 100 MHz reference. A noise source module of the model bench
+(TASKS, derive, RANGES, SOURCE). Schematic (the leaf blocks with estimated wire loads).
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so each edge is
-estimated from its switching points (architecture, "Benches and figures", Jitter):
-  1. one transient of the pfd bench's circuit (benches/pfd.py: refbuf from the 50 ohm source with
-     100 ps edges, div2_cml on the tank's sine, div15_tspc, bbpd_sa, the capture flip-flops and
-     the clock tree's buffer on REFB), started as the pfd prime run starts (the divider one CK2
-     edge before FB rises), REF placed so that it reaches the detector with FB's edge, as in lock.
-     For every node of the two edges' paths: its 50 % crossing (mid-swing) t50, its slope s there,
-     and its switching window T_w = (swing / 2) / s, the linear ramp that moves the same charge at
-     t50's current (a noise current in proportion to the edge's current gives the same charge
-     variance over the whole edge);
-  2. one .noise run (Sparse, KLU off) with a point for each node, every neighbour of that node
-     (its inputs, the next stage's output, cross-coupled nodes) held at its transient value at
-     that node's t50 by a noiseless 1 mohm pin:
-     - a switching node ("i"): the node is held too, and its pin reads the short-circuit noise
-       current S_i(f) = W_i + K_i / f of every device on it; .ac at 1 GHz gives its capacitance C.
-       The edge moves by the noise charge over the window over the charge that moves it:
-       sigma_t^2 = W_i T_w / 2 / (C s)^2 per edge (s the slope), and a slow current shifts it by
-       i T_w / (C s): F = K_i T_w^2 / (C s)^2;
-     - a linear node ("v": REFIN behind the 50 ohm source, div2_cml's AC-coupled clock gates and
-       its converter's AC-coupled input): the node is free and its voltage noise S_v(f), up to the
-       next stage's noise bandwidth 1 / (2 T_w), refers to time by the slope: S_v / s^2;
-     - the StrongARM ("sa"): DI = DBI at their crossing voltage, CK high, the integrating nodes
-       P and Q held at mid-integration (VDD - V_INT / 2), ON and OP at their transient values:
-       the differential noise current of P and Q, referred to the input by the pair's measured
-       differential transconductance (.ac), averaged over the measured integration time (CK's
-       50 % to P and Q's mean V_INT below VDD), over the slope of DI - DBI at its crossing.
-     VBN is held at its transient mean: its noise is the bias source's (nz_vbn_*).
-  3. Each node's contribution carries its weight on the detector's edge: the detector compares
-     DI with DBI, so a node only on REF's path (A1, REF, D1, DI) moves the decision by
-     s_DI / (s_DI + s_DBI) of its own shift, one only on REFB's by the rest, and the shared ones
-     (REFIN, N1, X) fully. The white part of a sum is the sum of variances (independent devices).
-Keys: nz_refbuf_* (REFIN's source resistor and refbuf), nz_div_* (div2_cml's clock gates, slave
-latch and converter, CK2, div15_tspc's flop 8 and FB's buffer), nz_pfd_* (bbpd_sa's data
-inverters and its StrongARM). White W = sigma^2 / 50 MHz (edges at 100 MHz); flicker F.
-Schematic (the leaf blocks' schematics with estimated wire loads).
+estimated at its switching points (architecture, "Benches and figures", Jitter), in the pfd
+bench's circuit (benches/pfd.py: refbuf from the 50 ohm source with 100 ps edges, div2_cml on
+the tank's sine, div15_tspc, bbpd_sa, the capture flip-flops and the clock tree on REFB):
+  1. timing_settle, timing_tran: the divider from its preset to FB's eighth edge (div2_cml's
+     converter settled), then that edge at TMAX_PS from the settled state, REF placed so that
+     DI and DBI cross with FB's rise, as in lock (repeated once with REF moved if they miss by
+     more than ALIGN_PS). For each node of the two paths: its crossing t50 (mid-swing; a 20-80 %
+     rate for the stepped CML edges, AT), its slope s and window T_w = (swing / 2) / s, the ramp
+     that moves the same charge at t50's current.
+  2. timing_noise: one .noise point (Sparse, KLU off) for each node, every other node held at its
+     value of that instant by a noiseless 1 mohm pin, except the stacks and tails under it:
+     - a switching node ("i") is held: its pin reads the noise current W_i + K_i / f of the
+       devices on it, and its admittance g + jwC (the pin is the noise input). A white current
+       leaves W_i (tau/4)(1 - exp(-2 T_w / tau)) of charge variance, tau = C / g (W_i T_w / 2
+       when the node forgets slowly); the edge moves by charge / (C s);
+     - a linear node ("v": REFIN behind the source's 50 ohm, the converter's AC-coupled inputs;
+       "vd": div2_cml's AC-coupled clock gates, differential) is free: its voltage noise up to
+       the next stage's bandwidth 1 / (2 T_w), over its slope;
+     - the StrongARM: DI = DBI at their crossing voltage, CK high, P and Q held V_INT / 2 below
+       VDD, ON and OP at their values mid-integration: the pair's differential noise current
+       over its measured transconductance, averaged over the measured integration time (CK's
+       50 % to P and Q's mean falling V_INT, when the NMOS latch takes over), over the slope of
+       DI - DBI: the input pair's thermal noise over the sampling window;
+     VBN is held (its noise is the bias source's, nz_vbn_*).
+  3. timing_inject: a charge INJ_Q at the crossing of each node of INJECTED (at or before a
+     crossing aligner, or tied by a pass device) gives its edge's transfer to the detector's edge
+     (DI - DBI's crossing, FB's 50 %) against its own advance INJ_Q / (C s); the other nodes carry
+     their path's weight: 1 on FB's path and on the nodes REF and REFB share, and on REF's (REFB's)
+     alone s_DI / (s_DI + s_DBI) (the rest), since the detector compares DI with DBI.
+Sums of independent devices' variances give the keys: nz_refbuf_* (the source resistor and
+refbuf), nz_div_* (div2_cml's clock gates, slave latch and converter, CK2, div15_tspc's flop 8 and
+FB's buffer), nz_pfd_* (bbpd_sa's data inverters and StrongARM); W = sigma^2 / 50 MHz (one edge a
+100 MHz cycle), F from the 1/f parts. Alone: python3 benches/noise_timing.py under the sign-off
+environment prints the keys and the notes.
 """
 import math
 import os
@@ -61,6 +62,14 @@ SETTLE_BEFORE_NS = 0.8      # the settling run stops this long before FB's edge
 # that DI and DBI cross with FB (this module's runs: FB's eighth edge and REF's path to DI, DBI
 # against the estimates, 114.5 / 159.2 / 3.8 ps)
 REF_LEAD_NS = {"tt": 0.1145, "slow": 0.1592, "fast": 0.0038}
+# nodes whose edge's transfer to the detector is measured by a charge, not taken as the path's
+# weight: those at or before a crossing aligner (refbuf's A1/B1 pair, div2_cml's converter pair)
+# or tied to another node by a pass device (refbuf's X and B1)
+INJECTED = ["xrb.x", "xrb.a1", "xrb.b1", "xdiv2.cap_c", "xdiv2.cbn_c", "xdiv2.cap_b",
+            "xdiv2.cbn_b", "xdiv2.sp", "xdiv2.sn"]
+INJ_Q = 0.2e-15             # C: moves an edge by ~1 ps, small against its ~50 ps
+INJ_BEFORE_PS = 40.0        # the runs start this long before the earliest node's crossing
+INJ_AFTER_PS = 60.0         # and stop this long after the detector's edge and FB's
 ALIGN_PS = 10.0             # DI and DBI cross within this of FB's 50 % rise (else the edges' run
                             # is repeated with REF moved)
 FB_EDGE = 8                 # FB rises on this CK2 rise from the divider's preset
@@ -78,8 +87,10 @@ SLACK_PS = 60.0             # a node may cross this much before the stage that d
 
 # The paths: (node, kind, edge (+1 rise, -1 fall, 0 either), anchor node, free nodes, block,
 # side). At a node's point every other node of the circuit is held at its value of that instant,
-# except the node itself when it is linear ("v", "vd") and the free nodes: the inner nodes of its
-# stage's stacks and tails, whose devices' noise reaches it through them.
+# except the node itself when it is linear ("v", "vd"), the free nodes listed (a coupling
+# capacitor's far side, the clock gates' bias), and the inner nodes of the stacks and tails under
+# it (found in the netlist: nodes that no gate sees, reached through a device's channel from the
+# node), whose devices' noise reaches it through them.
 # Forward from REF's rising edge at the source: each node crosses after its anchor.
 REF_PATH = [
     ("refin", "v", +1, None, [], "refbuf", "both"),
@@ -99,24 +110,29 @@ FB_PATH = [
     ("fb", "i", +1, None, [], "div", "ck"),
     ("xdiv.f2", "i", -1, "fb", [], "div", "ck"),
     ("xdiv.f1", "i", +1, "xdiv.f2", [], "div", "ck"),
-    ("xdiv.o8", "i", -1, "xdiv.f1", ["xdiv.xf8.n3"], "div", "ck"),
+    ("xdiv.o8", "i", -1, "xdiv.f1", [], "div", "ck"),
     ("ck2", "i", +1, "xdiv.o8", [], "div", "ck"),
     ("xdiv2.cap_d", "i", -1, "ck2", [], "div", "ck"),
     ("xdiv2.cap_c", "i", +1, "xdiv2.cap_d", [], "div", "ck"),
+    # the SN side's converter, aligned to cap_c by the weak cross-coupled pair
+    ("xdiv2.cbn_c", "i", -1, "xdiv2.cap_c", [], "div", "ck"),
     ("xdiv2.cap_b", "i", -1, "xdiv2.cap_c", [], "div", "ck"),
+    ("xdiv2.cbn_b", "i", +1, "xdiv2.cbn_c", [], "div", "ck"),
     ("xdiv2.cap_a", "v", +1, "xdiv2.cap_b", [], "div", "ck"),
-    ("xdiv2.sp", "i", +1, "xdiv2.cap_a", ["xdiv2.sa", "xdiv2.sb", "xdiv2.ts", "xdiv2.cap_a"],
-     "div", "ck"),
+    ("xdiv2.cbn_a", "v", -1, "xdiv2.cbn_b", [], "div", "ck"),
+    ("xdiv2.sp", "i", +1, "xdiv2.cap_b", ["xdiv2.cap_a"], "div", "ck"),
+    ("xdiv2.sn", "i", -1, "xdiv2.cbn_b", ["xdiv2.cbn_a"], "div", "ck"),
     # the clock gates behind their coupling capacitors, differential: the slave's clock pair
     ("xdiv2.ckp", "vd", 0, "xdiv2.sp", ["xdiv2.ckn", "xdiv2.vcmk"], "div", "ck"),
 ]
-SA_FREE = ["xpd.tail"]
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # div2_cml's slave output and the converter's AC-coupled input rise in steps (the clock's
 # feedthrough at each crossing of the 3 GHz clock), so a slope at one instant is no measure of
 # their edge: they are read by their 20-80 % rate, held at the middle of that edge
-AT = {"xdiv2.sp", "xdiv2.cap_a"}
+AT = {"xdiv2.sp", "xdiv2.cap_a", "xdiv2.sn", "xdiv2.cbn_a"}
 # the next stage whose window bounds a linear node's noise bandwidth
-NEXT = {"refin": "xrb.n1", "xdiv2.cap_a": "xdiv2.cap_b", "xdiv2.ckp": "xdiv2.sp"}
+NEXT = {"refin": "xrb.n1", "xdiv2.cap_a": "xdiv2.cap_b", "xdiv2.cbn_a": "xdiv2.cbn_b",
+        "xdiv2.ckp": "xdiv2.sp"}
 
 
 def run_ngspice(env, name, body):
@@ -125,6 +141,64 @@ def run_ngspice(env, name, body):
     d, text = pllsim.run_ngspice(env, name, body)
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return d, text, c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime
+
+
+def _mos_devices(env, circuit):
+    """Every MOS device of the circuit, flattened: (drain, gate, source) as ngspice names the
+    nodes, from the deck's instances of the leaf cells ($SIGNOFF_NETLIST)."""
+    subs, cur = {}, None
+    with open(env.netlist) as f:
+        text = f.read().replace("\n+", " ")
+    for ln in text.splitlines():
+        tk = ln.split()
+        if not tk or tk[0].startswith("*"):
+            continue
+        if tk[0].lower() == ".subckt":
+            cur = tk[1].lower()
+            subs[cur] = ([p.lower() for p in tk[2:] if "=" not in p], [])
+        elif tk[0].lower() == ".ends":
+            cur = None
+        elif cur and tk[0][0] in "xX":
+            subs[cur][1].append(tk)
+    out = []
+
+    def expand(prefix, lines, ports):
+        for tk in lines:
+            if "$" in tk:
+                tk = tk[:tk.index("$")]
+            plain = [x for x in tk[1:] if "=" not in x]
+            if len(plain) < 2:
+                continue
+            model, nodes = plain[-1].lower(), [x.lower() for x in plain[:-1]]
+            name = f"{prefix}{tk[0].lower()}"
+            mapped = [ports.get(n, n if not prefix else f"{prefix}{n}") for n in nodes]
+            if model in MOS and len(mapped) == 4:
+                out.append((mapped[0], mapped[1], mapped[2]))
+            elif model in subs:
+                child_ports, child_lines = subs[model]
+                expand(name + ".", child_lines, dict(zip(child_ports, mapped)))
+
+    top = [ln.split() for ln in circuit.splitlines() if ln[:1] in "xX"]
+    expand("", top, {"0": "0"})
+    if not out:
+        raise SimError("timing_noise: no MOS device found in the leaf cells")
+    return out
+
+
+def stack_nodes(devs, node):
+    """The inner nodes under a node: through each device's channel from it to nodes that no gate
+    sees (and not a supply), and on from those."""
+    gates = {g for _d, g, _s in devs}
+    rails = {"vdd", "vddr", "vddp", "0", "vss"}
+    seen, todo = set(), [node]
+    while todo:
+        n = todo.pop()
+        for d, _g, s_ in devs:
+            for a, b in ((d, s_), (s_, d)):
+                if a == n and b not in gates and b not in rails and b not in seen and b != node:
+                    seen.add(b)
+                    todo.append(b)
+    return sorted(seen)
 
 
 def _nodes():
@@ -218,13 +292,81 @@ echo "run done"
     w, cpu2 = edges(a1, "timing_tran")
     pts, det = switching_points(env, w)
     if abs(det["skew"]) > ALIGN_PS * 1e-12:
-        w, cpu3 = edges(a1 + det["skew"] * 1e9, "timing_tran2")
+        a1 += det["skew"] * 1e9
+        w, cpu3 = edges(a1, "timing_tran2")
         cpu2 += cpu3
         pts, det = switching_points(env, w)
         if abs(det["skew"]) > ALIGN_PS * 1e-12:
             raise SimError(f"timing_tran2: DI and DBI cross {det['skew'] * 1e12:+.1f} ps from FB's "
                            "edge after the realignment")
+    det.update(t0=t0, a1=a1)
     return w, pts, det, cpu1 + cpu2
+
+
+def transfers(env, w, pts, det):
+    """The edges' run again from INJ_BEFORE_PS before the earliest node under test (every node as
+    .ic, the tank's sine and REF's source continued): a base run, then one run for each pair of a
+    REF-side and an FB-side node of INJECTED, each given a charge INJ_Q at its crossing, in the
+    sense that advances its edge. Returns each node's advance of the detector's edge (DI - DBI's
+    crossing, or FB's), REF's and REFB's, in seconds."""
+    vdd = env.vdd
+    t = w["time"]
+    ref_n = [n for n in INJECTED if n in {m for m, *_ in REF_PATH}]
+    fb_n = [n for n in INJECTED if n not in ref_n]
+    t_s = min([pts[n]["t50"] for n in INJECTED] + [det["a1"] * 1e-9]) - INJ_BEFORE_PS * 1e-12
+    ics = "\n".join(f".ic v({n})={float(np.interp(t_s, t, w[n])):.6f}"
+                     for n in w if n != "time" and n not in pfd.DRIVEN)
+    a1 = det["a1"] - t_s * 1e9
+    ref = f"VREFS RS 0 PWL(0 0 {a1:.5f}n 0 {a1 + 0.1:.5f}n {vdd})"
+    t_stop = max(det["t_fb"], det["t_cross"]) - t_s + INJ_AFTER_PS * 1e-12
+    amp = INJ_Q / 2e-12          # a 1 ps rise, 1 ps top and 1 ps fall: 2 ps of full current
+    src, edge = [], {n: e for n, _k, e, *_ in REF_PATH + FB_PATH}
+    for k, n in enumerate(INJECTED):
+        a, b = ("0", n) if edge[n] > 0 else (n, "0")   # into a rising node, out of a falling one
+        src.append(f"IJ{k} {a} {b} PULSE(0 0 {pts[n]['t50'] - t_s - 1.5e-12:.6e} 1p 1p 1p 1)")
+    ctl = []
+    for r in range(1 + max(len(ref_n), len(fb_n))):
+        on = [] if r == 0 else [n for n in (ref_n[r - 1:r] + fb_n[r - 1:r])]
+        for n in on:
+            k = INJECTED.index(n)
+            ctl.append(f"alter @ij{k}[pulse] = [ 0 {amp:g} {pts[n]['t50'] - t_s - 1.5e-12:.6e} "
+                       "1p 1p 1p 1 ]")
+        ctl += [f"tran 0.5p {t_stop:.6e} 0 {TMAX_PS}p",
+                "meas tran tx when v(xpd.di)=v(xpd.dbi) rise=1",
+                f"meas tran tr when v(ref)={vdd / 2} rise=1",
+                f"meas tran trb when v(refb)={vdd / 2} fall=1",
+                f"meas tran tf when v(fb)={vdd / 2} rise=1",
+                f"echo \"inj {r} $&tx $&tr $&trb $&tf\"", "destroy all"]
+        for n in on:
+            k = INJECTED.index(n)
+            ctl.append(f"alter @ij{k}[pulse] = [ 0 0 {pts[n]['t50'] - t_s - 1.5e-12:.6e} "
+                       "1p 1p 1p 1 ]")
+    body = (pfd.head(env, "kurrin-coil timing noise: the edges' answer to a charge at each node")
+            + pfd.circuit(vdd, ref, pfd.tank(env.corner, vdd, det["t0"] + t_s),
+                          f"VRSTS RSS 0 {vdd}", ics)
+            + "\n".join(src) + "\n.control\nset num_threads=1\n" + "\n".join(ctl)
+            + "\necho \"run done\"\n.endc\n.end\n")
+    d, text, cpu = run_ngspice(env, "timing_inject", body)
+    rows = {}
+    for ln in text.splitlines():
+        m = re.match(r"inj (\d+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
+        if m:
+            try:
+                rows[int(m.group(1))] = [float(x) for x in m.groups()[1:]]
+            except ValueError:
+                raise SimError(f"timing_inject: run {m.group(1)}: a measure failed ({ln.strip()})")
+    n_runs = 1 + max(len(ref_n), len(fb_n))
+    if sorted(rows) != list(range(n_runs)):
+        raise SimError(f"timing_inject: {len(rows)} of {n_runs} runs measured")
+    base = rows[0]
+    out = {}
+    for r in range(1, n_runs):
+        for n in ref_n[r - 1:r]:
+            out[n] = {"det": base[0] - rows[r][0], "ref": base[1] - rows[r][1],
+                      "refb": base[2] - rows[r][2]}
+        for n in fb_n[r - 1:r]:
+            out[n] = {"det": base[3] - rows[r][3]}
+    return out, cpu
 
 
 def _cross_all(t, v, level, edge):
@@ -267,19 +409,20 @@ def edge_of(t, v, edge, lo, hi, forward, name):
     return {"t50": t50, "s": s, "tw": tw, "level": mid, "swing": vmax - vmin}
 
 
-def edge_rate(t, v, t_load, name):
-    """A stepped edge read by its 20-80 % rate: the rising edge whose 20 % crossing comes last
-    before its load's crossing t_load; levels over the CK2 period before t_load and a third after."""
+def edge_rate(t, v, edge, t_load, name):
+    """A stepped edge read by its 20-80 % rate: the edge whose 20 % crossing comes last before its
+    load's crossing t_load; levels over the CK2 period before t_load and a third after."""
     p = 2.0 / pfd.F_TANK
     sel = (t >= t_load - p) & (t <= t_load + p / 3)
     lo, hi = float(v[sel].min()), float(v[sel].max())
     swing = hi - lo
     if swing < 0.1:
         raise SimError(f"timing_tran: {name} swings {swing:.3f} V about its edge")
-    x20 = [x for x in _cross_all(t, v, lo + 0.2 * swing, +1) if t_load - p / 2 <= x <= t_load]
+    l20, l80 = (lo + 0.2 * swing, lo + 0.8 * swing) if edge > 0 else (hi - 0.2 * swing, hi - 0.8 * swing)
+    x20 = [x for x in _cross_all(t, v, l20, edge) if t_load - p / 2 <= x <= t_load]
     if not x20:
-        raise SimError(f"timing_tran: {name}: no rising edge before its load's")
-    x80 = [x for x in _cross_all(t, v, lo + 0.8 * swing, +1) if x > x20[-1]]
+        raise SimError(f"timing_tran: {name}: no edge before its load's")
+    x80 = [x for x in _cross_all(t, v, l80, edge) if x > x20[-1]]
     if not x80 or x80[0] > t_load + p / 3:
         raise SimError(f"timing_tran: {name}: its edge does not reach 80 %")
     s = 0.6 * swing / (x80[0] - x20[-1])
@@ -318,7 +461,7 @@ def switching_points(env, w):
             continue
         hi = ta + SLACK_PS * 1e-12
         if node in AT:
-            pts[node] = edge_rate(t, w[node], pts["xdiv2.cap_b"]["t50"], node)
+            pts[node] = edge_rate(t, w[node], edge, pts[anchor]["t50"], node)
         else:
             pts[node] = edge_of(t, w[node], edge, hi - HALF_NS * ns, hi, False, node)
     # the detector: DI - DBI's crossing (the edge it samples), and the StrongARM's integration
@@ -357,9 +500,13 @@ def noise_deck(env, w, pts, det):
     nodes = [n for n in w if n != "time" and n not in pfd.DRIVEN and not KIT_INNER.search(n)]
     idx = {n: k for k, n in enumerate(nodes)}
     sensed = [n for n, kind, *_ in REF_PATH + FB_PATH if kind == "i"] + ["xpd.p", "xpd.q"]
-    for n in sensed + [m for *_, fr, _b, _s in REF_PATH + FB_PATH for m in fr] + SA_FREE:
+    for n in sensed + [m for *_, fr, _b, _s in REF_PATH + FB_PATH for m in fr]:
         if n not in idx:
             raise SimError(f"timing_noise: no node {n} in the circuit")
+    circ = pfd.circuit(vdd, "VREFS RS 0 DC 0", "VTP TP 0 DC 0.7\nVTN TN 0 DC 0.7",
+                       f"VRSTS RSS 0 {vdd}", "")
+    devs = _mos_devices(env, circ)
+    stacks = {n: [m for m in stack_nodes(devs, n) if m in idx] for n in sensed}
     lines = ["VNIN nin 0 DC 0 AC 1", "RNIN nin 0 1k noisy=0"]
     for n, k in idx.items():
         lines += [f"RP{k} {n} pn{k} {PIN_ON:g} noisy=0", f"VP{k} pn{k} 0 DC 0 AC 0"]
@@ -390,7 +537,7 @@ def noise_deck(env, w, pts, det):
         ctl.append(f"* {node} ({kind}) at {t50 * 1e9:.5f} ns")
         if kind == "i":
             k = idx[node]
-            ctl += hold(t50, free) + [
+            ctl += hold(t50, free + stacks[node]) + [
                 "destroy all", f"noise v(sn{k}) vp{k} {nzc}", "setplot noise1",
                 f"wrdata nz{j}.txt onoise_spectrum inoise_spectrum", "destroy all"]
         elif kind == "v":
@@ -408,18 +555,18 @@ def noise_deck(env, w, pts, det):
     over = {"xpd.di": det["vcm"], "xpd.dbi": det["vcm"], "fb": vdd, "xpd.p": mid, "xpd.q": mid,
             "xpd.on": det["on_op"], "xpd.op": det["on_op"]}
     kp, kq, kd = idx["xpd.p"], idx["xpd.q"], idx["xpd.di"]
-    ctl += ["* the StrongARM at mid-integration"] + hold(det["t_mid"], SA_FREE, over)
+    ctl += ["* the StrongARM at mid-integration"] + hold(
+        det["t_mid"], sorted(set(stacks["xpd.p"] + stacks["xpd.q"]) - {"xpd.p", "xpd.q"}), over)
     # input: DI's pin, so the gain is the pair's differential transconductance
     ctl += ["destroy all", f"noise v(sn{kp}, sn{kq}) vp{kd} {nzc}", "setplot noise1",
             f"wrdata nz{j}.txt onoise_spectrum inoise_spectrum", "destroy all"]
     body = (pfd.head(env, "kurrin-coil timing noise: .noise at the switching points (pfd circuit)")
-            + pfd.circuit(vdd, "VREFS RS 0 DC 0", "VTP TP 0 DC 0.7\nVTN TN 0 DC 0.7",
-                          f"VRSTS RSS 0 {vdd}", "")
+            + circ
             + f"* pins: a noiseless {PIN_ON:g} ohm to a held voltage, or {PIN_OFF:g} ohm (free); "
             + "HS reads a pin's current\n"
             + "\n".join(lines) + "\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             + "\n".join(ctl) + "\necho \"run done\"\n.endc\n.end\n")
-    return body, order
+    return body, order, stacks
 
 
 def read_noise(d, order):
@@ -480,14 +627,21 @@ def _band(f, s, k, f_c):
 # ---------------------------------------------------------------- the task
 
 def timing_noise(env):
-    """Transient, then .noise at the switching points; returns each node's figures."""
+    """The edges' transient, .noise at the switching points, the charge runs; each node's timing
+    variance at its own edge and its transfer to the detector's edge."""
     w, pts, det, cpu_t = transient(env)
-    body, order = noise_deck(env, w, pts, det)
+    body, order, stacks = noise_deck(env, w, pts, det)
     d, text, cpu_n = run_ngspice(env, "timing_noise", body)
     if "run done" not in text:
         raise SimError("timing_noise: the .noise run did not finish")
     nz = read_noise(d, order)
-    res = {"pts": pts, "det": det, "cpu": (cpu_t, cpu_n), "vdd": env.vdd, "nodes": {}}
+    inj, cpu_i = transfers(env, w, pts, det)
+    a = det["s_di"] / det["s_diff"]
+    side_w = {"both": (1.0, 1.0, 1.0), "d": (a, 1.0, 0.0), "db": (1.0 - a, 0.0, 1.0),
+              "ck": (1.0, 0.0, 0.0)}
+    side = {n: sd for n, _k, _e, _a, _f, _b, sd in REF_PATH + FB_PATH}
+    res = {"pts": pts, "det": det, "cpu": (cpu_t, cpu_n, cpu_i), "vdd": env.vdd, "nodes": {},
+           "stacks": stacks}
     for node, kind in order:
         r = nz[node]
         # a linear node's spectrum rolls off at its own corner: its 1/f part from below 1 MHz
@@ -506,17 +660,31 @@ def timing_noise(env):
             t_w = tau / 4 * (1 - math.exp(-2 * p["tw"] / tau))
             t_f = tau * (1 - math.exp(-p["tw"] / tau))
             e.update(c=r["c"], g=r["g"], tau=tau, var=wv * t_w / q ** 2, f=k * t_f ** 2 / q ** 2)
+            # transfer to the detector's edge (and to REF's and REFB's pins): measured by a
+            # charge, per the edge's own advance q / (C s), or the path's weight
+            if node in inj:
+                own = INJ_Q / q
+                m = inj[node]
+                e["rho"] = (m["det"] / own, m.get("ref", 0.0) / own, m.get("refb", 0.0) / own)
+                e["injected"] = True
+            else:
+                e["rho"] = side_w[side[node]]
         elif kind in ("v", "vd"):
             p = pts[node]
             f_c = 1.0 / (2 * pts[NEXT[node]]["tw"])
             e.update(f_c=f_c, var=_band(r["f"], r["s"], k, f_c) / p["s"] ** 2,
                      f=k / p["s"] ** 2)
+            # through the stage it drives (the clock gates move SP and SN alike: fully)
+            e["rho"] = side_w[side[node]] if kind == "vd" else None
         else:
             g = r["g"]
             sv_w, sv_k = wv / g ** 2, k / g ** 2        # input-referred, differential
             e.update(g=g, sv_w=sv_w, var=sv_w / (2 * det["t_int"]) / det["s_diff"] ** 2,
-                     f=sv_k / det["s_diff"] ** 2)
+                     f=sv_k / det["s_diff"] ** 2, rho=(1.0, 0.0, 0.0))
         res["nodes"][node] = e
+    for node, e in res["nodes"].items():
+        if e["rho"] is None:
+            e["rho"] = res["nodes"][NEXT[node]]["rho"]
     return res
 
 
@@ -531,11 +699,6 @@ XO_F_HZ = [10, 100, 1e3, 1e4, 1e5, 1e6, 1e7, 5e7]
 XO_DBC_HZ = [-80, -110, -135, -150, -157, -160, -160, -160]
 
 
-def weights(det):
-    a = det["s_di"] / det["s_diff"]
-    return {"both": 1.0, "d": a, "db": 1.0 - a, "ck": 1.0}
-
-
 def _rms(var, f):
     return math.sqrt(var), math.sqrt(f * math.log(F_FLICKER[1] / F_FLICKER[0]))
 
@@ -543,39 +706,42 @@ def _rms(var, f):
 def derive(env, res, vals):
     r = res["timing_noise"]
     det, pts, nodes = r["det"], r["pts"], r["nodes"]
-    wt = weights(det)
-    block = {}
-    for node, _k, _e, _a, _p, b, side in REF_PATH + FB_PATH:
-        block[node] = (b, wt[side], side)
-    block["sa"] = ("pfd", 1.0, "both")
-    sums = {b: [0.0, 0.0] for b in ("refbuf", "div", "pfd")}
-    notes = [f"timing: CPU {r['cpu'][0]:.1f} s transient + {r['cpu'][1]:.1f} s .noise; "
-             f"FB - REF at the detector in the run {det['skew'] * 1e12:+.1f} ps; DI, DBI slopes "
+    block = {n: b for n, _k, _e, _a, _f, b, _s in REF_PATH + FB_PATH}
+    block["sa"] = "pfd"
+    cpu = r["cpu"]
+    notes = [f"timing: CPU {cpu[0]:.1f} s transients + {cpu[1]:.1f} s .noise + {cpu[2]:.1f} s charge "
+             f"runs; FB - (DI - DBI crossing) in the run {det['skew'] * 1e12:+.1f} ps; DI, DBI slopes "
              f"{det['s_di'] * 1e-9:.1f}, {det['s_dbi'] * 1e-9:.1f} mV/ps; StrongARM integration "
              f"{det['t_int'] * 1e12:.1f} ps"]
+    sums = {b: [0.0, 0.0] for b in ("refbuf", "div", "pfd")}
+    pins = {"REF": [0.0, 0.0], "REFB": [0.0, 0.0]}
     for node, e in nodes.items():
-        b, wgt, side = block[node]
-        sums[b][0] += wgt ** 2 * e["var"]
-        sums[b][1] += wgt ** 2 * e["f"]
+        b = block[node]
+        rho, rho_ref, rho_refb = e["rho"]
+        sums[b][0] += rho ** 2 * e["var"]
+        sums[b][1] += rho ** 2 * e["f"]
+        if b == "refbuf":
+            for name, x in (("REF", rho_ref), ("REFB", rho_refb)):
+                pins[name][0] += x ** 2 * e["var"]
+                pins[name][1] += x ** 2 * e["f"]
         sw, sf = _rms(e["var"], e["f"])
         if e["kind"] == "i":
             p = pts[node]
             how = (f"slope {p['s'] * 1e-9:6.2f} mV/ps, window {p['tw'] * 1e12:5.1f} ps, "
-                   f"C {e['c'] * 1e15:5.1f} fF, C/g {e['tau'] * 1e12:6.1f} ps")
+                   f"C {e['c'] * 1e15:5.1f} fF, C/g {e['tau'] * 1e12:6.1f} ps"
+                   + (", transfer by a charge" if e.get("injected") else ""))
         elif e["kind"] in ("v", "vd"):
             p = pts[node]
             how = f"slope {p['s'] * 1e-9:6.2f} mV/ps, band to {e['f_c'] * 1e-9:.1f} GHz"
         else:
             how = (f"gm {e['g'] * 1e3:.2f} mS, {math.sqrt(e['sv_w']) * 1e9:.2f} nV/rtHz at the "
                    f"input, over {det['t_int'] * 1e12:.1f} ps, DI - DBI {det['s_diff'] * 1e-9:.1f} mV/ps")
-        notes.append(f"timing {b:6s} {node:12s} white {sw * 1e15:6.1f} fs, flicker {sf * 1e15:6.1f} fs"
-                     f" (x{wgt:.2f} at the detector; {how}; fit misfit {e['misfit']:.2f})")
-    # REF and REFB alone at their pins (every stage of their own path fully)
-    for name, sides in (("REF", ("both", "d")), ("REFB", ("both", "db"))):
-        v = sum(nodes[n]["var"] for n in nodes if block[n][0] == "refbuf" and block[n][2] in sides)
-        f = sum(nodes[n]["f"] for n in nodes if block[n][0] == "refbuf" and block[n][2] in sides)
+        notes.append(f"timing {b:6s} {node:12s} at its edge: white {sw * 1e15:6.1f} fs, flicker "
+                     f"{sf * 1e15:5.1f} fs; x{rho:5.2f} at the detector ({how})")
+    for name, (v, f) in pins.items():
         sw, sf = _rms(v, f)
-        notes.append(f"timing {name} alone at its pin: white {sw * 1e15:.1f} fs, flicker {sf * 1e15:.1f} fs")
+        notes.append(f"timing {name} alone at its pin (refbuf): white {sw * 1e15:.1f} fs, "
+                     f"flicker {sf * 1e15:.1f} fs")
     params = {}
     for b in ("refbuf", "div", "pfd"):
         var, f = sums[b]
