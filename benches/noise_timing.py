@@ -69,7 +69,7 @@ INJECTED = ["xrb.x", "xrb.a1", "xrb.b1", "xdiv2.cap_c", "xdiv2.cbn_c", "xdiv2.ca
             "xdiv2.cbn_b", "xdiv2.sp", "xdiv2.sn"]
 INJ_Q = 0.2e-15             # C: moves an edge by ~1 ps, small against its ~50 ps
 INJ_BEFORE_PS = 40.0        # the runs start this long before the earliest node's crossing
-INJ_AFTER_PS = 60.0         # and stop this long after the detector's edge and FB's
+INJ_AFTER_PS = 25.0         # and stop this long after the detector's edge and FB's
 ALIGN_PS = 10.0             # DI and DBI cross within this of FB's 50 % rise (else the edges' run
                             # is repeated with REF moved)
 FB_EDGE = 8                 # FB rises on this CK2 rise from the divider's preset
@@ -693,8 +693,9 @@ TASKS = {"timing_noise": timing_noise}
 
 # ---------------------------------------------------------------- the keys
 
-# The stated reference: a low-noise 100 MHz crystal oscillator (fundamental or third-overtone
-# SC/AT cut, 3.3 V CMOS or clipped sine), the profile the datasheet asks of the user's clock.
+# The stated reference, not measured here: the profile of a good low-noise 100 MHz crystal
+# oscillator (fundamental or third overtone, -160 dBc/Hz floor), the one the datasheet asks of the
+# user's reference clock; 160 fs rms from 10 kHz to 50 MHz.
 XO_F_HZ = [10, 100, 1e3, 1e4, 1e5, 1e6, 1e7, 5e7]
 XO_DBC_HZ = [-80, -110, -135, -150, -157, -160, -160, -160]
 
@@ -750,6 +751,10 @@ def derive(env, res, vals):
         sw, sf = _rms(var, f)
         notes.append(f"timing {b} at the detector: white {sw * 1e15:.1f} fs rms, flicker "
                      f"{sf * 1e15:.1f} fs rms (10 kHz..50 MHz)")
+    g = np.logspace(math.log10(F_FLICKER[0]), math.log10(F_FLICKER[1]), 400)
+    lg = np.interp(np.log10(g), np.log10(XO_F_HZ), XO_DBC_HZ)
+    xo = math.sqrt(float(np.trapezoid(2 * 10 ** (lg / 10), g))) / (2 * math.pi * 100e6)
+    notes.append(f"timing the stated reference (100 MHz XO): {xo * 1e15:.0f} fs rms (10 kHz..50 MHz)")
     params["nz_xo_f_hz"] = list(XO_F_HZ)
     params["nz_xo_dbc_hz"] = list(XO_DBC_HZ)
     return params, notes
@@ -761,13 +766,14 @@ RANGES = {
     "nz_pfd_w_s2_hz": (1e-38, 1e-30), "nz_pfd_f_s3": (0.0, 1e-24),
     "nz_xo_f_hz": (1.0, 1e9), "nz_xo_dbc_hz": (-200.0, -40.0),
 }
+_RUNS = "timing_settle, timing_tran, timing_noise, timing_inject"
 SOURCE = {
-    "nz_refbuf_w_s2_hz": "timing_tran, timing_noise (refbuf, REFIN's source)",
-    "nz_refbuf_f_s3": "timing_tran, timing_noise (refbuf)",
-    "nz_div_w_s2_hz": "timing_tran, timing_noise (div2_cml, CK2, div15_tspc to FB)",
-    "nz_div_f_s3": "timing_tran, timing_noise (div2_cml, CK2, div15_tspc to FB)",
-    "nz_pfd_w_s2_hz": "timing_tran, timing_noise (bbpd_sa's data inverters, StrongARM)",
-    "nz_pfd_f_s3": "timing_tran, timing_noise (bbpd_sa's data inverters, StrongARM)",
+    "nz_refbuf_w_s2_hz": f"{_RUNS} (refbuf, REFIN's 50 ohm source)",
+    "nz_refbuf_f_s3": f"{_RUNS} (refbuf)",
+    "nz_div_w_s2_hz": f"{_RUNS} (div2_cml, CK2, div15_tspc to FB)",
+    "nz_div_f_s3": f"{_RUNS} (div2_cml, CK2, div15_tspc to FB)",
+    "nz_pfd_w_s2_hz": f"{_RUNS} (bbpd_sa's data inverters and StrongARM)",
+    "nz_pfd_f_s3": f"{_RUNS} (bbpd_sa's data inverters and StrongARM)",
     "nz_xo_f_hz": "stated: 100 MHz crystal oscillator profile (datasheet)",
     "nz_xo_dbc_hz": "stated: 100 MHz crystal oscillator profile (datasheet)",
 }
