@@ -62,11 +62,6 @@ SETTLE_BEFORE_NS = 0.8      # the settling run stops this long before FB's edge
 # that DI and DBI cross with FB (this module's runs: FB's eighth edge and REF's path to DI, DBI
 # against the estimates, 114.5 / 159.2 / 3.8 ps)
 REF_LEAD_NS = {"tt": 0.1145, "slow": 0.1592, "fast": 0.0038}
-# nodes whose edge's transfer to the detector is measured by a charge, not taken as the path's
-# weight: those at or before a crossing aligner (refbuf's A1/B1 pair, div2_cml's converter pair)
-# or tied to another node by a pass device (refbuf's X and B1)
-INJECTED = ["xrb.x", "xrb.a1", "xrb.b1", "xdiv2.cap_c", "xdiv2.cbn_c", "xdiv2.cap_b",
-            "xdiv2.cbn_b", "xdiv2.sp", "xdiv2.sn"]
 INJ_Q = 0.2e-15             # C: moves an edge by ~1 ps, small against its ~50 ps
 INJ_BEFORE_PS = 40.0        # the runs start this long before the earliest node's crossing
 INJ_AFTER_PS = 25.0         # and stop this long after the detector's edge and FB's
@@ -126,6 +121,13 @@ FB_PATH = [
     ("xdiv2.ckp", "vd", 0, "xdiv2.sp", ["xdiv2.ckn", "xdiv2.vcmk"], "div", "ck"),
 ]
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# the nodes whose transfer to the detector's edge is measured by a charge: those at or before a
+# crossing aligner (refbuf's A1/B1 pair, div2_cml's converter pair) or tied to another node by a
+# pass device (refbuf's X and B1), which carry most of the noise. The others carry their path's
+# weight, which errs high: with every node measured (tt) the figures came out 5 % (refbuf), 6 %
+# (div) and 10 % (pfd) lower, for twice the CPU
+INJECTED = ["xrb.x", "xrb.a1", "xrb.b1", "xdiv2.cap_c", "xdiv2.cbn_c", "xdiv2.cap_b",
+            "xdiv2.cbn_b", "xdiv2.sp", "xdiv2.sn"]
 # div2_cml's slave output and the converter's AC-coupled input rise in steps (the clock's
 # feedthrough at each crossing of the 3 GHz clock), so a slope at one instant is no measure of
 # their edge: they are read by their 20-80 % rate, held at the middle of that edge
@@ -321,16 +323,19 @@ def transfers(env, w, pts, det):
     t_stop = max(det["t_fb"], det["t_cross"]) - t_s + INJ_AFTER_PS * 1e-12
     amp = INJ_Q / 2e-12          # a 1 ps rise, 1 ps top and 1 ps fall: 2 ps of full current
     src, edge = [], {n: e for n, _k, e, *_ in REF_PATH + FB_PATH}
+    # at the node's crossing, or just before the edge it ends in when that comes first (DBI's
+    # crossing follows DI - DBI's)
+    t_inj = {n: min(pts[n]["t50"], (det["t_cross"] if n in ref_n else det["t_fb"]) - 2e-12)
+             - t_s - 1.5e-12 for n in INJECTED}
     for k, n in enumerate(INJECTED):
         a, b = ("0", n) if edge[n] > 0 else (n, "0")   # into a rising node, out of a falling one
-        src.append(f"IJ{k} {a} {b} PULSE(0 0 {pts[n]['t50'] - t_s - 1.5e-12:.6e} 1p 1p 1p 1)")
+        src.append(f"IJ{k} {a} {b} PULSE(0 0 {t_inj[n]:.6e} 1p 1p 1p 1)")
     ctl = []
     for r in range(1 + max(len(ref_n), len(fb_n))):
         on = [] if r == 0 else [n for n in (ref_n[r - 1:r] + fb_n[r - 1:r])]
         for n in on:
             k = INJECTED.index(n)
-            ctl.append(f"alter @ij{k}[pulse] = [ 0 {amp:g} {pts[n]['t50'] - t_s - 1.5e-12:.6e} "
-                       "1p 1p 1p 1 ]")
+            ctl.append(f"alter @ij{k}[pulse] = [ 0 {amp:g} {t_inj[n]:.6e} 1p 1p 1p 1 ]")
         ctl += [f"tran 0.5p {t_stop:.6e} 0 {TMAX_PS}p",
                 "meas tran tx when v(xpd.di)=v(xpd.dbi) rise=1",
                 f"meas tran tr when v(ref)={vdd / 2} rise=1",
@@ -339,8 +344,7 @@ def transfers(env, w, pts, det):
                 f"echo \"inj {r} $&tx $&tr $&trb $&tf\"", "destroy all"]
         for n in on:
             k = INJECTED.index(n)
-            ctl.append(f"alter @ij{k}[pulse] = [ 0 0 {pts[n]['t50'] - t_s - 1.5e-12:.6e} "
-                       "1p 1p 1p 1 ]")
+            ctl.append(f"alter @ij{k}[pulse] = [ 0 0 {t_inj[n]:.6e} 1p 1p 1p 1 ]")
     body = (pfd.head(env, "kurrin-coil timing noise: the edges' answer to a charge at each node")
             + pfd.circuit(vdd, ref, pfd.tank(env.corner, vdd, det["t0"] + t_s),
                           f"VRSTS RSS 0 {vdd}", ics)

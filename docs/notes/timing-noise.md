@@ -88,6 +88,12 @@ L(f) = -80, -110, -135, -150, -157, -160, -160, -160 dBc/Hz at 10 Hz, 100 Hz, 1 
 - Step: the edges run at tmax 2, 1 and 0.5 ps gave the same slopes within 0.2 % (tt). The
   settling run at 5 ps instead of 20 ps gave the same figures within 0.1 fs.
 - Charge size: 0.1 fC and 0.2 fC gave the same transfers within 0.01.
+- Path weights against measured transfers (tt, every switching node given a charge): N1 0.93
+  (weight 1), REF 0.32 and D1 0.36 (weight 0.45), REFB 0.33 (0.55), FB 0.68, f1 0.76, O8 0.99
+  and CK2 1.05 (weight 1). The weights mostly err high: neighbours that switch against the node
+  add to its charge. With every node measured the figures came out 5 % (refbuf), 6 % (divider)
+  and 10 % (detector) lower, for 25 s of charge runs instead of 9. So the module measures only
+  the nine nodes at or before an aligner or a pass device, which carry most of the noise.
 - A charge at N1 moved its own edge by 1138 fs and REF's by 1111 fs, where q/(C s) gives 1222.
   At B1 and cap_b the own advance was within 10 % of q/(C s).
 - The .noise pin method against a hand-solved RC network: the pin read 2.07e-23 A^2/Hz where
