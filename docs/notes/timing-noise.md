@@ -62,8 +62,8 @@ white per edge, flicker over 10 kHz..50 MHz.
 | nz_pfd_w_s2_hz | 1.29e-35 | 3.80e-35 | 4.93e-36 |
 | nz_pfd_f_s3 | 2.60e-30 | 6.62e-30 | 1.11e-30 |
 
-CPU a corner: 14.6 s (tt), 16.7 s (slow), 14.7 s (fast) alone; 18 to 23 s under signoff on a
-loaded machine. About 4 s of that is the transients, 1.2 s the .noise run and 9 to 11 s the
+CPU a corner: 14.1 s (tt), 16.2 s (slow) and 13.0 s (fast) alone; 18 to 23 s under signoff on a
+loaded machine. About 4 s of that is the transients, 1.2 s the .noise run and 7 to 11 s the
 charge runs. A second edges run (REF realigned) adds about 2 s when ip/ moves FB or REF by more
 than 10 ps.
 
