@@ -100,6 +100,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402  (run folders, the dco level and its loads, the kit's paths)
 import pfd  # noqa: E402  (the detector's prime run and sessions, the tank sine, the Liberty setup)
 from pllsim import SimError  # noqa: E402
+import importlib  # noqa: E402
+
+# The noise sources of the model's noise run (benches/noise_*.py): each module's TASKS run side
+# by side with the measurements above, and its derive() gives its keys of model/params.h.
+NOISE_MODULES = ["noise_vbn", "noise_dco", "noise_timing"]
+NOISE = [importlib.import_module(m) for m in NOISE_MODULES]
 
 MODEL = os.path.join("build", "model", "pll_model")
 WORKERS = 4                 # ngspice processes at once, one thread each
@@ -747,7 +753,7 @@ for _k in range(NB_CB):
                                "dco_mid, dco_step, dco_low, dco_ac shares")
 
 
-def write_params(path, corner, vals, cpu):
+def write_params(path, corner, vals, cpu, keys):
     with open(path, "w") as f:
         f.write(f"# kurrin-coil loop model parameters at corner {corner} (schematic), written by "
                 "benches/model.py\n")
@@ -755,8 +761,10 @@ def write_params(path, corner, vals, cpu):
                 + ", ".join(f"{n} ({c:.1f} s)" for n, c in cpu) + "\n")
         f.write("# SI units: s, s^2, Hz, Hz/V, V; see model/params.h\n")
         f.write(f"corner = {corner}\n")
-        for k in ORDER:
-            f.write(f"{k} = {vals[k]:.9e}    # {SOURCE[k]}\n")
+        for k in keys:
+            v = vals[k]
+            text = " ".join(f"{x:.6e}" for x in v) if isinstance(v, list) else f"{v:.9e}"
+            f.write(f"{k} = {text}    # {SOURCE[k]}\n")
 
 
 # ---------------------------------------------------------------- main
@@ -791,6 +799,9 @@ def main():
             "dco_cold": pool.submit(_task, dco_cold, env, "dco_cold"),
             "dco_ac": pool.submit(_task, dco_ac, env, "dco_ac"),
         }
+        for mod in NOISE:
+            for name, fn in mod.TASKS.items():
+                jobs[name] = pool.submit(_task, fn, env)
         collect("dco_step", jobs.pop("dco_step"))
         step = res["dco_step"]
         if step is not None:
@@ -807,18 +818,38 @@ def main():
         return 1
 
     vals, notes = derive(env, res)
+    keys = list(ORDER)
+    for mod in NOISE:
+        nv, nn = mod.derive(env, res, dict(vals))
+        missing = [k for k in nv if k not in mod.RANGES or k not in mod.SOURCE]
+        if missing:
+            raise SimError(f"{mod.__name__}: no range or source for " + ", ".join(missing))
+        vals.update(nv)
+        notes += nn
+        RANGES.update(mod.RANGES)
+        SOURCE.update(mod.SOURCE)
+        keys += list(nv)
     for ln in notes:
         log(ln)
-    bad = [k for k in ORDER if not (RANGES[k][0] <= vals[k] <= RANGES[k][1])]
-    for k in ORDER:
-        log(f"{k} = {vals[k]:.6e}" + ("   OUT OF RANGE " + f"[{RANGES[k][0]:.3e}, {RANGES[k][1]:.3e}]"
-                                      if k in bad else ""))
+
+    def inside(k):
+        lo, hi = RANGES[k]
+        xs = vals[k] if isinstance(vals[k], list) else [vals[k]]
+        return bool(xs) and all(lo <= x <= hi for x in xs)
+
+    def show(v):
+        return " ".join(f"{x:.4e}" for x in v) if isinstance(v, list) else f"{v:.6e}"
+
+    bad = [k for k in keys if not inside(k)]
+    for k in keys:
+        log(f"{k} = {show(vals[k])}" + ("   OUT OF RANGE " + f"[{RANGES[k][0]:.3e}, {RANGES[k][1]:.3e}]"
+                                        if k in bad else ""))
     if bad:
         print(f"# cpu total {total:.1f} s")
         log("no model.params: out of range: " + ", ".join(bad))
         return 1
     path = os.path.join(env.dir, "model.params")
-    write_params(path, env.corner, vals, cpu)
+    write_params(path, env.corner, vals, cpu, keys)
     log(f"wrote {path}")
 
     # the C++ loop model on them
