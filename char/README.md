@@ -19,7 +19,7 @@ kit default junctions (as = ad = W*0.34u).
 | column | meaning |
 |---|---|
 | device | sg13_lv_nmos / sg13_lv_pmos |
-| l_um | 0.13, 0.18, 0.25, 0.35, 0.5, 1.0 |
+| l_um | 0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 6.0 |
 | vgs_v | 0.2 .. 1.2 step 0.025 (PMOS: signed, -0.2 .. -1.2) |
 | vds_v | 0.6 (NMOS), -0.6 (PMOS) |
 | id_ua_per_um | \|Id\| / W |
