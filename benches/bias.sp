@@ -1,5 +1,5 @@
 bias bench: bias_mirror with a 20 uA reference, loaded by the DCO tail (m=125 unit)
-* Figures: filter_hz (meas: -3 dB corner of V(vbn)/V(iref) with the tail on VBN), vbn_v,
+* Figures: filter_hz (meas: -3 dB corner of V(vbn) from the IREF current, the tail on VBN), vbn_v,
 * tail_ma_vd0p3 / tail_ma_vd0p6 (m=125 unit, drain at 0.3 / 0.6 V), pbias_mw (20 uA x VDD).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -13,7 +13,7 @@ VDD VDD 0 {vdd}
 IREF VDD iref DC 20u AC 1
 XB iref vbn VDD 0 bias_mirror
 * load: the dco_core tail, 125 bias units, drain held by VTD (0.3 V, then 0.6 V)
-XMT td vbn 0 0 sg13_lv_nmos w=4u l=1u ng=2 m=125 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMT td vbn 0 0 sg13_lv_nmos w=16u l=4u ng=4 m=125 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 VTD td 0 0.3
 
 .control
@@ -25,9 +25,11 @@ let pw = v(VDD) * 20u * 1000
 alter VTD dc = 0.6
 op
 let tb = -i(VTD) * 1000
-* filter response V(vbn)/V(iref) with the tail on VBN; filter_hz is the -3 dB corner
+* VBN's answer to the IREF current with the tail on VBN; filter_hz is its -3 dB corner (the
+* filter is the diode's 1/gm and R against the mirrored gates, ip/bias_mirror.sp)
 ac dec 20 1k 100meg
-let h = db(v(vbn)/v(iref))
+let vb0 = abs(v(vbn)[0])
+let h = db(abs(v(vbn))/vb0)
 let filter_hz = -1
 meas ac filter_hz when h=-3
 * print the op figures only when all three analyses ran and the corner was found

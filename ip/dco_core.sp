@@ -1,5 +1,5 @@
 * dco_core: complementary cross-coupled negative-resistance core of the LC DCO.
-* Ports: TP TN (tank), VBN (bias from bias_mirror: gate of its sg13_lv_nmos w=4u l=1u ng=2 diode
+* Ports: TP TN (tank), VBN (bias from bias_mirror: gate of its sg13_lv_nmos w=16u l=4u ng=4 diode
 *        at IREF = 20 uA), VDD, VSS.
 * Plan (architecture, "Blocks, ports and budgets", dco_core; design review R5): I_tail 2.5 mA
 * (>= 2 mA at slow), swing >= 0.8 V diff peak at tt and >= 0.6 V at slow, start-up gain >= 2.5 at
@@ -16,8 +16,9 @@
 *   does not move with the cap corner (R3).
 *   PMOS twice the NMOS width so the two halves carry the same current at a mid-rail common
 *   mode (symmetric waveform, less 1/f upconversion).
-*   Tail: 125 bias units (w=4u l=1u ng=2 each, 20 uA at the mirror's VBN) -> 2.5 mA; L = 1 um for
-*   flicker and output resistance; 5 uA/um -> Vdsat ~0.1 V.
+*   Tail: 125 bias units (w=16u l=4u ng=4 each, 20 uA at the mirror's VBN) -> 2.5 mA; L = 4 um for
+*   flicker and output resistance, 1.25 uA/um (gm/ID ~10.5, as the 4/1 unit) -> Vdsat ~0.1 V; its
+*   8,000 um2 of gate is a third of VBN's filter capacitance (ip/bias_mirror.sp).
 *   Tail filter: cap_cmim at the tail node shunts the tail device's noise near 2 f0 and holds the
 *   tail node steady over the cycle; 8 cells of 6.4 x 6.4 um (each fits the 7 x 7 um rule if placed
 *   under the coil), 8 x 63 fF = 0.5 pF, |Z| = 53 Ohm at 6 GHz against 1/gm of the pair.
@@ -26,7 +27,7 @@ XMN1 TP TN TAIL VSS sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd
 XMN2 TN TP TAIL VSS sg13_lv_nmos w=160u l=0.13u ng=80 as=31p ad=30.4p ps=195u pd=190.4u   $ as XMN1
 XMP1 TP TN VDD VDD sg13_lv_pmos w=320u l=0.13u ng=160 as=61.4p ad=60.8p ps=385.4u pd=380.8u   $ PMOS pair: 2x the NMOS width, same current at mid-rail, 160 fingers
 XMP2 TN TP VDD VDD sg13_lv_pmos w=320u l=0.13u ng=160 as=61.4p ad=60.8p ps=385.4u pd=380.8u   $ as XMP1
-XMT TAIL VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 m=125 as=1.36p ad=0.76p ps=9.36u pd=4.76u   $ tail: 125 bias units (the kit device's own m) -> 2.5 mA
+XMT TAIL VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=4 m=125 as=4.24p ad=3.04p ps=26.12u pd=17.52u   $ tail: 125 bias units (the kit device's own m) -> 2.5 mA
 XCT1 TAIL VSS cap_cmim w=6.4u l=6.4u   $ tail filter, 8 x 63 fF = 0.5 pF
 XCT2 TAIL VSS cap_cmim w=6.4u l=6.4u
 XCT3 TAIL VSS cap_cmim w=6.4u l=6.4u

@@ -30,7 +30,7 @@ XMH1 MN MP  mb  VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=4.36u pd
 XMH2 MP MN  mb  VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=4.36u pd=2.18u  $ hold pair
 XMC1 ma CKP tm  VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u  $ clock switch: low Ron with 0.45 V drive; ~4.5 fF gate a side
 XMC2 mb CKN tm  VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u  $ clock switch
-XMTM tm VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 m=10 as=1.36p ad=0.68p ps=5.36u pd=2.68u $ tail 10 x 20 uA bias unit = 200 uA
+XMTM tm VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=4 m=10 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ tail 10 x 20 uA bias unit (bias_mirror's w=16u l=4u) = 200 uA
 * --- slave latch (transparent while CKN high) ---
 XRS1 VDD SP VSS rppd w=1u l=9.3u      $ as XRM1
 XRS2 VDD SN VSS rppd w=1u l=9.3u      $ as XRM1
@@ -40,7 +40,7 @@ XMH3 SN SP  sb  VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=4.36u pd
 XMH4 SP SN  sb  VSS sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=4.36u pd=2.18u  $ as XMH1
 XMC3 sa CKN ts  VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u  $ as XMC1
 XMC4 sb CKP ts  VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.68p ps=5.36u pd=2.68u  $ as XMC1
-XMTS ts VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=2 m=10 as=1.36p ad=0.68p ps=5.36u pd=2.68u $ tail 200 uA
+XMTS ts VBN VSS VSS sg13_lv_nmos w=16u l=4u ng=4 m=10 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ tail 200 uA, as XMTM
 * MP/MN are the master's outputs, SP/SN the slave's. The master's sample pair takes SP into MP's
 * side and SN into MN's side (MP <= not SP), the slave's takes MP/MN straight (SP <= MP): /2.
 * --- CML to CMOS ---
