@@ -10,8 +10,8 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
                      outbuf enabled with its loads), codes held, at CB 0 FT 0 and CB 63 FT 8, 12 ns
                      from a preset near the oscillating state (PRESET: the tank's common mode with
                      a 0.1 V imbalance, the tail node); the frequency from the differential's rising
-                     zero crossings over 4 ns to the end (least squares), and the means of VBN and
-                     V(IREF) over the same window;
+                     zero crossings over 4 ns to the end (least squares), the means of VBN and
+                     V(IREF) over the same window, and VBN's DC value (the run's first point);
   dco_step           the same level at CB 64 with fine units 8 to 23 stepped on mid-run: each unit's
                      source/drain through its kit inverter (sg13g2_inv_1, as in pll_analog) from an
                      input edge of 20 ps at STEP_NS; 20 ns. The cycle count at each crossing before
@@ -22,8 +22,8 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
                      about 1 mV higher, moved by the mirror itself, no preset): the frequency's gain
                      from VBN, against dco_step over the same window (4 ns to the step);
   dco_cold           the dco level at CB 64 FT 16 (the logic's reset codes) from its DC point, as at
-                     power-up: a 1 fC differential kick at 0.1 ns starts it; 6.5 ns. VBN less V(IREF)
-                     over the 2 ns after the swing first reaches 90 % of its final peak;
+                     power-up: a 1 fC differential kick at 0.1 ns starts it; 6.5 ns. VBN less its DC
+                     value over the 2 ns after the swing first reaches 90 % of its final peak;
   dco_ac             .ac of the same level at its DC point (no oscillation): the small-signal
                      resonance (Im Y of the tank = 0) at CB 2^k FT 0, k = 0..5, against CB 0 (each
                      coarse bit's share of the tank), the tank's 1/f^2 with 1 fF more on each side at
@@ -49,8 +49,8 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
 From these (every value from this run's simulations, except pfd_setup_s, the capture
 flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
   - the settled DCO law 1/f^2 = a0 + sum_k w_k bit_k + ft n_ft: each run's frequency is corrected
-    to VBN at V(IREF) (where the bias filter carries no current) by dco_kvbn_hz_v times its mean
-    VBN - V(IREF); a0 from dco_low; ft from dco_step (the 16 units' step, per unit); bit 6 from
+    to VBN at its DC value (the run's first point, where the bias filter carries no current) by
+    dco_kvbn_hz_v times its mean VBN less that value; a0 from dco_low; ft from dco_step (the 16 units' step, per unit); bit 6 from
     dco_step's first window (CB 64 FT 8) against a0; bits 0 to 5 share what dco_mid (CB 63 FT 8)
     adds to a0 in the proportions of their small-signal shares (dco_ac). So the law goes through
     CB 0, 63 and 64 as the transients put them, and the MSB's transition, 63 to 64, comes from two
@@ -238,7 +238,7 @@ def dco_anchor(env, name, cb, ft, iref=1.0, t_stop_ns=T_DCO_NS):
     cm = mean_over(t, (w["v(tp)"] + w["v(tn)"]) / 2, a, b)
     # the first and the last half of the window, for the log: what drift is left
     m = (a + b) / 2
-    return {"f": f, "vbn": vbn, "iref": iref, "swing": swing, "cm": cm,
+    return {"f": f, "vbn": vbn, "iref": iref, "vbn0": float(w["v(vbn)"][0]), "swing": swing, "cm": cm,
             "tail": mean_over(t, w["v(xd.xc.tail)"], a, b),
             "f_halves": (freq_over(z, a, m), freq_over(z, m, b))}
 
@@ -290,6 +290,7 @@ def step_figures(env, name, d, after_ns=AFTER_STEP_NS):
             "drift": float(2 * c) * 1e18, "resid_rms": float(np.sqrt(np.mean(resid ** 2))),
             "vbn1": mean_over(t, w["v(vbn)"], t0, t_d), "iref1": mean_over(t, w["v(iref)"], t0, t_d),
             "vbn2": mean_over(t, w["v(vbn)"], t1, t[-1]), "iref2": mean_over(t, w["v(iref)"], t1, t[-1]),
+            "vbn0": float(w["v(vbn)"][0]),
             "swing": swing, "cm": cm}
 
 
@@ -298,7 +299,10 @@ def dco_cold(env, name, cb=64, ft=16):
                                                      "point", cb, ft, T_COLD_NS, cold=True))
     _done(name, text)
     w, t, vd = dco_waves(d)
-    dv = w["v(vbn)"] - w["v(iref)"]
+    # VBN against its DC value (the run's first point, where no current flows in the filter): the
+    # kick moves the mirror's diode node too, since the diode's 1/gm is most of the filter's
+    # resistance (ip/bias_mirror.sp), so V(IREF) is no reference for it
+    dv = w["v(vbn)"] - w["v(vbn)"][0]
     final = float(np.abs(vd[t >= t[-1] - 1e-9]).max())
     up = np.nonzero(np.abs(vd) >= 0.9 * final)[0]
     if final < 0.2 or not len(up):
@@ -307,7 +311,7 @@ def dco_cold(env, name, cb=64, ft=16):
     if t_osc + KICK_WIN_NS * 1e-9 > t[-1]:
         raise SimError(f"{name}: the swing reached 90 % only at {t_osc * 1e9:.2f} ns")
     kick = mean_over(t, dv, t_osc, t_osc + KICK_WIN_NS * 1e-9)
-    return {"kick": kick, "t_osc": t_osc, "dv0": float(dv[0]), "peak": final}
+    return {"kick": kick, "t_osc": t_osc, "dv0": float(w["v(vbn)"][0] - w["v(iref)"][0]), "peak": final}
 
 
 def dco_ac(env, name):
@@ -858,16 +862,16 @@ def derive(env, r):
                  f"{si['f'] / 1e6:.4f} MHz, VBN {1e3 * (si['vbn'] - st['vbn1']):.3f} mV higher with IREF "
                  f"x{IREF_UP}")
 
-    def settled(f, vbn, iref):
-        return f - kv * (vbn - iref)
+    def settled(f, vbn, vbn0):
+        return f - kv * (vbn - vbn0)
 
     n_u = STEP_FT[1] - STEP_FT[0]
-    f1 = settled(st["f1"], st["vbn1"], st["iref1"])
-    f2 = settled(st["f2"], st["vbn2"], st["iref2"])
+    f1 = settled(st["f1"], st["vbn1"], st["vbn0"])
+    f2 = settled(st["f2"], st["vbn2"], st["vbn0"])
     ft = (f2 ** -2 - f1 ** -2) / n_u
     lo, hi = r["dco_low"], r["dco_mid"]
-    f_lo = settled(lo["f"], lo["vbn"], lo["iref"])
-    f_hi = settled(hi["f"], hi["vbn"], hi["iref"])
+    f_lo = settled(lo["f"], lo["vbn"], lo["vbn0"])
+    f_hi = settled(hi["f"], hi["vbn"], hi["vbn0"])
     a0 = f_lo ** -2
     t64 = f1 ** -2 - STEP_FT[0] * ft                   # CB 64 FT 0
     t63 = f_hi ** -2 - STEP_FT[0] * ft                 # CB 63 FT 0
@@ -880,11 +884,11 @@ def derive(env, r):
             "dco_code_lag_s": st["lag"]}
     for k in range(NB_CB):
         vals[f"dco_w{k}_s2"] = w[k]
-    notes.append(f"dco_low: {lo['f'] / 1e6:.4f} MHz, VBN - V(IREF) {1e3 * (lo['vbn'] - lo['iref']):+.3f} mV,"
+    notes.append(f"dco_low: {lo['f'] / 1e6:.4f} MHz, VBN above DC {1e3 * (lo['vbn'] - lo['vbn0']):+.3f} mV,"
                  f" settled {f_lo / 1e6:.4f} MHz; halves {lo['f_halves'][0] / 1e6:.4f}, "
                  f"{lo['f_halves'][1] / 1e6:.4f} MHz; swing {lo['swing']:.3f} V, common mode {lo['cm']:.4f} V, "
                  f"tail {lo['tail']:.4f} V")
-    notes.append(f"dco_mid: {hi['f'] / 1e6:.4f} MHz, VBN - V(IREF) {1e3 * (hi['vbn'] - hi['iref']):+.3f} mV,"
+    notes.append(f"dco_mid: {hi['f'] / 1e6:.4f} MHz, VBN above DC {1e3 * (hi['vbn'] - hi['vbn0']):+.3f} mV,"
                  f" settled {f_hi / 1e6:.4f} MHz; halves {hi['f_halves'][0] / 1e6:.4f}, "
                  f"{hi['f_halves'][1] / 1e6:.4f} MHz; swing {hi['swing']:.3f} V, common mode {hi['cm']:.4f} V, "
                  f"tail {hi['tail']:.4f} V")
@@ -892,7 +896,7 @@ def derive(env, r):
         notes.append(f"{nm}: {s['f1'] / 1e6:.4f} -> {s['f2'] / 1e6:.4f} MHz at the step, lag "
                      f"{s['lag'] * 1e12:.1f} ps after the driver's input edge, drift "
                      f"{s['drift'] / 1e12:+.3f} MHz/us, fit residual {s['resid_rms']:.2e} cycles, "
-                     f"VBN - V(IREF) {1e3 * (s['vbn1'] - s['iref1']):+.3f} / {1e3 * (s['vbn2'] - s['iref2']):+.3f} mV, "
+                     f"VBN above DC {1e3 * (s['vbn1'] - s['vbn0']):+.3f} / {1e3 * (s['vbn2'] - s['vbn0']):+.3f} mV, "
                      f"swing {s['swing']:.3f} V, common mode {s['cm']:.4f} V")
     notes.append(f"fine unit: {ft:.4e} s^2 ({(f1 - f2) / n_u / 1e3:.1f} kHz at band {STEP_CB}); "
                  f"code lag {st['lag'] * 1e12:.1f} ps")
@@ -912,7 +916,7 @@ def derive(env, r):
                  f"; VBN's corner {ac['f3'] / 1e3:.1f} kHz")
     cold = r["dco_cold"]
     notes.append(f"dco_cold: swing at 90 % of its peak {cold['peak']:.3f} V at {cold['t_osc'] * 1e9:.2f} ns; "
-                 f"VBN - V(IREF) {1e3 * cold['dv0']:+.3f} mV at the DC point, "
+                 f"VBN - V(IREF) {1e3 * cold['dv0']:+.3f} mV at the DC point; VBN above its DC value "
                  f"{1e3 * cold['kick']:+.3f} mV over the next {KICK_WIN_NS:g} ns")
     # outbuf
     ob = r["outbuf"]
