@@ -68,6 +68,10 @@ INJ_AFTER_PS = 25.0         # and stop this long after the detector's edge and F
 ALIGN_PS = 10.0             # DI and DBI cross within this of FB's 50 % rise (else the edges' run
                             # is repeated with REF moved)
 FB_EDGE = 8                 # FB rises on this CK2 rise from the divider's preset
+CK2_FIRST_MIN_NS = 0.5      # div2_cml's first CK2 rise from its preset comes no sooner (0.76 /
+                            # 0.90 / 1.34 ns at tt / slow / fast on the quiet bias's tails)
+FB_DELAY_NS = (0.1, 0.35)   # FB's rise after its CK2 rise lies inside this (the model bench's
+                            # div_fb_delay_s: 0.16 to 0.29 ns); the later end places the edges' run
 T_AFTER_NS = 0.25           # the transient goes on this long past FB's edge (the integration)
 V_INT = 0.35                # the StrongARM integrates until P and Q fall by about the NMOS
                             # latch's threshold, when regeneration takes over
@@ -217,9 +221,12 @@ def transient(env):
     with it: a settling run at the pfd prime run's step, then the edges' run at TMAX_PS from its
     last point (every node as .ic, the tank's sine continued in phase)."""
     vdd = env.vdd
-    # FB rises FB_EDGE - 1 CK2 periods after the pfd prime run's first edge (one rise away)
-    t_fb = (pfd.FB_FIRST_NS[env.corner] + (FB_EDGE - 1) * 2e9 / pfd.F_TANK) * 1e-9
-    t_save = t_fb - SETTLE_BEFORE_NS * 1e-9
+    # The settling run stops SETTLE_BEFORE_NS before the earliest FB edge the divider can give
+    # (its first CK2 rise no sooner than CK2_FIRST_MIN_NS); FB's edge is then placed from the
+    # CK2 rises that run saw, FB_EDGE - 1 CK2 periods after the first, FB_DELAY_NS later
+    t_ck2 = 2.0 / pfd.F_TANK
+    t_save = (CK2_FIRST_MIN_NS * 1e-9 + (FB_EDGE - 1) * t_ck2 + FB_DELAY_NS[0] * 1e-9
+              - SETTLE_BEFORE_NS * 1e-9)
     # the divider preset (Q1..Q8 = 0: O1 = Q1, O2 = /Q2, ...), div2_cml in one of its phases with
     # CK2 low (the model bench's divider run): FB rises on the eighth CK2 rise, when div2_cml's
     # converter has settled from its start (its coupling's time constant is ~1 ns)
@@ -247,6 +254,13 @@ echo "run done"
     w, types = pfd.read_raw(path)
     os.remove(path)
     t0 = float(w["time"][-1])
+    ck2 = [nm for nm in types if pfd.node_name(nm) == "ck2"]
+    if len(ck2) != 1:
+        raise SimError("timing_settle: no waveform of ck2")
+    rises = _cross_all(np.asarray(w["time"]), np.asarray(w[ck2[0]]), vdd / 2, +1)
+    if not len(rises):
+        raise SimError("timing_settle: CK2 never rose in the settling run")
+    t_fb = float(rises[0]) + (FB_EDGE - 1) * t_ck2 + FB_DELAY_NS[1] * 1e-9
     vals = {}
     for nm, typ in types.items():
         n = pfd.node_name(nm)

@@ -74,23 +74,9 @@ model-cases:
 #                      at tt, slow and fast over NOISE_GAINS (Kp in 1/64 code, Ki shift), two at
 #                      a time, on NOISE_CASES/{tt,slow,fast}.params (default the generated
 #                      case files, which need the noise keys); NOISE_VBN_SCALE multiplies VBN's
-#                      two PSDs (a what-if for a quieter bias). docs/notes/model-noise-gains.md
-#                      records its result.
-NOISE_EST       := $(MODEL_BUILD)/estimates
-.PHONY: model-noise-estimates
-#   make model-noise-estimates  the generated case files with the estimated noise keys of
-#                      tests/cases/model/noise-estimates.keys appended, as $(NOISE_EST)/CORNER.params
-#                      (until the model bench measures the keys; a case file that has them already
-#                      is refused, so the estimates never stand in for measured keys).
-model-noise-estimates:
-	mkdir -p $(NOISE_EST)
-	@set -e; for c in $(MODEL_CORNERS); do \
-	  if grep -q '^nz_' $(MODEL_CASES)/$$c.params; then \
-	    echo "$(MODEL_CASES)/$$c.params holds noise keys: use it, not the estimates"; exit 1; fi; \
-	  { cat $(MODEL_CASES)/$$c.params; cat $(MODEL_CASES)/noise-estimates.keys; } > $(NOISE_EST)/$$c.params; \
-	  echo "wrote $(NOISE_EST)/$$c.params"; done
-
-NOISE_GAINS     := 6,7 6,8 6,9 8,7 8,8 8,9 8,10 10,7 10,8 10,9 10,10 12,7 12,8 12,9 12,10 16,8 16,9
+#                      two PSDs (a what-if for a quieter bias); NOISE_RUN_TRK, if set, writes
+#                      RUN_TRK too. docs/notes/model-noise-gains.md records its result.
+NOISE_GAINS     := 7,8 8,8 8,9 8,10 9,8 9,9 9,10 10,8 10,9 11,9 12,9
 NOISE_CASES     ?= $(MODEL_CASES)
 NOISE_VBN_SCALE ?= 1
 .PHONY: model-noise-gains

@@ -336,8 +336,8 @@ double fine_codes(int fine_word) { return fine_word / 2048.0; }
 void case_registers(const Params& p) {
   begin_case("registers", "reset values, write and read-back, 0xD, read-only STATUS and FINE, "
                           "WIDTH's timing, STATUS fields every cycle of a start (tt)");
-  const int reset_val[16] = {0x0001, 64,     0x8000, 768,    0x04C0, 0x0720, 0x0A08, 256,
-                             0x3010, 160,    0x0440, 512,    0x6C00, 0,      0x0400, 0x8000};
+  const int reset_val[16] = {0x0001, 64,     0x8000, 768,    0x04C0, 0x0720, 0x0909, 256,
+                             0x3010, 384,    0x0440, 512,    0x6C00, 0,      0x0400, 0x8000};
   const int mask[16] = {0x007F, 0x007F, 0xFFFF, 0xFFFF, 0x0FFF, 0x0FFF, 0x0FFF, 0xFFFF,
                         0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0,      0,      0};
   {

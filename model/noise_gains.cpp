@@ -35,6 +35,7 @@ int main(int argc, char** argv) {
   o.seed_offset = argc >= 6 ? std::strtoull(argv[5], nullptr, 10) : 0;
   if (argc == 7) o.csv = argv[6];
   o.verbose = std::getenv("NOISE_GAINS_VERBOSE") != nullptr;
+  if (const char* rt = std::getenv("NOISE_RUN_TRK")) o.run_trk = std::atoi(rt);  // RUN_TRK what-if
   if (o.kp < 1 || o.kp > 255 || o.ki_shift < 0 || o.ki_shift > 15 || !(o.vbn_scale >= 0)) {
     std::fprintf(stderr, "noise_gains: KP 1..255, KI_SHIFT 0..15, VBN_SCALE >= 0\n");
     return 1;
@@ -47,11 +48,12 @@ int main(int argc, char** argv) {
     return 0;
   }
   std::printf("%-5s Kp %3d/64 Ki 1/%-5d vbn x%.2f seed %llu: jtf_bw %6.3f MHz peak %5.2f dB at %6.3f MHz  "
-              "jitter %6.3f ps  err %6.3f ps  drops %3d+%-3d  vbn_drops %2d vbn_std %6.3f ps  "
-              "cpu %.1f s\n",
+              "jitter %6.3f ps  err %6.3f ps  drops %3d+%-3d  max %5.1f+%-5.1f ps  run %3d+%-3d  "
+              "vbn_drops %2d vbn_std %6.3f ps  cpu %.1f s\n",
               p.corner.c_str(), o.kp, 1 << o.ki_shift, o.vbn_scale,
               static_cast<unsigned long long>(o.seed_offset), r.jtf_bw_mhz, r.jtf_peak_db,
-              r.jtf_peak_mhz, r.jitter_ps, r.err_rms_ps, r.drops_a, r.drops_b, r.vbn_lock_drops,
+              r.jtf_peak_mhz, r.jitter_ps, r.err_rms_ps, r.drops_a, r.drops_b, r.err_max_a_ps, r.err_max_b_ps,
+              r.run_max_a, r.run_max_b, r.vbn_lock_drops,
               r.vbn_phase_std_ps, r.cpu_s);
   if (o.verbose && r.random) {
     std::printf("# jitter by source, 10 kHz to 50 MHz (ps rms):");

@@ -17,6 +17,7 @@
 namespace {
 constexpr double PI = 3.14159265358979323846;
 constexpr int A_GAIN_TRK = 0x6;
+constexpr int A_RUN_TRK = 0x9;
 constexpr int GEAR_TRK = 2;
 
 struct Src {
@@ -60,6 +61,8 @@ struct Record {
   std::vector<double> x;      // output timing (s), one a cycle
   std::vector<double> err;    // FB - REF at the detector (s)
   int drops = 0, gear_min = GEAR_TRK;
+  double err_max = 0;         // the largest |FB - REF| from the noise's switch-on (s)
+  int run_max = 0;            // the longest run of one decision the logic took, likewise
   int gain_trk = 0;           // GAIN_TRK as the run had it
 };
 
@@ -70,9 +73,10 @@ Record run(const Params& p, const NoiseOptions& o, const std::vector<const Src*>
   Record r;
   LoopOptions lo;
   Loop loop(p, lo);
-  if (o.kp >= 0) {
+  if (o.kp >= 0 || o.run_trk >= 0) {
     loop.run_until(60e-9);                      // reset released
-    loop.write(A_GAIN_TRK, (o.ki_shift << 8) | (o.kp & 0xFF));
+    if (o.kp >= 0) loop.write(A_GAIN_TRK, (o.ki_shift << 8) | (o.kp & 0xFF));
+    if (o.run_trk >= 0) loop.write(A_RUN_TRK, o.run_trk & 0xFFFF);
   }
   ColdStart cs = cold_start(loop, SWEEP_T_MAX);
   r.gain_trk = loop.read(A_GAIN_TRK);
@@ -99,6 +103,7 @@ Record run(const Params& p, const NoiseOptions& o, const std::vector<const Src*>
   loop.set_noise(d);
   double f0 = p.div_ratio * lo.f_ref_hz, T = 1.0 / lo.f_ref_hz;
   bool prev = true;
+  int run = 0, last = 0;
   loop.on_ref_edge = [&](long i, double t, double phase) {
     if (i >= settle && i < settle + record) r.x.push_back(-(phase - f0 * t) / f0);
   };
@@ -108,6 +113,10 @@ Record run(const Params& p, const NoiseOptions& o, const std::vector<const Src*>
     if (prev && !c.lock) ++r.drops;
     prev = c.lock;
     r.gear_min = std::min(r.gear_min, c.gear);
+    run = c.logic_in == last ? run + 1 : 1;
+    last = c.logic_in;
+    r.run_max = std::max(r.run_max, run);
+    if (!std::isnan(c.err_s)) r.err_max = std::max(r.err_max, std::fabs(c.err_s));
     if (i >= settle && i < settle + record) r.err.push_back(c.err_s);
   };
   loop.run_until(lo.ref_t0_s + (d.k0 + settle + record) * T + T / 2);
@@ -193,6 +202,8 @@ NoiseResult noise_run(const Params& p, const NoiseOptions& o) {
   res.ki_shift = (a.gain_trk >> 8) & 0xF;
   res.drops_a = a.drops;
   res.gear_min_a = a.gear_min;
+  res.err_max_a_ps = a.err_max * 1e12;
+  res.run_max_a = a.run_max;
   res.err_rms_ps = std_dev(a.err) * 1e12;
   Spectra pa = welch(a.x, {}, PSD_SEGMENT, f_ref);
   res.jitter_ps = std::sqrt(integrate(pa.f, pa.sxx, BAND_LO_HZ, BAND_HI_HZ)) * 1e12;
@@ -256,6 +267,8 @@ NoiseResult noise_run(const Params& p, const NoiseOptions& o) {
   if (!b.locked) throw std::runtime_error("noise run: run B did not lock where run A did");
   res.drops_b = b.drops;
   res.gear_min_b = b.gear_min;
+  res.err_max_b_ps = b.err_max * 1e12;
+  res.run_max_b = b.run_max;
   res.err_rms_b_ps = std_dev(b.err) * 1e12;
   // H at each tone: the output's DFT over the stimulus's, both Hann-windowed over the record
   std::vector<std::complex<double>> X(JTF_CYCLES), Y(JTF_CYCLES);

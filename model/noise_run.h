@@ -50,6 +50,7 @@ enum class Point { DCO, REF, FB, PFD };
 
 struct NoiseOptions {
   int kp = -1, ki_shift = -1;   // GAIN_TRK written after reset; -1: the register's reset value
+  int run_trk = -1;             // RUN_TRK written after reset; -1: the register's reset value
   bool run_c = true;            // the VBN-alone run
   bool by_source = true;        // the split by source
   double vbn_scale = 1;         // VBN's PSDs (vbn, iref) times this (what-if runs only)
@@ -69,6 +70,8 @@ struct NoiseResult {
   double stim_rms_ps = 0;
   int drops_a = 0, drops_b = 0; // LOCK drops in runs A and B (settling and record)
   int gear_min_a = 2, gear_min_b = 2;
+  double err_max_a_ps = 0, err_max_b_ps = 0;  // the largest |FB - REF| in runs A and B
+  int run_max_a = 0, run_max_b = 0;           // the longest run of one decision in A and B
   double jtf_bw_mhz = 0;        // -3 dB of |JTF| (NaN: not crossed below 50 MHz)
   double jtf_peak_db = 0;       // the largest |JTF| in dB
   double jtf_peak_mhz = 0;

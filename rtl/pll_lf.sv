@@ -12,7 +12,7 @@
 //   - Decision valid when late_q != early_q; otherwise hold (integral held, no proportional
 //     step, so the PI sum is the integral).
 //   - Gains: Kp = kp/64 fine code, Ki = 2^-ki_sh fine code (the registers' defaults:
-//     acquisition 2, 1/16; settling 1/2, 1/128; tracking 1/8, 1/1024).
+//     acquisition 3, 1/16; settling 1/2, 1/128; tracking 9/64, 1/512).
 //   - Integral: unsigned 5.16 (5 integer bits, 16 fractional bits, R2), clamped to
 //     [Kp_max+1, 31-Kp_max] = [3, 29] for the largest default Kp, 2 (R8), at every run cycle
 //     (a loaded value outside it is pulled in at the first run cycle). A Kp register above 2

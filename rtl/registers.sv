@@ -29,10 +29,10 @@
 //   0x3   SETTLE    [15:0] bias-settle wait, reference cycles (768: five of VBN's time constants at slow, 632, and margin)
 //   0x4   GAIN_ACQ  [7:0] Kp, 1/64 code (192), [11:8] Ki shift (4)        0x04C0
 //   0x5   GAIN_SET  Kp 32, Ki shift 7                                      0x0720
-//   0x6   GAIN_TRK  Kp 8, Ki shift 10                                      0x0A08
+//   0x6   GAIN_TRK  Kp 9, Ki shift 9 (the model's noise run)                 0x0909
 //   0x7   LOCK_CNT  [15:0] good cycles to declare lock (256)
 //   0x8   RUN_LIM   [7:0] acquisition (16), [15:8] settling (48)          0x3010
-//   0x9   RUN_TRK   [15:0] tracking (160)
+//   0x9   RUN_TRK   [15:0] tracking (384: 1.5 x the longest run of the noise run in lock)
 //   0xA   WALK      [7:0] cycles at a clamp before a walk (64), [15:8] walks before a new
 //                   search (4)                                             0x0440
 //   0xB   HOLDOFF   [15:0] cycles of hold-off after a drift step (512)
@@ -112,12 +112,12 @@ module registers (
       ki_acq        <= 4'd4;  // 1/16
       kp_set        <= 8'd32;  // 1/2
       ki_set        <= 4'd7;  // 1/128
-      kp_trk        <= 8'd8;  // 1/8
-      ki_trk        <= 4'd10;  // 1/1024
+      kp_trk        <= 8'd9;  // 9/64 (the noise run: docs/notes/model-noise-gains.md)
+      ki_trk        <= 4'd9;  // 1/512
       lock_cnt      <= 16'd256;
       run_acq       <= 8'd16;
       run_set       <= 8'd48;
-      run_trk       <= 16'd160;
+      run_trk       <= 16'd384;  // the noise run's longest run in lock, 259, and margin
       pin_cycles    <= 8'd64;
       max_walks     <= 8'd4;
       holdoff       <= 16'd512;

@@ -51,10 +51,10 @@ module tb_registers;
       3: reset_of = 16'h0300;  // 768
       4: reset_of = 16'h04C0;  // Kp 192, Ki shift 4
       5: reset_of = 16'h0720;  // Kp 32, Ki shift 7
-      6: reset_of = 16'h0A08;  // Kp 8, Ki shift 10
+      6: reset_of = 16'h0909;  // Kp 9, Ki shift 9
       7: reset_of = 16'h0100;  // 256
       8: reset_of = 16'h3010;  // 16, 48
-      9: reset_of = 16'h00A0;  // 160
+      9: reset_of = 16'h0180;  // 384
       10: reset_of = 16'h0440;  // 64, 4
       11: reset_of = 16'h0200;  // 512
       12: reset_of = 16'h6C00;  // 13.5
@@ -301,12 +301,12 @@ module tb_registers;
           $sformatf("GAIN_ACQ: want Kp 192 Ki 4, got %0d %0d", kp_acq, ki_acq));
     check(kp_set === 8'd32 && ki_set === 4'd7,
           $sformatf("GAIN_SET: want Kp 32 Ki 7, got %0d %0d", kp_set, ki_set));
-    check(kp_trk === 8'd8 && ki_trk === 4'd10,
-          $sformatf("GAIN_TRK: want Kp 8 Ki 10, got %0d %0d", kp_trk, ki_trk));
+    check(kp_trk === 8'd9 && ki_trk === 4'd9,
+          $sformatf("GAIN_TRK: want Kp 9 Ki 9, got %0d %0d", kp_trk, ki_trk));
     check(lock_cnt === 16'd256, $sformatf("lock_cnt: want 256, got %0d", lock_cnt));
     check(run_acq === 8'd16 && run_set === 8'd48,
           $sformatf("RUN_LIM: want acq 16 set 48, got %0d %0d", run_acq, run_set));
-    check(run_trk === 16'd160, $sformatf("run_trk: want 160, got %0d", run_trk));
+    check(run_trk === 16'd384, $sformatf("run_trk: want 384, got %0d", run_trk));
     check(pin_cycles === 8'd64 && max_walks === 8'd4,
           $sformatf("WALK: want pin 64 walks 4, got %0d %0d", pin_cycles, max_walks));
     check(holdoff === 16'd512, $sformatf("holdoff: want 512, got %0d", holdoff));
