@@ -100,6 +100,12 @@ def log(msg):
     print("# " + msg, flush=True)
 
 
+def _cycles_before(w, t):
+    """The DCO's rising zero crossings (TP - TN) before time t in run w."""
+    d = [p - n for p, n in zip(w.col("tp"), w.col("tn"))]
+    return sum(1 for x in pllsim.crossings(w.t, d, 0.0, True) if x < t)
+
+
 def main():
     t0 = time.time()
     env = pllsim.Env.from_signoff()
@@ -183,6 +189,14 @@ def main():
         log(f"pre-runs: FB or REF did not toggle alike (FB edges {len(fb_a)} and {len(fb_b)}, "
             f"REF edges {len(ref)})")
         return 1
+    # the dividers may leave their start a DCO cycle apart in A and B (div2_cml's first toggle
+    # depends on VBN at the start): B's FB edges are taken back by its extra DCO cycles, so that
+    # A and B are interpolated on the same count
+    dn = _cycles_before(pre_b, fb_b[0]) - _cycles_before(pre_a, fb_a[0])
+    if dn:
+        log(f"pre-run B's divider started {dn:+d} DCO cycles from A's: its FB edges taken back by "
+            f"{dn * 1e12 / f_b:.1f} ps")
+        fb_b = [y - dn / f_b for y in fb_b]
     fb = [x + frac * (y - x) for x, y in zip(fb_a, fb_b)]
     fine2 = round(fine) + (f_pre - F_TARGET) / k_ft     # idle, the bank holds FT = round(preset)
     log(f"pre-runs at the preset (interpolated): DCO {f_pre/1e6:.4f} MHz at band {band}, "

@@ -179,6 +179,15 @@ the end of dco_cold at tt.
 132 kOhm resistor is left in: tau 24 / 29 / 21 us. By hand on a patched copy, lock_us is 66.5 /
 92.7 / 47.1 us.
 
+## The loop bench's pre-runs
+
+The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`) first ended with no figure:
+start error 188 ps instead of 50.
+- Its pre-runs A and B start VBN 1.8 mV apart. On the new bias, B's div2_cml left its start one
+  DCO cycle later than A's: 29 DCO cycles before the first FB, against 28.
+- Interpolated between them, the preset's FB edge came out 170 ps early.
+- benches/loop.py now takes B's FB edges back by its extra DCO cycles before it interpolates.
+
 ## Left open
 
 - **Frequency noise and jitter over their targets.** VBN's frequency noise is 18.2 kHz rms at tt
@@ -188,5 +197,10 @@ the end of dco_cold at tt.
     the slow corner's start-up drift (-33 MHz/us against -12) and leaves bias_settle 740 cycles of 768.
   - Further reductions lie outside the mirror: less pushing in the DCO, or a longer bias-settle
     wait (SETTLE and row bias_settle).
+- **The logic bench on the new laws.** `make model-cases` on this bias gives laws on which the
+  logic bench's case lol_relock fails one check: after the step past the fine range, the walk
+  takes two bands (65 to 67) where one is expected. On the committed laws the same case walks
+  three times and ends in the right band. The committed tests/cases/model files are left as
+  they were.
 - **VBN's kick at slow.** The kick after a cold start is +7.1 mV at slow. It decays with 1.35 us,
   inside the bias-settle wait.
