@@ -187,6 +187,9 @@ start error 188 ps instead of 50.
   DCO cycle later than A's: 29 DCO cycles before the first FB, against 28.
 - Interpolated between them, the preset's FB edge came out 170 ps early.
 - benches/loop.py now takes B's FB edges back by its extra DCO cycles before it interpolates.
+- With that, the third pre-run's FB lands 0.22 ps from the interpolation. The loop locks:
+  lock_typical 9.87 ps (12.46 before), power 7.96 mW (7.91 before), LOCK 1 at the hold window's
+  end (schematic, tt).
 
 ## Left open
 
