@@ -79,7 +79,7 @@ def phase_noise(path, label):
     ax.semilogx(f, total, "k-", lw=2.2, label="total (the output's PSD)")
     ax.set_xlabel("offset from 3.0 GHz (Hz)")
     ax.set_ylabel("L(f) at the /1 output (dBc/Hz)")
-    ax.set_title(textwrap.fill(f"Phase noise by source (model, estimated noise keys): {label}", 110),
+    ax.set_title(textwrap.fill(f"Phase noise by source (model; sources from .noise and the ISF, schematic): {label}", 110),
                  fontsize=7.5)
     ax.set_xlim(min(f), max(f))
     lo = min(v for v in total if v == v)

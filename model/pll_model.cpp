@@ -182,6 +182,8 @@ int main(int argc, char** argv) {
                   "loop's quantisation (model), not a measurement\n");
       std::printf("noise_err_rms_ps = %.3f\n", r.err_rms_ps);
       std::printf("noise_lock_drops = %d\n", r.drops_a + r.drops_b);
+      std::printf("noise_err_max_ps = %.3f\n", std::max(r.err_max_a_ps, r.err_max_b_ps));
+      std::printf("noise_run_max = %d\n", std::max(r.run_max_a, r.run_max_b));
       std::printf("vbn_lock_drops = %d\n", r.vbn_lock_drops);
       std::printf("vbn_phase_std_ps = %.3f\n", r.vbn_phase_std_ps);
       std::printf("vbn_phase_max_ps = %.3f\n", r.vbn_phase_max_ps);
