@@ -1,7 +1,7 @@
 Design review: findings and where each is handled
 =================================================
 
-The design has been read in four rounds:
+The design has been read in five rounds:
 
 - "Design review of the plan" (R1 to R11): the plan, before any circuit existed.
 - The second review of the plan (S1 to S3): three cases from a second reading of the plan and
@@ -10,6 +10,8 @@ The design has been read in four rounds:
   the loop locked at tt.
 - "Review of the CI-time work" (N1 to N6) and its reading of the plan of work that followed
   (N7 to N11): the landed main after CI was brought inside its limit.
+- "Review of the detector, logic and model work" (N12 to N17) and its reading of the plan of work
+  that followed (N18 to N20): the landed main with the loop model.
 
 The table below holds every finding once. Severity: serious where the failing case breaks a
 binding row of the specification, CI's limits or the kit's ratings, else minor (for L and N rows,
@@ -399,7 +401,85 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - serious
      - Aim the fault at a block that stays schematic (the bias mirror or a divider)
      - The fault entry stays caught after the banks' layout lands
-     - shown: the fault ``bias_filter_r20`` (bias_mirror's filter resistor twenty times too
-       long) moves cold_lock to 150 (24 cold starts unlocked) / 108.6 / 68.2 us at tt / slow /
-       fast on a patched copy by hand; ``signoff run`` runs it as a [[fault]] (CI run of commit
-       a91d070)
+     - shown: the fault ``bias_filter_former_r`` (bias_mirror keeps its former 132 kOhm filter
+       resistor in the quiet bias, VBN's time constant ~24 us) moves cold_lock to 66.5 / 92.7 /
+       47.1 us at tt / slow / fast on a patched copy by hand; ``signoff run`` runs it as a
+       [[fault]] (CI run of commit f6a658e). Its forerunner ``bias_filter_r20`` (the resistor
+       twenty times too long, caught in the CI run of commit a91d070) stopped moving cold_lock
+       once the quiet bias made the resistor a small part of the filter, and was dropped
+   * - N12
+     - VBN's noise throws the tracking gear out of lock
+     - bias_mirror's RC (132 kOhm, 6 to 8 pF) left ~29 uV rms on VBN; through the DCO's pushing
+       (-2.55 MHz/mV at tt) 60 to 90 kHz rms of frequency noise against the tracking gear's 25
+       kHz proportional step; the model's tracking gear lost lock, and VBN alone gave ~1.9 ps
+     - serious
+     - A quiet bias: the mirror unit 16/4 um (same W/L, 1/16 of the diode's flicker) for the
+       diode, the DCO tail and div2_cml's tails, a 170-unit MOS capacitor, a 0.38 kOhm filter
+       resistor (the diode's 1/gm the rest): ~190 pF on VBN at a ~1 us time constant, so
+       bias_settle stays met; VBN 6.4 uV rms at tt (docs/notes/bias-quiet-vbn.md). VBN's noise
+       (the bias's devices and IREF's stated 1.5 pA/rtHz) is a source of the model's noise run
+       through the measured pushing. The tracking gear's gains (GAIN_TRK 0x0909) and its run
+       limit (RUN_TRK 384, 1.5 times the longest run in lock with noise) come from the noise run
+       (docs/notes/model-noise-gains.md)
+     - Project row ``vbn_lock`` (model.vbn_lock_drops, 50 us of tracking with VBN's noise), and
+       the rows jtf_bandwidth, jtf_peaking and jitter with VBN among the sources (``model`` bench)
+     - shown: vbn_lock_drops 0 / 0 / 0 at tt / slow / fast, the phase error's standard deviation
+       0.21 / 0.16 / 0.41 ps; with every source, no LOCK drop, jitter 0.372 ps at tt (VBN 0.185,
+       IREF 0.145 ps of it), jtf 3.97 / 2.82 / 5.32 MHz and 0.47 / 0.74 / 0.36 dB (model, on the
+       schematic blocks' noise; CI run of commit f6a658e)
+   * - N13
+     - The logic can't hold a target in a 4-code overlap
+     - With the clamps at [3, 29] the middle of a 4-code overlap is pinned in both bands; the band walks back and forth
+     - serious
+     - Clamps that follow the gear in use, or a walk that also needs one-sided decisions; not built yet
+     - The logic bench's case overlap_min passes and leaves the list of misses
+     - open (``logic_miss:overlap_min``)
+   * - N14
+     - The model can't start where the transistor loop starts
+     - A 4 % error in the fit's band step is ~120 kHz at the start, ~18 % apart at cycle 8
+     - serious
+     - Start the model at the frequency a held-code pre-run measures at the exact start codes; not built yet
+     - model_err_pct at every corner with the start-frequency error printed
+     - open (``pll:spec:model_agreement``)
+   * - N15
+     - A band step in lock disturbs the DCO for 70 to 100 ns, and the model leaves it out
+     - The coarse bank's off plates recover over 70 to 100 ns, about two fine codes off
+     - serious
+     - The model bench measures the transient after a coarse bit toggles and the model applies it; not built yet
+     - Logic bench: a drift step in tracking keeps LOCK and the phase within the lock rows
+     - open
+   * - N16
+     - The power row leaves out the logic
+     - 7.91 mW holds the analog blocks and kit cells only
+     - minor
+     - The flow reports the logic's power with a locked run's activity; not built yet
+     - The datasheet's power table
+     - open (``logic_flow``, ``datasheet``)
+   * - N17
+     - Files open with specifications
+     - rtl/sequencer.sv, benches/model.py and ip/bbpd_sa.sp open with long rules
+     - minor
+     - Move them into the datasheet; not done yet
+     - Reading, with the datasheet
+     - open (``datasheet``)
+   * - N18
+     - The first drift step at slow and fast loses lock
+     - WIDTH resets to 13.5 codes, the tt band step; slow and fast differ (18.5, 9.7)
+     - serious
+     - Learn the band step before LOCK first rises; not built yet
+     - Logic bench: each drift step's largest phase error and LOCK on every law
+     - open
+   * - N19
+     - The CPU ledger does not survive the extracted banks
+     - About 14,000 s against 10,800 with the banks extracted
+     - serious
+     - Re-base the ledger before drawing; not done yet
+     - A clean-clone CI with the extracted banks inside 10,800 s
+     - open (``extracted_banks``)
+   * - N20
+     - A point-by-point comparison through the limit cycle can fail a correct model
+     - Two limit cycles a few cycles out of step differ by up to 42 % of the step
+     - serious
+     - Point by point only through the first overshoot; the limit cycle by its statistics; not built yet
+     - The model against itself with its flip points moved stays near zero
+     - open (``pll:spec:model_agreement``)

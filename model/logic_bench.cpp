@@ -655,7 +655,7 @@ void case_temp_ramp(const Params& p) {
   }
   L.run_cycles(2000);
   double fine = fine_step(p, b), lsb = band_step(p, b);
-  double rate = fine / 4096 / T_REF;  // a quarter of the tracking integral's 1/1024 a cycle
+  double rate = fine / 4096 / T_REF;  // an eighth of the tracking integral's 1/512 a cycle
   double span = 3.0 * lsb;
   say("band step %.3f MHz, %.1f fine codes", lsb / 1e6, lsb / fine);
   temp_leg(L, p, -1, rate, span, -span, b - 3, "down");
@@ -676,7 +676,7 @@ void case_freq_ramp(const Params& p) {
   }
   L.run_cycles(3000);
   double fine = fine_step(p, b);
-  double span = 6 * fine, rate = fine / 8192 / T_REF;  // an eighth of 1/1024 code a cycle
+  double span = 6 * fine, rate = fine / 8192 / T_REF;  // a sixteenth of the tracking integral's 1/512 a cycle
   double dur = span / rate;
   double c0 = fine_codes(L.read(A_FINE));
   size_t i0 = L.cycles().size();

@@ -290,16 +290,25 @@ void test_search(const Params& p) {
   check("search", band == 64, fmt("band %g, expected %g", band, 64));
 }
 
-void test_params(const std::string& path, const std::string& outdir) {
+// A parameter file's text, and the same with the line of `key` replaced by `line`.
+std::string read_text(const std::string& path) {
   std::ifstream in(path);
   std::stringstream ss;
   ss << in.rdbuf();
-  std::string good = ss.str();
+  return ss.str();
+}
+
+std::string replace_key(const std::string& text, const std::string& key, const std::string& line) {
+  std::istringstream is(text);
+  std::string l, out;
+  while (std::getline(is, l)) out += (l.rfind(key + " ", 0) == 0 ? line : l) + "\n";
+  return out;
+}
+
+void test_params(const std::string& path, const std::string& outdir) {
+  std::string good = read_text(path);
   auto replace = [&](const std::string& key, const std::string& line) {
-    std::istringstream is(good);
-    std::string l, out;
-    while (std::getline(is, l)) out += (l.rfind(key + " ", 0) == 0 ? line : l) + "\n";
-    return out;
+    return replace_key(good, key, line);
   };
   struct Bad { std::string name, text; };
   std::vector<Bad> bad = {
@@ -334,15 +343,9 @@ void test_params(const std::string& path, const std::string& outdir) {
 }
 
 void test_noise_params(const std::string& path, const std::string& outdir) {
-  std::ifstream in(path);
-  std::stringstream ss;
-  ss << in.rdbuf();
-  std::string good = ss.str();
+  std::string good = read_text(path);
   auto replace = [&](const std::string& key, const std::string& line) {
-    std::istringstream is(good);
-    std::string l, out;
-    while (std::getline(is, l)) out += (l.rfind(key + " ", 0) == 0 ? line : l) + "\n";
-    return out;
+    return replace_key(good, key, line);
   };
   auto without_noise = [&]() {
     std::istringstream is(good);

@@ -18,9 +18,12 @@ band search, start-up sequencer, lock detection, gear shift and registers) with 
 bench a module and the reset test; the whole loop, with the whole logic in d_cosim, which locks
 at tt; the event-driven C++ loop model around the Verilated logic, fed by block measurements at
 each corner, which gives cold start at tt, slow and fast, and the logic's self-checking bench
-around it. Not built yet: the closed loop at slow and fast (the two-run form) and the model
-against it; jitter and jitter transfer; the drawn banks and their checker; the spur bench; the
-logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+around it; a quiet bias for the DCO (design review N12) and the model's noise run, which gives
+jitter, jitter transfer and phase noise by source at every corner from the sources' simulated
+noise (the DCO's ISF and .noise, VBN's .noise, the timing noise of refbuf, the dividers and the
+detector, a stated reference). Not built yet: the closed loop at slow and fast (the two-run form)
+and the model against it; the drawn banks and their checker; the spur bench; the logic's flow;
+the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
 ## Block diagram
@@ -72,9 +75,11 @@ met or not measured stands in `signoff/pending` with its reason.
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 40.5 / 46.3 / 40.5 us | `model` bench, CI run of commit a91d070; model |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, same run; model |
 | model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
-| jtf_bandwidth, jtf_peaking, jitter | 1.5..6 MHz; 1 dB; 1.5 ps | not measured | pending: the model's noise run is built, but the model bench's parameters have no noise keys yet; on estimated keys (docs/notes/model-noise-gains.md) today's bias drops LOCK |
-| vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise alone | 0 | not measured | pending: as the rows above; on the estimated keys 7 / 5 / 8 drops |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | not measured | the bench's parameters have no noise keys yet |
+| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.97 / 2.82 / 5.32 MHz | `model` bench (noise run), CI run of commit f6a658e; model (sources from the schematic blocks) |
+| jtf_peaking: its peaking | <= 1 dB | 0.47 / 0.74 / 0.36 dB | same run; model |
+| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.372 ps at tt (0.301 / 0.495 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
+| vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.372 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
 | logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit a91d070; model on the measured laws |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
@@ -165,6 +170,49 @@ its own), gave the same figures in 24.3 min and 1.29 CPU-hours (4,631 s): pfd 1,
 1,210 s, 16.4 min; model 6 runs, 597 s, 1.1 min the longest; dco 489 s; buf 91 s; the rest 38 s.
 `make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
+### Jitter, jitter transfer and phase noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so these figures
+are estimates: the sources' densities come from simulated sensitivities and device noise at each
+corner (schematic), and the loop model (model view) runs them through the Verilated logic's own
+bang-bang decisions and sigma-delta modulator. The `model` bench makes them (the noise run of
+`build/model/pll_model`, below), in the clean-clone CI run of commit f6a658e; the tracking gear's
+gains are the registers' reset values (GAIN_TRK Kp 9/64, Ki 1/512; RUN_TRK 384).
+
+| figure (model) | limit | tt | slow | fast |
+|---|---|---|---|---|
+| jtf_bandwidth: the jitter transfer's -3 dB, MHz | 1.5..6 | 3.97 | 2.82 | 5.32 |
+| jtf_peaking: its largest gain, dB | <= 1 | 0.47 | 0.74 | 0.36 |
+| jitter: integrated 10 kHz to 50 MHz at the /1 output, ps rms | <= 1.5 at tt (1.2 stretch) | 0.372 | 0.301 | 0.495 |
+| vbn_lock (project row, N12): LOCK drops in 50 us of tracking with VBN's noise | 0 | 0 | 0 | 0 |
+| the phase error's standard deviation in that run, ps | - | 0.21 | 0.16 | 0.41 |
+| with every source: LOCK drops in 13 ms; the detector's error, ps rms; its largest, ps; the longest run of one decision | - | 0; 0.47; 8.0; 185 | 0; 0.55; 3.7; 35 | 0; 0.54; 10.9; 238 |
+
+Jitter by source at tt, ps rms over 10 kHz to 50 MHz (each source's own spectrum times its
+measured transfer to the output; quantisation is the rest of the total): VBN from the bias's
+devices 0.185, VBN from IREF's stated noise 0.145, the DCO's pair 0.087, tail 0.110, bank switches
+0.021, coil 0.043, the reference 0.054, refbuf 0.037, the dividers 0.086, the detector 0.009,
+quantisation (bang-bang and modulator) 0.223; in all 0.372.
+
+![phase noise by source](docs/img/phase_noise.png)
+
+(Made by `python3 docs/plots.py phase-noise CSV LABEL` from the table `build/model/pll_model
+tests/cases/model/tt.params CSV` writes, on the parameters of `make model-cases`, which equal the
+CI run's at tt.)
+
+What you must give the IP for these figures:
+
+| input | what the figures assume |
+|---|---|
+| IREF, 20 uA into the IREF pin | noise at most 1.5 pA/rtHz white with a 1/f corner at 10 kHz (about the mirror diode's own channel noise at 20 uA); it contributes 0.145 ps of the 0.372 at tt |
+| REFIN, 100 MHz | a low-noise crystal oscillator: L(f) = -80, -110, -135, -150, -157, -160 dBc/Hz at 10 Hz, 100 Hz, 1 kHz, 10 kHz, 100 kHz and 1 MHz, -160 beyond (0.16 ps rms over 10 kHz to 50 MHz at 100 MHz) |
+
+The bias (ip/bias_mirror.sp, docs/notes/bias-quiet-vbn.md): the mirror unit is sg13_lv_nmos
+w=16u l=4u (the diode, the DCO tail's 125 units and div2_cml's 2 x 10), with a 170-unit MOS
+capacitor and a 0.38 kOhm filter resistor, about 190 pF on VBN and a 0.96 / 1.35 / 0.76 us time
+constant; its gate area is about 20,200 um2 (capacitor 10,880, mirror units 9,344). VBN carries
+6.36 / 7.55 / 5.33 uV rms (1 kHz to 100 MHz), against 29.0 / 33.0 / 25.7 uV before.
+
 ## The logic
 
 `pll_ctrl` (rtl/, one module a file; rtl/README.md) runs on REFB and starts the PLL itself. After
@@ -216,10 +264,10 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 502 / 632 / 419 cycles at tt / slow / fast (row bias_settle) |
 | 0x4 | GAIN_ACQ | R/W | [7:0] Kp (192), [11:8] Ki shift (4) | acquisition: Kp in 1/64 code a decision (3 codes; the plan had 2, the loop model's cold start needs 3: docs/notes/model-acquisition-gain.md), Ki = 2^-shift code (1/16) |
 | 0x5 | GAIN_SET | R/W | [7:0] Kp (32), [11:8] Ki shift (7) | settling: Kp 1/2, Ki 1/128 |
-| 0x6 | GAIN_TRK | R/W | [7:0] Kp (8), [11:8] Ki shift (10) | tracking: Kp 1/8, Ki 1/1024 |
+| 0x6 | GAIN_TRK | R/W | [7:0] Kp (9), [11:8] Ki shift (9) | tracking: Kp 9/64, Ki 1/512, set from the model's noise run (docs/notes/model-noise-gains.md) |
 | 0x7 | LOCK_CNT | R/W | [15:0] (256) | good cycles in a row to declare lock and shift one gear down |
 | 0x8 | RUN_LIM | R/W | [7:0] acquisition (16), [15:8] settling (48) | longest run of one sign in that gear: longer is a bad cycle, and loss of lock once locked (each limit ~16 ps of phase) |
-| 0x9 | RUN_TRK | R/W | [15:0] (160) | the same in tracking |
+| 0x9 | RUN_TRK | R/W | [15:0] (384) | the same in tracking: 1.5 times the longest run of one sign the noise run gives in lock (259 cycles) |
 | 0xA | WALK | R/W | [7:0] pin cycles (64), [15:8] max walks (4) | cycles at a clamp before a walk; walks before a new search |
 | 0xB | HOLDOFF | R/W | [15:0] (512) | cycles in the settling gear, loss of lock held off, after a drift step |
 | 0xC | WIDTH | R/W | [15:0] (0x6C00, 13.5 codes) | fine codes one band step is worth (5.11): a write sets it, a read gives the learned value |
@@ -277,12 +325,15 @@ parameter at the corner it runs at, in its own ngspice runs through the corner's
 
 | parameter | run | how | tt / slow / fast |
 |---|---|---|---|
-| DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.65 / 3.25 / 2.15 MHz; fine unit 198 / 172 / 226 kHz at band 64 |
-| VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN - V(IREF) once the swing is up; 1/(2 pi f_3dB) | -2.55 / -1.32 / -3.53 MHz/mV; +6.9 / +11.9 / +4.8 mV; 1.00 / 1.26 / 0.84 us |
-| fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -424 / -452 / -441 ps (the bank's switching kicks the phase forward) |
-| divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 158 ps |
-| detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.92 and 2.87 / -1.06 and -1.12 / 1.44 and 1.51 ps |
-| outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +577 / -1227 / +460 Hz |
+| DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.67 / 3.36 / 2.19 MHz; fine unit 204 / 182 / 235 kHz at band 64 |
+| VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN less its DC value once the swing is up; 1/(2 pi f_3dB) | -2.86 / -1.00 / -4.28 MHz/mV; +2.1 / +7.1 / +0.8 mV; 0.96 / 1.35 / 0.76 us |
+| fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -486 / -252 / -654 ps (the bank's switching kicks the phase forward) |
+| divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 160 ps |
+| detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.91 and 2.86 / -1.03 and -1.09 / 1.42 and 1.50 ps |
+| outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +578 / -1218 / +498 Hz |
+| VBN's noise (N12) | `noise_vbn`: .noise (Sparse) of bias_mirror with dco_core on its coil and div2_cml at their DC point; .ac from IREF | VBN's PSD from the bias's devices, 1 kHz to 100 MHz; IREF's stated 1.5 pA/rtHz (1/f corner 10 kHz) through the IREF-to-VBN transfer | VBN 6.36 / 7.55 / 5.33 uV rms; times the pushing 18.2 / 7.5 / 22.8 kHz rms, IREF's 11.1 / 4.5 / 14.5 kHz |
+| DCO's tank-side noise | `noise_dco`: one transient of the dco level with 24 charge kicks (differential, common mode, tail node) over the cycle's phases, and .noise at 12 points of the cycle | ISF times each device's noise at the cycle's bias (Hajimiri and Lee), as S_f = W + F/f by source | L at 1 MHz (tt): pair -117.9, tail -115.9, banks -130.5, coil -124.1, total -113.3 dBc/Hz |
+| timing at the detector | `noise_timing`: the pfd circuit's transient to FB's eighth edge, .noise at each stage's switching point, charge runs for the paths | each node's noise over its edge's window, over C times its slope, carried to the detector | white rms at the detector: refbuf 95 / 166 / 60 fs, dividers 225 / 397 / 160 fs, StrongARM 25 / 44 / 16 fs |
 
 The bench then runs `build/model/pll_model` on them:
 
@@ -327,7 +378,9 @@ noise, the noise is switched on in the tracking gear, and after 4,096 cycles:
 
 - **run A** (every source, 2.6 ms): the output's phase against an ideal 3.0 GHz clock at each
   REF edge; its PSD (Welch, Hann, segments of 655 us), L(f) at the /1 output and **jitter_ps**,
-  integrated from 10 kHz to 50 MHz; the detector's error (noise_err_rms_ps);
+  integrated from 10 kHz to 50 MHz; the detector's error (noise_err_rms_ps), and over runs A and
+  B its largest (noise_err_max_ps), the longest run of one decision (noise_run_max) and LOCK's
+  drops (noise_lock_drops);
 - **run B** (every source and 43 tones on REF's phase, 10.5 ms): the jitter transfer at each
   tone (the output's DFT over the stimulus's), smoothed over three neighbouring tones, gives
   **jtf_bw_mhz** (-3 dB) and **jtf_peak_db** (the largest). Each tone is sized for 33 dB over run
@@ -346,16 +399,14 @@ noise, the noise is switched on in the tracking gear, and after 4,096 cycles:
 - **run C** (VBN's two sources alone, 50 us from the switch-on): **vbn_lock_drops** (project
   row, N12) and vbn_phase_std_ps, the detector's error's standard deviation.
 
-The noise run prints noise_cpu_s (about 7 s a corner on the estimated keys; the model bench's
-own run grows from about 1.4 s to about 9 s a corner). When every source is zero it runs nothing
+The noise run prints noise_cpu_s (6 to 10 s a corner; the model's whole run, cold start and EN
+step included, 7.5 to 11 s). When every source is zero it runs nothing
 and prints no jitter: a noiseless run's jitter is no random jitter. Every noise figure is an
 estimate from the keys' simulated densities with the loop's quantisation (model).
 
-The keys are not yet in the generated case files (tests/cases/model, `make model-cases`): until
-benches/model.py measures them, `make model-noise-estimates` appends the estimated keys of
-tests/cases/model/noise-estimates.keys to copies in build/model/estimates/, and the logic bench
-and `make model-gains`, which inject no noise, read the case files without them (a file with
-some noise keys but not all is refused there too). `make model-noise-gains` sweeps the tracking
+The keys come from the model bench's own runs at the same corner (`benches/noise_vbn.py`,
+`noise_dco.py`, `noise_timing.py`, side by side with its other measurements; the generated case
+files tests/cases/model/CORNER.params hold them too). `make model-noise-gains` sweeps the tracking
 gear's gains against the noise run (docs/notes/model-noise-gains.md).
 
 The model's own tests (`make model-test`, model/model_tests.cpp on tests/cases/model/known.params,
@@ -394,8 +445,9 @@ listed miss (tests/cases/model/misses, and signoff/pending):
   locked loop's do.
 
 Its fault, `logic_ki_half` (tests/faults/lf_ki_half.patch: the integral's step halved), fails the
-bench; the circuit fault `bias_filter_r20` (tests/faults/bias_filter_r20.patch: bias_mirror's
-filter resistor twenty times too long) fails cold_lock at every corner.
+bench; the circuit fault `bias_filter_former_r` (tests/faults/bias_filter_former_r.patch:
+bias_mirror keeps its former 132 kOhm filter resistor, VBN's time constant ~24 us) fails cold_lock
+(66.5 / 92.7 / 47.1 us at tt / slow / fast by hand on a patched copy; it fails at tt and slow).
 
 ## Set-up and use
 
@@ -425,8 +477,7 @@ Other targets:
 | `make model`, `make model-test` | the loop model, the logic bench's and the model bench's programs; the model's own tests |
 | `make model-cases` | the model bench at tt, slow and fast, its parameters kept as tests/cases/model/CORNER.params (the logic bench's laws) |
 | `make model-gains` | cold start against the acquisition gear's gains on those laws (docs/notes/model-acquisition-gain.md) |
-| `make model-noise-estimates` | those laws with the estimated noise keys appended (build/model/estimates/), until the model bench measures them |
-| `make model-noise-gains` | the noise run against the tracking gear's gains at tt, slow and fast (`NOISE_CASES=DIR`, `NOISE_VBN_SCALE=X`; docs/notes/model-noise-gains.md) |
+| `make model-noise-gains` | the noise run against the tracking gear's gains at tt, slow and fast (`NOISE_CASES=DIR`, `NOISE_VBN_SCALE=X`, `NOISE_RUN_TRK=N`; docs/notes/model-noise-gains.md) |
 | `make char` | the device tables the circuits are sized from (char/README.md) |
 
 While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`

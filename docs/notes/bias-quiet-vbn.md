@@ -169,15 +169,16 @@ the end of dco_cold at tt.
 
 ## The circuit fault
 
-**bias_filter_r20.patch, regenerated.** It makes the resistor 20 times too long: tau 2.1 / 2.7 /
-1.7 us.
+**bias_filter_r20, dropped.** The former fault made the resistor 20 times too long; on the quiet
+bias that is tau 2.1 / 2.7 / 1.7 us.
 - The model's cold start no longer catches it. By hand on a patched copy at tt, lock_us is
   39.6 us, since the kick is small and gone before the search.
 - The dco bench's bias_settle row would catch it at every corner.
 
 **bias_filter_former_r.patch, a slip of the same block that the cold start catches.** The former
 132 kOhm resistor is left in: tau 24 / 29 / 21 us. By hand on a patched copy, lock_us is 66.5 /
-92.7 / 47.1 us.
+92.7 / 47.1 us. signoff/pll.toml's circuit fault is now this patch (aimed at cold_lock); the
+former patch file is removed.
 
 ## The loop bench's pre-runs
 

@@ -28,3 +28,7 @@ too long, VBN's time constant ~20 us), leaves every measurement working and move
 resistor (9.5 us) still locked in 55.7 us at tt. The model bench's range for VBN's time constant
 was 0.1 to 10 us and refused 19 us as garbled; a slow filter is a design value the model judges,
 so the range is now 0.01 to 100 us, as the model's own parameter check has it.
+On the quiet bias (docs/notes/bias-quiet-vbn.md) the filter's resistor is 0.38 kOhm and the
+diode's 1/gm the rest, so twenty times the resistor (tau ~2 us) no longer fails cold_lock (39.6
+us at tt); the fault is now bias_filter_former_r, the former 132 kOhm resistor left in (tau ~24
+us; lock_us 66.5 / 92.7 / 47.1 us at tt / slow / fast by hand on a patched copy).

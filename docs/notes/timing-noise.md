@@ -141,3 +141,12 @@ L(f) = -80, -110, -135, -150, -157, -160, -160, -160 dBc/Hz at 10 Hz, 100 Hz, 1 
 - **REF missed FB by -114, -159 and -4 ps.** Cause: pfd.py's first-edge table and rough REF
   delay. Fix: REF_LEAD_NS from these runs; a second edges run realigns when the miss exceeds
   10 ps.
+- **On the quiet bias, FB never rose in the edges' run at slow and fast** (`no rising crossing of
+  0.63` at fast). Cause: FB's edge was placed from pfd.py's table of FB's first edge, and
+  div2_cml's tails on the new 16/4 um unit moved its first CK2 rise from its preset (0.76 / 0.90 /
+  1.34 ns at tt / slow / fast), so the run ended before FB's eighth edge at fast and started after
+  it at slow. Fix: the settling run stops before the earliest FB edge the divider can give
+  (first CK2 rise no sooner than 0.5 ns), and FB's edge is placed from the CK2 rises that run
+  saw (the eighth, plus FB's 0.1 to 0.35 ns delay); the REF alignment run then follows as before.
+  Checked at tt, slow and fast on the model bench's corner headers and cells.
+
