@@ -47,32 +47,32 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 
 ## Results
 
-Figures of the clean-clone CI run of commit a91d070 (`.ci/run`, whose `signoff run
+Figures of the clean-clone CI run of commit f6a658e (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
-otherwise; the dco, pfd and buf figures equal those of the earlier run of commit 1716903. View: schematic = transistor schematics with junction areas and estimated wire loads
+otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
 (nothing is drawn or extracted yet); model = the C++ loop model around the Verilated logic, on
 the block measurements the model bench makes at the same corner (schematic blocks). Every row not
 met or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
-| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.846 / 2.834 / 2.845 GHz | `dco` bench, CI run; schematic |
-| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.197 / 3.253 / 3.133 GHz | `dco` bench, CI run; schematic |
-| band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.0 / 22.2 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 12.46 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.91 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 12.46 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
-| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -2.9..7.9 / -9.7..6.4 / -2.8..5.2 ps | `pfd` bench, CI run; schematic |
-| duty_cycle: /1 duty | 45..55 % | 49.5 / 50.7 / 49.0 % | `buf` bench (DCO as source), CI run; schematic |
-| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 0.95 / 2.35 / 0.49 aF | `buf` bench, CI run; schematic |
-| pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.07..0.07 / -0.07..0.07 / -0.08..0.07 ps | `pfd` bench, 30 samples a corner, CI run; schematic |
-| pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4395 / 4086 / 4577 ps (least) | `pfd` bench, 30 samples a corner, CI run; schematic |
-| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.240 / 1.186 / 1.303 V | `dco` bench, CI run; schematic |
-| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.038 / 0.032 / 0.043 V | `dco` bench, CI run; schematic |
-| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.60 / 4.13 / 6.32 | `dco` bench, CI run; schematic |
-| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 502 / 632 / 419 cycles (VBN's time constant 1.00 / 1.26 / 0.84 us) | `dco` bench, CI run; schematic |
+| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.841 / 2.830 / 2.845 GHz | `dco` bench, CI run; schematic |
+| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.190 / 3.263 / 3.136 GHz | `dco` bench, CI run; schematic |
+| band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.2 / 22.4 codes | `dco` bench, CI run; schematic |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 9.87 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.96 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 9.87 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
+| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.4..5.5 ps | `pfd` bench, CI run; schematic |
+| duty_cycle: /1 duty | 45..55 % | 49.4 / 50.5 / 49.1 % | `buf` bench (DCO as source), CI run; schematic |
+| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.19 / 2.20 / 0.53 aF | `buf` bench, CI run; schematic |
+| pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.08..0.07 / -0.07..0.07 / -0.09..0.09 ps | `pfd` bench, 30 samples a corner, CI run; schematic |
+| pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4389 / 4088 / 4573 ps (least) | `pfd` bench, 30 samples a corner, CI run; schematic |
+| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.239 / 1.185 / 1.290 V | `dco` bench, CI run; schematic |
+| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.029 / 0.026 / 0.030 V | `dco` bench, CI run; schematic |
+| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.14 / 3.75 / 6.25 | `dco` bench, CI run; schematic |
+| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 40.5 / 46.3 / 40.5 us | `model` bench, CI run of commit a91d070; model |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 39.5 / 46.5 / 38.1 us | `model` bench, CI run; model |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, same run; model |
 | model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
 | jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.97 / 2.82 / 5.32 MHz | `model` bench (noise run), CI run of commit f6a658e; model (sources from the schematic blocks) |
@@ -81,17 +81,18 @@ met or not measured stands in `signoff/pending` with its reason.
 | vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
 | jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.372 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
-| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit a91d070; model on the measured laws |
+| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run; model on the measured laws |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
-bank_stress at fast is VDD (1.26 V) plus a 43 mV dip of an on unit's plate below VSS: an on
+bank_stress at fast is VDD (1.26 V) plus a 30 mV dip of an on unit's plate below VSS: an on
 switch's gate sits at VDD by design, so the row's margin there is set by the supply, not by the
 off-state bias (docs/notes/dco-cbank-offbias.md).
 
-Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 2.71 / 3.26 / 2.22 MHz,
-fine unit 200 / 179 / 228 kHz, swing 0.99 / 0.96 / 1.00 V differential peak, tail current 2.41 /
-2.28 / 2.58 mA, coarse unit Q at 3 GHz on 59 / 32 / 95 and off 49 / 80 / 30; output buffer power
-2.86 / 2.45 / 3.25 mW, CLK1 edge 38 / 52 / 27 ps.
+Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 2.70 / 3.37 / 2.23 MHz,
+fine unit 201 / 182 / 233 kHz, swing 0.98 / 0.96 / 0.96 V differential peak, tail current 2.48 /
+2.39 / 2.54 mA, coarse unit Q at 3 GHz on 59 / 32 / 95 and off 49 / 80 / 30; output buffer power
+2.87 / 2.45 / 3.27 mW, CLK1 edge 38 / 52 / 27 ps. The detector's offset spread grew with the quiet
+bias (slow: -11.3..7.4 ps against -9.7..6.4 before, same 30 samples); its cause was not traced.
 
 ### The detector
 
@@ -117,40 +118,41 @@ docs/notes/pfd-memory.md).
 
 `loop` bench in the same CI run; schematic. The whole logic (`pll_ctrl`) runs in d_cosim, set
 through its register bus to a manual start (the band and fine code of the run's dco fit, corrected
-by its pre-runs: band 66 and 10.14 codes; search and restart disabled; the acquisition gear forced,
-Kp 3 codes and Ki 1/16 from GAIN_ACQ's reset value; lock count 16) and enabled 19.0 ps late. The
+by its pre-runs: band 65 and 11.02 codes; search and restart disabled; the acquisition gear forced,
+Kp 3 codes and Ki 1/16 from GAIN_ACQ's reset value; lock count 16) and enabled 18.0 ps late. The
 phase falls on the slew, crosses zero, and the bench reads settling from the waveform: settled 7
-cycles after release (the phase inside -3.2 to 12.6 ps from then on, the envelope of the last 20
+cycles after release (the phase inside -4.5 to 11.2 ps from then on, the envelope of the last 20
 cycles widened by two proportional steps). The 40-cycle hold window (cycles 7 to 46) starts there:
-/1 is 3000.045 MHz (+15.0 ppm), the largest phase error 12.46 ps, supply power 7.91 mW. The
-window's first cycles still lie on the slew, so the figure is pessimistic; the limit cycle after
-it runs between about +1 and +9 ps, centred on the detector's offset. At the hold window's end
+/1 is 3000.077 MHz (+25.7 ppm), the largest phase error 9.87 ps, supply power 7.96 mW. The
+window's first cycles still lie on the slew, so the figure is pessimistic. At the hold window's end
 the logic's LOCK is 1, the gear 0 (forced) and CAL_FAIL 0.
 
 | figure, read from the loop's own waveform | loop (tt, nominal) | `pfd` bench (tt, nominal) |
 |---|---|---|
-| flip point after LATE, ps | 2.90 (2.65..3.14, 39 decisions) | 2.92 |
-| flip point after EARLY, ps | 2.79 (2.25..3.33, 12 decisions) | 2.87 |
-| hysteresis, ps | -0.11 | -0.05 |
+| flip point after LATE, ps | 2.95 (2.77..3.14, 30 decisions) | 2.91 |
+| flip point after EARLY, ps | 3.15 (2.83..3.48, 20 decisions) | 2.86 |
+| hysteresis, ps | 0.20 | -0.05 |
 | StrongARM decisions short of the rails | 0 of the run's decisions | - |
-| longest decision of the StrongARM's outputs, ps | 405 | 471 |
-| latency, decision to fine code, reference cycles | 1.502 (8 reversals; the last one falls after the run's end) | - |
+| longest decision of the StrongARM's outputs, ps | 438 | 460 (0.125 ps past the flip point) |
+| latency, decision to fine code, reference cycles | 1.501 to 1.502 (10 reversals) | 1.5 in the model |
 
-The loop's and the bench's flip points agree within 0.08 ps (design review N6 asks 1 ps). The
-bench's nominal figures come from `signoff sim signoff/pll.toml pfd --corner tt --samples 0` at
-commit 1716903's circuit (its mismatch mean differs from the nominal by the kit's mismatch
-sections); the model bench measures the same flip points at every corner (2.92 and 2.87 ps at
-tt).
+The loop's and the bench's flip points agree within 0.29 ps (design review N6 asks 1 ps). The
+bench's column is the `model` bench's detector run in the same CI run (benches/pfd.py's prime run
+and sessions, the nominal sample at tt), which measures the same flip points at every corner.
 
 A bang-bang loop's trajectory moves with any change of its gains and time steps: with the plan's
 Kp of 2 codes the same circuit settled in 15 cycles and held 10.28 ps (CI run of commit
 3731353); Kp 3 (docs/notes/model-acquisition-gain.md) takes bigger steps and a larger limit
 cycle.
 
-The DCO at fixed codes still drifts in the loop deck: -0.86 MHz/us with VBN at its DC point,
--0.35 MHz/us with the preset the bench interpolates (-0.18 MHz, 0.95 fine codes, over the closed
-loop), from the bias nodes' start-up settling (VBN through the mirror's filter, the coarse bank's
-VM); the integral follows it (docs/notes/loop-bank-start.md). The behavioural loop (`make behav`,
+The DCO at fixed codes drifts in the loop deck, more on the quiet bias than before: +1.45 MHz/us
+with VBN at its DC point, -2.06 MHz/us with the preset the bench interpolates (-1.08 MHz, 5.4
+fine codes, over the closed loop; -0.35 MHz/us on the former bias). VBN and the diode's node now
+move together (VBN - V(IREF) stays 0.000 mV) while the ~190 pF filter settles with its 0.96 us time
+constant, and the deck presets VBN alone; the integral follows the drift
+(docs/notes/loop-bank-start.md). The loop's flip points above are read on this drifting run;
+presetting the whole bias network's state is not built yet, and the model's agreement with the
+transistor loop (still pending) must start from it. The behavioural loop (`make behav`,
 plan-gain oscillator, ideal divider and detector, the same whole logic in d_cosim; model of the
 plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within 6.3 ps.
 
@@ -159,15 +161,15 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in that run: 25.6 min on this 8-core machine, 1.34 CPU-hours (4,818 s, the kernel's
-count); each bench's CPU (sampled) and longest run: pfd 90 runs, 1,979 s, 0.8 min; loop 1,281 s,
-17.4 min (loop_wall_s 1044); model 638 s over its three corners and the fault's three reruns
-(each run about 1 min of wall; the printed 24.8 min is the span from a corner's run to its fault
-rerun, which `tools/benchtime` joins); dco 492 s, 3.3 min; buf 92 s, 0.5 min; the rest (the
-logic's benches, the logic bench and its fault, builds) 42 s. A second clean-clone run, of commit e4f561e
-(the same circuits, logic and model; `tools/benchtime` now counting a fault's rerun as a run of
-its own), gave the same figures in 24.3 min and 1.29 CPU-hours (4,631 s): pfd 1,922 s, loop
-1,210 s, 16.4 min; model 6 runs, 597 s, 1.1 min the longest; dco 489 s; buf 91 s; the rest 38 s.
+CI's time in that run: 45.2 min on this 8-core machine (43.3 min of it in `make test`), 2.46
+CPU-hours (8,846 s, the kernel's count); each bench's CPU (sampled) and longest run: pfd 90 runs,
+3,467 s, 1.5 min; loop 2,109 s, 28.7 min; model 6 runs (three corners and the circuit fault's
+three reruns), 1,700 s, 3.7 min; dco 1,044 s, 7.3 min; buf 143 s, 0.9 min; the rest (builds, the
+logic's benches, the logic bench and its fault) 75 s. The same benches ran about 1.7 times
+slower than in the CI run of commit e4f561e (24.3 min, 1.29 CPU-hours) with unchanged work: the
+pfd bench's nominal tt run takes 30 s on this tree against 37 s on commit bf61194's, and the dco
+bench at tt 4.3 against 4.1 min, run alone on the same machine the same day. The loop's 28.7 min
+is close to the 30 minutes a bench run may take.
 `make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
 ### Jitter, jitter transfer and phase noise
@@ -261,7 +263,7 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0x0 | CTRL | R/W | [0] EN (1), [1] MANUAL (0), [2] SEARCH_DIS (0), [3] RESTART_DIS (0), [4] GEAR_OVR (0), [6:5] GEAR (0) | EN 1: calibrate and run; 0: idle (codes follow MAN_CB and MAN_FT, divider held unless RESTART_DIS, LOCK and CAL_FAIL cleared). MANUAL: start from MAN_CB and MAN_FT without a search. SEARCH_DIS: never search (start from MAN_CB at 16.0 codes; a failed walk gives CAL_FAIL). RESTART_DIS: never hold or restart the divider. GEAR_OVR: run in GEAR (0 acquisition, 1 settling, 2 tracking) |
 | 0x1 | MAN_CB | R/W | [6:0] (64) | coarse band when idle, at a manual start, and with SEARCH_DIS |
 | 0x2 | MAN_FT | R/W | [15:0] (0x8000) | integral when idle and at a manual start, fine codes 5.11 |
-| 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 502 / 632 / 419 cycles at tt / slow / fast (row bias_settle) |
+| 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 481 / 675 / 383 cycles at tt / slow / fast (row bias_settle) |
 | 0x4 | GAIN_ACQ | R/W | [7:0] Kp (192), [11:8] Ki shift (4) | acquisition: Kp in 1/64 code a decision (3 codes; the plan had 2, the loop model's cold start needs 3: docs/notes/model-acquisition-gain.md), Ki = 2^-shift code (1/16) |
 | 0x5 | GAIN_SET | R/W | [7:0] Kp (32), [11:8] Ki shift (7) | settling: Kp 1/2, Ki 1/128 |
 | 0x6 | GAIN_TRK | R/W | [7:0] Kp (9), [11:8] Ki shift (9) | tracking: Kp 9/64, Ki 1/512, set from the model's noise run (docs/notes/model-noise-gains.md) |

@@ -78,3 +78,18 @@ clean-clone run of commit e4f561e, with that change: 24.3 min, 1.29 CPU-hours (4
 Each bench's CPU allowance is the ledger in architecture, "Sign-off and CI" (design review N7):
 pfd 2,400 s, loop at tt 1,800 s, dco 800 s, buf 100 s (the run of commit 1716903 spent 110 s
 there, the bench unchanged; the total stays well inside 10,800 s).
+
+The clean-clone run of commit f6a658e (the quiet bias, the noise sources in the model bench, the
+noise run): green, SIGNOFF OPEN, both faults caught, 45.2 min and 2.46 CPU-hours (8,846 s, the
+kernel's count). By bench (sampled): pfd 3,467 s, loop 2,109 s (28.7 min, loop_wall_s 1,724),
+model 1,700 s over its three corners and the circuit fault's three reruns, dco 1,044 s, buf 143 s,
+the rest 75 s. Each corner's model run took 329 to 346 s of CPU, the noise sources 124 to 147 s
+of it (noise_dco 88 to 105 s, noise_timing 36 to 42 s, noise_vbn under 1 s) and the model's own
+run about 11 s; so the sources spend ~410 s a pass and ~820 s with the fault's reruns, against
+the ledger's 600 s for them, and the model line 1,700 s against 450 + 450 + 600. The total stays
+inside 10,800 s. The whole run is about 1.7 times slower than the run of commit e4f561e for the
+same benches: run alone the same day, the pfd bench's nominal tt run took 30 s on this tree and
+37 s on commit bf61194's, and the dco bench at tt 4.3 and 4.1 min, so the circuits did not slow
+the benches; the machine was slower. The loop's 28.7 min is close to the 30 minutes a bench run
+may take: a slower machine would pass it. Moving the noise sources into a bench no fault reruns
+(design review N19) is part of re-basing the ledger before the banks are drawn.
