@@ -196,7 +196,14 @@ start error 188 ps instead of 50.
 
 - **Frequency noise and jitter over their targets.** VBN's frequency noise is 18.2 kHz rms at tt
   against a target of ~15, and 22.8 kHz at fast against ~20. Its jitter estimate at tt is 0.45 ps
-  against ~0.4. The model's noise run judges them.
+  against ~0.4. The model's noise run judges them: with the tracking gear's gains and run limit
+  set from it (docs/notes/model-noise-gains.md) LOCK holds at every corner (vbn_lock_drops 0,
+  and no drop with every source), and VBN's share of the jitter is 0.185 ps at tt (0.145 ps more
+  from IREF's stated noise) in 0.372 ps (model, the CI run of commit f6a658e).
+- **The loop deck's drift at fixed codes.** On this bias the tt loop deck's DCO drifts -2.06
+  MHz/us at fixed codes with the preset VBN (-0.35 before): VBN and the diode's node settle
+  together with the filter's 0.96 us, and the deck presets VBN alone. lock_typical is met (9.87
+  ps), but the model's agreement with the loop will need the whole bias network's state preset.
   - A w=20u l=5u unit with 75 capacitor units gives 5 % less VBN noise at tt. But it nearly triples
     the slow corner's start-up drift (-33 MHz/us against -12) and leaves bias_settle 740 cycles of 768.
   - Further reductions lie outside the mirror: less pushing in the DCO, or a longer bias-settle
