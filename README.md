@@ -169,7 +169,8 @@ logic's benches, the logic bench and its fault) 75 s. The same benches ran about
 slower than in the CI run of commit e4f561e (24.3 min, 1.29 CPU-hours) with unchanged work: the
 pfd bench's nominal tt run takes 30 s on this tree against 37 s on commit bf61194's, and the dco
 bench at tt 4.3 against 4.1 min, run alone on the same machine the same day. The loop's 28.7 min
-is close to the 30 minutes a bench run may take.
+is close to the 30 minutes a bench run may take. A second clean-clone run, of commit 09dc717,
+gave the same figures in 45.1 min and 2.51 CPU-hours (loop 28.8 min).
 `make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
 ### Jitter, jitter transfer and phase noise

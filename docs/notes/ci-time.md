@@ -93,3 +93,6 @@ same benches: run alone the same day, the pfd bench's nominal tt run took 30 s o
 the benches; the machine was slower. The loop's 28.7 min is close to the 30 minutes a bench run
 may take: a slower machine would pass it. Moving the noise sources into a bench no fault reruns
 (design review N19) is part of re-basing the ledger before the banks are drawn.
+A second clean-clone run, of commit 09dc717 (the same code less a test-file refactor and
+documents), gave the same figures in 45.1 min and 2.51 CPU-hours (9,047 s): pfd 3,517 s, loop
+2,190 s (28.8 min), model 1,817 s, dco 965 s, buf 174 s, the rest 82 s.
