@@ -334,12 +334,12 @@ double fine_codes(int fine_word) { return fine_word / 2048.0; }
 // ---- cases -----------------------------------------------------------------------------------
 
 void case_registers(const Params& p) {
-  begin_case("registers", "reset values, write and read-back, 0xD, read-only STATUS and FINE, "
+  begin_case("registers", "reset values, write and read-back, read-only STATUS and FINE, "
                           "WIDTH's timing, STATUS fields every cycle of a start (tt)");
   const int reset_val[16] = {0x0001, 64,     0x8000, 768,    0x04C0, 0x0720, 0x0909, 256,
-                             0x3010, 384,    0x0440, 512,    0x6C00, 0,      0x0400, 0x8000};
+                             0x3010, 384,    0x0440, 512,    0x6C00, 0x43C0, 0x0400, 0x8000};
   const int mask[16] = {0x007F, 0x007F, 0xFFFF, 0xFFFF, 0x0FFF, 0x0FFF, 0x0FFF, 0xFFFF,
-                        0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0,      0,      0};
+                        0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0xFFFF, 0,      0};
   {
     // rst_n low until 25 ns. Verilator sees no falling edge of a reset low from the start, so
     // the flops take their reset values at the first REFB rise (8.3 ns): read them at 15 ns.
@@ -373,10 +373,11 @@ void case_registers(const Params& p) {
   L.run_until(50e-9);
   L.write(A_CTRL, 0);  // EN 0: idle, outputs static
   L.run_cycles(3);
-  // Write and read-back: two patterns a register (CTRL keeps EN 0).
+  // Write and read-back: two patterns a register (CTRL keeps EN 0); WIDTH (0xC) below.
   int bad = 0;
   std::string got;
-  for (int a = 0; a < 12; ++a) {
+  for (int a = 0; a < 14; ++a) {
+    if (a == A_WIDTH) continue;
     for (int pat : {0xFFFF, 0x5AA5}) {
       int w = a == A_CTRL ? (pat & ~CTRL_EN) : pat;
       L.write(a, w);
@@ -388,8 +389,8 @@ void case_registers(const Params& p) {
       }
     }
   }
-  check(bad == 0, "write and read-back of 0x0 to 0xB (0xFFFF, 0x5AA5; unused bits read 0)",
-        "the written bits", bad ? got : "24 read-backs equal");
+  check(bad == 0, "write and read-back of 0x0 to 0xB and 0xD (0xFFFF, 0x5AA5; unused bits read 0)",
+        "the written bits", bad ? got : "26 read-backs equal");
   // Back to values that keep it idle and static.
   L.write(A_CTRL, 0);
   L.write(A_MAN_CB, 0x2A);
@@ -409,10 +410,9 @@ void case_registers(const Params& p) {
   int w2 = L.read(A_WIDTH);
   check(w1 == 0x6C00 && w2 == 0x1234, "WIDTH after a write of 0x1234, one and two edges on",
         "0x6C00 then 0x1234", fmt("0x%04X then 0x%04X", w1, w2));
-  // 0xD, STATUS and FINE: writes change nothing.
+  // STATUS and FINE: writes change nothing.
   std::vector<int> before(16);
   for (int a = 0; a < 16; ++a) before[a] = L.read(a);
-  L.write(0xD, 0xFFFF);
   L.write(A_STATUS, 0xFFFF);
   L.write(A_FINE, 0x1234);
   L.run_cycles(4);
@@ -425,8 +425,7 @@ void case_registers(const Params& p) {
       got += fmt(" 0x%X 0x%04X->0x%04X", a, before[a], v);
     }
   }
-  check(bad == 0 && L.read(0xD) == 0, "writes to 0xD, STATUS, FINE",
-        "0xD reads 0, no register changes", bad ? got : "0xD reads 0, none changed");
+  check(bad == 0, "writes to STATUS, FINE", "no register changes", bad ? got : "none changed");
   // STATUS fields against the outputs every cycle of a start (default registers).
   {
     Loop S(p, opts(0, 13));
@@ -512,8 +511,9 @@ void case_cal_fail(const Params& p, bool top) {
   say("CAL_FAIL from %.2f us", t_fail * 1e6);
 }
 
-void case_lol_relock(const Params& p) {
-  begin_case("lol_relock", "in lock (tt), a step of +4 fine codes (relock in place), then a "
+void case_lol_relock(const Params& p, const std::string& corner) {
+  begin_case("lol_relock_" + corner, "in lock (" + corner + "), "
+             "a step of +4 fine codes (relock in place), then a "
                            "step past the fine range (walk to the next band first, R6)");
   Loop L(p, opts(0, 61));
   int b = hand_lock(L, p, 0);
@@ -587,9 +587,9 @@ void case_lol_relock(const Params& p) {
             back ? fmt("LOCK in tracking %.2f us after the step", (L.t() - t2) * 1e6).c_str()
                  : "no LOCK in 100 us",
             L.cb(), walks, searches));
-  if (!back || searches) {
+  if (!back || searches || L.cb() != b + 1) {
     trace_changes(L.cycles(), i0, 30);
-    trace_phase(L.cycles(), t2, t2 + 8e-6, 32);
+    trace_phase(L.cycles(), t2, t2 + 100e-6, 64);
   }
 }
 
@@ -617,40 +617,67 @@ void temp_leg(Loop& L, const Params& p, int sign, double rate, double span, doub
     if (cy[i].state == ST_SEARCH) ++searches;
     if (!std::isnan(cy[i].err_s)) emax = std::max(emax, std::fabs(cy[i].err_s));
   }
-  // Each drift step: the settling gear for HOLDOFF cycles, then tracking.
-  int holdoff = L.read(0xB), bad_hold = 0;
+  // Each drift step: the step gear (3) for 16 x GAIN_STEP[15:12] cycles, then the settling gear
+  // for the rest of HOLDOFF, then tracking.
+  int holdoff = L.read(0xB), n_stp = 16 * ((L.read(0xD) >> 12) & 0xF), bad_hold = 0;
   std::string holds;
   for (size_t i = i0; i < cy.size(); ++i) {
     if (cy[i].cb == cy[i - 1].cb) continue;
     size_t k = i;
-    while (k < cy.size() && k < i + 4 && cy[k].gear != 1) ++k;
-    int n1 = 0;
+    while (k < cy.size() && k < i + 4 && cy[k].gear != 3) ++k;
+    int n3 = 0, n1 = 0;
+    while (k < cy.size() && cy[k].gear == 3) ++n3, ++k;
     while (k < cy.size() && cy[k].gear == 1) ++n1, ++k;
     bool back = k < cy.size() && cy[k].gear == 2;
-    holds += fmt(" %d", n1);
-    if (n1 != holdoff || !back) ++bad_hold;
+    holds += fmt(" %d+%d", n3, n1);
+    if (n3 != n_stp || n3 + n1 != holdoff || !back) ++bad_hold;
   }
   say("%s: %.2f kHz/us for %.0f us (%.2f MHz)", label.c_str(), sign * rate / 1e9, dur * 1e6,
       sign * span / 1e6);
   check(drops == 0 && searches == 0 && L.lock(), label + ": LOCK held", "no drop, no search",
         fmt("%d drops, %d search cycles, LOCK %d at the end", drops, searches, L.lock()));
   check(steps > 0 && bad_hold == 0,
-        label + ": each drift step in the settling gear for HOLDOFF cycles, then tracking",
-        fmt("%d cycles at each step", holdoff), steps ? fmt("cycles:%s", holds.c_str()) : "no step");
+        label + ": each drift step in the step gear, then settling, for HOLDOFF cycles, then tracking",
+        fmt("%d+%d cycles at each step", n_stp, holdoff - n_stp),
+        steps ? fmt("cycles:%s", holds.c_str()) : "no step");
   check(std::abs(L.cb() - band_end) <= 1 && band_holds(p, off_end, L.cb()),
         label + ": band at the end holds 3.0 GHz", fmt("%d +-1", band_end),
         fmt("%d, bands%s", L.cb(), bl.c_str()));
   say("%s: largest phase excursion %.1f ps over %d drift steps", label.c_str(), emax * 1e12, steps);
+  // Each drift step: from the step to the next one (or the end), its largest phase error and
+  // whether LOCK stayed 1; each must hold LOCK and the lock rows' 20 ps.
+  int n_step = 0, bad_step = 0;
+  std::string per;
+  for (size_t i = i0; i < cy.size(); ++i) {
+    if (cy[i].cb == cy[i - 1].cb) continue;
+    size_t j = i + 1;
+    while (j < cy.size() && cy[j].cb == cy[j - 1].cb) ++j;
+    double e = 0;
+    bool held = true;
+    for (size_t k = i; k < j; ++k) {
+      if (!std::isnan(cy[k].err_s)) e = std::max(e, std::fabs(cy[k].err_s));
+      if (!cy[k].lock) held = false;
+    }
+    ++n_step;
+    say("%s: drift step %d at %.2f us, band %d to %d: largest phase error %.1f ps, LOCK %s",
+        label.c_str(), n_step, cy[i].t * 1e6, cy[i - 1].cb, cy[i].cb, e * 1e12,
+        held ? "held" : "dropped");
+    per += fmt("%s%.1f ps%s", per.empty() ? "" : ", ", e * 1e12, held ? "" : " (LOCK dropped)");
+    if (!held || e > HOLD_ERR_S) ++bad_step;
+  }
+  check(n_step > 0 && bad_step == 0, label + ": each drift step keeps LOCK and the phase within 20 ps",
+        "LOCK held, <= 20.0 ps at every step", n_step ? per : "no step");
   if (drops || searches) trace_changes(cy, i0, 30);
 }
 
-void case_temp_ramp(const Params& p) {
-  begin_case("temp_ramp", "in lock (tt), a slow fall of frequency over three band steps and back "
+void case_temp_ramp(const Params& p, const std::string& corner) {
+  begin_case("temp_ramp_" + corner, "in lock (" + corner + "), "
+             "a slow fall of frequency over three band steps and back "
                           "(R6): LOCK held, drift steps with hold-off, learned width");
   Loop L(p, opts(0, 71));
   int b = hand_lock(L, p, 0);
   if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b))) {
-    not_run(7, "no lock to start from");
+    not_run(9, "no lock to start from");
     return;
   }
   L.run_cycles(2000);
@@ -665,8 +692,9 @@ void case_temp_ramp(const Params& p) {
   temp_leg(L, p, +1, rate, span, 0, b, "up");
 }
 
-void case_freq_ramp(const Params& p) {
-  begin_case("freq_ramp", "in lock (tt), a slow frequency ramp of +6 fine codes and back in "
+void case_freq_ramp(const Params& p, const std::string& corner) {
+  begin_case("freq_ramp_" + corner, "in lock (" + corner + "), "
+             "a slow frequency ramp of +6 fine codes and back in "
                           "tracking (R2): LOCK held, the integral follows");
   Loop L(p, opts(0, 81));
   int b = hand_lock(L, p, 0);
@@ -802,7 +830,8 @@ struct PiRef {
     long ki = 0x10000L >> ki_sh, kpu = static_cast<long>(kp) << 10;
     long si = decision == 0 ? 0 : decision < 0 ? ki : -ki;
     long sp = decision == 0 ? 0 : decision < 0 ? kpu : -kpu;
-    long in = std::min(std::max(integ + si, 3L << 16), 29L << 16);
+    long in = std::min(std::max(integ + si, static_cast<long>(INT_LO) << 16),
+                       static_cast<long>(INT_HI) << 16);
     long pi = std::min(std::max(in + sp, 0L), 32L << 16);
     long acc = residue + (pi & 0xFFFF);
     int nn = static_cast<int>((pi >> 16) + (acc >> 16));
@@ -826,23 +855,25 @@ int edge_burst(const Params& p, bool ovr_trk, uint32_t seed, const char* label) 
   L.write(A_SETTLE, 0);
   L.run_cycles(10);
   int lock_cnt = L.read(A_LOCK_CNT);
-  int gains[3] = {L.read(0x4), L.read(0x5), L.read(0x6)};
+  int gains[4] = {L.read(0x4), L.read(0x5), L.read(0x6), L.read(0xD)};
   L.force_decision_at_edge(true);
   L.write(A_CTRL, ctrl);
   // Every cycle: FINE read, the decision the logic took, the gear it ran in.
-  struct Row { int state, gear, logic_in, captured, fine, n_ft; bool lock; };
+  struct Row { int state, gear, logic_in, captured, fine, n_ft, cb; bool lock; };
   std::vector<Row> rows;
   L.on_cycle = [&](const Cycle& c) {
-    rows.push_back({c.state, c.gear, c.logic_in, c.captured, L.read(A_FINE), c.n_ft, c.lock});
+    rows.push_back({c.state, c.gear, c.logic_in, c.captured, L.read(A_FINE), c.n_ft, c.cb, c.lock});
   };
-  L.run_cycles(12 + 2 * lock_cnt);
+  // acquisition: the width learn's two band moves (at the first two quals) and the third qual,
+  // which may raise LOCK, then the settling gear (rtl/sequencer.sv)
+  L.run_cycles(ovr_trk ? 12 + 2 * lock_cnt : 12 + 5 * lock_cnt);
   L.on_cycle = nullptr;
   L.force_decision_at_edge(false);
   // Reference: loaded at the RUN entry, then one step a cycle with the decision the logic took,
   // in the gear shown before the edge.
   PiRef ref;
   bool started = false;
-  int n_run = 0, mism = 0, given = 0, locks = 0, lates = 0, earlies = 0, toggles = 0;
+  int n_run = 0, mism = 0, given = 0, locks = 0, lates = 0, earlies = 0, toggles = 0, moves = 0;
   std::string first;
   for (size_t i = 1; i < rows.size(); ++i) {
     const Row &a = rows[i - 1], &c = rows[i];
@@ -852,8 +883,14 @@ int edge_burst(const Params& p, bool ovr_trk, uint32_t seed, const char* label) 
       started = true;
       ref.load(static_cast<long>(man_ft) << 5);
     }
-    int g = std::min(a.gear, 2);
+    int g = a.gear;
     int kp = gains[g] & 0xFF, ki = (gains[g] >> 8) & 0xF;
+    if (c.cb != a.cb) {  // a band move in RUN (the width learn, a walk) loads the integral
+      ref.load(static_cast<long>(c.fine) << 5);
+      ++n_run;
+      ++moves;
+      continue;
+    }
     ref.run(c.logic_in, kp, ki);
     ++n_run;
     c.logic_in > 0 ? ++lates : ++earlies;
@@ -867,7 +904,8 @@ int edge_burst(const Params& p, bool ovr_trk, uint32_t seed, const char* label) 
     }
   }
   std::string l = label;
-  say("%s: %d run cycles, %d LATE, %d EARLY, %d toggles", label, n_run, lates, earlies, toggles);
+  say("%s: %d run cycles, %d LATE, %d EARLY, %d toggles, %d band moves", label, n_run, lates,
+      earlies, toggles, moves);
   check(n_run > lock_cnt && lates > 0 && earlies > 0, l + ": decisions captured both ways",
         fmt("> %d run cycles, both signs", lock_cnt), fmt("%d cycles", n_run));
   check(given == 0, l + ": the logic is given the flip-flops' output of the edge before",
@@ -880,9 +918,10 @@ int edge_burst(const Params& p, bool ovr_trk, uint32_t seed, const char* label) 
 }
 
 void case_decision_edge(const Params& p) {
-  begin_case("decision_edge", "the latch turning at every capture instant (R7), 2 x LOCK_CNT "
-                              "cycles from a manual start (tt): acquisition and its gear "
-                              "shifts, then the gear forced to tracking");
+  begin_case("decision_edge", "the latch turning at every capture instant (R7) from a manual "
+                              "start (tt): 5 x LOCK_CNT cycles of acquisition with the width "
+                              "learn and the gear shifts, then 2 x LOCK_CNT with the gear "
+                              "forced to tracking");
   int locks = edge_burst(p, false, 101, "acquisition");
   edge_burst(p, true, 102, "tracking forced");
   // The LOCK check of the same run, a case of its own (listed in tests/cases/model/misses).
@@ -989,9 +1028,9 @@ int main(int argc, char** argv) {
     case_overlap_min(tt);
     case_cal_fail(tt, true);
     case_cal_fail(tt, false);
-    case_lol_relock(tt);
-    case_temp_ramp(tt);
-    case_freq_ramp(tt);
+    for (int k = 0; k < 3; ++k) case_lol_relock(law[k], corners[k]);
+    for (int k = 0; k < 3; ++k) case_temp_ramp(law[k], corners[k]);
+    for (int k = 0; k < 3; ++k) case_freq_ramp(law[k], corners[k]);
     case_reset_search(tt);
     case_decision_edge(tt);
     case_search_range(tt);

@@ -21,9 +21,12 @@
 //     lock_cnt without a toggle holds there until one comes (or a bad cycle).
 //   - Good-cycle count: +1 on a good cycle, 0 on a bad one. When it reaches lock_cnt
 //     (count + 1 >= lock_cnt; lock_cnt 0 acts as 1) with a toggle among them: qual pulses,
-//     LOCK set, count to 0.
+//     LOCK set (only with lock_en: the sequencer's width learn runs before LOCK may rise,
+//     N18), count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
-//     count to 0. A held-off run still over the limit at the first active cycle after
+//     count to 0. Also on a slip: the third run in a row longer than limit / 4 ending at a
+//     toggle (a loop slipping cycles with a frequency error whose half-slip is shorter than
+//     the limit toggles at every slip and never makes a run over it). A held-off run still over the limit at the first active cycle after
 //     holdoff falls (that cycle's decision of the same sign) gives lol there.
 //   - holdoff (a drift step) keeps LOCK: a long run then only restarts the count.
 //   - The integral at a clamp is a bad cycle only; it never drops LOCK here (the sequencer's
@@ -50,6 +53,7 @@ module lock_detect (
     input  logic [15:0] run_trk,   // in tracking
     input  logic        holdoff,   // loss of lock held off (drift step)
     input  logic        drop,      // 1-cycle pulse: LOCK to 0
+    input  logic        lock_en,   // a qual may set LOCK
     output logic        lock,      // LOCK flag
     output logic        qual,      // 1-cycle pulse: lock_cnt good cycles counted
     output logic        lol        // 1-cycle pulse: loss of lock
@@ -60,6 +64,7 @@ module lock_detect (
   logic sgn;  // sign of the last valid decision, 1 = EARLY
   logic [15:0] count;  // good cycles counted
   logic tog;  // a toggle among the good cycles counted
+  logic [1:0] longs;  // runs in a row longer than limit / 4 that ended at a toggle
 
   logic valid;
   assign valid = late_q ^ early_q;
@@ -78,10 +83,12 @@ module lock_detect (
   assign limit = (gear == 2'd0) ? {9'd0, run_acq} :
                  (gear == 2'd1) ? {9'd0, run_set} : {1'b0, run_trk};
 
-  logic too_long, good, lose, full;
+  logic too_long, good, lose, full, long_end, slip;
   assign too_long = run_next > limit;
+  assign long_end = toggle && (run > {2'b00, limit[16:2]});
+  assign slip = long_end && (longs == 2'd2);
   assign good = !too_long && !int_lo && !int_hi;
-  assign lose = lock && !holdoff && too_long;
+  assign lose = lock && !holdoff && (too_long || slip);
   assign full = ({1'b0, count} + 17'd1) >= {1'b0, lock_cnt};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -90,6 +97,7 @@ module lock_detect (
       sgn   <= 1'b0;
       count <= '0;
       tog   <= 1'b0;
+      longs <= '0;
       lock  <= 1'b0;
       qual  <= 1'b0;
       lol   <= 1'b0;
@@ -100,6 +108,7 @@ module lock_detect (
         run   <= '0;
         count <= '0;
         tog   <= 1'b0;
+        longs <= '0;
         if (drop) lock <= 1'b0;
       end else if (drop) begin
         count <= '0;
@@ -112,6 +121,7 @@ module lock_detect (
       end else if (active) begin
         run <= run_next;
         sgn <= sgn_next;
+        if (toggle) longs <= long_end ? ((longs == 2'd3) ? longs : longs + 2'd1) : 2'd0;
         if (lose) begin
           lol   <= 1'b1;
           lock  <= 1'b0;
@@ -124,7 +134,7 @@ module lock_detect (
           tog   <= 1'b0;
         end else if (full && (tog || toggle)) begin
           qual  <= 1'b1;
-          lock  <= 1'b1;
+          lock  <= lock | lock_en;
           count <= '0;
           tog   <= 1'b0;
         end else if (full) begin

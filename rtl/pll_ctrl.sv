@@ -47,7 +47,9 @@ module pll_ctrl (
   logic [6:0] man_cb;
   logic [15:0] man_ft, settle_cycles, lock_cnt, run_trk, holdoff, width_wdata, width;
   logic [7:0] kp_acq, kp_set, kp_trk, run_acq, run_set, pin_cycles, max_walks;
-  logic [3:0] ki_acq, ki_set, ki_trk;
+  logic [3:0] ki_acq, ki_set, ki_trk, ki_stp, stp_len;
+  logic [7:0] kp_stp;
+  logic lock_en;
   logic width_wr;
   logic [4:0] state;
 
@@ -83,6 +85,9 @@ module pll_ctrl (
       .ki_acq       (ki_acq),
       .ki_set       (ki_set),
       .ki_trk       (ki_trk),
+      .kp_stp       (kp_stp),
+      .ki_stp       (ki_stp),
+      .stp_len      (stp_len),
       .lock_cnt     (lock_cnt),
       .run_acq      (run_acq),
       .run_set      (run_set),
@@ -131,6 +136,9 @@ module pll_ctrl (
       .ld_drop      (ld_drop),
       .lock         (lock),
       .lol          (lol),
+      .qual         (qual),
+      .gear_ovr     (gear_ovr),
+      .lock_en      (lock_en),
       .gs_start_acq (gs_start_acq),
       .gs_step      (gs_step),
       .gear         (gear),
@@ -170,6 +178,7 @@ module pll_ctrl (
       .run_trk (run_trk),
       .holdoff (holding),
       .drop    (ld_drop),
+      .lock_en (lock_en),
       .lock    (lock),
       .qual    (qual),
       .lol     (lol)
@@ -180,15 +189,16 @@ module pll_ctrl (
       .rst_n    (rst_s),
       .start_acq(gs_start_acq),
       .step     (gs_step),
-      .qual     (qual),
+      .qual     (qual & lock_en),
       .holdoff  (holdoff),
+      .stp_len  (stp_len),
       .ovr      (gear_ovr),
       .ovr_gear (gear_sel),
       .gear     (gear),
       .holding  (holding)
   );
 
-  // The gains of the gear in use (3 acts as tracking).
+  // The gains of the gear in use.
   always_comb begin
     case (gear)
       2'd0: begin
@@ -199,9 +209,13 @@ module pll_ctrl (
         kp = kp_set;
         ki_sh = ki_set;
       end
-      default: begin
+      2'd2: begin
         kp = kp_trk;
         ki_sh = ki_trk;
+      end
+      default: begin
+        kp = kp_stp;
+        ki_sh = ki_stp;
       end
     endcase
   end

@@ -10,7 +10,6 @@
 //   - Every field output is a flop output; every flop has an asynchronous active-low reset
 //     to the value in the table below.
 //   - Unused bits of a writable register are not stored and read 0.
-//   - 0xD does not exist: reads 0, a write to it changes nothing.
 //   - STATUS (0xE) and FINE (0xF) are read-only: a write changes nothing; a read gives the
 //     status inputs as they are this cycle (combinational, not retimed: they are flop
 //     outputs of the same REFB domain).
@@ -37,7 +36,8 @@
 //                   search (4)                                             0x0440
 //   0xB   HOLDOFF   [15:0] cycles of hold-off after a drift step (512)
 //   0xC   WIDTH     [15:0] transition width, 5.11: write -> width_wr/width_wdata, read <- width
-//   0xD   -         none
+//   0xD   GAIN_STEP [7:0] Kp (192), [11:8] Ki shift (3), [15:12] its cycles / 16 (4): the
+//                   drift step's gear (gear 3) at the start of its hold-off (N15, N18)  0x43C0
 //   0xE   STATUS    [0] LOCK, [1] CAL_FAIL, [3:2] GEAR, [10:4] BAND, [15:11] STATE (read-only)
 //   0xF   FINE      [15:0] the integral, 5.11 (read-only)
 module registers (
@@ -63,6 +63,9 @@ module registers (
     output logic [ 3:0] ki_acq,         // GAIN_ACQ[11:8]
     output logic [ 3:0] ki_set,         // GAIN_SET[11:8]
     output logic [ 3:0] ki_trk,         // GAIN_TRK[11:8]
+    output logic [ 7:0] kp_stp,         // GAIN_STEP[7:0]
+    output logic [ 3:0] ki_stp,         // GAIN_STEP[11:8]
+    output logic [ 3:0] stp_len,        // GAIN_STEP[15:12], 16 cycles a unit
     output logic [15:0] lock_cnt,       // LOCK_CNT
     output logic [ 7:0] run_acq,        // RUN_LIM[7:0]
     output logic [ 7:0] run_set,        // RUN_LIM[15:8]
@@ -94,6 +97,7 @@ module registers (
   localparam logic [3:0] A_WALK = 4'hA;
   localparam logic [3:0] A_HOLDOFF = 4'hB;
   localparam logic [3:0] A_WIDTH = 4'hC;
+  localparam logic [3:0] A_GAIN_STEP = 4'hD;
   localparam logic [3:0] A_STATUS = 4'hE;
   localparam logic [3:0] A_FINE = 4'hF;
 
@@ -114,6 +118,9 @@ module registers (
       ki_set        <= 4'd7;  // 1/128
       kp_trk        <= 8'd9;  // 9/64 (the noise run: docs/notes/model-noise-gains.md)
       ki_trk        <= 4'd9;  // 1/512
+      kp_stp        <= 8'd192;  // 3: covers the band step's spread before WIDTH is learned (N18)
+      ki_stp        <= 4'd3;  // 1/8
+      stp_len       <= 4'd4;  // 64 cycles: the bank's recovery (~10 cycles) and the integral's catch-up
       lock_cnt      <= 16'd256;
       run_acq       <= 8'd16;
       run_set       <= 8'd48;
@@ -140,7 +147,8 @@ module registers (
           A_WALK:     {max_walks, pin_cycles} <= wdata;
           A_HOLDOFF:  holdoff <= wdata;
           A_WIDTH:    width_wdata <= wdata;
-          default:    ;  // 0xD none; STATUS and FINE read-only
+          A_GAIN_STEP: {stp_len, ki_stp, kp_stp} <= wdata;
+          default:    ;  // STATUS and FINE read-only
         endcase
       end
     end
@@ -161,9 +169,10 @@ module registers (
       A_WALK:     rdata = {max_walks, pin_cycles};
       A_HOLDOFF:  rdata = holdoff;
       A_WIDTH:    rdata = width;
+      A_GAIN_STEP: rdata = {stp_len, ki_stp, kp_stp};
       A_STATUS:   rdata = {state, band, gear, cal_fail, lock};
       A_FINE:     rdata = fine;
-      default:    rdata = 16'd0;  // 0xD
+      default:    rdata = 16'd0;
     endcase
   end
 endmodule

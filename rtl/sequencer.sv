@@ -107,6 +107,9 @@ module sequencer (
     output logic        ld_drop,        // 1-cycle pulse: LOCK to 0
     input  logic        lock,
     input  logic        lol,            // 1-cycle pulse: loss of lock
+    input  logic        qual,           // 1-cycle pulse: lock_cnt good cycles counted
+    input  logic        gear_ovr,       // CTRL.GEAR_OVR: no width learn
+    output logic        lock_en,        // LOCK may rise (no width learn running)
     output logic        gs_start_acq,   // 1-cycle pulse: acquisition gear
     output logic        gs_step,        // 1-cycle pulse: drift step (settling, hold-off)
     input  logic [ 1:0] gear,           // gear in use: 0 acq, 1 settling, 2/3 tracking
@@ -130,6 +133,8 @@ module sequencer (
   localparam logic [20:0] I_CHI = 21'(29 << FRAC);
   localparam logic [20:0] I_DHI = 21'(27 << FRAC);  // drift thresholds
   localparam logic [20:0] I_DLO = 21'(5 << FRAC);
+  localparam logic [20:0] I_NHI = 21'(28 << FRAC);  // within a code of the clamps
+  localparam logic [20:0] I_NLO = 21'(4 << FRAC);
   localparam logic [20:0] I_AHI = 21'(26 << FRAC);  // re-arm window
   localparam logic [20:0] I_ALO = 21'(6 << FRAC);
   localparam logic [20:0] I_END = 21'h1F_FFFF;  // FAIL at band 127: 31.99998
@@ -137,6 +142,10 @@ module sequencer (
   localparam logic [15:0] W_MAX = 16'hF800;  // 31.0
   localparam logic [15:0] W_RST = 16'h6C00;  // 13.5
   localparam logic [6:0] CB_TOP = 7'd127;
+  // width learn before LOCK (N18): none, pending (waits for the first qual), on the neighbour
+  localparam logic [1:0] L_NONE = 2'd0;
+  localparam logic [1:0] L_PEND = 2'd1;
+  localparam logic [1:0] L_NB = 2'd2;
 
   // --- flops -----------------------------------------------------------------------------
   logic [4:0] st;
@@ -148,7 +157,9 @@ module sequencer (
   logic sph;  // SEARCH: 0 waiting to start, 1 started
   logic armed;  // drift rule armed
   logic pend;  // drift step made, width not learned yet
-  logic [20:0] int_pre;  // integral before the drift move
+  logic [20:0] int_pre;  // integral before the drift move, or the learn's first band
+  logic [1:0] lrn;  // width learn
+  logic lrn_up;  // the learn went to CB + 1
   logic start_q, acq_q, clr_q, step_q, drop_q;
   logic lol_q;  // lol one cycle late (LOCK is already 0 then)
 
@@ -159,6 +170,8 @@ module sequencer (
   logic [15:0] width_d, settle_d;
   logic [7:0] pin_d, walks_d;
   logic pin_side_d, rph_d, sph_d, armed_d, pend_d;
+  logic [1:0] lrn_d;
+  logic lrn_up_d;
   logic [20:0] int_pre_d;
   logic start_d, acq_d, clr_d, step_d, drop_d;
 
@@ -179,12 +192,17 @@ module sequencer (
   assign dw = 16'(dint >> 5);
   assign w_learn = (dw < W_MIN) ? W_MIN : (dw > W_MAX) ? W_MAX : dw;
 
-  // pin count including this cycle; a change of side restarts it at 1
-  logic clamp, pinned;
+  // pin count including this cycle; a change of side restarts it at 1. In the acquisition
+  // gear a cycle within a code of the clamp it counts keeps counting: a target between the
+  // clamp and clamp + Kp is held by the proportional step alone, the integral leaves the clamp
+  // for a cycle at each toggle, and the band must still walk (the lock count never fills there)
+  logic clamp, pinned, near;
   logic [8:0] pin_now;
   assign clamp = int_hi | int_lo;
-  assign pin_now = !clamp ? 9'd0 :
-                   (pin_cnt != 8'd0 && pin_side != int_hi) ? 9'd1 : {1'b0, pin_cnt} + 9'd1;
+  assign near = (gear == 2'd0) && (pin_cnt != 8'd0) &&
+                (pin_side ? (integ >= I_NHI) : (integ <= I_NLO));
+  assign pin_now = clamp ? ((pin_cnt != 8'd0 && pin_side != int_hi) ? 9'd1 : {1'b0, pin_cnt} + 9'd1) :
+                   near ? {1'b0, pin_cnt} + 9'd1 : 9'd0;
   assign pinned = clamp && (pin_now >= {1'b0, pin_cycles});
 
   logic [7:0] pin_sat;
@@ -206,10 +224,24 @@ module sequencer (
   logic walked;
   assign walked = drop_q;
 
+  // a drift step only where it lands inside the re-arm window (N13: in a small overlap the
+  // neighbour holds the target no nearer its middle)
+  logic land_up_ok, land_dn_ok;
+  assign land_up_ok = {1'b0, integ} >= w16 + {1'b0, I_ALO};
+  assign land_dn_ok = sum_up <= {1'b0, I_AHI};
+
   logic drift_ok, drift_up, drift_dn, in_win;
   assign drift_ok = lock && (gear >= 2'd2) && !holding && armed && !walked;
-  assign drift_up = drift_ok && (integ >= I_DHI) && (cb != CB_TOP);
-  assign drift_dn = drift_ok && (integ <= I_DLO) && (cb != 7'd0);
+  assign drift_up = drift_ok && (integ >= I_DHI) && (cb != CB_TOP) && land_up_ok;
+  assign drift_dn = drift_ok && (integ <= I_DLO) && (cb != 7'd0) && land_dn_ok;
+
+  // width learn's step: towards the nearer end of the band, where the landing is inside the
+  // clamps by the width in use; none where neither side lands inside
+  logic ln_up_ok, ln_dn_ok, ln_go, ln_up;
+  assign ln_up_ok = (cb != CB_TOP) && ({1'b0, integ} >= lo_lim);
+  assign ln_dn_ok = (cb != 7'd0) && (sum_up <= {1'b0, I_CHI});
+  assign ln_up = (integ >= I_MID) ? ln_up_ok : !ln_dn_ok;
+  assign ln_go = ln_up_ok || ln_dn_ok;
   assign in_win = (integ >= I_ALO) && (integ <= I_AHI);
 
   logic [6:0] cb_inc, cb_dec;
@@ -235,6 +267,8 @@ module sequencer (
     armed_d = armed;
     pend_d = pend;
     int_pre_d = int_pre;
+    lrn_d = lrn;
+    lrn_up_d = lrn_up;
     start_d = 1'b0;
     acq_d = 1'b0;
     clr_d = 1'b0;
@@ -253,6 +287,7 @@ module sequencer (
       cal_fail_d = 1'b0;
       walks_d = 8'd0;
       pend_d = 1'b0;
+      lrn_d = L_NONE;
     end else begin
       case (st)
         S_IDLE: begin  // EN seen: start codes
@@ -309,8 +344,16 @@ module sequencer (
         S_RUN: begin
           rstb_d = 1'b1;
           pin_d = pin_sat;
-          pin_side_d = int_hi;
-          if (pinned) begin
+          pin_side_d = clamp ? int_hi : pin_side;
+          if (pinned && lrn == L_NB) begin  // the neighbour can't hold it: back, no width
+            pin_d = 8'd0;
+            cb_d = lrn_up ? cb_dec : cb_inc;
+            lf_load = 1'b1;
+            lf_load_val = int_pre;
+            acq_d = 1'b1;
+            clr_d = 1'b1;
+            lrn_d = L_NONE;
+          end else if (pinned) begin
             pin_d = 8'd0;
             if (int_hi ? (cb == CB_TOP) : (cb == 7'd0)) begin
               st_d = S_FAIL;  // no band left that way
@@ -341,6 +384,30 @@ module sequencer (
             walks_d = 8'd0;
             armed_d = 1'b1;
             pend_d = 1'b0;
+          end else if (qual && lrn == L_PEND) begin  // settled: step to the neighbour
+            pin_d = 8'd0;
+            if (ln_go) begin
+              cb_d = ln_up ? cb_inc : cb_dec;
+              lf_load = 1'b1;
+              lf_load_val = ln_up ? int_minus : int_plus;
+              int_pre_d = integ;
+              lrn_up_d = ln_up;
+              acq_d = 1'b1;
+              clr_d = 1'b1;
+              lrn_d = L_NB;
+            end else begin
+              lf_run = 1'b1;
+              lrn_d = L_NONE;
+            end
+          end else if (qual && lrn == L_NB) begin  // settled on the neighbour: learn, back
+            pin_d = 8'd0;
+            width_d = w_learn;
+            cb_d = lrn_up ? cb_dec : cb_inc;
+            lf_load = 1'b1;
+            lf_load_val = int_pre;
+            acq_d = 1'b1;
+            clr_d = 1'b1;
+            lrn_d = L_NONE;
           end else if (drift_up || drift_dn) begin
             pin_d = 8'd0;
             cb_d = drift_up ? cb_inc : cb_dec;
@@ -389,6 +456,7 @@ module sequencer (
           S_RUN: begin
             armed_d = 1'b1;
             pend_d = 1'b0;
+            lrn_d = gear_ovr ? L_NONE : L_PEND;
           end
           S_FAIL: begin
             rstb_d = restart_dis;
@@ -402,12 +470,14 @@ module sequencer (
     if (st == S_RUN && st_d != S_RUN) begin  // leaving RUN: LOCK dropped, no learn pending
       drop_d = 1'b1;
       pend_d = 1'b0;
+      lrn_d = L_NONE;
     end
     if (st_d != st && (st_d == S_FAIL || st_d == S_IDLE)) drop_d = 1'b1;
     if (width_wr) width_d = width_wdata;
   end
 
   assign ld_active = lf_run;
+  assign lock_en = (lrn == L_NONE);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -425,6 +495,8 @@ module sequencer (
       armed      <= 1'b1;
       pend       <= 1'b0;
       int_pre     <= I_MID;
+      lrn        <= L_NONE;
+      lrn_up     <= 1'b0;
       start_q    <= 1'b0;
       acq_q      <= 1'b0;
       clr_q      <= 1'b0;
@@ -446,6 +518,8 @@ module sequencer (
       armed      <= armed_d;
       pend       <= pend_d;
       int_pre     <= int_pre_d;
+      lrn        <= lrn_d;
+      lrn_up     <= lrn_up_d;
       start_q    <= start_d;
       acq_q      <= acq_d;
       clr_q      <= clr_d;
