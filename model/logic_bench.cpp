@@ -324,8 +324,10 @@ int hand_lock(Loop& L, const Params& p, double off) {
   L.write(A_CTRL, CTRL_EN);  // the reset values again
   L.write(A_SETTLE, 768);
   L.run_cycles(4);
-  say("hand start at band %d code %.2f from %.1f ps: LOCK in tracking at %.2f us", b, c,
-      e0 * 1e12, L.t() * 1e6);
+  say("hand start at band %d code %.2f from %.1f ps: LOCK in tracking at %.2f us, WIDTH %.2f "
+      "codes (the law's band step %.2f; the learn before LOCK leaves the reset 13.50 where the "
+      "neighbour band can't hold 3.0 GHz)", b, c, e0 * 1e12, L.t() * 1e6,
+      L.read(A_WIDTH) / 2048.0, band_step(p, b) / fine_step(p, b));
   return b;
 }
 

@@ -24,9 +24,11 @@
 //     LOCK set (only with lock_en: the sequencer's width learn runs before LOCK may rise,
 //     N18), count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
-//     count to 0. Also on a slip: the third run in a row longer than limit / 4 ending at a
-//     toggle (a loop slipping cycles with a frequency error whose half-slip is shorter than
-//     the limit toggles at every slip and never makes a run over it). A held-off run still over the limit at the first active cycle after
+//     count to 0. Also on a slip, in the tracking gear (2): the third run in a row longer
+//     than run_trk / 4 ending at a toggle (a loop slipping cycles with a frequency error whose
+//     half-slip is shorter than run_trk toggles at every slip and never makes a run over it).
+//     The count of such runs clears on clear and at a toggle ending a shorter run, or one
+//     ended outside the tracking gear. A held-off run still over the limit at the first active cycle after
 //     holdoff falls (that cycle's decision of the same sign) gives lol there.
 //   - holdoff (a drift step) keeps LOCK: a long run then only restarts the count.
 //   - The integral at a clamp is a bad cycle only; it never drops LOCK here (the sequencer's
@@ -85,7 +87,7 @@ module lock_detect (
 
   logic too_long, good, lose, full, long_end, slip;
   assign too_long = run_next > limit;
-  assign long_end = toggle && (run > {2'b00, limit[16:2]});
+  assign long_end = toggle && (gear == 2'd2) && (run > {3'b000, run_trk[15:2]});
   assign slip = long_end && (longs == 2'd2);
   assign good = !too_long && !int_lo && !int_hi;
   assign lose = lock && !holdoff && (too_long || slip);

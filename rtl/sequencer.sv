@@ -38,7 +38,12 @@
 //   - RUN: lf_run = ld_active = 1 unless the filter is loaded this cycle; RSTB = 1.
 //     Priority: pin rule, then lol, then drift.
 //     * pin: int_hi (or int_lo) in PIN consecutive RUN cycles (PIN 0 acts as 1), whatever LOCK
-//       (the count restarts on a change of clamp, and at RUN entry, a walk and a drift move):
+//       (the count restarts on a change of clamp, and at RUN entry, a walk and a drift move);
+//       in the acquisition gear a cycle within a code of the clamp being counted (integral
+//       >= 28.0 or <= 4.0) also counts, so a target that the proportional step alone holds
+//       past the clamp still walks; the walk (or abort) is taken at a cycle at the clamp:
+//       - in the width learn's neighbour band: back to the first band with the integral it
+//         settled at, no walk counted, the learn over (width unchanged);
 //       - band at its end (127 with int_hi, 0 with int_lo): FAIL;
 //       - else walks + 1 > MAX_WALKS: SEARCH, or FAIL with SEARCH_DIS (end: 127 for int_hi,
 //         0 for int_lo);
@@ -50,13 +55,27 @@
 //         band; pinned with LOCK = 1 is a loss of lock); drift re-armed, a pending learn
 //         cancelled. In the cycle after a walk (ld_drop high; LOCK and gear drop at its end)
 //         neither lol nor drift acts: the walk made the relock, and walks is kept.
+//       - but a walk after a loss of lock and before the next qual (relk) goes through
+//         RESTART (CB, integral and walks as a walk, the divider restarted: the phase the
+//         slip left is dropped rather than slewed out on the new band; RUN entry as after a
+//         search).
 //       Leaving RUN (SEARCH, FAIL) pulses ld_drop (LOCK 0).
 //     * lol (taken through a flop, so acted on in the next cycle, when LOCK is already 0), but
 //       not in the cycle after a walk: relock in place: gs_start_acq and ld_clear pulsed,
-//       walks = 0, drift re-armed.
+//       walks = 0, drift re-armed, relk set (cleared at a qual and on leaving RUN).
+//     * width learn before LOCK (N18; lock_en = 0 while it runs, so no qual sets LOCK and the
+//       gear stays in acquisition): pending from RUN entry unless GEAR_OVR. At the first qual:
+//       a step to the neighbour band towards the band's nearer end (integral >= 16.0: CB +1,
+//       integral - width; else CB -1, integral + width; the other side where that side's
+//       landing would leave the clamps or the band ends; none where both would: the learn is
+//       over), the integral kept, gs_start_acq and ld_clear pulsed. At the next qual (settled
+//       on the neighbour): width <= |integral kept - integral now| >> 5, saturated to
+//       [1.0, 31.0], and back to the first band with the kept integral (gs_start_acq,
+//       ld_clear); LOCK may rise from the next qual.
 //     * drift (R6): LOCK = 1, gear 2 or 3, holding = 0, armed, not the cycle after a walk, and
-//       integral >= 27.0 with CB < 127 (CB +1, integral - width) or integral <= 5.0 with
-//       CB > 0 (CB -1, integral + width), saturated to [3.0, 29.0]; gs_step pulsed; the
+//       integral >= 27.0 with CB < 127 and integral - width >= 6.0 (CB +1, integral - width), or
+//       integral <= 5.0 with CB > 0 and integral + width <= 26.0 (CB -1, integral + width): a
+//       step only where it lands inside the re-arm window (N13); gs_step pulsed; the
 //       integral before the move kept; disarmed. Learn: at the first RUN cycle after the step
 //       pulse with holding = 0 (the end of the hold-off), width <= |integral before -
 //       integral now| >> 5, saturated to [1.0, 31.0]. Re-arm: after that, once the integral is
@@ -171,6 +190,7 @@ module sequencer (
   logic [7:0] pin_d, walks_d;
   logic pin_side_d, rph_d, sph_d, armed_d, pend_d;
   logic [1:0] lrn_d;
+  logic relk, relk_d;
   logic lrn_up_d;
   logic [20:0] int_pre_d;
   logic start_d, acq_d, clr_d, step_d, drop_d;
@@ -268,6 +288,7 @@ module sequencer (
     pend_d = pend;
     int_pre_d = int_pre;
     lrn_d = lrn;
+    relk_d = relk && !qual && (st == S_RUN);
     lrn_up_d = lrn_up;
     start_d = 1'b0;
     acq_d = 1'b0;
@@ -366,6 +387,12 @@ module sequencer (
                 lf_load = 1'b1;
                 lf_load_val = int_hi ? I_END : 21'd0;
               end else st_d = S_SEARCH;
+            end else if (relk) begin  // walk after a loss of lock: the phase is gone, restart
+              cb_d = int_hi ? cb_inc : cb_dec;
+              lf_load = 1'b1;
+              lf_load_val = int_hi ? int_minus : int_plus;
+              walks_d = walks_nx;
+              st_d = S_RESTART;
             end else begin  // walk: stays in RUN, no divider restart
               cb_d = int_hi ? cb_inc : cb_dec;
               lf_load = 1'b1;
@@ -379,6 +406,7 @@ module sequencer (
             end
           end else if (lol_q && !walked) begin  // relock in place
             lf_run = 1'b1;
+            relk_d = 1'b1;
             acq_d = 1'b1;
             clr_d = 1'b1;
             walks_d = 8'd0;
@@ -497,6 +525,7 @@ module sequencer (
       int_pre     <= I_MID;
       lrn        <= L_NONE;
       lrn_up     <= 1'b0;
+      relk       <= 1'b0;
       start_q    <= 1'b0;
       acq_q      <= 1'b0;
       clr_q      <= 1'b0;
@@ -519,6 +548,7 @@ module sequencer (
       pend       <= pend_d;
       int_pre     <= int_pre_d;
       lrn        <= lrn_d;
+      relk       <= relk_d;
       lrn_up     <= lrn_up_d;
       start_q    <= start_d;
       acq_q      <= acq_d;

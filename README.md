@@ -228,17 +228,26 @@ reset, with CTRL.EN at 1 (its reset value), it:
    needs its own trial;
 3. restarts the divider: RSTB released on a REFB edge, retimed to CK2 in pll_analog (FB's first
    rise 8 CK2 periods later: 0.9 to 1.6 ns after REF on the measured blocks, R4);
-4. acquires in the acquisition gear, and shifts down to settling and tracking each time the lock
-   detector counts LOCK_CNT good cycles (decisions toggling within the gear's run limit, the
-   integral off its clamps); LOCK rises at the first;
+4. acquires in the acquisition gear; at the first LOCK_CNT good cycles (decisions toggling
+   within the gear's run limit, the integral off its clamps) it learns the band step's width
+   before LOCK may rise: it steps to the neighbour band towards the nearer end of the band,
+   acquires there, takes WIDTH as the difference of the two settled integrals and steps back
+   (design review N18; where the neighbour can't hold the target, WIDTH keeps its value). Then
+   it shifts down to settling and tracking each time the lock detector counts LOCK_CNT good
+   cycles; LOCK rises at the first of these;
 5. walks the band by one when the integral sits at a clamp for WALK cycles, moving the integral by
    the transition width (second review, case 1) so that the DCO's frequency is kept, and relocks
    in place from the acquisition gear: the state stays run and the divider runs on, so the
    phase removed so far is kept (LOCK drops); searches again after WALK.max walks;
-6. while tracking, steps the band by one when drift takes the integral to 27 or 5 codes, in the
-   settling gear with loss of lock held off for HOLDOFF cycles, and learns the transition's width
-   from where the integral settles (R6);
-7. drops LOCK on a run of one sign longer than the gear allows, and relocks from the current band;
+6. while tracking, steps the band by one when drift takes the integral to 27 or 5 codes and the
+   step lands inside [6, 26] codes, with loss of lock held off for HOLDOFF cycles: the first
+   16 x GAIN_STEP[15:12] of them in the step gear (Kp 3, Ki 1/8), which absorbs a width a few
+   codes off and the coarse bank's recovery, the rest in the settling gear; it learns the
+   transition's width from where the integral settles (R6);
+7. drops LOCK on a run of one sign longer than the gear allows, or in tracking on the third run
+   in a row longer than RUN_TRK / 4 (a loop slipping cycles), and relocks from the current band
+   (a walk before the relock's first LOCK_CNT good cycles restarts the divider, so the phase the
+   slip left is dropped);
 8. raises CAL_FAIL, holds the codes at the nearest end and gives no LOCK where no band reaches
    the target.
 
@@ -254,14 +263,14 @@ Pins of `pll_ctrl`:
 | rdata[15:0] | out | the register at addr |
 | cb[6:0], ft[31:0] | out | coarse code and fine thermometer (a bit at 1 adds capacitance), flop outputs |
 | cnten, rstb | out | search counter enable; divider release (low holds the /15 in preset) |
-| lock, cal_fail, gear[1:0] | out | LOCK, CAL_FAIL, the gear in use (0 acquisition, 1 settling, 2 tracking) |
+| lock, cal_fail, gear[1:0] | out | LOCK, CAL_FAIL, the gear in use (0 acquisition, 1 settling, 2 tracking, 3 a drift step's first cycles) |
 
 Registers (a write takes effect at the REFB rise with WE = 1; a read shows the register at ADDR
 at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 
 | addr | name | access | bits (reset) | what it does |
 |---|---|---|---|---|
-| 0x0 | CTRL | R/W | [0] EN (1), [1] MANUAL (0), [2] SEARCH_DIS (0), [3] RESTART_DIS (0), [4] GEAR_OVR (0), [6:5] GEAR (0) | EN 1: calibrate and run; 0: idle (codes follow MAN_CB and MAN_FT, divider held unless RESTART_DIS, LOCK and CAL_FAIL cleared). MANUAL: start from MAN_CB and MAN_FT without a search. SEARCH_DIS: never search (start from MAN_CB at 16.0 codes; a failed walk gives CAL_FAIL). RESTART_DIS: never hold or restart the divider. GEAR_OVR: run in GEAR (0 acquisition, 1 settling, 2 tracking) |
+| 0x0 | CTRL | R/W | [0] EN (1), [1] MANUAL (0), [2] SEARCH_DIS (0), [3] RESTART_DIS (0), [4] GEAR_OVR (0), [6:5] GEAR (0) | EN 1: calibrate and run; 0: idle (codes follow MAN_CB and MAN_FT, divider held unless RESTART_DIS, LOCK and CAL_FAIL cleared). MANUAL: start from MAN_CB and MAN_FT without a search. SEARCH_DIS: never search (start from MAN_CB at 16.0 codes; a failed walk gives CAL_FAIL). RESTART_DIS: never hold or restart the divider. GEAR_OVR: run in GEAR (0 acquisition, 1 settling, 2 tracking, 3 step), and no width learn before LOCK |
 | 0x1 | MAN_CB | R/W | [6:0] (64) | coarse band when idle, at a manual start, and with SEARCH_DIS |
 | 0x2 | MAN_FT | R/W | [15:0] (0x8000) | integral when idle and at a manual start, fine codes 5.11 |
 | 0x3 | SETTLE | R/W | [15:0] (768) | bias-settle wait after EN, reference cycles (0: none); five of VBN's time constants need 481 / 675 / 383 cycles at tt / slow / fast (row bias_settle) |
@@ -272,9 +281,9 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0x8 | RUN_LIM | R/W | [7:0] acquisition (16), [15:8] settling (48) | longest run of one sign in that gear: longer is a bad cycle, and loss of lock once locked (each limit ~16 ps of phase) |
 | 0x9 | RUN_TRK | R/W | [15:0] (384) | the same in tracking: 1.5 times the longest run of one sign the noise run gives in lock (259 cycles) |
 | 0xA | WALK | R/W | [7:0] pin cycles (64), [15:8] max walks (4) | cycles at a clamp before a walk; walks before a new search |
-| 0xB | HOLDOFF | R/W | [15:0] (512) | cycles in the settling gear, loss of lock held off, after a drift step |
-| 0xC | WIDTH | R/W | [15:0] (0x6C00, 13.5 codes) | fine codes one band step is worth (5.11): a write sets it, a read gives the learned value |
-| 0xD | - | - | - | none: reads 0, writes nothing |
+| 0xB | HOLDOFF | R/W | [15:0] (512) | cycles of hold-off after a drift step (the step gear, then settling), loss of lock held off |
+| 0xC | WIDTH | R/W | [15:0] (0x6C00, 13.5 codes) | fine codes one band step is worth (5.11): a write sets it, a read gives the learned value (learned before LOCK and at each drift step) |
+| 0xD | GAIN_STEP | R/W | [7:0] Kp (192), [11:8] Ki shift (3), [15:12] cycles / 16 (4) | the step gear at the start of a drift step's hold-off: Kp 3, Ki 1/8 for 64 cycles (docs/notes/logic-width-learn.md); 0 cycles: the settling gear throughout |
 | 0xE | STATUS | R | [0] LOCK, [1] CAL_FAIL, [3:2] GEAR, [10:4] BAND, [15:11] STATE | STATE: 0 idle, 1 bias settle, 2 search, 3 restart, 4 run, 5 CAL_FAIL |
 | 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
 
