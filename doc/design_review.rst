@@ -431,9 +431,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The logic can't hold a target in a 4-code overlap
      - With the clamps at [3, 29] the middle of a 4-code overlap is pinned in both bands; the band walks back and forth
      - serious
-     - Clamps that follow the gear in use, or a walk that also needs one-sided decisions; not built yet
+     - Three attempts, none enough (docs/notes/logic-overlap-min.md): clamps [1, 31] (reverted: a no-man's land left 16 to 32 of 136 slow cold starts unlocked), a drift step only where it lands inside the re-arm window (kept), the pin count kept within a code of the clamp in acquisition (kept). The restart's 1.3 ns slew pins the integral at code 2's clamp and the walk lands 14.5 codes off (WIDTH 13.5 against this law's band step of 28)
      - The logic bench's case overlap_min passes and leaves the list of misses
-     - open (``logic_miss:overlap_min``)
+     - open (``logic_miss:overlap_min``); the DCO's least overlap is 13 codes (dco bench, slow)
    * - N14
      - The model can't start where the transistor loop starts
      - A 4 % error in the fit's band step is ~120 kHz at the start, ~18 % apart at cycle 8
@@ -466,9 +466,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The first drift step at slow and fast loses lock
      - WIDTH resets to 13.5 codes, the tt band step; slow and fast differ (18.5, 9.7)
      - serious
-     - Learn the band step before LOCK first rises; not built yet
-     - Logic bench: each drift step's largest phase error and LOCK on every law
-     - open
+     - The sequencer learns WIDTH before LOCK first rises: at the first qualification it steps to the neighbour band towards the nearer end, acquires there, takes the width from the two settled integrals and steps back; a drift step only where it lands inside [6, 26] codes; each drift step's first 64 cycles in a step gear (GAIN_STEP, Kp 3, Ki 1/8) that absorbs a width a few codes off (docs/notes/logic-width-learn.md). Where the neighbour can't hold the target (slow, the hand start's mid-band target) WIDTH keeps 13.5 and the step gear carries the first step
+     - Logic bench (model, on the measured laws of tests/cases/model, commit e6aa83b): every drift step of temp_ramp keeps LOCK, largest phase error tt 7.6 / 8.5 / 7.5 / 6.2 ps, slow 12.0 (WIDTH unlearned) / 5.1 / 5.7 / 4.6 / 4.7 / 4.8 ps, fast 7.4 / 6.8 / 6.1 / 6.5 / 6.4 ps; WIDTH learned before LOCK 12.94 codes at tt (law 12.97), 9.19 at fast (9.37); cold_lock 44.7 / 52.3 / 43.8 us (pll_model on the same laws)
+     - handled
    * - N19
      - The CPU ledger does not survive the extracted banks
      - About 14,000 s against 10,800 with the banks extracted

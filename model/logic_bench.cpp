@@ -7,8 +7,8 @@
 // checks it against known answers: the band that holds 3.0 GHz on the law, the size of a step,
 // the PI step sizes from the gain registers, the register table (rtl/registers.sv).
 //
-//   registers        every register's reset value, write and read-back (0xD reads 0 and writes
-//                    nothing, STATUS and FINE read-only, WIDTH from the second edge), STATUS
+//   registers        every register's reset value, write and read-back (0xD GAIN_STEP among
+//                    them, STATUS and FINE read-only, WIDTH from the second edge), STATUS
 //                    fields against the outputs every cycle of a start
 //   cold_tt/slow/fast  cold start from reset with the default registers: search, restart,
 //                    acquisition, gears, LOCK in tracking with the phase held within 60 us
@@ -17,12 +17,14 @@
 //                    so that the two bands nearest 3.0 GHz overlap by 4 fine codes (R8)
 //   cal_fail_top, cal_fail_bottom  the law moved past either end: CAL_FAIL, codes at that end,
 //                    LOCK never 1
-//   lol_relock       in lock, a step of 4 fine codes (relock in place) and a step past the
-//                    fine range (walk to the next band first, R6): LOCK back, no new search
-//   temp_ramp        a slow fall of frequency across three bands and back with LOCK held (R6):
-//                    drift steps with their hold-off, learned width, largest phase excursion
-//   freq_ramp        a slow frequency ramp of 6 fine codes up and back in tracking, LOCK held,
-//                    the integral following it (R2)
+//   lol_relock_tt/slow/fast  in lock, a step of 4 fine codes (relock in place) and a step
+//                    past the fine range (walk to the next band first, R6): LOCK back, no new
+//                    search
+//   temp_ramp_tt/slow/fast  a slow fall of frequency across three bands and back with LOCK held
+//                    (R6): each drift step in the step gear, then settling, for its hold-off;
+//                    each drift step's largest phase error (<= 20 ps) and LOCK; learned width
+//   freq_ramp_tt/slow/fast  a slow frequency ramp of 6 fine codes up and back in tracking,
+//                    LOCK held, the integral following it (R2)
 //   reset_search     reset in the middle of the search: reset values, then a clean start
 //   decision_edge    the detector's latch turning at every capture instant (R7), in acquisition
 //                    and with the gear forced to tracking: the integral and FT count follow the

@@ -251,6 +251,15 @@ reset, with CTRL.EN at 1 (its reset value), it:
 8. raises CAL_FAIL, holds the codes at the nearest end and gives no LOCK where no band reaches
    the target.
 
+Where this departs from the architecture (its "Blocks" section, band walk, drift and lock): a
+walk made after a loss of lock, before the relock qualifies, goes through a divider restart (the
+architecture keeps the divider running at every walk; after a slip the phase is already lost,
+and slewing it out against a clamp on the new band made the walks run away:
+docs/notes/logic-relock-after-slip.md); a drift step's hold-off starts in a step gear of its own
+before the settling gear; and where the neighbour band can't hold the target at the first
+qualification (the slow law's mid-band target), the width is not learned before LOCK and the
+first drift step runs on WIDTH's reset value, carried by the step gear (docs/notes/logic-width-learn.md).
+
 Pins of `pll_ctrl`:
 
 | pin | dir | what |
@@ -440,19 +449,22 @@ fail several of them.
 ### The logic's bench around the model
 
 `model/logic_bench.cpp` (bench `logic`, after the reset test) closes the loops around the
-model on the three measured laws and checks known answers. Its 16 cases: registers (reset
-values, write and read-back, 0xD, STATUS every cycle), cold start at tt, slow and fast, a target
-on both band edges, a target in the middle of a 4-code overlap (R8), a target past either end
-(CAL_FAIL, no LOCK), loss of lock by a frequency step and relock (in place, and by a walk
-first, R6), a temperature ramp across three bands and back with LOCK held (R6), a frequency ramp
-in tracking with LOCK held (R2), reset in the middle of the search, decisions taken at the
-capture edge (R7: the integral and FT follow the captured decisions with the gain registers'
-PI steps every cycle), LOCK on those decisions, the search across the range (R9) and the
-search with the start-up settling against without it (L7). A case that fails stays in as a
-listed miss (tests/cases/model/misses, and signoff/pending):
+model on the three measured laws and checks known answers. Its 22 cases: registers (reset
+values, write and read-back, GAIN_STEP at 0xD, STATUS every cycle), cold start at tt, slow and
+fast, a target on both band edges, a target in the middle of a 4-code overlap (R8), a target past
+either end (CAL_FAIL, no LOCK), and on each of the three laws: loss of lock by a frequency step
+and relock (in place, and by a walk first, R6), a temperature ramp across three bands and back
+with LOCK held (R6; each drift step prints its largest phase error and LOCK, and must keep both
+LOCK and the phase within 20 ps), a frequency ramp in tracking with LOCK held (R2); then reset in
+the middle of the search, decisions taken at the capture edge (R7: the integral and FT follow the
+captured decisions with the gain registers' PI steps every cycle), LOCK on those decisions, the
+search across the range (R9) and the search with the start-up settling against without it (L7).
+A case that fails stays in as a listed miss (tests/cases/model/misses, and signoff/pending):
 
-- overlap_min: no band reaches the middle of a 4-code overlap within the integral's clamps
-  [3, 29]; the logic needs 6 codes of overlap, the DCO has 13 or more at every corner;
+- overlap_min: a target in the middle of a 4-code overlap is never locked: the restart's slew
+  pins the integral at the clamp, the walk lands 14.5 codes off (WIDTH 13.5 against this law's
+  band step of 28) and the bands alternate; three attempts in docs/notes/logic-overlap-min.md.
+  The DCO's least overlap is 13 codes (dco bench, slow);
 - decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
   locked loop's do.
 

@@ -6,11 +6,11 @@ under the top `pll_ctrl`. The rules each module follows are in its header.
 | file | what |
 |---|---|
 | rtl/pll_ctrl.sv | top: reset synchroniser (asynchronous assert, release through two REFB flops), the modules below, the gains of the gear in use |
-| rtl/registers.sv | register block: write enable, 4-bit address, 16-bit data, read-back (the README's register table) |
-| rtl/sequencer.sv | start-up: idle, bias settle, band search, divider restart, run; band walk when the integral pins; drift step while tracking; relock; CAL_FAIL |
+| rtl/registers.sv | register block: write enable, 4-bit address, 16-bit data, read-back (the README's register table, 0x0 to 0xF) |
+| rtl/sequencer.sv | start-up: idle, bias settle, band search, divider restart, run; the band step's width learned on a neighbour band before LOCK; band walk when the integral pins (through a divider restart after a loss of lock); drift step while tracking, only where it lands inside the re-arm window; relock; CAL_FAIL |
 | rtl/band_search.sv | binary search of CB[6:0] at mid-scale fine code, CNT counted by a 12-bit ripple counter over 256 reference cycles, target 1920 |
-| rtl/lock_detect.sv | LOCK: decisions toggle and the integral stays off its clamps for LOCK_CNT cycles; loss of lock on a run of one sign longer than the gear allows |
-| rtl/gear_shift.sv | acquisition -> settling -> tracking on lock; a drift step's settling gear and hold-off; the gear override |
+| rtl/lock_detect.sv | LOCK: decisions toggle and the integral stays off its clamps for LOCK_CNT cycles (LOCK set only once the sequencer allows it); loss of lock on a run of one sign longer than the gear allows, or in tracking on a slip (three runs in a row over RUN_TRK / 4) |
+| rtl/gear_shift.sv | acquisition -> settling -> tracking on lock; a drift step's hold-off: the step gear (GAIN_STEP) for its first 16 x GAIN_STEP[15:12] cycles, then settling; the gear override |
 | rtl/pll_lf.sv | PI filter on the captured decision, integral 5.16 clamped to [3, 29], first-order sigma-delta, FT[31:0] thermometer |
 | cosim/pll_ctrl_cosim.sv | d_cosim wrapper of pll_ctrl (one input, one output vector) |
 | cosim/pll_ctrl_dcosim.sp | SPICE harness subcircuit: adc_bridge, d_cosim, dac_bridge |
