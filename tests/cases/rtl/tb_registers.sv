@@ -6,8 +6,8 @@
 // Cases: asynchronous reset (no clock edge needed) and every reset value on rdata and on its
 // field outputs; walking ones and zeros through every writable register (unused bits read 0,
 // no other register moves); a write lands at the REFB rise with we = 1, not before; we = 0
-// writes nothing; 0xD reads 0 and writes nothing; STATUS and FINE ignore writes and show their
-// inputs bit-exactly; WIDTH's one-cycle write pulse and its read of the `width` input; rdata
+// writes nothing; GAIN_STEP (0xD) stores and reads back all 16 bits, split into kp_stp,
+// ki_stp and stp_len; STATUS and FINE ignore writes and show their inputs bit-exactly; WIDTH's one-cycle write pulse and its read of the `width` input; rdata
 // for every address as addr changes. A monitor compares every field output and width_wr with
 // the bench's model at every cycle. The bench models the sequencer's width register (loads
 // width_wdata on width_wr) where a case asks for it.
@@ -26,6 +26,8 @@ module tb_registers;
   logic [15:0] man_ft, settle_cycles;
   logic [7:0] kp_acq, kp_set, kp_trk;
   logic [3:0] ki_acq, ki_set, ki_trk;
+  logic [7:0] kp_stp;
+  logic [3:0] ki_stp, stp_len;
   logic [15:0] lock_cnt;
   logic [7:0] run_acq, run_set;
   logic [15:0] run_trk;
@@ -42,7 +44,7 @@ module tb_registers;
   registers dut (.*);
 
   // --- the register table (literals) ------------------------------------------------
-  // Reset values of 0x0-0xB and of width_wdata (0xC); used (stored) bits.
+  // Reset values of 0x0-0xB, of width_wdata (0xC) and of 0xD; used (stored) bits.
   function automatic logic [15:0] reset_of(input int a);
     case (a)
       0: reset_of = 16'h0001;  // EN 1
@@ -58,6 +60,7 @@ module tb_registers;
       10: reset_of = 16'h0440;  // 64, 4
       11: reset_of = 16'h0200;  // 512
       12: reset_of = 16'h6C00;  // 13.5
+      13: reset_of = 16'h43C0;  // Kp 192, Ki shift 3, 4 x 16 cycles
       default: reset_of = 16'h0000;
     endcase
   endfunction
@@ -66,7 +69,7 @@ module tb_registers;
     case (a)
       0, 1: mask_of = 16'h007F;
       4, 5, 6: mask_of = 16'h0FFF;
-      2, 3, 7, 8, 9, 10, 11, 12: mask_of = 16'hFFFF;
+      2, 3, 7, 8, 9, 10, 11, 12, 13: mask_of = 16'hFFFF;
       default: mask_of = 16'h0000;
     endcase
   endfunction
@@ -87,6 +90,7 @@ module tb_registers;
       10: fields = {max_walks, pin_cycles};
       11: fields = holdoff;
       12: fields = width_wdata;
+      13: fields = {stp_len, ki_stp, kp_stp};
       default: fields = 16'h0000;
     endcase
   endfunction
@@ -106,7 +110,7 @@ module tb_registers;
       10: name_of = "WALK";
       11: name_of = "HOLDOFF";
       12: name_of = "WIDTH";
-      13: name_of = "0xD";
+      13: name_of = "GAIN_STEP";
       14: name_of = "STATUS";
       default: name_of = "FINE";
     endcase
@@ -144,28 +148,28 @@ module tb_registers;
     $display("case %s: %s", name, what);
   endtask
 
-  // The bench's expected stored values, 0x0-0xB and width_wdata (0xC).
-  logic [15:0] exp_reg[13];
+  // The bench's expected stored values, 0x0-0xB, width_wdata (0xC) and 0xD.
+  logic [15:0] exp_reg[14];
 
   // The sequencer's width register, modelled where a case turns it on.
   bit seq_on = 1'b0;
   always @(posedge clk) if (seq_on && width_wr) width <= width_wdata;
 
   // --- monitor: every field and width_wr against a model at every falling edge ------
-  logic [15:0] m_reg[13];
+  logic [15:0] m_reg[14];
   logic m_wr;
   bit mon_on = 1'b0;
   int mon_bad = 0, mon_x = 0, mon_cycles = 0;
 
   always @(negedge rst_n) begin
-    for (int a = 0; a < 13; a++) m_reg[a] = reset_of(a);
+    for (int a = 0; a < 14; a++) m_reg[a] = reset_of(a);
     m_wr = 1'b0;
   end
 
   always @(posedge clk) begin
     // bus inputs are driven 1 ns after a rise, so they hold the cycle's values here
     if (rst_n === 1'b1) begin
-      if (we === 1'b1 && addr <= 4'hC) m_reg[addr] = wdata & mask_of(int'(addr));
+      if (we === 1'b1 && addr <= 4'hD) m_reg[addr] = wdata & mask_of(int'(addr));
       m_wr = (we === 1'b1) && (addr === 4'hC);
     end
   end
@@ -175,11 +179,12 @@ module tb_registers;
       mon_cycles++;
       // X test by reduction: Icarus 13's $isunknown misreads a concatenation
       if ((^{en, manual, search_dis, restart_dis, gear_ovr, gear_sel, man_cb, man_ft,
-                      settle_cycles, kp_acq, kp_set, kp_trk, ki_acq, ki_set, ki_trk, lock_cnt,
+                      settle_cycles, kp_acq, kp_set, kp_trk, ki_acq, ki_set, ki_trk, kp_stp,
+                      ki_stp, stp_len, lock_cnt,
                       run_acq, run_set, run_trk, pin_cycles, max_walks, holdoff, width_wr,
                       width_wdata, rdata}) === 1'bx)
         mon_x++;
-      for (int a = 0; a < 13; a++) begin
+      for (int a = 0; a < 14; a++) begin
         if (fields(a) !== m_reg[a]) begin
           if (mon_bad < 5)
             $display("FAIL monitor: %s fields 0x%04h, model 0x%04h at %0t", name_of(a),
@@ -209,7 +214,7 @@ module tb_registers;
     tick();
     we = 1'b0;
     wdata = ~d;
-    if (a <= 12) exp_reg[a] = d & mask_of(a);
+    if (a <= 13) exp_reg[a] = d & mask_of(a);
   endtask
 
   // Combinational read, no clock (10 ps to settle).
@@ -221,9 +226,8 @@ module tb_registers;
 
   // What a read of address a must return now.
   function automatic logic [15:0] read_exp(input int a);
-    if (a <= 11) read_exp = exp_reg[a];
+    if (a <= 11 || a == 13) read_exp = exp_reg[a];
     else if (a == 12) read_exp = width;
-    else if (a == 13) read_exp = 16'h0000;
     else if (a == 14) read_exp = status_exp();
     else read_exp = fine;
   endfunction
@@ -241,7 +245,7 @@ module tb_registers;
         $display("FAIL %s: %s: read %s 0x%04h, want 0x%04h", cur, what, name_of(a), d,
                  read_exp(a));
       end
-      if (a <= 12 && fields(a) !== exp_reg[a]) begin
+      if (a <= 13 && fields(a) !== exp_reg[a]) begin
         bad++;
         $display("FAIL %s: %s: %s fields 0x%04h, want 0x%04h", cur, what, name_of(a),
                  fields(a), exp_reg[a]);
@@ -253,7 +257,7 @@ module tb_registers;
 
   // Fill every writable register with a value of its own.
   task automatic fill(input logic [15:0] salt);
-    for (int a = 0; a <= 12; a++) wr(a, 16'((a + 1) * 16'h1357) ^ salt);
+    for (int a = 0; a <= 13; a++) wr(a, 16'((a + 1) * 16'h1357) ^ salt);
   endtask
 
   task automatic reset_pulse();
@@ -261,7 +265,7 @@ module tb_registers;
     tick();
     tick();
     rst_n = 1'b1;
-    for (int a = 0; a < 13; a++) exp_reg[a] = reset_of(a);
+    for (int a = 0; a < 14; a++) exp_reg[a] = reset_of(a);
   endtask
 
   logic [15:0] d, v, old, pat, lfsr;
@@ -287,7 +291,7 @@ module tb_registers;
     #1 rst_n = 1'b0;  // t = 2 ns, before the first rise at 5 ns
     #1;
     check((^{fields(0), fields(1), fields(2), fields(3), fields(4), fields(5), fields(6), fields(7),
-             fields(8), fields(9), fields(10), fields(11), fields(12), width_wr}) !== 1'bx,
+             fields(8), fields(9), fields(10), fields(11), fields(12), fields(13), width_wr}) !== 1'bx,
           "no field output X without a clock edge (asynchronous reset)");
     check(en === 1'b1, "en set without a clock edge (async reset)");
     check(en === 1'b1 && manual === 1'b0 && search_dis === 1'b0 && restart_dis === 1'b0 &&
@@ -310,14 +314,17 @@ module tb_registers;
     check(pin_cycles === 8'd64 && max_walks === 8'd4,
           $sformatf("WALK: want pin 64 walks 4, got %0d %0d", pin_cycles, max_walks));
     check(holdoff === 16'd512, $sformatf("holdoff: want 512, got %0d", holdoff));
+    check(kp_stp === 8'd192 && ki_stp === 4'd3 && stp_len === 4'd4,
+          $sformatf("GAIN_STEP: want Kp 192 Ki 3 length 4, got %0d %0d %0d", kp_stp, ki_stp,
+                    stp_len));
     check(width_wr === 1'b0 && width_wdata === 16'h6C00,
           $sformatf("WIDTH: want width_wr 0, width_wdata 0x6C00, got %b 0x%04h", width_wr,
                     width_wdata));
     for (int a = 0; a < 16; a++) begin
       rd(a, d);
-      check(d === (a <= 11 ? reset_of(a) : a == 12 ? 16'h6C00 : 16'h0000),
+      check(d === (a <= 13 ? reset_of(a) : 16'h0000),
             $sformatf("read %s after reset: want 0x%04h, got 0x%04h", name_of(a),
-                      (a <= 11 ? reset_of(a) : a == 12 ? 16'h6C00 : 16'h0000), d));
+                      (a <= 13 ? reset_of(a) : 16'h0000), d));
     end
     // writes while rst_n is low are lost
     for (int a = 0; a < 16; a++) begin
@@ -327,14 +334,14 @@ module tb_registers;
       tick();
     end
     we = 1'b0;
-    for (int a = 0; a < 13; a++) exp_reg[a] = reset_of(a);
+    for (int a = 0; a < 14; a++) exp_reg[a] = reset_of(a);
     check_all("writes while rst_n is low", -1);
     check(width_wr === 1'b0, "no width_wr pulse while rst_n is low");
     // release (synchronous in pll_ctrl: here 1 ns after a rise)
     rst_n = 1'b1;
     mon_on = 1'b1;
     tick();
-    for (int a = 0; a < 13; a++)
+    for (int a = 0; a < 14; a++)
       check(fields(a) === reset_of(a),
             $sformatf("%s fields after release: want 0x%04h, got 0x%04h", name_of(a),
                       reset_of(a), fields(a)));
@@ -346,7 +353,8 @@ module tb_registers;
 
     // --- walking ones and zeros --------------------------------------------------------
     begin_case("walk", "walking ones and zeros through every writable register");
-    for (int a = 0; a <= 11; a++) begin
+    for (int a = 0; a <= 13; a++) begin
+      if (a == 12) continue;  // WIDTH: its write side below
       for (int b = 0; b < 16; b++) begin
         for (int z = 0; z < 2; z++) begin
           pat = (z != 0) ? ~(16'h0001 << b) : (16'h0001 << b);
@@ -374,7 +382,8 @@ module tb_registers;
       end
     end
     // all ones and all zeros: unused bits read 0
-    for (int a = 0; a <= 11; a++) begin
+    for (int a = 0; a <= 13; a++) begin
+      if (a == 12) continue;
       wr(a, 16'hFFFF);
       rd(a, d);
       check(d === mask_of(a), $sformatf("%s after 0xFFFF: want 0x%04h, got 0x%04h", name_of(a),
@@ -387,7 +396,7 @@ module tb_registers;
     // --- the write lands at the REFB rise with we = 1 -----------------------------------
     begin_case("edge", "a write changes its field at the rise with we = 1, not before, and holds");
     reset_pulse();
-    for (int a = 0; a <= 12; a++) begin
+    for (int a = 0; a <= 13; a++) begin
       old = fields(a);
       v = ~old & mask_of(a);  // every stored bit changes
       tick();
@@ -412,7 +421,7 @@ module tb_registers;
     end
     check_all("after the edge writes", -1);
     // wdata is taken at the rise: changed 2 ns before it, the new data lands
-    for (int a = 0; a <= 12; a++) begin
+    for (int a = 0; a <= 13; a++) begin
       we = 1'b1;
       addr = 4'(a);
       wdata = 16'hA5A5;
@@ -455,28 +464,52 @@ module tb_registers;
       addr = 4'(a);
       for (int k = 0; k < 4; k++) begin
         wdata = (k % 2 != 0) ? 16'hFFFF : 16'h0000;
-        if (k == 2 && a <= 12) wdata = ~exp_reg[a];
+        if (k == 2 && a <= 13) wdata = ~exp_reg[a];
         tick();
         check(width_wr === 1'b0, $sformatf("no width_wr with we = 0 (addr %s)", name_of(a)));
       end
       check_all($sformatf("we = 0 at %s", name_of(a)), -1);
     end
 
-    // --- 0xD -----------------------------------------------------------------------------
-    begin_case("addr_d", "0xD reads 0 and a write to it changes nothing anywhere");
+    // --- GAIN_STEP (0xD) -------------------------------------------------------------------
+    begin_case("gain_step", "GAIN_STEP (0xD): all 16 bits stored and read back, split into Kp, Ki and length");
     fill(16'h0F0F);
     foreach (pat_list[i]) begin
       wr(13, pat_list[i]);
       check(width_wr === 1'b0, $sformatf("no width_wr after a write to 0xD (0x%04h)", pat_list[i]));
       rd(13, d);
-      check(d === 16'h0000, $sformatf("0xD after writing 0x%04h: want 0, got 0x%04h", pat_list[i], d));
+      check(d === pat_list[i], $sformatf("0xD after writing 0x%04h: want 0x%04h, got 0x%04h",
+                                         pat_list[i], pat_list[i], d));
+      check(kp_stp === pat_list[i][7:0] && ki_stp === pat_list[i][11:8] &&
+            stp_len === pat_list[i][15:12],
+            $sformatf("0xD = 0x%04h: want Kp %0d Ki %0d length %0d, got %0d %0d %0d",
+                      pat_list[i], pat_list[i][7:0], pat_list[i][11:8], pat_list[i][15:12],
+                      kp_stp, ki_stp, stp_len));
       check_all($sformatf("every register after writing 0x%04h to 0xD", pat_list[i]), -1);
     end
-    // the neighbours of 0xD are decoded apart: 0xC (write side) and 0xE (read-only)
+    // the fields in their places (known answer by hand): 0x5A3C is length 5, Ki 10, Kp 60
+    wr(13, 16'h5A3C);
+    check(stp_len === 4'd5 && ki_stp === 4'd10 && kp_stp === 8'd60,
+          $sformatf("0xD = 0x5A3C: want length 5 Ki 10 Kp 60, got %0d %0d %0d", stp_len, ki_stp,
+                    kp_stp));
+    // the neighbours of 0xD are decoded apart: 0xC (write side), 0xE (read-only), and 0x6
+    // (the tracking gains, laid out as 0xD's low 12 bits)
     wr(12, 16'h0D0D);
-    check(width_wdata === 16'h0D0D && width_wr === 1'b1, "0xC next to 0xD still writes");
+    check(width_wdata === 16'h0D0D && width_wr === 1'b1 && fields(13) === 16'h5A3C,
+          "0xC next to 0xD writes WIDTH only");
     wr(13, 16'hEEEE);
-    check(width_wdata === 16'h0D0D && width_wr === 1'b0, "0xD does not write WIDTH");
+    check(width_wdata === 16'h0D0D && width_wr === 1'b0 && fields(13) === 16'hEEEE,
+          "0xD writes GAIN_STEP only, not WIDTH");
+    wr(14, 16'h1111);
+    rd(13, d);
+    check(d === 16'hEEEE && fields(13) === 16'hEEEE, "a write to STATUS (0xE) leaves 0xD");
+    wr(6, 16'h0123);
+    check(fields(13) === 16'hEEEE && kp_trk === 8'h23 && ki_trk === 4'h1,
+          "a write to GAIN_TRK (0x6) leaves GAIN_STEP");
+    wr(13, 16'h0000);
+    check(fields(13) === 16'h0000 && kp_trk === 8'h23 && ki_trk === 4'h1,
+          "a write of 0 to GAIN_STEP leaves GAIN_TRK");
+    check_all("after the neighbour writes", -1);
 
     // --- STATUS and FINE ignore writes ------------------------------------------------------
     begin_case("ro_write", "writes to STATUS and FINE change nothing");
@@ -640,14 +673,14 @@ module tb_registers;
     wr(12, 16'h0001);  // width_wr high in this cycle
     #2 rst_n = 1'b0;   // 3 ns after the rise, 7 ns before the next
     #1;
-    for (int a = 0; a <= 12; a++)
+    for (int a = 0; a <= 13; a++)
       check(fields(a) === reset_of(a),
             $sformatf("%s fields 3 ns into reset, no rise: want 0x%04h, got 0x%04h", name_of(a),
                       reset_of(a), fields(a)));
     check(width_wr === 1'b0, "width_wr cleared by the asynchronous reset");
     tick();
     rst_n = 1'b1;
-    for (int a = 0; a < 13; a++) exp_reg[a] = reset_of(a);
+    for (int a = 0; a < 14; a++) exp_reg[a] = reset_of(a);
     tick();
     check_all("after the mid-run reset", -1);
 
