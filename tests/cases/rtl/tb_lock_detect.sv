@@ -3,14 +3,18 @@
 //   iverilog -g2012 -Wall -o tb.vvp tests/cases/rtl/tb_lock_detect.sv rtl/lock_detect.sv
 //   vvp -n tb.vvp
 // Directed cases with known answers (the cycle of each qual and lol counted from the stimulus),
-// each limit on both sides (limit good, limit+1 bad), both signs, every gear; then random
-// stimulus against the bench's own model of the rules (rtl/lock_detect.sv header). Outputs
-// X-free at every cycle. Last line: "N passed, M failed"; exit status 1 on a failure.
+// each limit on both sides (limit good, limit+1 bad), both signs, every gear; lock_en (a qual
+// sets LOCK only with it); the slip (in the tracking gear only, the third run in a row longer
+// than run_trk / 4 ending at a toggle): at the quarter and one past it, no slip in the
+// acquisition, settling or step gear, the row broken by a short run, a clear or a gear change,
+// through holdoff and with LOCK 0, and on a drop cycle; then random stimulus against the bench's
+// own model of the rules (rtl/lock_detect.sv header). Outputs X-free at every cycle.
+// Last line: "N passed, M failed"; exit status 1 on a failure.
 module tb_lock_detect;
   logic clk = 1'b0;
   always #5 clk = ~clk;  // REFB, 100 MHz
 
-  logic rst_n, active, clear, late_q, early_q, int_lo, int_hi, holdoff, drop;
+  logic rst_n, active, clear, late_q, early_q, int_lo, int_hi, holdoff, drop, lock_en;
   logic [1:0] gear;
   logic [15:0] lock_cnt, run_trk;
   logic [7:0] run_acq, run_set;
@@ -32,6 +36,7 @@ module tb_lock_detect;
       .run_trk(run_trk),
       .holdoff(holdoff),
       .drop(drop),
+      .lock_en(lock_en),
       .lock(lock),
       .qual(qual),
       .lol(lol)
@@ -67,6 +72,8 @@ module tb_lock_detect;
   int m_run, m_count;
   bit m_tog;  // a toggle among the good cycles counted
   bit m_sgn, m_lock, m_qual, m_lol;
+  int m_longs;  // runs in a row longer than run_trk / 4 ended at a toggle in tracking (held at 3)
+  int m_slips;  // lol given by a slip alone (run within the limit), for the random coverage
 
   function automatic int lim(input logic [1:0] g);
     lim = (g == 2'd0) ? int'(run_acq) : (g == 2'd1) ? int'(run_set) : int'(run_trk);
@@ -80,11 +87,12 @@ module tb_lock_detect;
     m_lock = 0;
     m_qual = 0;
     m_lol = 0;
+    m_longs = 0;
   endtask
 
   task automatic model_edge();
     int rn;
-    bit sg, too_long, good, tg;
+    bit sg, too_long, good, tg, long_end, slip;
     if (!rst_n) begin
       model_reset();
       return;
@@ -101,10 +109,16 @@ module tb_lock_detect;
     end
     too_long = rn > lim(gear);
     good = !too_long && !int_lo && !int_hi;
+    // a toggle ends the run before it: in the tracking gear (2) only, a long one past the
+    // quarter of run_trk; the third long one in a row (two just before it) is a slip. A toggle
+    // ending a shorter run, or ending one outside the tracking gear, clears the row.
+    long_end = tg && (gear == 2'd2) && (m_run > int'(run_trk) / 4);
+    slip = long_end && (m_longs == 2);
     if (clear) begin
       m_run = 0;
       m_count = 0;
       m_tog = 0;
+      m_longs = 0;
       if (drop) m_lock = 0;
     end else if (drop) begin
       m_count = 0;
@@ -113,11 +127,14 @@ module tb_lock_detect;
       if (active) begin
         m_run = rn;
         m_sgn = sg;
+        if (tg) m_longs = long_end ? ((m_longs >= 3) ? 3 : m_longs + 1) : 0;
       end
     end else if (active) begin
       m_run = rn;
       m_sgn = sg;
-      if (m_lock && !holdoff && too_long) begin
+      if (tg) m_longs = long_end ? ((m_longs >= 3) ? 3 : m_longs + 1) : 0;
+      if (m_lock && !holdoff && (too_long || slip)) begin
+        if (!too_long) m_slips++;
         m_lol = 1;
         m_lock = 0;
         m_count = 0;
@@ -128,7 +145,7 @@ module tb_lock_detect;
         m_tog = 0;
       end else if (m_count + 1 >= int'(lock_cnt) && (m_tog || tg)) begin
         m_qual = 1;
-        m_lock = 1;
+        m_lock = m_lock | lock_en;
         m_count = 0;
         m_tog = 0;
       end else if (m_count + 1 >= int'(lock_cnt)) m_count = m_count;  // no toggle yet: held
@@ -166,7 +183,10 @@ module tb_lock_detect;
     return r;
   endfunction
 
+  bit lk_before, en_at;
   task automatic tick();
+    lk_before = lock;
+    en_at = lock_en;
     model_edge();
     @(posedge clk);
     #1;
@@ -179,7 +199,8 @@ module tb_lock_detect;
         first_bad = $sformatf("case %s cycle %0d: lock qual lol = %b%b%b, model %b%b%b", cname,
                               cycles, lock, qual, lol, m_lock, m_qual, m_lol);
     end
-    if ((qual === 1'b1 && lock !== 1'b1) || (lol === 1'b1 && lock !== 1'b0)) pair_bad++;
+    if ((qual === 1'b1 && lock !== (lk_before | en_at)) || (lol === 1'b1 && lock !== 1'b0))
+      pair_bad++;
     if (qual === 1'b1) begin
       q_n++;
       q_last = seq_k;
@@ -225,6 +246,22 @@ module tb_lock_detect;
   // n decisions, each the other sign of the last (a run of 1 each).
   task automatic toggles(input int n);
     for (int k = 0; k < n; k++) dec((m_run == 0) ? 1'b0 : !m_sgn);
+  endtask
+
+  // k runs of n decisions, each of the other sign than the last decision: the first decision
+  // of each ends the run before it at a toggle (the first of all after a restart is no toggle).
+  task automatic runs(input int n, input int k);
+    for (int i = 0; i < k; i++) run_of((m_run == 0) ? 1'b0 : !m_sgn, n);
+  endtask
+
+  // One decision of the other sign: ends the current run at a toggle.
+  task automatic flip();
+    dec(!m_sgn);
+  endtask
+
+  // After a set-up: one toggle if needed, so that the next runs() starts with sign e.
+  task automatic lead(input bit e);
+    if (m_run != 0 && m_sgn == e) dec(!e);
   endtask
 
   // One inactive cycle with clear and drop: count 0, run 0, LOCK 0.
@@ -314,7 +351,10 @@ module tb_lock_detect;
     rnd  = lfsr;
   endfunction
 
-  int n1;
+  int n1, q, sh;
+  bit s;
+  int trk_list[4] = '{160, 163, 384, 9};
+  int gl_list[3] = '{0, 1, 3};
   int lc_list[4] = '{8, 256, 2, 3};
 
   initial begin
@@ -328,6 +368,7 @@ module tb_lock_detect;
     int_lo = 1'b0;
     int_hi = 1'b0;
     holdoff = 1'b0;
+    lock_en = 1'b1;  // every case but lock_en and the slip's: a qual sets LOCK
     gear = 2'd0;
     lock_cnt = 16'd256;
     limits(16, 48, 160);
@@ -726,6 +767,8 @@ module tb_lock_detect;
     // --- a decision toggling every cycle ----------------------------------------------------
     begin_case("toggle_hold");
     lock_cnt = 16'd8;
+    // limit 1: in tracking every run of 1 is past run_trk / 4 (0), and the row's third long run
+    // ends at the set-up's 4th toggle, with LOCK still 0; only the third is a slip
     limits(1, 1, 1);
     for (int g = 0; g < 3; g++) begin
       gear = 2'(g);
@@ -734,6 +777,17 @@ module tb_lock_detect;
       toggles(2000);
       check(unlocked_n == 0 && l_n == 0 && q_n == 250, $sformatf(
             "gear %0d, limit 1: 2000 toggles keep LOCK, 250 qual, no lol (got %0d unlocked, %0d, %0d)",
+            g, unlocked_n, q_n, l_n));
+    end
+    // limit 4, the smallest whose quarter (1) a run of 1 does not pass: no run is a long one
+    limits(4, 4, 4);
+    for (int g = 0; g < 4; g++) begin
+      gear = 2'(g);
+      go_lock();
+      mark();
+      toggles(2000);
+      check(unlocked_n == 0 && l_n == 0 && q_n == 250, $sformatf(
+            "gear %0d, limit 4: 2000 toggles keep LOCK, 250 qual, no lol (got %0d unlocked, %0d, %0d)",
             g, unlocked_n, q_n, l_n));
     end
     limits(16, 48, 160);
@@ -800,11 +854,339 @@ module tb_lock_detect;
     lock_cnt = 16'd8;
     end_case("a slew of one sign within the gear's limit declares no lock, whatever lock_cnt is");
 
+    // --- lock_en ----------------------------------------------------------------------------
+    begin_case("lock_en");
+    gear = 2'd0;
+    limits(16, 48, 160);
+    lock_cnt = 16'd8;
+    lock_en = 1'b0;
+    restart();
+    mark();
+    toggles(16);
+    check(qs() == "8 16" && unlocked_n == 16 && lock === 1'b0, $sformatf(
+          "lock_en 0: qual at good cycles 8 and 16, LOCK stays 0, got qual %s, lock %b", qs(),
+          lock));
+    toggles(3);
+    lock_en = 1'b1;
+    toggles(4);
+    check(lock === 1'b0 && q_n == 2, $sformatf(
+          "lock_en rises at cycle 20, between quals: no LOCK before the next qual, got lock %b",
+          lock));
+    toggles(1);
+    check(lock === 1'b1 && qs() == "8 16 24", $sformatf(
+          "lock_en 1: the next qual (24) sets LOCK, got lock %b, qual %s", lock, qs()));
+    lock_en = 1'b0;
+    toggles(16);
+    check(lock === 1'b1 && qs() == "8 16 24 32 40" && unlocked_n == 23, $sformatf(
+          "lock_en falls with LOCK 1: LOCK kept, qual goes on (32 40), got lock %b, qual %s",
+          lock, qs()));
+    // lock_en high at the qualifying cycle only, then only in the cycle before it
+    restart();
+    mark();
+    toggles(7);
+    lock_en = 1'b1;
+    toggles(1);
+    lock_en = 1'b0;
+    check(lock === 1'b1 && qs() == "8", $sformatf(
+          "lock_en high at the 8th good cycle only: qual and LOCK there, got lock %b, qual %s",
+          lock, qs()));
+    restart();
+    mark();
+    toggles(6);
+    lock_en = 1'b1;
+    toggles(1);
+    lock_en = 1'b0;
+    toggles(1);
+    check(lock === 1'b0 && qs() == "8", $sformatf(
+          "lock_en high at the 7th good cycle only: qual at the 8th, no LOCK, got lock %b, qual %s",
+          lock, qs()));
+    // LOCK 0 after a qual without lock_en: a run past the limit and a slip give no lol
+    gear = 2'd2;
+    limits(16, 48, 20);
+    restart();
+    toggles(8);
+    prep(1'b1);
+    mark();
+    run_of(1'b1, 21);
+    runs(6, 4);
+    flip();
+    check(l_n == 0 && unlocked_n == 46, $sformatf(
+          "lock_en 0, LOCK 0: a run of 21 (limit 20) and a slip in tracking give no lol, got %0d",
+          l_n));
+    lock_en = 1'b1;
+    gear = 2'd0;
+    limits(16, 48, 160);
+    end_case("a qual sets LOCK only with lock_en; LOCK kept when it falls; no lol without LOCK");
+
+    // --- slip: the quarter and one past it, in tracking ---------------------------------------
+    begin_case("slip");
+    gear = 2'd2;
+    lock_cnt = 16'd8;
+    foreach (trk_list[i]) begin
+      limits(16, 48, trk_list[i]);
+      q = trk_list[i] / 4;
+      for (int e = 0; e < 2; e++) begin
+        go_lock();
+        lead(1'(e));
+        mark();
+        runs(q, 6);
+        flip();
+        check(l_n == 0 && unlocked_n == 0, $sformatf(
+              "run_trk %0d, %s first: 6 runs of %0d (the quarter) ended at toggles: no lol, got %0d",
+              trk_list[i], sname(1'(e)), q, l_n));
+        go_lock();
+        lead(1'(e));
+        mark();
+        runs(q + 1, 3);
+        check(l_n == 0 && unlocked_n == 0, $sformatf(
+              "run_trk %0d, %s first: 3 runs of %0d, the third not ended: LOCK kept, got %0d lol",
+              trk_list[i], sname(1'(e)), q + 1, l_n));
+        flip();
+        check(l_first == 3 * (q + 1) + 1 && lol === 1'b1 && lock === 1'b0 && l_n == 1, $sformatf(
+              "run_trk %0d, %s first: the end of the third run of %0d is a slip: lol at %0d, got %0d",
+              trk_list[i], sname(1'(e)), q + 1, 3 * (q + 1) + 1, l_first));
+        dec(m_sgn);
+        check(lol === 1'b0 && lock === 1'b0, $sformatf(
+              "run_trk %0d: lol one cycle, LOCK stays 0, got lol %b lock %b", trk_list[i], lol,
+              lock));
+      end
+    end
+    end_case({"tracking: the third run in a row past run_trk / 4 (160, 163, 384, 9) ending at ",
+              "a toggle is a slip; runs of the quarter are not"});
+
+    // --- no slip outside the tracking gear --------------------------------------------------
+    begin_case("slip_gears");
+    lock_cnt = 16'd8;
+    limits(16, 48, 20);  // run_trk / 4 = 5; every limit above it
+    for (int g = 0; g < 4; g++) begin
+      gear = 2'(g);
+      n1 = (g == 2) ? 3 : 12;
+      go_lock();
+      mark();
+      runs(6, n1);
+      flip();
+      if (g == 2)
+        check(l_first == 19 && l_n == 1 && lock === 1'b0, $sformatf(
+              "tracking: runs of 6 (run_trk 20): slip at the end of the third, cycle 19, got %0d",
+              l_first));
+      else
+        check(l_n == 0 && unlocked_n == 0, $sformatf(
+              "gear %0d: 12 runs of 6 (past run_trk / 4) ended at toggles: no slip, got %0d lol",
+              g, l_n));
+      n1 = (g == 2) ? 3 : 8;
+      go_lock();
+      mark();
+      runs(lim(gear), n1);
+      flip();
+      if (g == 2)
+        check(l_first == 61 && l_n == 1 && lock === 1'b0, $sformatf(
+              "tracking: runs of 20 (the limit): slip at the end of the third, cycle 61, got %0d",
+              l_first));
+      else
+        check(l_n == 0 && unlocked_n == 0, $sformatf(
+              "gear %0d: 8 runs of its limit %0d ended at toggles: no slip, got %0d lol",
+              g, lim(gear), l_n));
+    end
+    limits(16, 48, 160);
+    end_case({"no slip in the acquisition, settling or step gear (3), in runs past run_trk / 4 ",
+              "or their own limit / 4"});
+
+    // --- the row broken -----------------------------------------------------------------------
+    begin_case("slip_break");
+    gear = 2'd2;
+    lock_cnt = 16'd8;
+    limits(16, 48, 20);
+    // a shorter run: of the quarter, and of 1
+    for (int i = 0; i < 2; i++) begin
+      sh = (i == 0) ? 5 : 1;
+      go_lock();
+      mark();
+      runs(6, 2);
+      runs(sh, 1);
+      runs(6, 3);
+      check(l_n == 0 && unlocked_n == 0, $sformatf(
+            "runs 6 6 %0d 6 6 6: the short third breaks the row, no slip, got %0d lol", sh, l_n));
+      flip();
+      check(l_first == 31 + sh && l_n == 1, $sformatf(
+            "... the third long run after the short one ends at cycle %0d: lol, got %0d", 31 + sh,
+            l_first));
+    end
+    // clear, active, with the decision that would end the third long run
+    go_lock();
+    mark();
+    runs(6, 3);
+    clear = 1'b1;
+    flip();
+    clear = 1'b0;
+    check(l_n == 0 && unlocked_n == 0, $sformatf(
+          "3 runs of 6, clear with a toggle that would end the third: no lol, LOCK kept, got %0d",
+          l_n));
+    runs(6, 3);
+    check(l_n == 0 && unlocked_n == 0, $sformatf(
+          "3 more runs of 6 (the first after the clear no toggle), 2 ended: no lol, got %0d",
+          l_n));
+    flip();
+    check(l_first == 38 && l_n == 1, $sformatf(
+          "the third long run ended after the clear (cycle 38) is the slip, got %0d", l_first));
+    // clear while inactive
+    go_lock();
+    mark();
+    runs(6, 3);
+    active = 1'b0;
+    clear = 1'b1;
+    tick();
+    clear = 1'b0;
+    active = 1'b1;
+    runs(6, 3);
+    flip();
+    check(l_first == 38 && l_n == 1, $sformatf(
+          "clear while inactive: the third long run ended after it (cycle 38) is the slip, got %0d",
+          l_first));
+    // the toggle ending the third long run in another gear
+    foreach (gl_list[i]) begin
+      go_lock();
+      mark();
+      runs(6, 3);
+      gear = 2'(gl_list[i]);
+      flip();
+      gear = 2'd2;
+      check(l_n == 0 && unlocked_n == 0, $sformatf(
+            "3 runs of 6, the third ended in gear %0d: no slip, got %0d lol", gl_list[i], l_n));
+      run_of(m_sgn, 5);
+      runs(6, 2);
+      check(l_n == 0 && unlocked_n == 0, $sformatf(
+            "gear %0d broke the row: 2 more long runs ended in tracking give no lol, got %0d",
+            gl_list[i], l_n));
+      flip();
+      check(l_first == 37 && l_n == 1, $sformatf(
+            "gear %0d broke the row: the third long end in tracking after it (37) is a slip, got %0d",
+            gl_list[i], l_first));
+    end
+    // a run that passed through another gear but ended in tracking counts
+    foreach (gl_list[i]) begin
+      go_lock();
+      mark();
+      runs(6, 2);
+      s = !m_sgn;
+      dec(s);
+      gear = 2'(gl_list[i]);
+      run_of(s, 3);
+      gear = 2'd2;
+      run_of(s, 2);
+      flip();
+      check(l_first == 19 && l_n == 1, $sformatf(
+            "the third run of 6, 3 cycles of it in gear %0d, ended in tracking: slip at 19, got %0d",
+            gl_list[i], l_first));
+    end
+    limits(16, 48, 160);
+    end_case({"a short run, a clear (active or not) or a toggle outside tracking breaks the ",
+              "row; the gear at the ending toggle counts"});
+
+    // --- the row with LOCK 0, through holdoff, and past its third run -----------------------
+    begin_case("slip_row");
+    gear = 2'd2;
+    limits(16, 48, 20);
+    // LOCK 0: no lol, and the slip leaves the good-cycle count alone
+    lock_cnt = 16'd30;
+    restart();
+    mark();
+    runs(6, 5);
+    check(qs() == "30" && l_n == 0 && lock === 1'b1, $sformatf(
+          "LOCK 0: 5 runs of 6 (a slip at 19): no lol, the count goes on, LOCK at 30, got qual %s",
+          qs()));
+    lock_cnt = 16'd8;
+    // holdoff over the first two long ends, off at the third: lol
+    go_lock();
+    holdoff = 1'b1;
+    mark();
+    runs(6, 2);
+    s = !m_sgn;
+    dec(s);
+    holdoff = 1'b0;
+    run_of(s, 5);
+    check(l_n == 0 && unlocked_n == 0, "holdoff over 2 long ends, then off: no lol yet");
+    flip();
+    check(l_first == 19 && l_n == 1, $sformatf(
+          "the row counts through holdoff: the third long end (19), after it, is a slip, got %0d",
+          l_first));
+    // the third under holdoff: no lol; the row then goes on: only the third is a slip
+    go_lock();
+    holdoff = 1'b1;
+    mark();
+    runs(6, 3);
+    flip();
+    check(l_n == 0 && unlocked_n == 0, $sformatf(
+          "the third long end under holdoff: no lol, LOCK kept, got %0d", l_n));
+    holdoff = 1'b0;
+    run_of(m_sgn, 5);
+    runs(6, 6);
+    flip();
+    check(l_n == 0 && unlocked_n == 0, $sformatf(
+          "holdoff off, the row goes on (long ends 4 to 10): no lol, got %0d", l_n));
+    run_of(m_sgn, 2);
+    runs(6, 3);
+    flip();
+    check(l_first == 82 && l_n == 1, $sformatf(
+          "a run of 3 breaks the row: the third long end after it (cycle 82) is a slip, got %0d",
+          l_first));
+    // LOCK back while the row goes on after a slip
+    go_lock();
+    mark();
+    runs(6, 3);
+    flip();
+    run_of(m_sgn, 5);
+    runs(6, 6);
+    check(l_first == 19 && l_n == 1 && unlocked_n == 8 && lock === 1'b1, $sformatf(
+          "slip at 19, LOCK back at 27, long ends 4 to 9: no further lol, got %0d lol, %0d unlocked",
+          l_n, unlocked_n));
+    limits(16, 48, 160);
+    end_case({"a slip with LOCK 0 or under holdoff gives no lol; the row counts through both; ",
+              "only its third run is a slip"});
+
+    // --- a drop cycle's toggle ----------------------------------------------------------------
+    // drop: "the run follows its rule"; the row of long runs clears at a toggle ending a
+    // shorter run and counts one ending a long run, whatever the cycle's drop
+    begin_case("slip_drop");
+    gear = 2'd2;
+    limits(16, 48, 20);
+    lock_cnt = 16'd8;
+    go_lock();
+    mark();
+    runs(6, 2);
+    s = !m_sgn;
+    run_of(s, 3);
+    drop = 1'b1;
+    flip();
+    drop = 1'b0;
+    run_of(m_sgn, 5);
+    runs(6, 2);
+    flip();
+    check(l_first == 34 && qs() == "8 24 32", $sformatf(
+          {"runs 6 6 3, drop with the toggle ending the run of 3 (row cleared), LOCK back at ",
+           "24, 3 long ends after it: slip at 34 (qual 8 24 32), got lol at %0d, qual %s"},
+          l_first, qs()));
+    go_lock();
+    mark();
+    runs(6, 1);
+    drop = 1'b1;
+    flip();
+    drop = 1'b0;
+    run_of(m_sgn, 5);
+    runs(6, 1);
+    flip();
+    check(l_first == 19 && qs() == "15", $sformatf(
+          {"a run of 6, drop with the toggle ending it (the row's first), LOCK back at 15, 2 ",
+           "long ends after it: slip at 19 (qual 15), got lol at %0d, qual %s"},
+          l_first, qs()));
+    limits(16, 48, 160);
+    end_case("a toggle on a drop cycle counts in the row of long runs");
+
     // --- random stimulus against the model --------------------------------------------------
     begin_case("random");
     lfsr = 32'h1d5c_a7e3;
     restart();
     n1 = model_bad;
+    sh = m_slips;
     mark();
     for (int k = 0; k < 40000; k++) begin
       logic [31:0] r;
@@ -840,10 +1222,15 @@ module tb_lock_detect;
     check(model_bad == n1, $sformatf(
           "40000 random cycles: lock, qual, lol equal the model's at every cycle (%0d differ)",
           model_bad - n1));
+    end_case($sformatf("random inputs against the bench's model, %0d qual, %0d lol, %0d by a slip",
+                       q_n, l_n, m_slips - sh));
+    begin_case("random_reach");
     check(q_n > 100 && l_n > 20, $sformatf(
           "the random stimulus reaches lock and loss of lock (%0d qual, %0d lol; want > 100, > 20)",
           q_n, l_n));
-    end_case($sformatf("random inputs against the bench's model, %0d qual, %0d lol", q_n, l_n));
+    check(m_slips - sh > 10, $sformatf(
+          "the random stimulus reaches lol on a slip alone (%0d; want > 10)", m_slips - sh));
+    end_case("what the random stimulus reached");
 
     // --- every cycle ------------------------------------------------------------------------
     begin_case("every_cycle");
@@ -851,9 +1238,11 @@ module tb_lock_detect;
                                 x_bad, cycles));
     check(pair_bad == 0, $sformatf("qual only with LOCK 1, lol only with LOCK 0 (%0d bad)",
                                    pair_bad));
+    end_case($sformatf("%0d cycles", cycles));
+    begin_case("model_all");
     check(model_bad == 0, $sformatf("model agrees at every cycle (%0d bad) %s", model_bad,
                                     first_bad));
-    end_case($sformatf("%0d cycles", cycles));
+    end_case($sformatf("every cycle of every case against the model, %0d cycles", cycles));
 
     $display("%0d passed, %0d failed", passed, failed);
 `ifdef __ICARUS__

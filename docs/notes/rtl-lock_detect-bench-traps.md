@@ -20,3 +20,13 @@ count, inactive cycles counted, lol keeping LOCK, qual stuck high, a wrong reset
 gear_shift the hold-off one cycle long or short, holdoff 0 settling, qual or a second step
 taken while holding, start_acq losing to step, the override ignored, a wrong reset gear): each
 of the 23 and 13 faults made its bench fail.
+
+The slip and lock_en cases (band-step logic) were checked the same way, each fault in a copy of
+rtl/lock_detect.sv that also takes the slip count on a drop cycle (the listed miss slip_drop):
+the slip in every gear, a run of the quarter taken as long, half of run_trk for the quarter, the
+second or the fourth long run as the slip, every run from the third on as a slip, the row kept
+at a shorter run, at a clear or at a toggle outside tracking, the row held under holdoff, a slip
+under holdoff or with LOCK 0, a slip as a bad cycle, lock_en ignored, LOCK set to lock_en at a
+qual: each of the 15 made a directed case fail, not only random and model_all. The quarter of
+the gear's limit in place of run_trk's is the same rule in the tracking gear, where alone it
+acts.
