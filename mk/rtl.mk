@@ -6,7 +6,8 @@
 #                    latch or a cell left unmapped (cell count in build/rtl/synth.log)
 #   make rtl-test    every bench tests/cases/rtl/tb_*.sv under Icarus (tools/rtl_tests); fails on
 #                    a failed check that tests/cases/rtl/misses does not list
-#   make logic-reset the reset test (tests/cases/rtl/reset_pll_ctrl.sv, benches/logic.py)
+#   make logic-reset the `logic` bench by hand: the reset test (tests/cases/rtl/reset_pll_ctrl.sv)
+#                    and the logic bench around the model (benches/logic.py; builds the model)
 #   make cosim       build/cosim/pll_ctrl_cosim.so for d_cosim (ngspice vlnggen)
 
 RTL_SRC       := rtl/pll_lf.sv rtl/band_search.sv rtl/lock_detect.sv rtl/gear_shift.sv \
@@ -48,7 +49,7 @@ rtl-synth: $(RTL_SRC)
 rtl-test: $(RTL_TB) $(RTL_SRC)
 	python3 tools/rtl_tests $(RTL_BUILD) $(RTL_TB) -- $(RTL_SRC)
 
-logic-reset: $(RTL_SRC)
+logic-reset: $(RTL_SRC) model
 	SIGNOFF_DIR=$(RTL_BUILD)/reset python3 benches/logic.py
 
 # vlnggen's shim sets and reads port bits with `1 << i`, an int: ports over 32 bits (dout is 61)

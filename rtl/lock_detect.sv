@@ -25,11 +25,13 @@
 //     N18), count to 0.
 //   - Loss of lock: LOCK = 1, active, holdoff = 0 and run > limit: lol pulses, LOCK to 0,
 //     count to 0. Also on a slip, in the tracking gear (2): the third run in a row longer
-//     than run_trk / 4 ending at a toggle (a loop slipping cycles with a frequency error whose
-//     half-slip is shorter than run_trk toggles at every slip and never makes a run over it).
-//     The count of such runs clears on clear and at a toggle ending a shorter run, or one
-//     ended outside the tracking gear. A held-off run still over the limit at the first active cycle after
-//     holdoff falls (that cycle's decision of the same sign) gives lol there.
+//     than run_trk / 4 (at least 1) ending at a toggle, and each such run after it while the row goes on (a
+//     loop slipping cycles with a frequency error whose half-slip is shorter than run_trk
+//     toggles at every slip and never makes a run over it). The count of such runs (held at 3)
+//     moves at every active toggle, drop cycles included, and clears on clear and at a toggle
+//     ending a shorter run, or one ended outside the tracking gear. A held-off run still over
+//     the limit at the first active cycle after holdoff falls (that cycle's decision of the
+//     same sign) gives lol there.
 //   - holdoff (a drift step) keeps LOCK: a long run then only restarts the count.
 //   - The integral at a clamp is a bad cycle only; it never drops LOCK here (the sequencer's
 //     pin rule does that through drop).
@@ -87,8 +89,10 @@ module lock_detect (
 
   logic too_long, good, lose, full, long_end, slip;
   assign too_long = run_next > limit;
-  assign long_end = toggle && (gear == 2'd2) && (run > {3'b000, run_trk[15:2]});
-  assign slip = long_end && (longs == 2'd2);
+  logic [16:0] quarter;  // run_trk / 4, at least 1: a run of 1 (a toggle every cycle) is never long
+  assign quarter = (run_trk[15:2] == 14'd0) ? 17'd1 : {3'b000, run_trk[15:2]};
+  assign long_end = toggle && (gear == 2'd2) && (run > quarter);
+  assign slip = long_end && longs[1];  // the third long run in a row, and every one after it
   assign good = !too_long && !int_lo && !int_hi;
   assign lose = lock && !holdoff && (too_long || slip);
   assign full = ({1'b0, count} + 17'd1) >= {1'b0, lock_cnt};
@@ -119,6 +123,7 @@ module lock_detect (
         if (active) begin
           run <= run_next;
           sgn <= sgn_next;
+          if (toggle) longs <= long_end ? ((longs == 2'd3) ? longs : longs + 2'd1) : 2'd0;
         end
       end else if (active) begin
         run <= run_next;

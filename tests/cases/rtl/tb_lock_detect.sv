@@ -5,7 +5,8 @@
 // Directed cases with known answers (the cycle of each qual and lol counted from the stimulus),
 // each limit on both sides (limit good, limit+1 bad), both signs, every gear; lock_en (a qual
 // sets LOCK only with it); the slip (in the tracking gear only, the third run in a row longer
-// than run_trk / 4 ending at a toggle): at the quarter and one past it, no slip in the
+// than run_trk / 4, at least 1, ending at a toggle, and each one after it): at the quarter and
+// one past it, the quarter's floor (run_trk 3), no slip in the
 // acquisition, settling or step gear, the row broken by a short run, a clear or a gear change,
 // through holdoff and with LOCK 0, and on a drop cycle; then random stimulus against the bench's
 // own model of the rules (rtl/lock_detect.sv header). Outputs X-free at every cycle.
@@ -112,8 +113,8 @@ module tb_lock_detect;
     // a toggle ends the run before it: in the tracking gear (2) only, a long one past the
     // quarter of run_trk; the third long one in a row (two just before it) is a slip. A toggle
     // ending a shorter run, or ending one outside the tracking gear, clears the row.
-    long_end = tg && (gear == 2'd2) && (m_run > int'(run_trk) / 4);
-    slip = long_end && (m_longs == 2);
+    long_end = tg && (gear == 2'd2) && (m_run > ((int'(run_trk) / 4 > 1) ? int'(run_trk) / 4 : 1));
+    slip = long_end && (m_longs >= 2);
     if (clear) begin
       m_run = 0;
       m_count = 0;
@@ -353,7 +354,7 @@ module tb_lock_detect;
 
   int n1, q, sh;
   bit s;
-  int trk_list[4] = '{160, 163, 384, 9};
+  int trk_list[5] = '{160, 163, 384, 9, 3};  // 3: the quarter 0, taken as 1
   int gl_list[3] = '{0, 1, 3};
   int lc_list[4] = '{8, 256, 2, 3};
 
@@ -767,8 +768,7 @@ module tb_lock_detect;
     // --- a decision toggling every cycle ----------------------------------------------------
     begin_case("toggle_hold");
     lock_cnt = 16'd8;
-    // limit 1: in tracking every run of 1 is past run_trk / 4 (0), and the row's third long run
-    // ends at the set-up's 4th toggle, with LOCK still 0; only the third is a slip
+    // limit 1: run_trk / 4 is 0, taken as 1: a run of 1 is never a long one
     limits(1, 1, 1);
     for (int g = 0; g < 3; g++) begin
       gear = 2'(g);
@@ -924,7 +924,7 @@ module tb_lock_detect;
     lock_cnt = 16'd8;
     foreach (trk_list[i]) begin
       limits(16, 48, trk_list[i]);
-      q = trk_list[i] / 4;
+      q = (trk_list[i] / 4 > 1) ? trk_list[i] / 4 : 1;
       for (int e = 0; e < 2; e++) begin
         go_lock();
         lead(1'(e));
@@ -951,7 +951,7 @@ module tb_lock_detect;
               lock));
       end
     end
-    end_case({"tracking: the third run in a row past run_trk / 4 (160, 163, 384, 9) ending at ",
+    end_case({"tracking: the third run in a row past run_trk / 4 (160, 163, 384, 9, 3) ending at ",
               "a toggle is a slip; runs of the quarter are not"});
 
     // --- no slip outside the tracking gear --------------------------------------------------
@@ -1109,39 +1109,45 @@ module tb_lock_detect;
     check(l_first == 19 && l_n == 1, $sformatf(
           "the row counts through holdoff: the third long end (19), after it, is a slip, got %0d",
           l_first));
-    // the third under holdoff: no lol; the row then goes on: only the third is a slip
+    // the third under holdoff: no lol; the row then goes on: its fourth long end is a slip
     go_lock();
     holdoff = 1'b1;
     mark();
     runs(6, 3);
     flip();
     check(l_n == 0 && unlocked_n == 0, $sformatf(
-          "the third long end under holdoff: no lol, LOCK kept, got %0d", l_n));
+          "the third long end under holdoff (19): no lol, LOCK kept, got %0d", l_n));
     holdoff = 1'b0;
     run_of(m_sgn, 5);
-    runs(6, 6);
+    check(l_n == 0, "holdoff off, no toggle yet: no lol");
     flip();
-    check(l_n == 0 && unlocked_n == 0, $sformatf(
-          "holdoff off, the row goes on (long ends 4 to 10): no lol, got %0d", l_n));
-    run_of(m_sgn, 2);
+    check(l_first == 25 && l_n == 1, $sformatf(
+          "holdoff off, the row goes on: its fourth long end (25) is a slip, got %0d lol, first %0d",
+          l_n, l_first));
+    // a run of 3 breaks the row: two long ends, the short one, then the third after it
+    go_lock();
+    mark();
+    runs(6, 2);
+    run_of(!m_sgn, 3);
     runs(6, 3);
+    check(l_n == 0, $sformatf("long ends 7, 13, the short one at 16, 22, 28: no lol, got %0d", l_n));
     flip();
-    check(l_first == 82 && l_n == 1, $sformatf(
-          "a run of 3 breaks the row: the third long end after it (cycle 82) is a slip, got %0d",
+    check(l_first == 34 && l_n == 1, $sformatf(
+          "a run of 3 breaks the row: the third long end after it (cycle 34) is a slip, got %0d",
           l_first));
-    // LOCK back while the row goes on after a slip
+    // LOCK back while the row goes on after a slip: each long end in lock is a slip again
     go_lock();
     mark();
     runs(6, 3);
     flip();
     run_of(m_sgn, 5);
     runs(6, 6);
-    check(l_first == 19 && l_n == 1 && unlocked_n == 8 && lock === 1'b1, $sformatf(
-          "slip at 19, LOCK back at 27, long ends 4 to 9: no further lol, got %0d lol, %0d unlocked",
-          l_n, unlocked_n));
+    check(l_first == 19 && l_n == 4 && lock === 1'b0, $sformatf(
+          "slip at 19, LOCK back 8 good cycles later (27), the next long end a slip (31), again at 43, 55: got %0d lol, first %0d",
+          l_n, l_first));
     limits(16, 48, 160);
     end_case({"a slip with LOCK 0 or under holdoff gives no lol; the row counts through both; ",
-              "only its third run is a slip"});
+              "its third run and each one after it is a slip"});
 
     // --- a drop cycle's toggle ----------------------------------------------------------------
     // drop: "the run follows its rule"; the row of long runs clears at a toggle ending a

@@ -496,7 +496,7 @@ Other targets:
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
-| `make logic-reset` | the reset test of the whole logic (row logic_reset) |
+| `make logic-reset` | the `logic` bench by hand: the reset test of the whole logic (row logic_reset), then the logic bench around the model (builds the model) |
 | `make cosim` | the d_cosim model of the whole logic (pll_ctrl) |
 | `make model`, `make model-test` | the loop model, the logic bench's and the model bench's programs; the model's own tests |
 | `make model-cases` | the model bench at tt, slow and fast, its parameters kept as tests/cases/model/CORNER.params (the logic bench's laws) |

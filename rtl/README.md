@@ -29,7 +29,7 @@ after FB's, the code at the next).
     make rtl-lint      # Verilator --lint-only -Wall on pll_ctrl and the wrapper, no waivers
     make rtl-synth     # yosys read_slang, synth -top pll_ctrl, mapped on sg13g2 typ; fails on a latch or an unmapped cell
     make rtl-test      # every tb_*.sv under iverilog -g2012 (tools/rtl_tests); each ends "N passed, M failed"
-    make logic-reset   # the reset test: prints unknown_outputs
+    make logic-reset   # the `logic` bench: the reset test (prints unknown_outputs), then the logic bench (builds the model)
     make cosim         # build/cosim/pll_ctrl_cosim.so (ngspice vlnggen, patched shim)
 
 `make cosim` runs vlnggen in build/cosim with a copy of ngspice's shim whose port-bit shifts are

@@ -21,12 +21,18 @@ gear_shift the hold-off one cycle long or short, holdoff 0 settling, qual or a s
 taken while holding, start_acq losing to step, the override ignored, a wrong reset gear): each
 of the 23 and 13 faults made its bench fail.
 
-The slip and lock_en cases (band-step logic) were checked the same way, each fault in a copy of
-rtl/lock_detect.sv that also takes the slip count on a drop cycle (the listed miss slip_drop):
-the slip in every gear, a run of the quarter taken as long, half of run_trk for the quarter, the
-second or the fourth long run as the slip, every run from the third on as a slip, the row kept
-at a shorter run, at a clear or at a toggle outside tracking, the row held under holdoff, a slip
-under holdoff or with LOCK 0, a slip as a bad cycle, lock_en ignored, LOCK set to lock_en at a
-qual: each of the 15 made a directed case fail, not only random and model_all. The quarter of
-the gear's limit in place of run_trk's is the same rule in the tracking gear, where alone it
-acts.
+The slip and lock_en cases (band-step logic) were checked the same way against the rule of
+commit c53d549 (only the third long run of a row a slip, the quarter not floored), each fault in
+a copy of rtl/lock_detect.sv that also took the slip count on a drop cycle: the slip in every
+gear, a run of the quarter taken as long, half of run_trk for the quarter, the second or the
+fourth long run as the slip, every run from the third on as a slip, the row kept at a shorter
+run, at a clear or at a toggle outside tracking, the row held under holdoff, a slip under holdoff
+or with LOCK 0, a slip as a bad cycle, lock_en ignored, LOCK set to lock_en at a qual: each of
+the 15 made a directed case fail, not only random and model_all.
+
+**Since then** the bench found that a drop cycle's toggle left the slip count alone (fixed: the
+count moves at every active toggle), and the rule became every long run from the third on a slip
+(a row that reached its third run under holdoff or with LOCK 0 gave no lol later) with the
+quarter floored at 1 (RUN_TRK under 4 made a loop toggling every cycle a slipping one). slip_row,
+slip_drop, toggle_hold and slip (run_trk 3) pin the new answers; the 15 faults above were not
+re-run on the changed rule.
