@@ -38,7 +38,8 @@
 //   - RUN: lf_run = ld_active = 1 unless the filter is loaded this cycle; RSTB = 1.
 //     Priority: pin rule, then lol, then drift.
 //     * pin: int_hi (or int_lo) in PIN consecutive RUN cycles (PIN 0 acts as 1), whatever LOCK
-//       (the count restarts on a change of clamp, and at RUN entry, a walk and a drift move);
+//       (the count restarts on a change of clamp, and at RUN entry, a walk, a drift move and
+//       the width learn's step and return);
 //       in the acquisition gear a cycle within a code of the clamp being counted (integral
 //       >= 28.0 or <= 4.0) also counts, so a target that the proportional step alone holds
 //       past the clamp still walks; the walk (or abort) is taken at a cycle at the clamp:
@@ -62,7 +63,8 @@
 //       Leaving RUN (SEARCH, FAIL) pulses ld_drop (LOCK 0).
 //     * lol (taken through a flop, so acted on in the next cycle, when LOCK is already 0), but
 //       not in the cycle after a walk: relock in place: gs_start_acq and ld_clear pulsed,
-//       walks = 0, drift re-armed, relk set (cleared at a qual and on leaving RUN).
+//       walks = 0, drift re-armed, relk set (cleared at a later qual and on leaving RUN; a
+//       qual in the relock's own cycle leaves it set).
 //     * width learn before LOCK (N18; lock_en = 0 while it runs, so no qual sets LOCK and the
 //       gear stays in acquisition): pending from RUN entry unless GEAR_OVR. At the first qual:
 //       a step to the neighbour band towards the band's nearer end (integral >= 16.0: CB +1,
@@ -95,7 +97,8 @@
 // counts 0 and LOCK 0 from W+1); lf_run 1 in that cycle, so the filter's first run on the new
 // band is at edge W+1. lf_run, lf_load, lf_load_val and ld_active are decoded in the cycle (the
 // filter and CB move on the same edge) from this module's flops, the registers,
-// integ/int_lo/int_hi and lock, gear, holding (flop outputs of the REFB domain).
+// integ/int_lo/int_hi, lock, qual, gear, holding and search_done/search_fail/search_band
+// (flop outputs of the REFB domain).
 module sequencer (
     input  logic        clk,            // REFB, rising edge
     input  logic        rst_n,          // asynchronous, active low
@@ -413,8 +416,8 @@ module sequencer (
             armed_d = 1'b1;
             pend_d = 1'b0;
           end else if (qual && lrn == L_PEND) begin  // settled: step to the neighbour
-            pin_d = 8'd0;
             if (ln_go) begin
+              pin_d = 8'd0;
               cb_d = ln_up ? cb_inc : cb_dec;
               lf_load = 1'b1;
               lf_load_val = ln_up ? int_minus : int_plus;
