@@ -65,8 +65,20 @@ bool Loop::cal_fail() const { return v_->cal_fail; }
 bool Loop::rstb() const { return v_->rstb; }
 bool Loop::cnten() const { return v_->cnten; }
 
+void Loop::apply_cb(int old_cb, int new_cb) {
+  int n_off = old_cb & ~new_cb & 0x7F;                 // units whose bit goes 1 -> 0 (2^k for bit k)
+  if (n_off == 0) return;
+  cbrec_hz_ = cbrec_f(t_) + n_off * p_.dco_cbrec_hz_unit;
+  cbrec_t_ = t_;
+}
+
+double Loop::cbrec_f(double t) const {
+  if (cbrec_hz_ == 0) return 0;
+  return cbrec_hz_ * std::exp(-(t - cbrec_t_) / p_.dco_cbrec_tau_s);
+}
+
 double Loop::freq(double t) const {
-  double f = f_code_ + o_.f_offset_hz + f_steps_ + f_noise_;
+  double f = f_code_ + o_.f_offset_hz + f_steps_ + f_noise_ + cbrec_f(t);
   if (t >= ramp_t0_) f += ramp_ * (t - ramp_t0_);
   if (o_.kick) f += p_.dco_kvbn_hz_v * p_.dco_kick_v * std::exp(-t / p_.dco_tau_vbn_s);
   return f;
@@ -81,6 +93,8 @@ double Loop::phase_at(double t) const {
     double tau = p_.dco_tau_vbn_s;
     ph += p_.dco_kvbn_hz_v * p_.dco_kick_v * tau * (std::exp(-seg_t_ / tau) - std::exp(-t / tau));
   }
+  if (cbrec_hz_ != 0)                                  // the recovery's exact integral
+    ph += p_.dco_cbrec_tau_s * (cbrec_f(seg_t_) - cbrec_f(t));
   return ph;
 }
 
@@ -99,6 +113,10 @@ void Loop::advance(double t) {
   seg_phase_ = phase_at(t);
   seg_t_ = t;
   t_ = t;
+  // the recovery dropped once below 1e-6 of a fine step (the phase it leaves: that times tau)
+  if (cbrec_hz_ != 0 &&
+      std::fabs(cbrec_f(t)) < 1e-6 * 0.5 * f_code_ * f_code_ * f_code_ * p_.dco_ft_s2)
+    cbrec_hz_ = 0;
 }
 
 void Loop::write(int addr, int data) { writes_.push_back({addr & 0xF, data & 0xFFFF}); }
@@ -130,6 +148,7 @@ void Loop::to_analog(int old_cb, int old_ft, bool old_cnten, bool old_rstb) {
       advance(t_);
       seg_phase_ += (f_new - f_code_) * -p_.dco_code_lag_s;
       f_code_ = f_new;
+      apply_cb(applied_cb_, cbn);
       applied_cb_ = cbn;
       applied_ft_ = ftn;
     }
@@ -232,6 +251,7 @@ void Loop::run_until(double t_end) {
           eval();
         } else if (e.kind == CODES) {
           int c = static_cast<int>(e.v) >> 8, n = static_cast<int>(e.v) & 0xFF;
+          apply_cb(applied_cb_, c);
           applied_cb_ = c;
           applied_ft_ = n;
           f_code_ = p_.f_hz(c, n);

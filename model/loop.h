@@ -2,7 +2,10 @@
 //
 // Every decision, count and code is the Verilated RTL's own; the analog side is the corner's
 // block measurements (params.h):
-//   DCO      f(t) = 1/sqrt(law(CB, FT)) + offset + steps + ramp + kvbn * kick * exp(-t/tau),
+//   DCO      f(t) = 1/sqrt(law(CB, FT)) + offset + steps + ramp + kvbn * kick * exp(-t/tau)
+//            + the coarse bank's recovery: at each CB change applied at t_a, n_off *
+//            dco_cbrec_hz_unit * exp(-(t - t_a)/dco_cbrec_tau_s), n_off the units whose bit goes
+//            1 -> 0 (the terms share their time constant, so they are kept merged in one);
 //            the codes acting dco_code_lag_s after the REFB edge that changes them (a negative
 //            lag: at the edge, the phase moved on by the frequency change times |lag|); the phase
 //            is the exact integral of f (cycles), so an edge is where the phase reaches its count.
@@ -148,6 +151,11 @@ class Loop {
   struct Timed { double t; double v; int kind; };
   std::vector<Timed> pending_;                   // code applies, cnten, steps (time-ordered)
   int applied_cb_ = 64, applied_ft_ = 16;
+  // The coarse bank's recovery: the sum of the decaying terms, cbrec_hz_ * exp(-(t - cbrec_t_) /
+  // dco_cbrec_tau_s) (one term: a new one merges in by rescaling, exactly).
+  double cbrec_t_ = 0, cbrec_hz_ = 0;
+  void apply_cb(int old_cb, int new_cb);         // at time t_ == seg_t_: adds the new term
+  double cbrec_f(double t) const;                // the terms' frequency at t
 
   // Reference and logic clock.
   long k_ref_ = 0;                               // next REF rise index

@@ -23,6 +23,12 @@
 //              gain off by 2 slews twice as fast.
 //   search     cold start with the default registers: the band search ends at band 64, the
 //              band whose count is 1920 (a count path off by 2 ends at an end or fails).
+//   cbrec      the coarse bank's recovery: MAN_CB 64 -> 63 with EN 0 (64 units off): one time
+//              constant after the code applies, f is the law's f(63, 16) + 64 A / e (A =
+//              dco_cbrec_hz_unit; 1e-6 Hz), and 20 time constants on the phase leads a twin loop
+//              without the recovery by 64 A tau (1 - e^-20) cycles, within what dropping the term
+//              below 1e-6 of a fine step leaves; 63 -> 64 (63 units off) adds 63 A tau; a file
+//              without either key is refused, with or without the noise keys.
 //   params     a measurement missing, garbled, repeated, unknown, off by a unit prefix or with
 //              bits not binary is refused.
 //   noise_params  a noise key missing, garbled (a list too), repeated, unknown, a negative
@@ -290,6 +296,86 @@ void test_search(const Params& p) {
   check("search", band == 64, fmt("band %g, expected %g", band, 64));
 }
 
+// The coarse bank's recovery (design review N15) on known keys.
+void test_cbrec(const Params& p) {
+  constexpr int MAN_CB = 0x1;
+  Params q = p;                                      // the twin: no recovery
+  q.dco_cbrec_hz_unit = 0;
+  LoopOptions o;
+  o.kick = false;
+  Loop a(p, o), b(q, o);
+  double t_edge = -1;
+  a.on_cycle = [&](const Cycle& c) {
+    if (t_edge < 0 && c.cb == 63) t_edge = c.t;
+  };
+  for (Loop* l : {&a, &b}) {
+    l->run_until(T_AWAKE);
+    l->write(CTRL, RESTART_DIS);                     // EN 0: IDLE, CB = MAN_CB
+    l->run_until(T_AWAKE + 1e-6);                    // the reset's codes long applied
+    l->write(MAN_CB, 63);
+    l->run_until(T_AWAKE + 1.05e-6);
+  }
+  if (t_edge < 0) {
+    check("cbrec", false, "CB did not go to 63");
+    return;
+  }
+  double tau = p.dco_cbrec_tau_s, amp = 64 * p.dco_cbrec_hz_unit;
+  double t_a = t_edge + p.dco_code_lag_s;            // known.params: a positive lag
+  a.run_until(t_a + tau);
+  // the law written out (63 is bits 0 to 5), not Params::f_hz
+  double law = 0;
+  for (int k = 0; k < 6; ++k) law += p.dco_w_s2[k];
+  double f_want = 1.0 / std::sqrt(p.dco_a0_s2 + law + 16 * p.dco_ft_s2) + amp / std::exp(1.0);
+  std::printf("test cbrec: CB 64 -> 63 applied at %.4f ns; f one tau later %.6f Hz, expected "
+              "%.6f\n", t_a * 1e9, a.f_hz(), f_want);
+  check("cbrec", a.cb() == 63 && std::fabs(a.f_hz() - f_want) < 1e-6,
+        fmt("f %.12g Hz one tau after the step, expected %.12g", a.f_hz(), f_want));
+  a.run_until(t_a + 20 * tau);
+  b.run_until(t_a + 20 * tau);
+  double area = a.dco_phase() - b.dco_phase(), want = amp * tau * (1 - std::exp(-20.0));
+  std::printf("test cbrec: phase against the twin %.9f cycles, expected %.9f\n", area, want);
+  // the model drops the term below 1e-6 of a fine step, which leaves at most that times tau
+  double fine = 1.0 / std::sqrt(p.dco_a0_s2 + law + 16 * p.dco_ft_s2) -
+                1.0 / std::sqrt(p.dco_a0_s2 + law + 17 * p.dco_ft_s2);
+  double tol = 1e-9 + 1e-6 * fine * tau;
+  check("cbrec", std::fabs(area - want) < tol, fmt("area %.9g cycles, expected %.9g", area, want));
+  // the same with a negative lag (the codes act at the edge: to_analog's other branch)
+  {
+    Params pn = p, qn = q;
+    pn.dco_code_lag_s = qn.dco_code_lag_s = -4e-10;
+    Loop c(pn, o), d(qn, o);
+    for (Loop* l : {&c, &d}) {
+      l->run_until(T_AWAKE);
+      l->write(CTRL, RESTART_DIS);
+      l->run_until(T_AWAKE + 1e-6);
+      l->write(MAN_CB, 63);
+      l->run_until(t_edge + 20 * tau);
+    }
+    double an = c.dco_phase() - d.dco_phase();
+    std::printf("test cbrec: with a negative lag %.9f cycles, expected %.9f\n", an, want);
+    check("cbrec", c.cb() == 63 && std::fabs(an - want) < tol,
+          fmt("area %.9g cycles with a negative lag, expected %.9g", an, want));
+  }
+  // back to 64: bit 6 on, bits 0 to 5 off: 63 units off
+  double ph_a = a.dco_phase(), ph_b = b.dco_phase();
+  t_edge = -1;
+  a.on_cycle = [&](const Cycle& c) {
+    if (t_edge < 0 && c.cb == 64) t_edge = c.t;
+  };
+  for (Loop* l : {&a, &b}) {
+    l->write(MAN_CB, 64);
+    l->run_until(t_a + 20 * tau + 60e-9);
+  }
+  double t_b = t_edge + p.dco_code_lag_s;
+  for (Loop* l : {&a, &b}) l->run_until(t_b + 20 * tau);
+  double area2 = (a.dco_phase() - ph_a) - (b.dco_phase() - ph_b);
+  double rest = amp * tau * std::exp(-20.0);         // what the first step's term still adds
+  double want2 = 63 * p.dco_cbrec_hz_unit * tau * (1 - std::exp(-20.0)) + rest;
+  std::printf("test cbrec: CB 63 -> 64 (63 units off): %.9f cycles, expected %.9f\n", area2, want2);
+  check("cbrec", t_edge > 0 && std::fabs(area2 - want2) < tol,
+        fmt("area %.9g cycles, expected %.9g", area2, want2));
+}
+
 // A parameter file's text, and the same with the line of `key` replaced by `line`.
 std::string read_text(const std::string& path) {
   std::ifstream in(path);
@@ -321,6 +407,9 @@ void test_params(const std::string& path, const std::string& outdir) {
       {"ratio", replace("div_ratio", "div_ratio = 30.5")},
       {"bits", replace("dco_w6_s2", "dco_w6_s2 = 2.0e-22")},
       {"no corner", replace("corner", "")},
+      {"no cbrec amplitude", replace("dco_cbrec_hz_unit", "")},
+      {"no cbrec tau", replace("dco_cbrec_tau_s", "")},
+      {"cbrec tau prefix", replace("dco_cbrec_tau_s", "dco_cbrec_tau_s = 1e-1")},
   };
   try {
     Params::load(path);
@@ -339,6 +428,27 @@ void test_params(const std::string& path, const std::string& outdir) {
       std::printf("test params: %s refused (%s)\n", b.name.c_str(), e.what());
     }
     check("params", refused, b.name + " taken");
+  }
+  // the recovery's keys are required in a run without noise too (Noise::ABSENT_OK covers only
+  // the noise keys)
+  std::string quiet;
+  {
+    std::istringstream is(good);
+    std::string l;
+    while (std::getline(is, l))
+      if (l.rfind("nz_", 0) != 0) quiet += l + "\n";
+  }
+  for (const char* key : {"dco_cbrec_hz_unit", "dco_cbrec_tau_s"}) {
+    std::string f = outdir + "/bad.params";
+    std::ofstream(f) << replace_key(quiet, key, "");
+    bool refused = false;
+    try {
+      Params::load(f, Params::Noise::ABSENT_OK);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test params: %s missing, no noise keys, refused (%s)\n", key, e.what());
+    }
+    check("params", refused, std::string(key) + " missing taken without the noise keys");
   }
 }
 
@@ -561,6 +671,7 @@ int main(int argc, char** argv) {
   test_detector(p);
   test_loop(p);
   test_search(p);
+  test_cbrec(p);
   test_params(argv[1], argv[2]);
   test_noise_params(argv[1], argv[2]);
   test_noise_white(p);

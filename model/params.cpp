@@ -95,6 +95,10 @@ Params Params::load(const std::string& path, Noise noise) {
       {"dco_kick_v", {&Params::dco_kick_v, -0.05, 0.05}},
       {"dco_tau_vbn_s", {&Params::dco_tau_vbn_s, 1e-8, 1e-4}},
       {"dco_code_lag_s", {&Params::dco_code_lag_s, -2e-9, 2e-9}},
+      // up to 200 kHz a unit either way (a 64-unit step of 12.8 MHz, more than a band); 1 ns to
+      // 10 us (VM's divider and decoupling: ~0.1 us)
+      {"dco_cbrec_hz_unit", {&Params::dco_cbrec_hz_unit, -2e5, 2e5}},
+      {"dco_cbrec_tau_s", {&Params::dco_cbrec_tau_s, 1e-9, 1e-5}},
       {"div_ratio", {&Params::div_ratio, 8, 64}},
       {"div_release_ck2", {&Params::div_release_ck2, 1, 32}},
       {"div_rstb_delay_s", {&Params::div_rstb_delay_s, 0, 5e-9}},

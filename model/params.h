@@ -26,6 +26,13 @@ struct Params {
   double dco_tau_vbn_s = 0;             // VBN's time constant (bias_mirror's filter, DCO loaded)
   double dco_code_lag_s = 0;            // a fine code step's lag: driver input edge to the
                                         // equivalent instant frequency step
+  // The coarse bank's recovery after a band step (design review N15): the units turned off pull
+  // their plates to VM and VM sags, so the DCO sits off its law for a while; the model adds
+  // n_off * dco_cbrec_hz_unit * exp(-(t - t_a) / dco_cbrec_tau_s) at each coarse change applied
+  // at t_a, n_off the units whose bit goes 1 -> 0 (2^k for bit k).
+  double dco_cbrec_hz_unit = 0;         // deviation just after a step, per unit turned off (Hz,
+                                        // signed as measured)
+  double dco_cbrec_tau_s = 0;           // its recovery time constant
 
   // Dividers and count path: div2_cml, div15_tspc with the RSTB retiming flip-flop, CNT stage.
   double div_ratio = 0;                 // DCO cycles per FB period
