@@ -18,6 +18,10 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
                      the step (4 ns to the edge) and after it (AFTER_STEP_NS past the edge to the end)
                      is fitted with a line each and one common curvature (the drift); the lag is
                      where the two lines meet, after the driver's input edge;
+  dco_cbrec,         the same level at CB 64 FT 8 with each coarse bit through its kit buffer
+  dco_cbrec_hold     (sg13g2_buf_1, as in pll_analog), the buffers' inputs stepped to CB 63 at
+                     CBREC_NS (64 units off, 63 on), and CB 63 held in the same deck; 46 ns each,
+                     VM saved: the recovery after a band step (design review N15; cbrec_figures);
   dco_iref           dco_step's deck up to the step (CB 64 FT 8, 11 ns) with IREF 1 % higher (VBN
                      about 1 mV higher, moved by the mirror itself, no preset): the frequency's gain
                      from VBN, against dco_step over the same window (4 ns to the step);
@@ -55,6 +59,9 @@ flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
     adds to a0 in the proportions of their small-signal shares (dco_ac). So the law goes through
     CB 0, 63 and 64 as the transients put them, and the MSB's transition, 63 to 64, comes from two
     runs in nearly the same state (CB 127 is the law's extrapolation);
+  - dco_cbrec_hz_unit, dco_cbrec_tau_s: the step run's frequency less the held run's, fitted as
+    A exp(-(t - t_step)/tau) by A (its plateau after the fast transient) and its area (tau =
+    area / A), A over the 64 units turned off (cbrec_figures says why);
   - dco_kvbn_hz_v: dco_iref less dco_step before its step, frequency over mean VBN; dco_kick_v
     from dco_cold; dco_tau_vbn_s = 1/(2 pi f_3dB) from dco_ac; dco_code_lag_s: dco_step's lag;
   - the divider's figures from crossings (50 % of VDD): div_ratio and cnt_ratio as the sine's
@@ -127,6 +134,18 @@ AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the d
                             # the amplitude's transient (~2Q/w = 1.2 ns) is over
                             # (docs/notes/model-bench-runs.md)
 IREF_UP = 1.01              # dco_iref: IREF 1 % higher
+# dco_cbrec / dco_cbrec_hold: the coarse bank's recovery after a band step (design review N15;
+# docs/notes/dco-cbank-recovery.md). CB 64 -> 63 at CBREC_NS (bit 6 off: 64 units off; bits 0 to 5
+# on), and CB 63 held in the same deck. The runs end 40 ns after the step, with a fifth to a
+# quarter of the recovery's area behind them; the rest comes from VM (cbrec_figures). Against runs
+# of 300 ns the area comes out 5 to 7 % small at each corner, for a seventh of their CPU (the note).
+CBREC_CB, CBREC_NS, T_CBREC_NS = (64, 63), 6.0, 46.0
+CBREC_SKIP_NS = 6.0         # the fast transient of the plates turning (tens of MHz either way
+                            # for ~4 ns) is over by here: A and the area are taken from it on
+CBREC_A_NS = 6.0            # A: the deviation's mean over this long from CBREC_SKIP_NS
+CBREC_WIN_NS = 2.0          # the deviation's frequency windows
+CBREC_FIT_NS = 12.0         # the deviation against VM's sag: fitted from here on
+CBREC_VM_NS = 16.0          # VM's sag: its exponential fitted from here to the run's end
 T_COLD_NS = 6.5
 KICK_WIN_NS = 2.0
 BUF_FROM_NS, BUF_PERIODS = 4.0, 10
@@ -179,11 +198,25 @@ def dco_waves(d):
 
 # ---------------------------------------------------------------- DCO runs
 
-def dco_deck(env, title, cb, ft, t_stop_ns, iref=1.0, step=None, cold=False):
+def dco_deck(env, title, cb, ft, t_stop_ns, iref=1.0, step=None, cold=False, cb_step=None):
     """The dco level with its real loads (pllsim.dco_level), codes held; step = (first, last + 1,
-    t_ns): those fine units' drives through their kit inverters, stepped on at t_ns."""
+    t_ns): those fine units' drives through their kit inverters, stepped on at t_ns; cb_step =
+    (new CB, t_ns): every coarse bit through its kit buffer (sg13g2_buf_1, as in pll_analog), the
+    buffers' inputs moved from CB to the new CB by edges of 20 ps at t_ns."""
     vdd = env.vdd
     body = pllsim.dco_level(env, cb, ft)
+    if cb_step:
+        cb_new, t_ns = cb_step
+        lines = body.splitlines()
+        for k in range(NB_CB):
+            v0, v1 = (vdd if (cb >> k) & 1 else 0), (vdd if (cb_new >> k) & 1 else 0)
+            old = f"VCCB{k} cb{k} 0 {v0}"
+            if old not in lines:
+                raise SimError(f"dco level: no source {old!r} to replace")
+            lines[lines.index(old)] = (
+                f"XDCB{k} cb{k} cbi{k} vdd 0 sg13g2_buf_1\n"
+                f"VCBI{k} cbi{k} 0 PWL(0 {v0} {t_ns:.4f}n {v0} {t_ns + 0.02:.4f}n {v1})")
+        body = "\n".join(lines)
     if iref != 1.0:
         old = "IREF vdd iref 20u"
         if old not in body:
@@ -200,6 +233,8 @@ def dco_deck(env, title, cb, ft, t_stop_ns, iref=1.0, step=None, cold=False):
             body += (f"\nXDFT{i} ft{i} fti{i} vdd 0 sg13g2_inv_1"
                      f"\nVFTI{i} fti{i} 0 PWL(0 0 {t_ns:.4f}n 0 {t_ns + 0.02:.4f}n {vdd})")
         save += f" v(fti{a})"
+    if cb_step:
+        save += " v(cbi6) v(xd.xcb.vm)"
     if cold:
         start = ("* the DC point, as at power-up; a 1 fC differential kick (20 uA for 50 ps) starts it\n"
                  "IKICK tp tn PULSE(0 20u 0.1n 10p 10p 50p 1)")
@@ -298,6 +333,101 @@ def step_figures(env, name, d, after_ns=AFTER_STEP_NS):
             "vbn2": mean_over(t, w["v(vbn)"], t1, t[-1]), "iref2": mean_over(t, w["v(iref)"], t1, t[-1]),
             "vbn0": float(w["v(vbn)"][0]),
             "swing": swing, "cm": cm}
+
+
+def dco_cbrec(env, name, cb0, cb_new):
+    """The dco level at CB cb0 FT 8 with every coarse bit through its kit buffer, the buffers'
+    inputs moved to cb_new at CBREC_NS; T_CBREC_NS. The DCO's rising crossings, VM's and VBN's
+    1 ns means, and bit 6's driver input edge (None when nothing moves)."""
+    title = (f"{name}, CB {cb0} -> {cb_new} at {CBREC_NS:g} ns" if cb_new != cb0 else
+             f"{name}, CB {cb0} held, driven as in the step's run")
+    deck = dco_deck(env, title, cb0, STEP_FT[0], T_CBREC_NS, cb_step=(cb_new, CBREC_NS))
+    d, text = pllsim.run_ngspice(env, name, deck)
+    _done(name, text)
+    return cbrec_read(name, d, env.vdd, cb_new != cb0)
+
+
+def cbrec_read(name, d, vdd, moved):
+    w, t, vd = dco_waves(d)
+    edge = crossings(t, w["v(cbi6)"], vdd / 2, False)
+    if len(edge) != (1 if moved else 0):
+        raise SimError(f"{name}: {len(edge)} driver input edges")
+    grid = np.arange(0.0, t[-1] - 1e-9 + 1e-15, 1e-9)
+    return {"z": rising_zero(t, vd), "t_d": float(edge[0]) if len(edge) else None,
+            "grid": grid + 0.5e-9,
+            "vm": np.array([mean_over(t, w["v(xd.xcb.vm)"], a, a + 1e-9) for a in grid]),
+            "vbn": np.array([mean_over(t, w["v(vbn)"], a, a + 1e-9) for a in grid])}
+
+
+def cbrec_figures(st, ho):
+    """The recovery from the step run (st) against the held run (ho), both dco_cbrec's.
+
+    The settled value is the held run's own frequency at each instant: the two runs start from the
+    same preset and share the slow drifts of a held code (VBN settling, VM finding its level under
+    the swing), which the law's value at CB 63 FT 8 (dco_mid, 12 ns) would count as recovery.
+    dev(t) is the slope of the phase difference (the step run's cycle count less the held run's,
+    interpolated at the same instants) over CBREC_WIN_NS windows. dev is not one exponential: a
+    fast transient of ~4 ns (the plates turning), then a deviation that VM's sag x(t)
+    (the held run's VM less the step run's) sets through the off plates' capacitance, as
+    dev = a x + b x^2. The model's A exp(-(t - t_step)/tau) is fitted by its two moments that the
+    loop feels: A, the deviation's mean over CBREC_A_NS from CBREC_SKIP_NS (the frequency error
+    the loop meets first), and the area, integral of dev from CBREC_SKIP_NS to the run's end plus
+    the tail past it: a and b fitted from CBREC_FIT_NS on, x past the end from its exponential
+    (fitted from CBREC_VM_NS on), tail = a x_e tau_vm + b x_e^2 tau_vm / 2. tau = area / A, so
+    the model's phase excursion is the circuit's."""
+    ns = 1e-9
+    t_d = st["t_d"]
+    za, zb = st["z"], ho["z"]
+    if len(zb) < 100 or za[-1] - t_d < CBREC_VM_NS * ns + 20 * ns:
+        raise SimError("dco_cbrec: the runs are too short")
+    pa = np.arange(len(za)) - np.interp(za, zb, np.arange(len(zb), dtype=float))
+    xs, dev = [], []
+    a = t_d + CBREC_SKIP_NS * ns - CBREC_WIN_NS * ns / 2
+    while a + CBREC_WIN_NS * ns <= min(za[-1], zb[-1]):
+        sel = (za >= a) & (za < a + CBREC_WIN_NS * ns)
+        if sel.sum() < 4:
+            raise SimError("dco_cbrec: too few cycles in a window")
+        xs.append(a + CBREC_WIN_NS * ns / 2 - t_d)
+        dev.append(np.polyfit(za[sel], pa[sel], 1)[0])
+        a += CBREC_WIN_NS * ns
+    xs, dev = np.array(xs), np.array(dev)
+    amp = float(np.mean(dev[xs <= (CBREC_SKIP_NS + CBREC_A_NS) * ns]))
+    area_run = float(np.trapezoid(dev, xs))
+    # VM's sag x on the 1 ns grid, its exponential from CBREC_VM_NS after the step to the end
+    g = st["grid"] - t_d
+    x = ho["vm"] - st["vm"]
+    pre_g = (g > 2 * ns - t_d) & (g < 0)
+    fit = (g >= CBREC_VM_NS * ns) & (g <= xs[-1])
+    if np.any(x[fit] <= 0):
+        raise SimError("dco_cbrec: VM is not under the held run's where its decay is fitted")
+    p_vm = np.polyfit(g[fit], np.log(x[fit]), 1)
+    if not p_vm[0] < 0:
+        raise SimError("dco_cbrec: VM does not recover in the run")
+    tau_vm = -1 / p_vm[0]
+    x_end = float(np.exp(np.polyval(p_vm, xs[-1])))
+    # dev against x from CBREC_FIT_NS on
+    sel = xs >= CBREC_FIT_NS * ns
+    xd = np.interp(xs[sel], g, x)
+    (ka, kb), *_ = np.linalg.lstsq(np.vstack([xd, xd ** 2]).T, dev[sel], rcond=None)
+    resid = float(np.sqrt(np.mean((dev[sel] - ka * xd - kb * xd ** 2) ** 2)))
+    tail = float(ka * x_end * tau_vm + kb * x_end ** 2 * tau_vm / 2)
+    area = area_run + tail
+    if not (area / amp > 0 and tail / amp >= 0):
+        raise SimError(f"dco_cbrec: the area ({area:+.4f} cycles, {tail:+.4f} past the run) "
+                       f"and A ({amp / 1e6:+.4f} MHz) disagree in sign")
+    # the fast transient's phase: the step run's phase less the held run's from the edge to
+    # CBREC_SKIP_NS, against a clean step at the edge (the line before the edge, extended)
+    pre = (za >= WIN_FROM_NS * ns) & (za <= t_d - 0.1 * ns)
+    line = np.polyfit(za[pre], pa[pre], 1)
+    x0 = t_d + (CBREC_SKIP_NS - CBREC_WIN_NS / 2) * ns
+    fast = float(np.interp(x0, za, pa) - np.polyval(line, t_d))
+    i_low = int(np.argmax(np.where(g > 0, x, -np.inf)))
+    return {"amp": amp, "tau": area / amp, "area": area, "area_run": area_run, "tail": tail,
+            "fast": fast, "x": xs, "dev": dev, "ka": float(ka), "kb": float(kb), "resid": resid,
+            "vm0": float(np.mean(st["vm"][pre_g])), "vm_low": float(st["vm"][i_low]),
+            "t_low": float(g[i_low]), "sag": float(x[i_low]), "tau_vm": float(tau_vm),
+            "vm_end": float(x[g <= xs[-1]][-1]),
+            "dvbn": float(np.max(np.abs(st["vbn"] - ho["vbn"])))}
 
 
 def dco_cold(env, name, cb=64, ft=16):
@@ -720,6 +850,8 @@ RANGES = {
     "dco_kick_v": (-0.05, 0.05),
     "dco_tau_vbn_s": (0.01e-6, 100e-6),              # a slow filter is a design value: the model judges it
     "dco_code_lag_s": (-1e-9, 1e-9),
+    "dco_cbrec_hz_unit": (-150e3, 150e3),            # up to ~0.7 of a band a unit either way
+    "dco_cbrec_tau_s": (5e-9, 2e-6),
     "div_ratio": (29.5, 30.5),       # a miscounting divider gives 28, 29, 31 or 32
     "div_release_ck2": (7, 9),
     "div_rstb_delay_s": (0.0, 1e-9),
@@ -740,13 +872,16 @@ for _k in range(NB_CB):
                                _inv2(3e9) * 2 * (1 << _k) * 10e6 / 3e9)
 ORDER = (["dco_a0_s2"] + [f"dco_w{k}_s2" for k in range(NB_CB)] +
          ["dco_ft_s2", "dco_kvbn_hz_v", "dco_kick_v", "dco_tau_vbn_s", "dco_code_lag_s",
+          "dco_cbrec_hz_unit", "dco_cbrec_tau_s",
           "div_ratio", "div_release_ck2", "div_rstb_delay_s", "div_fb_delay_s", "cnt_ratio",
           "cnt_en_delay_s", "refb_after_ref_s", "pfd_flip_late_s", "pfd_flip_early_s",
           "pfd_dec_near_s", "pfd_dec_far_s", "pfd_setup_s", "outbuf_en_step_hz"])
 SOURCE = {
     "dco_a0_s2": "dco_low (kvbn-corrected)", "dco_ft_s2": "dco_step (kvbn-corrected)",
     "dco_kvbn_hz_v": "dco_iref less dco_step", "dco_kick_v": "dco_cold",
-    "dco_tau_vbn_s": "dco_ac", "dco_code_lag_s": "dco_step", "div_ratio": "divider",
+    "dco_tau_vbn_s": "dco_ac", "dco_code_lag_s": "dco_step",
+    "dco_cbrec_hz_unit": "dco_cbrec less dco_cbrec_hold", "dco_cbrec_tau_s": "dco_cbrec less dco_cbrec_hold",
+    "div_ratio": "divider",
     "div_release_ck2": "divider", "div_rstb_delay_s": "divider, divider_edge",
     "div_fb_delay_s": "divider", "cnt_ratio": "divider", "cnt_en_delay_s": "divider",
     "refb_after_ref_s": "divider", "pfd_flip_late_s": "pfd", "pfd_flip_early_s": "pfd",
@@ -794,6 +929,10 @@ def main():
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=ctx) as pool:
         jobs = {
+            # the two longest first
+            "dco_cbrec": pool.submit(_task, dco_cbrec, env, "dco_cbrec", *CBREC_CB),
+            "dco_cbrec_hold": pool.submit(_task, dco_cbrec, env, "dco_cbrec_hold", CBREC_CB[1],
+                                          CBREC_CB[1]),
             "dco_step": pool.submit(_task, dco_step, env, "dco_step"),
             "pfd": pool.submit(_task, pfd_task, env),
             "dco_iref": pool.submit(_task, dco_anchor, env, "dco_iref", STEP_CB, STEP_FT[0], IREF_UP,
@@ -931,6 +1070,27 @@ def derive(env, r):
                      f"swing {s['swing']:.3f} V, common mode {s['cm']:.4f} V")
     notes.append(f"fine unit: {ft:.4e} s^2 ({(f1 - f2) / n_u / 1e3:.1f} kHz at band {STEP_CB}); "
                  f"code lag {st['lag'] * 1e12:.1f} ps")
+    # the coarse bank's recovery after CB 64 -> 63 (64 units off)
+    cr = cbrec_figures(r["dco_cbrec"], r["dco_cbrec_hold"])
+    n_off = CBREC_CB[0] & ~CBREC_CB[1]
+    fine_hz = (f1 - f2) / n_u
+    vals["dco_cbrec_hz_unit"] = cr["amp"] / n_off
+    vals["dco_cbrec_tau_s"] = cr["tau"]
+    notes.append(f"dco_cbrec: CB {CBREC_CB[0]} -> {CBREC_CB[1]} ({n_off} units off): A {cr['amp'] / 1e6:+.4f} MHz "
+                 f"({cr['amp'] / fine_hz:+.2f} fine codes, {cr['amp'] / n_off / 1e3:+.3f} kHz a unit), area "
+                 f"{cr['area']:+.4f} cycles ({cr['area_run']:+.4f} in the run, {cr['tail']:+.4f} past it), "
+                 f"tau = area / A {cr['tau'] * 1e9:.1f} ns; the first "
+                 f"{CBREC_SKIP_NS - CBREC_WIN_NS / 2:g} ns against a clean step at the edge {cr['fast']:+.4f} cycles "
+                 "(not modelled)")
+    notes.append("dco_cbrec: deviation (MHz) at " + ", ".join(
+        f"{x * 1e9:.0f} ns {v / 1e6:+.3f}" for x, v in list(zip(cr["x"], cr["dev"]))[::5]) +
+        f" after the driver's edge; against VM's sag x from {CBREC_FIT_NS:g} ns: a {cr['ka'] / 1e9:+.5f} MHz/mV, "
+        f"b {cr['kb'] / 1e12:+.3e} MHz/mV^2, residual {cr['resid'] / 1e3:.1f} kHz rms")
+    notes.append(f"dco_cbrec: VM {cr['vm0']:.4f} V before the step, lowest {cr['vm_low']:.4f} V at "
+                 f"{cr['t_low'] * 1e9:.1f} ns (sag {1e3 * cr['sag']:.1f} mV below the held run), "
+                 f"time constant {cr['tau_vm'] * 1e9:.1f} ns (from {CBREC_VM_NS:g} ns on), "
+                 f"{1e3 * cr['vm_end']:.1f} mV under at the end; VBN within {1e3 * cr['dvbn']:.3f} mV "
+                 "of the held run's")
 
     def law(cb, n):
         return (a0 + sum(w[k] for k in range(NB_CB) if (cb >> k) & 1) + ft * n) ** -0.5
