@@ -23,6 +23,9 @@
 //   temp_ramp_tt/slow/fast  a slow fall of frequency across three bands and back with LOCK held
 //                    (R6): each drift step in the step gear, then settling, for its hold-off;
 //                    each drift step's largest phase error (<= 20 ps) and LOCK; learned width
+//   temp_ramp_msb_tt/slow/fast  the same with 3.0 GHz moved to band 64's middle: the first step
+//                    down and the last step up cross the coarse bank's MSB, its largest recovery
+//                    transient (N15)
 //   freq_ramp_tt/slow/fast  a slow frequency ramp of 6 fine codes up and back in tracking,
 //                    LOCK held, the integral following it (R2)
 //   reset_search     reset in the middle of the search: reset values, then a clean start
@@ -674,12 +677,17 @@ void temp_leg(Loop& L, const Params& p, int sign, double rate, double span, doub
   if (drops || searches) trace_changes(cy, i0, 30);
 }
 
-void case_temp_ramp(const Params& p, const std::string& corner) {
-  begin_case("temp_ramp_" + corner, "in lock (" + corner + "), "
+// msb: the law moved so that 3.0 GHz sits at band 64's middle, so that the first step down and
+// the last step up cross the coarse bank's MSB (64 units off, 63 on, or back): its largest
+// recovery transient (N15).
+void case_temp_ramp(const Params& p, const std::string& corner, bool msb = false) {
+  double off = msb ? F_TARGET - p.f_hz(64, 16) : 0.0;
+  begin_case(std::string(msb ? "temp_ramp_msb_" : "temp_ramp_") + corner,
+             "in lock (" + corner + (msb ? ", 3.0 GHz moved to band 64's middle" : "") + "), "
              "a slow fall of frequency over three band steps and back "
                           "(R6): LOCK held, drift steps with hold-off, learned width");
-  Loop L(p, opts(0, 71));
-  int b = hand_lock(L, p, 0);
+  Loop L(p, opts(off, msb ? 72 : 71));
+  int b = hand_lock(L, p, off);
   if (!check(b >= 0, "start in lock", "LOCK in tracking", b < 0 ? "none" : fmt("band %d", b))) {
     not_run(9, "no lock to start from");
     return;
@@ -689,11 +697,11 @@ void case_temp_ramp(const Params& p, const std::string& corner) {
   double rate = fine / 4096 / T_REF;  // an eighth of the tracking integral's 1/512 a cycle
   double span = 3.0 * lsb;
   say("band step %.3f MHz, %.1f fine codes", lsb / 1e6, lsb / fine);
-  temp_leg(L, p, -1, rate, span, -span, b - 3, "down");
+  temp_leg(L, p, -1, rate, span, off - span, b - 3, "down");
   double w = fine_codes(L.read(A_WIDTH));
   check(std::fabs(w - lsb / fine) <= 1.5, "learned transition width (WIDTH)",
         fmt("%.1f +-1.5 codes (the law's band step)", lsb / fine), fmt("%.2f codes", w));
-  temp_leg(L, p, +1, rate, span, 0, b, "up");
+  temp_leg(L, p, +1, rate, span, off, b, "up");
 }
 
 void case_freq_ramp(const Params& p, const std::string& corner) {
@@ -1034,6 +1042,7 @@ int main(int argc, char** argv) {
     case_cal_fail(tt, false);
     for (int k = 0; k < 3; ++k) case_lol_relock(law[k], corners[k]);
     for (int k = 0; k < 3; ++k) case_temp_ramp(law[k], corners[k]);
+    for (int k = 0; k < 3; ++k) case_temp_ramp(law[k], corners[k], true);
     for (int k = 0; k < 3; ++k) case_freq_ramp(law[k], corners[k]);
     case_reset_search(tt);
     case_decision_edge(tt);

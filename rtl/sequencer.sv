@@ -68,9 +68,12 @@
 //     * width learn before LOCK (N18; lock_en = 0 while it runs, so no qual sets LOCK and the
 //       gear stays in acquisition): pending from RUN entry unless GEAR_OVR. At the first qual:
 //       a step to the neighbour band towards the band's nearer end (integral >= 16.0: CB +1,
-//       integral - width; else CB -1, integral + width; the other side where that side's
-//       landing would leave the clamps or the band ends; none where both would: the learn is
-//       over), the integral kept, gs_start_acq and ld_clear pulsed. At the next qual (settled
+//       integral - width; else CB -1, integral + width), or the other side where that side's
+//       landing would leave the clamps [3.0, 29.0] or the band ends and the other side's lands
+//       inside; where neither lands inside, towards the nearer end all the same (the other side
+//       at a band end), the landing saturated to the clamps (a mid-band target with a width a
+//       few codes off: the neighbour may still hold it; where it can't, it pins and goes back);
+//       the integral kept, gs_start_acq and ld_clear pulsed. At the next qual (settled
 //       on the neighbour): width <= |integral kept - integral now| >> 5, saturated to
 //       [1.0, 31.0], and back to the first band with the kept integral (gs_start_acq,
 //       ld_clear); LOCK may rise from the next qual.
@@ -258,13 +261,15 @@ module sequencer (
   assign drift_up = drift_ok && (integ >= I_DHI) && (cb != CB_TOP) && land_up_ok;
   assign drift_dn = drift_ok && (integ <= I_DLO) && (cb != 7'd0) && land_dn_ok;
 
-  // width learn's step: towards the nearer end of the band, where the landing is inside the
-  // clamps by the width in use; none where neither side lands inside
-  logic ln_up_ok, ln_dn_ok, ln_go, ln_up;
+  // width learn's step: towards the nearer end of the band where the landing is inside the
+  // clamps by the width in use, else the other side where it is; where neither is, towards the
+  // nearer end all the same (the landing saturated: a width a few codes off still lands where
+  // the neighbour holds the target, and a neighbour that can't hold it pins and goes back)
+  logic ln_up_ok, ln_dn_ok, ln_up;
   assign ln_up_ok = (cb != CB_TOP) && ({1'b0, integ} >= lo_lim);
   assign ln_dn_ok = (cb != 7'd0) && (sum_up <= {1'b0, I_CHI});
-  assign ln_up = (integ >= I_MID) ? ln_up_ok : !ln_dn_ok;
-  assign ln_go = ln_up_ok || ln_dn_ok;
+  assign ln_up = (ln_up_ok || ln_dn_ok) ? ((integ >= I_MID) ? ln_up_ok : !ln_dn_ok) :
+                 ((integ >= I_MID) ? (cb != CB_TOP) : (cb == 7'd0));
   assign in_win = (integ >= I_ALO) && (integ <= I_AHI);
 
   logic [6:0] cb_inc, cb_dec;
@@ -416,20 +421,15 @@ module sequencer (
             armed_d = 1'b1;
             pend_d = 1'b0;
           end else if (qual && lrn == L_PEND) begin  // settled: step to the neighbour
-            if (ln_go) begin
-              pin_d = 8'd0;
-              cb_d = ln_up ? cb_inc : cb_dec;
-              lf_load = 1'b1;
-              lf_load_val = ln_up ? int_minus : int_plus;
-              int_pre_d = integ;
-              lrn_up_d = ln_up;
-              acq_d = 1'b1;
-              clr_d = 1'b1;
-              lrn_d = L_NB;
-            end else begin
-              lf_run = 1'b1;
-              lrn_d = L_NONE;
-            end
+            pin_d = 8'd0;
+            cb_d = ln_up ? cb_inc : cb_dec;
+            lf_load = 1'b1;
+            lf_load_val = ln_up ? int_minus : int_plus;
+            int_pre_d = integ;
+            lrn_up_d = ln_up;
+            acq_d = 1'b1;
+            clr_d = 1'b1;
+            lrn_d = L_NB;
           end else if (qual && lrn == L_NB) begin  // settled on the neighbour: learn, back
             pin_d = 8'd0;
             width_d = w_learn;
