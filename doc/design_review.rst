@@ -445,9 +445,9 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - A band step in lock disturbs the DCO for 70 to 100 ns, and the model leaves it out
      - The coarse bank's off plates recover over 70 to 100 ns, about two fine codes off
      - serious
-     - The model bench measures the transient after a coarse bit toggles and the model applies it; not built yet
-     - Logic bench: a drift step in tracking keeps LOCK and the phase within the lock rows
-     - open
+     - The model bench measures the transient after CB 64 -> 63 against CB 63 held (tasks dco_cbrec, dco_cbrec_hold: A -5.0 / -15.3 / -2.3 fine codes, tau 187 / 98 / 164 ns at tt / slow / fast; docs/notes/dco-cbank-recovery.md) and the model adds n_off A exp(-t / tau) at each applied CB change; the logic bench runs a drift ramp across the MSB on every law (temp_ramp_msb). A stiffer VM was tried and reverted (docs/notes/logic-msb-drift-step.md)
+     - Logic bench (model, on tests/cases/model): LOCK held at every drift step; each within 20 ps except the two MSB steps at slow, 23.1 and 42.8 ps (the listed miss temp_ramp_msb_slow); cold_lock 45.8 / 52.9 / 43.7 us with the transient (pll_model on the same laws)
+     - open (``logic_miss:temp_ramp_msb_slow``): the MSB step at slow
    * - N16
      - The power row leaves out the logic
      - 7.91 mW holds the analog blocks and kit cells only
@@ -467,7 +467,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - WIDTH resets to 13.5 codes, the tt band step; slow and fast differ (18.5, 9.7)
      - serious
      - The sequencer learns WIDTH before LOCK first rises: at the first qualification it steps to the neighbour band towards the nearer end, acquires there, takes the width from the two settled integrals and steps back; a drift step only where it lands inside [6, 26] codes; each drift step's first 64 cycles in a step gear (GAIN_STEP, Kp 3, Ki 1/8) that absorbs a width a few codes off (docs/notes/logic-width-learn.md). Where the neighbour can't hold the target (slow, the hand start's mid-band target) WIDTH keeps 13.5 and the step gear carries the first step
-     - Logic bench (model, on the measured laws of tests/cases/model, commit e6aa83b): every drift step of temp_ramp keeps LOCK, largest phase error tt 7.6 / 8.5 / 7.5 / 6.2 ps, slow 12.0 (WIDTH unlearned) / 5.1 / 5.7 / 4.6 / 4.7 / 4.8 ps, fast 7.4 / 6.8 / 6.1 / 6.5 / 6.4 ps; WIDTH learned before LOCK 12.94 codes at tt (law 12.97), 9.19 at fast (9.37); cold_lock 44.7 / 52.3 / 43.8 us (pll_model on the same laws)
+     - Logic bench (model, on the measured laws of tests/cases/model with the bank's recovery, commit 2afd8b3): every drift step of temp_ramp keeps LOCK, largest phase error tt 6.3 / 10.1 / 11.0 / 6.9 ps, slow 11.0 (WIDTH unlearned) / 6.0 / 4.9 / 4.9 / 4.4 / 4.9 ps, fast 5.6 / 6.7 / 6.3 / 6.8 / 6.8 ps; WIDTH learned before LOCK 12.94 codes at tt (law 12.97), 9.50 at fast (9.37), 9.38 for fast's mid-band target (temp_ramp_msb_fast); cold_lock 45.8 / 52.9 / 43.7 us (pll_model on the same laws)
      - handled
    * - N19
      - The CPU ledger does not survive the extracted banks

@@ -335,8 +335,8 @@ The loop's in-loop flip points (2.90 and 2.79 ps) agree with the model bench's (
 within 0.08 ps, and REFB's lag and the latency of 1.5 cycles are the same in both.
 
 Noise enters only in the noise run (below); every other run of the model is noiseless. Not in
-the model yet: the coarse bank's slow settling after a band change (its off plates' bias, ~100 ns, inside the search's
-10-cycle wait), and the law's curvature away from the bands it is measured at (at CB 127 the law
+the model yet: the first ~5 ns of a band change (the plates turning: a phase step of -0.012 /
+-0.050 / -0.027 cycles at tt / slow / fast for the MSB's step), and the law's curvature away from the bands it is measured at (at CB 127 the law
 is about half a band high: docs/notes/model-dco-law.md; 3.0 GHz lies in bands 58 to 71 at the
 three corners, where it is within ~0.5 MHz).
 
@@ -349,6 +349,7 @@ parameter at the corner it runs at, in its own ngspice runs through the corner's
 | DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.67 / 3.36 / 2.19 MHz; fine unit 204 / 182 / 235 kHz at band 64 |
 | VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN less its DC value once the swing is up; 1/(2 pi f_3dB) | -2.86 / -1.00 / -4.28 MHz/mV; +2.1 / +7.1 / +0.8 mV; 0.96 / 1.35 / 0.76 us |
 | fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -486 / -252 / -654 ps (the bank's switching kicks the phase forward) |
+| the coarse bank's recovery after a band step (N15) | dco_cbrec: the same level at CB 64 FT 8, each coarse bit through its kit buffer, stepped to CB 63 (64 units off, 63 on); dco_cbrec_hold: CB 63 held in the same deck; 46 ns each | the step run's frequency less the held run's: A (its mean 6 to 12 ns after the edge) over the units turned off, tau = area / A (the tail past the run from VM's sag: docs/notes/dco-cbank-recovery.md); the model adds n_off A exp(-t / tau) at each applied CB change | A -1.02 / -2.80 / -0.53 MHz (-5.0 / -15.3 / -2.3 fine codes) for the 64 units; tau 187 / 98 / 164 ns |
 | divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 160 ps |
 | detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.91 and 2.86 / -1.03 and -1.09 / 1.42 and 1.50 ps |
 | outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +578 / -1218 / +498 Hz |
@@ -449,13 +450,15 @@ fail several of them.
 ### The logic's bench around the model
 
 `model/logic_bench.cpp` (bench `logic`, after the reset test) closes the loops around the
-model on the three measured laws and checks known answers. Its 22 cases: registers (reset
+model on the three measured laws and checks known answers. Its 25 cases: registers (reset
 values, write and read-back, GAIN_STEP at 0xD, STATUS every cycle), cold start at tt, slow and
 fast, a target on both band edges, a target in the middle of a 4-code overlap (R8), a target past
 either end (CAL_FAIL, no LOCK), and on each of the three laws: loss of lock by a frequency step
 and relock (in place, and by a walk first, R6), a temperature ramp across three bands and back
 with LOCK held (R6; each drift step prints its largest phase error and LOCK, and must keep both
-LOCK and the phase within 20 ps), a frequency ramp in tracking with LOCK held (R2); then reset in
+LOCK and the phase within 20 ps), the same ramp with 3.0 GHz moved to band 64's middle, so that
+two of its drift steps cross the coarse bank's MSB (its largest recovery, N15), a frequency ramp
+in tracking with LOCK held (R2); then reset in
 the middle of the search, decisions taken at the capture edge (R7: the integral and FT follow the
 captured decisions with the gain registers' PI steps every cycle), LOCK on those decisions, the
 search across the range (R9) and the search with the start-up settling against without it (L7).
@@ -466,7 +469,13 @@ A case that fails stays in as a listed miss (tests/cases/model/misses, and signo
   band step of 28) and the bands alternate; three attempts in docs/notes/logic-overlap-min.md.
   The DCO's least overlap is 13 codes (dco bench, slow);
 - decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
-  locked loop's do.
+  locked loop's do;
+- settle_l7: at place +0.20 on the tt law the two bands' counts tie, and the coarse bank's
+  recovery moves which one the search takes, with the start-up kick and without it (both are
+  within one band of the best, which search_range judges);
+- temp_ramp_msb_slow: the two drift steps across the MSB at slow reach 23.1 and 42.8 ps with
+  LOCK held: the bank's recovery (15.3 fine codes for ~100 ns) outruns the step gear; three
+  attempts in docs/notes/logic-msb-drift-step.md.
 
 Its fault, `logic_ki_half` (tests/faults/lf_ki_half.patch: the integral's step halved), fails the
 bench; the circuit fault `bias_filter_former_r` (tests/faults/bias_filter_former_r.patch:

@@ -110,10 +110,11 @@ tie of docs/notes/logic-bench-count-tie.md, which set the case's places 0.2 of a
 middle on a hand-set law; on the measured tt law +0.2 sits at a tie again.
 
 **Left open.**
-- The bank: a stiffer VM (more decoupling or divider current), or make-before-break gating of
-  the transmission gates, would shrink the deviation. At slow, A per unit is 2.7 times tt's; the
-  logic bench's slow drift steps do not cross the MSB, so nothing here says how a slow step
-  64 -> 63 holds.
+- The bank. At slow, A per unit is 2.7 times tt's, and the logic bench's cases temp_ramp_msb
+  (added after this check: 3.0 GHz at band 64's middle, drift steps across the MSB) show a slow
+  MSB step at 23.1 and 42.8 ps, LOCK held, against 20 ps (a listed miss). A stiffer VM (4 x the
+  decoupling, 2 x the divider current) was tried and reverted: the area fell by a third, but the
+  first 10 ns, the plates' own settling through their gates, grew (docs/notes/logic-msb-drift-step.md).
 - The first 5 ns: a phase step the model leaves out, up to -0.050 cycles (17 ps) at slow for
   64 -> 63 and -0.114 cycles at tt for 64 -> 0.
 - The scaling for steps that leave many units off (a second key on the units off after the step
