@@ -33,10 +33,14 @@
 // the width learn before LOCK (lock_en 0 from RUN entry to the learn's end; the first qual
 // steps to the neighbour band towards the nearer end, 16.0 and 15.99998 deciding the side,
 // integral -+ width, the second learns |integral on the first band - integral on the
-// neighbour| and goes back to the first band's integral; no step where neither side lands
-// inside the clamps, and the pin count goes on through that qual; a pin on the neighbour
-// aborts it, back without a width, and is no walk; a walk before the first qual keeps it
-// pending; GEAR_OVR at RUN entry skips it; every RUN entry learns again, a relock does not);
+// neighbour| and goes back to the first band's integral; where neither side lands inside the
+// clamps, a step towards the nearer end all the same (the other side where the nearer is past a
+// band end), the landing saturated to [3.0, 29.0]; a pin on the neighbour aborts it, back
+// without a width, and is no walk, the step and the return each restarting the pin count (a
+// band end at its clamp: the saturated landing at the same clamp pins, back, FAIL); a qual with
+// no learn running moves nothing and the pin count goes on through it; a walk before the first
+// qual keeps it pending; GEAR_OVR at RUN entry skips it; every RUN entry learns again, a relock
+// does not);
 // the drift landing gate (a step only where it lands inside [6.0, 26.0]: on the bounds and one
 // LSB outside); the pin count kept within a code of its clamp (>= 28.0, <= 4.0; 27.99998 and
 // 4.00002 break it) in the acquisition gear only (both clamps in settling and tracking), the
@@ -224,18 +228,21 @@ module tb_sequencer;
   string sq_first = "";
   // coverage: how often the model took each rule
   localparam int CV_WALK = 0, CV_RWALK = 1, CV_END = 2, CV_OVER = 3, CV_RELOCK = 4,
-      CV_LN_PREF = 5, CV_LN_OTHER = 6, CV_LN_NONE = 7, CV_LN_BACK = 8, CV_ABORT = 9,
+      CV_LN_PREF = 5, CV_LN_OTHER = 6, CV_LN_SAT = 7, CV_LN_BACK = 8, CV_ABORT = 9,
       CV_DR_UP = 10, CV_DR_DN = 11, CV_GATE_UP = 12, CV_GATE_DN = 13, CV_DR_LEARN = 14,
       CV_REARM = 15, CV_NEAR_WALK = 16, CV_SEARCH = 17, CV_SFAIL = 18, CV_RUN_ENTRY = 19,
-      CV_RELK_QUAL = 20, CV_N = 21;
+      CV_RELK_QUAL = 20, CV_LN_SAT_END = 21, CV_QUAL_PIN = 22, CV_N = 23;
   int cv[CV_N];
   string cv_name[CV_N] = '{"walk in RUN", "walk through RESTART (relk)", "FAIL at a band end",
                            "walks > MAX_WALKS", "relock in place", "learn step, nearer side",
-                           "learn step, other side", "learn: no side lands", "learn: width, back",
+                           "learn step, other side", "learn step, neither lands (saturated)",
+                           "learn: width, back",
                            "learn aborted by a pin", "drift up", "drift down",
                            "drift up gated by its landing", "drift down gated by its landing",
                            "drift width learned", "drift re-armed", "walk on a count with near cycles",
-                           "search started", "search failed", "RUN entry", "relk cleared by a qual"};
+                           "search started", "search failed", "RUN entry", "relk cleared by a qual",
+                           "learn step, neither lands, the nearer side past a band end",
+                           "a qual in a counted cycle, no learn"};
 
   function automatic logic [20:0] sq_sat(input longint v);  // to the clamps [3.0, 29.0]
     sq_sat = (v < 3 * F) ? 21'(3 * F) : (v > 29 * F) ? 21'(29 * F) : 21'(v);
@@ -305,6 +312,7 @@ module tb_sequencer;
     if (clamp) sqn.side = int_hi;
     sqn.nr = (pnow <= 1 && !near) ? 1'b0 : (sq.nr || near);
     pinned = clamp && pnow >= plim;
+    if (qual && sq.lrn == L_NONE && !pinned && pnow != 0) cv[CV_QUAL_PIN]++;
     if (pinned) begin
       sqn.pin = 9'd0;
       sqn.nr = 1'b0;
@@ -358,24 +366,26 @@ module tb_sequencer;
       if (pref ? up_ok : dn_ok) begin
         up = pref;
         cv[CV_LN_PREF]++;
-      end else up = !pref;
-      if (up ? up_ok : dn_ok) begin
-        if (up != pref) cv[CV_LN_OTHER]++;
-        sqn.pin = 9'd0;
-        sqn.nr = 1'b0;
-        sqn.cb = up ? sq.cb + 7'd1 : sq.cb - 7'd1;
-        d_load = 1'b1;
-        d_val = 21'(up ? i - w : i + w);
-        sqn.keep = integ;
-        sqn.lup = up;
-        sqn.acq = 1'b1;
-        sqn.clr = 1'b1;
-        sqn.lrn = L_NB;
-      end else begin
-        d_run = 1'b1;
-        sqn.lrn = L_NONE;
-        cv[CV_LN_NONE]++;
+      end else if (pref ? dn_ok : up_ok) begin
+        up = !pref;
+        cv[CV_LN_OTHER]++;
+      end else if (pref ? sq.cb != 7'd127 : sq.cb != 7'd0) begin  // neither lands inside
+        up = pref;
+        cv[CV_LN_SAT]++;
+      end else begin  // neither lands, the nearer side past a band end: the other side
+        up = !pref;
+        cv[CV_LN_SAT_END]++;
       end
+      sqn.pin = 9'd0;
+      sqn.nr = 1'b0;
+      sqn.cb = up ? sq.cb + 7'd1 : sq.cb - 7'd1;
+      d_load = 1'b1;
+      d_val = sq_sat(up ? i - w : i + w);  // saturated to the clamps where neither lands
+      sqn.keep = integ;
+      sqn.lup = up;
+      sqn.acq = 1'b1;
+      sqn.clr = 1'b1;
+      sqn.lrn = L_NB;
     end else if (qual && sq.lrn == L_NB) begin  // settled on the neighbour: width, back
       sqn.pin = 9'd0;
       sqn.nr = 1'b0;
@@ -922,9 +932,9 @@ module tb_sequencer;
                               what, m_gear, m_lock));
   endtask
 
-  // A qual with the learn pending where neither neighbour lands inside the clamps: no move, the
-  // filter runs, the learn over (lock_en 1 from the edge), LOCK still 0 (lock_en 0 in its cycle).
-  task automatic learn_none(input string what);
+  // A qual with no learn running (lock_en 1) in a cycle the pin rule does not take: no move,
+  // the filter runs; from its edge LOCK 1, no pulse.
+  task automatic qual_still(input string what);
     logic [6:0] c0;
     logic [20:0] i0;
     logic [15:0] w0;
@@ -934,14 +944,14 @@ module tb_sequencer;
     w0 = width;
     m_qual = 1'b1;
     #1;
-    dec_ok = state == S_RUN && !lock_en && !lf_load && lf_run;
+    dec_ok = state == S_RUN && lock_en && !lf_load && lf_run;
     tick();
     m_qual = 1'b0;
     e_ok = state == S_RUN && cb == c0 && m_int == i0 && width == w0 && !gs_start_acq && !ld_clear &&
-           !m_lock && m_gear == 2'd0 && lock_en;
-    check(dec_ok, $sformatf("%s: the qual's cycle: lock_en 0, no load, the filter runs", what));
-    check(e_ok, $sformatf("%s: no move (cb %0d, integral %h), no pulse, LOCK 0 (%b), lock_en 1 (%b)",
-                          what, cb, m_int, m_lock, lock_en));
+           m_lock && lock_en;
+    check(dec_ok, $sformatf("%s: the qual's cycle: lock_en 1, no load, the filter runs", what));
+    check(e_ok, $sformatf("%s: no move (cb %0d, integral %h), no pulse, LOCK 1 (%b)", what, cb, m_int,
+                          m_lock));
   endtask
 
   // set the integral, wait out the hold-off, then the learn edge
@@ -963,21 +973,27 @@ module tb_sequencer;
   logic [15:0] sat_w[2] = '{16'hD000, 16'hD001};
   logic [7:0] pin_small[2] = '{8'd1, 8'd0};
   logic [7:0] mw_list[2] = '{8'd0, 8'd3};
-  // learn_dir: band, integral, width; goes; the neighbour's band and integral; the integral
-  // set on the neighbour and the width learned from it
-  logic [6:0] ln_cb[8] = '{7'd50, 7'd50, 7'd50, 7'd50, 7'd50, 7'd127, 7'd0, 7'd127};
-  logic [20:0] ln_int[8] = '{21'h10_0000, 21'h10_0000, 21'h0F_FFFF, 21'h10_8000, 21'h0F_8000,
-                             21'h14_0000, 21'h0A_0000, 21'h19_0000};
-  logic [15:0] ln_w[8] = '{16'h6C00, 16'h6800, 16'h6800, 16'h6C00, 16'h6C00, 16'h2800, 16'h2800,
-                           16'h2800};
-  bit ln_go[8] = '{1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0};
-  logic [6:0] ln_ncb[8] = '{7'd50, 7'd51, 7'd49, 7'd51, 7'd49, 7'd126, 7'd1, 7'd127};
-  logic [20:0] ln_nint[8] = '{21'h10_0000, 21'h03_0000, 21'h1C_FFFF, 21'h03_0000, 21'h1D_0000,
-                              21'h19_0000, 21'h05_0000, 21'h19_0000};
-  logic [20:0] ln_at[8] = '{21'h10_0000, 21'h10_0000, 21'h1B_8000, 21'h04_0000, 21'h1C_0000,
-                            21'h18_0000, 21'h06_0000, 21'h19_0000};
-  logic [15:0] ln_wl[8] = '{16'h6C00, 16'h0800, 16'h5C00, 16'h6400, 16'h6400, 16'h2000, 16'h2000,
-                            16'h2800};
+  // learn_dir: band, integral, width; the neighbour's band and integral; the integral set on
+  // the neighbour and the width learned from it. 0, 7 to 11: neither side lands inside the
+  // clamps, the landing saturated (16.0 and 15.99998 deciding the side; 7 and 9: the nearer
+  // side past a band end, so the other; 10 and 11: at a band end with the nearer side inside)
+  logic [6:0] ln_cb[12] = '{7'd50, 7'd50, 7'd50, 7'd50, 7'd50, 7'd127, 7'd0, 7'd127, 7'd50, 7'd0,
+                            7'd127, 7'd0};
+  logic [20:0] ln_int[12] = '{21'h10_0000, 21'h10_0000, 21'h0F_FFFF, 21'h10_8000, 21'h0F_8000,
+                              21'h14_0000, 21'h0A_0000, 21'h19_0000, 21'h0F_FFFF, 21'h06_0000,
+                              21'h0F_FFFF, 21'h10_0000};
+  logic [15:0] ln_w[12] = '{16'h6C00, 16'h6800, 16'h6800, 16'h6C00, 16'h6C00, 16'h2800, 16'h2800,
+                            16'h2800, 16'h6C00, 16'h2800, 16'hF800, 16'hF800};
+  logic [6:0] ln_ncb[12] = '{7'd51, 7'd51, 7'd49, 7'd51, 7'd49, 7'd126, 7'd1, 7'd126, 7'd49, 7'd1,
+                             7'd126, 7'd1};
+  logic [20:0] ln_nint[12] = '{21'h03_0000, 21'h03_0000, 21'h1C_FFFF, 21'h03_0000, 21'h1D_0000,
+                               21'h19_0000, 21'h05_0000, 21'h1D_0000, 21'h1D_0000, 21'h03_0000,
+                               21'h1D_0000, 21'h03_0000};
+  logic [20:0] ln_at[12] = '{21'h04_8000, 21'h10_0000, 21'h1B_8000, 21'h04_0000, 21'h1C_0000,
+                             21'h18_0000, 21'h06_0000, 21'h1B_0000, 21'h1B_0000, 21'h04_8000,
+                             21'h18_0000, 21'h09_0000};
+  logic [15:0] ln_wl[12] = '{16'h5C00, 16'h0800, 16'h5C00, 16'h6400, 16'h6400, 16'h2000, 16'h2000,
+                             16'h1000, 16'h5800, 16'h0C00, 16'h4000, 16'h3800};
   // --- random stimulus: xorshift32 from a fixed seed ----------------------------------------
   logic [31:0] rs = 32'h6a09_e667;
   function automatic logic [31:0] rnd();
@@ -1997,7 +2013,7 @@ module tb_sequencer;
     check(m_lock && lock_en && cb == 7'd50, "the next qual: LOCK 1");
 
     // --- the learn's direction, its bounds and the band ends --------------------------------------
-    begin_case("learn_dir", "towards 16.0's side if it lands inside [3.0, 29.0] (exact bounds), else the other side, else none");
+    begin_case("learn_dir", "towards the nearer end if it lands inside [3.0, 29.0] (exact bounds), else the other side if it does, else the nearer end all the same (the other side past a band end), the landing saturated");
     foreach (ln_cb[i]) begin
       do_reset();
       gear_ovr = 1'b0;
@@ -2009,17 +2025,13 @@ module tb_sequencer;
       to_run();
       set_int(ln_int[i]);
       tick();
-      if (ln_go[i]) begin
-        learn_move(ln_ncb[i], ln_nint[i], ln_w[i], 1'b0,
-                   $sformatf("band %0d, integral %h, width %h: first qual", ln_cb[i], ln_int[i], ln_w[i]));
-        set_int(ln_at[i]);
-        tick();
-        learn_move(ln_cb[i], ln_int[i], ln_wl[i], 1'b1,
-                   $sformatf("band %0d, integral %h on the neighbour %h: learn and back", ln_cb[i],
-                             ln_int[i], ln_at[i]));
-      end else
-        learn_none($sformatf("band %0d, integral %h, width %h: neither side lands inside", ln_cb[i],
-                             ln_int[i], ln_w[i]));
+      learn_move(ln_ncb[i], ln_nint[i], ln_w[i], 1'b0,
+                 $sformatf("band %0d, integral %h, width %h: first qual", ln_cb[i], ln_int[i], ln_w[i]));
+      set_int(ln_at[i]);
+      tick();
+      learn_move(ln_cb[i], ln_int[i], ln_wl[i], 1'b1,
+                 $sformatf("band %0d, integral %h on the neighbour %h: learn and back", ln_cb[i],
+                           ln_int[i], ln_at[i]));
       pulse_qual();
       check(m_lock && lock_en && cb == ln_cb[i],
             $sformatf("band %0d, integral %h: LOCK 1 at the qual after the learn", ln_cb[i], ln_int[i]));
@@ -2078,20 +2090,67 @@ module tb_sequencer;
           $sformatf("int_hi on band 127 during the learn: back to band 126 at 20.0, no FAIL (state %0d cb %0d)",
                     state, cb));
 
-    // --- a learn's qual with no side to land on moves nothing: the pin count goes on -----------
+    // --- a saturated landing the neighbour can't hold: it pins and goes back ------------------
+    // At a band end at its clamp (band 0 at 3.0, band 127 at 29.0) neither side lands inside and
+    // the nearer side is past the end: the step goes the other way, its landing saturated to the
+    // same clamp. The step restarts the pin count (no abort in the 1st cycle on the neighbour),
+    // the neighbour pins at its PIN-th cycle and goes back, the return restarts it again (FAIL at
+    // the band end on the PIN-th cycle after the return, not at once).
+    foreach (end_cb[i]) begin
+      do_reset();
+      begin_case($sformatf("learn_sat_pin_%0d", end_cb[i]), "neither side lands: the saturated landing pins on the neighbour, back, the pin count restarted at the step and at the return");
+      gear_ovr = 1'b0;
+      search_dis = 1'b1;
+      man_cb = end_cb[i];
+      pin_cycles = 8'd3;
+      max_walks = 8'd8;
+      tick();
+      to_run();
+      set_int(end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0));
+      tick();  // the 1st cycle at the clamp on the first band
+      learn_move(end_cb[i] == 7'd0 ? 7'd1 : 7'd126, end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0),
+                 16'h6C00, 1'b0,
+                 $sformatf("band %0d at its clamp, width 13.5: a qual in the 2nd cycle at it: to band %0d, the landing saturated to the same clamp",
+                           end_cb[i], end_cb[i] == 7'd0 ? 1 : 126));
+      #1;
+      check(state == S_RUN && cb == (end_cb[i] == 7'd0 ? 7'd1 : 7'd126) && lf_run && !lf_load,
+            "the 2nd cycle at the clamp on the neighbour (PIN 3): no move, the filter runs");
+      tick();
+      #1;
+      check(state == S_RUN && lf_load && !lf_run && lf_load_val == (end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0)),
+            $sformatf("the 3rd: pinned on the neighbour, the first band's integral loaded (load %b run %b %h)",
+                      lf_load, lf_run, lf_load_val));
+      tick();
+      check(state == S_RUN && cb == end_cb[i] && m_int == (end_cb[i] == 7'd0 ? fx(3.0) : fx(29.0)) &&
+            width == 16'h6C00 && lock_en && gs_start_acq && ld_clear && !ld_drop && !cal_fail,
+            $sformatf("back on band %0d (%0d) at its clamp (%h), width kept (%h), lock_en 1, gs_start_acq and ld_clear, no ld_drop",
+                      end_cb[i], cb, m_int, width));
+      #1;
+      check(lf_run && !lf_load, "the 1st cycle at the clamp after the return: no pin");
+      tick();
+      #1;
+      check(state == S_RUN && lf_run && !lf_load, "the 2nd: no pin");
+      tick();
+      #1;
+      check(state == S_RUN && lf_load && !lf_run && lf_load_val == (end_cb[i] == 7'd0 ? 21'd0 : 21'h1FFFFF),
+            $sformatf("the 3rd: pinned at the band end, FAIL's integral loaded (load %b run %b %h)",
+                      lf_load, lf_run, lf_load_val));
+      tick();
+      check(state == S_FAIL && cal_fail && cb == end_cb[i], $sformatf("FAIL from that cycle's edge (state %0d)", state));
+    end
+
+    // --- a qual with no learn running moves nothing: the pin count goes on through it ----------
     do_reset();
-    begin_case("learn_none_pin", "a learn's qual where neither side lands moves nothing: the pin count goes on through it (FAIL at a band end on the PIN-th counted cycle)");
-    gear_ovr = 1'b0;
-    search_dis = 1'b1;
+    begin_case("learn_none_pin", "a qual while no learn runs (GEAR_OVR 1, or after the learn's end) moves nothing: the pin count goes on through it (FAIL at a band end on the PIN-th counted cycle)");
+    search_dis = 1'b1;  // GEAR_OVR 1: no learn from the RUN entry
     man_cb = 7'd127;
     pin_cycles = 8'd3;
     max_walks = 8'd8;
     tick();
-    write_width(16'hF800);  // 31.0: neither side lands from anywhere in [3.0, 29.0]
     to_run();
     set_int(fx(29.0));
     tick();  // the 1st cycle at int_hi
-    learn_none("band 127, width 31.0: a qual in the 2nd cycle at int_hi");
+    qual_still("band 127, GEAR_OVR 1: a qual in the 2nd cycle at int_hi");
     #1;
     check(state == S_RUN && lf_load && !lf_run && lf_load_val == 21'h1FFFFF,
           $sformatf("the 3rd cycle at int_hi (PIN 3): pinned at band 127, FAIL's integral loaded (load %b run %b %h)",
@@ -2105,12 +2164,18 @@ module tb_sequencer;
     pin_cycles = 8'd3;
     max_walks = 8'd8;
     tick();
-    write_width(16'hF800);
+    write_width(16'h2800);  // 5.0
     to_run();
+    set_int(fx(10.0));
+    tick();
+    learn_move(7'd1, fx(5.0), 16'h2800, 1'b0, "band 0 at 10.0: the learn's step up to band 1, 5.0");
+    set_int(fx(8.0));
+    tick();
+    learn_move(7'd0, fx(10.0), 16'h1000, 1'b1, "at 8.0: width 2.0, back to band 0 at 10.0, the learn over");
     set_int(fx(3.0));
     tick();  // the 1st cycle at int_lo
     set_int(fx(4.0));  // within a code of int_lo in acquisition: counted
-    learn_none("band 0, width 31.0: a qual in the 2nd counted cycle, at 4.0");
+    qual_still("band 0 after the learn: a qual in the 2nd counted cycle, at 4.0");
     set_int(fx(3.0));
     #1;
     check(state == S_RUN && lf_load && !lf_run && lf_load_val == 21'd0,
