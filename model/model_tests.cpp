@@ -4,7 +4,10 @@
 //
 // PARAMS: tests/cases/model/known.params (round numbers, f(CB 64, FT 16) = 3.0 GHz exactly, no
 // kick). OUTDIR: a folder for the garbled copies. Each test prints "test NAME: ..." and each
-// failed check "FAIL NAME: ..."; the last line is "N passed, M failed"; exit 1 on any failure.
+// failed check "FAIL NAME: ...", or "MISS NAME: ..." for a test listed in
+// tests/cases/model/test_misses (a failing test kept in with its reason; a listed test that no
+// longer fails is a failure); then listed_misses, and the last line "N passed, M failed"; exit
+// 1 on any failure (a missing list among them).
 //   law        FB's phase ramp a cycle at fixed codes (EN 0, the divider running) equals
 //              div_ratio / f - T for FT 16 and FT 17: a factor of 2 in the DCO's gain, a fine
 //              step of the wrong sign or a wrong divider ratio fails it (0.1 %).
@@ -53,6 +56,7 @@
 #include <fstream>
 #include <functional>
 #include <sstream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -62,15 +66,24 @@
 #include "params.h"
 
 namespace {
-int passed = 0, failed = 0;
+int passed = 0, failed = 0, listed = 0;
+// Tests that fail and stay in as listed misses: <test> <reason> a line (# comments).
+constexpr const char* MISSES = "tests/cases/model/test_misses";
+std::map<std::string, std::string> misses;
+std::map<std::string, int> missed;
 constexpr int LATE = 1, EARLY = -1;
 constexpr int CTRL = 0x0, MAN_FT = 0x2, SETTLE = 0x3;
 constexpr double T_AWAKE = 60e-9;   // the reset (25 ns) and its two-flop release are over
 constexpr int EN = 1, MANUAL = 2, SEARCH_DIS = 4, RESTART_DIS = 8, GEAR_OVR = 16;
 
 void check(const std::string& test, bool ok, const std::string& what) {
+  auto m = misses.find(test);
   if (ok) {
     ++passed;
+  } else if (m != misses.end()) {
+    ++listed;
+    ++missed[test];
+    std::printf("MISS %s: %s (listed: %s)\n", test.c_str(), what.c_str(), m->second.c_str());
   } else {
     ++failed;
     std::printf("FAIL %s: %s\n", test.c_str(), what.c_str());
@@ -665,6 +678,19 @@ int main(int argc, char** argv) {
     std::printf("FAIL params: %s\n0 passed, 1 failed\n", e.what());
     return 1;
   }
+  {
+    std::ifstream mf(MISSES);
+    if (!mf) {
+      std::printf("FAIL misses: can't read %s\n0 passed, 1 failed\n", MISSES);
+      return 1;
+    }
+    std::string line;
+    while (std::getline(mf, line)) {
+      if (line.empty() || line[0] == '#') continue;
+      size_t sp = line.find(' ');
+      misses[line.substr(0, sp)] = sp == std::string::npos ? "" : line.substr(sp + 1);
+    }
+  }
   test_law(p);
   test_step(p);
   test_release(p);
@@ -677,6 +703,13 @@ int main(int argc, char** argv) {
   test_noise_white(p);
   test_noise_tone(p);
   test_noise_double(p);
+  for (const auto& m : misses)
+    if (missed[m.first] == 0) {
+      ++failed;
+      std::printf("FAIL %s: listed in %s, but no check of it failed: take it off the list\n",
+                  m.first.c_str(), MISSES);
+    }
+  std::printf("listed_misses = %d\n", listed);
   std::printf("%d passed, %d failed\n", passed, failed);
   return failed ? 1 : 0;
 }
