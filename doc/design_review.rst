@@ -404,7 +404,8 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - shown: the fault ``bias_filter_former_r`` (bias_mirror keeps its former 132 kOhm filter
        resistor in the quiet bias, VBN's time constant ~24 us) moves cold_lock to 66.5 / 92.7 /
        47.1 us at tt / slow / fast on a patched copy by hand; ``signoff run`` runs it as a
-       [[fault]] (CI run of commit f6a658e). Its forerunner ``bias_filter_r20`` (the resistor
+       [[fault]] (CI run of commit f6a658e); with the width learn before LOCK its reruns give
+       45.9 / 74.2 / 53.4 us, caught at slow (CI run of commit 9ae4356). Its forerunner ``bias_filter_r20`` (the resistor
        twenty times too long, caught in the CI run of commit a91d070) stopped moving cold_lock
        once the quiet bias made the resistor a small part of the filter, and was dropped
    * - N12

@@ -72,16 +72,16 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.14 / 3.75 / 6.25 | `dco` bench, CI run; schematic |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, CI run; schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 39.5 / 46.5 / 38.1 us | `model` bench, CI run; model |
-| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, same run; model |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.8 / 52.9 / 43.7 us | `model` bench, CI run of commit 9ae4356; model (the width learn before LOCK and the bank's recovery in) |
+| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, CI run of commit 9ae4356; model |
 | model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
-| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.97 / 2.82 / 5.32 MHz | `model` bench (noise run), CI run of commit f6a658e; model (sources from the schematic blocks) |
-| jtf_peaking: its peaking | <= 1 dB | 0.47 / 0.74 / 0.36 dB | same run; model |
-| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.372 ps at tt (0.301 / 0.495 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
+| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.93 / 2.77 / 5.57 MHz | `model` bench (noise run), CI run of commit 9ae4356; model (sources from the schematic blocks) |
+| jtf_peaking: its peaking | <= 1 dB | 0.47 / 0.74 / 0.33 dB | same run; model |
+| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.371 ps at tt (0.301 / 0.494 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
 | vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.372 ps at tt | same run; model |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.371 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
-| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 16 cases (2 listed misses, in `signoff/pending`) | `logic` bench, CI run; model on the measured laws |
+| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 25 cases (4 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit 9ae4356; model on the measured laws |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
 bank_stress at fast is VDD (1.26 V) plus a 30 mV dip of an on unit's plate below VSS: an on
@@ -161,17 +161,14 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in that run: 45.2 min on this 8-core machine (43.3 min of it in `make test`), 2.46
-CPU-hours (8,846 s, the kernel's count); each bench's CPU (sampled) and longest run: pfd 90 runs,
-3,467 s, 1.5 min; loop 2,109 s, 28.7 min; model 6 runs (three corners and the circuit fault's
-three reruns), 1,700 s, 3.7 min; dco 1,044 s, 7.3 min; buf 143 s, 0.9 min; the rest (builds, the
-logic's benches, the logic bench and its fault) 75 s. The same benches ran about 1.7 times
-slower than in the CI run of commit e4f561e (24.3 min, 1.29 CPU-hours) with unchanged work: the
-pfd bench's nominal tt run takes 30 s on this tree against 37 s on commit bf61194's, and the dco
-bench at tt 4.3 against 4.1 min, run alone on the same machine the same day. The loop's 28.7 min
-is close to the 30 minutes a bench run may take. A second clean-clone run, of commit 09dc717,
-gave the same figures in 45.1 min and 2.51 CPU-hours (loop 28.8 min).
-`make test` prints these at its end; their history is in docs/notes/ci-time.md.
+CI's time in the clean-clone run of commit 9ae4356: 31.8 min on this 8-core machine (30.4 min of
+it in `make test`), 1.83 CPU-hours (6,572 s, the kernel's count); each bench's CPU (sampled) and
+longest run: pfd 90 runs, 2,206 s, 1.0 min; model 6 runs (three corners and the circuit fault's
+three reruns), 1,840 s, 3.0 min; loop 1,461 s, 19.7 min; dco 558 s, 4.4 min; buf 119 s, 0.9 min;
+the rest (builds, the logic's benches, the logic bench and its fault) 76 s. The machine ran the
+same benches faster than in the run of commit f6a658e (45.2 min, 2.46 CPU-hours: pfd 3,467 s, loop
+28.7 min); the model bench grew by the coarse bank's recovery runs (about 60 to 110 s of CPU a
+pass). `make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
 ### Jitter, jitter transfer and phase noise
 
@@ -179,35 +176,37 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 are estimates: the sources' densities come from simulated sensitivities and device noise at each
 corner (schematic), and the loop model (model view) runs them through the Verilated logic's own
 bang-bang decisions and sigma-delta modulator. The `model` bench makes them (the noise run of
-`build/model/pll_model`, below), in the clean-clone CI run of commit f6a658e; the tracking gear's
+`build/model/pll_model`, below), in the clean-clone CI run of commit 9ae4356; the tracking gear's
 gains are the registers' reset values (GAIN_TRK Kp 9/64, Ki 1/512; RUN_TRK 384).
 
 | figure (model) | limit | tt | slow | fast |
 |---|---|---|---|---|
-| jtf_bandwidth: the jitter transfer's -3 dB, MHz | 1.5..6 | 3.97 | 2.82 | 5.32 |
-| jtf_peaking: its largest gain, dB | <= 1 | 0.47 | 0.74 | 0.36 |
-| jitter: integrated 10 kHz to 50 MHz at the /1 output, ps rms | <= 1.5 at tt (1.2 stretch) | 0.372 | 0.301 | 0.495 |
+| jtf_bandwidth: the jitter transfer's -3 dB, MHz | 1.5..6 | 3.93 | 2.77 | 5.57 |
+| jtf_peaking: its largest gain, dB | <= 1 | 0.47 | 0.74 | 0.33 |
+| jitter: integrated 10 kHz to 50 MHz at the /1 output, ps rms | <= 1.5 at tt (1.2 stretch) | 0.371 | 0.301 | 0.494 |
 | vbn_lock (project row, N12): LOCK drops in 50 us of tracking with VBN's noise | 0 | 0 | 0 | 0 |
-| the phase error's standard deviation in that run, ps | - | 0.21 | 0.16 | 0.41 |
-| with every source: LOCK drops in 13 ms; the detector's error, ps rms; its largest, ps; the longest run of one decision | - | 0; 0.47; 8.0; 185 | 0; 0.55; 3.7; 35 | 0; 0.54; 10.9; 238 |
+| the phase error's standard deviation in that run, ps | - | 0.21 | 0.17 | 0.39 |
+| with every source: LOCK drops in 13 ms; the detector's error, ps rms; its largest, ps; the longest run of one decision | - | 0; 0.47; 8.1; 182 | 0; 0.55; 3.8; 40 | 0; 0.54; 10.4; 218 |
 
 Jitter by source at tt, ps rms over 10 kHz to 50 MHz (each source's own spectrum times its
 measured transfer to the output; quantisation is the rest of the total): VBN from the bias's
 devices 0.185, VBN from IREF's stated noise 0.145, the DCO's pair 0.087, tail 0.110, bank switches
 0.021, coil 0.043, the reference 0.054, refbuf 0.037, the dividers 0.086, the detector 0.009,
-quantisation (bang-bang and modulator) 0.223; in all 0.372.
+quantisation (bang-bang and modulator) 0.221; in all 0.371.
 
 ![phase noise by source](docs/img/phase_noise.png)
 
 (Made by `python3 docs/plots.py phase-noise CSV LABEL` from the table `build/model/pll_model
-tests/cases/model/tt.params CSV` writes, on the parameters of `make model-cases`, which equal the
-CI run's at tt.)
+tests/cases/model/tt.params CSV` writes, on the parameters of `make model-cases` of commit
+6605787, before the coarse bank's recovery keys: its title's 0.372 ps; the CI run of commit
+9ae4356, with the same noise keys, gives 0.371 ps and the same sources within 0.002 ps. Not
+redrawn: matplotlib is not on this machine.)
 
 What you must give the IP for these figures:
 
 | input | what the figures assume |
 |---|---|
-| IREF, 20 uA into the IREF pin | noise at most 1.5 pA/rtHz white with a 1/f corner at 10 kHz (about the mirror diode's own channel noise at 20 uA); it contributes 0.145 ps of the 0.372 at tt |
+| IREF, 20 uA into the IREF pin | noise at most 1.5 pA/rtHz white with a 1/f corner at 10 kHz (about the mirror diode's own channel noise at 20 uA); it contributes 0.145 ps of the 0.371 at tt |
 | REFIN, 100 MHz | a low-noise crystal oscillator: L(f) = -80, -110, -135, -150, -157, -160 dBc/Hz at 10 Hz, 100 Hz, 1 kHz, 10 kHz, 100 kHz and 1 MHz, -160 beyond (0.16 ps rms over 10 kHz to 50 MHz at 100 MHz) |
 
 The bias (ip/bias_mirror.sp, docs/notes/bias-quiet-vbn.md): the mirror unit is sg13_lv_nmos
@@ -297,16 +296,16 @@ at once; fine codes in 5.11, 0x8000 = 16.0 codes; a reference cycle is 10 ns):
 | 0xF | FINE | R | [15:0] | the integral, fine codes 5.11 |
 
 Checks of the logic (`make test` runs all of them; figures from the clean-clone CI run of commit
-a91d070, which runs the commands named):
+9ae4356, which runs the commands named):
 
 | check | command | result |
 |---|---|---|
-| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 5731 checks passed, 0 failed, no listed miss; 13.2 s of CPU in all (pll_lf 4.8, band_search 4.7, lock_detect 2.8, gear_shift 0.6, sequencer 0.2, registers 0.1) |
-| reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (247 unknown output bits before reset) |
-| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 16 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | on the measured laws (tests/cases/model): 16 cases, 0 failures, 4 failed checks in the 2 listed cases (tests/cases/model/misses; docs/notes/logic-bench-finds.md); about 1.5 s of CPU |
-| the model's own tests | `make model-test` | 21 passed, 0 failed |
+| module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 6568 checks passed, 0 failed, no listed miss; 17.6 s of CPU in all (pll_lf 4.9, band_search 4.7, sequencer 3.5, lock_detect 3.3, gear_shift 1.1, registers 0.1) |
+| reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (263 unknown output bits before reset) |
+| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 25 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | on the measured laws (tests/cases/model): 25 cases, 0 failures, 7 failed checks in the 4 listed cases (tests/cases/model/misses); 7.9 s of CPU |
+| the model's own tests | `make model-test` | 56 passed, 0 failed, 1 listed miss (noise_double: tests/cases/model/test_misses) |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
-| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3469 cells (3926 generic), 52,662 um2 of cell area, no latch, no unmapped cell |
+| synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3980 cells (4572 generic), 58,691 um2 of cell area, no latch, no unmapped cell |
 
 ## The loop model
 
@@ -480,7 +479,9 @@ A case that fails stays in as a listed miss (tests/cases/model/misses, and signo
 Its fault, `logic_ki_half` (tests/faults/lf_ki_half.patch: the integral's step halved), fails the
 bench; the circuit fault `bias_filter_former_r` (tests/faults/bias_filter_former_r.patch:
 bias_mirror keeps its former 132 kOhm filter resistor, VBN's time constant ~24 us) fails cold_lock
-(66.5 / 92.7 / 47.1 us at tt / slow / fast by hand on a patched copy; it fails at tt and slow).
+(lock_us 45.9 / 74.2 / 53.4 us at tt / slow / fast in the fault's reruns of the CI run of commit
+9ae4356: it fails at slow; before the width learn, 66.5 / 92.7 / 47.1 us by hand on a patched
+copy).
 
 ## Set-up and use
 

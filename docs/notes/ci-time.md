@@ -96,3 +96,12 @@ may take: a slower machine would pass it. Moving the noise sources into a bench 
 A second clean-clone run, of commit 09dc717 (the same code less a test-file refactor and
 documents), gave the same figures in 45.1 min and 2.51 CPU-hours (9,047 s): pfd 3,517 s, loop
 2,190 s (28.8 min), model 1,817 s, dco 965 s, buf 174 s, the rest 82 s.
+
+The clean-clone run of commit 9ae4356 (band steps in lock: the width learn, the step gear, the
+slip rule, the relock's restart, the coarse bank's recovery in the model bench and the model,
+25 logic-bench cases): green, SIGNOFF OPEN, both faults caught, 31.8 min (30.4 in `make test`)
+and 1.83 CPU-hours (6,572 s, the kernel's count). By bench (sampled): pfd 2,206 s (90 runs,
+longest 1.0 min), model 1,840 s (6 runs, longest 3.0 min; each corner's pass 295 to 308 s of CPU,
+the recovery pair among it), loop 1,461 s (19.7 min), dco 558 s (4.4 min), buf 119 s, the rest
+76 s. The machine was faster than on the run of commit f6a658e (the pfd bench, unchanged, 2,206
+against 3,467 s); against that run the model line grew while the others shrank.
