@@ -1,66 +1,52 @@
 #!/usr/bin/env python3
-"""The `loop` bench: the corner's whole transistor loop (architecture, "Transistor loop run", R1).
+"""The `loop` bench: the corner's closed loop on transistors, and the loop model against it
+(architecture, "Transistor loop run", R1, R10; design review N8, N10, N14, N20).
 
-A command bench of the sign-off tool. It runs, at the corner the tool sets, in $SIGNOFF_DIR:
-  1. dco fit: the dco level with its real loads (div2_cml, outbuf, bias_mirror) at four code
-     settings, then two in the band they predict, each setting its own ngspice run side by side;
-     fits 1/f^2 = a0 + a_cb*CB + a_ft*FT (the tank law 1/f^2 = 4 pi^2 L C) and predicts the band
-     and fine code for 3.0 GHz;
-  2. pre-runs: the whole transistor loop (pll_top) with the logic idle (CTRL.EN 0) at that preset.
-     Two short ones side by side (A, VBN at its DC point; B, VBN preset above it) give VBN's
-     slope past the start against its preset; the preset at which VBN rests is interpolated (L1),
-     and with it the DCO's frequency and FB's rising edges; the fine preset is corrected by the
-     frequency error and REF is placed so that FB is late by START_ERR_PS at the first decision.
-     The decks hold the codes at the logic's presets from the DC point and start the coarse
-     bank's off plates where the oscillation puts them (docs/notes/loop-bank-start.md);
-  3. closed loop: the same deck with the logic enabled (manual start, search and restart
-     disabled, the gear forced to acquisition; the whole pll_ctrl in d_cosim), for a
-     number of reference cycles fixed before the run (loop_cycles: 1.3 times the slew's estimate
-     for START_ERR_PS, then the HOLD_CYCLES of the hold window); beside it a third pre-run at fixed
-     codes with the preset measures the drift that is left, and the frequency and FB edge
-     against their interpolation.
-From the closed loop's waveform it reads:
-  - settling (pllsim.settle): the steady limit cycle's envelope is the range of the phase over
-    the run's last 20 cycles, widened by two proportional steps' phase move (KP_ACQ codes held a
-    cycle, 1.3 ps at tt) on each side, and is taken only when the means of those 20 cycles'
-    halves differ by less than two steps; settle_cycles is the first cycle after release from
-    which the phase stays inside it. The hold window is the HOLD_CYCLES cycles from
-    settle_cycles on; hold_after_settle prints how many of them the run measured (HOLD_CYCLES
-    when the window fits; fewer, or 0 when the loop did not settle, and then it is logged and
-    hold_err_ps is not printed);
-  - each decision (pllsim.read_cycles): the phase FB - REF at the detector's pins (50 %
-    crossings, positive = FB late), the StrongARM's own outputs (xa.xpd.on, xa.xpd.op: reached
-    their rails, within 10 % of the supply, before FB fell, and when), the SR latch (xa.late,
-    xa.early) at the capture edge, the captured LATEQ/EARLYQ after REFB's rise, and the fine
-    count (the thermometer's sum) after it; the table goes to the log and loop_cycles.csv;
-  - the in-loop flip points (pllsim.flip_points): among the decisions that follow a LATE one,
-    the latest phase read EARLY and the earliest read LATE bracket the flip point after LATE;
-    likewise after EARLY; their midpoints, the hysteresis (after EARLY less after LATE) and mean;
-  - the decision's latency (pllsim.latencies): from the FB edge of a decision that reverses the
-    last one to the change of the fine count that answers it, in reference cycles.
-It prints the DCO's drift at fixed codes without the VBN preset (pre-run A) and with it (the
-third pre-run, over the closed loop's length too), VBN against V(IREF), start_err_ps,
-settle_cycles, hold_after_settle, lock_flag and gear (the logic's LOCK and gear at the hold
-window's end; the run's lock count is pllsim.LOCK_CNT_RUN), f1_ppm, power_mw (supply power of the analog blocks and kit
-cells over the hold window, or the last HOLD_CYCLES cycles when it does not fit; the logic's own
-power runs in d_cosim and is not in it), hold_err_ps (only when the hold window fits after
-settling and /1 over it is 3000 MHz within 100 ppm), stalled_decisions (the StrongARM's
-outputs short of their rails when FB falls), decision_max_ps (FB's edge to both at their rails,
-the longest), strongarm_vs_captured (captured decisions other than the StrongARM's), the flip
-points with their brackets and counts, latency_cycles (mean, least, greatest, unanswered
-reversals) and loop_wall_s. Exit status is non-zero when a
-simulation fails or a measure can't be read; a loop that does not hold lock leaves hold_err_ps
-unprinted, so that the lock rows fail as unmeasured.
+A command bench of the sign-off tool, in $SIGNOFF_DIR at the corner it sets. At every corner, from
+the start and side by side with the rest, the model's block runs (ModelRuns: benches/model.py's
+dco_step, pfd and divider tasks), which with the dco fit give the model's parameters.
+
+The whole loop (tt, RUN_CORNERS):
+  1. dco fit: the dco level with its real loads at four code settings, then two in the band they
+     predict; 1/f^2 = a0 + a_cb*CB + a_ft*FT, the band and fine code for 3.0 GHz;
+  2. pre-runs A and B: the whole transistor loop (pll_top) with the logic idle at that preset,
+     VBN at its DC point and above it: the VBN preset at which VBN rests (L1), the DCO's
+     frequency and FB's edges there; the fine preset corrected, REF placed so that FB is late by
+     START_ERR_PS at the first decision;
+  3. the closed loop (manual start, search and restart disabled, the acquisition gear forced,
+     the whole pll_ctrl in d_cosim) for loop_cycles(), and beside it the third pre-run: the closed
+     loop's start codes held, which gives the model its start frequency and drift (N14).
+The two-run form (slow and fast; tt with LOOP_FORM=two-run, make loop-two-run), two_run():
+  1. the dco fit; 2. a held-code run of pll_top at the preset (logic idle): the DCO's frequency
+  at the first decision and its drift, FB's rise, refbuf's delay; 3. beside each other: ten
+  cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
+  released within the cycle before), and the settling run (benches/settle.py: the detector,
+  refbuf, capture flip-flops, drivers and logic on transistors and in d_cosim; the oscillator
+  and dividers behavioural, on the fit's law, the held run's start frequency and drift).
+The settling run's or the whole loop's waveform gives (read_closed_loop): settle_cycles,
+hold_after_settle, hold_err_ps (the lock rows; the two-run form prints it only when both
+transistor runs show ten FB edges, as the held run does, and a correction of the right sign),
+lock_flag, gear, f1_ppm, power_mw (the whole loop's hold window; in the two-run form the +20 ps
+run's ten cycles), the decisions table (loop_cycles.csv), stalled_decisions, decision_max_ps,
+strongarm_vs_captured, the in-loop flip points and the latency. Then build/model/loop_compare
+runs the model from each compared run's state and prints the measure of the README ("The model
+against the transistors"): model_err_pct, the largest of its comparisons. Exit status is
+non-zero when a simulation fails or a measure can't be read; a loop that does not hold lock
+leaves hold_err_ps unprinted, so that the lock rows fail as unmeasured.
 """
 import concurrent.futures
 import math
+import multiprocessing
 import os
+import subprocess
 import sys
 import time
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import pllsim  # noqa: E402  (deck writing and waveform reading shared by the loop benches)
+import model as model_bench  # noqa: E402  (the model's block runs: dco_step, pfd, divider)
+import settle  # noqa: E402  (the two-run form's settling run: behavioural oscillator and dividers)
 
 F_TARGET = 3.0e9
 # FB starts late by START_ERR_PS: several times the limit cycle that a memoryless detector
@@ -80,6 +66,14 @@ RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on th
 B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
 RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
+# LOOP_FORM=two-run runs the two-run form at a whole-loop corner too (make loop-two-run: tt's
+# two-run figures beside the whole loop's, design review N8)
+FORM = os.environ.get("LOOP_FORM", "")
+DIV_RATIO = 30           # DCO cycles an FB period
+TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
+TEN_ERR_PS = 20.0        # their start, FB late (+) and early (-), in the acquisition gear
+COMPARE = os.path.join(ROOT, "build", "model", "loop_compare")
+CODES_FROM_LOGIC_MIN_NS = pllsim.CODES_FROM_LOGIC_NS   # a release before this finds the presets
 
 
 def slew_ps(k_ft_hz):
@@ -96,6 +90,135 @@ def loop_cycles(k_ft_hz):
     return math.ceil(SETTLE_ALLOW * START_ERR_PS / slew_ps(k_ft_hz)) + HOLD_CYCLES
 
 
+def pre_line(slope, wins, t):
+    """The DCO frequency at t on the least-squares line of a held-code run's windows."""
+    mt = sum(x for x, _ in wins) / len(wins)
+    mf = sum(f for _, f in wins) / len(wins)
+    return mf + slope * (t - mt)
+
+
+class ModelRuns:
+    """The model's block runs at this corner, side by side with the loop's from the start:
+    benches/model.py's dco_step (the fine code's lag), pfd (the detector's flip points and
+    decision times) and divider (the dividers' and REFB's delays) tasks, in two worker processes
+    forked before any thread starts. With this bench's dco fit (the law) they give the loop
+    model's parameters (params()); none comes from a run the model is compared with (N10)."""
+
+    def __init__(self, env):
+        self.env = env
+        ctx = multiprocessing.get_context("fork")
+        self.pool = concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=ctx)
+        self.jobs = {"dco_step": self.pool.submit(model_bench._task, model_bench.dco_step, env,
+                                                  "dco_step"),
+                     "pfd": self.pool.submit(model_bench._task, model_bench.pfd_task, env)}
+
+    def _collect(self, name, res):
+        r, err, text, cpu = self.jobs.pop(name).result()
+        for ln in text.splitlines():
+            if ln.strip():
+                log(f"model's {name}: {ln.lstrip('# ')}")
+        log(f"model's {name}: cpu {cpu:.1f} s")
+        if err:
+            raise pllsim.SimError(f"the model's block run {name} failed: {err}")
+        res[name] = r
+
+    def params(self, fit):
+        """Waits for the runs and writes the model's parameters (compare.params in the run folder);
+        its path, or None when a run failed or a value is out of its range (logged)."""
+        res = {}
+        try:
+            self._collect("dco_step", res)
+            st = res["dco_step"]
+            self.jobs["divider"] = self.pool.submit(model_bench._task, model_bench.divider_task,
+                                                    self.env, st["swing"], st["cm"])
+            self._collect("pfd", res)
+            self._collect("divider", res)
+        except pllsim.SimError as e:
+            log(str(e))
+            return None
+        finally:
+            self.pool.shutdown()
+        dv, pf = res["divider"], res["pfd"]
+        vals = {"dco_a0_s2": fit.a0, "dco_ft_s2": fit.a_ft, "dco_code_lag_s": st["lag"],
+                "div_ratio": dv["div_ratio"], "div_release_ck2": dv["release_ck2"],
+                "div_rstb_delay_s": dv["rstb_delay"], "div_fb_delay_s": dv["fb_delay"],
+                "cnt_ratio": dv["cnt_ratio"], "cnt_en_delay_s": dv["cnt_en_delay"],
+                "refb_after_ref_s": dv["refb_after_ref"],
+                "pfd_flip_late_s": pf["flip_late"], "pfd_flip_early_s": pf["flip_early"],
+                "pfd_dec_near_s": max(pf["dec"]["late_0p125"], pf["dec"]["early_0p125"]),
+                "pfd_dec_far_s": max(pf["dec"]["late_5"], pf["dec"]["early_5"]),
+                "pfd_setup_s": model_bench.pfd.SETUP_NS[self.env.corner] * 1e-9}
+        src = {"dco_a0_s2": "this bench's dco fit", "dco_ft_s2": "this bench's dco fit",
+               "dco_code_lag_s": "dco_step", "pfd_setup_s": "Liberty (pfd.SETUP_NS)"}
+        for k in range(pllsim.NB_CB):
+            vals[f"dco_w{k}_s2"] = fit.a_cb * (1 << k)
+            src[f"dco_w{k}_s2"] = "this bench's dco fit (a_cb 2^k)"
+        bad = []
+        for k, v in vals.items():
+            lo, hi = model_bench.RANGES[k]
+            if v is None or not lo <= v <= hi:
+                bad.append(f"{k} = {v}")
+        if bad:
+            log("the model's parameters out of range: " + ", ".join(bad))
+            return None
+        path = os.path.join(self.env.dir, "compare.params")
+        with open(path, "w") as f:
+            f.write(f"# kurrin-coil loop model parameters at corner {self.env.corner} (schematic), "
+                    "written by benches/loop.py from its dco fit and the model's block runs\n")
+            f.write(f"corner = {self.env.corner}\n")
+            for k, v in vals.items():
+                f.write(f"{k} = {v:.9e}    # {src.get(k, 'pfd' if k.startswith('pfd') else 'divider')}\n")
+        log(f"the model's parameters: " + ", ".join(f"{k} {v:.4e}" for k, v in vals.items()))
+        return path
+
+
+def compare(env, name, params, state, errs, held=None):
+    """build/model/loop_compare on a run's phase a decision (errs, s, from the first after
+    release; held: the held-code run's at the same REF edges): the model from the same state,
+    the measure of the README ("The model against the transistors"). Prints its figures with
+    the run's name; returns model_err_pct, or None when it can't be had (logged)."""
+    d = os.path.join(env.dir, f"compare_{name}")
+    os.makedirs(d, exist_ok=True)
+    st, tr = os.path.join(d, "state.txt"), os.path.join(d, "traj.csv")
+    with open(st, "w") as f:
+        for k, v in state.items():
+            f.write(f"{k} = {v}\n" if isinstance(v, (int, str)) else f"{k} = {v:.9e}\n")
+    with open(tr, "w") as f:
+        if held is None:
+            f.write("cycle,err_s\n")
+            f.writelines(f"{k},{e:.6e}\n" for k, e in enumerate(errs))
+        else:
+            f.write("cycle,err_s,held_err_s\n")
+            f.writelines(f"{k},{e:.6e},{h:.6e}\n" for k, (e, h) in enumerate(zip(errs, held)))
+    if not os.access(COMPARE, os.X_OK):
+        log(f"{name}: the model's comparison ({os.path.relpath(COMPARE, ROOT)}) is not built")
+        return None
+    r = subprocess.run([COMPARE, params, st, tr, os.path.join(d, "model.csv")],
+                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    val = None
+    for ln in r.stdout.splitlines():
+        if not ln.strip():
+            continue
+        if ln.startswith("#"):
+            log(f"model against {name}: {ln.lstrip('# ')}")
+            continue
+        k, _, v = ln.partition("=")
+        k = k.strip()
+        try:
+            x = float(v)
+        except ValueError:
+            log(f"model against {name}: unparsed line {ln!r}")
+            return None
+        print(f"{k.replace('model_err', 'model_err_' + name, 1) if k.startswith('model_err') else name + '_' + k} = {x:g}")
+        if k == "model_err_pct":
+            val = x
+    if r.returncode != 0 or val is None:
+        log(f"model against {name}: loop_compare exited {r.returncode}" +
+            ("" if val is not None else ", no model_err_pct"))
+        return None
+    return val
+
+
 def log(msg):
     print("# " + msg, flush=True)
 
@@ -110,13 +233,24 @@ def main():
     t0 = time.time()
     env = pllsim.Env.from_signoff()
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
-    if env.corner not in RUN_CORNERS:
-        # Not a pass and not a zero: the row `lock` fails at this corner and stands pending.
-        log(f"not run at {env.corner}: the two-run form of the closed loop (R10), which this "
-            f"corner needs, is not built yet; no figure from this run")
+    if FORM not in ("", "two-run"):
+        log(f"LOOP_FORM={FORM!r}: only 'two-run' (the two-run form at a whole-loop corner) is known")
         return 1
+    whole = env.corner in RUN_CORNERS and FORM != "two-run"
+    log("form: " + ("the whole transistor loop" if whole else
+                    "the two-run form (a settling run with the behavioural oscillator and dividers, "
+                    "and ten transistor cycles from +20 and -20 ps against a held-code run)"))
+    print(f"loop_form = {1 if whole else 2}")
+    # the model's block runs, side by side with the loop's from the start (forked before any
+    # thread starts)
+    models = ModelRuns(env)
+    ok = (whole_loop if whole else two_run)(env, models)
+    print(f"loop_wall_s = {time.time() - t0:.0f}")
+    return 0 if ok else 1
 
-    # 1. dco fit
+
+def fit_dco(env):
+    """The dco fit (pllsim.dco_fit), logged; returns the fit and its band and fine code for 3.0 GHz."""
     fit = pllsim.dco_fit(env, F_TARGET)
     band, fine = fit.predict(F_TARGET)
     log(f"dco fit: a0={fit.a0:.6e} a_cb={fit.a_cb:.6e} a_ft={fit.a_ft:.6e} (1/f^2 in s^2); "
@@ -128,6 +262,13 @@ def main():
         log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V at the DC point, half "
             f"swing A {fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V")
 
+    return fit, band, fine
+
+
+def whole_loop(env, models):
+    """The corner's whole transistor loop, settled and held, and the model from its state."""
+    fit, band, fine = fit_dco(env)
+
     # 2. pre-run: logic idle, codes at the preset, the same deck and presets as the closed
     # loop. The DCO in the whole loop sits a few MHz from the fit's law (its loads differ: div15
     # behind div2, the kit drivers, REF): the measured error corrects the fine preset, and where
@@ -138,7 +279,7 @@ def main():
     cycles = loop_cycles(k_ft)
     if not 1 <= fine <= 31:
         log(f"fine preset {fine:.3f} outside the bank at band {band}")
-        return 1
+        return False
     # 2a. VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's
     # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1 us)
     # towards its oscillating mean, and the DCO (about -2 MHz a mV of VBN) drifts with it. Two
@@ -166,7 +307,7 @@ def main():
     s_b = pre_b.slope("vbn", t_from, pre_b.t_end)
     if s_a == s_b:
         log("pre-runs A and B: VBN moves alike: no VBN preset can be interpolated")
-        return 1
+        return False
     vbn_preset = v_a + (v_b - v_a) * s_a / (s_a - s_b)
     log(f"pre-run A: VBN at its DC point {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
         f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
@@ -174,7 +315,7 @@ def main():
         f"for VBN at rest {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV)")
     if abs(vbn_preset - v_a) > 3 * abs(kick):
         log("that preset lies beyond three kicks from the DC point: not taken")
-        return 1
+        return False
     print(f"dco_drift_unpreset_khz_us = {d_a/1e9:.3f}")
 
     # 2b. the DCO's frequency and FB's edges at that preset, interpolated between A and B like
@@ -188,7 +329,7 @@ def main():
     if len(fb_a) < 2 or len(fb_a) != len(fb_b) or len(ref) < 3:
         log(f"pre-runs: FB or REF did not toggle alike (FB edges {len(fb_a)} and {len(fb_b)}, "
             f"REF edges {len(ref)})")
-        return 1
+        return False
     # the dividers may leave their start a DCO cycle apart in A and B (div2_cml's first toggle
     # depends on VBN at the start): B's FB edges are taken back by its extra DCO cycles, so that
     # A and B are interpolated on the same count
@@ -209,7 +350,7 @@ def main():
     fine3 = fine2 - step * codes_per_band
     if not 1 <= fine3 <= 31:
         log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
-        return 1
+        return False
     t_run = (cycles * 10.0 + 2.0) * 1e-9
     # REF at the detector lags the source's delay by d_rb (refbuf). Place REF so that FB is late
     # by START_ERR_PS at the first FB edge past RELEASE_AFTER_NS + 5 ns, and release the logic
@@ -220,7 +361,7 @@ def main():
     late = [x for x in fb if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
     if not late:
         log(f"pre-runs: no FB edge after {RELEASE_AFTER_NS + 5.0:.0f} ns")
-        return 1
+        return False
     t_fb = late[0]
     dcodes = round(fine3) - round(fine) + step * codes_per_band
     shift = dcodes * k_ft / F_TARGET * t_fb
@@ -233,18 +374,18 @@ def main():
     # 3. closed loop, and beside it (one ngspice thread each) the third pre-run: at fixed codes
     # with the preset, the same deck and presets as the closed loop
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        run_c = pool.submit(pllsim.loop_run, env, "pre", band=band, fine=fine, release_ns=None,
-                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
-                            state=fit.state, vbn=vbn_preset)
+        run_c = pool.submit(pllsim.loop_run, env, "pre", band=band + step, fine=fine3,
+                            release_ns=None, ref_delay_ns=pllsim.REF_MIN_DELAY_NS,
+                            cycles=PRE_CYCLES, state=fit.state, vbn=vbn_preset)
         run_l = pool.submit(pllsim.loop_run, env, "loop", band=band + step, fine=fine3,
                             release_ns=release_ns, ref_delay_ns=ref_delay_ns, cycles=cycles,
                             gear=GEAR_ACQ, state=fit.state, vbn=vbn_preset)
         pre, run = run_c.result(), run_l.result()
     f_c = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
-    fb_c = [x for x in pre.rising("fb") if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
-    log(f"third pre-run (preset, fixed codes): DCO {f_c/1e6:.4f} MHz "
-        f"({(f_c - f_pre)/1e3:+.1f} kHz from the interpolation); FB at "
-        + (f"{fb_c[0]*1e9:.4f} ns ({(fb_c[0] - t_fb)*1e12:+.2f} ps from it)" if fb_c else "never"))
+    f_exp = f_pre + (round(fine3) - round(fine) + step * codes_per_band) * -k_ft
+    log(f"third pre-run (the closed loop's start codes held: band {band + step}, FT "
+        f"{round(fine3)}, the VBN preset): DCO {f_c/1e6:.4f} MHz ({(f_c - f_exp)/1e3:+.1f} kHz "
+        f"from the interpolation moved by the fit's code steps)")
     slope, wins = pre.dco_drift(t_from, window=DRIFT_WINDOW)
     vbn_off = (pre.mean("vbn", t_from, pre.t_end) - pre.mean("iref", t_from, pre.t_end)) * 1e3
     log("third pre-run's DCO frequency at fixed codes, 5 ns windows: " +
@@ -257,26 +398,219 @@ def main():
     print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
     print(f"vbn_offset_mv = {vbn_off:.4f}")
 
-    ok = read_closed_loop(run, release_ns, cycles, k_ft, env.dir)
-    print(f"loop_wall_s = {time.time() - t0:.0f}")
-    return 0 if ok else 1
+    ok, after = read_closed_loop(run, release_ns, cycles, k_ft, env.dir)
+    if not after:
+        return False
+    # the model from the same state (N14): the frequency at the start codes, read on the third
+    # pre-run's line at the first decision, and its drift; the law supplies only the steps
+    t_dec = after[0][0] + after[0][1]
+    f_start = pre_line(slope, wins, t_dec)
+    state = dict(mode="settle", band=band + step, fine=pllsim.manual_fine(fine3), gear=GEAR_ACQ,
+                 lock_cnt=pllsim.LOCK_CNT_RUN, start_err_s=after[0][1], f_start_hz=f_start,
+                 drift_hz_s=slope, cycles=len(after))
+    law_err = fit.f(band + step, round(fine3)) - f_start
+    log(f"model's start (N14): DCO {f_start/1e6:.4f} MHz at band {band + step}, FT {round(fine3)} "
+        f"at the first decision (third pre-run), drift {slope/1e9:+.1f} kHz/us; the fit's law "
+        f"gives {fit.f(band + step, round(fine3))/1e6:.4f} MHz there ({law_err/1e3:+.1f} kHz)")
+    print(f"start_law_err_khz = {law_err/1e3:.3f}")
+    params = models.params(fit)
+    if params is None:
+        return False
+    res = compare(env, "whole", params, state, [e for _, e in after])
+    if res is None:
+        return False
+    print(f"model_err_pct = {res:.3f}")
+    return ok
+
+
+def fb_rise_s(w, t_near):
+    """FB's 20 to 80 % rise at its edge nearest t_near (s)."""
+    v, t, vdd = w.col("fb"), w.t, w.vdd
+    lo = [x for x in pllsim.crossings(t, v, 0.2 * vdd, True) if abs(x - t_near) < 1e-9]
+    hi = [x for x in pllsim.crossings(t, v, 0.8 * vdd, True) if abs(x - t_near) < 1e-9]
+    if len(lo) != 1 or len(hi) != 1 or hi[0] <= lo[0]:
+        raise pllsim.SimError(f"FB's rise near {t_near*1e9:.3f} ns can't be read")
+    return hi[0] - lo[0]
+
+
+def edges_in(xs, t_a, n):
+    """The first n of xs from t_a - T/2 on, and how many of xs lie in [t_a - T/2, t_a + (n - 1/2) T)."""
+    half = pllsim.T_REF / 2
+    sel = [x for x in xs if t_a - half <= x < t_a + (n - 0.5) * pllsim.T_REF]
+    return sel[:n], len(sel)
+
+
+def two_run(env, models):
+    """The two-run form (specification, "The check"; R10): ten transistor cycles from +20 and
+    -20 ps against one held-code run from the same state, and the settling run with the
+    behavioural oscillator and dividers fitted here (benches/settle.py); hold_err_ps comes from
+    the settling run, printed only when both transistor runs show the right FB count and a
+    correction of the right sign."""
+    fit, band, fine = fit_dco(env)
+    k_ft = fit.fine_hz(band)
+    if not 4 <= fine <= 28:
+        log(f"fine preset {fine:.3f} outside [4, 28] at band {band}")
+        return False
+    # VBN preset: the start's kick taken off, as the dco fit measured it (VBN's mean in
+    # oscillation less V(IREF)'s), so that VBN starts near rest without the whole loop's two
+    # pre-runs; what is left shows in the held-code run's drift, which the settling run and the
+    # model both take
+    vbn = 2 * fit.state.iref - fit.state.vbn
+    log(f"VBN preset {vbn:.5f} V (V(IREF) {fit.state.iref:.5f} V less the fit's kick "
+        f"{(fit.state.vbn - fit.state.iref)*1e3:+.3f} mV)")
+    # 1. a pre-run at the fit's preset (logic idle): the DCO in pll_top sits up to a few MHz
+    # from the fit's law (at slow 2.7 MHz, 15 fine codes), so the fine preset is corrected by the
+    # measured error, and the band moved where that leaves [4, 28], as the whole loop does
+    t_from = DRIFT_FROM_NS * 1e-9
+    pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
+                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                          state=fit.state, vbn=vbn)
+    f_pre = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
+    codes_per_band = fit.lsb_hz(band) / k_ft
+    fine2 = round(fine) + (f_pre - F_TARGET) / k_ft
+    step = 0 if 4 <= fine2 <= 28 else round((fine2 - 16) / codes_per_band)
+    fine3 = fine2 - step * codes_per_band
+    log(f"pre-run at the fit's preset (band {band}, FT {round(fine)}): DCO {f_pre/1e6:.4f} MHz; "
+        f"preset for 3.0 GHz: band {band + step}, fine {fine3:.3f}")
+    if not 1 <= fine3 <= 31:
+        log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
+        return False
+    band, fine = band + step, fine3
+    # 2. the held-code run at those codes, as long as the transistor runs: the first decision
+    # comes before RELEASE_AFTER_NS + 5 ns + a period; the run ends half a period past the tenth
+    # (a pre-run's length is 5 ns + 10 ns a cycle)
+    t_dec_max = RELEASE_AFTER_NS + 5.0 + pllsim.T_REF * 1e9
+    held_cycles = math.ceil((t_dec_max + (TEN_CYCLES - 0.5) * pllsim.T_REF * 1e9 - 5.0) / 10.0)
+    held = pllsim.loop_run(env, "held", band=band, fine=fine, release_ns=None,
+                           ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=held_cycles,
+                           state=fit.state, vbn=vbn)
+    ref = held.rising("ref")
+    d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
+    fb_h = held.rising("fb")
+    late = [x for x in fb_h if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
+    if len(late) < TEN_CYCLES:
+        log(f"held-code run: {len(late)} FB edges after {RELEASE_AFTER_NS + 5.0:.0f} ns")
+        return False
+    t_dec = late[0]                   # the first decision after release
+    slope, wins = held.dco_drift(t_from, window=DRIFT_WINDOW)
+    f_start = pre_line(slope, wins, t_dec)
+    rise = fb_rise_s(held, t_dec)
+    law_err = fit.f(band, round(fine)) - f_start
+    log(f"held-code run (band {band}, FT {round(fine)}, integral preset {fine:.3f}): DCO "
+        f"{f_start/1e6:.4f} MHz at the first decision ({t_dec*1e9:.3f} ns), drift "
+        f"{slope/1e9:+.1f} kHz/us; the fit's law {law_err/1e3:+.1f} kHz off there; refbuf "
+        f"delay {d_rb*1e12:.1f} ps; FB's 20-80 % rise {rise*1e12:.1f} ps")
+    print(f"start_law_err_khz = {law_err/1e3:.3f}")
+    print(f"dco_drift_khz_us = {slope/1e9:.3f}")
+
+    # 2. beside each other: the two transistor runs (REF placed so that FB is late, or early, by
+    # TEN_ERR_PS at the first decision; the logic released within the cycle before it) and the
+    # settling run
+    runs = {}
+    for name, err in (("ten_plus", TEN_ERR_PS), ("ten_minus", -TEN_ERR_PS)):
+        ref_delay = pllsim.ref_delay_for(t_dec, err * 1e-12, d_rb)
+        rel = pllsim.release_time_ns(ref_delay + d_rb * 1e9, after_ns=t_dec * 1e9 - 10.0)
+        if rel < CODES_FROM_LOGIC_MIN_NS:
+            log(f"{name}: release at {rel:.3f} ns, before the logic drives the codes")
+            return False
+        runs[name] = (ref_delay, rel)
+    cycles = loop_cycles(k_ft)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {name: pool.submit(pllsim.loop_run, env, name, band=band, fine=fine,
+                                  release_ns=rel, ref_delay_ns=ref_delay, cycles=TEN_CYCLES,
+                                  gear=GEAR_ACQ, state=fit.state, vbn=vbn)
+                for name, (ref_delay, rel) in runs.items()}
+        jobs["settle"] = pool.submit(settle.settle_run, env, "settle", fit, band, fine, f_start,
+                                     slope, START_ERR_PS * 1e-12, cycles, rise, GEAR_ACQ)
+        res = {k: j.result() for k, j in jobs.items()}
+
+    # 3. the transistor cycles: the right FB count and a correction of the right sign
+    ten_ok, ten = True, {}
+    fb_held, n_held = edges_in(fb_h, t_dec, TEN_CYCLES)
+    for name, sign in (("ten_plus", 1), ("ten_minus", -1)):
+        w = res[name]
+        fb_l, n_l = edges_in(w.rising("fb"), t_dec, TEN_CYCLES)
+        ref_l = w.rising("ref")
+        errs, held_errs = [], []
+        for a, b in zip(fb_l, fb_held):
+            r = min(ref_l, key=lambda x: abs(x - a))
+            errs.append(a - r)
+            held_errs.append(b - r)
+        corr = [e - h for e, h in zip(errs, held_errs)]
+        log(f"{name}: FB - REF (ps) " + " ".join(f"{e*1e12:.2f}" for e in errs))
+        log(f"{name}: held-code run at the same REF edges (ps) " +
+            " ".join(f"{e*1e12:.2f}" for e in held_errs))
+        log(f"{name}: correction (ps) " + " ".join(f"{c*1e12:.2f}" for c in corr))
+        print(f"{name}_start_err_ps = {errs[0]*1e12:.3f}" if errs else f"# {name}: no FB edge")
+        print(f"{name}_fb_edges = {n_l}")
+        good = n_l == n_held == TEN_CYCLES and len(corr) == TEN_CYCLES and sign * corr[-1] < 0
+        if good:
+            print(f"{name}_corr_ps = {corr[-1]*1e12:.3f}")
+        else:
+            log(f"{name}: {n_l} FB edges against the held run's {n_held} in the ten cycles"
+                + (f", correction {corr[-1]*1e12:+.2f} ps at the last" if corr else "")
+                + f": not the right count and sign (FB {'late' if sign > 0 else 'early'} must end "
+                f"{'earlier' if sign > 0 else 'later'} than held)")
+            ten_ok = False
+        ten[name] = (errs, held_errs)
+    print(f"held_fb_edges = {n_held}")
+    print(f"ten_cycles_ok = {int(ten_ok)}")
+    # supply power from the +20 ps transistor run's ten cycles, started in lock (the settling
+    # run's oscillator is behavioural)
+    pw = res["ten_plus"].power_mw(t_dec - pllsim.T_REF / 2, t_dec + (TEN_CYCLES - 0.5) * pllsim.T_REF)
+    log(f"supply power over ten_plus's ten cycles: {pw:.3f} mW (analog blocks and kit cells)")
+    print(f"power_mw = {pw:.4f}")
+
+    # 4. the settling run: every figure of the closed loop from its waveform
+    rel_s = settle.release_ns_of(res["settle"])
+    ok, after = read_closed_loop(res["settle"], rel_s, cycles, k_ft, env.dir,
+                                 transistor_dco=False,
+                                 hold_gate=None if ten_ok else "the ten transistor cycles did not "
+                                 "show the right FB count and a correction of the right sign")
+    if not after:
+        return False
+
+    # 5. the model from each run's state
+    params = models.params(fit)
+    if params is None:
+        return False
+    base = dict(band=band, fine=pllsim.manual_fine(fine), gear=GEAR_ACQ,
+                lock_cnt=pllsim.LOCK_CNT_RUN, f_start_hz=f_start, drift_hz_s=slope)
+    errs_pct = []
+    st = dict(base, mode="settle", start_err_s=after[0][1], cycles=len(after))
+    st = {"mode": st.pop("mode"), **st}
+    errs_pct.append(compare(env, "settle", params, st, [e for _, e in after]))
+    for name in ("ten_plus", "ten_minus"):
+        e, h = ten[name]
+        if not e:
+            errs_pct.append(None)
+            continue
+        st = dict(mode="ten", **base, start_err_s=e[0], cycles=len(e))
+        errs_pct.append(compare(env, name, params, st, e, h))
+    if None in errs_pct:
+        log("model_err_pct not printed: a comparison could not be made")
+        return False
+    print(f"model_err_pct = {max(errs_pct):.3f}")
+    return ok
 
 
 def ps(x):
     return "none" if x is None else f"{x * 1e12:.2f}"
 
 
-def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
-    """Every figure of the closed loop from its waveform. False when a measure can't be read
-    (too few cycles, no flip-point bracket, no latency); a hold window that does not fit after
-    settling, or /1 off by more than PPM_LIMIT, leaves hold_err_ps unprinted (the lock rows then
-    fail as unmeasured) and is logged."""
+def read_closed_loop(run, release_ns, cycles, k_ft, run_dir, transistor_dco=True, hold_gate=None):
+    """Every figure of the closed loop from its waveform; returns (ok, the phase a cycle after
+    release). ok is False when a measure can't be read (too few cycles, no flip-point bracket, no
+    latency); a hold window that does not fit after settling, /1 off by more than PPM_LIMIT, or a
+    hold_gate (the reason the two-run form's transistor cycles give) leaves hold_err_ps unprinted
+    (the lock rows then fail as unmeasured) and is logged. transistor_dco False (the settling
+    run's behavioural oscillator): no supply power is read, and /1 is the behavioural phase's."""
     ok = True
     err = run.phase_errors()                  # (t_ref, FB - REF in s) per reference cycle
     after = [(t, e) for t, e in err if t > release_ns * 1e-9]
     if len(after) < cycles - 2:
         log(f"closed loop: only {len(after)} reference cycles measured")
-        return False
+        return False, []
     pllsim.write_trajectory(os.path.join(run_dir, "loop_phase.csv"), after)
     start_err = after[0][1] * 1e12
     print(f"start_err_ps = {start_err:.3f}")
@@ -304,15 +638,20 @@ def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
     else:
         hold = after[s:s + HOLD_CYCLES]
     t_a, t_b = hold[0][0], hold[-1][0] + pllsim.T_REF
-    f1 = run.dco_freq(t_from=t_a, t_to=t_b)
+    if transistor_dco:
+        f1 = run.dco_freq(t_from=t_a, t_to=t_b)
+    else:
+        # the behavioural oscillator: /1 from FB's rising edges over the window, times the ratio
+        fb = [x for x in run.rising("fb") if t_a - pllsim.T_REF / 2 <= x <= t_b]
+        f1 = DIV_RATIO * (len(fb) - 1) / (fb[-1] - fb[0])
     ppm = (f1 - F_TARGET) / F_TARGET * 1e6
     hold_err = max(abs(e) for _, e in hold) * 1e12
-    power = run.power_mw(t_a, t_b)
     log(f"closed loop: start error {start_err:.2f} ps, gear acquisition; over cycles "
         f"{after.index(hold[0])} to {after.index(hold[-1])}: /1 {f1/1e6:.5f} MHz ({ppm:+.1f} ppm), "
         f"largest |error| {hold_err:.2f} ps")
     print(f"f1_ppm = {ppm:.3f}")
-    print(f"power_mw = {power:.4f}")
+    if transistor_dco:
+        print(f"power_mw = {run.power_mw(t_a, t_b):.4f}")
     # the logic's LOCK flag and gear at the hold window's end (the run's own lock count)
     lock_flag = int(run.at("llock", t_b) > run.vdd / 2)
     gear = (int(run.at("lgear1", t_b) > run.vdd / 2) << 1) | int(run.at("lgear0", t_b) > run.vdd / 2)
@@ -322,16 +661,18 @@ def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
     print(f"lock_flag = {lock_flag}")
     print(f"gear = {gear}")
     if fit >= HOLD_CYCLES:
-        if abs(ppm) <= PPM_LIMIT:
-            print(f"hold_err_ps = {hold_err:.3f}")
-        else:
+        if abs(ppm) > PPM_LIMIT:
             log(f"/1 is {ppm:+.1f} ppm off 3000 MHz over the hold window: no hold_err_ps")
+        elif hold_gate:
+            log(f"largest |error| {hold_err:.3f} ps over the hold window, not printed: {hold_gate}")
+        else:
+            print(f"hold_err_ps = {hold_err:.3f}")
 
     # the detector in the loop: each decision read from the waveform (pllsim.read_cycles)
     cyc = pllsim.read_cycles(run, release_ns * 1e-9)
     if len(cyc) < cycles - 2:
         log(f"closed loop: only {len(cyc)} decisions read")
-        return False
+        return False, after
     with open(os.path.join(run_dir, "loop_cycles.csv"), "w") as f:
         f.write("t_fb_s,fb_minus_ref_s,strongarm,decision_time_s,latch,captured\n")
         for c in cyc:
@@ -388,7 +729,7 @@ def read_closed_loop(run, release_ns, cycles, k_ft, run_dir):
         print(f"latency_max_cycles = {max(lat):.3f}")
     else:
         ok = False
-    return ok
+    return ok, after
 
 
 if __name__ == "__main__":
