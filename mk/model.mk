@@ -1,7 +1,9 @@
 # mk/model.mk: the C++ loop model around the Verilated logic (model/). Included by the Makefile.
 #
 #   make model       build/model/pll_model (the model bench's run), build/model/logic_bench (the
-#                    logic bench's program) and build/model/model_tests
+#                    logic bench's program), build/model/loop_compare (the loop bench's
+#                    comparison of the model with the transistor loop, model/compare.h) and
+#                    build/model/model_tests
 #   make model-test  the model's own tests (build/model/model_tests)
 #   make model-cases the three corners' measured parameters for the logic bench (below)
 #   make model-gains the acquisition gear's gains against cold start (below)
@@ -13,7 +15,8 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -isystem $(MODEL_VOBJ) -isystem $(VERILATOR_ROOT)/include \
                   -isystem $(VERILATOR_ROOT)/include/vltstd -Imodel
 MODEL_LIBS  := $(MODEL_VOBJ)/libVpll_ctrl.a $(MODEL_VOBJ)/libverilated.a -lpthread
-MODEL_CORE  := model/params.cpp model/loop.cpp model/coldstart.cpp model/noise.cpp model/noise_run.cpp
+MODEL_CORE  := model/params.cpp model/loop.cpp model/coldstart.cpp model/noise.cpp model/noise_run.cpp \
+               model/compare.cpp
 MODEL_HDR   := $(wildcard model/*.h)
 
 .PHONY: model model-test
@@ -27,7 +30,8 @@ $(MODEL_VOBJ)/libVpll_ctrl.a: $(RTL_SRC) mk/model.mk
 $(MODEL_BUILD)/%: model/%.cpp $(MODEL_CORE) $(MODEL_HDR) $(MODEL_VOBJ)/libVpll_ctrl.a
 	g++ $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_CORE) $(MODEL_LIBS)
 
-model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/model_tests
+model: $(MODEL_BUILD)/pll_model $(MODEL_BUILD)/logic_bench $(MODEL_BUILD)/loop_compare \
+       $(MODEL_BUILD)/model_tests
 
 model-test: $(MODEL_BUILD)/model_tests
 	mkdir -p $(MODEL_BUILD)/tests
@@ -40,6 +44,14 @@ MODEL_GAINS := 128,4 128,5 128,6 160,4 160,5 192,4 192,5 192,6 224,4 224,5 255,5
 model-gains: $(MODEL_BUILD)/gain_sweep
 	@for c in tt slow fast; do for g in $(MODEL_GAINS); do \
 	  $(MODEL_BUILD)/gain_sweep tests/cases/model/$$c.params $${g%,*} $${g#*,} || exit 1; done; done
+
+# The settle-mode measure of loop_compare (model/compare.h) against itself over start errors
+# from 15 to 21 ps with the flip points moved by up to 0.1 ps, and against a doubled fine gain
+# and a cycle more latency (a sweep, not in CI; docs/notes/model-compare.md records its result).
+COMPARE_SWEEP_CYCLES ?= 52
+.PHONY: model-compare-sweep
+model-compare-sweep: $(MODEL_BUILD)/compare_sweep
+	$(MODEL_BUILD)/compare_sweep tests/cases/model/tt.params $(COMPARE_SWEEP_CYCLES)
 
 # ---- the model's block measurements (benches/model.py) -------------------------------------
 #   make model-cases   runs the model bench at tt, slow and fast (`signoff sim signoff/pll.toml

@@ -45,6 +45,26 @@
 //              lowest bins hold it) and from 1 MHz (3 %) to 50 MHz.
 //   noise_tone the codes held, a 10 kHz frequency tone at 1 MHz: the output's spur is
 //              20 log10(beta / 2) = -46.02 dBc (beta = 10 kHz / 1 MHz) within 0.05 dB.
+//   compare_run  the loop model from a stated state (model/compare.h) on known.params: the held
+//              run's FB - REF is the start error plus the exact integral of the stated start
+//              frequency and ramp (0.001 fs), the loop's first correction is at decision 3 (the
+//              transistor loop's cycle table: the fine count changes after cycle 2's REFB).
+//   compare_self  the measure, the model against itself from a tt-like state (tt.params's law,
+//              start +18 ps, acquisition gear, no drift, 52 cycles): 0 against itself, below 5 %
+//              with its flip points moved by up to 0.1 ps either way, above 20 % with the DCO's
+//              fine gain doubled (dco_ft_s2) and with the code lag one reference period longer
+//              (dco_code_lag_s, a parameter in the test); ten mode from +20 and -20 ps: 0
+//              against itself, below 5 % with the flip points moved, above 20 % with the gain
+//              doubled (the longer lag is printed, not checked: in ten cycles of one sign it
+//              moves the correction by less, N10). From +18 ps no decision falls within 0.1 ps
+//              of a flip point; at other starts one can, and the first overshoot moves by a
+//              step (make model-compare-sweep, docs/notes/model-compare.md).
+//   compare_band  a compare run whose band walks (the integral pinned at its clamp) stops with an
+//              error, never a figure.
+//   compare_files  a state, trajectory or step-scope parameter file missing, unknown, repeated,
+//              garbled or out of range is refused; a parameter file without the noise keys and
+//              the start-up, recovery and EN-step keys loads in Scope::STEP only.
+//   compare_unread  a record too short, or a pure slew with no limit cycle, gives no figure.
 //   noise_double  the closed loop's noise run with REF's white timing noise (refbuf, 1 ps rms)
 //              dominating inside the loop's bandwidth: doubling its density raises the output
 //              PSD over 20 to 100 kHz by 3 dB (within 0.5) and that source's share there by
@@ -60,6 +80,7 @@
 #include <string>
 #include <vector>
 
+#include "compare.h"
 #include "loop.h"
 #include "noise.h"
 #include "noise_run.h"
@@ -69,6 +90,7 @@ namespace {
 int passed = 0, failed = 0, listed = 0;
 // Tests that fail and stay in as listed misses: <test> <reason> a line (# comments).
 constexpr const char* MISSES = "tests/cases/model/test_misses";
+constexpr const char* TT_PARAMS = "tests/cases/model/tt.params";  // the compare tests' law
 std::map<std::string, std::string> misses;
 std::map<std::string, int> missed;
 constexpr int LATE = 1, EARLY = -1;
@@ -664,6 +686,306 @@ void test_noise_double(const Params& known) {
         fmt("share x%.4g, known %.4g", ratio, std::sqrt(2.0)));
 }
 
+// ---- the loop model from a stated state, and the measure against the transistors (compare.h)
+
+CompareState tt_like_state(CompareState::Mode mode, double start_err_s, int cycles) {
+  CompareState s;
+  s.mode = mode;
+  s.band = 65;                                      // the tt loop run's band and preset
+  s.fine = 22561 / 2048.0;                          // MAN_FT for 11.016
+  s.gear = 0;
+  s.lock_cnt = 16;
+  s.start_err_s = start_err_s;
+  s.f_start_hz = 2999.975e6;                        // the tt run's start, about
+  s.drift_hz_s = 0;
+  s.cycles = cycles;
+  return s;
+}
+
+void test_compare_run(const Params& p) {
+  CompareState s;
+  s.mode = CompareState::Mode::SETTLE;
+  s.band = 64;
+  s.fine = 16.0;
+  s.gear = 0;
+  s.lock_cnt = 16;
+  s.start_err_s = 18e-12;
+  s.f_start_hz = 3.001e9;
+  s.drift_hz_s = -2e12;
+  s.cycles = 12;
+  ModelRun m;
+  try {
+    m = run_model(p, s);
+  } catch (const std::exception& e) {
+    check("compare_run", false, e.what());
+    return;
+  }
+  // FB's edges div_fb_delay_s after CK2 rises at the DCO's phase 30 k from decision 0's
+  // launch, where f is the start's less the drift over that delay: f tau + D tau^2 / 2 = 30 k
+  double worst = 0;
+  for (int k = 0; k < s.cycles; ++k) {
+    double d = s.drift_hz_s, f = s.f_start_hz - d * p.div_fb_delay_s, ph = p.div_ratio * k;
+    double tau = 2 * ph / (f + std::sqrt(f * f + 2 * d * ph));
+    double want = s.start_err_s + tau - k * 1e-8;
+    worst = std::max(worst, std::fabs(m.held[k] - want));
+  }
+  std::printf("test compare_run: held run from %.3f ps at %.4f MHz, %.1f kHz/us: %d cycles "
+              "within %.3g fs of the integral; law offset %.1f kHz; loop - held at decisions 0 "
+              "to 3: %.3f %.3f %.3f %.3f ps\n", m.held[0] * 1e12, s.f_start_hz / 1e6,
+              s.drift_hz_s / 1e9, s.cycles, worst * 1e15, m.offset_hz / 1e3,
+              (m.err[0] - m.held[0]) * 1e12, (m.err[1] - m.held[1]) * 1e12,
+              (m.err[2] - m.held[2]) * 1e12, (m.err[3] - m.held[3]) * 1e12);
+  check("compare_run", worst < 1e-18, fmt("held run %.3g s off the integral (%g)", worst, 0));
+  check("compare_run", m.n_ft0 == 16 && std::fabs(m.offset_hz - 1e6) < 1e-3,
+        fmt("idle count %g, offset %.6g Hz", m.n_ft0, m.offset_hz));
+  bool first3 = true;
+  for (int k = 0; k < 3; ++k) first3 = first3 && m.err[k] == m.held[k];
+  check("compare_run", first3 && m.err[3] < m.held[3] - 1e-12,
+        fmt("the loop's first correction not at decision 3 (at 3: %.4g s against %.4g)",
+            m.err[3], m.held[3]));
+}
+
+// The model from `s` on `p` against the record `ref` (the model from `s` on tt.params).
+Comparison compare_model(const Params& p, const CompareState& s, const ModelRun& ref) {
+  ModelRun m = run_model(p, s);
+  return s.mode == CompareState::Mode::TEN ? compare_ten(m.err, m.held, ref.err, ref.held)
+                                           : compare_settle(m.err, ref.err);
+}
+
+std::string parts(const Comparison& c) {
+  if (!c.ok()) return "not measured: " + c.why;
+  std::string r;
+  char b[80];
+  for (const auto& x : c.parts) {
+    std::snprintf(b, sizeof b, " %s %.2f", x.first.c_str(), x.second);
+    r += b;
+  }
+  return r;
+}
+
+void test_compare_self() {
+  Params tt;
+  try {
+    tt = Params::load(TT_PARAMS, Params::Noise::ABSENT_OK, Params::Scope::STEP);
+  } catch (const std::exception& e) {
+    check("compare_self", false, e.what());
+    return;
+  }
+  struct Case { std::string name; Params p; bool near; };
+  auto flips = [&](double dl, double de) {
+    Params q = tt;
+    q.pfd_flip_late_s += dl;
+    q.pfd_flip_early_s += de;
+    return q;
+  };
+  Params gain = tt, lag = tt;
+  gain.dco_ft_s2 *= 2;                              // the DCO's fine gain doubled
+  lag.dco_code_lag_s += 1e-8;                       // the codes act a reference period later
+  std::vector<Case> cases = {
+      {"itself", tt, true},
+      {"flips +0.1 +0.1 ps", flips(0.1e-12, 0.1e-12), true},
+      {"flips -0.1 -0.1 ps", flips(-0.1e-12, -0.1e-12), true},
+      {"flips +0.1 -0.1 ps", flips(0.1e-12, -0.1e-12), true},
+      {"flips -0.1 +0.1 ps", flips(-0.1e-12, 0.1e-12), true},
+      {"gain x2", gain, false},
+      {"latency +1 cycle", lag, false},
+  };
+  struct Start { CompareState s; std::vector<std::string> skip; };
+  std::vector<Start> starts = {
+      {tt_like_state(CompareState::Mode::SETTLE, 18e-12, 52), {}},
+      {tt_like_state(CompareState::Mode::TEN, 20e-12, 10), {"latency +1 cycle"}},
+      {tt_like_state(CompareState::Mode::TEN, -20e-12, 10), {"latency +1 cycle"}},
+  };
+  for (const auto& st : starts) {
+    bool ten = st.s.mode == CompareState::Mode::TEN;
+    ModelRun ref;
+    try {
+      ref = run_model(tt, st.s);
+    } catch (const std::exception& e) {
+      check("compare_self", false, e.what());
+      continue;
+    }
+    for (const auto& c : cases) {
+      Comparison r;
+      try {
+        r = compare_model(c.p, st.s, ref);
+      } catch (const std::exception& e) {
+        r.why = e.what();
+      }
+      bool info = std::find(st.skip.begin(), st.skip.end(), c.name) != st.skip.end();
+      std::printf("test compare_self: %s from %+.0f ps, %s: model_err_pct %s (%s)%s\n",
+                  ten ? "ten" : "settle", st.s.start_err_s * 1e12, c.name.c_str(),
+                  r.ok() ? fmt("%.2f", r.model_err_pct, 0).c_str() : "none",
+                  parts(r).c_str(), info ? " [not a check: N10]" : "");
+      if (info) continue;
+      std::string what = std::string(ten ? "ten" : "settle") + fmt(" from %+.0f ps, ",
+                                                                 st.s.start_err_s * 1e12, 0) +
+                         c.name + ": " + parts(r);
+      if (c.name == "itself") check("compare_self", r.ok() && r.model_err_pct == 0, what);
+      else if (c.near) check("compare_self", r.ok() && r.model_err_pct < 5, what);
+      else check("compare_self", r.ok() && r.model_err_pct > 20, what);
+    }
+  }
+}
+
+void test_compare_band() {
+  Params tt;
+  try {
+    tt = Params::load(TT_PARAMS, Params::Noise::ABSENT_OK, Params::Scope::STEP);
+  } catch (const std::exception& e) {
+    check("compare_band", false, e.what());
+    return;
+  }
+  // the preset at 28.25 and the DCO 3 codes fast there: the integral pins at 29.0 and after
+  // PIN (64) cycles the band walks
+  CompareState s = tt_like_state(CompareState::Mode::SETTLE, -18e-12, 120);
+  s.fine = 28.25;
+  s.f_start_hz = 3.0e9 + 3 * (tt.f_hz(65, 27) - tt.f_hz(65, 28));
+  std::string why;
+  try {
+    run_model(tt, s);
+  } catch (const std::exception& e) {
+    why = e.what();
+  }
+  std::printf("test compare_band: a run that walks: %s\n", why.empty() ? "no error" : why.c_str());
+  check("compare_band", why.find("coarse code changed") != std::string::npos,
+        "a band walk in a compare run not stopped: " + why);
+}
+
+void test_compare_files(const std::string& params_path, const std::string& outdir) {
+  const std::string good_state =
+      "mode = settle\nband = 65\nfine = 11.01611328125   # MAN_FT\ngear = 0\nlock_cnt = 16\n"
+      "start_err_s = 17.993e-12\nf_start_hz = 2999.975e6\ndrift_hz_s = -2.0639e12\n"
+      "cycles = 52\n";
+  struct Bad { std::string name, text; };
+  std::vector<Bad> bad = {
+      {"missing", replace_key(good_state, "gear", "")},
+      {"unknown", good_state + "release_ns = 22.352\n"},
+      {"repeated", good_state + "band = 66\n"},
+      {"garbled", replace_key(good_state, "start_err_s", "start_err_s = 17.993ps")},
+      {"mode", replace_key(good_state, "mode", "mode = hold")},
+      {"band", replace_key(good_state, "band", "band = 128")},
+      {"fine not 1/2048", replace_key(good_state, "fine", "fine = 11.016")},
+      {"start in ps", replace_key(good_state, "start_err_s", "start_err_s = 17.993")},
+      {"f in MHz", replace_key(good_state, "f_start_hz", "f_start_hz = 2999.975")},
+      {"cycles", replace_key(good_state, "cycles", "cycles = 52.5")},
+  };
+  std::string f = outdir + "/state.txt";
+  try {
+    std::ofstream(f) << good_state;
+    CompareState s = CompareState::load(f);
+    check("compare_files", s.band == 65 && s.cycles == 52 && s.fine * 2048 == 22561,
+          "the good state read wrong");
+  } catch (const std::exception& e) {
+    check("compare_files", false, std::string("the good state refused: ") + e.what());
+  }
+  for (const auto& b : bad) {
+    std::ofstream(f) << b.text;
+    bool refused = false;
+    try {
+      CompareState::load(f);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test compare_files: state %s refused (%s)\n", b.name.c_str(), e.what());
+    }
+    check("compare_files", refused, "state " + b.name + " taken");
+  }
+  // trajectories
+  std::string good_traj = "cycle,err_s\n0,1.8e-11\n1,1.7e-11\n2,1.6e-11\n";
+  std::vector<Bad> bad_traj = {
+      {"header", "cycle,fb_minus_ref_s\n0,1.8e-11\n1,1.7e-11\n2,1.6e-11\n"},
+      {"a cycle missing", "cycle,err_s\n0,1.8e-11\n2,1.6e-11\n3,1.5e-11\n"},
+      {"too few", "cycle,err_s\n0,1.8e-11\n1,1.7e-11\n"},
+      {"garbled", "cycle,err_s\n0,1.8e-11\n1,1.7e-11x\n2,1.6e-11\n"},
+      {"in ps", "cycle,err_s\n0,18\n1,17\n2,16\n"},
+      {"ten without held", good_traj},
+  };
+  std::string tf = outdir + "/traj.csv";
+  try {
+    std::ofstream(tf) << good_traj;
+    Trajectory t = Trajectory::load(tf, CompareState::Mode::SETTLE, 3);
+    check("compare_files", t.err.size() == 3 && t.err[2] == 1.6e-11, "the good trajectory");
+  } catch (const std::exception& e) {
+    check("compare_files", false, std::string("the good trajectory refused: ") + e.what());
+  }
+  for (const auto& b : bad_traj) {
+    std::ofstream(tf) << b.text;
+    bool refused = false;
+    try {
+      Trajectory::load(tf, b.name == "ten without held" ? CompareState::Mode::TEN
+                                                        : CompareState::Mode::SETTLE, 3);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test compare_files: trajectory %s refused (%s)\n", b.name.c_str(), e.what());
+    }
+    check("compare_files", refused, "trajectory " + b.name + " taken");
+  }
+  // Scope::STEP: the loop bench's file, without the noise keys and the six keys it does not
+  // measure
+  std::string step;
+  {
+    std::istringstream is(read_text(params_path));
+    std::string l;
+    while (std::getline(is, l)) {
+      bool drop = l.rfind("nz_", 0) == 0;
+      for (const auto& k : Params::step_optional()) drop = drop || l.rfind(k + " ", 0) == 0;
+      if (!drop) step += l + "\n";
+    }
+  }
+  std::string pf = outdir + "/step.params";
+  std::ofstream(pf) << step;
+  try {
+    Params::load(pf, Params::Noise::ABSENT_OK, Params::Scope::STEP);
+    check("compare_files", true, "");
+    std::printf("test compare_files: a file without the noise keys and %zu keys of the start-up, "
+                "recovery and EN step loads in Scope::STEP\n", Params::step_optional().size());
+  } catch (const std::exception& e) {
+    check("compare_files", false, std::string("the step file refused in Scope::STEP: ") + e.what());
+  }
+  std::vector<Bad> bad_step = {
+      {"full scope", step},
+      {"no code lag", replace_key(step, "dco_code_lag_s", "")},
+      {"no flip point", replace_key(step, "pfd_flip_late_s", "")},
+      {"kick out of range", step + "dco_kick_v = 5\n"},
+      {"unknown", step + "dco_gain = 1\n"},
+  };
+  for (const auto& b : bad_step) {
+    std::ofstream(pf) << b.text;
+    bool refused = false;
+    try {
+      Params::load(pf, Params::Noise::ABSENT_OK,
+                   b.name == "full scope" ? Params::Scope::FULL : Params::Scope::STEP);
+    } catch (const std::exception& e) {
+      refused = true;
+      std::printf("test compare_files: step params %s refused (%s)\n", b.name.c_str(), e.what());
+    }
+    check("compare_files", refused, "step params " + b.name + " taken");
+  }
+}
+
+void test_compare_unread() {
+  // a record of 30 cycles; a pure slew of 60 cycles (no turn); a slew that turns once
+  std::vector<double> shortr(30), slew(60), once(60);
+  for (int k = 0; k < 60; ++k) {
+    if (k < 30) shortr[k] = 18e-12 * std::cos(0.7 * k);
+    slew[k] = 18e-12 - 2e-12 * k;
+    once[k] = k < 12 ? 18e-12 - 2e-12 * k : -6e-12 + 0.5e-12 * (k - 12);
+  }
+  struct Case { const char* name; std::vector<double> e; };
+  for (const Case& c : {Case{"30 cycles", shortr}, Case{"a pure slew", slew},
+                        Case{"one turn", once}}) {
+    Comparison r = compare_settle(c.e, c.e);
+    std::printf("test compare_unread: %s: %s\n", c.name,
+                r.ok() ? "measured" : ("not measured: " + r.why).c_str());
+    check("compare_unread", !r.ok() && r.parts.empty(), std::string(c.name) + " measured");
+  }
+  std::vector<double> ten(10, 5e-12);
+  Comparison r = compare_ten(ten, ten, ten, ten);
+  std::printf("test compare_unread: ten mode, no correction: %s\n",
+              r.ok() ? "measured" : ("not measured: " + r.why).c_str());
+  check("compare_unread", !r.ok(), "a ten-mode record without correction measured");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -700,6 +1022,11 @@ int main(int argc, char** argv) {
   test_cbrec(p);
   test_params(argv[1], argv[2]);
   test_noise_params(argv[1], argv[2]);
+  test_compare_run(p);
+  test_compare_self();
+  test_compare_band();
+  test_compare_files(TT_PARAMS, argv[2]);
+  test_compare_unread();
   test_noise_white(p);
   test_noise_tone(p);
   test_noise_double(p);

@@ -1,6 +1,7 @@
 // params.cpp: reading the block measurements (model/params.h).
 #include "params.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -85,7 +86,14 @@ std::string trim(const std::string& s) {
 
 }  // namespace
 
-Params Params::load(const std::string& path, Noise noise) {
+const std::vector<std::string>& Params::step_optional() {
+  static const std::vector<std::string> k = {"dco_kvbn_hz_v",     "dco_kick_v",
+                                             "dco_tau_vbn_s",     "dco_cbrec_hz_unit",
+                                             "dco_cbrec_tau_s",   "outbuf_en_step_hz"};
+  return k;
+}
+
+Params Params::load(const std::string& path, Noise noise, Scope scope) {
   // Ranges: wide enough for any corner of a working design, narrow enough that a unit slip, a
   // sign slip or a factor of 1000 is refused.
   const std::map<std::string, Key> keys = {
@@ -173,8 +181,13 @@ Params Params::load(const std::string& path, Noise noise) {
   }
   std::string missing;
   if (!seen["corner"]) missing += " corner";
-  for (const auto& kv : keys)
-    if (!seen[kv.first]) missing += " " + kv.first;
+  for (const auto& kv : keys) {
+    if (seen[kv.first]) continue;
+    const auto& opt = step_optional();
+    if (scope == Scope::STEP && std::find(opt.begin(), opt.end(), kv.first) != opt.end())
+      continue;
+    missing += " " + kv.first;
+  }
   for (int k = 0; k < 7; ++k) {
     std::string key = "dco_w" + std::to_string(k) + "_s2";
     if (!seen[key]) missing += " " + key;

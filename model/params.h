@@ -7,7 +7,10 @@
 // measurement never runs. The noise keys (nz_*) are required too; only a run that injects no
 // noise (the logic bench, the acquisition gains' sweep) loads with Noise::ABSENT_OK, which
 // takes a file with none of them (noise_given false) and still checks all of them when any is
-// there.
+// there. Scope::STEP is for a run of the loop's step response from a measured state (the loop
+// bench's comparison, model/compare.h), whose file comes from the loop bench's own short block
+// runs: there the keys of the start-up and of band steps (step_optional() below) may be absent,
+// and are range-checked when given; every other key stays required.
 #pragma once
 #include <array>
 #include <string>
@@ -74,8 +77,13 @@ struct Params {
   std::vector<double> nz_xo_dbc_hz;     // dBc/Hz
 
   enum class Noise { REQUIRED, ABSENT_OK };
-  static Params load(const std::string& path, Noise noise = Noise::REQUIRED);  // throws
-                                                  // std::runtime_error
+  enum class Scope { FULL, STEP };
+  // The keys Scope::STEP lets be absent: VBN's pushing, kick and time constant (no kick in a run
+  // from a measured state), the coarse bank's recovery (no band step: such a run stops when CB
+  // changes) and the output buffer's EN step (no EN step).
+  static const std::vector<std::string>& step_optional();
+  static Params load(const std::string& path, Noise noise = Noise::REQUIRED,
+                     Scope scope = Scope::FULL);  // throws std::runtime_error
   double inv_f2(int cb, int n_ft) const;          // the law's 1/f^2 (s^2)
   double f_hz(int cb, int n_ft) const;            // the law's frequency (Hz)
 };
