@@ -18,6 +18,7 @@ library only."""
 import argparse
 import concurrent.futures
 import datetime
+import glob
 import json
 import os
 import re
@@ -78,30 +79,45 @@ def one(out, corner, bench):
         _, status, ru = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - t0
+    return parse(rdir, corner, bench, p.returncode, wall, ru.ru_utime + ru.ru_stime)
+
+
+def parse(rdir, corner, bench, rc, wall, cpu):
+    """The record of a run from its logs."""
+    log = rdir + ".log"
     text = open(log).read()
-    figures, message = {}, []
+    figures, message, printed = {}, [], {}
     head = f"{bench} {corner}: "
+    num = r"[-+]?(?:[0-9.]+(?:[eE][-+]?[0-9]+)?|nan|inf)"
     for ln in text.splitlines():
         if not ln.startswith(head):
             continue
         body = ln[len(head):]
-        pairs = re.findall(r"([A-Za-z_][A-Za-z0-9_]*)=([-+0-9.eE]+|nan|inf)(?:, |$)", body)
-        if pairs and ", ".join(f"{k}={v}" for k, v in pairs) == body:
-            figures.update({k: float(v) for k, v in pairs})
+        # "name=value" or, for a figure printed more than once, "name=least..greatest"
+        pairs = re.findall(rf"([A-Za-z_][A-Za-z0-9_]*)=({num})(?:\.\.({num}))?(?:, |$)", body)
+        if pairs and ", ".join(f"{k}={a}" + (f"..{b}" if b else "") for k, a, b in pairs) == body:
+            for k, a, b in pairs:
+                figures[k] = [float(a)] + ([float(b)] if b else [])
         else:
             message.append(clean(body))
-    # the last lines of a failed command's log (a traceback's last line says what stopped it)
+    # a run that failed: the lines it printed before (ngspice's log, the command's output), and
+    # the last lines of that log (a traceback's last line says what stopped it)
     tail = []
-    if p.returncode != 0:
+    if rc != 0 or not figures:
         for cl in (os.path.join(rdir, "spec", bench, corner, "command.log"),
                    os.path.join(rdir, "spec", bench, corner, "run.log")):
             if os.path.exists(cl):
-                tail = [clean(x) for x in open(cl, errors="replace").read().splitlines()
-                        if x.strip()][-3:]
+                lines = open(cl, errors="replace").read().splitlines()
+                for x in lines:
+                    m = re.match(rf"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*({num})\s*$", x)
+                    if m:
+                        printed.setdefault(m.group(1), []).append(float(m.group(2)))
+                if cl.endswith("command.log"):     # a script's: its traceback's last line
+                    tail = [clean(x) for x in lines if x.strip()][-3:]
                 break
-    return {"crossing": corner, "bench": bench, "rc": p.returncode, "wall_s": round(wall, 1),
-            "cpu_s": round(ru.ru_utime + ru.ru_stime, 1), "figures": figures,
-            "message": message, "log_tail": tail, "log": clean(log)}
+    return {"crossing": corner, "bench": bench, "rc": rc, "wall_s": round(wall, 1),
+            "cpu_s": round(cpu, 1), "figures": figures,
+            "printed": printed, "message": message, "log_tail": tail, "log": clean(log)}
 
 
 def run(args):
@@ -128,7 +144,13 @@ def run(args):
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as ex:
         futs = {ex.submit(one, args.out, c, b): (c, b) for c, b in jobs}
         for f in concurrent.futures.as_completed(futs):
-            r = f.result()
+            try:
+                r = f.result()
+            except Exception as exc:    # a run whose log can't be read is kept as a crash
+                c, b = futs[f]
+                r = {"crossing": c, "bench": b, "rc": -1, "wall_s": 0.0, "cpu_s": 0.0,
+                     "figures": {}, "printed": {}, "message": [f"not read: {exc!r}"],
+                     "log_tail": [], "log": ""}
             results.append(r)
             state = "ok" if r["rc"] == 0 else f"exit {r['rc']}"
             print(f"{r['crossing']:>11} {r['bench']:<10} {state:<7} {r['cpu_s']:7.1f} s CPU "
@@ -158,9 +180,19 @@ def fmt(v):
     if v is None:
         return "-"
     a = abs(v)
-    if a != 0 and (a >= 1e5 or a < 1e-3):
+    if v == int(v) and a < 1e5:
+        return str(int(v))
+    if a >= 1e5 or a < 1e-3:
         return f"{v:.3g}"
-    return f"{v:.4g}" if a < 100 else f"{v:.1f}"
+    return f"{v:.5g}" if a < 100 else f"{v:.1f}"
+
+
+def fmtv(v):
+    """A figure's values: one, or least..greatest when printed more than once."""
+    if v is None:
+        return "no figure"
+    lo, hi = min(v), max(v)
+    return fmt(lo) if lo == hi else f"{fmt(lo)}..{fmt(hi)}"
 
 
 def bound(lo, hi, unit):
@@ -179,11 +211,18 @@ def judge(r, spec_rows):
     for fig, lo, hi, unit, why in PLAN.get(rb, []):
         checks.append(("plan", why, fig, lo, hi, unit))
     out = []
+    figs = figures(r)
     for kind, name, fig, lo, hi, unit in checks:
-        v = r["figures"].get(fig)
-        ok = (v is not None and v == v and (lo is None or v >= lo) and (hi is None or v <= hi))
+        v = figs.get(fig)
+        ok = (v is not None and all(x == x and (lo is None or x >= lo) and (hi is None or x <= hi)
+                                    for x in v))
         out.append((kind, name, fig, v, lo, hi, unit, ok))
     return out
+
+
+def figures(r):
+    """The tool's figures of a run; for a failed run, what its log printed before it stopped."""
+    return r["figures"] if r["figures"] else r.get("printed", {})
 
 
 def status(r, checks):
@@ -191,6 +230,8 @@ def status(r, checks):
         return "crash"
     if any(not c[7] for c in checks):
         return "miss"
+    if not checks:
+        return "ran"
     return "pass"
 
 
@@ -297,12 +338,16 @@ def table(args):
                     vals.append("-")
                     continue
                 k = judge(r, spec_rows)[i]
-                txt = "no figure" if k[3] is None else fmt(k[3])
+                txt = fmtv(k[3]) + (" (failed run)" if k[3] is not None and not r["figures"] else "")
                 vals.append(txt if k[7] else f"**{txt}**")
             label = name if kind == "row" else "plan"
             L.append(f"| {fig} | {label} | {bound(lo, hi, unit)} | " + " | ".join(vals) + " |")
         for fig in SHOWN.get(b, []):
-            vals = [fmt(by[(c, b)]["figures"].get(fig)) if (c, b) in by else "-" for c in corners]
+            vals = []
+            for c in corners:
+                r = by.get((c, b))
+                v = figures(r).get(fig) if r else None
+                vals.append("-" if v is None else fmtv(v) + ("" if r["figures"] else " (failed run)"))
             L.append(f"| {fig} | shown | - | " + " | ".join(vals) + " |")
     # misses and crashes
     L.append("")
@@ -318,15 +363,29 @@ def table(args):
             L.append(f"- {r['crossing']}, {r['bench']}: crash (exit {r['rc']}, "
                      f"{r['cpu_s']:.0f} s CPU): {why}")
             n += 1
+            if r.get("printed"):
+                bad = [f"{fig} {'not printed' if v is None else fmtv(v)}"
+                       for kind, name, fig, v, lo, hi, unit, ok in checks if not ok]
+                L.append("  - printed before it stopped: " + ", ".join(
+                    f"{k} = {fmtv(v)}" for k, v in r["printed"].items())
+                    + (f"; of the checks, {', '.join(bad)}" if bad else ""))
         elif st == "miss":
             for kind, name, fig, v, lo, hi, unit, ok in checks:
                 if not ok:
-                    what = "not printed" if v is None else f"{fmt(v)} {unit}".strip()
+                    what = "not printed" if v is None else f"{fmtv(v)} {unit}".strip()
                     L.append(f"- {r['crossing']}, {r['bench']}: {fig} {what} against "
                              f"{bound(lo, hi, unit)} ({'row ' + name if kind == 'row' else name})")
                     n += 1
     if n == 0:
         L.append("None.")
+    notes = sorted(glob.glob("docs/notes/crossings-*.md"))
+    if notes:
+        L.append("")
+        L.append("Their causes, each in a note:")
+        L.append("")
+        for nf in notes:
+            title = open(nf).readline().lstrip("# ").strip()
+            L.append(f"- {nf}: {title}")
     L.append("")
     text = "\n".join(L)
     for path in [os.path.join(args.out, "crossings.md")] + ([args.doc] if args.doc else []):
