@@ -61,6 +61,13 @@ def git(*args):
     return r.stdout.strip() if r.returncode == 0 else ""
 
 
+def version(cmd, pattern):
+    """A tool's version as it prints it, or what was not found."""
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    m = re.search(pattern, r.stdout + r.stderr)
+    return m.group(0) if m else f"{cmd[0]} (version not read)"
+
+
 def clean(text):
     """No machine path in what is kept: the project's root becomes '.'."""
     return text.replace(os.getcwd() + "/", "").replace(os.getcwd(), ".")
@@ -137,8 +144,8 @@ def run(args):
     meta = {"commit": head, "commit_date": git("log", "-1", "--format=%cs", "HEAD"),
             "dirty": dirty.splitlines(), "jobs": args.jobs,
             "corners": cfg["corner"], "started": datetime.datetime.now().isoformat(timespec="seconds"),
-            "ngspice": (subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-                        .strip().splitlines() or [""])[-1]}
+            "ngspice": version(["ngspice", "-v"], r"ngspice-\S+"),
+            "signoff": version(["signoff", "--version"], r"signoff \S+")}
     t0 = time.monotonic()
     results = []
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as ex:
@@ -251,7 +258,8 @@ def table(args):
     dirty = f", with changes to {len(meta['dirty'])} files of ip/, benches/, char/, signoff/ or tools/" \
         if meta["dirty"] else ""
     L.append(f"It ran on commit {meta['commit']} of {meta['commit_date']}{dirty}, "
-             f"{meta['jobs']} runs at once, {meta['ngspice']}; every figure is schematic.")
+             f"{meta['jobs']} runs at once, {meta['ngspice']}, {meta.get('signoff', 'signoff')}; "
+             "every figure is schematic.")
     L.append("")
     L.append("Each run is `signoff sim char/crossings/crossings.toml BENCH --corner C --samples 0 "
              "-j 1`: the tool gives the deck or script the crossing's kit sections, .temp and "
