@@ -254,7 +254,10 @@ def table(args):
              "`python3 char/crossings/crossings.py run build/crossings`, at most "
              f"{MAX_JOBS} runs at once), and `make crossings-doc` wrote this file from its "
              "results (`python3 char/crossings/crossings.py table build/crossings --doc "
-             "docs/crossings.md`).")
+             "docs/crossings.md`). You regenerate it the same way: `make crossings` "
+             "(CROSS_JOBS=N runs at once, at most 3), then `make crossings-doc`; `make "
+             "crossings` fails while any run below misses or crashes, after writing the table.")
+    L.append("")
     dirty = f", with changes to {len(meta['dirty'])} files of ip/, benches/, char/, signoff/ or tools/" \
         if meta["dirty"] else ""
     L.append(f"It ran on commit {meta['commit']} of {meta['commit_date']}{dirty}, "
@@ -276,8 +279,8 @@ def table(args):
     L.append("The locked corners (signoff/pll.limits.toml): tt; slow = ss, 1.14 V, 125 C, wcs; "
              "fast = ff, 1.26 V, -40 C, bcs. ss_lv_cold and ff_lv_hot are the issue's own "
              "supply and temperature, with the passives of the locked corner of the same "
-             "process (wcs with ss, bcs with ff), so that each differs from a locked corner in "
-             "temperature alone (and ff_lv_hot in supply too). ss_bcs takes the slow corner's "
+             "process (wcs with ss, bcs with ff): ss_lv_cold differs from slow in temperature "
+             "alone, ff_lv_hot from fast in supply and temperature. ss_bcs takes the slow corner's "
              "1.14 V and 125 C, where the transistors are weakest (least start-up gain and "
              "swing), with the smallest capacitors (the DCO's lowest frequency rises toward "
              "dco_fmin); ff_wcs takes the fast corner's 1.26 V and -40 C, the highest supply "
