@@ -182,7 +182,9 @@ def compare(env, name, params, state, errs, held=None):
     st, tr = os.path.join(d, "state.txt"), os.path.join(d, "traj.csv")
     with open(st, "w") as f:
         for k, v in state.items():
-            f.write(f"{k} = {v}\n" if isinstance(v, (int, str)) else f"{k} = {v:.9e}\n")
+            # the integral preset exactly (a multiple of 1/2048), the rest to 10 digits
+            f.write(f"{k} = {v}\n" if isinstance(v, (int, str)) else
+                    f"{k} = {v:.11f}\n" if k == "fine" else f"{k} = {v:.9e}\n")
     with open(tr, "w") as f:
         if held is None:
             f.write("cycle,err_s\n")
@@ -405,14 +407,16 @@ def whole_loop(env, models):
     # pre-run's line at the first decision, and its drift; the law supplies only the steps
     t_dec = after[0][0] + after[0][1]
     f_start = pre_line(slope, wins, t_dec)
+    # No drift: the held-code run's slope (20 to 45 ns) does not last through the closed loop,
+    # whose integral holds its level from cycle 12 to the end where 2 MHz/us would move it by about
+    # five codes (docs/notes/loop-held-drift.md)
     state = dict(mode="settle", band=band + step, fine=pllsim.manual_fine(fine3), gear=GEAR_ACQ,
                  lock_cnt=pllsim.LOCK_CNT_RUN, start_err_s=after[0][1], f_start_hz=f_start,
-                 drift_hz_s=slope, cycles=len(after))
+                 drift_hz_s=0.0, cycles=len(after))
     law_err = fit.f(band + step, round(fine3)) - f_start
     log(f"model's start (N14): DCO {f_start/1e6:.4f} MHz at band {band + step}, FT {round(fine3)} "
         f"at the first decision (third pre-run), drift {slope/1e9:+.1f} kHz/us; the fit's law "
         f"gives {fit.f(band + step, round(fine3))/1e6:.4f} MHz there ({law_err/1e3:+.1f} kHz)")
-    print(f"start_law_err_khz = {law_err/1e3:.3f}")
     params = models.params(fit)
     if params is None:
         return False
@@ -421,16 +425,6 @@ def whole_loop(env, models):
         return False
     print(f"model_err_pct = {res:.3f}")
     return ok
-
-
-def fb_rise_s(w, t_near):
-    """FB's 20 to 80 % rise at its edge nearest t_near (s)."""
-    v, t, vdd = w.col("fb"), w.t, w.vdd
-    lo = [x for x in pllsim.crossings(t, v, 0.2 * vdd, True) if abs(x - t_near) < 1e-9]
-    hi = [x for x in pllsim.crossings(t, v, 0.8 * vdd, True) if abs(x - t_near) < 1e-9]
-    if len(lo) != 1 or len(hi) != 1 or hi[0] <= lo[0]:
-        raise pllsim.SimError(f"FB's rise near {t_near*1e9:.3f} ns can't be read")
-    return hi[0] - lo[0]
 
 
 def edges_in(xs, t_a, n):
@@ -494,13 +488,12 @@ def two_run(env, models):
     t_dec = late[0]                   # the first decision after release
     slope, wins = held.dco_drift(t_from, window=DRIFT_WINDOW)
     f_start = pre_line(slope, wins, t_dec)
-    rise = fb_rise_s(held, t_dec)
+    rise = settle.fb_rise(held, t_from)       # FB's 10-90 % rise at the detector's pin
     law_err = fit.f(band, round(fine)) - f_start
     log(f"held-code run (band {band}, FT {round(fine)}, integral preset {fine:.3f}): DCO "
         f"{f_start/1e6:.4f} MHz at the first decision ({t_dec*1e9:.3f} ns), drift "
         f"{slope/1e9:+.1f} kHz/us; the fit's law {law_err/1e3:+.1f} kHz off there; refbuf "
-        f"delay {d_rb*1e12:.1f} ps; FB's 20-80 % rise {rise*1e12:.1f} ps")
-    print(f"start_law_err_khz = {law_err/1e3:.3f}")
+        f"delay {d_rb*1e12:.1f} ps; FB's 10-90 % rise {rise*1e12:.1f} ps")
     print(f"dco_drift_khz_us = {slope/1e9:.3f}")
 
     # 2. beside each other: the two transistor runs (REF placed so that FB is late, or early, by
@@ -520,8 +513,10 @@ def two_run(env, models):
                                   release_ns=rel, ref_delay_ns=ref_delay, cycles=TEN_CYCLES,
                                   gear=GEAR_ACQ, state=fit.state, vbn=vbn)
                 for name, (ref_delay, rel) in runs.items()}
+        # the settling run's oscillator holds the start frequency at fixed codes: the held-code
+        # run's drift does not last through a closed loop (docs/notes/loop-held-drift.md)
         jobs["settle"] = pool.submit(settle.settle_run, env, "settle", fit, band, fine, f_start,
-                                     slope, START_ERR_PS * 1e-12, cycles, rise, GEAR_ACQ)
+                                     0.0, START_ERR_PS * 1e-12, cycles, rise, GEAR_ACQ)
         res = {k: j.result() for k, j in jobs.items()}
 
     # 3. the transistor cycles: the right FB count and a correction of the right sign
@@ -562,7 +557,10 @@ def two_run(env, models):
     print(f"power_mw = {pw:.4f}")
 
     # 4. the settling run: every figure of the closed loop from its waveform
-    rel_s = settle.release_ns_of(res["settle"])
+    rel_s = res["settle"].release_ns
+    log(f"settling run: the stand-in's FB placed from its idle run ({res['settle'].idle_err_s*1e12:.2f} ps "
+        f"there), refbuf's delay {res['settle'].refbuf_lag_s*1e12:.1f} ps, FB's 10-90 % rise at the pin "
+        f"{res['settle'].fb_rise_pin_s*1e12:.1f} ps (transistors {rise*1e12:.1f}); released at {rel_s:.3f} ns")
     ok, after = read_closed_loop(res["settle"], rel_s, cycles, k_ft, env.dir,
                                  transistor_dco=False,
                                  hold_gate=None if ten_ok else "the ten transistor cycles did not "
@@ -575,17 +573,17 @@ def two_run(env, models):
     if params is None:
         return False
     base = dict(band=band, fine=pllsim.manual_fine(fine), gear=GEAR_ACQ,
-                lock_cnt=pllsim.LOCK_CNT_RUN, f_start_hz=f_start, drift_hz_s=slope)
+                lock_cnt=pllsim.LOCK_CNT_RUN, f_start_hz=f_start)
     errs_pct = []
-    st = dict(base, mode="settle", start_err_s=after[0][1], cycles=len(after))
-    st = {"mode": st.pop("mode"), **st}
+    st = dict(mode="settle", **base, drift_hz_s=0.0, start_err_s=after[0][1], cycles=len(after))
     errs_pct.append(compare(env, "settle", params, st, [e for _, e in after]))
     for name in ("ten_plus", "ten_minus"):
         e, h = ten[name]
         if not e:
             errs_pct.append(None)
             continue
-        st = dict(mode="ten", **base, start_err_s=e[0], cycles=len(e))
+        # the held-code run's drift acts on both transistor runs alike over their ten cycles
+        st = dict(mode="ten", **base, drift_hz_s=slope, start_err_s=e[0], cycles=len(e))
         errs_pct.append(compare(env, name, params, st, e, h))
     if None in errs_pct:
         log("model_err_pct not printed: a comparison could not be made")
