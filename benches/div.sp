@@ -51,7 +51,10 @@ XPD FB D DB late early VDD 0 bbpd_sa
 XLL latel late  VDD 0 sg13g2_inv_1
 XLE earlyl early VDD 0 sg13g2_inv_1
 XLC  cntb CNT VDD 0 sg13g2_buf_1
-.option method=trap
+* rshunt: a 1 TOhm path from every node to ground, the operating point's convergence aid at ss,
+* -40 C, where gmin and source stepping fail (docs/notes/crossings-div-op-ss-cold.md); the tt
+* figures are the same with it
+.option method=trap rshunt=1e12
 .control
 set num_threads=1
 let okrun = 1

@@ -38,11 +38,16 @@ int main(int argc, char** argv) {
                 "ps, %.4f MHz, drift %.1f kHz/us, %d cycles\n", p.corner.c_str(),
                 ten ? "ten" : "settle", s.band, s.fine, s.gear, s.lock_cnt, s.start_err_s * 1e12,
                 s.f_start_hz / 1e6, s.drift_hz_s / 1e9, s.cycles);
-    // the two sides start from the same state: the transistors' first decision is the state's
+    // the two sides start from the same state: the transistors' first decision is the state's;
+    // the held-code run's FB at that REF edge within HELD_START_S of it (its REF sits elsewhere,
+    // and REF's place moves FB's edge through the shared supply and the detector's kickback:
+    // 70 to 100 fs at slow)
+    constexpr double HELD_START_S = 0.5e-12;
     if (std::fabs(t.err[0] - s.start_err_s) > 0.01e-12 ||
-        (ten && std::fabs(t.held[0] - s.start_err_s) > 0.01e-12)) {
-      std::printf("# the trajectory's cycle 0 (%.4f ps) is not the state's start_err_s (%.4f ps): "
-                  "not the same run; no model_err_pct\n", t.err[0] * 1e12, s.start_err_s * 1e12);
+        (ten && std::fabs(t.held[0] - s.start_err_s) > HELD_START_S)) {
+      std::printf("# the trajectory's cycle 0 (%.4f ps, held %.4f ps) is not the state's "
+                  "start_err_s (%.4f ps): not the same run; no model_err_pct\n", t.err[0] * 1e12,
+                  ten ? t.held[0] * 1e12 : 0.0, s.start_err_s * 1e12);
       return 1;
     }
     ModelRun m = run_model(p, s);

@@ -492,19 +492,24 @@ SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` of `signoff run` i
 
 On a fresh machine two commands do all set-up and work:
 
-    make          # builds the logic for d_cosim, runs the typical closed loop on transistors, prints its figures
+    make          # builds the logic for d_cosim and the model, runs the typical closed loop on
+                  # transistors and the model against it, prints their figures
     make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending,
                   # runs signoff on every configuration, then prints elapsed, CPU and each bench's CPU time
 
-`make` ends with `signoff sim`'s own status: it exits 2 after printing lock_typical and power
-while model_agreement has no figure (the C++ model is not built yet; design review L5). The gate
-is `make test`.
+`make` ends with `signoff sim`'s own status (design review L5): it exits 0 when the loop bench's
+rows at tt hold (lock_typical and lock: the loop locks and holds within 20 ps; power;
+model_agreement) and 1 when one misses or the run fails. It takes about 21 minutes and 27
+minutes of CPU. The gate is `make test`.
 
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
+| `make loop-two-run` | the two-run form of the closed loop at tt, which serves at slow and fast (design review N8: its figures beside the whole loop's) |
+| `make crossings`, `make crossings-doc` | each block's shortest bench at the four crossings of the specification's ranges (char/crossings/), and docs/crossings.md from its results |
+| `make model-compare-sweep` | the model against itself from 121 starts with its flip points moved (docs/notes/model-compare.md) |
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
 | `make logic-reset` | the `logic` bench by hand: the reset test of the whole logic (row logic_reset), then the logic bench around the model (builds the model) |
 | `make cosim` | the d_cosim model of the whole logic (pll_ctrl) |
