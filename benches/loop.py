@@ -67,7 +67,8 @@ B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's m
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
 RUN_CORNERS = ("tt",)    # the corners whose whole transistor loop runs in one piece
 # LOOP_FORM=two-run runs the two-run form at a whole-loop corner too (make loop-two-run: tt's
-# two-run figures beside the whole loop's, design review N8)
+# two-run figures beside the whole loop's, design review N8); LOOP_FORM=whole the whole loop at
+# any corner
 FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
@@ -235,10 +236,10 @@ def main():
     t0 = time.time()
     env = pllsim.Env.from_signoff()
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
-    if FORM not in ("", "two-run"):
-        log(f"LOOP_FORM={FORM!r}: only 'two-run' (the two-run form at a whole-loop corner) is known")
+    if FORM not in ("", "two-run", "whole"):
+        log(f"LOOP_FORM={FORM!r}: 'two-run' or 'whole' (either form at any corner) or unset")
         return 1
-    whole = env.corner in RUN_CORNERS and FORM != "two-run"
+    whole = FORM == "whole" or (env.corner in RUN_CORNERS and FORM != "two-run")
     log("form: " + ("the whole transistor loop" if whole else
                     "the two-run form (a settling run with the behavioural oscillator and dividers, "
                     "and ten transistor cycles from +20 and -20 ps against a held-code run)"))

@@ -2,7 +2,7 @@
 
 Generated: do not edit. `make crossings` ran every bench below (mk/crossings.mk: `python3 char/crossings/crossings.py run build/crossings`, at most 3 runs at once), and `make crossings-doc` wrote this file from its results (`python3 char/crossings/crossings.py table build/crossings --doc docs/crossings.md`). You regenerate it the same way: `make crossings` (CROSS_JOBS=N runs at once, at most 3), then `make crossings-doc`; `make crossings` fails while any run below misses or crashes, after writing the table.
 
-It ran on commit 9db578a of 2026-12-24, 3 runs at once, ngspice-45, signoff 1.6c; every figure is schematic.
+It ran on commit 4c3e551 of 2026-12-24, 3 runs at once, ngspice-45, signoff 1.6c; every figure is schematic.
 
 Each run is `signoff sim char/crossings/crossings.toml BENCH --corner C --samples 0 -j 1`: the tool gives the deck or script the crossing's kit sections, .temp and .param vdd, and the cells of ip/. No run is a sign-off, and none of this is in signoff/.
 
@@ -23,14 +23,14 @@ pass: every row and budget below holds; miss: a figure outside its row or budget
 
 | bench | ss_lv_cold | ff_lv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| dco | pass, 214 s CPU, 214 s wall | pass, 200 s CPU, 200 s wall | miss, 199 s CPU, 199 s wall | pass, 218 s CPU, 217 s wall |
-| buf | pass, 46 s CPU, 45 s wall | pass, 52 s CPU, 52 s wall | pass, 37 s CPU, 36 s wall | pass, 52 s CPU, 52 s wall |
-| pfd_locked | pass, 52 s CPU, 51 s wall | pass, 55 s CPU, 55 s wall | pass, 30 s CPU, 29 s wall | pass, 30 s CPU, 30 s wall |
-| div | crash, 13 s CPU, 12 s wall | pass, 80 s CPU, 80 s wall | crash, 81 s CPU, 81 s wall | pass, 90 s CPU, 90 s wall |
+| dco | pass, 189 s CPU, 218 s wall | pass, 175 s CPU, 204 s wall | miss, 178 s CPU, 205 s wall | pass, 173 s CPU, 173 s wall |
+| buf | pass, 33 s CPU, 33 s wall | pass, 32 s CPU, 32 s wall | pass, 30 s CPU, 30 s wall | pass, 33 s CPU, 32 s wall |
+| pfd_locked | pass, 38 s CPU, 38 s wall | pass, 46 s CPU, 46 s wall | pass, 26 s CPU, 25 s wall | pass, 28 s CPU, 28 s wall |
+| div | pass, 73 s CPU, 72 s wall | pass, 78 s CPU, 77 s wall | crash, 82 s CPU, 82 s wall | pass, 96 s CPU, 96 s wall |
 | pfd | crash, 1 s CPU, 1 s wall | crash, 1 s CPU, 1 s wall | crash, 1 s CPU, 1 s wall | crash, 1 s CPU, 1 s wall |
 | bias | pass, 1 s CPU, 1 s wall | pass, 1 s CPU, 1 s wall | pass, 1 s CPU, 1 s wall | pass, 1 s CPU, 1 s wall |
 
-In all: 24 runs, 17 pass, 1 miss, 6 crash; 1457 s of CPU (24.3 min), 506 s wall (8.4 min) for the whole run.
+In all: 24 runs, 18 pass, 1 miss, 5 crash; 1317 s of CPU (21.9 min), 499 s wall (8.3 min) for the whole run.
 
 The benches: dco (benches/dco.sp), buf (benches/buf.sp), div (benches/div.sp), bias (benches/bias.sp), pfd (benches/pfd.py, the nominal models: no [[spec]] row of this configuration asks for mismatch samples) and pfd_locked (char/crossings/pfd_locked.py: benches/pfd.py with SIGNOFF_CORNER set to the locked corner of the same process, ss -> slow, ff -> fast, since the bench keys its tank swing, capture setup time, FB's first edge and bisection centre by the corner's name; the models, supply and temperature stay the crossing's, the setup time and the swing are the locked corner's).
 
@@ -83,16 +83,16 @@ row: a [[spec]] row of signoff/pll.limits.toml or signoff/pll.toml (their mismat
 
 | figure | check | limit | ss_lv_cold | ff_lv_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
-| ck2_ok | plan | = 1 | **no figure** | 1 | 1 (failed run) | 1 |
-| fb_ok | plan | = 1 | **no figure** | 1 | 1 (failed run) | 1 |
-| fmin_ok | plan | = 1 | **no figure** | 1 | 1 (failed run) | 1 |
-| fmax_ok | plan | = 1 | **no figure** | 1 | **no figure** | 1 |
-| cnt_ok | plan | = 1 | **no figure** | 1 | 1 (failed run) | 1 |
-| cnt_static | plan | = 1 | **no figure** | 1 | 1 (failed run) | 1 |
-| fb_delay_ps | shown | - | - | 193.8 | 295.6 (failed run) | 156.2 |
-| ck2_duty_pct | shown | - | - | 50.368 | 49.914 (failed run) | 49.474 |
-| power_div2_mw | shown | - | - | 0.93118 | 0.73084 (failed run) | 1.0244 |
-| power_div15_mw | shown | - | - | 0.10592 | 0.097279 (failed run) | 0.12415 |
+| ck2_ok | plan | = 1 | 1 | 1 | 1 (failed run) | 1 |
+| fb_ok | plan | = 1 | 1 | 1 | 1 (failed run) | 1 |
+| fmin_ok | plan | = 1 | 1 | 1 | 1 (failed run) | 1 |
+| fmax_ok | plan | = 1 | 1 | 1 | **no figure** | 1 |
+| cnt_ok | plan | = 1 | 1 | 1 | 1 (failed run) | 1 |
+| cnt_static | plan | = 1 | 1 | 1 | 1 (failed run) | 1 |
+| fb_delay_ps | shown | - | 296.3 | 193.8 | 295.6 (failed run) | 156.2 |
+| ck2_duty_pct | shown | - | 48.555 | 50.368 | 49.914 (failed run) | 49.474 |
+| power_div2_mw | shown | - | 0.71574 | 0.93118 | 0.73084 (failed run) | 1.0244 |
+| power_div15_mw | shown | - | 0.095955 | 0.10592 | 0.097279 (failed run) | 0.12415 |
 
 ### pfd
 
@@ -119,11 +119,10 @@ row: a [[spec]] row of signoff/pll.limits.toml or signoff/pll.toml (their mismat
 
 ## Misses and crashes
 
-- ss_lv_cold, div: crash (exit 1, 13 s CPU): ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 88 more; see build/crossings/runs/ss_lv_cold/div/spec/div/ss_lv_cold/run.log
 - ss_lv_cold, pfd: crash (exit 1, 1 s CPU): the command of bench pfd exited with 1: KeyError: 'ss_lv_cold'; see build/crossings/runs/ss_lv_cold/pfd/spec/pfd/ss_lv_cold/command.log
 - ff_lv_hot, pfd: crash (exit 1, 1 s CPU): the command of bench pfd exited with 1: KeyError: 'ff_lv_hot'; see build/crossings/runs/ff_lv_hot/pfd/spec/pfd/ff_lv_hot/command.log
 - ss_bcs, dco: fmin_ghz 2.9596 GHz against <= 2.93 GHz (row dco_fmin)
-- ss_bcs, div: crash (exit 1, 81 s CPU): the measure trst, tfb, tfb3, tc1, tc31 found nothing, and other figures rest on it; see build/crossings/runs/ss_bcs/div/spec/div/ss_bcs/run.log
+- ss_bcs, div: crash (exit 1, 82 s CPU): the measure trst, tfb, tfb3, tc1, tc31 found nothing, and other figures rest on it; see build/crossings/runs/ss_bcs/div/spec/div/ss_bcs/run.log
   - printed before it stopped: ck2_ok = 1, fb_ok = 1, fb_edge_ps = 27.04, first_fb_ck2 = 8, fb_delay_ps = 295.6, ck2_duty_pct = 49.914, power_div2_mw = 0.73084, power_div15_mw = 0.097279, power_div15_lock_mw = 0.06006, cnt_ok = 1, cnt_static = 1, cin_ff = 13.673, fmin_ok = 1; of the checks, fmax_ok not printed
 - ss_bcs, pfd: crash (exit 1, 1 s CPU): the command of bench pfd exited with 1: KeyError: 'ss_bcs'; see build/crossings/runs/ss_bcs/pfd/spec/pfd/ss_bcs/command.log
 - ff_wcs, pfd: crash (exit 1, 1 s CPU): the command of bench pfd exited with 1: KeyError: 'ff_wcs'; see build/crossings/runs/ff_wcs/pfd/spec/pfd/ff_wcs/command.log

@@ -14,6 +14,4 @@ gminsteps=0` did not help (singular matrix at x2.xrfp's internal node), nor did 
 ramp with uic (that fails at tt too: no CK2 edge, so it is no test). At tt, slow and fast
 the bench as it is finds its operating point.
 
-Fix: not made (benches/*.sp are outside the crossings' task): the bench needs a convergence aid
-(rshunt as above, or .nodeset on div2_cml's converter nodes). The case stays a crash in
-docs/crossings.md until then.
+Fix: `.option rshunt=1e12` in benches/div.sp. The rerun of `make crossings` on the commit that added it passes the div bench at ss_lv_cold (docs/crossings.md).
