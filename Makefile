@@ -1,7 +1,7 @@
 # kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
 #   make        build the logic for d_cosim and the model, run the typical closed loop on transistors
 #               and the model against it; exits 0 when its rows pass (it locks and holds, and agrees)
-#   make loop-two-run  the two-run form at tt, beside the whole loop (design review N8)
+#   make loop-two-run  the two-run form at tt, slow and fast, beside the whole loop (design review N8)
 #   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, print signoff/pending, signoff run on every configuration
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
@@ -27,7 +27,7 @@ loop: tools cosim model
 	signoff sim signoff/pll.toml loop --corner tt
 
 loop-two-run: tools cosim model
-	LOOP_FORM=two-run signoff sim signoff/pll.toml loop --corner tt
+	LOOP_FORM=two-run signoff sim signoff/pll.toml loop --corner tt,slow,fast
 
 behav: tools cosim
 	$(PYTHON) benches/loop_behav.py build/behav

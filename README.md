@@ -507,7 +507,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
-| `make loop-two-run` | the two-run form of the closed loop at tt, which serves at slow and fast (design review N8: its figures beside the whole loop's) |
+| `make loop-two-run` | the specification's two-run form of the closed loop at tt, slow and fast, beside the whole loop that CI runs (design review N8: tt moves to it once the banks are extracted) |
 | `make crossings`, `make crossings-doc` | each block's shortest bench at the four crossings of the specification's ranges (char/crossings/), and docs/crossings.md from its results |
 | `make model-compare-sweep` | the model against itself from 121 starts with its flip points moved (docs/notes/model-compare.md) |
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
