@@ -6,7 +6,7 @@ A command bench of the sign-off tool, in $SIGNOFF_DIR at the corner it sets. At 
 the start and side by side with the rest, the model's block runs (ModelRuns: benches/model.py's
 dco_step, pfd and divider tasks), which with the dco fit give the model's parameters.
 
-The whole loop (every corner, RUN_CORNERS):
+The whole loop (tt, RUN_CORNERS; slow and fast with LOOP_FORM=whole, make loop-whole):
   1. dco fit: the dco level with its real loads at four code settings, then two in the band they
      predict; 1/f^2 = a0 + a_cb*CB + a_ft*FT, the band and fine code for 3.0 GHz;
   2. pre-runs A and B: the whole transistor loop (pll_top) with the logic idle at that preset,
@@ -16,8 +16,8 @@ The whole loop (every corner, RUN_CORNERS):
   3. the closed loop (manual start, search and restart disabled, the acquisition gear forced,
      the whole pll_ctrl in d_cosim) for loop_cycles(), and beside it the third pre-run: the closed
      loop's start codes held, which gives the model its start frequency and drift (N14).
-The two-run form (LOOP_FORM=two-run, make loop-two-run; the form that serves where a whole loop
-would take over 30 minutes, as at tt once the banks are extracted, N8), two_run():
+The two-run form (slow and fast; tt with LOOP_FORM=two-run, make loop-two-run; tt moves to it
+once the banks are extracted, N8), two_run():
   1. the dco fit; 2. a held-code run of pll_top at the preset (logic idle): the DCO's frequency
   at the first decision and its drift, FB's rise, refbuf's delay; 3. beside each other: ten
   cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
@@ -66,11 +66,13 @@ DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and i
 RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on the pre-run's FB edges
 B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
-# the corners whose whole transistor loop runs in one piece: each fits in 30 minutes (19 to 21
-# minutes on a loaded machine), so the specification wants it whole there
-RUN_CORNERS = ("tt", "slow", "fast")
-# LOOP_FORM=two-run runs the two-run form instead (make loop-two-run: its figures beside the
-# whole loop's at every corner, design review N8)
+# The corners whose whole transistor loop runs in one piece. Slow's and fast's fit in a run's 30
+# minutes too (24.5 and 25.3 in the CI run of commit 1006aad), but the three whole loops took
+# 5,470 s of CPU there and CI 3.05 CPU-hours, over its 3 (L3): the two-run form serves at slow
+# and fast, and `make loop-whole` runs their whole loops (docs/notes/loop-corners-ci.md)
+RUN_CORNERS = ("tt",)
+# LOOP_FORM=two-run runs the two-run form at any corner (make loop-two-run at tt: its figures
+# beside the whole loop's, design review N8), LOOP_FORM=whole the whole loop (make loop-whole)
 FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
@@ -238,10 +240,10 @@ def main():
     t0 = time.time()
     env = pllsim.Env.from_signoff()
     log(f"corner {env.corner}, vdd {env.vdd} V, run folder {env.dir}")
-    if FORM not in ("", "two-run"):
-        log(f"LOOP_FORM={FORM!r}: 'two-run' (the two-run form at any corner) or unset")
+    if FORM not in ("", "two-run", "whole"):
+        log(f"LOOP_FORM={FORM!r}: 'two-run' or 'whole' (that form at any corner) or unset")
         return 1
-    whole = env.corner in RUN_CORNERS and FORM != "two-run"
+    whole = FORM == "whole" or (env.corner in RUN_CORNERS and FORM != "two-run")
     log("form: " + ("the whole transistor loop" if whole else
                     "the two-run form (a settling run with the behavioural oscillator and dividers, "
                     "and ten transistor cycles from +20 and -20 ps against a held-code run)"))

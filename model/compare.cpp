@@ -13,12 +13,6 @@
 
 namespace {
 
-std::string trim(const std::string& s) {
-  size_t a = s.find_first_not_of(" \t\r");
-  size_t b = s.find_last_not_of(" \t\r");
-  return a == std::string::npos ? "" : s.substr(a, b - a + 1);
-}
-
 double number(const std::string& where, const std::string& v) {
   size_t used = 0;
   double x;
@@ -59,24 +53,12 @@ std::string ps(double s) {
 }  // namespace
 
 CompareState CompareState::load(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("state: can't read " + path);
   const char* keys[] = {"mode", "band", "fine", "gear", "lock_cnt", "start_err_s",
                         "f_start_hz", "drift_hz_s", "cycles"};
   std::map<std::string, std::string> kv;
-  std::string line;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    std::string s = trim(line.substr(0, line.find('#')));
-    if (s.empty()) continue;
-    size_t eq = s.find('=');
-    if (eq == std::string::npos)
-      throw std::runtime_error(path + ":" + std::to_string(n) + ": no '=' in: " + line);
-    std::string k = trim(s.substr(0, eq)), v = trim(s.substr(eq + 1));
+  for (const auto& [k, v] : read_key_values(path, "state")) {
     if (std::find(std::begin(keys), std::end(keys), k) == std::end(keys))
       throw std::runtime_error(path + ": unknown key " + k);
-    if (kv.count(k)) throw std::runtime_error(path + ": " + k + " given twice");
     kv[k] = v;
   }
   std::string missing;

@@ -78,13 +78,36 @@ void in_range(const std::string& path, const std::string& k, const std::string& 
   }
 }
 
+}  // namespace
+
 std::string trim(const std::string& s) {
   size_t a = s.find_first_not_of(" \t\r");
   size_t b = s.find_last_not_of(" \t\r");
   return a == std::string::npos ? "" : s.substr(a, b - a + 1);
 }
 
-}  // namespace
+std::vector<std::pair<std::string, std::string>> read_key_values(const std::string& path,
+                                                                 const std::string& what) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error(what + ": can't read " + path);
+  std::vector<std::pair<std::string, std::string>> out;
+  std::map<std::string, bool> seen;
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::string s = trim(line.substr(0, line.find('#')));
+    if (s.empty()) continue;
+    size_t eq = s.find('=');
+    if (eq == std::string::npos)
+      throw std::runtime_error(path + ":" + std::to_string(n) + ": no '=' in: " + line);
+    std::string k = trim(s.substr(0, eq)), v = trim(s.substr(eq + 1));
+    if (seen[k]) throw std::runtime_error(path + ": " + k + " given twice");
+    seen[k] = true;
+    out.emplace_back(k, v);
+  }
+  return out;
+}
 
 const std::vector<std::string>& Params::step_optional() {
   static const std::vector<std::string> k = {"dco_kvbn_hz_v",     "dco_kick_v",
@@ -121,21 +144,9 @@ Params Params::load(const std::string& path, Noise noise, Scope scope) {
       {"pfd_setup_s", {&Params::pfd_setup_s, 0, 1e-9}},
       {"outbuf_en_step_hz", {&Params::outbuf_en_step_hz, -1e8, 1e8}},
   };
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("params: can't read " + path);
   Params p;
   std::map<std::string, bool> seen;
-  std::string line;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    std::string s = trim(line.substr(0, line.find('#')));
-    if (s.empty()) continue;
-    size_t eq = s.find('=');
-    if (eq == std::string::npos)
-      throw std::runtime_error(path + ":" + std::to_string(n) + ": no '=' in: " + line);
-    std::string k = trim(s.substr(0, eq)), v = trim(s.substr(eq + 1));
-    if (seen[k]) throw std::runtime_error(path + ": " + k + " given twice");
+  for (const auto& [k, v] : read_key_values(path, "params")) {
     seen[k] = true;
     if (k == "corner") {
       if (v.empty()) throw std::runtime_error(path + ": empty corner");

@@ -14,6 +14,7 @@
 #pragma once
 #include <array>
 #include <string>
+#include <utility>
 #include <vector>
 
 struct Params {
@@ -87,3 +88,9 @@ struct Params {
   double inv_f2(int cb, int n_ft) const;          // the law's 1/f^2 (s^2)
   double f_hz(int cb, int n_ft) const;            // the law's frequency (Hz)
 };
+
+// A "key = value" file ('#' starts a comment; blank lines skipped): its pairs in order. Throws
+// std::runtime_error ("WHAT: can't read PATH", a line without '=', a key given twice).
+std::vector<std::pair<std::string, std::string>> read_key_values(const std::string& path,
+                                                                 const std::string& what);
+std::string trim(const std::string& s);  // spaces, tabs and CR off both ends

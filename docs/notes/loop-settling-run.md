@@ -1,8 +1,9 @@
 # The settling run of the two-run form, and the DCO's drift that it needs (benches/settle.py)
 
 Where a corner's whole transistor loop takes over 30 minutes, the specification lets two runs
-serve in its place; this note is about the first, the settling run (design review R10, N8). No
-bench calls it yet: the corners' loop bench will.
+serve in its place; this note is about the first, the settling run (design review R10, N8). The
+loop bench's two-run form calls it (benches/loop.py, two_run; `make loop-two-run`), with no
+drift (docs/notes/loop-held-drift.md).
 
 ## What the deck is
 
