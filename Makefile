@@ -1,8 +1,7 @@
 # kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
 #   make        build the logic for d_cosim and the model, run the typical closed loop on transistors
 #               and the model against it; exits 0 when its rows pass (it locks and holds, and agrees)
-#   make loop-two-run  the two-run form at tt, beside the whole loop (design review N8)
-#   make loop-whole     the whole transistor loop at slow and fast, beside their two-run form
+#   make loop-whole     the whole transistor loop at slow and fast (CI runs the two-run form)
 #   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, print signoff/pending, signoff run on every configuration
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
@@ -12,7 +11,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all loop loop-two-run loop-whole behav test pending signoff char tools
+.PHONY: all loop loop-whole behav test pending signoff char tools
 all: loop
 
 # rtl.mk first: mk/model.mk names its RTL_SRC in a rule
@@ -22,15 +21,12 @@ tools:
 	@for t in ngspice verilator iverilog yosys signoff $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
-# signoff sim exits non-zero when a row of the bench misses at tt (lock_typical, lock, power,
-# model_agreement) or the run fails
+# The whole transistor loop (CI runs the specification's two-run form: its CPU budget). signoff
+# sim exits non-zero when a row of the bench misses at tt (lock_typical, lock, power,
+# model_agreement) or the run fails.
 loop: tools cosim model
-	signoff sim signoff/pll.toml loop --corner tt
+	LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt
 
-loop-two-run: tools cosim model
-	LOOP_FORM=two-run signoff sim signoff/pll.toml loop --corner tt
-
-# the whole transistor loop at slow and fast (CI runs the two-run form there: its CPU budget)
 loop-whole: tools cosim model
 	LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner slow,fast
 

@@ -66,17 +66,19 @@ DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and i
 RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on the pre-run's FB edges
 B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
-# The corners whose whole transistor loop runs in one piece. Slow's and fast's fit in a run's 30
-# minutes too (24.5 and 25.3 in the CI run of commit 1006aad), but the three whole loops took
-# 5,470 s of CPU there and CI 3.05 CPU-hours, over its 3 (L3): the two-run form serves at slow
-# and fast, and `make loop-whole` runs their whole loops (docs/notes/loop-corners-ci.md)
-RUN_CORNERS = ("tt",)
+# The corners whose whole transistor loop CI runs in one piece: none. Each fits in a run's 30
+# minutes (24.5 to 25.8 in CI), but with three CI took 3.05 CPU-hours (commit 1006aad) and with
+# tt's alone 3.02 (commit 9237df2), over its 3 (L3), and 39 to 41 minutes against its aim of 30:
+# the specification's two-run form serves at every corner, and the whole loops are make targets
+# (`make` at tt, `make loop-whole` at slow and fast; docs/notes/loop-corners-ci.md)
+RUN_CORNERS = ()
 # LOOP_FORM=two-run runs the two-run form at any corner (make loop-two-run at tt: its figures
 # beside the whole loop's, design review N8), LOOP_FORM=whole the whole loop (make loop-whole)
 FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
 TEN_ERR_PS = 20.0        # their start, FB late (+) and early (-), in the acquisition gear
+TWO_RUN_PRE_CYCLES = 3   # the two-run form's pre-run: 35 ns, its frequency from 20 ns on (45 cycles)
 COMPARE = os.path.join(ROOT, "build", "model", "loop_compare")
 CODES_FROM_LOGIC_MIN_NS = pllsim.CODES_FROM_LOGIC_NS   # a release before this finds the presets
 
@@ -256,9 +258,11 @@ def main():
     return 0 if ok else 1
 
 
-def fit_dco(env):
-    """The dco fit (pllsim.dco_fit), logged; returns the fit and its band and fine code for 3.0 GHz."""
-    fit = pllsim.dco_fit(env, F_TARGET)
+def fit_dco(env, local=True):
+    """The dco fit (pllsim.dco_fit), logged; returns the fit and its band and fine code for 3.0 GHz.
+    local False leaves out the refit in the predicted band (the two-run form: its pre-run measures
+    the loop deck's DCO at the preset and corrects it)."""
+    fit = pllsim.dco_fit(env, F_TARGET, local=local)
     band, fine = fit.predict(F_TARGET)
     log(f"dco fit: a0={fit.a0:.6e} a_cb={fit.a_cb:.6e} a_ft={fit.a_ft:.6e} (1/f^2 in s^2); "
         f"lsb {fit.lsb_hz(band)/1e6:.3f} MHz, fine {fit.fine_hz(band)/1e3:.1f} kHz at band {band}; "
@@ -445,7 +449,7 @@ def two_run(env, models):
     behavioural oscillator and dividers fitted here (benches/settle.py); hold_err_ps comes from
     the settling run, printed only when both transistor runs show the right FB count and a
     correction of the right sign."""
-    fit, band, fine = fit_dco(env)
+    fit, band, fine = fit_dco(env, local=False)
     k_ft = fit.fine_hz(band)
     if not 4 <= fine <= 28:
         log(f"fine preset {fine:.3f} outside [4, 28] at band {band}")
@@ -462,7 +466,7 @@ def two_run(env, models):
     # measured error, and the band moved where that leaves [4, 28], as the whole loop does
     t_from = DRIFT_FROM_NS * 1e-9
     pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
+                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=TWO_RUN_PRE_CYCLES,
                           state=fit.state, vbn=vbn)
     f_pre = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
     codes_per_band = fit.lsb_hz(band) / k_ft

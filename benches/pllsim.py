@@ -524,11 +524,16 @@ def _fit_runs(env, name, settings):
             [state for _, state in res])
 
 
-def dco_fit(env, f_target, band_guess=64):
-    """The coarse law from (0,16), (127,16) and the fine law from (B,0), (B,32); then the fine law
-    again in the band that the first fit predicts, (b,0) and (b,32), with the coarse slope kept."""
-    coarse, _ = _fit_runs(env, "dco_fit", [(0, 16), (127, 16), (band_guess, 0), (band_guess, 32)])
+def dco_fit(env, f_target, band_guess=64, local=True):
+    """The coarse law from (0,16), (127,16) and the fine law from (B,0), (B,32); then (local) the
+    fine law again in the band that the first fit predicts, (b,0) and (b,32), with the coarse slope
+    kept. Without local, the first fit and the steady state of its runs at band B."""
+    coarse, cstates = _fit_runs(env, "dco_fit", [(0, 16), (127, 16), (band_guess, 0),
+                                                 (band_guess, 32)])
     fit = DcoFit(coarse)
+    if not local:
+        fit.state = State(*(None if None in x else sum(x) / 2 for x in zip(*cstates[2:])))
+        return fit
     band, _ = fit.predict(f_target)
     local, states = _fit_runs(env, "dco_fit_local", [(band, 0), (band, 32)])
     (b0, _, fa), (_, _, fb) = local
