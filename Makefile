@@ -1,7 +1,7 @@
 # kurrin-coil: 3.0 GHz bang-bang digital PLL in IHP SG13G2.
 #   make        build the logic for d_cosim and the model, run the typical closed loop on transistors
 #               and the model against it; exits 0 when its rows pass (it locks and holds, and agrees)
-#   make loop-whole     the whole transistor loop at slow and fast (CI runs the two-run form)
+#   make loop-whole  the whole transistor loop at slow and fast (CI runs the two-run form there)
 #   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, print signoff/pending, signoff run on every configuration
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
@@ -21,11 +21,11 @@ tools:
 	@for t in ngspice verilator iverilog yosys signoff $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
-# The whole transistor loop (CI runs the specification's two-run form: its CPU budget). signoff
-# sim exits non-zero when a row of the bench misses at tt (lock_typical, lock, power,
-# model_agreement) or the run fails.
+# The whole transistor loop at tt, as CI; signoff sim exits non-zero when a row of the bench misses
+# at tt (lock_typical, lock, power, model_agreement) or the run fails. loop-whole: the whole loop
+# at slow and fast, where CI runs the specification's two-run form (its CPU budget).
 loop: tools cosim model
-	LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt
+	signoff sim signoff/pll.toml loop --corner tt
 
 loop-whole: tools cosim model
 	LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner slow,fast

@@ -6,7 +6,7 @@ A command bench of the sign-off tool, in $SIGNOFF_DIR at the corner it sets. At 
 the start and side by side with the rest, the model's block runs (ModelRuns: benches/model.py's
 dco_step, pfd and divider tasks), which with the dco fit give the model's parameters.
 
-The whole loop (tt, RUN_CORNERS; slow and fast with LOOP_FORM=whole, make loop-whole):
+The whole loop (tt, RUN_CORNERS, and `make`; slow and fast by `make loop-whole`):
   1. dco fit: the dco level with its real loads at four code settings, then two in the band they
      predict; 1/f^2 = a0 + a_cb*CB + a_ft*FT, the band and fine code for 3.0 GHz;
   2. pre-runs A and B: the whole transistor loop (pll_top) with the logic idle at that preset,
@@ -16,10 +16,10 @@ The whole loop (tt, RUN_CORNERS; slow and fast with LOOP_FORM=whole, make loop-w
   3. the closed loop (manual start, search and restart disabled, the acquisition gear forced,
      the whole pll_ctrl in d_cosim) for loop_cycles(), and beside it the third pre-run: the closed
      loop's start codes held, which gives the model its start frequency and drift (N14).
-The two-run form (slow and fast; tt with LOOP_FORM=two-run, make loop-two-run; tt moves to it
-once the banks are extracted, N8), two_run():
-  1. the dco fit; 2. a held-code run of pll_top at the preset (logic idle): the DCO's frequency
-  at the first decision and its drift, FB's rise, refbuf's delay; 3. beside each other: ten
+The two-run form (slow and fast; tt once the banks are extracted, design review N8), two_run():
+  1. the dco fit (its four first runs); 2. a 35 ns pre-run of pll_top at the fit's preset corrects
+  the fine preset; a held-code run at the corrected codes (logic idle): the DCO's frequency at the
+  first decision and its drift, FB's rise, refbuf's delay; 3. beside each other: ten
   cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
   released within the cycle before), and the settling run (benches/settle.py: the detector,
   refbuf, capture flip-flops, drivers and logic on transistors and in d_cosim; the oscillator
@@ -66,14 +66,13 @@ DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and i
 RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on the pre-run's FB edges
 B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
-# The corners whose whole transistor loop CI runs in one piece: none. Each fits in a run's 30
-# minutes (24.5 to 25.8 in CI), but with three CI took 3.05 CPU-hours (commit 1006aad) and with
-# tt's alone 3.02 (commit 9237df2), over its 3 (L3), and 39 to 41 minutes against its aim of 30:
-# the specification's two-run form serves at every corner, and the whole loops are make targets
-# (`make` at tt, `make loop-whole` at slow and fast; docs/notes/loop-corners-ci.md)
-RUN_CORNERS = ()
-# LOOP_FORM=two-run runs the two-run form at any corner (make loop-two-run at tt: its figures
-# beside the whole loop's, design review N8), LOOP_FORM=whole the whole loop (make loop-whole)
+# The corners whose whole transistor loop runs in one piece in CI. Slow's and fast's fit in a run's
+# 30 minutes too (24.5 and 25.3 in the CI run of commit 1006aad), but with all three whole CI took
+# 3.05 CPU-hours, over its 3 (L3): the two-run form serves at slow and fast, and `make
+# loop-whole` runs their whole loops (docs/notes/loop-corners-ci.md)
+RUN_CORNERS = ("tt",)
+# LOOP_FORM=whole runs the whole loop at any corner (make, make loop-whole), LOOP_FORM=two-run the
+# two-run form
 FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)

@@ -350,6 +350,7 @@ SettleFeatures settle_features(const std::vector<double>& e) {
   }
   f.cross = first_crossing(e, f.level, t0, t1);
   f.overshoot = std::fabs(e[t1] - f.level);
+  f.step = std::fabs(e[0] - f.level);
   f.k80 = first_crossing(e, f.level + 0.8 * (e[0] - f.level), 0, t1);
   f.k20 = first_crossing(e, f.level + 0.2 * (e[0] - f.level), 0, t1);
   if (f.cross < 0 || f.k80 < 0 || f.k20 <= f.k80) {
@@ -390,7 +391,7 @@ Comparison compare_settle(const std::vector<double>& model, const std::vector<do
   c.parts = {
       {"slew_err_pct", rel(fm.slew, ft.slew, ft.slew)},
       {"cross_err_pct", rel(fm.cross, ft.cross, ft.cross)},
-      {"overshoot_err_pct", rel(fm.overshoot, ft.overshoot, ft.pp)},
+      {"overshoot_err_pct", rel(fm.overshoot, ft.overshoot, ft.step)},
       {"lc_mean_err_pct", rel(fm.mean, ft.mean, ft.pp)},
       {"lc_rms_err_pct", rel(fm.rms, ft.rms, ft.rms)},
       {"lc_pp_err_pct", rel(fm.pp, ft.pp, ft.pp)},

@@ -47,10 +47,12 @@
 // Each component, in %:
 //   slew_err_pct       |slew_m - slew_t| / slew_t          a rate against itself
 //   cross_err_pct      |cross_m - cross_t| / cross_t       a time from release against itself
-//   overshoot_err_pct  |over_m - over_t| / pp_t            a phase excursion against the swing
-//                      the loop holds anyway (the overshoot is about half of it, and its own
-//                      size moves by up to a slew step with where the crossing falls in the
-//                      cycle)
+//   overshoot_err_pct  |over_m - over_t| / step_t          a point of the step response against
+//                      the step it answers, |e(0) - level| (as N20 weighs a point: 8 ps, 42 % of
+//                      a 19 ps step); the overshoot itself moves by up to a slew step with where
+//                      the crossing falls in the cycle: against the swing (an early choice) that
+//                      was over 20 % from 11 of 121 starts of the model against itself with its
+//                      flip points moved by 0.1 ps (make model-compare-sweep)
 //   lc_mean_err_pct    |mean_m - mean_t| / pp_t            the mean can be near zero: a level
 //                      against the swing about it
 //   lc_rms_err_pct     |rms_m - rms_t| / rms_t
@@ -110,6 +112,7 @@ struct SettleFeatures {
   double h = 0;                      // the turns' hysteresis (s)
   std::vector<int> turns;
   double level = 0, cross = 0, overshoot = 0, slew = 0, k80 = 0, k20 = 0;
+  double step = 0;                   // |e(0) - level|: the step the response answers
   int lc_from = 0, lc_to = 0, periods = 0;  // limit cycle: cycles [lc_from, lc_to)
   double mean = 0, rms = 0, pp = 0, period = 0;
   bool ok() const { return why.empty(); }

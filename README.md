@@ -497,17 +497,17 @@ On a fresh machine two commands do all set-up and work:
     make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending,
                   # runs signoff on every configuration, then prints elapsed, CPU and each bench's CPU time
 
-`make` ends with `signoff sim`'s own status (design review L5): it exits 0 when the loop bench's
-rows at tt hold (lock_typical and lock: the loop locks and holds within 20 ps; power;
-model_agreement) and 1 when one misses or the run fails. It takes about 21 minutes and 27
-minutes of CPU. The gate is `make test`.
+`make` ends with `signoff sim`'s own status (design review L5): it runs the whole transistor loop
+at tt, as CI does, and exits 0 when the loop bench's rows at tt hold (lock_typical and lock: the
+loop locks and holds within 20 ps; power; model_agreement) and 1 when one misses or the run
+fails. It takes about 21 to 26 minutes and 27 to 32 minutes of CPU. The gate is `make test`.
 
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
-| `make loop-two-run` | the specification's two-run form of the closed loop at tt, slow and fast, beside the whole loop that CI runs (design review N8: tt moves to it once the banks are extracted) |
+| `make loop-whole` | the whole transistor loop at slow and fast, where CI runs the specification's two-run form |
 | `make crossings`, `make crossings-doc` | each block's shortest bench at the four crossings of the specification's ranges (char/crossings/), and docs/crossings.md from its results |
 | `make model-compare-sweep` | the model against itself from 121 starts with its flip points moved (docs/notes/model-compare.md) |
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |
