@@ -15,7 +15,8 @@ The whole loop (tt, RUN_CORNERS, and `make`; slow and fast by `make loop-whole`)
      START_ERR_PS at the first decision;
   3. the closed loop (manual start, search and restart disabled, the acquisition gear forced,
      the whole pll_ctrl in d_cosim) for loop_cycles(), and beside it the third pre-run: the closed
-     loop's start codes held, which gives the model its start frequency and drift (N14).
+     loop's start codes held, which gives the model its start frequency (N14; its drift is
+     printed, not given to the model: docs/notes/loop-held-drift.md).
 The two-run form (slow and fast; tt once the banks are extracted, design review N8), two_run():
   1. the dco fit (its four first runs); 2. a 35 ns pre-run of pll_top at the fit's preset corrects
   the fine preset; a held-code run at the corrected codes (logic idle): the DCO's frequency at the
@@ -23,7 +24,7 @@ The two-run form (slow and fast; tt once the banks are extracted, design review 
   cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
   released within the cycle before), and the settling run (benches/settle.py: the detector,
   refbuf, capture flip-flops, drivers and logic on transistors and in d_cosim; the oscillator
-  and dividers behavioural, on the fit's law, the held run's start frequency and drift).
+  and dividers behavioural, on the fit's law and the held run's start frequency, with no drift).
 The settling run's or the whole loop's waveform gives (read_closed_loop): settle_cycles,
 hold_after_settle, hold_err_ps (the lock rows; the two-run form prints it only when both
 transistor runs show ten FB edges, as the held run does, and a correction of the right sign),

@@ -154,10 +154,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The two-run form's ten cycles could not show the correction's sign in the tracking gear
      - 0.06 ps a cycle over ten cycles is below a half-code preset error
      - serious
-     - Ten cycles in the acquisition gear from +20 ps and -20 ps, each against a held-code run
-       from the same state; the two-run form is not built yet
-     - ``loop`` bench at slow and fast (and tt once the banks are extracted, N8)
-     - open (``pll:spec:lock``)
+     - Ten cycles in the acquisition gear from +20 ps and -20 ps, each against one held-code run
+       from the same state (benches/loop.py, two_run)
+     - ``loop`` bench at slow and fast (the two-run form; tt once the banks are extracted, N8)
+     - shown: ten FB edges in each run as in the held run, corrections at the tenth cycle -14.22
+       / +9.90 ps at slow and -14.98 / +17.99 at fast (CI run of commit d2b7898), -16.10 /
+       +12.21 at tt (the two-run form at every corner, commit fc65d82); schematic
    * - R11
      - A counter clocked by FB switches during the detector's decision
      - Pattern-dependent bias and fref/2^k spurs from the shared supply
@@ -373,10 +375,16 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The extracted coarse bank makes the loop 2.2 to 2.5 times dearer: 34 to 40 minutes
        (with the off-state bias of L2 the drawn bank has 1,017 devices, not 635)
      - serious
-     - The two-run form at all three corners, checked at tt against the whole loop while that
-       fits; not built yet
+     - The two-run form at all three corners (a held-code run, ten transistor cycles from +20 and
+       -20 ps, the settling run with a behavioural oscillator and dividers fitted at the corner:
+       benches/loop.py, benches/settle.py); CI runs it at slow and fast, where three whole loops
+       took CI to 3.05 CPU-hours (commit 1006aad), and tt moves to it once the banks are extracted
      - Two-run figures at tt beside the whole loop's
-     - open (``pll:spec:lock``, ``extracted_banks``)
+     - partly shown: hold_err_ps in the two-run form against the whole loop 7.87 / 9.87 ps at tt,
+       5.21 / 5.69 at slow, 8.52 / 10.13 at fast (README, "The closed loop at every corner"; runs
+       of commits fc65d82, d2b7898 and 1006aad); the settling run's flip points at slow sit
+       0.6 to 0.8 ps above the whole loop's (its FB source); tt's move waits for the extraction
+       (``extracted_banks``)
    * - N9
      - The drawn coarse bank can't pass LVS against its schematic
      - ``ip/dco_cbank.sp`` merges each bit: 14 plate nets against the drawn bank's 254
@@ -389,11 +397,15 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - From +20 ps ten cycles are all LATE: a cycle more of latency moves the trajectory <= 1.64
        ps
      - serious
-     - Compare the model also with the settling run through settling and the limit cycle; its
-       parameters from short block runs, never from the run it is compared against
+     - The model compared with the settling run through settling and the limit cycle as well as
+       with the ten cycles, the largest printed; its parameters from the loop bench's own dco fit
+       and the model bench's dco_step, pfd and divider runs in the same bench, never from a
+       compared run (benches/loop.py, ModelRuns)
      - The model's own tests: the measure fails with the DCO gain off by 2 and the latency off
        by a cycle
-     - open (``model``, ``pll:spec:model_agreement``)
+     - shown: model_tests compare_self (tt law, +18 ps): gain x2 107 %, code lag a period longer
+       76 % (settle form); gain x2 84 and 100 % (ten-cycle form); ``make model-test`` in the CI
+       run of commit d2b7898
    * - N11
      - The suggested circuit fault for a model row stops being caught once the banks are drawn
      - Once the banks' layout key is set every bench simulates the extraction, so a patch to
@@ -439,9 +451,17 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The model can't start where the transistor loop starts
      - A 4 % error in the fit's band step is ~120 kHz at the start, ~18 % apart at cycle 8
      - serious
-     - Start the model at the frequency a held-code pre-run measures at the exact start codes; not built yet
+     - The model starts at the frequency a held-code run of the same deck measures at the exact
+       start codes at the first decision (the whole loop's third pre-run, the two-run form's held
+       run); the law gives only the code steps, and its own error there is printed
+       (*_law_start_err_khz)
      - model_err_pct at every corner with the start-frequency error printed
-     - open (``pll:spec:model_agreement``)
+     - shown: law error -76 kHz and model_err_pct 11.63 at tt (whole loop; the slew 2.02 against
+       1.81 ps a cycle, where N14 had 2.1 against 1.53), +2,143 kHz and 10.63 at slow, +1,315 kHz
+       and 7.25 at fast (two-run form; ``loop`` bench, CI run of commit d2b7898,
+       schematic). Against the whole loops at slow and fast (``make loop-whole``, CI run of
+       commit 1006aad) 37.83 and 14.69 %: slow's is listed
+       (``loop_whole:model_agreement_slow``)
    * - N15
      - A band step in lock disturbs the DCO for 70 to 100 ns, and the model leaves it out
      - The coarse bank's off plates recover over 70 to 100 ns, about two fine codes off
@@ -481,6 +501,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - A point-by-point comparison through the limit cycle can fail a correct model
      - Two limit cycles a few cycles out of step differ by up to 42 % of the step
      - serious
-     - Point by point only through the first overshoot; the limit cycle by its statistics; not built yet
+     - Point by point only the slew, the first crossing and the first overshoot (against the step
+       it answers); the limit cycle by its mean, rms, peak-to-peak and decision period, each within
+       20 % (model/compare.h; README, "The model against the transistors")
      - The model against itself with its flip points moved stays near zero
-     - open (``pll:spec:model_agreement``)
+     - shown: 0.00 % with either flip point moved by +-0.1 ps from +18 ps, while the gain x2
+       and the lag a period longer fail (model_tests, CI run of commit d2b7898). ``make
+       model-compare-sweep`` (121 starts from 15 to 21 ps): the overshoot at most 14.2 %; the
+       limit cycle's peak-to-peak over three or four periods still passes 20 % in 39 of 3,025
+       comparisons (23.5 % at most)

@@ -21,9 +21,11 @@ each corner, which gives cold start at tt, slow and fast, and the logic's self-c
 around it; a quiet bias for the DCO (design review N12) and the model's noise run, which gives
 jitter, jitter transfer and phase noise by source at every corner from the sources' simulated
 noise (the DCO's ISF and .noise, VBN's .noise, the timing noise of refbuf, the dividers and the
-detector, a stated reference). Not built yet: the closed loop at slow and fast (the two-run form)
-and the model against it; the drawn banks and their checker; the spur bench; the logic's flow;
-the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+detector, a stated reference); the closed loop on transistors at every corner (the whole loop
+at tt, the specification's two-run form at slow and fast, their whole loops by a make target)
+with the loop model held against it; each block's shortest bench at the four crossings of the specification's ranges
+(docs/crossings.md). Not built yet: the drawn banks and their checker; the spur bench; the
+logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
 ## Block diagram
@@ -59,9 +61,9 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.841 / 2.830 / 2.845 GHz | `dco` bench, CI run; schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.190 / 3.263 / 3.136 GHz | `dco` bench, CI run; schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.2 / 22.4 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 9.87 ps at tt | `loop` bench, CI run; schematic (whole loop, the whole logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.96 mW at tt | `loop` bench, CI run; schematic (analog blocks and kit cells, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 9.87 ps at tt; slow and fast not run | pending: the two-run form is not built yet |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 9.87 ps at tt | `loop` bench, CI run of commit d2b7898; schematic (whole loop, the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.96 mW at tt | `loop` bench, CI run of commit d2b7898; schematic (analog blocks and kit cells over the hold window, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 9.87 / 5.21 / 8.52 ps (the whole loops at slow and fast: 5.69 / 10.13) | `loop` bench, CI run of commit d2b7898; schematic (tt: the whole loop; slow, fast: the two-run form's settling run, its ten transistor cycles checked) |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.4..5.5 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.4 / 50.5 / 49.1 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.19 / 2.20 / 0.53 aF | `buf` bench, CI run; schematic |
@@ -74,7 +76,7 @@ met or not measured stands in `signoff/pending` with its reason.
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.8 / 52.9 / 43.7 us | `model` bench, CI run of commit 9ae4356; model (the width learn before LOCK and the bank's recovery in) |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, CI run of commit 9ae4356; model |
-| model_agreement | <= 20 % | not measured | pending: the loop bench does not compare the model with the transistor loop yet |
+| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 11.63 / 10.63 / 7.25 % (against the whole loops at slow and fast: **37.83** / 14.69 %, slow's listed in `signoff/pending`) | `loop` bench, CI run of commit d2b7898; model against schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles) |
 | jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.93 / 2.77 / 5.57 MHz | `model` bench (noise run), CI run of commit 9ae4356; model (sources from the schematic blocks) |
 | jtf_peaking: its peaking | <= 1 dB | 0.47 / 0.74 / 0.33 dB | same run; model |
 | jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.371 ps at tt (0.301 / 0.494 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
@@ -151,8 +153,8 @@ fine codes, over the closed loop; -0.35 MHz/us on the former bias). VBN and the 
 move together (VBN - V(IREF) stays 0.000 mV) while the ~190 pF filter settles with its 0.96 us time
 constant, and the deck presets VBN alone; the integral follows the drift
 (docs/notes/loop-bank-start.md). The loop's flip points above are read on this drifting run;
-presetting the whole bias network's state is not built yet, and the model's agreement with the
-transistor loop (still pending) must start from it. The behavioural loop (`make behav`,
+presetting the whole bias network's state is not built yet; the model started from the loop's state
+(below) carries none of that drift (docs/notes/loop-held-drift.md). The behavioural loop (`make behav`,
 plan-gain oscillator, ideal divider and detector, the same whole logic in d_cosim; model of the
 plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within 6.3 ps.
 
@@ -161,14 +163,155 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit 9ae4356: 31.8 min on this 8-core machine (30.4 min of
-it in `make test`), 1.83 CPU-hours (6,572 s, the kernel's count); each bench's CPU (sampled) and
-longest run: pfd 90 runs, 2,206 s, 1.0 min; model 6 runs (three corners and the circuit fault's
-three reruns), 1,840 s, 3.0 min; loop 1,461 s, 19.7 min; dco 558 s, 4.4 min; buf 119 s, 0.9 min;
-the rest (builds, the logic's benches, the logic bench and its fault) 76 s. The machine ran the
-same benches faster than in the run of commit f6a658e (45.2 min, 2.46 CPU-hours: pfd 3,467 s, loop
-28.7 min); the model bench grew by the coarse bank's recovery runs (about 60 to 110 s of CPU a
-pass). `make test` prints these at its end; their history is in docs/notes/ci-time.md.
+CI's time in the clean-clone run of commit d2b7898: green (SIGNOFF OPEN), 48.9 minutes on this
+8-core machine (46.9 of it in `make test`) and 3.46 CPU-hours (12,465 s, the kernel's count),
+over the 3-hour budget (L3), and the tt loop's run took 31.0 minutes, over the 30 a run may take:
+each bench's CPU (sampled) and longest run: loop 3 runs, 5,008 s, 31.0 min (tt's whole loop;
+the two-run form at slow and fast 13 and 15 min); pfd 90 runs, 3,160 s, 1.5 min; model 6 runs,
+2,828 s, 4.8 min; dco 850 s, 6.8 min; buf 155 s; the rest 140 s. The machine ran the unchanged
+benches 40 to 55 % dearer than in the run of commit 9ae4356 (pfd 3,160 against 2,206 s, model
+2,828 against 1,840, dco 850 against 558) and about 20 % dearer than in the run of commit 9237df2
+two hours before (pfd 2,650, model 2,316, dco 695; 3.02 CPU-hours with tt's whole loop and the
+two-run form before its cuts); on that run's machine this tree's loop bench comes to about
+4,200 s and CI to about 10,400 s. The budget stands unmet in `signoff/pending` (ci:budget). `make test` prints these at its end; their history is in docs/notes/ci-time.md.
+
+### The closed loop at every corner
+
+Rows lock (loop.hold_err_ps <= 20 ps at tt, slow and fast) and model_agreement. At tt CI's `loop`
+bench runs the whole transistor loop (above). At slow and fast it runs the specification's
+two-run form: their whole loops fit in a run's 30 minutes as well (24.5 and 25.3 minutes), but
+with all three whole CI took 3.05 CPU-hours (commit 1006aad), over its 3-hour budget (L3;
+docs/notes/loop-corners-ci.md). `make loop-whole` runs the whole loops at slow and fast. In
+the last CI run, on a machine 40 to 55 % slower than the day before, tt's whole loop itself took
+31.0 minutes and CI 3.46 CPU-hours (`signoff/pending`, ci:budget). The two-run form, built at
+every corner (design review R10, N8: tt moves to it once the banks are extracted):
+
+- the dco fit's four runs, then a 35 ns pre-run of pll_top at the fit's preset (the loop deck's
+  DCO sits 2 to 5 MHz from the fit's law) corrects the fine preset; a held-code run of pll_top at
+  the corrected codes gives the DCO's frequency at the exact start codes at the first decision (N14), FB's rise
+  and refbuf's delay;
+- ten reference cycles of pll_top from +20 ps and from -20 ps in the acquisition gear, REF placed
+  on the held run's FB edges and the logic released within the cycle before (R10). Each must end
+  with ten FB edges, as the held run has, and a correction (FB - REF less the held run's at the
+  same REF edge) of the right sign, or hold_err_ps is not printed;
+- the settling run (benches/settle.py; docs/notes/loop-settling-run.md): refbuf, bbpd_sa, the
+  capture flip-flops and the kit's bank drivers on transistors, the whole logic in d_cosim, one
+  behavioural stand-in for the DCO and the dividers (the corner's dco fit read from the drivers'
+  outputs and set to the held run's start frequency; its phase a node; FB its /30 with the
+  transistor FB's measured rise, through the divider's last inverter's resistance and
+  junctions); from 18 ps late, settled and held 40 cycles as the whole loop. hold_err_ps and the
+  in-loop figures come from it; the supply power from the +20 ps transistor run's ten cycles.
+
+| figure | tt whole | tt two-run | slow whole | slow two-run | fast whole | fast two-run |
+|---|---|---|---|---|---|---|
+| start error at the first decision, ps | 17.99 | 18.04 | 19.84 | 17.99 | 17.16 | 18.02 |
+| settled, cycles after release | 7 | 7 | 12 | 9 | 5 | 6 |
+| lock: largest phase error over the 40-cycle hold window, ps (<= 20) | 9.87 | 7.87 | 5.69 | 5.21 | 10.13 | 8.52 |
+| /1 over the hold window, ppm | +25.7 | +10.2 | +16.3 | +15.6 | +14.0 | +23.7 |
+| LOCK at the window's end | 1 | 1 | 1 | 1 | 1 | 1 |
+| in-loop flip point after LATE / EARLY, ps | 2.95 / 3.15 | 3.23 / 2.99 | -1.19 / -0.98 | -0.40 / -0.26 | 1.52 / 1.31 | 1.09 / 0.79 |
+| latency, reference cycles | 1.502 | 1.502 | 1.502 | 1.503 | 1.502 | 1.503 |
+| supply power, mW (whole: the hold window; two-run: the +20 ps run's ten cycles) | 7.96 | 7.97 | 6.96 | 6.93 | 8.95 | 8.92 |
+| ten cycles from +20 / -20 ps: FB edges, correction at the tenth, ps | - | 10, -16.10 / 10, +12.21 | - | 10, -14.22 / 10, +9.89 | - | 10, -14.98 / 10, +17.99 |
+| the model's start: the fit's law less the measured frequency at the start codes, kHz | -76 | +3,432 | +2,158 | +2,143 | -1,094 | +1,315 |
+| model_err_pct (<= 20): whole loop; two-run: settling run; ten cycles +20 / -20 (the largest is the figure) | 11.63 | 18.78; 2.15 / 1.59 | 37.83 | 10.63; 1.73 / 6.49 | 14.69 | 7.25; 2.28 / 3.90 |
+| its largest part (settle form) | slew | limit cycle pp | slew | limit cycle mean | overshoot | limit cycle pp |
+| wall of the run, s | 1,864 | 868 | 1,472 | 797 | 1,520 | 878 |
+
+Runs: tt whole, slow and fast two-run: the `loop` bench in the CI run of commit d2b7898 (below);
+slow and fast whole: the same bench in the CI run of commit 1006aad (`make loop-whole` runs it
+now); tt two-run: the bench with the two-run form at every corner, commit fc65d82, its
+model_err_pct recomputed on the same files with the loop_compare of commit d2b7898 (the first
+overshoot against the step; against the swing, as at fc65d82, it read 35.6 %). All schematic;
+the settling run's oscillator and dividers are behavioural.
+
+Read from the waveforms:
+- The lock rows hold at every corner in both forms; the two forms' largest phase errors lie
+  within 2 ps of each other.
+- At slow the model misses its agreement with the whole loop: it slews 2.14 ps a cycle where the
+  transistors slew 1.55 (fine codes 6 down to 2), and its limit cycle sits 1.3 ps lower
+  (`signoff/pending`, loop_whole:model_agreement_slow; docs/notes/model-agreement-slow.md). The
+  dco level's fine law is linear there (185 / 175 / 185 / 180 kHz a code from FT 0 to 10 at band
+  71, slow), so the static law is not the cause; the model with the fine gain scaled by 0.75
+  matches the slew but not the limit cycle's level, and the held-code run's drift taken as a
+  lasting ramp slows its slew but leaves no limit cycle. A drift that lasts longer at slow than
+  the 60 ns it takes at tt would fit both; a held-code run as long as the loop would show it. Not
+  traced yet.
+- The two-run form at slow, which the row reads there, agrees with its model within 10.6 %: its
+  settling run's stand-in DCO obeys the fit's law and has no drift, and its ten transistor cycles
+  (fine codes 21 to 17) stay in the middle of the bank, where the model agrees within 6.5 %. Its
+  in-loop flip points (-0.40, -0.26 ps) sit 0.6 to 0.8 ps above the whole loop's and the detector
+  bench's (-1.03, -1.09 ps, the model's): the stand-in drives FB through the tt resistance of
+  div15_tspc's last PMOS, and the detector's kickback on FB meets a different source. At tt and
+  fast the two forms' flip points agree within 0.5 ps.
+- At tt the two-run form's comparison with its model reads 18.8 % (the limit cycle's
+  peak-to-peak over three periods; the whole loop's 11.6 %). `make model-compare-sweep` finds
+  the limit cycle's peak-to-peak over 20 % in 39 of 3,025 comparisons of the model against
+  itself with its flip points moved by up to 0.1 ps (23.5 % at most, 5 of 121 starts): over
+  three or four periods one decision that goes the other way moves it that far.
+- The held-code runs drift: -1.6 to -2.3 MHz/us at tt and slow, +3.1 to +3.9 MHz/us at fast and in
+  the two-run form at tt, whose VBN preset (the fit's kick taken off) is cruder than the whole
+  loop's interpolation. In the tt whole loop it settles within about 60 ns, so the model and the
+  settling run carry none (docs/notes/loop-held-drift.md).
+
+### The model against the transistors
+
+Row model_agreement (loop.model_err_pct <= 20 %, every corner). The `loop` bench runs the loop
+model (`build/model/loop_compare`, model/compare.h) from the state of each transistor run it
+compares: the same register sequence and presets, the same phase error at the first decision
+after release, and the DCO at the frequency that a held-code run of the same deck measures at
+the run's exact start codes at that decision (design review N14; the law gives only the code
+steps, and its own error there is printed as `*_law_start_err_khz`). The model's parameters come
+from short block runs in the same bench at that corner: its own dco fit (the law) and the model
+bench's dco_step, pfd and divider runs (the code lag, the detector's flip points and decision
+times, the dividers' and REFB's delays), never from a run it is compared with (N10).
+
+The measure. A bang-bang loop's limit cycle is not deterministic: one decision near the flip
+point can go either way, and two limit cycles of the same mean, swing and period a few cycles
+out of step differ by up to 40 % of the step (N20). So the response is compared point by point
+only up to its first overshoot, and the limit cycle by its statistics. On each side, from its
+own phase a decision (FB - REF at the detector): the turns of the phase (a zigzag with a
+hysteresis of a quarter of its last 20 cycles' range); the limit cycle over whole periods from
+the second turn on, and its mean as the level the loop settles about (the detector's flip
+point, about +3 ps at tt, not 0).
+
+| component | what | in % of |
+|---|---|---|
+| slew_err_pct | phase change a cycle over the slew, 80 % to 20 % of the way from the start to the level | the transistors' slew |
+| cross_err_pct | the first crossing of the level, a fractional cycle index | the transistors' crossing |
+| overshoot_err_pct | the first overshoot past the level | the transistors' step: their start less their level |
+| lc_mean_err_pct | the limit cycle's mean | the transistors' peak-to-peak (the mean can be near 0) |
+| lc_rms_err_pct | its rms about the mean | the transistors' rms |
+| lc_pp_err_pct | its peak-to-peak: the mean of its maxima less the mean of its minima | the transistors' |
+| lc_period_err_pct | its decision period: cycles between turns of one kind | the transistors' |
+| corr_max_err_pct (ten cycles) | the correction, each cycle's FB - REF less the held-code run's at the same REF edge, point by point | the transistors' correction at the tenth cycle |
+
+model_err_pct of a comparison is the largest of its components; the bench's model_err_pct is
+the largest of its comparisons: the whole loop's at tt; at a two-run corner the settling run's
+and the two ten-cycle runs'. `make model-test` shows the measure fails a wrong model: on the tt
+law from +18 ps, the fine gain doubled gives 107 % and the code lag a reference period longer
+76 %, while the flip points moved by up to 0.1 ps give 0.00 %; in ten-cycle form the gain
+doubled gives 84 and 100 %. The statistics of a short limit cycle are the weak part: `make model-compare-sweep` (121 starts
+from 15 to 21 ps, flip points moved by up to 0.1 ps, 3,025 comparisons) finds the peak-to-peak
+over 20 % in 39 of them (23.5 % at most, from 5 starts), where one decision that goes the other
+way over three or four periods moves it. The first overshoot, first weighed against the
+transistors' peak-to-peak, was over 20 % from 11 starts (35.4 % at most: the decision at the
+crossing within 0.1 ps of a flip point moves it by a whole slew step); against the step it
+answers, as N20 weighs a point of the response, it stays under 14.2 % (docs/notes/model-compare.md).
+
+### The crossings
+
+`make crossings` runs each block's shortest bench once at the four crossings that the
+specification's ranges allow (ss at 1.14 V and -40 C; ff at 1.14 V and 125 C; ss transistors with
+bcs passives at 1.14 V and 125 C; ff with wcs passives at 1.26 V and -40 C) through the sign-off
+tool with a configuration outside signoff/ (char/crossings/crossings.toml); docs/crossings.md is
+the generated table with every figure against its row. Its last run: 24 runs, 18 pass, 1 miss,
+5 crash (1,457 s of CPU for the first run, 8.3 minutes on 3 cores). The miss and the crashes stand
+in `signoff/pending` (keys crossing:*): the DCO's lowest frequency is 2.960 GHz at ss with bcs
+passives (dco_fmin <= 2.93); div2_cml stops dividing between 3.3 and 3.4 GHz there (the div
+bench's 3.6 GHz run; the DCO's top is 3.325 GHz there); the pfd bench can't run at a corner it
+has no constants for (its stand-in with the locked corner's constants meets every pfd row at all
+four). The div bench found no operating point at ss and -40 C until it got a 1 TOhm shunt.
 
 ### Jitter, jitter transfer and phase noise
 

@@ -105,3 +105,21 @@ longest 1.0 min), model 1,840 s (6 runs, longest 3.0 min; each corner's pass 295
 the recovery pair among it), loop 1,461 s (19.7 min), dco 558 s (4.4 min), buf 119 s, the rest
 76 s. The machine was faster than on the run of commit f6a658e (the pfd bench, unchanged, 2,206
 against 3,467 s); against that run the model line grew while the others shrank.
+
+The clean-clone runs of the corners' work (the whole loop or the two-run form at every corner
+and the model against it, the crossings as a make target):
+- commit 1006aad, the whole loop at tt, slow and fast: green, SIGNOFF OPEN, 38.9 min and 3.05
+  CPU-hours (10,980 s): loop 5,470 s (25.3 min longest), pfd 2,398, model 1,951, dco 609, buf
+  124, the rest 100 s;
+- commit 9237df2, the whole loop at tt, the two-run form at slow and fast: green, 40.8 min and
+  3.02 CPU-hours (10,862 s): loop 4,622 s (25.8 min), pfd 2,650, model 2,316, dco 695, buf 146,
+  the rest 115 s;
+- commit d2b7898, the same with the two-run form's fit of four runs and a 35 ns pre-run: green,
+  48.9 min and 3.46 CPU-hours (12,465 s): loop 5,008 s (31.0 min), pfd 3,160, model 2,828, dco
+  850, buf 155, the rest 140 s.
+Over the three runs the unchanged benches (pfd, model, dco) grew by 10 to 20 % from run to run,
+and by 40 to 55 % against the run of commit 9ae4356 the day before: the machine slowed while
+they ran. Both the CPU budget (3 hours) and a run's 30 minutes (tt's whole loop) were missed
+in the last run; `signoff/pending` holds it as ci:budget. docs/notes/loop-corners-ci.md says
+what each form of the loop costs.
+

@@ -101,6 +101,18 @@ every start (the least model_err_pct 97 % for the gain, 31 % for the lag). Not d
 judge the overshoot by the phase's travel after the first reversed decision, or within a band of
 one slew step, and run more cycles after settling.
 
+**Fix (commit d2b7898): the overshoot against the step it answers.** The overshoot's error is now
+|over_m - over_t| over the transistors' step, |e(0) - level| (about 15 ps from +18 ps), as N20
+weighs a point of the response (8 ps, 42 % of a 19 ps step); the limit cycle's statistics keep
+their own scales. The same sweep then gives the overshoot at most 14.2 % (60 comparisons over
+5 %, none over 20 %); the limit cycle's peak-to-peak over three or four periods still passes 20 %
+in 39 comparisons (23.5 % at most, from 16.75, 16.80, 17.25, 18.50 and 18.55 ps), and the faults
+still fail from every start (the least 97.4 % for the gain, 29.7 % for the lag). On the
+transistor runs: the two-run form at tt (commit fc65d82) read 35.6 % against the swing, where
+the model and its settling run share the law and the detector's flip points within 0.25 ps and
+slew alike within 0.4 %: its first overshoot was a slew step apart; against the step it reads
+14.6 %, and the run's largest part is then the peak-to-peak, 18.8 %.
+
 **First look at the tt transistor loop** (the last CI run's command.log and loop_phase.csv;
 not committed). The state: band 65, fine 22561/2048 (MAN_FT 11.016), gear 0, lock_cnt 16,
 start_err_s 17.993 ps, drift -2063.9 kHz/us, 52 cycles; f_start_hz 2999.97497 MHz, an estimate:
