@@ -25,8 +25,18 @@ mean is 1.3 ps lower (-1.68 against -0.37 ps). At tt (codes 11 to 7) the model s
   -1.0 MHz/us gives 20.9 %. (loop_compare on the run's own files; analysis only, nothing in the
   bench is set from it.)
 
-**Not traced yet.** A drift of the DCO at slow that lasts through the closed loop (not the 60 ns
-transient of tt) would both slow the slew and lift the limit cycle's level against the integral's
-clamp; a fine step that is weaker when the codes toggle every cycle at slow would slow the slew
-alone. Held-code runs as long as the loop, and a run with the codes stepped 6 -> 2 and held, at
-slow, would tell them apart. The row model_agreement stays pending at slow with this figure.
+**Traced after the CI runs (three held-code runs of pll_top at slow, band 71, the whole loop's
+VBN preset; scratch runs on the CI tree of commit d2b7898, not kept).** At FT 6 held for 535 ns
+the DCO's frequency, against 3.0 GHz in 10 ns windows, goes -23 kHz (15 ns), -106 (45), -213
+(95), -298 (205), -340 (345), -361 (495), -375 kHz (525 ns): a drift of about -350 kHz that
+decays with a time constant near 120 ns, where tt's settles within about 60 ns. With FT stepped
+6 -> 2 at 40 ns the frequency jumps by 714 kHz (179 kHz a code, the law's) and then falls as the
+same drift does; FT 2 held from the start drifts alike (+697 kHz at 15 ns, +456 at 145 ns). So
+the fine step in the loop is the law's, and the slow loop's slew and level are the start's
+drift: about -200 kHz by mid-slew, 0.6 ps a cycle, which is the gap between the model's slew
+(2.14) and the transistors' (1.55).
+
+**Next.** Give the model the held-code run's frequency against time over the compared run (a
+run as long as the loop, or a decaying term fitted to a shorter one), or remove the transient at
+its source (the deck's presets of the coarse bank's VM and off plates, docs/notes/loop-bank-start.md).
+No attempt is recorded yet; the row stays listed.
