@@ -6,7 +6,9 @@
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+# The kit comes from your environment's PDK_ROOT alone (no default); the targets that use it stop when it is unset.
+export PDK_ROOT
+KIT_CHECK = $(if $(PDK_ROOT),,$(error PDK_ROOT is unset: export it as the folder that holds ihp-sg13g2))
 export PDK := ihp-sg13g2
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -18,6 +20,7 @@ all: loop
 include mk/rtl.mk $(filter-out mk/rtl.mk,$(wildcard mk/*.mk))
 
 tools:
+	$(KIT_CHECK)
 	@for t in ngspice verilator iverilog yosys signoff $(PYTHON); do \
 	  command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 
@@ -52,4 +55,5 @@ test: tools rtl-lint rtl-synth rtl-test cosim model model-test pending
 	$(PYTHON) tools/benchtime -- $(MAKE) signoff
 
 char:
+	$(KIT_CHECK)
 	$(PYTHON) char/sweep.py build/char

@@ -1,9 +1,10 @@
 bias bench: bias_mirror with a 20 uA reference, loaded by the DCO tail (m=125 unit)
 * Figures: filter_hz (meas: -3 dB corner of V(vbn) from the IREF current, the tail on VBN), vbn_v,
 * tail_ma_vd0p3 / tail_ma_vd0p6 (m=125 unit, drain at 0.3 / 0.6 V), pbias_mw (20 uA x VDD).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
 * no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/bias_mirror.sp

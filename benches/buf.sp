@@ -1,11 +1,12 @@
 buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
 * Figures (schematic): duty1_pct duty2_pct duty4_pct power_buf_mw edge1_ps cin_tp_ff cin_step_af
 * Results: README, "Results"; docs/notes/outbuf-first-cut.md
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models; signoff also supplies the kit cells in place of the .include.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
 * no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/coil.sp
@@ -16,7 +17,7 @@ buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
 .include ../ip/div2_cml.sp
 .include ../ip/levels/dco.sp
 .include ../ip/outbuf.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap
 
 VDD VDD 0 {vdd}

@@ -19,11 +19,12 @@ dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by out
 *   code CB 64 FT 16), vbn_tau_us (VBN's time constant from IREF, .ac at the CB 127 FT 32
 *   operating point) and bias_settle_cycles (five of them in 10 ns reference cycles, rounded up).
 * The figures carry a small bias from the start-up kick on VBN (see .ic below; docs/notes/dco-vbn-kick.md).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models; signoff also supplies the kit cells in place of the .include.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
 * no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
 .include ../ip/coil.sp
@@ -34,7 +35,7 @@ dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by out
 .include ../ip/outbuf.sp
 .include ../ip/div2_cml.sp
 .include ../ip/levels/dco.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies: VDD feeds the DCO alone (its current is the tail's), VDDL the rest of the bench
 VDD VDD 0 {vdd}

@@ -12,14 +12,15 @@ div bench: div2_cml + div15_tspc from a differential 3.0 GHz source with source 
 * CNTEN high until 50 ns (search), low after (lock): cnt_static checks CNT holds still.
 * Figures: ck2_ok fb_ok fb_edge_ps first_fb_ck2 power_div2_mw power_div15_mw cin_ff ck2_duty_pct
 * fb_delay_ps cnt_ok cnt_static power_div15_lock_mw (3.0 GHz); fmin_ok fmax_ok (2.6, 3.6 GHz).
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models; signoff also supplies the kit cells in place of the .include.
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
 * no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../ip/div2_cml.sp
 .include ../ip/div15_tspc.sp
 .include ../ip/bias_mirror.sp

@@ -10,8 +10,8 @@ import os
 import re
 import subprocess
 
-KIT_NG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-STDCELL = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+KIT_NG = os.path.join(os.environ.get("PDK_ROOT") or __import__("sys").exit("pllsim: PDK_ROOT is unset (the folder that holds ihp-sg13g2; no default)"), "ihp-sg13g2", "libs.tech", "ngspice")
+STDCELL = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 ROOT = os.getcwd()
 LEVELS = ["ip/levels/dco.sp", "ip/levels/pll_analog.sp"]

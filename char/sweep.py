@@ -20,7 +20,7 @@ import math, os, re, subprocess, sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 NGRUN = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tools", "ngrun")
-LIB = ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+LIB = ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"  # tools/ngrun loads the corner in its place
 LS = [0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 6.0]   # um, main table (2 to 6: the bias unit)
 LSW = [0.13, 0.18, 0.25]                       # um, switch table
 W = 5.0                                        # um, every table device (ng = 1)

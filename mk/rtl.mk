@@ -28,7 +28,7 @@ rtl-lint:
 	verilator --lint-only -Wall --top-module pll_ctrl $(RTL_SRC)
 	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(RTL_COSIM_SRC)
 
-PDK_ROOT ?= /opt/pdk
+# The kit from the environment alone (PDK_ROOT, no default): rtl-synth stops when it is unset (the Makefile's KIT_CHECK).
 
 # Generic synthesis, then a map onto the kit's typical Liberty; the selects fail the run on a
 # latch (generic or mapped) and on any internal cell ($...) left unmapped.
@@ -39,6 +39,7 @@ RTL_YOSYS := read_slang $(RTL_SRC) --top pll_ctrl; synth -top pll_ctrl; \
     select -assert-none t:$$* t:sg13g2_dl* t:sg13g2_lat*; stat -liberty $(RTL_LIB)
 
 rtl-synth: $(RTL_SRC)
+	$(KIT_CHECK)
 	mkdir -p $(RTL_BUILD)
 	yosys -q -l $(RTL_BUILD)/synth.log -p '$(RTL_YOSYS)' > /dev/null
 	@grep -E '^ +[0-9]+ +cells$$' $(RTL_BUILD)/synth.log | sed -n '1s/^ *\([0-9]*\).*/generic cells: \1/p'

@@ -630,8 +630,10 @@ copy).
 
 You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
 ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, g++ (C++17), Python 3 and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS` of `signoff run` is signed off;
-`SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+SG13G2 kit under `$PDK_ROOT`, which you set in your environment: no file names the kit's folder, and
+the make targets that use the kit, the benches and tools/ngrun stop when it is unset. Only a last
+line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending`.
 
 On a fresh machine two commands do all set-up and work:
 
