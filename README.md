@@ -630,8 +630,8 @@ copy).
 
 You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
 ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, g++ (C++17), Python 3 and the IHP
-SG13G2 kit under `$PDK_ROOT`, which you set in your environment: no file names the kit's folder, and
-the make targets that use the kit, the benches and tools/ngrun stop when it is unset. Only a last
+SG13G2 kit under `$PDK_ROOT`, which you set in your environment: only .ci/run names the kit's folder (its default, see
+signoff/pending), and the make targets that use the kit, the benches and tools/ngrun stop when it is unset. Only a last
 line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`.
 
