@@ -9,9 +9,12 @@ import math
 import os
 import re
 import subprocess
+import sys
 
-KIT_NG = os.path.join(os.environ.get("PDK_ROOT") or __import__("sys").exit("pllsim: PDK_ROOT is unset (the folder that holds ihp-sg13g2; no default)"), "ihp-sg13g2", "libs.tech", "ngspice")
-STDCELL = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref",
+PDK_ROOT = os.environ.get("PDK_ROOT") or sys.exit(
+    "pllsim: PDK_ROOT is unset (the folder that holds ihp-sg13g2; no default)")
+KIT_NG = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
+STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref",
                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 ROOT = os.getcwd()
 LEVELS = ["ip/levels/dco.sp", "ip/levels/pll_analog.sp"]
