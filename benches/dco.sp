@@ -86,8 +86,10 @@ VUQP uqp 0 dc 0.69 ac 0.5
 VUQN uqn 0 dc 0.69 ac -0.5
 VUQCB uqcb 0 0
 EUQM uqm 0 VDDL 0 0.5
-XUQC uqp uqn uqa uqb 0 dco_cbank_unit_caps
-XUQS uqa uqb uqcb uqm VDDL 0 dco_cbank_unit_sw n=1
+XUQC uqp uqn uqa uqb uqcb 0 dco_cbank_unit
+XUQS uqa uqb uqcb uqm VDDL 0 dco_cbank_bias n=1
+CUQA uqa 0 0.4f   $ the unit's share of its plate line (ip/dco_cbank.sp, Cw_ak)
+CUQB uqb 0 0.4f   $ as CUQA
 
 * start-up gain (.op and .ac only): a differential test current into the tank gives the whole
 * DCO's admittance; an isolated copy of dco_core, held at the same operating point (TP, TN, VBN,

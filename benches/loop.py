@@ -18,14 +18,18 @@ The whole loop (tt, RUN_CORNERS, and `make`; slow and fast by `make loop-whole`)
      loop's start codes held, which gives the model its start frequency (N14; its drift is
      printed, not given to the model: docs/notes/loop-held-drift.md).
 The two-run form (slow and fast; tt once the banks are extracted, design review N8), two_run():
-  1. the dco fit (its four first runs); 2. a 35 ns pre-run of pll_top at the fit's preset corrects
-  the fine preset; a held-code run at the corrected codes (logic idle): the DCO's frequency at the
-  first decision and its drift, FB's rise, refbuf's delay; 3. beside each other: ten
+  1. the dco fit (its four first runs); 2. two 35 ns pre-runs of pll_top at the fit's preset, side
+  by side, with VBN preset at two levels: the VBN preset at which VBN rests (as the whole loop's)
+  and the fine preset's correction; a held-code run at the corrected codes and that VBN preset
+  (logic idle): the DCO's frequency at the first decision and its drift, FB's rise, refbuf's
+  delay; 3. beside each other: ten
   cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
   released within the cycle before), and the settling run (benches/settle.py: the detector,
   refbuf, capture flip-flops, drivers and logic on transistors and in d_cosim; the oscillator
   and dividers behavioural, on the fit's law and the held run's start frequency, with no drift).
-The settling run's or the whole loop's waveform gives (read_closed_loop): settle_cycles,
+Both forms print start_drift_khz_us, the DCO's drift at fixed codes at the first decision (the
+held-code run's, or the whole loop's third pre-run's, 5 ns windows from 20 to 45 ns; design review
+N21, N27). The settling run's or the whole loop's waveform gives (read_closed_loop): settle_cycles,
 hold_after_settle, hold_err_ps (the lock rows; the two-run form prints it only when both
 transistor runs show ten FB edges, as the held run does, and a correction of the right sign),
 lock_flag, gear, f1_ppm, power_mw (the whole loop's hold window; in the two-run form the +20 ps
@@ -64,6 +68,8 @@ GEAR_ACQ = 0             # gear input code of the acquisition gear (Kp 3, Ki 1/1
 KP_ACQ = 3.0             # its proportional step, fine codes (GAIN_ACQ reset value)
 PRE_CYCLES = 4           # each pre-run's reference cycles: the drift is read from DRIFT_FROM_NS on
 DRIFT_FROM_NS = 20.0     # drift windows start here, past the start's kick and its settling (~15 ns)
+START_DRIFT_TO_NS = 45.0 # the start drift (start_drift_khz_us): its windows end here, past the first
+                         # decision (17 to 27 ns) by a reference cycle and more
 RELEASE_AFTER_NS = 12.0  # the closed loop's logic is released after this, on the pre-run's FB edges
 B_ABOVE_IREF = 1.0e-3   # pre-run B's VBN preset: this far above the dco fit's mean V(IREF)
 DRIFT_WINDOW = 5e-9      # 15 DCO cycles a window
@@ -270,10 +276,63 @@ def fit_dco(env, local=True):
     log("dco steady state (preset): tank common mode {:.4f} V, tail {:.4f} V, swing {:.3f} V"
         .format(*fit.state))
     if fit.state.vm0 is not None:
-        log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V at the DC point, half "
-            f"swing A {fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V")
+        log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V, plate means A "
+            f"{fit.state.mean_a:.4f} V, B {fit.state.mean_b:.4f} V, half swings A "
+            f"{fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V (the fit's 16 to 28 ns)")
 
     return fit, band, fine
+
+
+def vbn_preruns(env, fit, band, fine, cycles, v_a):
+    """VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's gate
+    charge within the first 10 ns; VBN then creeps through the bias filter (~1 us) towards its
+    oscillating mean, and the DCO (about -2.9 MHz a mV of VBN) drifts with it. Two short pre-runs
+    of pll_top at fixed codes, side by side (one ngspice thread each), A with VBN preset at v_a and
+    B B_ABOVE_IREF above the fit's mean V(IREF) (above v_a where v_a lies higher; v_a None: A's VBN
+    at its DC point), give
+    VBN's slope past the start against its preset; the preset for none is interpolated between
+    them. VBN's own slope, not the DCO's drift: VBN's offset from V(IREF) is no guide (a held-code
+    run 0.12 mV above it still fell 1.9 mV/us: the kick's decay, docs/notes/dco-cbank-cells-start-drift.md),
+    and the bank's bias settling is common to A and B. Returns (preset, A, B, v_a, v_b, A's DCO
+    drift in Hz/s), or None (logged)."""
+    t_from = DRIFT_FROM_NS * 1e-9
+    v_b = max(fit.state.iref, v_a or 0.0) + B_ABOVE_IREF
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        kw = dict(band=band, fine=fine, release_ns=None, ref_delay_ns=pllsim.REF_MIN_DELAY_NS,
+                  cycles=cycles, state=fit.state)
+        run_a = pool.submit(pllsim.loop_run, env, "pre_a", vbn=v_a, **kw)
+        run_b = pool.submit(pllsim.loop_run, env, "pre_b", vbn=v_b, **kw)
+        pre_a, pre_b = run_a.result(), run_b.result()
+    v_a = pre_a.col("vbn")[0]
+    kick = pre_a.mean("vbn", t_from, pre_a.t_end) - v_a
+    d_a, _ = pre_a.dco_drift(t_from, window=DRIFT_WINDOW)
+    d_b, _ = pre_b.dco_drift(t_from, window=DRIFT_WINDOW)
+    s_a = pre_a.slope("vbn", t_from, pre_a.t_end)
+    s_b = pre_b.slope("vbn", t_from, pre_b.t_end)
+    if s_a == s_b:
+        log("pre-runs A and B: VBN moves alike: no VBN preset can be interpolated")
+        return None
+    vbn_preset = v_a + (v_b - v_a) * s_a / (s_a - s_b)
+    log(f"pre-run A: VBN preset {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
+        f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
+        f"{v_b:.5f} V, VBN {s_b*1e-3:+.3f} mV/us, DCO drift {d_b/1e9:+.1f} kHz/us; VBN preset "
+        f"for VBN at rest {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV from A's)")
+    if abs(vbn_preset - fit.state.iref) > 3 * max(abs(kick), B_ABOVE_IREF):
+        log("that preset lies beyond three kicks from V(IREF): not taken")
+        return None
+    return vbn_preset, pre_a, pre_b, v_a, v_b, d_a
+
+
+def start_drift(run, what):
+    """The DCO's drift at fixed codes at the first decision (design review N21, N27): the slope of
+    its 5 ns windows from DRIFT_FROM_NS to START_DRIFT_TO_NS of a held-code run; printed as
+    start_drift_khz_us."""
+    slope, wins = run.dco_drift(DRIFT_FROM_NS * 1e-9, window=DRIFT_WINDOW,
+                                t_to=START_DRIFT_TO_NS * 1e-9)
+    log(f"start drift ({what}, {DRIFT_FROM_NS:.0f} to {START_DRIFT_TO_NS:.0f} ns, 5 ns windows): "
+        + ", ".join(f"{f/1e6:.4f}" for _, f in wins) + f" MHz: {slope/1e9:+.1f} kHz/us")
+    print(f"start_drift_khz_us = {slope/1e9:.3f}")
+    return slope
 
 
 def whole_loop(env, models):
@@ -291,42 +350,12 @@ def whole_loop(env, models):
     if not 1 <= fine <= 31:
         log(f"fine preset {fine:.3f} outside the bank at band {band}")
         return False
-    # 2a. VBN's start (L1). The oscillation's start kicks VBN about 2 mV up through the tail's
-    # gate charge within the first 10 ns; VBN then creeps through the bias filter (~1 us)
-    # towards its oscillating mean, and the DCO (about -2 MHz a mV of VBN) drifts with it. Two
-    # short pre-runs at fixed codes, side by side (one ngspice thread each), A with VBN at its
-    # DC point and B preset B_ABOVE_IREF above the fit's mean V(IREF), give VBN's slope past the
-    # start against its preset; the preset for none, which starts VBN at its oscillating mean
-    # once kicked, is interpolated between them. VBN's own slope, not the DCO's drift: the
-    # coarse bank's bias node VM and its off plates settle over ~100 ns after the start, a
-    # drift common to A and B that would otherwise be laid on VBN (docs/notes/loop-bank-start.md)
+    # 2a. VBN's start (L1): two pre-runs, the VBN preset at which VBN rests (vbn_preruns)
     t_from = DRIFT_FROM_NS * 1e-9
-    v_b = fit.state.iref + B_ABOVE_IREF
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        run_a = pool.submit(pllsim.loop_run, env, "pre_a", band=band, fine=fine, release_ns=None,
-                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
-                            state=fit.state)
-        run_b = pool.submit(pllsim.loop_run, env, "pre_b", band=band, fine=fine, release_ns=None,
-                            ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=PRE_CYCLES,
-                            state=fit.state, vbn=v_b)
-        pre_a, pre_b = run_a.result(), run_b.result()
-    v_a = pre_a.col("vbn")[0]
-    kick = pre_a.mean("vbn", t_from, pre_a.t_end) - v_a
-    d_a, _ = pre_a.dco_drift(t_from, window=DRIFT_WINDOW)
-    d_b, _ = pre_b.dco_drift(t_from, window=DRIFT_WINDOW)
-    s_a = pre_a.slope("vbn", t_from, pre_a.t_end)
-    s_b = pre_b.slope("vbn", t_from, pre_b.t_end)
-    if s_a == s_b:
-        log("pre-runs A and B: VBN moves alike: no VBN preset can be interpolated")
+    pr = vbn_preruns(env, fit, band, fine, PRE_CYCLES, None)
+    if pr is None:
         return False
-    vbn_preset = v_a + (v_b - v_a) * s_a / (s_a - s_b)
-    log(f"pre-run A: VBN at its DC point {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
-        f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
-        f"{v_b:.5f} V, VBN {s_b*1e-3:+.3f} mV/us, DCO drift {d_b/1e9:+.1f} kHz/us; VBN preset "
-        f"for VBN at rest {vbn_preset:.5f} V ({(vbn_preset - v_a)*1e3:+.3f} mV)")
-    if abs(vbn_preset - v_a) > 3 * abs(kick):
-        log("that preset lies beyond three kicks from the DC point: not taken")
-        return False
+    vbn_preset, pre_a, pre_b, v_a, v_b, d_a = pr
     print(f"dco_drift_unpreset_khz_us = {d_a/1e9:.3f}")
 
     # 2b. the DCO's frequency and FB's edges at that preset, interpolated between A and B like
@@ -407,6 +436,7 @@ def whole_loop(env, models):
         f"{slope*t_run/1e3:+.1f} kHz ({slope*t_run/k_ft:+.3f} fine codes)")
     print(f"dco_drift_khz_us = {slope/1e9:.3f}")
     print(f"dco_drift_khz = {slope*t_run/1e3:.3f}")
+    start_drift(pre, "the third pre-run")
     print(f"vbn_offset_mv = {vbn_off:.4f}")
 
     ok, after = read_closed_loop(run, release_ns, cycles, k_ft, env.dir)
@@ -454,26 +484,28 @@ def two_run(env, models):
     if not 4 <= fine <= 28:
         log(f"fine preset {fine:.3f} outside [4, 28] at band {band}")
         return False
-    # VBN preset: the start's kick taken off, as the dco fit measured it (VBN's mean in
-    # oscillation less V(IREF)'s), so that VBN starts near rest without the whole loop's two
-    # pre-runs; what is left shows in the held-code run's drift, which the settling run and the
-    # model both take
-    vbn = 2 * fit.state.iref - fit.state.vbn
-    log(f"VBN preset {vbn:.5f} V (V(IREF) {fit.state.iref:.5f} V less the fit's kick "
-        f"{(fit.state.vbn - fit.state.iref)*1e3:+.3f} mV)")
-    # 1. a pre-run at the fit's preset (logic idle): the DCO in pll_top sits up to a few MHz
-    # from the fit's law (at slow 2.7 MHz, 15 fine codes), so the fine preset is corrected by the
-    # measured error, and the band moved where that leaves [4, 28], as the whole loop does
+    # 1. two pre-runs at the fit's preset (logic idle), side by side: A with VBN preset at
+    # V(IREF) less the fit's kick (the kick taken off, as the dco fit measured it), B above it; the
+    # VBN preset at which VBN rests is interpolated between them (vbn_preruns, as the whole loop).
+    # The DCO in pll_top sits up to a few MHz from the fit's law (at slow 2.7 MHz, 15 fine codes),
+    # so the fine preset is corrected by the error measured at that preset, and the band moved
+    # where that leaves [4, 28], as the whole loop does
     t_from = DRIFT_FROM_NS * 1e-9
-    pre = pllsim.loop_run(env, "pre", band=band, fine=fine, release_ns=None,
-                          ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=TWO_RUN_PRE_CYCLES,
-                          state=fit.state, vbn=vbn)
-    f_pre = pre.dco_freq(t_from=t_from, t_to=pre.t_end)
+    v_a = 2 * fit.state.iref - fit.state.vbn
+    pr = vbn_preruns(env, fit, band, fine, TWO_RUN_PRE_CYCLES, v_a)
+    if pr is None:
+        return False
+    vbn, pre_a, pre_b, v_a, v_b, _ = pr
+    frac = (vbn - v_a) / (v_b - v_a)
+    f_a = pre_a.dco_freq(t_from=t_from, t_to=pre_a.t_end)
+    f_b = pre_b.dco_freq(t_from=t_from, t_to=pre_b.t_end)
+    f_pre = f_a + frac * (f_b - f_a)
     codes_per_band = fit.lsb_hz(band) / k_ft
     fine2 = round(fine) + (f_pre - F_TARGET) / k_ft
     step = 0 if 4 <= fine2 <= 28 else round((fine2 - 16) / codes_per_band)
     fine3 = fine2 - step * codes_per_band
-    log(f"pre-run at the fit's preset (band {band}, FT {round(fine)}): DCO {f_pre/1e6:.4f} MHz; "
+    log(f"pre-runs at the fit's preset (band {band}, FT {round(fine)}), interpolated to the VBN "
+        f"preset: DCO {f_pre/1e6:.4f} MHz; "
         f"preset for 3.0 GHz: band {band + step}, fine {fine3:.3f}")
     if not 1 <= fine3 <= 31:
         log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
@@ -504,6 +536,7 @@ def two_run(env, models):
         f"{slope/1e9:+.1f} kHz/us; the fit's law {law_err/1e3:+.1f} kHz off there; refbuf "
         f"delay {d_rb*1e12:.1f} ps; FB's 10-90 % rise {rise*1e12:.1f} ps")
     print(f"dco_drift_khz_us = {slope/1e9:.3f}")
+    start_drift(held, "the held-code run")
 
     # 2. beside each other: the two transistor runs (REF placed so that FB is late, or early, by
     # TEN_ERR_PS at the first decision; the logic released within the cycle before it) and the

@@ -61,7 +61,8 @@ def run_ngspice(env, name, body, timeout_s=None):
     text = open(os.path.join(d, "ngspice.log")).read()
     bad = [ln for ln in text.splitlines()
            if re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
-                        r"singular matrix|could not find|unknown (model|subckt)", ln)
+                        r"singular matrix|could not find|unknown (model|subckt)|"
+                        r"cannot open shared|failed to load", ln)
            and "exit status" not in ln]
     if r.returncode != 0 or bad:
         raise SimError(f"ngspice run {d} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
@@ -458,13 +459,15 @@ def _fit_run(env, name, cb, ft):
     # the lowest coarse bit that is off: its plates' swing, for the loop decks' plate presets
     off = next((k for k in range(NB_CB) if not (cb >> k) & 1), None)
     plate = "" if off is None else f"""
-* an off unit's bottom plates (bit {off}): VM at the DC point and each plate's half swing
-meas tran vm0 FIND v(xd.xcb.vm) AT=1p
+* an off unit's bottom plates (bit {off}) in oscillation: VM's mean, each plate's mean and half swing
+meas tran vm0 AVG v(xd.xcb.vm) FROM=16n TO=28n
+meas tran pam AVG v(xd.xcb.a{off}) FROM=16n TO=28n
+meas tran pbm AVG v(xd.xcb.b{off}) FROM=16n TO=28n
 meas tran pah MAX v(xd.xcb.a{off}) FROM=16n TO=28n
 meas tran pal MIN v(xd.xcb.a{off}) FROM=16n TO=28n
 meas tran pbh MAX v(xd.xcb.b{off}) FROM=16n TO=28n
 meas tran pbl MIN v(xd.xcb.b{off}) FROM=16n TO=28n
-echo "plate $&vm0 $&pah $&pal $&pbh $&pbl"
+echo "plate $&vm0 $&pam $&pbm $&pah $&pal $&pbh $&pbl"
 """
     body = f"""dco fit at {env.corner}, CB {cb}, FT {ft}
 {dco_level(env, cb, ft)}
@@ -492,13 +495,13 @@ echo "state $&cm $&tl $&sw $&vb $&vi"{plate}
 .end
 """
     d, text = run_ngspice(env, name, body)
-    f, state, pl = None, None, (None, None, None)
+    f, state, pl = None, None, (None, None, None, None, None)
     for ln in text.splitlines():
-        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
+        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
         if m:
-            vm0, pah, pal, pbh, pbl = (float(x) for x in m.groups())
-            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2)
-            if not (0 < vm0 < vdd and 0 < pl[1] < vdd and 0 < pl[2] < vdd):
+            vm0, pam, pbm, pah, pal, pbh, pbl = (float(x) for x in m.groups())
+            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2, pam, pbm)
+            if not all(0 < x < vdd for x in pl):
                 raise SimError(f"dco fit {name}: plate measures out of range: {m.groups()}")
         m = re.match(r"fit (\S+)$", ln.strip())
         if m:
@@ -554,13 +557,15 @@ def dco_fit(env, f_target, band_guess=64, local=True):
 class State:
     """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
     (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
-    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM at the DC
-    point and an off unit's plate half swings, A's (coupled to TP) and B's (to TN), from which
-    the loop decks preset the off plates."""
+    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM and an off
+    unit's plates over the same window: VM's mean, each plate's half swing and mean, A's (coupled
+    to TP) and B's (to TN), from which the loop decks preset VM and the off plates."""
 
-    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None):
+    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None,
+                 mean_a=None, mean_b=None):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
         self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
+        self.mean_a, self.mean_b = mean_a, mean_b
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
@@ -698,12 +703,14 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
     if vbn is not None:
         ic += f" v(xa.vbn)={vbn:.6f}"
     if state is not None and state.vm0 is not None:
-        # off units' plates where the oscillation puts them at this phase (TP at its peak): VM
-        # plus A's half swing, VM less B's; on units' plates are held at VSS by their switch
+        # VM at its mean in oscillation, and the off units' plates where the oscillation puts them
+        # at this phase (TP at its peak): A's mean plus its half swing, B's mean less its; on
+        # units' plates are held at VSS by their switch (design review N21, N27)
+        ic += f" v(xa.xdco.xcb.vm)={state.vm0:.4f}"
         for k in range(NB_CB):
             if not (band >> k) & 1:
-                ic += (f" v(xa.xdco.xcb.a{k})={state.vm0 + state.plate_a:.4f}"
-                       f" v(xa.xdco.xcb.b{k})={state.vm0 - state.plate_b:.4f}")
+                ic += (f" v(xa.xdco.xcb.a{k})={state.mean_a + state.plate_a:.4f}"
+                       f" v(xa.xdco.xcb.b{k})={state.mean_b - state.plate_b:.4f}")
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim

@@ -1,47 +1,69 @@
-* dco_cbank: 7-bit binary coarse bank of the DCO, 127 unit cells under the coil, plus fixed cells.
+* dco_cbank: 7-bit binary coarse bank of the DCO, 127 unit cells and 16 dummies under the coil,
+* plus fixed cells. Written as the cells that are drawn: each unit and each dummy an instance, each
+* net wired as the layout wires it, so that LVS matches it and every bench pays what the extracted
+* bank will.
 * Ports: TP TN (tank), CB0..CB6 (bits from kit-cell drivers; CB = 1 CONNECTS the unit, adding C
 *        and lowering f), VDD, VSS.
-* A unit cell is one capacitor pair (dco_cbank_unit_caps) and one NMOS switch between their
-*   bottom plates A and B with its own bias devices (dco_cbank_unit_sw). On (CB = 1): A and B held
-*   at VSS. Off (CB = 0): A and B held at mid-supply VM through long transmission gates, so the
-*   plates' swing (~0.3 V a side) stays inside the rails and no terminal pair of a bank device sees
-*   much more than VDD (design review L2). VM comes from one divider shared by the bank, outside
-*   the unit cells.
-* Binary weights are COUNTS of one unit cell: bit k is 2^k unit cells. In simulation the 2^k cells
-*   of a bit are merged: they see the same voltages, so tying their plates is exact. Bit k is 2^k
-*   capacitor pairs on one pair of plates (dco_cbank_caps_xN) and one switch set with the kit's
-*   device multiplier m = 2^k (the kit's m is m devices in parallel, junctions included; ngspice's
-*   m= on an X instance does not multiply a subcircuit). The merge keeps the bank at 57 PSP
-*   devices instead of 1,017 (docs/notes/loop-runtime.md).
-* Dummies: one ring of 16 edge cells around the array, top plates to VSS, switch gates to VSS,
-*   for the layout's etch and density; they carry no tank current and are not instanced here.
+* Unit cell (dco_cbank_unit, <= 7 x 7 um): two cap_cmim, one a side, and one NMOS switch between
+*   their bottom plates A and B, its gate on the bit's CB line. One PSP device a unit.
+* Bit k is 2^k units on one pair of plate lines Ak, Bk (thin Metal2, a tree through the bit's
+*   units), with the bit's bias once at the group's end (dco_cbank_bias, each device the kit's
+*   m = 2^k of the unit size, so every unit sees the same bias current as the merged bank gave it):
+*   on (CB = 1): a pull-down holds A (and B through the switches) at VSS; off (CB = 0): a
+*   transmission gate a plate line holds Ak and Bk at mid-supply VM, so the plates' swing
+*   (~0.3 V a side) stays inside the rails and no terminal pair sees much more than VDD (design
+*   review L2). The units of a bit see the same voltages, as the merged schematic assumed.
+* Dummies (dco_cbank_dummy): one ring of 16 edge cells, both capacitors with every plate at VSS and
+*   no switch, for the layout's etch and density.
+* VM: one divider of two rhigh (~7 kOhm each, 85 uA, 0.1 mW) and 1 pF of cap_cmim (linear), so that
+*   the off plates' charge moves VM by little and it returns within a few ns (design review N21, N27).
 * Floorplan (coil.sp: inner diameter 223 um, 41,200 um^2): cells at a 10 um pitch in a double
 *   row under and just inside the innermost turn; the TP and TN feeds are rakes whose fingers run
 *   radially (perpendicular to the coil current) from a spine under the innermost turn, with no
-*   closed loop (Zhang-Kinget, section III, Fig. 8(b)/9(a)). The VM divider and its decoupling
-*   sit at the bank's driver edge.
-* Every unit carries its own bias devices and CB inverter, so all 127 are identical and the binary
-*   weights hold (docs/notes/dco-cbank-offbias.md).
+*   closed loop (Zhang-Kinget, section III, Fig. 8(b)/9(a)). Each bit's bias devices sit beside its
+*   group (a 2 um stub to the plate lines); the VM divider and its capacitor at the driver edge.
 .subckt dco_cbank TP TN CB0 CB1 CB2 CB3 CB4 CB5 CB6 VDD VSS
-* bit k: 2^k unit cells, merged (header)
-XS0 A0 B0 CB0 VM VDD VSS dco_cbank_unit_sw n=1
-XC0 TP TN A0 B0 VSS dco_cbank_unit_caps
-XS1 A1 B1 CB1 VM VDD VSS dco_cbank_unit_sw n=2
-XC1 TP TN A1 B1 VSS dco_cbank_caps_x2
-XS2 A2 B2 CB2 VM VDD VSS dco_cbank_unit_sw n=4
-XC2 TP TN A2 B2 VSS dco_cbank_caps_x4
-XS3 A3 B3 CB3 VM VDD VSS dco_cbank_unit_sw n=8
-XC3 TP TN A3 B3 VSS dco_cbank_caps_x8
-XS4 A4 B4 CB4 VM VDD VSS dco_cbank_unit_sw n=16
-XC4 TP TN A4 B4 VSS dco_cbank_caps_x16
-XS5 A5 B5 CB5 VM VDD VSS dco_cbank_unit_sw n=32
-XC5 TP TN A5 B5 VSS dco_cbank_caps_x32
-XS6 A6 B6 CB6 VM VDD VSS dco_cbank_unit_sw n=64
-XC6 TP TN A6 B6 VSS dco_cbank_caps_x64
-* mid-supply VM for the off units' plates (shared, outside the unit cells)
-XRVH VDD VM VSS rhigh w=0.5u l=11u b=0   $ ~30 kOhm: VDD/2 from a matched pair, 20 uA
-XRVL VM VSS VSS rhigh w=0.5u l=11u b=0   $ ~30 kOhm: the divider's lower half
-XCVM VSS VM VSS VSS sg13_lv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ ~0.9 pF decoupling: VM quiet at 2 f0
+* bit 0: 1 unit
+XS0 A0 B0 CB0 VM VDD VSS dco_cbank_bias n=1
+XU0 TP TN A0 B0 CB0 VSS dco_cbank_unit
+Cw_a0 A0 VSS 0.56f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b0 B0 VSS 0.56f   $ as Cw_a0
+* bit 1: 2 units
+XS1 A1 B1 CB1 VM VDD VSS dco_cbank_bias n=2
+XU1 TP TN A1 B1 CB1 VSS dco_cbank_units_x2
+Cw_a1 A1 VSS 0.96f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b1 B1 VSS 0.96f   $ as Cw_a1
+* bit 2: 4 units
+XS2 A2 B2 CB2 VM VDD VSS dco_cbank_bias n=4
+XU2 TP TN A2 B2 CB2 VSS dco_cbank_units_x4
+Cw_a2 A2 VSS 1.76f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b2 B2 VSS 1.76f   $ as Cw_a2
+* bit 3: 8 units
+XS3 A3 B3 CB3 VM VDD VSS dco_cbank_bias n=8
+XU3 TP TN A3 B3 CB3 VSS dco_cbank_units_x8
+Cw_a3 A3 VSS 3.36f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b3 B3 VSS 3.36f   $ as Cw_a3
+* bit 4: 16 units
+XS4 A4 B4 CB4 VM VDD VSS dco_cbank_bias n=16
+XU4 TP TN A4 B4 CB4 VSS dco_cbank_units_x16
+Cw_a4 A4 VSS 6.56f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b4 B4 VSS 6.56f   $ as Cw_a4
+* bit 5: 32 units
+XS5 A5 B5 CB5 VM VDD VSS dco_cbank_bias n=32
+XU5 TP TN A5 B5 CB5 VSS dco_cbank_units_x32
+Cw_a5 A5 VSS 12.96f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b5 B5 VSS 12.96f   $ as Cw_a5
+* bit 6: 64 units
+XS6 A6 B6 CB6 VM VDD VSS dco_cbank_bias n=64
+XU6 TP TN A6 B6 CB6 VSS dco_cbank_units_x64
+Cw_a6 A6 VSS 25.76f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
+Cw_b6 B6 VSS 25.76f   $ as Cw_a6
+* edge ring: 16 dummy cells
+XD0 VSS dco_cbank_dummy_x16
+* mid-supply VM for the off plates (shared)
+XRVH VDD VM VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: VDD/2 from a matched pair, 85 uA, 0.1 mW
+XRVL VM VSS VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: the divider's lower half
+XCVM VM VSS cap_cmim w=26u l=26u      $ 1.0 pF, linear: 3.5 kOhm x 1 pF = 3.5 ns, VM stiff against the plates' charge
 * fixed tank capacitance (R3: what the MOS devices and wiring do not give): cells of one
 * cap_cmim across TP-TN, plates alternating cell by cell so TP and TN see the same bottom-plate
 * parasitic; same 7 x 7 um rule and rake as the switched units.
@@ -49,61 +71,83 @@ XFIX TP TN VSS dco_cbank_fix
 * innermost-turn connection: TP and TN spines of the rake (the units' own fingers are in the unit)
 Cw_tp_spine TP VSS 20f   $ estimated wire load: 330 um of TopMetal1, 2 um wide, spine under the innermost turn
 Cw_tn_spine TN VSS 20f   $ estimated wire load: 330 um of TopMetal1, 2 um wide, spine under the innermost turn
-Cw_vm VM VSS 15f         $ estimated wire load: VM line, 300 um of Metal2 along the double row
+Cw_vm VM VSS 25f         $ estimated wire load: VM line, 300 um of Metal2 along the double row and its 7 taps
 .ends dco_cbank
 
-* unit cell, <= 7 x 7 um of metal: two cap_cmim (one a side, dco_cbank_unit_caps), an NMOS switch
-* between their bottom plates A and B, and its bias devices (dco_cbank_unit_sw, n = 1).
-.subckt dco_cbank_unit_caps TP TN A B VSS
+* unit cell, <= 7 x 7 um of metal: two cap_cmim (one a side) and the switch between their bottom plates
+.subckt dco_cbank_unit TP TN A B CB VSS
 XCA TP A cap_cmim w=2.5u l=2.5u       $ 9.8 fF a side (1.5 fF/um2 * 6.25 um2 + 0.04 fF/um * 10 um)
 XCB TN B cap_cmim w=2.5u l=2.5u       $ as XCA
+XSW A CB B VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u   $ Ron ~250 Ohm (631 Ohm um, char/sg13_lv_switch_tt.csv): unit Q >= 30 at 4.9 fF
 Cw_tp TP VSS 0.35f   $ estimated wire load: 7 um of TopMetal1 rake finger, 1 um wide, to the top plate
-Cw_tn TN VSS 0.35f   $ estimated wire load: 7 um of TopMetal1 rake finger, 1 um wide, to the top plate
-.ends dco_cbank_unit_caps
+Cw_tn TN VSS 0.35f   $ estimated wire load: as Cw_tp
+Cw_a A VSS 0.4f      $ estimated wire load: Metal5 bottom plate to the switch, via stack + 4 um of Metal2
+Cw_b B VSS 0.4f      $ estimated wire load: as Cw_a
+.ends dco_cbank_unit
 
-* n unit cells' switches and bias devices on merged plates (n = 1: one unit cell's).
-* Off: each plate's transmission gate (NMOS gate CBN, PMOS gate CB) to VM. Its NMOS and PMOS carry
-*   about equal current at VM = VDD/2, so what one rectifies over the swing the other returns and the
-*   plate's mean stays at VM (a PMOS alone let it sink for tens of ns). Its conductance must sit far
-*   below w C_A (C_A ~ 2 fF at the plate) for the off Q, and its gate length is what the plate
-*   sees as capacitance: L is the trade between off Q and off C (LSB).
-.subckt dco_cbank_unit_sw A B CB VM VDD VSS n=1
-XSW A CB B VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u m={n}   $ Ron ~250 Ohm (631 Ohm um, char/sg13_lv_switch_tt.csv): unit Q >= 30 at 4.9 fF
-XPD A CB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ on: holds A (and B through XSW) at VSS; minimum
-XNA A CBN VM VSS sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ off: ~0.3 MOhm at Vgs = VDD/2 (char/sg13_lv_tt.csv), fits the 7 um cell
+* one bit's bias at its group's end, n = 2^k units' worth (the kit's m: n devices in parallel).
+* Off: each plate line's transmission gate (NMOS gate CBN, PMOS gate CB) to VM. Its NMOS and PMOS
+*   carry about equal current at VM = VDD/2, so what one rectifies over the swing the other returns
+*   and the plates' mean stays at VM. Its conductance must sit far below w C_A for the off Q, and
+*   its gate length is what the plate sees as capacitance: L is the trade between off Q and off C
+*   (docs/notes/dco-cbank-offbias.md).
+.subckt dco_cbank_bias A B CB VM VDD VSS n=1
+XPD A CB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ on: holds A (and B through the switches) at VSS; minimum a unit
+XNA A CBN VM VSS sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ off: ~0.3 MOhm a unit at Vgs = VDD/2 (char/sg13_lv_tt.csv)
 XPA A CB VM VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ off: matches XNA's current (PMOS ~6x weaker a square at Vsg = VDD/2)
 XNB B CBN VM VSS sg13_lv_nmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ as XNA
 XPB B CB VM VDD sg13_lv_pmos w=0.15u l=1.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ as XPA
-XIN CBN CB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ CB inverter, minimum: drives two gates of ~8 fF
+XIN CBN CB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ CB inverter: drives the gates' ~8 fF a unit
 XIP CBN CB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u m={n}   $ as XIN
-Cw_a A VSS {0.4f*n}  $ estimated wire load: Metal5 bottom plate to the switch, via stack + 4 um of Metal2 (a unit)
-Cw_b B VSS {0.4f*n}  $ estimated wire load: as Cw_a
-.ends dco_cbank_unit_sw
+.ends dco_cbank_bias
 
-.subckt dco_cbank_caps_x2 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_unit_caps
-XU1 TP TN A B VSS dco_cbank_unit_caps
-.ends dco_cbank_caps_x2
-.subckt dco_cbank_caps_x4 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_caps_x2
-XU1 TP TN A B VSS dco_cbank_caps_x2
-.ends dco_cbank_caps_x4
-.subckt dco_cbank_caps_x8 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_caps_x4
-XU1 TP TN A B VSS dco_cbank_caps_x4
-.ends dco_cbank_caps_x8
-.subckt dco_cbank_caps_x16 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_caps_x8
-XU1 TP TN A B VSS dco_cbank_caps_x8
-.ends dco_cbank_caps_x16
-.subckt dco_cbank_caps_x32 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_caps_x16
-XU1 TP TN A B VSS dco_cbank_caps_x16
-.ends dco_cbank_caps_x32
-.subckt dco_cbank_caps_x64 TP TN A B VSS
-XU0 TP TN A B VSS dco_cbank_caps_x32
-XU1 TP TN A B VSS dco_cbank_caps_x32
-.ends dco_cbank_caps_x64
+* bit groups: 2^k unit cells on one pair of plate lines and one CB line
+.subckt dco_cbank_units_x2 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_unit
+XH1 TP TN A B CB VSS dco_cbank_unit
+.ends dco_cbank_units_x2
+.subckt dco_cbank_units_x4 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x2
+XH1 TP TN A B CB VSS dco_cbank_units_x2
+.ends dco_cbank_units_x4
+.subckt dco_cbank_units_x8 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x4
+XH1 TP TN A B CB VSS dco_cbank_units_x4
+.ends dco_cbank_units_x8
+.subckt dco_cbank_units_x16 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x8
+XH1 TP TN A B CB VSS dco_cbank_units_x8
+.ends dco_cbank_units_x16
+.subckt dco_cbank_units_x32 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x16
+XH1 TP TN A B CB VSS dco_cbank_units_x16
+.ends dco_cbank_units_x32
+.subckt dco_cbank_units_x64 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x32
+XH1 TP TN A B CB VSS dco_cbank_units_x32
+.ends dco_cbank_units_x64
+
+* dummy cell: two cap_cmim as in a unit, every plate at VSS, no switch (etch and density only)
+.subckt dco_cbank_dummy VSS
+XCA VSS VSS cap_cmim w=2.5u l=2.5u   $ as the unit's XCA
+XCB VSS VSS cap_cmim w=2.5u l=2.5u   $ as the unit's XCB
+.ends dco_cbank_dummy
+.subckt dco_cbank_dummy_x2 VSS
+XH0 VSS dco_cbank_dummy
+XH1 VSS dco_cbank_dummy
+.ends dco_cbank_dummy_x2
+.subckt dco_cbank_dummy_x4 VSS
+XH0 VSS dco_cbank_dummy_x2
+XH1 VSS dco_cbank_dummy_x2
+.ends dco_cbank_dummy_x4
+.subckt dco_cbank_dummy_x8 VSS
+XH0 VSS dco_cbank_dummy_x4
+XH1 VSS dco_cbank_dummy_x4
+.ends dco_cbank_dummy_x8
+.subckt dco_cbank_dummy_x16 VSS
+XH0 VSS dco_cbank_dummy_x8
+XH1 VSS dco_cbank_dummy_x8
+.ends dco_cbank_dummy_x16
 
 .subckt dco_cbank_fix TP TN VSS
 * 4 cells x 35.3 fF (4.8 x 4.8 um: 34.6 fF area + 0.77 fF perimeter) = 0.14 pF diff: the count and
