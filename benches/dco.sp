@@ -1,5 +1,5 @@
 dco bench: DCO (coil, core, coarse and fine banks) on bias_mirror, loaded by outbuf and div2_cml
-* Schematic transients (trap, 5 ps max step, ~65 steps a 3 GHz cycle), the period over 30 cycles
+* Schematic transients (trap, 6.6 ps max step, 50 steps a 3 GHz cycle, as the loop decks), the period over 30 cycles
 * after 6 ns of settling, at eleven codes (CB, FT); then .op and .ac for the unit Q and the
 * start-up gain. Figures printed:
 *   fmax_ghz (CB = 0, FT = 0), fmin_ghz (CB = 127, FT = 32), lsb_mhz ((f(0,0) - f(127,0)) / 127),
@@ -166,7 +166,10 @@ while i < nrun
     let cjs1 = @cmim_core[cjsw]*1.1
     altermod cmim_core cj = $&cj1 cjsw = $&cjs1
   end
-  tran 5p 17.5n 0 5p
+* 50 steps a cycle, as frequency needs and as the loop decks take it: against 65 (5 ps), the
+* 127-cell bank's fmax -1.4 MHz, fmin -1.2 MHz, overlap +0.02 codes at tt, for 0.80 of the CPU
+* (docs/notes/dco-cbank-cells-start-drift.md)
+  tran 5p 17.5n 0 6.6p
   let vd = v(tp) - v(tn)
   meas tran m_ta when vd=0 rise=1 from=6n
   meas tran m_tb when vd=0 rise=31 from=6n

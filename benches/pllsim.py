@@ -459,15 +459,13 @@ def _fit_run(env, name, cb, ft):
     # the lowest coarse bit that is off: its plates' swing, for the loop decks' plate presets
     off = next((k for k in range(NB_CB) if not (cb >> k) & 1), None)
     plate = "" if off is None else f"""
-* an off unit's bottom plates (bit {off}) in oscillation: VM's mean, each plate's mean and half swing
-meas tran vm0 AVG v(xd.xcb.vm) FROM=16n TO=28n
-meas tran pam AVG v(xd.xcb.a{off}) FROM=16n TO=28n
-meas tran pbm AVG v(xd.xcb.b{off}) FROM=16n TO=28n
+* an off unit's bottom plates (bit {off}): VM at the DC point and each plate's half swing
+meas tran vm0 FIND v(xd.xcb.vm) AT=1p
 meas tran pah MAX v(xd.xcb.a{off}) FROM=16n TO=28n
 meas tran pal MIN v(xd.xcb.a{off}) FROM=16n TO=28n
 meas tran pbh MAX v(xd.xcb.b{off}) FROM=16n TO=28n
 meas tran pbl MIN v(xd.xcb.b{off}) FROM=16n TO=28n
-echo "plate $&vm0 $&pam $&pbm $&pah $&pal $&pbh $&pbl"
+echo "plate $&vm0 $&pah $&pal $&pbh $&pbl"
 """
     body = f"""dco fit at {env.corner}, CB {cb}, FT {ft}
 {dco_level(env, cb, ft)}
@@ -495,13 +493,13 @@ echo "state $&cm $&tl $&sw $&vb $&vi"{plate}
 .end
 """
     d, text = run_ngspice(env, name, body)
-    f, state, pl = None, None, (None, None, None, None, None)
+    f, state, pl = None, None, (None, None, None)
     for ln in text.splitlines():
-        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
+        m = re.match(r"plate (\S+) (\S+) (\S+) (\S+) (\S+)$", ln.strip())
         if m:
-            vm0, pam, pbm, pah, pal, pbh, pbl = (float(x) for x in m.groups())
-            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2, pam, pbm)
-            if not all(0 < x < vdd for x in pl):
+            vm0, pah, pal, pbh, pbl = (float(x) for x in m.groups())
+            pl = (vm0, (pah - pal) / 2, (pbh - pbl) / 2)
+            if not (0 < vm0 < vdd and 0 < pl[1] < vdd and 0 < pl[2] < vdd):
                 raise SimError(f"dco fit {name}: plate measures out of range: {m.groups()}")
         m = re.match(r"fit (\S+)$", ln.strip())
         if m:
@@ -539,6 +537,8 @@ def dco_fit(env, f_target, band_guess=64, local=True):
     fit = DcoFit(coarse)
     if not local:
         fit.state = State(*(None if None in x else sum(x) / 2 for x in zip(*cstates[2:])))
+        if fit.state.vm0 is not None:
+            bank_steady(env, fit.state, f_target)
         return fit
     band, _ = fit.predict(f_target)
     local, states = _fit_runs(env, "dco_fit_local", [(band, 0), (band, 32)])
@@ -551,24 +551,118 @@ def dco_fit(env, f_target, band_guess=64, local=True):
     # the steady state in the target band, mean of its two runs: tank common mode, tail, swing,
     # VBN, V(IREF), and VM with an off unit's plate swings (None when the band has no off bit)
     out.state = State(*(None if None in x else sum(x) / len(states) for x in zip(*states)))
+    if out.state.vm0 is not None:
+        bank_steady(env, out.state, f_target)
     return out
 
 
 class State:
     """The dco's oscillating steady state as the fit measured it: tank common mode, tail, swing
     (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
-    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM and an off
-    unit's plates over the same window: VM's mean, each plate's half swing and mean, A's (coupled
-    to TP) and B's (to TN), from which the loop decks preset VM and the off plates."""
+    loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM at the DC
+    point and an off unit's plate half swings over the same window, A's (coupled to TP) and B's
+    (to TN). bank_steady() adds an off unit's plates in their steady state at TP's peak (pk_a,
+    pk_b), at which the loop decks preset the off plates, VM at its DC point."""
 
-    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None,
-                 mean_a=None, mean_b=None):
+    def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
         self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
-        self.mean_a, self.mean_b = mean_a, mean_b
+        self.pk_a = self.pk_b = self.mean_a = self.mean_b = self.psi = None
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
+
+
+def coil_phase(f_hz):
+    """The tank's phase at which the loop decks start it (design review N21, N27). The decks preset
+    TP and TN, and the operating point, with the coil a short at DC, then carries the current
+    (TP - TN) / Rs through Ls into the run: preset at the swing's peak, that is ten times the
+    steady peak current and the first cycle swings to three times the steady swing, which kicks
+    the bank's plates, VM and VBN. With vd = A cos(theta), the coil's current is
+    A / |Rs + jwLs| cos(theta - psi), psi = atan(wLs / Rs); at theta = psi both agree with the
+    operating point's (vd / Rs). Returns psi (rad), from ip/coil.sp's Ls and Rs."""
+    vals = {}
+    for ln in open(os.path.join(ROOT, "ip", "coil.sp")):
+        p = ln.split()
+        if len(p) >= 4 and p[0] in ("Ls", "Rs"):
+            m = re.match(r"([0-9.eE+-]+)([a-zA-Z]*)$", p[3])
+            vals[p[0]] = float(m.group(1)) * {"": 1, "n": 1e-9, "p": 1e-12}[m.group(2).lower()]
+    if set(vals) != {"Ls", "Rs"}:
+        raise SimError(f"ip/coil.sp: Ls and Rs not found ({vals})")
+    return math.atan(2 * math.pi * f_hz * vals["Ls"] / vals["Rs"])
+
+
+# bank_steady: the off unit under the tank's steady swing, from its DC point, to this long; its
+# plates settle through their transmission gates with ~15 to 25 ns, so 400 ns leaves e^-16 of the
+# start; the last BANK_AVG_NS are read, and the BANK_AVG_NS before them must agree within
+# BANK_AGREE_V (else the run has not settled: an error)
+BANK_STEADY_NS, BANK_AVG_NS, BANK_AGREE_V = 400.0, 30.0, 1e-4
+
+
+def bank_steady(env, state, f_hz):
+    """The coarse bank's off plates in their steady state under the tank's swing (design review
+    N21, N27): one unit cell with its bias (n = 1) and its share of the plate line, CB = 0, VM at
+    the bank's DC point (the plates carry no DC, so VM rests there), TP and TN driven as the fit's
+    steady oscillation (common mode cm, differential peak swing) at f_hz, from the DC point for
+    BANK_STEADY_NS. The plates settle only through their transmission gates (~20 ns), so the loop
+    decks, started from the fit's window (16 to 28 ns), would drift with them at several MHz/us;
+    the unit's plates at the decks' starting phase (coil_phase) over its last BANK_AVG_NS are the
+    decks' presets. Sets state.pk_a, pk_b (at that phase), mean_a, mean_b and psi; a few seconds
+    of CPU."""
+    vdd, a = env.vdd, state.swing / 2
+    psi = coil_phase(f_hz)
+    t_on = BANK_STEADY_NS - 2 * BANK_AVG_NS
+    body = f"""bank_steady at {env.corner}: one coarse unit, off, under the tank's steady swing
+{includes(env, with_stdcells=False)}
+.option method=trap
+VDD vdd 0 {vdd}
+VVM vm 0 {state.vm0:.6f}
+* TP = cm + a cos(wt + psi), TN = cm - a cos(wt + psi): the decks' starting phase at each whole period
+VTP tp 0 SIN({state.cm:.5f} {a:.5f} {f_hz:.9g} 0 0 {90 + math.degrees(psi):.4f})
+VTN tn 0 SIN({state.cm:.5f} {-a:.5f} {f_hz:.9g} 0 0 {90 + math.degrees(psi):.4f})
+VCB cb 0 0
+XU tp tn pa pb cb 0 dco_cbank_unit
+XS pa pb cb vm vdd 0 dco_cbank_bias n=1
+CPA pa 0 0.4f   $ the unit's share of its plate line (ip/dco_cbank.sp, Cw_ak)
+CPB pb 0 0.4f   $ as CPA
+.control
+set num_threads=1
+tran 1p {BANK_STEADY_NS:g}n {t_on:g}n 5p
+meas tran ma1 AVG v(pa) FROM={t_on:g}n TO={t_on + BANK_AVG_NS:g}n
+meas tran mb1 AVG v(pb) FROM={t_on:g}n TO={t_on + BANK_AVG_NS:g}n
+meas tran ma2 AVG v(pa) FROM={t_on + BANK_AVG_NS:g}n TO={BANK_STEADY_NS:g}n
+meas tran mb2 AVG v(pb) FROM={t_on + BANK_AVG_NS:g}n TO={BANK_STEADY_NS:g}n
+set wr_singlescale
+set wr_vecnames
+wrdata plates.txt v(tp) v(pa) v(pb)
+echo "bank $&ma1 $&mb1 $&ma2 $&mb2"
+.endc
+.end
+"""
+    d, text = run_ngspice(env, "bank_steady", body)
+    m = next((re.match(r"bank (\S+) (\S+) (\S+) (\S+)$", ln.strip()) for ln in text.splitlines()
+              if ln.strip().startswith("bank ")), None)
+    if m is None:
+        raise SimError("bank_steady: the plates' means are missing")
+    ma1, mb1, ma2, mb2 = (float(x) for x in m.groups())
+    if abs(ma2 - ma1) > BANK_AGREE_V or abs(mb2 - mb1) > BANK_AGREE_V:
+        raise SimError(f"bank_steady: the plates have not settled (A {ma1:.5f} then {ma2:.5f}, "
+                       f"B {mb1:.5f} then {mb2:.5f} V)")
+    w = read_wrdata(os.path.join(d, "plates.txt"))
+    t = w["time"]
+    t0 = t_on * 1e-9 + BANK_AVG_NS * 1e-9
+    pk = [t0 + (k + 1) / f_hz for k in range(int(BANK_AVG_NS * 1e-9 * f_hz) - 1)]
+    state.pk_a = sum(_interp(t, w["v(pa)"], x) for x in pk) / len(pk)
+    state.pk_b = sum(_interp(t, w["v(pb)"], x) for x in pk) / len(pk)
+    state.mean_a, state.mean_b, state.psi = ma2, mb2, psi
+    return state
+
+
+def _interp(t, v, x):
+    i = bisect.bisect_left(t, x)
+    if i <= 0 or i >= len(t):
+        raise SimError(f"interpolation at {x} outside the run")
+    return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
 
 
 def outbuf_loads(prefix=""):
@@ -697,20 +791,24 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
               state=None, vbn=None):
     vdd = env.vdd
     cm, tail, swing = state if state else (vdd / 2, None, 0.3)
-    ic = f".ic v(xa.tp)={cm + swing / 2:.4f} v(xa.tn)={cm - swing / 2:.4f}"
+    # the tank at the phase psi past TP's peak, where the operating point's coil current is the
+    # steady oscillation's (coil_phase); at its peak without bank_steady's presets
+    vd0 = swing * (math.cos(state.psi) if state is not None and state.psi is not None else 1.0)
+    ic = f".ic v(xa.tp)={cm + vd0 / 2:.5f} v(xa.tn)={cm - vd0 / 2:.5f}"
     if tail is not None:
         ic += f" v(xa.xdco.xc.tail)={tail:.4f}"
     if vbn is not None:
         ic += f" v(xa.vbn)={vbn:.6f}"
-    if state is not None and state.vm0 is not None:
-        # VM at its mean in oscillation, and the off units' plates where the oscillation puts them
-        # at this phase (TP at its peak): A's mean plus its half swing, B's mean less its; on
-        # units' plates are held at VSS by their switch (design review N21, N27)
-        ic += f" v(xa.xdco.xcb.vm)={state.vm0:.4f}"
+    if state is not None and state.pk_a is not None:
+        # the coarse bank in its steady state (design review N21, N27): VM at its DC point, where
+        # it rests under the swing (the off plates carry no DC), and the off units' plates where
+        # the steady oscillation puts them at the tank's starting phase (bank_steady); on units'
+        # plates are held at VSS by their switch
+        ic += f" v(xa.xdco.xcb.vm)={state.vm0:.5f}"
         for k in range(NB_CB):
             if not (band >> k) & 1:
-                ic += (f" v(xa.xdco.xcb.a{k})={state.mean_a + state.plate_a:.4f}"
-                       f" v(xa.xdco.xcb.b{k})={state.mean_b - state.plate_b:.4f}")
+                ic += (f" v(xa.xdco.xcb.a{k})={state.pk_a:.5f}"
+                       f" v(xa.xdco.xcb.b{k})={state.pk_b:.5f}")
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
