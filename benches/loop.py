@@ -275,10 +275,12 @@ def fit_dco(env, local=True):
         f"predicted band {band}, fine {fine:.3f}")
     log("dco steady state (preset): tank common mode {:.4f} V, tail {:.4f} V, swing {:.3f} V"
         .format(*fit.state))
-    if fit.state.vm0 is not None:
-        log(f"coarse bank's off plates (preset): VM {fit.state.vm0:.4f} V, plate means A "
-            f"{fit.state.mean_a:.4f} V, B {fit.state.mean_b:.4f} V, half swings A "
-            f"{fit.state.plate_a:.4f} V, B {fit.state.plate_b:.4f} V (the fit's 16 to 28 ns)")
+    if fit.state.pk_a is not None:
+        log(f"coarse bank's steady state (bank_steady, one off unit under the fit's swing): VM "
+            f"{fit.state.vm0:.5f} V (its DC point), an off unit's plates' means A "
+            f"{fit.state.mean_a:.5f} V, B {fit.state.mean_b:.5f} V, and at the decks' starting "
+            f"phase ({math.degrees(fit.state.psi):.2f} deg past TP's peak) A {fit.state.pk_a:.5f} V, "
+            f"B {fit.state.pk_b:.5f} V")
 
     return fit, band, fine
 
@@ -313,6 +315,13 @@ def vbn_preruns(env, fit, band, fine, cycles, v_a):
         log("pre-runs A and B: VBN moves alike: no VBN preset can be interpolated")
         return None
     vbn_preset = v_a + (v_b - v_a) * s_a / (s_a - s_b)
+    # the bank's kick at the start, taken off the later decks' presets (pllsim.bank_kick)
+    if fit.state.pk_a is not None:
+        pllsim.bank_kick([pre_a, pre_b], fit.state, band)
+        log(f"coarse bank's kick at the start (pre-runs A and B, {pllsim.KICK_CYCLES} cycles from "
+            f"{pllsim.KICK_FROM_NS:g} ns): VM {fit.state.kick_vm*1e3:+.2f} mV ({fit.state.kick_units} "
+            f"units off), plates A {fit.state.kick_a*1e3:+.2f} mV, B {fit.state.kick_b*1e3:+.2f} mV; "
+            "the later decks preset them less it")
     log(f"pre-run A: VBN preset {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
         f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
         f"{v_b:.5f} V, VBN {s_b*1e-3:+.3f} mV/us, DCO drift {d_b/1e9:+.1f} kHz/us; VBN preset "

@@ -568,6 +568,9 @@ class State:
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref
         self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
         self.pk_a = self.pk_b = self.mean_a = self.mean_b = self.psi = None
+        # the decks' start kick on VM and the off plates (bank_kick), taken off their presets
+        self.kick_vm = self.kick_a = self.kick_b = 0.0
+        self.kick_units = None
 
     def __iter__(self):
         return iter((self.cm, self.tail, self.swing))
@@ -656,6 +659,55 @@ echo "bank $&ma1 $&mb1 $&ma2 $&mb2"
     state.pk_b = sum(_interp(t, w["v(pb)"], x) for x in pk) / len(pk)
     state.mean_a, state.mean_b, state.psi = ma2, mb2, psi
     return state
+
+
+def off_units(band):
+    """Coarse units off at band (CB = 1 connects a unit)."""
+    return (1 << NB_CB) - 1 - band
+
+
+# bank_kick: the window after the start over which the kick is read, in DCO cycles from the first
+# rising zero crossing after KICK_FROM_NS (the tank's own start is over within a cycle; the plates
+# and VM relax from their kick with ~15 to 25 ns, a tenth of it in the window)
+KICK_FROM_NS, KICK_CYCLES = 1.0, 6
+
+
+def bank_kick(runs, state, band):
+    """The coarse bank's kick at a loop deck's start (design review N21, N27). Started with VM at
+    its DC point and the off plates at bank_steady's values, the decks' first cycle still moves
+    VM and the off plates by a few mV (at tt +3.4 mV and +4 to +5 mV), which then relax through the
+    transmission gates with ~20 ns and move the DCO by ~1 MHz/us at the first decision; the kick
+    is the same at every start from the same presets, so the later decks preset VM and the plates
+    less it. Read from runs (pre-runs at band, started at bank_steady's presets with no kick
+    taken off): VM's and an off unit's plates' means over KICK_CYCLES whole DCO cycles from
+    KICK_FROM_NS, less VM's DC point and bank_steady's means; averaged over the runs. Sets
+    state.kick_vm, kick_a, kick_b and kick_units."""
+    if state.kick_units is not None:
+        raise SimError("bank_kick: the presets already carry a kick")
+    k0 = next(k for k in range(NB_CB) if not (band >> k) & 1)
+    out = []
+    for w in runs:
+        d = [a - b for a, b in zip(w.col("tp"), w.col("tn"))]
+        z = [x for x in crossings(w.t, d, 0.0, True) if x >= KICK_FROM_NS * 1e-9]
+        if len(z) <= KICK_CYCLES:
+            raise SimError("bank_kick: too few DCO cycles")
+        t_a, t_b = z[0], z[KICK_CYCLES]
+        out.append([_time_mean(w.t, w.col(n), t_a, t_b) - ref for n, ref in
+                    ((f"xdco.xcb.vm", state.vm0), (f"xdco.xcb.a{k0}", state.mean_a),
+                     (f"xdco.xcb.b{k0}", state.mean_b))])
+    state.kick_vm, state.kick_a, state.kick_b = (sum(x) / len(out) for x in zip(*out))
+    state.kick_units = off_units(band)
+    return state
+
+
+def _time_mean(t, v, t_a, t_b):
+    """Time average of v over [t_a, t_b] (trapezoids on the run's own steps)."""
+    i = bisect.bisect_left(t, t_a)
+    j = bisect.bisect_right(t, t_b)
+    xs = [t_a] + list(t[i:j]) + [t_b]
+    ys = [_interp(t, v, t_a)] + list(v[i:j]) + [_interp(t, v, t_b)]
+    return sum((xs[k + 1] - xs[k]) * (ys[k + 1] + ys[k]) / 2
+               for k in range(len(xs) - 1)) / (t_b - t_a)
 
 
 def _interp(t, v, x):
@@ -791,6 +843,7 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
               state=None, vbn=None):
     vdd = env.vdd
     cm, tail, swing = state if state else (vdd / 2, None, 0.3)
+    saved = SAVED
     # the tank at the phase psi past TP's peak, where the operating point's coil current is the
     # steady oscillation's (coil_phase); at its peak without bank_steady's presets
     vd0 = swing * (math.cos(state.psi) if state is not None and state.psi is not None else 1.0)
@@ -804,11 +857,17 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
         # it rests under the swing (the off plates carry no DC), and the off units' plates where
         # the steady oscillation puts them at the tank's starting phase (bank_steady); on units'
         # plates are held at VSS by their switch
-        ic += f" v(xa.xdco.xcb.vm)={state.vm0:.5f}"
+        # less the start's kick that bank_kick measured in an earlier deck, VM's in proportion to
+        # the units off
+        n_off = off_units(band)
+        kvm = state.kick_vm * n_off / state.kick_units if state.kick_units else 0.0
+        ic += f" v(xa.xdco.xcb.vm)={state.vm0 - kvm:.5f}"
         for k in range(NB_CB):
             if not (band >> k) & 1:
-                ic += (f" v(xa.xdco.xcb.a{k})={state.pk_a:.5f}"
-                       f" v(xa.xdco.xcb.b{k})={state.pk_b:.5f}")
+                ic += (f" v(xa.xdco.xcb.a{k})={state.pk_a - state.kick_a:.5f}"
+                       f" v(xa.xdco.xcb.b{k})={state.pk_b - state.kick_b:.5f}")
+        k0 = next(k for k in range(NB_CB) if not (band >> k) & 1)
+        saved += f" v(xa.xdco.xcb.vm) v(xa.xdco.xcb.a{k0}) v(xa.xdco.xcb.b{k0})"
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
@@ -855,9 +914,9 @@ set num_threads=1
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-save {SAVED}
+save {saved}
 tran 2p {t_stop_ns:.3f}n 0 {LOOP_TMAX_PS:g}p
-wrdata waves.txt {SAVED}
+wrdata waves.txt {saved}
 echo "run done"
 .endc
 .end
