@@ -18,7 +18,7 @@ The whole loop (tt, RUN_CORNERS, and `make`; slow and fast by `make loop-whole`)
      loop's start codes held, which gives the model its start frequency (N14; its drift is
      printed, not given to the model: docs/notes/loop-held-drift.md).
 The two-run form (slow and fast; tt once the banks are extracted, design review N8), two_run():
-  1. the dco fit (its four first runs); 2. two 35 ns pre-runs of pll_top at the fit's preset, side
+  1. the dco fit (its four first runs); 2. two 45 ns pre-runs of pll_top at the fit's preset, side
   by side, with VBN preset at two levels: the VBN preset at which VBN rests (as the whole loop's)
   and the fine preset's correction; a held-code run at the corrected codes and that VBN preset
   (logic idle): the DCO's frequency at the first decision and its drift, FB's rise, refbuf's
@@ -84,7 +84,7 @@ FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
 TEN_ERR_PS = 20.0        # their start, FB late (+) and early (-), in the acquisition gear
-TWO_RUN_PRE_CYCLES = 3   # the two-run form's pre-run: 35 ns, its frequency from 20 ns on (45 cycles)
+TWO_RUN_PRE_CYCLES = 4   # the two-run form's pre-runs: 45 ns, VBN's slope and the frequency from 20 ns on (75 cycles)
 COMPARE = os.path.join(ROOT, "build", "model", "loop_compare")
 CODES_FROM_LOGIC_MIN_NS = pllsim.CODES_FROM_LOGIC_NS   # a release before this finds the presets
 
@@ -318,10 +318,11 @@ def vbn_preruns(env, fit, band, fine, cycles, v_a):
     # the bank's kick at the start, taken off the later decks' presets (pllsim.bank_kick)
     if fit.state.pk_a is not None:
         pllsim.bank_kick([pre_a, pre_b], fit.state, band)
-        log(f"coarse bank's kick at the start (pre-runs A and B, {pllsim.KICK_CYCLES} cycles from "
-            f"{pllsim.KICK_FROM_NS:g} ns): VM {fit.state.kick_vm*1e3:+.2f} mV ({fit.state.kick_units} "
-            f"units off), plates A {fit.state.kick_a*1e3:+.2f} mV, B {fit.state.kick_b*1e3:+.2f} mV; "
-            "the later decks preset them less it")
+        log(f"coarse bank's start (pre-runs A and B, three windows from {pllsim.KICK_FROM_NS:g} ns "
+            f"to the end, their settled values and decay): VM {fit.state.kick_vm*1e3:+.2f} mV ({fit.state.kick_units} "
+            "units off), off plates A, B by bit " + ", ".join(
+                f"{k}: {fit.state.kick_a[k]*1e3:+.2f}, {fit.state.kick_b[k]*1e3:+.2f}"
+                for k in fit.state.kick_a) + " mV; the later decks preset them less it")
     log(f"pre-run A: VBN preset {v_a:.5f} V, kicked {kick*1e3:+.3f} mV, VBN "
         f"{s_a*1e-3:+.3f} mV/us, DCO drift {d_a/1e9:+.1f} kHz/us; pre-run B: VBN preset "
         f"{v_b:.5f} V, VBN {s_b*1e-3:+.3f} mV/us, DCO drift {d_b/1e9:+.1f} kHz/us; VBN preset "

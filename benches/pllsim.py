@@ -164,11 +164,12 @@ class Waves:
                 sum((p[0] - mt) ** 2 for p in pts))
 
     def mean(self, name, t_a, t_b):
-        t, v = self.t, self.col(name)
-        sel = [x for tt, x in zip(t, v) if t_a <= tt <= t_b]
-        if not sel:
+        """Time average of `name` over [t_a, t_b] (trapezoids on the run's own steps: a plain
+        mean of the samples leans towards where the steps crowd, the tank's fast edges)."""
+        t_b = min(t_b, self.t_end)
+        if not t_a < t_b:
             raise SimError(f"no samples of {name} between {t_a} and {t_b}")
-        return sum(sel) / len(sel)
+        return _time_mean(self.t, self.col(name), t_a, t_b)
 
     def phase_errors(self):
         """FB minus REF rising edge at the detector, one per reference cycle (s)."""
@@ -569,7 +570,7 @@ class State:
         self.vm0, self.plate_a, self.plate_b = vm0, plate_a, plate_b
         self.pk_a = self.pk_b = self.mean_a = self.mean_b = self.psi = None
         # the decks' start kick on VM and the off plates (bank_kick), taken off their presets
-        self.kick_vm = self.kick_a = self.kick_b = 0.0
+        self.kick_vm, self.kick_a, self.kick_b = 0.0, {}, {}
         self.kick_units = None
 
     def __iter__(self):
@@ -666,38 +667,66 @@ def off_units(band):
     return (1 << NB_CB) - 1 - band
 
 
-# bank_kick: the window after the start over which the kick is read, in DCO cycles from the first
-# rising zero crossing after KICK_FROM_NS (the tank's own start is over within a cycle; the plates
-# and VM relax from their kick with ~15 to 25 ns, a tenth of it in the window)
-KICK_FROM_NS, KICK_CYCLES = 1.0, 6
+# bank_kick: three equal windows of whole DCO cycles from the first rising zero crossing after
+# KICK_FROM_NS to the run's end (the tank's own start is over within a cycle)
+KICK_FROM_NS = 1.0
 
 
 def bank_kick(runs, state, band):
-    """The coarse bank's kick at a loop deck's start (design review N21, N27). Started with VM at
-    its DC point and the off plates at bank_steady's values, the decks' first cycle still moves
-    VM and the off plates by a few mV (at tt +3.4 mV and +4 to +5 mV), which then relax through the
-    transmission gates with ~20 ns and move the DCO by ~1 MHz/us at the first decision; the kick
-    is the same at every start from the same presets, so the later decks preset VM and the plates
-    less it. Read from runs (pre-runs at band, started at bank_steady's presets with no kick
-    taken off): VM's and an off unit's plates' means over KICK_CYCLES whole DCO cycles from
-    KICK_FROM_NS, less VM's DC point and bank_steady's means; averaged over the runs. Sets
-    state.kick_vm, kick_a, kick_b and kick_units."""
+    """The coarse bank's start at a loop deck (design review N21, N27). Started with VM at its DC
+    point and the off plates at bank_steady's values, the decks' first cycle still moves VM and
+    the off plates by a few mV (at tt +3 mV), and the level's own steady state sits up to ~2 mV
+    from the unit's; both relax through the transmission gates with ~15 to 20 ns and move the DCO
+    by ~1 MHz/us at the first decision. The start is the same at every run from the same presets,
+    so the later decks preset VM and the plates less what the first runs show: for VM and an off
+    unit's two plates, the means over three equal windows of whole cycles (m0, m1, m2, from
+    KICK_FROM_NS to the end) of each run give the settled value m_inf = (m0 m2 - m1^2) / (m0 + m2
+    - 2 m1) and the decay r = (m2 - m1) / (m1 - m0) of one exponential; its deviation
+    extrapolated to the start is the kick. A change under KICK_MIN_V between windows counts as
+    none. Each off bit's plates apart. Averaged over the runs; sets state.kick_vm, kick_a and
+    kick_b (by bit), kick_units."""
     if state.kick_units is not None:
         raise SimError("bank_kick: the presets already carry a kick")
-    k0 = next(k for k in range(NB_CB) if not (band >> k) & 1)
+    offs = [k for k in range(NB_CB) if not (band >> k) & 1]
+    names = ["xdco.xcb.vm"] + [f"xdco.xcb.{p}{k}" for k in offs for p in "ab"]
     out = []
     for w in runs:
         d = [a - b for a, b in zip(w.col("tp"), w.col("tn"))]
         z = [x for x in crossings(w.t, d, 0.0, True) if x >= KICK_FROM_NS * 1e-9]
-        if len(z) <= KICK_CYCLES:
+        n = (len(z) - 1) // 3
+        if n < 10:
             raise SimError("bank_kick: too few DCO cycles")
-        t_a, t_b = z[0], z[KICK_CYCLES]
-        out.append([_time_mean(w.t, w.col(n), t_a, t_b) - ref for n, ref in
-                    ((f"xdco.xcb.vm", state.vm0), (f"xdco.xcb.a{k0}", state.mean_a),
-                     (f"xdco.xcb.b{k0}", state.mean_b))])
-    state.kick_vm, state.kick_a, state.kick_b = (sum(x) / len(out) for x in zip(*out))
+        edges = [z[0], z[n], z[2 * n], z[3 * n]]
+        h = edges[1] - edges[0]
+        row = []
+        for name in names:
+            m = [_time_mean(w.t, w.col(name), edges[i], edges[i + 1]) for i in range(3)]
+            row.append(_kick(m, h, edges[0]))
+        out.append(row)
+    mean = [sum(x) / len(out) for x in zip(*out)]
+    state.kick_vm = mean[0]
+    state.kick_a = {k: mean[1 + 2 * i] for i, k in enumerate(offs)}
+    state.kick_b = {k: mean[2 + 2 * i] for i, k in enumerate(offs)}
     state.kick_units = off_units(band)
     return state
+
+
+KICK_MIN_V = 5e-5
+
+
+def _kick(m, h, t0):
+    """The deviation at t = 0 of one exponential whose means over [t0, t0 + h], [t0 + h,
+    t0 + 2h], [t0 + 2h, t0 + 3h] are m (0 when it barely moves or does not decay)."""
+    d0, d1 = m[1] - m[0], m[2] - m[1]
+    if abs(d0) < KICK_MIN_V:
+        return 0.0
+    r = d1 / d0
+    if not 0.0 < r < 0.9:
+        raise SimError(f"bank_kick: the means {m} do not decay as one exponential")
+    m_inf = m[0] + d0 / (1 - r)
+    tau = -h / math.log(r)
+    # a window's mean of X exp(-t / tau) over [a, a + h] is X tau / h (e^(-a/tau) - e^(-(a+h)/tau))
+    return (m[0] - m_inf) * h / (tau * (math.exp(-t0 / tau) - math.exp(-(t0 + h) / tau)))
 
 
 def _time_mean(t, v, t_a, t_b):
@@ -862,12 +891,16 @@ def loop_deck(env, band, fine, release_ns, ref_delay_ns, t_stop_ns, gear=0, titl
         n_off = off_units(band)
         kvm = state.kick_vm * n_off / state.kick_units if state.kick_units else 0.0
         ic += f" v(xa.xdco.xcb.vm)={state.vm0 - kvm:.5f}"
+        # each bit's own kick where it was measured, else their mean (a bit's plates differ a
+        # little with its CB line's ripple, which grows with the bit's switches)
+        ka = sum(state.kick_a.values()) / len(state.kick_a) if state.kick_a else 0.0
+        kb = sum(state.kick_b.values()) / len(state.kick_b) if state.kick_b else 0.0
+        saved += " v(xa.xdco.xcb.vm)"
         for k in range(NB_CB):
             if not (band >> k) & 1:
-                ic += (f" v(xa.xdco.xcb.a{k})={state.pk_a - state.kick_a:.5f}"
-                       f" v(xa.xdco.xcb.b{k})={state.pk_b - state.kick_b:.5f}")
-        k0 = next(k for k in range(NB_CB) if not (band >> k) & 1)
-        saved += f" v(xa.xdco.xcb.vm) v(xa.xdco.xcb.a{k0}) v(xa.xdco.xcb.b{k0})"
+                ic += (f" v(xa.xdco.xcb.a{k})={state.pk_a - state.kick_a.get(k, ka):.5f}"
+                       f" v(xa.xdco.xcb.b{k})={state.pk_b - state.kick_b.get(k, kb):.5f}")
+                saved += f" v(xa.xdco.xcb.a{k}) v(xa.xdco.xcb.b{k})"
     cbi = [f"cbi{k}" for k in range(NB_CB)]
     fti = [f"fti{i}" for i in range(NB_FT)]
     return f"""kurrin-coil {title} at {env.corner}: the whole transistor loop with the logic in d_cosim
