@@ -741,6 +741,8 @@ def _time_mean(t, v, t_a, t_b):
 
 def _interp(t, v, x):
     i = bisect.bisect_left(t, x)
+    if i < len(t) and t[i] == x:
+        return v[i]
     if i <= 0 or i >= len(t):
         raise SimError(f"interpolation at {x} outside the run")
     return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
