@@ -389,9 +389,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The drawn coarse bank can't pass LVS against its schematic
      - ``ip/dco_cbank.sp`` merges each bit: 14 plate nets against the drawn bank's 254
      - serious
-     - dco_cbank rewritten as the 127 cells and dummies that are drawn; not built yet
+     - dco_cbank rewritten as the 127 unit cells and 16 dummies that are drawn, each an instance
+       (dco_cbank_unit: two cap_cmim and one switch), each bit's units on its two plate lines with
+       the bit's bias once at the group's end, as the layout wires them (N22)
      - The banks configuration's LVS match (``signoff/banks.toml``)
-     - open (``banks_layout``, ``banks:spec:banks_overlap``)
+     - partly shown: the schematic is the drawn cells (every bank row met on it, N22); the layout
+       and its LVS are not built yet (``banks_layout``, ``banks:spec:banks_overlap``)
    * - N10
      - Model agreement at a two-run corner can't fail on the detector or its latency
      - From +20 ps ten cycles are all LATE: a cycle more of latency moves the trajectory <= 1.64
@@ -460,8 +463,11 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        1.81 ps a cycle, where N14 had 2.1 against 1.53), +2,143 kHz and 10.63 at slow, +1,315 kHz
        and 7.25 at fast (two-run form; ``loop`` bench, CI run of commit d2b7898,
        schematic). Against the whole loops at slow and fast (``make loop-whole``, CI run of
-       commit 1006aad) 37.83 and 14.69 %: slow's is listed
-       (``loop_whole:model_agreement_slow``)
+       commit 1006aad) 37.83 and 14.69 %, slow's from the deck's start drift (N21). On the
+       127-cell bank with the decks started at their steady state: law error -699 / +2,512 kHz and
+       model_err_pct 18.34 at tt (whole loop) and 12.22 at slow (``LOOP_FORM=whole``; the slew
+       within 0.3 %); 12.92 and 10.34 at slow and fast in the two-run form (``loop`` bench, commit
+       80ef514, schematic)
    * - N15
      - A band step in lock disturbs the DCO for 70 to 100 ns, and the model leaves it out
      - The coarse bank's off plates recover over 70 to 100 ns, about two fine codes off
@@ -510,3 +516,66 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        model-compare-sweep`` (121 starts from 15 to 21 ps): the overshoot at most 14.2 %; the
        limit cycle's peak-to-peak over three or four periods still passes 20 % in 39 of 3,025
        comparisons (23.5 % at most)
+   * - N21
+     - The transistor decks start away from their own steady state
+     - At fixed codes the DCO drifted -1.6 / -2.35 / +3.1 MHz/us at the first decision (CI of
+       9fb4ea4), decaying over 60 to 120 ns; on the 127-cell bank with the fit's window as presets
+       -4.5 / -6.9 / -2.6 MHz/us
+     - serious
+     - Three causes, each taken off (docs/notes/dco-cbank-cells-start-drift.md): the tank started
+       at its peak put ten times the steady current in the coil (its first cycle swung to 2.9 V),
+       so the decks start it at the phase psi = atan(w Ls / Rs) past the peak, where the operating
+       point's coil current is the oscillation's (pllsim.coil_phase); the bank's plates start from
+       its steady state under the swing (pllsim.bank_steady, N27) less the start's kick that the
+       pre-runs show (pllsim.bank_kick); VBN from the preset at which its own slope is zero,
+       interpolated between two pre-runs in both forms (loop.vbn_preruns). The held-code run prints
+       the drift at fixed codes from 20 to 45 ns as loop.start_drift_khz_us, a project row within
+       +-300 kHz/us
+     - ``signoff sim signoff/pll.toml loop`` (LOOP_FORM=two-run, tt / slow / fast, schematic): start
+       drift +53 / -12 / -218 kHz/us; the CI form: see the README ("The closed loop at every
+       corner")
+     - shown
+   * - N22
+     - The extracted coarse bank is four times the DCO level's devices
+     - 127 cells of eight PSP devices are 1,016 against the merged schematic's 57
+     - serious
+     - One switch a unit (dco_cbank_unit: two cap_cmim and the NMOS switch); each bit's pull-down,
+       two transmission gates and CB inverter once at its group's end (dco_cbank_bias, the kit's
+       m = 2^k of the unit's sizes), on two plate lines a bit whose wire load (0.4 fF a unit and a
+       2 um stub) is counted; 16 dummy cells; VM from 2 x 7.1 kOhm and 1 pF of cap_cmim. 176 PSP
+       devices in the bank. The dco bench takes 50 steps a 3 GHz cycle (known-here's rule for
+       frequency, as the loop decks), against 65
+     - dco bench at tt, slow and fast (schematic), beside the merged bank's on the same machine at
+       the same time: 695 against 595 s of CPU (1.17 times); fmin 2.840 / 2.829 / 2.844 GHz, fmax
+       3.178 / 3.248 / 3.125 GHz, overlap 17.6 / 12.8 / 22.1 codes (merged 17.9 / 13.2 / 22.4),
+       bank_stress 1.238 / 1.183 / 1.289 V, junction_fwd 0.028 / 0.024 / 0.029 V, unit Q on 57.7 /
+       31.5 / 92.2 and off 52.8 / 86.2 / 32.7 (architecture: >= 30)
+     - shown
+   * - N27
+     - The start-state rule can't be reached by presets
+     - With the plates preset at the oscillation's mean the tt deck still drifted -2 MHz/us;
+       0.3 MHz/us needs them within ~1 mV
+     - serious
+     - A plate's settling through its transmission gates and its off Q are one trade: Q_off is
+       about w tau C_p / C_m for a plate of parasitic C_p behind C_m, so the ~4 ns a 20 ns lead-in
+       needs would take the off Q from 53 (tau ~16 ns) to ~13 at tt by that relation (gates three
+       times stronger measured 7.9 against 46), under the architecture's 30. So the bias settles as fast as the off Q allows (VM stiff and linear:
+       2 x 7.1 kOhm and 1 pF of cap_cmim, 0.1 mW; the plates ~15 to 17 ns), and the decks start at
+       the bank's steady state, found once a fit by one off unit under the fit's swing
+       (bank_steady, 400 ns, ~10 s of CPU), less the start's kick measured by bit in the pre-runs
+       (bank_kick, no extra run)
+     - The held-code run at tt (two-run form, schematic): VM and bit 6's plates within 0.5 / 0.5 /
+       1.1 mV of their settled values over the first 10 ns and 0.06 mV from 40 ns on; from the fit's
+       window as presets (the dco level, VBN held) the plates were still 7 to 12 mV off at 17.5 ns.
+       The start drift printed at every corner (N21)
+     - shown
+   * - N29
+     - A bit's shared bias of unit size would slow the plates' recovery 64 times
+     - One unit-sized device on bit 6's 64 plates stretches the recovery to ~0.6 us
+     - serious
+     - Each bit's bias devices are the kit's m = 2^k of the unit's, so every plate sees the unit's
+       bias; the plate lines' load is counted in the off capacitance and the range (N22)
+     - Model bench (dco_cbrec, CB 64 to 63, schematic, ``make model-cases``): A -0.96 / -3.09 /
+       -0.20 MHz and tau 42.6 / 30.0 / 59.1 ns on the 127-cell bank against -1.02 / -2.80 / -0.53
+       MHz and 187 / 98 / 164 ns on the merged one: the recovery is three to four times faster
+     - shown

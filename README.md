@@ -10,7 +10,8 @@ lock detection, a start-up sequencer and registers), which tunes an LC DCO
 cap_cmim coarse bank (~3.3 MHz a band) and a 32-unit thermometer MOS-capacitor fine bank
 (~165 kHz a unit). The banks are to be drawn as unit cells of at most 7 x 7 um of metal under
 the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake;
-today they are schematics.
+today they are schematics, the coarse bank written as the 127 unit cells and 16 dummies that will
+be drawn (one switch a unit, each bit's bias once at its group's end).
 A CMOS output buffer gives /1, /2 and /4 clocks.
 
 What is built: every analog block on transistors (schematic); the whole logic (loop filter,
@@ -58,41 +59,45 @@ met or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
-| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.841 / 2.830 / 2.845 GHz | `dco` bench, CI run; schematic |
-| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.190 / 3.263 / 3.136 GHz | `dco` bench, CI run; schematic |
-| band_overlap: least adjacent-band overlap | >= 4 codes | 17.9 / 13.2 / 22.4 codes | `dco` bench, CI run; schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 9.87 ps at tt | `loop` bench, CI run of commit d2b7898; schematic (whole loop, the whole logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.96 mW at tt | `loop` bench, CI run of commit d2b7898; schematic (analog blocks and kit cells over the hold window, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 9.87 / 5.21 / 8.52 ps (the whole loops at slow and fast: 5.69 / 10.13) | `loop` bench, CI run of commit d2b7898; schematic (tt: the whole loop; slow, fast: the two-run form's settling run, its ten transistor cycles checked) |
+| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.840 / 2.829 / 2.844 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.178 / 3.248 / 3.125 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| band_overlap: least adjacent-band overlap | >= 4 codes | 17.6 / 12.8 / 22.1 codes | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 8.48 ps at tt | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (whole loop, the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 8.03 mW at tt | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (analog blocks and kit cells over the hold window, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 8.48 / 5.69 / 7.38 ps (the whole loop at slow: 5.44) | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run, its ten transistor cycles checked) |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.4..5.5 ps | `pfd` bench, CI run; schematic |
 | duty_cycle: /1 duty | 45..55 % | 49.4 / 50.5 / 49.1 % | `buf` bench (DCO as source), CI run; schematic |
 | cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.19 / 2.20 / 0.53 aF | `buf` bench, CI run; schematic |
 | pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.08..0.07 / -0.07..0.07 / -0.09..0.09 ps | `pfd` bench, 30 samples a corner, CI run; schematic |
 | pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4389 / 4088 / 4573 ps (least) | `pfd` bench, 30 samples a corner, CI run; schematic |
-| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.239 / 1.185 / 1.290 V | `dco` bench, CI run; schematic |
-| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.029 / 0.026 / 0.030 V | `dco` bench, CI run; schematic |
-| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.14 / 3.75 / 6.25 | `dco` bench, CI run; schematic |
-| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, CI run; schematic |
+| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.238 / 1.183 / 1.289 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.028 / 0.024 / 0.029 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.13 / 3.75 / 6.24 | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.8 / 52.9 / 43.7 us | `model` bench, CI run of commit 9ae4356; model (the width learn before LOCK and the bank's recovery in) |
-| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, CI run of commit 9ae4356; model |
-| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 11.63 / 10.63 / 7.25 % (against the whole loops at slow and fast: **37.83** / 14.69 %, slow's listed in `signoff/pending`) | `loop` bench, CI run of commit d2b7898; model against schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles) |
-| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 3.93 / 2.77 / 5.57 MHz | `model` bench (noise run), CI run of commit 9ae4356; model (sources from the schematic blocks) |
-| jtf_peaking: its peaking | <= 1 dB | 0.47 / 0.74 / 0.33 dB | same run; model |
-| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.371 ps at tt (0.301 / 0.494 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.8 / 51.7 / 47.4 us | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree); model (the width learn before LOCK and the bank's recovery in) |
+| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree); model |
+| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 18.34 / 12.92 / 10.34 % (against the whole loop at slow: 12.22 %, `LOOP_FORM=whole`) | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles); model against schematic |
+| start_drift (project row, N21): the DCO's drift at fixed codes at the loop decks' first decision | within +-300 kHz/us | -112.5 / -11.9 / -217.6 kHz/us | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles) |
+| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 4.14 / 2.80 / 5.69 MHz | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree) (noise run); model (sources from the schematic blocks) |
+| jtf_peaking: its peaking | <= 1 dB | 0.44 / 0.71 / 0.34 dB | same run; model |
+| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.366 ps at tt (0.285 / 0.488 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
 | vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.371 ps at tt | same run; model |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.366 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
-| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 25 cases (4 listed misses, in `signoff/pending`) | `logic` bench, CI run of commit 9ae4356; model on the measured laws |
+| logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 25 cases (7 listed misses, in `signoff/pending`) | `logic` bench (`signoff sim signoff/pll.toml logic --corner tt`) on the 127-cell bank's measured laws (commit 14b3cb7's tree); model |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
 
 bank_stress at fast is VDD (1.26 V) plus a 30 mV dip of an on unit's plate below VSS: an on
 switch's gate sits at VDD by design, so the row's margin there is set by the supply, not by the
 off-state bias (docs/notes/dco-cbank-offbias.md).
 
-Other figures of the same CI run (schematic), tt / slow / fast: DCO LSB 2.70 / 3.37 / 2.23 MHz,
-fine unit 201 / 182 / 233 kHz, swing 0.98 / 0.96 / 0.96 V differential peak, tail current 2.48 /
-2.39 / 2.54 mA, coarse unit Q at 3 GHz on 59 / 32 / 95 and off 49 / 80 / 30; output buffer power
+Other figures of the dco bench's run on the 127-cell bank (above; schematic), tt / slow / fast:
+DCO LSB 2.62 / 3.26 / 2.16 MHz, fine unit 200 / 181 / 232 kHz, swing 0.98 / 0.96 / 0.96 V
+differential peak, tail current 2.54 / 2.44 / 2.63 mA, coarse unit Q at 3 GHz on 58 / 32 / 92 and
+off 53 / 86 / 33 (the architecture's unit Q >= 30). The bench costs 695 s of CPU over the three
+corners against 595 s for the merged bank run beside it (1.17 times; design review N22,
+docs/notes/dco-cbank-cells-start-drift.md). Of the CI run of commit f6a658e: output buffer power
 2.87 / 2.45 / 3.27 mW, CLK1 edge 38 / 52 / 27 ps. The detector's offset spread grew with the quiet
 bias (slow: -11.3..7.4 ps against -9.7..6.4 before, same 30 samples); its cause was not traced.
 
@@ -186,10 +191,14 @@ the last CI run, on a machine 40 to 55 % slower than the day before, tt's whole 
 31.0 minutes and CI 3.46 CPU-hours (`signoff/pending`, ci:budget). The two-run form, built at
 every corner (design review R10, N8: tt moves to it once the banks are extracted):
 
-- the dco fit's four runs, then a 35 ns pre-run of pll_top at the fit's preset (the loop deck's
-  DCO sits 2 to 5 MHz from the fit's law) corrects the fine preset; a held-code run of pll_top at
-  the corrected codes gives the DCO's frequency at the exact start codes at the first decision (N14), FB's rise
-  and refbuf's delay;
+- the dco fit's four runs and the bank's steady state under the fit's swing (one off unit, 400 ns:
+  pllsim.bank_steady), then two 45 ns pre-runs of pll_top at the fit's preset side by side, VBN
+  preset at two levels: the VBN preset at which VBN rests, the bank's kick at the start
+  (pllsim.bank_kick) and the fine preset's correction (the loop deck's DCO sits 2 to 5 MHz from
+  the fit's law); a held-code run of pll_top at the corrected codes, started at the bank's and
+  VBN's steady state, gives the DCO's frequency at the exact start codes at the first decision
+  (N14), its drift at fixed codes there (start_drift_khz_us: N21, N27), FB's rise and refbuf's
+  delay;
 - ten reference cycles of pll_top from +20 ps and from -20 ps in the acquisition gear, REF placed
   on the held run's FB edges and the logic released within the cycle before (R10). Each must end
   with ten FB edges, as the held run has, and a correction (FB - REF less the held run's at the
@@ -201,6 +210,35 @@ every corner (design review R10, N8: tt moves to it once the banks are extracted
   transistor FB's measured rise, through the divider's last inverter's resistance and
   junctions); from 18 ps late, settled and held 40 cycles as the whole loop. hold_err_ps and the
   in-loop figures come from it; the supply power from the +20 ps transistor run's ten cycles.
+
+On the 127-cell coarse bank, the decks started at the bank's and VBN's steady state (design
+review N21, N22, N27; docs/notes/dco-cbank-cells-start-drift.md). Runs: the `loop` bench as CI
+runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`: tt whole, slow and fast
+two-run), the whole loop at slow (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner
+slow`, as `make loop-whole`) and the two-run form at tt (`LOOP_FORM=two-run`), all of commit
+14b3cb7's benches (80ef514 for the first two; the loop decks are the same), on one busy machine;
+schematic:
+
+| figure | tt whole | tt two-run | slow whole | slow two-run | fast two-run |
+|---|---|---|---|---|---|
+| start_drift_khz_us (project row, within +-300): the DCO at fixed codes, 20 to 45 ns | -112.5 | +52.6 | -17.1 | -11.9 | -217.6 |
+| lock: largest phase error over the hold window, ps (<= 20) | 8.48 | 9.19 | 5.44 | 5.69 | 7.38 |
+| settled, cycles after release | 7 | 6 | 10 | 9 | 7 |
+| supply power, mW | 8.03 | 7.99 | 7.04 | 7.00 | 8.99 |
+| model_err_pct (<= 20); two-run: settling run; ten cycles +20 / -20 | 18.34 | 16.71 | 12.22 | 12.92; 0.98 / 7.61 | 10.34; 7.50 / 5.73 |
+| its largest part | limit cycle pp | - | limit cycle pp | - | - |
+| wall of the run, s | 2,193 | 1,372 | 2,143 | 1,276 | 1,372 |
+
+The walls are of a machine running four other benches beside these: tt's whole loop took 36.6
+minutes there, over the 30 a run may take (its CI time is in "CI's time" below).
+
+The whole loop at slow now agrees with its model within 12.2 % (37.8 % on the merged bank with
+the decks started off their steady state): the slew within 0.3 %, the first crossing within
+0.1 %; the whole loop at fast was not run again. Before the steady start the same benches
+printed start drifts of -4,465 / -6,850 / -2,637 kHz/us (tt whole, slow and fast two-run, the
+127-cell bank with the fit's window as presets).
+
+The merged bank's runs, before:
 
 | figure | tt whole | tt two-run | slow whole | slow two-run | fast whole | fast two-run |
 |---|---|---|---|---|---|---|
@@ -218,7 +256,7 @@ every corner (design review R10, N8: tt moves to it once the banks are extracted
 | its largest part (settle form) | slew | limit cycle pp | slew | limit cycle mean | overshoot | limit cycle pp |
 | wall of the run, s | 1,864 | 868 | 1,472 | 797 | 1,520 | 878 |
 
-Runs: tt whole, slow and fast two-run: the `loop` bench in the CI run of commit d2b7898 (below);
+Runs of this table (the merged bank): tt whole, slow and fast two-run: the `loop` bench in the CI run of commit d2b7898 (below);
 slow and fast whole: the same bench in the CI run of commit 1006aad (`make loop-whole` runs it
 now); tt two-run: the bench with the two-run form at every corner, commit fc65d82, its
 model_err_pct recomputed on the same files with the loop_compare of commit d2b7898 (the first
@@ -228,15 +266,16 @@ the settling run's oscillator and dividers are behavioural.
 Read from the waveforms:
 - The lock rows hold at every corner in both forms; the two forms' largest phase errors lie
   within 2 ps of each other.
-- At slow the model misses its agreement with the whole loop: it slews 2.14 ps a cycle where the
-  transistors slew 1.55 (fine codes 6 down to 2), and its limit cycle sits 1.3 ps lower
-  (`signoff/pending`, loop_whole:model_agreement_slow; docs/notes/model-agreement-slow.md). The
+- On the merged bank, at slow the model missed its agreement with the whole loop: it slews 2.14 ps
+  a cycle where the transistors slew 1.55 (fine codes 6 down to 2), and its limit cycle sits 1.3 ps lower
+  (docs/notes/model-agreement-slow.md). The
   dco level's fine law is linear there (185 / 175 / 185 / 180 kHz a code from FT 0 to 10 at band
   71, slow), so the static law is not the cause; the model with the fine gain scaled by 0.75
   matches the slew but not the limit cycle's level, and the held-code run's drift taken as a
   lasting ramp slows its slew but leaves no limit cycle. A drift that lasts longer at slow than
-  the 60 ns it takes at tt would fit both; a held-code run as long as the loop would show it. Not
-  traced yet.
+  the 60 ns it takes at tt would fit both; a 535 ns held-code run showed it
+  (docs/notes/model-agreement-slow.md). On the 127-cell bank, the deck started at its steady
+  state, the whole loop at slow agrees within 12.2 % (above).
 - The two-run form at slow, which the row reads there, agrees with its model within 10.6 %: its
   settling run's stand-in DCO obeys the fit's law and has no drift, and its ten transistor cycles
   (fine codes 21 to 17) stay in the middle of the bank, where the model agrees within 6.5 %. Its
@@ -249,10 +288,9 @@ Read from the waveforms:
   the limit cycle's peak-to-peak over 20 % in 39 of 3,025 comparisons of the model against
   itself with its flip points moved by up to 0.1 ps (23.5 % at most, 5 of 121 starts): over
   three or four periods one decision that goes the other way moves it that far.
-- The held-code runs drift: -1.6 to -2.3 MHz/us at tt and slow, +3.1 to +3.9 MHz/us at fast and in
-  the two-run form at tt, whose VBN preset (the fit's kick taken off) is cruder than the whole
-  loop's interpolation. In the tt whole loop it settles within about 60 ns, so the model and the
-  settling run carry none (docs/notes/loop-held-drift.md).
+- The held-code runs drifted on the merged bank: -1.6 to -2.3 MHz/us at tt and slow, +3.1 to
+  +3.9 MHz/us at fast and in the two-run form at tt (docs/notes/loop-held-drift.md). On the
+  127-cell bank, started at its steady state, they drift -218 to +53 kHz/us (above).
 
 ### The model against the transistors
 
@@ -445,7 +483,7 @@ Checks of the logic (`make test` runs all of them; figures from the clean-clone 
 |---|---|---|
 | module benches (Icarus 13, self-checking) | `make rtl-test` | 6 benches, 6568 checks passed, 0 failed, no listed miss; 17.6 s of CPU in all (pll_lf 4.9, band_search 4.7, sequencer 3.5, lock_detect 3.3, gear_shift 1.1, registers 0.1) |
 | reset test (row logic_reset) | `make logic-reset`, and the `logic` bench in `signoff run` | unknown_outputs = 0 (263 unknown output bits before reset) |
-| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 25 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | on the measured laws (tests/cases/model): 25 cases, 0 failures, 7 failed checks in the 4 listed cases (tests/cases/model/misses); 7.9 s of CPU |
+| logic bench around the loop model (rows logic_bench, logic_cases; model/logic_bench.cpp, 25 cases in its header) | `make model`, then the `logic` bench: `signoff sim signoff/pll.toml logic` | on the measured laws of the 127-cell bank (tests/cases/model, `make model-cases` of commit 14b3cb7's tree; `signoff sim signoff/pll.toml logic --corner tt`): 25 cases, 0 failures, 15 failed checks in the 7 listed cases (tests/cases/model/misses); 8.0 s of CPU |
 | the model's own tests | `make model-test` | 56 passed, 0 failed, 1 listed miss (noise_double: tests/cases/model/test_misses) |
 | lint | `make rtl-lint` (Verilator 5.046, -Wall) | clean, no waivers |
 | synthesis | `make rtl-synth` (Yosys 0.69, read_slang, mapped on sg13g2 typ) | 3980 cells (4572 generic), 58,691 um2 of cell area, no latch, no unmapped cell |
@@ -491,7 +529,7 @@ parameter at the corner it runs at, in its own ngspice runs through the corner's
 | DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.67 / 3.36 / 2.19 MHz; fine unit 204 / 182 / 235 kHz at band 64 |
 | VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN less its DC value once the swing is up; 1/(2 pi f_3dB) | -2.86 / -1.00 / -4.28 MHz/mV; +2.1 / +7.1 / +0.8 mV; 0.96 / 1.35 / 0.76 us |
 | fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -486 / -252 / -654 ps (the bank's switching kicks the phase forward) |
-| the coarse bank's recovery after a band step (N15) | dco_cbrec: the same level at CB 64 FT 8, each coarse bit through its kit buffer, stepped to CB 63 (64 units off, 63 on); dco_cbrec_hold: CB 63 held in the same deck; 46 ns each | the step run's frequency less the held run's: A (its mean 6 to 12 ns after the edge) over the units turned off, tau = area / A (the tail past the run from VM's sag: docs/notes/dco-cbank-recovery.md); the model adds n_off A exp(-t / tau) at each applied CB change | A -1.02 / -2.80 / -0.53 MHz (-5.0 / -15.3 / -2.3 fine codes) for the 64 units; tau 187 / 98 / 164 ns |
+| the coarse bank's recovery after a band step (N15) | dco_cbrec: the same level at CB 64 FT 8, each coarse bit through its kit buffer, stepped to CB 63 (64 units off, 63 on); dco_cbrec_hold: CB 63 held in the same deck; 46 ns each | the step run's frequency less the held run's: A (its mean 6 to 12 ns after the edge) over the units turned off, tau = area / A (the tail past the run from VM's sag: docs/notes/dco-cbank-recovery.md); the model adds n_off A exp(-t / tau) at each applied CB change | A -0.96 / -3.09 / -0.20 MHz (-4.7 / -17.0 / -0.8 fine codes) for the 64 units; tau 42.6 / 30.0 / 59.1 ns (the 127-cell bank, `make model-cases` of commit 14b3cb7's tree; the merged bank's 187 / 98 / 164 ns) |
 | divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 160 ps |
 | detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.91 and 2.86 / -1.03 and -1.09 / 1.42 and 1.50 ps |
 | outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +578 / -1218 / +498 Hz |
@@ -612,12 +650,17 @@ A case that fails stays in as a listed miss (tests/cases/model/misses, and signo
   The DCO's least overlap is 13 codes (dco bench, slow);
 - decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
   locked loop's do;
-- settle_l7: at place +0.20 on the tt law the two bands' counts tie, and the coarse bank's
-  recovery moves which one the search takes, with the start-up kick and without it (both are
-  within one band of the best, which search_range judges);
-- temp_ramp_msb_slow: the two drift steps across the MSB at slow reach 23.1 and 42.8 ps with
-  LOCK held: the bank's recovery (15.3 fine codes for ~100 ns) outruns the step gear; three
-  attempts in docs/notes/logic-msb-drift-step.md.
+- temp_ramp_msb_slow: the two drift steps across the MSB at slow reach 32.0 and 22.9 ps with
+  LOCK held (on the merged bank's law 23.1 and 42.8): the bank's recovery (17.0 fine codes for
+  ~30 ns) outruns the step gear; three attempts in docs/notes/logic-msb-drift-step.md;
+- lol_relock_tt, lol_relock_slow, lol_relock_fast, freq_ramp_tt: on the 127-cell bank's laws
+  3.0 GHz sits high in its band at tt and fast (codes 21.7 and 19.9), so the +4-code step and the
+  +6-code ramp end within 3.3 codes of the integral's clamp at 29 and the pin rule walks where
+  the cases want a relock in place; at slow the step past the fine range is 22.5 codes and walks
+  both ways before a search (docs/notes/logic-relock-high-placement.md; not mended yet).
+
+settle_l7 (the search with the start-up settling against without it) was a listed miss on the
+merged bank's laws and passes on the 127-cell bank's.
 
 Its fault, `logic_ki_half` (tests/faults/lf_ki_half.patch: the integral's step halved), fails the
 bench; the circuit fault `bias_filter_former_r` (tests/faults/bias_filter_former_r.patch:

@@ -240,6 +240,7 @@ for the two-run form at slow and fast holds, per corner:
 - the ten transistor cycles, not built here.
 
 The bank inputs' capacitances come from a scratch deck at tt. It drove one coarse unit's switch
-set (`dco_cbank_unit_sw`, n = 1, plates 2 fF to VM = 0.6 V) and one fine unit (`dco_fbank_unit`,
+set (`dco_cbank_unit_sw`, n = 1, plates 2 fF to VM = 0.6 V; the merged bank's subcircuit: the
+127-cell bank's dco_cbank_unit and dco_cbank_bias with n = 1 hold the same devices a unit) and one fine unit (`dco_fbank_unit`,
 TP and TN at 0.749 V) with 50 ps steps from 0 to 1.2 V. The charge in each step gave 8.84 fC
 (7.4 fF) for the coarse unit and 3.82 fC (3.2 fF) for the fine unit.
