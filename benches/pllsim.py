@@ -562,8 +562,9 @@ class State:
     (the loop decks' presets), and the means of VBN and V(IREF) over the fit's 16 to 28 ns (the
     loop bench sets its pre-run B's VBN preset from V(IREF)); the coarse bank's VM at the DC
     point and an off unit's plate half swings over the same window, A's (coupled to TP) and B's
-    (to TN). bank_steady() adds an off unit's plates in their steady state at TP's peak (pk_a,
-    pk_b), at which the loop decks preset the off plates, VM at its DC point."""
+    (to TN). bank_steady() adds an off unit's plates in their steady state at the decks' starting
+    phase (pk_a, pk_b) and bank_kick() the start's kick, from which the loop decks preset the off
+    plates and VM (at its DC point less the kick)."""
 
     def __init__(self, cm, tail, swing, vbn, iref, vm0=None, plate_a=None, plate_b=None):
         self.cm, self.tail, self.swing, self.vbn, self.iref = cm, tail, swing, vbn, iref

@@ -15,8 +15,9 @@
 *   review L2). The units of a bit see the same voltages, as the merged schematic assumed.
 * Dummies (dco_cbank_dummy): one ring of 16 edge cells, both capacitors with every plate at VSS and
 *   no switch, for the layout's etch and density.
-* VM: one divider of two rhigh (~7 kOhm each, 85 uA, 0.1 mW) and 1 pF of cap_cmim (linear), so that
-*   the off plates' charge moves VM by little and it returns within a few ns (design review N21, N27).
+* VM: one divider of two rhigh (~7 kOhm each, 85 uA, 0.1 mW) and 1 pF of cap_cmim (linear): VM alone
+*   returns with 3.5 ns; with the plates on their transmission gates the bank settles with 15 to
+*   19 ns, which the plates' off Q bounds (design review N21, N27, N29).
 * Floorplan (coil.sp: inner diameter 223 um, 41,200 um^2): cells at a 10 um pitch in a double
 *   row under and just inside the innermost turn; the TP and TN feeds are rakes whose fingers run
 *   radially (perpendicular to the coil current) from a spine under the innermost turn, with no

@@ -168,17 +168,19 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit d2b7898: green (SIGNOFF OPEN), 48.9 minutes on this
-8-core machine (46.9 of it in `make test`) and 3.46 CPU-hours (12,465 s, the kernel's count),
-over the 3-hour budget (L3), and the tt loop's run took 31.0 minutes, over the 30 a run may take:
-each bench's CPU (sampled) and longest run: loop 3 runs, 5,008 s, 31.0 min (tt's whole loop;
-the two-run form at slow and fast 13 and 15 min); pfd 90 runs, 3,160 s, 1.5 min; model 6 runs,
-2,828 s, 4.8 min; dco 850 s, 6.8 min; buf 155 s; the rest 140 s. The machine ran the unchanged
-benches 40 to 55 % dearer than in the run of commit 9ae4356 (pfd 3,160 against 2,206 s, model
-2,828 against 1,840, dco 850 against 558) and about 20 % dearer than in the run of commit 9237df2
-two hours before (pfd 2,650, model 2,316, dco 695; 3.02 CPU-hours with tt's whole loop and the
-two-run form before its cuts); on that run's machine this tree's loop bench comes to about
-4,200 s and CI to about 10,400 s. The budget stands unmet in `signoff/pending` (ci:budget). `make test` prints these at its end; their history is in docs/notes/ci-time.md.
+CI's time in the clean-clone run of commit d54b46f (the 127-cell coarse bank; `CI=true
+HOME=$(mktemp -d) bash .ci/run` on a clone, on this 8-core machine with nothing else running):
+green (SIGNOFF OPEN), 49.5 minutes (47.5 of it in `make test`) and 3.70 CPU-hours (13,321 s,
+the kernel's count), over the 3-hour budget (L3), and the tt loop's run took 31.7 minutes, over
+the 30 a run may take. Each bench's CPU (sampled) and longest run: loop 3 runs, 5,848 s, 31.7
+min (tt's whole loop; the two-run form at slow and fast 16 and 17 min); model 6 runs, 3,048 s,
+5.4 min; pfd 90 runs, 2,920 s, 1.4 min; dco 830 s, 7.0 min; buf 230 s; the rest 124 s. Against
+the run of commit 9fb4ea4 (10,856 s: loop 4,177, pfd 3,004, model 2,300, dco 763, buf 191, other
+105) the 127-cell bank costs the dco bench 1.09 times, the loop bench 1.40 times (its decks carry
+the bank's 176 devices where the merged bank had 57, and the two-run form's pre-runs are two of
+45 ns) and the model bench 1.33 times. The budget stands unmet in `signoff/pending` (ci:budget);
+"CI re-based to the ledger" takes it next. The run of commit d2b7898 before: 48.9 minutes, 3.46
+CPU-hours on a machine 40 to 55 % slower than the day before. `make test` prints these at its end; their history is in docs/notes/ci-time.md.
 
 ### The closed loop at every corner
 
@@ -230,7 +232,8 @@ schematic:
 | wall of the run, s | 2,193 | 1,372 | 2,143 | 1,276 | 1,372 |
 
 The walls are of a machine running four other benches beside these: tt's whole loop took 36.6
-minutes there, over the 30 a run may take (its CI time is in "CI's time" below).
+minutes there; in CI's clean-clone run of commit d54b46f it took 31.7 minutes, over the 30 a run
+may take (the figures are the same there: "CI's time" above).
 
 The whole loop at slow now agrees with its model within 12.2 % (37.8 % on the merged bank with
 the decks started off their steady state): the slew within 0.3 %, the first crossing within
@@ -688,7 +691,8 @@ On a fresh machine two commands do all set-up and work:
 `make` ends with `signoff sim`'s own status (design review L5): it runs the whole transistor loop
 at tt, as CI does, and exits 0 when the loop bench's rows at tt hold (lock_typical and lock: the
 loop locks and holds within 20 ps; power; model_agreement) and 1 when one misses or the run
-fails. It takes about 21 to 26 minutes and 27 to 32 minutes of CPU. The gate is `make test`.
+fails. It takes about 32 minutes on the 127-cell bank (31.7 in CI's clean-clone run of commit
+d54b46f). The gate is `make test`.
 
 Other targets:
 

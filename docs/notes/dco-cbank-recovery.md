@@ -122,3 +122,9 @@ middle on a hand-set law; on the measured tt law +0.2 sits at a tie again.
 - The band search waits 10 reference cycles (100 ns) after each trial band before its count
   (rtl/band_search.sv, BAND_WAIT, "recovers in ~70-100 ns"); at 100 ns the deviation is still
   ~0.75 of its peak at tt.
+
+## On the 127-cell bank
+With the bank written as its drawn cells and a stiff VM (2 x 7.1 kOhm, 1 pF of cap_cmim; design
+review N22, N29), `make model-cases` measured A -0.96 / -3.09 / -0.20 MHz and tau 42.6 / 30.0 /
+59.1 ns at tt / slow / fast, against 187 / 98 / 164 ns here; VM sags 133 to 151 mV after the step
+and recovers with 16 to 19 ns (docs/notes/dco-cbank-cells-start-drift.md).
