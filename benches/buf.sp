@@ -1,6 +1,7 @@
-buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
+buf: outbuf duty, power, edges and EN-dependent tank load, on a source of the tank's swing (kurrin-coil)
 * Figures (schematic): duty1_pct duty2_pct duty4_pct power_buf_mw edge1_ps cin_tp_ff cin_step_af
-* Results: README, "Results"; docs/notes/outbuf-first-cut.md
+* Results: README, "Results"; the note "outbuf: first cut (transistor schematic) and its bench",
+* section "Figures with the tank as a source".
 * The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models; signoff also supplies the kit cells in place of the .include.
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -9,13 +10,6 @@ buf: outbuf duty, power, edges and EN-dependent tank load (kurrin-coil)
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .param vdd=1.2
 * no .temp: the corner header sets the temperature, and a later .temp line would override it (27 C is ngspice's default)
-.include ../ip/coil.sp
-.include ../ip/dco_core.sp
-.include ../ip/dco_cbank.sp
-.include ../ip/dco_fbank.sp
-.include ../ip/bias_mirror.sp
-.include ../ip/div2_cml.sp
-.include ../ip/levels/dco.sp
 .include ../ip/outbuf.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=trap
@@ -24,25 +18,44 @@ VDD VDD 0 {vdd}
 * outbuf's own supply through an ammeter, so power_buf_mw is the buffer alone
 VIB VDD VDDB 0
 
-* SOURCE: the DCO level (ip/levels/dco.sp) at mid codes, CB = 64, FT = 16, on bias_mirror
-* (20 uA from its own supply VDDD), its tank also loaded by div2_cml as in the loop. The
-* ammeters VITP/VITN measure the current into outbuf.
-VDDD VDDD 0 {vdd}
-IREF VDDD IREF 20u
-XBM IREF VBN VDDD 0 bias_mirror
-VCBH cbhs 0 {vdd}
-VCBL cbls 0 0
-XDBH CBH cbhs VDDD 0 sg13g2_buf_2
-XDBL CBL cbls VDDD 0 sg13g2_buf_1
-* CB0..CB5 = 0, CB6 = 1 (64); FT0..FT15 = 1, FT16..FT31 = 0 (16)
-XDCO TPD TND VBN CBL CBL CBL CBL CBL CBL CBH
-+ CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH CBH
-+ CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL CBL VDDD 0 dco
-XDV TPD TND VBN CK2 VDDD 0 div2_cml
-CLCK2 CK2 0 5f   $ div15_tspc's first clock gates, estimated (the divider is not simulated here)
-VITP TPD TP 0
-VITN TND TN 0
-.ic v(TPD)=0.72 v(TND)=0.66
+* SOURCE: the DCO's tank at the locked 3.0 GHz, not the DCO level itself (its banks and core were
+* most of this bench's time). Each side is a sine of half the tank's differential peak swing
+* around the tank's common mode, in antiphase; the sine's edge rate is the swing's at 3.0 GHz
+* (the DCO's own waveform, flatter at its peaks, crosses zero 11 to 21 % faster: the note above
+* says what that moves).
+* Per corner, chosen from the supply that the corner's header sets (tt 1.2 V, slow 1.14 V, fast
+* 1.26 V), checked against its temperature in .control; any other corner prints no figure:
+*   tswing  the dco bench's swing_v at CB 64 FT 16 (README, "Results": 0.98 / 0.96 / 0.96 V),
+*           the figure the pfd bench's tank also takes
+*   tcm     the model bench's measured tank common mode (its PRESET: 0.742 / 0.685 / 0.810 V);
+*           the dco bench prints none. outbuf is AC-coupled, so it sets only the couplers' charge
+* The DCO level in the former deck (CB 64 FT 16) had 0.984 / 0.971 / 0.966 V and 0.747 / 0.684 /
+* 0.823 V at its tank nodes (a copy of that deck writing them out, run with tools/ngrun; schematic).
+.param tcorner = {abs(vdd-1.2) < 1m ? 1 : abs(vdd-1.14) < 1m ? 2 : abs(vdd-1.26) < 1m ? 3 : 0}
+.param tswing = {tcorner == 2 ? 0.96 : tcorner == 3 ? 0.96 : 0.98}
+.param tcm = {tcorner == 2 ? 0.685 : tcorner == 3 ? 0.810 : 0.742}
+.param ttemp = {tcorner == 1 ? 27 : tcorner == 2 ? 125 : tcorner == 3 ? -40 : 1000}
+.param ftank = 3.0e9
+* the source's impedance, a side: half the tank's differential parallel resistance at resonance,
+* R_p = Q w L = 10.98 x 2 pi 3.0 GHz x 2.034 nH = 421 ohm (ip/coil.sp's Q and Leff at 3.0 GHz:
+* the coil's own loss, which sets the tank's Q; the banks' loss, coarse unit Q 32 to 92, would
+* lower it a little and was not added). Against outbuf's ~6 fF a side (8.8 kohm at 3 GHz) it
+* drops 2.4 % of the swing in quadrature: a 1.4 degree phase, 0.03 % of amplitude.
+* Its in-phase part, outbuf's input conductance (32 uS a side at tt, 27 / 39 uS at slow / fast:
+* this bench's phasors), drops 0.7 %: swing_v was measured with outbuf on the tank, so the
+* source's open-circuit swing, tvoc, is that much larger and outbuf's inputs see the tank's swing
+.param rside = 210
+.param tvoc = {tswing*(1 + rside*32u)}
+RTP TPS TPR {rside}
+RTN TNS TNR {rside}
+VTPS TPS 0 SIN({tcm} {tvoc/2} {ftank} 0 0 0)
+VTNS TNS 0 SIN({tcm} {-tvoc/2} {ftank} 0 0 0)
+* ammeters: the current into outbuf
+VITP TPR TP 0
+VITN TNR TN 0
+* the corner's check: its temperature (temper) against the one its supply names
+BTK TK 0 V=temper
+VTK TKREF 0 {ttemp}
 
 * EN through a kit buffer (real source impedance and edges); ENS is set per run by alter
 VENS ENS 0 {vdd}
@@ -68,8 +81,15 @@ CL4 L4 0 100f
 set num_threads=1
 set ok = 1
 * ---- run 1: EN = 1, 50 steps a 3 GHz cycle; settle 4 ns, then 40 cycles of /1, 20 of
-* /2, 12 of /4 (fits down to 2.4 GHz) ----
-tran 6.667p 28n 0 6.667p
+* /2, 12 of /4 (the 13th /4 rising edge by 21.4 ns) ----
+tran 6.667p 22n 0 6.667p
+* the corner's check (see SOURCE)
+let tkv = v(tk)[0]
+let tkr = v(tkref)[0]
+if abs(tkv - tkr) > 0.5
+  echo "ERROR: the corner's supply and temperature name none of tt, slow, fast: no tank values"
+  set ok = 0
+end
 let vh = 0.5*v(vdd)[0]
 let v20 = 0.2*v(vdd)[0]
 let v80 = 0.8*v(vdd)[0]
@@ -183,13 +203,13 @@ if $ok = 1
   end
 end
 * fundamental input admittance at TP/TN over 10 periods of the source, from its first
-* rising differential crossing after 10 ns: C = Im(I1/V1)/w with the phasors from the
+* rising differential crossing after 4 ns: C = Im(I1/V1)/w with the phasors from the
 * cos/sin integrals of v(TP), i(VITP) (and TN); w from the measured period
 let vdif = v(tp) - v(tn)
 let fa = -1
 let fb = -1
-meas tran fa when vdif=0 rise=1 td=10n
-meas tran fb when vdif=0 rise=11 td=10n
+meas tran fa when vdif=0 rise=1 td=4n
+meas tran fb when vdif=0 rise=11 td=4n
 if fb <= fa
   echo "ERROR: source period measurement failed"
   set ok = 0
@@ -221,6 +241,14 @@ let ctp1 = (avc*(-ais) - (-avs)*aic)/(avc*avc + avs*avs)/w0
 let ctn1 = (bvc*(-bis) - (-bvs)*bic)/(bvc*bvc + bvs*bvs)/w0
 set s_ctp1 = "$&ctp1"
 set s_ctn1 = "$&ctn1"
+* the drive as outbuf's inputs see it, over the same window (info)
+let vcm = (v(tp) + v(tn))/2
+meas tran tcmv avg vcm from=$&fa to=$&fb
+meas tran vdmax max vdif from=$&fa to=$&fb
+meas tran vdmin min vdif from=$&fa to=$&fb
+let tsw = (vdmax - vdmin)/2
+set s_tsw = "$&tsw"
+set s_tcmv = "$&tcmv"
 if $ok = 1
   let d1 = duty_clk1
   let d2 = duty_clk2
@@ -239,7 +267,7 @@ end
 
 * ---- run 2: EN = 0, same time steps, for the tank-load step ----
 alter VENS dc=0
-tran 6.667p 15n 0 6.667p
+tran 6.667p 8n 0 6.667p
 * the same window (the EN = 1 run's 10 source periods): the source does not depend on EN
 let fa = $s_fa
 let fb = $s_fb
@@ -279,6 +307,8 @@ if $ok = 1
   let e1 = $s_e1
   let e2 = $s_e2
   let f1 = $s_f1
+  let tsw = $s_tsw
+  let tcmv = $s_tcmv
   let pw = $s_pw
   let edge = e1
   if e2 > e1
@@ -291,7 +321,7 @@ if $ok = 1
   if dtn > dtp
     let cstep = dtn
   end
-  echo "info: f1 (GHz) $&f1 (the DCO's own frequency at mid codes), C_TP EN1/EN0 (fF) $&ctp1 $&ctp0, C_TN EN1/EN0 $&ctn1 $&ctn0"
+  echo "info: f1 (GHz) $&f1 (CLK1, the source's frequency), swing at TP-TN (V, differential peak) $&tsw, common mode (V) $&tcmv, C_TP EN1/EN0 (fF) $&ctp1 $&ctp0, C_TN EN1/EN0 $&ctn1 $&ctn0"
   echo "duty1_pct = $&d1"
   echo "duty2_pct = $&d2"
   echo "duty4_pct = $&d4"
