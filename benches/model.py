@@ -7,10 +7,10 @@ ngspice runs, each run in its own folder under $SIGNOFF_DIR, through $SIGNOFF_HE
 corner's models) and $SIGNOFF_NETLIST (the leaf blocks). The tasks run side by side in WORKERS
 processes, one ngspice process (one thread) at a time each, so that each task's CPU is its own:
   dco_low, dco_mid   the dco level with its real loads (pllsim.dco_level: bias_mirror, div2_cml,
-                     outbuf enabled with its loads), codes held, at CB 0 FT 0 and CB 63 FT 8, 12 ns
+                     outbuf enabled with its loads), codes held, at CB 0 FT 0 and CB 63 FT 8, 10.5 ns
                      from a preset near the oscillating state (PRESET: the tank's common mode with
                      a 0.1 V imbalance, the tail node); the frequency from the differential's rising
-                     zero crossings over 4 ns to the end (least squares), the means of VBN and
+                     zero crossings over 3 ns to the end (least squares), the means of VBN and
                      V(IREF) over the same window, and VBN's DC value (the run's first point);
   dco_step           the same level at CB 64 with fine units 8 to 23 stepped on mid-run: each unit's
                      source/drain through its kit inverter (sg13g2_inv_1, as in pll_analog) from an
@@ -20,11 +20,12 @@ processes, one ngspice process (one thread) at a time each, so that each task's 
                      where the two lines meet, after the driver's input edge;
   dco_cbrec,         the same level at CB 64 FT 8 with each coarse bit through its kit buffer
   dco_cbrec_hold     (sg13g2_buf_1, as in pll_analog), the buffers' inputs stepped to CB 63 at
-                     CBREC_NS (64 units off, 63 on), and CB 63 held in the same deck; 46 ns each,
+                     CBREC_NS (64 units off, 63 on), and CB 63 held in the same deck; 40 ns each at
+                     tmax TMAX_CBREC_PS,
                      VM saved: the recovery after a band step (design review N15; cbrec_figures);
-  dco_iref           dco_step's deck up to the step (CB 64 FT 8, 11 ns) with IREF 1 % higher (VBN
+  dco_iref           dco_step's deck before the step (CB 64 FT 8, 10.5 ns) with IREF 1 % higher (VBN
                      about 1 mV higher, moved by the mirror itself, no preset): the frequency's gain
-                     from VBN, against dco_step over the same window (4 ns to the step);
+                     from VBN, against dco_step over the same window (3 to 10.5 ns, before its step);
   dco_cold           the dco level at CB 64 FT 16 (the logic's reset codes) from its DC point, as at
                      power-up: a 1 fC differential kick at 0.1 ns starts it; 6.5 ns. VBN less its DC
                      value over the 2 ns after the swing first reaches 90 % of its final peak;
@@ -62,7 +63,7 @@ flip-flops' setup, which the pfd bench also takes from the kit's Liberty):
   - dco_cbrec_hz_unit, dco_cbrec_tau_s: the step run's frequency less the held run's, fitted as
     A exp(-(t - t_step)/tau) by A (its plateau after the fast transient) and its area (tau =
     area / A), A over the 64 units turned off (cbrec_figures says why);
-  - dco_kvbn_hz_v: dco_iref less dco_step before its step, frequency over mean VBN; dco_kick_v
+  - dco_kvbn_hz_v: dco_iref less dco_step over 3 to 10.5 ns, frequency over mean VBN; dco_kick_v
     from dco_cold; dco_tau_vbn_s = 1/(2 pi f_3dB) from dco_ac; dco_code_lag_s: dco_step's lag;
   - the divider's figures from crossings (50 % of VDD): div_ratio and cnt_ratio as the sine's
     cycles counted in an FB period and in a CNT period (whole numbers, since the tank's edges
@@ -119,6 +120,9 @@ WORKERS = 4                 # ngspice processes at once, one thread each
 F_TANK = pfd.F_TANK         # the divider's and outbuf's sine (Hz)
 F_TARGET = 3.0e9            # the locked DCO, for outbuf's step
 TMAX_DCO_PS = 6             # the dco fit's and the pfd sessions' step (50 a 3 GHz cycle and more)
+TMAX_CBREC_PS = 8           # the recovery pair: at tt against 6 ps, A +0.8 %, tau -0.3 %, the 2 ns
+                            # windows' residual 16 kHz rms for 10, for ~17 % less CPU
+                            # (docs/notes/model-bench-cpu.md)
 TMAX_DIV_PS = 20            # the divider run times edges only, to a few ps
 TMAX_BUF_PS = 6.667         # benches/buf.sp's step
 # the dco level's preset near its oscillating state, so that the start kicks VBN little: the
@@ -126,8 +130,14 @@ TMAX_BUF_PS = 6.667         # benches/buf.sp's step
 # at CB 0 and CB 63 (schematic), between them
 PRESET = {"tt": (0.742, 0.278), "slow": (0.685, 0.224), "fast": (0.810, 0.346)}
 IMBALANCE_V = 0.05
-T_DCO_NS = 12.0             # dco_low and dco_mid: the window is WIN_FROM_NS to the end
-WIN_FROM_NS = 4.0           # the oscillation is at its full swing from ~2 ns on
+T_DCO_NS = 10.5             # dco_low, dco_mid and dco_iref: the window is ANCHOR_FROM_NS to the end
+ANCHOR_FROM_NS = 3.0        # (each half of it holds 10 cycles or more, as freq_over asks; read on
+                            # the former runs of 12 and 11 ns at tt, [3, 10.5] ns against [4, 12]
+                            # moves the frequency by +9 / -4 / -3 kHz at CB 0 / 63 / 64 FT 8,
+                            # under the 37 kHz that the CB 0 run drifts from one half of the
+                            # former window to the other; docs/notes/model-bench-cpu.md)
+WIN_FROM_NS = 4.0           # dco_step's and the recovery's windows: the oscillation is at its full
+                            # swing from ~2 ns on
 STEP_CB, STEP_FT = 64, (8, 24)   # dco_step: band 64, units 8..23 on at STEP_NS
 STEP_NS, T_STEP_NS = 11.0, 20.0
 AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the driver's edge, when
@@ -136,16 +146,21 @@ AFTER_STEP_NS = 2.0         # the fit after the step starts this long past the d
 IREF_UP = 1.01              # dco_iref: IREF 1 % higher
 # dco_cbrec / dco_cbrec_hold: the coarse bank's recovery after a band step (design review N15;
 # docs/notes/dco-cbank-recovery.md). CB 64 -> 63 at CBREC_NS (bit 6 off: 64 units off; bits 0 to 5
-# on), and CB 63 held in the same deck. The runs end 40 ns after the step, with a fifth to a
-# quarter of the recovery's area behind them; the rest comes from VM (cbrec_figures). Against runs
-# of 300 ns the area comes out 5 to 7 % small at each corner, for a seventh of their CPU (the note).
-CBREC_CB, CBREC_NS, T_CBREC_NS = (64, 63), 6.0, 46.0
+# on), and CB 63 held in the same deck. The runs end 34 ns after the step; the area past the run
+# comes from VM (cbrec_figures). On the merged bank, runs ending 40 ns after the step gave the
+# area 5 to 7 % under runs of 300 ns at each corner (the note); on the 127-cell bank VM recovers
+# with ~18 ns, and at tt runs of 40 ns gave tau 0.6 % under runs of 46 ns, A the same
+# (docs/notes/model-bench-cpu.md).
+CBREC_CB, CBREC_NS, T_CBREC_NS = (64, 63), 6.0, 40.0
 CBREC_SKIP_NS = 6.0         # the fast transient of the plates turning (tens of MHz either way
                             # for ~4 ns) is over by here: A and the area are taken from it on
 CBREC_A_NS = 6.0            # A: the deviation's mean over this long from CBREC_SKIP_NS
 CBREC_WIN_NS = 2.0          # the deviation's frequency windows
 CBREC_FIT_NS = 12.0         # the deviation against VM's sag: fitted from here on
-CBREC_VM_NS = 16.0          # VM's sag: its exponential fitted from here to the run's end
+CBREC_VM_NS = 12.0          # VM's sag: its exponential fitted from here to the run's end (VM
+                            # recovers with ~18 ns on the 127-cell bank: runs of 40 ns with the fit
+                            # from 12 ns gave tau 0.6 % under runs of 46 ns with it from 16 ns, A
+                            # the same; docs/notes/model-bench-cpu.md)
 T_COLD_NS = 6.5
 KICK_WIN_NS = 2.0
 BUF_FROM_NS, BUF_PERIODS = 4.0, 10
@@ -198,7 +213,8 @@ def dco_waves(d):
 
 # ---------------------------------------------------------------- DCO runs
 
-def dco_deck(env, title, cb, ft, t_stop_ns, iref=1.0, step=None, cold=False, cb_step=None):
+def dco_deck(env, title, cb, ft, t_stop_ns, iref=1.0, step=None, cold=False, cb_step=None,
+             tmax_ps=TMAX_DCO_PS):
     """The dco level with its real loads (pllsim.dco_level), codes held; step = (first, last + 1,
     t_ns): those fine units' drives through their kit inverters, stepped on at t_ns; cb_step =
     (new CB, t_ns): every coarse bit through its kit buffer (sg13g2_buf_1, as in pll_analog), the
@@ -252,7 +268,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {save}
-tran 2p {t_stop_ns:.3f}n 0 {TMAX_DCO_PS}p
+tran 2p {t_stop_ns:.3f}n 0 {tmax_ps:g}p
 wrdata waves.txt {save}
 echo "run done"
 .endc
@@ -270,7 +286,7 @@ def dco_anchor(env, name, cb, ft, iref=1.0, t_stop_ns=T_DCO_NS):
     d, text = pllsim.run_ngspice(env, name, dco_deck(env, title, cb, ft, t_stop_ns, iref=iref))
     _done(name, text)
     w, t, vd = dco_waves(d)
-    a, b = WIN_FROM_NS * 1e-9, t[-1]
+    a, b = ANCHOR_FROM_NS * 1e-9, t[-1]
     z = rising_zero(t, vd)
     f = freq_over(z, a, b)
     vbn, iref = mean_over(t, w["v(vbn)"], a, b), mean_over(t, w["v(iref)"], a, b)
@@ -326,7 +342,10 @@ def step_figures(env, name, d, after_ns=AFTER_STEP_NS):
     sel = (t >= t0) & (t <= t_d)
     swing = float((vd[sel].max() - vd[sel].min()) / 2)
     cm = mean_over(t, (w["v(tp)"] + w["v(tn)"]) / 2, t0, t_d)
-    return {"lag": float(lag) * 1e-9, "f1": float(fb1) * 1e9, "f2": float(fb2) * 1e9, "t_d": t_d,
+    # the anchors' window (ANCHOR_FROM_NS to T_DCO_NS, before the step), for dco_iref's gain
+    ia, ib = ANCHOR_FROM_NS * 1e-9, min(T_DCO_NS * 1e-9, t_d - 0.1e-9)
+    return {"f_anchor": freq_over(z, ia, ib), "vbn_anchor": mean_over(t, w["v(vbn)"], ia, ib),
+            "lag": float(lag) * 1e-9, "f1": float(fb1) * 1e9, "f2": float(fb2) * 1e9, "t_d": t_d,
             "fw": freq_over(z, t0, t_d - 0.1e-9),
             "drift": float(2 * c) * 1e18, "resid_rms": float(np.sqrt(np.mean(resid ** 2))),
             "vbn1": mean_over(t, w["v(vbn)"], t0, t_d), "iref1": mean_over(t, w["v(iref)"], t0, t_d),
@@ -341,7 +360,8 @@ def dco_cbrec(env, name, cb0, cb_new):
     1 ns means, and bit 6's driver input edge (None when nothing moves)."""
     title = (f"{name}, CB {cb0} -> {cb_new} at {CBREC_NS:g} ns" if cb_new != cb0 else
              f"{name}, CB {cb0} held, driven as in the step's run")
-    deck = dco_deck(env, title, cb0, STEP_FT[0], T_CBREC_NS, cb_step=(cb_new, CBREC_NS))
+    deck = dco_deck(env, title, cb0, STEP_FT[0], T_CBREC_NS, cb_step=(cb_new, CBREC_NS),
+                    tmax_ps=TMAX_CBREC_PS)
     d, text = pllsim.run_ngspice(env, name, deck)
     _done(name, text)
     return cbrec_read(name, d, env.vdd, cb_new != cb0)
@@ -364,7 +384,7 @@ def cbrec_figures(st, ho):
 
     The settled value is the held run's own frequency at each instant: the two runs start from the
     same preset and share the slow drifts of a held code (VBN settling, VM finding its level under
-    the swing), which the law's value at CB 63 FT 8 (dco_mid, 12 ns) would count as recovery.
+    the swing), which the law's value at CB 63 FT 8 (dco_mid, 10.5 ns) would count as recovery.
     dev(t) is the slope of the phase difference (the step run's cycle count less the held run's,
     interpolated at the same instants) over CBREC_WIN_NS windows. dev is not one exponential: a
     fast transient of ~4 ns (the plates turning), then a deviation that VM's sag x(t)
@@ -935,8 +955,7 @@ def main():
                                           CBREC_CB[1]),
             "dco_step": pool.submit(_task, dco_step, env, "dco_step"),
             "pfd": pool.submit(_task, pfd_task, env),
-            "dco_iref": pool.submit(_task, dco_anchor, env, "dco_iref", STEP_CB, STEP_FT[0], IREF_UP,
-                                    STEP_NS),
+            "dco_iref": pool.submit(_task, dco_anchor, env, "dco_iref", STEP_CB, STEP_FT[0], IREF_UP),
             "dco_low": pool.submit(_task, dco_anchor, env, "dco_low", 0, 0),
             "dco_mid": pool.submit(_task, dco_anchor, env, "dco_mid", STEP_CB - 1, STEP_FT[0]),
             "dco_cold": pool.submit(_task, dco_cold, env, "dco_cold"),
@@ -1027,9 +1046,9 @@ def derive(env, r):
     notes = []
     st, si = r["dco_step"], r["dco_iref"]
     # VBN's gain: dco_iref against dco_step before its step, over the same window
-    kv = (si["f"] - st["fw"]) / (si["vbn"] - st["vbn1"])
-    notes.append(f"kvbn: {kv / 1e9:.4f} MHz/mV at CB {STEP_CB} FT {STEP_FT[0]}: {st['fw'] / 1e6:.4f} and "
-                 f"{si['f'] / 1e6:.4f} MHz, VBN {1e3 * (si['vbn'] - st['vbn1']):.3f} mV higher with IREF "
+    kv = (si["f"] - st["f_anchor"]) / (si["vbn"] - st["vbn_anchor"])
+    notes.append(f"kvbn: {kv / 1e9:.4f} MHz/mV at CB {STEP_CB} FT {STEP_FT[0]}: {st['f_anchor'] / 1e6:.4f} and "
+                 f"{si['f'] / 1e6:.4f} MHz, VBN {1e3 * (si['vbn'] - st['vbn_anchor']):.3f} mV higher with IREF "
                  f"x{IREF_UP}")
 
     def settled(f, vbn, vbn0):
