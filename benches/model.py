@@ -947,7 +947,7 @@ def main():
             failed.append(name)
         res[name] = r
 
-    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS, mp_context=ctx) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=pllsim.procs(WORKERS), mp_context=ctx) as pool:
         jobs = {
             # the two longest first
             "dco_cbrec": pool.submit(_task, dco_cbrec, env, "dco_cbrec", *CBREC_CB),

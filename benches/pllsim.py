@@ -19,6 +19,17 @@ STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref",
 ROOT = os.getcwd()
 LEVELS = ["ip/levels/dco.sp", "ip/levels/pll_analog.sp"]
 COSIM_SO = os.path.join(ROOT, "build", "cosim", "pll_ctrl_cosim.so")
+# ngspice processes a bench runs at once: BENCH_PROCS where set (CI sets 1 and bounds the machine's
+# load with signoff's -j: a loaded machine's kernel counts up to 1.5 times the CPU for the same run,
+# docs/notes/ci-time.md), else what the bench's runs allow
+BENCH_PROCS = int(os.environ.get("BENCH_PROCS") or 0)
+
+
+def procs(n):
+    """The processes a bench runs side by side where it could run n: n, or BENCH_PROCS if fewer."""
+    return max(1, min(n, BENCH_PROCS)) if BENCH_PROCS > 0 else n
+
+
 T_REF = 10e-9
 NB_CB, NB_FT = 7, 32
 
@@ -521,7 +532,7 @@ echo "state $&cm $&tl $&sw $&vb $&vi"{plate}
 def _fit_runs(env, name, settings):
     """The dco fit's transients at each (CB, FT), side by side (an ngspice process each, one
     thread); returns [(cb, ft, f)] and the steady states."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(settings)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=procs(len(settings))) as pool:
         jobs = [pool.submit(_fit_run, env, f"{name}_{n}", cb, ft)
                 for n, (cb, ft) in enumerate(settings)]
         res = [j.result() for j in jobs]
