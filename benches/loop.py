@@ -20,10 +20,10 @@ The whole loop (`make loop-whole`, at tt unless LOOP_CORNERS names others; LOOP_
 The two-run form (CI's form at every corner, design review N8, N26), two_run():
   1. the dco fit (its four first runs); 2. two 45 ns pre-runs of pll_top at the fit's preset, side
   by side, with VBN preset at two levels: the VBN preset at which VBN rests (as the whole loop's)
-  and the fine preset's correction; a held-code run of 45 ns at the corrected codes and that VBN
-  preset (logic idle): the DCO's frequency at the first decision and its drift, FB's rise, refbuf's
-  delay, and FB's edges over the ten cycles, those past its end from the DCO's phase fitted with a
-  quadratic (held_trajectory); 3. beside each other: ten cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
+  and the fine preset's correction; a held-code run at the corrected codes and that VBN preset
+  (logic idle): the DCO's frequency at the first decision and its drift, FB's rise, refbuf's
+  delay; 3. beside each other: ten
+  cycles of pll_top from +20 ps and from -20 ps (REF placed on the held run's FB edges, the logic
   released within the cycle before), and the settling run (benches/settle.py: the detector,
   refbuf, capture flip-flops, drivers and logic on transistors and in d_cosim; the oscillator
   and dividers behavioural, on the fit's law and the held run's start frequency, with no drift).
@@ -47,8 +47,6 @@ import os
 import subprocess
 import sys
 import time
-
-import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -86,8 +84,6 @@ FORM = os.environ.get("LOOP_FORM", "")
 DIV_RATIO = 30           # DCO cycles an FB period
 TEN_CYCLES = 10          # the two-run form's transistor cycles after release (R10)
 TEN_ERR_PS = 20.0        # their start, FB late (+) and early (-), in the acquisition gear
-HELD_CYCLES = 4          # the held-code run: 45 ns, to START_DRIFT_TO_NS (5 ns + 10 ns a cycle)
-HELD_FIT_MAX_S = 0.1e-12  # the held run's phase against its quadratic, and FB's delay from its crossing
 TWO_RUN_PRE_CYCLES = 4   # the two-run form's pre-runs: 45 ns, VBN's slope and the frequency from 20 ns on (75 cycles)
 COMPARE = os.path.join(ROOT, "build", "model", "loop_compare")
 CODES_FROM_LOGIC_MIN_NS = pllsim.CODES_FROM_LOGIC_NS   # a release before this finds the presets
@@ -487,46 +483,6 @@ def edges_in(xs, t_a, n):
     return sel[:n], len(sel)
 
 
-def held_trajectory(held, t_dec, t_from):
-    """FB's edges of the held-code run over the ten cycles from t_dec: those within the run as
-    simulated, the later ones from the DCO's phase (design review N26). The DCO's rising zero
-    crossings from t_from to the run's end are fitted with a quadratic in their count (a
-    frequency that drifts linearly, as the held run's 5 ns windows show); an FB edge comes 30
-    crossings after the last at a fixed delay, taken as the mean over the run's own FB edges
-    from t_dec. Checked on the 125 ns held-code run of the tt corner (commit 5de4812): the edges
-    predicted from its first 45 ns fell within 0.07 ps of the simulated ones over ten cycles.
-    Returns (edges, the number simulated), or (None, 0) when the fit does not hold (logged)."""
-    d = [a - b for a, b in zip(held.col("tp"), held.col("tn"))]
-    z = np.array(pllsim.crossings(held.t, d, 0.0, True))
-    sel = z >= t_from
-    n = np.arange(len(z))
-    coef = np.polyfit(n[sel], z[sel], 2)
-    resid = float(np.sqrt(np.mean((np.polyval(coef, n[sel]) - z[sel]) ** 2)))
-    fb = [x for x in held.rising("fb") if x >= t_dec - pllsim.T_REF / 2]
-    i0 = int(np.searchsorted(z, fb[0])) - 1          # the crossing before the first decision's FB edge
-    delays = []
-    for j, x in enumerate(fb):
-        i = i0 + DIV_RATIO * j
-        if not (i + 1 < len(z) and z[i] < x <= z[i + 1]):
-            log(f"held-code run: FB edge {j} ({x*1e9:.4f} ns) does not follow crossing {i}")
-            return None, 0
-        delays.append(x - float(np.polyval(coef, i)))
-    delay = sum(delays) / len(delays)
-    spread = max(delays) - min(delays)
-    log(f"held-code run's trajectory: the DCO's phase fitted from {t_from*1e9:.0f} ns to the end "
-        f"({int(sel.sum())} crossings, rms residual {resid*1e15:.1f} fs), FB {delay*1e12:.2f} ps past "
-        f"its crossing over {len(fb)} simulated edges (spread {spread*1e15:.1f} fs)")
-    if resid > HELD_FIT_MAX_S or spread > HELD_FIT_MAX_S:
-        log(f"held-code run: the phase does not follow the quadratic within {HELD_FIT_MAX_S*1e12:.2f} ps")
-        return None, 0
-    edges = list(fb[:TEN_CYCLES])
-    for j in range(len(edges), TEN_CYCLES):
-        edges.append(float(np.polyval(coef, i0 + DIV_RATIO * j)) + delay)
-    log("held-code run: FB's edges from the first decision (ns) " + " ".join(
-        f"{x*1e9:.4f}{'' if j < len(fb) else '*'}" for j, x in enumerate(edges)) + " (* from the phase)")
-    return edges, min(len(fb), TEN_CYCLES)
-
-
 def two_run(env, models):
     """The two-run form (specification, "The check"; R10): ten transistor cycles from +20 and
     -20 ps against one held-code run from the same state, and the settling run with the
@@ -565,23 +521,22 @@ def two_run(env, models):
         log(f"fine preset {fine3:.3f} outside the bank at band {band + step}")
         return False
     band, fine = band + step, fine3
-    # 2. the held-code run at those codes, to START_DRIFT_TO_NS (design review N26): the first
-    # decision (before RELEASE_AFTER_NS + 5 ns + a period), the start drift's windows, FB's rise,
-    # refbuf's delay; FB's edges over the ten cycles past its end from the DCO's phase
-    # (held_trajectory)
+    # 2. the held-code run at those codes, as long as the transistor runs: the first decision
+    # comes before RELEASE_AFTER_NS + 5 ns + a period; the run ends half a period past the tenth
+    # (a pre-run's length is 5 ns + 10 ns a cycle)
+    t_dec_max = RELEASE_AFTER_NS + 5.0 + pllsim.T_REF * 1e9
+    held_cycles = math.ceil((t_dec_max + (TEN_CYCLES - 0.5) * pllsim.T_REF * 1e9 - 5.0) / 10.0)
     held = pllsim.loop_run(env, "held", band=band, fine=fine, release_ns=None,
-                           ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=HELD_CYCLES,
+                           ref_delay_ns=pllsim.REF_MIN_DELAY_NS, cycles=held_cycles,
                            state=fit.state, vbn=vbn)
     ref = held.rising("ref")
     d_rb = (ref[-1] - pllsim.REF_MIN_DELAY_NS * 1e-9) % pllsim.T_REF
-    late = [x for x in held.rising("fb") if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
-    if len(late) < 2:
+    fb_h = held.rising("fb")
+    late = [x for x in fb_h if x >= (RELEASE_AFTER_NS + 5.0) * 1e-9]
+    if len(late) < TEN_CYCLES:
         log(f"held-code run: {len(late)} FB edges after {RELEASE_AFTER_NS + 5.0:.0f} ns")
         return False
     t_dec = late[0]                   # the first decision after release
-    fb_h, n_meas = held_trajectory(held, t_dec, t_from)
-    if fb_h is None:
-        return False
     slope, wins = held.dco_drift(t_from, window=DRIFT_WINDOW)
     f_start = pre_line(slope, wins, t_dec)
     rise = settle.fb_rise(held, t_from)       # FB's 10-90 % rise at the detector's pin
@@ -646,7 +601,6 @@ def two_run(env, models):
             ten_ok = False
         ten[name] = (errs, held_errs)
     print(f"held_fb_edges = {n_held}")
-    print(f"held_fb_measured = {n_meas}")
     print(f"ten_cycles_ok = {int(ten_ok)}")
     # supply power from the +20 ps transistor run's ten cycles, started in lock (the settling
     # run's oscillator is behavioural)

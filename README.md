@@ -688,18 +688,19 @@ On a fresh machine two commands do all set-up and work:
     make test     # what CI runs: builds everything, runs the logic tests, prints signoff/pending,
                   # runs signoff on every configuration, then prints elapsed, CPU and each bench's CPU time
 
-`make` ends with `signoff sim`'s own status (design review L5): it runs the whole transistor loop
-at tt, as CI does, and exits 0 when the loop bench's rows at tt hold (lock_typical and lock: the
-loop locks and holds within 20 ps; power; model_agreement) and 1 when one misses or the run
-fails. It takes about 32 minutes on the 127-cell bank (31.7 in CI's clean-clone run of commit
-d54b46f). The gate is `make test`.
+`make` ends with `signoff sim`'s own status (design review L5): it runs the typical closed loop on
+transistors as CI does (the specification's two-run form at tt) and exits 0 when the loop bench's
+rows at tt hold (lock_typical and lock: the loop locks and holds within 20 ps; power;
+model_agreement; start_drift) and 1 when one misses or the run fails. It takes about 10 minutes
+of wall and 1,000 s of CPU. `make loop-whole` runs the whole transistor loop at tt (about 22 to
+32 minutes). The gate is `make test`.
 
 Other targets:
 
 | target | what it does |
 |---|---|
 | `make behav` | the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim) |
-| `make loop-whole` | the whole transistor loop at slow and fast, where CI runs the specification's two-run form |
+| `make loop-whole` | the whole transistor loop at tt (`LOOP_CORNERS=tt,slow,fast` for more), where CI runs the specification's two-run form |
 | `make crossings`, `make crossings-doc` | each block's shortest bench at the four crossings of the specification's ranges (char/crossings/), and docs/crossings.md from its results |
 | `make model-compare-sweep` | the model against itself from 121 starts with its flip points moved (docs/notes/model-compare.md) |
 | `make rtl-lint`, `make rtl-test`, `make rtl-synth` | Verilator lint, the logic's module benches, synthesis (rtl/README.md) |

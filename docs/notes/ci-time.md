@@ -123,3 +123,21 @@ they ran. Both the CPU budget (3 hours) and a run's 30 minutes (tt's whole loop)
 in the last run; `signoff/pending` holds it as ci:budget. docs/notes/loop-corners-ci.md says
 what each form of the loop costs.
 
+
+## An oversubscribed machine counts half as much CPU again (CI re-based to the ledger)
+
+**Symptom.** The model bench took ~508 s of CPU a run in the clean-clone CI of commit d54b46f
+and 308 s at tt on the same code on this machine with a few other runs beside it (1.65 times);
+the dco bench 830 against 695 s.
+
+**Cause.** signoff ran eight bench runs at once by default, and the loop and model benches ran
+two to four ngspice processes each inside a run, so CI kept well over eight processes on eight
+cores. The same 10 ns dco-level deck (the loop's dco fit) took 9.0 s of user time alone, 9.5 to
+11.2 s with six copies at once, 9.8 to 10.4 s with seven (eight busy cores with one other run),
+and 13.1 to 14.3 s with eight copies and one other run (nine processes): past the cores, the
+kernel counts ~1.5 times the CPU for the same work.
+
+**Fix.** `make signoff` runs `signoff run -j 7` (SIGNOFF_JOBS) with BENCH_PROCS=1, so that each
+bench runs one ngspice process at a time (benches/pllsim.procs; the benches keep their parallel
+runs when you call them yourself). A two-run loop corner then takes ~17 minutes of wall, inside
+a run's 30.

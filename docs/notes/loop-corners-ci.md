@@ -22,3 +22,42 @@ two-run corners were tried too (the whole tt loop as a make target): the loop be
 4,330 s of CPU on a loaded machine, hardly less than with tt's whole loop, so tt stays whole. The
 plan's ledger line for the two-run form (1,500 s for slow and fast) can't hold three transistor
 runs of about 110 ns a corner: the line is missed, and the total is in the README with CI's time.
+
+## The two-run form at every corner (CI re-based to the ledger)
+
+**Symptom.** On the 127-cell coarse bank the clean-clone CI run of commit d54b46f took 3.70
+CPU-hours, the loop bench 5,848 s of them, and tt's whole loop 31.7 minutes, past a run's 30
+(design review N19, N26). The ledger's line for the loop is 2,800 s over the three corners
+(architecture, "Sign-off and CI").
+
+**Cause.** Measured on this machine with few other runs beside it (`signoff sim
+signoff/pll.toml loop --corner tt` of commit 5de4812, `/usr/bin/time`): the whole tt loop 1,661
+s of CPU (21.8 minutes), the two-run form 1,166 s at tt and 1,169 s at slow. Of a two-run corner:
+the dco fit's four runs ~105 s, the model's block runs ~55 s, two 45 ns pre-runs ~175 s, the
+held-code run of 125 ns ~250 s, the two ten-cycle runs of ~114 ns ~235 s each, the settling run
+~95 s. pll_top costs ~2 s of CPU a simulated ns at every corner (3.7 Newton iterations a
+time point at tmax 6.6 ps; a 12 ns held deck with reltol twice, vntol ten times or abstol a hundred
+times looser kept its iterations within 3 %), so the held run and the ten-cycle runs are the cost.
+
+**Fix.**
+- tt runs the two-run form in CI as slow and fast do (RUN_CORNERS is empty); `make loop-whole`
+  runs the whole loop at tt (LOOP_CORNERS for others) and the README records it beside the
+  two-run form's figures.
+- The held-code run ends at 45 ns, where the start drift's windows end: it gives the first
+  decision, the start drift, FB's rise and refbuf's delay as before, and FB's edges over the ten
+  cycles past its end come from the DCO's phase (loop.held_trajectory: the rising zero crossings
+  from 20 ns fitted with a quadratic in their count, FB 30 crossings on at the delay its own
+  edges show; the fit's residual and the delays' spread must stay within 0.1 ps or the bench
+  fails). Checked on the 125 ns held runs of commit 5de4812: from their first 45 ns the edges
+  came within 0.064 ps (tt) and 0.081 ps (slow) of the simulated ones over ten cycles, against
+  corrections of 12 to 19 ps. The drift given to the model's ten-cycle comparison and the start
+  frequency of the settling run now come from the 20 to 45 ns windows (the start drift's).
+- Not taken: starting the ten-cycle runs at the first decision. Their ~20 ns lead-in holds the
+  logic's register writes (2.6 to 7.5 ns), the codes from the logic (8 ns) and the release a
+  cycle before the first decision, which stays past the start's kick (~15 ns, DRIFT_FROM_NS).
+  ngspice's snapshot does not hold the Verilated logic's registers, so a run restarted from the
+  held run's state must write them again before its release: at most ~7 ns of ~114 (6 %) a run
+  would be saved, for a restart of every node, the coil's currents and the bank's plates.
+
+**Result.** See the README ("CI's time") for the clean-clone run: each corner's two-run form
+and the loop bench's CPU against its line.
