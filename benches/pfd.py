@@ -23,18 +23,28 @@ findings L1, N1, N6):
      differs. The run also gives the supply power over that reference cycle.
   2. two sessions (one ngspice run each): the circuit restarts from a saved state (.ic on every
      node, the tank's sine continued in phase), REF's next edge is placed at the skew under test,
-     and the StrongARM's own outputs ON and OP (xpd.on, xpd.op) are read T_READ = 1.2 ns after
-     FB's edge. After EARLY, a bisection of 7 steps over +-8 ps about a per-corner centre; after
-     LATE, 4 steps over +-1 ps about that flip point (either again over +-32 ps in 9 steps if
-     its flip point lies outside). Each finds the skew at which the decision turns against the
-     last one, to 0.125 ps.
+     and the StrongARM's own outputs ON and OP (xpd.on, xpd.op) are read. Each session searches
+     the lattice of REF skews a bisection would visit, 0.125 ps apart (after EARLY +-8 ps about a
+     per-corner centre; after LATE +-1 ps about that flip point; either again over +-32 ps if
+     its flip point lies outside), for two adjacent points of which one holds the last decision
+     and the other turns it: the flip point is their midpoint, to 0.125 ps, the bracket a
+     bisection ends in. A step's decision time gives its distance from the flip point (t_x, FB's
+     50 % rise to |ON - OP| = VDD/2, falls by tau = 33 to 70 ps for each factor e of distance,
+     LAW_PS), so the search goes from the lattice's middle by that distance past the flip point
+     while one side only is known, then by regula falsi between the bracket's ends weighted by
+     that law (search_session says how): 2 to 5 steps after EARLY (4.2 on average over tt's 30
+     samples) and 2 after LATE, where the bisection took 7 and 4.
   3. in each session two decision runs on the turned side, 5 ps and 0.125 ps past the flip point.
      The 0.125 ps run confirms the flip point through the capture flip-flops: a capture run goes
-     on from its last point (every node, tmax 20 ps: nothing after T_READ times the decision)
+     on from its last point (every node, tmax 20 ps: nothing after the decision times it)
      through REF's fall and REFB's rise, and the flip-flops must hold the turned decision.
 
-Decision rule: at T_READ a step reads LATE when ON is within 10 % of VDD of VSS and OP within
-10 % of VDD, EARLY for the mirror case ("at the rails"). A step that reads neither (a stalled
+Decision rule: a step reads LATE when ON is within 10 % of VDD of VSS and OP within 10 % of VDD,
+EARLY for the mirror case ("at the rails"), by T_READ = 1.2 ns after FB's edge. A step's
+transient stops once ON or OP falls below STOP_RAIL (2 %) of VDD with both at their rails (with
+FB high the StrongARM's latch holds them until FB falls: the capture run of each 0.125 ps run
+checks that through the end of the evaluation); a step whose other output is not yet at its rail
+there runs on to T_READ and is read there. A step that reads neither at T_READ (a stalled
 StrongARM) fails the sample with a message: it is never taken as the held decision.
 
 Figures (schematic):
@@ -47,8 +57,9 @@ Figures (schematic):
                        FB's 50% rise to the moment from which ON and OP both stay within 10 % of
                        their rails (the winner near VSS, the other near VDD), for the LATE
                        decision (after EARLY) and the EARLY one (after LATE), 0.125 ps and 5 ps
-                       past the flip point; the 5 ps run is read to T_READ, the 0.125 ps run with
-                       its capture run to the end of the evaluation (FB's fall or REFB's rise);
+                       past the flip point; the 5 ps run is read to its stop at the rails, the
+                       0.125 ps run with its capture run to the end of the evaluation (FB's fall
+                       or REFB's rise);
                        a decision not made by then prints no figure and fails the sample;
   decision_max_ps      the longest of those four;
   capture_window_ps    FB's 50% rise to REFB's 50% rise at the capture flip-flops, less the
@@ -58,21 +69,29 @@ Figures (schematic):
   edge_ref_ps          20-80% of the sampling edge at the detector, max(REF rise, REFB fall), in
                        the 0.125 ps run after EARLY;
   power_pfd_mw         refbuf + bbpd_sa supply power over the prime run's reference cycle;
-  bisect_step_ps       the final bracket; skew_spread_ps: the larger of the two bisections'
+  bisect_step_ps       the final bracket; skew_spread_ps: the larger of the two searches'
                        spread of measured skews between their bracketing runs.
 The pins' skew of a step is its nominal skew plus a fixed path delay, taken as the mean over the
 session's steps of the measured skew less the nominal one (a step more than 0.5 ps off it fails).
 Time step: tmax 6 ps in the sessions, as in the loop bench (5 ps gave the same flip points within
 0.1 ps at tt and fast, 8 ps moved them 0.3 ps: docs/notes/pfd-bench-runtime.md); 20 ps in the
-prime and capture runs. Each run prints its CPU seconds as a comment line.
+prime and capture runs. Each run prints its CPU seconds as a comment line, each search its
+count of steps. CPU, schematic, the kernel's count (user + sys): `signoff sim -j 3
+signoff/pll.toml pfd --corner tt` 411.5 s for its 30 samples (13.7 s a sample; with the
+bisection, `--samples 6`: 20.2 s a sample); this script and the bisection's side by side on the same samples:
+13.2 to 14.5 s a sample at tt (6 samples) against 21.2 to 23.1, 13.2 to 15.7 at slow against
+21.8 to 23.9, 12.2 to 14.1 at fast against 22.9 to 23.6 (3 each); docs/notes/pfd-bench-runtime.md.
 Exit status is non-zero when a simulation fails or a measure is missing.
 """
 import os
 import re
 import resource
+import subprocess
 import sys
 
-import numpy as np
+# numpy's OpenBLAS starts a thread a core when it loads, ~0.6 s of CPU that the bench never uses
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -100,10 +119,11 @@ TMAX_PRIME_PS = 20          # the prime and capture runs, which time no decision
 TMAX_STEP_PS = 6            # the loop bench's transient takes 6.6 (pllsim.LOOP_TMAX_PS)
 T_READ_NS = 1.2             # the StrongARM's outputs are read this long after FB's edge
 RAIL = 0.1                  # "at the rail": within 10 % of VDD of VSS or VDD
-# first bisection, in the REF source's nominal skew: its centre is the nominal models' flip point
+# first range, in the REF source's nominal skew: its centre is the nominal models' flip point
 # (+7.2, +1.8, +7.8 ps: the prime run's path estimate is a few ps off) with the mean shift of the
 # kit's mismatch sections; +-8 ps in 7 steps (0.125 ps): with +-4 ps in 6, 2 of 30 samples at tt
-# and 4 of 30 at fast fell outside and cost a wide bisection each
+# and 4 of 30 at fast fell outside and cost a wide bisection each. The search's first step out
+# of the middle goes by the law's distance, so the width costs it no step
 CENTRE_PS = {"tt": 8.0, "slow": 1.5, "fast": 8.0}
 RANGE_STEPS = {"tt": (8.0, 7), "slow": (8.0, 7), "fast": (8.0, 7)}
 WIDE_PS, WIDE_STEPS = 32.0, 9   # either bisection again over +-32 ps if its flip point lay outside
@@ -114,15 +134,68 @@ CAPTURE_AFTER_NS = 0.8      # the capture run goes on this long after REF's fall
 # nodes that a source sets: no .ic on them
 DRIVEN = {"vdd", "vddr", "vddp", "rs", "rss", "tp", "tn", "0"}
 
+# The bench's search (search_session; session below is the bisection, which benches/model.py's
+# pfd task still runs) probes the lattice of REF skews that the bisection visits, LATTICE_PS
+# apart (CENTRE_PS +- 8 ps, +-1 ps about the first flip point, +-32 ps about zero), so it ends in
+# the same 0.125 ps bracket with fewer runs: a step's decision time tells how far it lay from the
+# flip point. t_x, FB's 50 % rise to |ON - OP| = VDD/2 (its last rising crossing), follows
+# t_x = T0 - tau ln(|skew - flip| / 1 ps) on both sides of the flip point from 0.1 to 8 ps
+# (schematic, sample 1 after EARLY, 14 to 16 steps a corner, docs/notes/pfd-bench-runtime.md):
+# tt 277 / 48 ps, slow 426 / 70, fast 190 / 33. The law sets only which lattice points are run,
+# never the bracket.
+LATTICE_PS = 0.125
+LAW_PS = {"tt": (277.0, 48.0), "slow": (426.0, 70.0), "fast": (190.0, 33.0)}   # T0, tau
+LAW_GAIN, LAW_MARGIN_PS = 1.0, 0.1    # a step while one side only is known: gain * |skew - flip|
+                                      # by the law, plus this margin; at least one lattice step, and
+                                      # at least twice the last while the same end moves
+BISECT_AFTER = 3            # an end that moved this many times in a row: the next step bisects
+                            # (unless the estimate lies next to an end)
+MAX_STEPS = 32              # a search that has not ended in this many steps fails the sample
+STOP_RAIL = 0.02            # a step's transient stops once ON or OP falls below this share of VDD
 
-def run_ngspice(env, name, body):
-    """pllsim.run_ngspice, printing the run's CPU seconds as a comment line."""
+
+def run_ngspice(env, name, body, stops=False):
+    """pllsim.run_ngspice, printing the run's CPU seconds as a comment line. stops: the deck's
+    transients end at `stop when` conditions; see run_with_stops."""
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        return pllsim.run_ngspice(env, name, body)
+        return run_with_stops(env, name, body) if stops else pllsim.run_ngspice(env, name, body)
     finally:
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"# {name}: {c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s of CPU")
+
+
+def run_with_stops(env, name, body):
+    """pllsim.run_ngspice for a deck whose transients end at `stop when` conditions: ngspice
+    reports each such stop as "N : condition met: stop ...", then "tran simulation interrupted",
+    which pllsim's check takes for a failure. Here that line counts only right after a stop's
+    report (within 3 lines); the same check as pllsim.run_ngspice's for every other line."""
+    d = os.path.join(env.dir, name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(pllsim.spiceinit())
+    with open(os.path.join(d, "deck.sp"), "w") as f:
+        f.write(body)
+    with open(os.path.join(d, "ngspice.log"), "w") as logf:
+        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf,
+                           stderr=subprocess.STDOUT)
+    text = open(os.path.join(d, "ngspice.log")).read()
+    lines = text.splitlines()
+    stopped = set()
+    for i, ln in enumerate(lines):
+        if re.match(r"\s*\d+\s*: condition met: stop", ln):
+            for j in range(i + 1, min(i + 4, len(lines))):
+                if lines[j].strip() == "tran simulation interrupted":
+                    stopped.add(j)
+                    break
+    bad = [ln for i, ln in enumerate(lines) if i not in stopped
+           and re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
+                         r"singular matrix|could not find|unknown (model|subckt)|"
+                         r"cannot open shared|failed to load", ln)
+           and "exit status" not in ln]
+    if r.returncode != 0 or bad:
+        raise SimError(f"ngspice run {d} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
+    return d, text
 
 
 def tank(corner, vdd, t0_s):
@@ -341,7 +414,8 @@ write prime.raw
 
 
 def session(env, name, state, d_ref, after, centre, range_ps, steps):
-    """Bisection from one saved state, then the two decision runs on the turned side.
+    """Bisection from one saved state, then the two decision runs on the turned side (the bench
+    itself runs search_session; benches/model.py's pfd task runs this).
     after = 'early' (looks for LATE) or 'late' (looks for EARLY); centre and range_ps in the REF
     source's nominal skew."""
     vdd = env.vdd
@@ -474,6 +548,300 @@ destroy all
     return out
 
 
+def lattice(after, centre_ps, range_ps, steps):
+    """The bisection's lattice of REF skews for a range: (x0 in s, kn), x_k = x0 + dirx k
+    LATTICE_PS for k = 0 .. kn, dirx = +1 after EARLY and -1 after LATE (the decision turns at
+    high k either way)."""
+    kn = 2 ** steps
+    if abs(2 * range_ps / kn - LATTICE_PS) > 1e-9:
+        raise SimError(f"range +-{range_ps:g} ps in {steps} steps: not a {LATTICE_PS:g} ps lattice")
+    return ((centre_ps - range_ps) if after == "early" else (centre_ps + range_ps)) * 1e-12, kn
+
+
+def search_session(env, name, state, d_ref, after, x0, kn):
+    """The search on one lattice (lattice()) from one saved state, then the two decision runs on
+    the turned side; one ngspice run. after = 'early' (looks for LATE) or 'late' (looks for
+    EARLY). The first step is the lattice's middle (the bisection's first step); a step that
+    held the last decision with no turned step yet goes on by the law's distance (LAW_PS) past
+    it, and the other way round; once both sides are known, the next step is the lattice point
+    nearest the regula falsi estimate between the bracket's ends, weighting each end by
+    exp(-t_x / tau) (its distance from the flip point by the law), kept strictly inside the
+    bracket; an end that moved BISECT_AFTER times in a row makes the next step the midpoint,
+    unless that estimate lies next to an end.
+    While one side only is known, each step is at least twice the last.
+    It ends when the bracket's ends are adjacent lattice points. Every step's transient stops
+    once ON or OP falls below STOP_RAIL of VDD and both are at their rails; else it runs to
+    T_READ, where the decision rule reads it. Returns None when every step up to the lattice's
+    end read the same decision (the flip point lies outside), else as session() with the count
+    of search steps ("runs")."""
+    vdd = env.vdd
+    t0, vals, fb_next = state
+    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
+    fb_t = fb_next                           # FB's edge in a step run
+    t_read = fb_t + T_READ_NS * 1e-9
+    t_stop = t_read + 2e-12
+    base = fb_t - d_ref                      # REF source start for a skew of zero
+    sgn = 1 if after == "early" else -1      # after EARLY the decision turns above the flip point
+    old = after
+    turned = "(von < vlo) & (vop > vhi)" if after == "early" else "(vop < vlo) & (von > vhi)"
+    law_t0, law_tau = (v * 1e-12 for v in LAW_PS[env.corner])
+    res = LATTICE_PS * 1e-12
+    vstop = STOP_RAIL * vdd
+    waves = "v(fb) v(ref) v(refb) v(xpd.on) v(xpd.op) v(ql) v(qe)"
+    rule = """  let dec = 0
+  if ((von < vlo) & (vop > vhi)) | ((vop < vlo) & (von > vhi))
+    let dec = 1
+  end
+"""
+    # one transient at REF source delay tr: stops at the rails, else runs to T_READ; leaves the
+    # reading in von, vop and dec (1: ON and OP at their rails), the end in tl
+    run = f"""  alter @vrefs[pulse] = [ 0 $&vdd_v $&tr 100p 100p 4.9n 10n ]
+  stop when v(xpd.on) < {vstop:.6g}
+  stop when v(xpd.op) < {vstop:.6g}
+  tran 1p {t_stop:.6e} 0 {TMAX_STEP_PS}p
+  delete all
+  let tl = time[length(time)-1]
+  let von = v(xpd.on)[length(time)-1]
+  let vop = v(xpd.op)[length(time)-1]
+{rule}  if (dec = 0) & (tl < {t_read:.6e})
+    resume
+    let tl = time[length(time)-1]
+  end
+  if tl > {t_read:.6e}
+    meas tran m_on find v(xpd.on) at={t_read:.6e}
+    meas tran m_op find v(xpd.op) at={t_read:.6e}
+    let von = m_on
+    let vop = m_op
+{rule}  end
+"""
+    body = (head(env, f"pfd step runs from the state after {after.upper()}: search of the flip")
+            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
+                      tank(env.corner, vdd, t0), "VRSTS RSS 0 {vdd}", ics) +
+            f"""
+.control
+set wr_singlescale
+set wr_vecnames
+setplot const
+let vdd_v = {vdd:g}
+let vh = vdd_v*0.5
+let vlo = vdd_v*{RAIL:g}
+let vhi = vdd_v*{1 - RAIL:g}
+let res = {res:.6e}
+let x0 = {x0:.6e}
+let dirx = {sgn}
+let kmax = {kn - 1}
+let lawt0 = {law_t0:.6e}
+let lawtau = {law_tau:.6e}
+let k = {kn // 2}
+let ka = -1
+let kb = {kn + 1}
+let ha = 0
+let hb = 0
+let ta = 0
+let tb = 0
+let n = 0
+let go = 1
+let outc = 0
+let lastend = 0
+let same = 0
+let x = 0
+let tr = 0
+let sk = 0
+let tx = 0
+let tl = 0
+let von = 0
+let vop = 0
+let dec = 0
+let dk = 0
+let dkp = 0
+let kst = 0
+let wa = 0
+let wb = 0
+let dh = 0
+let mid = 0
+while go > 0
+  let n = n + 1
+  let x = x0 + dirx*k*res
+  let tr = {base:.6e} - x
+{run}  meas tran m_l0 find v({old}) at=50p
+  meas tran m_tck when v(fb)=$&vh rise=1
+  meas tran m_tref when v(ref)=$&vh rise=1
+  let sk = m_tck - m_tref
+  let tx = 0
+  if dec > 0
+    let ad = abs(v(xpd.on) - v(xpd.op))
+    meas tran m_tx when ad=$&vh rise=last
+    let tx = m_tx - m_tck
+  end
+  echo "step $&k $&x $&sk $&von $&vop $&m_l0 $&tx $&tl"
+  if dec = 0
+    let outc = 3
+    let go = 0
+  else
+    if {turned}
+      if lastend = 2
+        let same = same + 1
+      else
+        let same = 0
+      end
+      let lastend = 2
+      let kb = k
+      let tb = tx
+      let hb = 1
+    else
+      if lastend = 1
+        let same = same + 1
+      else
+        let same = 0
+      end
+      let lastend = 1
+      let ka = k
+      let ta = tx
+      let ha = 1
+    end
+    if (ha > 0) & (hb > 0)
+      if kb - ka < 2
+        let outc = 1
+        let go = 0
+      else
+        let wa = exp(-ta/lawtau)
+        let wb = exp(-tb/lawtau)
+        let kst = ka + (kb - ka)*wa/(wa + wb)
+        let k = floor(kst + 0.5)
+        if k < ka + 1
+          let k = ka + 1
+        end
+        if k > kb - 1
+          let k = kb - 1
+        end
+        if (same >= {BISECT_AFTER - 1}) & (k > ka + 1) & (k < kb - 1)
+          let k = floor((ka + kb)/2 + 0.5)
+        end
+      end
+    else
+      if ha > 0
+        let dh = exp((lawt0 - ta)/lawtau)
+      else
+        let dh = exp((lawt0 - tb)/lawtau)
+      end
+      let dk = floor(({LAW_GAIN:g}*dh + {LAW_MARGIN_PS:g})/{LATTICE_PS:g} + 0.5)
+      if dk < 1
+        let dk = 1
+      end
+      if (same > 0) & (dk < 2*dkp)
+        let dk = 2*dkp
+      end
+      let dkp = dk
+      if ha > 0
+        if ka >= kmax
+          let outc = 2
+          let go = 0
+        end
+        let k = ka + dk
+        if k > kmax
+          let k = kmax
+        end
+      else
+        if kb <= 1
+          let outc = 2
+          let go = 0
+        end
+        let k = kb - dk
+        if k < 1
+          let k = 1
+        end
+      end
+    end
+    if (go > 0) & (n >= {MAX_STEPS})
+      let outc = 4
+      let go = 0
+    end
+  end
+  destroy all
+end
+echo "outcome $&outc $&ka $&kb"
+if outc = 1
+* decision runs: {DECISION_PAST_PS:g} ps and {CONFIRM_PAST_PS:g} ps past the flip point; the
+* second one's every node is written at its end, whence the capture run goes on
+  let mid = x0 + dirx*(ka + kb)*res/2 + {sgn * DECISION_PAST_PS * 1e-12:.6e}
+  let tr = {base:.6e} - mid
+{run}  wrdata past5.txt {waves}
+  echo "past5 $&mid $&tr"
+  destroy all
+  let mid = x0 + dirx*(ka + kb)*res/2 + {sgn * CONFIRM_PAST_PS * 1e-12:.6e}
+  let tr = {base:.6e} - mid
+{run}  wrdata confirm.txt {waves}
+  set filetype=binary
+  write confirm.raw
+  echo "confirm $&mid $&tr"
+  destroy all
+end
+.endc
+.end
+""")
+    d, text = run_ngspice(env, name, body, stops=True)
+    rows = []
+    for ln in text.splitlines():
+        if ln.startswith("step "):
+            try:
+                rows.append(tuple(float(v) for v in ln.split()[1:]))
+            except ValueError:
+                raise SimError(f"{name}: unread step line: {ln}")
+            if len(rows[-1]) != 8:
+                raise SimError(f"{name}: unread step line: {ln}")
+    oc = [ln.split()[1:] for ln in text.splitlines() if ln.startswith("outcome ")]
+    if len(oc) != 1 or not rows:
+        raise SimError(f"{name}: the search printed no outcome")
+    outc = round(float(oc[0][0]))
+    lo_v, hi_v = RAIL * vdd, (1 - RAIL) * vdd
+    ka, kb = None, None
+    for k_, x, sk, v_on, v_op, v_start, tx, tl in rows:
+        k = round(k_)
+        if abs(k - k_) > 1e-6 or not 1 <= k <= kn - 1 or (ka is not None and k <= ka) or \
+                (kb is not None and k >= kb) or abs(x - (x0 + sgn * k * res)) > 1e-17:
+            raise SimError(f"{name}: step {k_:g} at {x * 1e12:.4f} ps lies off the lattice or "
+                           f"outside the bracket")
+        if v_start < (1 - RAIL) * vdd:
+            raise SimError(f"{name}: the step at {x * 1e12:.3f} ps did not start from {old.upper()}")
+        late = v_on < lo_v and v_op > hi_v
+        early = v_op < lo_v and v_on > hi_v
+        if not (late or early):
+            raise SimError(f"{name}: at {x * 1e12:.3f} ps the StrongARM has not decided "
+                           f"{T_READ_NS:g} ns after FB (ON {v_on:.3f} V, OP {v_op:.3f} V)")
+        if (late if after == "early" else early):
+            kb = k
+        else:
+            ka = k
+    if outc == 2 and (ka is None or kb is None):
+        return None   # the flip point lies outside the range
+    if outc == 4:
+        raise SimError(f"{name}: the search did not end in {MAX_STEPS} steps")
+    if outc != 1 or ka is None or kb is None or kb - ka != 1 or \
+            [round(float(v)) for v in oc[0][1:]] != [ka, kb]:
+        raise SimError(f"{name}: the search ended (outcome {outc}) with no adjacent bracket")
+    paths = [sk - x for _k, x, sk, *_ in rows]
+    path = sum(paths) / len(paths)
+    if max(abs(p - path) for p in paths) > 0.5e-12:
+        raise SimError(f"{name}: the measured skews stray from their placed ones by more than 0.5 ps")
+    skb = {round(k_): sk for k_, _x, sk, *_ in rows}
+    xa, xb = x0 + sgn * ka * res, x0 + sgn * kb * res
+    lo, hi = min(xa, xb), max(xa, xb)
+    out = {"flip": (lo + hi) / 2 + path, "nominal": (lo + hi) / 2, "step": hi - lo,
+           "spread": abs(skb[kb] - skb[ka]), "runs": len(rows)}
+    new = "late" if after == "early" else "early"
+    out["5"] = decision(read_wrdata(os.path.join(d, "past5.txt")), vdd, new)
+    tr = [float(ln.split()[2]) for ln in text.splitlines() if ln.startswith("confirm ")]
+    if len(tr) != 1:
+        raise SimError(f"{name}: no confirm run printed")
+    w1 = read_wrdata(os.path.join(d, "confirm.txt"))
+    w2 = capture_run(env, name + "_capture", d, t0, tr[0])
+    t_split = w1["time"][-1]
+    wv = {k: np.concatenate([w1[k], w2[k][w2["time"] > 0] if k != "time" else
+                             w2["time"][w2["time"] > 0] + t_split]) for k in w1}
+    out["0p125"] = decision(wv, vdd, new, env.corner, name)
+    return out
+
+
 def capture_run(env, name, d1, t0, tr):
     """The confirm run goes on from its last point (every node) through REFB's rise: the capture
     flip-flops take the decision. After FB + T_READ nothing times the decision, so tmax is
@@ -563,21 +931,25 @@ def main():
     e = None
     r1, n1 = RANGE_STEPS[env.corner]
     for c, r, n in ((CENTRE_PS[env.corner], r1, n1), (0.0, WIDE_PS, WIDE_STEPS)):
-        e = session(env, "after_early", states["early"], d_ref, "early", c, r, n)
+        e = search_session(env, "after_early", states["early"], d_ref, "early",
+                           *lattice("early", c, r, n))
         if e is not None:
             break
     if e is None:
         print("pfd: the flip point after EARLY lies outside +-32 ps; no figure")
         return 1
+    print(f"# after_early: {e['runs']} search steps")
     l_ = None
     for c, r, n in ((e["nominal"] * 1e12, RANGE2_PS, STEPS2), (0.0, WIDE_PS, WIDE_STEPS)):
-        l_ = session(env, "after_late", states["late"], d_ref, "late", c, r, n)
+        l_ = search_session(env, "after_late", states["late"], d_ref, "late",
+                            *lattice("late", c, r, n))
         if l_ is not None:
             break
     if l_ is None:
         print(f"flip_after_early_ps = {e['flip'] * 1e12:.4f}")
         print("pfd: the flip point after LATE lies outside +-32 ps; no offset, no hysteresis")
         return 1
+    print(f"# after_late: {l_['runs']} search steps")
     fe, fl = e["flip"] * 1e12, l_["flip"] * 1e12
     print(f"flip_after_early_ps = {fe:.4f}")
     print(f"flip_after_late_ps = {fl:.4f}")

@@ -148,3 +148,86 @@ against whole transients (`tools/pfd_continuous tt nom DIR`: every step one tran
 bench's start at tmax 6 ps, FB's first edge priming the decision; schematic, tail 0.8 um): flip
 after EARLY +2.88 ps (bench +2.87), after LATE +2.88 ps (bench +2.92), within the bisection's
 0.125 ps. The tool took 113 s of CPU.
+
+## Fewer runs: a search on the bisection's lattice, steps that stop at the rails
+
+Symptom: in the clean-clone CI of commit d54b46f the bench took 2,920 s of CPU for its 90
+samples (33 s a sample), against the 1,200 s that the ledger (architecture, "Sign-off and CI")
+allows it.
+
+What a sample cost, by run (this bench's comment lines, hand runs of benches/pfd.py on samples
+that `signoff sim signoff/pll.toml pfd --corner tt --samples 6` drew, schematic): prime 2.8 to
+4.1 s; the session after EARLY 7.5 to 8.9 s (an operating point for VDD, 0.25 s, then 7
+bisection steps and 2 decision runs, each a 1.53 ns transient at tmax 6 ps, ~272 time points,
+~0.8 s); its capture run 1.3 to 1.7 s; the session after LATE 5.3 to 6.0 s (4 steps and 2);
+its capture run 1.2 to 1.6 s; Python 0.5 to 0.9 s. A circuit's setup (the kit's per-instance
+model cards) is ~0.45 s of every ngspice run: three `source`s of the capture deck in one ngspice
+process took 1.31 s.
+
+Fix (benches/pfd.py, search_session):
+- The search probes the lattice of REF skews that the bisection visits (0.125 ps apart, the same
+  ranges), so it ends in the same bracket, but picks the points by the StrongARM's decision time.
+  t_x, FB's 50 % rise to |ON - OP| = VDD/2, against the distance d from the flip point (sample 1
+  after EARLY, steps from 0.1 to 8 ps on both sides, 14 to 16 a corner, schematic): t_x = T0 -
+  tau ln(d / 1 ps), T0 / tau = 277 / 48 ps at tt, 426 / 70 at slow, 190 / 33 at fast (the two
+  sides within ~10 ps of one line). The first step is the lattice's middle; while one side only
+  is known the next goes by that distance plus 0.1 ps past the flip point (at least twice the
+  last step); then regula falsi between the bracket's ends, each weighted by exp(-t_x / tau),
+  rounded to the lattice and kept inside the bracket, bisecting when one end moved three times
+  in a row and the estimate is not next to an end. The law picks points only: the bracket is
+  two adjacent lattice points read on either side, as before. In a first tt pass, bisecting
+  after three moves of one end even when the estimate lay next to an end took 6 steps in 9 of
+  the 30 samples (5 with the exception, samples 7, 8, 9, 20 and 25 run again); the last pass
+  took 2 to 5 steps after EARLY (4.2 on average) and 2 after LATE in every sample.
+- Every step stops once ON or OP falls below 2 % of VDD with the other at its rail (`stop when`;
+  ngspice then prints "tran simulation interrupted", which the bench's run wrapper accepts right
+  after a stop's report only); a step not yet at its rails runs on to T_READ as before, so a
+  stalled StrongARM still fails the sample. With FB high the latch holds its outputs until FB
+  falls; the 0.125 ps run's capture run goes on from its stop through FB's fall and REFB's rise.
+  In hand runs of tt samples 1 to 6 and slow and fast samples 1 to 3 every step and decision
+  run stopped at the rails (none ran on); at the point before the stop the losing output was at
+  0.98 to 0.99 of VDD.
+- No operating point for VDD (the deck's VDD is the bench's own value).
+- OPENBLAS_NUM_THREADS=1 before numpy loads: numpy's OpenBLAS started a thread a core, 0.6 s of
+  CPU for `import numpy` alone against 0.13 s.
+
+Result (schematic; CPU is the kernel's count, user + sys):
+
+| run | before | after |
+|---|---|---|
+| `signoff sim -j 3 signoff/pll.toml pfd --corner tt` | `--samples 6`: 121.1 s, 20.2 s a sample | 30 samples: 411.5 s, 13.7 s a sample |
+| side by side on the same samples, 6 at tt | 21.2 to 23.1 s a sample | 13.2 to 14.5 s (0.62 of before) |
+| the same, 3 at slow | 21.8 to 23.9 s | 13.2 to 15.7 s (0.63) |
+| the same, 3 at fast | 22.9 to 23.6 s | 12.2 to 14.1 s (0.56) |
+| transients a sample | 18 (prime, 7 + 2 and 4 + 2 step runs, 2 captures) | 13.2 at tt (prime, 4.2 + 2 and 2 + 2, 2 captures) |
+| ngspice runs a sample | 5 | 5 |
+
+The figures on the same samples (tt 1 to 6, slow 1 to 3, fast 1 to 3): every decision time,
+edge, spread and power the same to the printed digit, the capture window within 0.02 ps (tt
+sample 1: the capture run starts at the stop, not at T_READ); the flip points within 0.008 ps at
+tt and slow and 0.017 ps at fast (the path term is the mean over other steps), the hysteresis
+within 0.03 ps, all inside the 0.125 ps bracket. Cases tried on the tt sample 1
+state: a first range that misses the flip point (centre 30 ps) ends "outside" after 2 steps and
+the wide range then takes 6; a law 150 ps off takes 5 steps instead of 4.
+
+Tried and not kept:
+- copies of the detector in one deck, each at its own skew: each copy draws its own mismatch
+  (the kit's agauss, per instance in netlist order), so a copy is another sample; and a time
+  point's cost follows the device count, so copies with their own divider cost as much as the
+  runs they replace;
+- `alterparam` and `reset` between steps: reset sets the circuit up again (~0.45 s); changing
+  REF's delay with `alter` between transients of one run needs no reset (as before);
+- `.option bypass=1`: 3.10 s against 2.83 s for the same session;
+- the flattened deck from ngspice's `listing r`: 0.44 s to set up against 0.64 s, but it did not
+  load as written; not pursued.
+
+What is left, and the ledger: a sample at tt is now the prime run (~3 s, 11 to 13 ns at tmax 20
+ps, needed for the state and the power over a whole reference cycle), two capture runs (~1.4 s
+each, REF's fall 5 ns after its rise at tmax 20 ps), two circuit setups (~0.9 s), four decision
+runs (~1.8 s) and 6.2 search steps (~2.8 s). The first four come to ~8.5 s with no search at
+all. At 0.6 of before, the 90 samples come to about 1,750 s on the day of commit d54b46f's run,
+and to about 1,230 s on this machine the day they were measured (13.7, 14.4 and 12.9 s a sample
+at tt, slow and fast side by side, where the bisection's 90 would take about 2,000 s): the
+ledger's 1,200 s is not met. Below it needs a change to what the bench measures (for example
+the power over a shorter window, one capture run instead of two, or the 0.125 ps decision figure
+taken from the bracket's turned end, 0.0625 ps past the flip point); none is made here.
