@@ -139,5 +139,5 @@ kernel counts ~1.5 times the CPU for the same work.
 
 **Fix.** `make signoff` runs `signoff run -j 7` (SIGNOFF_JOBS) with BENCH_PROCS=1, so that each
 bench runs one ngspice process at a time (benches/pllsim.procs; the benches keep their parallel
-runs when you call them yourself). A two-run loop corner then takes ~17 minutes of wall, inside
+runs when you call them yourself). A two-run loop corner then takes ~19 minutes of wall, inside
 a run's 30.

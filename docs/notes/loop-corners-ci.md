@@ -39,25 +39,40 @@ held-code run of 125 ns ~250 s, the two ten-cycle runs of ~114 ns ~235 s each, t
 time point at tmax 6.6 ps; a 12 ns held deck with reltol twice, vntol ten times or abstol a hundred
 times looser kept its iterations within 3 %), so the held run and the ten-cycle runs are the cost.
 
-**Fix.**
-- tt runs the two-run form in CI as slow and fast do (RUN_CORNERS is empty); `make loop-whole`
-  runs the whole loop at tt (LOOP_CORNERS for others) and the README records it beside the
-  two-run form's figures.
-- The held-code run ends at 45 ns, where the start drift's windows end: it gives the first
-  decision, the start drift, FB's rise and refbuf's delay as before, and FB's edges over the ten
-  cycles past its end come from the DCO's phase (loop.held_trajectory: the rising zero crossings
-  from 20 ns fitted with a quadratic in their count, FB 30 crossings on at the delay its own
-  edges show; the fit's residual and the delays' spread must stay within 0.1 ps or the bench
-  fails). Checked on the 125 ns held runs of commit 5de4812: from their first 45 ns the edges
-  came within 0.064 ps (tt) and 0.081 ps (slow) of the simulated ones over ten cycles, against
-  corrections of 12 to 19 ps. The drift given to the model's ten-cycle comparison and the start
-  frequency of the settling run now come from the 20 to 45 ns windows (the start drift's).
-- Not taken: starting the ten-cycle runs at the first decision. Their ~20 ns lead-in holds the
-  logic's register writes (2.6 to 7.5 ns), the codes from the logic (8 ns) and the release a
-  cycle before the first decision, which stays past the start's kick (~15 ns, DRIFT_FROM_NS).
-  ngspice's snapshot does not hold the Verilated logic's registers, so a run restarted from the
-  held run's state must write them again before its release: at most ~7 ns of ~114 (6 %) a run
-  would be saved, for a restart of every node, the coil's currents and the bank's plates.
+**Fix.** tt runs the two-run form in CI as slow and fast do (RUN_CORNERS is empty); `make
+loop-whole` runs the whole loop at tt (LOOP_CORNERS for others) and the README records it beside
+the two-run form's figures. CI runs each bench one ngspice process at a time and seven runs at once
+(BENCH_PROCS, signoff's -j: docs/notes/ci-time.md), which takes the CPU that an oversubscribed
+machine counts on top.
 
-**Result.** See the README ("CI's time") for the clean-clone run: each corner's two-run form
-and the loop bench's CPU against its line.
+**Tried and not kept (the ledger's loop line, three attempts).**
+1. A 45 ns held-code run (to the end of the start drift's windows) with FB's edges over the ten
+   cycles past its end from the DCO's phase, its rising zero crossings from 20 ns fitted with a
+   quadratic in their count. The trajectory held: from the first 45 ns of the 125 ns held runs of
+   commit 5de4812 the edges came within 0.064 ps (tt) and 0.081 ps (slow) of the simulated ones
+   over ten cycles, and the bench cost ~160 s of CPU less a corner (1,108 s at tt, 1,025 at slow,
+   1,048 at fast, `signoff sim signoff/pll.toml loop`). But the start frequency that the settling
+   run and the model take is the line of the 5 ns windows at the first decision, and over 20 to
+   45 ns instead of 20 to 125 ns it moved by a few kHz: slow's model_err_pct went from 12.92 to
+   25.42 %, over model_agreement's 20 %. The same settling deck with only that frequency moved
+   (schematic, slow, the model against each run) gave 9.93 / 10.01 / 25.42 / 13.00 / 12.85 % at
+   -2 / -1 / 0 / +1 / +2 kHz, hold_err_ps 5.81 to 5.66: the limit cycle's mean is read over the
+   whole periods that fit (cycles 17 to 49, four periods, at 0 kHz; 17 to 43, three, at -1 kHz),
+   and the window's end moves the transistors' mean from -1.30 to -0.53 ps, 13 % of their
+   peak-to-peak. Any change of the held run's length moves that frequency by kHz, so the held run
+   keeps 125 ns and the comparison's window stays as the model's issue finds it (design review
+   N20). tt: 16.69 against 16.71 %, fast 11.01 against 10.34 % on the same cut.
+2. Looser Newton tolerances (a 12 ns held deck with reltol twice, vntol ten times or abstol a
+   hundred times looser): the transient's iterations stayed within 3 % (3.7 a time point), so no
+   CPU to take.
+3. The ten-cycle runs started at the first decision: analysed, not built. Their ~20 ns lead-in
+   holds the logic's register writes (2.6 to 7.5 ns), the codes from the logic (8 ns) and the
+   release a cycle before the first decision, which stays past the start's kick (~15 ns,
+   DRIFT_FROM_NS). ngspice's snapshot does not hold the Verilated logic's registers, so a run
+   restarted from the held run's state must write them again before its release: at most ~7 ns
+   of ~114 (6 %) a run, ~30 s of CPU a corner, for a restart of every node, the coil's currents
+   and the bank's plates.
+
+**Result.** The loop bench's floor on this machine is the two-run form's ~1,170 s a corner
+(~3,500 s over three), over the ledger's 2,800 s; see the README ("CI's time") for the
+clean-clone run and signoff/pending (ci:budget).
