@@ -86,7 +86,6 @@ Exit status is non-zero when a simulation fails or a measure is missing.
 import os
 import re
 import resource
-import subprocess
 import sys
 
 # numpy's OpenBLAS starts a thread a core when it loads, ~0.6 s of CPU that the bench never uses
@@ -156,46 +155,13 @@ STOP_RAIL = 0.02            # a step's transient stops once ON or OP falls below
 
 def run_ngspice(env, name, body, stops=False):
     """pllsim.run_ngspice, printing the run's CPU seconds as a comment line. stops: the deck's
-    transients end at `stop when` conditions; see run_with_stops."""
+    transients end at `stop when` conditions (pllsim.run_ngspice says how they are read)."""
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        return run_with_stops(env, name, body) if stops else pllsim.run_ngspice(env, name, body)
+        return pllsim.run_ngspice(env, name, body, stops=stops)
     finally:
         c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"# {name}: {c1.ru_utime + c1.ru_stime - c0.ru_utime - c0.ru_stime:.1f} s of CPU")
-
-
-def run_with_stops(env, name, body):
-    """pllsim.run_ngspice for a deck whose transients end at `stop when` conditions: ngspice
-    reports each such stop as "N : condition met: stop ...", then "tran simulation interrupted",
-    which pllsim's check takes for a failure. Here that line counts only right after a stop's
-    report (within 3 lines); the same check as pllsim.run_ngspice's for every other line."""
-    d = os.path.join(env.dir, name)
-    os.makedirs(d, exist_ok=True)
-    with open(os.path.join(d, ".spiceinit"), "w") as f:
-        f.write(pllsim.spiceinit())
-    with open(os.path.join(d, "deck.sp"), "w") as f:
-        f.write(body)
-    with open(os.path.join(d, "ngspice.log"), "w") as logf:
-        r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf,
-                           stderr=subprocess.STDOUT)
-    text = open(os.path.join(d, "ngspice.log")).read()
-    lines = text.splitlines()
-    stopped = set()
-    for i, ln in enumerate(lines):
-        if re.match(r"\s*\d+\s*: condition met: stop", ln):
-            for j in range(i + 1, min(i + 4, len(lines))):
-                if lines[j].strip() == "tran simulation interrupted":
-                    stopped.add(j)
-                    break
-    bad = [ln for i, ln in enumerate(lines) if i not in stopped
-           and re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
-                         r"singular matrix|could not find|unknown (model|subckt)|"
-                         r"cannot open shared|failed to load", ln)
-           and "exit status" not in ln]
-    if r.returncode != 0 or bad:
-        raise SimError(f"ngspice run {d} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
-    return d, text
 
 
 def tank(corner, vdd, t0_s):
@@ -413,18 +379,23 @@ write prime.raw
     return states, d_ref, power_mw, skew
 
 
+def step_times(state, d_ref):
+    """A session's saved state as its steps use it: the state's time, its .ic lines, FB's edge in a
+    step run, T_READ past it, the runs' end, and REF's source start for a skew of zero."""
+    t0, vals, fb_next = state
+    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
+    fb_t = fb_next
+    t_read = fb_t + T_READ_NS * 1e-9
+    return t0, ics, fb_t, t_read, t_read + 2e-12, fb_t - d_ref
+
+
 def session(env, name, state, d_ref, after, centre, range_ps, steps):
     """Bisection from one saved state, then the two decision runs on the turned side (the bench
     itself runs search_session; benches/model.py's pfd task runs this).
     after = 'early' (looks for LATE) or 'late' (looks for EARLY); centre and range_ps in the REF
     source's nominal skew."""
     vdd = env.vdd
-    t0, vals, fb_next = state
-    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
-    fb_t = fb_next                           # FB's edge in a step run
-    t_read = fb_t + T_READ_NS * 1e-9
-    t_stop = t_read + 2e-12
-    base = fb_t - d_ref                      # REF source start for a skew of zero
+    t0, ics, fb_t, t_read, t_stop, base = step_times(state, d_ref)
     # after EARLY the decision turns (to LATE) at skews above the flip point, after LATE below it
     sgn = 1 if after == "early" else -1
     on_turn, on_hold = ("hi", "lo") if after == "early" else ("lo", "hi")
@@ -500,19 +471,12 @@ destroy all
     if len(rows) != steps:
         raise SimError(f"{name}: {len(rows)} of {steps} steps printed")
     lo, hi = (centre - range_ps) * 1e-12, (centre + range_ps) * 1e-12
-    lo_v, hi_v = RAIL * vdd, (1 - RAIL) * vdd
     turned_l = []
     for mid, sk, v_on, v_op, v_start in rows:
         if abs(mid - (lo + hi) / 2) > 1e-16:
             raise SimError(f"{name}: step at {mid * 1e12:.4f} ps, where the rule gives "
                            f"{(lo + hi) / 2 * 1e12:.4f} ps")
-        if v_start < (1 - RAIL) * vdd:
-            raise SimError(f"{name}: the step at {mid * 1e12:.3f} ps did not start from {old.upper()}")
-        late = v_on < lo_v and v_op > hi_v
-        early = v_op < lo_v and v_on > hi_v
-        if not (late or early):
-            raise SimError(f"{name}: at {mid * 1e12:.3f} ps the StrongARM has not decided "
-                           f"{T_READ_NS:g} ns after FB (ON {v_on:.3f} V, OP {v_op:.3f} V)")
+        late, early = step_read(name, mid, v_on, v_op, v_start, vdd, old)
         t = late if after == "early" else early
         turned_l.append(t)
         if (t and after == "early") or (not t and after == "late"):
@@ -534,18 +498,7 @@ destroy all
     spread = abs(skb.get("hi", 0.0) - skb.get("lo", 0.0)) if len(skb) == 2 else float("nan")
     out = {"flip": (lo + hi) / 2 + path, "nominal": (lo + hi) / 2, "step": hi - lo,
            "spread": spread}
-    new = "late" if after == "early" else "early"
-    out["5"] = decision(read_wrdata(os.path.join(d, "past5.txt")), vdd, new)
-    tr = [float(ln.split()[2]) for ln in text.splitlines() if ln.startswith("confirm ")]
-    if len(tr) != 1:
-        raise SimError(f"{name}: no confirm run printed")
-    w1 = read_wrdata(os.path.join(d, "confirm.txt"))
-    w2 = capture_run(env, name + "_capture", d, t0, tr[0])
-    t_split = w1["time"][-1]
-    wv = {k: np.concatenate([w1[k], w2[k][w2["time"] > 0] if k != "time" else
-                             w2["time"][w2["time"] > 0] + t_split]) for k in w1}
-    out["0p125"] = decision(wv, vdd, new, env.corner, name)
-    return out
+    return decisions(env, name, d, text, t0, vdd, after, out)
 
 
 def lattice(after, centre_ps, range_ps, steps):
@@ -575,12 +528,7 @@ def search_session(env, name, state, d_ref, after, x0, kn):
     end read the same decision (the flip point lies outside), else as session() with the count
     of search steps ("runs")."""
     vdd = env.vdd
-    t0, vals, fb_next = state
-    ics = "\n".join(f".ic v({n})={v:.6f}" for n, v in sorted(vals.items()))
-    fb_t = fb_next                           # FB's edge in a step run
-    t_read = fb_t + T_READ_NS * 1e-9
-    t_stop = t_read + 2e-12
-    base = fb_t - d_ref                      # REF source start for a skew of zero
+    t0, ics, fb_t, t_read, t_stop, base = step_times(state, d_ref)
     sgn = 1 if after == "early" else -1      # after EARLY the decision turns above the flip point
     old = after
     turned = "(von < vlo) & (vop > vhi)" if after == "early" else "(vop < vlo) & (von > vhi)"
@@ -793,7 +741,6 @@ end
     if len(oc) != 1 or not rows:
         raise SimError(f"{name}: the search printed no outcome")
     outc = round(float(oc[0][0]))
-    lo_v, hi_v = RAIL * vdd, (1 - RAIL) * vdd
     ka, kb = None, None
     for k_, x, sk, v_on, v_op, v_start, tx, tl in rows:
         k = round(k_)
@@ -801,13 +748,7 @@ end
                 (kb is not None and k >= kb) or abs(x - (x0 + sgn * k * res)) > 1e-17:
             raise SimError(f"{name}: step {k_:g} at {x * 1e12:.4f} ps lies off the lattice or "
                            f"outside the bracket")
-        if v_start < (1 - RAIL) * vdd:
-            raise SimError(f"{name}: the step at {x * 1e12:.3f} ps did not start from {old.upper()}")
-        late = v_on < lo_v and v_op > hi_v
-        early = v_op < lo_v and v_on > hi_v
-        if not (late or early):
-            raise SimError(f"{name}: at {x * 1e12:.3f} ps the StrongARM has not decided "
-                           f"{T_READ_NS:g} ns after FB (ON {v_on:.3f} V, OP {v_op:.3f} V)")
+        late, early = step_read(name, x, v_on, v_op, v_start, vdd, old)
         if (late if after == "early" else early):
             kb = k
         else:
@@ -828,6 +769,27 @@ end
     lo, hi = min(xa, xb), max(xa, xb)
     out = {"flip": (lo + hi) / 2 + path, "nominal": (lo + hi) / 2, "step": hi - lo,
            "spread": abs(skb[kb] - skb[ka]), "runs": len(rows)}
+    return decisions(env, name, d, text, t0, vdd, after, out)
+
+
+def step_read(name, skew, v_on, v_op, v_start, vdd, old):
+    """A step's decision at the rails (LATE: ON low and OP high; EARLY the mirror), from a start
+    that held the old decision; a step that reads neither fails the sample. Returns (late, early)."""
+    lo_v, hi_v = RAIL * vdd, (1 - RAIL) * vdd
+    if v_start < hi_v:
+        raise SimError(f"{name}: the step at {skew * 1e12:.3f} ps did not start from {old.upper()}")
+    late = v_on < lo_v and v_op > hi_v
+    early = v_op < lo_v and v_on > hi_v
+    if not (late or early):
+        raise SimError(f"{name}: at {skew * 1e12:.3f} ps the StrongARM has not decided "
+                       f"{T_READ_NS:g} ns after FB (ON {v_on:.3f} V, OP {v_op:.3f} V)")
+    return late, early
+
+
+def decisions(env, name, d, text, t0, vdd, after, out):
+    """A session's two decision runs on the turned side: the 5 ps run (past5.txt) read to its stop,
+    and the 0.125 ps run (confirm.txt) with its capture run through the flip-flops; adds "5" and
+    "0p125" to out and returns it."""
     new = "late" if after == "early" else "early"
     out["5"] = decision(read_wrdata(os.path.join(d, "past5.txt")), vdd, new)
     tr = [float(ln.split()[2]) for ln in text.splitlines() if ln.startswith("confirm ")]

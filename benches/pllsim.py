@@ -57,8 +57,11 @@ def spiceinit():
             "".join(f"osdi {KIT_NG}/osdi/{m}.osdi\n" for m in ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]))
 
 
-def run_ngspice(env, name, body, timeout_s=None):
-    """Write deck NAME in its own folder under env.dir and run it; return (folder, log text)."""
+def run_ngspice(env, name, body, timeout_s=None, stops=False):
+    """Write deck NAME in its own folder under env.dir and run it; return (folder, log text).
+    stops: the deck's transients may end at `stop when` conditions, which ngspice reports as
+    "N : condition met: stop ..." and then "tran simulation interrupted"; that line is taken only
+    within 3 lines after such a report, and fails the run anywhere else."""
     d = os.path.join(env.dir, name)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, ".spiceinit"), "w") as f:
@@ -70,10 +73,19 @@ def run_ngspice(env, name, body, timeout_s=None):
         r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=logf,
                            stderr=subprocess.STDOUT, timeout=timeout_s)
     text = open(os.path.join(d, "ngspice.log")).read()
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
-                        r"singular matrix|could not find|unknown (model|subckt)|"
-                        r"cannot open shared|failed to load", ln)
+    lines = text.splitlines()
+    stopped = set()
+    if stops:
+        for i, ln in enumerate(lines):
+            if re.match(r"\s*\d+\s*: condition met: stop", ln):
+                for j in range(i + 1, min(i + 4, len(lines))):
+                    if lines[j].strip() == "tran simulation interrupted":
+                        stopped.add(j)
+                        break
+    bad = [ln for i, ln in enumerate(lines) if i not in stopped
+           and re.search(r"(?i)\berror\b|timestep too small|simulation interrupted|"
+                         r"singular matrix|could not find|unknown (model|subckt)|"
+                         r"cannot open shared|failed to load", ln)
            and "exit status" not in ln]
     if r.returncode != 0 or bad:
         raise SimError(f"ngspice run {d} failed (rc {r.returncode}): " + "; ".join(bad[:5]))
