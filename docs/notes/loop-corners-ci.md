@@ -68,10 +68,11 @@ machine counts on top.
 3. The ten-cycle runs started at the first decision: analysed, not built. Their ~20 ns lead-in
    holds the logic's register writes (2.6 to 7.5 ns), the codes from the logic (8 ns) and the
    release a cycle before the first decision, which stays past the start's kick (~15 ns,
-   DRIFT_FROM_NS). ngspice's snapshot does not hold the Verilated logic's registers, so a run
-   restarted from the held run's state must write them again before its release: at most ~7 ns
-   of ~114 (6 %) a run, ~30 s of CPU a corner, for a restart of every node, the coil's currents
-   and the bank's plates.
+   DRIFT_FROM_NS). ngspice 45's snload crashes on its first resume with the kit's OSDI devices
+   (docs/notes/pfd-bench-runtime.md), and its snapshot would not hold the Verilated logic's
+   registers anyway; a run restarted by .ic from the held run's state must write them again before
+   its release: at most ~7 ns of ~114 (6 %) a run, ~30 s of CPU a corner, for a restart of every
+   node, the coil's currents and the bank's plates.
 
 **Result.** The loop bench's floor on this machine is the two-run form's ~1,170 s a corner
 (~3,500 s over three), over the ledger's 2,800 s; see the README ("CI's time") for the
