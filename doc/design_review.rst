@@ -12,6 +12,8 @@ The design has been read in five rounds:
   (N7 to N11): the landed main after CI was brought inside its limit.
 - "Review of the detector, logic and model work" (N12 to N17) and its reading of the plan of work
   that followed (N18 to N20): the landed main with the loop model.
+- "Review of the quiet bias, band steps and corners' work" (N21 to N30): the landed main with
+  the closed loop at every corner.
 
 The table below holds every finding once. Severity: serious where the failing case breaks a
 binding row of the specification, CI's limits or the kit's ratings, else minor (for L and N rows,
@@ -457,7 +459,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The model starts at the frequency a held-code run of the same deck measures at the exact
        start codes at the first decision (the whole loop's third pre-run, the two-run form's held
        run); the law gives only the code steps, and its own error there is printed
-       (*_law_start_err_khz)
+       (``*_law_start_err_khz``)
      - model_err_pct at every corner with the start-frequency error printed
      - shown: law error -76 kHz and model_err_pct 11.63 at tt (whole loop; the slew 2.02 against
        1.81 ps a cycle, where N14 had 2.1 against 1.53), +2,143 kHz and 10.63 at slow, +1,315 kHz
@@ -500,9 +502,19 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The CPU ledger does not survive the extracted banks
      - About 14,000 s against 10,800 with the banks extracted
      - serious
-     - Re-base the ledger before drawing; not done yet
-     - A clean-clone CI with the extracted banks inside 10,800 s
-     - open (``extracted_banks``)
+     - Re-based on the 127-cell bank before drawing (architecture, "Sign-off and CI": 9,300 s with
+       the banks extracted): the buf bench drives outbuf from a source with the tank's swing,
+       common mode and impedance (no banks); the pfd bench searches its flip points on the
+       bisection's lattice from the StrongARM's decision time, each step stopped at the rails;
+       the model bench's recovery pair and anchors shorter; the two-run form at every corner, tt's
+       whole loop a make target; ``make signoff`` runs seven bench runs at once and each bench one
+       ngspice process at a time, where over eight processes on eight cores had the kernel count
+       ~1.5 times the CPU (docs/notes/ci-time.md)
+     - Clean-clone CI of commit 117c3f2 (schematic): green, 33.5 min, 7,306 s (d54b46f: 13,321 s);
+       loop 3,705 (line 2,800), model and its fault 1,615 (1,700), pfd 898 (1,200), dco 622
+       (1,000), buf 21 (100), the rest 80 (250). The extracted banks are not drawn yet
+     - partly shown: every line but the loop's (N26; ``ci:budget``); with the banks extracted,
+       open (``extracted_banks``)
    * - N20
      - A point-by-point comparison through the limit cycle can fail a correct model
      - Two limit cycles a few cycles out of step differ by up to 42 % of the step
@@ -551,6 +563,27 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        bank_stress 1.238 / 1.183 / 1.289 V, junction_fwd 0.028 / 0.024 / 0.029 V, unit Q on 57.7 /
        31.5 / 92.2 and off 52.8 / 86.2 / 32.7 (architecture: >= 30)
      - shown
+   * - N26
+     - The ledger's loop and model lines can't hold as first re-based
+     - The loop ~4,300 s against 2,200 and the model's six runs ~2,900 against 1,900 on the
+       127-cell bank
+     - serious
+     - Model line 1,700: the recovery pair 40 ns at tmax 8 ps and the anchors 10.5 ns; no honest
+       slip in bias_mirror moved a row held at tt alone (jitter), so the fault stays on cold_lock
+       and reruns all three corners (docs/notes/model-bench-cpu.md). Loop line 2,800: three
+       attempts (docs/notes/loop-corners-ci.md): a 45 ns held-code run with FB's edges past it from
+       the DCO's phase (within 0.08 ps over ten cycles, ~160 s a corner less) moved the settling
+       run's start frequency by kHz and slow's model_agreement onto a 25.4 % spike of the limit
+       cycle's window (10.0 and 13.0 % at -1 and +1 kHz), so it was taken back; looser Newton
+       tolerances gave no fewer iterations; a restart of the ten-cycle runs at the first decision
+       would save at most 6 % (ngspice's snapshot holds neither the logic's registers nor, with
+       the kit's OSDI devices, a working resume)
+     - Clean-clone CI of commit 117c3f2 (schematic): model and its fault's rerun 1,615 s in 6
+       runs, the loop 3,705 s in 3 runs (20.9 min the longest), the two-run form's figures the same
+       to the last digit as before the cuts (hold_err 9.19 / 5.69 / 7.38 ps, model_err 16.71 /
+       12.92 / 10.34 %)
+     - partly shown: the model's line met, the loop's missed (``ci:budget``,
+       ``finding:lc_mean_window``)
    * - N27
      - The start-state rule can't be reached by presets
      - With the plates preset at the oscillation's mean the tt deck still drifted -2 MHz/us;

@@ -62,28 +62,28 @@ met or not measured stands in `signoff/pending` with its reason.
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.840 / 2.829 / 2.844 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.178 / 3.248 / 3.125 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 17.6 / 12.8 / 22.1 codes | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 8.48 ps at tt | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (whole loop, the whole logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 8.03 mW at tt | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (analog blocks and kit cells over the hold window, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 8.48 / 5.69 / 7.38 ps (the whole loop at slow: 5.44) | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run, its ten transistor cycles checked) |
-| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.4..5.5 ps | `pfd` bench, CI run; schematic |
-| duty_cycle: /1 duty | 45..55 % | 49.4 / 50.5 / 49.1 % | `buf` bench (DCO as source), CI run; schematic |
-| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.19 / 2.20 / 0.53 aF | `buf` bench, CI run; schematic |
-| pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.08..0.07 / -0.07..0.07 / -0.09..0.09 ps | `pfd` bench, 30 samples a corner, CI run; schematic |
-| pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4389 / 4088 / 4573 ps (least) | `pfd` bench, 30 samples a corner, CI run; schematic |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 9.19 ps at tt (the whole loop, `make loop-whole`: 8.48) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the settling run, its ten transistor cycles checked; the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.99 mW at tt (the whole loop: 8.03) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (analog blocks and kit cells over the +20 ps run's ten transistor cycles, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 9.19 / 5.69 / 7.38 ps (the whole loop: 8.48 at tt, 5.44 at slow) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's settling run, its ten transistor cycles checked) |
+| pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.3..5.5 ps | `pfd` bench, clean-clone CI of commit 117c3f2; schematic |
+| duty_cycle: /1 duty | 45..55 % | 49.4 / 50.2 / 49.3 % | `buf` bench (outbuf on a source with the tank's swing, common mode and impedance), clean-clone CI of commit 117c3f2; schematic |
+| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.17 / 2.44 / 0.97 aF | `buf` bench, clean-clone CI of commit 117c3f2; schematic |
+| pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.08..0.07 / -0.07..0.06 / -0.08..0.09 ps | `pfd` bench, 30 samples a corner, clean-clone CI of commit 117c3f2; schematic |
+| pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4389 / 4088 / 4573 ps (least) | `pfd` bench, 30 samples a corner, clean-clone CI of commit 117c3f2; schematic |
 | bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.238 / 1.183 / 1.289 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.028 / 0.024 / 0.029 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.13 / 3.75 / 6.24 | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.8 / 51.7 / 47.4 us | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree); model (the width learn before LOCK and the bank's recovery in) |
-| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree); model |
-| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 18.34 / 12.92 / 10.34 % (against the whole loop at slow: 12.22 %, `LOOP_FORM=whole`) | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles); model against schematic |
-| start_drift (project row, N21): the DCO's drift at fixed codes at the loop decks' first decision | within +-300 kHz/us | -112.5 / -11.9 / -217.6 kHz/us | `loop` bench on the 127-cell bank as CI runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`, commit 80ef514); schematic (tt: the whole loop; slow, fast: the two-run form's settling run and ten cycles) |
-| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 4.14 / 2.80 / 5.69 MHz | `model` bench on the 127-cell bank (`make model-cases`, commit 14b3cb7's tree) (noise run); model (sources from the schematic blocks) |
-| jtf_peaking: its peaking | <= 1 dB | 0.44 / 0.71 / 0.34 dB | same run; model |
-| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.366 ps at tt (0.285 / 0.488 at slow / fast) | same run; model, an estimate from simulated sensitivities and device noise |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.7 / 51.8 / 44.9 us | `model` bench, clean-clone CI of commit 117c3f2; model (the width learn before LOCK and the bank's recovery in) |
+| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit 117c3f2; model |
+| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 16.71 / 12.92 / 10.34 % (against the whole loop: 18.34 at tt, 12.22 at slow, `make loop-whole`) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's settling run and ten cycles); model against schematic |
+| start_drift (project row, N21): the DCO's drift at fixed codes at the loop decks' first decision | within +-300 kHz/us | +52.6 / -11.9 / -217.6 kHz/us (the whole loop at tt: -112.5) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's held-code run) |
+| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 4.08 / 2.80 / 5.83 MHz | `model` bench, clean-clone CI of commit 117c3f2 (noise run); model (sources from the schematic blocks) |
+| jtf_peaking: its peaking | <= 1 dB | 0.45 / 0.76 / 0.36 dB | same run; model |
+| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.363 ps at tt | same run; model, an estimate from simulated sensitivities and device noise |
 | vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.366 ps at tt | same run; model |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.363 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
 | logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 25 cases (7 listed misses, in `signoff/pending`) | `logic` bench (`signoff sim signoff/pll.toml logic --corner tt`) on the 127-cell bank's measured laws (commit 14b3cb7's tree); model |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
@@ -123,7 +123,8 @@ docs/notes/pfd-memory.md).
 
 ### The transistor loop at tt
 
-`loop` bench in the same CI run; schematic. The whole logic (`pll_ctrl`) runs in d_cosim, set
+The whole loop at tt as an earlier CI ran it (the merged coarse bank; `make loop-whole` runs it now, and
+its figures on the 127-cell bank are under "The closed loop at every corner"); schematic. The whole logic (`pll_ctrl`) runs in d_cosim, set
 through its register bus to a manual start (the band and fine code of the run's dco fit, corrected
 by its pre-runs: band 65 and 11.02 codes; search and restart disabled; the acquisition gear forced,
 Kp 3 codes and Ki 1/16 from GAIN_ACQ's reset value; lock count 16) and enabled 18.0 ps late. The
@@ -168,30 +169,43 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit d54b46f (the 127-cell coarse bank; `CI=true
-HOME=$(mktemp -d) bash .ci/run` on a clone, on this 8-core machine with nothing else running):
-green (SIGNOFF OPEN), 49.5 minutes (47.5 of it in `make test`) and 3.70 CPU-hours (13,321 s,
-the kernel's count), over the 3-hour budget (L3), and the tt loop's run took 31.7 minutes, over
-the 30 a run may take. Each bench's CPU (sampled) and longest run: loop 3 runs, 5,848 s, 31.7
-min (tt's whole loop; the two-run form at slow and fast 16 and 17 min); model 6 runs, 3,048 s,
-5.4 min; pfd 90 runs, 2,920 s, 1.4 min; dco 830 s, 7.0 min; buf 230 s; the rest 124 s. Against
-the run of commit 9fb4ea4 (10,856 s: loop 4,177, pfd 3,004, model 2,300, dco 763, buf 191, other
-105) the 127-cell bank costs the dco bench 1.09 times, the loop bench 1.40 times (its decks carry
-the bank's 176 devices where the merged bank had 57, and the two-run form's pre-runs are two of
-45 ns) and the model bench 1.33 times. The budget stands unmet in `signoff/pending` (ci:budget);
-"CI re-based to the ledger" takes it next. The run of commit d2b7898 before: 48.9 minutes, 3.46
-CPU-hours on a machine 40 to 55 % slower than the day before. `make test` prints these at its end; their history is in docs/notes/ci-time.md.
+CI's time in the clean-clone run of commit 117c3f2 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clone, on this 8-core machine with nothing else running): green (SIGNOFF OPEN, both faults
+caught), 33.5 minutes (32.0 of it in `make test`) and 2.03 CPU-hours (7,306 s, the kernel's count),
+inside the 3-hour budget (L3); the longest run, a corner of the loop, took 20.9 minutes of the 30
+a run may take. Each bench's CPU (sampled, 6,941 s of the 7,306) against its line in the ledger
+(architecture, "Sign-off and CI"; the lines are for the banks extracted):
+
+| bench | runs | CPU, s | longest run, min | line, s | d54b46f, s |
+|---|---|---|---|---|---|
+| loop (the two-run form at tt, slow and fast) | 3 | 3,705 | 20.9 | 2,800 (missed) | 5,848 |
+| model and its fault's rerun | 6 | 1,615 | 5.1 | 1,700 | 3,048 |
+| pfd (30 samples a corner) | 90 | 898 | 0.3 | 1,200 | 2,920 |
+| dco | 3 | 622 | 3.6 | 1,000 | 830 |
+| buf | 3 | 21 | 0.1 | 100 | 230 |
+| the rest (builds, module benches, model tests, logic) | - | 80 | - | 250 | 124 |
+
+What cut it: `make signoff` runs seven bench runs at once (`signoff run -j 7`) and each bench one
+ngspice process at a time (BENCH_PROCS=1), where the tool's default and the benches' own
+workers kept well over eight processes on eight cores, whose kernel then counts ~1.5 times the
+CPU for the same work (docs/notes/ci-time.md); the pfd bench's search on the bisection's lattice
+(4.2 + 2 steps at tt for 7 + 4, each stopped at the rails: docs/notes/pfd-bench-runtime.md); the
+buf bench on a source with the tank's swing, common mode and impedance
+(docs/notes/outbuf-first-cut.md); the model bench's recovery pair and anchors shorter
+(docs/notes/model-bench-cpu.md); the two-run form at tt, tt's whole loop a make target. The loop
+stays over its line: its two-run form costs ~1,170 s a corner on this machine (a held-code run
+and two ten-cycle runs of pll_top at ~2 s of CPU a simulated ns), and the three attempts at it
+are in docs/notes/loop-corners-ci.md; `signoff/pending` keeps ci:budget for it. `make test`
+prints these at its end; their history is in docs/notes/ci-time.md.
 
 ### The closed loop at every corner
 
-Rows lock (loop.hold_err_ps <= 20 ps at tt, slow and fast) and model_agreement. At tt CI's `loop`
-bench runs the whole transistor loop (above). At slow and fast it runs the specification's
-two-run form: their whole loops fit in a run's 30 minutes as well (24.5 and 25.3 minutes), but
-with all three whole CI took 3.05 CPU-hours (commit 1006aad), over its 3-hour budget (L3;
-docs/notes/loop-corners-ci.md). `make loop-whole` runs the whole loops at slow and fast. In
-the last CI run, on a machine 40 to 55 % slower than the day before, tt's whole loop itself took
-31.0 minutes and CI 3.46 CPU-hours (`signoff/pending`, ci:budget). The two-run form, built at
-every corner (design review R10, N8: tt moves to it once the banks are extracted):
+Rows lock (loop.hold_err_ps <= 20 ps at tt, slow and fast), lock_typical, power, start_drift and
+model_agreement. CI's `loop` bench runs the specification's two-run form at every corner (design
+review R10, N8, N26): tt's whole loop took 31.7 minutes of a run's 30 in the clean-clone CI of
+commit d54b46f, and CI 3.70 CPU-hours of its 3. `make loop-whole` runs the whole loop at tt
+(`LOOP_CORNERS` for others), recorded below beside the two-run form (docs/notes/loop-corners-ci.md).
+The two-run form:
 
 - the dco fit's four runs and the bank's steady state under the fit's swing (one off unit, 400 ns:
   pllsim.bank_steady), then two 45 ns pre-runs of pll_top at the fit's preset side by side, VBN
@@ -214,12 +228,13 @@ every corner (design review R10, N8: tt moves to it once the banks are extracted
   in-loop figures come from it; the supply power from the +20 ps transistor run's ten cycles.
 
 On the 127-cell coarse bank, the decks started at the bank's and VBN's steady state (design
-review N21, N22, N27; docs/notes/dco-cbank-cells-start-drift.md). Runs: the `loop` bench as CI
-runs it (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`: tt whole, slow and fast
-two-run), the whole loop at slow (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner
-slow`, as `make loop-whole`) and the two-run form at tt (`LOOP_FORM=two-run`), all of commit
-14b3cb7's benches (80ef514 for the first two; the loop decks are the same), on one busy machine;
-schematic:
+review N21, N22, N27; docs/notes/dco-cbank-cells-start-drift.md). Runs (schematic): the two-run
+form at every corner as CI runs it, whose figures the clean-clone CI of commit 117c3f2 gave again
+to the last digit (`signoff sim signoff/pll.toml loop --corner tt,slow,fast`); tt's whole loop as
+`make loop-whole` runs it (`LOOP_FORM=whole signoff sim signoff/pll.toml loop --corner tt` on
+commit 5de4812, whose whole form is the same: 1,661 s of CPU and 21.8 minutes on a quiet machine,
+the same figures as tt's whole loop in the CI of commit d54b46f); the whole loop at slow
+(`LOOP_FORM=whole`, commit 14b3cb7's benches). The walls below are of runs on a busy machine:
 
 | figure | tt whole | tt two-run | slow whole | slow two-run | fast two-run |
 |---|---|---|---|---|---|
@@ -233,7 +248,8 @@ schematic:
 
 The walls are of a machine running four other benches beside these: tt's whole loop took 36.6
 minutes there; in CI's clean-clone run of commit d54b46f it took 31.7 minutes, over the 30 a run
-may take (the figures are the same there: "CI's time" above).
+may take (the figures are the same there). In the clean-clone CI of commit 117c3f2 each two-run
+corner took up to 20.9 minutes, one ngspice process at a time ("CI's time" above).
 
 The whole loop at slow now agrees with its model within 12.2 % (37.8 % on the merged bank with
 the decks started off their steady state): the slew within 0.3 %, the first crossing within
@@ -532,7 +548,7 @@ parameter at the corner it runs at, in its own ngspice runs through the corner's
 | DCO law a0, coarse bits' weights, fine unit | dco level with its real loads at CB 0 FT 0, CB 63 FT 8, CB 64 FT 8 (16 fine units stepped mid-run); .ac shares of bits 0 to 5 | each run's frequency corrected to VBN at V(IREF); bit 6 from CB 64 against CB 0, bits 0 to 5 share CB 63 in their small-signal proportions | band step 63 to 64: 2.67 / 3.36 / 2.19 MHz; fine unit 204 / 182 / 235 kHz at band 64 |
 | VBN gain, start-up kick, time constant (L7) | the same level with IREF 1 % higher; from the DC point as at power-up; .ac of VBN from IREF | frequency over VBN; VBN less its DC value once the swing is up; 1/(2 pi f_3dB) | -2.86 / -1.00 / -4.28 MHz/mV; +2.1 / +7.1 / +0.8 mV; 0.96 / 1.35 / 0.76 us |
 | fine code lag | the 16-unit step through the kit inverters | where an instant frequency step would give the measured phase after it | -486 / -252 / -654 ps (the bank's switching kicks the phase forward) |
-| the coarse bank's recovery after a band step (N15) | dco_cbrec: the same level at CB 64 FT 8, each coarse bit through its kit buffer, stepped to CB 63 (64 units off, 63 on); dco_cbrec_hold: CB 63 held in the same deck; 46 ns each | the step run's frequency less the held run's: A (its mean 6 to 12 ns after the edge) over the units turned off, tau = area / A (the tail past the run from VM's sag: docs/notes/dco-cbank-recovery.md); the model adds n_off A exp(-t / tau) at each applied CB change | A -0.96 / -3.09 / -0.20 MHz (-4.7 / -17.0 / -0.8 fine codes) for the 64 units; tau 42.6 / 30.0 / 59.1 ns (the 127-cell bank, `make model-cases` of commit 14b3cb7's tree; the merged bank's 187 / 98 / 164 ns) |
+| the coarse bank's recovery after a band step (N15) | dco_cbrec: the same level at CB 64 FT 8, each coarse bit through its kit buffer, stepped to CB 63 (64 units off, 63 on); dco_cbrec_hold: CB 63 held in the same deck; 40 ns each at tmax 8 ps (46 ns at 6 ps before, docs/notes/model-bench-cpu.md) | the step run's frequency less the held run's: A (its mean 6 to 12 ns after the edge) over the units turned off, tau = area / A (the tail past the run from VM's sag: docs/notes/dco-cbank-recovery.md); the model adds n_off A exp(-t / tau) at each applied CB change | A -0.96 / -3.09 / -0.20 MHz (-4.7 / -17.0 / -0.8 fine codes) for the 64 units; tau 42.6 / 30.0 / 59.1 ns (the 127-cell bank, `make model-cases` of commit 14b3cb7's tree; the merged bank's 187 / 98 / 164 ns) |
 | divider and count path | div2_cml, div15_tspc, the RSTB retiming flip-flop, CNT's buffer, refbuf and the capture flip-flops on a tank-like sine; RSTB and CNTEN from kit flip-flops on REFB; a second run with seven releases for the retiming flip-flop's setup | cycles counted; delays from crossings | ratio 30, CNT 4 DCO cycles, first FB 8 CK2 periods after the retiming; RSTB delay 328 / 494 / 260 ps; FB delay 211 / 294 / 160 ps |
 | detector | benches/pfd.py's prime run and sessions, nominal sample | flip points after LATE and after EARLY, decision times 0.125 and 5 ps past them | flip 2.91 and 2.86 / -1.03 and -1.09 / 1.42 and 1.50 ps |
 | outbuf's EN step (second review, case 2) | outbuf on the tank's sine, EN 1 then 0 | input capacitance change turned into the DCO's frequency step | +578 / -1218 / +498 Hz |
