@@ -141,3 +141,22 @@ kernel counts ~1.5 times the CPU for the same work.
 bench runs one ngspice process at a time (benches/pllsim.procs; the benches keep their parallel
 runs when you call them yourself). A two-run loop corner then takes ~19 minutes of wall, inside
 a run's 30.
+
+**The benches' figures at tt before and after the cuts** (schematic). Before: commit 5de4812's
+benches; after: the clean-clone CI of commit 117c3f2, or the same bench by hand where it says so.
+
+| bench | figure | before | after |
+|---|---|---|---|
+| buf (by hand, `signoff sim signoff/pll.toml buf --corner tt`) | duty1 / duty2 / duty4, % | 49.417 / 51.496 / 48.852 | 49.381 / 51.499 / 48.849 |
+| | power_buf_mw; edge1_ps | 2.862; 37.68 | 2.865; 37.63 |
+| | cin_tp_ff; cin_step_af | 6.078; 1.33 | 6.070; 1.17 |
+| pfd (samples 1 to 6 by hand, and CI's 30) | flip points after EARLY and LATE | - | within 0.008 ps of before (the search's resolution 0.125 ps) |
+| | offset, mean +- 3 sigma of 30; hysteresis; least decision margin | -3.9..8.6 ps; -0.08..0.07 ps; 4389 ps | the same |
+| model | cold_lock, us; jtf bandwidth, MHz; peaking, dB | 45.80; 4.142; 0.443 | 45.73; 4.079; 0.451 |
+| | jitter, ps; en_step and vbn drops | 0.366; 0 and 0 | 0.363; 0 and 0 |
+| loop (two-run form) | hold_err_ps; model_err_pct; power_mw; start_drift_khz_us | 9.19; 16.71; 7.986; +52.6 | the same to the last digit |
+| dco | fmin / fmax, GHz; overlap, codes | 2.840 / 3.178; 17.6 | the same |
+
+The model's figures moved with its recovery pair at tmax 8 ps and its shorter anchors, within the
+spread that a 10 ppm nudge of the law's CB 0 term gives the model (docs/notes/model-bench-cpu.md);
+the buf bench's with its ideal 3.0 GHz source (docs/notes/outbuf-first-cut.md).
