@@ -708,7 +708,7 @@ On a fresh machine two commands do all set-up and work:
 transistors as CI does (the specification's two-run form at tt) and exits 0 when the loop bench's
 rows at tt hold (lock_typical and lock: the loop locks and holds within 20 ps; power;
 model_agreement; start_drift) and 1 when one misses or the run fails. It takes about 10 minutes
-of wall and 1,000 s of CPU. `make loop-whole` runs the whole transistor loop at tt (about 22 to
+of wall and 1,100 to 1,200 s of CPU. `make loop-whole` runs the whole transistor loop at tt (about 22 to
 32 minutes). The gate is `make test`.
 
 Other targets:
