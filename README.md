@@ -185,6 +185,11 @@ a run may take. Each bench's CPU (sampled, 6,941 s of the 7,306) against its lin
 | buf | 3 | 21 | 0.1 | 100 | 230 |
 | the rest (builds, module benches, model tests, logic) | - | 80 | - | 250 | 124 |
 
+A second clean-clone run, of commit 4756ffc (the pfd bench's reading factored, notes; every figure
+the same to the last digit): green, 32.1 minutes, 7,139 s; loop 3,540 s (19.7 minutes the longest
+run), model 1,575, pfd 946, dco 603, buf 23, the rest 79. The commits after it change documents
+and signoff/pending only.
+
 What cut it: `make signoff` runs seven bench runs at once (`signoff run -j 7`) and each bench one
 ngspice process at a time (BENCH_PROCS=1), where the tool's default and the benches' own
 workers kept well over eight processes on eight cores, whose kernel then counts ~1.5 times the

@@ -160,3 +160,8 @@ benches; after: the clean-clone CI of commit 117c3f2, or the same bench by hand 
 The model's figures moved with its recovery pair at tmax 8 ps and its shorter anchors, within the
 spread that a 10 ppm nudge of the law's CB 0 term gives the model (docs/notes/model-bench-cpu.md);
 the buf bench's with its ideal 3.0 GHz source (docs/notes/outbuf-first-cut.md).
+
+**Result.** Clean-clone CI of commit 117c3f2: green, 33.5 minutes, 7,306 s of CPU (loop 3,705,
+model 1,615, pfd 898, dco 622, buf 21, the rest 80); of commit 4756ffc: 32.1 minutes, 7,139 s
+(loop 3,540, model 1,575, pfd 946, dco 603, buf 23, the rest 79), the same figures. Against
+commit d54b46f's 13,321 s: the dco bench's code did not change and took 603 to 622 s against 830.
