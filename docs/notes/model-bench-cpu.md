@@ -98,3 +98,8 @@ At about 290 s a run here, and 1.65 times that in CI on the day of d54b46f, six 
 2,900 s. That is over 1,700 s. Two things could close most of the gap:
 - A row held at tt that the fault fails, which would make four runs.
 - Cuts in the noise sources (noise_dco alone is 56 to 59 s a run) and in the pfd sessions.
+
+In CI with its load bounded (seven bench runs at once, one ngspice process each:
+docs/notes/ci-time.md) the six runs took 1,615 s (clean-clone CI of commit 117c3f2) and 1,575 s
+(commit 4756ffc), about 265 s a run: inside the line. The 1.65 above was the oversubscribed
+machine's count, not the runs' cost.

@@ -231,3 +231,8 @@ at tt, slow and fast side by side, where the bisection's 90 would take about 2,0
 ledger's 1,200 s is not met. Below it needs a change to what the bench measures (for example
 the power over a shorter window, one capture run instead of two, or the 0.125 ps decision figure
 taken from the bracket's turned end, 0.0625 ps past the flip point); none is made here.
+
+In CI with its load bounded (seven bench runs at once, one ngspice process each:
+docs/notes/ci-time.md) the 90 samples took 898 s (clean-clone CI of commit 117c3f2) and 946 s
+(commit 4756ffc), about 10 s a sample: inside the ledger's 1,200 s. The estimate above took the
+day of commit d54b46f's run, whose machine ran well over eight processes on eight cores.
