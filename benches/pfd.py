@@ -379,6 +379,15 @@ write prime.raw
     return states, d_ref, power_mw, skew
 
 
+def step_circuit(env, t0, ics, after, what):
+    """A session's step deck up to its control block: the circuit from the saved state (ics), the
+    tank's sine continued from t0, REF's source placed by the control block."""
+    vdd = env.vdd
+    return (head(env, f"pfd step runs from the state after {after.upper()}: {what}")
+            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
+                      tank(env.corner, vdd, t0), "VRSTS RSS 0 {vdd}", ics))
+
+
 def step_times(state, d_ref):
     """A session's saved state as its steps use it: the state's time, its .ic lines, FB's edge in a
     step run, T_READ past it, the runs' end, and REF's source start for a skew of zero."""
@@ -405,9 +414,7 @@ def session(env, name, state, d_ref, after, centre, range_ps, steps):
     else:
         turned = "(m_op < vlo) & (m_on > vhi)"
     waves = "v(fb) v(ref) v(refb) v(xpd.on) v(xpd.op) v(ql) v(qe)"
-    body = (head(env, f"pfd step runs from the state after {after.upper()}: bisection of the flip point")
-            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
-                      tank(env.corner, vdd, t0), "VRSTS RSS 0 {vdd}", ics) +
+    body = (step_circuit(env, t0, ics, after, "bisection of the flip point") +
             f"""
 .control
 set wr_singlescale
@@ -562,9 +569,7 @@ def search_session(env, name, state, d_ref, after, x0, kn):
     let vop = m_op
 {rule}  end
 """
-    body = (head(env, f"pfd step runs from the state after {after.upper()}: search of the flip")
-            + circuit(vdd, "VREFS RS 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)",
-                      tank(env.corner, vdd, t0), "VRSTS RSS 0 {vdd}", ics) +
+    body = (step_circuit(env, t0, ics, after, "search of the flip") +
             f"""
 .control
 set wr_singlescale

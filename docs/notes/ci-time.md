@@ -124,7 +124,7 @@ in the last run; `signoff/pending` holds it as ci:budget. docs/notes/loop-corner
 what each form of the loop costs.
 
 
-## An oversubscribed machine counts half as much CPU again (CI re-based to the ledger)
+## An oversubscribed machine counts half as much CPU again
 
 **Symptom.** The model bench took ~508 s of CPU a run in the clean-clone CI of commit d54b46f
 and 308 s at tt on the same code on this machine with a few other runs beside it (1.65 times);

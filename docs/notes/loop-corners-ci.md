@@ -23,7 +23,7 @@ two-run corners were tried too (the whole tt loop as a make target): the loop be
 plan's ledger line for the two-run form (1,500 s for slow and fast) can't hold three transistor
 runs of about 110 ns a corner: the line is missed, and the total is in the README with CI's time.
 
-## The two-run form at every corner (CI re-based to the ledger)
+## The two-run form at every corner, against the ledger's loop line
 
 **Symptom.** On the 127-cell coarse bank the clean-clone CI run of commit d54b46f took 3.70
 CPU-hours, the loop bench 5,848 s of them, and tt's whole loop 31.7 minutes, past a run's 30
