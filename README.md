@@ -187,8 +187,10 @@ a run may take. Each bench's CPU (sampled, 6,941 s of the 7,306) against its lin
 
 A second clean-clone run, of commit 4756ffc (the pfd bench's reading factored, notes; every figure
 the same to the last digit): green, 32.1 minutes, 7,139 s; loop 3,540 s (19.7 minutes the longest
-run), model 1,575, pfd 946, dco 603, buf 23, the rest 79. The commits after it change documents
-and signoff/pending only.
+run), model 1,575, pfd 946, dco 603, buf 23, the rest 79. A third, of commit 3cb330f (the pfd
+bench's step decks factored; the same figures): green, 32.1 minutes, 7,133 s; loop 3,350 s (18.8 minutes the longest run), model
+1,655, pfd 1,025, dco 635, buf 23, the rest 81. The commits after it change documents and
+comments only.
 
 What cut it: `make signoff` runs seven bench runs at once (`signoff run -j 7`) and each bench one
 ngspice process at a time (BENCH_PROCS=1), where the tool's default and the benches' own

@@ -165,3 +165,5 @@ the buf bench's with its ideal 3.0 GHz source (docs/notes/outbuf-first-cut.md).
 model 1,615, pfd 898, dco 622, buf 21, the rest 80); of commit 4756ffc: 32.1 minutes, 7,139 s
 (loop 3,540, model 1,575, pfd 946, dco 603, buf 23, the rest 79), the same figures. Against
 commit d54b46f's 13,321 s: the dco bench's code did not change and took 603 to 622 s against 830.
+Of commit 3cb330f: 32.1 minutes, 7,133 s (loop 3,350, model 1,655, pfd 1,025, dco 635, buf 23, the
+rest 81), the same figures.
