@@ -1,5 +1,5 @@
-* dco_cbank: 7-bit binary coarse bank of the DCO, 127 unit cells and 16 dummies under the coil,
-* plus fixed cells. Written as the cells that are drawn: each unit and each dummy an instance, each
+* dco_cbank: 7-bit binary coarse bank of the DCO, 127 unit cells under the coil, plus fixed
+* cells. Written as the cells that are drawn (layout/banks.py): each unit an instance, each
 * net wired as the layout wires it, so that LVS matches it and every bench pays what the extracted
 * bank will.
 * Ports: TP TN (tank), CB0..CB6 (bits from kit-cell drivers; CB = 1 CONNECTS the unit, adding C
@@ -13,77 +13,52 @@
 *   transmission gate a plate line holds Ak and Bk at mid-supply VM, so the plates' swing
 *   (~0.3 V a side) stays inside the rails and no terminal pair sees much more than VDD (design
 *   review L2). The units of a bit see the same voltages, as the merged schematic assumed.
-* Dummies (dco_cbank_dummy): one ring of 16 edge cells, both capacitors with every plate at VSS and
-*   no switch, for the layout's etch and density.
 * VM: one divider of two rhigh (~7 kOhm each, 85 uA, 0.1 mW) and 1 pF of cap_cmim (linear): VM alone
 *   returns with 3.5 ns; with the plates on their transmission gates the bank settles with 15 to
 *   19 ns, which the plates' off Q bounds (design review N21, N27, N29).
-* Floorplan (coil.sp: inner diameter 223 um, 41,200 um^2): cells at a 10 um pitch in a double
-*   row under and just inside the innermost turn; the TP and TN feeds are rakes whose fingers run
-*   radially (perpendicular to the coil current) from a spine under the innermost turn, with no
-*   closed loop (Zhang-Kinget, section III, Fig. 8(b)/9(a)). Each bit's bias devices sit beside its
-*   group (a 2 um stub to the plate lines); the VM divider and its capacitor at the driver edge.
+* Floorplan (layout/banks.py; coil.sp: inner diameter 223 um): rows of 7 x 7 um cells at a 10 um
+*   pitch in the four axis sectors of the octagon, where the coil's current runs along x or y; the
+*   TP and TN feeds are rakes whose fingers run radially over each column from spines under the
+*   innermost turn, with no closed loop (Zhang-Kinget, section III). Each bit's bias sits in the hub
+*   inside the rows, where its plate lines end; the VM divider and its 20 capacitor cells there too.
 .subckt dco_cbank TP TN CB0 CB1 CB2 CB3 CB4 CB5 CB6 VDD VSS
 * bit 0: 1 unit
 XS0 A0 B0 CB0 VM VDD VSS dco_cbank_bias n=1
 XU0 TP TN A0 B0 CB0 VSS dco_cbank_unit
-Cw_a0 A0 VSS 0.56f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b0 B0 VSS 0.56f   $ as Cw_a0
 * bit 1: 2 units
 XS1 A1 B1 CB1 VM VDD VSS dco_cbank_bias n=2
 XU1 TP TN A1 B1 CB1 VSS dco_cbank_units_x2
-Cw_a1 A1 VSS 0.96f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b1 B1 VSS 0.96f   $ as Cw_a1
 * bit 2: 4 units
 XS2 A2 B2 CB2 VM VDD VSS dco_cbank_bias n=4
 XU2 TP TN A2 B2 CB2 VSS dco_cbank_units_x4
-Cw_a2 A2 VSS 1.76f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b2 B2 VSS 1.76f   $ as Cw_a2
 * bit 3: 8 units
 XS3 A3 B3 CB3 VM VDD VSS dco_cbank_bias n=8
 XU3 TP TN A3 B3 CB3 VSS dco_cbank_units_x8
-Cw_a3 A3 VSS 3.36f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b3 B3 VSS 3.36f   $ as Cw_a3
 * bit 4: 16 units
 XS4 A4 B4 CB4 VM VDD VSS dco_cbank_bias n=16
 XU4 TP TN A4 B4 CB4 VSS dco_cbank_units_x16
-Cw_a4 A4 VSS 6.56f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b4 B4 VSS 6.56f   $ as Cw_a4
 * bit 5: 32 units
 XS5 A5 B5 CB5 VM VDD VSS dco_cbank_bias n=32
 XU5 TP TN A5 B5 CB5 VSS dco_cbank_units_x32
-Cw_a5 A5 VSS 12.96f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b5 B5 VSS 12.96f   $ as Cw_a5
 * bit 6: 64 units
 XS6 A6 B6 CB6 VM VDD VSS dco_cbank_bias n=64
 XU6 TP TN A6 B6 CB6 VSS dco_cbank_units_x64
-Cw_a6 A6 VSS 25.76f   $ estimated wire load: plate line, 10 um of Metal2 a unit + 2 um stub to the bias
-Cw_b6 B6 VSS 25.76f   $ as Cw_a6
-* edge ring: 16 dummy cells
-XD0 VSS dco_cbank_dummy_x16
 * mid-supply VM for the off plates (shared)
 XRVH VDD VM VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: VDD/2 from a matched pair, 85 uA, 0.1 mW
 XRVL VM VSS VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: the divider's lower half
-XCVM VM VSS cap_cmim w=26u l=26u      $ 1.0 pF, linear: 3.5 kOhm x 1 pF = 3.5 ns, VM stiff against the plates' charge
+XCVM VM VSS dco_cbank_vmcap        $ 1.0 pF, linear: 3.5 kOhm x 1 pF = 3.5 ns, VM stiff against the plates' charge
 * fixed tank capacitance (R3: what the MOS devices and wiring do not give): cells of one
 * cap_cmim across TP-TN, plates alternating cell by cell so TP and TN see the same bottom-plate
 * parasitic; same 7 x 7 um rule and rake as the switched units.
 XFIX TP TN VSS dco_cbank_fix
 * innermost-turn connection: TP and TN spines of the rake (the units' own fingers are in the unit)
-Cw_tp_spine TP VSS 20f   $ estimated wire load: 330 um of TopMetal1, 2 um wide, spine under the innermost turn
-Cw_tn_spine TN VSS 20f   $ estimated wire load: 330 um of TopMetal1, 2 um wide, spine under the innermost turn
-Cw_vm VM VSS 25f         $ estimated wire load: VM line, 300 um of Metal2 along the double row and its 7 taps
 .ends dco_cbank
 
 * unit cell, <= 7 x 7 um of metal: two cap_cmim (one a side) and the switch between their bottom plates
 .subckt dco_cbank_unit TP TN A B CB VSS
-XCA TP A cap_cmim w=2.5u l=2.5u       $ 9.8 fF a side (1.5 fF/um2 * 6.25 um2 + 0.04 fF/um * 10 um)
-XCB TN B cap_cmim w=2.5u l=2.5u       $ as XCA
+XCA TP A cap_cmim w=1.9u l=3.29u      $ 9.8 fF a side (1.5 fF/um2 * 6.25 um2 + 0.04 fF/um * 10.4 um); 1.9 um wide so two plates and their Metal5 fit 7 um
+XCB TN B cap_cmim w=1.9u l=3.29u      $ as XCA
 XSW A CB B VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u   $ Ron ~250 Ohm (631 Ohm um, char/sg13_lv_switch_tt.csv): unit Q >= 30 at 4.9 fF
-Cw_tp TP VSS 0.35f   $ estimated wire load: 7 um of TopMetal1 rake finger, 1 um wide, to the top plate
-Cw_tn TN VSS 0.35f   $ estimated wire load: as Cw_tp
-Cw_a A VSS 0.4f      $ estimated wire load: Metal5 bottom plate to the switch, via stack + 4 um of Metal2
-Cw_b B VSS 0.4f      $ estimated wire load: as Cw_a
 .ends dco_cbank_unit
 
 * one bit's bias at its group's end, n = 2^k units' worth (the kit's m: n devices in parallel).
@@ -128,37 +103,43 @@ XH0 TP TN A B CB VSS dco_cbank_units_x32
 XH1 TP TN A B CB VSS dco_cbank_units_x32
 .ends dco_cbank_units_x64
 
-* dummy cell: two cap_cmim as in a unit, every plate at VSS, no switch (etch and density only)
-.subckt dco_cbank_dummy VSS
-XCA VSS VSS cap_cmim w=2.5u l=2.5u   $ as the unit's XCA
-XCB VSS VSS cap_cmim w=2.5u l=2.5u   $ as the unit's XCB
-.ends dco_cbank_dummy
-.subckt dco_cbank_dummy_x2 VSS
-XH0 VSS dco_cbank_dummy
-XH1 VSS dco_cbank_dummy
-.ends dco_cbank_dummy_x2
-.subckt dco_cbank_dummy_x4 VSS
-XH0 VSS dco_cbank_dummy_x2
-XH1 VSS dco_cbank_dummy_x2
-.ends dco_cbank_dummy_x4
-.subckt dco_cbank_dummy_x8 VSS
-XH0 VSS dco_cbank_dummy_x4
-XH1 VSS dco_cbank_dummy_x4
-.ends dco_cbank_dummy_x8
-.subckt dco_cbank_dummy_x16 VSS
-XH0 VSS dco_cbank_dummy_x8
-XH1 VSS dco_cbank_dummy_x8
-.ends dco_cbank_dummy_x16
 
 .subckt dco_cbank_fix TP TN VSS
-* 4 cells x 35.3 fF (4.8 x 4.8 um: 34.6 fF area + 0.77 fF perimeter) = 0.14 pF diff: the count and
-* size centre the range between where slow and fast put it (fast binds fmax; tt and fast fmin).
-* The off units' mid-supply bias adds ~0.5 fF diff a unit (the transmission gates' channel at the
-* plates), which lowered fmax; the fixed part is cut to re-centre (docs/notes/dco-cbank-offbias.md).
-XF0 TP TN cap_cmim w=4.8u l=4.8u   $ 35.3 fF: sized with the off units' C in place, range centred between slow and fast
-XF1 TN TP cap_cmim w=4.8u l=4.8u   $ as XF0
-XF2 TP TN cap_cmim w=4.8u l=4.8u   $ as XF0
-XF3 TN TP cap_cmim w=4.8u l=4.8u   $ as XF0
-Cw_fix_tp TP VSS 0.4f   $ estimated wire load: 2 bottom-plate halves' Metal5 to substrate + 4 um of TopMetal1 fingers
-Cw_fix_tn TN VSS 0.4f   $ estimated wire load: as Cw_fix_tp
+* 9 cells x 16.6 fF (1.9 x 5.6 um: 16.0 fF area + 0.60 fF perimeter) = 0.149 pF diff, each under one
+* rake finger with its bottom plate reaching the other finger; 5 with the top on TP, 4 on TN. The
+* count and size centre the range between where slow and fast put it (fast binds fmax; tt and fast
+* fmin); 1.9 x 5.6 um is the largest plate that is no run of the rake (5.6 < 3 x 1.9).
+XF0 TP TN cap_cmim w=1.9u l=5.6u   $ 16.6 fF: range centred between slow and fast
+XF1 TN TP cap_cmim w=1.9u l=5.6u   $ as XF0
+XF2 TP TN cap_cmim w=1.9u l=5.6u   $ as XF0
+XF3 TN TP cap_cmim w=1.9u l=5.6u   $ as XF0
+XF4 TP TN cap_cmim w=1.9u l=5.6u   $ as XF0
+XF5 TN TP cap_cmim w=1.9u l=5.6u   $ as XF0
+XF6 TP TN cap_cmim w=1.9u l=5.6u   $ as XF0
+XF7 TN TP cap_cmim w=1.9u l=5.6u   $ as XF0
+XF8 TP TN cap_cmim w=1.9u l=5.6u   $ as XF0
 .ends dco_cbank_fix
+
+* VM's capacitor: 20 cells of 5.8 x 5.8 um (each 7 x 7 um of Metal5 under the coil), 1.03 pF
+.subckt dco_cbank_vmcap VM VSS
+XC0 VM VSS cap_cmim w=5.8u l=5.8u    $ 51.4 fF: 50.5 fF area + 0.93 fF perimeter
+XC1 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC2 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC3 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC4 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC5 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC6 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC7 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC8 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC9 VM VSS cap_cmim w=5.8u l=5.8u    $ as XC0
+XC10 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC11 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC12 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC13 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC14 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC15 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC16 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC17 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC18 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+XC19 VM VSS cap_cmim w=5.8u l=5.8u   $ as XC0
+.ends dco_cbank_vmcap

@@ -43,15 +43,10 @@ XF29 TP TN FT29 VDD VSS dco_fbank_unit
 XF30 TP TN FT30 VDD VSS dco_fbank_unit
 XF31 TP TN FT31 VDD VSS dco_fbank_unit
 * spine from the innermost turn to the fine-bank row (32 units at a 4 um pitch, ~130 um)
-Cw_tp_fspine TP VSS 6f   $ estimated wire load: 130 um of Metal5, 1 um wide (rake spine; fingers in the unit)
-Cw_tn_fspine TN VSS 6f   $ estimated wire load: 130 um of Metal5, 1 um wide (rake spine; fingers in the unit)
 .ends dco_fbank
 
 * fine unit, ~3 x 4 um: two MOS capacitors on the unit's drive node FT (its kit-cell driver's output)
 .subckt dco_fbank_unit TP TN FT VDD VSS
 XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ W 0.7 um: ~186 kHz a unit at tt (dco-fbank-step note); minimum L
 XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ as XCP, TN side
-Cw_tp TP VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
-Cw_tn TN VSS 0.1f    $ estimated wire load: 2 um of Metal5 finger to the gate
-Cw_ft FT VSS 0.3f    $ estimated wire load: 4 um of Metal1/Metal2, driver to the two S/D
 .ends dco_fbank_unit

@@ -578,7 +578,7 @@ def main():
         trunk(cb, [(x, -r_tr3), (x, YC[bit]), (math.copysign(XO + 0.6, x), YC[bit])])
 
     # -- feeds from the core: Metal3 up the column gaps at x -10 and +10, the hub's bus --
-    FEED_L = {"CB6": -11.2, "CB4": -10.6, "CB3": -10.0, "CB1": -9.4, "VSS": -8.8}
+    FEED_L = {"VSS": -11.2, "CB4": -10.6, "CB3": -10.0, "CB1": -9.4, "CB6": -8.8}
     FEED_R = {"VDD": 8.8, "CB0": 9.4, "CB2": 10.0, "CB5": 10.6}
     BUS_L = dict(FEED_L, VDD=-8.2, VM=-7.6)
     BUS_R = dict(FEED_R, VSS=8.2, VM=7.6)
@@ -648,6 +648,17 @@ def main():
         rect(cb, M[6], xv - 0.82, -11.92, xv + 0.82, Y_CAPS - 0.66)
     rect(cb, M[5], BUS_L["VSS"] - 0.3, -11.8, BUS_L["VSS"] + 0.3, Y_CAPS + 0.5)
     stack(cb, BUS_L["VSS"], -11.5, 3, 5)
+
+    # the fine bank's own VSS (its rows' Metal1 trunks up to the VSS feed) and its VDD pin, each on
+    # the coarse bank's feed line where the two banks sit together
+    xv = FEED_L["VSS"]
+    ys = [-(ROWS[k][0] - CELL / 2 + (TRK[0] + TRK[1]) / 2) for k in (0, 1)]
+    rect(fb, M[3], xv - 0.15, Y_OUT, xv + 0.15, max(ys) + 0.2)
+    for y in ys:
+        stack(fb, xv, y, 1, 3)
+    label(fb, 3, "VSS", xv, Y_OUT + 0.5)
+    rect(fb, M[3], FEED_R["VDD"] - 0.15, Y_OUT, FEED_R["VDD"] + 0.15, Y_OUT + 2.0)
+    label(fb, 3, "VDD", FEED_R["VDD"], Y_OUT + 0.5)
 
     # -- the rake: fingers over every column with a cell, spines, leads --
     def fingers(cell, deep):
