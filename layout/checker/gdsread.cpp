@@ -26,8 +26,16 @@ namespace {
 
 [[noreturn]] void fail(const std::string &why) { throw ReadError(why); }
 
-// What libgdsii loses of an element: its whole strings and a path's end extensions.
-struct RawElement { int rtype = 0; std::string sname, text; int64_t bgnext = 0, endext = 0; };
+// What libgdsii loses of an element: its whole strings, a path's end extensions and a
+// reference's STRANS flags (it reads the bit array in the host's byte order, from the wrong end,
+// so a reflection is never seen); MAG and ANGLE are taken here too, to keep the transform one read.
+struct RawElement {
+    int rtype = 0;
+    std::string sname, text;
+    int64_t bgnext = 0, endext = 0;
+    bool refl = false, absMag = false, absAngle = false;
+    double mag = 1, angle = 0;
+};
 struct RawStruct { std::string name; std::vector<RawElement> elements; };
 
 enum DT { ND = 0, BIT = 1, I2 = 2, I4 = 3, R4 = 4, R8 = 5, STR = 6 };
@@ -43,6 +51,14 @@ int64_t be(const unsigned char *p, int n) {
     for (int i = 0; i < n; ++i) v = (v << 8) | p[i];
     if (n < 8 && (p[0] & 0x80)) v -= (uint64_t)1 << (8 * n);   // two's complement
     return (int64_t)v;
+}
+
+// GDSII 8-byte real: sign, excess-64 exponent of 16, 56-bit mantissa.
+double real8(const unsigned char *p) {
+    uint64_t m = 0;
+    for (int i = 1; i < 8; ++i) m = (m << 8) | p[i];
+    double v = std::ldexp((double)m, 4 * ((p[0] & 0x7f) - 64) - 56);
+    return p[0] & 0x80 ? -v : v;
 }
 
 // Walks every record once: lengths, types and payload sizes (libgdsii segfaults on an empty
@@ -91,7 +107,8 @@ std::vector<RawStruct> checkRecords(const std::vector<unsigned char> &b) {
         case 0x07: if (!inStruct || inElement) fail(at.str() + "misplaced ENDSTR"); inStruct = false; break;
         case 0x08: case 0x09: case 0x0a: case 0x0b: case 0x0c: case 0x15:
             if (!inStruct || inElement) fail(at.str() + "element outside a cell");
-            out.back().elements.push_back(RawElement{rt, "", "", 0, 0});
+            out.back().elements.push_back(RawElement{});
+            out.back().elements.back().rtype = rt;
             inElement = true;
             break;
         case 0x2d: fail(at.str() + "BOX element: libgdsii does not read it");
@@ -101,6 +118,15 @@ std::vector<RawStruct> checkRecords(const std::vector<unsigned char> &b) {
         case 0x19: if (inElement) out.back().elements.back().text = s; break;
         case 0x30: if (inElement) out.back().elements.back().bgnext = be(p, 4); break;
         case 0x31: if (inElement) out.back().elements.back().endext = be(p, 4); break;
+        case 0x1a:                                       // STRANS: bit 0 is the word's MSB
+            if (inElement) {
+                unsigned w = (unsigned)p[0] << 8 | p[1];
+                RawElement &e = out.back().elements.back();
+                e.refl = w & 0x8000; e.absMag = w & 0x0004; e.absAngle = w & 0x0002;
+            }
+            break;
+        case 0x1b: if (inElement) out.back().elements.back().mag = real8(p); break;
+        case 0x1c: if (inElement) out.back().elements.back().angle = real8(p); break;
         case 0x04: if (inStruct) fail(at.str() + "ENDLIB inside a cell"); ended = true; break;
         default: break;
         }
@@ -245,12 +271,12 @@ private:
         int c = find(r.sname);
         if (c < 0) fail(where + ": reference to a missing cell " + r.sname);
         bool metal = holdsConductor(c);
-        double ang = e.Angle, mag = e.Mag;
+        double ang = r.angle, mag = r.mag;           // libgdsii's Refl, AbsMag, AbsAngle are wrong
         double q = ang / 90.0;
         bool right = std::fabs(q - std::nearbyint(q)) < 1e-9;
-        if (metal && (!right || std::fabs(mag - 1.0) > 1e-12 || e.AbsMag || e.AbsAngle))
+        if (metal && (!right || std::fabs(mag - 1.0) > 1e-12 || r.absMag || r.absAngle))
             fail(where + ": reference to " + r.sname + " (holding metal) at angle " + std::to_string(ang) +
-                 ", magnification " + std::to_string(mag) + (e.AbsMag || e.AbsAngle ? ", absolute" : "") +
+                 ", magnification " + std::to_string(mag) + (r.absMag || r.absAngle ? ", absolute" : "") +
                  ": only multiples of 90 degrees and 1 are read");
         Xf local;
         double cs = std::cos(ang * M_PI / 180), sn = std::sin(ang * M_PI / 180);
@@ -259,7 +285,7 @@ private:
             const int C[4] = {1, 0, -1, 0}, S[4] = {0, 1, 0, -1};
             cs = C[k]; sn = S[k];
         }
-        double f = e.Refl ? -1 : 1;
+        double f = r.refl ? -1 : 1;                  // reflect about x first, then rotate
         local.a = mag * cs; local.b = -mag * sn * f;
         local.c = mag * sn; local.d = mag * cs * f;
         (void)s;

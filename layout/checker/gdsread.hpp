@@ -1,7 +1,8 @@
 // gdsread.hpp: the GDS of the coil's banks, read through libgdsii and flattened for coilcheck.
 // The record stream is walked once first (checkRecords): libgdsii crashes on some malformed
-// records and cuts names and strings at 32 characters, so the walk rejects what it can't read
-// and keeps every name and text string whole, in the order libgdsii stores them.
+// records, cuts names and strings at 32 characters and misreads STRANS (no reflection), so the
+// walk rejects what it can't read and keeps every name, text string and reference transform
+// whole, in the order libgdsii stores them.
 #pragma once
 #include <cstdint>
 #include <map>

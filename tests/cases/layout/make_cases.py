@@ -247,6 +247,44 @@ def case_hier_units(d):
     write(lib, d)
 
 
+def case_mirror_units(d):
+    """A Metal1 C (left strip, top bar 5 um, bottom bar 2.5 um) and its mirror cell (the unit at
+    (7, 0), rotated 180 deg and reflected: x -> 7 - x) drawn over it, the pair placed at 0, 90 and
+    -90 deg: a C open at the bottom, a tree. Read without the reflection (x -> 7 - x, y -> -y)
+    the bars swap and close into a ring."""
+    lib = gdstk.Library()
+    top = clean_top(lib)
+    u = lib.new_cell("c_unit")
+    rect(u, M1, 0, -3, 0.5, 3)
+    rect(u, M1, 0, 2.5, 5, 3)
+    rect(u, M1, 0, -3, 2.5, -2.5)
+    m = lib.new_cell("c_unit_m")
+    m.add(gdstk.Reference(u, (7, 0), rotation=math.pi, x_reflection=True))
+    bank = lib.new_cell("c_bank")
+    for origin, rot in (((-30, 10), 0), ((-10, 20), math.pi / 2), ((10, -20), -math.pi / 2)):
+        bank.add(gdstk.Reference(u, origin, rotation=rot))
+        bank.add(gdstk.Reference(m, origin, rotation=rot))
+    top.add(gdstk.Reference(bank, (0, 0)))
+    write(lib, d)
+
+
+def case_ref_absangle(d):
+    """A reference to a cell holding metal with the absolute-angle bit of STRANS set (0x0002),
+    patched into the file gdstk writes."""
+    lib = gdstk.Library()
+    top = clean_top(lib)
+    c = lib.new_cell("turned")
+    rect(c, M2, 0, 0, 1, 5)
+    top.add(gdstk.Reference(c, (-20, 0), rotation=math.pi / 2))
+    write(lib, d)
+    with open(d, "rb") as f:
+        data = f.read()
+    strans = rec(0x1a, 1, b"\0\0")
+    assert data.count(strans) == 1
+    with open(d, "wb") as f:
+        f.write(data.replace(strans, rec(0x1a, 1, b"\0\2")))
+
+
 def case_ref_angle30(d):
     lib = gdstk.Library()
     top = clean_top(lib)

@@ -36,8 +36,8 @@ TopMetal2 and MIM; the vias Via1 to TopVia2 and Vmim (MIM to TopMetal1).
 
 ERROR covers: a file missing, empty, truncated or not GDSII; a record libgdsii can't read (BOX,
 TEXTNODE); a missing cell or a recursive hierarchy; several top cells with none named; a
-reference with an angle other than a multiple of 90 degrees or a magnification other than 1 on
-a cell holding conductors; a shape off the axes on a conductor near the coil; marker 230/0 or
+reference with an angle other than a multiple of 90 degrees, a magnification other than 1 or an
+absolute angle or magnification on a cell holding conductors; a shape off the axes on a conductor near the coil; marker 230/0 or
 230/1 missing, doubled, not a convex octagon, or 230/0 not inside 230/1; a label TP or TN
 missing or on no metal inside 230/1.
 
@@ -51,6 +51,17 @@ missing or on no metal inside 230/1.
 - libgdsii segfaults on a bit array record with no payload (an empty STRANS) and aborts on a
   record shorter than its header. Fix: the same walk checks every record's length, type and
   payload before libgdsii reads the file; the case empty_strans gives ERROR.
+- libgdsii loses every reflection: it reads the STRANS bit array as a word in the host's byte
+  order and numbers its bits from the least significant end, so on x86 its Refl is the
+  reserved bit 7 (always 0) and its AbsMag and AbsAngle are the reserved bits 10 and 9. A mirror
+  cell (the unit at (7, 0), rotated 180 degrees and reflected) was read as the unit turned by
+  180 degrees: on the drawn banks (banks_coil) this gave 181 false tree breaches, Metal1 rings
+  and via loops where the unit and its mirror meet, while KLayout's flattening of the same file
+  passed. Fix: coilcheck takes STRANS (bit 0 the word's most significant: reflection; bits 13
+  and 14: absolute magnification and angle), MAG and ANGLE from its own walk and reflects about
+  x before it rotates. The case mirror_units (a Metal1 C and its mirror cell, the pair placed at
+  0, 90 and -90 degrees) fails the tree rule when the reflection is lost; the case ref_absangle
+  gives ERROR only when the absolute-angle bit is read.
 - libgdsii does not read BOX elements (it stops at the BOX's LAYER record) nor a path's end
   extensions (BGNEXTN, ENDEXTN). coilcheck reports a BOX as ERROR and takes the extensions of
   path type 4 from its own walk; gdstk writes neither.
