@@ -2,7 +2,9 @@
 #   make        build the logic for d_cosim and the model, run the typical closed loop on transistors
 #               and the model against it; exits 0 when its rows pass (it locks and holds, and agrees)
 #   make loop-whole  the whole transistor loop at tt (LOOP_CORNERS=tt,slow,fast for more); CI runs the two-run form
-#   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, print signoff/pending, signoff run on every configuration
+#   make test   what CI runs: build everything, lint, synthesis and module benches of the logic, the
+#               layout checker's cases and the drawn banks' check, print signoff/pending, signoff run on every configuration
+#   make layout the banks drawn under the coil (build/layout; mk/layout.mk)
 #   make behav  the behavioural closed loop (plan-gain oscillator, ideal divider and detector, the RTL in d_cosim)
 #   make char   regenerate the device tables under char/
 SHELL := /bin/bash
@@ -47,7 +49,7 @@ pending:
 # so that the machine is never oversubscribed: its kernel then counts up to 1.5 times the CPU for
 # the same run (docs/notes/ci-time.md).
 SIGNOFF_JOBS ?= 7
-signoff: tools cosim
+signoff: tools cosim layout
 	@mkdir -p build
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c =="; \
@@ -57,7 +59,7 @@ signoff: tools cosim
 
 # Every configuration, with the elapsed time, the CPU time and each bench's CPU time printed at
 # the end (tools/benchtime).
-test: tools rtl-lint rtl-synth rtl-test cosim model model-test pending
+test: tools rtl-lint rtl-synth rtl-test cosim model model-test checker-test layout-check pending
 	$(PYTHON) tools/benchtime -- $(MAKE) signoff
 
 char:

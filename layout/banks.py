@@ -47,7 +47,12 @@ R_TURN = R_IN + 14.0             # outer edge of the innermost turn
 TAN = math.tan(math.pi / 8)
 ROWS = [(105, 8), (95, 8), (85, 8), (75, 6), (65, 6), (55, 4), (45, 4)]   # (centre radius, cells)
 CELL, GAP = 7.0, 3.0
-TRK = (-1.0, -0.7)               # the trunk's track below a cell row (cell-local y)
+TRK = (-1.0, -0.7)               # the span of the trunk's four tracks' centre, for the stacked ends
+# the trunk's four tracks below a cell row (cell-local y of each 0.3 um line), side by side so that the
+# plate lines couple little to VSS, CB and each other: A (Metal2), VSS (Metal1), B (Metal4), CB (Metal3)
+TRKY = {2: -0.55, 1: -1.2, 4: -1.85, 3: -2.5}
+R_STACK = -1.5                   # where the four lines meet in a stack at a ring's ends (cell-local y)
+FING = {False: ((0.0, 1.64), (5.36, 7.0)), True: ((5.36, 7.0), (0.0, 1.64))}   # (TP, TN) finger x, mirrored or not
 SP_TN, SP_TP = (112.5, 114.5), (121.0, 123.0)   # spines: Metal4 bands under the innermost turn
 SP_T = 46.0                      # spines' straight half-length on each side
 STEP = 3.0                       # staircase step on the diagonals
@@ -162,14 +167,14 @@ def unit_cell(lib, dev):
     rect(c, CONT, 3.42, 2.02, 3.58, 2.18)
     rect(c, M[1], 3.35, 1.97, 3.65, 2.27)
     stack(c, 3.5, 2.12, 1, 3)
-    rect(c, M[3], 3.35, TRK[0], 3.65, 2.12)
+    rect(c, M[3], 3.35, TRKY[3] - 0.15, 3.65, 2.12)
     # drain (A): a pad on the middle strip, Metal2 to A's stack, which climbs to plate A
     rect(c, M[1], 3.35, 0.93, 3.65, 1.23)
     via(c, 1, 3.5, 1.08)
     rect(c, M[2], 1.15, 0.93, 3.5, 1.23)
     stack(c, 1.3, 1.08, 2, 5)
     rect(c, M[5], 1.1, 0.88, 1.5, 2.6)
-    rect(c, M[2], 1.15, TRK[0], 1.45, 1.08)                 # A's stub to the trunk
+    rect(c, M[2], 1.15, TRKY[2] - 0.15, 1.45, 1.08)         # A's stub to the trunk
     # sources (B): both outer strips joined below the device, to B's stack, which climbs to plate B
     rect(c, M[1], 2.91, 0.05, 3.07, 0.45)
     rect(c, M[1], 3.93, 0.05, 4.09, 0.45)
@@ -177,8 +182,8 @@ def unit_cell(lib, dev):
     rect(c, M[1], 5.55, 0.05, 5.85, 1.08)
     stack(c, 5.7, 1.08, 1, 5)
     rect(c, M[5], 5.5, 0.88, 5.9, 2.6)
-    rect(c, M[4], 5.55, TRK[0], 5.85, 1.08)                 # B's stub to the trunk
-    rect(c, M[1], 0.47, TRK[0], 0.63, 0.48)                 # the tap's stub to VSS
+    rect(c, M[4], 5.55, TRKY[4] - 0.15, 5.85, 1.08)         # B's stub to the trunk
+    rect(c, M[1], 0.47, TRKY[1] - 0.15, 0.63, 0.48)         # the tap's stub to VSS
     lib.add(c)
     return c
 
@@ -189,12 +194,12 @@ def fix_cell(lib, dev, top_tp):
     c = gdstk.Cell("cb_fix_p" if top_tp else "cb_fix_n")
     if top_tp:
         c.add(gdstk.Reference(dev["d_cfix"], (0.6, 0.8)))
-        rect(c, M[5], 0.0, 0.0, 6.07, 2.1)    # wide, not a run (6.07 < 3 x 2.1)
-        via(c, 5, 5.45, 0.6)
+        rect(c, M[5], 0.0, 0.0, 6.6, 2.3)     # wide, not a run (6.6 < 3 x 2.3)
+        via(c, 5, 6.18, 0.6)
     else:
         c.add(gdstk.Reference(dev["d_cfix"], (4.5, 0.8)))
-        rect(c, M[5], 0.93, 0.0, 7.0, 2.1)
-        via(c, 5, 1.55, 0.6)
+        rect(c, M[5], 0.4, 0.0, 7.0, 2.3)
+        via(c, 5, 0.82, 0.6)
     lib.add(c)
     return c
 
@@ -204,7 +209,7 @@ def fine_cell(lib, dev):
     finger and one under the TN finger, gates climbing to the fingers, sources and drains on FT."""
     c = gdstk.Cell("fb_pair")
     for yo in (0.0, 3.5):
-        for xc in (1.55, 5.45):
+        for xc in (0.82, 6.18):      # under the TP and TN fingers at the cell's edges
             c.add(gdstk.Reference(dev["d_fin"], (xc - 0.405, yo + 0.5)))
             rect(c, GAT, xc - 0.15, yo + 1.38, xc + 0.15, yo + 1.72)
             rect(c, CONT, xc - 0.08, yo + 1.49, xc + 0.08, yo + 1.65)
@@ -215,9 +220,9 @@ def fine_cell(lib, dev):
             rect(c, M[1], xc - 0.335, yo + 0.05, xc - 0.175, yo + 0.5)
             rect(c, M[1], xc + 0.175, yo + 0.05, xc + 0.335, yo + 0.5)
             via(c, 1, xc, yo + 0.2)
-        rect(c, M[2], 1.35, yo + 0.05, 5.65, yo + 0.35)              # FT across the unit
+        rect(c, M[2], 0.62, yo + 0.05, 6.38, yo + 0.35)              # FT across the unit
         c.add(gdstk.Reference(dev["d_ptap"], (3.25, yo + 0.6)))
-    rect(c, M[1], 3.42, TRK[0], 3.58, 3.5 + 0.98)            # both taps to VSS
+    rect(c, M[1], 3.42, TRKY[1] - 0.15, 3.58, 3.5 + 0.98)    # both taps to VSS
     lib.add(c)
     return c
 
@@ -443,6 +448,20 @@ def main():
     fxp, fxn = fix_cell(lib, dev, True), fix_cell(lib, dev, False)
     fp = fine_cell(lib, dev)
 
+    def mirror(c):
+        """The cell mirrored within its 7 um: its TP finger on the right, TN on the left."""
+        m = gdstk.Cell(c.name + "_m")
+        m.add(gdstk.Reference(c, (CELL, 0.0), rotation=math.pi, x_reflection=True))
+        lib.add(m)
+        return m
+
+    mir_of = {u.name: mirror(u), fxp.name: mirror(fxp), fxn.name: mirror(fxn)}
+
+    def mir(s, t):
+        """Every other column of the west, north and east sectors is mirrored, so that a finger's
+        neighbour across the column gap is of its own net (TP beside TP, TN beside TN)."""
+        return s != "S" and int(round((t + 35.0) / 10.0)) % 2 == 1
+
     cb = gdstk.Cell("dco_cbank")
     fb = gdstk.Cell("dco_fbank")
     ring, south_r3 = coarse_plan()
@@ -453,14 +472,8 @@ def main():
     for k, (rc, n) in enumerate(ROWS):
         r0 = rc - CELL / 2
         t_s = max(cols(n)) + CELL / 2 + 0.8
-        r_tr = r0 + (TRK[0] + TRK[1]) / 2
         items = ring[k]
         pos = [(s, t) for s in "WNE" for t in cols(n)]
-        path = ring_path(r_tr, t_s)
-        s_len = arc_lengths(path)
-        seg_len = {"W": 0.0}
-        seg_len["N"] = s_len[path.index(to_global("N", -t_s, r_tr))]
-        seg_len["E"] = s_len[path.index(to_global("E", -t_s, r_tr))]
         runs = []       # (bit, first index, last index)
         for i, it in enumerate(items):
             if isinstance(it, int) and (not runs or runs[-1][0] != it or runs[-1][2] != i - 1):
@@ -471,6 +484,8 @@ def main():
             if it is None:
                 continue
             cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
+            if mir(s, t):
+                cellref = mir_of[cellref.name]
             x, y = to_global(s, t - CELL / 2, r0)
             cb.add(gdstk.Reference(cellref, (x, y), rotation=ROT[s]))
             deepest[(s, t)] = min(deepest.get((s, t), 1e9), r0)
@@ -479,18 +494,22 @@ def main():
         for bit, a, b in runs:
             sa, ta = pos[a]
             sb, tb = pos[b]
-            arc_a = seg_len[sa] + (ta - CELL / 2 - 0.3 + t_s)
-            arc_b = seg_len[sb] + (tb + CELL / 2 + 0.3 + t_s)
-            if a == 0:
-                piece = cut(path, 0.0, arc_b)
-                end = piece[0]
-                ends = ("SW", end)
-            else:
-                piece = cut(path, arc_a, s_len[-1])
-                end = piece[-1]
-                ends = ("SE", end)
-            trunk(cb, piece)
-            ring.setdefault("ends", []).append((bit, k, ends))
+            for m in (1, 2, 3, 4):       # each line of the trunk on its own track
+                r_m = r0 + TRKY[m]
+                path = ring_path(r_m, t_s)
+                s_len = arc_lengths(path)
+                seg_len = {"W": 0.0, "N": s_len[path.index(to_global("N", -t_s, r_m))],
+                           "E": s_len[path.index(to_global("E", -t_s, r_m))]}
+                if a == 0:
+                    piece = cut(path, 0.0, seg_len[sb] + (tb + CELL / 2 + 0.3 + t_s))
+                else:
+                    piece = cut(path, seg_len[sa] + (ta - CELL / 2 - 0.3 + t_s), s_len[-1])
+                wire(cb, M[m], piece, 0.3)
+            # at the ring's end the four lines step into one stack, which runs on to the bit's bias
+            side, tt = ("W", -t_s) if a == 0 else ("E", t_s)
+            for m in (1, 2, 3, 4):
+                wire(cb, M[m], [to_global(side, tt, r0 + TRKY[m]), to_global(side, tt, r0 + R_STACK)], 0.3)
+            ring.setdefault("ends", []).append((bit, k, ("SW" if a == 0 else "SE", to_global(side, tt, r0 + R_STACK))))
 
     # -- south sector, row R3: bits 1 and 0 and fixed cells --
     rc = ROWS[2][0]
@@ -518,21 +537,24 @@ def main():
             trk = [-0.9, -1.5] if k == 0 else [-2.1, -2.7]
             for yo, tr in ((3.5, trk[0]), (0.0, trk[1])):
                 t0 = t - CELL / 2
-                seg = [(t0 + 1.55, r0 + yo + 0.2), (t0 + tr, r0 + yo + 0.2), (t0 + tr, R_TURN + 1.0)]
+                seg = [(t0 + 0.82, r0 + yo + 0.2), (t0 + tr, r0 + yo + 0.2), (t0 + tr, R_TURN + 1.0)]
                 wire(fb, M[2], [to_global("S", a, b) for a, b in seg], 0.3)
                 ft_ends.append((ft, to_global("S", t0 + tr, R_TURN + 0.5)))
                 ft += 1
         # the row's VSS trunk (Metal1) to the south-east corner, joined there for both rows
         t_s = 41.0
-        r_tr = r0 + (TRK[0] + TRK[1]) / 2
+        r_tr = r0 + TRKY[1]
         wire(fb, M[1], [to_global("S", -t_s, r_tr), to_global("S", t_s, r_tr)], 0.3)
     for n, p in ft_ends:
         label(fb, 2, f"FT{n}", *p)
 
     # -- south row R3's trunk pieces: bit 0 at its east end, bit 1 at its west end --
-    r_tr3 = ROWS[2][0] - CELL / 2 + (TRK[0] + TRK[1]) / 2
-    trunk(cb, [to_global("S", -39.3, r_tr3), to_global("S", -35 + CELL / 2 + 0.3, r_tr3)])
-    trunk(cb, [to_global("S", 25 - CELL / 2 - 0.3, r_tr3), to_global("S", 39.3, r_tr3)])
+    r03 = ROWS[2][0] - CELL / 2
+    r_tr3 = r03 + R_STACK
+    for m in (1, 2, 3, 4):
+        for ta, tb, te in ((-39.3, -35 + CELL / 2 + 0.3, -39.3), (25 - CELL / 2 - 0.3, 39.3, 39.3)):
+            wire(cb, M[m], [to_global("S", ta, r03 + TRKY[m]), to_global("S", tb, r03 + TRKY[m])], 0.3)
+            wire(cb, M[m], [to_global("S", te, r03 + TRKY[m]), to_global("S", te, r_tr3)], 0.3)
 
     # -- the hub: each bit's bias where its plate lines end --
     blocks = {k: bias_block(lib, dev, k) for k in range(7)}
@@ -652,7 +674,7 @@ def main():
     # the fine bank's own VSS (its rows' Metal1 trunks up to the VSS feed) and its VDD pin, each on
     # the coarse bank's feed line where the two banks sit together
     xv = FEED_L["VSS"]
-    ys = [-(ROWS[k][0] - CELL / 2 + (TRK[0] + TRK[1]) / 2) for k in (0, 1)]
+    ys = [-(ROWS[k][0] - CELL / 2 + TRKY[1]) for k in (0, 1)]
     rect(fb, M[3], xv - 0.15, Y_OUT, xv + 0.15, max(ys) + 0.2)
     for y in ys:
         stack(fb, xv, y, 1, 3)
@@ -664,7 +686,8 @@ def main():
     def fingers(cell, deep):
         for (s, t), r_bot in deep.items():
             t0 = t - CELL / 2
-            for x0, x1, r_top, sp in ((0.73, 2.37, SP_TP[1], SP_TP), (4.63, 6.27, SP_TN[1], SP_TN)):
+            (p0, p1), (n0, n1) = FING[mir(s, t)]
+            for x0, x1, r_top, sp in ((p0, p1, SP_TP[1], SP_TP), (n0, n1, SP_TN[1], SP_TN)):
                 a = to_global(s, t0 + x0, r_bot)
                 b = to_global(s, t0 + x1, r_top)
                 rect(cell, M[6], a[0], a[1], b[0], b[1])
