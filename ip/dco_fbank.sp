@@ -2,12 +2,16 @@
 * Ports: TP TN, FT0..FT31 (each unit's source/drain drive from its sg13g2_inv_1 in pll_analog:
 *        FTk low adds unit k, so the logic's FT[k] = 1 adds it), VDD, VSS.
 * A unit is two sg13_lv_nmos MOS capacitors, gate on TP (TN), source and drain on FTk, bulk VSS.
-* FTk at 0 V inverts the channel under the tank's ~0.69 V common mode (large C); FTk at VDD
+* FTk at 0 V inverts the channel under the tank's ~0.74 V common mode (large C); FTk at VDD
 * depletes it (small C). Each unit only adds: monotonic. Overlap and junction C are fixed tank C.
 * The plain PSP device, not the varicap (it stops a transient above 50 C) nor the RF variant
 * (~0.12 fF more extrinsic C a device and twice the loop's run time: docs/notes/dco-fbank-step.md,
-* docs/notes/loop-runtime.md). Target ~165 kHz a unit; W = 0.7 um gives ~6 MHz over 32 units
-* against a ~3.1 MHz band at tt (overlap target >= 10 codes).
+* docs/notes/loop-runtime.md). W = 0.7 um, L = 0.155 um: the drawn unit, extracted, runs on the
+* kit's post-layout model (pre_layout=0), which switches a third less charge than the schematic's
+* default at L = 0.13 um; L = 0.155 um restores the step there (0.219 / 0.186 / 0.262 fF a unit at
+* tt / slow / fast) and the overlap of adjacent bands (docs/notes/dco-fbank-post-layout-step.md).
+* Under the coil: two units a 7 x 7 um cell (layout/banks.py, fb_pair), each MOS capacitor under
+* its rake finger, the fine bank in the south sector by the feeds.
 .subckt dco_fbank TP TN FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15
 + FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 VDD VSS
 XF0 TP TN FT0 VDD VSS dco_fbank_unit
@@ -47,6 +51,6 @@ XF31 TP TN FT31 VDD VSS dco_fbank_unit
 
 * fine unit, ~3 x 4 um: two MOS capacitors on the unit's drive node FT (its kit-cell driver's output)
 .subckt dco_fbank_unit TP TN FT VDD VSS
-XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ W 0.7 um: ~186 kHz a unit at tt (dco-fbank-step note); minimum L
-XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ as XCP, TN side
+XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ W 0.7 um; L 0.155 um: 0.219 fF a unit at tt on the drawn unit's post-layout model (pre_layout=0; 0.137 fF at L 0.13), docs/notes/dco-fbank-post-layout-step.md
+XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ as XCP, TN side
 .ends dco_fbank_unit

@@ -71,7 +71,7 @@ def kit_devices(path):
         "d_cfix": ("cmim", {"w": "1.9u", "l": "5.6u"}),      # 16.6 fF: a fixed cell's capacitor (not a run: 5.6 < 3 x 1.9)
         "d_cvm": ("cmim", {"w": "5.8u", "l": "5.8u"}),       # 51 fF: one of VM's 20 cells
         "d_sw": ("nmos", {"w": "2.5u", "l": "0.13u", "ng": "2"}),   # a unit's switch
-        "d_fin": ("nmos", {"w": "0.7u", "l": "0.13u", "ng": "1"}),  # a fine unit's MOS capacitor
+        "d_fin": ("nmos", {"w": "0.7u", "l": "0.155u", "ng": "1"}), # a fine unit's MOS capacitor
         "d_ptap": ("ptap1", {"w": "0.5u", "l": "0.5u"}),
         "d_ntap": ("ntap1", {"w": "1.0u", "l": "1.0u"}),        # NBL.a: 1 um wide
         "d_rvm": ("rhigh", {"w": "1u", "l": "5u", "b": "0"}),
@@ -216,9 +216,9 @@ def fine_cell(lib, dev):
             rect(c, M[1], xc - 0.15, yo + 1.44, xc + 0.15, yo + 2.35)
             stack(c, xc, yo + 2.2, 1, 5)
             via(c, 5, xc, yo + 2.2)
-            rect(c, M[1], xc - 0.335, yo + 0.05, xc + 0.335, yo + 0.35)   # S and D joined: FT
+            rect(c, M[1], xc - 0.335, yo + 0.05, xc + 0.36, yo + 0.35)    # S and D joined: FT
             rect(c, M[1], xc - 0.335, yo + 0.05, xc - 0.175, yo + 0.5)
-            rect(c, M[1], xc + 0.175, yo + 0.05, xc + 0.335, yo + 0.5)
+            rect(c, M[1], xc + 0.2, yo + 0.05, xc + 0.36, yo + 0.5)
             via(c, 1, xc, yo + 0.2)
         rect(c, M[2], 0.62, yo + 0.05, 6.38, yo + 0.35)              # FT across the unit
         c.add(gdstk.Reference(dev["d_ptap"], (3.25, yo + 0.6)))
