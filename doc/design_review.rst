@@ -25,7 +25,8 @@ as the review gives it). State:
   ``signoff/pending`` (where it has one) stays until it does.
 
 Figures name their run and view (schematic = transistor schematics with junction areas and
-estimated wire loads; model = the C++ loop model around the Verilated logic, on the block
+estimated wire loads, the drawn banks' schematics without them; extracted = the drawn banks as
+Magic extracts them, capacitance only; model = the C++ loop model around the Verilated logic, on the block
 measurements the model bench makes at the same corner). "CI run of commit X" is the
 clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machine.
 
@@ -395,8 +396,10 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        (dco_cbank_unit: two cap_cmim and one switch), each bit's units on its two plate lines with
        the bit's bias once at the group's end, as the layout wires them (N22)
      - The banks configuration's LVS match (``signoff/banks.toml``)
-     - partly shown: the schematic is the drawn cells (every bank row met on it, N22); the layout
-       and its LVS are not built yet (``banks_layout``, ``banks:spec:banks_overlap``)
+     - shown: ``signoff run signoff/banks.toml`` (commit 2911b61): LVS matches dco_cbank, 461
+       devices and 11 ports, and dco_fbank, 64 devices and 36 ports, as drawn by layout/banks.py
+       (the schematic's wire loads and dummies gone, its fixed cells and VM capacitor as the drawn
+       cells)
    * - N10
      - Model agreement at a two-run corner can't fail on the detector or its latency
      - From +20 ps ten cycles are all LATE: a cycle more of latency moves the trajectory <= 1.64
@@ -562,6 +565,32 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
        3.178 / 3.248 / 3.125 GHz, overlap 17.6 / 12.8 / 22.1 codes (merged 17.9 / 13.2 / 22.4),
        bank_stress 1.238 / 1.183 / 1.289 V, junction_fwd 0.028 / 0.024 / 0.029 V, unit Q on 57.7 /
        31.5 / 92.2 and off 52.8 / 86.2 / 32.7 (architecture: >= 30)
+     - shown
+   * - N24
+     - The die's saving leaves out the bias
+     - The banks moved under the coil are ~19,000 um2; outside it the bias mirror carries ~11,000
+       um2 of MOS capacitance and the DCO's tail ~8,000 um2 of gate
+     - serious for the product's claim
+     - The area counted whole in the README ("Area, counted whole"): the banks' drawn cells on
+       their pitch outside the coil against every block's device area outside it
+       (tools/ip_area, from the schematics); the VBN capacitance named as the next block for
+       under the coil by the same rules
+     - README table (commit 2911b61): the same cells outside the coil about 19,400 um2 (drawn);
+       bias_mirror 10,945, dco_core 8,452, div2_cml 1,670, the rest 179 um2 of device area: the
+       banks under the coil save about half of the analog area
+     - shown
+   * - N28
+     - The checker's direction rule, as first planned, fails the plan's own floorplan
+     - VM, the bit lines and plate trees must run along the ring, parallel to the coil current
+     - minor
+     - The checker holds the specification's rules as N28 words them: wide metal (the opening by
+       2.0 um) within 7 x 7 um, runs of TP and TN inside the footprint perpendicular to the
+       nearest side's current, every net a tree (a via cluster one joint); thin trunks may run
+       along the ring (docs/notes/layout-checker.md)
+     - ``make checker-test``: 23 cases, among them ring_vm (a VM trunk along the ring beside its
+       VSS return) passing, bent_finger, tangential_finger and closed_vss failing; ``make
+       layout-check`` passes the drawn banks; the layout fault (a spine closed into a ring,
+       ``signoff/banks.toml``) is caught by it
      - shown
    * - N26
      - The ledger's loop and model lines can't hold as first re-based

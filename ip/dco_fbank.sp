@@ -10,6 +10,8 @@
 * kit's post-layout model (pre_layout=0), which switches a third less charge than the schematic's
 * default at L = 0.13 um; L = 0.155 um restores the step there (0.219 / 0.186 / 0.262 fF a unit at
 * tt / slow / fast) and the overlap of adjacent bands (docs/notes/dco-fbank-post-layout-step.md).
+* The schematic's devices take the same post-layout model (pre_layout=0), so that the loop's
+* benches, which simulate this schematic, see the drawn unit's step.
 * Under the coil: two units a 7 x 7 um cell (layout/banks.py, fb_pair), each MOS capacitor under
 * its rake finger, the fine bank in the south sector by the feeds.
 .subckt dco_fbank TP TN FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15
@@ -51,6 +53,6 @@ XF31 TP TN FT31 VDD VSS dco_fbank_unit
 
 * fine unit, ~3 x 4 um: two MOS capacitors on the unit's drive node FT (its kit-cell driver's output)
 .subckt dco_fbank_unit TP TN FT VDD VSS
-XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ W 0.7 um; L 0.155 um: 0.219 fF a unit at tt on the drawn unit's post-layout model (pre_layout=0; 0.137 fF at L 0.13), docs/notes/dco-fbank-post-layout-step.md
-XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u   $ as XCP, TN side
+XCP FT TP FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u pre_layout=0   $ W 0.7 um; L 0.155 um: 0.219 fF a unit at tt on the post-layout model the drawn unit runs on (0.137 fF at L 0.13), docs/notes/dco-fbank-post-layout-step.md
+XCN FT TN FT VSS sg13_lv_nmos w=0.7u l=0.155u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u pre_layout=0   $ as XCP, TN side
 .ends dco_fbank_unit

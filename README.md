@@ -8,10 +8,11 @@ divide-by-15); a StrongARM bang-bang detector feeds the logic in synthesisable S
 lock detection, a start-up sequencer and registers), which tunes an LC DCO
 (complementary cross-coupled sg13_lv pair, a 2.0 nH coil with Q 11) through a 7-bit binary
 cap_cmim coarse bank (~3.3 MHz a band) and a 32-unit thermometer MOS-capacitor fine bank
-(~165 kHz a unit). The banks are to be drawn as unit cells of at most 7 x 7 um of metal under
-the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake;
-today they are schematics, the coarse bank written as the 127 unit cells and 16 dummies that will
-be drawn (one switch a unit, each bit's bias once at its group's end).
+(~165 kHz a unit). The banks are drawn as unit cells of at most 7 x 7 um of metal under
+the coil's footprint (circuit-in-the-coil), joined along the coil's innermost turn by a rake
+(docs/img/banks_layout.png, "The banks under the coil" below); the loop's benches still simulate
+their schematics, the coarse bank written as the 127 unit cells that are drawn (one switch a
+unit, each bit's bias once where its plate lines end).
 A CMOS output buffer gives /1, /2 and /4 clocks.
 
 What is built: every analog block on transistors (schematic); the whole logic (loop filter,
@@ -25,8 +26,9 @@ noise (the DCO's ISF and .noise, VBN's .noise, the timing noise of refbuf, the d
 detector, a stated reference); the closed loop on transistors at every corner (the whole loop
 at tt, the specification's two-run form at slow and fast, their whole loops by a make target)
 with the loop model held against it; each block's shortest bench at the four crossings of the specification's ranges
-(docs/crossings.md). Not built yet: the drawn banks and their checker; the spur bench; the
-logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+(docs/crossings.md); both banks drawn under the coil by one gdstk script, with DRC, LVS, a C++
+checker of the specification's layout rules and the banks bench on their extraction. Not built
+yet: the extracted banks in the loop; the spur bench; the logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
 ## Block diagram
@@ -53,7 +55,8 @@ IREF 20 uA --[bias_mirror]-- VBN --> dco_core, div2_cml           |
 Figures of the clean-clone CI run of commit f6a658e (`.ci/run`, whose `signoff run
 signoff/pll.toml` ran every bench at tt, slow and fast and ended SIGNOFF OPEN), unless a row says
 otherwise. View: schematic = transistor schematics with junction areas and estimated wire loads
-(nothing is drawn or extracted yet); model = the C++ loop model around the Verilated logic, on
+(the drawn banks' schematics without them: their wiring is in the extraction); extracted = the
+drawn banks as Magic extracts them, capacitance only (the banks configuration); model = the C++ loop model around the Verilated logic, on
 the block measurements the model bench makes at the same corner (schematic blocks). Every row not
 met or not measured stands in `signoff/pending` with its reason.
 
@@ -74,6 +77,7 @@ met or not measured stands in `signoff/pending` with its reason.
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.028 / 0.024 / 0.029 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.13 / 3.75 / 6.24 | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| banks_overlap (banks configuration): least adjacent-band overlap, the two banks alone at 3.0 GHz | >= 4 codes | 15.3 / 10.1 / 19.5 codes | `banks` bench (`signoff run signoff/banks.toml`, commit 2911b61); extracted (capacitance only) |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.7 / 51.8 / 44.9 us | `model` bench, clean-clone CI of commit 117c3f2; model (the width learn before LOCK and the bank's recovery in) |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit 117c3f2; model |
@@ -100,6 +104,73 @@ corners against 595 s for the merged bank run beside it (1.17 times; design revi
 docs/notes/dco-cbank-cells-start-drift.md). Of the CI run of commit f6a658e: output buffer power
 2.87 / 2.45 / 3.27 mW, CLK1 edge 38 / 52 / 27 ps. The detector's offset spread grew with the quiet
 bias (slow: -11.3..7.4 ps against -9.7..6.4 before, same 30 samples); its cause was not traced.
+
+### The banks under the coil
+
+![the banks under the coil](docs/img/banks_layout.png)
+
+`make layout` draws both banks (layout/banks.py, one gdstk script with the kit's own PCells
+through KLayout) into build/layout/: dco_cbank.gds and dco_fbank.gds, each its own top cell with
+the schematic's ports labelled on metal, and banks_coil.gds, both banks under the coil's outline
+(a marker on layer 230: the coil stays a pi model, ip/coil.sp). `make layout-check` runs the
+project's checker on banks_coil.gds, `make layout-plot` draws the picture above.
+
+How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 um wide):
+
+| part | where and how |
+|---|---|
+| unit cell (dco_cbank_unit) | 7 x 7 um: two 1.9 x 3.29 um cap_cmim plates (9.8 fF, Metal5 bottom plates of 3.1 x 4.49 um) and the switch (w 2.5 um, two fingers) between their bottom plates |
+| rows | 7 rows of cells at a 10 um pitch (radii 105 to 45 um, 8 / 8 / 8 / 6 / 6 / 4 / 4 cells a side) in the four axis sectors, where the coil's current runs along x or y |
+| rake | a TP and a TN finger (TopMetal1, 1.64 um) radially over every column, at the cells' edges; every other column mirrored so that a finger's neighbour across the gap is of its own net; the TP and TN spines (Metal4, 2 um) under the innermost turn, each a C open at the top; the leads at the bottom centre |
+| trunks | each row's four lines side by side in the gap on its inner side (Metal2 A, Metal1 VSS, Metal4 B, Metal3 CB, 0.3 um), following the octagon over the west, north and east sectors; each bit a segment from the ring's south-west or to its south-east end |
+| hub | each bit's bias (dco_cbank_bias) where its plate lines end, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
+| fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
+| feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
+
+Checks (`signoff run signoff/banks.toml`, commit 2911b61; extracted = Magic's extraction,
+capacitance only):
+
+| check | figure |
+|---|---|
+| DRC, the kit's KLayout deck | 0 on both cells |
+| LVS, Magic and netgen against ip/dco_cbank.sp and ip/dco_fbank.sp | match: 461 devices and 11 ports; 64 devices and 36 ports |
+| the layout checker (`make layout-check`): unit size, finger direction, every net a tree | PASS: 586 wide-metal pieces within 7 x 7 um, 64 finger runs radial, 65 nets trees |
+| banks_overlap: least adjacent-band overlap, the banks alone at 3.0 GHz (banks bench) | 15.3 / 10.1 / 19.5 codes (extracted; at least 4) |
+| fine unit, coarse LSB, the 63/64 band step | 0.219 / 0.186 / 0.262 fF; 2.45 / 2.82 / 2.08 fF; 3.65 / 4.09 / 3.28 fF (extracted) |
+| differential capacitance at CB 0, FT 0 | 710 / 737 / 683 fF (extracted; 458 / 474 / 442 on the schematic before the drawing) |
+
+The banks bench and the checks cost 241 s of CPU at three corners (the ledger's line: 500).
+
+What the drawing adds, from the extraction (tt): 104 fF between TP and TN (the fingers'
+sidewalls; 171 fF with both fingers in the middle of the cell, before the fingers moved to the
+cells' edges), 127 and 100 fF from TP and TN to VSS (fingers and spines), and 145 / 127 fF from
+bit 6's plate lines A6 / B6 to VSS, which raise the off units' capacitance: about 250 fF more
+across the tank at CB 0, some 8 % of the oscillator's frequency. The loop's benches still
+simulate the schematic, whose range the fixed cells centre; the range is re-centred when the loop
+takes the extraction (signoff/pending: `finding:banks_extracted_range`).
+
+The fine unit's step on the extraction runs on the kit's post-layout model (pre_layout=0),
+which switches a third less charge at minimum length: the unit's MOS capacitors are 0.155 um long
+for it (docs/notes/dco-fbank-post-layout-step.md).
+
+#### Area, counted whole (design review N24)
+
+| part | area, um2 | how counted |
+|---|---|---|
+| the banks under the coil | 0 of the die beyond the coil's own footprint (67,200 um2 outer, 41,200 inner) | drawn |
+| the same cells outside the coil | about 19,400 | drawn cells on their 10 um pitch: 136 coarse cells and 16 fine cells at 100 um2 each, the seven bias blocks (2,250 um2 of their boxes, plus 30 % for their wiring), VM's 20 capacitor cells at an 8 um pitch (1,280) |
+| bias_mirror | 10,945 | device area from the schematic (tools/ip_area): 10,944 um2 of it the MOS capacitor on VBN |
+| dco_core | 8,452 | device area: 8,000 um2 of it the tail's gate |
+| div2_cml | 1,670 | device area |
+| outbuf, refbuf, bbpd_sa, div15_tspc | 154, 6, 7, 12 | device area |
+
+Device area is the devices' own gate, plate or body area (`python3 tools/ip_area`), a lower
+bound on a drawn block. Outside the coil the analog blocks hold at least 21,250 um2, against the
+~19,400 um2 the banks would take there: moving the banks under the coil saves about half of the
+analog area, not all of it. The next block for under the coil by the same rules is the bias
+mirror's MOS capacitor on VBN (about 10,900 um2 of gate, the filter capacitance the circuit-in-
+the-coil paper's conclusion names), cut into cells of at most 7 x 7 um of metal with its plate
+lines as trees.
 
 ### The detector
 
@@ -734,6 +805,8 @@ Other targets:
 | `make model-gains` | cold start against the acquisition gear's gains on those laws (docs/notes/model-acquisition-gain.md) |
 | `make model-noise-gains` | the noise run against the tracking gear's gains at tt, slow and fast (`NOISE_CASES=DIR`, `NOISE_VBN_SCALE=X`, `NOISE_RUN_TRK=N`; docs/notes/model-noise-gains.md) |
 | `make char` | the device tables the circuits are sized from (char/README.md) |
+| `make layout`, `make layout-check`, `make layout-plot` | the banks drawn under the coil (build/layout/), the layout checker on them, docs/img/banks_layout.png |
+| `make checker`, `make checker-test` | the layout checker (build/checker/coilcheck FILE.gds [TOPCELL]) and its cases (tests/cases/layout/) |
 
 While you design, run one bench at one corner: `signoff sim signoff/pll.toml BENCH --corner tt`
 (`--samples 0` for the nominal models alone). By hand, `tools/ngrun CORNER benches/BENCH.sp
@@ -749,6 +822,7 @@ points with every step a whole transient, a check of the pfd bench's saved-state
 | `ip/levels/` | the levels above (`dco`, `pll_analog`), included by decks, never sign-off cells |
 | `benches/` | ngspice decks of the blocks (`dco`, `buf`, `div`, `bias`) and the command benches (`pfd.py`, `loop.py`, `loop_behav.py`, `model.py`, `logic.py`) with their shared module |
 | `rtl/`, `cosim/` | the logic, one module a file under `pll_ctrl`; its d_cosim wrapper and harness |
+| `layout/` | the banks' layout script (`banks.py`), its picture (`plot.py`) and the layout checker (`checker/`) |
 | `model/` | the C++ loop model around the Verilated logic, the model bench's and the logic bench's programs, the model's tests |
 | `char/` | the device tables the circuits are sized from, with their generator |
 | `signoff/` | the configurations, the locked limits (a copy of the lock) and the pending list |

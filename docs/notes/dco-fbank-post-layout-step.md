@@ -19,9 +19,11 @@ nodes the inverters hold and do not move the step.
 **Fix.** The unit's MOS capacitors lengthened from 0.13 to 0.155 um (W 0.7 um kept), in
 ip/dco_fbank.sp and the layout's device: on the post-layout model the step is 0.219 / 0.186 /
 0.262 fF a unit (the whole extracted bank at tt / slow / fast), at about 0.013 fF more fixed C a
-unit. Widening to 1.06 um gives the same step but 50 % more off-state capacitance. The schematic,
-on `pre_layout=1`, now has a larger step than the drawn unit; the loop's benches take the fine
-step from their own dco fit, so they follow whichever netlist they simulate.
+unit. Widening to 1.06 um gives the same step but 50 % more off-state capacitance. The
+schematic's two devices take `pre_layout=0` as well: at L 0.155 um on the default model the
+schematic's fine step rose to 291 / 268 / 334 kHz (dco bench, tt / slow / fast, against 200 /
+181 / 232 before), which the loop's benches, still on the schematic, would have taken as a 45 %
+higher tracking gain; on the drawn unit's model the schematic and the extraction agree.
 
 The coarse bank's switches and the kit inverters in the extracted netlists run on the post-layout
 model too: the band steps the banks bench reads on the extraction include it.

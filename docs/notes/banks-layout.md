@@ -1,0 +1,57 @@
+# The banks drawn under the coil: what the first drawings got wrong
+
+layout/banks.py draws dco_cbank and dco_fbank; `make layout`, `make layout-check` and
+`signoff run signoff/banks.toml` check them (README, "The banks under the coil").
+
+## The rake's fingers coupled TP to TN by 171 fF
+
+**Symptom.** The first drawing to pass DRC, LVS and the checker (commit 6e8f099's floorplan) gave,
+extracted at tt, 777 fF across TP-TN at CB 0 FT 0 against 458 fF on the schematic, and the band
+overlap at CB 63/64 fell to 4.2 / -5.1 / 11.4 codes (banks bench, tt / slow / fast).
+
+**Cause.** The extraction's largest terms: TP-TN 171 fF, the two TopMetal1 fingers of a column
+2.26 um apart in the middle of every cell and 4.46 um from the next column's, 2 um thick and
+~70 um long over 64 columns; the plate lines of each row stacked over their VSS return (Metal2 A
+over Metal1 VSS, Metal4 B over Metal3 CB), 145 fF from A6 to VSS and 61 fF from A6 to B6; TP and
+TN to VSS 126 / 102 fF (fingers and spines).
+
+**Fix (one attempt).** The fingers moved to the cells' edges (3.72 um apart in a cell), every
+other column of the west, north and east sectors mirrored so that a finger's neighbour across
+the column gap is of its own net, and each row's four trunk lines side by side instead of
+stacked: TP-TN 104 fF, 710 fF across the tank at CB 0 (the excess 320 -> 252 fF). The plate
+lines' load to VSS barely moved (A6 145 fF): it is the lines' own area and the switch's wiring,
+not the stacking. What is left is about 8 % of the DCO's frequency: `finding:banks_extracted_range`
+in signoff/pending. A further cut needs one finger a column (a unit's two plates in neighbouring
+columns, TP and TN columns alternating), or the core's fixed capacitance given back; both move
+the loop's range, which is re-centred when the loop takes the extraction.
+
+## The band overlap fell on the extraction: the post-layout model
+
+docs/notes/dco-fbank-post-layout-step.md: the fine unit's step on the kit's post-layout model
+(pre_layout=0, which the extraction gives every device) is a third smaller at minimum length;
+the unit's MOS capacitors are now 0.155 um long, and banks_overlap is 15.3 / 10.1 / 19.5 codes
+extracted.
+
+## The checker saw rings that were not there
+
+libgdsii reads the STRANS flags in the host's byte order and loses every reflection: the
+mirrored columns were read as 180 degree turns, and the checker reported 181 false tree breaches.
+The checker now reads STRANS, MAG and ANGLE from its own record walk (docs/notes/layout-checker.md;
+cases mirror_units and ref_absangle).
+
+## Slips the checks caught while drawing
+
+- The spines' two halves met at the top centre: each spine a closed octagon round the coil's
+  flux. LVS matched (one net each); the checker's tree rule named it. The layout fault
+  (`spine_closed_ring` in signoff/banks.toml) plants the same slip.
+- A fixed cell's Metal5 extension to the other finger (6.07 x 0.82 um) and its 1.9 x 5.8 um MIM
+  plate were runs of the rake (at least 3 times as long as wide) lying along the current: the
+  extension is now 2.3 um tall (6.6 < 3 x 2.3) and the plate 1.9 x 5.6 um.
+- In the bias blocks, the gates' poly bar sat 0.065 um from the contacts' diffusion (Gat.d) and
+  the PMOS terminals' Metal1 stubs crossed the NMOS ones in the rail band: the bar now starts
+  0.03 um past the poly's end, and the PMOS terminals reach their rails on Metal3.
+- The divider's two resistors sat side by side with their upper ends on one Metal2 track, VDD's
+  and VM's wires overlapping (the kit's DRC flagged the spacing first): the resistors are now in
+  a column.
+- The fine bank's VSS via landed on an FT line in the column gap (LVS: FT27 shorted to VSS): the
+  VSS feed moved to the gap's free Metal2 track.
