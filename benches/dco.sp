@@ -45,9 +45,10 @@ VDDL VDDL 0 {vdd}
 IREF VDDL IREF 20u
 XBM IREF VBN VDDL 0 bias_mirror
 
-* code bits: DC sources (0 V or VDD, changed by alter) through kit buffers, as the kit-cell
-* drivers of pll_analog do (sg13g2_buf_1 for CB, sg13g2_inv_1 for FT, whose output is the fine
-* units' active-low drive: ftas high adds); FT in two groups of 16 (FTA: FT0..FT15, FTB: FT16..FT31)
+* code bits: DC sources (0 V or VDD, changed by alter) through kit cells (pll_analog has
+* sg13g2_buf_1 on every CB and an sg13g2_inv_1 a fine unit; here sg13g2_buf_2 drives CB4..CB6 and
+* one sg13g2_inv_1 each group of 16 fine units); the inverters' output is the fine units'
+* active-low drive: ftas high adds; FT in two groups of 16 (FTA: FT0..FT15, FTB: FT16..FT31)
 VCB0 cb0s 0 0
 VCB1 cb1s 0 0
 VCB2 cb2s 0 0

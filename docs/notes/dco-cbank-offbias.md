@@ -46,8 +46,9 @@ room for the swing on top.
 **Fix.** Off plates at mid-supply: each plate goes to VM = VDD/2 through a transmission gate
 (NMOS 0.15/6 um, gate CBN; PMOS 0.15/1.5 um, gate CB), CBN from a minimum inverter in the unit.
 The plate swings ~0.3 V each side of VM, inside the rails; the switch's gate sits at 0 V, so it
-stays off (Vgs <= -0.3 V). VM comes from one rhigh divider (2 x ~30 kOhm, 20 uA) with ~0.9 pF of
-MOS decoupling, shared by the bank at its driver edge, outside the unit cells.
+stays off (Vgs <= -0.3 V). VM came from one rhigh divider (2 x ~30 kOhm, 20 uA) with ~0.9 pF of
+MOS decoupling, shared by the bank at its driver edge, outside the unit cells (since the
+127-cell bank: 2 x ~7.1 kOhm of rhigh and 1 pF of cap_cmim, ip/dco_cbank.sp, design review N27).
 Why a transmission gate: a PMOS alone (gate CB, from VM) rectifies the swing, because the plate
 becomes its source when it rises above VM. The plate's mean sank from 0.60 V to 0.50 V within
 4 ns and to 0.38 V by 30-40 ns, still moving (unit cell, sines of 0.48 V at 3 GHz on TP and TN,
