@@ -769,7 +769,9 @@ copy).
 ## Set-up and use
 
 You need the sign-off command `signoff` (the project's sign-off tool, installed on the machine),
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, g++ (C++17), Python 3 and the IHP
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, g++ (C++17), Python 3, for the
+banks' layout KLayout's Python module with gdstk (`$PYTHON_EXE`, or `python3`), Magic and Netgen (for signoff's
+LVS and extraction), Debian's libgdsii-dev and the Boost headers (the layout checker), and the IHP
 SG13G2 kit under `$PDK_ROOT`, which you set in your environment: only .ci/run names the kit's folder (its default, see
 signoff/pending), and the make targets that use the kit, the benches and tools/ngrun stop when it is unset. Only a last
 line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item

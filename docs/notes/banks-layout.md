@@ -21,7 +21,10 @@ the column gap is of its own net, and each row's four trunk lines side by side i
 stacked: TP-TN 104 fF, 710 fF across the tank at CB 0 (the excess 320 -> 252 fF). The plate
 lines' load to VSS barely moved (A6 145 fF): it is the lines' own area and the switch's wiring,
 not the stacking. What is left is about 8 % of the DCO's frequency: `finding:banks_extracted_range`
-in signoff/pending. A further cut needs one finger a column (a unit's two plates in neighbouring
+in signoff/pending. What it takes (tank capacitance from the dco bench's fmax on the schematic,
+C = 1 / (w^2 L), L 2.034 nH): at fast, fmax 3.179 GHz is 1.233 pF; the extraction's +252 fF less
+all 149 fF of fixed cells leaves +103 fF, 3.054 GHz, 16 MHz under dco_fmax's 3.07 (tt 3.105 GHz).
+So the fixed cells go and about 20 to 40 fF more must come out of the drawing. A further cut needs one finger a column (a unit's two plates in neighbouring
 columns, TP and TN columns alternating), or the core's fixed capacitance given back; both move
 the loop's range, which is re-centred when the loop takes the extraction.
 
