@@ -89,7 +89,7 @@ VUQCB uqcb 0 0
 EUQM uqm 0 VDDL 0 0.5
 XUQC uqp uqn uqa uqb uqcb 0 dco_cbank_unit
 XUQS uqa uqb uqcb uqm VDDL 0 dco_cbank_bias n=1
-CUQA uqa 0 0.4f   $ the unit's share of its plate line (ip/dco_cbank.sp, Cw_ak)
+CUQA uqa 0 0.4f   $ the unit's share of its plate line, as estimated before the bank was drawn (its drawn line is in the extraction)
 CUQB uqb 0 0.4f   $ as CUQA
 
 * start-up gain (.op and .ac only): a differential test current into the tank gives the whole

@@ -16,7 +16,11 @@ import pllsim  # noqa: E402
 from pllsim import SimError  # noqa: E402
 
 CB, FT = 64, 16             # the band the loop locks in, fine code at mid-scale
-T_GUESS = 1 / 3.0e9         # places the kicks; their phases are read from the waveform
+T_GUESS = 1 / 3.0e9         # the expected period: the probe run's time step and its check
+PROBE_NS = 3.0              # a free run before the ISF transient: its measured period places the kicks,
+                            # so that each kind's kicks step by 0.382 of a cycle at the oscillator's own
+                            # frequency (at 3.07 GHz, slow's CB 64 on the drawn banks' schematic, T_GUESS's
+                            # spacing stepped them by 0.485: two phases, a broken fit)
 STEPS = 200                 # time steps a cycle (known here: 200 for jitter)
 KINDS = ("d", "c", "t")     # kicks: tank differential (into TP, out of TN), tank common mode (half
                             # into each), tail node; a single-ended injection at TP is d/2 plus c
@@ -31,7 +35,8 @@ BIG_SPACING = 2.5           # cycles before and after each large kick
 KICK_PS = (5, 10, 5)        # rise, top, fall: the charge is I x 10 ps
 FIRST_NS = 1.3              # first kick; the crossings are fitted from FIT_FROM_NS
 FIT_FROM_NS = 0.8
-TAIL_NS = 1.6               # after the last kick: the amplitude settles (0.52 ns), one clean cycle
+TAIL_NS = 2.4               # after the last kick: the amplitude settles (0.52 ns), then clean cycles (at 1.6 ns
+                            # the fit kept 66 crossings for its 67 at slow once, with its kicks misplaced)
 GUARD_PS = 100              # crossings this soon after a kick's end are left out (the tail node's own fast recovery)
 E_HARM = 2                  # harmonics of the amplitude transient's size against the kick's phase
 N_PTS = 12                  # bias points over the cycle for .noise
@@ -107,25 +112,25 @@ def core_devices(env):
 
 # ---------------------------------------------------------------- the ISF transient
 
-def kick_plan():
+def kick_plan(period):
     """(t_s, kind, charge) of each kick, in time order: the small ones take the kinds in turn
-    SPACING cycles apart, then one large tank and one large tail kick."""
+    SPACING cycles (of period) apart, then one large tank and one large tail kick."""
     out = []
     t = FIRST_NS * 1e-9
     for k in range(N_KICK * len(KINDS)):
         kind = KINDS[k % len(KINDS)]
         out.append((t, kind, Q[kind]))
-        t += SPACING * T_GUESS
-    t += (BIG_SPACING - SPACING) * T_GUESS
+        t += SPACING * period
+    t += (BIG_SPACING - SPACING) * period
     out.append((t, "d", BIG * Q["d"]))
-    t += BIG_SPACING * T_GUESS
+    t += BIG_SPACING * period
     out.append((t, "t", BIG * Q["t"]))
     return out, t + TAIL_NS * 1e-9
 
 
 def _pwl(kicks, kind, share=1.0):
     r, top, f = (x * 1e-12 for x in KICK_PS)
-    pts = ["0 0"]
+    pts = ["0 0", "1e-12 0"]
     for t, k, q in kicks:
         if k != kind:
             continue
@@ -248,8 +253,25 @@ def fourier_eval(coef, phi):
     return out
 
 
+def probe_period(env, cd):
+    """The oscillator's period at CB, FT from a free run of PROBE_NS with the ISF run's start."""
+    d, text = pllsim.run_ngspice(env, "noise_dco_probe", isf_deck(env, cd, [], PROBE_NS * 1e-9))
+    if "run done" not in text:
+        raise SimError("noise_dco_probe: the transient did not finish")
+    w = pllsim.read_wrdata(os.path.join(d, "waves.txt"))
+    t = np.array(w["time"])
+    rises = np.array([x for x, r in _crossings(t, np.array(w["v(tp)"]) - np.array(w["v(tn)"])) if r])
+    rises = rises[rises >= FIT_FROM_NS * 1e-9]
+    if len(rises) < 4:
+        raise SimError(f"noise_dco_probe: {len(rises)} rising crossings from {FIT_FROM_NS} ns")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    if abs(period / T_GUESS - 1) > 0.15:
+        raise SimError(f"noise_dco_probe: period {period * 1e12:.2f} ps, not near {T_GUESS * 1e12:.2f}")
+    return period
+
+
 def isf_run(env, cd):
-    kicks, t_stop = kick_plan()
+    kicks, t_stop = kick_plan(probe_period(env, cd))
     deck = isf_deck(env, cd, kicks, t_stop)
     d, text = pllsim.run_ngspice(env, "noise_dco_isf", deck)
     if "run done" not in text:

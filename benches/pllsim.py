@@ -651,7 +651,7 @@ VTN tn 0 SIN({state.cm:.5f} {-a:.5f} {f_hz:.9g} 0 0 {90 + math.degrees(psi):.4f}
 VCB cb 0 0
 XU tp tn pa pb cb 0 dco_cbank_unit
 XS pa pb cb vm vdd 0 dco_cbank_bias n=1
-CPA pa 0 0.4f   $ the unit's share of its plate line (ip/dco_cbank.sp, Cw_ak)
+CPA pa 0 0.4f   $ the unit's share of its plate line, as estimated before the bank was drawn (its drawn line is in the extraction)
 CPB pb 0 0.4f   $ as CPA
 .control
 set num_threads=1
