@@ -62,32 +62,32 @@ met or not measured stands in `signoff/pending` with its reason.
 
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
-| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.840 / 2.829 / 2.844 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.178 / 3.248 / 3.125 GHz | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| band_overlap: least adjacent-band overlap | >= 4 codes | 17.6 / 12.8 / 22.1 codes | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| lock_typical: phase error holding lock at tt | <= 20 ps | 9.19 ps at tt (the whole loop, `make loop-whole`: 8.48) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the settling run, its ten transistor cycles checked; the whole logic in d_cosim) |
-| power: supply power in lock at tt | <= 35 mW | 7.99 mW at tt (the whole loop: 8.03) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (analog blocks and kit cells over the +20 ps run's ten transistor cycles, not the logic's own power) |
-| lock: phase error holding lock at every corner | <= 20 ps | 9.19 / 5.69 / 7.38 ps (the whole loop: 8.48 at tt, 5.44 at slow) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's settling run, its ten transistor cycles checked) |
+| dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.865 / 2.855 / 2.870 GHz | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.237 / 3.317 / 3.179 GHz | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| band_overlap: least adjacent-band overlap | >= 4 codes | 18.2 / 13.8 / 22.5 codes | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| lock_typical: phase error holding lock at tt | <= 20 ps | 9.37 ps at tt (the whole loop, `make loop-whole`, before the banks were drawn: 8.48) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (the settling run, its ten transistor cycles checked; the whole logic in d_cosim) |
+| power: supply power in lock at tt | <= 35 mW | 7.99 mW at tt (the whole loop before the banks were drawn: 8.03) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (analog blocks and kit cells over the +20 ps run's ten transistor cycles, not the logic's own power) |
+| lock: phase error holding lock at every corner | <= 20 ps | 9.37 / 7.05 / 9.47 ps (the whole loop before the banks were drawn: 8.48 at tt, 5.44 at slow) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (the two-run form's settling run, its ten transistor cycles checked) |
 | pfd_offset: detector offset, mean +- 3 sigma of 30 mismatch samples | within +-15 ps | -3.9..8.6 / -11.3..7.4 / -3.3..5.5 ps | `pfd` bench, clean-clone CI of commit 117c3f2; schematic |
-| duty_cycle: /1 duty | 45..55 % | 49.4 / 50.2 / 49.3 % | `buf` bench (outbuf on a source with the tank's swing, common mode and impedance), clean-clone CI of commit 117c3f2; schematic |
-| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.17 / 2.44 / 0.97 aF | `buf` bench, clean-clone CI of commit 117c3f2; schematic |
+| duty_cycle: /1 duty | 45..55 % | 49.4 / 50.2 / 49.3 % | `buf` bench (outbuf on a source with the tank's swing, common mode and impedance), clean-clone CI of commit e27cf16; schematic |
+| cin_step (project row): outbuf's tank-side input capacitance step when EN switches, a side | <= 15 aF | 1.17 / 2.44 / 0.97 aF | `buf` bench, clean-clone CI of commit e27cf16; schematic |
 | pfd_hysteresis (project row): flip point after EARLY less flip point after LATE, every sample | within +-1 ps | -0.08..0.07 / -0.07..0.06 / -0.08..0.09 ps | `pfd` bench, 30 samples a corner, clean-clone CI of commit 117c3f2; schematic |
 | pfd_decision (project row): capture window less the longest decision of the StrongARM's own outputs, every sample | >= 0 ps | 4389 / 4088 / 4573 ps (least) | `pfd` bench, 30 samples a corner, clean-clone CI of commit 117c3f2; schematic |
-| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.238 / 1.183 / 1.289 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.028 / 0.024 / 0.029 V | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.13 / 3.75 / 6.24 | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
-| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench on the 127-cell bank (`signoff sim signoff/pll.toml dco --corner tt,slow,fast`, commit 14b3cb7); schematic |
+| bank_stress (project row): largest voltage across two terminals of a coarse-bank device | <= 1.32 V | 1.242 / 1.187 / 1.292 V | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.031 / 0.028 / 0.032 V | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.20 / 3.79 / 6.35 | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | banks_overlap (banks configuration): least adjacent-band overlap, the two banks alone at 3.0 GHz | >= 4 codes | 15.3 / 10.1 / 19.5 codes | `banks` bench (`signoff run signoff/banks.toml`, commit 2911b61); extracted (capacitance only) |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
-| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 45.7 / 51.8 / 44.9 us | `model` bench, clean-clone CI of commit 117c3f2; model (the width learn before LOCK and the bank's recovery in) |
-| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit 117c3f2; model |
-| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 16.71 / 12.92 / 10.34 % (against the whole loop: 18.34 at tt, 12.22 at slow, `make loop-whole`) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's settling run and ten cycles); model against schematic |
-| start_drift (project row, N21): the DCO's drift at fixed codes at the loop decks' first decision | within +-300 kHz/us | +52.6 / -11.9 / -217.6 kHz/us (the whole loop at tt: -112.5) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit 117c3f2; schematic (the two-run form's held-code run) |
-| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 4.08 / 2.80 / 5.83 MHz | `model` bench, clean-clone CI of commit 117c3f2 (noise run); model (sources from the schematic blocks) |
-| jtf_peaking: its peaking | <= 1 dB | 0.45 / 0.76 / 0.36 dB | same run; model |
-| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.363 ps at tt | same run; model, an estimate from simulated sensitivities and device noise |
+| cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 44.5 / 51.4 / 45.0 us | `model` bench, clean-clone CI of commit e27cf16; model (the width learn before LOCK and the bank's recovery in) |
+| en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit e27cf16; model |
+| model_agreement: the model against the transistors' response to a phase step | <= 20 % | 8.54 / 15.28 / 6.80 % (against the whole loop before the banks were drawn: 18.34 at tt, 12.22 at slow, `make loop-whole`) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (the two-run form's settling run and ten cycles); model against schematic |
+| start_drift (project row, N21): the DCO's drift at fixed codes at the loop decks' first decision | within +-300 kHz/us | -43.7 / -1.9 / +122.4 kHz/us (the whole loop at tt before the banks were drawn: -112.5) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (the two-run form's held-code run) |
+| jtf_bandwidth: the tracking gear's jitter-transfer bandwidth | 1.5..6 MHz | 4.23 / 2.83 / 5.77 MHz | `model` bench, clean-clone CI of commit e27cf16 (noise run); model (sources from the schematic blocks) |
+| jtf_peaking: its peaking | <= 1 dB | 0.46 / 0.72 / 0.33 dB | same run; model |
+| jitter: integrated 10 kHz to 50 MHz at /1 | <= 1.5 ps at tt | 0.367 ps at tt | same run; model, an estimate from simulated sensitivities and device noise |
 | vbn_lock (project row, N12): LOCK drops in 50 us of the tracking gear with VBN's noise | 0 | 0 / 0 / 0 | same run; model |
-| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.363 ps at tt | same run; model |
+| jitter_stretch (stretch, gates nothing) | 1.2 ps | 0.367 ps at tt | same run; model |
 | logic_reset: output bits unknown after reset in Icarus | 0 | 0 (247 before reset) | `logic` bench (reset test), CI run; RTL |
 | logic_bench, logic_cases: failed checks, cases of the logic bench around the model | 0; >= 6 | 0 failures, 25 cases (7 listed misses, in `signoff/pending`) | `logic` bench (`signoff sim signoff/pll.toml logic --corner tt`) on the 127-cell bank's measured laws (commit 14b3cb7's tree); model |
 | flow_violations, setup_slack, hold_slack | 0; >= 0; >= 0 | not measured | pending: the logic's flow script is not built yet |
@@ -96,10 +96,11 @@ bank_stress at fast is VDD (1.26 V) plus a 30 mV dip of an on unit's plate below
 switch's gate sits at VDD by design, so the row's margin there is set by the supply, not by the
 off-state bias (docs/notes/dco-cbank-offbias.md).
 
-Other figures of the dco bench's run on the 127-cell bank (above; schematic), tt / slow / fast:
-DCO LSB 2.62 / 3.26 / 2.16 MHz, fine unit 200 / 181 / 232 kHz, swing 0.98 / 0.96 / 0.96 V
-differential peak, tail current 2.54 / 2.44 / 2.63 mA, coarse unit Q at 3 GHz on 58 / 32 / 92 and
-off 53 / 86 / 33 (the architecture's unit Q >= 30). The bench costs 695 s of CPU over the three
+Other figures of the dco bench (clean-clone CI of commit e27cf16; schematic), tt / slow / fast:
+DCO LSB 2.88 / 3.60 / 2.38 MHz, fine unit 219 / 202 / 251 kHz, swing 0.98 / 0.97 / 0.97 V
+differential peak. Of its run on the 127-cell bank before the banks were drawn (commit 14b3cb7;
+schematic with the estimated wire loads): tail current 2.54 / 2.44 / 2.63 mA, coarse unit Q at
+3 GHz on 58 / 32 / 92 and off 53 / 86 / 33 (the architecture's unit Q >= 30). The bench costs 695 s of CPU over the three
 corners against 595 s for the merged bank run beside it (1.17 times; design review N22,
 docs/notes/dco-cbank-cells-start-drift.md). Of the CI run of commit f6a658e: output buffer power
 2.87 / 2.45 / 3.27 mW, CLK1 edge 38 / 52 / 27 ps. The detector's offset spread grew with the quiet
@@ -240,22 +241,33 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit 117c3f2 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
-clone, on this 8-core machine with nothing else running): green (SIGNOFF OPEN, both faults
-caught), 33.5 minutes (32.0 of it in `make test`) and 2.03 CPU-hours (7,306 s, the kernel's count),
-inside the 3-hour budget (L3); the longest run, a corner of the loop, took 20.9 minutes of the 30
-a run may take. Each bench's CPU (sampled, 6,941 s of the 7,306) against its line in the ledger
-(architecture, "Sign-off and CI"; the lines are for the banks extracted):
+CI's time in the clean-clone run of commit e27cf16 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clone, on this 8-core machine with nothing else running; the banks drawn, `signoff/banks.toml`
+with DRC, LVS, extraction, the banks bench and the layout fault, the checker's cases and the drawn
+banks' check in `make test`): green (banks SIGNOFF PASS; pll SIGNOFF OPEN, both faults caught),
+50.2 minutes (48.1 of it in `make test`) and 2.12 CPU-hours (7,628 s, the kernel's count), inside
+the 60 minutes and 3 CPU-hours (L3); the longest run, a corner of the loop, took 26.1 minutes of
+the 30 a run may take. Each bench's CPU (sampled, 7,392 s of the 7,628) against its line in the
+ledger (architecture, "Sign-off and CI"; the lines are for the banks extracted):
 
-| bench | runs | CPU, s | longest run, min | line, s | d54b46f, s |
+| bench | runs | CPU, s | longest run, min | line, s | 117c3f2, s |
 |---|---|---|---|---|---|
-| loop (the two-run form at tt, slow and fast) | 3 | 3,705 | 20.9 | 2,800 (missed) | 5,848 |
-| model and its fault's rerun | 6 | 1,615 | 5.1 | 1,700 | 3,048 |
-| pfd (30 samples a corner) | 90 | 898 | 0.3 | 1,200 | 2,920 |
-| dco | 3 | 622 | 3.6 | 1,000 | 830 |
-| buf | 3 | 21 | 0.1 | 100 | 230 |
-| the rest (builds, module benches, model tests, logic) | - | 80 | - | 250 | 124 |
+| loop (the two-run form at tt, slow and fast) | 3 | 3,481 | 26.1 | 2,800 (missed) | 3,705 |
+| model and its fault's rerun | 6 | 1,767 | 10.0 | 1,700 (missed) | 1,615 |
+| pfd (30 samples a corner) | 90 | 1,202 | 0.6 | 1,200 | 898 |
+| dco | 3 | 596 | 6.5 | 1,000 | 622 |
+| banks (the bench at three corners; DRC, LVS, extraction and the layout fault under "the rest") | 3 | 219 | 1.8 | 500 | - |
+| buf | 3 | 25 | 0.3 | 100 | 21 |
+| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 102 | - | 250 | 80 |
 
+The run before it, of commit 76b7fcf, failed on the model bench at slow (the ISF run's kicks,
+docs/notes/noise-dco-isf-slow-drift.md): 51.9 minutes, 7,803 s. The wall time rose from the 33.5
+minutes of commit 117c3f2 with the same benches' CPU: signoff/banks.toml runs before pll.toml, and
+the loop's and model's runs were slower in wall on this day's machine (the longest 26.1 minutes
+against 20.9); the pfd bench's 1,202 s against 898 s on the same code is the machine's speed.
+
+Earlier runs, before the banks were drawn: commit 117c3f2 green, 33.5 minutes, 7,306 s (the
+table's last column).
 A second clean-clone run, of commit 4756ffc (the pfd bench's reading factored, notes; every figure
 the same to the last digit): green, 32.1 minutes, 7,139 s; loop 3,540 s (19.7 minutes the longest
 run), model 1,575, pfd 946, dco 603, buf 23, the rest 79. A third, of commit 3cb330f (the pfd
