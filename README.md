@@ -254,7 +254,7 @@ ledger (architecture, "Sign-off and CI"; the lines are for the banks extracted):
 |---|---|---|---|---|---|
 | loop (the two-run form at tt, slow and fast) | 3 | 3,481 | 26.1 | 2,800 (missed) | 3,705 |
 | model and its fault's rerun | 6 | 1,767 | 10.0 | 1,700 (missed) | 1,615 |
-| pfd (30 samples a corner) | 90 | 1,202 | 0.6 | 1,200 | 898 |
+| pfd (30 samples a corner) | 90 | 1,202 | 0.6 | 1,200 (2 s over) | 898 |
 | dco | 3 | 596 | 6.5 | 1,000 | 622 |
 | banks (the bench at three corners; DRC, LVS, extraction and the layout fault under "the rest") | 3 | 219 | 1.8 | 500 | - |
 | buf | 3 | 25 | 0.3 | 100 | 21 |
