@@ -58,3 +58,14 @@ cases mirror_units and ref_absangle).
   a column.
 - The fine bank's VSS via landed on an FT line in the column gap (LVS: FT27 shorted to VSS): the
   VSS feed moved to the gap's free Metal2 track.
+
+## Not mended: the spines' resistance
+
+The capacitance-only extraction does not show it. The spines are Metal4, 2 um wide (the kit's
+extraction rules: 88 mOhm/sq); each half of a C runs ~400 um from the leads at the bottom centre
+to the top, ~18 Ohm end to end, about 6 Ohm for current spread evenly along it; TP and TN
+together put ~12 Ohm in series with the banks' ~0.7 pF (75 Ohm at 3 GHz), a bank Q near 6
+against the coil's 11, an estimate from the drawn geometry only. The plan for it: the spines on
+TopMetal1 (18 mOhm/sq) a few um wide, the TP fingers passing under the TN spine on Metal5, and
+leads at both ends of each half; it moves the range's capacitance, so it goes with the
+re-centring (signoff/pending: `finding:banks_spine_resistance`).
