@@ -150,6 +150,11 @@ across the tank at CB 0, some 8 % of the oscillator's frequency. The loop's benc
 simulate the schematic, whose range the fixed cells centre; the range is re-centred when the loop
 takes the extraction (signoff/pending: `finding:banks_extracted_range`).
 
+The extraction gives capacitance only (as the specification asks), so it does not show the
+spines' resistance: Metal4 spines 2 um wide, ~18 Ohm end to end a half, which an estimate from
+the drawn geometry puts at a bank Q near 6 against the coil's 11; the spines move to TopMetal1
+with the re-centring (signoff/pending: `finding:banks_spine_resistance`).
+
 The fine unit's step on the extraction runs on the kit's post-layout model (pre_layout=0),
 which switches a third less charge at minimum length: the unit's MOS capacitors are 0.155 um long
 for it (docs/notes/dco-fbank-post-layout-step.md).
