@@ -47,7 +47,6 @@ R_TURN = R_IN + 14.0             # outer edge of the innermost turn
 TAN = math.tan(math.pi / 8)
 ROWS = [(105, 8), (95, 8), (85, 8), (75, 6), (65, 6), (55, 4), (45, 4)]   # (centre radius, cells)
 CELL, GAP = 7.0, 3.0
-TRK = (-1.0, -0.7)               # the span of the trunk's four tracks' centre, for the stacked ends
 # the trunk's four tracks below a cell row (cell-local y of each 0.3 um line), side by side so that the
 # plate lines couple little to VSS, CB and each other: A (Metal2), VSS (Metal1), B (Metal4), CB (Metal3)
 TRKY = {2: -0.55, 1: -1.2, 4: -1.85, 3: -2.5}
@@ -467,8 +466,8 @@ def main():
     ring, south_r3 = coarse_plan()
 
     # -- coarse rings: cells, trunks --
-    cbits = {}          # bit -> list of (side, row k, column t) of its units
     deepest = {}        # (side, t) -> innermost r0 of a cell whose fingers must reach it
+    ring_ends = []      # (bit, row k, (end, point)): where each bit's trunk segment meets its stack
     for k, (rc, n) in enumerate(ROWS):
         r0 = rc - CELL / 2
         t_s = max(cols(n)) + CELL / 2 + 0.8
@@ -489,8 +488,6 @@ def main():
             x, y = to_global(s, t - CELL / 2, r0)
             cb.add(gdstk.Reference(cellref, (x, y), rotation=ROT[s]))
             deepest[(s, t)] = min(deepest.get((s, t), 1e9), r0)
-            if isinstance(it, int):
-                cbits.setdefault(it, []).append((s, k, t))
         for bit, a, b in runs:
             sa, ta = pos[a]
             sb, tb = pos[b]
@@ -509,7 +506,7 @@ def main():
             side, tt = ("W", -t_s) if a == 0 else ("E", t_s)
             for m in (1, 2, 3, 4):
                 wire(cb, M[m], [to_global(side, tt, r0 + TRKY[m]), to_global(side, tt, r0 + R_STACK)], 0.3)
-            ring.setdefault("ends", []).append((bit, k, ("SW" if a == 0 else "SE", to_global(side, tt, r0 + R_STACK))))
+            ring_ends.append((bit, k, ("SW" if a == 0 else "SE", to_global(side, tt, r0 + R_STACK))))
 
     # -- south sector, row R3: bits 1 and 0 and fixed cells --
     rc = ROWS[2][0]
@@ -519,8 +516,6 @@ def main():
         cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
         cb.add(gdstk.Reference(cellref, (x, y), rotation=ROT["S"]))
         deepest[("S", t)] = min(deepest.get(("S", t), 1e9), r0)
-        if isinstance(it, int):
-            cbits.setdefault(it, []).append(("S", 2, t))
 
     # -- fine bank: south rows R1, R2, two units a cell --
     fdeep = {}
@@ -586,7 +581,7 @@ def main():
                 sys.exit(f"banks.py: bias blocks {a[0]} and {b[0]} overlap: {a} {b}")
     # the rings' ends to the blocks: down to the bit's collector, along it, a jog, into the block
     ends = {}
-    for bit, k, (side, p) in ring["ends"]:
+    for bit, k, (side, p) in ring_ends:
         ends.setdefault(bit, []).append(p)
     for bit, pts in ends.items():
         sx = -1 if bit in left else 1
