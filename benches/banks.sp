@@ -1,16 +1,16 @@
 banks bench: dco_cbank and dco_fbank alone, large-signal at 3.0 GHz from a source of the DCO tank (kurrin-coil)
 * Figures: overlap_codes (row banks_overlap) and the capacitances that make it:
-*   overlap_codes     least of three band pairs (CB 0/1, 63/64, 126/127), each 32 - (C(CB+1) - C(CB))
-*                     / c_fine_unit, the dco bench's definition taken on capacitance
-*   c_fine_unit_ff    (C(CB 64, FT 32) - C(CB 64, FT 0)) / 32
-*   c_msb_step_ff     C(64) - C(63);  c_lsb_ff (C(127) - C(0)) / 127
-*   c_fix_ff          C(CB 0, FT 0): the banks' least capacitance, from C(0, 16) - 16 c_fine_unit
-*   overlap_sup_codes least over all 127 band steps, each step from the seven bit weights
-*                     (C(2^k) - C(0), each bit alone) by superposition
-*   sup_err_msb_ff    the superposition's 63 -> 64 step less the measured one
-* C is the banks' differential capacitance at 3.0 GHz, C = Im(I1 / V1) / w, from the fundamental
-* of the differential drive current I1 = (i(TP) - i(TN)) / 2 and voltage V1 = v(TP) - v(TN) at
-* the banks' ports (FT at 16 unless named). The bench reads only the banks' ports, so it runs
+*   overlap_codes     least overlap over every carry read: 0/1, 1/2, 3/4, 7/8 and each carry into
+*                     bits 4 to 6 (15/16, 31/32, 47/48, 63/64, 79/80, 95/96, 111/112); a carry
+*                     n/n+1 overlaps by 32 (C(n, 32) - C(n+1, 0)) / (C(n, 32) - C(n, 0)) codes,
+*                     counted in band n's own fine step (negative: a gap no code reaches)
+*   overlap_at_cb     the lower band n of that least carry
+*   c_fine_unit_ff    (C(63, 32) - C(63, 0)) / 32, band 63's fine unit
+*   c_msb_step_ff     C(64, 0) - C(63, 0);  c_lsb_ff (C(112, 0) - C(0, 0)) / 112, the mean band step
+*   c_fix_ff          C(0, 0): the banks' least capacitance
+* C(CB, FT) is the banks' differential capacitance at 3.0 GHz, C = Im(I1 / V1) / w, from the
+* fundamental of the differential drive current I1 = (i(TP) - i(TN)) / 2 and voltage
+* V1 = v(TP) - v(TN) at the banks' ports. The bench reads only the banks' ports, so it runs
 * unchanged on their extraction.
 * Results: the note "The banks bench" (docs/notes/banks-bench.md).
 * The kit through $PDK_ROOT alone (ngspice expands it and stops when it is unset): the .lib lines are tt defaults for a run by hand, which signoff and tools/ngrun replace with the corner's models; signoff also supplies the kit cells and the banks (schematic or extraction) in place of the .include lines.
@@ -30,41 +30,41 @@ VDD VDD 0 {vdd}
 
 * SOURCE: the DCO's tank at the locked 3.0 GHz, as the buf bench takes it (benches/buf.sp): each
 * side a sine of half the tank's differential peak swing around the tank's common mode, in
-* antiphase, through half the tank's parallel resistance a side. Per corner, from the supply that
-* the corner's header sets, checked against its temperature below; any other corner prints no
-* figure:
-*   tswing  the dco bench's swing_v at CB 64 FT 16 (README, "Results": 0.98 / 0.96 / 0.96 V)
-*   tcm     the model bench's tank common mode (0.742 / 0.685 / 0.810 V); it sets the fine
-*           units' gate bias, so their C
+* antiphase, through half the tank's parallel resistance a side. Per corner, told apart by the
+* supply and the temperature that the corner's header sets (.control reads both after an .op and
+* sets the sources); any other corner prints no figure:
+*   corner       tswing (V)  tcm (V)
+*   tt           0.98        0.742
+*   slow         0.96        0.685
+*   fast         0.96        0.810
+*   ss_lv_cold   1.02        0.653     (ss, 1.14 V, -40 C, wcs passives: the crossing of docs/crossings.md)
+*   tswing  the dco bench's swing_v at CB 64 FT 16 (README, "Results"; ss_lv_cold: docs/crossings.md)
+*   tcm     the tank's common mode (tt, slow, fast: the model bench's; ss_lv_cold: the DCO level
+*           on the drawn banks at CB 0 FT 0, a run by hand, docs/notes/banks-bench.md); it sets
+*           the fine units' gate bias, so their C
 *   rside   210 Ohm: R_p / 2 = Q w L / 2 of ip/coil.sp at 3.0 GHz (benches/buf.sp says how)
 * Against the banks' ~1.3 pF a side (~40 Ohm) the 210 Ohm drops most of the source: its amplitude
 * is set for each code from the code's small-signal gain (.ac at the code's operating point) and
 * corrected by the large-signal swing of the runs before, so the banks' ports see tswing (each
-* run's fundamental within 0.05 %, else it reruns; see .control). The harmonics the banks'
+* run's fundamental within 0.15 %, else it reruns; see .control: 2 % of swing moves a C by
+* ~0.18 fF, so 0.15 % by ~0.014 fF, 0.06 codes). The harmonics the banks'
 * nonlinearity draws see the banks' own C in parallel with 210 Ohm, as in the tank they see the
 * tank's C.
-.param tcorner = {abs(vdd-1.2) < 1m ? 1 : abs(vdd-1.14) < 1m ? 2 : abs(vdd-1.26) < 1m ? 3 : 0}
-.param tswing = {tcorner == 2 ? 0.96 : tcorner == 3 ? 0.96 : 0.98}
-.param tcm = {tcorner == 2 ? 0.685 : tcorner == 3 ? 0.810 : 0.742}
-.param ttemp = {tcorner == 1 ? 27 : tcorner == 2 ? 125 : tcorner == 3 ? -40 : 1000}
 .param ftank = 3.0e9
 .param rside = 210
-* a unit sine scaled by ETP and ETN (their gains set by alter), on the common mode
+* a unit sine scaled by ETP and ETN (their gains set by alter), on the common mode (VCMP, VCMN set by alter)
 VS S0 0 DC 0 AC 1 SIN(0 1 {ftank} 0 0 0)
 ETP TPX 0 S0 0 0.5
 ETN TNX 0 S0 0 -0.5
-VCMP TPS TPX {tcm}
-VCMN TNS TNX {tcm}
+VCMP TPS TPX 0.742
+VCMN TNS TNX 0.742
 RTP TPS TPR {rside}
 RTN TNS TNR {rside}
 * ammeters: the current into the banks
 VITP TPR TP 0
 VITN TNR TN 0
-* the corner's check: its temperature (temper) against the one its supply names
+* the corner's temperature, read by .control
 BTK TK 0 V=temper
-VTK TKREF 0 {ttemp}
-* the target swing and the source frequency, read by .control
-VSWG SWG 0 {tswing}
 VFRQ FRQ 0 {ftank}
 
 * CODES through the kit cells that drive the banks in pll_analog (ip/levels/pll_analog.sp): each
@@ -129,35 +129,55 @@ XFB TP TN FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15
 set num_threads=1
 save v(tp) v(tn) i(vitp) i(vitn) v(tk)
 set ok = 1
-* ---- the bench's constants from the sources; the corner's check follows each transient ----
+* ---- the corner, from its supply and temperature; the tank's swing and common mode there ----
+op
+let tkv = v(tk)
+set s_tk = "$&tkv"
+setplot const
+let tkv = $s_tk
 let vddv = @VDD[dc]
-let tsw = @VSWG[dc]
 let fq = @VFRQ[dc]
-let ttk = @VTK[dc]
+let c_tt = (abs(vddv - 1.2) lt 1e-3)*(abs(tkv - 27) lt 0.5)
+let c_slow = (abs(vddv - 1.14) lt 1e-3)*(abs(tkv - 125) lt 0.5)
+let c_fast = (abs(vddv - 1.26) lt 1e-3)*(abs(tkv + 40) lt 0.5)
+let c_cold = (abs(vddv - 1.14) lt 1e-3)*(abs(tkv + 40) lt 0.5)
+let tsw = 0.98*c_tt + 0.96*c_slow + 0.96*c_fast + 1.02*c_cold
+let tcm = 0.742*c_tt + 0.685*c_slow + 0.810*c_fast + 0.653*c_cold
+if c_tt + c_slow + c_fast + c_cold ne 1
+  echo "ERROR: the corner's supply and temperature name none of tt, slow, fast, ss_lv_cold: no tank values"
+  set ok = 0
+end
+alter VCMP dc = $&tcm
+alter VCMN dc = $&tcm
 let per = 1/fq
 let w0 = 2*pi*fq
-* RUNS (CB, FT): the MSB pair and the fine step at CB 64 first, then the top pair, then the bottom
-* pair and each lower bit alone (CB = 2^k) for the weights; neighbours differ little, so the
-* swing's correction carries from one run to the next.
-*   index  0  1  2  3  4   5   6  7  8  9 10 11 12
-compose cbl values 64 63 64 64 127 126 0 1 2 4 8 16 32
-compose ftl values 16 16 0 32 16 16 16 16 16 16 16 16 16
-let nrun = 13
-let cres = vector(13)*0
-let gres = vector(13)*0
-let swres = vector(13)*0
-let tries = vector(13)*0
-let kls = 1
-let nbad = 0
-* each run: 6 source periods to settle from the operating point, then 6 measured; 50 steps a
+* RUNS (CB, FT): each carry n/n+1 read as C(n, 0), C(n, 32), C(n+1, 0), for n = 0, 1, 3, 7, 15,
+* 31, 47, 63, 79, 95, 111 (0/1 and 1/2 share C(1, 0)).
+*   index  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27  28  29  30  31
+compose cbl values 0 0 1 1 2 3 3 4 7 7 8 15 15 16 31 31 32 47 47 48 63 63 64 79 79 80 95 95 96 111 111 112
+compose ftl values 0 32 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0
+* each carry's runs: C(n, 0), C(n, 32), C(n+1, 0)
+compose kn values 0 1 3 7 15 31 47 63 79 95 111
+compose klo values 0 2 5 8 11 14 17 20 23 26 29
+compose khi values 2 4 7 10 13 16 19 22 25 28 31
+let nrun = 32
+let ncar = 11
+let cres = vector(32)*0
+let gres = vector(32)*0
+let swres = vector(32)*0
+let tries = vector(32)*0
+* the large-signal correction of the small-signal gain, carried apart for FT 0 and FT 32 runs
+let klsv = vector(2)*0 + 1
+* each run: 2 source periods to settle from the operating point, then 3 measured; 50 steps a
 * period (trap, known here for frequency). The off plates' mean keeps moving for ~60 ns after the
 * start (their transmission gates rectify a little of the swing): at tt, runs settled 30 ns in
-* place of 2 moved each C by 0.18 to 0.25 fF, the band steps by at most 0.003 fF and
-* overlap_codes by 0.002 codes (the note says more).
+* place of 2 moved each C by 0.18 to 0.25 fF and the band steps by at most 0.003 fF; 6 + 6 periods
+* in place of 2 + 3 moved each carry's overlap by at most 0.05 codes at tt and 0.25 at ss_lv_cold,
+* the least there from 14.66 to 14.54 codes (the note).
 let tstp = per/50
-let tset = 6*per
-let tend = 12*per
-let tol = 5e-4
+let tset = 2*per
+let tend = 5*per
+let tol = 1.5e-3
 let i = 0
 while i < nrun
   if $ok = 0
@@ -186,6 +206,8 @@ while i < nrun
   set s_h = "$&xh"
   setplot const
   let hss = $s_h
+  let kf = ftv gt 15
+  let kls = klsv[kf]
   let run = 0
   while run < 3
     let g = kls*tsw/(2*hss)
@@ -193,7 +215,7 @@ while i < nrun
     alter ETP gain = $&g
     alter ETN gain = $&gm
     tran $&tstp $&tend 0 $&tstp
-* the fundamental's phasors over the 6 measured periods: x = xc - j xs
+* the fundamental's phasors over the measured periods: x = xc - j xs
     let tlast = time[length(time)-1]
     let cw = cos(w0*time)
     let sw = sin(w0*time)
@@ -211,12 +233,6 @@ while i < nrun
     meas tran avs integ vds from=$&tset to=$&tend
     meas tran aic integ idc from=$&tset to=$&tend
     meas tran ais integ ids from=$&tset to=$&tend
-    let tkerr = abs(v(tk)[0] - ttk)
-    if tkerr gt 0.5
-      echo "ERROR: the corner's supply and temperature name none of tt, slow, fast: no tank values"
-      set ok = 0
-      break
-    end
     let bad = (tlast lt 0.9999*tend) + (abs(avc) gt 1e29) + (abs(avs) gt 1e29) + (abs(aic) gt 1e29) + (abs(ais) gt 1e29)
     if bad > 0
       echo "ERROR: run $&i (CB $&cbv, FT $&ftv): the transient or a measure failed"
@@ -230,6 +246,7 @@ while i < nrun
     setplot const
     let rsw = swres[i]/tsw
     let kls = kls/rsw
+    let klsv[kf] = kls
     let tries[i] = tries[i] + 1
     let run = run + 1
     if abs(rsw - 1) < tol
@@ -240,7 +257,7 @@ while i < nrun
     break
   end
   if abs(rsw - 1) >= tol
-    echo "ERROR: run $&i (CB $&cbv, FT $&ftv): the swing stays off the target by more than 0.05 %"
+    echo "ERROR: run $&i (CB $&cbv, FT $&ftv): the swing stays off the target by more than 0.15 %"
     set ok = 0
   end
   let i = i + 1
@@ -248,80 +265,60 @@ end
 * ---- figures ----
 if $ok = 1
   let cf = cres*1e15
-  let fine = (cf[3] - cf[2])/32
-  let st_msb = cf[0] - cf[1]
-  let st_hi = cf[4] - cf[5]
-  let st_lo = cf[7] - cf[6]
-  let ov_msb = 32 - st_msb/fine
-  let ov_hi = 32 - st_hi/fine
-  let ov_lo = 32 - st_lo/fine
-  let ovl = ov_msb
-  if ov_hi lt ovl
-    let ovl = ov_hi
+  let ovc = vector(11)
+  let stc = vector(11)
+  let fnc = vector(11)
+  let ovl = 1e9
+  let ovn = -1
+  let j = 0
+  while j < ncar
+    let lo = klo[j]
+    let hi = khi[j]
+    let c0 = cf[lo]
+    let c32 = cf[lo + 1]
+    let cup = cf[hi]
+    let fnc[j] = (c32 - c0)/32
+    let stc[j] = cup - c0
+    let ovc[j] = 32*(c32 - cup)/(c32 - c0)
+    if ovc[j] lt ovl
+      let ovl = ovc[j]
+      let ovn = kn[j]
+    end
+    let j = j + 1
   end
-  if ov_lo lt ovl
-    let ovl = ov_lo
-  end
-  let lsb = (cf[4] - cf[6])/127
-  let cfix = cf[6] - 16*fine
-* bit weights, each bit alone against CB 0: w[k] = C(2^k) - C(0)
+  let fine = fnc[7]
+  let st_msb = stc[7]
+  let lsb = (cf[31] - cf[0])/112
+  let cfix = cf[0]
+* each bit alone against CB 0: w[k] = C(2^k, 0) - C(0, 0)
   let wb = vector(7)
-  let wb[0] = cf[7] - cf[6]
-  let wb[1] = cf[8] - cf[6]
-  let wb[2] = cf[9] - cf[6]
-  let wb[3] = cf[10] - cf[6]
-  let wb[4] = cf[11] - cf[6]
-  let wb[5] = cf[12] - cf[6]
-  let wb[6] = cf[0] - cf[6]
-* each step n -> n + 1 flips the trailing ones of n off and the next bit on:
-* step = w[t] - (w[0] + ... + w[t-1]), t the count of trailing ones
-  let stmax = 0
-  let nmax = -1
-  let n = 0
-  while n < 127
-    let rem = n
-    let t = 0
-    while rem - 2*floor(rem/2) gt 0.5
-      let rem = floor(rem/2)
-      let t = t + 1
-    end
-    let st = wb[t]
-    let j = 0
-    while j < t
-      let st = st - wb[j]
-      let j = j + 1
-    end
-    if st gt stmax
-      let stmax = st
-      let nmax = n
-    end
-    let n = n + 1
-  end
-  let ovsup = 32 - stmax/fine
-  let supmsb = wb[6] - (wb[0] + wb[1] + wb[2] + wb[3] + wb[4] + wb[5])
-  let superr = supmsb - st_msb
-  let superrh = wb[0] - st_hi
+  let wb[0] = cf[2] - cf[0]
+  let wb[1] = cf[4] - cf[0]
+  let wb[2] = cf[7] - cf[0]
+  let wb[3] = cf[10] - cf[0]
+  let wb[4] = cf[13] - cf[0]
+  let wb[5] = cf[16] - cf[0]
+  let wb[6] = cf[22] - cf[0]
+  let wrel = wb/wb[0]
   let qb = w0*cres/gres
   let swmin = vecmin(swres)
   let swmax = vecmax(swres)
-  let q0 = qb[6]
-  let q127 = qb[4]
-  let fsw = swres[0]
   echo "overlap_codes = $&ovl"
+  echo "overlap_at_cb = $&ovn"
   echo "c_fine_unit_ff = $&fine"
   echo "c_msb_step_ff = $&st_msb"
   echo "c_lsb_ff = $&lsb"
   echo "c_fix_ff = $&cfix"
-  echo "overlap_sup_codes = $&ovsup"
-  echo "sup_err_msb_ff = $&superr"
-  echo "detail: overlaps (codes) CB 0/1, 63/64, 126/127: $&ov_lo $&ov_msb $&ov_hi"
-  echo "detail: band steps (fF) CB 0/1, 63/64, 126/127: $&st_lo $&st_msb $&st_hi"
-  echo "detail: bit weights C(2^k) - C(0) (fF), k from 0 to 6: $&wb"
-  echo "detail: superposition: largest step (fF) $&stmax from code $&nmax; its 63/64 step less the measured (fF) $&superr; its 126/127 step less the measured (fF) $&superrh"
+  echo "detail: carries n/n+1 for n = 0 1 3 7 15 31 47 63 79 95 111"
+  echo "detail: overlap (codes, in band n's fine step): $&ovc"
+  echo "detail: band step C(n+1, 0) - C(n, 0) (fF): $&stc"
+  echo "detail: band n's fine unit (fF): $&fnc"
+  echo "detail: bit weights C(2^k, 0) - C(0, 0) (fF), k from 0 to 6: $&wb"
+  echo "detail: the same in CB 0/1's step: $&wrel"
   echo "detail: C per run (fF), runs (CB, FT) as cbl / ftl: $&cf"
   echo "detail: Q per run (w C / G): $&qb"
+  echo "detail: the tank's swing and common mode here: $&tsw V, $&tcm V"
   echo "detail: swing at the ports (V, differential peak of the fundamental) $&swmin to $&swmax against $&tsw; transients a run: $&tries"
-  echo "detail: Q of the banks at CB 0 / CB 127 (FT 16): $&q0 $&q127"
 else
   echo "ERROR: no figures"
 end

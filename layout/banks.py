@@ -55,6 +55,11 @@ FING = {False: ((0.0, 1.64), (5.36, 7.0)), True: ((5.36, 7.0), (0.0, 1.64))}   #
 SP_TN, SP_TP = (112.5, 114.5), (121.0, 123.0)   # spines: Metal4 bands under the innermost turn
 SP_T = 46.0                      # spines' straight half-length on each side
 STEP = 3.0                       # staircase step on the diagonals
+# each bit's unit plate length (um, w 1.9 um; ip/dco_cbank.sp has the same): a bit's plate lines
+# (its bias block, its trunk to the hub, its share of a ring's trunk) load its units' plates to
+# VSS, and a unit with more load switches less; each bit's plates are sized so that every unit
+# switches what a unit of bit 6 does (the banks bench's bit weights; docs/notes/banks-carry-overlap.md)
+PLATE_L = {0: 3.90, 1: 3.51, 2: 3.365, 3: 3.30, 4: 3.235, 5: 3.27, 6: 3.29}
 
 # ---- kit devices, from the kit's own PCells through KLayout ----
 def kit_devices(path):
@@ -66,7 +71,6 @@ def kit_devices(path):
     ly = pya.Layout()
     ly.dbu = 0.001
     want = {
-        "d_cunit": ("cmim", {"w": "1.9u", "l": "3.29u"}),    # 9.8 fF: a unit's plate, a side
         "d_cfix": ("cmim", {"w": "1.9u", "l": "5.6u"}),      # 16.6 fF: a fixed cell's capacitor (not a run: 5.6 < 3 x 1.9)
         "d_cvm": ("cmim", {"w": "5.8u", "l": "5.8u"}),       # 51 fF: one of VM's 20 cells
         "d_sw": ("nmos", {"w": "2.5u", "l": "0.13u", "ng": "2"}),   # a unit's switch
@@ -75,6 +79,8 @@ def kit_devices(path):
         "d_ntap": ("ntap1", {"w": "1.0u", "l": "1.0u"}),        # NBL.a: 1 um wide
         "d_rvm": ("rhigh", {"w": "1u", "l": "5u", "b": "0"}),
     }
+    for k, l in PLATE_L.items():     # a unit's plate, a side: 9.8 fF at l 3.29 um
+        want[f"d_cunit{k}"] = ("cmim", {"w": "1.9u", "l": f"{l:.3f}u"})
     for k in range(7):
         w = 0.15 * 2 ** k
         ng = 1 if k <= 4 else (2 if k == 5 else 4)
@@ -153,12 +159,14 @@ def cols(n):
 
 
 # ---- cells ----
-def unit_cell(lib, dev):
-    """Coarse unit (dco_cbank_unit): two 9.8 fF plates (TP side left, TN side right) and the switch
-    between their bottom plates; the fingers are the column's, not the cell's."""
-    c = gdstk.Cell("cb_unit")
-    c.add(gdstk.Reference(dev["d_cunit"], (0.6, 3.11)))     # plate A, under the TP finger
-    c.add(gdstk.Reference(dev["d_cunit"], (4.5, 3.11)))     # plate B, under the TN finger
+def unit_cell(lib, dev, k):
+    """Coarse unit of bit k (dco_cbank_unit, l = PLATE_L[k]): two plates (TP side left, TN side
+    right), their bottom plates' tops at the cell's top, and the switch between their bottom
+    plates; the fingers are the column's, not the cell's."""
+    c = gdstk.Cell(f"cb_unit{k}")
+    y0 = 6.4 - PLATE_L[k]
+    c.add(gdstk.Reference(dev[f"d_cunit{k}"], (0.6, y0)))   # plate A, under the TP finger
+    c.add(gdstk.Reference(dev[f"d_cunit{k}"], (4.5, y0)))   # plate B, under the TN finger
     c.add(gdstk.Reference(dev["d_sw"], (2.84, 0.45)))       # S1 | D | S2 strips at x 2.99, 3.50, 4.01
     c.add(gdstk.Reference(dev["d_ptap"], (0.3, 0.1)))       # the switch's bulk
     # gate: both poly fingers joined above the device, a contact, a stack to Metal3, down to CB
@@ -172,7 +180,7 @@ def unit_cell(lib, dev):
     via(c, 1, 3.5, 1.08)
     rect(c, M[2], 1.15, 0.93, 3.5, 1.23)
     stack(c, 1.3, 1.08, 2, 5)
-    rect(c, M[5], 1.1, 0.88, 1.5, 2.6)
+    rect(c, M[5], 1.1, 0.88, 1.5, 3.0)                      # into the bottom plate (its foot at y 1.9 for l 3.90 um, 2.565 for 3.235 um)
     rect(c, M[2], 1.15, TRKY[2] - 0.15, 1.45, 1.08)         # A's stub to the trunk
     # sources (B): both outer strips joined below the device, to B's stack, which climbs to plate B
     rect(c, M[1], 2.91, 0.05, 3.07, 0.45)
@@ -180,7 +188,7 @@ def unit_cell(lib, dev):
     rect(c, M[1], 2.91, 0.05, 5.85, 0.25)
     rect(c, M[1], 5.55, 0.05, 5.85, 1.08)
     stack(c, 5.7, 1.08, 1, 5)
-    rect(c, M[5], 5.5, 0.88, 5.9, 2.6)
+    rect(c, M[5], 5.5, 0.88, 5.9, 3.0)
     rect(c, M[4], 5.55, TRKY[4] - 0.15, 5.85, 1.08)         # B's stub to the trunk
     rect(c, M[1], 0.47, TRKY[1] - 0.15, 0.63, 0.48)         # the tap's stub to VSS
     lib.add(c)
@@ -251,10 +259,12 @@ def bias_block(lib, dev, k):
     left end, at (0, 0); CB, VSS, VM and VDD leave at the right end for the hub's bus."""
     c = gdstk.Cell(f"cb_bias{k}")
     top_x = [0.0]
+    reach = {}          # a plate rail's last tap: the A and B rails end there (each um is the bit's plate load)
 
     def tie(x, y_from, net):
         """A Metal1 stub from a device terminal at (x, y_from) to its rail."""
         y = RAILS[net]
+        reach[net] = max(reach.get(net, -1e9), x)
         rect(c, M[1], x - 0.08, min(y_from, y), x + 0.08, max(y_from, y))
         rect(c, M[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         rect(c, VIA[1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -262,6 +272,7 @@ def bias_block(lib, dev, k):
     def tie3(x, y_from, net):
         """A PMOS terminal to its rail on Metal3 (over the NMOS stubs on Metal1)."""
         y = RAILS[net]
+        reach[net] = max(reach.get(net, -1e9), x)
         stack(c, x, y_from, 1, 3)
         rect(c, M[3], x - 0.1, y, x + 0.1, y_from)
         via(c, 2, x, y)
@@ -312,7 +323,8 @@ def bias_block(lib, dev, k):
     xe = top_x[0] + 0.4
     start = {"A": -0.6, "CB": 0.1, "B": 0.7, "VSS": 1.3, "CBN": 2.0, "VM": 2.0, "VDD": 2.0}
     for net, y in RAILS.items():
-        rect(c, M[2], start[net], y - 0.15, xe, y + 0.15)
+        end = reach[net] + 0.2 if net in ("A", "B") else xe
+        rect(c, M[2], start[net], y - 0.15, end, y + 0.15)
     # the trunk's arrival: A goes on as its rail; CB, B and VSS step down to theirs
     rect(c, M[3], -0.6, -0.15, 0.45, 0.15)
     rect(c, M[3], 0.15, RAILS["CB"], 0.45, 0.0)
@@ -443,7 +455,7 @@ def main():
             continue
         lib.add(c)
         dev[c.name] = c
-    u = unit_cell(lib, dev)
+    units = {k: unit_cell(lib, dev, k) for k in PLATE_L}
     fxp, fxn = fix_cell(lib, dev, True), fix_cell(lib, dev, False)
     fp = fine_cell(lib, dev)
 
@@ -454,7 +466,7 @@ def main():
         lib.add(m)
         return m
 
-    mir_of = {u.name: mirror(u), fxp.name: mirror(fxp), fxn.name: mirror(fxn)}
+    mir_of = {c.name: mirror(c) for c in (*units.values(), fxp, fxn)}
 
     def mir(s, t):
         """Every other column of the west, north and east sectors is mirrored, so that a finger's
@@ -482,7 +494,7 @@ def main():
         for i, ((s, t), it) in enumerate(zip(pos, items)):
             if it is None:
                 continue
-            cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
+            cellref = units[it] if isinstance(it, int) else (fxp if it == "fp" else fxn)
             if mir(s, t):
                 cellref = mir_of[cellref.name]
             x, y = to_global(s, t - CELL / 2, r0)
@@ -513,7 +525,7 @@ def main():
     r0 = rc - CELL / 2
     for t, it in zip(cols(8), south_r3):
         x, y = to_global("S", t - CELL / 2, r0)
-        cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
+        cellref = units[it] if isinstance(it, int) else (fxp if it == "fp" else fxn)
         cb.add(gdstk.Reference(cellref, (x, y), rotation=ROT["S"]))
         deepest[("S", t)] = min(deepest.get(("S", t), 1e9), r0)
 

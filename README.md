@@ -120,11 +120,11 @@ How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 u
 
 | part | where and how |
 |---|---|
-| unit cell (dco_cbank_unit) | 7 x 7 um: two 1.9 x 3.29 um cap_cmim plates (9.8 fF, Metal5 bottom plates of 3.1 x 4.49 um) and the switch (w 2.5 um, two fingers) between their bottom plates |
+| unit cell (dco_cbank_unit) | 7 x 7 um: two cap_cmim plates 1.9 um wide (Metal5 bottom plates 3.1 um wide, their tops at the cell's top) and the switch (w 2.5 um, two fingers) between their bottom plates; the plates 3.90 / 3.51 / 3.365 / 3.30 / 3.235 / 3.27 / 3.29 um long for bits 0 to 6 (11.6 to 9.6 fF), each bit's sized for its plate lines' load so that every unit switches what a unit of bit 6 does (docs/notes/banks-carry-overlap.md) |
 | rows | 7 rows of cells at a 10 um pitch (radii 105 to 45 um, 8 / 8 / 8 / 6 / 6 / 4 / 4 cells a side) in the four axis sectors, where the coil's current runs along x or y |
 | rake | a TP and a TN finger (TopMetal1, 1.64 um) radially over every column, at the cells' edges; every other column mirrored so that a finger's neighbour across the gap is of its own net; the TP and TN spines (Metal4, 2 um) under the innermost turn, each a C open at the top; the leads at the bottom centre |
 | trunks | each row's four lines side by side in the gap on its inner side (Metal2 A, Metal1 VSS, Metal4 B, Metal3 CB, 0.3 um), following the octagon over the west, north and east sectors; each bit a segment from the ring's south-west or to its south-east end |
-| hub | each bit's bias (dco_cbank_bias) where its plate lines end, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
+| hub | each bit's bias (dco_cbank_bias) where its plate lines end, its A and B rails ending at their last tap, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
 | fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
 | feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
 
@@ -761,7 +761,8 @@ A case that fails stays in as a listed miss (tests/cases/model/misses, and signo
 - overlap_min: a target in the middle of a 4-code overlap is never locked: the restart's slew
   pins the integral at the clamp, the walk lands 14.5 codes off (WIDTH 13.5 against this law's
   band step of 28) and the bands alternate; three attempts in docs/notes/logic-overlap-min.md.
-  The DCO's least overlap is 13 codes (dco bench, slow);
+  The drawn banks' least overlap over every carry read is 14.7 codes (banks bench, extracted, at
+  the crossing ss_lv_cold);
 - decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
   locked loop's do;
 - temp_ramp_msb_slow: the two drift steps across the MSB at slow reach 32.0 and 22.9 ps with
