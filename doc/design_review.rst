@@ -455,7 +455,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Three attempts, none enough (docs/notes/logic-overlap-min.md): clamps [1, 31] (reverted: a no-man's land left 16 to 32 of 136 slow cold starts unlocked), a drift step only where it lands inside the re-arm window (kept), the pin count kept within a code of the clamp in acquisition (kept). The restart's 1.3 ns slew pins the integral at code 2's clamp and the walk lands 14.5 codes off (WIDTH 13.5 against this law's band step of 28)
      - The logic bench's case overlap_min passes and leaves the list of misses
      - open (``logic_miss:overlap_min``); the drawn banks' least overlap over every carry read is
-       14.7 codes (banks bench at the crossing ss_lv_cold, extracted)
+       10.8 codes (banks bench at the crossing ss_lv_cold, extracted)
    * - N14
      - The model can't start where the transistor loop starts
      - A 4 % error in the fit's band step is ~120 kHz at the start, ~18 % apart at cycle 8
@@ -646,6 +646,6 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The drawn coarse bank's carries left gaps
      - ss_lv_cold, carry 31/32: -0.56 codes (extracted)
      - serious
-     - Plate rails cut short; each bit's plates sized for its plate-line load
+     - Each bit's plate lines drawn for equal load a unit
      - Banks bench: every carry, four corners
-     - shown: least 14.7 codes
+     - shown: least 10.8 codes (CI of CICOMMIT, extracted)

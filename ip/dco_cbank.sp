@@ -13,11 +13,10 @@
 *   transmission gate a plate line holds Ak and Bk at mid-supply VM, so the plates' swing
 *   (~0.3 V a side) stays inside the rails and no terminal pair sees much more than VDD (design
 *   review L2). The units of a bit see the same voltages, as the merged schematic assumed.
-* Plate lengths by bit: a bit's plate lines (its bias block's rails, its trunk to the hub, its share
-*   of a ring's trunk) load its units' plates to VSS, 10.0 / 6.0 / 5.0 / 4.3 / 3.9 / 4.1 / 4.3 fF a
-*   plate for bits 0 to 6 as drawn (extracted), and a unit with more load switches less; each
-*   bit's plates are sized so that its units switch what a unit of bit 6 does, which keeps the
-*   bank binary and every carry's band step one unit (docs/notes/banks-carry-overlap.md).
+* As drawn, each bit's plate lines load its units' plates as a unit of bit 6 is loaded, within 1 %
+*   for bits 2 to 6, so the extracted bank is binary as this one is; bits 0 and 1 (one and two
+*   units) carry their block and trunk alone and switch about 13 and 5 % less a unit there
+*   (layout/banks.py; docs/notes/banks-carry-overlap.md).
 * VM: one divider of two rhigh (~7 kOhm each, 85 uA, 0.1 mW) and 1 pF of cap_cmim (linear): VM alone
 *   returns with 3.5 ns; with the plates on their transmission gates the bank settles with 15 to
 *   19 ns, which the plates' off Q bounds (design review N21, N27, N29).
@@ -29,25 +28,25 @@
 .subckt dco_cbank TP TN CB0 CB1 CB2 CB3 CB4 CB5 CB6 VDD VSS
 * bit 0: 1 unit
 XS0 A0 B0 CB0 VM VDD VSS dco_cbank_bias n=1
-XU0 TP TN A0 B0 CB0 VSS dco_cbank_unit l=3.90u          $ 11.6 fF a side: the most plate-line load a unit
+XU0 TP TN A0 B0 CB0 VSS dco_cbank_unit
 * bit 1: 2 units
 XS1 A1 B1 CB1 VM VDD VSS dco_cbank_bias n=2
-XU1 TP TN A1 B1 CB1 VSS dco_cbank_units_x2 l=3.51u      $ 10.4 fF a side
+XU1 TP TN A1 B1 CB1 VSS dco_cbank_units_x2
 * bit 2: 4 units
 XS2 A2 B2 CB2 VM VDD VSS dco_cbank_bias n=4
-XU2 TP TN A2 B2 CB2 VSS dco_cbank_units_x4 l=3.365u     $ 10.0 fF a side
+XU2 TP TN A2 B2 CB2 VSS dco_cbank_units_x4
 * bit 3: 8 units
 XS3 A3 B3 CB3 VM VDD VSS dco_cbank_bias n=8
-XU3 TP TN A3 B3 CB3 VSS dco_cbank_units_x8 l=3.30u      $ 9.8 fF a side
+XU3 TP TN A3 B3 CB3 VSS dco_cbank_units_x8
 * bit 4: 16 units
 XS4 A4 B4 CB4 VM VDD VSS dco_cbank_bias n=16
-XU4 TP TN A4 B4 CB4 VSS dco_cbank_units_x16 l=3.235u    $ 9.6 fF a side: the least plate-line load a unit
+XU4 TP TN A4 B4 CB4 VSS dco_cbank_units_x16
 * bit 5: 32 units
 XS5 A5 B5 CB5 VM VDD VSS dco_cbank_bias n=32
-XU5 TP TN A5 B5 CB5 VSS dco_cbank_units_x32 l=3.27u     $ 9.7 fF a side
+XU5 TP TN A5 B5 CB5 VSS dco_cbank_units_x32
 * bit 6: 64 units
 XS6 A6 B6 CB6 VM VDD VSS dco_cbank_bias n=64
-XU6 TP TN A6 B6 CB6 VSS dco_cbank_units_x64 l=3.29u     $ 9.8 fF a side: the reference unit
+XU6 TP TN A6 B6 CB6 VSS dco_cbank_units_x64
 * mid-supply VM for the off plates (shared)
 XRVH VDD VM VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: VDD/2 from a matched pair, 85 uA, 0.1 mW
 XRVL VM VSS VSS rhigh w=1u l=5u b=0   $ ~7.1 kOhm: the divider's lower half
@@ -60,9 +59,9 @@ XFIX TP TN VSS dco_cbank_fix
 .ends dco_cbank
 
 * unit cell, <= 7 x 7 um of metal: two cap_cmim (one a side) and the switch between their bottom plates
-.subckt dco_cbank_unit TP TN A B CB VSS l=3.29u
-XCA TP A cap_cmim w=1.9u l={l}        $ 9.8 fF a side at l 3.29 um (1.5 fF/um2 * 6.25 um2 + 0.04 fF/um * 10.4 um); 1.9 um wide so two plates and their Metal5 fit 7 um
-XCB TN B cap_cmim w=1.9u l={l}        $ as XCA
+.subckt dco_cbank_unit TP TN A B CB VSS
+XCA TP A cap_cmim w=1.9u l=3.29u      $ 9.8 fF a side (1.5 fF/um2 * 6.25 um2 + 0.04 fF/um * 10.4 um); 1.9 um wide so two plates and their Metal5 fit 7 um
+XCB TN B cap_cmim w=1.9u l=3.29u      $ as XCA
 XSW A CB B VSS sg13_lv_nmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u   $ Ron ~250 Ohm (631 Ohm um, char/sg13_lv_switch_tt.csv): unit Q >= 30 at 4.9 fF
 .ends dco_cbank_unit
 
@@ -83,29 +82,29 @@ XIP CBN CB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98
 .ends dco_cbank_bias
 
 * bit groups: 2^k unit cells on one pair of plate lines and one CB line
-.subckt dco_cbank_units_x2 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_unit l={l}
-XH1 TP TN A B CB VSS dco_cbank_unit l={l}
+.subckt dco_cbank_units_x2 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_unit
+XH1 TP TN A B CB VSS dco_cbank_unit
 .ends dco_cbank_units_x2
-.subckt dco_cbank_units_x4 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_units_x2 l={l}
-XH1 TP TN A B CB VSS dco_cbank_units_x2 l={l}
+.subckt dco_cbank_units_x4 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x2
+XH1 TP TN A B CB VSS dco_cbank_units_x2
 .ends dco_cbank_units_x4
-.subckt dco_cbank_units_x8 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_units_x4 l={l}
-XH1 TP TN A B CB VSS dco_cbank_units_x4 l={l}
+.subckt dco_cbank_units_x8 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x4
+XH1 TP TN A B CB VSS dco_cbank_units_x4
 .ends dco_cbank_units_x8
-.subckt dco_cbank_units_x16 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_units_x8 l={l}
-XH1 TP TN A B CB VSS dco_cbank_units_x8 l={l}
+.subckt dco_cbank_units_x16 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x8
+XH1 TP TN A B CB VSS dco_cbank_units_x8
 .ends dco_cbank_units_x16
-.subckt dco_cbank_units_x32 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_units_x16 l={l}
-XH1 TP TN A B CB VSS dco_cbank_units_x16 l={l}
+.subckt dco_cbank_units_x32 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x16
+XH1 TP TN A B CB VSS dco_cbank_units_x16
 .ends dco_cbank_units_x32
-.subckt dco_cbank_units_x64 TP TN A B CB VSS l=3.29u
-XH0 TP TN A B CB VSS dco_cbank_units_x32 l={l}
-XH1 TP TN A B CB VSS dco_cbank_units_x32 l={l}
+.subckt dco_cbank_units_x64 TP TN A B CB VSS
+XH0 TP TN A B CB VSS dco_cbank_units_x32
+XH1 TP TN A B CB VSS dco_cbank_units_x32
 .ends dco_cbank_units_x64
 
 

@@ -21,7 +21,8 @@ origin, the leads at the bottom):
 - the south sector: the fine bank (rows R1, R2, two units a cell) with its FT lines radial in the
   column gaps, and coarse bits 1 and 0 with fixed cells in R3;
 - the hub (inside R7): each bit's bias at the end of its plate lines, the VM divider and VM's
-  capacitor cells; its feeds (CB0..CB6, VDD, VSS) enter from the bottom.
+  capacitor cells; its feeds (CB0..CB6, VDD, VSS) enter from the bottom;
+- each bit's plate lines drawn for the same load a unit (RAIL_END below).
 """
 import math
 import os
@@ -55,11 +56,6 @@ FING = {False: ((0.0, 1.64), (5.36, 7.0)), True: ((5.36, 7.0), (0.0, 1.64))}   #
 SP_TN, SP_TP = (112.5, 114.5), (121.0, 123.0)   # spines: Metal4 bands under the innermost turn
 SP_T = 46.0                      # spines' straight half-length on each side
 STEP = 3.0                       # staircase step on the diagonals
-# each bit's unit plate length (um, w 1.9 um; ip/dco_cbank.sp has the same): a bit's plate lines
-# (its bias block, its trunk to the hub, its share of a ring's trunk) load its units' plates to
-# VSS, and a unit with more load switches less; each bit's plates are sized so that every unit
-# switches what a unit of bit 6 does (the banks bench's bit weights; docs/notes/banks-carry-overlap.md)
-PLATE_L = {0: 3.90, 1: 3.51, 2: 3.365, 3: 3.30, 4: 3.235, 5: 3.27, 6: 3.29}
 
 # ---- kit devices, from the kit's own PCells through KLayout ----
 def kit_devices(path):
@@ -71,6 +67,7 @@ def kit_devices(path):
     ly = pya.Layout()
     ly.dbu = 0.001
     want = {
+        "d_cunit": ("cmim", {"w": "1.9u", "l": "3.29u"}),    # 9.8 fF: a unit's plate, a side
         "d_cfix": ("cmim", {"w": "1.9u", "l": "5.6u"}),      # 16.6 fF: a fixed cell's capacitor (not a run: 5.6 < 3 x 1.9)
         "d_cvm": ("cmim", {"w": "5.8u", "l": "5.8u"}),       # 51 fF: one of VM's 20 cells
         "d_sw": ("nmos", {"w": "2.5u", "l": "0.13u", "ng": "2"}),   # a unit's switch
@@ -79,8 +76,6 @@ def kit_devices(path):
         "d_ntap": ("ntap1", {"w": "1.0u", "l": "1.0u"}),        # NBL.a: 1 um wide
         "d_rvm": ("rhigh", {"w": "1u", "l": "5u", "b": "0"}),
     }
-    for k, l in PLATE_L.items():     # a unit's plate, a side: 9.8 fF at l 3.29 um
-        want[f"d_cunit{k}"] = ("cmim", {"w": "1.9u", "l": f"{l:.3f}u"})
     for k in range(7):
         w = 0.15 * 2 ** k
         ng = 1 if k <= 4 else (2 if k == 5 else 4)
@@ -159,14 +154,12 @@ def cols(n):
 
 
 # ---- cells ----
-def unit_cell(lib, dev, k):
-    """Coarse unit of bit k (dco_cbank_unit, l = PLATE_L[k]): two plates (TP side left, TN side
-    right), their bottom plates' tops at the cell's top, and the switch between their bottom
-    plates; the fingers are the column's, not the cell's."""
-    c = gdstk.Cell(f"cb_unit{k}")
-    y0 = 6.4 - PLATE_L[k]
-    c.add(gdstk.Reference(dev[f"d_cunit{k}"], (0.6, y0)))   # plate A, under the TP finger
-    c.add(gdstk.Reference(dev[f"d_cunit{k}"], (4.5, y0)))   # plate B, under the TN finger
+def unit_cell(lib, dev):
+    """Coarse unit (dco_cbank_unit): two 9.8 fF plates (TP side left, TN side right) and the switch
+    between their bottom plates; the fingers are the column's, not the cell's."""
+    c = gdstk.Cell("cb_unit")
+    c.add(gdstk.Reference(dev["d_cunit"], (0.6, 3.11)))     # plate A, under the TP finger
+    c.add(gdstk.Reference(dev["d_cunit"], (4.5, 3.11)))     # plate B, under the TN finger
     c.add(gdstk.Reference(dev["d_sw"], (2.84, 0.45)))       # S1 | D | S2 strips at x 2.99, 3.50, 4.01
     c.add(gdstk.Reference(dev["d_ptap"], (0.3, 0.1)))       # the switch's bulk
     # gate: both poly fingers joined above the device, a contact, a stack to Metal3, down to CB
@@ -180,7 +173,7 @@ def unit_cell(lib, dev, k):
     via(c, 1, 3.5, 1.08)
     rect(c, M[2], 1.15, 0.93, 3.5, 1.23)
     stack(c, 1.3, 1.08, 2, 5)
-    rect(c, M[5], 1.1, 0.88, 1.5, 3.0)                      # into the bottom plate (its foot at y 1.9 for l 3.90 um, 2.565 for 3.235 um)
+    rect(c, M[5], 1.1, 0.88, 1.5, 2.6)
     rect(c, M[2], 1.15, TRKY[2] - 0.15, 1.45, 1.08)         # A's stub to the trunk
     # sources (B): both outer strips joined below the device, to B's stack, which climbs to plate B
     rect(c, M[1], 2.91, 0.05, 3.07, 0.45)
@@ -188,7 +181,7 @@ def unit_cell(lib, dev, k):
     rect(c, M[1], 2.91, 0.05, 5.85, 0.25)
     rect(c, M[1], 5.55, 0.05, 5.85, 1.08)
     stack(c, 5.7, 1.08, 1, 5)
-    rect(c, M[5], 5.5, 0.88, 5.9, 3.0)
+    rect(c, M[5], 5.5, 0.88, 5.9, 2.6)
     rect(c, M[4], 5.55, TRKY[4] - 0.15, 5.85, 1.08)         # B's stub to the trunk
     rect(c, M[1], 0.47, TRKY[1] - 0.15, 0.63, 0.48)         # the tap's stub to VSS
     lib.add(c)
@@ -236,9 +229,26 @@ def fine_cell(lib, dev):
 
 
 # ---- a bit's bias (dco_cbank_bias, n = 2^k units' worth) ----
+# A bit's plate lines (its block's A and B rails, its trunk) load its units' plates; a unit with
+# more load switches less, and a carry into bit k steps by every lower bit's shortfall on top of
+# one unit. So each bit's lines are drawn for the load a unit that bit 6's lines give, within 1 %
+# for bits 2 to 6 (bits 0 and 1, one and two units, carry the least a block can: docs/notes/
+# banks-carry-overlap.md). The knobs, all in the drawing alone (the schematic's units stay equal):
+# where the A and B rails end (RAIL_END: None at their last tap, a number that far past the
+# block's end), the rails' spacing (rails), the NMOS order (bias_block), the blocks' places (YCOL)
+# and how far a bit's trunk runs in its ring (coarse_plan).
+RAIL_END = {0: None, 1: None, 2: None, 3: -8.0, 4: None, 5: 20.0, 6: 0.0}
 RAIL_P = 0.6
 RAILS = {"A": 0.0, "CB": -RAIL_P, "B": -2 * RAIL_P, "VSS": -3 * RAIL_P, "CBN": -4 * RAIL_P,
          "VM": -5 * RAIL_P, "VDD": -6 * RAIL_P}
+# bits 0 to 4, whose few units bear their block's plate rails: A and B 0.6 um from their
+# neighbours, not 0.3
+RAILS_WIDE = {"A": 0.0, "CB": -0.9, "B": -1.8, "VSS": -2.7, "CBN": -3.3, "VM": -3.9, "VDD": -4.5}
+
+
+def rails(k):
+    """Bit k's rails in its bias block: net -> y (um)."""
+    return RAILS_WIDE if k <= 4 else RAILS
 
 
 def dev_geom(c):
@@ -258,12 +268,13 @@ def bias_block(lib, dev, k):
     above; the bit's trunk (Metal1 VSS, Metal2 A, Metal3 CB, Metal4 B) arrives at the A rail's
     left end, at (0, 0); CB, VSS, VM and VDD leave at the right end for the hub's bus."""
     c = gdstk.Cell(f"cb_bias{k}")
+    RL = rails(k)
     top_x = [0.0]
     reach = {}          # a plate rail's last tap: the A and B rails end there (each um is the bit's plate load)
 
     def tie(x, y_from, net):
         """A Metal1 stub from a device terminal at (x, y_from) to its rail."""
-        y = RAILS[net]
+        y = RL[net]
         reach[net] = max(reach.get(net, -1e9), x)
         rect(c, M[1], x - 0.08, min(y_from, y), x + 0.08, max(y_from, y))
         rect(c, M[1], x - 0.15, y - 0.15, x + 0.15, y + 0.15)
@@ -271,7 +282,7 @@ def bias_block(lib, dev, k):
 
     def tie3(x, y_from, net):
         """A PMOS terminal to its rail on Metal3 (over the NMOS stubs on Metal1)."""
-        y = RAILS[net]
+        y = RL[net]
         reach[net] = max(reach.get(net, -1e9), x)
         stack(c, x, y_from, 1, 3)
         rect(c, M[3], x - 0.1, y, x + 0.1, y_from)
@@ -281,8 +292,8 @@ def bias_block(lib, dev, k):
         d = dev[name]
         strips, gxs, py0, py1 = dev_geom(d)
         # the gates' bar, 0.03 um past the poly's end (Gat.d: clear of the contacts' diffusion)
-        if below:        # NMOS under the rails: poly's top at y -4.3, its bar above the device
-            yd = -4.3 - py1
+        if below:        # NMOS under the rails: poly's top 0.7 um under the VDD rail, its bar above the device
+            yd = RL["VDD"] - 0.7 - py1
             bar = (yd + py1 + 0.03, yd + py1 + 0.37)
             for g0, g1 in gxs:
                 rect(c, GAT, x + g0, yd + py1 - 0.01, x + g1, bar[0] + 0.01)
@@ -313,8 +324,11 @@ def bias_block(lib, dev, k):
         return xc + 0.15 + 0.6
 
     x = 3.0
-    for name, nets, g in ((f"d_pd{k}", ("A", "VSS"), "CB"), (f"d_in{k}", ("CBN", "VSS"), "CB"),
-                          (f"d_nl{k}", ("A", "VM"), "CBN"), (f"d_nl{k}", ("B", "VM"), "CBN")):
+    nmos = [(f"d_pd{k}", ("A", "VSS"), "CB"), (f"d_in{k}", ("CBN", "VSS"), "CB"),
+            (f"d_nl{k}", ("A", "VM"), "CBN"), (f"d_nl{k}", ("B", "VM"), "CBN")]
+    if k <= 4:      # the plate lines' devices first, beside the trunk's arrival: shorter A and B rails
+        nmos = [nmos[0], nmos[2], nmos[3], nmos[1]]
+    for name, nets, g in nmos:
         x = place(name, x, nets, g, True)
     x = 4.0
     for name, nets, g in ((f"d_pl{k}", ("A", "VM"), "CB"), (f"d_pl{k}", ("B", "VM"), "CB"),
@@ -322,25 +336,27 @@ def bias_block(lib, dev, k):
         x = place(name, x, nets, g, False)
     xe = top_x[0] + 0.4
     start = {"A": -0.6, "CB": 0.1, "B": 0.7, "VSS": 1.3, "CBN": 2.0, "VM": 2.0, "VDD": 2.0}
-    for net, y in RAILS.items():
-        end = reach[net] + 0.2 if net in ("A", "B") else xe
+    for net, y in RL.items():
+        end = xe
+        if net in ("A", "B"):
+            end = reach[net] + 0.2 if RAIL_END[k] is None else xe + RAIL_END[k]
         rect(c, M[2], start[net], y - 0.15, end, y + 0.15)
     # the trunk's arrival: A goes on as its rail; CB, B and VSS step down to theirs
     rect(c, M[3], -0.6, -0.15, 0.45, 0.15)
-    rect(c, M[3], 0.15, RAILS["CB"], 0.45, 0.0)
-    via(c, 2, 0.3, RAILS["CB"])
+    rect(c, M[3], 0.15, RL["CB"], 0.45, 0.0)
+    via(c, 2, 0.3, RL["CB"])
     rect(c, M[4], -0.6, -0.15, 1.05, 0.15)
-    rect(c, M[4], 0.75, RAILS["B"], 1.05, 0.0)
-    stack(c, 0.9, RAILS["B"], 2, 4)
+    rect(c, M[4], 0.75, RL["B"], 1.05, 0.0)
+    stack(c, 0.9, RL["B"], 2, 4)
     rect(c, M[1], -0.6, -0.15, 1.65, 0.15)
-    rect(c, M[1], 1.35, -6.4, 1.65, 0.0)
-    via(c, 1, 1.5, RAILS["VSS"])
-    c.add(gdstk.Reference(dev["d_ptap"], (1.25, -6.5)))     # NMOS bulk: its Metal1 meets the VSS stub
+    rect(c, M[1], 1.35, RL["VDD"] - 2.8, 1.65, 0.0)
+    via(c, 1, 1.5, RL["VSS"])
+    c.add(gdstk.Reference(dev["d_ptap"], (1.25, RL["VDD"] - 2.9)))     # NMOS bulk: its Metal1 meets the VSS stub
     # PMOS bulk: an n-tap, a Metal3 drop to the VDD rail
     c.add(gdstk.Reference(dev["d_ntap"], (2.1, 2.0)))
     stack(c, 2.6, 2.5, 1, 3)
-    rect(c, M[3], 2.45, RAILS["VDD"], 2.75, 2.5)
-    via(c, 2, 2.6, RAILS["VDD"])
+    rect(c, M[3], 2.45, RL["VDD"], 2.75, 2.5)
+    via(c, 2, 2.6, RL["VDD"])
     ptop = max(p.bounding_box()[1][1] for p in c.get_polygons(layer=1, datatype=0))
     rect(c, NWELL, 1.6, 1.0, xe, ptop + 0.5)
     lib.add(c)
@@ -437,7 +453,7 @@ def coarse_plan():
     fill(2, [6] * 16 + [5] * 8)
     fill(3, [4] * 6 + [5] * 12)
     fill(4, [4] * 6 + [5] * 12)
-    fill(5, [4] * 4 + ["fp", "fn", "fp", "fn"] + [2] * 4)
+    fill(5, [4, "fp", 4, 4, "fn", 4, "fp", "fn"] + [2] * 4)   # bit 4's run round the corner: its trunk's load
     fill(6, [3] * 8 + [None] * 4)
     south_r3 = [0, "fp", "fn", "fp", "fn", "fp", 1, 1]     # S frame t = -35 ... 35 (global x 35 ... -35)
     return ring, south_r3
@@ -455,7 +471,7 @@ def main():
             continue
         lib.add(c)
         dev[c.name] = c
-    units = {k: unit_cell(lib, dev, k) for k in PLATE_L}
+    u = unit_cell(lib, dev)
     fxp, fxn = fix_cell(lib, dev, True), fix_cell(lib, dev, False)
     fp = fine_cell(lib, dev)
 
@@ -466,7 +482,7 @@ def main():
         lib.add(m)
         return m
 
-    mir_of = {c.name: mirror(c) for c in (*units.values(), fxp, fxn)}
+    mir_of = {u.name: mirror(u), fxp.name: mirror(fxp), fxn.name: mirror(fxn)}
 
     def mir(s, t):
         """Every other column of the west, north and east sectors is mirrored, so that a finger's
@@ -485,16 +501,16 @@ def main():
         t_s = max(cols(n)) + CELL / 2 + 0.8
         items = ring[k]
         pos = [(s, t) for s in "WNE" for t in cols(n)]
-        runs = []       # (bit, first index, last index)
+        runs = []       # (bit, first index, last index); fixed cells inside a bit's run don't end it
         for i, it in enumerate(items):
-            if isinstance(it, int) and (not runs or runs[-1][0] != it or runs[-1][2] != i - 1):
+            if isinstance(it, int) and (not runs or runs[-1][0] != it):
                 runs.append([it, i, i])
             elif isinstance(it, int):
                 runs[-1][2] = i
         for i, ((s, t), it) in enumerate(zip(pos, items)):
             if it is None:
                 continue
-            cellref = units[it] if isinstance(it, int) else (fxp if it == "fp" else fxn)
+            cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
             if mir(s, t):
                 cellref = mir_of[cellref.name]
             x, y = to_global(s, t - CELL / 2, r0)
@@ -525,7 +541,7 @@ def main():
     r0 = rc - CELL / 2
     for t, it in zip(cols(8), south_r3):
         x, y = to_global("S", t - CELL / 2, r0)
-        cellref = units[it] if isinstance(it, int) else (fxp if it == "fp" else fxn)
+        cellref = u if isinstance(it, int) else (fxp if it == "fp" else fxn)
         cb.add(gdstk.Reference(cellref, (x, y), rotation=ROT["S"]))
         deepest[("S", t)] = min(deepest.get(("S", t), 1e9), r0)
 
@@ -566,7 +582,7 @@ def main():
     # -- the hub: each bit's bias where its plate lines end --
     blocks = {k: bias_block(lib, dev, k) for k in range(7)}
     XO = 37.0                              # a block's trunk end (its A rail's y) at x = -+37.6
-    YCOL = {6: -44.0, 4: -32.0, 3: -22.0, 5: -44.0, 2: -32.0, 1: -71.0, 0: -59.0}
+    YCOL = {6: -44.0, 4: -32.0, 3: -20.0, 5: -44.0, 2: -20.0, 1: -71.0, 0: -71.0}   # 0, 1, 2: nearest their units
     left = {3, 4, 6, 1}
     YC = {}
     for order in ((3, 4, 6, 1), (2, 5, 0)):     # stacked down each side, 0.4 um apart
@@ -618,7 +634,7 @@ def main():
         sx = -1 if k in left else 1
         for net in ("CB", "VSS", "VDD", "VM"):
             name = f"CB{k}" if net == "CB" else net
-            y = YC[k] + RAILS[net]
+            y = YC[k] + rails(k)[net]
             x_end = sx * (XO - xe)
             xt = bus[name]
             rect(cb, M[2], x_end, y - 0.15, xt - sx * 0.2, y + 0.15)
@@ -647,7 +663,7 @@ def main():
         rect(cb, M[3], xb - 0.15, yb, xb + 0.15, y_hi[(sx, name)] + 0.15)
     for sx, key in ((-1, "VM"), (1, "VM")):
         x = BUS_L["VM"] if sx < 0 else BUS_R["VM"]
-        ylo = min(YC[k] + RAILS["VM"] for k in blocks if (k in left) == (sx < 0))
+        ylo = min(YC[k] + rails(k)["VM"] for k in blocks if (k in left) == (sx < 0))
         rect(cb, M[3], x - 0.15, ylo - 0.15, x + 0.15, -10.8)
     label(cb, 3, "VM", BUS_L["VM"], -12.0)
     # the divider: two rhigh in a column, VDD - VM above VM - VSS

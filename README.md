@@ -77,7 +77,7 @@ met or not measured stands in `signoff/pending` with its reason.
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.031 / 0.028 / 0.032 V | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.20 / 3.79 / 6.35 | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
-| banks_overlap (banks configuration): least adjacent-band overlap, the two banks alone at 3.0 GHz | >= 4 codes | 15.3 / 10.1 / 19.5 codes | `banks` bench (`signoff run signoff/banks.toml`, commit 2911b61); extracted (capacitance only) |
+| banks_overlap (banks configuration): least adjacent-band overlap over every carry read (0/1, 1/2, 3/4, 7/8 and every carry into bits 4 to 6), each in the lower band's own fine step, the two banks alone at 3.0 GHz | >= 4 codes | 17.76 / 13.14 / 21.56 codes; 10.84 at the crossing ss_lv_cold (ss, 1.14 V, -40 C), a corner of the banks configuration | `banks` bench, clean-clone CI of commit CICOMMIT; extracted (capacitance only) |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 44.5 / 51.4 / 45.0 us | `model` bench, clean-clone CI of commit e27cf16; model (the width learn before LOCK and the bank's recovery in) |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit e27cf16; model |
@@ -120,25 +120,26 @@ How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 u
 
 | part | where and how |
 |---|---|
-| unit cell (dco_cbank_unit) | 7 x 7 um: two cap_cmim plates 1.9 um wide (Metal5 bottom plates 3.1 um wide, their tops at the cell's top) and the switch (w 2.5 um, two fingers) between their bottom plates; the plates 3.90 / 3.51 / 3.365 / 3.30 / 3.235 / 3.27 / 3.29 um long for bits 0 to 6 (11.6 to 9.6 fF), each bit's sized for its plate lines' load so that every unit switches what a unit of bit 6 does (docs/notes/banks-carry-overlap.md) |
+| unit cell (dco_cbank_unit) | 7 x 7 um: two 1.9 x 3.29 um cap_cmim plates (9.8 fF, Metal5 bottom plates of 3.1 x 4.49 um) and the switch (w 2.5 um, two fingers) between their bottom plates |
 | rows | 7 rows of cells at a 10 um pitch (radii 105 to 45 um, 8 / 8 / 8 / 6 / 6 / 4 / 4 cells a side) in the four axis sectors, where the coil's current runs along x or y |
 | rake | a TP and a TN finger (TopMetal1, 1.64 um) radially over every column, at the cells' edges; every other column mirrored so that a finger's neighbour across the gap is of its own net; the TP and TN spines (Metal4, 2 um) under the innermost turn, each a C open at the top; the leads at the bottom centre |
 | trunks | each row's four lines side by side in the gap on its inner side (Metal2 A, Metal1 VSS, Metal4 B, Metal3 CB, 0.3 um), following the octagon over the west, north and east sectors; each bit a segment from the ring's south-west or to its south-east end |
-| hub | each bit's bias (dco_cbank_bias) where its plate lines end, its A and B rails ending at their last tap, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
+| hub | each bit's bias (dco_cbank_bias) where its plate lines end, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
+| plate lines | each bit's drawn for the load a unit that bit 6's give (its bias block's A and B rails, their spacing and length, the block's place, its trunk's run): bits 2 to 6 switch within 0.9 % of a bit-6 unit, bits 0 and 1 about 13 and 5 % less (docs/notes/banks-carry-overlap.md) |
 | fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
 | feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
 
-Checks (`signoff run signoff/banks.toml`, commit 2911b61; extracted = Magic's extraction,
-capacitance only):
+Checks (`signoff run signoff/banks.toml` in the clean-clone CI of commit CICOMMIT; extracted =
+Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_cold):
 
 | check | figure |
 |---|---|
 | DRC, the kit's KLayout deck | 0 on both cells |
 | LVS, Magic and netgen against ip/dco_cbank.sp and ip/dco_fbank.sp | match: 461 devices and 11 ports; 64 devices and 36 ports |
 | the layout checker (`make layout-check`): unit size, finger direction, every net a tree | PASS: 586 wide-metal pieces within 7 x 7 um, 64 finger runs radial, 65 nets trees |
-| banks_overlap: least adjacent-band overlap, the banks alone at 3.0 GHz (banks bench) | 15.3 / 10.1 / 19.5 codes (extracted; at least 4) |
-| fine unit, coarse LSB, the 63/64 band step | 0.219 / 0.186 / 0.262 fF; 2.45 / 2.82 / 2.08 fF; 3.65 / 4.09 / 3.28 fF (extracted) |
-| differential capacitance at CB 0, FT 0 | 710 / 737 / 683 fF (extracted; 458 / 474 / 442 on the schematic before the drawing) |
+| banks_overlap: least overlap over every carry read, the banks alone at 3.0 GHz (banks bench) | 17.76 / 13.14 / 21.56; 10.84 codes (extracted; at least 4; each carry in docs/notes/banks-carry-overlap.md) |
+| fine unit (band 63), mean band step (CB 0 to 112), the 63/64 band step | 0.218 / 0.185 / 0.260; 0.170 fF; 2.45 / 2.81 / 2.08; 2.87 fF; 2.83 / 3.14 / 2.59; 2.80 fF (extracted) |
+| differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
 
 The banks bench and the checks cost 241 s of CPU at three corners (the ledger's line: 500).
 
@@ -761,7 +762,7 @@ A case that fails stays in as a listed miss (tests/cases/model/misses, and signo
 - overlap_min: a target in the middle of a 4-code overlap is never locked: the restart's slew
   pins the integral at the clamp, the walk lands 14.5 codes off (WIDTH 13.5 against this law's
   band step of 28) and the bands alternate; three attempts in docs/notes/logic-overlap-min.md.
-  The drawn banks' least overlap over every carry read is 14.7 codes (banks bench, extracted, at
+  The drawn banks' least overlap over every carry read is 10.8 codes (banks bench, extracted, at
   the crossing ss_lv_cold);
 - decision_edge_lock: LOCK rises on decisions taken at the capture edge, which toggle as a
   locked loop's do;

@@ -22,7 +22,7 @@ each code the bench sets the source's amplitude from the code's small-signal gai
 operating point) times a large-signal correction carried from the last run of the same fine code
 (FT 0 or FT 32), and reruns a code until the fundamental at the ports is within 0.15 % of the
 target swing (a 2 % lower swing moved C(64, 0) by +0.18 fF at tt, so 0.15 % moves a C by ~0.014
-fF, 0.06 codes). 32 codes take 34 to 36 transients at tt, slow and fast and about 45 at ss_lv_cold.
+fF, 0.06 codes). 32 codes take 34 transients at tt, slow and fast and 42 at ss_lv_cold.
 
 ## What it measures
 The banks' differential capacitance at 3.0 GHz, C = Im(I1 / V1) / w, from the fundamental of
@@ -47,9 +47,10 @@ Settling. The off plates are biased to mid-supply through long transmission gate
 mean keeps moving for ~60 ns after the start. At tt 30 ns of settling in place of 2 ns moved each
 C by 0.18 to 0.25 fF and the band steps by at most 0.003 fF (the former bench, on the schematic,
 a copy of the deck run with tools/ngrun). The same bench with 6 periods of settling and 6
-measured, on the drawn banks (build/ copies of the deck, `signoff sim`): each carry's overlap
-within 0.05 codes of 2 + 3 at tt, within 0.25 at ss_lv_cold (the least 14.54 against 14.66
-codes); the cold corner's plates settle slowest.
+measured, on the drawing of commit deac6e6 (its plates sized by bit, docs/notes/
+banks-carry-overlap.md; build/ copies of the deck, `signoff sim`): each carry's overlap within
+0.05 codes of 2 + 3 at tt, within 0.25 at ss_lv_cold (the least 14.54 against 14.66 codes); the
+cold corner's plates settle slowest.
 
 ## Figures
 `signoff sim signoff/banks.toml banks --corner tt,slow,fast,ss_lv_cold` (extracted; the carries
@@ -57,18 +58,36 @@ one by one: docs/notes/banks-carry-overlap.md):
 
 | figure | tt | slow | fast | ss_lv_cold |
 |---|---|---|---|---|
-| overlap_codes (carry) | 20.36 (47/48) | 16.70 (0/1) | 23.33 (63/64) | 14.66 (47/48) |
+| overlap_codes (carry) | 17.76 (47/48) | 13.14 (7/8) | 21.56 (31/32) | 10.84 (7/8) |
 | c_fine_unit_ff | 0.2175 | 0.1851 | 0.2598 | 0.1699 |
-| c_msb_step_ff | 2.451 | 2.733 | 2.253 | 2.356 |
-| c_lsb_ff | 2.452 | 2.811 | 2.085 | 2.879 |
-| c_fix_ff | 706.7 | 733.0 | 680.6 | 725.0 |
+| c_msb_step_ff | 2.830 | 3.142 | 2.588 | 2.803 |
+| c_lsb_ff | 2.448 | 2.807 | 2.081 | 2.875 |
+| c_fix_ff | 708.0 | 734.4 | 681.8 | 726.5 |
 
-CPU: 603 s for the four corners at once on a machine with other runs going (the former bench, 13
-codes of 6 + 6 periods, took 144 s at tt there against 73 s a corner in CI; the new one ~150 s a
-corner there). CI's figure is in the README, "CI's time".
+CPU: see the README, "CI's time" (the former bench, 13 codes of 6 + 6 periods, took 73 s a corner
+in CI; on a machine with other runs going it took 144 s at tt where this one took ~150 s a
+corner).
 
 ## Against the oscillating DCO
 The banks alone at a fixed swing are not the oscillator, whose swing and common mode move with
-the code. Issue 47's DCO level (extracted banks, kit drivers, divider and output buffer loads)
-read the carry 31/32 at ss_lv_cold as -0.56 codes on the former drawing, where this bench reads
-+0.55: the bench is no bound on the oscillator to better than about one code.
+the code. A by-hand deck of the DCO level as pll_analog instances it (bias_mirror on 20 uA,
+dco_core, the coil, the extracted banks with their kit drivers, div2_cml and div15_tspc on the
+tank, outbuf enabled with 100 fF and an sg13g2_buf_8 on each output; the frequency from TP - TN's
+zero crossings over 14 to 30 ns at 1.5 ps steps; ~360 s of CPU a code; not committed) read these
+carries, in codes of band n's own fine step:
+
+| drawing | corner | carry | oscillator | this bench |
+|---|---|---|---|---|
+| before the fix | tt | 15/16 | 6.67 | 6.56 |
+| before the fix | slow | 15/16 | -0.58 | -1.42 |
+| before the fix | ss_lv_cold | 15/16 | -5.71 | -5.71 |
+| before the fix | ss_lv_cold | 31/32 | 0.73 | 0.55 |
+| after | slow | 15/16, 31/32, 47/48 | 16.71, 17.12, 16.73 | 17.14, 17.05, 16.91 |
+| after | ss_lv_cold | 15/16, 31/32, 47/48 | 13.69, 15.17, 13.70 | 15.07, 15.71, 14.66 |
+
+The bench reads the oscillator within about 1.4 codes, and higher at ss_lv_cold after the fix;
+both see the gap before it and at least 13.7 codes after. Issue 47's own DCO deck gave -0.56 codes
+at ss_lv_cold's 31/32 on the former drawing; the difference between the two oscillator decks was
+not traced. The oscillator's frequency moved by up to 0.2 MHz between the window's halves at
+ss_lv_cold (the decks start off their steady state, design review N21), which bounds its own
+reading to about a code.

@@ -1,4 +1,4 @@
-# The drawn banks: carries into bits 4 and 5 left gaps
+# The drawn banks: carries into bits 3 to 5 left gaps
 
 layout/banks.py draws the banks, ip/dco_cbank.sp is their schematic, benches/banks.sp the bench
 of signoff/banks.toml. Every figure here is extracted (Magic, capacitance only) unless it says
@@ -36,45 +36,68 @@ the trunk from the bit's units to the hub. Extracted, the plate wiring came to 1
 5.32, 11.13, 23.09, 45.66 and 90.65 (tt). A carry into bit k steps by one unit u_k plus the sum
 over the lower bits of 2^j (u_k - u_j): every lower bit's shortfall adds, so each carry stepped by
 1.5 to 2.3 units of bit 6 at tt, most at the carries into bit 4, which bits 0 to 3 (the most
-loaded) feed alone. Cold, the MOS fine unit is smallest against the
-band step, so the gaps opened there first.
+loaded) feed alone. Cold, the MOS fine unit is smallest against the band step, so the gaps
+opened there first.
 
-## Fix
+## Fix: each bit's plate lines drawn for the same load a unit
 
-1. The bias block's A and B rails end at their last tap (layout/banks.py, bias_block): bit 0's
-   block from 6.5 / 8.4 to 3.3 / 6.1 fF on A / B. That alone moved bit 0's unit from 0.71 to
-   0.78 of bit 6's, and took capacitance off the tank (below).
-2. Each bit's plates are sized for its load (PLATE_L in layout/banks.py, the same l in
-   ip/dco_cbank.sp; LVS compares them): 3.90 / 3.51 / 3.365 / 3.30 / 3.235 / 3.27 / 3.29 um for
-   bits 0 to 6 (w 1.9 um), from the bits' weights after step 1 and d ln u / d ln C_m ~ 1.5.
-   The bottom plates keep their top edge at the cell's top and grow or shrink at their foot,
-   inside the 7 x 7 um cell; the A and B stacks' Metal5 reaches 3.0 um to meet them.
+The schematic's units stay equal; the drawing alone changes (layout/banks.py, RAIL_END and the
+comment above it). Extracted at tt, plate wiring a unit, (A + B) / 2, for bits 0 to 6:
 
-After it, each bit's unit switches within 1.1 % of bit 6's at every corner read (tt: 2.464,
-2.451, 2.451, 2.457, 2.458, 2.456, 2.454 fF for bits 0 to 6), and every carry steps by about one
-unit (overlap in codes):
+| step | bit 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| as it was | 12.7 | 7.4 | 5.7 | 4.7 | 4.05 | 4.2 | 4.3 |
+| A and B rails ending at their last tap | 10.0 | 6.0 | 5.0 | 4.3 | 3.9 | 4.1 | 4.3 |
+| bits 0 to 2: A and B 0.6 um from their neighbouring rails (was 0.3), the plate lines' NMOS first in the block; bits 0 and 2's blocks nearest their units | 7.2 | 5.2 | 4.3 | 4.3 | 3.9 | 4.1 | 4.3 |
+| bits 3 and 4 likewise; bit 4's run in ring 5 round its corner (fixed cells between its units); bit 3's rails to 8 um before its block's end, bit 5's 20 um past it, bit 6's to it | 7.2 | 5.2 | 4.3 | 4.3 | 4.3 | 4.3 | 4.3 |
+
+Bits 2 to 6 now switch within 0.9 % of bit 6's unit at every corner read; bits 0 and 1, whose
+one and two units carry a block and a trunk alone, 12.5 to 13.8 % and 4.9 to 6.1 % less, which
+adds about a quarter unit to every carry. The carries (overlap in codes, `signoff sim
+signoff/banks.toml banks --corner tt,slow,fast,ss_lv_cold`):
 
 | carry n/n+1 | 0/1 | 1/2 | 3/4 | 7/8 | 15/16 | 31/32 | 47/48 | 63/64 | 79/80 | 95/96 | 111/112 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.71 | 20.83 | 20.82 | 20.59 | 20.53 | 20.51 | 20.36 | 20.73 | 20.72 | 20.76 | 20.55 |
-| slow | 16.70 | 16.90 | 17.05 | 16.92 | 17.14 | 17.05 | 16.91 | 17.24 | 17.36 | 17.33 | 17.12 |
-| fast | 24.00 | 24.08 | 24.03 | 23.81 | 23.60 | 23.47 | 23.48 | 23.33 | 23.75 | 23.66 | 23.64 |
-| ss_lv_cold | 15.12 | 15.16 | 15.18 | 14.90 | 15.07 | 15.71 | 14.66 | 18.13 | 15.26 | 16.12 | 15.00 |
+| tt | 22.27 | 20.54 | 17.98 | 17.79 | 17.89 | 17.86 | 17.76 | 18.99 | 18.08 | 18.09 | 17.94 |
+| slow | 18.78 | 16.51 | 13.28 | 13.14 | 13.41 | 13.47 | 13.24 | 15.03 | 13.64 | 13.78 | 13.45 |
+| fast | 25.11 | 23.88 | 21.99 | 21.80 | 21.76 | 21.56 | 21.67 | 22.04 | 21.91 | 21.74 | 21.81 |
+| ss_lv_cold | 17.38 | 14.73 | 10.99 | 10.84 | 11.39 | 11.89 | 11.01 | 15.51 | 11.54 | 12.26 | 11.31 |
 
-(`signoff sim signoff/banks.toml banks --corner tt,slow,fast,ss_lv_cold`.) The banks' least
-capacitance, CB 0 FT 0, fell by 3 fF at tt (709.6 to 706.7 fF): no capacitance is added across
-the tank, whose highest frequency on the drawn banks is already a listed miss
-(`finding:banks_extracted_range`). DRC, LVS and the layout checker pass.
+The least is 10.8 codes (ss_lv_cold, 7/8), above the architecture's design target of 10 as well
+as the row's 4. The banks' least capacitance, CB 0 FT 0, is 708.0 / 734.4 / 681.8 fF at tt / slow /
+fast against 709.6 / 736.2 / 683.1 before: no capacitance is added across the tank, whose
+highest frequency on the drawn banks is already a listed miss (`finding:banks_extracted_range`).
+DRC, LVS and the layout checker pass.
 
-The sizes hold the weights where the plates' load is wiring, which does not move with the
-corner's cap_cmim (+-10 %): at slow (wcs) bit 0's unit is 1.1 % over bit 6's, at fast (bcs) bit
-1's 0.6 % under, the rest within 0.6 %.
-They are set on this drawing: a change to a bit's plate lines (the spines' and the range's
-re-centring in signoff/pending) needs the weights read again and the sizes set anew.
+The loads are set on this drawing: a change to the plate lines, the spines or the range's
+re-centring (signoff/pending) needs the per-unit loads read again (the extraction's A and B nets)
+and the knobs set anew.
 
-On the schematic, which carries no wiring, the lower bits' larger plates switch more than a unit
-of bit 6 (bit 0 about a third more): the dco bench's band steps there are those of the
-schematic, not of the drawing, until the loop takes the extraction.
+## Taken back: the plates sized by bit
+
+The first fix sized each bit's plates for its load (3.90 um long for bit 0 down to 3.235 for bit
+4, in the layout and the schematic, which LVS holds equal): each unit switched within 1.1 % of
+bit 6's on the extraction and banks_overlap read 20.36 / 16.70 / 23.33 and 14.66 codes. But the
+schematic has no wiring, and there the larger plates switched more (the dco bench's step of CB
+0/1 at slow 5.49 MHz against 3.79 at 63/64), so the loop's benches, which run the schematic, met
+a bank that is not binary: in the clean-clone CI of that commit (deac6e6) the model's law was
+off by 1.7 MHz at slow, 16 of 136 cold starts at slow did not lock in 150 us (cold_lock), the
+loop's comparison at slow could not be made and jtf_bandwidth read 6.18 MHz at fast. Drawn lines
+for equal load keep the schematic's units equal, so the schematic and the drawing are both
+binary.
+
+## Checked beyond the bench's corners
+
+- The other three crossings of docs/crossings.md, by hand (copies of the bench with the
+  crossing's tank written in: the swing of docs/crossings.md's dco bench, the common mode of the
+  DCO level on the drawn banks at CB 0 FT 0, 0.753 V at ff_lv_hot and 0.682 V at ss_bcs; at ff_wcs
+  that deck failed to run, and fast's 0.810 V stands in): least overlap 20.89 codes at ff_lv_hot
+  (31/32), 17.39 at ss_bcs (7/8), 18.56 at ff_wcs (31/32). Not in CI: the bench tells its corners
+  by supply and temperature, which ss_bcs and ff_lv_hot share with slow and ff_wcs with fast.
+- The oscillating DCO on the drawn banks: docs/notes/banks-bench.md, "Against the oscillating
+  DCO".
+- The dco bench on the schematic is unchanged: the schematic is the one of commit 8a339b6 but
+  for a comment.
 
 ## The bench now
 
@@ -85,4 +108,5 @@ tt, slow, fast and at the crossing ss_lv_cold, a corner of signoff/banks.toml's 
 swing 1.02 V from docs/crossings.md, its common mode 0.653 V from the DCO level on the drawn banks
 at CB 0). To keep its cost near the former bench's, each run is 2 source periods of settling and
 3 measured (was 6 and 6), and the swing is held within 0.15 % (was 0.05 %): against 6 + 6
-periods each carry's overlap moved by at most 0.05 codes at tt and 0.25 at ss_lv_cold.
+periods each carry's overlap moved by at most 0.05 codes at tt and 0.25 at ss_lv_cold (on the
+drawing with the plates sized by bit).
