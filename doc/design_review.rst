@@ -648,4 +648,4 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - serious
      - Each bit's plate lines drawn for equal load a unit
      - Banks bench: every carry, four corners
-     - shown: least 10.8 codes (CI of CICOMMIT, extracted)
+     - shown: least 10.8 codes (CI of 1d75c1c, extracted)

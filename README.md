@@ -77,7 +77,7 @@ met or not measured stands in `signoff/pending` with its reason.
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.031 / 0.028 / 0.032 V | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.20 / 3.79 / 6.35 | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
-| banks_overlap (banks configuration): least adjacent-band overlap over every carry read (0/1, 1/2, 3/4, 7/8 and every carry into bits 4 to 6), each in the lower band's own fine step, the two banks alone at 3.0 GHz | >= 4 codes | 17.76 / 13.14 / 21.56 codes; 10.84 at the crossing ss_lv_cold (ss, 1.14 V, -40 C), a corner of the banks configuration | `banks` bench, clean-clone CI of commit CICOMMIT; extracted (capacitance only) |
+| banks_overlap (banks configuration): least adjacent-band overlap over every carry read (0/1, 1/2, 3/4, 7/8 and every carry into bits 4 to 6), each in the lower band's own fine step, the two banks alone at 3.0 GHz | >= 4 codes | 17.76 / 13.14 / 21.56 codes; 10.84 at the crossing ss_lv_cold (ss, 1.14 V, -40 C), a corner of the banks configuration | `banks` bench, clean-clone CI of commit 1d75c1c; extracted (capacitance only) |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 44.5 / 51.4 / 45.0 us | `model` bench, clean-clone CI of commit e27cf16; model (the width learn before LOCK and the bank's recovery in) |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit e27cf16; model |
@@ -129,7 +129,7 @@ How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 u
 | fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
 | feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
 
-Checks (`signoff run signoff/banks.toml` in the clean-clone CI of commit CICOMMIT; extracted =
+Checks (`signoff run signoff/banks.toml` in the clean-clone CI of commit 1d75c1c; extracted =
 Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_cold):
 
 | check | figure |
@@ -141,7 +141,10 @@ Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_
 | fine unit (band 63), mean band step (CB 0 to 112), the 63/64 band step | 0.218 / 0.185 / 0.260; 0.170 fF; 2.45 / 2.81 / 2.08; 2.87 fF; 2.83 / 3.14 / 2.59; 2.80 fF (extracted) |
 | differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
 
-The banks bench and the checks cost 241 s of CPU at three corners (the ledger's line: 500).
+The banks configuration (DRC, LVS, extraction, the bench at four corners, the layout fault) took
+433 s of CPU run alone on the clone of commit 1d75c1c, the bench 405 s of it (`BENCH_PROCS=1
+python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`; the ledger's line: 500; "CI's
+time" below).
 
 What the drawing adds, from the extraction (tt): 104 fF between TP and TN (the fingers'
 sidewalls; 171 fF with both fingers in the middle of the cell, before the fingers moved to the
@@ -247,33 +250,41 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit e27cf16 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
-clone, on this 8-core machine with nothing else running; the banks drawn, `signoff/banks.toml`
-with DRC, LVS, extraction, the banks bench and the layout fault, the checker's cases and the drawn
-banks' check in `make test`): green (banks SIGNOFF PASS; pll SIGNOFF OPEN, both faults caught),
-50.2 minutes (48.1 of it in `make test`) and 2.12 CPU-hours (7,628 s, the kernel's count), inside
-the 60 minutes and 3 CPU-hours (L3); the longest run, a corner of the loop, took 26.1 minutes of
-the 30 a run may take. Each bench's CPU (sampled, 7,392 s of the 7,628) against its line in the
-ledger (architecture, "Sign-off and CI"; the lines are for the banks extracted):
+CI's time in the clean-clone run of commit 1d75c1c (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clone, on this 8-core machine; a by-hand DCO run of four ngspice processes shared it for the first
+15 minutes, the builds and `signoff/banks.toml`): green (banks SIGNOFF PASS; pll SIGNOFF OPEN, both
+faults caught), 50.3 minutes (47.5 of it in `make test`) and 3.16 CPU-hours (11,392 s, the
+kernel's count): inside the 60 minutes, OVER the 3 CPU-hours (L3; `ci:budget` in
+`signoff/pending`). Every bench whose code this commit leaves as it was (all but banks) printed
+the same figures to the last digit as the CI of commit e27cf16 and took 1.39 to 1.54 times its CPU
+there: this day's machine. The banks configuration run again alone on the same clone, with nothing
+else running (`BENCH_PROCS=1 python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`), took 433 s (the bench 405 s of it, four corners) against the 617 s of the shared
+run. The longest run, a corner of the loop, took 26.5 minutes of the 30 a run may take. Each
+bench's CPU (sampled, 11,021 s of the 11,392) against its line in the ledger (architecture,
+"Sign-off and CI"; the lines are for the banks extracted):
 
-| bench | runs | CPU, s | longest run, min | line, s | 117c3f2, s |
+| bench | runs | CPU, s | longest run, min | line, s | e27cf16, s |
 |---|---|---|---|---|---|
-| loop (the two-run form at tt, slow and fast) | 3 | 3,481 | 26.1 | 2,800 (missed) | 3,705 |
-| model and its fault's rerun | 6 | 1,767 | 10.0 | 1,700 (missed) | 1,615 |
-| pfd (30 samples a corner) | 90 | 1,202 | 0.6 | 1,200 (2 s over) | 898 |
-| dco | 3 | 596 | 6.5 | 1,000 | 622 |
-| banks (the bench at three corners; DRC, LVS, extraction and the layout fault under "the rest") | 3 | 219 | 1.8 | 500 | - |
-| buf | 3 | 25 | 0.3 | 100 | 21 |
-| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 102 | - | 250 | 80 |
+| loop (the two-run form at tt, slow and fast) | 3 | 4,832 | 26.5 | 2,800 (missed) | 3,481 |
+| model and its fault's rerun | 6 | 2,629 | 8.7 | 1,700 (missed) | 1,767 |
+| pfd (30 samples a corner) | 90 | 1,845 | 0.5 | 1,200 (missed) | 1,202 |
+| dco | 3 | 917 | 5.2 | 1,000 | 596 |
+| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 617 (405 run alone) | 3.0 | 500 (missed in the shared run) | 219 (three corners, 13 codes) |
+| buf | 3 | 32 | 0.2 | 100 | 25 |
+| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 148 | - | 250 | 102 |
 
-The run before it, of commit 76b7fcf, failed on the model bench at slow (the ISF run's kicks,
+The run of commit e27cf16, on the former banks bench: green, 50.2 minutes and 2.12 CPU-hours
+(7,628 s), the last column. The run of commit deac6e6 (the coarse bank's plates sized by bit,
+taken back: docs/notes/banks-carry-overlap.md) FAILED: cold_lock at slow, jtf_bandwidth at fast
+and the loop's comparison at slow, on a schematic whose bank was no longer binary.
+
+The run before e27cf16's, of commit 76b7fcf, failed on the model bench at slow (the ISF run's kicks,
 docs/notes/noise-dco-isf-slow-drift.md): 51.9 minutes, 7,803 s. The wall time rose from the 33.5
 minutes of commit 117c3f2 with the same benches' CPU: signoff/banks.toml runs before pll.toml, and
 the loop's and model's runs were slower in wall on this day's machine (the longest 26.1 minutes
 against 20.9); the pfd bench's 1,202 s against 898 s on the same code is the machine's speed.
 
-Earlier runs, before the banks were drawn: commit 117c3f2 green, 33.5 minutes, 7,306 s (the
-table's last column).
+Earlier runs, before the banks were drawn: commit 117c3f2 green, 33.5 minutes, 7,306 s.
 A second clean-clone run, of commit 4756ffc (the pfd bench's reading factored, notes; every figure
 the same to the last digit): green, 32.1 minutes, 7,139 s; loop 3,540 s (19.7 minutes the longest
 run), model 1,575, pfd 946, dco 603, buf 23, the rest 79. A third, of commit 3cb330f (the pfd

@@ -70,24 +70,25 @@ corner).
 
 ## Against the oscillating DCO
 The banks alone at a fixed swing are not the oscillator, whose swing and common mode move with
-the code. A by-hand deck of the DCO level as pll_analog instances it (bias_mirror on 20 uA,
-dco_core, the coil, the extracted banks with their kit drivers, div2_cml and div15_tspc on the
-tank, outbuf enabled with 100 fF and an sg13g2_buf_8 on each output; the frequency from TP - TN's
-zero crossings over 14 to 30 ns at 1.5 ps steps; ~360 s of CPU a code; not committed) read these
-carries, in codes of band n's own fine step:
+the code. A by-hand deck of the DCO level (bias_mirror on 20 uA, dco_core, the coil, the
+extracted banks with their kit drivers as pll_analog has them, div2_cml and div15_tspc on the
+tank with RSTB tied high, outbuf enabled with 100 fF and an sg13g2_buf_8 on each output; a 1 TOhm
+shunt on every node, 1 GOhm at fast, so that the operating point solves; the frequency from TP -
+TN's zero crossings over 14 to 30 ns at 1.5 ps steps; 310 to 470 s of CPU a code; not committed)
+read these carries, in codes of band n's own fine step:
 
-| drawing | corner | carry | oscillator | this bench |
+| drawing | corner | carries | oscillator | this bench |
 |---|---|---|---|---|
-| before the fix | tt | 15/16 | 6.67 | 6.56 |
-| before the fix | slow | 15/16 | -0.58 | -1.42 |
-| before the fix | ss_lv_cold | 15/16 | -5.71 | -5.71 |
-| before the fix | ss_lv_cold | 31/32 | 0.73 | 0.55 |
-| after | slow | 15/16, 31/32, 47/48 | 16.71, 17.12, 16.73 | 17.14, 17.05, 16.91 |
-| after | ss_lv_cold | 15/16, 31/32, 47/48 | 13.69, 15.17, 13.70 | 15.07, 15.71, 14.66 |
+| commit 8a339b6's | tt | 15/16, 31/32, 63/64 | 6.67, 10.55, 15.24 | 6.56, 10.43, 15.31 |
+| commit 8a339b6's | slow | 15/16, 31/32, 63/64 | -0.58, 4.46, 10.87 | -1.42, 3.66, 10.05 |
+| commit 8a339b6's | fast | 15/16, 31/32, 63/64 | 13.16, 15.88, 18.66 | 13.56, 16.22, 19.45 |
+| commit 8a339b6's | ss_lv_cold | 15/16, 31/32, 63/64 | -5.71, 0.75, 9.99 | -5.71, 0.55, 9.85 |
+| this one | slow | 7/8, 47/48 | 13.97, 14.23 | 13.14, 13.24 |
+| this one | ss_lv_cold | 7/8, 47/48 | 11.46, 11.79 | 10.84, 11.01 |
 
-The bench reads the oscillator within about 1.4 codes, and higher at ss_lv_cold after the fix;
-both see the gap before it and at least 13.7 codes after. Issue 47's own DCO deck gave -0.56 codes
-at ss_lv_cold's 31/32 on the former drawing; the difference between the two oscillator decks was
-not traced. The oscillator's frequency moved by up to 0.2 MHz between the window's halves at
-ss_lv_cold (the decks start off their steady state, design review N21), which bounds its own
-reading to about a code.
+The bench reads the oscillator within 1.0 code, lower than it on this drawing; both see the gaps
+before the fix. Issue 47's own DCO deck gave 2.856 GHz at CB 31 FT 0 at ss_lv_cold, 24 MHz under
+this deck's, and -0.56 codes at 31/32; the difference between the two oscillator decks was not
+traced. The oscillator's frequency rises by 160 to 235 kHz between the window's halves at
+ss_lv_cold (the plates settling; 15 to 50 kHz at the other corners), within about 15 kHz alike for
+the three codes of a carry.

@@ -94,8 +94,9 @@ binary.
   that deck failed to run, and fast's 0.810 V stands in): least overlap 20.89 codes at ff_lv_hot
   (31/32), 17.39 at ss_bcs (7/8), 18.56 at ff_wcs (31/32). Not in CI: the bench tells its corners
   by supply and temperature, which ss_bcs and ff_lv_hot share with slow and ff_wcs with fast.
-- The oscillating DCO on the drawn banks: docs/notes/banks-bench.md, "Against the oscillating
-  DCO".
+- The oscillating DCO on the drawn banks (docs/notes/banks-bench.md, "Against the oscillating
+  DCO"): 13.97 and 14.23 codes at slow, 11.46 and 11.79 at ss_lv_cold over the carries 7/8 and
+  47/48, within 1.0 code of the bench and above it.
 - The dco bench on the schematic is unchanged: the schematic is the one of commit 8a339b6 but
   for a comment.
 
