@@ -156,10 +156,9 @@ let w0 = 2*pi*fq
 *   index  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27  28  29  30  31
 compose cbl values 0 0 1 1 2 3 3 4 7 7 8 15 15 16 31 31 32 47 47 48 63 63 64 79 79 80 95 95 96 111 111 112
 compose ftl values 0 32 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0 0 32 0
-* each carry's runs: C(n, 0), C(n, 32), C(n+1, 0)
+* each carry n (kn) and its first run, C(n, 0) (klo); C(n, 32) and C(n+1, 0) are the two after it
 compose kn values 0 1 3 7 15 31 47 63 79 95 111
 compose klo values 0 2 5 8 11 14 17 20 23 26 29
-compose khi values 2 4 7 10 13 16 19 22 25 28 31
 let nrun = 32
 let ncar = 11
 let cres = vector(32)*0
@@ -173,7 +172,7 @@ let klsv = vector(2)*0 + 1
 * start (their transmission gates rectify a little of the swing): at tt, runs settled 30 ns in
 * place of 2 moved each C by 0.18 to 0.25 fF and the band steps by at most 0.003 fF; 6 + 6 periods
 * in place of 2 + 3 moved each carry's overlap by at most 0.05 codes at tt and 0.25 at ss_lv_cold,
-* the least there from 14.66 to 14.54 codes (the note).
+* the least there from 14.66 to 14.54 codes (on the drawing of commit deac6e6; the note).
 let tstp = per/50
 let tset = 2*per
 let tend = 5*per
@@ -273,10 +272,9 @@ if $ok = 1
   let j = 0
   while j < ncar
     let lo = klo[j]
-    let hi = khi[j]
     let c0 = cf[lo]
     let c32 = cf[lo + 1]
-    let cup = cf[hi]
+    let cup = cf[lo + 2]
     let fnc[j] = (c32 - c0)/32
     let stc[j] = cup - c0
     let ovc[j] = 32*(c32 - cup)/(c32 - c0)

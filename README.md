@@ -142,7 +142,7 @@ Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_
 | differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
 
 The banks configuration (DRC, LVS, extraction, the bench at four corners, the layout fault) took
-433 s of CPU run alone on the clone of commit 1d75c1c, the bench 405 s of it (`BENCH_PROCS=1
+433 and 521 s of CPU in two runs alone, the bench 405 and 489 s of it (`BENCH_PROCS=1
 python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`; the ledger's line: 500; "CI's
 time" below).
 
@@ -259,7 +259,8 @@ kernel's count): inside the 60 minutes, OVER the 3 CPU-hours (L3; `ci:budget` in
 the same figures to the last digit as the CI of commit e27cf16 and took 1.39 to 1.54 times its CPU
 there: this day's machine. The banks configuration run again alone on the same clone, with nothing
 else running (`BENCH_PROCS=1 python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`), took 433 s (the bench 405 s of it, four corners) against the 617 s of the shared
-run. The longest run, a corner of the loop, took 26.5 minutes of the 30 a run may take. Each
+run; a second such run, of commit 1d75c1c's successor (the bench's figure section tidied, the same
+figures to the last digit), took 521 s (the bench 489 s). The longest run, a corner of the loop, took 26.5 minutes of the 30 a run may take. Each
 bench's CPU (sampled, 11,021 s of the 11,392) against its line in the ledger (architecture,
 "Sign-off and CI"; the lines are for the banks extracted):
 

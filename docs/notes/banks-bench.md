@@ -87,8 +87,8 @@ read these carries, in codes of band n's own fine step:
 | this one | ss_lv_cold | 7/8, 47/48 | 11.46, 11.79 | 10.84, 11.01 |
 
 The bench reads the oscillator within 1.0 code, lower than it on this drawing; both see the gaps
-before the fix. Issue 47's own DCO deck gave 2.856 GHz at CB 31 FT 0 at ss_lv_cold, 24 MHz under
-this deck's, and -0.56 codes at 31/32; the difference between the two oscillator decks was not
-traced. The oscillator's frequency rises by 160 to 235 kHz between the window's halves at
-ss_lv_cold (the plates settling; 15 to 50 kHz at the other corners), within about 15 kHz alike for
-the three codes of a carry.
+before the fix. Another DCO-level deck, run outside this project, gave 2.856 GHz at CB 31 FT 0 at
+ss_lv_cold, 24 MHz under this deck's, and -0.56 codes at 31/32; the difference between the two
+oscillator decks was not traced. The oscillator's frequency rises by 160 to 235 kHz between the
+window's halves at ss_lv_cold (the plates settling; 15 to 50 kHz at the other corners), within
+about 15 kHz alike for the three codes of a carry.

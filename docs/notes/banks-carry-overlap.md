@@ -8,8 +8,9 @@ schematic.
 
 On the DCO level with the drawn banks at ss transistors, 1.14 V, -40 C (wcs passives; the
 crossing ss_lv_cold of docs/crossings.md), band 32's highest frequency lay 82 kHz below band 31's
-lowest: a gap no code reaches (issue 47, -0.56 codes). The banks bench read the row from the
-pairs CB 0/1, 63/64 and 126/127 alone, at tt, slow and fast, and gave 15.3 / 10.1 / 19.5 codes.
+lowest: a gap no code reaches (-0.56 codes, a DCO-level deck run outside this project). The banks
+bench read the row from the pairs CB 0/1, 63/64 and 126/127 alone, at tt, slow and fast, and gave
+15.3 / 10.1 / 19.5 codes.
 
 The bench now reads every carry (below). On the drawing as it was (commit 8a339b6's layout):
 
