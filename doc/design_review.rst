@@ -14,6 +14,7 @@ The design has been read in five rounds:
   that followed (N18 to N20): the landed main with the loop model.
 - "Review of the quiet bias, band steps and corners' work" (N21 to N30): the landed main with
   the closed loop at every corner.
+- Findings filed against the landed main between reviews (I47, I48): the drawn banks.
 
 The table below holds every finding once. Severity: serious where the failing case breaks a
 binding row of the specification, CI's limits or the kit's ratings, else minor (for L and N rows,
@@ -649,3 +650,14 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - Each bit's plate lines drawn for equal load a unit
      - Banks bench: every carry, four corners
      - shown: least 10.8 codes (CI of 1d75c1c, extracted)
+   * - I48
+     - The documents gave the drawn product's range and lock as met
+     - The DCO level on the drawn banks at CB 0, FT 0: 2.922 / 2.956 / 2.889 GHz at tt / slow /
+       fast, no code at 3.0 GHz (by hand on commit 8a339b6's drawing, extracted)
+     - serious
+     - The README (summary, Results, "The banks under the coil") and
+       ``finding:banks_extracted_range`` say that dco_fmax fails on the drawn banks and that the
+       PLL does not reach 3.0 GHz or lock on them; the range's re-centring is not built
+     - The DCO-level deck on the extracted banks (by hand, not committed); the loop on the
+       extraction, not built
+     - open (``finding:banks_extracted_range``)

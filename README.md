@@ -27,8 +27,9 @@ detector, a stated reference); the closed loop on transistors at every corner (t
 at tt, the specification's two-run form at slow and fast, their whole loops by a make target)
 with the loop model held against it; each block's shortest bench at the four crossings of the specification's ranges
 (docs/crossings.md); both banks drawn under the coil by one gdstk script, with DRC, LVS, a C++
-checker of the specification's layout rules and the banks bench on their extraction. Not built
-yet: the extracted banks in the loop; the spur bench; the logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
+checker of the specification's layout rules and the banks bench on their extraction. On the
+drawn banks the DCO misses dco_fmax at every corner: its highest frequency stays below 3.0 GHz.
+Not built yet: the extracted banks in the loop; the spur bench; the logic's flow; the datasheet. Each row and part not met or not built yet stands in `signoff/pending` with its
 reason.
 
 ## Block diagram
@@ -60,10 +61,16 @@ drawn banks as Magic extracts them, capacitance only (the banks configuration); 
 the block measurements the model bench makes at the same corner (schematic blocks). Every row not
 met or not measured stands in `signoff/pending` with its reason.
 
+The schematic rows (dco_fmin, dco_fmax, band_overlap, the lock rows, cold_lock and the model's
+rows) hold on the banks' schematics. On the drawn banks the DCO's highest frequency is below
+3.0 GHz at tt, slow and fast, so the PLL does not reach 3.0 GHz and does not lock: failing there
+until the banks' range is re-centred ("The banks under the coil" below; `signoff/pending`:
+`finding:banks_extracted_range`).
+
 | row | limit | figure (tt / slow / fast) | run, view |
 |---|---|---|---|
 | dco_fmin: DCO lowest frequency | <= 2.93 GHz | 2.865 / 2.855 / 2.870 GHz | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
-| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.237 / 3.317 / 3.179 GHz | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
+| dco_fmax: DCO highest frequency | >= 3.07 GHz | 3.237 / 3.317 / 3.179 GHz on the banks' schematics; failing on the drawn banks at tt, slow and fast, where the DCO does not reach 3.0 GHz (2.922 / 2.956 / 2.889 GHz at CB 0, FT 0) | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn). The drawn banks: the by-hand DCO-level deck of the note "The banks bench", section "Against the oscillating DCO" (not committed), on commit 8a339b6's drawing; extracted |
 | band_overlap: least adjacent-band overlap | >= 4 codes | 18.2 / 13.8 / 22.5 codes | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | lock_typical: phase error holding lock at tt | <= 20 ps | 9.37 ps at tt (the whole loop, `make loop-whole`, before the banks were drawn: 8.48) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (the settling run, its ten transistor cycles checked; the whole logic in d_cosim) |
 | power: supply power in lock at tt | <= 35 mW | 7.99 mW at tt (the whole loop before the banks were drawn: 8.03) | `loop` bench as CI runs it (the two-run form at every corner), clean-clone CI of commit e27cf16; schematic (analog blocks and kit cells over the +20 ps run's ten transistor cycles, not the logic's own power) |
@@ -150,7 +157,9 @@ What the drawing adds, from the extraction (tt): 104 fF between TP and TN (the f
 sidewalls; 171 fF with both fingers in the middle of the cell, before the fingers moved to the
 cells' edges), 127 and 100 fF from TP and TN to VSS (fingers and spines), and 145 / 127 fF from
 bit 6's plate lines A6 / B6 to VSS, which raise the off units' capacitance: about 250 fF more
-across the tank at CB 0, some 8 % of the oscillator's frequency. The loop's benches still
+across the tank at CB 0, enough to put the DCO's highest frequency below 3.0 GHz at every corner
+(row dco_fmax above, read on commit 8a339b6's drawing; this one holds 1.3 to 1.8 fF less at CB
+0, FT 0, under 4 MHz of frequency). The loop's benches still
 simulate the schematic, whose range the fixed cells centre; the range is re-centred when the loop
 takes the extraction (signoff/pending: `finding:banks_extracted_range`).
 

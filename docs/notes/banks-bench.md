@@ -92,3 +92,8 @@ ss_lv_cold, 24 MHz under this deck's, and -0.56 codes at 31/32; the difference b
 oscillator decks was not traced. The oscillator's frequency rises by 160 to 235 kHz between the
 window's halves at ss_lv_cold (the plates settling; 15 to 50 kHz at the other corners), within
 about 15 kHz alike for the three codes of a carry.
+
+The same deck at the range's top, CB 0 FT 0, on commit 8a339b6's drawing: 2.922 / 2.956 / 2.889
+GHz at tt / slow / fast and 2.955 GHz at ss_lv_cold (tank swing 0.98 / 0.98 / 0.96 / 1.03 V,
+common mode 0.749 / 0.684 / 0.826 / 0.653 V), under 3.0 GHz at each: the DCO on the drawn banks
+misses dco_fmax (signoff/pending: `finding:banks_extracted_range`).

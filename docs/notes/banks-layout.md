@@ -20,7 +20,8 @@ other column of the west, north and east sectors mirrored so that a finger's nei
 the column gap is of its own net, and each row's four trunk lines side by side instead of
 stacked: TP-TN 104 fF, 710 fF across the tank at CB 0 (the excess 320 -> 252 fF). The plate
 lines' load to VSS barely moved (A6 145 fF): it is the lines' own area and the switch's wiring,
-not the stacking. What is left is about 8 % of the DCO's frequency: `finding:banks_extracted_range`
+not the stacking. What is left puts the DCO's highest frequency below 3.0 GHz at every corner, 9
+to 11 % under the schematic's (README, Results, row dco_fmax): `finding:banks_extracted_range`
 in signoff/pending. What it takes (tank capacitance from the dco bench's fmax on the schematic,
 C = 1 / (w^2 L), L 2.034 nH): at fast, fmax 3.179 GHz is 1.233 pF; the extraction's +252 fF less
 all 149 fF of fixed cells leaves +103 fF, 3.054 GHz, 16 MHz under dco_fmax's 3.07 (tt 3.105 GHz).
