@@ -148,10 +148,8 @@ Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_
 | fine unit (band 63), mean band step (CB 0 to 112), the 63/64 band step | 0.218 / 0.185 / 0.260; 0.170 fF; 2.45 / 2.81 / 2.08; 2.87 fF; 2.83 / 3.14 / 2.59; 2.80 fF (extracted) |
 | differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
 
-The banks configuration (DRC, LVS, extraction, the bench at four corners, the layout fault) took
-433 and 521 s of CPU in two runs alone, the bench 405 and 489 s of it (`BENCH_PROCS=1
-python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`; the ledger's line: 500; "CI's
-time" below).
+The banks bench (four corners) took 327 s of CPU in the clean-clone CI of commit 947f654, against
+the ledger's line of 500 ("CI's time" below).
 
 What the drawing adds, from the extraction (tt): 104 fF between TP and TN (the fingers'
 sidewalls; 171 fF with both fingers in the middle of the cell, before the fingers moved to the
@@ -259,29 +257,31 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit 1d75c1c (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
-clone, on this 8-core machine; a by-hand DCO run of four ngspice processes shared it for the first
-15 minutes, the builds and `signoff/banks.toml`): green (banks SIGNOFF PASS; pll SIGNOFF OPEN, both
-faults caught), 50.3 minutes (47.5 of it in `make test`) and 3.16 CPU-hours (11,392 s, the
-kernel's count): inside the 60 minutes, OVER the 3 CPU-hours (L3; `ci:budget` in
-`signoff/pending`). Every bench whose code this commit leaves as it was (all but banks) printed
-the same figures to the last digit as the CI of commit e27cf16 and took 1.39 to 1.54 times its CPU
-there: this day's machine. The banks configuration run again alone on the same clone, with nothing
-else running (`BENCH_PROCS=1 python3 tools/benchtime -- signoff run -j 7 signoff/banks.toml`), took 433 s (the bench 405 s of it, four corners) against the 617 s of the shared
-run; a second such run, of commit 1d75c1c's successor (the bench's figure section tidied, the same
-figures to the last digit), took 521 s (the bench 489 s). The longest run, a corner of the loop, took 26.5 minutes of the 30 a run may take. Each
-bench's CPU (sampled, 11,021 s of the 11,392) against its line in the ledger (architecture,
-"Sign-off and CI"; the lines are for the banks extracted):
+CI's time in the clean-clone run of commit 947f654 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+clone, on this 8-core machine, nothing else running): green (banks SIGNOFF PASS; pll SIGNOFF
+OPEN, both faults caught), 39.6 minutes (37.7 of it in `make test`) and 2.45 CPU-hours (8,818 s,
+the kernel's count): inside the 60 minutes and the 3 CPU-hours. Its rows read as the Results
+table gives them (each row's worst and range in the signoff report). The longest run, a corner
+of the loop, took 21.9 minutes of the 30 a run may take. Each bench's CPU (sampled, 8,430 s of
+the 8,818) against its line in the ledger (architecture, "Sign-off and CI"; the lines are for
+the banks extracted):
 
-| bench | runs | CPU, s | longest run, min | line, s | e27cf16, s |
-|---|---|---|---|---|---|
-| loop (the two-run form at tt, slow and fast) | 3 | 4,832 | 26.5 | 2,800 (missed) | 3,481 |
-| model and its fault's rerun | 6 | 2,629 | 8.7 | 1,700 (missed) | 1,767 |
-| pfd (30 samples a corner) | 90 | 1,845 | 0.5 | 1,200 (missed) | 1,202 |
-| dco | 3 | 917 | 5.2 | 1,000 | 596 |
-| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 617 (405 run alone) | 3.0 | 500 (missed in the shared run) | 219 (three corners, 13 codes) |
-| buf | 3 | 32 | 0.2 | 100 | 25 |
-| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 148 | - | 250 | 102 |
+| bench | runs | CPU, s | longest run, min | line, s | 1d75c1c, s | e27cf16, s |
+|---|---|---|---|---|---|---|
+| loop (the two-run form at tt, slow and fast) | 3 | 3,932 | 21.9 | 2,800 (missed) | 4,832 | 3,481 |
+| model and its fault's rerun | 6 | 2,057 | 6.0 | 1,700 (missed) | 2,629 | 1,767 |
+| pfd (30 samples a corner) | 90 | 1,287 | 0.3 | 1,200 (missed) | 1,845 | 1,202 |
+| dco | 3 | 684 | 3.8 | 1,000 | 917 | 596 |
+| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 327 | 1.7 | 500 | 617 (405 and 489 run alone) | 219 (three corners, 13 codes) |
+| buf | 3 | 25 | 0.2 | 100 | 32 | 25 |
+| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 118 | - | 250 | 148 | 102 |
+
+The run of commit 1d75c1c: green, 50.3 minutes and 3.16 CPU-hours (11,392 s), over the 3: every
+bench whose code it left as it was printed the figures of the CI of commit e27cf16 to the last
+digit at 1.39 to 1.54 times its CPU there (that day's machine), and a by-hand DCO run of four
+ngspice processes shared the machine for its first 15 minutes (the banks configuration took 617
+s there; run alone on the same clone with `BENCH_PROCS=1 python3 tools/benchtime -- signoff run
+-j 7 signoff/banks.toml`, 433 s, and 521 s for its successor, the bench 405 and 489 s of them).
 
 The run of commit e27cf16, on the former banks bench: green, 50.2 minutes and 2.12 CPU-hours
 (7,628 s), the last column. The run of commit deac6e6 (the coarse bank's plates sized by bit,
