@@ -278,7 +278,7 @@ the banks extracted):
 
 The run of commit 1d75c1c: green, 50.3 minutes and 3.16 CPU-hours (11,392 s), over the 3: every
 bench whose code it left as it was printed the figures of the CI of commit e27cf16 to the last
-digit at 1.39 to 1.54 times its CPU there (that day's machine), and a by-hand DCO run of four
+digit at 1.39 to 1.54 times its CPU there (the machine ran slower then), and a by-hand DCO run of four
 ngspice processes shared the machine for its first 15 minutes (the banks configuration took 617
 s there; run alone on the same clone with `BENCH_PROCS=1 python3 tools/benchtime -- signoff run
 -j 7 signoff/banks.toml`, 433 s, and 521 s for its successor, the bench 405 and 489 s of them).
