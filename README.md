@@ -148,8 +148,7 @@ Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_
 | fine unit (band 63), mean band step (CB 0 to 112), the 63/64 band step | 0.218 / 0.185 / 0.260; 0.170 fF; 2.45 / 2.81 / 2.08; 2.87 fF; 2.83 / 3.14 / 2.59; 2.80 fF (extracted) |
 | differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
 
-The banks bench (four corners) took 327 s of CPU in the clean-clone CI of commit 947f654, against
-the ledger's line of 500 ("CI's time" below).
+The banks bench's CPU against its line of the ledger: "CI's time" below.
 
 What the drawing adds, from the extraction (tt): 104 fF between TP and TN (the fingers'
 sidewalls; 171 fF with both fingers in the middle of the cell, before the fingers moved to the
