@@ -14,7 +14,7 @@ The design has been read in five rounds:
   that followed (N18 to N20): the landed main with the loop model.
 - "Review of the quiet bias, band steps and corners' work" (N21 to N30): the landed main with
   the closed loop at every corner.
-- Findings filed against the landed main between reviews (I47, I48): the drawn banks.
+- Findings filed against the landed main between reviews (I47, I48, I52): the drawn banks.
 
 The table below holds every finding once. Severity: serious where the failing case breaks a
 binding row of the specification, CI's limits or the kit's ratings, else minor (for L and N rows,
@@ -661,3 +661,12 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - The DCO-level deck on the extracted banks (by hand, not committed); the loop on the
        extraction, not built
      - open (``finding:banks_extracted_range``)
+   * - I52
+     - The coarse bank's bias blocks broke the kit's rule LU.b
+     - Two parts of N+ Activ over 20 um from a substrate tie: the far ends of bits 6 and 5's NMOS
+       rows, 22.6 and 20.6 um (by hand on commit 3db6059's drawing)
+     - serious
+     - A second p+ tie at the far end of every bias block's NMOS row
+     - The kit's deck in the banks configuration's DRC, which judges each piece of N+ Activ as a
+       whole; every part of it by a KLayout measurement by hand (not committed)
+     - partly shown: the kit's deck passes; every part within 11.87 um of a tie (by hand)

@@ -330,6 +330,13 @@ def bias_block(lib, dev, k):
         nmos = [nmos[0], nmos[2], nmos[3], nmos[1]]
     for name, nets, g in nmos:
         x = place(name, x, nets, g, True)
+    xe_plate = top_x[0] + 0.4          # the A and B rails' ends count from here (RAIL_END), not from the tap
+    # NMOS bulk at the row's far end too, so that no part of the row is over 20 um from a tie (the
+    # kit's rule LU.b); a Metal1 stub up to the VSS rail
+    c.add(gdstk.Reference(dev["d_ptap"], (x, RL["VDD"] - 2.9)))
+    rect(c, M[1], x + 0.1, RL["VDD"] - 2.8, x + 0.4, RL["VSS"])
+    via(c, 1, x + 0.25, RL["VSS"])
+    top_x[0] = max(top_x[0], x + 0.5)
     x = 4.0
     for name, nets, g in ((f"d_pl{k}", ("A", "VM"), "CB"), (f"d_pl{k}", ("B", "VM"), "CB"),
                           (f"d_ip{k}", ("CBN", "VDD"), "CB")):
@@ -339,7 +346,7 @@ def bias_block(lib, dev, k):
     for net, y in RL.items():
         end = xe
         if net in ("A", "B"):
-            end = reach[net] + 0.2 if RAIL_END[k] is None else xe + RAIL_END[k]
+            end = reach[net] + 0.2 if RAIL_END[k] is None else xe_plate + RAIL_END[k]
         rect(c, M[2], start[net], y - 0.15, end, y + 0.15)
     # the trunk's arrival: A goes on as its rail; CB, B and VSS step down to theirs
     rect(c, M[3], -0.6, -0.15, 0.45, 0.15)

@@ -131,7 +131,7 @@ How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 u
 | rows | 7 rows of cells at a 10 um pitch (radii 105 to 45 um, 8 / 8 / 8 / 6 / 6 / 4 / 4 cells a side) in the four axis sectors, where the coil's current runs along x or y |
 | rake | a TP and a TN finger (TopMetal1, 1.64 um) radially over every column, at the cells' edges; every other column mirrored so that a finger's neighbour across the gap is of its own net; the TP and TN spines (Metal4, 2 um) under the innermost turn, each a C open at the top; the leads at the bottom centre |
 | trunks | each row's four lines side by side in the gap on its inner side (Metal2 A, Metal1 VSS, Metal4 B, Metal3 CB, 0.3 um), following the octagon over the west, north and east sectors; each bit a segment from the ring's south-west or to its south-east end |
-| hub | each bit's bias (dco_cbank_bias) where its plate lines end, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
+| hub | each bit's bias (dco_cbank_bias) where its plate lines end, its NMOS row tied to the substrate (VSS) at both ends, VM's divider and its 20 capacitor cells (5.8 um cap_cmim, 7 x 7 um of Metal5 each) |
 | plate lines | each bit's drawn for the load a unit that bit 6's give (its bias block's A and B rails, their spacing and length, the block's place, its trunk's run): bits 2 to 6 switch within 0.9 % of a bit-6 unit, bits 0 and 1 about 13 and 5 % less (docs/notes/banks-carry-overlap.md) |
 | fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
 | feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
@@ -147,6 +147,13 @@ Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_
 | banks_overlap: least overlap over every carry read, the banks alone at 3.0 GHz (banks bench) | 17.76 / 13.14 / 21.56; 10.84 codes (extracted; at least 4; each carry in docs/notes/banks-carry-overlap.md) |
 | fine unit (band 63), mean band step (CB 0 to 112), the 63/64 band step | 0.218 / 0.185 / 0.260; 0.170 fF; 2.45 / 2.81 / 2.08; 2.87 fF; 2.83 / 3.14 / 2.59; 2.80 fF (extracted) |
 | differential capacitance at CB 0, FT 0 | 708 / 734 / 682; 727 fF (extracted; 458 / 474 / 442 at tt / slow / fast on the schematic before the drawing) |
+
+The kit's deck runs rule LU.b (no part of N+ Activ outside NWell more than 20 um from a
+substrate tie) on each piece of N+ Activ as a whole: a piece passes if any part of it is within
+20 um of a tie. Read for every part, by a KLayout measurement by hand on this drawing (not
+committed; the N+ Activ left outside the ties grown by 20 um), no part is left: the farthest lies
+11.87 um from a tie in dco_cbank (a bias block's NMOS row, tied at both ends) and 2.88 um in
+dco_fbank.
 
 The banks bench's CPU against its line of the ledger: "CI's time" below.
 
