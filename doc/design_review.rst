@@ -649,7 +649,7 @@ clean-clone run of ``.ci/run`` (``make test``) at that commit on an 8-core machi
      - serious
      - Each bit's plate lines drawn for equal load a unit
      - Banks bench: every carry, four corners
-     - shown: least 10.8 codes (CI of 1d75c1c, extracted)
+     - shown: least 10.8 codes (CI of 0949b5e, extracted)
    * - I48
      - The documents gave the drawn product's range and lock as met
      - The DCO level on the drawn banks at CB 0, FT 0: 2.922 / 2.956 / 2.889 GHz at tt / slow /

@@ -84,7 +84,7 @@ until the banks' range is re-centred ("The banks under the coil" below; `signoff
 | junction_fwd (project row): largest junction forward bias in the coarse bank | <= 0.3 V | 0.031 / 0.028 / 0.032 V | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | dco_startup_gain (project row): DCO small-signal loop gain at start-up, least of the range's ends | >= 2.5 | 5.20 / 3.79 / 6.35 | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
 | bias_settle (project row): reference cycles for five of VBN's time constants, against the SETTLE register's reset value | <= 768 cycles | 481 / 675 / 383 cycles (VBN's time constant 0.96 / 1.35 / 0.76 us) | `dco` bench, clean-clone CI of commit e27cf16; schematic (the banks' schematics as drawn) |
-| banks_overlap (banks configuration): least adjacent-band overlap over every carry read (0/1, 1/2, 3/4, 7/8 and every carry into bits 4 to 6), each in the lower band's own fine step, the two banks alone at 3.0 GHz | >= 4 codes | 17.76 / 13.14 / 21.56 codes; 10.84 at the crossing ss_lv_cold (ss, 1.14 V, -40 C), a corner of the banks configuration | `banks` bench, clean-clone CI of commit 1d75c1c; extracted (capacitance only) |
+| banks_overlap (banks configuration): least adjacent-band overlap over every carry read (0/1, 1/2, 3/4, 7/8 and every carry into bits 4 to 6), each in the lower band's own fine step, the two banks alone at 3.0 GHz | >= 4 codes | 17.76 / 13.14 / 21.56 codes; 10.84 at the crossing ss_lv_cold (ss, 1.14 V, -40 C), a corner of the banks configuration | `banks` bench, clean-clone CI of commit 0949b5e; extracted (capacitance only) |
 | ref_spur | <= -40 dBc | not measured | pending: the spur bench needs the extracted banks |
 | cold_lock: cold start to lock, worst of 136 (17 places across a band x 8 release phases) | <= 60 us | 44.5 / 51.4 / 45.0 us | `model` bench, clean-clone CI of commit e27cf16; model (the width learn before LOCK and the bank's recovery in) |
 | en_step_lock (project row): LOCK drops after outbuf's measured EN step in lock | 0 | 0 / 0 / 0 | `model` bench, clean-clone CI of commit e27cf16; model |
@@ -136,7 +136,7 @@ How it is drawn (coil: octagonal, 223 um inner flat-to-flat, innermost turn 14 u
 | fine bank | the south sector, rows 1 and 2: two units a cell, each MOS capacitor under its finger; the FT lines radial in the column gaps |
 | feeds | CB0..CB6, VDD, VSS up two column gaps of the south sector (Metal3) |
 
-Checks (`signoff run signoff/banks.toml` in the clean-clone CI of commit 1d75c1c; extracted =
+Checks (`signoff run signoff/banks.toml` in the clean-clone CI of commit 0949b5e; extracted =
 Magic's extraction, capacitance only; tt / slow / fast, then the crossing ss_lv_cold):
 
 | check | figure |
@@ -263,24 +263,29 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit 947f654 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+CI's time in the clean-clone run of commit 0949b5e (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
 clone, on this 8-core machine, nothing else running): green (banks SIGNOFF PASS; pll SIGNOFF
-OPEN, both faults caught), 39.6 minutes (37.7 of it in `make test`) and 2.45 CPU-hours (8,818 s,
+OPEN, both faults caught), 49.7 minutes (47.3 of it in `make test`) and 2.96 CPU-hours (10,666 s,
 the kernel's count): inside the 60 minutes and the 3 CPU-hours. Its rows read as the Results
 table gives them (each row's worst and range in the signoff report). The longest run, a corner
-of the loop, took 21.9 minutes of the 30 a run may take. Each bench's CPU (sampled, 8,430 s of
-the 8,818) against its line in the ledger (architecture, "Sign-off and CI"; the lines are for
+of the loop, took 28.4 minutes of the 30 a run may take. Each bench's CPU (sampled, 10,291 s of
+the 10,666) against its line in the ledger (architecture, "Sign-off and CI"; the lines are for
 the banks extracted):
 
-| bench | runs | CPU, s | longest run, min | line, s | 1d75c1c, s | e27cf16, s |
-|---|---|---|---|---|---|---|
-| loop (the two-run form at tt, slow and fast) | 3 | 3,932 | 21.9 | 2,800 (missed) | 4,832 | 3,481 |
-| model and its fault's rerun | 6 | 2,057 | 6.0 | 1,700 (missed) | 2,629 | 1,767 |
-| pfd (30 samples a corner) | 90 | 1,287 | 0.3 | 1,200 (missed) | 1,845 | 1,202 |
-| dco | 3 | 684 | 3.8 | 1,000 | 917 | 596 |
-| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 327 | 1.7 | 500 | 617 (405 and 489 run alone) | 219 (three corners, 13 codes) |
-| buf | 3 | 25 | 0.2 | 100 | 32 | 25 |
-| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 118 | - | 250 | 148 | 102 |
+| bench | runs | CPU, s | longest run, min | line, s | 947f654, s | 1d75c1c, s | e27cf16, s |
+|---|---|---|---|---|---|---|---|
+| loop (the two-run form at tt, slow and fast) | 3 | 4,956 | 28.4 | 2,800 (missed) | 3,932 | 4,832 | 3,481 |
+| model and its fault's rerun | 6 | 2,475 | 7.6 | 1,700 (missed) | 2,057 | 2,629 | 1,767 |
+| pfd (30 samples a corner) | 90 | 1,523 | 0.4 | 1,200 (missed) | 1,287 | 1,845 | 1,202 |
+| dco | 3 | 749 | 4.3 | 1,000 | 684 | 917 | 596 |
+| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 407 | 2.1 | 500 | 327 | 617 (405 and 489 run alone) | 219 (three corners, 13 codes) |
+| buf | 3 | 33 | 0.2 | 100 | 25 | 32 | 25 |
+| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 147 | - | 250 | 118 | 148 | 102 |
+
+The run of commit 947f654, before the bias blocks' second substrate tie: green, 39.6 minutes and
+2.45 CPU-hours (8,818 s), with the same rows and the same banks bench figures; the run of commit
+0949b5e took 1.1 to 1.3 times its CPU in every bench, the loop's and the model's, whose circuits
+and code it left as they were, among them (the machine ran slower).
 
 The run of commit 1d75c1c: green, 50.3 minutes and 3.16 CPU-hours (11,392 s), over the 3: every
 bench whose code it left as it was printed the figures of the CI of commit e27cf16 to the last
