@@ -235,7 +235,7 @@ def fine_cell(lib, dev):
 # for bits 2 to 6 (bits 0 and 1, one and two units, carry the least a block can: docs/notes/
 # banks-carry-overlap.md). The knobs, all in the drawing alone (the schematic's units stay equal):
 # where the A and B rails end (RAIL_END: None at their last tap, a number that far past the
-# block's end), the rails' spacing (rails), the NMOS order (bias_block), the blocks' places (YCOL)
+# block's devices), the rails' spacing (rails), the NMOS order (bias_block), the blocks' places (YCOL)
 # and how far a bit's trunk runs in its ring (coarse_plan).
 RAIL_END = {0: None, 1: None, 2: None, 3: -8.0, 4: None, 5: 20.0, 6: 0.0}
 RAIL_P = 0.6
@@ -330,17 +330,18 @@ def bias_block(lib, dev, k):
         nmos = [nmos[0], nmos[2], nmos[3], nmos[1]]
     for name, nets, g in nmos:
         x = place(name, x, nets, g, True)
-    xe_plate = top_x[0] + 0.4          # the A and B rails' ends count from here (RAIL_END), not from the tap
-    # NMOS bulk at the row's far end too, so that no part of the row is over 20 um from a tie (the
-    # kit's rule LU.b); a Metal1 stub up to the VSS rail
-    c.add(gdstk.Reference(dev["d_ptap"], (x, RL["VDD"] - 2.9)))
-    rect(c, M[1], x + 0.1, RL["VDD"] - 2.8, x + 0.4, RL["VSS"])
-    via(c, 1, x + 0.25, RL["VSS"])
-    top_x[0] = max(top_x[0], x + 0.5)
+    x_tie = x
     x = 4.0
     for name, nets, g in ((f"d_pl{k}", ("A", "VM"), "CB"), (f"d_pl{k}", ("B", "VM"), "CB"),
                           (f"d_ip{k}", ("CBN", "VDD"), "CB")):
         x = place(name, x, nets, g, False)
+    xe_plate = top_x[0] + 0.4          # the A and B rails' ends count from the devices' end (RAIL_END)
+    # NMOS bulk at the row's far end too, so that no part of the row is over 20 um from a tie (the
+    # kit's rule LU.b); a Metal1 stub up to the VSS rail
+    c.add(gdstk.Reference(dev["d_ptap"], (x_tie, RL["VDD"] - 2.9)))
+    rect(c, M[1], x_tie + 0.1, RL["VDD"] - 2.8, x_tie + 0.4, RL["VSS"])
+    via(c, 1, x_tie + 0.25, RL["VSS"])
+    top_x[0] = max(top_x[0], x_tie + 0.5)
     xe = top_x[0] + 0.4
     start = {"A": -0.6, "CB": 0.1, "B": 0.7, "VSS": 1.3, "CBN": 2.0, "VM": 2.0, "VDD": 2.0}
     for net, y in RL.items():
