@@ -263,29 +263,31 @@ plan, not a transistor figure) settles from 17.8 ps in 8 cycles and holds within
 (Made by `python3 docs/plots.py LOOP_PHASE_CSV SETTLE build/behav/behav_phase.csv LABEL` from
 the CI run's `loop_phase.csv`, its settle_cycles (7) and `make behav`.)
 
-CI's time in the clean-clone run of commit 0949b5e (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
+CI's time in the clean-clone run of commit 6c788f9 (`CI=true HOME=$(mktemp -d) bash .ci/run` on a
 clone, on this 8-core machine, nothing else running): green (banks SIGNOFF PASS; pll SIGNOFF
-OPEN, both faults caught), 49.7 minutes (47.3 of it in `make test`) and 2.96 CPU-hours (10,666 s,
-the kernel's count): inside the 60 minutes and the 3 CPU-hours. Its rows read as the Results
-table gives them (each row's worst and range in the signoff report). The longest run, a corner
-of the loop, took 28.4 minutes of the 30 a run may take. Each bench's CPU (sampled, 10,291 s of
-the 10,666) against its line in the ledger (architecture, "Sign-off and CI"; the lines are for
-the banks extracted):
+OPEN, both faults caught), 50.9 minutes (48.5 of it in `make test`) and 3.17 CPU-hours (11,397 s,
+the kernel's count): inside the 60 minutes, over the 3 CPU-hours (`signoff/pending`: `ci:budget`).
+Its rows read as the Results table gives them (each row's worst and range in the signoff report).
+The longest run, a corner of the loop, took 27.8 minutes of the 30 a run may take. Each bench's
+CPU (sampled, 10,988 s of the 11,397) against its line in the ledger (architecture, "Sign-off
+and CI"; the lines are for the banks extracted):
 
-| bench | runs | CPU, s | longest run, min | line, s | 947f654, s | 1d75c1c, s | e27cf16, s |
-|---|---|---|---|---|---|---|---|
-| loop (the two-run form at tt, slow and fast) | 3 | 4,956 | 28.4 | 2,800 (missed) | 3,932 | 4,832 | 3,481 |
-| model and its fault's rerun | 6 | 2,475 | 7.6 | 1,700 (missed) | 2,057 | 2,629 | 1,767 |
-| pfd (30 samples a corner) | 90 | 1,523 | 0.4 | 1,200 (missed) | 1,287 | 1,845 | 1,202 |
-| dco | 3 | 749 | 4.3 | 1,000 | 684 | 917 | 596 |
-| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 407 | 2.1 | 500 | 327 | 617 (405 and 489 run alone) | 219 (three corners, 13 codes) |
-| buf | 3 | 33 | 0.2 | 100 | 25 | 32 | 25 |
-| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 147 | - | 250 | 118 | 148 | 102 |
+| bench | runs | CPU, s | longest run, min | line, s | 0949b5e, s | 947f654, s | 1d75c1c, s | e27cf16, s |
+|---|---|---|---|---|---|---|---|---|
+| loop (the two-run form at tt, slow and fast) | 3 | 5,023 | 27.8 | 2,800 (missed) | 4,956 | 3,932 | 4,832 | 3,481 |
+| model and its fault's rerun | 6 | 2,643 | 7.9 | 1,700 (missed) | 2,475 | 2,057 | 2,629 | 1,767 |
+| pfd (30 samples a corner) | 90 | 1,817 | 0.5 | 1,200 (missed) | 1,523 | 1,287 | 1,845 | 1,202 |
+| dco | 3 | 862 | 5.2 | 1,000 | 749 | 684 | 917 | 596 |
+| banks (the bench at tt, slow, fast and ss_lv_cold; DRC, LVS, extraction and the layout fault under "the rest") | 4 | 459 | 2.4 | 500 | 407 | 327 | 617 (405 and 489 run alone) | 219 (three corners, 13 codes) |
+| buf | 3 | 38 | 0.2 | 100 | 33 | 25 | 32 | 25 |
+| the rest (builds, module benches, model tests, checker, layout, logic, DRC, LVS) | - | 146 | - | 250 | 147 | 118 | 148 | 102 |
 
+The run of commit 0949b5e, the same drawing (layout/banks.py reordered only): green, 49.7 minutes
+and 2.96 CPU-hours (10,666 s), every figure of both configurations the same to the last digit.
 The run of commit 947f654, before the bias blocks' second substrate tie: green, 39.6 minutes and
-2.45 CPU-hours (8,818 s), with the same rows and the same banks bench figures; the run of commit
-0949b5e took 1.1 to 1.3 times its CPU in every bench, the loop's and the model's, whose circuits
-and code it left as they were, among them (the machine ran slower).
+2.45 CPU-hours (8,818 s), with the same rows and the same banks bench figures; the runs of this
+day took 1.1 to 1.5 times its CPU in every bench, the loop's and the model's, whose circuits and
+code they left as they were, among them (the machine ran slower).
 
 The run of commit 1d75c1c: green, 50.3 minutes and 3.16 CPU-hours (11,392 s), over the 3: every
 bench whose code it left as it was printed the figures of the CI of commit e27cf16 to the last
