@@ -63,16 +63,17 @@ cases mirror_units and ref_absangle).
 ## The bias blocks' NMOS rows lay up to 22.6 um from a substrate tie
 
 **Symptom.** Read for every part of N+ Activ, rule LU.b (at most 20 um to a substrate tie) failed
-in dco_cbank at two places (a KLayout measurement by hand on commit 3db6059's drawing): the far ends of bit 6's and bit 5's NMOS rows in the hub, 22.6 and
-20.6 um from their block's one tie; bits 0 to 4 were at 19.6 to 19.8 um. The kit's deck passed
-them, as it passes a piece of N+ Activ that any part of is within 20 um of a tie.
+in dco_cbank at two places (a KLayout measurement by hand on commit 3db6059's drawing): the far
+ends of bit 6's and bit 5's NMOS rows in the hub, 22.6 and 20.6 um from their block's one tie;
+bits 0 to 4 were at 19.6 to 19.8 um. The kit's deck passed them (README, "The banks under the
+coil").
 
 **Cause.** Each bias block had one p+ tie, beside the trunk's arrival at the row's near end; the
 row of four NMOS (two of them 6 um long) runs 20 to 24 um from it.
 
 **Fix.** A second tie at the row's far end in every block, a Metal1 stub to the VSS rail: the
 farthest part is now 11.87 um from a tie (a KLayout measurement by hand, not committed). The A and
-B rails keep their length (RAIL_END counts from the row's end before the tie).
+B rails keep their length (RAIL_END counts from the devices' end, not from the tie).
 
 ## Not mended: the spines' resistance
 
